@@ -133,6 +133,39 @@ def crossings(time, wave, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def check_cosim(data, vdd=1.8):
+    """The analog s and code nodes against the reference model, edge by edge."""
+    time = data["time"]
+    clock = rising(time, data["v(clk_ref)"], vdd / 2)
+    release = rising(time, data["v(rst_n)"], vdd / 2)
+    assert len(release) <= 1
+    assert len(clock) >= 12
+
+    # two synchroniser edges after the release, then the first active edge
+    active = clock[clock > (release[0] if len(release) else 0.0)][2:]
+    idle = clock[clock < active[0]]
+    s, code = decode(data, vdd, np.concatenate([idle + 5e-9, [active[0] + 0.5e-9]]))
+    assert not s.any() and not code.any()
+
+    sample = active + 5e-9
+    sample = sample[sample < time[-1]]
+    expected = dsm_reference(24248, 34839, len(sample))
+    s, code = decode(data, vdd, sample)
+    assert list(s) == [row[0] for row in expected]
+    assert list(code) == [row[1] for row in expected]
+
+    # every output moves 1 to 2 ns after its reference edge
+    for name in OUTPUTS:
+        for moment in crossings(time, data[f"v({name})"], vdd / 2):
+            delay = moment - clock[clock < moment].max()
+            assert 1e-9 <= delay <= 2e-9, f"{name} moves {delay * 1e9:.3f} ns after clk_ref"
+    return len(sample), code
+
+
+def spice_errors(log):
+    return re.findall(r"(?im)^.*(?:error|cannot open|warning: output scheduled|already run).*$", log)
+
+
 def test_cosim_smoke():
     tool("ngspice")
     data_path = SMOKE / "cosim_smoke.data"
@@ -140,34 +173,27 @@ def test_cosim_smoke():
     result, log = run([tool("make"), "-f", "mk/rtl.mk", "cosim-smoke"])
     spice_log = (SMOKE / "cosim_smoke.log").read_text() if (SMOKE / "cosim_smoke.log").exists() else ""
     assert result.returncode == 0, log + spice_log
-    assert not re.search(r"(?im)^\s*error|cannot open|warning: output scheduled", spice_log), spice_log
-
-    vdd = 1.8
-    data = read_wrdata(data_path)
-    time = data["time"]
-    clock = rising(time, data["v(clk_ref)"], vdd / 2)
-    release = rising(time, data["v(rst_n)"], vdd / 2)
-    assert len(release) == 1
-    assert len(clock) >= 42
-
-    # two synchroniser edges after the release, then the first active edge
-    active = clock[clock > release[0]][2:]
-    idle = clock[clock < active[0]]
-    assert len(active) >= 40
-    s, code = decode(data, vdd, np.concatenate([idle + 5e-9, [active[0] + 0.5e-9]]))
-    assert not s.any() and not code.any()
-
-    sample = active + 5e-9
-    sample = sample[sample < time[-1]]
-    assert len(sample) >= 40
-    expected = dsm_reference(24248, 34839, len(sample))
-    s, code = decode(data, vdd, sample)
-    assert list(s) == [row[0] for row in expected]
-    assert list(code) == [row[1] for row in expected]
+    assert not spice_errors(spice_log), spice_log
+    cycles, code = check_cosim(read_wrdata(data_path))
+    assert cycles >= 40
     assert len(set(code)) > 20
 
-    # every output moves 1 to 2 ns after its reference edge
-    for name in OUTPUTS:
-        for moment in crossings(time, data[f"v({name})"], vdd / 2):
-            delay = moment - clock[clock < moment].max()
-            assert 1e-9 <= delay <= 2e-9, f"{name} moves {delay * 1e9:.3f} ns after clk_ref"
+
+def test_cosim_reset_tied_high():
+    """A deck whose reset is high from time zero still starts from a known state."""
+    ngspice = tool("ngspice")
+    result, log = run([tool("make"), "-f", "mk/rtl.mk", "build/cosim/frac_18p37.vvp"])
+    assert result.returncode == 0, log
+    folder = ROOT / "build" / "cosim" / "smoke_tied"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = (ROOT / "benches" / "cosim_smoke.sp").read_text().replace("$ROOT", str(ROOT))
+    deck, count = re.subn(r"(?m)^vreset .*$", "vreset reset_source 0 {vdd}", deck)
+    assert count == 1
+    deck = re.sub(r"(?m)^tran .*$", "tran 10p 150n 0 10p", deck)
+    (folder / "cosim_tied.sp").write_text(deck)
+    (folder / "cosim_smoke.data").unlink(missing_ok=True)
+    result = subprocess.run([ngspice, "-b", "cosim_tied.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0 and not spice_errors(log), log
+    cycles, _ = check_cosim(read_wrdata(folder / "cosim_smoke.data"))
+    assert cycles >= 10

@@ -32,9 +32,18 @@ module gincolt_frac_cosim #(
     logic [9:0]  code;
     logic [15:0] residue;
 
+    // ivlng sets the inputs before the processes wait on them, so a deck's
+    // reset that is low at time zero gives no edge and the flops stay x.
+    // A 1 ps power-on pulse resets them whatever the deck does.
+    logic powered;
+    initial begin
+        powered = 1'b0;
+        #0.001 powered = 1'b1;
+    end
+
     gincolt_frac frac_path (
         .clk_ref      (clk_ref),
-        .rst_n        (rst_n),
+        .rst_n        (rst_n & powered),
         .frac         (16'(FRAC)),
         .integer_mode (INTEGER_MODE != 0),
         .gain         (16'(GAIN)),
