@@ -163,7 +163,7 @@ def check_cosim(data, vdd=1.8):
 
 
 def spice_errors(log):
-    return re.findall(r"(?im)^.*(?:error|cannot open|warning: output scheduled|already run).*$", log)
+    return re.findall(r"(?im)^.*(?:error|cannot open|unable to open|warning: output scheduled|already run).*$", log)
 
 
 def test_cosim_smoke():

@@ -70,6 +70,6 @@ The parameters of each channel are kept in build/cosim/NAME.args, which is rewri
 
 Only one ivlng instance can run in an ngspice process, and only once. A second d_cosim instance or a second tran in the same process reports "This VVP simulation has already run and can not be reused", and its outputs then stay where they were. Runs that need two transients (with and without a phase step, for example) must be two ngspice processes.
 
-ngspice lowers the case of the path in sim_args. Keep channel names in lower case, and run a hand deck from a path without capitals.
+ngspice lowers the case of the path in sim_args, and Icarus then reports "Unable to open input file" while ngspice still exits 0. Keep channel names in lower case, and run a hand deck from a path without capitals.
 
 ivlng sets the logic's inputs before the Verilog processes wait on them, so a reset that is already low at time zero gives no edge, and the flops stayed x behind outputs that d_cosim showed as 0. The wrapper therefore applies a 1 ps power-on reset of its own at time zero. A deck may tie rst_n to VDD from the start, and the logic then runs from the third clk_ref edge.
