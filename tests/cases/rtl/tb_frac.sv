@@ -69,7 +69,7 @@ module tb_frac;
         if (failures <= 20) $display("FAIL at %0.3f ns: %s", $realtime, message);
     endtask
 
-    function automatic int reference_code(input longint r, input longint g, input int width);
+    function automatic int reference_code(input longint r, input longint g);
         longint scaled;
         scaled = (r * g) >>> 22;
         return (scaled > 1023) ? 1023 : int'(scaled);
@@ -90,7 +90,7 @@ module tb_frac;
             model_residue = 0;
         end else begin
             model_s = (model_acc + frac) >> 16;
-            model_code = reference_code(model_acc, gain, 16);
+            model_code = reference_code(model_acc, gain);
             model_residue = model_acc;
             model_acc = (model_acc + frac) & 16'hffff;
         end
@@ -171,7 +171,7 @@ module tb_frac;
             coder_residue = values[i];
             coder_gain = values[j];
             #1;
-            expected = reference_code(values[i], values[j], 16);
+            expected = reference_code(values[i], values[j]);
             if (coder_code !== expected[9:0])
                 fail($sformatf("coder %0d x %0d gives %0d, expected %0d", values[i], values[j], coder_code, expected));
         end
@@ -194,10 +194,10 @@ module tb_frac;
             coder_gain = g;
             wide_gain = ($unsigned($random(seed)) & 18'h3ffff);
             #1;
-            expected = reference_code(r, g, 16);
+            expected = reference_code(r, g);
             if (coder_code !== expected[9:0])
                 fail($sformatf("coder %0d x %0d gives %0d, expected %0d", r, g, coder_code, expected));
-            expected = reference_code(r, wide_gain, 18);
+            expected = reference_code(r, wide_gain);
             if (wide_code !== expected[9:0])
                 fail($sformatf("wide coder %0d x %0d gives %0d, expected %0d", r, wide_gain, wide_code, expected));
         end
