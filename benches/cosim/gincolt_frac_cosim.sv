@@ -4,7 +4,7 @@
 // inputs first, so keep every port one bit wide and in this order
 module gincolt_frac_cosim #(
     parameter int FRAC         = 24248,
-    parameter int GAIN         = 34840,
+    parameter int GAIN         = 34839,
     parameter int INTEGER_MODE = 0
 ) (
     input  logic clk_ref,
