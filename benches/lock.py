@@ -1,0 +1,128 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import argparse
+
+import numpy as np
+
+from gincolt import measure, spice
+from gincolt.loop import LoopSetup
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# channel and start
+N_CHANNEL = 18.37
+PHASE_ERROR = 50e-12
+CLOSED_TIME = 1.5e-6
+FIRST_REFERENCE = 40e-9
+SETTLE_WINDOW = 30
+POWER_WINDOW = 300e-9
+
+
+def calibrate_vctrl(setup, corner, directory):
+    """Control voltage that puts the loaded VCO of the preset band on N*fref.
+
+    Runs the oscillator with its loads at two control voltages, with the same
+    fixed step as the loop, so trap's frequency error cancels in the preset."""
+    points = (setup.vctrl_guess - 0.05, setup.vctrl_guess + 0.05)
+    frequencies = []
+    for index, vctrl in enumerate(points):
+        deck = setup.oscillator_deck(corner, vctrl)
+        spice.run(deck, f"preset_{index}", directory)
+        wave = spice.read_wrdata(directory / "preset.txt")
+        t = wave["time"]
+        tank = wave["v(tank_p)"] - wave["v(tank_n)"]
+        frequencies.append(measure.frequency(t, tank, 0.0, start=setup.oscillator_settle))
+    slope = (frequencies[1] - frequencies[0]) / (points[1] - points[0])
+    if slope <= 0:
+        raise spice.SimulationError(f"oscillator gain is not positive: {slope:.4g} Hz/V")
+    target = setup.n_value * setup.fref
+    vctrl = points[0] + (target - frequencies[0]) / slope
+    if not 0.40 <= vctrl <= 1.30:
+        raise spice.SimulationError(f"preset band misses {target / 1e9:.4f} GHz: {vctrl:.3f} V")
+    return vctrl, slope
+
+
+def edge_offset_at(wave, setup, reference_index):
+    ref = measure.crossings(wave["time"], wave["v(ref)"], setup.vdd / 2, "rise")
+    fb = measure.crossings(wave["time"], wave["v(fb)"], setup.vdd / 2, "rise")
+    if ref.size <= reference_index:
+        raise spice.SimulationError("too few reference edges in the alignment run")
+    times, offsets = measure.edge_offsets(ref[reference_index:reference_index + 1], fb, 1 / setup.fref)
+    if offsets.size != 1:
+        raise spice.SimulationError("no feedback edge within half a period of the reference")
+    return offsets[0]
+
+
+def figures(wave, setup, first_reference):
+    t = wave["time"]
+    half = setup.vdd / 2
+    ref = measure.crossings(t, wave["v(ref)"], half, "rise")
+    fb = measure.crossings(t, wave["v(fb)"], half, "rise")
+    ref = ref[ref > first_reference + 0.5 / setup.fref]
+    _, offsets = measure.edge_offsets(ref, fb, 1 / setup.fref)
+    if offsets.size < 0.9 * ref.size:
+        raise spice.SimulationError(f"{ref.size - offsets.size} reference edges have no feedback edge")
+    settle = measure.settle_error(offsets, SETTLE_WINDOW)
+
+    divider = measure.crossings(t, wave["v(div_out)"], half, "rise")
+    divider = divider[divider > first_reference + 2.5 / setup.fref]
+    vco = measure.crossings(t, wave["v(tank_p)"] - wave["v(tank_n)"], 0.0, "rise")
+    counts = measure.cycle_counts(divider, vco)
+    swallow = (np.interp(divider[:-1], t, wave["v(s1)"]) > half) * 2 \
+        + (np.interp(divider[:-1], t, wave["v(s0)"]) > half)
+    errors = measure.count_errors(counts, 18 + swallow)
+
+    stop = t[-1]
+    power = measure.average_power(t, wave["i(vsupply)"], setup.vdd, stop - POWER_WINDOW, stop)
+    return {
+        "settle_error_ps": settle * 1e12,
+        "count_errors": errors,
+        "power_mw": power * 1e3,
+        "final_offset_ps": float(np.mean(offsets[-SETTLE_WINDOW:])) * 1e12,
+        "initial_offset_ps": float(offsets[0]) * 1e12,
+        "divider_cycles": float(counts.size),
+    }, offsets, ref
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--vco", choices=["transistor", "behavioural"], default="transistor")
+    parser.add_argument("--divider", choices=["transistor", "behavioural"], default="transistor")
+    arguments = parser.parse_args()
+
+    corner = spice.corner_from_environment()
+    directory = corner.directory
+    setup = LoopSetup(root=ROOT, corner=corner, n_value=N_CHANNEL,
+                      vco=arguments.vco, divider=arguments.divider)
+
+    vctrl, slope = calibrate_vctrl(setup, corner, directory)
+
+    # alignment: the feedback edges up to the second reference edge do not
+    # depend on when the reference starts, so one short run places it
+    probe = setup.loop_deck(corner, vctrl, FIRST_REFERENCE, FIRST_REFERENCE + 3.5 / setup.fref)
+    spice.run(probe, "align", directory)
+    wave = spice.read_wrdata(directory / "loop.txt")
+    offset = edge_offset_at(wave, setup, 1)
+    first_reference = FIRST_REFERENCE + offset - PHASE_ERROR
+
+    deck = setup.loop_deck(corner, vctrl, first_reference,
+                           first_reference + 1 / setup.fref + CLOSED_TIME)
+    spice.run(deck, "lock", directory)
+    wave = spice.read_wrdata(directory / "loop.txt")
+    results, offsets, ref = figures(wave, setup, first_reference)
+    np.savetxt(directory / "offsets.csv", np.column_stack([ref[:offsets.size], offsets]),
+               delimiter=",", header="t_ref_s,fb_minus_ref_s", comments="")
+
+    print(f"note: preset {vctrl:.4f} V, oscillator gain {slope / 1e6:.1f} MHz/V")
+    spice.print_figures(results)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"lock: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,191 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+
+FREF = 100e6
+STEP = 10e-12
+LOGIC_DELAY = 1.5e-9
+LOGIC_OUTPUTS = ["s1", "s0"] + [f"code{bit}" for bit in range(9, -1, -1)]
+SAVED = ["v(ref)", "v(fb)", "v(div_out)", "v(tank_p)", "v(tank_n)", "v(s1)", "v(s0)",
+         "v(vctrl)", "i(vsupply)"]
+
+# preset of the typical band plan for N = 18.37, read off the vco bench
+PRESET_BAND = 3
+PRESET_VCTRL = 0.85
+
+# dtc gain word for N = 18.37: G = 64*Tvco/LSB with the dtc bench's typical LSB
+GAIN_WORD = 34840
+
+
+def fraction_word(n_value):
+    word = round((n_value - 18.0) * 65536)
+    if not 0 <= word < 65536:
+        raise ValueError(f"N = {n_value} is outside 18 to 19")
+    return word
+
+
+def channel_name(n_value):
+    return f"{n_value:.2f}".replace(".", "p")
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
+
+
+def logic_lines(vvp, vdd):
+    """The modulator and coder as RTL through d_cosim on Icarus."""
+    inputs = "ref rst_n"
+    digital_in = "clk_ref_d rst_n_d"
+    digital_out = " ".join(f"{name}_d" for name in LOGIC_OUTPUTS)
+    driven = " ".join(f"{name}_logic" for name in LOGIC_OUTPUTS)
+    lines = [
+        f"alogic_in [{inputs}] [{digital_in}] logic_in",
+        f".model logic_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
+        f"alogic [{digital_in}] [{digital_out}] logic_rtl",
+        f'.model logic_rtl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={LOGIC_DELAY}',
+        f"alogic_out [{digital_out}] [{driven}] logic_out",
+        f".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p)",
+        "* output resistance of the logic's drivers",
+    ]
+    lines += [f"rlogic_{name} {name}_logic {name} 500" for name in LOGIC_OUTPUTS]
+    return lines
+
+
+def behavioural_divider(vvp, delay, vdd):
+    """Stand-in for the divider level: a counter in d_cosim clocked by the tank."""
+    return "\n".join([
+        ".subckt divider vdd vss in_p in_n s1 s0 div_out pout",
+        f"bsharp sharp_drive vss v = {vdd / 2}*(1+tanh(40*v(in_p,in_n)))",
+        "rsharp sharp_drive sharp 1k",
+        "csharp sharp vss 4f",
+        "adiv_in [sharp s1 s0] [vco_d s1_d s0_d] divider_in",
+        f".model divider_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
+        "adiv [vco_d s1_d s0_d] [div_d] divider_rtl",
+        f'.model divider_rtl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={delay:.4e}',
+        "adiv_out [div_d] [div_drive] divider_out",
+        f".model divider_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p)",
+        "rdiv div_drive div_out 1k",
+        "rpout div_out pout 1k",
+        "cpin_p in_p vss 20f",
+        "cpin_n in_n vss 20f",
+        ".ends divider",
+    ])
+
+
+@dataclass
+class LoopSetup:
+    root: Path
+    corner: object
+    n_value: float
+    vco: str = "transistor"
+    divider: str = "transistor"
+    band: int = PRESET_BAND
+    vctrl_guess: float = PRESET_VCTRL
+    gain_word: int = GAIN_WORD
+    oscillator_settle: float = 20e-9
+    oscillator_stop: float = 60e-9
+    behavioural: dict = field(default_factory=dict)
+
+    @property
+    def vdd(self):
+        return self.corner.vdd
+
+    @property
+    def fref(self):
+        return FREF
+
+    @property
+    def frac(self):
+        return fraction_word(self.n_value)
+
+    @property
+    def logic_vvp(self):
+        return self.root / "build" / "cosim" / f"frac_{channel_name(self.n_value)}.vvp"
+
+    @property
+    def divider_vvp(self):
+        return self.root / "build" / "cosim" / "divider_behavioural.vvp"
+
+    def _require(self, path):
+        if not Path(path).exists():
+            raise FileNotFoundError(f"{path} is missing: run make build first")
+        return path
+
+    def _levels(self):
+        lines = []
+        if self.vco == "behavioural":
+            lines.append(f".include {self.root}/benches/behavioural/vco_behavioural.sp")
+            for name, value in self.behavioural.items():
+                lines.append(f".param {name}={value:.9g}")
+        else:
+            lines.append(f".include {self.root}/spice/vco.sp")
+        if self.divider == "behavioural":
+            delay = self.behavioural.get("divider_delay", 300e-12)
+            lines.append(behavioural_divider(self._require(self.divider_vvp), delay, self.vdd))
+        else:
+            lines.append(f".include {self.root}/spice/divider.sp")
+        return lines
+
+    def _statics(self):
+        vdd = self.vdd
+        lines = [f"vsupply vdd 0 {vdd}", f"ven en 0 {vdd}"]
+        for index, bit in zip((2, 1, 0), bits(self.band, 3)):
+            lines.append(f"vband{index} band{index} 0 {vdd * bit}")
+        lines += [f"vcp_trim1 cp_trim1 0 0", f"vcp_trim0 cp_trim0 0 {vdd}",
+                  "vhold1 hold1 0 0", "vhold0 hold0 0 0"]
+        for index, bit in zip(range(6, -1, -1), bits(64, 7)):
+            lines.append(f"vsf_trim{index} sf_trim{index} 0 {vdd * bit}")
+        return lines
+
+    def oscillator_deck(self, corner, vctrl):
+        vdd = self.vdd
+        lines = [f"oscillator preset at {vctrl:.4f} V", corner.includes.rstrip()]
+        lines += self._levels()
+        lines += self._statics()
+        lines += [
+            f"vctrl vctrl 0 {vctrl}",
+            "vs1 s1 0 0", "vs0 s0 0 0",
+            "xbias vdd 0 en ib_cp ib_vco ib_buf ib_amp vlo vmid vhi bias",
+            "xvco vdd 0 vctrl band2 band1 band0 ib_vco ib_buf en tank_p tank_n lo_p lo_n vco",
+            "clo_p lo_p 0 150f", "clo_n lo_n 0 150f",
+            "xdivider vdd 0 tank_p tank_n s1 s0 div_out pout divider",
+            "xdtc vdd 0 div_out 0 0 0 0 0 0 0 0 0 0 fb dtc",
+            f".ic v(tank_p)={vdd + 0.2} v(tank_n)={vdd - 0.2}",
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            f"tran {STEP} {self.oscillator_stop} 0 {STEP}",
+            "wrdata preset.txt v(tank_p) v(tank_n) v(div_out)",
+            ".endc", ".end", "",
+        ]
+        return "\n".join(lines)
+
+    def loop_deck(self, corner, vctrl, first_reference, stop):
+        vdd = self.vdd
+        period = 1 / self.fref
+        lines = [f"closed loop at N = {self.n_value}", corner.includes.rstrip()]
+        lines += self._levels()
+        lines.append(f".include {self.root}/spice/gincolt_analog.sp")
+        lines += self._statics()
+        ports = " ".join(["vdd", "0", "ref_in", "en", "cp_en", "band2", "band1", "band0",
+                          "cp_trim1", "cp_trim0", "hold1", "hold0"] + LOGIC_OUTPUTS
+                         + [f"sf_trim{index}" for index in range(6, -1, -1)]
+                         + ["ref", "early", "vctrl", "lo_p", "lo_n", "div_out", "fb", "pout",
+                            "tank_p", "tank_n"])
+        lines += [
+            "* crystal oscillator's cmos output through 50 ohm",
+            f"vref ref_source 0 pulse(0 {vdd} {first_reference:.6e} 300p 300p {period / 2 - 300e-12:.6e} {period:.6e})",
+            "rref ref_source ref_in 50",
+            "* pump and modulator start after the first reference edge",
+            f"vcp_en cp_en 0 pwl(0 0 {first_reference + 1e-9:.6e} 0 {first_reference + 1.1e-9:.6e} {vdd})",
+            f"vrst rst_n 0 pwl(0 0 {first_reference + 5e-9:.6e} 0 {first_reference + 5.1e-9:.6e} {vdd})",
+            f"xdut {ports} gincolt_analog",
+            "clo_p lo_p 0 150f", "clo_n lo_n 0 150f",
+        ]
+        lines += logic_lines(self._require(self.logic_vvp), vdd)
+        lines += [
+            f".ic v(vctrl)={vctrl:.5f} v(tank_p)={vdd + 0.2} v(tank_n)={vdd - 0.2}",
+            ".save " + " ".join(SAVED),
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            f"tran {STEP} {stop:.6e} 0 {STEP}",
+            "wrdata loop.txt " + " ".join(SAVED),
+            ".endc", ".end", "",
+        ]
+        return "\n".join(lines)
