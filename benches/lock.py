@@ -21,28 +21,56 @@ SETTLE_WINDOW = 30
 POWER_WINDOW = 300e-9
 
 
-def calibrate_vctrl(setup, corner, directory):
-    """Control voltage that puts the loaded VCO of the preset band on N*fref.
+def oscillator_run(setup, corner, directory, vctrl, name):
+    spice.run(setup.oscillator_deck(corner, vctrl), name, directory)
+    wave = spice.read_wrdata(directory / "preset.txt")
+    t = wave["time"]
+    tank = wave["v(tank_p)"] - wave["v(tank_n)"]
+    start = setup.oscillator_settle
+    frequency = measure.frequency(t, tank, 0.0, start=start)
+    amplitude = measure.amplitude(t, wave["v(tank_p)"], start=start)
+    rising = measure.crossings(t, tank, 0.0, "rise")
+    divider = measure.crossings(t, wave["v(div_out)"], setup.vdd / 2, "rise")
+    divider = divider[divider > start]
+    if divider.size == 0:
+        raise spice.SimulationError(f"{name}: the divider gave no edge")
+    before = rising[np.searchsorted(rising, divider) - 1]
+    return frequency, amplitude, float(np.median(divider - before))
 
-    Runs the oscillator with its loads at two control voltages, with the same
-    fixed step as the loop, so trap's frequency error cancels in the preset."""
+
+def calibrate(setup, corner, directory):
+    """Preset control voltage that puts the loaded VCO of the preset band on N*fref.
+
+    The oscillator runs with its loads at two control voltages and the same
+    fixed step as the loop, so trap's frequency error is in the preset too.
+    Behavioural stand-ins are fitted to these runs."""
+    reference = LoopSetup(root=setup.root, corner=corner, n_value=setup.n_value)
     points = (setup.vctrl_guess - 0.05, setup.vctrl_guess + 0.05)
-    frequencies = []
-    for index, vctrl in enumerate(points):
-        deck = setup.oscillator_deck(corner, vctrl)
-        spice.run(deck, f"preset_{index}", directory)
-        wave = spice.read_wrdata(directory / "preset.txt")
-        t = wave["time"]
-        tank = wave["v(tank_p)"] - wave["v(tank_n)"]
-        frequencies.append(measure.frequency(t, tank, 0.0, start=setup.oscillator_settle))
-    slope = (frequencies[1] - frequencies[0]) / (points[1] - points[0])
+    runs = [oscillator_run(reference, corner, directory, vctrl, f"preset_{index}")
+            for index, vctrl in enumerate(points)]
+    slope = (runs[1][0] - runs[0][0]) / (points[1] - points[0])
     if slope <= 0:
         raise spice.SimulationError(f"oscillator gain is not positive: {slope:.4g} Hz/V")
     target = setup.n_value * setup.fref
-    vctrl = points[0] + (target - frequencies[0]) / slope
+    vctrl = points[0] + (target - runs[0][0]) / slope
     if not 0.40 <= vctrl <= 1.30:
         raise spice.SimulationError(f"preset band misses {target / 1e9:.4f} GHz: {vctrl:.3f} V")
-    return vctrl, slope
+
+    fitted = {}
+    if setup.vco == "behavioural":
+        amplitude = 0.5 * (runs[0][1] + runs[1][1])
+        trial = dict(setup.behavioural, bvco_f0=target, bvco_v0=vctrl, bvco_kv=slope,
+                     bvco_k2=0.0, bvco_amp=amplitude)
+        probe = LoopSetup(root=setup.root, corner=corner, n_value=setup.n_value, vco="behavioural",
+                          divider=setup.divider, behavioural=trial)
+        measured = oscillator_run(probe, corner, directory, vctrl, "preset_behavioural")[0]
+        # the stand-in is integrated with the same step, so scale out its own trap error
+        scale = target / measured
+        fitted.update(bvco_f0=target * scale, bvco_v0=vctrl, bvco_kv=slope * scale,
+                      bvco_k2=0.0, bvco_amp=amplitude)
+    if setup.divider == "behavioural":
+        fitted["divider_delay"] = 0.5 * (runs[0][2] + runs[1][2])
+    return vctrl, slope, fitted
 
 
 def edge_offset_at(wave, setup, reference_index):
@@ -98,7 +126,8 @@ def main():
     setup = LoopSetup(root=ROOT, corner=corner, n_value=N_CHANNEL,
                       vco=arguments.vco, divider=arguments.divider)
 
-    vctrl, slope = calibrate_vctrl(setup, corner, directory)
+    vctrl, slope, fitted = calibrate(setup, corner, directory)
+    setup.behavioural.update(fitted)
 
     # alignment: the feedback edges up to the second reference edge do not
     # depend on when the reference starts, so one short run places it

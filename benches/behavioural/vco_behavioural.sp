@@ -5,6 +5,7 @@
 * states, held to the unit circle by the amplitude term
 cx x vss 1p
 cy y vss 1p
+ikick vss x pulse(0 1m 0 1p 1p 10p 1)
 bx vss x i = 1p*(-6.283185307*({bvco_f0}+{bvco_kv}*(v(vctrl,vss)-{bvco_v0})+{bvco_k2}*(v(vctrl,vss)-{bvco_v0})**2)*v(y,vss)
 + + 2e9*(1-v(x,vss)**2-v(y,vss)**2)*v(x,vss))
 by vss y i = 1p*(6.283185307*({bvco_f0}+{bvco_kv}*(v(vctrl,vss)-{bvco_v0})+{bvco_k2}*(v(vctrl,vss)-{bvco_v0})**2)*v(x,vss)
