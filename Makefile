@@ -36,3 +36,9 @@ sim: build
 
 clean:
 	rm -rf build
+
+build/cosim/divider_behavioural.vvp: benches/behavioural/divider_behavioural.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+build: build/cosim/divider_behavioural.vvp
