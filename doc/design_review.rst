@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, each time by reviewers who had only the specification, the limits and the plan. The first review found R1 to R8, the second S1 to S6. Every finding below was worked through with concrete numbers, and the plan was changed where it held. No limit was eased. A finding is covered when the test or run in its row exists and runs in CI; the rest stand on signoff/pending under the key given.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At N = 18.99 the residue is a 1 MHz sawtooth at the loop crossover. A 3 ps INL fundamental gives -35 dBc and a 0.4% gain residue -48 dBc, so the spur budget was 8 to 15 dB short.
+     - serious
+     - Total edge-error fundamental of 0.75 ps (DTC INL 0.6 ps, gain residue 0.2 ps). The DTC bow must stay within 1.5 ps, with thermometer-coded upper bits and a current-limited driver. A piecewise-linear correction in the coder is the remedy if the drawn DTC misses.
+     - The dtc bench prints inl_ps and inl_fundamental_ps at every corner (rows dtc_inl and dtc_inl_fundamental). The model's fractional_spur row on the measured curve is not built yet (gincolt:spec:fractional_spur).
+   * - R2
+     - The amplitude law and the start-up factor are per half circuit, so Rp is 154 Ohm at typical and 133 Ohm at ss. At C1/C2 = 0.5 and 1.5 mA a side the loop gain is 1.3 to 1.7 before any tank load.
+     - serious
+     - C1/C2 = 1 and 3 to 4 mA a side, with the saturation of M1 checked at ff where Q is 14.9.
+     - The vco bench prints startup_gain with every tank load at every corner (row vco_startup_gain, 2 or more) beside startup_factor_error_pct.
+   * - R3
+     - The MIM bank step grows 11.5% at ss while the varactor swing shrinks, so 25% overlap at typical fell to 13 to 16%.
+     - serious
+     - Eight bands of 58 MHz on 37.5 MHz steps, 35% overlap at typical and about 25% at ss, spanning 1.70 to 2.02 GHz.
+     - band_overlap at every corner. The crossings run is not built yet (crossings).
+   * - R4
+     - A 128-cycle count of div_out is 14.4 MHz a count, so targets 13 and 28 MHz above a band centre read alike and the wrong band rails the control voltage.
+     - serious
+     - freq_counter on the prescaler output (1.6 MHz a count) and a search that keeps every count and picks the nearest band.
+     - Not built yet: the logic bench sweeping targets across every band edge (freq_counter, gincolt_ctrl).
+   * - R5
+     - A pump fed from the beta multiplier gives Icp·R1 from 0.78 to 1.19, so the loop gain spans 0.63 to 1.43 against a 0.69 to 1.33 window.
+     - serious
+     - The pump reference is VDD·k/Rref with Rref matched to R1, and a 2-bit pump trim is set from the VCO gain measured at vlo and vhi.
+     - The pump bench measures the up and down currents at every corner. The model's bandwidth row at five N with the RTL's trim rule is not built yet (gincolt:spec:bandwidth).
+   * - R6
+     - Ten transistor cycles correct 19 ps of a 50 ps step, while a preset frequency error moves the fb edge by up to 85 ps, so the run measures the preset.
+     - serious
+     - The ten cycles run twice from the same preset with the same fixed step, with and without the step, and the figures come from the difference.
+     - Not built yet: the loop bench (gincolt:spec:lock_correction, gincolt:spec:model_agreement).
+   * - R7
+     - Above N = 18.998 the loop follows the residue ramp, and the sign-sign LMS drives G to its end.
+     - serious
+     - The gain loop holds for slow residues and such channels are trained first at another fraction. S3 and S4 change the threshold and the training fraction.
+     - Not built yet: the logic-bench cold start at N = 18.999 on the fast corner's parameters (gincolt_ctrl).
+   * - R8
+     - With the wrong band and a railed control voltage 1 MHz short, the 128-cycle count differs by 0.07 and reports lock.
+     - serious
+     - Loss of lock also watches the phase, not the count alone. S5 replaces the sign-run test with a phase window.
+     - Not built yet: the logic-bench case with a VCO curve that cannot reach the target (gincolt_ctrl).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At N = 18.6 band search expects 64N = 1190 counts, but with the loop closed every divider cycle holds exactly P = 9 prescaler pulses whatever the modulus, so a locked loop counts 128 x 9 = 1152 and lock is never declared.
+     - serious
+     - The closed-loop target is 1152 at every N, and 64N applies only while S is held at 0. The logic bench counts prescaler pulses with the modulus in use.
+     - Not built yet (review_lock_count_target).
+   * - S2
+     - Three binary steps over eight bands test only seven bands, so one end band can never be chosen, and at ff or ss one range edge cannot lock.
+     - serious
+     - A fourth count of the unmeasured end band when the search ends beside it (1.6 us, inside the margin), and the lock-time model at N = 18.2 and 19.0 at every corner.
+     - Not built yet (review_band_search_end_bands).
+   * - S3
+     - At N = 18.998 the channel trains at F = 32768 (1.850 GHz), which lies outside the band chosen for 1.8998 GHz, so the gain trains on an unlocked loop.
+     - serious
+     - Held channels train at a nearby fraction in the same band, for example F = 63488 (1.8969 GHz, a residue period of 0.32 us), then move to the target F.
+     - Not built yet (review_training_fraction).
+   * - S4
+     - At N = 18.9945 (a residue period of 1.82 us) the loop high-passes the residue and the correlation with sign(acc - 32768) turns negative, so G runs to its end.
+     - serious
+     - The hold threshold rises from 328 to 1311 (a residue period of 0.5 us), with held channels trained as in S3.
+     - Not built yet (review_gain_hold_threshold).
+   * - S5
+     - At N = 18.993 with a gain the LMS cannot reach, the residue gives runs of about 71 equal sign decisions, so a locked loop reports loss of lock, and at 18.99 the sign-change rule blocks lock.
+     - serious
+     - Lock and loss of lock use a phase window (for example the fb to ref offset below 1 ns for 128 cycles) beside the count. The calibration-failure case runs at N = 18.99 and 18.993.
+     - Not built yet (review_phase_window_lock).
+   * - S6
+     - The fractional spur row would be computed on the schematic DTC, so a 4 ps routing bow (about -39.5 dBc) would pass unseen.
+     - serious
+     - The model command extracts the DTC layout in its own run and uses that netlist for the code-to-delay curve at each corner, and the spur row fails without it.
+     - Not built yet (review_spur_on_extracted_dtc).
