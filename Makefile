@@ -12,7 +12,7 @@ setup:
 
 -include mk/rtl.mk
 
-build: rtl
+build: rtl-cosim
 
 pytest: build
 	$(PYTHON) -m pytest -q tests
