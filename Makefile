@@ -37,8 +37,11 @@ sim: build
 clean:
 	rm -rf build
 
-build/cosim/divider_behavioural.vvp: benches/behavioural/divider_behavioural.sv
-	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $<
+# the loop with the behavioural divider: logic and divider share one Icarus run
+BEHAVIOURAL_SOURCES := benches/behavioural/divider_behavioural.sv benches/behavioural/loop_behavioural_cosim.sv
 
-build: build/cosim/divider_behavioural.vvp
+build/cosim/loop_behavioural_%.vvp: build/cosim/frac_%.args $(RTL_SOURCES) $(COSIM_SOURCES) $(BEHAVIOURAL_SOURCES)
+	$(IVERILOG) -g2012 -Wall -s loop_behavioural_cosim $$(sed 's/gincolt_frac_cosim\./loop_behavioural_cosim./g' $<) \
+	    -o $@ $(RTL_SOURCES) $(COSIM_SOURCES) $(BEHAVIOURAL_SOURCES)
+
+build: build/cosim/loop_behavioural_18p37.vvp

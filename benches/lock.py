@@ -68,8 +68,6 @@ def calibrate(setup, corner, directory):
         scale = target / measured
         fitted.update(bvco_f0=target * scale, bvco_v0=vctrl, bvco_kv=slope * scale,
                       bvco_k2=0.0, bvco_amp=amplitude)
-    if setup.divider == "behavioural":
-        fitted["divider_delay"] = 0.5 * (runs[0][2] + runs[1][2])
     return vctrl, slope, fitted
 
 

@@ -31,14 +31,18 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
 
-def logic_lines(vvp, vdd):
-    """The modulator and coder as RTL through d_cosim on Icarus."""
-    inputs = "ref rst_n"
-    digital_in = "clk_ref_d rst_n_d"
-    digital_out = " ".join(f"{name}_d" for name in LOGIC_OUTPUTS)
-    driven = " ".join(f"{name}_logic" for name in LOGIC_OUTPUTS)
+def logic_lines(vvp, vdd, behavioural_divider=False):
+    """The modulator and coder as RTL through d_cosim on Icarus.
+
+    With the behavioural divider its counter runs in the same Icarus run,
+    clocked by the sharpened tank edge on pout, and drives div_out."""
+    inputs = ["ref", "rst_n"] + (["pout"] if behavioural_divider else [])
+    outputs = LOGIC_OUTPUTS + (["div_out"] if behavioural_divider else [])
+    digital_in = " ".join(f"{name}_d" for name in inputs)
+    digital_out = " ".join(f"{name}_d" for name in outputs)
+    driven = " ".join(f"{name}_logic" for name in outputs)
     lines = [
-        f"alogic_in [{inputs}] [{digital_in}] logic_in",
+        f"alogic_in [{' '.join(inputs)}] [{digital_in}] logic_in",
         f".model logic_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
         f"alogic [{digital_in}] [{digital_out}] logic_rtl",
         f'.model logic_rtl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={LOGIC_DELAY}',
@@ -46,27 +50,23 @@ def logic_lines(vvp, vdd):
         f".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p)",
         "* output resistance of the logic's drivers",
     ]
-    lines += [f"rlogic_{name} {name}_logic {name} 500" for name in LOGIC_OUTPUTS]
+    lines += [f"rlogic_{name} {name}_logic {name} 500" for name in outputs]
     return lines
 
 
-def behavioural_divider(vvp, delay, vdd):
-    """Stand-in for the divider level: a counter in d_cosim clocked by the tank."""
+def behavioural_divider(vdd):
+    """Stand-in for the divider level: it only sharpens the tank edge onto pout.
+
+    Its counter runs in the logic's Icarus run (logic_lines), which drives div_out."""
     return "\n".join([
         ".subckt divider vdd vss in_p in_n s1 s0 div_out pout",
         f"bsharp sharp_drive vss v = {vdd / 2}*(1+tanh(40*v(in_p,in_n)))",
-        "rsharp sharp_drive sharp 1k",
-        "csharp sharp vss 4f",
-        "adiv_in [sharp s1 s0] [vco_d s1_d s0_d] divider_in",
-        f".model divider_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
-        "adiv [vco_d s1_d s0_d] [div_d] divider_rtl",
-        f'.model divider_rtl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={delay:.4e}',
-        "adiv_out [div_d] [div_drive] divider_out",
-        f".model divider_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p)",
-        "rdiv div_drive div_out 1k",
-        "rpout div_out pout 1k",
-        "cpin_p in_p vss 20f",
-        "cpin_n in_n vss 20f",
+        "rsharp sharp_drive pout 1k",
+        "csharp pout vss 4f",
+        "cin_p in_p vss 20f",
+        "cin_n in_n vss 20f",
+        "cs1 s1 vss 2f",
+        "cs0 s0 vss 2f",
         ".ends divider",
     ])
 
@@ -102,8 +102,8 @@ class LoopSetup:
         return self.root / "build" / "cosim" / f"frac_{channel_name(self.n_value)}.vvp"
 
     @property
-    def divider_vvp(self):
-        return self.root / "build" / "cosim" / "divider_behavioural.vvp"
+    def loop_behavioural_vvp(self):
+        return self.root / "build" / "cosim" / f"loop_behavioural_{channel_name(self.n_value)}.vvp"
 
     def _require(self, path):
         if not Path(path).exists():
@@ -119,8 +119,7 @@ class LoopSetup:
         else:
             lines.append(f".include {self.root}/spice/vco.sp")
         if self.divider == "behavioural":
-            delay = self.behavioural.get("divider_delay", 300e-12)
-            lines.append(behavioural_divider(self._require(self.divider_vvp), delay, self.vdd))
+            lines.append(behavioural_divider(self.vdd))
         else:
             lines.append(f".include {self.root}/spice/divider.sp")
         return lines
@@ -179,7 +178,10 @@ class LoopSetup:
             f"xdut {ports} gincolt_analog",
             "clo_p lo_p 0 150f", "clo_n lo_n 0 150f",
         ]
-        lines += logic_lines(self._require(self.logic_vvp), vdd)
+        if self.divider == "behavioural":
+            lines += logic_lines(self._require(self.loop_behavioural_vvp), vdd, behavioural_divider=True)
+        else:
+            lines += logic_lines(self._require(self.logic_vvp), vdd)
         lines += [
             f".ic v(vctrl)={vctrl:.5f} v(tank_p)={vdd + 0.2} v(tank_n)={vdd - 0.2}",
             ".save " + " ".join(SAVED),
