@@ -29,13 +29,7 @@ def oscillator_run(setup, corner, directory, vctrl, name):
     start = setup.oscillator_settle
     frequency = measure.frequency(t, tank, 0.0, start=start)
     amplitude = measure.amplitude(t, wave["v(tank_p)"], start=start)
-    rising = measure.crossings(t, tank, 0.0, "rise")
-    divider = measure.crossings(t, wave["v(div_out)"], setup.vdd / 2, "rise")
-    divider = divider[divider > start]
-    if divider.size == 0:
-        raise spice.SimulationError(f"{name}: the divider gave no edge")
-    before = rising[np.searchsorted(rising, divider) - 1]
-    return frequency, amplitude, float(np.median(divider - before))
+    return frequency, amplitude
 
 
 def calibrate(setup, corner, directory):

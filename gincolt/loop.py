@@ -151,7 +151,7 @@ class LoopSetup:
             f".ic v(tank_p)={vdd + 0.2} v(tank_n)={vdd - 0.2}",
             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
             f"tran {STEP} {self.oscillator_stop} 0 {STEP}",
-            "wrdata preset.txt v(tank_p) v(tank_n) v(div_out)",
+            "wrdata preset.txt v(tank_p) v(tank_n)",
             ".endc", ".end", "",
         ]
         return "\n".join(lines)
