@@ -82,7 +82,7 @@ def figures(wave, setup, first_reference):
     ref = measure.crossings(t, wave["v(ref)"], half, "rise")
     fb = measure.crossings(t, wave["v(fb)"], half, "rise")
     ref = ref[ref > first_reference + 0.5 / setup.fref]
-    _, offsets = measure.edge_offsets(ref, fb, 1 / setup.fref)
+    paired, offsets = measure.edge_offsets(ref, fb, 1 / setup.fref)
     if offsets.size < 0.9 * ref.size:
         raise spice.SimulationError(f"{ref.size - offsets.size} reference edges have no feedback edge")
     settle = measure.settle_error(offsets, SETTLE_WINDOW)
@@ -104,7 +104,7 @@ def figures(wave, setup, first_reference):
         "final_offset_ps": float(np.mean(offsets[-SETTLE_WINDOW:])) * 1e12,
         "initial_offset_ps": float(offsets[0]) * 1e12,
         "divider_cycles": float(counts.size),
-    }, offsets, ref
+    }, offsets, paired
 
 
 def main():
@@ -133,9 +133,12 @@ def main():
                            first_reference + 1 / setup.fref + CLOSED_TIME)
     spice.run(deck, "lock", directory)
     wave = spice.read_wrdata(directory / "loop.txt")
-    results, offsets, ref = figures(wave, setup, first_reference)
-    np.savetxt(directory / "offsets.csv", np.column_stack([ref[:offsets.size], offsets]),
+    results, offsets, paired = figures(wave, setup, first_reference)
+    np.savetxt(directory / "offsets.csv", np.column_stack([paired, offsets]),
                delimiter=",", header="t_ref_s,fb_minus_ref_s", comments="")
+    decimated = slice(None, None, 50)
+    np.savetxt(directory / "vctrl.csv", np.column_stack([wave["time"][decimated], wave["v(vctrl)"][decimated]]),
+               delimiter=",", header="t_s,vctrl_v", comments="")
 
     print(f"note: preset {vctrl:.4f} V, oscillator gain {slope / 1e6:.1f} MHz/V")
     spice.print_figures(results)
