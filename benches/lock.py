@@ -147,6 +147,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasurementError) as error:
+    except (spice.SimulationError, measure.MeasurementError, FileNotFoundError) as error:
         print(f"lock: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,3 +1,4 @@
+import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -110,6 +111,13 @@ class LoopSetup:
             raise FileNotFoundError(f"{path} is missing: run make build first")
         return path
 
+    def _local_copy(self, path):
+        # ngspice lowers the case of sim_args, so the run folder holds the
+        # logic under a bare lower-case name
+        local = Path(self.corner.directory) / Path(path).name.lower()
+        shutil.copyfile(self._require(path), local)
+        return local.name
+
     def _levels(self):
         lines = []
         if self.vco == "behavioural":
@@ -179,9 +187,9 @@ class LoopSetup:
             "clo_p lo_p 0 150f", "clo_n lo_n 0 150f",
         ]
         if self.divider == "behavioural":
-            lines += logic_lines(self._require(self.loop_behavioural_vvp), vdd, behavioural_divider=True)
+            lines += logic_lines(self._local_copy(self.loop_behavioural_vvp), vdd, behavioural_divider=True)
         else:
-            lines += logic_lines(self._require(self.logic_vvp), vdd)
+            lines += logic_lines(self._local_copy(self.logic_vvp), vdd)
         lines += [
             f".ic v(vctrl)={vctrl:.5f} v(tank_p)={vdd + 0.2} v(tank_n)={vdd - 0.2}",
             ".save " + " ".join(SAVED),
