@@ -1,0 +1,91 @@
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+import lock
+from gincolt.measure import MeasurementError
+
+VDD = 1.8
+FREF = 100e6
+PERIOD = 1 / FREF
+SETUP = SimpleNamespace(vdd=VDD, fref=FREF)
+
+
+def square(t, rising, high_time):
+    level = np.zeros_like(t)
+    for edge in rising:
+        level += np.clip((t - edge) / 20e-12 + 0.5, 0, 1) - np.clip((t - edge - high_time) / 20e-12 + 0.5, 0, 1)
+    return VDD * level
+
+
+def synthetic_lock(offset_of, moduli, supply_current=-20e-3, first_reference=40e-9, wrong_count_at=None):
+    """A locked loop's waveforms with known edge offsets, moduli and supply current."""
+    cycles = len(moduli)
+    t = np.linspace(0, first_reference + (cycles + 1) * PERIOD, 400001)
+    ref_edges = first_reference + PERIOD * np.arange(cycles + 1)
+    fb_edges = ref_edges + np.array([offset_of(k) for k in range(cycles + 1)])
+
+    vco_period = PERIOD / 18.37
+    counts = list(moduli)
+    if wrong_count_at is not None:
+        counts[wrong_count_at] += 1
+    divider_edges = fb_edges[0] - 300e-12 + vco_period * np.concatenate([[0], np.cumsum(counts)])
+    vco_edges = np.arange(-400, int(sum(counts)) + 400) * vco_period + divider_edges[0] - 100e-12
+    phase = np.interp(t, vco_edges, np.arange(vco_edges.size))
+    tank = 0.5 * np.sin(2 * np.pi * phase)
+
+    swallow = np.zeros_like(t)
+    for k, modulus in enumerate(moduli):
+        if modulus == 19:
+            swallow[(t >= divider_edges[k] - 3e-9) & (t < divider_edges[k] + 2e-9)] = VDD
+    return {
+        "time": t,
+        "v(ref)": square(t, ref_edges, 5e-9),
+        "v(fb)": square(t, fb_edges, 4e-9),
+        "v(div_out)": square(t, divider_edges, 4e-9),
+        "v(tank_p)": VDD + 0.5 * tank,
+        "v(tank_n)": VDD - 0.5 * tank,
+        "v(s1)": np.zeros_like(t),
+        "v(s0)": swallow,
+        "i(vsupply)": np.full_like(t, supply_current),
+    }
+
+
+MODULI = [18, 18, 19, 18, 19, 18, 18, 19] * 8
+
+
+def test_a_settled_loop_reads_its_offset_power_and_counts():
+    wave = synthetic_lock(lambda k: 50e-12 * np.exp(-k / 3.0) + 12e-12, MODULI)
+    results, offsets, paired = lock.figures(wave, SETUP, 40e-9)
+    assert results["settle_error_ps"] < 0.01
+    assert results["final_offset_ps"] == pytest.approx(12.0, abs=0.01)
+    assert results["initial_offset_ps"] == pytest.approx(50 * np.exp(-1 / 3.0) + 12, abs=0.01)
+    assert results["count_errors"] == 0
+    assert results["power_mw"] == pytest.approx(36.0, rel=1e-6)
+    assert paired.size == offsets.size
+
+
+def test_a_late_and_an_early_feedback_keep_their_signs():
+    late = lock.figures(synthetic_lock(lambda k: 20e-12, MODULI), SETUP, 40e-9)[0]
+    early = lock.figures(synthetic_lock(lambda k: -20e-12, MODULI), SETUP, 40e-9)[0]
+    assert late["final_offset_ps"] == pytest.approx(20.0, abs=0.01)
+    assert early["final_offset_ps"] == pytest.approx(-20.0, abs=0.01)
+
+
+def test_a_ringing_tail_is_read_as_unsettled():
+    wave = synthetic_lock(lambda k: 8e-12 * np.cos(k * 0.7), MODULI)
+    # a ring of 8 ps about a mean that a part period moves reads between 8 and 16 ps
+    assert 7.9 < lock.figures(wave, SETUP, 40e-9)[0]["settle_error_ps"] < 16.0
+
+
+def test_a_divider_cycle_off_its_modulus_is_counted():
+    wave = synthetic_lock(lambda k: 0.0, MODULI, wrong_count_at=20)
+    assert lock.figures(wave, SETUP, 40e-9)[0]["count_errors"] >= 1
+
+
+def test_a_missing_feedback_fails():
+    wave = synthetic_lock(lambda k: 0.0, MODULI)
+    wave["v(fb)"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasurementError):
+        lock.figures(wave, SETUP, 40e-9)
