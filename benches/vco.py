@@ -1,0 +1,274 @@
+import sys
+from pathlib import Path
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import re
+
+import numpy as np
+
+from gincolt import measure
+from gincolt.spice import SimulationError, corner_from_environment, print_figures, read_measures, read_wrdata, run
+from vco_measure import (amplitude_law, core_conductance, crossing_voltage, half_circuit_resistance, slopes,
+                         startup_factor, startup_gain)
+
+ROOT = Path(__file__).resolve().parents[1]
+
+BANDS = range(8)
+VCTRL = [round(0.4 + 0.1 * k, 2) for k in range(10)]
+# one fixed step for every run: 1/50 of a 1.86 GHz period, the centre of the output range
+STEP = 1 / (50 * 1.86e9)
+SETTLE = 14e-9
+WINDOW = 12e-9
+N = 0.5
+C_RATIO = 1.0
+AMPLITUDE_BAND = 4
+AMPLITUDE_CURRENTS = [100e-6, 80e-6, 60e-6]
+STARTUP_POINTS = [(0, 0.4), (0, 1.3), (7, 0.4), (7, 1.3)]
+FACTOR_POINT = (4, 0.8)
+TARGET_GHZ = 1.837
+PREFIX = "xvco.xcore."
+DEVICE = ".msky130_fd_pr__nfet_01v8"
+
+
+def bits(band):
+    return [(band >> k) & 1 for k in (2, 1, 0)]
+
+
+def testbench(corner, title, body, control):
+    vdd = corner.vdd
+    return f"""* {title}
+{corner.includes}.include {ROOT / 'spice' / 'vco.sp'}
+.options method=trap
+
+* supplies; ib_vco and ib_buf come from bench sources until the bias block is in
+vdd vdd 0 {vdd}
+vdd_bias vdd_bias 0 {vdd}
+iib_vco vdd_bias ib_vco 100u
+iib_buf vdd_bias ib_buf 50u
+ven en 0 {vdd}
+vvctrl vctrl 0 0.8
+vband2 band2 0 0
+vband1 band1 0 0
+vband0 band0 0 0
+
+xvco vdd 0 vctrl band2 band1 band0 ib_vco ib_buf en tank_p tank_n lo_p lo_n vco
+* divider input estimated at 20 fF a side until its own block is in
+c_divider_p tank_p 0 20f
+c_divider_n tank_n 0 20f
+c_lo_p lo_p 0 150f
+c_lo_n lo_n 0 150f
+{body}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{control}
+.endc
+.end
+"""
+
+
+def select(band, vctrl, vdd, current=None, conventional=False):
+    lines = [f"alter vband{2 - k} dc = {vdd * bit}" for k, bit in enumerate(bits(band))]
+    lines.append(f"alter vvctrl dc = {vctrl}")
+    if current is not None:
+        lines.append(f"alter iib_vco dc = {current}")
+        if conventional:
+            lines.append(f"alter iib_conv_vco dc = {current}")
+    return lines
+
+
+def tuning_run(corner):
+    vdd = corner.vdd
+    kick = f".ic v(tank_p)={vdd + 0.1} v(tank_n)={vdd - 0.1}"
+    control = []
+    points = [(band, vctrl, 100e-6) for band in BANDS for vctrl in VCTRL]
+    points += [(AMPLITUDE_BAND, 0.8, current) for current in AMPLITUDE_CURRENTS[1:]]
+    names = []
+    for index, (band, vctrl, current) in enumerate(points):
+        name = f"tune_{index:03d}.txt"
+        names.append(name)
+        control += select(band, vctrl, vdd, current)
+        control += [f"tran {STEP:.6g} {SETTLE + WINDOW:.6g} {SETTLE:.6g} {STEP:.6g}",
+                    f"wrdata {name} v(tank_p) v(tank_n) i(vdd) v({PREFIX}tail)",
+                    "destroy all"]
+    run(testbench(corner, "vco tuning curves", kick, "\n".join(control)), "tuning", corner.directory)
+    results = []
+    for (band, vctrl, current), name in zip(points, names):
+        data = read_wrdata(corner.directory / name)
+        t = data["time"]
+        diff = data["v(tank_p)"] - data["v(tank_n)"]
+        results.append(dict(
+            band=band, vctrl=vctrl, current=current,
+            f=measure.frequency(t, diff, 0.0),
+            amplitude=measure.amplitude(t, data["v(tank_p)"]),
+            power=measure.average_power(t, data["i(vdd)"], vdd, t[0], t[-1]),
+            tail_min=float(data[f"v({PREFIX}tail)"].min()),
+        ))
+    return results
+
+
+def op_values(prefix, log, index):
+    values = read_measures(log)
+    out = {}
+    for key in ("gm1", "gm3", "id1", "vdsat0", "zon_re", "zon_im", "zoff_re", "zoff_im"):
+        name = f"{prefix}{key}_{index}"
+        if name not in values:
+            raise SimulationError(f"small-signal run gave no {name}")
+        out[key] = values[name]
+    return out
+
+
+def conventional_core(netlist):
+    text = Path(netlist).read_text()
+    match = re.search(r"^\.subckt vco_core .*?^\.ends vco_core", text, re.M | re.S | re.I)
+    if not match:
+        raise SimulationError("no vco_core in the netlist")
+    core = match.group(0)
+    core = core.replace(".subckt vco_core vdd", ".subckt vco_core_conv boost_gate vdd", 1)
+    core = core.replace(".ends vco_core", ".ends vco_core_conv")
+    # the boosting pair keeps its bias but its gates go to ac ground: the plain GS-Colpitts of eq. (2)
+    core, count = re.subn(r"^(xm[34] \S+ )tank_[np] ", r"\1boost_gate ", core, flags=re.M)
+    if count != 2:
+        raise SimulationError("boosting pair not found in vco_core")
+    vco = (ROOT / "spice" / "vco.sp").read_text()
+    vco = vco.replace(".subckt vco ", ".subckt vco_conv boost_gate ", 1).replace(".ends vco", ".ends vco_conv")
+    vco = vco.replace(" vco_core\n", " vco_core_conv\n").replace("xcore vdd", "xcore boost_gate vdd")
+    return core + "\n" + vco
+
+
+def small_signal_run(corner, tuning):
+    vdd = corner.vdd
+    frequency = {(r["band"], round(r["vctrl"], 3), r["current"]): r["f"] for r in tuning}
+    points = [(band, vctrl, 100e-6) for band, vctrl in STARTUP_POINTS]
+    points.append((FACTOR_POINT[0], FACTOR_POINT[1], 100e-6))
+    points += [(AMPLITUDE_BAND, 0.8, current) for current in AMPLITUDE_CURRENTS]
+    body = f"""iac tank_n tank_p dc 0 ac 1
+{conventional_core(corner.netlist)}
+vboost boost_gate 0 {vdd}
+iib_conv_vco vdd_bias conv_ib_vco 100u
+iib_conv_buf vdd_bias conv_ib_buf 50u
+xconv boost_gate vdd 0 vctrl band2 band1 band0 conv_ib_vco conv_ib_buf en conv_p conv_n conv_lo_p conv_lo_n vco_conv
+c_conv_divider_p conv_p 0 20f
+c_conv_divider_n conv_n 0 20f
+c_conv_lo_p conv_lo_p 0 150f
+c_conv_lo_n conv_lo_n 0 150f
+iac_conv conv_n conv_p dc 0 ac 1
+"""
+    control = []
+    for index, (band, vctrl, current) in enumerate(points):
+        f = frequency[(band, round(vctrl, 3), current)]
+        control += select(band, vctrl, vdd, current, conventional=True)
+        for prefix, node_p, node_n, core in (("b", "tank_p", "tank_n", "xvco.xcore."), ("c", "conv_p", "conv_n", "xconv.xcore.")):
+            control += [
+                "alter ven dc = 0", f"ac lin 1 {f:.6g} {f:.6g}",
+                f"let zoff = v({node_p}) - v({node_n})",
+                "let zoffr = real(zoff)", f"echo {prefix}zoff_re_{index} = $&zoffr",
+                "let zoffi = imag(zoff)", f"echo {prefix}zoff_im_{index} = $&zoffi",
+                "destroy all",
+                f"alter ven dc = {vdd}", "op",
+                f"let gm1 = @m.{core}xm1{DEVICE}[gm]", f"echo {prefix}gm1_{index} = $&gm1",
+                f"let gm3 = @m.{core}xm3{DEVICE}[gm]", f"echo {prefix}gm3_{index} = $&gm3",
+                f"let id1 = @m.{core}xm1{DEVICE}[id]", f"echo {prefix}id1_{index} = $&id1",
+                f"let vdsat0 = @m.{core}xm0{DEVICE}[vdsat]", f"echo {prefix}vdsat0_{index} = $&vdsat0",
+                "destroy all",
+                f"ac lin 1 {f:.6g} {f:.6g}",
+                f"let zon = v({node_p}) - v({node_n})",
+                "let zonr = real(zon)", f"echo {prefix}zon_re_{index} = $&zonr",
+                "let zoni = imag(zon)", f"echo {prefix}zon_im_{index} = $&zoni",
+                "destroy all",
+            ]
+    log = run(testbench(corner, "vco small-signal tank and core", body, "\n".join(control)), "smallsignal", corner.directory)
+    results = []
+    for index, point in enumerate(points):
+        boosted = op_values("b", log, index)
+        plain = op_values("c", log, index)
+        results.append((point, boosted, plain))
+    return results
+
+
+def impedance(values, state):
+    return complex(values[f"z{state}_re"], values[f"z{state}_im"])
+
+
+def main():
+    corner = corner_from_environment()
+    tuning = tuning_run(corner)
+    curves = [r for r in tuning if r["current"] == 100e-6 and r["vctrl"] in VCTRL and r["band"] in BANDS]
+    curves = [r for r in curves if (r["band"], r["vctrl"]) in {(b, v) for b in BANDS for v in VCTRL}]
+    rows = {}
+    for r in curves:
+        rows.setdefault(r["band"], []).append(r)
+
+    with open(corner.directory / "tuning.csv", "w") as handle:
+        handle.write("band,vctrl_v,f_ghz\n")
+        for band in BANDS:
+            for r in rows[band]:
+                handle.write(f"{band},{r['vctrl']:.3f},{r['f'] / 1e9:.6f}\n")
+
+    bands, gains, presets = [], [], {}
+    for band in BANDS:
+        v = np.array([r["vctrl"] for r in rows[band]])
+        f = np.array([r["f"] for r in rows[band]]) / 1e9
+        bands.append((f.min(), f.max()))
+        gains.extend(slopes(v, f) * 1e3)
+        presets[band] = crossing_voltage(v, f, TARGET_GHZ)
+
+    small = small_signal_run(corner, tuning)
+
+    # start-up: bound of the loop gain with every load on the tank, and the ac loop gain beside it
+    bound, measured = [], []
+    for (band, vctrl, current), boosted, _ in small[:len(STARTUP_POINTS)]:
+        rp = half_circuit_resistance(impedance(boosted, "off"))
+        bound.append(startup_gain(N, boosted["gm1"], boosted["gm3"], C_RATIO, rp))
+        g_core = core_conductance(impedance(boosted, "on"), impedance(boosted, "off"))
+        measured.append(-2 * g_core * rp)
+
+    # eq. (1): differential conductance of the core over the single-ended one of the plain GS-Colpitts
+    _, boosted, plain = small[len(STARTUP_POINTS)]
+    g_boosted = core_conductance(impedance(boosted, "on"), impedance(boosted, "off"))
+    g_plain = core_conductance(impedance(plain, "on"), impedance(plain, "off"))
+    factor_measured = g_boosted / (2 * g_plain)
+    factor_formula = startup_factor(boosted["gm1"], boosted["gm3"], C_RATIO)
+
+    # eq. (7) at the highest current that keeps the tail saturated through the cycle
+    amplitude_error = None
+    for (band, vctrl, current), boosted, _ in small[len(STARTUP_POINTS) + 1:]:
+        r = next(x for x in tuning if x["band"] == band and x["vctrl"] == vctrl and x["current"] == current)
+        if r["tail_min"] < boosted["vdsat0"]:
+            continue
+        rp = half_circuit_resistance(impedance(boosted, "off"))
+        expected = amplitude_law(N, boosted["id1"], rp)
+        amplitude_error = measure.error_pct(r["amplitude"], expected)
+        print(f"# amplitude law at ib_vco {current * 1e6:.0f} uA: {r['amplitude']:.3f} V against {expected:.3f} V, Rp {rp:.1f} Ohm")
+        break
+    if amplitude_error is None:
+        raise SimulationError("no amplitude point in the current-limited region")
+
+    power = [r["power"] for r in curves if r["band"] == AMPLITUDE_BAND and r["vctrl"] == 0.8][0]
+    for band in BANDS:
+        preset = presets[band]
+        print(f"# band {band}: {bands[band][0]:.4f} to {bands[band][1]:.4f} GHz, vctrl at {TARGET_GHZ} GHz: "
+              + ("none" if preset is None else f"{preset:.3f} V"))
+    print(f"# startup factor measured {factor_measured:.3f}, formula {factor_formula:.3f}")
+
+    print_figures({
+        "f_low_ghz": min(lo for lo, _ in bands),
+        "f_high_ghz": max(hi for _, hi in bands),
+        "overlap_pct": measure.band_overlap_pct(bands),
+        "amplitude_law_error_pct": amplitude_error,
+        "startup_factor_error_pct": measure.error_pct(factor_measured, factor_formula),
+        "startup_gain": min(bound),
+        "startup_gain_ac": min(measured),
+        "kvco_min_mhz_per_v": min(gains),
+        "kvco_max_mhz_per_v": max(gains),
+        "power_mw": power * 1e3,
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasurementError) as error:
+        print(f"vco bench: {error}", file=sys.stderr)
+        sys.exit(1)
