@@ -1,0 +1,184 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import numpy as np
+
+from gincolt import measure, spice
+from gincolt.measure import MeasurementError
+from gincolt.spice import SimulationError
+import divider_measure
+
+ROOT = Path(__file__).resolve().parents[1]
+
+FREQUENCIES = (1.82e9, 1.90e9, 2.20e9)
+AMPLITUDE = 0.5
+SOURCE_OHMS = 150
+STEPS_PER_CYCLE = 50
+BASE = 18
+
+# every transition of s appears once in the cycle, each frequency starts elsewhere in it
+PATTERN = (0, 1, 2, 0, 2, 1, 0, 0, 1, 1, 2, 2)
+START = {1.82e9: 0, 1.90e9: 1, 2.20e9: 2}
+
+# s changes this long before the divider edge that starts its period,
+# from the logic's earliest change to the end of its 6 ns of set-up
+LEADS = (8.0e-9, 7.0e-9, 6.1e-9)
+S_EDGE = 100e-12
+S_OHMS = 1000
+
+DTC_LOAD = "15f"
+COUNTER_LOAD = "5f"
+FIRST_WINDOW = 32e-9
+
+
+def schedule(frequency):
+    start = START[frequency]
+    rotated = PATTERN[start:] + PATTERN[:start]
+    return list(rotated) + [rotated[0]]
+
+
+def bits(count):
+    return (1 if count == 2 else 0, 1 if count == 1 else 0)
+
+
+def predicted_edges(first_edge, frequency, counts):
+    cycles = np.concatenate([[0], np.cumsum([BASE + count for count in counts])])
+    return first_edge + cycles / frequency
+
+
+def s_sources(index, counts, edges, vdd):
+    """pwl lines for s1 and s0, each change centred LEADS before its edge"""
+    lines = []
+    for bit, name in enumerate(("s1", "s0")):
+        level = bits(counts[0])[bit]
+        points = [(0.0, level)]
+        for period in range(1, len(counts)):
+            new = bits(counts[period])[bit]
+            if new == level:
+                continue
+            centre = edges[period] - LEADS[period % len(LEADS)]
+            points += [(centre - S_EDGE / 2, level), (centre + S_EDGE / 2, new)]
+            level = new
+        pwl = " ".join(f"{time:.6e} {value * vdd:g}" for time, value in points)
+        lines.append(f"v{name}_{index} {name}_drive{index} 0 pwl({pwl})")
+        lines.append(f"r{name}_{index} {name}_drive{index} {name}_{index} {S_OHMS}")
+    return lines
+
+
+def deck(corner, plans, stop, name):
+    vdd = corner.vdd
+    lines = [f"* divider bench {name} at {corner.name}", corner.includes.rstrip(),
+             f".include {ROOT / 'spice' / 'divider.sp'}", ""]
+    vectors = []
+    for index, (frequency, counts, edges) in enumerate(plans):
+        lines += [
+            f"vdd{index} vdd{index} 0 {vdd}",
+            f"vp{index} src_p{index} 0 sin({vdd} {AMPLITUDE} {frequency:g})",
+            f"vn{index} src_n{index} 0 sin({vdd} {-AMPLITUDE} {frequency:g})",
+            f"rp{index} src_p{index} in_p{index} {SOURCE_OHMS}",
+            f"rn{index} src_n{index} in_n{index} {SOURCE_OHMS}",
+        ]
+        lines += s_sources(index, counts, edges, vdd)
+        lines += [
+            f"xdiv{index} vdd{index} 0 in_p{index} in_n{index} s1_{index} s0_{index} "
+            f"div{index} pout{index} divider",
+            f"cdtc{index} div{index} 0 {DTC_LOAD}",
+            f"ccount{index} pout{index} 0 {COUNTER_LOAD}",
+            "",
+        ]
+        vectors += [f"v(src_p{index})", f"v(in_p{index})", f"v(src_n{index})", f"v(in_n{index})",
+                    f"v(xdiv{index}.ck)", f"v(pout{index})", f"v(div{index})",
+                    f"v(xdiv{index}.xcounters.count5_n)", f"i(vdd{index})"]
+    step = 1.0 / (STEPS_PER_CYCLE * max(FREQUENCIES))
+    lines += [
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+        f"wrdata {name}.txt " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(corner, plans, stop, name):
+    spice.run(deck(corner, plans, stop, name), name, corner.directory)
+    return spice.read_wrdata(corner.directory / f"{name}.txt")
+
+
+def main():
+    corner = spice.corner_from_environment()
+    vdd = corner.vdd
+
+    # first pass, s held at its first value, finds the second divider edge, since
+    # the period that ends at the first one is cut short by the start
+    held = [(frequency, schedule(frequency)[:1], [0.0]) for frequency in FREQUENCIES]
+    first = simulate(corner, held, FIRST_WINDOW, "divider_first")
+    plans = []
+    for index, frequency in enumerate(FREQUENCIES):
+        edges = measure.crossings(first["time"], first[f"v(div{index})"], vdd / 2)
+        if edges.size < 2:
+            raise MeasurementError(f"{edges.size} divider edges at {frequency / 1e9:.2f} GHz, two needed")
+        counts = schedule(frequency)
+        plans.append((frequency, counts, predicted_edges(edges[1], frequency, counts)))
+    stop = max(edges[-1] for _, _, edges in plans) + 1e-9
+
+    wave = simulate(corner, plans, stop, "divider")
+    time = wave["time"]
+    errors = 0
+    spreads, leads = [], []
+    for index, (frequency, counts, edges) in enumerate(plans):
+        inputs = measure.crossings(time, wave[f"v(in_p{index})"], vdd)
+        clocks = measure.crossings(time, wave[f"v(xdiv{index}.ck)"], vdd / 2)
+        prescaled = measure.crossings(time, wave[f"v(pout{index})"], vdd / 2)
+        divided = measure.crossings(time, wave[f"v(div{index})"], vdd / 2)
+        divided = divided[(divided > edges[0] - 0.5 / frequency) & (divided < edges[-1] + 0.5 / frequency)]
+        if divided.size == 0 or abs(divided[0] - edges[0]) > 0.25 / frequency:
+            raise MeasurementError(f"first divider edge at {frequency / 1e9:.2f} GHz moved between passes")
+        taken = measure.crossings(time, wave[f"v(xdiv{index}.xcounters.count5_n)"], vdd / 2)
+        moduli = np.array([BASE + count for count in counts])
+        found = measure.cycle_counts(divided, inputs)
+        wrong = divider_measure.modulus_errors(found, moduli)
+        errors += wrong
+        delays = divider_measure.latency([inputs, clocks, prescaled, divided])
+        if delays.size < 3:
+            raise MeasurementError(f"{delays.size} delays at {frequency / 1e9:.2f} GHz")
+        # the first edge ends a period cut short by the start
+        spreads.append(np.ptp(delays[1:]))
+        leads.append(divider_measure.latency([taken, divided]))
+        print(f"# {frequency / 1e9:.2f} GHz counts {' '.join(str(n) for n in found)}, "
+              f"delay {delays.mean() * 1e12:.1f} ps", file=sys.stderr)
+        if frequency == 1.90e9:
+            delay = delays.mean()
+            power = measure.average_power(time, wave[f"i(vdd{index})"], vdd, divided[0], divided[-1])
+            capacitance = []
+            for side in ("p", "n"):
+                current = (wave[f"v(src_{side}{index})"] - wave[f"v(in_{side}{index})"]) / SOURCE_OHMS
+                capacitance.append(divider_measure.input_capacitance(
+                    time, wave[f"v(in_{side}{index})"], current, frequency, divided[0], divided[-1]))
+    leads = np.concatenate(leads)
+
+    spice.print_figures({
+        "count_errors": errors,
+        "delay_ps": delay * 1e12,
+        "delay_spread_ps": max(spreads) * 1e12,
+        "take_lead_min_ns": leads.min() * 1e9,
+        "take_lead_max_ns": leads.max() * 1e9,
+        "power_mw": power * 1e3,
+        "input_cap_ff": max(capacitance) * 1e15,
+        "input_cap_mismatch_ff": abs(capacitance[0] - capacitance[1]) * 1e15,
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasurementError) as error:
+        print(f"divider bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,71 @@
+import numpy as np
+
+from gincolt.measure import MeasurementError
+
+
+def latency(chain):
+    """Delay from the first stage's edge to every edge of the last stage.
+
+    chain lists the edge times of each stage along a path, first stage first.
+    Each output edge is traced back through the latest edge of every earlier
+    stage, so every hop must be shorter than that stage's period."""
+    if len(chain) < 2:
+        raise MeasurementError("a chain needs two or more stages")
+    stages = [np.asarray(edges, dtype=float) for edges in chain]
+    if any(edges.ndim != 1 or edges.size == 0 for edges in stages):
+        raise MeasurementError("every stage needs edges")
+    if any(np.any(np.diff(edges) <= 0) for edges in stages):
+        raise MeasurementError("edge times must increase")
+    delays = []
+    for edge in stages[-1]:
+        time = edge
+        for earlier in reversed(stages[:-1]):
+            index = np.searchsorted(earlier, time, side="right") - 1
+            if index < 0:
+                break
+            time = earlier[index]
+        else:
+            delays.append(edge - time)
+    if not delays:
+        raise MeasurementError("no output edge has a cause in every stage")
+    return np.asarray(delays)
+
+
+def phasor(t, v, frequency, start, stop):
+    """Complex amplitude of v at frequency, over the whole periods in [start, stop]."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or not np.all(np.isfinite(v)):
+        raise MeasurementError("time and value must be equal finite arrays")
+    if frequency <= 0:
+        raise MeasurementError("frequency must be positive")
+    periods = np.floor((stop - start) * frequency)
+    if periods < 1 or start < t[0] or stop > t[-1]:
+        raise MeasurementError("window must hold a whole period inside the waveform")
+    end = start + periods / frequency
+    grid = np.linspace(start, end, int(periods) * 64 + 1)
+    sample = np.interp(grid, t, v)
+    turn = np.exp(-2j * np.pi * frequency * grid)
+    return 2.0 * np.trapezoid(sample * turn, grid) / (end - start)
+
+
+def input_capacitance(t, v, current, frequency, start, stop):
+    """Capacitance of a node from its voltage and the current flowing into it."""
+    voltage = phasor(t, v, frequency, start, stop)
+    if abs(voltage) == 0:
+        raise MeasurementError("no drive at the frequency")
+    admittance = phasor(t, current, frequency, start, stop) / voltage
+    return float(admittance.imag / (2 * np.pi * frequency))
+
+
+def modulus_errors(counts, moduli):
+    """Divider periods whose count differs from the modulus, missing ones included."""
+    counts = np.asarray(counts)
+    moduli = np.asarray(moduli)
+    if moduli.ndim != 1 or moduli.size == 0:
+        raise MeasurementError("no moduli to compare")
+    if counts.ndim != 1:
+        raise MeasurementError("counts must be one-dimensional")
+    common = min(counts.size, moduli.size)
+    wrong = int(np.count_nonzero(counts[:common] != moduli[:common]))
+    return wrong + abs(counts.size - moduli.size)
