@@ -1,0 +1,96 @@
+import numpy as np
+
+from gincolt.measure import MeasurementError, crossings
+
+
+def sample(t, v, times):
+    """v at each of times, linearly interpolated; every time must lie inside the waveform."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    times = np.atleast_1d(np.asarray(times, dtype=float))
+    if t.size < 2 or t.shape != v.shape:
+        raise MeasurementError("time and value must be equal arrays of two or more samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) < 0):
+        raise MeasurementError("waveform is not finite or its time does not increase")
+    if times.size == 0 or times.min() < t[0] or times.max() > t[-1]:
+        raise MeasurementError("a sample time lies outside the waveform")
+    return np.interp(times, t, v)
+
+
+def charge_per_cycle(t, vctrl, vint, c2, c1, times):
+    """Mean net charge a cycle into the filter, from its stored charge C2*vctrl + C1*vint at times one period apart."""
+    times = np.asarray(times, dtype=float)
+    if times.size < 3:
+        raise MeasurementError("three or more sample times needed")
+    if c1 <= 0 or c2 <= 0:
+        raise MeasurementError("capacitances must be positive")
+    charge = c2 * sample(t, vctrl, times) + c1 * sample(t, vint, times)
+    return float(np.polyfit(np.arange(times.size), charge, 1)[0])
+
+
+def zero_charge_offset(offsets, charges):
+    """The edge offset (fb minus ref) at which the net charge a cycle is zero, from a straight-line fit.
+
+    A later fb edge must give more up charge, so a fit that falls with the offset is an error."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.shape != charges.shape or offsets.size < 2 or np.ptp(offsets) == 0:
+        raise MeasurementError("two or more distinct offsets with one charge each needed")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasurementError("offsets and charges must be finite")
+    slope, intercept = np.polyfit(offsets, charges, 1)
+    if slope <= 0:
+        raise MeasurementError(f"net charge does not rise with the fb delay (slope {slope:.3g})")
+    zero = -intercept / slope
+    if not offsets.min() - np.ptp(offsets) <= zero <= offsets.max() + np.ptp(offsets):
+        raise MeasurementError(f"zero-charge offset {zero:.3g} lies far outside the offsets run")
+    return float(zero)
+
+
+def tone_amplitude(t, v, frequency, start, cycles):
+    """Peak amplitude of the component of v at frequency over an integer number of its cycles from start.
+
+    A straight line through the window is taken out first, so that a slow drift does not leak in."""
+    if frequency <= 0 or cycles < 1 or int(cycles) != cycles:
+        raise MeasurementError("a positive frequency and a whole number of cycles needed")
+    period = 1.0 / frequency
+    grid = start + np.arange(int(cycles) * 256) * (period / 256)
+    values = sample(t, v, np.append(grid, start + cycles * period))[:-1]
+    phase = grid - start
+    values = values - np.polyval(np.polyfit(phase, values, 1), phase)
+    component = 2.0 * np.mean(values * np.exp(-2j * np.pi * frequency * phase))
+    return float(abs(component))
+
+
+def spur_dbc(kvco_hz_per_v, ripple_v, f_ref):
+    """Sideband of a sine ripple of peak ripple_v on the control voltage (narrow-band FM)."""
+    if kvco_hz_per_v <= 0 or ripple_v <= 0 or f_ref <= 0:
+        raise MeasurementError("gain, ripple and reference frequency must be positive")
+    return float(20.0 * np.log10(kvco_hz_per_v * ripple_v / (2.0 * f_ref)))
+
+
+def pulse_widths(t, v, level, start=0.0):
+    """Widths of the high pulses of v that start after start."""
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    rises = rises[rises >= start]
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise MeasurementError("no complete pulse after start")
+    return np.asarray(widths)
+
+
+def worst_mismatch_pct(up, dn):
+    """Largest |up - dn| over the mean of the two, in percent, at any point of a sweep."""
+    up = np.asarray(up, dtype=float)
+    dn = np.asarray(dn, dtype=float)
+    if up.shape != dn.shape or up.size == 0:
+        raise MeasurementError("up and down sweeps differ in length or are empty")
+    mean = 0.5 * (up + dn)
+    if np.any(mean <= 0) or not np.all(np.isfinite(mean)):
+        raise MeasurementError("pump currents must be positive")
+    return float(np.max(100.0 * np.abs(up - dn) / mean))

@@ -1,0 +1,54 @@
+.subckt charge_pump vdd vss up upb dn dnb en trim1 trim0 iref ib_amp vctrl
+
+* reference and trim, 4 uA a unit
+xnref iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=2 m=5 mult=5
+xnfix tsum iref vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=2 m=4 mult=4
+xnt0 lt0 iref vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=2 m=1 mult=1
+xnt1 lt1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=2 m=2 mult=2
+xst0 tsum trim0 lt0 vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
+xst1 tsum trim1 lt1 vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
+xsen pbias en tsum vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+
+* up mirror, 20 to 1
+xpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1 m=2 mult=2
+xpcs nu pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1 m=40 mult=40
+
+* down mirror, 20 to 1
+xpm nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1 m=2 mult=2
+xnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=1 m=2 mult=2
+xncs nd nbias vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=1 m=40 mult=40
+
+* enable
+xpoff pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
+xpen enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
+xnen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 l=0.15
+xnoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
+
+* steering switches
+xsuo nu upb vctrl vdd sky130_fd_pr__pfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.15
+xsud nu up dummy vdd sky130_fd_pr__pfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.15
+xsdo vctrl dn nd vss sky130_fd_pr__nfet_01v8 w=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 l=0.15
+xsdd dummy dnb nd vss sky130_fd_pr__nfet_01v8 w=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 l=0.15
+
+* replica amplifier, two followers in parallel so that one of them works at either end of the window
+xna ib_amp ib_amp vss vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1
+xnt ntail ib_amp vss vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1
+xnp1 nl vctrl ntail vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=0.15
+xnp2 dummy dummy ntail vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=0.15
+xpl1 nl nl vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+xpl2 dummy nl vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+xnleg pdiode ib_amp vss vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1
+xpd pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=1
+xpt ptail pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=1
+xpp1 pl vctrl ptail vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=0.15
+xpp2 dummy dummy ptail vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=0.15
+xnl1 pl pl vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
+xnl2 dummy pl vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
+
+* dummy node reservoir, it carries the full pump current while one switch pair alone is on
+xcd dummy vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* wire load, 50 um to the loop filter
+cvctrl vctrl vss 5f
+
+.ends charge_pump
