@@ -104,6 +104,7 @@ def tuning_run(corner):
             amplitude=measure.amplitude(t, data["v(tank_p)"]),
             power=measure.average_power(t, data["i(vdd)"], vdd, t[0], t[-1]),
             tail_min=float(data[f"v({PREFIX}tail)"].min()),
+            gate_drain=float(data["v(tank_p)"].max()) - vdd,
         ))
     return results
 
@@ -111,7 +112,7 @@ def tuning_run(corner):
 def op_values(prefix, log, index):
     values = read_measures(log)
     out = {}
-    for key in ("gm1", "gm3", "id1", "vdsat0", "zon_re", "zon_im", "zoff_re", "zoff_im"):
+    for key in ("gm1", "gm3", "id1", "vth1", "vdsat0", "zon_re", "zon_im", "zoff_re", "zoff_im"):
         name = f"{prefix}{key}_{index}"
         if name not in values:
             raise SimulationError(f"small-signal run gave no {name}")
@@ -171,6 +172,7 @@ iac_conv conv_n conv_p dc 0 ac 1
                 f"let gm3 = @m.{core}xm3{DEVICE}[gm]", f"echo {prefix}gm3_{index} = $&gm3",
                 f"let id1 = @m.{core}xm1{DEVICE}[id]", f"echo {prefix}id1_{index} = $&id1",
                 f"let vdsat0 = @m.{core}xm0{DEVICE}[vdsat]", f"echo {prefix}vdsat0_{index} = $&vdsat0",
+                f"let vth1 = @m.{core}xm1{DEVICE}[vth]", f"echo {prefix}vth1_{index} = $&vth1",
                 "destroy all",
                 f"ac lin 1 {f:.6g} {f:.6g}",
                 f"let zon = v({node_p}) - v({node_n})",
@@ -250,6 +252,9 @@ def main():
         preset = presets[band]
         print(f"# band {band}: {bands[band][0]:.4f} to {bands[band][1]:.4f} GHz, vctrl at {TARGET_GHZ} GHz: "
               + ("none" if preset is None else f"{preset:.3f} V"))
+    # m1 leaves saturation where its gate rises more than a threshold above its drain at vdd
+    worst = max(r["gate_drain"] for r in curves)
+    print(f"# m1 peak gate-drain {worst:.3f} V against its idle threshold {small[0][1]['vth1']:.3f} V")
     print(f"# startup factor measured {factor_measured:.3f}, formula {factor_formula:.3f}")
 
     print_figures({

@@ -14,9 +14,9 @@ xrg_n gate_n bias vss sky130_fd_pr__res_high_po w=0.35 l=60
 xpair_p lo_n gate_p common vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12 mult=12
 xpair_n lo_p gate_n common vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12 mult=12
 
-* tail, 4 mA from the 50 uA reference; 88 rather than 80 makes up for the low drain voltage
+* tail, 4 mA from the 50 uA reference; 86 rather than 80 makes up for the low drain voltage
 xdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xtail common ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=88 mult=88
+xtail common ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=86 mult=86
 
 * 150 Ohm loads, 0.6 V swing a side and a 6 GHz pole with 150 fF
 xload_p vdd lo_p vss sky130_fd_pr__res_high_po w=5.73 l=1.4
