@@ -4,7 +4,7 @@ xbias_hi vdd bias vss sky130_fd_pr__res_high_po w=0.35 l=74
 xbias_lo bias vss vss sky130_fd_pr__res_high_po w=0.35 l=119
 
 * ac coupling from the tank, which idles at vdd
-* 0.2 pF against about 60 fF of gate keeps the tank load near 45 fF a side
+* 0.2 pF against the gate keeps the tank load near 55 fF a side
 xcin_p in_p gate_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcin_n in_n gate_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xrg_p gate_p bias vss sky130_fd_pr__res_high_po w=0.35 l=60

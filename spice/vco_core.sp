@@ -16,12 +16,12 @@ xm0 tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.
 xm1 ctap tank_p src_p vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=100 mult=100
 * gate at vdd, so it runs close to triode
 xm3 src_p tank_n tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
-xc1_p tank_p src_p sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6 m=5 mult=5
-xc2_p src_p vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6 m=5 mult=5
+xc1_p tank_p src_p sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2 m=5 mult=5
+xc2_p src_p vss sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2 m=5 mult=5
 xm2 ctap tank_n src_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=100 mult=100
 xm4 src_n tank_p tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=24 mult=24
-xc1_n tank_n src_n sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6 m=5 mult=5
-xc2_n src_n vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6 m=5 mult=5
+xc1_n tank_n src_n sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2 m=5 mult=5
+xc2_n src_n vss sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2 m=5 mult=5
 
 * varactor bias taps, 10 uA
 xtap_hi vdd tap_mid vss sky130_fd_pr__res_high_po w=0.35 l=54
@@ -91,41 +91,41 @@ xinv1_p band1_b band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 xinv1_n band1_b band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv0_p band0_b band0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinv0_n band0_b band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcb2a_p tank_p plate2a_p sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-xcb2a_n tank_n plate2a_n sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-* bank q above 70 at 2 GHz
-xsw2a plate2a_p band2_b plate2a_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8
+xcb2a_p tank_p plate2a_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcb2a_n tank_n plate2a_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* bank q of 60 at 2.02 GHz
+xsw2a plate2a_p band2_b plate2a_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=16 mult=16
 * plates sit at vdd while off, so the junctions stay reverse biased
 xrp2a_p plate2a_p band2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrp2a_n plate2a_n band2 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xcb2b_p tank_p plate2b_p sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-xcb2b_n tank_n plate2b_n sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-xsw2b plate2b_p band2_b plate2b_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8
+xcb2b_p tank_p plate2b_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcb2b_n tank_n plate2b_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xsw2b plate2b_p band2_b plate2b_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=16 mult=16
 xrp2b_p plate2b_p band2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrp2b_n plate2b_n band2 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xcb2c_p tank_p plate2c_p sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-xcb2c_n tank_n plate2c_n sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-xsw2c plate2c_p band2_b plate2c_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8
+xcb2c_p tank_p plate2c_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcb2c_n tank_n plate2c_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xsw2c plate2c_p band2_b plate2c_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=16 mult=16
 xrp2c_p plate2c_p band2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrp2c_n plate2c_n band2 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xcb2d_p tank_p plate2d_p sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-xcb2d_n tank_n plate2d_n sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-xsw2d plate2d_p band2_b plate2d_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8
+xcb2d_p tank_p plate2d_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcb2d_n tank_n plate2d_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xsw2d plate2d_p band2_b plate2d_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=16 mult=16
 xrp2d_p plate2d_p band2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrp2d_n plate2d_n band2 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xcb1a_p tank_p plate1a_p sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-xcb1a_n tank_n plate1a_n sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-xsw1a plate1a_p band1_b plate1a_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8
+xcb1a_p tank_p plate1a_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcb1a_n tank_n plate1a_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xsw1a plate1a_p band1_b plate1a_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=16 mult=16
 xrp1a_p plate1a_p band1 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrp1a_n plate1a_n band1 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xcb1b_p tank_p plate1b_p sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-xcb1b_n tank_n plate1b_n sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-xsw1b plate1b_p band1_b plate1b_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8
+xcb1b_p tank_p plate1b_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcb1b_n tank_n plate1b_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xsw1b plate1b_p band1_b plate1b_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=16 mult=16
 xrp1b_p plate1b_p band1 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrp1b_n plate1b_n band1 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xcb0a_p tank_p plate0a_p sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-xcb0a_n tank_n plate0a_n sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-xsw0a plate0a_p band0_b plate0a_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8
+xcb0a_p tank_p plate0a_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcb0a_n tank_n plate0a_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xsw0a plate0a_p band0_b plate0a_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=16 mult=16
 xrp0a_p plate0a_p band0 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrp0a_n plate0a_n band0 vss sky130_fd_pr__res_high_po w=0.35 l=100
 .ends vco_core
