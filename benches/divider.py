@@ -33,6 +33,11 @@ DTC_LOAD = "15f"
 COUNTER_LOAD = "5f"
 FIRST_WINDOW = 32e-9
 
+# margin above the band, s held at 2 so that both prescaler paths run
+SWEEP = (2.6e9, 3.0e9)
+SWEEP_COUNT = 2
+SWEEP_PERIODS = 3
+
 
 def schedule(frequency):
     start = START[frequency]
@@ -92,7 +97,7 @@ def deck(corner, plans, stop, name):
         vectors += [f"v(src_p{index})", f"v(in_p{index})", f"v(src_n{index})", f"v(in_n{index})",
                     f"v(xdiv{index}.ck)", f"v(pout{index})", f"v(div{index})",
                     f"v(xdiv{index}.xcounters.count5_n)", f"i(vdd{index})"]
-    step = 1.0 / (STEPS_PER_CYCLE * max(FREQUENCIES))
+    step = 1.0 / (STEPS_PER_CYCLE * max(frequency for frequency, _, _ in plans))
     lines += [
         ".options method=trap",
         ".control",
@@ -110,6 +115,26 @@ def deck(corner, plans, stop, name):
 def simulate(corner, plans, stop, name):
     spice.run(deck(corner, plans, stop, name), name, corner.directory)
     return spice.read_wrdata(corner.directory / f"{name}.txt")
+
+
+def sweep(corner):
+    """frequencies of SWEEP that count right, in order, up to the first that does not"""
+    vdd = corner.vdd
+    plans = [(frequency, [SWEEP_COUNT], [0.0]) for frequency in SWEEP]
+    stop = FIRST_WINDOW + max(SWEEP_PERIODS * (BASE + SWEEP_COUNT) / frequency for frequency in SWEEP)
+    wave = simulate(corner, plans, stop, "divider_sweep")
+    passed = []
+    for index, frequency in enumerate(SWEEP):
+        inputs = measure.crossings(wave["time"], wave[f"v(in_p{index})"], vdd)
+        divided = measure.crossings(wave["time"], wave[f"v(div{index})"], vdd / 2)
+        # the first period is cut short by the start
+        found = measure.cycle_counts(divided, inputs)[1:] if divided.size > 2 else np.array([])
+        moduli = np.full(SWEEP_PERIODS, BASE + SWEEP_COUNT)
+        print(f"# {frequency / 1e9:.2f} GHz counts {' '.join(str(n) for n in found)}", file=sys.stderr)
+        if found.size < SWEEP_PERIODS or divider_measure.modulus_errors(found[:SWEEP_PERIODS], moduli):
+            break
+        passed.append(frequency)
+    return passed
 
 
 def main():
@@ -164,12 +189,17 @@ def main():
                     time, wave[f"v(in_{side}{index})"], current, frequency, divided[0], divided[-1]))
     leads = np.concatenate(leads)
 
+    fastest = 0.0
+    if errors == 0:
+        fastest = max([max(FREQUENCIES)] + sweep(corner))
+
     spice.print_figures({
         "count_errors": errors,
         "delay_ps": delay * 1e12,
         "delay_spread_ps": max(spreads) * 1e12,
         "take_lead_min_ns": leads.min() * 1e9,
         "take_lead_max_ns": leads.max() * 1e9,
+        "f_max_ok_ghz": fastest / 1e9,
         "power_mw": power * 1e3,
         "input_cap_ff": max(capacitance) * 1e15,
         "input_cap_mismatch_ff": abs(capacitance[0] - capacitance[1]) * 1e15,

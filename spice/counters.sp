@@ -2,7 +2,7 @@
 
 * nine-state ring on pin, sized for 1.5 GHz at ss_1v71_85c
 * flop five takes count4 and not count1 in place of count4 alone, so that
-* the ring leaves every state outside its cycle within four pin periods
+* every state outside the cycle of nine joins it within eleven pin periods
 Xring1_px ring1_u count4_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 Xring1_py ring1_u count5_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 Xring1_pc ring1_a pin ring1_u vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -52,10 +52,12 @@ Xring5_nc ring5_w pin vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 Xring5_pq count5_n ring5_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xring5_nq count5_n pin ring5_z vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xring5_nz ring5_z ring5_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* light inverter, its path has a whole pin period
 Xring4_n_p count4_n count4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xring4_n_n count4_n count4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * swallow count taken on the rise of count5_n, two pin periods before div_out
+* small flops, they switch once a reference period
 Xtake1_px take1_u s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 Xtake1_py take1_t s0 take1_u vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 Xtake1_pc take1_a count5_n take1_t vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -77,9 +79,11 @@ Xtake2_pq swallow2_n take2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.
 Xtake2_nq swallow2_n count5_n take2_z vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xtake2_nz take2_z take2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* mc in state 3 when s is 1 or 2, and in state 4 when s is 2, so that no
-* swallow falls next to the pin edge that makes div_out
+* mc is high three pin periods after the take when s is 1 or 2, and four
+* after it when s is 2, so that no swallow falls next to the pin edge that
+* makes div_out
 * mc = not((count3_n + count4 + swallow1_n)(count1_n + count4_n + swallow2_n))
+* 1 um pmos stacks of three settle mc within half a pin period at ss_1v71_85c
 Xmc_n1 mc count3_n mc_v vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xmc_n2 mc count4 mc_v vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xmc_n3 mc swallow1_n mc_v vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

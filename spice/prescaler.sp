@@ -27,7 +27,7 @@ Xextend_pq extend extend_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435
 Xextend_nq extend ck extend_z vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xextend_nz extend_z extend_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* inversion for flop two
+* inversion for flop two, light so that toggle stays fast
 Xtoggle_n_p toggle_n toggle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtoggle_n_n toggle_n toggle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
