@@ -1,11 +1,11 @@
 bias testbench: start-up, output currents, presets into the held control node
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/bias.sp
-.param vdd=1.8
 
-* supply ramp, enable follows it
+* supply ramp, enable follows it and drops at 6.05 us
 vsup vdd 0 pwl(0 0 1u {vdd})
-ren vdd en 1k
+ven sen 0 pwl(0 0 1u {vdd} 6050n {vdd} 6050.1n 0)
+ren sen en 1k
 
 xdut vdd 0 en ib_cp ib_vco ib_buf ib_amp vlo vmid vhi bias
 
@@ -18,6 +18,10 @@ vmamp ib_amp damp 0
 xlamp damp damp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vmcp ib_cp dcp 0
 xlcp dcp dcp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* loop filter r1 replica, 4.9 kOhm, for the pump current times r1
+xr1 r1p 0 0 sky130_fd_pr__res_high_po w=1.41 l=20.04
+vr1 r1p 0 1
 
 * hold switches onto the control node
 .subckt holdgate a b on onb vdd vss
@@ -45,7 +49,7 @@ rglob sglob glob 1k
 
 .control
 set num_threads=1
-tran 0.5n 6u 0 1n
+tran 0.5n 7u 0 1n
 
 * output currents and supply once settled
 meas tran ivco avg i(vmvco) from=2.8u to=3u
@@ -67,6 +71,9 @@ echo "ib_amp_ua = $&ib_amp_ua"
 echo "ib_cp_ua = $&ib_cp_ua"
 echo "power_mw = $&power_mw"
 echo "vmid_v = $&vmid_v"
+meas tran ir1 avg i(vr1) from=2.8u to=3u
+let icp_r1_error_pct = 100*abs(-icp/ir1/vsupq/0.0544444 - 1)
+echo "icp_r1_error_pct = $&icp_r1_error_pct"
 
 * start-up: last time any current is 5% off its settled value
 let evco = abs(i(vmvco)/ivco - 1)
@@ -107,5 +114,17 @@ let preset_settle_ns = max(max(max(s1, s2), max(s3, s4)), s5)
 echo "preset_settle_ns = $&preset_settle_ns"
 echo "vlo_v = $&vf3"
 echo "vhi_v = $&vf4"
+
+* disabled, share of the enabled output current left 0.85 us after en falls
+let avco = abs(i(vmvco))
+let abuf = abs(i(vmbuf))
+let aamp = abs(i(vmamp))
+let acp = abs(i(vmcp))
+meas tran ivco_off max avco from=6.9u to=7u
+meas tran ibuf_off max abuf from=6.9u to=7u
+meas tran iamp_off max aamp from=6.9u to=7u
+meas tran icp_off max acp from=6.9u to=7u
+let off_pct = 100*(ivco_off + ibuf_off + iamp_off + icp_off)/(ivco + ibuf + iamp + icp)
+echo "off_pct = $&off_pct"
 .endc
 .end

@@ -1,7 +1,6 @@
 ref_buffer testbench: 100 MHz reference through 50 Ohm, pfd, sign flop and logic loads
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/ref_buffer.sp
-.param vdd=1.8
 
 vsup vdd 0 {vdd}
 vosc osc 0 pulse(0 {vdd} 1n 300p 300p 4.7n 10n)
