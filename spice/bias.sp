@@ -37,16 +37,18 @@ Xmdd divider_bottom en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 
 * pump reference, vdd*17/36 across rref
 * rref is 42.5 kOhm of the same width as the loop filter's r1, so the pump
-* current times r1 follows vdd alone
+* current times r1 follows vdd alone. a 20 uA tail and 1.3 pF on amp_out
+* give 58 deg of loop phase margin at the fast corner and a 160 ns start at
+* the slow one
 Xma1 amp_diode rref_top amp_tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xma2 amp_out tap_mid amp_tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmat amp_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmat amp_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 Xma3 amp_diode amp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xma4 amp_out amp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmr rref_top amp_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
 Xmcp ib_cp amp_out vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
 Xrref rref_top vss vss sky130_fd_pr__res_high_po w=1.41 l=183.05
-Xcamp amp_out vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xcamp amp_out vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 Xmda amp_out en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * preset sink bias
