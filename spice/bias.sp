@@ -5,7 +5,7 @@ Xinp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 Xinn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * beta multiplier, 10 uA a branch
-* k = 4 and 8.5 kOhm; long devices keep the current flat over vdd
+* k = 4 with 8.5 kOhm, 2 um long so the current holds over the supply
 Xmn1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xmn2 pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 Xrs degen vss vss sky130_fd_pr__res_high_po w=1.41 l=35.65
@@ -24,12 +24,12 @@ Xms4 start enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 Xmdp pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmdn nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bias outputs, 10 uA units
+* bias outputs, 10 uA units of the branch pfet
 Xmvco ib_vco pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10 mult=10
 Xmbuf ib_buf pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 Xmamp ib_amp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
 
-* supply divider, 180 kOhm, taps at 17/36 and 23/36 of vdd
+* supply divider, 10 uA, taps at 17/36 and 23/36 of vdd
 Xrd1 divider_bottom tap_mid vss sky130_fd_pr__res_high_po w=1.41 l=367.3
 Xrd2 tap_mid tap_hi vss sky130_fd_pr__res_high_po w=1.41 l=128.86
 Xrd3 tap_hi vdd vss sky130_fd_pr__res_high_po w=1.41 l=280.59
@@ -59,10 +59,11 @@ Xmq2 sink_bias sink_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16
 Xmdq sink_bias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * presets
-* each is a two-stage follower with a pfet output; the sink gate sits on
-* sink_bias through 150 kOhm and follows the first-stage output through
-* 1.8 pF, so a preset can sink milliamps while it settles and idles at its
-* mirrored current
+* two-stage followers with a pfet output. the sink gate sits on sink_bias
+* through 150 kOhm and follows the first-stage output through 1.8 pF, so a
+* preset can sink milliamps while it settles and idles at its mirrored current.
+* 30 uA first stages and 0.46 pF of miller capacitance put the loaded
+* crossover near 10 MHz
 
 * vlo follower
 * the nfet pair cannot take 0.55 V at its gates, so it compares tap_mid with
