@@ -13,3 +13,5 @@ Because the current is VDD·k/Rref, it moves with the supply and with the res_hi
 | ff_1v89_m40c | 25.21 uA | 0.31% |
 
 At ss_1v71_85c the sheet resistance is 14% high and 3% higher again at 85 C, and the supply is 5% low, so the current is 19% low. At ff_1v89_m40c it is 26% high for the opposite reasons. Holding ib_cp within 15% would break the tracking of r1 that keeps the loop gain inside its window. The testbench therefore also measures a 4.9 kOhm replica of r1 and prints icp_r1_error_pct, which is within 0.31% at every corner, against the 7% that the loop budget allows for ratio mismatch.
+
+With the kit's mismatch models at typical, eight samples (seeds 1 to 8, outside CI) gave ib_cp from 19.6 to 20.4 uA and icp_r1_error_pct up to 2.1%, and ib_vco from 95 to 106 uA.
