@@ -39,4 +39,10 @@ The testbench models the hold switch as an nfet of 20/0.15 and a pfet of 40/0.15
 | ff, 1.89 V, -40 C | 35 Ohm | 100 Ohm | 246 Ohm |
 | ss, 1.71 V, -40 C | 77 Ohm | 776 Ohm | 1657 Ohm |
 
+## Through the loop filter
+
+The loop filter applies a preset to the top of C1 through two transmission gates in series, each an nfet of 10/0.15 and a pfet of 20/0.15, and vctrl follows through R1. That path has about four times the resistance of the testbench switch. With the loop filter in place of the testbench load, the presets settle to 5 mV in 380 to 560 ns at typical, and ideal sources in their place give 330 to 560 ns, so the path through the loop filter sets the time there. At ss_1v71_85c neither settles within the 600 ns hold windows of the testbench. Meeting 0.3 us needs a switch path of a few hundred Ohm, for example one gate a preset of four times the present width.
+
+## Offsets
+
 The presets sit 8 to 12 mV above their taps because the first-stage mirror runs at unequal drain voltages. The offset is nearly the same on all three, so the span from vlo to vhi is within 1 mV of 0.6 V at typical.
