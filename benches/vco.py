@@ -23,6 +23,7 @@ N = 0.5
 C_RATIO = 1.0
 AMPLITUDE_BAND = 4
 AMPLITUDE_CURRENTS = [100e-6, 80e-6, 60e-6]
+NOMINAL_CURRENT = 100e-6
 STARTUP_POINTS = [(0, 0.4), (0, 1.3), (7, 0.4), (7, 1.3)]
 FACTOR_POINT = (4, 0.8)
 TARGET_GHZ = 1.837
@@ -40,11 +41,13 @@ def testbench(corner, title, body, control):
 {corner.includes}.include {ROOT / 'spice' / 'vco.sp'}
 .options method=trap
 
-* supplies; ib_vco and ib_buf come from bench sources until the bias block is in
+* supplies and bias; iib_vco draws current off the bias block's output for the amplitude law
 vdd vdd 0 {vdd}
 vdd_bias vdd_bias 0 {vdd}
-iib_vco vdd_bias ib_vco 100u
-iib_buf vdd_bias ib_buf 50u
+xbias vdd_bias 0 en ib_cp ib_vco ib_buf ib_amp vlo vmid vhi bias
+iib_vco ib_vco 0 0
+xpump_reference ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamp_reference ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ven en 0 {vdd}
 vvctrl vctrl 0 0.8
 vband2 band2 0 0
@@ -52,9 +55,9 @@ vband1 band1 0 0
 vband0 band0 0 0
 
 xvco vdd 0 vctrl band2 band1 band0 ib_vco ib_buf en tank_p tank_n lo_p lo_n vco
-* divider input estimated at 20 fF a side until its own block is in
-c_divider_p tank_p 0 20f
-c_divider_n tank_n 0 20f
+* divider input on the tank, the prescaler's clock input estimated at 6 fF
+xdivider_input vdd 0 tank_p tank_n ck divider_input
+c_ck ck 0 6f
 c_lo_p lo_p 0 150f
 c_lo_n lo_n 0 150f
 {body}
@@ -72,7 +75,7 @@ def select(band, vctrl, vdd, current=None, conventional=False):
     lines = [f"alter vband{2 - k} dc = {vdd * bit}" for k, bit in enumerate(bits(band))]
     lines.append(f"alter vvctrl dc = {vctrl}")
     if current is not None:
-        lines.append(f"alter iib_vco dc = {current}")
+        lines.append(f"alter iib_vco dc = {NOMINAL_CURRENT - current}")
         if conventional:
             lines.append(f"alter iib_conv_vco dc = {current}")
     return lines
@@ -150,8 +153,8 @@ vboost boost_gate 0 {vdd}
 iib_conv_vco vdd_bias conv_ib_vco 100u
 iib_conv_buf vdd_bias conv_ib_buf 50u
 xconv boost_gate vdd 0 vctrl band2 band1 band0 conv_ib_vco conv_ib_buf en conv_p conv_n conv_lo_p conv_lo_n vco_conv
-c_conv_divider_p conv_p 0 20f
-c_conv_divider_n conv_n 0 20f
+xconv_divider_input vdd 0 conv_p conv_n conv_ck divider_input
+c_conv_ck conv_ck 0 6f
 c_conv_lo_p conv_lo_p 0 150f
 c_conv_lo_n conv_lo_n 0 150f
 iac_conv conv_n conv_p dc 0 ac 1

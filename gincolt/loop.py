@@ -10,8 +10,8 @@ SAVED = ["v(ref)", "v(fb)", "v(div_out)", "v(tank_p)", "v(tank_n)", "v(s1)", "v(
          "v(vctrl)", "i(vsupply)"]
 
 # preset of the typical band plan for N = 18.37, read off the vco bench
-PRESET_BAND = 3
-PRESET_VCTRL = 0.85
+PRESET_BAND = 4
+PRESET_VCTRL = 0.60
 
 # dtc gain word for N = 18.37: G = 64*Tvco/LSB with the dtc bench's typical LSB
 GAIN_WORD = 34840
