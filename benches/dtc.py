@@ -1,0 +1,139 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import numpy as np
+
+from gincolt.measure import MeasurementError
+from gincolt.spice import (SimulationError, corner_from_environment, print_figures,
+                           read_measures, read_wrdata, run)
+
+import dtc_measure
+
+CYCLE = 10e-9
+CODE_TIME = 1.5e-9
+CODE_EDGE = 100e-12
+# bits are skewed by 10 ps, since coincident breakpoints of many sources stall ngspice
+BIT_SKEW = 10e-12
+# in rises 6 ns after the code has settled, the shortest set-up the logic gives
+IN_TIME = 7.6e-9
+IN_EDGE = 50e-12
+VCO_PERIOD = 1.0 / 1.899e9
+BITS = 10
+# a tight truncation tolerance resolves the ramps better than a short maximum step, and faster
+MAX_STEP = 200e-12
+OPTIONS = "reltol=1e-4 trtol=1"
+
+
+def code_source(bit, codes, vdd):
+    """PWL of one code bit: cycle k + 1 carries codes[k], cycle 0 repeats codes[0]."""
+    levels = [(int(code) >> bit) & 1 for code in codes]
+    points = [(0.0, levels[0] * vdd)]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            start = (k + 1) * CYCLE + CODE_TIME + bit * BIT_SKEW
+            points.append((start, levels[k - 1] * vdd))
+            points.append((start + CODE_EDGE, levels[k] * vdd))
+    text = " ".join(f"{time * 1e12:.1f}p {value:g}" for time, value in points)
+    return f"vcode{bit} code_src{bit} 0 pwl({text})\nrcode{bit} code_src{bit} code{bit} 1k\n"
+
+
+def load_lines(vdd):
+    """The sign flop at its centre trim and an estimate of the pfd's fb input."""
+    trims = " ".join(["vdd"] + ["0"] * 6)
+    return f"""* sign flop on out, clocked by a reference edge at every cycle start
+vreference reference 0 pulse(0 {vdd} {CYCLE - 60e-12:.4e} {IN_EDGE:.3e} {IN_EDGE:.3e} {CYCLE / 2 - IN_EDGE:.4e} {CYCLE:.4e})
+xreference1 vdd 0 reference reference_b bench_inverter wn=1 wp=2
+xreference2 vdd 0 reference_b ref bench_inverter wn=2 wp=4
+xflop vdd 0 ref out {trims} early sign_flop
+* pfd fb input, until its netlist is on the main line
+cpfd out 0 10f
+"""
+
+
+def deck(corner, codes, data_file):
+    vdd = corner.vdd
+    stop = (len(codes) + 1) * CYCLE
+    sources = "".join(code_source(bit, codes, vdd) for bit in range(BITS))
+    code_nets = " ".join(f"code{bit}" for bit in reversed(range(BITS)))
+    return f"""* dtc code-to-delay curve
+{corner.includes}
+.subckt bench_inverter vdd vss a y wn=1 wp=2
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={{wn}} l=0.15 ad={{0.29*wn}} as={{0.29*wn}} pd={{2*(wn+0.29)}} ps={{2*(wn+0.29)}}
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={{wp}} l=0.15 ad={{0.29*wp}} as={{0.29*wp}} pd={{2*(wp+0.29)}} ps={{2*(wp+0.29)}}
+.ends bench_inverter
+
+vsupply vdd 0 {vdd}
+vdtc vdd_dtc 0 {vdd}
+
+* divider edge through an output stage like the counters'
+vdivider divider 0 pulse(0 {vdd} {IN_TIME - 60e-12:.4e} {IN_EDGE:.3e} {IN_EDGE:.3e} {CYCLE / 2 - IN_EDGE:.4e} {CYCLE:.4e})
+xstage1 vdd 0 divider divider_b bench_inverter wn=0.5 wp=1
+xstage2 vdd 0 divider_b in bench_inverter wn=1 wp=2
+
+{sources}
+xdtc vdd_dtc 0 in {code_nets} out dtc
+{load_lines(vdd)}.options method=trap {OPTIONS}
+.control
+set num_threads=1
+save v(in) v(out) i(vdtc)
+tran 1p {stop:.4e} 0 {MAX_STEP:.3e}
+meas tran dtc_current avg i(vdtc) from={CYCLE:.4e} to={stop:.4e}
+set wr_singlescale
+set wr_vecnames
+wrdata {data_file} v(in) v(out)
+.endc
+.end
+"""
+
+
+def measure_curve(corner, codes, name):
+    data_file = f"{name}.dat"
+    log = run(deck(corner, codes, data_file), name, corner.directory)
+    waveform = read_wrdata(corner.directory / data_file)
+    measures = read_measures(log)
+    if "dtc_current" not in measures:
+        raise SimulationError(f"{name}: the supply current was not measured")
+    level = corner.vdd / 2
+    starts, delays = dtc_measure.edge_delays(waveform["time"], waveform["v(in)"],
+                                             waveform["v(out)"], level, 0.8 * CYCLE)
+    keep = starts > CYCLE
+    starts, delays = starts[keep], delays[keep]
+    if delays.size != len(codes):
+        raise MeasurementError(f"{delays.size} edges measured for {len(codes)} codes")
+    power = -corner.vdd * measures["dtc_current"]
+    return delays, power
+
+
+def main():
+    corner = corner_from_environment()
+    codes = np.arange(2 ** BITS)
+    delays, power = measure_curve(corner, codes, "dtc_curve")
+    delays_ps = delays * 1e12
+
+    used = dtc_measure.codes_used(delays_ps, VCO_PERIOD * 1e12)
+    deviation, slope = dtc_measure.line_deviation(delays_ps[:used])
+
+    curve = np.column_stack([codes, delays_ps])
+    np.savetxt(corner.directory / "dtc_curve.csv", curve, delimiter=",", fmt=["%d", "%.4f"],
+               header="code,delay_ps", comments="")
+
+    print_figures({
+        "span_ps": dtc_measure.span(delays_ps),
+        "step_max_ps": dtc_measure.step_max(delays_ps),
+        "inl_ps": float(np.max(np.abs(deviation))),
+        "inl_fundamental_ps": dtc_measure.fundamental(deviation),
+        "gain_ps_per_code": slope,
+        "codes_used": float(used),
+        "delay_code0_ps": float(delays_ps[0]),
+        "power_mw": power * 1e3,
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasurementError) as error:
+        print(f"dtc: {error}", file=sys.stderr)
+        sys.exit(1)
