@@ -6,10 +6,10 @@ xen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xpass ib en tail_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoff tail_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tail, 77 times the 100 uA reference; channel-length modulation brings it to 8 mA
+* tail, 76 times the bias block's 100.7 uA; channel-length modulation brings it to 8 mA
 xdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * long channel for flicker noise and output resistance
-xm0 tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=77 mult=77
+xm0 tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=76 mult=76
 
 * colpitts halves, 4 mA a side
 * gm/id near 14 with the source at 0.95 V
