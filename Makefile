@@ -10,6 +10,9 @@ export PDK_ROOT ?= /opt/pdk
 setup:
 	bash scripts/setup.sh
 
+# the lock channel's gain word G = 64*Tvco/LSB comes from the dtc bench's LSB at typical
+DTC_LSB_PS := 1.0381
+
 -include mk/rtl.mk
 
 build: rtl-cosim

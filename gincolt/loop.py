@@ -13,9 +13,6 @@ SAVED = ["v(ref)", "v(fb)", "v(div_out)", "v(tank_p)", "v(tank_n)", "v(s1)", "v(
 PRESET_BAND = 4
 PRESET_VCTRL = 0.60
 
-# dtc gain word for N = 18.37: G = 64*Tvco/LSB with the dtc bench's typical LSB
-GAIN_WORD = 34840
-
 
 def fraction_word(n_value):
     word = round((n_value - 18.0) * 65536)
@@ -81,7 +78,6 @@ class LoopSetup:
     divider: str = "transistor"
     band: int = PRESET_BAND
     vctrl_guess: float = PRESET_VCTRL
-    gain_word: int = GAIN_WORD
     oscillator_settle: float = 20e-9
     oscillator_stop: float = 60e-9
     behavioural: dict = field(default_factory=dict)

@@ -20,7 +20,7 @@ spice/vco.sp holds the coil, vco_core and cml_buffer with their wire loads. The 
 |---|---|---|
 | M1, M2 | 1000/0.15 um | gm/ID about 15 at 3.9 mA with the source at 0.95 V |
 | M3, M4 | 120/0.15 um | gates at vdd, so they run in triode; a wide pair gives more gm3 per mA |
-| M0 | 770/1 um | mirror of 77 from a 10/1 um diode |
+| M0 | 760/1 um | mirror of 76 from a 10/1 um diode, 8 mA from the bias block's 100.7 uA |
 | C1, C2 | 6.9 pF each | C1/C2 = 1, n = 0.5 |
 
 The body of every nfet is vss. M1 therefore sees a body bias of about 1 V and a threshold near 0.84 V, which sets the headroom left to M3 and M0 (tail at about 0.68 V).
@@ -39,7 +39,7 @@ cml_buffer is an nfet pair (60/0.15 um) with 150 Ohm res_high_po loads and a 4 m
 
 ## Bench
 
-benches/vco.py runs two ngspice decks a corner. The first sweeps every band over vctrl from 0.40 to 1.30 V in 0.10 V steps, with trap and a fixed maximum step of 10.75 ps (1/50 of a 1.86 GHz period). Each run starts from an .ic kick of ±0.1 V on the tank, settles for 14 ns and measures over the next 12 ns. The tuning curves go to tuning.csv. The divider input is not in yet, so each tank node carries an estimated 20 fF, and ib_vco and ib_buf come from bench current sources until the bias block is in.
+benches/vco.py runs two ngspice decks a corner. The first sweeps every band over vctrl from 0.40 to 1.30 V in 0.10 V steps, with trap and a fixed maximum step of 10.75 ps (1/50 of a 1.86 GHz period). Each run starts from an .ic kick of ±0.1 V on the tank, settles for 14 ns and measures over the next 12 ns. The tuning curves go to tuning.csv. Each tank node carries the divider input (spice/divider_input.sp, its clock output loaded by an estimated 6 fF for the prescaler), and ib_vco and ib_buf come from the bias block. For the amplitude law a bench current source draws 20 or 40 uA off the bias block's ib_vco output, so the tail runs at 80 and 60 uA of reference as well as at the nominal 100 uA.
 
 The second deck is an operating point and single-frequency AC runs at the oscillation frequency of each point. A differential AC current into the tank gives the tank impedance with en low (coil, bank, varactor, buffer and divider loads only) and with en high. The loaded Rp to the centre tap is 1/(2 Re Y) with en low. The core's own conductance is the difference of the two admittances. The startup factor is the core's differential conductance divided by the single-ended conductance of the same core with the gates of M3 and M4 moved to an AC ground at vdd (the plain GS-Colpitts of eq. (2)). It is compared with 0.5[1 + (gm3/gm1)(1 + C1/C2)] on the operating-point gm values and the drawn C1/C2.
 
@@ -52,6 +52,8 @@ The second deck is an operating point and single-frequency AC runs at the oscill
 | power_mw | core and buffer from vdd, band 4 at 0.80 V |
 
 ## Results
+
+The table below is from `signoff sim signoff/gincolt.toml vco` at each corner, on the schematic, with the 77-unit tail and with bench current sources and 20 fF estimates in place of the bias block and the divider input. The figures with the bias block and divider input in place are in the datasheet.
 
 | Figure | tt_1v80_27c | ss_1v71_85c | ff_1v89_m40c |
 |---|---|---|---|
