@@ -8,7 +8,7 @@ import argparse
 import numpy as np
 
 from gincolt import measure, spice
-from gincolt.loop import LoopSetup
+from gincolt.loop import PUMP_EDGE, LoopSetup
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -17,6 +17,9 @@ N_CHANNEL = 18.37
 PHASE_ERROR = 50e-12
 CLOSED_TIME = 1.5e-6
 FIRST_REFERENCE = 40e-9
+ALIGN_EDGE = PUMP_EDGE + 1
+ALIGN_TOLERANCE = 2e-12
+ALIGN_PROBES = 3
 SETTLE_WINDOW = 30
 POWER_WINDOW = 300e-9
 
@@ -76,19 +79,37 @@ def edge_offset_at(wave, setup, reference_index):
     return offsets[0]
 
 
+def align(setup, corner, directory, vctrl):
+    """Start of the reference that leaves fb PHASE_ERROR late at the first edge the pump sees.
+
+    The oscillator and divider run the same whatever the reference's start, as long as
+    each reference edge keeps its place among the divider cycles, so moving the start
+    moves the offset by as much. A second probe checks that it did."""
+    first_reference = FIRST_REFERENCE
+    for probe in range(ALIGN_PROBES):
+        deck = setup.loop_deck(corner, vctrl, first_reference,
+                               first_reference + (ALIGN_EDGE + 0.5) / setup.fref)
+        spice.run(deck, f"align_{probe}", directory)
+        offset = edge_offset_at(spice.read_wrdata(directory / "loop.txt"), setup, ALIGN_EDGE)
+        if abs(offset - PHASE_ERROR) < ALIGN_TOLERANCE:
+            return first_reference
+        first_reference += offset - PHASE_ERROR
+    raise spice.SimulationError(f"no start within {ALIGN_TOLERANCE * 1e12:.0f} ps after {ALIGN_PROBES} probes")
+
+
 def figures(wave, setup, first_reference):
     t = wave["time"]
     half = setup.vdd / 2
     ref = measure.crossings(t, wave["v(ref)"], half, "rise")
     fb = measure.crossings(t, wave["v(fb)"], half, "rise")
-    ref = ref[ref > first_reference + 0.5 / setup.fref]
+    ref = ref[ref > first_reference + (ALIGN_EDGE - 0.5) / setup.fref]
     paired, offsets = measure.edge_offsets(ref, fb, 1 / setup.fref)
     if offsets.size < 0.9 * ref.size:
         raise spice.SimulationError(f"{ref.size - offsets.size} reference edges have no feedback edge")
     settle = measure.settle_error(offsets, SETTLE_WINDOW)
 
     divider = measure.crossings(t, wave["v(div_out)"], half, "rise")
-    divider = divider[divider > first_reference + 2.5 / setup.fref]
+    divider = divider[divider > first_reference + ALIGN_EDGE / setup.fref]
     vco = measure.crossings(t, wave["v(tank_p)"] - wave["v(tank_n)"], 0.0, "rise")
     counts = measure.cycle_counts(divider, vco)
     swallow = (np.interp(divider[:-1], t, wave["v(s1)"]) > half) * 2 \
@@ -121,16 +142,9 @@ def main():
     vctrl, slope, fitted = calibrate(setup, corner, directory)
     setup.behavioural.update(fitted)
 
-    # alignment: the feedback edges up to the second reference edge do not
-    # depend on when the reference starts, so one short run places it
-    probe = setup.loop_deck(corner, vctrl, FIRST_REFERENCE, FIRST_REFERENCE + 3.5 / setup.fref)
-    spice.run(probe, "align", directory)
-    wave = spice.read_wrdata(directory / "loop.txt")
-    offset = edge_offset_at(wave, setup, 1)
-    first_reference = FIRST_REFERENCE + offset - PHASE_ERROR
-
+    first_reference = align(setup, corner, directory, vctrl)
     deck = setup.loop_deck(corner, vctrl, first_reference,
-                           first_reference + 1 / setup.fref + CLOSED_TIME)
+                           first_reference + ALIGN_EDGE / setup.fref + CLOSED_TIME)
     spice.run(deck, "lock", directory)
     wave = spice.read_wrdata(directory / "loop.txt")
     results, offsets, paired = figures(wave, setup, first_reference)

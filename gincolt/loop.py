@@ -9,6 +9,10 @@ LOGIC_OUTPUTS = ["s1", "s0"] + [f"code{bit}" for bit in range(9, -1, -1)]
 SAVED = ["v(ref)", "v(fb)", "v(div_out)", "v(tank_p)", "v(tank_n)", "v(s1)", "v(s0)",
          "v(vctrl)", "i(vsupply)"]
 
+# the modulator runs from the third reference edge (two-edge reset release),
+# so the pump starts after edge PUMP_EDGE, once its codes reach the divider
+PUMP_EDGE = 4
+
 # preset of the typical band plan for N = 18.37, read off the vco bench
 PRESET_BAND = 4
 PRESET_VCTRL = 0.60
@@ -163,6 +167,7 @@ class LoopSetup:
     def loop_deck(self, corner, vctrl, first_reference, stop):
         vdd = self.vdd
         period = 1 / self.fref
+        pump_start = first_reference + PUMP_EDGE * period + 1e-9
         lines = [f"closed loop at N = {self.n_value}", corner.includes.rstrip()]
         lines += self._levels()
         lines.append(f".include {self.root}/spice/gincolt_analog.sp")
@@ -176,9 +181,9 @@ class LoopSetup:
             "* crystal oscillator's cmos output through 50 ohm",
             f"vref ref_source 0 pulse(0 {vdd} {first_reference:.6e} 300p 300p {period / 2 - 300e-12:.6e} {period:.6e})",
             "rref ref_source ref_in 50",
-            "* pump and modulator start after the first reference edge",
-            f"vcp_en cp_en 0 pwl(0 0 {first_reference + 1e-9:.6e} 0 {first_reference + 1.1e-9:.6e} {vdd})",
-            f"vrst rst_n 0 pwl(0 0 {first_reference + 5e-9:.6e} 0 {first_reference + 5.1e-9:.6e} {vdd})",
+            "* the modulator is out of reset from the start, the pump starts once its codes act",
+            f"vcp_en cp_en 0 pwl(0 0 {pump_start:.6e} 0 {pump_start + 0.1e-9:.6e} {vdd})",
+            f"vrst rst_n 0 {vdd}",
             f"xdut {ports} gincolt_analog",
             "clo_p lo_p 0 150f", "clo_n lo_n 0 150f",
         ]

@@ -60,7 +60,7 @@ def test_a_settled_loop_reads_its_offset_power_and_counts():
     results, offsets, paired = lock.figures(wave, SETUP, 40e-9)
     assert results["settle_error_ps"] < 0.01
     assert results["final_offset_ps"] == pytest.approx(12.0, abs=0.01)
-    assert results["initial_offset_ps"] == pytest.approx(50 * np.exp(-1 / 3.0) + 12, abs=0.01)
+    assert results["initial_offset_ps"] == pytest.approx(50 * np.exp(-lock.ALIGN_EDGE / 3.0) + 12, abs=0.01)
     assert results["count_errors"] == 0
     assert results["power_mw"] == pytest.approx(36.0, rel=1e-6)
     assert paired.size == offsets.size
