@@ -28,10 +28,11 @@ def charge_per_cycle(t, vctrl, vint, c2, c1, times):
     return float(np.polyfit(np.arange(times.size), charge, 1)[0])
 
 
-def zero_charge_offset(offsets, charges):
+def zero_charge_offset(offsets, charges, reach):
     """The edge offset (fb minus ref) at which the net charge a cycle is zero, from a straight-line fit.
 
-    A later fb edge must give more up charge, so a fit that falls with the offset is an error."""
+    A later fb edge must give more up charge, so a fit that falls with the offset is an error, and so is
+    a zero more than reach beyond the offsets that were run."""
     offsets = np.asarray(offsets, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if offsets.shape != charges.shape or offsets.size < 2 or np.ptp(offsets) == 0:
@@ -42,7 +43,7 @@ def zero_charge_offset(offsets, charges):
     if slope <= 0:
         raise MeasurementError(f"net charge does not rise with the fb delay (slope {slope:.3g})")
     zero = -intercept / slope
-    if not offsets.min() - np.ptp(offsets) <= zero <= offsets.max() + np.ptp(offsets):
+    if not offsets.min() - reach <= zero <= offsets.max() + reach:
         raise MeasurementError(f"zero-charge offset {zero:.3g} lies far outside the offsets run")
     return float(zero)
 
@@ -50,14 +51,16 @@ def zero_charge_offset(offsets, charges):
 def tone_amplitude(t, v, frequency, start, cycles):
     """Peak amplitude of the component of v at frequency over an integer number of its cycles from start.
 
-    A straight line through the window is taken out first, so that a slow drift does not leak in."""
+    The drift between the window's two ends is taken out first. A fitted line would not do, because it
+    correlates with the tone itself."""
     if frequency <= 0 or cycles < 1 or int(cycles) != cycles:
         raise MeasurementError("a positive frequency and a whole number of cycles needed")
     period = 1.0 / frequency
     grid = start + np.arange(int(cycles) * 256) * (period / 256)
-    values = sample(t, v, np.append(grid, start + cycles * period))[:-1]
+    span = cycles * period
+    values = sample(t, v, np.append(grid, start + span))
     phase = grid - start
-    values = values - np.polyval(np.polyfit(phase, values, 1), phase)
+    values = values[:-1] - (values[-1] - values[0]) * phase / span
     component = 2.0 * np.mean(values * np.exp(-2j * np.pi * frequency * phase))
     return float(abs(component))
 

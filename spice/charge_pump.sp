@@ -27,8 +27,8 @@ xnoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2
 * steering switches
 xsuo nu upb vctrl vdd sky130_fd_pr__pfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.15
 xsud nu up dummy vdd sky130_fd_pr__pfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.15
-xsdo vctrl dn nd vss sky130_fd_pr__nfet_01v8 w=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 l=0.15
-xsdd dummy dnb nd vss sky130_fd_pr__nfet_01v8 w=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 l=0.15
+xsdo vctrl dn nd vss sky130_fd_pr__nfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.15
+xsdd dummy dnb nd vss sky130_fd_pr__nfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.15
 
 * replica amplifier, two followers in parallel so that one of them works at either end of the window
 xna ib_amp ib_amp vss vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1

@@ -1,0 +1,105 @@
+import numpy as np
+import pytest
+
+from gincolt.measure import MeasurementError
+from pump_measure import (charge_per_cycle, pulse_widths, sample, spur_dbc, tone_amplitude,
+                          worst_mismatch_pct, zero_charge_offset)
+
+
+def test_charge_per_cycle_weights_both_capacitors():
+    t = np.linspace(0, 60e-9, 601)
+    vctrl = 0.85 + 2e-3 * t / 10e-9
+    vint = 0.85 + 1e-3 * t / 10e-9
+    times = np.arange(1, 6) * 10e-9
+    charge = charge_per_cycle(t, vctrl, vint, 8.5e-12, 135e-12, times)
+    assert charge == pytest.approx(8.5e-12 * 2e-3 + 135e-12 * 1e-3, rel=1e-6)
+
+
+def test_charge_per_cycle_keeps_its_sign():
+    t = np.linspace(0, 60e-9, 601)
+    falling = 0.85 - 1e-3 * t / 10e-9
+    times = np.arange(1, 6) * 10e-9
+    assert charge_per_cycle(t, falling, falling, 8.5e-12, 135e-12, times) < 0
+
+
+def test_charge_per_cycle_needs_samples_inside_the_run():
+    t = np.linspace(0, 60e-9, 601)
+    v = np.full_like(t, 0.85)
+    with pytest.raises(MeasurementError):
+        charge_per_cycle(t, v, v, 8.5e-12, 135e-12, [10e-9, 20e-9, 70e-9])
+    with pytest.raises(MeasurementError):
+        charge_per_cycle(t, v, v, 8.5e-12, 135e-12, [10e-9, 20e-9])
+
+
+def test_zero_charge_offset_of_a_known_line():
+    # 400 uA into an edge offset, zero at +12 ps
+    offsets = np.array([-40e-12, 40e-12])
+    charges = 400e-6 * (offsets - 12e-12)
+    assert zero_charge_offset(offsets, charges, 10e-9) == pytest.approx(12e-12, abs=1e-15)
+    assert zero_charge_offset(offsets[::-1], charges[::-1], 10e-9) == pytest.approx(12e-12, abs=1e-15)
+
+
+def test_zero_charge_offset_rejects_a_falling_fit_and_a_far_zero():
+    offsets = np.array([-40e-12, 40e-12])
+    with pytest.raises(MeasurementError):
+        zero_charge_offset(offsets, -400e-6 * offsets, 10e-9)
+    with pytest.raises(MeasurementError):
+        zero_charge_offset(offsets, 400e-6 * (offsets - 1e-9), 20e-12)
+    with pytest.raises(MeasurementError):
+        zero_charge_offset([1e-12], [1e-15], 10e-9)
+    with pytest.raises(MeasurementError):
+        zero_charge_offset(offsets, [np.nan, 1e-15], 10e-9)
+
+
+def test_tone_amplitude_of_a_sine_on_a_drift():
+    t = np.linspace(0, 80e-9, 8001)
+    v = 0.85 + 1e-3 * t / 80e-9 + 0.4e-3 * np.sin(2 * np.pi * 100e6 * t + 0.3) + 0.2e-3 * np.sin(2 * np.pi * 200e6 * t)
+    assert tone_amplitude(t, v, 100e6, 10e-9, 5) == pytest.approx(0.4e-3, rel=0.02)
+    assert tone_amplitude(t, v, 200e6, 10e-9, 10) == pytest.approx(0.2e-3, rel=0.02)
+
+
+def test_tone_amplitude_needs_whole_cycles_inside_the_run():
+    t = np.linspace(0, 80e-9, 8001)
+    v = np.sin(2 * np.pi * 100e6 * t)
+    with pytest.raises(MeasurementError):
+        tone_amplitude(t, v, 100e6, 10e-9, 2.5)
+    with pytest.raises(MeasurementError):
+        tone_amplitude(t, v, 100e6, 10e-9, 8)
+
+
+def test_spur_of_a_known_ripple():
+    # 64 MHz/V and 1 mV peak at 100 MHz: a sideband of 0.32e-3, -69.9 dBc
+    assert spur_dbc(64e6, 1e-3, 100e6) == pytest.approx(-69.897, abs=1e-3)
+    assert spur_dbc(64e6, 2e-3, 100e6) - spur_dbc(64e6, 1e-3, 100e6) == pytest.approx(6.0206, abs=1e-3)
+    with pytest.raises(MeasurementError):
+        spur_dbc(-64e6, 1e-3, 100e6)
+
+
+def test_pulse_widths_of_known_pulses():
+    t = np.linspace(0, 40e-9, 40001)
+    v = np.where((t % 10e-9 > 2e-9) & (t % 10e-9 < 2.2e-9), 1.8, 0.0)
+    widths = pulse_widths(t, v, 0.9, 1e-9)
+    assert widths.size == 4
+    assert np.allclose(widths, 200e-12, atol=2e-12)
+    with pytest.raises(MeasurementError):
+        pulse_widths(t, np.zeros_like(t), 0.9)
+
+
+def test_worst_mismatch_picks_the_worst_in_either_order():
+    up = np.array([400.0, 400.0, 380.0])
+    dn = np.array([400.0, 420.0, 400.0])
+    assert worst_mismatch_pct(up, dn) == pytest.approx(100 * 20 / 390)
+    assert worst_mismatch_pct(dn, up) == pytest.approx(100 * 20 / 390)
+    assert worst_mismatch_pct(up[::-1], dn[::-1]) == pytest.approx(100 * 20 / 390)
+    with pytest.raises(MeasurementError):
+        worst_mismatch_pct(up, dn[:2])
+    with pytest.raises(MeasurementError):
+        worst_mismatch_pct(-up, -dn)
+
+
+def test_sample_rejects_garbled_waveforms():
+    t = np.array([0.0, 1.0, 0.5])
+    with pytest.raises(MeasurementError):
+        sample(t, np.zeros(3), 0.2)
+    with pytest.raises(MeasurementError):
+        sample(np.array([0.0, 1.0]), np.array([0.0, np.nan]), 0.5)
