@@ -1,21 +1,22 @@
 .subckt charge_pump vdd vss up upb dn dnb en trim1 trim0 iref ib_amp vctrl
 
-* reference and trim, 4 uA a unit
+* reference and trim, 8 uA a unit
 xnref iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=2 m=5 mult=5
-xnfix tsum iref vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=2 m=4 mult=4
-xnt0 lt0 iref vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=2 m=1 mult=1
-xnt1 lt1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=2 m=2 mult=2
+xnfix tsum iref vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=2 m=8 mult=8
+xnt0 lt0 iref vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=2 m=2 mult=2
+xnt1 lt1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=2 m=4 mult=4
 xst0 tsum trim0 lt0 vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
 xst1 tsum trim1 lt1 vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
 xsen pbias en tsum vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
 
-* up mirror, 20 to 1
-xpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1 m=2 mult=2
-xpcs nu pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1 m=40 mult=40
+* up mirror, 10 to 1
+* the diode sides carry more than the pump needs, to keep the up and down mirrors matched
+xpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1 m=4 mult=4
+xpcs nu pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1 m=41 mult=41
 
-* down mirror, 20 to 1
-xpm nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1 m=2 mult=2
-xnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=1 m=2 mult=2
+* down mirror, 2 up and 5 down
+xpm nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1 m=8 mult=8
+xnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=1 m=8 mult=8
 xncs nd nbias vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=1 m=40 mult=40
 
 * enable
