@@ -7,7 +7,8 @@ xnt0 lt0 iref vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xnt1 lt1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=2 m=4 mult=4
 xst0 tsum trim0 lt0 vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
 xst1 tsum trim1 lt1 vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
-xsen pbias en tsum vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+* kept on: en gates the steering, so the mirrors are biased before the loop closes
+xsen pbias vdd tsum vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
 
 * up mirror, 10 to 1
 * the diode sides carry more than the pump needs, to keep the up and down mirrors matched
@@ -20,16 +21,36 @@ xnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8
 xncs nd nbias vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=1 m=40 mult=40
 
 * enable
-xpoff pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
 xpen enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
 xnen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 l=0.15
-xnoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
 
 * steering switches
-xsuo nu upb vctrl vdd sky130_fd_pr__pfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.15
-xsud nu up dummy vdd sky130_fd_pr__pfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.15
-xsdo vctrl dn nd vss sky130_fd_pr__nfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.15
-xsdd dummy dnb nd vss sky130_fd_pr__nfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.15
+xsuo nu upb_g vctrl vdd sky130_fd_pr__pfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.15
+xsud nu up_g dummy vdd sky130_fd_pr__pfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.15
+xsdo vctrl dn_g nd vss sky130_fd_pr__nfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.15
+xsdd dummy dnb_g nd vss sky130_fd_pr__nfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.15
+
+* enable gating, one gate on each of the four drives so that they stay aligned
+* upb_g = nand(up, en), sized like the nor gates for about 30 ps into a 16 um switch
+xgup1 upb_g up vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+xgup2 upb_g en vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+xgun1 upb_g up gux vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+xgun2 gux en vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+* up_g = nor(upb, enb), series pfets of 7 um so that both currents switch together (static error near 0 ps)
+xgvp1 gvx upb vdd vdd sky130_fd_pr__pfet_01v8 w=7 ad=2.03 as=2.03 pd=14.58 ps=14.58 l=0.15
+xgvp2 up_g enb gvx vdd sky130_fd_pr__pfet_01v8 w=7 ad=2.03 as=2.03 pd=14.58 ps=14.58 l=0.15
+xgvn1 up_g upb vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
+xgvn2 up_g enb vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
+* dn_g = nor(dnb, enb)
+xgwp1 gwx dnb vdd vdd sky130_fd_pr__pfet_01v8 w=7 ad=2.03 as=2.03 pd=14.58 ps=14.58 l=0.15
+xgwp2 dn_g enb gwx vdd sky130_fd_pr__pfet_01v8 w=7 ad=2.03 as=2.03 pd=14.58 ps=14.58 l=0.15
+xgwn1 dn_g dnb vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
+xgwn2 dn_g enb vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
+* dnb_g = nand(dn, en)
+xgxp1 dnb_g dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+xgxp2 dnb_g en vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+xgxn1 dnb_g dn gxx vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+xgxn2 gxx en vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
 
 * replica amplifier, two followers in parallel so that one of them works at either end of the window
 xna ib_amp ib_amp vss vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1
