@@ -8,7 +8,7 @@ import argparse
 import numpy as np
 
 from gincolt import measure, spice
-from gincolt.loop import PUMP_EDGE, LoopSetup
+from gincolt.loop import FILTER_CAPACITANCE, FILTER_NODES, PUMP_EDGE, LoopSetup
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -19,7 +19,8 @@ CLOSED_TIME = 1.5e-6
 FIRST_REFERENCE = 40e-9
 ALIGN_EDGE = PUMP_EDGE + 1
 ALIGN_TOLERANCE = 2e-12
-ALIGN_PROBES = 3
+ALIGN_PROBES = 2
+CHARGE_CYCLES = 3
 SETTLE_WINDOW = 30
 POWER_WINDOW = 300e-9
 
@@ -68,33 +69,69 @@ def calibrate(setup, corner, directory):
     return vctrl, slope, fitted
 
 
-def edge_offset_at(wave, setup, reference_index):
-    ref = measure.crossings(wave["time"], wave["v(ref)"], setup.vdd / 2, "rise")
-    fb = measure.crossings(wave["time"], wave["v(fb)"], setup.vdd / 2, "rise")
-    if ref.size <= reference_index:
-        raise spice.SimulationError("too few reference edges in the alignment run")
-    times, offsets = measure.edge_offsets(ref[reference_index:reference_index + 1], fb, 1 / setup.fref)
-    if offsets.size != 1:
-        raise spice.SimulationError("no feedback edge within half a period of the reference")
-    return offsets[0]
+def probe(setup, corner, directory, vctrl, first_reference, name):
+    """Edge offset at the first compared edge, and the mean offset and pump charge
+    over the first CHARGE_CYCLES cycles with the pump on."""
+    period = 1 / setup.fref
+    deck = setup.loop_deck(corner, vctrl, first_reference,
+                           first_reference + (ALIGN_EDGE + CHARGE_CYCLES) * period,
+                           extra=FILTER_NODES[1:])
+    spice.run(deck, name, directory)
+    wave = spice.read_wrdata(directory / "loop.txt")
+    t = wave["time"]
+    ref = measure.crossings(t, wave["v(ref)"], setup.vdd / 2, "rise")
+    fb = measure.crossings(t, wave["v(fb)"], setup.vdd / 2, "rise")
+    compared = ref[ALIGN_EDGE:ALIGN_EDGE + CHARGE_CYCLES]
+    if compared.size != CHARGE_CYCLES:
+        raise spice.SimulationError(f"{name}: too few reference edges")
+    _, offsets = measure.edge_offsets(compared, fb, period)
+    if offsets.size != CHARGE_CYCLES:
+        raise spice.SimulationError(f"{name}: a compared reference edge has no feedback edge")
+    before = first_reference + PUMP_EDGE * period + 0.5e-9
+    after = compared[-1] + 0.5 * period
+    charge = sum(capacitance * (np.interp(after, t, wave[node]) - np.interp(before, t, wave[node]))
+                 for node, capacitance in zip(FILTER_NODES, FILTER_CAPACITANCE))
+    return offsets[0], float(np.mean(offsets)), charge
+
+
+def lock_point(first, second):
+    """Mean edge offset at which the pump delivers no charge, from two probes."""
+    (offset_a, charge_a), (offset_b, charge_b) = first, second
+    if charge_a == charge_b or offset_a == offset_b:
+        raise spice.SimulationError("the two probes cannot place the lock point")
+    return offset_a - charge_a * (offset_b - offset_a) / (charge_b - charge_a)
 
 
 def align(setup, corner, directory, vctrl):
-    """Start of the reference that leaves fb PHASE_ERROR late at the first edge the pump sees.
+    """Start of the reference that leaves fb PHASE_ERROR late of the loop's lock point
+    at the first edge the pump sees.
 
     The oscillator and divider run the same whatever the reference's start, as long as
     each reference edge keeps its place among the divider cycles, so moving the start
-    moves the offset by as much. A second probe checks that it did."""
+    moves the offset by as much. A first probe places fb near the reference, two more
+    at PHASE_ERROR either side place the lock point (no net charge into the filter),
+    and the last ones check the start."""
+    # a later start moves every reference edge, and so lowers the offset, by as much
+    def moved(start, offset, goal):
+        return start + offset - goal
+
     first_reference = FIRST_REFERENCE
-    for probe in range(ALIGN_PROBES):
-        deck = setup.loop_deck(corner, vctrl, first_reference,
-                               first_reference + (ALIGN_EDGE + 0.5) / setup.fref)
-        spice.run(deck, f"align_{probe}", directory)
-        offset = edge_offset_at(spice.read_wrdata(directory / "loop.txt"), setup, ALIGN_EDGE)
-        if abs(offset - PHASE_ERROR) < ALIGN_TOLERANCE:
-            return first_reference
-        first_reference += offset - PHASE_ERROR
-    raise spice.SimulationError(f"no start within {ALIGN_TOLERANCE * 1e12:.0f} ps after {ALIGN_PROBES} probes")
+    offset, _, _ = probe(setup, corner, directory, vctrl, first_reference, "align_coarse")
+    points = []
+    for side, goal in (("late", PHASE_ERROR), ("early", -PHASE_ERROR)):
+        first_reference = moved(first_reference, offset, goal)
+        offset, mean, charge = probe(setup, corner, directory, vctrl, first_reference, f"align_{side}")
+        points.append((mean, charge))
+    locked = lock_point(*points)
+    target = locked + PHASE_ERROR
+    first_reference = moved(first_reference, offset, target)
+
+    for index in range(ALIGN_PROBES):
+        offset, _, _ = probe(setup, corner, directory, vctrl, first_reference, f"align_check_{index}")
+        if abs(offset - target) < ALIGN_TOLERANCE:
+            return first_reference, locked
+        first_reference = moved(first_reference, offset, target)
+    raise spice.SimulationError(f"no start within {ALIGN_TOLERANCE * 1e12:.0f} ps after {ALIGN_PROBES} checks")
 
 
 def figures(wave, setup, first_reference):
@@ -142,7 +179,7 @@ def main():
     vctrl, slope, fitted = calibrate(setup, corner, directory)
     setup.behavioural.update(fitted)
 
-    first_reference = align(setup, corner, directory, vctrl)
+    first_reference, locked = align(setup, corner, directory, vctrl)
     deck = setup.loop_deck(corner, vctrl, first_reference,
                            first_reference + ALIGN_EDGE / setup.fref + CLOSED_TIME)
     spice.run(deck, "lock", directory)
@@ -154,7 +191,8 @@ def main():
     np.savetxt(directory / "vctrl.csv", np.column_stack([wave["time"][decimated], wave["v(vctrl)"][decimated]]),
                delimiter=",", header="t_s,vctrl_v", comments="")
 
-    print(f"note: preset {vctrl:.4f} V, oscillator gain {slope / 1e6:.1f} MHz/V")
+    print(f"note: preset {vctrl:.4f} V, oscillator gain {slope / 1e6:.1f} MHz/V, "
+          f"lock point {locked * 1e12:.1f} ps, start {PHASE_ERROR * 1e12:.0f} ps late of it")
     spice.print_figures(results)
 
 

@@ -13,6 +13,10 @@ SAVED = ["v(ref)", "v(fb)", "v(div_out)", "v(tank_p)", "v(tank_n)", "v(s1)", "v(
 # so the pump starts after edge PUMP_EDGE, once its codes reach the divider
 PUMP_EDGE = 4
 
+# the filter's integrating node, read to weigh the charge the pump delivers
+FILTER_NODES = ("v(vctrl)", "v(xdut.xfilter.vint)")
+FILTER_CAPACITANCE = (8.5e-12, 135e-12)
+
 # preset of the typical band plan for N = 18.37, read off the vco bench
 PRESET_BAND = 4
 PRESET_VCTRL = 0.60
@@ -164,7 +168,7 @@ class LoopSetup:
         ]
         return "\n".join(lines)
 
-    def loop_deck(self, corner, vctrl, first_reference, stop):
+    def loop_deck(self, corner, vctrl, first_reference, stop, extra=()):
         vdd = self.vdd
         period = 1 / self.fref
         pump_start = first_reference + PUMP_EDGE * period + 1e-9
@@ -193,10 +197,10 @@ class LoopSetup:
             lines += logic_lines(self._local_copy(self.logic_vvp), vdd)
         lines += [
             f".ic v(vctrl)={vctrl:.5f} v(tank_p)={vdd + 0.2} v(tank_n)={vdd - 0.2}",
-            ".save " + " ".join(SAVED),
+            ".save " + " ".join(SAVED + list(extra)),
             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
             f"tran {STEP} {stop:.6e} 0 {STEP}",
-            "wrdata loop.txt " + " ".join(SAVED),
+            "wrdata loop.txt " + " ".join(SAVED + list(extra)),
             ".endc", ".end", "",
         ]
         return "\n".join(lines)

@@ -89,3 +89,18 @@ def test_a_missing_feedback_fails():
     wave["v(fb)"] = np.zeros_like(wave["time"])
     with pytest.raises(MeasurementError):
         lock.figures(wave, SETUP, 40e-9)
+
+
+def test_the_lock_point_lies_where_the_pump_charge_is_zero():
+    # 400 uA over three cycles: 1.2 fC a picosecond, zero at -20 ps
+    late = (50e-12, 1.2e-3 * (50e-12 + 20e-12))
+    early = (-50e-12, 1.2e-3 * (-50e-12 + 20e-12))
+    assert lock.lock_point(late, early) == pytest.approx(-20e-12)
+    assert lock.lock_point(early, late) == pytest.approx(-20e-12)
+
+
+def test_probes_that_cannot_place_the_lock_point_fail():
+    with pytest.raises(lock.spice.SimulationError):
+        lock.lock_point((50e-12, 1e-15), (50e-12, 2e-15))
+    with pytest.raises(lock.spice.SimulationError):
+        lock.lock_point((50e-12, 1e-15), (-50e-12, 1e-15))
