@@ -12,7 +12,7 @@ xsen pbias en tsum vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 * up mirror, 10 to 1
 * the diode sides carry more than the pump needs, to keep the up and down mirrors matched
 xpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1 m=4 mult=4
-xpcs nu pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1 m=41 mult=41
+xpcs nu pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1 m=40 mult=40
 
 * down mirror, 2 up and 5 down
 xpm nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1 m=8 mult=8

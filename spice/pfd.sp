@@ -2,66 +2,66 @@
 
 * input buffers
 * both flops see the same sharp edge whatever the input slope, so the detector is timed at the input's midpoint
-xpri1 refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
-xnri1 refb ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 l=0.15
-xpri2 refi refb vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
-xnri2 refi refb vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
-xpfi1 fbb fb vdd vdd sky130_fd_pr__pfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
-xnfi1 fbb fb vss vss sky130_fd_pr__nfet_01v8 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 l=0.15
-xpfi2 fbi fbb vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
-xnfi2 fbi fbb vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
+xpri1 refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+xnri1 refb ref vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
+xpri2 refi refb vdd vdd sky130_fd_pr__pfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=0.15
+xnri2 refi refb vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+xpfi1 fbb fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+xnfi1 fbb fb vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
+xpfi2 fbi fbb vdd vdd sky130_fd_pr__pfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=0.15
+xnfi2 fbi fbb vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
 
 * ref flop
-xpar1 ar1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
-xpar2 xa refi ar1 vdd sky130_fd_pr__pfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
-xnar xa rst vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
-xpay ya xa vdd vdd sky130_fd_pr__pfet_01v8 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 l=0.15
-xnay1 ya xa ay vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
-xnay2 ay refi vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+xpar1 ar1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+xpar2 xa refi ar1 vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+xnar xa rst vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=0.15
+xpay ya xa vdd vdd sky130_fd_pr__pfet_01v8 w=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 l=0.15
+xnay1 ya xa ay vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=0.15
+xnay2 ay refi vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=0.15
 
 * fb flop
-xpbr1 br1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
-xpbr2 xb fbi br1 vdd sky130_fd_pr__pfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
-xnbr xb rst vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
-xpby yb xb vdd vdd sky130_fd_pr__pfet_01v8 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 l=0.15
-xnby1 yb xb by vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
-xnby2 by fbi vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+xpbr1 br1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+xpbr2 xb fbi br1 vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+xnbr xb rst vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=0.15
+xpby yb xb vdd vdd sky130_fd_pr__pfet_01v8 w=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 l=0.15
+xnby1 yb xb by vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=0.15
+xnby2 by fbi vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=0.15
 
 * reset when both flops are set
 * part of the delay is poly resistance into a gate capacitance, which spreads less over the corners than gate delay
-xpn1 rn yai vdd vdd sky130_fd_pr__pfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
-xpn2 rn ybi vdd vdd sky130_fd_pr__pfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
-xnn1 rn yai nr1 vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
-xnn2 nr1 ybi vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
-xrd rn rdc vss sky130_fd_pr__res_high_po w=0.35 l=5
+xpn1 rn yai vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+xpn2 rn ybi vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+xnn1 rn yai nr1 vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=0.15
+xnn2 nr1 ybi vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=0.15
+xrd rn rdc vss sky130_fd_pr__res_high_po w=0.35 l=3.9
 xcd vss rdc vss vss sky130_fd_pr__nfet_01v8 w=0.7 ad=0.203 as=0.203 pd=1.98 ps=1.98 l=1
-xpd rst rdc vdd vdd sky130_fd_pr__pfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=0.15
-xnd rst rdc vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+xpd rst rdc vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=0.15
+xnd rst rdc vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=0.15
 
 * up and upb
 * the pass gate stands in for the extra inverter of the up path, so both edges line up
-xpai yai ya vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
-xnai yai ya vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
-xpau1 yau yai vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
-xnau1 yau yai vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
-xpau2 up yau vdd vdd sky130_fd_pr__pfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=0.15
-xnau2 up yau vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
-xnat yai vdd yat vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
-xpat yai vss yat vdd sky130_fd_pr__pfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
-xpab upb yat vdd vdd sky130_fd_pr__pfet_01v8 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 l=0.15
-xnab upb yat vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=0.15
+xpai yai ya vdd vdd sky130_fd_pr__pfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=0.15
+xnai yai ya vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+xpau1 yau yai vdd vdd sky130_fd_pr__pfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=0.15
+xnau1 yau yai vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+xpau2 up yau vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=0.15
+xnau2 up yau vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=0.15
+xnat yai vdd yat vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+xpat yai vss yat vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+xpab upb yat vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 l=0.15
+xnab upb yat vss vss sky130_fd_pr__nfet_01v8 w=9 ad=2.61 as=2.61 pd=18.58 ps=18.58 l=0.15
 
 * dn and dnb
-xpbi ybi yb vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
-xnbi ybi yb vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
-xpbd1 ybd ybi vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
-xnbd1 ybd ybi vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
-xpbd2 dn ybd vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 l=0.15
-xnbd2 dn ybd vss vss sky130_fd_pr__nfet_01v8 w=3.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 l=0.15
-xnbt ybi vdd ybt vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
-xpbt ybi vss ybt vdd sky130_fd_pr__pfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
-xpbb dnb ybt vdd vdd sky130_fd_pr__pfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=0.15
-xnbb dnb ybt vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+xpbi ybi yb vdd vdd sky130_fd_pr__pfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=0.15
+xnbi ybi yb vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+xpbd1 ybd ybi vdd vdd sky130_fd_pr__pfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=0.15
+xnbd1 ybd ybi vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+xpbd2 dn ybd vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 l=0.15
+xnbd2 dn ybd vss vss sky130_fd_pr__nfet_01v8 w=8.5 ad=2.465 as=2.465 pd=17.58 ps=17.58 l=0.15
+xnbt ybi vdd ybt vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+xpbt ybi vss ybt vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
+xpbb dnb ybt vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=0.15
+xnbb dnb ybt vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=0.15
 
 * wire loads, 30 um to the pump switches
 cup up vss 3f
