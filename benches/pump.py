@@ -164,7 +164,7 @@ def main():
     run(currents_deck(corner), "pump_currents", folder)
     up = read_wrdata(folder / "up.dat")
     dn = read_wrdata(folder / "dn.dat")
-    vctrl = up["v-sweep"] if "v-sweep" in up else up[next(iter(up))]
+    vctrl = up["v-sweep"]
     up_ua = 1e6 * up["i(vforce)"]
     dn_ua = 1e6 * dn["-i(vforce)"]
     figures["up_ua"] = float(sample(vctrl, up_ua, VCTRL_START)[0])
@@ -185,10 +185,12 @@ def main():
     run(lock_deck(corner, (zero - shift) * 1e12), "pump_lock", folder)
     lock = read_wrdata(folder / "lock.dat")
     offset, charge = offset_and_charge(lock, corner.vdd)
-    offsets.append(offset)
-    charges.append(charge)
+    # pair the lock run with a run whose charge has the other sign, the nearer one if both have
+    other = [index for index in range(len(charges)) if np.sign(charges[index]) != np.sign(charge)] or range(len(charges))
+    partner = min(other, key=lambda index: abs(offsets[index] - offset))
     # sign: positive when the fb edge comes after the ref edge
-    figures["static_phase_error_ps"] = 1e12 * zero_charge_offset(offsets[-2:], charges[-2:], 20e-12)
+    figures["static_phase_error_ps"] = 1e12 * zero_charge_offset(
+        [offsets[partner], offset], [charges[partner], charge], 20e-12)
 
     ref, _ = edge_times(lock, corner.vdd)
     level = 0.5 * corner.vdd
@@ -208,6 +210,7 @@ def main():
     figures["kvco_mhz_per_v"] = kvco / 1e6
     figures["ref_spur_dbc"] = spur_dbc(kvco, ripple, F_REF)
     print_figures(figures)
+
 
 if __name__ == "__main__":
     try:

@@ -1,15 +1,18 @@
 .subckt charge_pump vdd vss up upb dn dnb en trim1 trim0 iref ib_amp vctrl
 
 * reference and trim, 8 uA a unit
+* l = 2 um units at about 0.15 V overdrive for matching, trim legs of 1 and 2 units on top of 4
 xnref iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=2 m=5 mult=5
 xnfix tsum iref vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=2 m=8 mult=8
 xnt0 lt0 iref vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=2 m=2 mult=2
 xnt1 lt1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=2 m=4 mult=4
+* switches in the drains, so that they do not upset the mirror
 xst0 tsum trim0 lt0 vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
 xst1 tsum trim1 lt1 vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
 xsen pbias en tsum vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
 
 * up mirror, 10 to 1
+* 8/1 um units near 0.15 V overdrive leave the source saturated with vctrl at 1.30 V and 1.71 V
 * the diode sides carry more than the pump needs, to keep the up and down mirrors matched
 xpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1 m=4 mult=4
 xpcs nu pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1 m=40 mult=40
@@ -26,12 +29,14 @@ xnen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1
 xnoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
 
 * steering switches
+* 16 um on both sides gives the four drives one gate load and keeps the sources saturated over the window
 xsuo nu upb vctrl vdd sky130_fd_pr__pfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.15
 xsud nu up dummy vdd sky130_fd_pr__pfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.15
 xsdo vctrl dn nd vss sky130_fd_pr__nfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.15
 xsdd dummy dnb nd vss sky130_fd_pr__nfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.15
 
 * replica amplifier, two followers in parallel so that one of them works at either end of the window
+* 20 uA tails, input pairs near weak inversion for headroom, short loads to keep the nfet pair working up to 1.30 V
 xna ib_amp ib_amp vss vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1
 xnt ntail ib_amp vss vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1
 xnp1 nl vctrl ntail vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=0.15

@@ -12,6 +12,7 @@ xpfi2 fbi fbb vdd vdd sky130_fd_pr__pfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.5
 xnfi2 fbi fbb vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
 
 * ref flop
+* widths at twice the logic minimum, because their mismatch sets much of the static phase error
 xpar1 ar1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
 xpar2 xa refi ar1 vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
 xnar xa rst vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=0.15
@@ -39,6 +40,7 @@ xpd rst rdc vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.5
 xnd rst rdc vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=0.15
 
 * up and upb
+* output inverters skewed so that the up and down windows seen by the pump switches match
 * the pass gate stands in for the extra inverter of the up path, so both edges line up
 xpai yai ya vdd vdd sky130_fd_pr__pfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=0.15
 xnai yai ya vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
