@@ -5,7 +5,7 @@ The pump mirrors ib_cp, which the bias block makes as VDD·k/Rref with Rref of t
 | Corner | up (uA) | dn (uA) |
 |---|---|---|
 | tt_1v80_27c | 389 | 398 |
-| ss_1v71_85c | 317 | 324 |
+| ss_1v71_85c | 317 | 323 |
 | ff_1v89_m40c | 487 | 499 |
 
 The project rows ask for 360 to 440 uA at every corner, so both currents miss at the slow and fast corners. The miss comes from the reference and not from the mirror. At the slow corner the supply is 5% low and res_high_po 17% high, which scales ib_cp by 0.81, and the pump current falls by 0.815 against typical. This is the intended behaviour of a VDD/R reference, and the loop relies on the product Icp·R1 and on the pump trim rather than on Icp alone.

@@ -11,4 +11,12 @@ The detector was changed as follows:
 - output inverters skewed so that the charge balances at typical (upb with a strong nfet, dn with a weak pfet);
 - every device of the signal path at twice its first width, which brought the mismatch spread of the static phase error at typical from 13.6 ps to below 10 ps.
 
+The static phase error is taken as the fb edge time minus the ref edge time at the detector's inputs, at zero net charge a cycle, with vctrl starting at 0.85 V. Sixteen mismatch samples a corner give:
+
+| Corner | Nominal (ps) | Sigma (ps) | Mean - 3 sigma (ps) | Mean + 3 sigma (ps) |
+|---|---|---|---|---|
+| tt_1v80_27c | 3.9 | 6.9 | -15.1 | 26.4 |
+| ss_1v71_85c | 0.2 | 7.7 | -21.3 | 24.9 |
+| ff_1v89_m40c | 5.4 | 6.1 | -10.9 | 25.9 |
+
 The skew of the output inverters is the centring knob of the static phase error. A change of their widths must be followed by a run at all three corners, since it also moves the reset pulse.
