@@ -198,7 +198,8 @@ class LoopSetup:
         lines += [
             f".ic v(vctrl)={vctrl:.5f} v(tank_p)={vdd + 0.2} v(tank_n)={vdd - 0.2}",
             ".save " + " ".join(SAVED + list(extra)),
-            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            # klu runs this deck about 12% faster than the default solver
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option klu",
             f"tran {STEP} {stop:.6e} 0 {STEP}",
             "wrdata loop.txt " + " ".join(SAVED + list(extra)),
             ".endc", ".end", "",
