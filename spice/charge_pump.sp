@@ -40,14 +40,14 @@ xgup1 upb_g up vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 xgup2 upb_g en vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
 xgun1 upb_g up gux vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
 xgun2 gux en vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
-* up_g = nor(upb, enb), series pfets of 7 um so that both currents switch together (static error near 0 ps)
-xgvp1 gvx upb vdd vdd sky130_fd_pr__pfet_01v8 w=7 ad=2.03 as=2.03 pd=14.58 ps=14.58 l=0.15
-xgvp2 up_g enb gvx vdd sky130_fd_pr__pfet_01v8 w=7 ad=2.03 as=2.03 pd=14.58 ps=14.58 l=0.15
+* up_g = nor(upb, enb), series pfets of 11 um so that both currents switch together (static error near 0 ps)
+xgvp1 gvx upb vdd vdd sky130_fd_pr__pfet_01v8 w=11 ad=3.19 as=3.19 pd=22.58 ps=22.58 l=0.15
+xgvp2 up_g enb gvx vdd sky130_fd_pr__pfet_01v8 w=11 ad=3.19 as=3.19 pd=22.58 ps=22.58 l=0.15
 xgvn1 up_g upb vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
 xgvn2 up_g enb vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
 * dn_g = nor(dnb, enb)
-xgwp1 gwx dnb vdd vdd sky130_fd_pr__pfet_01v8 w=7 ad=2.03 as=2.03 pd=14.58 ps=14.58 l=0.15
-xgwp2 dn_g enb gwx vdd sky130_fd_pr__pfet_01v8 w=7 ad=2.03 as=2.03 pd=14.58 ps=14.58 l=0.15
+xgwp1 gwx dnb vdd vdd sky130_fd_pr__pfet_01v8 w=11 ad=3.19 as=3.19 pd=22.58 ps=22.58 l=0.15
+xgwp2 dn_g enb gwx vdd sky130_fd_pr__pfet_01v8 w=11 ad=3.19 as=3.19 pd=22.58 ps=22.58 l=0.15
 xgwn1 dn_g dnb vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
 xgwn2 dn_g enb vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
 * dnb_g = nand(dn, en)
