@@ -16,6 +16,7 @@ CODE_TIME = 1.5e-9
 CODE_EDGE = 100e-12
 # bits are skewed by 10 ps, since coincident breakpoints of many sources stall ngspice
 BIT_SKEW = 10e-12
+CODE_RES = "1k"
 # in rises 6 ns after the code has settled, the shortest set-up the logic gives
 IN_TIME = 7.6e-9
 IN_EDGE = 50e-12
@@ -36,7 +37,7 @@ def code_source(bit, codes, vdd):
             points.append((start, levels[k - 1] * vdd))
             points.append((start + CODE_EDGE, levels[k] * vdd))
     text = " ".join(f"{time * 1e12:.1f}p {value:g}" for time, value in points)
-    return f"vcode{bit} code_src{bit} 0 pwl({text})\nrcode{bit} code_src{bit} code{bit} 1k\n"
+    return f"vcode{bit} code_src{bit} 0 pwl({text})\nrcode{bit} code_src{bit} code{bit} {CODE_RES}\n"
 
 
 def load_lines(vdd):
@@ -54,7 +55,7 @@ cpfd out 0 10f
 
 def deck(corner, codes, data_file):
     vdd = corner.vdd
-    stop = (len(codes) + 1) * CYCLE
+    stop = (len(codes) + 1.5) * CYCLE
     sources = "".join(code_source(bit, codes, vdd) for bit in range(BITS))
     code_nets = " ".join(f"code{bit}" for bit in reversed(range(BITS)))
     return f"""* dtc code-to-delay curve

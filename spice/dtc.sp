@@ -3,22 +3,37 @@
 .subckt dtc vdd vss in code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 out
 
 * driver gate, low from the rising edge of in until out has latched
+* 4 um to drive the 24 um pfet and the 16 um reset in about 50 ps
 xgn1 gate in gx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgn2 gx hold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgp1 gate in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgp2 gate hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * current-limited driver
-* the resistor sets the ramp, and the pfet is wide to keep its share of the resistance small
+* about 650 Ohm in all sets 1.1 ps a unit at typical. The pfet is wide to keep its
+* share of that small, since the resistor tracks the corners better.
 xdrvp top gate vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xdrvr top ramp vss sky130_fd_pr__res_high_po w=5.73 l=4.8
+xdrvr top ramp vss sky130_fd_pr__res_high_po w=5.73 l=8.5
 * the ramp is reset as soon as out has latched, so that the code never changes
 * while a switched-off plate is lifted and no plate is driven below vss
 xrstn ramp gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
+* edge detector
+* the first inverter is wide and drives only a minimum inverter, so that its delay
+* depends little on the slope of the ramp (the source of the curve's bow)
+xmidn det1 ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmidp det1 ramp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdet2n det2 det1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdet2p det2 det1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdet3n mid det2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdet3p mid det2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* fixed load of 1.25 pF keeps the ramp's time constant within two to one over the
+* codes in use, where the detector's delay is nearly linear in it
+xbase ramp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
 * output latch, set by the ramp and cleared by the falling edge of in
-xmidn mid ramp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmidp mid ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2 um NAND for the pfd, the sign flop and 50 um of wire
 xon1 out mid ox vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xon2 ox hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xop1 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -28,7 +43,7 @@ xhn2 hx out vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xhp1 hold in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhp2 hold out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* binary load, each unit a 1 um2 capacitor over a 0.42 um switch
+* binary load, each unit a 1 um2 capacitor over a minimum switch
 xc0 ramp plate0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xs0 plate0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc1 ramp plate1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 mult=2

@@ -1,0 +1,194 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import numpy as np
+
+from gincolt.measure import MeasurementError, crossings
+from gincolt.spice import (SimulationError, corner_from_environment, print_figures,
+                           read_measures, read_wrdata, run)
+
+import dtc_measure
+
+# early = 1 means that the rising edge of fb reached the flop before that of ref.
+# Offsets are fb minus ref at the flop's pins, at VDD/2.
+
+CYCLE = 10e-9
+REF_TIME = 5e-9
+EDGE = 50e-12
+TRIM_TIME = 1.5e-9
+TRIM_EDGE = 100e-12
+SAMPLE_DELAY = 3e-9
+BITS = 7
+CENTRE = 64
+MAX_STEP = 5e-12
+SHIFTS = (12.3e-15, 37.1e-15, 61.7e-15)
+CHECK_OFFSETS = [-20, 20, -5, 5, -2, 2, 2, -2, 5, -5, 20, -20]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time * 1e12:.2f}p {value:g}" for time, value in points) + ")"
+
+
+def edge_source(name, node, times, vdd):
+    """Rising edges at times, falling half a cycle later."""
+    points = [(0.0, 0.0)]
+    for time in times:
+        points += [(time, 0.0), (time + EDGE, vdd), (time + CYCLE / 2, vdd), (time + CYCLE / 2 + EDGE, 0.0)]
+    return f"v{name} {node} 0 {pwl(points)}\n"
+
+
+def trim_sources(trims, vdd):
+    text = ""
+    for bit in range(BITS):
+        levels = [(int(trim) >> bit) & 1 for trim in trims]
+        points = [(0.0, levels[0] * vdd)]
+        for k in range(1, len(levels)):
+            if levels[k] != levels[k - 1]:
+                start = k * CYCLE + TRIM_TIME
+                points += [(start, levels[k - 1] * vdd), (start + TRIM_EDGE, levels[k] * vdd)]
+        text += f"vtrim{bit} trim_src{bit} 0 {pwl(points)}\nrtrim{bit} trim_src{bit} trim{bit} 1k\n"
+    return text
+
+
+def deck(corner, offsets, trims, data_file, shift=0.0):
+    """Cycle k has fb offset by offsets[k] from ref and the trim trims[k]."""
+    vdd = corner.vdd
+    cycles = len(offsets)
+    stop = (cycles + 1) * CYCLE
+    ref_times = [k * CYCLE + REF_TIME for k in range(cycles)]
+    fb_times = [time + offset + shift for time, offset in zip(ref_times, offsets)]
+    trim_nets = " ".join(f"trim{bit}" for bit in reversed(range(BITS)))
+    return f"""* sign flop decisions
+{corner.includes}
+.subckt bench_inverter vdd vss a y wn=1 wp=2
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={{wn}} l=0.15 ad={{0.29*wn}} as={{0.29*wn}} pd={{2*(wn+0.29)}} ps={{2*(wn+0.29)}}
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={{wp}} l=0.15 ad={{0.29*wp}} as={{0.29*wp}} pd={{2*(wp+0.29)}} ps={{2*(wp+0.29)}}
+.ends bench_inverter
+
+vsupply vdd 0 {vdd}
+vflop vdd_flop 0 {vdd}
+
+* ref and fb through two inverters each
+{edge_source("refsrc", "ref_src", ref_times, vdd)}xref1 vdd 0 ref_src ref_b bench_inverter wn=1 wp=2
+xref2 vdd 0 ref_b ref bench_inverter wn=2 wp=4
+{edge_source("fbsrc", "fb_src", fb_times, vdd)}xfb1 vdd 0 fb_src fb_b bench_inverter wn=1 wp=2
+xfb2 vdd 0 fb_b fb bench_inverter wn=2 wp=4
+
+{trim_sources(trims, vdd)}
+xflop vdd_flop 0 ref fb {trim_nets} early sign_flop
+* flip-flop input of the logic
+cearly early 0 2f
+
+.options method=trap
+.control
+set num_threads=1
+save v(ref) v(fb) v(early) v(xflop.fbd) i(vflop)
+tran 1p {stop:.4e} 0 {MAX_STEP:.3e}
+meas tran flop_current avg i(vflop) from={CYCLE:.4e} to={stop:.4e}
+set wr_singlescale
+set wr_vecnames
+wrdata {data_file} v(ref) v(fb) v(early) v(xflop.fbd)
+.endc
+.end
+"""
+
+
+def simulate(corner, offsets, trims, name):
+    """One run, repeated with fb moved by a few femtoseconds if ngspice stalls on a breakpoint.
+
+    In its HSPICE mode ngspice can stall where fb and ref have breakpoints a few
+    picoseconds apart. The offsets are measured at the pins, so the shift does not
+    enter any figure."""
+    data_file = f"{name}.dat"
+    for shift in SHIFTS:
+        try:
+            log = run(deck(corner, offsets, trims, data_file, shift), name, corner.directory)
+            break
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower() and "exited" not in str(error):
+                raise
+            failure = error
+    else:
+        raise failure
+    measures = read_measures(log)
+    if "flop_current" not in measures:
+        raise SimulationError(f"{name}: the supply current was not measured")
+    return read_wrdata(corner.directory / data_file), -corner.vdd * measures["flop_current"]
+
+
+def pin_offsets(waveform, level, cycles):
+    t = waveform["time"]
+    ref = crossings(t, waveform["v(ref)"], level, "rise")
+    fb = crossings(t, waveform["v(fb)"], level, "rise")
+    if ref.size != cycles or fb.size != cycles:
+        raise MeasurementError(f"{ref.size} ref and {fb.size} fb edges for {cycles} cycles")
+    return ref, fb - ref
+
+
+def decisions(corner, offsets, trim, name):
+    offsets = list(offsets)
+    waveform, power = simulate(corner, offsets, [trim] * len(offsets), name)
+    level = corner.vdd / 2
+    ref, measured = pin_offsets(waveform, level, len(offsets))
+    early = dtc_measure.levels_at(waveform["time"], waveform["v(early)"], ref + SAMPLE_DELAY, level)
+    return measured, early, power
+
+
+def threshold(corner, trim, name):
+    """Coarse sweep over 320 ps, then a fine one around the flip."""
+    coarse = np.arange(-160e-12, 160.1e-12, 4e-12)
+    measured, early, _ = decisions(corner, coarse, trim, f"{name}_coarse")
+    rough = dtc_measure.decision_threshold(measured, early)
+    skew = float(np.mean(measured - coarse))
+    fine = rough - skew + np.arange(-6e-12, 6.01e-12, 0.5e-12)
+    measured, early, power = decisions(corner, fine, trim, f"{name}_fine")
+    return dtc_measure.decision_threshold(measured, early), skew, power
+
+
+def trim_delays(corner):
+    """Delay from the fb pin to the sense amplifier input for every trim code."""
+    trims = list(range(2 ** BITS))
+    offsets = [0.0] * (len(trims) + 1)
+    waveform, _ = simulate(corner, offsets, [trims[0]] + trims, "trim_sweep")
+    level = corner.vdd / 2
+    t = waveform["time"]
+    fb = crossings(t, waveform["v(fb)"], level, "rise")
+    inner = crossings(t, waveform["v(xflop.fbd)"], level, "rise")
+    if fb.size != len(offsets) or inner.size != len(offsets):
+        raise MeasurementError("the trim sweep lost an edge")
+    return (inner - fb)[1:]
+
+
+def main():
+    corner = corner_from_environment()
+
+    centre, skew, power = threshold(corner, CENTRE, "centre")
+    sources = [centre + offset * 1e-12 - skew for offset in CHECK_OFFSETS]
+    measured, early, _ = decisions(corner, sources, CENTRE, "check")
+    relative = (measured - centre) * 1e12
+    errors = dtc_measure.wrong_decisions(relative, early, 5.0)
+    errors_2ps = dtc_measure.wrong_decisions(relative, early, 1.5) - errors
+
+    lowest, _, _ = threshold(corner, 0, "trim_low")
+    highest, _, _ = threshold(corner, 2 ** BITS - 1, "trim_high")
+    delays = trim_delays(corner) * 1e12
+
+    print_figures({
+        "errors": float(errors),
+        "errors_2ps": float(errors_2ps),
+        "offset_ps": centre * 1e12,
+        "trim_range_ps": (highest - lowest) * 1e12,
+        "trim_step_max_ps": dtc_measure.step_max(delays),
+        "trim_lsb_ps": -dtc_measure.span(delays) / (delays.size - 1),
+        "power_mw": power * 1e3,
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasurementError) as error:
+        print(f"sign_flop: {error}", file=sys.stderr)
+        sys.exit(1)
