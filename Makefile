@@ -10,8 +10,8 @@ export PDK_ROOT ?= /opt/pdk
 setup:
 	bash scripts/setup.sh
 
-# the lock channel's gain word G = 64*Tvco/LSB comes from the dtc bench's LSB at typical
-DTC_LSB_PS := 1.0381
+# the lock channel's gain word G = 64*Tvco/LSB, with the LSB of signoff sim ... dtc at tt_1v80_27c (schematic)
+DTC_LSB_PS := 1.1076
 
 -include mk/rtl.mk
 
