@@ -1,0 +1,23 @@
+# Lock bench: start of the closed loop
+
+The lock bench starts the whole loop at N = 18.37 from the preset band (band 4) and a preset control voltage, and the loop must settle from a 50 ps phase error within 1.5 us. Three faults of the start were met on the way.
+
+## Modulator started after the pump
+
+The first deck released the logic's reset 5 ns after the first reference edge and enabled the pump at once. The reset synchroniser makes the third reference edge after release the first active one, so the divider ran at N = 18 for the first cycles while the VCO ran at 18.37 times the reference. The feedback edge drifted 201 ps a cycle (0.37 of a VCO period) and reached about -550 ps before the modulator's carries and codes reached the divider. The loop then settled from an 11 times larger error, and the settle error was 15.5 ps with behavioural VCO and divider.
+
+The reset is now released from the start, and the pump is enabled 1 ns after the fifth reference edge (edge 4), when the modulator's codes already act on the divider. The phase error is set on the next edge.
+
+## Slow pump enable
+
+The pump's en first switched its mirrors, and the mirror gates took 40 to 50 ns to charge, with the down current later than the up current. The unequal currents moved vctrl by about 27 mV in the first cycles after enable. The pump now gates its steering with en (doc/notes/pump-enable.md).
+
+## Phase error against the lock point
+
+The bench first placed fb 50 ps late of ref. The loop's lock point is not at zero offset, because the pump's static phase error at the preset control voltage (about 0.56 V) and the slower fb edge move it to about -46 ps (measured at the half-supply crossings). A start 50 ps late of zero offset was therefore a step of about 100 ps from lock, and the slow settling of the 0.24 MHz filter zero left up to 5 ps of drift in the last 300 ns.
+
+The bench now places the lock point itself. After a coarse probe, two short probes with fb about 50 ps late and early measure the charge that the pump puts on the filter (C2 at vctrl and C1 at its top plate) over three cycles, and the offset at zero charge is the lock point. The start is then moved until fb is 50 ps late of the lock point, to within 2 ps, and a last probe checks it. With behavioural VCO and divider the settle error fell from 6.0 ps to 4.3 ps.
+
+## Start alignment
+
+Moving the reference's start moves every reference edge and leaves the oscillator and divider untouched, as long as each reference edge keeps its place among the divider cycles. The bench uses this to set the phase error: each probe runs the same deck up to the third compared edge, and the start is shifted by the measured offset less the wanted one.
