@@ -39,7 +39,7 @@ First review
      - A pump fed from the beta multiplier gives Icp·R1 from 0.78 to 1.19, so the loop gain spans 0.63 to 1.43 against a 0.69 to 1.33 window.
      - serious
      - The pump reference is VDD·k/Rref with Rref matched to R1, and a 2-bit pump trim is set from the VCO gain measured at vlo and vhi.
-     - The pump bench measures the up and down currents at every corner. The model's bandwidth row at five N with the RTL's trim rule is not built yet (gincolt:spec:bandwidth).
+     - The bias bench holds Icp·R1 against VDD·k·R1/Rref at every corner (row bias_pump_current_r1), and the pump bench holds the up and down currents at trim 01 at typical. The model's bandwidth row at five N with the RTL's trim rule is not built yet (gincolt:spec:bandwidth).
    * - R6
      - Ten transistor cycles correct 19 ps of a 50 ps step, while a preset frequency error moves the fb edge by up to 85 ps, so the run measures the preset.
      - serious
