@@ -93,3 +93,42 @@ def test_fundamental_rejects_a_short_or_garbled_input():
         dtc_measure.fundamental([1.0, 2.0])
     with pytest.raises(MeasurementError):
         dtc_measure.fundamental([1.0, np.inf, 2.0, 3.0])
+
+
+def test_levels_at_samples_the_right_side_of_an_edge():
+    t = np.linspace(0.0, 10e-9, 1001)
+    v = np.where(t > 5e-9, 1.8, 0.0)
+    assert list(dtc_measure.levels_at(t, v, [4e-9, 6e-9], 0.9)) == [0, 1]
+    with pytest.raises(MeasurementError):
+        dtc_measure.levels_at(t, v, [11e-9], 0.9)
+    with pytest.raises(MeasurementError):
+        dtc_measure.levels_at(t, np.full_like(t, np.nan), [4e-9], 0.9)
+
+
+def test_threshold_between_early_and_late_in_either_order():
+    offsets = np.array([-6.0, -4.0, -2.0, 0.0, 2.0, 4.0]) * 1e-12
+    early = np.array([1, 1, 1, 0, 0, 0])
+    assert dtc_measure.decision_threshold(offsets, early) == pytest.approx(-1e-12)
+    assert dtc_measure.decision_threshold(offsets[::-1], early[::-1]) == pytest.approx(-1e-12)
+
+
+def test_threshold_needs_both_decisions():
+    offsets = np.array([-2.0, 0.0, 2.0]) * 1e-12
+    with pytest.raises(MeasurementError):
+        dtc_measure.decision_threshold(offsets, np.array([1, 1, 1]))
+    with pytest.raises(MeasurementError):
+        dtc_measure.decision_threshold(offsets, np.array([1, 2, 0]))
+    with pytest.raises(MeasurementError):
+        dtc_measure.decision_threshold(offsets, np.array([1, 0]))
+
+
+def test_wrong_decisions_count_by_sign_and_margin():
+    relative = np.array([-20.0, -5.0, -2.0, 2.0, 5.0, 20.0])
+    right = np.array([1, 1, 1, 0, 0, 0])
+    assert dtc_measure.wrong_decisions(relative, right, 5.0) == 0
+    # fb 5 ps late called early, and fb 20 ps early called late
+    wrong = np.array([0, 1, 0, 1, 1, 0])
+    assert dtc_measure.wrong_decisions(relative, wrong, 5.0) == 2
+    assert dtc_measure.wrong_decisions(relative, 1 - right, 5.0) == 4
+    with pytest.raises(MeasurementError):
+        dtc_measure.wrong_decisions(relative, right[:3], 5.0)

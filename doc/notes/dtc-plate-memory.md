@@ -21,3 +21,11 @@ The last row also shows an nfet reset that was too weak to empty 2.7 pF within t
 The ramp is now reset as soon as out has latched. A NAND latch (hold, out) keeps out high until in falls, and the driver gate is NAND(in, hold), so the ramp is back at vss a few hundred picoseconds after the out edge and well before the code changes. A switched-off plate then only ever rises with the ramp and returns to where it was, and the delay of a code repeats to within 0.01 ps whatever code came before it.
 
 A follower nfet that tied each off plate to the ramp was tried first. It removed the memory but put the follower's channel on the ramp (about 1.2 fF a unit at code 0), and the ramp coupled through it into gate lines that were driven more weakly in the thermometer segments than in the binary bits. The step from code 127 to 128 was then 9.4 ps against a 0.8 ps LSB.
+
+## Remaining memory
+
+A switch that turns off kicks its floating plate about 42 mV below vss (gate overlap and channel charge), and the plate stays there for microseconds, while a plate that has never been on sits at vss. The off unit then loads the ramp slightly more. At typical, code 0 reads 0.4 ps later after codes with two segments on than before them. In the code sweep this shows as a larger step wherever many units have just turned off (1.52 ps from code 127 to 128 against a gain of 1.11 ps a code).
+
+Two plate clears were tried and dropped:
+- An nfet on every unit, held on by a buffered copy of the driver gate while the ramp is reset, removed the memory. Its 430 um of gate is released only some 100 ps into the ramp, so the off units load it fully for that time. The LSB fell to 0.82 ps, and with the resistor lengthened to restore it the fast corner spanned 579 ps with an INL of 1.48 ps and a fundamental of 0.84 ps.
+- One minimum nfet for each group, cleared while in is low, also removed the memory, but its junction does not scale with the group and the step from code 127 to 128 became 2.6 ps.
