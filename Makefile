@@ -10,9 +10,6 @@ export PDK_ROOT ?= /opt/pdk
 setup:
 	bash scripts/setup.sh
 
-# the lock channel's gain word G = 64*Tvco/LSB, with the LSB of signoff sim ... dtc at tt_1v80_27c (schematic)
-DTC_LSB_PS := 1.1076
-
 -include mk/rtl.mk
 
 build: rtl-cosim
@@ -40,11 +37,28 @@ sim: build
 clean:
 	rm -rf build
 
+# the lock bench's logic, in files of its own that the tests never rebuild; its gain
+# word G = 64*Tvco/LSB takes the LSB of signoff sim ... dtc at tt_1v80_27c (schematic)
+LOCK_CHANNEL := 18p37
+LOCK_LSB_PS := 1.1076
+lock_n = $(subst p,.,$1)
+lock_args = -P $2.FRAC=$(shell awk 'BEGIN { printf "%d", ($(call lock_n,$1) - 18) * 65536 + 0.5 }') \
+            -P $2.GAIN=$(shell awk 'BEGIN { printf "%d", 64 * 10000 / ($(call lock_n,$1) * $(LOCK_LSB_PS)) + 0.5 }') \
+            -P $2.INTEGER_MODE=0
+
 # the loop with the behavioural divider: logic and divider share one Icarus run
 BEHAVIOURAL_SOURCES := benches/behavioural/divider_behavioural.sv benches/behavioural/loop_behavioural_cosim.sv
 
-build/cosim/loop_behavioural_%.vvp: build/cosim/frac_%.args $(RTL_SOURCES) $(COSIM_SOURCES) $(BEHAVIOURAL_SOURCES)
-	$(IVERILOG) -g2012 -Wall -s loop_behavioural_cosim $$(sed 's/gincolt_frac_cosim\./loop_behavioural_cosim./g' $<) \
+.PRECIOUS: build/lock/%.args
+build/lock/%.args: rtl-force
+	@mkdir -p $(@D)
+	@echo '$(strip $(call lock_args,$*,TOP))' | cmp -s - $@ || echo '$(strip $(call lock_args,$*,TOP))' > $@
+
+build/lock/frac_%.vvp: build/lock/%.args $(RTL_SOURCES) $(COSIM_SOURCES)
+	$(IVERILOG) -g2012 -Wall -s gincolt_frac_cosim $$(sed 's/TOP\./gincolt_frac_cosim./g' $<) -o $@ $(RTL_SOURCES) $(COSIM_SOURCES)
+
+build/lock/loop_behavioural_%.vvp: build/lock/%.args $(RTL_SOURCES) $(COSIM_SOURCES) $(BEHAVIOURAL_SOURCES)
+	$(IVERILOG) -g2012 -Wall -s loop_behavioural_cosim $$(sed 's/TOP\./loop_behavioural_cosim./g' $<) \
 	    -o $@ $(RTL_SOURCES) $(COSIM_SOURCES) $(BEHAVIOURAL_SOURCES)
 
-build: build/cosim/loop_behavioural_18p37.vvp
+build: build/lock/frac_$(LOCK_CHANNEL).vvp build/lock/loop_behavioural_$(LOCK_CHANNEL).vvp

@@ -104,11 +104,11 @@ class LoopSetup:
 
     @property
     def logic_vvp(self):
-        return self.root / "build" / "cosim" / f"frac_{channel_name(self.n_value)}.vvp"
+        return self.root / "build" / "lock" / f"frac_{channel_name(self.n_value)}.vvp"
 
     @property
     def loop_behavioural_vvp(self):
-        return self.root / "build" / "cosim" / f"loop_behavioural_{channel_name(self.n_value)}.vvp"
+        return self.root / "build" / "lock" / f"loop_behavioural_{channel_name(self.n_value)}.vvp"
 
     def _require(self, path):
         if not Path(path).exists():

@@ -21,3 +21,7 @@ The bench now places the lock point itself. After a coarse probe, two short prob
 ## Start alignment
 
 Moving the reference's start moves every reference edge and leaves the oscillator and divider untouched, as long as each reference edge keeps its place among the divider cycles. The bench uses this to set the phase error: each probe runs the same deck up to the third compared edge, and the start is shifted by the measured offset less the wanted one.
+
+## Gain word overwritten by the tests
+
+The lock bench first read the modulator from build/cosim, where the RTL tests rebuild the same channel with their own gain word (the default for a 1.0 ps LSB, 34839, against 31455 for the DTC's 1.1076 ps). After a test run the DTC cancelled the residue with a gain 10.8% high, and the behavioural-VCO loop with the transistor divider settled to a 3-cycle sawtooth of 28 ps (the DTC's delay rose 601 ps over a residue period against 544 ps). The lock bench's logic is now built by the top Makefile into build/lock, which no test writes, with the gain word taken from LOCK_LSB_PS.
