@@ -8,6 +8,4 @@ A shorter sweep at the same corner, over codes 120 to 136 and 505 to 518, gave s
 
 ## Status
 
-Open. The next step is to rerun the sweep at the slow corner, read the code of the step from dtc_curve.csv, and check whether it comes from the plate memory at another boundary or from the integration of the long run.
-
-The code-to-delay curve of `signoff run signoff/gincolt.toml` at ss_1v71_85c (schematic) places the largest steps at the thermometer boundaries, growing with the segment: 895 to 896 is 5.66 ps, 767 to 768 is 4.10 ps, 639 to 640 is 2.85 ps, 383 to 384 is 2.49 ps, against a median step of 1.78 ps. At each of them the seven binary bits switch off together, so the plate memory above is the first suspect.
+Open, and listed on signoff/pending. The code-to-delay curve of `signoff run signoff/gincolt.toml` at ss_1v71_85c (schematic) places the largest steps at the thermometer boundaries, growing with the segment: 895 to 896 is 5.66 ps, 767 to 768 is 4.10 ps, 639 to 640 is 2.85 ps and 383 to 384 is 2.49 ps, against a median step of 1.78 ps. At each of them the seven binary bits switch off together, so the plate memory above is the first suspect. Only codes up to 293 are used at N = 18.99 at this corner, but the specification's row covers every code.
