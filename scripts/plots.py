@@ -1,8 +1,3 @@
-"""Draws the datasheet's figures from the files a bench run leaves behind.
-
-python3 scripts/plots.py lock RUN_FOLDER doc/img/lock_typical.png
-python3 scripts/plots.py tuning RUN_FOLDER doc/img/tuning_typical.png
-"""
 import sys
 from pathlib import Path
 
@@ -27,8 +22,15 @@ def lock(folder, output):
     top.plot(offsets["t_ref_s"] * 1e6, offsets["fb_minus_ref_s"] * 1e12, ".-", markersize=2, linewidth=0.6)
     top.set_ylabel("fb - ref (ps)")
     top.grid(alpha=0.3)
-    bottom.plot(vctrl["t_s"] * 1e6, vctrl["vctrl_v"], linewidth=0.8)
-    bottom.set_ylabel("vctrl (V)")
+    # mean over each reference period: the tank's pickup through the varactor
+    # otherwise fills the trace
+    period = 10e-9
+    index = np.floor(vctrl["t_s"] / period).astype(int)
+    counts = np.bincount(index)
+    keep = counts > 0
+    means = np.bincount(index, weights=vctrl["vctrl_v"])[keep] / counts[keep]
+    bottom.plot((np.nonzero(keep)[0] + 0.5) * period * 1e6, means, linewidth=0.8)
+    bottom.set_ylabel("vctrl, mean a period (V)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
     figure.suptitle("Lock at N = 18.37, tt_1v80_27c, transistor schematic", fontsize=10)
@@ -53,7 +55,10 @@ def tuning(folder, output):
     figure.savefig(output, dpi=90)
 
 
+USAGE = """usage: python3 scripts/plots.py lock RUN_FOLDER doc/img/lock_typical.png
+       python3 scripts/plots.py tuning RUN_FOLDER doc/img/tuning_typical.png"""
+
 if __name__ == "__main__":
     if len(sys.argv) != 4 or sys.argv[1] not in ("lock", "tuning"):
-        raise SystemExit(__doc__)
+        raise SystemExit(USAGE)
     {"lock": lock, "tuning": tuning}[sys.argv[1]](sys.argv[2], sys.argv[3])

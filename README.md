@@ -17,7 +17,35 @@ ref_in ─► ref_buffer ─ ref ─┬────────────► p
 
 ## Results
 
-RESULTS_TABLE
+Figures from the clean-clone CI run (`bash .ci/run`, which runs `signoff run signoff/gincolt.toml`) at commit 70532d1. Every measured figure comes from the transistor schematic with junction areas and estimated wire loads; nothing is drawn or extracted yet. Worst is the worst of tt_1v80_27c, ss_1v71_85c and ff_1v89_m40c unless a corner is named. The datasheet (doc/datasheet.rst) has every row.
+
+| Row | Limit | Worst | Source |
+|---|---|---|---|
+| Lowest output frequency | at most 1.82 GHz | 1.778 GHz (ff) | schematic, vco bench |
+| Highest output frequency | at least 1.90 GHz | 1.929 GHz (ss) | schematic, vco bench |
+| Adjacent band overlap | at least 20% | 30.1% (ss) | schematic, vco bench |
+| Amplitude law n(1+2/π)(2IB)Rp | within 25% | 17.0% (ff) | schematic, vco bench |
+| Start-up factor 0.5[1+(gm3/gm1)(1+C1/C2)] | within 25% | 14.8% (ff) | schematic, vco bench |
+| Static phase error, 3 sigma of 16 samples | ±40 ps | -26.1 to +29.9 ps (ss) | schematic, pump bench |
+| Reference spur | at most -45 dBc | -83.4 dBc (ss) | schematic, pump bench |
+| DTC span | at least 600 ps | 654 ps (ff) | schematic, dtc bench |
+| DTC largest step | at most 2.5 ps | 5.66 ps (ss), missed | schematic, dtc bench |
+| Whole transistor loop, settled error | at most 5 ps | 1.29 ps (tt) | schematic, lock bench |
+| Whole transistor loop, divider periods off the modulus | 0 | 0 (tt) | schematic, lock bench |
+| Power at typical | at most 90 mW | 25.1 mW | schematic, lock bench |
+| Bandwidth, phase margin, jitter, fractional spur, lock time | | not built | loop model |
+| Settle, lock count, correction and agreement at every corner | | not built | loop bench |
+| Logic bench, reset test, routing and slack | | not built | logic and flow |
+
+The lock bench runs the whole transistor loop at N = 18.37 with the modulator acting, from band 4 and its preset control voltage, with fb placed 50 ps late of the lock point that two short probes estimate, for 1.5 us. It took 23 minutes on one core in that run, with the other benches sharing the machine.
+
+![Lock transient at typical](doc/img/lock_typical.png)
+
+The lock transient above and the tuning curves below come from the same run (made by scripts/plots.py from the files the lock and vco benches leave in their run folders).
+
+![VCO tuning at typical](doc/img/tuning_typical.png)
+
+Rows that are missed or not built yet stand in signoff/pending with their reason, and CI prints that list.
 
 ## Sign-off
 

@@ -16,7 +16,7 @@ The pump's en first switched its mirrors, and the mirror gates took 40 to 50 ns 
 
 The bench first placed fb 50 ps late of ref. The loop's lock point is not at zero offset, because the pump's static phase error at the preset control voltage (about 0.56 V) and the slower fb edge move it to about -46 ps (measured at the half-supply crossings). A start 50 ps late of zero offset was therefore a step of about 100 ps from lock, and the slow settling of the 0.24 MHz filter zero left up to 5 ps of drift in the last 300 ns.
 
-The bench now places the lock point itself. After a coarse probe, two short probes with fb about 50 ps late and early measure the charge that the pump puts on the filter (C2 at vctrl and C1 at its top plate) over three cycles, and the offset at zero charge is the lock point. The start is then moved until fb is 50 ps late of the lock point, to within 2 ps, and a last probe checks it. With behavioural VCO and divider the settle error fell from 6.0 ps to 4.3 ps.
+The bench now places the lock point itself. After a coarse probe, two short probes with fb about 50 ps late and early measure the charge that the pump puts on the filter (C2 at vctrl and C1 at its top plate) over three cycles, and the offset at zero charge is the lock point. The start is then moved until fb is 50 ps late of the lock point, to within 2 ps, and a last probe checks it. With behavioural VCO and divider the settle error fell from 6.0 ps to 4.3 ps. With the transistor VCO the probes read the lock point 46 ps too high (7.1 ps against a settled mean of -38.5 ps in the CI run at commit 70532d1), because the varactor on vctrl takes charge of its own while the tank settles and the probes weigh only C1 and C2. That run therefore started about 96 ps from lock, and still settled to 1.29 ps. Probing after the tank has settled, or weighing the varactor's charge, is the open fix.
 
 ## Start alignment
 
