@@ -41,10 +41,7 @@ clean:
 # word G = 64*Tvco/LSB takes the LSB of signoff sim ... dtc at tt_1v80_27c (schematic)
 LOCK_CHANNEL := 18p37
 LOCK_LSB_PS := 1.1076
-lock_n = $(subst p,.,$1)
-lock_args = -P $2.FRAC=$(shell awk 'BEGIN { printf "%d", ($(call lock_n,$1) - 18) * 65536 + 0.5 }') \
-            -P $2.GAIN=$(shell awk 'BEGIN { printf "%d", 64 * 10000 / ($(call lock_n,$1) * $(LOCK_LSB_PS)) + 0.5 }') \
-            -P $2.INTEGER_MODE=0
+build/lock/%.args: DTC_LSB_PS = $(LOCK_LSB_PS)
 
 # the loop with the behavioural divider: logic and divider share one Icarus run
 BEHAVIOURAL_SOURCES := benches/behavioural/divider_behavioural.sv benches/behavioural/loop_behavioural_cosim.sv
@@ -52,13 +49,13 @@ BEHAVIOURAL_SOURCES := benches/behavioural/divider_behavioural.sv benches/behavi
 .PRECIOUS: build/lock/%.args
 build/lock/%.args: rtl-force
 	@mkdir -p $(@D)
-	@echo '$(strip $(call lock_args,$*,TOP))' | cmp -s - $@ || echo '$(strip $(call lock_args,$*,TOP))' > $@
+	@echo '$(strip $(call cosim_args,frac_$*))' | cmp -s - $@ || echo '$(strip $(call cosim_args,frac_$*))' > $@
 
 build/lock/frac_%.vvp: build/lock/%.args $(RTL_SOURCES) $(COSIM_SOURCES)
-	$(IVERILOG) -g2012 -Wall -s gincolt_frac_cosim $$(sed 's/TOP\./gincolt_frac_cosim./g' $<) -o $@ $(RTL_SOURCES) $(COSIM_SOURCES)
+	$(IVERILOG) -g2012 -Wall -s $(COSIM_TOP) $$(cat $<) -o $@ $(RTL_SOURCES) $(COSIM_SOURCES)
 
 build/lock/loop_behavioural_%.vvp: build/lock/%.args $(RTL_SOURCES) $(COSIM_SOURCES) $(BEHAVIOURAL_SOURCES)
-	$(IVERILOG) -g2012 -Wall -s loop_behavioural_cosim $$(sed 's/TOP\./loop_behavioural_cosim./g' $<) \
+	$(IVERILOG) -g2012 -Wall -s loop_behavioural_cosim $$(sed 's/$(COSIM_TOP)\./loop_behavioural_cosim./g' $<) \
 	    -o $@ $(RTL_SOURCES) $(COSIM_SOURCES) $(BEHAVIOURAL_SOURCES)
 
 build: build/lock/frac_$(LOCK_CHANNEL).vvp build/lock/loop_behavioural_$(LOCK_CHANNEL).vvp

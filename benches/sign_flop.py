@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from gincolt.measure import MeasurementError, crossings
-from gincolt.spice import (SimulationError, corner_from_environment, print_figures,
+from gincolt.spice import (BENCH_INVERTER, SimulationError, corner_from_environment, print_figures,
                            read_measures, read_wrdata, run)
 
 import dtc_measure
@@ -62,11 +62,7 @@ def deck(corner, offsets, trims, data_file, shift=0.0):
     trim_nets = " ".join(f"trim{bit}" for bit in reversed(range(BITS)))
     return f"""* sign flop decisions
 {corner.includes}
-.subckt bench_inverter vdd vss a y wn=1 wp=2
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={{wn}} l=0.15 ad={{0.29*wn}} as={{0.29*wn}} pd={{2*(wn+0.29)}} ps={{2*(wn+0.29)}}
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={{wp}} l=0.15 ad={{0.29*wp}} as={{0.29*wp}} pd={{2*(wp+0.29)}} ps={{2*(wp+0.29)}}
-.ends bench_inverter
-
+{BENCH_INVERTER}
 vsupply vdd 0 {vdd}
 vflop vdd_flop 0 {vdd}
 

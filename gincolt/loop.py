@@ -22,13 +22,6 @@ PRESET_BAND = 4
 PRESET_VCTRL = 0.60
 
 
-def fraction_word(n_value):
-    word = round((n_value - 18.0) * 65536)
-    if not 0 <= word < 65536:
-        raise ValueError(f"N = {n_value} is outside 18 to 19")
-    return word
-
-
 def channel_name(n_value):
     return f"{n_value:.2f}".replace(".", "p")
 
@@ -97,10 +90,6 @@ class LoopSetup:
     @property
     def fref(self):
         return FREF
-
-    @property
-    def frac(self):
-        return fraction_word(self.n_value)
 
     @property
     def logic_vvp(self):

@@ -7,6 +7,14 @@ from pathlib import Path
 import numpy as np
 
 
+# kit inverter that gives bench inputs the edges and drive of a logic stage
+BENCH_INVERTER = """.subckt bench_inverter vdd vss a y wn=1 wp=2
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends bench_inverter
+"""
+
+
 class SimulationError(RuntimeError):
     pass
 
