@@ -17,7 +17,7 @@ ref_in ─► ref_buffer ─ ref ─┬────────────► p
 
 ## Results
 
-Figures from the clean-clone CI run (`bash .ci/run`, which runs `signoff run signoff/gincolt.toml`) at commit 70532d1. Every measured figure comes from the transistor schematic with junction areas and estimated wire loads; nothing is drawn or extracted yet. Worst is the worst of tt_1v80_27c, ss_1v71_85c and ff_1v89_m40c unless a corner is named. The datasheet (doc/datasheet.rst) has every row.
+Figures from the clean-clone CI run (`bash .ci/run`, which runs `signoff run signoff/gincolt.toml`) at commit 70532d1, repeated with the same figures at commit 9bfb21c. Every measured figure comes from the transistor schematic with junction areas and estimated wire loads; nothing is drawn or extracted yet. Worst is the worst of tt_1v80_27c, ss_1v71_85c and ff_1v89_m40c unless a corner is named. The datasheet (doc/datasheet.rst) has every row.
 
 | Row | Limit | Worst | Source |
 |---|---|---|---|
