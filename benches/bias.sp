@@ -7,7 +7,7 @@ vsup vdd 0 pwl(0 0 1u {vdd})
 ven sen 0 pwl(0 0 1u {vdd} 6050n {vdd} 6050.1n 0)
 ren sen en 1k
 
-xdut vdd 0 en ib_cp ib_vco ib_buf ib_amp vlo vmid vhi bias
+xdut vdd 0 en ib_cp ib_vco ib_buf ib_amp ib_det vlo vmid vhi bias
 
 * consumer diodes
 vmvco ib_vco dvco 0
@@ -16,6 +16,8 @@ vmbuf ib_buf dbuf 0
 xlbuf dbuf dbuf 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vmamp ib_amp damp 0
 xlamp damp damp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vmdet ib_det ddet 0
+xldet ddet ddet 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vmcp ib_cp dcp 0
 xlcp dcp dcp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -56,6 +58,7 @@ meas tran ivco avg i(vmvco) from=2.8u to=3u
 meas tran ibuf avg i(vmbuf) from=2.8u to=3u
 meas tran iamp avg i(vmamp) from=2.8u to=3u
 meas tran icp avg i(vmcp) from=2.8u to=3u
+meas tran idet avg i(vmdet) from=2.8u to=3u
 meas tran isup avg i(vsup) from=2.8u to=3u
 meas tran vmidq avg v(vmid) from=2.8u to=3u
 meas tran vsupq avg v(vdd) from=2.8u to=3u
@@ -63,12 +66,14 @@ let ib_vco_ua = ivco*1e6
 let ib_buf_ua = ibuf*1e6
 let ib_amp_ua = iamp*1e6
 let ib_cp_ua = icp*1e6
+let ib_det_ua = idet*1e6
 let power_mw = -isup*vsupq*1e3
 let vmid_v = vmidq
 echo "ib_vco_ua = $&ib_vco_ua"
 echo "ib_buf_ua = $&ib_buf_ua"
 echo "ib_amp_ua = $&ib_amp_ua"
 echo "ib_cp_ua = $&ib_cp_ua"
+echo "ib_det_ua = $&ib_det_ua"
 echo "power_mw = $&power_mw"
 echo "vmid_v = $&vmid_v"
 meas tran ir1 avg i(vr1) from=2.8u to=3u
@@ -80,11 +85,13 @@ let evco = abs(i(vmvco)/ivco - 1)
 let ebuf = abs(i(vmbuf)/ibuf - 1)
 let eamp = abs(i(vmamp)/iamp - 1)
 let ecp = abs(i(vmcp)/icp - 1)
+let edet = abs(i(vmdet)/idet - 1)
 meas tran tvco when evco=0.05 cross=last from=0 to=2.8u
 meas tran tbuf when ebuf=0.05 cross=last from=0 to=2.8u
 meas tran tamp when eamp=0.05 cross=last from=0 to=2.8u
 meas tran tcp when ecp=0.05 cross=last from=0 to=2.8u
-let tlast = max(max(tvco, tbuf), max(tamp, tcp))
+meas tran tdet when edet=0.05 cross=last from=0 to=2.8u
+let tlast = max(max(max(tvco, tbuf), max(tamp, tcp)), tdet)
 let startup_ns = max(tlast - 1u, 0)*1e9
 echo "startup_ns = $&startup_ns"
 

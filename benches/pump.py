@@ -39,7 +39,7 @@ def circuit(corner):
 vdd vdd 0 {{vdd}}
 
 * bias block, its unused outputs into the diodes of their consumers
-xbias vdd 0 vdd ib_cp ib_vco ib_buf ib_amp vlo vmid vhi bias
+xbias vdd 0 vdd ib_cp ib_vco ib_buf ib_amp ib_det vlo vmid vhi bias
 xdvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
@@ -74,7 +74,7 @@ def vco_deck(corner):
     return f"""{corner.includes}.include {ROOT / 'spice' / 'vco.sp'}
 .options method=trap
 vdd vdd 0 {vdd}
-xbias vdd 0 vdd ib_cp ib_vco ib_buf ib_amp vlo vmid vhi bias
+xbias vdd 0 vdd ib_cp ib_vco ib_buf ib_amp ib_det vlo vmid vhi bias
 xdcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdamp ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vvctrl vctrl 0 {VCO_POINTS[0]}
@@ -116,7 +116,7 @@ def currents_deck(corner):
             + sweep + "wrdata dn.dat -i(vforce)\n")
     return f"""{corner.includes}
 vdd vdd 0 {{vdd}}
-xbias vdd 0 vdd ib_cp ib_vco ib_buf ib_amp vlo vmid vhi bias
+xbias vdd 0 vdd ib_cp ib_vco ib_buf ib_amp ib_det vlo vmid vhi bias
 xdvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vupdc updc 0 0

@@ -44,7 +44,7 @@ def testbench(corner, title, body, control):
 * supplies and bias; iib_vco draws current off the bias block's output for the amplitude law
 vdd vdd 0 {vdd}
 vdd_bias vdd_bias 0 {vdd}
-xbias vdd_bias 0 en ib_cp ib_vco ib_buf ib_amp vlo vmid vhi bias
+xbias vdd_bias 0 en ib_cp ib_vco ib_buf ib_amp ib_det vlo vmid vhi bias
 iib_vco ib_vco 0 0
 xpump_reference ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xamp_reference ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -144,7 +144,7 @@ class LoopSetup:
         lines += [
             f"vctrl vctrl 0 {vctrl}",
             "vs1 s1 0 0", "vs0 s0 0 0",
-            "xbias vdd 0 en ib_cp ib_vco ib_buf ib_amp vlo vmid vhi bias",
+            "xbias vdd 0 en ib_cp ib_vco ib_buf ib_amp ib_det vlo vmid vhi bias",
             "xvco vdd 0 vctrl band2 band1 band0 ib_vco ib_buf en tank_p tank_n lo_p lo_n vco",
             "clo_p lo_p 0 150f", "clo_n lo_n 0 150f",
             "xdivider vdd 0 tank_p tank_n s1 s0 div_out pout divider",

@@ -1,4 +1,4 @@
-.subckt bias vdd vss en ib_cp ib_vco ib_buf ib_amp vlo vmid vhi
+.subckt bias vdd vss en ib_cp ib_vco ib_buf ib_amp ib_det vlo vmid vhi
 
 * enable
 Xinp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -28,6 +28,8 @@ Xmdn nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 Xmvco ib_vco pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10 mult=10
 Xmbuf ib_buf pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 Xmamp ib_amp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
+* amplitude detector, 50 uA
+Xmdet ib_det pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 
 * supply divider, 10 uA, taps at 17/36 and 23/36 of vdd
 Xrd1 divider_bottom tap_mid vss sky130_fd_pr__res_high_po w=1.41 l=367.3
@@ -120,6 +122,8 @@ cib_buf ib_buf vss 30f
 * 200 um to the pump
 cib_amp ib_amp vss 20f
 cib_cp ib_cp vss 20f
+* 300 um to the amplitude detector
+cib_det ib_det vss 30f
 * 200 um to the loop filter
 cvlo vlo vss 20f
 cvmid vmid vss 20f

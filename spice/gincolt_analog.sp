@@ -4,7 +4,7 @@
 + ref early vctrl lo_p lo_n div_out fb pout tank_p tank_n
 
 * bias and reference
-xbias vdd vss en ib_cp ib_vco ib_buf ib_amp vlo vmid vhi bias
+xbias vdd vss en ib_cp ib_vco ib_buf ib_amp ib_det vlo vmid vhi bias
 xref vdd vss ref_in ref ref_buffer
 
 * phase detector, pump and filter
