@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, each time by reviewers who had only the specification, the limits and the plan. The first review found R1 to R8, the second S1 to S6. Every finding below was worked through with concrete numbers, and the plan was changed where it held. No limit was eased. A finding is covered when the test or run in its row exists and runs in CI; the rest stand on signoff/pending under the key given.
+The plan was reviewed three times, each time by reviewers who had only the specification, the limits and the plan (the third also had the first build's figures). The first review found R1 to R8, the second S1 to S6, the third T1 to T5. Every finding below was worked through with concrete numbers, and the plan was changed where it held. No limit was eased. A finding is covered when the test or run in its row exists and runs in CI; the rest stand on signoff/pending under the key given.
 
 First review
 ------------
@@ -98,3 +98,43 @@ Second review
      - serious
      - The model command extracts the DTC layout in its own run and uses that netlist for the code-to-delay curve at each corner, and the spur row fails without it.
      - Not built yet (review_spur_on_extracted_dtc).
+
+Third review
+------------
+
+The revised plan went to one more review with the requirements, the plan, the findings above and the first build's figures. It found five more serious cases, and the plan took all five in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At ff_1v89_m40c the sign flop's trim spans 67.5 ps about a +7.4 ps offset, so its lowest threshold is -26.3 ps while the pump locks at -40.9 ps at vctrl 0.45 V. early never reaches zero mean, the gain loop never starts, and no failure is flagged.
+     - serious
+     - The trim reaches 60 ps either side of the pump's lock point at every corner, with steps of 2 ps or less at ss, and a trim stopped at either end reports a failed calibration.
+     - TBD
+   * - T2
+     - N = 18.99 has min(F, 65536 - F) = 655, under the hold threshold of 1311, so it would be trained once and then held, although its 1.0 us residue period is short enough to train. 20 C of drift after lock leaves 1.1% gain error, about -38.5 dBc.
+     - serious
+     - The gain loop holds only below 600 (a residue period of 1.09 us), so N = 18.99 trains in place.
+     - TBD
+   * - T3
+     - A typical part that starts at 85 C keeps the full tail and cools while locked to a 1.02 V swing at 27 C, which puts 2.12 V from gate to source on M3.
+     - serious
+     - amp_detect keeps running in lock with an upper and a lower threshold, and the sequencer steps the tail one code for each.
+     - TBD
+   * - T4
+     - Every core nfet has its body at vss and its gate near VDD, so a stress row on any two terminals counts gate to body (2.68 V) and can never be met.
+     - serious
+     - The stress rows are |Vgs|, |Vgd| and |Vds|, each printed, with gate to body counted only while the device has no channel.
+     - TBD
+   * - T5
+     - The 1.5 us whole-transistor run took 15 to 23 minutes with about 450 MOSFETs, and the new blocks add about 210, which passes the 30-minute limit for one run.
+     - serious
+     - The lock point is probed after the tank has settled, the run's length in reference cycles keeps it under 25 minutes of one core, and the 1.5 us run is a recorded make target.
+     - TBD

@@ -7,7 +7,7 @@ if command -v apt-get >/dev/null 2>&1 && [ "$(id -u)" = 0 ]; then
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make git >/dev/null
 fi
 
-python3 -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+python3 -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest control cocotb
 
 for tool in ngspice iverilog vvp yosys signoff; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
