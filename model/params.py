@@ -1,0 +1,223 @@
+import json
+import math
+from dataclasses import asdict, dataclass, field, fields
+from pathlib import Path
+
+BANDS = 8
+TAIL_CODES = 4
+PUMP_TRIMS = 4
+DTC_CODES = 1024
+FLOP_TRIMS = 256
+
+
+class ParamsError(ValueError):
+    pass
+
+
+@dataclass
+class TuningCurve:
+    """Frequency against control voltage of one band, from transient runs."""
+
+    vctrl: list
+    frequency: list
+
+
+@dataclass
+class NoiseDensities:
+    """One-sided densities on a common offset grid.
+
+    pump_current is the pump's output current noise while its switches
+    conduct; the model weights it by the share of the reference period in
+    which they do. The jitter densities are those of the edge times at each
+    block's output."""
+
+    frequency: list
+    vco_phase_noise: list
+    pump_current: list
+    ref_buffer_jitter: list
+    divider_jitter: list
+    dtc_jitter: list
+
+
+@dataclass
+class Params:
+    """Measured parameters of one corner, in SI units.
+
+    divider_delay runs from the tank's rising crossing to the fb edge with
+    the DTC at code 0, and dtc_delay is relative to code 0. The static error
+    and the sign flop's thresholds are fb minus ref at the pfd's inputs."""
+
+    corner: str
+    run: str
+    fref: float
+    vdd: float
+    bands: list
+    amplitude: list
+    amp_high_threshold: float
+    amp_low_threshold: float
+    pump_up: list
+    pump_down: list
+    static_error: float
+    pfd_reset_delay: float
+    pfd_window: float
+    r1: float
+    c1: float
+    c2: float
+    vlo: float
+    vmid: float
+    vhi: float
+    dtc_delay: list
+    divider_delay: float
+    ref_buffer_delay: float
+    sign_flop_threshold: list
+    noise: NoiseDensities = field(default=None)
+
+    def __post_init__(self):
+        self.bands = [band if isinstance(band, TuningCurve) else TuningCurve(**band)
+                      for band in self.bands]
+        if isinstance(self.noise, dict):
+            self.noise = NoiseDensities(**self.noise)
+        self.validate()
+
+    def validate(self):
+        for name in ("fref", "vdd", "r1", "c1", "c2", "vlo", "vmid", "vhi",
+                     "pfd_reset_delay", "pfd_window", "amp_high_threshold", "amp_low_threshold"):
+            _positive(name, getattr(self, name))
+        for name in ("static_error", "divider_delay", "ref_buffer_delay"):
+            _finite(name, getattr(self, name))
+        if not self.vlo < self.vmid < self.vhi:
+            raise ParamsError("presets must rise from vlo to vhi")
+        if self.amp_low_threshold >= self.amp_high_threshold:
+            raise ParamsError("amp_detect's low threshold must lie below its high one")
+
+        if len(self.bands) != BANDS:
+            raise ParamsError(f"expected {BANDS} bands, got {len(self.bands)}")
+        for index, band in enumerate(self.bands):
+            name = f"bands[{index}]"
+            _series(name + ".vctrl", band.vctrl, None, minimum=2)
+            _series(name + ".frequency", band.frequency, len(band.vctrl), positive=True)
+            if any(b <= a for a, b in zip(band.vctrl, band.vctrl[1:])):
+                raise ParamsError(f"{name}.vctrl must rise")
+
+        _series("amplitude", self.amplitude, TAIL_CODES)
+        _series("pump_up", self.pump_up, PUMP_TRIMS, positive=True)
+        _series("pump_down", self.pump_down, PUMP_TRIMS, positive=True)
+        _series("dtc_delay", self.dtc_delay, DTC_CODES)
+        _series("sign_flop_threshold", self.sign_flop_threshold, FLOP_TRIMS)
+
+        if self.noise is not None:
+            grid = self.noise.frequency
+            _series("noise.frequency", grid, None, minimum=2, positive=True)
+            if any(b <= a for a, b in zip(grid, grid[1:])):
+                raise ParamsError("noise.frequency must rise")
+            _series("noise.vco_phase_noise", self.noise.vco_phase_noise, len(grid))
+            for name in ("pump_current", "ref_buffer_jitter", "divider_jitter", "dtc_jitter"):
+                values = getattr(self.noise, name)
+                _series("noise." + name, values, len(grid))
+                if any(value < 0 for value in values):
+                    raise ParamsError(f"noise.{name} must not be negative")
+
+    def to_dict(self):
+        return asdict(self)
+
+    @classmethod
+    def from_dict(cls, data):
+        if not isinstance(data, dict):
+            raise ParamsError("parameters must be a JSON object")
+        names = {item.name for item in fields(cls)}
+        required = {item.name for item in fields(cls) if item.name != "noise"}
+        missing = required - set(data)
+        unknown = set(data) - names
+        if missing:
+            raise ParamsError(f"missing parameters: {', '.join(sorted(missing))}")
+        if unknown:
+            raise ParamsError(f"unknown parameters: {', '.join(sorted(unknown))}")
+        try:
+            return cls(**data)
+        except TypeError as error:
+            raise ParamsError(str(error)) from error
+
+    def to_json(self, path):
+        Path(path).write_text(json.dumps(self.to_dict(), indent=1) + "\n")
+
+    @classmethod
+    def from_json(cls, path):
+        try:
+            data = json.loads(Path(path).read_text())
+        except json.JSONDecodeError as error:
+            raise ParamsError(f"{path}: {error}") from error
+        return cls.from_dict(data)
+
+
+def _finite(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParamsError(f"{name} must be a finite number, got {value!r}")
+
+
+def _positive(name, value):
+    _finite(name, value)
+    if value <= 0:
+        raise ParamsError(f"{name} must be positive, got {value!r}")
+
+
+def _series(name, values, length, minimum=1, positive=False):
+    if not isinstance(values, (list, tuple)):
+        raise ParamsError(f"{name} must be a list")
+    if length is not None and len(values) != length:
+        raise ParamsError(f"{name} must hold {length} values, got {len(values)}")
+    if len(values) < minimum:
+        raise ParamsError(f"{name} must hold at least {minimum} values")
+    for value in values:
+        (_positive if positive else _finite)(name, value)
+
+
+def nominal():
+    """Planned values of the architecture, for tests only.
+
+    Nothing here is measured: the bands are straight lines of 64 MHz/V on
+    37.5 MHz steps, the DTC is an ideal 1 ps LSB and the noise densities are
+    round figures of the right order."""
+
+    vctrl = [0.40, 0.85, 1.30]
+    bands = []
+    for band in range(BANDS):
+        centre = 1.7288e9 + 37.5e6 * band
+        bands.append(TuningCurve(vctrl=list(vctrl),
+                                 frequency=[centre + 64e6 * (v - 0.85) for v in vctrl]))
+
+    grid = [10.0 ** (3 + 0.25 * step) for step in range(21)]
+    noise = NoiseDensities(
+        frequency=grid,
+        vco_phase_noise=[-125.0 - 20.0 * math.log10(f / 1e6) for f in grid],
+        pump_current=[4e-23 * (1.0 + 1e5 / f) for f in grid],
+        ref_buffer_jitter=[5e-35 for _ in grid],
+        divider_jitter=[2e-34 for _ in grid],
+        dtc_jitter=[2e-34 for _ in grid],
+    )
+
+    return Params(
+        corner="nominal",
+        run="architecture plan, not measured",
+        fref=100e6,
+        vdd=1.8,
+        bands=bands,
+        amplitude=[0.55, 0.70, 0.85, 1.00],
+        amp_high_threshold=0.90,
+        amp_low_threshold=0.60,
+        pump_up=[320e-6, 400e-6, 480e-6, 560e-6],
+        pump_down=[320e-6, 400e-6, 480e-6, 560e-6],
+        static_error=10e-12,
+        pfd_reset_delay=200e-12,
+        pfd_window=1.0e-9,
+        r1=4.9e3,
+        c1=135e-12,
+        c2=8.5e-12,
+        vlo=0.55,
+        vmid=0.85,
+        vhi=1.15,
+        dtc_delay=[code * 1e-12 for code in range(DTC_CODES)],
+        divider_delay=550e-12,
+        ref_buffer_delay=100e-12,
+        sign_flop_threshold=[10e-12 + (trim - 128) * 0.5e-12 for trim in range(FLOP_TRIMS)],
+        noise=noise,
+    )

@@ -1,0 +1,428 @@
+import bisect
+import math
+import random
+
+PRESCALER_PULSES = 9
+LOGIC_DELAY = 1.5e-9
+TAKE_LEAD_CYCLES = 4
+HOLD_TIME_CONSTANT = 0.1e-6
+COUNTER_MASK = 0xFFF
+
+CTRL_DEFAULTS = {
+    "bias_en": 0, "vco_en": 0, "cp_en": 0, "hold": 0, "band": 0, "amp": 3,
+    "cp_trim": 1, "sf_trim": 128, "fc_gate": 0, "fc_clear": 0, "s": 0, "code": 0,
+}
+
+
+class Curve:
+    """Piecewise-linear tuning curve, extended along its end slopes."""
+
+    def __init__(self, x, y):
+        self.x = [float(value) for value in x]
+        self.y = [float(value) for value in y]
+
+    def __call__(self, value):
+        x, y = self.x, self.y
+        index = min(max(bisect.bisect_right(x, value) - 1, 0), len(x) - 2)
+        slope = (y[index + 1] - y[index]) / (x[index + 1] - x[index])
+        return y[index] + slope * (value - x[index])
+
+    def slope(self, value):
+        x, y = self.x, self.y
+        index = min(max(bisect.bisect_right(x, value) - 1, 0), len(x) - 2)
+        return (y[index + 1] - y[index]) / (x[index + 1] - x[index])
+
+    def inverse(self, target, low, high):
+        """Control voltage in [low, high] whose frequency is nearest target."""
+        f_low, f_high = self(low), self(high)
+        if (target - f_low) * (target - f_high) > 0:
+            return low if abs(target - f_low) < abs(target - f_high) else high
+        for _ in range(80):
+            middle = 0.5 * (low + high)
+            if (self(middle) - target) * (f_low - target) > 0:
+                low, f_low = middle, self(middle)
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+
+class Filter:
+    """R1-C1 || C2 with the hold switch on the top plate of C1.
+
+    State (v2, v1) is vctrl on C2 and the top of C1. Each mode is solved in
+    its eigenbasis, so a segment of constant pump current is exact."""
+
+    def __init__(self, r1, c1, c2, r_hold):
+        self.c1, self.c2 = c1, c2
+        self.modes = {False: self._mode(r1, c1, c2, 0.0), True: self._mode(r1, c1, c2, 1.0 / r_hold)}
+
+    @staticmethod
+    def _mode(r1, c1, c2, conductance):
+        a = 1.0 / (r1 * c2)
+        b = 1.0 / (r1 * c1)
+        g = conductance / c1
+        trace = -(a + b + g)
+        determinant = a * g
+        lambda1 = 0.5 * trace - math.sqrt(0.25 * trace * trace - determinant)
+        lambda0 = determinant / lambda1
+        # eigenvectors from the first row of A - lambda I: (a, a + lambda)
+        v00, v01, v10, v11 = a, a, a + lambda0, a + lambda1
+        det = v00 * v11 - v01 * v10
+        inverse = (v11 / det, -v01 / det, -v10 / det, v00 / det)
+        return (lambda0, lambda1, (v00, v01, v10, v11), inverse, conductance)
+
+    def segment(self, v2, v1, current, hold, preset):
+        """Coefficients of one segment of constant inputs."""
+        lambda0, lambda1, v, w, conductance = self.modes[hold]
+        b0 = current / self.c2
+        b1 = conductance * preset / self.c1 if hold else 0.0
+        z0 = w[0] * v2 + w[1] * v1
+        z1 = w[2] * v2 + w[3] * v1
+        c0 = w[0] * b0 + w[1] * b1
+        c1 = w[2] * b0 + w[3] * b1
+        return (lambda0, lambda1, v, z0, z1, c0, c1)
+
+    @staticmethod
+    def evolve(segment, h):
+        """(v2, v1, integral of v2) after h seconds."""
+        lambda0, lambda1, v, z0, z1, c0, c1 = segment
+        p1a, p2a = _phi(lambda0, h)
+        p1b, p2b = _phi(lambda1, h)
+        y0 = z0 * (1.0 + lambda0 * p1a) + c0 * p1a
+        y1 = z1 * (1.0 + lambda1 * p1b) + c1 * p1b
+        integral0 = z0 * p1a + c0 * p2a
+        integral1 = z1 * p1b + c1 * p2b
+        return (v[0] * y0 + v[1] * y1, v[2] * y0 + v[3] * y1,
+                v[0] * integral0 + v[1] * integral1)
+
+
+def _phi(rate, h):
+    """(exp(rate h) - 1)/rate and its integral over [0, h], safe at rate 0."""
+    x = rate * h
+    if abs(x) < 1e-5:
+        return h * (1.0 + x / 2.0 + x * x / 6.0), h * h * (0.5 + x / 6.0 + x * x / 24.0)
+    p1 = math.expm1(x) / rate
+    return p1, (p1 - h) / rate
+
+
+def pout_offsets(swallow):
+    """VCO cycles from the divider edge to each prescaler edge of its cycle."""
+    periods = [2, 2 + (swallow >= 1), 2 + (swallow >= 2), 2, 2, 2, 2, 2, 2]
+    offsets, total = [], 0
+    for period in periods:
+        offsets.append(total)
+        total += period
+    return offsets
+
+
+class Plant:
+    """Edge-by-edge model of the analog loop around gincolt_ctrl.
+
+    step() takes the outputs that gincolt_ctrl sets just after reference
+    edge k and runs the loop to just after edge k+1. It returns the inputs
+    that the logic samples at edge k+1, with the early and wide decisions of
+    the comparison at edge k, and that comparison's record."""
+
+    def __init__(self, params, channel_n, seed=1, noise=False):
+        self.params = params
+        self.channel_n = float(channel_n)
+        self.period = 1.0 / params.fref
+        self.curves = [Curve(band.vctrl, band.frequency) for band in params.bands]
+        self.filter = Filter(params.r1, params.c1, params.c2,
+                             HOLD_TIME_CONSTANT / (params.c1 + params.c2))
+        self.presets = {1: params.vlo, 2: params.vmid, 3: params.vhi}
+
+        # test hooks, read at the start of every step
+        self.dtc_gain_scale = 1.0
+        self.amplitude_scale = 1.0
+        self.frequency_offset_hz = 0.0
+        self.static_error_shift_s = 0.0
+        self.reference_shift_s = 0.0
+        self.vctrl_min = 0.40
+        self.vctrl_max = 1.30
+
+        self.random = random.Random(seed)
+        self.noise = noise
+        if noise:
+            self._noise_setup()
+
+        self.edge = 0
+        self.ref_times = {0: params.ref_buffer_delay}
+        self.time = self.ref_times[0] + LOGIC_DELAY
+        self.v2 = self.v1 = self.vctrl_min
+        self.phase = 0.0
+        self.target = 18.0
+        self.cycle_start = 0.0
+        self.cycle_offsets = pout_offsets(0)
+        self.pout_base = 0
+        self.up = self.down = False
+        self.reset_at = None
+        self.pfd_fb = []
+        self.fb_edges = []
+        self.counter = 0
+        self.active = dict(CTRL_DEFAULTS)
+        self.previous = dict(CTRL_DEFAULTS)
+        self.start_time = self.time
+
+    # set-up
+
+    def start_in_lock(self, band=None, offset=0.0):
+        """Place the loop in lock on channel_n before the first step.
+
+        vctrl is set where the band's curve gives N·fref, and the first fb
+        edge lands offset after the pump's lock point, given code 0 for it
+        (a modulator that leaves reset at edge 0 issues exactly that)."""
+        target = self.channel_n * self.params.fref - self.frequency_offset_hz
+        if band is None:
+            band = min(range(len(self.curves)), key=lambda index: abs(
+                self.curves[index].inverse(target, self.vctrl_min, self.vctrl_max) - self.params.vmid))
+        vctrl = self.curves[band].inverse(target, self.vctrl_min, self.vctrl_max)
+        self.v1 = self.v2 = vctrl
+        frequency = self._frequency(band, vctrl)
+
+        lock_point = self.params.static_error + self.static_error_shift_s
+        self.ref_times[1] = self.period + self.params.ref_buffer_delay + self.reference_shift_s
+        crossing = self.ref_times[1] + lock_point + offset - self.params.divider_delay
+        self.target = 18.0
+        self.phase = self.target - (crossing - self.time) * frequency
+        self.cycle_start = self.phase - 18.0
+        self.active.update(bias_en=1, vco_en=1, band=band)
+        self.previous = dict(self.active)
+        return band, vctrl
+
+    # one reference cycle
+
+    def step(self, ctrl):
+        p = self.params
+        self.previous = self.active
+        self.active = dict(self.previous)
+        self.active.update(ctrl)
+        ctrl = self.active
+
+        k = self.edge
+        start = self.time
+        if k + 1 not in self.ref_times:
+            self.ref_times[k + 1] = (k + 1) * self.period + p.ref_buffer_delay + self.reference_shift_s
+        reference = self.ref_times[k + 1]
+        end = reference + LOGIC_DELAY
+
+        powered = bool(ctrl["bias_en"])
+        self.pump_on = powered and bool(ctrl["cp_en"])
+        trim = int(ctrl["cp_trim"]) & 3
+        self.i_up, self.i_down = p.pump_up[trim], p.pump_down[trim]
+        self.pump_shift = self._pump_shift()
+        self.hold = int(ctrl["hold"]) & 3 if powered else 0
+        self.vco_on = powered and bool(ctrl["vco_en"])
+        self.band = int(ctrl["band"]) & 7
+
+        if ctrl["fc_clear"]:
+            self.counter = 0
+        pulses_before = self._pulses(self.phase)
+
+        t = start
+        ref_pending = True
+        while True:
+            events = [(end, "end")]
+            if ref_pending:
+                events.append((reference, "ref"))
+            if self.reset_at is not None:
+                events.append((self.reset_at, "reset"))
+            if self.pfd_fb:
+                events.append((self.pfd_fb[0], "fb"))
+            when, kind = min(events)
+            when = max(when, t)
+
+            segment = self._segment()
+            if self.vco_on:
+                h = self._crossing(segment, when - t)
+                if h is not None:
+                    self._advance(segment, h)
+                    t += h
+                    self._divider_edge(t)
+                    continue
+            self._advance(segment, when - t)
+            t = when
+
+            if kind == "end":
+                break
+            if kind == "ref":
+                ref_pending = False
+                self.up = True
+            elif kind == "fb":
+                self.pfd_fb.pop(0)
+                self.down = True
+            else:
+                self.up = self.down = False
+                self.reset_at = None
+            if self.up and self.down and self.reset_at is None:
+                self.reset_at = t + p.pfd_reset_delay
+
+        if ctrl["fc_gate"] and not ctrl["fc_clear"]:
+            self.counter = (self.counter + self._pulses(self.phase) - pulses_before) & COUNTER_MASK
+
+        self.time = end
+        self.edge = k + 1
+        return self._outputs(k)
+
+    # comparison and outputs
+
+    def _outputs(self, k):
+        p = self.params
+        reference = self.ref_times.pop(k)
+        half = 0.5 * self.period
+        nearby = [edge for edge in self.fb_edges if abs(edge - reference) < half]
+        self.fb_edges = [edge for edge in self.fb_edges if edge > reference + half - self.period]
+
+        compared = self.previous
+        if nearby:
+            offset = min(nearby, key=lambda edge: abs(edge - reference)) - reference
+            threshold = p.sign_flop_threshold[int(compared["sf_trim"]) & 255]
+            early = int(offset < threshold and bool(compared["bias_en"]))
+            wide = int(abs(offset) > p.pfd_window)
+        else:
+            offset = math.nan
+            early = 0
+            wide = 1
+
+        ctrl = self.active
+        amplitude = 0.0
+        if ctrl["bias_en"] and ctrl["vco_en"]:
+            amplitude = p.amplitude[int(ctrl["amp"]) & 3] * self.amplitude_scale
+        frequency = self._frequency(self.band, self.v2) if self.vco_on else 0.0
+        return {
+            "early": early,
+            "wide": wide,
+            "amp_high": int(amplitude > p.amp_high_threshold),
+            "amp_low": int(amplitude < p.amp_low_threshold),
+            "count": self.counter,
+            "edge": k,
+            "offset": offset,
+            "vctrl": self.v2,
+            "frequency": frequency,
+            "phase": 2.0 * math.pi * (self.phase - self.channel_n * p.fref * (self.time - self.start_time)),
+        }
+
+    # loop pieces
+
+    def _pump_shift(self):
+        """Shift of the pump's view of fb that puts its null at the static error.
+
+        Unequal up and down currents move the null by themselves, by the
+        reset delay times their ratio less one, and only the rest is shifted."""
+        tr = self.params.pfd_reset_delay
+        if self.i_up <= self.i_down:
+            null = tr * (self.i_down - self.i_up) / self.i_up
+        else:
+            null = -tr * (self.i_up - self.i_down) / self.i_down
+        return self.params.static_error + self.static_error_shift_s - null
+
+    def _frequency(self, band, vctrl):
+        vctrl = min(max(vctrl, self.vctrl_min), self.vctrl_max)
+        return self.curves[band](vctrl) + self.frequency_offset_hz
+
+    def _segment(self):
+        current = 0.0
+        if self.pump_on:
+            current = (self.i_up if self.up else 0.0) - (self.i_down if self.down else 0.0)
+        preset = self.presets.get(self.hold, 0.0)
+        return self.filter.segment(self.v2, self.v1, current, self.hold != 0, preset)
+
+    def _phase_gain(self, segment, h):
+        """VCO cycles over h, exact for a tuning curve straight between the ends."""
+        v2, v1, area = Filter.evolve(segment, h)
+        f_start = self._frequency(self.band, self.v2)
+        f_end = self._frequency(self.band, v2)
+        dv = v2 - self.v2
+        if abs(dv) > 1e-12:
+            slope = (f_end - f_start) / dv
+        else:
+            inside = self.vctrl_min < self.v2 < self.vctrl_max
+            slope = self.curves[self.band].slope(self.v2) if inside else 0.0
+        return max(f_start, 0.0) * h + slope * (area - self.v2 * h), v2, v1
+
+    def _crossing(self, segment, horizon):
+        need = self.target - self.phase
+        if need <= 0.0:
+            return 0.0
+        gain, _, _ = self._phase_gain(segment, horizon)
+        if gain < need:
+            return None
+        low, high = 0.0, horizon
+        h = min(need / max(self._frequency(self.band, self.v2), 1.0), horizon)
+        for _ in range(40):
+            gain, v2, _ = self._phase_gain(segment, h)
+            error = gain - need
+            if error > 0.0:
+                high = h
+            else:
+                low = h
+            rate = self._frequency(self.band, v2)
+            step = error / rate if rate > 0.0 else 0.0
+            h_next = h - step
+            if not low <= h_next <= high:
+                h_next = 0.5 * (low + high)
+            if abs(h_next - h) < 1e-18:
+                return h_next
+            h = h_next
+        return h
+
+    def _advance(self, segment, h):
+        if h <= 0.0:
+            return
+        gain, v2, v1 = self._phase_gain(segment, h)
+        if self.vco_on:
+            self.phase += gain
+            if self.noise:
+                self.phase += self.random.gauss(0.0, math.sqrt(self.vco_diffusion * h)) * self._frequency(self.band, v2)
+        if self.noise and self.pump_on and (self.up or self.down):
+            v2 += self.random.gauss(0.0, math.sqrt(0.5 * self.pump_noise * h)) / self.params.c2
+        self.v2 = min(max(v2, self.vctrl_min), self.vctrl_max)
+        self.v1 = v1
+
+    def _ctrl_at(self, time):
+        return self.active if time >= self.time else self.previous
+
+    def _divider_edge(self, crossing):
+        p = self.params
+        frequency = self._frequency(self.band, self.v2)
+        ctrl = self._ctrl_at(crossing - TAKE_LEAD_CYCLES / max(frequency, 1.0))
+        swallow = min(int(ctrl["s"]) & 3, 2)
+        code = int(ctrl["code"]) & 1023
+
+        fb = crossing + p.divider_delay + p.dtc_delay[code] * self.dtc_gain_scale
+        if self.noise:
+            fb += self.random.gauss(0.0, self.edge_jitter)
+        self.fb_edges.append(fb)
+        bisect.insort(self.pfd_fb, fb - self.pump_shift)
+
+        self.pout_base += len(self.cycle_offsets)
+        self.cycle_start = self.target
+        self.cycle_offsets = pout_offsets(swallow)
+        self.target += 18 + swallow
+
+    def _pulses(self, phase):
+        done = phase - self.cycle_start
+        return self.pout_base + sum(1 for offset in self.cycle_offsets if offset <= done + 1e-9)
+
+    def _noise_setup(self):
+        """White FM of the VCO and white edge jitter, from the densities.
+
+        The VCO's diffusion constant comes from L(f) at the top of the grid,
+        where it falls at 20 dB a decade. Each edge density is taken as
+        white over the first Nyquist zone of the reference."""
+        p = self.params
+        if p.noise is None:
+            raise ValueError("noise was asked for but the parameters hold no densities")
+        grid = p.noise.frequency
+        top = len(grid) - 1
+        f_vco = self.channel_n * p.fref
+        self.vco_diffusion = 10.0 ** (p.noise.vco_phase_noise[top] / 10.0) * grid[top] ** 2 / f_vco ** 2
+        self.pump_noise = _median(p.noise.pump_current)
+        white = sum(_median(getattr(p.noise, name))
+                    for name in ("ref_buffer_jitter", "divider_jitter", "dtc_jitter"))
+        self.edge_jitter = math.sqrt(white * 0.5 * p.fref)
+
+
+def _median(values):
+    ordered = sorted(values)
+    return ordered[len(ordered) // 2]
