@@ -5,7 +5,7 @@ import random
 PRESCALER_PULSES = 9
 LOGIC_DELAY = 1.5e-9
 TAKE_LEAD_CYCLES = 4
-HOLD_TIME_CONSTANT = 0.1e-6
+HOLD_SETTLE = 0.3e-6
 COUNTER_MASK = 0xFFF
 
 CTRL_DEFAULTS = {
@@ -96,6 +96,20 @@ class Filter:
                 v[0] * integral0 + v[1] * integral1)
 
 
+def hold_resistance(r1, c1, c2, settle):
+    """Preset switch resistance whose slower mode settles to 2% in settle."""
+    wanted = -math.log(50.0) / settle
+    low, high = 1e-3, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        slow = Filter._mode(r1, c1, c2, 1.0 / middle)[0]
+        if slow < wanted:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
 def _phi(rate, h):
     """(exp(rate h) - 1)/rate and its integral over [0, h], safe at rate 0."""
     x = rate * h
@@ -129,7 +143,7 @@ class Plant:
         self.period = 1.0 / params.fref
         self.curves = [Curve(band.vctrl, band.frequency) for band in params.bands]
         self.filter = Filter(params.r1, params.c1, params.c2,
-                             HOLD_TIME_CONSTANT / (params.c1 + params.c2))
+                             hold_resistance(params.r1, params.c1, params.c2, HOLD_SETTLE))
         self.presets = {1: params.vlo, 2: params.vmid, 3: params.vhi}
 
         # test hooks, read at the start of every step

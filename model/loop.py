@@ -1,0 +1,166 @@
+import math
+from dataclasses import dataclass
+
+import control
+import numpy as np
+from scipy.linalg import expm
+
+from model.plant import CTRL_DEFAULTS, Plant
+
+FRACTION_BITS = 16
+CODER_SHIFT = 22
+
+
+def filter_impedance(r1, c1, c2):
+    """Transimpedance of R1-C1 || C2 from pump current to vctrl."""
+    return control.tf([r1 * c1, 1.0], [r1 * c1 * c2, c1 + c2, 0.0])
+
+
+def open_loop(icp, kvco, n_value, r1, c1, c2):
+    """Loop gain of the type-II loop in continuous time."""
+    integrator = control.tf([1.0], [1.0, 0.0])
+    return icp * kvco / n_value * integrator * filter_impedance(r1, c1, c2)
+
+
+def margins(loop):
+    """Unity-gain crossover (Hz) and phase margin (deg) of an open loop."""
+    _, phase_margin, _, crossover = control.margin(loop)
+    if not math.isfinite(crossover) or crossover <= 0.0:
+        raise ValueError("the open loop has no unity-gain crossover")
+    return crossover / (2.0 * math.pi), phase_margin
+
+
+def closed_loop(loop):
+    """(reference, vco): output time per pfd-referred edge time, output phase per VCO phase."""
+    return control.feedback(loop, 1), control.feedback(1, loop)
+
+
+def magnitude(system, frequency):
+    response = system(2j * math.pi * np.asarray(frequency, dtype=float))
+    return np.abs(response)
+
+
+def lock_point(params, n_value, band=None, vctrl_min=0.40, vctrl_max=1.30):
+    """Band and control voltage at which the VCO runs at N·fref.
+
+    Without a band, the one that puts vctrl nearest vmid is taken."""
+    plant = Plant(params, n_value)
+    plant.vctrl_min, plant.vctrl_max = vctrl_min, vctrl_max
+    target = n_value * params.fref
+    candidates = [band] if band is not None else range(len(params.bands))
+    choices = [(index, plant.curves[index].inverse(target, vctrl_min, vctrl_max)) for index in candidates]
+    return min(choices, key=lambda choice: abs(choice[1] - params.vmid))
+
+
+@dataclass
+class LoopFigures:
+    n_value: float
+    band: int
+    vctrl: float
+    icp: float
+    kvco: float
+    loop: object
+    bandwidth_hz: float
+    phase_margin_deg: float
+
+
+def loop_for(params, n_value, cp_trim, band=None):
+    """The linear loop at a channel, with the pump trim that the logic chose."""
+    band, vctrl = lock_point(params, n_value, band)
+    icp = 0.5 * (params.pump_up[cp_trim] + params.pump_down[cp_trim])
+    kvco = Plant(params, n_value).curves[band].slope(vctrl)
+    loop = open_loop(icp, kvco, n_value, params.r1, params.c1, params.c2)
+    bandwidth, phase_margin = margins(loop)
+    return LoopFigures(n_value, band, vctrl, icp, kvco, loop, bandwidth, phase_margin)
+
+
+def modulator(fraction, gain, cycles, integer=False):
+    """(s, code) at each edge from a first-order accumulator and the DTC coder.
+
+    This is the reference sequence for open-loop studies of the plant; the
+    logic's own modulator is the RTL."""
+    accumulator = 0
+    sequence = []
+    for _ in range(cycles):
+        if integer:
+            sequence.append((1, 0))
+            continue
+        total = accumulator + fraction
+        code = min((accumulator * gain) >> CODER_SHIFT, 1023)
+        sequence.append((total >> FRACTION_BITS, code))
+        accumulator = total & ((1 << FRACTION_BITS) - 1)
+    return sequence
+
+
+def gain_word(n_value, lsb, fref=100e6):
+    """Gain word that makes the DTC span one VCO period."""
+    return round(2 ** (CODER_SHIFT - FRACTION_BITS) / (n_value * fref) / lsb)
+
+
+def plant_step_response(params, n_value, cp_trim, step=50e-12, cycles=10, band=None,
+                        fraction=None, gain=None, lead=4):
+    """Change of the offset after a reference step, from the plant started in lock.
+
+    The loop runs twice from the same start, with and without the step, and
+    the difference of the offsets is returned for the compared edges from the
+    one the step first reaches to cycles after it."""
+    n_value = float(n_value)
+    integer = fraction is None
+    if integer and abs(n_value - round(n_value)) > 1e-12:
+        raise ValueError("a fractional channel needs its fraction and gain word")
+    if integer:
+        swallow = int(round(n_value)) - 18
+        sequence = [(swallow, 0)] * (lead + cycles + 2)
+    else:
+        sequence = modulator(fraction, gain, lead + cycles + 2)
+
+    runs = []
+    for stepped in (False, True):
+        plant = Plant(params, n_value)
+        chosen, _ = plant.start_in_lock(band)
+        ctrl = dict(CTRL_DEFAULTS, bias_en=1, vco_en=1, cp_en=1, band=chosen, cp_trim=cp_trim, amp=2)
+        offsets = []
+        for k, (swallow, code) in enumerate(sequence):
+            if stepped and k == lead:
+                plant.reference_shift_s = step
+            offsets.append(plant.step(dict(ctrl, s=swallow, code=code))["offset"])
+        runs.append(np.array(offsets))
+    # the shift set before step k moves ref edge k+1, compared in step k+1
+    difference = runs[1] - runs[0]
+    return difference[lead + 1:lead + 2 + cycles]
+
+
+def discrete_step_response(icp, kvco, n_value, r1, c1, c2, fref, step=50e-12, cycles=10):
+    """The same response from the loop sampled at the reference.
+
+    Each compared edge puts a charge icp·offset onto C2, the filter then
+    relaxes exactly for one period, and the next offset moves by the VCO's
+    phase gained over it."""
+    period = 1.0 / fref
+    f_vco = n_value * fref
+    a = np.array([[-1.0 / (r1 * c2), 1.0 / (r1 * c2)],
+                  [1.0 / (r1 * c1), -1.0 / (r1 * c1)]])
+
+    # transition over one period and the integral of vctrl over it
+    augmented = np.zeros((4, 4))
+    augmented[:2, :2] = a
+    augmented[:2, 2:] = np.eye(2)
+    exponential = expm(augmented * period)
+    transition = exponential[:2, :2]
+    integral = exponential[:2, 2:]
+
+    state = np.zeros(2)
+    offset = -step
+    response = []
+    for _ in range(cycles + 1):
+        response.append(offset)
+        state = state + np.array([icp * offset / c2, 0.0])
+        area = integral[0] @ state
+        state = transition @ state
+        offset = offset - kvco / f_vco * area
+    return np.array(response)
+
+
+def corrected_fraction(response):
+    """Share of the first offset that the loop removed by the last entry."""
+    return 1.0 - response[-1] / response[0]

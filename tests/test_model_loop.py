@@ -1,0 +1,92 @@
+import math
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from model import loop
+from model.params import nominal
+
+PLAN = dict(icp=400e-6, kvco=64e6, r1=4.9e3, c1=135e-12, c2=8.5e-12)
+
+
+def analytic_crossover(icp, kvco, n_value, r1, c1, c2):
+    zero = 1.0 / (r1 * c1)
+    pole = (c1 + c2) / (r1 * c1 * c2)
+
+    def gain(omega):
+        return (icp * kvco / (n_value * omega ** 2 * (c1 + c2))
+                * math.hypot(1.0, omega / zero) / math.hypot(1.0, omega / pole))
+
+    omega = brentq(lambda w: gain(w) - 1.0, 1e4, 1e9)
+    margin = math.degrees(math.atan(omega / zero) - math.atan(omega / pole))
+    return omega / (2 * math.pi), margin
+
+
+def test_plan_loop_gives_one_megahertz_and_62_6_degrees():
+    bandwidth, margin = loop.margins(loop.open_loop(n_value=18.7, **PLAN))
+    assert bandwidth == pytest.approx(1.00e6, rel=0.005)
+    assert margin == pytest.approx(62.6, abs=0.1)
+
+
+@pytest.mark.parametrize("n_value, scale", [(18.2, 1.0), (19.0, 1.0), (18.6, 2.0), (18.6, 0.5)])
+def test_margins_match_the_analytic_loop(n_value, scale):
+    values = dict(PLAN, icp=PLAN["icp"] * scale)
+    bandwidth, margin = loop.margins(loop.open_loop(n_value=n_value, **values))
+    expected_bandwidth, expected_margin = analytic_crossover(n_value=n_value, **values)
+    assert bandwidth == pytest.approx(expected_bandwidth, rel=1e-3)
+    assert margin == pytest.approx(expected_margin, abs=0.05)
+
+
+def test_closed_loops_pass_and_stop_where_they_should():
+    reference, vco = loop.closed_loop(loop.open_loop(n_value=18.6, **PLAN))
+    assert loop.magnitude(reference, 1e3) == pytest.approx(1.0, abs=1e-3)
+    assert loop.magnitude(reference, 100e6) < 0.01
+    assert loop.magnitude(vco, 1e3) < 0.01
+    assert loop.magnitude(vco, 100e6) == pytest.approx(1.0, abs=0.01)
+    assert 0.9 < loop.magnitude(reference, 1e6) < 1.1
+    assert 1.05 < max(loop.magnitude(reference, np.geomspace(1e5, 1e6, 50))) < 1.3
+
+
+def test_loop_for_reads_gain_and_current_from_the_params():
+    params = nominal()
+    params.pump_down = [value * 1.2 for value in params.pump_down]
+    figures = loop.loop_for(params, 18.6, 2)
+    assert figures.kvco == pytest.approx(64e6, rel=1e-9)
+    assert figures.icp == pytest.approx(480e-6 * 1.1)
+    assert params.bands[figures.band].frequency[0] < 18.6e8 < params.bands[figures.band].frequency[-1]
+    assert abs(figures.vctrl - params.vmid) < 0.3
+
+
+def test_discrete_loop_corrects_a_step_of_either_sign():
+    late = loop.discrete_step_response(n_value=19.0, fref=100e6, step=50e-12, cycles=10, **PLAN)
+    early = loop.discrete_step_response(n_value=19.0, fref=100e6, step=-50e-12, cycles=10, **PLAN)
+    assert late[0] == pytest.approx(-50e-12)
+    assert np.all(np.diff(late) > 0)
+    assert late == pytest.approx(-early)
+    assert 0.3 < loop.corrected_fraction(late) < 0.5
+
+
+@pytest.mark.parametrize("n_value, fraction", [(19.0, None), (18 + 24248 / 65536, 24248)])
+def test_plant_step_agrees_with_the_discrete_loop(n_value, fraction):
+    params = nominal()
+    gain = None if fraction is None else loop.gain_word(n_value, 1e-12)
+    plant = loop.plant_step_response(params, n_value, 1, fraction=fraction, gain=gain)
+    figures = loop.loop_for(params, n_value, 1)
+    discrete = loop.discrete_step_response(figures.icp, figures.kvco, n_value, params.r1, params.c1,
+                                           params.c2, params.fref)
+    assert plant[0] == pytest.approx(-50e-12, abs=1e-15)
+    assert plant == pytest.approx(discrete, abs=0.5e-12)
+    assert loop.corrected_fraction(plant) == pytest.approx(loop.corrected_fraction(discrete), abs=0.01)
+
+
+def test_fractional_channel_needs_its_modulator():
+    with pytest.raises(ValueError):
+        loop.plant_step_response(nominal(), 18.37, 1)
+
+
+def test_modulator_carries_and_codes():
+    sequence = loop.modulator(16384, 64000, 8)
+    assert [s for s, _ in sequence] == [0, 0, 0, 1, 0, 0, 0, 1]
+    assert [code for _, code in sequence] == [0, 250, 500, 750, 0, 250, 500, 750]
+    assert loop.modulator(0, 64000, 3, integer=True) == [(1, 0)] * 3
