@@ -63,6 +63,10 @@ class LoopFigures:
     bandwidth_hz: float
     phase_margin_deg: float
 
+    @property
+    def bandwidth_mhz(self):
+        return self.bandwidth_hz / 1e6
+
 
 def loop_for(params, n_value, cp_trim, band=None):
     """The linear loop at a channel, with the pump trim that the logic chose."""
@@ -90,6 +94,33 @@ def modulator(fraction, gain, cycles, integer=False):
         sequence.append((total >> FRACTION_BITS, code))
         accumulator = total & ((1 << FRACTION_BITS) - 1)
     return sequence
+
+
+def gain_correlation(params, fraction, gain, dtc_gain_scale, cycles=4000, settle=1000, band=None):
+    """Mean of sign(early) times sign(residue - 32768) on a locked plant.
+
+    The sign flop's trim is put at the pump's lock point, and each early
+    decision is paired with the residue whose code it judged (issued two
+    edges before it is sampled). A DTC that is too long gives a negative
+    mean wherever the loop cannot follow the residue."""
+    n_value = 18 + fraction / 2 ** FRACTION_BITS
+    plant = Plant(params, n_value)
+    chosen, _ = plant.start_in_lock(band)
+    plant.dtc_gain_scale = dtc_gain_scale
+    thresholds = np.asarray(params.sign_flop_threshold)
+    trim = int(np.argmin(np.abs(thresholds - params.static_error)))
+    ctrl = dict(CTRL_DEFAULTS, bias_en=1, vco_en=1, cp_en=1, band=chosen, sf_trim=trim)
+
+    residues, early = [], []
+    accumulator = 0
+    for swallow, code in modulator(fraction, gain, cycles):
+        residues.append(accumulator)
+        accumulator = (accumulator + fraction) % 2 ** FRACTION_BITS
+        early.append(plant.step(dict(ctrl, s=swallow, code=code))["early"])
+    # the record of step k+1 judges the code issued with residue k
+    decisions = 2 * np.array(early[settle + 1:]) - 1
+    signs = np.sign(np.array(residues[settle:-1]) - 2 ** (FRACTION_BITS - 1))
+    return float(np.mean(decisions * signs))
 
 
 def gain_word(n_value, lsb, fref=100e6):

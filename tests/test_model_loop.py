@@ -90,3 +90,14 @@ def test_modulator_carries_and_codes():
     assert [s for s, _ in sequence] == [0, 0, 0, 1, 0, 0, 0, 1]
     assert [code for _, code in sequence] == [0, 250, 500, 750, 0, 250, 500, 750]
     assert loop.modulator(0, 64000, 3, integer=True) == [(1, 0)] * 3
+
+
+@pytest.mark.parametrize("fraction, scale, sign", [
+    (24248, 1.01, -1), (24248, 0.99, 1), (64936, 1.01, -1), (64936, 0.99, 1), (65470, 1.01, 1)])
+def test_gain_correlation_sign(fraction, scale, sign):
+    # F = 64936 sits at the hold threshold of 600; F = 65470 (N = 18.999) is
+    # followed by the loop and reads the wrong way
+    params = nominal()
+    n_value = 18 + fraction / 65536
+    correlation = loop.gain_correlation(params, fraction, loop.gain_word(n_value, 1e-12), scale, cycles=3000)
+    assert correlation * sign > 0.05
