@@ -98,6 +98,9 @@ class Params:
             _series(name + ".frequency", band.frequency, len(band.vctrl), positive=True)
             if any(b <= a for a, b in zip(band.vctrl, band.vctrl[1:])):
                 raise ParamsError(f"{name}.vctrl must rise")
+        middles = [sum(band.frequency) / len(band.frequency) for band in self.bands]
+        if any(b <= a for a, b in zip(middles, middles[1:])):
+            raise ParamsError("bands must rise in frequency from band 0")
 
         _series("amplitude", self.amplitude, TAIL_CODES)
         _series("pump_up", self.pump_up, PUMP_TRIMS, positive=True)

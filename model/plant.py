@@ -421,20 +421,26 @@ class Plant:
     def _noise_setup(self):
         """White FM of the VCO and white edge jitter, from the densities.
 
-        The VCO's diffusion constant comes from L(f) at the top of the grid,
-        where it falls at 20 dB a decade. Each edge density is taken as
-        white over the first Nyquist zone of the reference."""
+        The VCO's diffusion constant comes from L(f) at 1 MHz, taken to fall
+        at 20 dB a decade there, and its flicker region is left out. Each
+        edge density and the pump's current noise are taken as white at
+        their median over the grid."""
         p = self.params
         if p.noise is None:
             raise ValueError("noise was asked for but the parameters hold no densities")
-        grid = p.noise.frequency
-        top = len(grid) - 1
+        grid = [math.log(f) for f in p.noise.frequency]
+        at_1mhz = _interpolate(grid, p.noise.vco_phase_noise, math.log(1e6))
         f_vco = self.channel_n * p.fref
-        self.vco_diffusion = 10.0 ** (p.noise.vco_phase_noise[top] / 10.0) * grid[top] ** 2 / f_vco ** 2
+        self.vco_diffusion = 10.0 ** (at_1mhz / 10.0) * 1e12 / f_vco ** 2
         self.pump_noise = _median(p.noise.pump_current)
         white = sum(_median(getattr(p.noise, name))
                     for name in ("ref_buffer_jitter", "divider_jitter", "dtc_jitter"))
         self.edge_jitter = math.sqrt(white * 0.5 * p.fref)
+
+
+def _interpolate(x, y, value):
+    index = min(max(bisect.bisect_right(x, value) - 1, 0), len(x) - 2)
+    return y[index] + (y[index + 1] - y[index]) * (value - x[index]) / (x[index + 1] - x[index])
 
 
 def _median(values):

@@ -89,3 +89,22 @@ def test_missing_densities_fail():
     params.noise = None
     with pytest.raises(ValueError):
         noise.jitter(params, 18.37, 1)
+
+
+def test_noisy_plant_agrees_with_the_estimate():
+    from scipy.signal import welch
+
+    from model.plant import CTRL_DEFAULTS, Plant
+
+    params = nominal()
+    params.noise.pump_current = [4e-23] * len(params.noise.frequency)
+    estimate = noise.jitter(params, 19.0, 1, f_low=1e5)
+
+    plant = Plant(params, 19.0, seed=2, noise=True)
+    band, _ = plant.start_in_lock()
+    ctrl = dict(CTRL_DEFAULTS, bias_en=1, vco_en=1, cp_en=1, band=band, s=1)
+    phase = np.array([plant.step(ctrl)["phase"] for _ in range(26000)])[2000:]
+    frequency, density = welch(phase / (2 * math.pi * 19e8), fs=params.fref, nperseg=4096)
+    band_part = frequency >= 1e5
+    rms_ps = math.sqrt(np.trapezoid(density[band_part], frequency[band_part])) * 1e12
+    assert rms_ps == pytest.approx(estimate.rms_ps, rel=0.15)

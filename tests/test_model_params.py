@@ -46,6 +46,7 @@ def edited(tmp_path, change):
     lambda data: data.update(c2=math.nan),
     lambda data: data.update(static_error="10 ps"),
     lambda data: data["bands"][3]["vctrl"].reverse(),
+    lambda data: data["bands"].reverse(),
     lambda data: data.update(vlo=0.9),
     lambda data: data["noise"].pop("dtc_jitter"),
     lambda data: data["noise"]["pump_current"].pop(),
