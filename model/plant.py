@@ -2,7 +2,6 @@ import bisect
 import math
 import random
 
-PRESCALER_PULSES = 9
 LOGIC_DELAY = 1.5e-9
 TAKE_LEAD_CYCLES = 4
 HOLD_SETTLE = 0.3e-6
@@ -134,8 +133,15 @@ class Plant:
 
     step() takes the outputs that gincolt_ctrl sets just after reference
     edge k and runs the loop to just after edge k+1. It returns the inputs
-    that the logic samples at edge k+1, with the early and wide decisions of
-    the comparison at edge k, and that comparison's record."""
+    that the logic samples at edge k+1 (early, wide, amp_high, amp_low,
+    count), where early and wide judge the comparison at edge k. The same
+    dict holds that comparison's record: edge (k), offset (fb minus ref in
+    seconds, nan with no fb within half a period), and at the end of the
+    step vctrl, the VCO frequency and the output phase in radians against
+    channel_n times the reference.
+
+    The test hooks below are read as the loop runs, so a value set between
+    two steps acts from the next one."""
 
     def __init__(self, params, channel_n, seed=1, noise=False):
         self.params = params
@@ -146,7 +152,7 @@ class Plant:
                              hold_resistance(params.r1, params.c1, params.c2, HOLD_SETTLE))
         self.presets = {1: params.vlo, 2: params.vmid, 3: params.vhi}
 
-        # test hooks, read at the start of every step
+        # test hooks
         self.dtc_gain_scale = 1.0
         self.amplitude_scale = 1.0
         self.frequency_offset_hz = 0.0
