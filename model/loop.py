@@ -78,6 +78,12 @@ def loop_for(params, n_value, cp_trim, band=None):
     return LoopFigures(n_value, band, vctrl, icp, kvco, loop, bandwidth, phase_margin)
 
 
+def reference_gain(params, n_value, cp_trim, frequency, band=None):
+    """|H| from the pfd-referred edge error to the output's time at frequency."""
+    reference, _ = closed_loop(loop_for(params, n_value, cp_trim, band).loop)
+    return float(magnitude(reference, frequency))
+
+
 def modulator(fraction, gain, cycles, integer=False):
     """(s, code) at each edge from a first-order accumulator and the DTC coder.
 

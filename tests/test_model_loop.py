@@ -58,6 +58,16 @@ def test_loop_for_reads_gain_and_current_from_the_params():
     assert abs(figures.vctrl - params.vmid) < 0.3
 
 
+def test_reference_gain_at_the_spur_offset():
+    params = nominal()
+    figures = loop.loop_for(params, 18.99, 1)
+    reference, _ = loop.closed_loop(figures.loop)
+    gain = loop.reference_gain(params, 18.99, 1, 1e6)
+    assert gain == pytest.approx(float(loop.magnitude(reference, 1e6)))
+    assert 0.9 < gain < 1.1
+    assert loop.reference_gain(params, 18.99, 1, 20e6) < 0.1
+
+
 def test_discrete_loop_corrects_a_step_of_either_sign():
     late = loop.discrete_step_response(n_value=19.0, fref=100e6, step=50e-12, cycles=10, **PLAN)
     early = loop.discrete_step_response(n_value=19.0, fref=100e6, step=-50e-12, cycles=10, **PLAN)

@@ -223,3 +223,23 @@ def test_seeded_noise_repeats_and_stays_small():
     assert np.array_equal(spreads[0], spreads[1])
     assert not np.array_equal(spreads[0], spreads[2])
     assert 0.01 < np.std(spreads[0]) < 1.0
+
+
+def test_random_outputs_never_break_the_plant():
+    params = nominal()
+    plant = Plant(params, 18.6, seed=5, noise=True)
+    generator = np.random.default_rng(7)
+    ctrl = dict(RUNNING)
+    for cycle in range(3000):
+        if cycle % 37 == 0:
+            ctrl = dict(RUNNING, bias_en=int(generator.random() > 0.05), vco_en=int(generator.random() > 0.1),
+                        cp_en=int(generator.integers(2)), hold=int(generator.integers(4)),
+                        band=int(generator.integers(8)), amp=int(generator.integers(4)),
+                        cp_trim=int(generator.integers(4)), sf_trim=int(generator.integers(256)),
+                        fc_gate=int(generator.integers(2)), fc_clear=int(generator.integers(2)))
+        record = plant.step(dict(ctrl, s=int(generator.integers(4)), code=int(generator.integers(1024))))
+        assert record["edge"] == cycle
+        assert plant.vctrl_min <= record["vctrl"] <= plant.vctrl_max
+        assert 0 <= record["count"] <= 4095
+        assert all(record[name] in (0, 1) for name in ("early", "wide", "amp_high", "amp_low"))
+        assert math.isfinite(record["phase"])
