@@ -47,6 +47,7 @@ class JitterEstimate:
     sources_ps: dict
     frequency: np.ndarray
     phase_noise: dict
+    total_phase_noise: np.ndarray
     bandwidth_hz: float
 
 
@@ -86,5 +87,6 @@ def jitter(params, n_value, cp_trim, band=None, f_low=BAND_LOW, f_high=BAND_HIGH
         sources_ps={name: math.sqrt(value) * 1e12 for name, value in variances.items()},
         frequency=frequency,
         phase_noise={name: jitter_to_phase_noise(density, f_out) for name, density in densities.items()},
+        total_phase_noise=jitter_to_phase_noise(sum(densities.values()), f_out),
         bandwidth_hz=figures.bandwidth_hz,
     )

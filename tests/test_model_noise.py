@@ -65,6 +65,7 @@ def test_edge_jitter_is_low_passed_and_sources_add_in_power():
     assert 1e-34 * 1e6 < (one.rms_ps * 1e-12) ** 2 < 1e-34 * 5e6
     assert both.rms_ps == pytest.approx(2.0 * one.rms_ps, rel=1e-6)
     assert both.phase_noise["divider"][0] - both.phase_noise["dtc"][0] == pytest.approx(10 * math.log10(3))
+    assert both.total_phase_noise[0] - both.phase_noise["dtc"][0] == pytest.approx(10 * math.log10(4), abs=1e-6)
 
 
 def test_pump_noise_is_referred_through_its_duty_and_current():
