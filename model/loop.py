@@ -43,12 +43,18 @@ def magnitude(system, frequency):
 def lock_point(params, n_value, band=None, vctrl_min=0.40, vctrl_max=1.30):
     """Band and control voltage at which the VCO runs at N·fref.
 
-    Without a band, the one that puts vctrl nearest vmid is taken."""
-    plant = Plant(params, n_value)
-    plant.vctrl_min, plant.vctrl_max = vctrl_min, vctrl_max
+    Without a band, the one that puts vctrl nearest vmid is taken. A band
+    that cannot reach the channel inside the window is an error."""
+    curves = Plant(params, n_value).curves
     target = n_value * params.fref
     candidates = [band] if band is not None else range(len(params.bands))
-    choices = [(index, plant.curves[index].inverse(target, vctrl_min, vctrl_max)) for index in candidates]
+    choices = []
+    for index in candidates:
+        vctrl = curves[index].inverse(target, vctrl_min, vctrl_max)
+        if abs(curves[index](vctrl) - target) < 1e-6 * target:
+            choices.append((index, vctrl))
+    if not choices:
+        raise ValueError(f"no band reaches {target / 1e9:.4f} GHz inside {vctrl_min} to {vctrl_max} V")
     return min(choices, key=lambda choice: abs(choice[1] - params.vmid))
 
 

@@ -58,6 +58,17 @@ def test_loop_for_reads_gain_and_current_from_the_params():
     assert abs(figures.vctrl - params.vmid) < 0.3
 
 
+def test_lock_point_needs_a_band_that_reaches():
+    params = nominal()
+    band, vctrl = loop.lock_point(params, 18.6)
+    assert params.bands[band].frequency[0] < 18.6e8 < params.bands[band].frequency[-1]
+    assert loop.lock_point(params, 18.6, band=band + 1)[1] < vctrl
+    with pytest.raises(ValueError):
+        loop.lock_point(params, 18.6, band=7)
+    with pytest.raises(ValueError):
+        loop.lock_point(params, 21.0)
+
+
 def test_reference_gain_at_the_spur_offset():
     params = nominal()
     figures = loop.loop_for(params, 18.99, 1)
