@@ -7,9 +7,10 @@ import re
 import numpy as np
 
 from gincolt import measure
-from gincolt.spice import SimulationError, corner_from_environment, print_figures, read_measures, read_wrdata, run
-from vco_measure import (amplitude_law, core_conductance, crossing_voltage, half_circuit_resistance, slopes,
-                         startup_factor, startup_gain)
+from gincolt.spice import BENCH_INVERTER, SimulationError, corner_from_environment, print_figures, read_measures, read_wrdata, run
+from vco_measure import (amplitude_law, core_conductance, crossing_voltage, device_stress, envelope_at,
+                         first_crossing, half_circuit_resistance, logic_level, lock_step, saturation_margin, slopes,
+                         start_code, startup_factor, startup_gain, subcircuit_devices, worst_stress)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -17,8 +18,8 @@ BANDS = range(8)
 VCTRL = [round(0.4 + 0.1 * k, 2) for k in range(10)]
 # one fixed step for every run: 1/50 of a 1.86 GHz period, the centre of the output range
 STEP = 1 / (50 * 1.86e9)
-SETTLE = 14e-9
-WINDOW = 12e-9
+SETTLE = 10e-9
+WINDOW = 6e-9
 N = 0.5
 C_RATIO = 1.0
 AMPLITUDE_BAND = 4
@@ -29,6 +30,20 @@ FACTOR_POINT = (4, 0.8)
 TARGET_GHZ = 1.837
 PREFIX = "xvco.xcore."
 DEVICE = ".msky130_fd_pr__nfet_01v8"
+TRIM_POINTS = [(band, vctrl) for band in BANDS for vctrl in (0.4, 1.3)]
+# trim runs need crests, not frequency: 35 steps a cycle read a crest within 0.4%
+TRIM_STEP = 1 / (35 * 1.86e9)
+TRIM_SETTLE = 28e-9
+TRIM_WINDOW = 3e-9
+# a larger kick leaves the ac-coupled varactor gates off their bias for over 100 ns, which moves their stress
+TRIM_KICK = 0.02
+CODE_POINT = (4, 0.8)
+# bottom, centre and top of the band plan
+DETECT_FREQUENCIES = [1.70e9, 1.86e9, 2.02e9]
+DETECT_RAMP = (0.15, 0.75)
+DETECT_TIME = 150e-9
+# source impedance of the tank seen from the detector, about Rp
+DETECT_SOURCE = 150
 
 
 def bits(band):
@@ -39,7 +54,7 @@ def testbench(corner, title, body, control):
     vdd = corner.vdd
     return f"""* {title}
 {corner.includes}.include {ROOT / 'spice' / 'vco.sp'}
-.options method=trap
+{BENCH_INVERTER}.options method=trap
 
 * supplies and bias; iib_vco draws current off the bias block's output for the amplitude law
 vdd vdd 0 {vdd}
@@ -53,8 +68,15 @@ vvctrl vctrl 0 0.8
 vband2 band2 0 0
 vband1 band1 0 0
 vband0 band0 0 0
+vamp1 amp1_source 0 {vdd}
+vamp0 amp0_source 0 {vdd}
+ramp1 amp1_source amp1 1k
+ramp0 amp0_source amp0 1k
 
-xvco vdd 0 vctrl band2 band1 band0 ib_vco ib_buf en tank_p tank_n lo_p lo_n vco
+xvco vdd 0 vctrl band2 band1 band0 amp1 amp0 ib_vco ib_buf ib_det en tank_p tank_n lo_p lo_n amp_high amp_low vco
+* detector outputs into logic inputs
+xhigh_load vdd 0 amp_high high_load bench_inverter
+xlow_load vdd 0 amp_low low_load bench_inverter
 * divider input on the tank, the prescaler's clock input estimated at 6 fF
 xdivider_input vdd 0 tank_p tank_n ck divider_input
 c_ck ck 0 6f
@@ -71,8 +93,9 @@ set wr_vecnames
 """
 
 
-def select(band, vctrl, vdd, current=None, conventional=False):
+def select(band, vctrl, vdd, current=None, conventional=False, code=3):
     lines = [f"alter vband{2 - k} dc = {vdd * bit}" for k, bit in enumerate(bits(band))]
+    lines += [f"alter vamp1 dc = {vdd * (code >> 1)}", f"alter vamp0 dc = {vdd * (code & 1)}"]
     lines.append(f"alter vvctrl dc = {vctrl}")
     if current is not None:
         lines.append(f"alter iib_vco dc = {NOMINAL_CURRENT - current}")
@@ -152,7 +175,8 @@ def small_signal_run(corner, tuning):
 vboost boost_gate 0 {vdd}
 iib_conv_vco vdd_bias conv_ib_vco 100u
 iib_conv_buf vdd_bias conv_ib_buf 50u
-xconv boost_gate vdd 0 vctrl band2 band1 band0 conv_ib_vco conv_ib_buf en conv_p conv_n conv_lo_p conv_lo_n vco_conv
+iib_conv_det vdd_bias conv_ib_det 50u
+xconv boost_gate vdd 0 vctrl band2 band1 band0 amp1 amp0 conv_ib_vco conv_ib_buf conv_ib_det en conv_p conv_n conv_lo_p conv_lo_n conv_high conv_low vco_conv
 xconv_divider_input vdd 0 conv_p conv_n conv_ck divider_input
 c_conv_ck conv_ck 0 6f
 c_conv_lo_p conv_lo_p 0 150f
@@ -190,6 +214,156 @@ iac_conv conv_n conv_p dc 0 ac 1
         plain = op_values("c", log, index)
         results.append((point, boosted, plain))
     return results
+
+
+def core_nets(corner):
+    """Bench nets of every vco_core MOSFET terminal, and the vth vector of each device."""
+    ports, devices = subcircuit_devices(Path(corner.netlist).read_text(), "vco_core")
+    instance = re.search(r"^xcore\s+(.*)\s+vco_core\s*$", (ROOT / "spice" / "vco.sp").read_text(), re.M)
+    if not instance or len(instance.group(1).split()) != len(ports):
+        raise SimulationError("vco.sp has no vco_core instance that fits its ports")
+    outer = {port: ("0" if net == "vss" else net) for port, net in zip(ports, instance.group(1).split())}
+
+    def net(node):
+        return outer.get(node, PREFIX + node)
+
+    table = []
+    for name, drain, gate, source, body, kind in devices:
+        model = f"@m.{PREFIX}{name}.msky130_fd_pr__{kind}fet_01v8[vth]"
+        table.append((name, [net(node) for node in (drain, gate, source, body)], model, kind))
+    return table
+
+
+def trim_runs(corner, points, name, table):
+    """Oscillate at each (band, vctrl, code) and read amp_detect, amplitude and core stress."""
+    vdd = corner.vdd
+    nets = sorted({n for _, terminals, _, _ in table for n in terminals if n != "0"})
+    vectors = " ".join(f"v({n})" for n in nets)
+    models = " ".join(model for _, _, model, _ in table)
+    control = [f"save all {models}"]
+    files = []
+    for index, (band, vctrl, code) in enumerate(points):
+        files.append(f"{name}_{index:03d}.txt")
+        control += select(band, vctrl, vdd, code=code)
+        control += [f"tran {TRIM_STEP:.6g} {TRIM_SETTLE + TRIM_WINDOW:.6g} {TRIM_SETTLE:.6g} {TRIM_STEP:.6g}",
+                    f"wrdata {files[-1]} {vectors} v(amp_high) v(amp_low) i(vdd) {models}",
+                    "destroy all"]
+    kick = f".ic v(tank_p)={vdd + TRIM_KICK} v(tank_n)={vdd - TRIM_KICK}"
+    run(testbench(corner, "vco tail trim", kick, "\n".join(control)), name, corner.directory)
+    results = []
+    for (band, vctrl, code), file in zip(points, files):
+        data = read_wrdata(corner.directory / file)
+        stresses, margin = {}, None
+        for device, terminals, model, kind in table:
+            waves = [data[f"v({n})"] if n != "0" else np.zeros_like(data["time"]) for n in terminals]
+            if model not in data:
+                raise SimulationError(f"{file}: no {model}")
+            stresses[device] = device_stress(*waves, data[model], kind)
+            if device in ("xm1", "xm2"):
+                value = saturation_margin(waves[0], waves[1], data[model])
+                margin = value if margin is None else min(margin, value)
+        if margin is None:
+            raise SimulationError("no M1 or M2 in vco_core")
+        t = data["time"]
+        results.append(dict(
+            band=band, vctrl=vctrl, code=code,
+            high=logic_level(data["v(amp_high)"], vdd), low=logic_level(data["v(amp_low)"], vdd),
+            amplitude=measure.amplitude(t, data["v(tank_p)"]),
+            stress=worst_stress(stresses), margin=margin,
+            power=measure.average_power(t, data["i(vdd)"], vdd, t[0], t[-1]),
+        ))
+    return results
+
+
+def trim_sweep(corner):
+    """Apply the logic's start-up rule from amp_detect's own outputs, then one lock step where low is asserted."""
+    table = core_nets(corner)
+    done = {}
+    codes = {point: 3 for point in TRIM_POINTS}
+    pending = list(TRIM_POINTS)
+    step = 0
+    while pending:
+        runs = [(band, vctrl, codes[(band, vctrl)]) for band, vctrl in pending]
+        for r in trim_runs(corner, runs, f"trim_{step}", table):
+            done[(r["band"], r["vctrl"], r["code"])] = r
+        pending = [point for point in pending if codes[point] > 0 and done[point + (codes[point],)]["high"]]
+        for point in pending:
+            codes[point] -= 1
+        step += 1
+
+    visited = {}
+    for point in TRIM_POINTS:
+        final = start_code(lambda code: done[point + (code,)]["high"])
+        if final != codes[point]:
+            raise SimulationError(f"trim of {point} ended at {codes[point]}, the rule gives {final}")
+        result = done[point + (final,)]
+        codes_in_lock = [final]
+        after = lock_step(final, result["high"], result["low"])
+        if after != final:
+            codes_in_lock.append(after)
+            if point + (after,) not in done:
+                extra = trim_runs(corner, [point + (after,)], f"trim_lock_{len(visited)}", table)
+                done[point + (after,)] = extra[0]
+        visited[point] = [done[point + (code,)] for code in codes_in_lock]
+    return visited
+
+
+def detector_run(corner):
+    """Thresholds of amp_detect as tank amplitude, from a ramped differential sine at each frequency."""
+    vdd = corner.vdd
+    start, stop = DETECT_RAMP
+    rate = (stop - start) / DETECT_TIME
+    control, files = [], []
+    for index, f in enumerate(DETECT_FREQUENCIES):
+        files.append(f"detect_{index}.txt")
+        control += [f"alterparam frequency = {f:.6g}", "reset",
+                    f"tran {1 / (50 * f):.6g} {DETECT_TIME:.6g} 0 {1 / (50 * f):.6g}",
+                    f"wrdata {files[-1]} v(tank_p) v(tank_n) v(high) v(low)",
+                    "destroy all"]
+    deck = f"""* amp_detect thresholds
+{corner.includes}{BENCH_INVERTER}
+.param frequency = {DETECT_FREQUENCIES[0]:.6g}
+.options method=trap
+vdd vdd 0 {vdd}
+vdd_bias vdd_bias 0 {vdd}
+xbias vdd_bias 0 vdd ib_cp ib_vco ib_buf ib_amp ib_det vlo vmid vhi bias
+xpump_reference ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamp_reference ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvco_reference ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbuf_reference ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* tank stand-in: a differential sine about vdd whose amplitude ramps, through about Rp
+bsource_p source_p 0 v = {vdd} + ({start} + {rate:.6g} * time) * sin(2 * pi * frequency * time)
+bsource_n source_n 0 v = {vdd} - ({start} + {rate:.6g} * time) * sin(2 * pi * frequency * time)
+rsource_p source_p tank_p {DETECT_SOURCE}
+rsource_n source_n tank_n {DETECT_SOURCE}
+
+xdetect vdd 0 tank_p tank_n ib_det high low amp_detect
+c_tank_p tank_p 0 5f
+c_tank_n tank_n 0 5f
+c_ib_det ib_det 0 10f
+c_high high 0 10f
+c_low low 0 10f
+xhigh_load vdd 0 high high_load bench_inverter
+xlow_load vdd 0 low low_load bench_inverter
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(control)}
+.endc
+.end
+"""
+    run(deck, "detect", corner.directory)
+    thresholds = []
+    for f, file in zip(DETECT_FREQUENCIES, files):
+        data = read_wrdata(corner.directory / file)
+        t = data["time"]
+        rise = first_crossing(t, data["v(high)"], vdd / 2, "rise")
+        fall = first_crossing(t, data["v(low)"], vdd / 2, "fall")
+        thresholds.append((f, envelope_at(t, data["v(tank_p)"], vdd, rise),
+                           envelope_at(t, data["v(tank_p)"], vdd, fall)))
+    return thresholds
 
 
 def impedance(values, state):
@@ -250,7 +424,7 @@ def main():
     if amplitude_error is None:
         raise SimulationError("no amplitude point in the current-limited region")
 
-    power = [r["power"] for r in curves if r["band"] == AMPLITUDE_BAND and r["vctrl"] == 0.8][0]
+    power_full = [r["power"] for r in curves if r["band"] == AMPLITUDE_BAND and r["vctrl"] == 0.8][0]
     for band in BANDS:
         preset = presets[band]
         print(f"# band {band}: {bands[band][0]:.4f} to {bands[band][1]:.4f} GHz, vctrl at {TARGET_GHZ} GHz: "
@@ -259,6 +433,48 @@ def main():
     worst = max(r["gate_drain"] for r in curves)
     print(f"# m1 peak gate-drain {worst:.3f} V against its idle threshold {small[0][1]['vth1']:.3f} V")
     print(f"# startup factor measured {factor_measured:.3f}, formula {factor_formula:.3f}")
+
+    # tail trim by the logic's rule on amp_detect's own outputs, every band at both window ends
+    visited = trim_sweep(corner)
+    runs = [r for results in visited.values() for r in results]
+    for (band, vctrl), results in sorted(visited.items()):
+        path = " then ".join(f"{r['code']} ({r['amplitude']:.3f} V{', high' if r['high'] else ''}{', low' if r['low'] else ''})"
+                             for r in results)
+        print(f"# trim band {band} vctrl {vctrl:.2f}: amp {path}")
+    stress = {}
+    for key in ("vgs", "vgd", "vds", "vgb"):
+        worst = max(runs, key=lambda r: r["stress"][key][0])
+        stress[key] = worst["stress"][key][0]
+        print(f"# largest {key} {stress[key]:.3f} V on {worst['stress'][key][1]}, band {worst['band']}, "
+              f"vctrl {worst['vctrl']:.2f}, amp {worst['code']}")
+    cycling = sum(1 for results in visited.values() if len(results) > 1)
+
+    codes = trim_runs(corner, [CODE_POINT + (code,) for code in range(4)], "codes", core_nets(corner))
+    trimmed = codes[start_code(lambda code: codes[code]["high"])]
+    print(f"# power {power_full * 1e3:.2f} mW at amp 3, {trimmed['power'] * 1e3:.2f} mW at amp {trimmed['code']} "
+          f"chosen by the trim in band {CODE_POINT[0]} at {CODE_POINT[1]} V")
+    thresholds = detector_run(corner)
+    for f, high, low in thresholds:
+        print(f"# amp_detect at {f / 1e9:.2f} GHz: high above {high:.3f} V, low below {low:.3f} V")
+        print(f"amp_threshold_high_v = {high:.6g}")
+        print(f"amp_threshold_low_v = {low:.6g}")
+        print(f"amp_threshold_ratio = {high / low:.6g}")
+    highs = [high for _, high, _ in thresholds]
+    lows = [low for _, _, low in thresholds]
+
+    print_figures({
+        "vgs_max_v": stress["vgs"],
+        "vgd_max_v": stress["vgd"],
+        "vds_max_v": stress["vds"],
+        "vgb_depleted_max_v": stress["vgb"],
+        "m1_saturation_margin_v": min(r["margin"] for r in runs),
+        "trim_cycling_points": cycling,
+        "amplitude_trimmed_min_v": min(r["amplitude"] for r in runs),
+        "amplitude_trimmed_max_v": max(r["amplitude"] for r in runs),
+        "amp_threshold_high_spread_mv": (max(highs) - min(highs)) * 1e3,
+        "amp_threshold_low_spread_mv": (max(lows) - min(lows)) * 1e3,
+    })
+    print_figures({f"amplitude_code{r['code']}_v": r["amplitude"] for r in codes})
 
     print_figures({
         "f_low_ghz": min(lo for lo, _ in bands),
@@ -270,7 +486,7 @@ def main():
         "startup_gain_ac": min(measured),
         "kvco_min_mhz_per_v": min(gains),
         "kvco_max_mhz_per_v": max(gains),
-        "power_mw": power * 1e3,
+        "power_mw": trimmed["power"] * 1e3,
     })
 
 

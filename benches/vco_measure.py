@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 
 from gincolt.measure import MeasurementError
@@ -63,3 +65,121 @@ def core_conductance(z_on, z_off):
         if complex(z) == 0 or not np.isfinite(abs(complex(z))):
             raise MeasurementError("impedance is zero or not finite")
     return (1 / complex(z_on) - 1 / complex(z_off)).real
+
+
+DEVICE_LINE = re.compile(r"^\s*(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__([np])fet_01v8\b", re.I | re.M)
+
+
+def subcircuit_devices(netlist_text, name):
+    """MOSFETs of one subcircuit as (instance, drain, gate, source, body, kind), names in lower case."""
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", netlist_text, re.I | re.M | re.S)
+    if not match:
+        raise MeasurementError(f"no subcircuit {name} in the netlist")
+    ports = match.group(1).lower().split()
+    devices = [tuple(field.lower() for field in found[:5]) + (found[5].lower(),)
+               for found in DEVICE_LINE.findall(match.group(2))]
+    if not devices:
+        raise MeasurementError(f"no MOSFET in {name}")
+    return ports, devices
+
+
+def device_stress(drain, gate, source, body, vth, kind):
+    """Largest |Vgs|, |Vgd|, |Vds| over the waveform, and |Vgb| while the device has no channel."""
+    drain, gate, source, body, vth = (np.asarray(x, dtype=float) for x in (drain, gate, source, body, vth))
+    if len({x.shape for x in (drain, gate, source, body, vth)}) != 1 or drain.size == 0:
+        raise MeasurementError("terminal waveforms must be non-empty and of equal length")
+    if not all(np.all(np.isfinite(x)) for x in (drain, gate, source, body, vth)):
+        raise MeasurementError("terminal waveforms must be finite")
+    if kind == "n":
+        channel = gate - np.minimum(drain, source) > vth
+    elif kind == "p":
+        channel = np.maximum(drain, source) - gate > np.abs(vth)
+    else:
+        raise MeasurementError(f"unknown device kind {kind!r}")
+    gate_body = np.abs(gate - body)[~channel]
+    return {
+        "vgs": float(np.max(np.abs(gate - source))),
+        "vgd": float(np.max(np.abs(gate - drain))),
+        "vds": float(np.max(np.abs(drain - source))),
+        "vgb": float(gate_body.max()) if gate_body.size else 0.0,
+    }
+
+
+def worst_stress(stresses):
+    """Largest value of each stress over named devices, with the device that sets it."""
+    if not stresses:
+        raise MeasurementError("no device stresses")
+    worst = {}
+    for name, values in stresses.items():
+        for key, value in values.items():
+            if key not in worst or value > worst[key][0]:
+                worst[key] = (value, name)
+    return worst
+
+
+def saturation_margin(drain, gate, vth):
+    """Least margin vth - Vgd of an nfet over the waveform; negative once it enters triode."""
+    drain, gate, vth = (np.asarray(x, dtype=float) for x in (drain, gate, vth))
+    if drain.shape != gate.shape or drain.shape != vth.shape or drain.size == 0:
+        raise MeasurementError("waveforms must be non-empty and of equal length")
+    return float(np.min(vth - (gate - drain)))
+
+
+def logic_level(v, vdd):
+    """A settled logic output read against half the supply."""
+    v = np.asarray(v, dtype=float)
+    if v.size == 0 or not np.all(np.isfinite(v)) or vdd <= 0:
+        raise MeasurementError("no logic waveform")
+    return bool(v.mean() > vdd / 2)
+
+
+def start_code(high_at):
+    """Tail code the start-up rule leaves: from 3 down by one while high is asserted."""
+    code = 3
+    while code > 0 and high_at(code):
+        code -= 1
+    return code
+
+
+def lock_step(code, high, low):
+    """Code after one count window in lock: down on high, up on low, held at its ends."""
+    if code not in range(4):
+        raise MeasurementError(f"tail code {code} out of range")
+    if high and low:
+        raise MeasurementError("high and low asserted together")
+    if high:
+        return max(code - 1, 0)
+    if low:
+        return min(code + 1, 3)
+    return code
+
+
+def envelope_at(t, v, centre, time):
+    """Amplitude of v about centre over the last two periods that end before time."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float) - centre
+    if t.shape != v.shape or t.size < 4:
+        raise MeasurementError("waveform too short")
+    rising = np.where((v[:-1] < 0) & (v[1:] >= 0) & (t[1:] <= time))[0]
+    if rising.size < 3:
+        raise MeasurementError(f"fewer than two periods before {time:.4g} s")
+    window = slice(rising[-3], rising[-1] + 1)
+    return float((v[window].max() - v[window].min()) / 2)
+
+
+def first_crossing(t, v, level, edge):
+    """Time of the first crossing of level by v on a rising or falling edge."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 2:
+        raise MeasurementError("waveform too short")
+    if edge == "rise":
+        index = np.where((v[:-1] < level) & (v[1:] >= level))[0]
+    elif edge == "fall":
+        index = np.where((v[:-1] > level) & (v[1:] <= level))[0]
+    else:
+        raise MeasurementError(f"unknown edge {edge!r}")
+    if index.size == 0:
+        raise MeasurementError(f"no {edge} through {level}")
+    k = index[0]
+    return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))

@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from gincolt.measure import MeasurementError
-from vco_measure import (amplitude_law, core_conductance, crossing_voltage, half_circuit_resistance, slopes,
-                         startup_factor, startup_gain)
+from vco_measure import (amplitude_law, core_conductance, crossing_voltage, device_stress, envelope_at,
+                         first_crossing, half_circuit_resistance, logic_level, lock_step, saturation_margin, slopes,
+                         start_code, startup_factor, startup_gain, subcircuit_devices, worst_stress)
 
 
 def test_slopes_of_a_known_curve():
@@ -75,3 +76,146 @@ def test_core_conductance_sign_and_order():
     assert core_conductance(z_off, z_on) == pytest.approx(-g)
     with pytest.raises(MeasurementError):
         core_conductance(0, z_off)
+
+
+NETLIST = """* cells
+.subckt other a b
+xq a b a a sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends other
+.subckt vco_core vdd vss tank_p
+XM1 vdd tank_p src vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9
+xp1 out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xc1 tank_p src sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+.ends vco_core
+"""
+
+
+def test_subcircuit_devices_reads_only_its_own_mosfets():
+    ports, devices = subcircuit_devices(NETLIST, "vco_core")
+    assert ports == ["vdd", "vss", "tank_p"]
+    assert devices == [("xm1", "vdd", "tank_p", "src", "vss", "n"), ("xp1", "out", "in", "vdd", "vdd", "p")]
+    with pytest.raises(MeasurementError):
+        subcircuit_devices(NETLIST, "amp_detect")
+    with pytest.raises(MeasurementError):
+        subcircuit_devices(".subckt vco_core a\nr1 a 0 1k\n.ends", "vco_core")
+
+
+def test_device_stress_of_a_known_swing():
+    # gate 1.8 + 0.5 sin against a source at 0.7 and a drain at 1.8
+    phase = np.linspace(0, 2 * np.pi, 401)
+    gate = 1.8 + 0.5 * np.sin(phase)
+    drain = np.full_like(phase, 1.8)
+    source = np.full_like(phase, 0.7)
+    body = np.zeros_like(phase)
+    vth = np.full_like(phase, 0.5)
+    stress = device_stress(drain, gate, source, body, vth, "n")
+    assert stress["vgs"] == pytest.approx(1.6)
+    assert stress["vgd"] == pytest.approx(0.5)
+    assert stress["vds"] == pytest.approx(1.1)
+    # the channel is on for the whole cycle, so gate to body never counts
+    assert stress["vgb"] == 0.0
+    # drain and source swapped exchange the gate figures
+    swapped = device_stress(source, gate, drain, body, vth, "n")
+    assert (swapped["vgs"], swapped["vgd"], swapped["vds"]) == (stress["vgd"], stress["vgs"], stress["vds"])
+
+
+def test_device_stress_counts_gate_to_body_only_without_a_channel():
+    # varactor slice: source and drain at vctrl 1.3, gate 1.8 + 0.5 sin, threshold 0.9
+    phase = np.linspace(0, 2 * np.pi, 401)
+    gate = 1.8 + 0.5 * np.sin(phase)
+    vctrl = np.full_like(phase, 1.3)
+    stress = device_stress(vctrl, gate, vctrl, np.zeros_like(phase), np.full_like(phase, 0.9), "n")
+    # gate to body is counted up to the onset of the channel at 2.2 V, not at the 2.3 V crest
+    assert stress["vgb"] == pytest.approx(2.2, abs=0.01)
+    assert stress["vgs"] == pytest.approx(1.0)
+    # a pfet with its source at vdd and gate at 0 has a channel, so gate to body is not counted
+    on = device_stress(np.full(5, 1.0), np.zeros(5), np.full(5, 1.8), np.full(5, 1.8), np.full(5, -0.5), "p")
+    assert on["vgb"] == 0.0 and on["vgs"] == pytest.approx(1.8)
+    off = device_stress(np.full(5, 1.0), np.full(5, 1.8), np.full(5, 1.8), np.full(5, 1.8), np.full(5, -0.5), "p")
+    assert off["vgb"] == pytest.approx(0.0) and off["vgd"] == pytest.approx(0.8)
+
+
+def test_device_stress_rejects_garbled_input():
+    ok = np.ones(4)
+    with pytest.raises(MeasurementError):
+        device_stress(ok, ok, ok, ok, np.ones(3), "n")
+    with pytest.raises(MeasurementError):
+        device_stress(ok, ok * np.nan, ok, ok, ok, "n")
+    with pytest.raises(MeasurementError):
+        device_stress(ok, ok, ok, ok, ok, "x")
+    with pytest.raises(MeasurementError):
+        device_stress([], [], [], [], [], "n")
+
+
+def test_worst_stress_in_both_orders():
+    a = {"vgs": 1.9, "vds": 1.0}
+    b = {"vgs": 1.5, "vds": 1.2}
+    assert worst_stress({"a": a, "b": b}) == {"vgs": (1.9, "a"), "vds": (1.2, "b")}
+    assert worst_stress({"b": b, "a": a}) == {"vgs": (1.9, "a"), "vds": (1.2, "b")}
+    with pytest.raises(MeasurementError):
+        worst_stress({})
+
+
+def test_saturation_margin_sign():
+    gate = np.array([1.8, 2.3, 2.9])
+    drain = np.full(3, 1.8)
+    vth = np.full(3, 0.85)
+    assert saturation_margin(drain, gate, vth) == pytest.approx(-0.25)
+    assert saturation_margin(drain, gate - 0.5, vth) == pytest.approx(0.25)
+    with pytest.raises(MeasurementError):
+        saturation_margin(drain, gate[:2], vth)
+
+
+def test_logic_level():
+    assert logic_level([1.79, 1.8, 1.8], 1.8) is True
+    assert logic_level([0.0, 0.01], 1.8) is False
+    with pytest.raises(MeasurementError):
+        logic_level([], 1.8)
+    with pytest.raises(MeasurementError):
+        logic_level([np.nan], 1.8)
+
+
+def test_start_code_steps_down_while_high():
+    assert start_code(lambda code: False) == 3
+    assert start_code(lambda code: code >= 2) == 1
+    assert start_code(lambda code: True) == 0
+    asked = []
+    start_code(lambda code: asked.append(code) or code == 3)
+    assert asked == [3, 2]
+
+
+def test_lock_step_directions_and_ends():
+    assert lock_step(2, True, False) == 1
+    assert lock_step(2, False, True) == 3
+    assert lock_step(2, False, False) == 2
+    assert lock_step(0, True, False) == 0
+    assert lock_step(3, False, True) == 3
+    with pytest.raises(MeasurementError):
+        lock_step(1, True, True)
+    with pytest.raises(MeasurementError):
+        lock_step(4, False, False)
+
+
+def test_envelope_of_a_ramped_sine():
+    f = 1.86e9
+    t = np.arange(0, 100e-9, 1 / (50 * f))
+    amplitude = 0.2 + 4e6 * t
+    v = 1.8 + amplitude * np.sin(2 * np.pi * f * t)
+    # 0.4 V at 50 ns, the last two periods read within their own ramp
+    assert envelope_at(t, v, 1.8, 50e-9) == pytest.approx(0.4, abs=0.005)
+    assert envelope_at(t, v, 1.8, 25e-9) == pytest.approx(0.3, abs=0.005)
+    with pytest.raises(MeasurementError):
+        envelope_at(t, v, 1.8, 0.5e-9)
+    with pytest.raises(MeasurementError):
+        envelope_at(t[:3], v[:3], 1.8, 1e-9)
+
+
+def test_first_crossing_edges():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert first_crossing(t, v, 0.5, "rise") == pytest.approx(0.5)
+    assert first_crossing(t, v, 0.5, "fall") == pytest.approx(1.5)
+    with pytest.raises(MeasurementError):
+        first_crossing(t, v, 2.0, "rise")
+    with pytest.raises(MeasurementError):
+        first_crossing(t, v, 0.5, "both")
