@@ -8,21 +8,36 @@ import numpy as np
 
 from gincolt.measure import MeasurementError, crossings, frequency, gain
 from gincolt.spice import SimulationError, corner_from_environment, print_figures, read_wrdata, run
-from pump_measure import (charge_per_cycle, pulse_widths, sample, spur_dbc, tone_amplitude,
-                          worst_mismatch_pct, zero_charge_offset)
+from pump_measure import (charge_per_cycle, control_voltage, pulse_widths, sample, spur_dbc,
+                          tone_amplitude, window_edge, worst_mismatch_pct, zero_charge_offset)
 
 ROOT = Path(__file__).resolve().parents[1]
 F_REF = 100e6
 PERIOD = 1.0 / F_REF
-FIRST_EDGE = 2e-9
-CYCLES = 6
-OFFSETS_PS = (-40.0, 40.0)
+FIRST_EDGE = 1e-9
+CYCLES = 4
+# a 10 ps step moves the static error by under 1 ps against 5 ps and halves the run
+MAX_STEP = "10p"
 WINDOW = (0.40, 1.30)
-VCTRL_START = 0.85
+VCTRL_NOMINAL = 0.85
+
+# the fb source is delayed by this much so that its edge reaches the detector near ref's at typical
+FB_DELAY = 158e-12
+# pump current per second of edge offset, used only to place the next static run
+CHARGE_SLOPE = 400e-6
+STATIC_CLOSE = 4e-12
+STATIC_RUNS = 4
+STATIC_STEP_MIN = 8e-12
 
 # the zero-charge point depends on the ratio of C1 to C2 alone, and both are cap_mim_m3_1
 C1 = 135e-12
 C2 = 8.5e-12
+
+# window search over the edge offset at the detector, to about 12 ps
+WINDOW_SEARCH = (0.2e-9, 2.2e-9)
+WINDOW_EDGE = 2.5e-9
+WINDOW_STEPS = 7
+WINDOW_READ = 3.5e-9
 
 # vco gain at the middle band, both runs on one fixed step of 1/50 of a 1.86 GHz period
 VCO_BAND = 4
@@ -32,7 +47,7 @@ VCO_SETTLE = 14e-9
 VCO_WINDOW = 12e-9
 
 
-def circuit(corner):
+def circuit(corner, vctrl, first_edge):
     return f"""{corner.includes}
 .param off=0
 .options method=trap
@@ -42,25 +57,66 @@ vdd vdd 0 {{vdd}}
 xbias vdd 0 vdd ib_cp ib_vco ib_buf ib_amp ib_det vlo vmid vhi bias
 xdvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xddet ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ref through the reference buffer from a 50 Ohm source with 300 ps edges
-vref refsrc 0 pulse(0 {{vdd}} {FIRST_EDGE - 150e-12} 300p 300p {PERIOD / 2 - 300e-12} {PERIOD})
+vref refsrc 0 pulse(0 {{vdd}} {first_edge - 150e-12} 300p 300p {PERIOD / 2 - 300e-12} {PERIOD})
 rref refsrc refin 50
 xrefbuf vdd 0 refin ref ref_buffer
 
 * fb through an inverter pair, as the delay line drives it
-vfb fbsrc 0 pulse(0 {{vdd}} {{{FIRST_EDGE - 150e-12}+off}} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})
+vfb fbsrc 0 pulse(0 {{vdd}} {{{first_edge - 150e-12}+off}} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})
 xfbn1 fbmid fbsrc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfbp1 fbmid fbsrc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfbn2 fb fbmid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfbp2 fb fbmid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* phase detector, pump at trim 01 and filter with no hold
-xpfd vdd 0 ref fb up upb dn dnb pfd
+* phase detector with the logic's input on wide, pump at trim 01 and filter with no hold
+xpfd vdd 0 ref fb up upb dn dnb wide pfd
+xwiden widebar wide 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xwidep widebar wide vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcp vdd 0 up upb dn dnb vdd 0 vdd ib_cp ib_amp vctrl charge_pump
 xlf vdd vctrl 0 vlo vmid vhi 0 0 loop_filter
-.ic v(vctrl)={VCTRL_START} v(xlf.vint)={VCTRL_START}
+.ic v(vctrl)={vctrl} v(xlf.vint)={vctrl}
 """
+
+
+def control_block(body):
+    return f""".control
+set wr_singlescale
+set wr_vecnames
+{body}.endc
+"""
+
+
+def transient_deck(corner, vctrl, first_edge, offset, name, stop, step):
+    body = f"""alterparam off={offset:.6g}
+reset
+tran 1p {stop:.6g} 0 {step}
+wrdata {name}.dat v(ref) v(fb) v(up) v(dn) v(wide) v(vctrl) v(xlf.vint)
+"""
+    return circuit(corner, vctrl, first_edge) + control_block(body)
+
+
+def currents_deck(corner):
+    sweep = f"dc vforce {WINDOW[0]} {WINDOW[1] + 1e-6} 0.05\n"
+    body = (f"alter vupdc = {corner.vdd}\nalter vupbdc = 0\n"
+            + sweep + "wrdata up.dat i(vforce)\n"
+            + f"alter vupdc = 0\nalter vupbdc = {corner.vdd}\nalter vdndc = {corner.vdd}\nalter vdnbdc = 0\n"
+            + sweep + "wrdata dn.dat -i(vforce)\n")
+    return f"""{corner.includes}
+vdd vdd 0 {{vdd}}
+xbias vdd 0 vdd ib_cp ib_vco ib_buf ib_amp ib_det vlo vmid vhi bias
+xdvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xddet ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vupdc updc 0 0
+vupbdc upbdc 0 {{vdd}}
+vdndc dndc 0 0
+vdnbdc dnbdc 0 {{vdd}}
+vforce force 0 {VCTRL_NOMINAL}
+xcp vdd 0 updc upbdc dndc dnbdc vdd 0 vdd ib_cp ib_amp force charge_pump
+""" + control_block(body)
 
 
 def vco_deck(corner):
@@ -77,6 +133,7 @@ vdd vdd 0 {vdd}
 xbias vdd 0 vdd ib_cp ib_vco ib_buf ib_amp ib_det vlo vmid vhi bias
 xdcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdamp ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xddet ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vvctrl vctrl 0 {VCO_POINTS[0]}
 vband2 band2 0 {vdd * bits[0]}
 vband1 band1 0 {vdd * bits[1]}
@@ -91,64 +148,18 @@ c_lo_n lo_n 0 150f
 """ + control_block("\n".join(control) + "\n")
 
 
-def transient(offset_ps, name):
-    stop = FIRST_EDGE + CYCLES * PERIOD + 1e-9
-    return f"""alterparam off={offset_ps * 1e-12}
-reset
-tran 1p {stop} 0 5p
-wrdata {name}.dat v(ref) v(fb) v(up) v(dn) v(vctrl) v(xlf.vint)
-"""
-
-
-def control_block(body):
-    return f""".control
-set wr_singlescale
-set wr_vecnames
-{body}.endc
-"""
-
-
-def currents_deck(corner):
-    sweep = f"dc vforce {WINDOW[0]} {WINDOW[1] + 1e-6} 0.05\n"
-    body = (f"alter vupdc = {corner.vdd}\nalter vupbdc = 0\n"
-            + sweep + "wrdata up.dat i(vforce)\n"
-            + f"alter vupdc = 0\nalter vupbdc = {corner.vdd}\nalter vdndc = {corner.vdd}\nalter vdnbdc = 0\n"
-            + sweep + "wrdata dn.dat -i(vforce)\n")
-    return f"""{corner.includes}
-vdd vdd 0 {{vdd}}
-xbias vdd 0 vdd ib_cp ib_vco ib_buf ib_amp ib_det vlo vmid vhi bias
-xdvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-vupdc updc 0 0
-vupbdc upbdc 0 {{vdd}}
-vdndc dndc 0 0
-vdnbdc dnbdc 0 {{vdd}}
-vforce force 0 {VCTRL_START}
-xcp vdd 0 updc upbdc dndc dnbdc vdd 0 vdd ib_cp ib_amp force charge_pump
-""" + control_block(body)
-
-
-def offsets_deck(corner):
-    body = "".join(transient(offset, f"offset{index}") for index, offset in enumerate(OFFSETS_PS))
-    return circuit(corner) + control_block(body)
-
-
-def lock_deck(corner, offset_ps):
-    return circuit(corner) + control_block(transient(offset_ps, "lock"))
-
-
-def edge_times(wave, vdd):
-    """Reference and feedback edges at the phase detector's inputs, first to last cycle."""
+def edge_times(wave, vdd, count):
+    """Reference and feedback edges at the phase detector's inputs, the first count of each."""
     level = 0.5 * vdd
     ref = crossings(wave["time"], wave["v(ref)"], level, "rise")
     fb = crossings(wave["time"], wave["v(fb)"], level, "rise")
-    if ref.size < CYCLES or fb.size < CYCLES:
-        raise MeasurementError(f"{ref.size} ref and {fb.size} fb edges, {CYCLES} needed")
-    return ref[:CYCLES], fb[:CYCLES]
+    if ref.size < count or fb.size < count:
+        raise MeasurementError(f"{ref.size} ref and {fb.size} fb edges, {count} needed")
+    return ref[:count], fb[:count]
 
 
 def offset_and_charge(wave, vdd):
-    ref, fb = edge_times(wave, vdd)
+    ref, fb = edge_times(wave, vdd, CYCLES)
     offset = float(np.mean(fb - ref))
     # sample each cycle 1 ns before its ref edge, past the first cycle's start-up
     times = ref[1:] - 1e-9
@@ -156,9 +167,61 @@ def offset_and_charge(wave, vdd):
     return offset, charge
 
 
-def main():
-    corner = corner_from_environment()
-    folder = corner.directory
+def static_error(corner, vctrl, folder):
+    """Edge offset (fb minus ref) at zero net charge a cycle, and the fb source delay that gives it.
+
+    Each run moves the fb source to the zero predicted so far. The search ends once the zero lies
+    between the last two runs or close beside them, so the straight-line fit spans a few picoseconds."""
+    stop = FIRST_EDGE + (CYCLES - 1) * PERIOD + 0.5e-9
+    offsets, charges = [], []
+    delay = FB_DELAY
+    for index in range(STATIC_RUNS):
+        name = f"static{index}"
+        run(transient_deck(corner, vctrl, FIRST_EDGE, delay, name, stop, MAX_STEP), f"pump_{name}", folder)
+        wave = read_wrdata(folder / f"{name}.dat")
+        offset, charge = offset_and_charge(wave, corner.vdd)
+        offsets.append(offset)
+        charges.append(charge)
+        if len(offsets) >= 2:
+            zero = zero_charge_offset(offsets[-2:], charges[-2:], 40e-12)
+        else:
+            zero = offset - charge / CHARGE_SLOPE
+        if len(offsets) >= 2 and min(offsets[-2:]) - STATIC_CLOSE <= zero <= max(offsets[-2:]) + STATIC_CLOSE:
+            return zero, delay + zero - offset
+        step = zero - offset
+        if abs(step) < STATIC_STEP_MIN:
+            step = STATIC_STEP_MIN if step >= 0 else -STATIC_STEP_MIN
+        delay += step
+    raise MeasurementError(f"no zero-charge point within {STATIC_CLOSE * 1e12:g} ps after {STATIC_RUNS} runs")
+
+
+def window_width(corner, folder, side):
+    """Edge offset beyond which wide is asserted, with ref leading (side up) or fb leading (side dn)."""
+    stop = WINDOW_EDGE + WINDOW_SEARCH[1] + WINDOW_READ
+    low, high = WINDOW_SEARCH
+    level = 0.5 * corner.vdd
+    offsets, states = [], []
+    for index in range(WINDOW_STEPS):
+        lag = 0.5 * (low + high)
+        delay = FB_DELAY + (lag if side == "up" else -lag)
+        name = f"window_{side}{index}"
+        run(transient_deck(corner, VCTRL_NOMINAL, WINDOW_EDGE, delay, name, stop, MAX_STEP), f"pump_{name}", folder)
+        wave = read_wrdata(folder / f"{name}.dat")
+        ref, fb = edge_times(wave, corner.vdd, 1)
+        offset = float(fb[0] - ref[0]) if side == "up" else float(ref[0] - fb[0])
+        wide = float(wave["v(wide)"][-1])
+        if abs(wide - level) < 0.3 * corner.vdd:
+            raise MeasurementError(f"wide rests at {wide:.3f} V, neither low nor high")
+        offsets.append(offset)
+        states.append(wide > level)
+        if wide > level:
+            high = lag
+        else:
+            low = lag
+    return window_edge(offsets, states)
+
+
+def nominal(corner, folder):
     figures = {}
 
     run(currents_deck(corner), "pump_currents", folder)
@@ -167,39 +230,29 @@ def main():
     vctrl = up["v-sweep"]
     up_ua = 1e6 * up["i(vforce)"]
     dn_ua = 1e6 * dn["-i(vforce)"]
-    figures["up_ua"] = float(sample(vctrl, up_ua, VCTRL_START)[0])
-    figures["dn_ua"] = float(sample(vctrl, dn_ua, VCTRL_START)[0])
+    figures["up_ua"] = float(sample(vctrl, up_ua, VCTRL_NOMINAL)[0])
+    figures["dn_ua"] = float(sample(vctrl, dn_ua, VCTRL_NOMINAL)[0])
     figures["mismatch_pct"] = worst_mismatch_pct(up_ua, dn_ua)
 
-    run(offsets_deck(corner), "pump_offsets", folder)
-    offsets, charges = [], []
-    for index in range(len(OFFSETS_PS)):
-        offset, charge = offset_and_charge(read_wrdata(folder / f"offset{index}.dat"), corner.vdd)
-        offsets.append(offset)
-        charges.append(charge)
-    source_offsets = np.asarray(OFFSETS_PS) * 1e-12
-    # the source offset that lands the measured edge offset on the zero-charge point
-    zero = zero_charge_offset(offsets, charges, PERIOD / 4)
-    shift = float(np.mean(np.asarray(offsets) - source_offsets))
-
-    run(lock_deck(corner, (zero - shift) * 1e12), "pump_lock", folder)
-    lock = read_wrdata(folder / "lock.dat")
-    offset, charge = offset_and_charge(lock, corner.vdd)
-    # pair the lock run with a run whose charge has the other sign, the nearer one if both have
-    other = [index for index in range(len(charges)) if np.sign(charges[index]) != np.sign(charge)] or range(len(charges))
-    partner = min(other, key=lambda index: abs(offsets[index] - offset))
     # sign: positive when the fb edge comes after the ref edge
-    figures["static_phase_error_ps"] = 1e12 * zero_charge_offset(
-        [offsets[partner], offset], [charges[partner], charge], 20e-12)
+    zero, delay = static_error(corner, VCTRL_NOMINAL, folder)
+    figures["static_phase_error_ps"] = 1e12 * zero
 
-    ref, _ = edge_times(lock, corner.vdd)
+    # the pulse widths bend where ref and fb swap order, so they are read from a run at the lock point
+    stop = FIRST_EDGE + (CYCLES - 1) * PERIOD + 0.5e-9
+    run(transient_deck(corner, VCTRL_NOMINAL, FIRST_EDGE, delay, "lock", stop, MAX_STEP), "pump_lock", folder)
+    lock = read_wrdata(folder / "lock.dat")
+
+    ref, _ = edge_times(lock, corner.vdd, CYCLES)
     level = 0.5 * corner.vdd
     up_widths = pulse_widths(lock["time"], lock["v(up)"], level, ref[1] - 1e-9)
     dn_widths = pulse_widths(lock["time"], lock["v(dn)"], level, ref[1] - 1e-9)
-    figures["reset_delay_ps"] = 1e12 * float(np.mean(np.minimum(up_widths[:4], dn_widths[:4])))
-
+    count = CYCLES - 1
+    figures["reset_delay_ps"] = 1e12 * float(np.mean(np.minimum(up_widths[:count], dn_widths[:count])))
     ripple = tone_amplitude(lock["time"], lock["v(vctrl)"], F_REF, ref[1] - 1e-9, CYCLES - 2)
     figures["vctrl_ripple_mv"] = 1e3 * ripple
+
+    widths = [window_width(corner, folder, side) for side in ("up", "dn")]
 
     run(vco_deck(corner), "pump_vco", folder)
     frequencies = []
@@ -210,6 +263,19 @@ def main():
     figures["kvco_mhz_per_v"] = kvco / 1e6
     figures["ref_spur_dbc"] = spur_dbc(kvco, ripple, F_REF)
     print_figures(figures)
+    # both sides are judged, so each is printed under the one name
+    for width in widths:
+        print_figures({"window_ns": 1e9 * width})
+
+
+def main():
+    corner = corner_from_environment()
+    vctrl = control_voltage(WINDOW)
+    if vctrl is None:
+        nominal(corner, corner.directory)
+    else:
+        zero, _ = static_error(corner, vctrl, corner.directory)
+        print_figures({"static_phase_error_ps": 1e12 * zero})
 
 
 if __name__ == "__main__":

@@ -1,3 +1,5 @@
+import os
+
 import numpy as np
 
 from gincolt.measure import MeasurementError, crossings
@@ -97,3 +99,33 @@ def worst_mismatch_pct(up, dn):
     if np.any(mean <= 0) or not np.all(np.isfinite(mean)):
         raise MeasurementError("pump currents must be positive")
     return float(np.max(100.0 * np.abs(up - dn) / mean))
+
+
+def control_voltage(window, environ=None):
+    """The control voltage that signoff asks for in SIGNOFF_VCTRL, or None where the row has no such point."""
+    environ = os.environ if environ is None else environ
+    text = environ.get("SIGNOFF_VCTRL")
+    if text is None:
+        return None
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise MeasurementError(f"SIGNOFF_VCTRL is not a voltage: {text!r}") from error
+    if not window[0] <= value <= window[1]:
+        raise MeasurementError(f"SIGNOFF_VCTRL {value} V lies outside the control window {window}")
+    return value
+
+
+def window_edge(offsets, asserted):
+    """Midpoint between the largest offset that left wide low and the smallest that asserted it."""
+    offsets = np.asarray(offsets, dtype=float)
+    asserted = np.asarray(asserted, dtype=bool)
+    if offsets.shape != asserted.shape or offsets.size < 2 or not np.all(np.isfinite(offsets)):
+        raise MeasurementError("one finite offset for each wide reading needed")
+    if asserted.all() or not asserted.any():
+        raise MeasurementError("the offsets do not reach both sides of the window")
+    low = offsets[~asserted].max()
+    high = offsets[asserted].min()
+    if low >= high:
+        raise MeasurementError(f"wide is low at {low:.3g} s but high at {high:.3g} s")
+    return float(0.5 * (low + high))

@@ -41,13 +41,13 @@ xgup2 upb_g en vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 xgun1 upb_g up gux vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
 xgun2 gux en vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
 * up_g = nor(upb, enb), series pfets of 11 um so that both currents switch together (static error near 0 ps)
-xgvp1 gvx upb vdd vdd sky130_fd_pr__pfet_01v8 w=11 ad=3.19 as=3.19 pd=22.58 ps=22.58 l=0.15
-xgvp2 up_g enb gvx vdd sky130_fd_pr__pfet_01v8 w=11 ad=3.19 as=3.19 pd=22.58 ps=22.58 l=0.15
+xgvp1 gvx upb vdd vdd sky130_fd_pr__pfet_01v8 w=13 ad=3.77 as=3.77 pd=26.58 ps=26.58 l=0.15
+xgvp2 up_g enb gvx vdd sky130_fd_pr__pfet_01v8 w=13 ad=3.77 as=3.77 pd=26.58 ps=26.58 l=0.15
 xgvn1 up_g upb vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
 xgvn2 up_g enb vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
 * dn_g = nor(dnb, enb)
-xgwp1 gwx dnb vdd vdd sky130_fd_pr__pfet_01v8 w=11 ad=3.19 as=3.19 pd=22.58 ps=22.58 l=0.15
-xgwp2 dn_g enb gwx vdd sky130_fd_pr__pfet_01v8 w=11 ad=3.19 as=3.19 pd=22.58 ps=22.58 l=0.15
+xgwp1 gwx dnb vdd vdd sky130_fd_pr__pfet_01v8 w=13 ad=3.77 as=3.77 pd=26.58 ps=26.58 l=0.15
+xgwp2 dn_g enb gwx vdd sky130_fd_pr__pfet_01v8 w=13 ad=3.77 as=3.77 pd=26.58 ps=26.58 l=0.15
 xgwn1 dn_g dnb vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
 xgwn2 dn_g enb vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
 * dnb_g = nand(dn, en)
@@ -56,21 +56,44 @@ xgxp2 dnb_g en vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 xgxn1 dnb_g dn gxx vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
 xgxn2 gxx en vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
 
-* replica amplifier, two followers in parallel so that one of them works at either end of the window
-* 20 uA tails, input pairs near weak inversion for headroom, short loads to keep the nfet pair working up to 1.30 V
+* replica amplifier
+* complementary input pairs, each summed into out1 by mirrors, so that one pair keeps the gain at either end of the window
+* the class a second stage sinks or sources the up and down mismatch of the dummy branch without moving the input
 xna ib_amp ib_amp vss vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1
-xnt ntail ib_amp vss vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1
-xnp1 nl vctrl ntail vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=0.15
-xnp2 dummy dummy ntail vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=0.15
-xpl1 nl nl vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
-xpl2 dummy nl vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
 xnleg pdiode ib_amp vss vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1
 xpd pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=1
+
+* nfet pair, 20 uA tail
+* input pairs near weak inversion at l = 0.5 um, for headroom at the window ends and a small offset
+xnt ntail ib_amp vss vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1
+xn1a d1a vctrl ntail vss sky130_fd_pr__nfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.5
+xn1b d1b dummy ntail vss sky130_fd_pr__nfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.5
+xp1a d1a d1a vdd vdd sky130_fd_pr__pfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=1
+xp1b d1b d1b vdd vdd sky130_fd_pr__pfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=1
+xp1bo out1 d1b vdd vdd sky130_fd_pr__pfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=1
+xp1ao z1 d1a vdd vdd sky130_fd_pr__pfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=1
+xnz1 z1 z1 vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=1
+xnz1o out1 z1 vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=1
+
+* pfet pair, 20 uA tail
 xpt ptail pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=1
-xpp1 pl vctrl ptail vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=0.15
-xpp2 dummy dummy ptail vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=0.15
-xnl1 pl pl vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
-xnl2 dummy pl vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
+xp2a d2a vctrl ptail vdd sky130_fd_pr__pfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.5
+xp2b d2b dummy ptail vdd sky130_fd_pr__pfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.5
+xn2a d2a d2a vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=1
+xn2b d2b d2b vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=1
+xn2bo out1 d2b vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=1
+xn2ao z2 d2a vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=1
+xpz2 z2 z2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=1
+xpz2o out1 z2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=1
+
+* output stage, 60 uA
+* the sink has six times the density of the first stage's nfet diodes, so out1 rests at their level
+xno dummy out1 vss vss sky130_fd_pr__nfet_01v8 w=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 l=1
+xps dummy pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=1 m=3 mult=3
+
+* miller compensation with a zero-nulling resistor near 1/gm of the sink
+xcc out1 ncc sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xrz ncc dummy vss sky130_fd_pr__res_high_po w=0.69 l=2.8
 
 * dummy node reservoir, it carries the full pump current while one switch pair alone is on
 xcd dummy vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

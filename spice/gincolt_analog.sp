@@ -8,7 +8,7 @@ xbias vdd vss en ib_cp ib_vco ib_buf ib_amp ib_det vlo vmid vhi bias
 xref vdd vss ref_in ref ref_buffer
 
 * phase detector, pump and filter
-xpfd vdd vss ref fb up upb dn dnb pfd
+xpfd vdd vss ref fb up upb dn dnb wide pfd
 xpump vdd vss up upb dn dnb cp_en cp_trim1 cp_trim0 ib_cp ib_amp vctrl charge_pump
 xfilter vdd vctrl vss vlo vmid vhi hold1 hold0 loop_filter
 

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from gincolt.measure import MeasurementError
-from pump_measure import (charge_per_cycle, pulse_widths, sample, spur_dbc, tone_amplitude,
-                          worst_mismatch_pct, zero_charge_offset)
+from pump_measure import (charge_per_cycle, control_voltage, pulse_widths, sample, spur_dbc, tone_amplitude,
+                          window_edge, worst_mismatch_pct, zero_charge_offset)
 
 
 def test_charge_per_cycle_weights_both_capacitors():
@@ -103,3 +103,47 @@ def test_sample_rejects_garbled_waveforms():
         sample(t, np.zeros(3), 0.2)
     with pytest.raises(MeasurementError):
         sample(np.array([0.0, 1.0]), np.array([0.0, np.nan]), 0.5)
+
+
+WINDOW = (0.40, 1.30)
+
+
+def test_control_voltage_follows_signoff():
+    assert control_voltage(WINDOW, {"SIGNOFF_VCTRL": "0.45"}) == pytest.approx(0.45)
+    assert control_voltage(WINDOW, {"SIGNOFF_VCTRL": "1.25"}) == pytest.approx(1.25)
+    assert control_voltage(WINDOW, {"SIGNOFF_CORNER": "tt_1v80_27c"}) is None
+
+
+def test_control_voltage_rejects_garbled_and_outside_values():
+    for text in ("", "0.85V", "nokit", "nan"):
+        with pytest.raises(MeasurementError):
+            control_voltage(WINDOW, {"SIGNOFF_VCTRL": text})
+    for text in ("0.35", "1.35", "-0.85"):
+        with pytest.raises(MeasurementError):
+            control_voltage(WINDOW, {"SIGNOFF_VCTRL": text})
+
+
+def test_window_edge_of_a_known_threshold():
+    # wide asserted from 1.05 ns on, runs of a bisection in the order they were made
+    offsets = [1.2e-9, 0.7e-9, 0.95e-9, 1.075e-9, 1.0125e-9, 1.04375e-9, 1.059375e-9]
+    asserted = [offset > 1.05e-9 for offset in offsets]
+    assert window_edge(offsets, asserted) == pytest.approx(1.05e-9, abs=10e-12)
+    assert window_edge(offsets[::-1], asserted[::-1]) == pytest.approx(1.05e-9, abs=10e-12)
+
+
+def test_window_edge_takes_the_nearest_readings_in_either_order():
+    assert window_edge([0.5e-9, 0.9e-9, 2.0e-9, 1.1e-9], [False, False, True, True]) == pytest.approx(1.0e-9)
+    assert window_edge([1.1e-9, 2.0e-9, 0.9e-9, 0.5e-9], [True, True, False, False]) == pytest.approx(1.0e-9)
+
+
+def test_window_edge_rejects_a_swapped_or_one_sided_reading():
+    with pytest.raises(MeasurementError):
+        window_edge([0.9e-9, 1.1e-9], [True, False])
+    with pytest.raises(MeasurementError):
+        window_edge([0.9e-9, 1.1e-9], [False, False])
+    with pytest.raises(MeasurementError):
+        window_edge([0.9e-9, 1.1e-9], [True, True])
+    with pytest.raises(MeasurementError):
+        window_edge([0.9e-9], [False])
+    with pytest.raises(MeasurementError):
+        window_edge([0.9e-9, np.nan], [False, True])
