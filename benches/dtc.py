@@ -42,7 +42,7 @@ def code_source(bit, codes, vdd):
 
 def load_lines(vdd):
     """The sign flop at its centre trim and an estimate of the pfd's fb input."""
-    trims = " ".join(["vdd"] + ["0"] * 6)
+    trims = " ".join(["vdd"] + ["0"] * 7)
     return f"""* sign flop on out, clocked by a reference edge at every cycle start
 vreference reference 0 pulse(0 {vdd} {CYCLE - 60e-12:.4e} {IN_EDGE:.3e} {IN_EDGE:.3e} {CYCLE / 2 - IN_EDGE:.4e} {CYCLE:.4e})
 xreference1 vdd 0 reference reference_b bench_inverter wn=1 wp=2

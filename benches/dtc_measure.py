@@ -39,6 +39,15 @@ def step_max(delays):
     return float(np.max(np.abs(np.diff(_curve(delays)))))
 
 
+def reversals(values):
+    """Steps between adjacent codes that go against the curve's own direction, end to end."""
+    values = _curve(values)
+    direction = np.sign(values[-1] - values[0])
+    if direction == 0:
+        raise MeasurementError("the curve has no direction")
+    return int(np.count_nonzero(np.sign(np.diff(values)) == -direction))
+
+
 def codes_used(delays, period):
     """Codes 0 up to one period, counted in the slope measured over those codes."""
     delays = _curve(delays)

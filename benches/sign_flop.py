@@ -17,14 +17,28 @@ import dtc_measure
 CYCLE = 10e-9
 REF_TIME = 5e-9
 EDGE = 50e-12
-TRIM_TIME = 1.5e-9
+# the trim of a cycle is set 1.5 ns after the ref edge of the cycle before, as the logic sets it
+TRIM_TIME = REF_TIME + 1.5e-9 - CYCLE
 TRIM_EDGE = 100e-12
+# bits change 10 ps apart, since coincident breakpoints of many sources stall ngspice
+BIT_SKEW = 10e-12
 SAMPLE_DELAY = 3e-9
-BITS = 7
-CENTRE = 64
-MAX_STEP = 5e-12
+BITS = 8
+CENTRE = 128
+# a tight truncation tolerance resolves the edges, so the step between them can be long
+MAX_STEP = 50e-12
+OPTIONS = "reltol=1e-4 trtol=1"
+# the trim sweep times a lone edge, whose delay wanders by 0.05 ps from cycle to cycle
+# at reltol 1e-4
+SWEEP_OPTIONS = "reltol=1e-5 trtol=1"
 SHIFTS = (12.3e-15, 37.1e-15, 61.7e-15)
 CHECK_OFFSETS = [-20, 20, -5, 5, -2, 2, 2, -2, 5, -5, 20, -20]
+# the centre offset row spans 20 ps either side, so 60 ps is ample for a first look
+COARSE_REACH = 60e-12
+COARSE_STEP = 4e-12
+# fb leads ref by 2 ns in the trim sweep, so that the sense amplifier's kick does not
+# move the edge being timed
+SWEEP_OFFSET = -2e-9
 
 
 def pwl(points):
@@ -46,13 +60,13 @@ def trim_sources(trims, vdd):
         points = [(0.0, levels[0] * vdd)]
         for k in range(1, len(levels)):
             if levels[k] != levels[k - 1]:
-                start = k * CYCLE + TRIM_TIME
+                start = k * CYCLE + TRIM_TIME + bit * BIT_SKEW
                 points += [(start, levels[k - 1] * vdd), (start + TRIM_EDGE, levels[k] * vdd)]
         text += f"vtrim{bit} trim_src{bit} 0 {pwl(points)}\nrtrim{bit} trim_src{bit} trim{bit} 1k\n"
     return text
 
 
-def deck(corner, offsets, trims, data_file, shift=0.0):
+def deck(corner, offsets, trims, data_file, shift=0.0, options=OPTIONS):
     """Cycle k has fb offset by offsets[k] from ref and the trim trims[k]."""
     vdd = corner.vdd
     cycles = len(offsets)
@@ -77,7 +91,7 @@ xflop vdd_flop 0 ref fb {trim_nets} early sign_flop
 * flip-flop input of the logic
 cearly early 0 2f
 
-.options method=trap
+.options method=trap {options}
 .control
 set num_threads=1
 save v(ref) v(fb) v(early) v(xflop.fbd) i(vflop)
@@ -91,7 +105,7 @@ wrdata {data_file} v(ref) v(fb) v(early) v(xflop.fbd)
 """
 
 
-def simulate(corner, offsets, trims, name):
+def simulate(corner, offsets, trims, name, options=OPTIONS):
     """One run, repeated with fb moved by a few femtoseconds if ngspice stalls on a breakpoint.
 
     In its HSPICE mode ngspice can stall where fb and ref have breakpoints a few
@@ -100,7 +114,7 @@ def simulate(corner, offsets, trims, name):
     data_file = f"{name}.dat"
     for shift in SHIFTS:
         try:
-            log = run(deck(corner, offsets, trims, data_file, shift), name, corner.directory)
+            log = run(deck(corner, offsets, trims, data_file, shift, options), name, corner.directory)
             break
         except SimulationError as error:
             if "timestep too small" not in str(error).lower() and "exited" not in str(error):
@@ -132,52 +146,73 @@ def decisions(corner, offsets, trim, name):
     return measured, early, power
 
 
-def threshold(corner, trim, name):
-    """Coarse sweep over 320 ps, then a fine one around the flip."""
-    coarse = np.arange(-160e-12, 160.1e-12, 4e-12)
-    measured, early, _ = decisions(corner, coarse, trim, f"{name}_coarse")
-    rough = dtc_measure.decision_threshold(measured, early)
-    skew = float(np.mean(measured - coarse))
-    fine = rough - skew + np.arange(-6e-12, 6.01e-12, 0.5e-12)
-    measured, early, power = decisions(corner, fine, trim, f"{name}_fine")
-    return dtc_measure.decision_threshold(measured, early), skew, power
-
-
-def trim_delays(corner):
-    """Delay from the fb pin to the sense amplifier input for every trim code."""
-    trims = list(range(2 ** BITS))
-    offsets = [0.0] * (len(trims) + 1)
-    waveform, _ = simulate(corner, offsets, [trims[0]] + trims, "trim_sweep")
+def trim_sweep(corner):
+    """Delay from the fb pin to the sense amplifier input at every trim code, then a
+    coarse threshold at the centre trim, in one run."""
+    trims = [0] + list(range(2 ** BITS))
+    offsets = [SWEEP_OFFSET] * len(trims)
+    coarse = list(np.arange(-COARSE_REACH, COARSE_REACH + 1e-15, COARSE_STEP))
+    waveform, _ = simulate(corner, offsets + coarse, trims + [CENTRE] * len(coarse), "trim_sweep",
+                           SWEEP_OPTIONS)
     level = corner.vdd / 2
     t = waveform["time"]
     fb = crossings(t, waveform["v(fb)"], level, "rise")
     inner = crossings(t, waveform["v(xflop.fbd)"], level, "rise")
-    if fb.size != len(offsets) or inner.size != len(offsets):
+    cycles = len(trims) + len(coarse)
+    if fb.size != cycles or inner.size != cycles:
         raise MeasurementError("the trim sweep lost an edge")
-    return (inner - fb)[1:]
+    delays = (inner - fb)[1:len(trims)]
+
+    ref, measured = pin_offsets(waveform, level, cycles)
+    early = dtc_measure.levels_at(t, waveform["v(early)"], ref + SAMPLE_DELAY, level)
+    rough = dtc_measure.decision_threshold(measured[len(trims):], early[len(trims):])
+    skew = float(np.mean(measured[len(trims):] - coarse))
+    return delays, rough, skew
+
+
+def fine_sweeps(corner, guesses, skew):
+    """Fine sweeps about the guessed threshold of each trim, one run for all of them."""
+    offsets, trims, groups = [], [], []
+    for trim, (guess, half_width, step) in guesses.items():
+        sweep = guess - skew + np.arange(-half_width, half_width + 1e-15, step)
+        groups.append((trim, len(offsets), len(offsets) + sweep.size))
+        offsets += list(sweep)
+        trims += [trim] * sweep.size
+    waveform, _ = simulate(corner, offsets, trims, "fine")
+    level = corner.vdd / 2
+    ref, measured = pin_offsets(waveform, level, len(offsets))
+    early = dtc_measure.levels_at(waveform["time"], waveform["v(early)"], ref + SAMPLE_DELAY, level)
+    thresholds = {trim: dtc_measure.decision_threshold(measured[start:stop], early[start:stop])
+                  for trim, start, stop in groups}
+    return thresholds
 
 
 def main():
     corner = corner_from_environment()
 
-    centre, skew, power = threshold(corner, CENTRE, "centre")
+    delays, rough, skew = trim_sweep(corner)
+    ends = {trim: rough + delays[CENTRE] - delays[trim] for trim in (0, 2 ** BITS - 1)}
+    guesses = {CENTRE: (rough, 6e-12, 0.5e-12)}
+    guesses.update({trim: (guess, 10e-12, 1e-12) for trim, guess in ends.items()})
+    thresholds = fine_sweeps(corner, guesses, skew)
+    centre = thresholds[CENTRE]
+
     sources = [centre + offset * 1e-12 - skew for offset in CHECK_OFFSETS]
-    measured, early, _ = decisions(corner, sources, CENTRE, "check")
+    measured, early, power = decisions(corner, sources, CENTRE, "check")
     relative = (measured - centre) * 1e12
     errors = dtc_measure.wrong_decisions(relative, early, 5.0)
     errors_2ps = dtc_measure.wrong_decisions(relative, early, 1.5) - errors
 
-    lowest, _, _ = threshold(corner, 0, "trim_low")
-    highest, _, _ = threshold(corner, 2 ** BITS - 1, "trim_high")
-    delays = trim_delays(corner) * 1e12
-
+    delays_ps = delays * 1e12
     print_figures({
         "errors": float(errors),
         "errors_2ps": float(errors_2ps),
         "offset_ps": centre * 1e12,
-        "trim_range_ps": (highest - lowest) * 1e12,
-        "trim_step_max_ps": dtc_measure.step_max(delays),
-        "trim_lsb_ps": -dtc_measure.span(delays) / (delays.size - 1),
+        "reach_low_ps": -thresholds[0] * 1e12,
+        "reach_high_ps": thresholds[2 ** BITS - 1] * 1e12,
+        "trim_step_max_ps": dtc_measure.step_max(delays_ps),
+        "trim_reversals": float(dtc_measure.reversals(-delays_ps)),
+        "trim_lsb_ps": -dtc_measure.span(delays_ps) / (delays_ps.size - 1),
         "power_mw": power * 1e3,
     })
 

@@ -132,3 +132,21 @@ def test_wrong_decisions_count_by_sign_and_margin():
     assert dtc_measure.wrong_decisions(relative, 1 - right, 5.0) == 4
     with pytest.raises(MeasurementError):
         dtc_measure.wrong_decisions(relative, right[:3], 5.0)
+
+
+def test_reversals_against_the_curve_direction():
+    assert dtc_measure.reversals([0.0, 1.0, 2.0, 3.0]) == 0
+    assert dtc_measure.reversals([0.0, 1.0, 0.5, 3.0]) == 1
+    # a falling curve counts its rises
+    assert dtc_measure.reversals([3.0, 2.0, 2.5, 1.0, 1.2, 0.0]) == 2
+    # a flat step is no reversal
+    assert dtc_measure.reversals([0.0, 1.0, 1.0, 2.0]) == 0
+
+
+def test_reversals_reject_a_flat_or_garbled_curve():
+    with pytest.raises(MeasurementError):
+        dtc_measure.reversals([1.0, 2.0, 1.0])
+    with pytest.raises(MeasurementError):
+        dtc_measure.reversals([0.0, np.nan, 2.0])
+    with pytest.raises(MeasurementError):
+        dtc_measure.reversals([0.0, 1.0])
