@@ -133,12 +133,11 @@ vdd vdd 0 {vdd}
 xbias vdd 0 vdd ib_cp ib_vco ib_buf ib_amp ib_det vlo vmid vhi bias
 xdcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdamp ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xddet ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vvctrl vctrl 0 {VCO_POINTS[0]}
 vband2 band2 0 {vdd * bits[0]}
 vband1 band1 0 {vdd * bits[1]}
 vband0 band0 0 {vdd * bits[2]}
-xvco vdd 0 vctrl band2 band1 band0 ib_vco ib_buf vdd tank_p tank_n lo_p lo_n vco
+xvco vdd 0 vctrl band2 band1 band0 vdd vdd ib_vco ib_buf ib_det vdd tank_p tank_n lo_p lo_n amp_high amp_low vco
 * divider input and lo load as the vco bench takes them
 c_divider_p tank_p 0 20f
 c_divider_n tank_n 0 20f
