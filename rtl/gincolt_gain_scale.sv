@@ -1,0 +1,93 @@
+`timescale 1ns/1ps
+
+module gincolt_gain_scale (
+    input  logic        clk_ref,
+    input  logic        rst_sync_n,
+    input  logic        start,
+    input  logic [15:0] gain_in,
+    input  logic [20:0] numerator,
+    input  logic [20:0] denominator,
+    output logic        done,
+    output logic [15:0] gain_out,
+    output logic        overflow
+);
+
+    // round(gain_in * numerator / denominator): 16 edges of shift and add, then
+    // 38 edges of restoring division of twice the product, one quotient bit an edge
+    typedef enum logic [1:0] {IDLE, MULTIPLY, DIVIDE} phase_t;
+
+    phase_t      phase;
+    logic [5:0]  bit_count;
+    logic [37:0] product;
+    logic [21:0] remainder;
+    logic [17:0] quotient;
+    logic [21:0] shifted;
+    logic [22:0] difference;
+    logic [17:0] rounded;
+    logic        finished;
+
+    assign shifted    = {remainder[20:0], product[37]};
+    assign difference = {1'b0, shifted} - {2'b0, denominator};
+    assign rounded    = quotient + 18'd1;
+
+    always_ff @(posedge clk_ref or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            phase     <= IDLE;
+            bit_count <= '0;
+            product   <= '0;
+            remainder <= '0;
+            quotient  <= '0;
+            done      <= 1'b0;
+            finished  <= 1'b0;
+            gain_out  <= '0;
+            overflow  <= 1'b0;
+        end else begin
+            done     <= 1'b0;
+            finished <= 1'b0;
+            case (phase)
+                IDLE: if (start) begin
+                    phase     <= MULTIPLY;
+                    product   <= '0;
+                    bit_count <= 6'd15;
+                end
+                MULTIPLY: begin
+                    product <= {product[36:0], 1'b0} + (gain_in[bit_count[3:0]] ? {16'd0, numerator, 1'b0} : 38'd0);
+                    if (bit_count == 0) begin
+                        phase     <= DIVIDE;
+                        bit_count <= 6'd37;
+                        remainder <= '0;
+                        quotient  <= '0;
+                    end else begin
+                        bit_count <= bit_count - 6'd1;
+                    end
+                end
+                DIVIDE: begin
+                    product <= {product[36:0], 1'b0};
+                    if (!difference[22]) begin
+                        remainder <= difference[21:0];
+                        quotient  <= {quotient[16:0], 1'b1};
+                    end else begin
+                        remainder <= shifted;
+                        quotient  <= {quotient[16:0], 1'b0};
+                    end
+                    if (bit_count == 0) begin
+                        phase <= IDLE;
+                    end else begin
+                        bit_count <= bit_count - 6'd1;
+                    end
+                end
+                default: phase <= IDLE;
+            endcase
+
+            // the last quotient bit lands with the move to idle
+            if (phase == DIVIDE && bit_count == 0)
+                finished <= 1'b1;
+            if (finished) begin
+                done     <= 1'b1;
+                overflow <= rounded[17];
+                gain_out <= rounded[17] ? 16'hffff : rounded[16:1];
+            end
+        end
+    end
+
+endmodule
