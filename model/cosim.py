@@ -96,36 +96,50 @@ def run(cases, build_dir):
 
 
 def summarise(case, result):
+    """Every trace starts at the edge that takes the mode write."""
     record = result["record"]
     fref = case["params"]["fref"]
-    offset = np.array([math.nan if value is None else value for value in record["offset"]])
-    locked = np.array(record["locked"], dtype=int)
-    mode_cycle = result["mode_cycle"]
-    status = np.array(record["status"], dtype=int)
+    start = result["mode_cycle"]
+    if start is None:
+        raise CosimError(f"{case['name']}: the mode write never went out")
+
+    def trace(name, kind=int):
+        values = record[name][start:]
+        if kind is float:
+            return np.array([math.nan if value is None else value for value in values])
+        return np.array(values, dtype=kind)
+
+    offset = trace("offset", float)
+    locked = trace("locked")
+    status = trace("status")
     final = result["final"]
     final_status = final["status"]
     final_trim = final["trim"]
 
     rises = np.nonzero(np.diff(np.concatenate([[0], locked])) == 1)[0]
     lock_cycle = int(rises[-1]) if len(rises) and locked[-1] else None
-    settle = settled_cycle(offset[mode_cycle:]) if mode_cycle is not None else None
+    settle = settled_cycle(offset)
+    state = final_status & 0xF
     return {
         "name": case["name"],
         "offset": offset,
-        "mode_cycle": mode_cycle,
-        "lock_cycle": None if lock_cycle is None else lock_cycle - mode_cycle,
+        "lock_cycle": lock_cycle,
         "lock_time_us": None if settle is None else settle / fref * 1e6,
         "state": status & 0xF,
-        "locked_trace": locked,
-        "cal_failed_trace": np.array(record["cal_failed"], dtype=int),
-        "gain_trace": np.array(record["gain"], dtype=int),
-        "sf_trim_trace": np.array(record["sf_trim"], dtype=int),
-        "band_trace": np.array(record["band"], dtype=int),
-        "amp_trace": np.array(record["amp"], dtype=int),
-        "vctrl": np.array(record["vctrl"]),
-        "count": np.array(record["count"], dtype=int),
+        "status_trace": status,
+        "locked": locked,
+        "cal_failed": trace("cal_failed"),
+        "gain": trace("gain"),
+        "last_count": trace("last_count"),
+        "sf_trim": trace("sf_trim"),
+        "band": trace("band"),
+        "amp": trace("amp"),
+        "cp_trim": trace("cp_trim"),
+        "vctrl": trace("vctrl", float),
+        "count": trace("count"),
+        "registers": final["registers"],
         "status": {
-            "state": STATE_NAMES[final_status & 0xF] if (final_status & 0xF) < len(STATE_NAMES) else "unknown",
+            "state": STATE_NAMES[state] if state < len(STATE_NAMES) else "unknown",
             "locked": bool(final["locked"]),
             "cal_failed": bool(final["cal_failed"]),
             "write_refused": bool(final_status >> 6 & 1),
@@ -164,10 +178,8 @@ def cold_start(params, n_value, cycles, build_dir, perturb=None, seed=1, noise=F
 
     perturb holds plant hooks set from the start (dtc_gain_scale, amplitude_scale,
     frequency_offset_hz, static_error_shift_s). Returns the per-cycle offset (fb
-    minus ref, s, from the mode write on), the cycle of lock, lock_time_us and the
-    final status."""
+    minus ref, s, from the mode write on), the cycle of lock counted from the mode
+    write, lock_time_us and the final status, with the other traces of run()."""
     case = {"params": params, "n_value": n_value, "cycles": cycles, "seed": seed, "noise": noise,
             "initial": dict(perturb or {}), "name": f"cold_start_{n_value}"}
-    result = run([case], build_dir)[0]
-    result["offset"] = result["offset"][result["mode_cycle"]:]
-    return result
+    return run([case], build_dir)[0]

@@ -21,6 +21,8 @@ MODE = 0x02
 STATUS = 0x08
 STATUS_TRIM = 0x09
 STATUS_GAIN = 0x0A
+STATUS_COUNT = 0x0B
+REGISTERS = 12
 
 CTRL_PORTS = ("bias_en", "vco_en", "cp_en", "hold", "band", "amp", "cp_trim", "sf_trim",
               "fc_gate", "fc_clear", "s", "code")
@@ -85,10 +87,10 @@ async def run_case(harness, case):
     pending += [tuple(write) for write in case.get("setup", [])]
     pending.append((MODE, case.get("mode", 1)))
 
-    names = ("offset", "vctrl", "count", "status", "gain", "sf_trim", "band", "amp", "cp_trim",
-             "locked", "cal_failed")
+    names = ("offset", "vctrl", "count", "status", "gain", "last_count", "sf_trim", "band", "amp",
+             "cp_trim", "locked", "cal_failed")
     record = {name: [] for name in names}
-    status = gain = 0
+    status = gain = last_count = 0
     cycles = int(case["cycles"])
     mode_cycle = None
     first_lock = None
@@ -109,8 +111,11 @@ async def run_case(harness, case):
         # here belongs to the address set a cycle ago
         if not int(dut.reg_write.value):
             word = int(dut.reg_rdata.value)
-            if int(dut.reg_addr.value) == STATUS_GAIN:
+            address = int(dut.reg_addr.value)
+            if address == STATUS_GAIN:
                 gain = word
+            elif address == STATUS_COUNT:
+                last_count = word
             else:
                 status = word
         if write is not None:
@@ -119,7 +124,7 @@ async def run_case(harness, case):
             dut.reg_wdata.value = write[1] & 0xFFFF
         else:
             dut.reg_write.value = 0
-            dut.reg_addr.value = STATUS_GAIN if cycle % 2 else STATUS
+            dut.reg_addr.value = (STATUS, STATUS_GAIN, STATUS_COUNT)[cycle % 3]
 
         while events and mode_cycle is not None and events[0]["at"] + mode_cycle <= cycle:
             apply(plant, events.pop(0)["set"])
@@ -138,6 +143,7 @@ async def run_case(harness, case):
         record["count"].append(result["count"])
         record["status"].append(status)
         record["gain"].append(gain)
+        record["last_count"].append(last_count)
         for name in ("sf_trim", "band", "amp", "cp_trim"):
             record[name].append(outputs[name])
         record["locked"].append(locked)
@@ -150,14 +156,16 @@ async def run_case(harness, case):
         dut.count.value = int(result["count"]) & 0xFFF
         await FallingEdge(dut.clk_ref)
 
-    # the register words once more after the last cycle
+    # every register word once more after the last cycle
     dut.reg_write.value = 0
-    final = {}
-    for address, name in ((STATUS, "status"), (STATUS_TRIM, "trim"), (STATUS_GAIN, "gain")):
+    final = {"registers": []}
+    for address in range(REGISTERS):
         dut.reg_addr.value = address
         await FallingEdge(dut.clk_ref)
-        final[name] = int(dut.reg_rdata.value)
-        await FallingEdge(dut.clk_ref)
+        final["registers"].append(int(dut.reg_rdata.value))
+    final["status"] = final["registers"][STATUS]
+    final["trim"] = final["registers"][STATUS_TRIM]
+    final["gain"] = final["registers"][STATUS_GAIN]
     final["locked"] = int(dut.locked.value)
     final["cal_failed"] = int(dut.cal_failed.value)
 

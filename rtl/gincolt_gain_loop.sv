@@ -6,29 +6,39 @@ module gincolt_gain_loop (
     input  logic        load,
     input  logic [15:0] load_value,
     input  logic        enable,
-    input  logic [1:0]  stage,
     input  logic        early,
     input  logic [15:0] residue,
     output logic [15:0] gain,
+    output logic [1:0]  stage,
     output logic        at_end
 );
 
+    // steps of 32, 4 and 1 on G; the net direction of each 32 decisions is compared
+    // with the last, and a reversal (or no net direction) moves to the next step
+    localparam logic [4:0] WINDOW_LAST = 5'd31;
+
     logic        residue_high;
     logic        residue_middle;
-    logic [4:0]  step;
+    logic [5:0]  step;
     logic [16:0] raised;
     logic [16:0] lowered;
     logic        up;
+    logic [4:0]  decisions;
+    logic signed [6:0] net;
+    logic signed [6:0] net_next;
+    logic        last_up;
+    logic        moved;
 
-    assign raised  = {1'b0, gain} + {12'd0, step};
-    assign lowered = {1'b0, gain} - {12'd0, step};
-    assign up      = (early == residue_high);
+    assign raised   = {1'b0, gain} + {11'd0, step};
+    assign lowered  = {1'b0, gain} - {11'd0, step};
+    assign up       = (early == residue_high);
+    assign net_next = residue_middle ? net : (up ? net + 7'sd1 : net - 7'sd1);
 
     always_comb begin
         case (stage)
-            2'd0:    step = 5'd16;
-            2'd1:    step = 5'd4;
-            default: step = 5'd1;
+            2'd0:    step = 6'd32;
+            2'd1:    step = 6'd4;
+            default: step = 6'd1;
         endcase
     end
 
@@ -39,30 +49,50 @@ module gincolt_gain_loop (
             residue_high   <= 1'b0;
             residue_middle <= 1'b1;
             gain           <= 16'd34409;
+            stage          <= '0;
+            decisions      <= '0;
+            net            <= '0;
+            last_up        <= 1'b0;
+            moved          <= 1'b0;
             at_end         <= 1'b0;
         end else begin
             residue_high   <= residue[15];
             residue_middle <= (residue == 16'h8000);
             if (load) begin
-                gain   <= load_value;
-                at_end <= 1'b0;
-            end else if (enable && !residue_middle) begin
-                if (up) begin
-                    if (gain == 16'hffff) begin
-                        at_end <= 1'b1;
-                    end else if (raised[16]) begin
-                        gain <= 16'hffff;
+                gain      <= load_value;
+                stage     <= '0;
+                decisions <= '0;
+                net       <= '0;
+                moved     <= 1'b0;
+                at_end    <= 1'b0;
+            end else if (enable) begin
+                if (!residue_middle) begin
+                    if (up) begin
+                        if (gain == 16'hffff)
+                            at_end <= 1'b1;
+                        else if (raised[16])
+                            gain <= 16'hffff;
+                        else
+                            gain <= raised[15:0];
                     end else begin
-                        gain <= raised[15:0];
+                        if (gain == 16'h0000)
+                            at_end <= 1'b1;
+                        else if (lowered[16])
+                            gain <= '0;
+                        else
+                            gain <= lowered[15:0];
                     end
+                end
+
+                decisions <= decisions + 5'd1;
+                if (decisions != WINDOW_LAST) begin
+                    net <= net_next;
                 end else begin
-                    if (gain == 16'h0000) begin
-                        at_end <= 1'b1;
-                    end else if (lowered[16]) begin
-                        gain <= '0;
-                    end else begin
-                        gain <= lowered[15:0];
-                    end
+                    net <= '0;
+                    if (stage != 2'd2 && (net_next == 0 || (moved && (net_next > 0) != last_up)))
+                        stage <= stage + 2'd1;
+                    last_up <= (net_next > 0);
+                    moved   <= 1'b1;
                 end
             end
         end

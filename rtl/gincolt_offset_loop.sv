@@ -12,13 +12,16 @@ module gincolt_offset_loop (
     output logic       at_end
 );
 
-    // steps of 8, 2 and 1 codes over windows of 8, 16 and 32 decisions; each reversal
-    // of direction moves to the next, and a reversal at the finest step is convergence
+    // steps of 8, 2 and 1 codes over windows of 8, 16 and 32 decisions. A reversal of
+    // direction (or a balanced window) moves to the next finer step, and three windows
+    // in one direction move back to the coarser one, so that the trim follows a mean
+    // that is still settling. A reversal at the finest step is convergence.
     logic [1:0] stage;
     logic [5:0] decisions;
     logic [5:0] earlies;
     logic       last_down;
     logic       moved;
+    logic [1:0] run_length;
 
     logic [5:0] window;
     logic [3:0] step;
@@ -27,6 +30,10 @@ module gincolt_offset_loop (
     logic [7:0] doubled;
     logic [8:0] lowered;
     logic [8:0] raised;
+    logic       go_down;
+    logic       go_up;
+    logic       reversal;
+    logic       persistent;
 
     always_comb begin
         case (stage)
@@ -36,31 +43,37 @@ module gincolt_offset_loop (
         endcase
     end
 
+    // early too often means that the threshold sits above the mean offset
     assign window_end = (decisions == window - 6'd1);
     assign total      = {1'b0, earlies} + {6'd0, early};
     assign doubled    = {total, 1'b0};
+    assign go_down    = (doubled > {2'b0, window});
+    assign go_up      = (doubled < {2'b0, window});
+    assign reversal   = !(go_down || go_up) || (moved && (go_down != last_down));
+    assign persistent = moved && !reversal && (run_length == 2'd2);
     assign lowered    = {1'b0, trim} - {5'd0, step};
     assign raised     = {1'b0, trim} + {5'd0, step};
 
-    // early too often means that the threshold sits above the mean offset
     always_ff @(posedge clk_ref or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
-            trim      <= 8'd128;
-            stage     <= '0;
-            decisions <= '0;
-            earlies   <= '0;
-            last_down <= 1'b0;
-            moved     <= 1'b0;
-            converged <= 1'b0;
-            at_end    <= 1'b0;
+            trim       <= 8'd128;
+            stage      <= '0;
+            decisions  <= '0;
+            earlies    <= '0;
+            last_down  <= 1'b0;
+            moved      <= 1'b0;
+            run_length <= '0;
+            converged  <= 1'b0;
+            at_end     <= 1'b0;
         end else if (load) begin
-            trim      <= load_value;
-            stage     <= '0;
-            decisions <= '0;
-            earlies   <= '0;
-            moved     <= 1'b0;
-            converged <= 1'b0;
-            at_end    <= 1'b0;
+            trim       <= load_value;
+            stage      <= '0;
+            decisions  <= '0;
+            earlies    <= '0;
+            moved      <= 1'b0;
+            run_length <= '0;
+            converged  <= 1'b0;
+            at_end     <= 1'b0;
         end else if (enable) begin
             if (!window_end) begin
                 decisions <= decisions + 6'd1;
@@ -68,38 +81,31 @@ module gincolt_offset_loop (
             end else begin
                 decisions <= '0;
                 earlies   <= '0;
-                if (doubled > {2'b0, window}) begin
-                    // a step is clipped at the end, and a step asked of the end itself fails
-                    if (trim == 8'h00) begin
-                        at_end <= 1'b1;
-                    end else if (lowered[8]) begin
-                        trim <= '0;
-                    end else begin
-                        trim <= lowered[7:0];
-                    end
-                    if (moved && !last_down) begin
-                        if (stage == 2'd2) converged <= 1'b1;
-                        else stage <= stage + 2'd1;
-                    end
-                    last_down <= 1'b1;
-                    moved     <= 1'b1;
-                end else if (doubled < {2'b0, window}) begin
-                    if (trim == 8'hff) begin
-                        at_end <= 1'b1;
-                    end else if (raised[8]) begin
-                        trim <= 8'hff;
-                    end else begin
-                        trim <= raised[7:0];
-                    end
-                    if (moved && last_down) begin
-                        if (stage == 2'd2) converged <= 1'b1;
-                        else stage <= stage + 2'd1;
-                    end
-                    last_down <= 1'b0;
-                    moved     <= 1'b1;
-                end else begin
+
+                // a step is clipped at the end, and a step asked of the end itself fails
+                if (go_down) begin
+                    if (trim == 8'h00)   at_end <= 1'b1;
+                    else if (lowered[8]) trim <= '0;
+                    else                 trim <= lowered[7:0];
+                end else if (go_up) begin
+                    if (trim == 8'hff)   at_end <= 1'b1;
+                    else if (raised[8])  trim <= 8'hff;
+                    else                 trim <= raised[7:0];
+                end
+
+                if (reversal) begin
+                    run_length <= '0;
                     if (stage == 2'd2) converged <= 1'b1;
-                    else stage <= stage + 2'd1;
+                    else               stage <= stage + 2'd1;
+                end else if (persistent) begin
+                    run_length <= '0;
+                    if (stage != 2'd0) stage <= stage - 2'd1;
+                end else begin
+                    run_length <= run_length + 2'd1;
+                end
+                if (go_down || go_up) begin
+                    last_down <= go_down;
+                    moved     <= 1'b1;
                 end
             end
         end

@@ -38,7 +38,7 @@ module gincolt_sequencer (
     output logic        gain_load,
     output logic [1:0]  gain_load_select,
     output logic        gain_enable,
-    output logic [1:0]  gain_stage,
+    input  logic [1:0]  gain_stage,
     input  logic        gain_at_end,
 
     output logic        scale_start,
@@ -81,7 +81,8 @@ module gincolt_sequencer (
     localparam int TAIL_STEP_CYCLES = 20;
     localparam int SETTLE_CYCLES    = 28;
     localparam int ACQUIRE_WINDOWS  = 6;
-    localparam int GAIN_STAGE_CYCLES = 256;
+    localparam int GAIN_FINE_CYCLES = 256;
+    localparam int GAIN_LONGEST     = 1023;
     localparam int MOVE_CYCLES      = 200;
 
     localparam logic [11:0] CLOSED_COUNT = 12'd1152;
@@ -106,6 +107,8 @@ module gincolt_sequencer (
     logic [11:0] count_low;
     logic [1:0]  trim_rule;
     logic        moved;
+    logic        fine_started;
+    logic [22:0] low_distance;
 
     // count against 64N in units of 1/1024 count: count*1024 - (18*65536 + F)
     logic signed [23:0] search_error;
@@ -166,6 +169,8 @@ module gincolt_sequencer (
             best_error           <= '1;
             count_low            <= '0;
             moved                <= 1'b0;
+            fine_started         <= 1'b0;
+            low_distance         <= '0;
             bias_en              <= 1'b0;
             vco_en               <= 1'b0;
             cp_en                <= 1'b0;
@@ -186,7 +191,6 @@ module gincolt_sequencer (
             gain_load            <= 1'b0;
             gain_load_select     <= '0;
             gain_enable          <= 1'b0;
-            gain_stage           <= '0;
             scale_start          <= 1'b0;
         end else begin
             window_abort         <= 1'b0;
@@ -327,16 +331,29 @@ module gincolt_sequencer (
                         end
                     end
 
-                    // counts at vlo and vhi give the gain that sets the pump trim
-                    VCO_GAIN: if (window_done) begin
-                        if (step == 2'd0) begin
-                            count_low <= window_count;
-                            step      <= 2'd1;
-                            hold      <= HOLD_VHI;
-                            timer     <= 10'(SETTLE_CYCLES);
-                        end else begin
-                            cp_trim     <= trim_rule;
-                            counting    <= 1'b0;
+                    // counts at vlo and vhi give the gain that sets the pump trim, and the
+                    // loop closes from whichever preset read nearest the target
+                    VCO_GAIN: begin
+                        if (window_done && step == 2'd0) begin
+                            count_low    <= window_count;
+                            low_distance <= search_distance;
+                            step         <= 2'd1;
+                            hold         <= HOLD_VHI;
+                            timer        <= 10'(SETTLE_CYCLES);
+                        end else if (window_done) begin
+                            cp_trim  <= trim_rule;
+                            counting <= 1'b0;
+                            step     <= 2'd2;
+                            if (search_distance <= best_error && search_distance <= low_distance) begin
+                                timer <= '0;
+                            end else if (best_error <= low_distance) begin
+                                hold  <= HOLD_VMID;
+                                timer <= 10'(SETTLE_CYCLES + 1);
+                            end else begin
+                                hold  <= HOLD_VLO;
+                                timer <= 10'(SETTLE_CYCLES + 1);
+                            end
+                        end else if (step == 2'd2 && timer == 0) begin
                             state       <= ACQUIRE;
                             hold        <= HOLD_NONE;
                             cp_en       <= 1'b1;
@@ -380,16 +397,17 @@ module gincolt_sequencer (
                         gain_load        <= 1'b1;
                         gain_load_select <= LOAD_OWN;
                         gain_enable      <= 1'b1;
-                        gain_stage       <= 2'd0;
-                        timer       <= 10'(GAIN_STAGE_CYCLES - 1);
+                        fine_started     <= 1'b0;
+                        timer            <= 10'(GAIN_LONGEST);
                     end
 
-                    // coarse, middle and fine steps of the gain word, 2.56 us each
-                    GAIN: if (timer == 0) begin
-                        if (gain_stage != 2'd2) begin
-                            gain_stage <= gain_stage + 2'd1;
-                            timer      <= 10'(GAIN_STAGE_CYCLES - 1);
-                        end else if (training) begin
+                    // the fine step runs 2.56 us before the word counts as trained; a word
+                    // that stops at an end or never reaches the fine step moves on as well
+                    GAIN: if (gain_stage == 2'd2 && !fine_started) begin
+                        fine_started <= 1'b1;
+                        timer        <= 10'(GAIN_FINE_CYCLES - 1);
+                    end else if (timer == 0 || gain_at_end) begin
+                        if (training) begin
                             state         <= MOVE;
                             gain_enable   <= 1'b0;
                             offset_enable <= 1'b0;
@@ -433,7 +451,6 @@ module gincolt_sequencer (
                         offset_enable <= (override_hold[1:0] == HOLD_NONE) && !override_hold[3] && !integer_channel;
                         gain_enable   <= (override_hold[1:0] == HOLD_NONE) && !override_hold[2] &&
                                          !integer_channel && !held_channel;
-                        gain_stage    <= 2'd2;
                         if (override_trim_write) begin
                             offset_load        <= 1'b1;
                             offset_load_select <= LOAD_OVERRIDE;
