@@ -56,6 +56,14 @@ class Harness:
         return {name: int(handle.value) for name, handle in self.ports.items()}
 
 
+def drive(dut, result):
+    dut.early.value = int(result["early"])
+    dut.wide.value = int(result["wide"])
+    dut.amp_high.value = int(result["amp_high"])
+    dut.amp_low.value = int(result["amp_low"])
+    dut.count.value = int(result["count"]) & 0xFFF
+
+
 def channel_words(n_value):
     if abs(n_value - 19.0) < 1e-9:
         return 19, 0
@@ -96,9 +104,14 @@ async def run_case(harness, case):
     first_lock = None
     write_index = 0
 
-    for cycle in range(cycles):
+    # the plant runs on while every register word is read once after the last cycle
+    final = {"registers": [None] * REGISTERS}
+    for cycle in range(cycles + REGISTERS + 1):
+        closing = cycle >= cycles
         write = None
-        if pending:
+        if closing:
+            pass
+        elif pending:
             write = pending.pop(0)
             if write[0] == MODE and not pending:
                 mode_cycle = cycle
@@ -112,7 +125,9 @@ async def run_case(harness, case):
         if not int(dut.reg_write.value):
             word = int(dut.reg_rdata.value)
             address = int(dut.reg_addr.value)
-            if address == STATUS_GAIN:
+            if closing and cycle > cycles:
+                final["registers"][address] = word
+            elif address == STATUS_GAIN:
                 gain = word
             elif address == STATUS_COUNT:
                 last_count = word
@@ -124,7 +139,10 @@ async def run_case(harness, case):
             dut.reg_wdata.value = write[1] & 0xFFFF
         else:
             dut.reg_write.value = 0
-            dut.reg_addr.value = (STATUS, STATUS_GAIN, STATUS_COUNT)[cycle % 3]
+            if closing:
+                dut.reg_addr.value = min(cycle - cycles, REGISTERS - 1)
+            else:
+                dut.reg_addr.value = (STATUS, STATUS_GAIN, STATUS_COUNT)[cycle % 3]
 
         while events and mode_cycle is not None and events[0]["at"] + mode_cycle <= cycle:
             apply(plant, events.pop(0)["set"])
@@ -136,6 +154,14 @@ async def run_case(harness, case):
             for event in after_lock:
                 events.append({"at": cycle - mode_cycle + event["cycles"], "set": event["set"]})
             events.sort(key=lambda event: event["at"])
+
+        if closing:
+            final["locked"] = locked
+            final["cal_failed"] = int(dut.cal_failed.value)
+            result = plant.step(outputs)
+            drive(dut, result)
+            await FallingEdge(dut.clk_ref)
+            continue
 
         result = plant.step(outputs)
         record["offset"].append(result["offset"])
@@ -149,25 +175,12 @@ async def run_case(harness, case):
         record["locked"].append(locked)
         record["cal_failed"].append(int(dut.cal_failed.value))
 
-        dut.early.value = int(result["early"])
-        dut.wide.value = int(result["wide"])
-        dut.amp_high.value = int(result["amp_high"])
-        dut.amp_low.value = int(result["amp_low"])
-        dut.count.value = int(result["count"]) & 0xFFF
+        drive(dut, result)
         await FallingEdge(dut.clk_ref)
 
-    # every register word once more after the last cycle
-    dut.reg_write.value = 0
-    final = {"registers": []}
-    for address in range(REGISTERS):
-        dut.reg_addr.value = address
-        await FallingEdge(dut.clk_ref)
-        final["registers"].append(int(dut.reg_rdata.value))
     final["status"] = final["registers"][STATUS]
     final["trim"] = final["registers"][STATUS_TRIM]
     final["gain"] = final["registers"][STATUS_GAIN]
-    final["locked"] = int(dut.locked.value)
-    final["cal_failed"] = int(dut.cal_failed.value)
 
     record["offset"] = [None if math.isnan(value) else value for value in record["offset"]]
     return {"name": case.get("name", ""), "mode_cycle": mode_cycle, "final": final, "record": record}

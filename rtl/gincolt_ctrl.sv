@@ -152,7 +152,7 @@ module gincolt_ctrl (
     logic        gain_load;
     logic [1:0]  gain_load_select;
     logic        gain_enable;
-    logic [1:0]  gain_stage;
+    logic        gain_fine;
     logic        gain_at_end;
     logic [15:0] gain_load_value;
     logic        scale_start;
@@ -196,7 +196,7 @@ module gincolt_ctrl (
         .load       (gain_load),
         .load_value (gain_load_value),
         .enable     (gain_enable),
-        .stage      (gain_stage),
+        .fine       (gain_fine),
         .early      (early),
         .residue    (residue),
         .gain       (gain),
@@ -263,7 +263,7 @@ module gincolt_ctrl (
         .gain_load           (gain_load),
         .gain_load_select    (gain_load_select),
         .gain_enable         (gain_enable),
-        .gain_stage          (gain_stage),
+        .gain_fine           (gain_fine),
         .gain_at_end         (gain_at_end),
         .scale_start         (scale_start),
         .scale_done          (scale_done),

@@ -1,6 +1,10 @@
 `timescale 1ns/1ps
 
-module gincolt_gain_loop (
+module gincolt_gain_loop #(
+    parameter int WINDOW     = 64,
+    parameter int SHIFT_TOP  = 7,
+    parameter int SHIFT_FINE = 1
+) (
     input  logic        clk_ref,
     input  logic        rst_sync_n,
     input  logic        load,
@@ -9,62 +13,73 @@ module gincolt_gain_loop (
     input  logic        early,
     input  logic [15:0] residue,
     output logic [15:0] gain,
-    output logic [1:0]  stage,
+    output logic        fine,
     output logic        at_end
 );
 
-    // steps of 32, 4 and 1 on G; the net direction of each 32 decisions is compared
-    // with the last, and a reversal (or no net direction) moves to the next step
-    localparam logic [4:0] WINDOW_LAST = 5'd31;
+    // The step on G is 2^shift, halved when the net direction of a window of decisions
+    // reverses (or has none) and doubled after three windows in one direction. A window
+    // holds WINDOW decisions or more and closes where the residue rises through its
+    // middle, so that a slow residue is weighed over whole periods; a residue period
+    // that trains is 109 cycles at most.
+    localparam int COUNT_WIDTH = $clog2(WINDOW) + 3;
 
     logic        residue_high;
+    logic        residue_high_last;
     logic        residue_middle;
-    logic [5:0]  step;
+    logic        window_end;
+    logic [2:0]  shift;
+    logic [7:0]  step;
     logic [16:0] raised;
     logic [16:0] lowered;
     logic        up;
-    logic [4:0]  decisions;
-    logic signed [6:0] net;
-    logic signed [6:0] net_next;
+    logic [COUNT_WIDTH-1:0]        decisions;
+    logic signed [COUNT_WIDTH-1:0] net;
+    logic signed [COUNT_WIDTH-1:0] net_next;
     logic        last_up;
     logic        moved;
+    logic [1:0]  run_length;
+    logic        reversal;
 
-    assign raised   = {1'b0, gain} + {11'd0, step};
-    assign lowered  = {1'b0, gain} - {11'd0, step};
+    assign step     = 8'd1 << shift;
+    assign raised   = {1'b0, gain} + {9'd0, step};
+    assign lowered  = {1'b0, gain} - {9'd0, step};
     assign up       = (early == residue_high);
-    assign net_next = residue_middle ? net : (up ? net + 7'sd1 : net - 7'sd1);
+    assign net_next = residue_middle ? net : (up ? net + 1'sd1 : net - 1'sd1);
+    assign reversal = (net_next == 0) || (moved && ((net_next > 0) != last_up));
+    assign fine     = (shift == 3'(SHIFT_FINE));
 
-    always_comb begin
-        case (stage)
-            2'd0:    step = 6'd32;
-            2'd1:    step = 6'd4;
-            default: step = 6'd1;
-        endcase
-    end
+    // the window also closes when its count is about to overflow
+    assign window_end = ((decisions >= COUNT_WIDTH'(WINDOW - 1)) && residue_high && !residue_high_last) ||
+                        (decisions == '1);
 
     // the residue of the code issued at edge k meets its early decision at edge k+2,
     // so the residue is delayed by one edge here and early is taken as it arrives
     always_ff @(posedge clk_ref or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
-            residue_high   <= 1'b0;
-            residue_middle <= 1'b1;
-            gain           <= 16'd34409;
-            stage          <= '0;
+            residue_high      <= 1'b0;
+            residue_high_last <= 1'b0;
+            residue_middle    <= 1'b1;
+            gain              <= 16'd34409;
+            shift          <= 3'(SHIFT_TOP);
             decisions      <= '0;
             net            <= '0;
             last_up        <= 1'b0;
             moved          <= 1'b0;
+            run_length     <= '0;
             at_end         <= 1'b0;
         end else begin
-            residue_high   <= residue[15];
-            residue_middle <= (residue == 16'h8000);
+            residue_high      <= residue[15];
+            residue_high_last <= residue_high;
+            residue_middle    <= (residue == 16'h8000);
             if (load) begin
-                gain      <= load_value;
-                stage     <= '0;
-                decisions <= '0;
-                net       <= '0;
-                moved     <= 1'b0;
-                at_end    <= 1'b0;
+                gain       <= load_value;
+                shift      <= 3'(SHIFT_TOP);
+                decisions  <= '0;
+                net        <= '0;
+                moved      <= 1'b0;
+                run_length <= '0;
+                at_end     <= 1'b0;
             end else if (enable) begin
                 if (!residue_middle) begin
                     if (up) begin
@@ -84,13 +99,23 @@ module gincolt_gain_loop (
                     end
                 end
 
-                decisions <= decisions + 5'd1;
-                if (decisions != WINDOW_LAST) begin
-                    net <= net_next;
+                if (!window_end) begin
+                    decisions <= decisions + 1'd1;
+                    net       <= net_next;
                 end else begin
-                    net <= '0;
-                    if (stage != 2'd2 && (net_next == 0 || (moved && (net_next > 0) != last_up)))
-                        stage <= stage + 2'd1;
+                    decisions <= '0;
+                    net       <= '0;
+                    if (reversal) begin
+                        run_length <= '0;
+                        if (shift != 3'(SHIFT_FINE))
+                            shift <= shift - 3'd1;
+                    end else if (run_length == 2'd2) begin
+                        run_length <= '0;
+                        if (shift != 3'(SHIFT_TOP))
+                            shift <= shift + 3'd1;
+                    end else begin
+                        run_length <= run_length + 2'd1;
+                    end
                     last_up <= (net_next > 0);
                     moved   <= 1'b1;
                 end

@@ -15,7 +15,7 @@ module gincolt_offset_loop (
     // steps of 8, 2 and 1 codes over windows of 8, 16 and 32 decisions. A reversal of
     // direction (or a balanced window) moves to the next finer step, and three windows
     // in one direction move back to the coarser one, so that the trim follows a mean
-    // that is still settling. A reversal at the finest step is convergence.
+    // that is still settling. Reaching the finest step is convergence.
     logic [1:0] stage;
     logic [5:0] decisions;
     logic [5:0] earlies;
@@ -95,8 +95,8 @@ module gincolt_offset_loop (
 
                 if (reversal) begin
                     run_length <= '0;
-                    if (stage == 2'd2) converged <= 1'b1;
-                    else               stage <= stage + 2'd1;
+                    if (stage != 2'd2) stage <= stage + 2'd1;
+                    if (stage == 2'd1) converged <= 1'b1;
                 end else if (persistent) begin
                     run_length <= '0;
                     if (stage != 2'd0) stage <= stage - 2'd1;

@@ -38,7 +38,7 @@ module gincolt_sequencer (
     output logic        gain_load,
     output logic [1:0]  gain_load_select,
     output logic        gain_enable,
-    input  logic [1:0]  gain_stage,
+    input  logic        gain_fine,
     input  logic        gain_at_end,
 
     output logic        scale_start,
@@ -403,7 +403,7 @@ module gincolt_sequencer (
 
                     // the fine step runs 2.56 us before the word counts as trained; a word
                     // that stops at an end or never reaches the fine step moves on as well
-                    GAIN: if (gain_stage == 2'd2 && !fine_started) begin
+                    GAIN: if (gain_fine && !fine_started) begin
                         fine_started <= 1'b1;
                         timer        <= 10'(GAIN_FINE_CYCLES - 1);
                     end else if (timer == 0 || gain_at_end) begin

@@ -1,0 +1,419 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import time
+
+import numpy as np
+
+from model import cosim
+from model.params import Params
+from model.plant import Curve
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ("tt", "ss", "ff")
+COLD_START_CHANNELS = (18.2, 18.37, 18.6, 18.99, 18.993, 18.998, 18.999, 19.0)
+COLD_START_CYCLES = 3500
+SEARCH_CYCLES = 700
+EDGE_MARGIN = 2.5e6
+LOCK_LIMIT_US = 30.0
+CLOSED_COUNT = 1152
+GAIN_TOLERANCE = 0.01
+SETTLED_GAIN = 0.005
+UNREACHABLE_SCALE = 0.45
+GAIN_ERROR_START = 1.10
+GAIN_START = 34409
+
+CHANNEL_INT = 0x00
+CHANNEL_FRAC = 0x01
+MODE = 0x02
+ERROR_CLEAR = 0x07
+STATUS = 0x08
+
+
+def parameter_sets():
+    """Measured sets from the model bench where they exist, the planned ones otherwise."""
+    sets = {}
+    for corner in CORNERS:
+        measured = ROOT / "tests" / "cases" / f"model_params_{corner}.json"
+        planned = ROOT / "tests" / "cases" / "logic" / f"params_plan_{corner}.json"
+        sets[corner] = Params.from_json(measured if measured.exists() else planned)
+    return sets
+
+
+# expected answers from the parameters
+
+def vmid_frequencies(params, offset=0.0):
+    return [Curve(band.vctrl, band.frequency)(params.vmid) + offset for band in params.bands]
+
+
+def nearest_bands(params, target, offset=0.0, tie_hz=3.2e6):
+    """Bands whose vmid frequency is nearest target; two when they lie within the
+    resolution of two counts of each other."""
+    distance = [abs(f - target) for f in vmid_frequencies(params, offset)]
+    best = min(distance)
+    return {band for band, value in enumerate(distance) if value - best < tie_hz}
+
+
+def dtc_lsb(params, scale=1.0):
+    codes = np.arange(len(params.dtc_delay))
+    return np.polyfit(codes, np.asarray(params.dtc_delay), 1)[0] * scale
+
+
+def ideal_gain(params, n_value, scale=1.0):
+    return 64.0 / (n_value * params.fref) / dtc_lsb(params, scale)
+
+
+def channel_frac(n_value):
+    return 0 if n_value >= 19.0 else int(round((n_value - 18.0) * 65536))
+
+
+def held(n_value):
+    frac = channel_frac(n_value)
+    return n_value < 19.0 and min(frac, 65536 - frac) < 600
+
+
+# checks, each returning a list of the reasons that it failed
+
+def check_locked(result, restarts_allowed=False):
+    status, reasons = result["status"], []
+    if not status["locked"] or status["state"] != "lock":
+        reasons.append(f"not locked at the end (state {status['state']})")
+    if not restarts_allowed and status["restarts"]:
+        reasons.append(f"{status['restarts']} restarts of band search")
+    return reasons
+
+
+def check_cold_start(result, params, n_value, scale=1.0):
+    status = result["status"]
+    reasons = check_locked(result)
+    if status["cal_failed"]:
+        reasons.append("calibration failed")
+    if result["lock_time_us"] is None:
+        reasons.append("offset never settled within 5 ps")
+    elif result["lock_time_us"] > LOCK_LIMIT_US:
+        reasons.append(f"lock time {result['lock_time_us']:.2f} us")
+    bands = nearest_bands(params, n_value * params.fref)
+    if status["band"] not in bands:
+        reasons.append(f"band {status['band']}, nearest {sorted(bands)}")
+    if n_value < 19.0:
+        ideal = ideal_gain(params, n_value, scale)
+        if abs(status["gain"] / ideal - 1) > GAIN_TOLERANCE:
+            reasons.append(f"G {status['gain']} against {ideal:.0f}")
+    return reasons
+
+
+def lock_index(result):
+    locked = np.nonzero(result["locked"])[0]
+    return int(locked[0]) if len(locked) else None
+
+
+class Bench:
+    def __init__(self, sets):
+        self.sets = sets
+        self.cases = []
+        self.checks = []
+
+    def add(self, case, check):
+        self.cases.append(case)
+        self.checks.append(check)
+
+    def cold_starts(self):
+        for corner, params in self.sets.items():
+            for n_value in COLD_START_CHANNELS:
+                self.add({"name": f"cold_start_{corner}_{n_value}", "params": params, "n_value": n_value,
+                          "cycles": COLD_START_CYCLES},
+                         lambda result, params=params, n_value=n_value: check_cold_start(result, params, n_value))
+
+    def band_edges(self):
+        """Targets just either side of the point between adjacent bands, moved onto
+        N = 18.6 by a frequency offset of the curves."""
+        n_value = 18.6
+        for corner, params in self.sets.items():
+            target = n_value * params.fref
+            centres = vmid_frequencies(params)
+            for band in range(len(centres) - 1):
+                middle = 0.5 * (centres[band] + centres[band + 1])
+                for side, expected in ((-1, band), (+1, band + 1)):
+                    offset = target - (middle + side * EDGE_MARGIN)
+                    self.add({"name": f"band_edge_{corner}_{band}{'-+'[side > 0]}", "params": params,
+                              "n_value": n_value, "cycles": SEARCH_CYCLES,
+                              "initial": {"frequency_offset_hz": offset}},
+                             lambda result, expected=expected: self.check_search(result, expected))
+
+            # end bands at their own centres and beyond them
+            for band, beyond in ((0, -20e6), (7, 20e6)):
+                for extra in (0.0, beyond):
+                    offset = target - (centres[band] + extra)
+                    self.add({"name": f"end_band_{corner}_{band}{'_beyond' if extra else ''}",
+                              "params": params, "n_value": n_value, "cycles": SEARCH_CYCLES,
+                              "initial": {"frequency_offset_hz": offset}},
+                             lambda result, band=band: self.check_search(result, band))
+
+    @staticmethod
+    def check_search(result, expected):
+        states = result["state"]
+        done = np.nonzero(states > 4)[0]
+        if not len(done):
+            return ["band search never ended"]
+        band = int(result["band"][-1])
+        return [] if band == expected else [f"band {band}, expected {expected}"]
+
+    def closed_count(self):
+        params = self.sets["tt"]
+
+        def check(result):
+            reasons = check_locked(result)
+            in_lock = result["state"] == 11
+            counts = result["last_count"][in_lock]
+            windows = np.unique(counts)
+            if len(counts) < 1000:
+                reasons.append("too short in lock")
+            if np.any(np.abs(windows - CLOSED_COUNT) > 1):
+                reasons.append(f"closed-loop counts {windows.tolist()}")
+            return reasons
+
+        self.add({"name": "closed_count_tt_18.6", "params": params, "n_value": 18.6,
+                  "cycles": COLD_START_CYCLES}, check)
+
+    def unreachable_gain(self):
+        params = self.sets["tt"]
+        for n_value in (18.37, 18.99, 18.993):
+            def check(result):
+                status = result["status"]
+                reasons = check_locked(result)
+                if not status["cal_failed"]:
+                    reasons.append("calibration failure not reported")
+                if status["lock_lost"]:
+                    reasons.append("lock reported lost")
+                if status["gain"] != 0xFFFF:
+                    reasons.append(f"G {status['gain']} short of its end")
+                return reasons
+
+            self.add({"name": f"unreachable_gain_tt_{n_value}", "params": params, "n_value": n_value,
+                      "cycles": COLD_START_CYCLES, "initial": {"dtc_gain_scale": UNREACHABLE_SCALE}}, check)
+
+    def slow_residue(self):
+        cases = [("ff", 18.999, 1.0), ("tt", 18.9945, None)]
+        for corner, n_value, scale in cases:
+            params = self.sets[corner]
+            if scale is None:
+                # G_START then lies 10% below the word that the DTC needs
+                scale = ideal_gain(params, n_value) / (GAIN_ERROR_START * GAIN_START)
+
+            def check(result, params=params, n_value=n_value, scale=scale):
+                reasons = check_cold_start(result, params, n_value, scale)
+                gain = result["gain"][result["state"] >= 9]
+                if len(gain) and (gain.max() >= 0xFFFF or gain.min() <= 0):
+                    reasons.append("G ran to an end")
+                tail = result["gain"][-1000:]
+                if tail.max() - tail.min() > SETTLED_GAIN * tail.mean():
+                    reasons.append(f"G still moving: {tail.min()} to {tail.max()}")
+                return reasons
+
+            self.add({"name": f"slow_residue_{corner}_{n_value}", "params": params, "n_value": n_value,
+                      "cycles": COLD_START_CYCLES + 500, "initial": {"dtc_gain_scale": scale}}, check)
+
+    def trim_end(self):
+        params = self.sets["tt"]
+        shift = params.sign_flop_threshold[0] - 10e-12 - params.static_error
+
+        def check(result):
+            reasons = check_locked(result)
+            if not result["status"]["cal_failed"]:
+                reasons.append("calibration failure not reported")
+            if result["status"]["sf_trim"] != 0:
+                reasons.append(f"trim {result['status']['sf_trim']}, not at its end")
+            return reasons
+
+        self.add({"name": "trim_end_tt_18.37", "params": params, "n_value": 18.37,
+                  "cycles": COLD_START_CYCLES, "initial": {"static_error_shift_s": shift}}, check)
+
+    def rising_swing(self):
+        for corner, params in self.sets.items():
+            scale = 1.15
+
+            def check(result, params=params, scale=scale):
+                reasons = check_locked(result)
+                first = lock_index(result)
+                if first is None:
+                    return reasons
+                before, after = int(result["amp"][first]), int(result["amp"][-1])
+                swing = params.amplitude[after] * scale
+                if params.amplitude[before] * scale > params.amp_high_threshold and after >= before:
+                    reasons.append(f"tail stayed at {after}")
+                if swing > params.amp_high_threshold:
+                    reasons.append(f"swing {swing:.3f} V left above the threshold at tail {after}")
+                return reasons
+
+            self.add({"name": f"rising_swing_{corner}_18.6", "params": params, "n_value": 18.6,
+                      "cycles": COLD_START_CYCLES,
+                      "after_lock": [{"cycles": 100, "set": {"amplitude_scale": scale}}]}, check)
+
+    def unreachable_curve(self):
+        params = self.sets["tt"]
+        n_value = 18.2
+        target = n_value * params.fref
+
+        # every band 1 MHz above the target with vctrl at its lower rail
+        lowest = min(Curve(band.vctrl, band.frequency)(0.40) for band in params.bands)
+        offset = target + 1e6 - lowest
+
+        def check_cold(result):
+            status = result["status"]
+            reasons = []
+            if not status["lock_lost"] or status["restarts"] < 1:
+                reasons.append("loss of lock not reported")
+            if result["locked"].any():
+                reasons.append("lock reported on a curve that cannot reach")
+            return reasons
+
+        self.add({"name": "unreachable_curve_tt_18.2", "params": params, "n_value": n_value,
+                  "cycles": COLD_START_CYCLES, "initial": {"frequency_offset_hz": offset}}, check_cold)
+
+        # the same 1 MHz shortfall in the locked band after lock
+        bands = sorted(nearest_bands(params, target))
+        curve = params.bands[bands[0]]
+        shift = target + 1e6 - Curve(curve.vctrl, curve.frequency)(0.40)
+
+        def check_drift(result):
+            status = result["status"]
+            first = lock_index(result)
+            reasons = []
+            if first is None:
+                return ["never locked"]
+            if not status["lock_lost"] or status["restarts"] < 1:
+                reasons.append("loss of lock not reported")
+            if result["locked"][first:].all():
+                reasons.append("locked never fell")
+            return reasons
+
+        self.add({"name": "unreachable_drift_tt_18.2", "params": params, "n_value": n_value,
+                  "cycles": COLD_START_CYCLES + 1500,
+                  "after_lock": [{"cycles": 100, "set": {"frequency_offset_hz": shift}}]}, check_drift)
+
+    def register_writes(self):
+        params = self.sets["tt"]
+        bad = [(STATUS, 0x1234), (0x0C, 1), (0x1F, 0xFFFF), (MODE, 3), (MODE, 0xFFFF),
+               (CHANNEL_FRAC, 1000), (CHANNEL_INT, 18), (CHANNEL_INT, 19), (CHANNEL_INT, 20),
+               (CHANNEL_INT, 18 + 0x100)]
+        start = 2300
+        writes = [[start + 10 * index, address, data] for index, (address, data) in enumerate(bad)]
+
+        def check(result, cleared):
+            status = result["status"]
+            reasons = check_locked(result)
+            registers = result["registers"]
+            if status["write_refused"] == cleared:
+                reasons.append("refusal flag " + ("left set" if cleared else "not set"))
+            if registers[CHANNEL_INT] != 18 or registers[MODE] != 1:
+                reasons.append(f"channel {registers[CHANNEL_INT]} or mode {registers[MODE]} changed")
+            if status["lock_lost"]:
+                reasons.append("lock lost after a refused write")
+            after = result["locked"][start:]
+            if not after.all():
+                reasons.append("locked fell after the writes")
+            return reasons
+
+        for cleared in (False, True):
+            extra = [[start + 200, ERROR_CLEAR, 0]] if cleared else []
+            self.add({"name": f"register_refusals{'_cleared' if cleared else ''}_tt_18.37", "params": params,
+                      "n_value": 18.37, "cycles": COLD_START_CYCLES, "writes": writes + extra},
+                     lambda result, cleared=cleared: check(result, cleared))
+
+        # an accepted channel write while locked searches again and locks on the new channel
+        def check_move(result):
+            reasons = check_cold_start(result, params, 18.6)
+            if result["status"]["lock_lost"]:
+                reasons.append("a channel write counted as loss of lock")
+            return reasons
+
+        self.add({"name": "channel_write_tt_18.37_to_18.6", "params": params, "n_value": 18.37,
+                  "cycles": COLD_START_CYCLES + 2000,
+                  "writes": [[start, CHANNEL_FRAC, channel_frac(18.6)], [start + 1, CHANNEL_INT, 18]]},
+                 lambda result: check_move_restart(result, check_move, start))
+
+
+def check_move_restart(result, check, start):
+    reasons = check(result)
+    states = result["state"][start:]
+    if not (states == 4).any():
+        reasons.append("band search did not run again")
+    return reasons
+
+
+def reset_test(build_dir):
+    """The Icarus reset test: returns (unknown outputs, failures, log)."""
+    for name in ("iverilog", "vvp"):
+        if shutil.which(name) is None:
+            raise RuntimeError(f"{name} is not on PATH")
+    build_dir.mkdir(parents=True, exist_ok=True)
+    target = build_dir / "tb_ctrl_reset.vvp"
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "tb_ctrl_reset", "-o", str(target),
+                               *sources, str(ROOT / "tests" / "cases" / "rtl" / "tb_ctrl_reset.sv")],
+                              capture_output=True, text=True)
+    if compiled.returncode:
+        raise RuntimeError("reset test does not compile:\n" + compiled.stdout + compiled.stderr)
+    ran = subprocess.run(["vvp", "-n", str(target)], capture_output=True, text=True, timeout=300)
+    log = ran.stdout + ran.stderr
+    figures = dict(re.findall(r"^(\w+) = (\d+)\s*$", log, re.MULTILINE))
+    if ran.returncode or "unknown_outputs" not in figures or "failures" not in figures:
+        raise RuntimeError("reset test did not finish:\n" + log)
+    return int(figures["unknown_outputs"]), int(figures["failures"]), log
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="logic bench of gincolt_ctrl around the plant")
+    parser.add_argument("--only", help="run the cases whose name contains this text")
+    args = parser.parse_args(argv)
+
+    directory = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    directory.mkdir(parents=True, exist_ok=True)
+
+    unknown, reset_failures, _ = reset_test(directory / "reset")
+    print(f"{'PASS' if unknown == 0 and reset_failures == 0 else 'FAIL'} reset_test: "
+          f"{unknown} unknown outputs, {reset_failures} failures")
+
+    bench = Bench(parameter_sets())
+    for builder in (bench.cold_starts, bench.band_edges, bench.closed_count, bench.unreachable_gain,
+                    bench.slow_residue, bench.trim_end, bench.rising_swing, bench.unreachable_curve,
+                    bench.register_writes):
+        builder()
+    chosen = [(case, check) for case, check in zip(bench.cases, bench.checks)
+              if not args.only or args.only in case["name"]]
+
+    started = time.perf_counter()
+    results = cosim.run([case for case, _ in chosen], directory / "cosim")
+    elapsed = time.perf_counter() - started
+
+    passed = int(unknown == 0 and reset_failures == 0)
+    failed = 1 - passed
+    for (case, check), result in zip(chosen, results):
+        reasons = check(result)
+        lock = result["lock_time_us"]
+        detail = f"lock {lock:.2f} us" if lock is not None else "no settled lock"
+        if reasons:
+            failed += 1
+            print(f"FAIL {case['name']}: {'; '.join(reasons)} ({detail})")
+        else:
+            passed += 1
+            print(f"PASS {case['name']}: {detail}, band {result['status']['band']}, G {result['status']['gain']}")
+
+    cycles = sum(case["cycles"] for case, _ in chosen)
+    print(f"{passed} passed, {failed} failed")
+    print(f"co-simulation speed: {cycles / elapsed:.0f} reference cycles a second "
+          f"({cycles} cycles in {elapsed:.1f} s)")
+    print(f"failures = {failed}")
+    print(f"unknown_outputs = {unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
