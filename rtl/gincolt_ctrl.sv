@@ -34,6 +34,7 @@ module gincolt_ctrl (
     localparam logic [15:0] GAIN_START  = 16'd34409;
     localparam logic [7:0]  TRIM_CENTRE = 8'd128;
     localparam logic [15:0] HOLD_BELOW  = 16'd600;
+    localparam logic [15:0] TRAIN_BELOW = 16'd2048;
     localparam logic [15:0] TRAIN_HIGH  = 16'd63488;
     localparam logic [15:0] TRAIN_LOW   = 16'd2048;
 
@@ -112,6 +113,7 @@ module gincolt_ctrl (
     // channel words: 18*65536 + F, and the training fraction of a held channel
     logic [15:0] distance_to_integer;
     logic        held_channel;
+    logic        slow_channel;
     logic [15:0] train_frac;
     logic [20:0] channel_word;
     logic [20:0] train_word;
@@ -119,6 +121,7 @@ module gincolt_ctrl (
 
     assign distance_to_integer = channel_frac[15] ? (16'd0 - channel_frac) : channel_frac;
     assign held_channel        = !channel_integer && (distance_to_integer < HOLD_BELOW);
+    assign slow_channel        = !channel_integer && (distance_to_integer < TRAIN_BELOW);
     assign train_frac          = channel_frac[15] ? TRAIN_HIGH : TRAIN_LOW;
     assign channel_word        = channel_integer ? 21'd1245184 : (21'd1179648 + {5'd0, channel_frac});
     assign train_word          = 21'd1179648 + {5'd0, train_frac};
@@ -153,6 +156,7 @@ module gincolt_ctrl (
     logic [1:0]  gain_load_select;
     logic        gain_enable;
     logic        gain_fine;
+    logic [1:0]  gain_coarseness;
     logic        gain_at_end;
     logic [15:0] gain_load_value;
     logic        scale_start;
@@ -184,6 +188,7 @@ module gincolt_ctrl (
         .load       (offset_load),
         .load_value (offset_load_value),
         .enable     (offset_enable),
+        .stage_limit(gain_enable ? gain_coarseness : 2'd2),
         .early      (early),
         .trim       (sf_trim),
         .converged  (offset_converged),
@@ -195,8 +200,10 @@ module gincolt_ctrl (
         .rst_sync_n (rst_sync_n),
         .load       (gain_load),
         .load_value (gain_load_value),
+        .load_fine  (gain_load_select == 2'd2),
         .enable     (gain_enable),
         .fine       (gain_fine),
+        .coarseness (gain_coarseness),
         .early      (early),
         .residue    (residue),
         .gain       (gain),
@@ -239,6 +246,7 @@ module gincolt_ctrl (
         .channel_word        (channel_word),
         .integer_channel     (channel_integer),
         .held_channel        (held_channel),
+        .slow_channel        (slow_channel),
         .override_band       (override_band),
         .override_amp        (override_amp),
         .override_cp_trim    (override_cp_trim),

@@ -9,16 +9,18 @@ module gincolt_gain_loop #(
     input  logic        rst_sync_n,
     input  logic        load,
     input  logic [15:0] load_value,
+    input  logic        load_fine,
     input  logic        enable,
     input  logic        early,
     input  logic [15:0] residue,
     output logic [15:0] gain,
     output logic        fine,
+    output logic [1:0]  coarseness,
     output logic        at_end
 );
 
     // The step on G is 2^shift, halved when the net direction of a window of decisions
-    // reverses (or has none) and doubled after three windows in one direction. A window
+    // reverses (or has none) and doubled after two windows in one direction. A window
     // holds WINDOW decisions or more and closes where the residue rises through its
     // middle, so that a slow residue is weighed over whole periods; a residue period
     // that trains is 109 cycles at most.
@@ -49,6 +51,9 @@ module gincolt_gain_loop #(
     assign reversal = (net_next == 0) || (moved && ((net_next > 0) != last_up));
     assign fine     = (shift == 3'(SHIFT_FINE));
 
+    // 0 while the step is large, 1 in between, 2 at the finest
+    assign coarseness = fine ? 2'd2 : (shift >= 3'd5) ? 2'd0 : 2'd1;
+
     // the window also closes when its count is about to overflow
     assign window_end = ((decisions >= COUNT_WIDTH'(WINDOW - 1)) && residue_high && !residue_high_last) ||
                         (decisions == '1);
@@ -74,7 +79,7 @@ module gincolt_gain_loop #(
             residue_middle    <= (residue == 16'h8000);
             if (load) begin
                 gain       <= load_value;
-                shift      <= 3'(SHIFT_TOP);
+                shift      <= load_fine ? 3'(SHIFT_FINE) : 3'(SHIFT_TOP);
                 decisions  <= '0;
                 net        <= '0;
                 moved      <= 1'b0;
@@ -109,7 +114,7 @@ module gincolt_gain_loop #(
                         run_length <= '0;
                         if (shift != 3'(SHIFT_FINE))
                             shift <= shift - 3'd1;
-                    end else if (run_length == 2'd2) begin
+                    end else if (run_length == 2'd1) begin
                         run_length <= '0;
                         if (shift != 3'(SHIFT_TOP))
                             shift <= shift + 3'd1;

@@ -6,6 +6,7 @@ module gincolt_offset_loop (
     input  logic       load,
     input  logic [7:0] load_value,
     input  logic       enable,
+    input  logic [1:0] stage_limit,
     input  logic       early,
     output logic [7:0] trim,
     output logic       converged,
@@ -15,7 +16,8 @@ module gincolt_offset_loop (
     // steps of 8, 2 and 1 codes over windows of 8, 16 and 32 decisions. A reversal of
     // direction (or a balanced window) moves to the next finer step, and three windows
     // in one direction move back to the coarser one, so that the trim follows a mean
-    // that is still settling. Reaching the finest step is convergence.
+    // that is still settling. Reaching the finest step is convergence. stage_limit keeps
+    // the steps coarse while the gain word is far off and the offsets spread wide.
     logic [1:0] stage;
     logic [5:0] decisions;
     logic [5:0] earlies;
@@ -75,6 +77,8 @@ module gincolt_offset_loop (
             converged  <= 1'b0;
             at_end     <= 1'b0;
         end else if (enable) begin
+            if (stage > stage_limit)
+                stage <= stage_limit;
             if (!window_end) begin
                 decisions <= decisions + 6'd1;
                 earlies   <= total[5:0];
@@ -95,7 +99,7 @@ module gincolt_offset_loop (
 
                 if (reversal) begin
                     run_length <= '0;
-                    if (stage != 2'd2) stage <= stage + 2'd1;
+                    if (stage != 2'd2 && stage < stage_limit) stage <= stage + 2'd1;
                     if (stage == 2'd1) converged <= 1'b1;
                 end else if (persistent) begin
                     run_length <= '0;

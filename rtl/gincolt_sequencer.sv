@@ -10,6 +10,7 @@ module gincolt_sequencer (
     input  logic [20:0] channel_word,
     input  logic        integer_channel,
     input  logic        held_channel,
+    input  logic        slow_channel,
     input  logic [2:0]  override_band,
     input  logic [1:0]  override_amp,
     input  logic [1:0]  override_cp_trim,
@@ -358,7 +359,7 @@ module gincolt_sequencer (
                             hold        <= HOLD_NONE;
                             cp_en       <= 1'b1;
                             loop_closed <= 1'b1;
-                            training    <= held_channel && !integer_channel;
+                            training    <= slow_channel;
                             windows     <= '0;
                         end
                     end
@@ -418,7 +419,7 @@ module gincolt_sequencer (
                         end
                     end
 
-                    // a held channel moves from its training fraction with G scaled by N
+                    // a channel near N = 19 moves from its training fraction with G scaled by N
                     MOVE: begin
                         if (scale_done) begin
                             training         <= 1'b0;
@@ -427,7 +428,10 @@ module gincolt_sequencer (
                             moved            <= 1'b1;
                             timer            <= 10'(MOVE_CYCLES - 1);
                         end else if (moved && timer == 0) begin
-                            state <= LOCK;
+                            // a channel that is not held trains on in place at the fine step
+                            state         <= LOCK;
+                            gain_enable   <= !held_channel;
+                            offset_enable <= !held_channel;
                         end
                     end
 
