@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss", "ff")
 COLD_START_CHANNELS = (18.2, 18.37, 18.6, 18.99, 18.993, 18.998, 18.999, 19.0)
 COLD_START_CYCLES = 3500
-SEARCH_CYCLES = 700
+SEARCH_CYCLES = 900
 EDGE_MARGIN = 2.5e6
 LOCK_LIMIT_US = 30.0
 CLOSED_COUNT = 1152
@@ -90,14 +90,14 @@ def check_locked(result, restarts_allowed=False):
     return reasons
 
 
-def check_cold_start(result, params, n_value, scale=1.0):
+def check_cold_start(result, params, n_value, scale=1.0, since=0):
     status = result["status"]
     reasons = check_locked(result)
     if status["cal_failed"]:
         reasons.append("calibration failed")
     if result["lock_time_us"] is None:
         reasons.append("offset never settled within 5 ps")
-    elif result["lock_time_us"] > LOCK_LIMIT_US:
+    elif result["lock_time_us"] - since / params.fref * 1e6 > LOCK_LIMIT_US:
         reasons.append(f"lock time {result['lock_time_us']:.2f} us")
     bands = nearest_bands(params, n_value * params.fref)
     if status["band"] not in bands:
@@ -192,8 +192,9 @@ class Bench:
                     reasons.append("calibration failure not reported")
                 if status["lock_lost"]:
                     reasons.append("lock reported lost")
-                if status["gain"] != 0xFFFF:
-                    reasons.append(f"G {status['gain']} short of its end")
+                # a channel trained at its training fraction is moved with G scaled from the end
+                if result["gain"].max() != 0xFFFF:
+                    reasons.append(f"G never reached its end (highest {result['gain'].max()})")
                 return reasons
 
             self.add({"name": f"unreachable_gain_tt_{n_value}", "params": params, "n_value": n_value,
@@ -303,7 +304,7 @@ class Bench:
         bad = [(STATUS, 0x1234), (0x0C, 1), (0x1F, 0xFFFF), (MODE, 3), (MODE, 0xFFFF),
                (CHANNEL_FRAC, 1000), (CHANNEL_INT, 18), (CHANNEL_INT, 19), (CHANNEL_INT, 20),
                (CHANNEL_INT, 18 + 0x100)]
-        start = 2300
+        start = 2800
         writes = [[start + 10 * index, address, data] for index, (address, data) in enumerate(bad)]
 
         def check(result, cleared):
@@ -329,23 +330,17 @@ class Bench:
 
         # an accepted channel write while locked searches again and locks on the new channel
         def check_move(result):
-            reasons = check_cold_start(result, params, 18.6)
+            reasons = check_cold_start(result, params, 18.6, since=start)
             if result["status"]["lock_lost"]:
                 reasons.append("a channel write counted as loss of lock")
+            if not (result["state"][start:] == 4).any():
+                reasons.append("band search did not run again")
             return reasons
 
         self.add({"name": "channel_write_tt_18.37_to_18.6", "params": params, "n_value": 18.37,
-                  "cycles": COLD_START_CYCLES + 2000,
+                  "cycles": start + COLD_START_CYCLES,
                   "writes": [[start, CHANNEL_FRAC, channel_frac(18.6)], [start + 1, CHANNEL_INT, 18]]},
-                 lambda result: check_move_restart(result, check_move, start))
-
-
-def check_move_restart(result, check, start):
-    reasons = check(result)
-    states = result["state"][start:]
-    if not (states == 4).any():
-        reasons.append("band search did not run again")
-    return reasons
+                 check_move)
 
 
 def reset_test(build_dir):

@@ -31,7 +31,7 @@ def build(build_dir):
     build_dir.mkdir(parents=True, exist_ok=True)
     runner = get_runner("icarus")
     runner.build(sources=RTL_SOURCES, hdl_toplevel=TOPLEVEL, build_dir=build_dir,
-                 build_args=["-g2012"], log_file=build_dir / "build.log")
+                 build_args=["-g2012"], always=True, log_file=build_dir / "build.log")
     return runner
 
 
