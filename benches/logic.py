@@ -37,12 +37,12 @@ ERROR_CLEAR = 0x07
 STATUS = 0x08
 
 
-def parameter_sets():
+def parameter_sets(folder=ROOT / "tests" / "cases"):
     """Measured sets from the model bench where they exist, the planned ones otherwise."""
     sets = {}
     for corner in CORNERS:
-        measured = ROOT / "tests" / "cases" / f"model_params_{corner}.json"
-        planned = ROOT / "tests" / "cases" / "logic" / f"params_plan_{corner}.json"
+        measured = folder / f"model_params_{corner}.json"
+        planned = folder / "logic" / f"params_plan_{corner}.json"
         sets[corner] = Params.from_json(measured if measured.exists() else planned)
     return sets
 
@@ -343,7 +343,7 @@ class Bench:
                  check_move)
 
 
-def reset_test(build_dir):
+def reset_test(build_dir, defines=()):
     """The Icarus reset test: returns (unknown outputs, failures, log)."""
     for name in ("iverilog", "vvp"):
         if shutil.which(name) is None:
@@ -351,7 +351,8 @@ def reset_test(build_dir):
     build_dir.mkdir(parents=True, exist_ok=True)
     target = build_dir / "tb_ctrl_reset.vvp"
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "tb_ctrl_reset", "-o", str(target),
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", *[f"-D{name}" for name in defines],
+                               "-s", "tb_ctrl_reset", "-o", str(target),
                                *sources, str(ROOT / "tests" / "cases" / "rtl" / "tb_ctrl_reset.sv")],
                               capture_output=True, text=True)
     if compiled.returncode:

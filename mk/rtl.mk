@@ -19,7 +19,7 @@ cosim_args = -P $(COSIM_TOP).FRAC=$(call cosim_frac,$1) -P $(COSIM_TOP).GAIN=$(c
              -P $(COSIM_TOP).INTEGER_MODE=$(if $(filter integer_%,$1),1,0)
 
 .PRECIOUS: build/cosim/%.args
-.PHONY: rtl-cosim rtl-synth-check rtl-test cosim-smoke rtl-force
+.PHONY: rtl-cosim rtl-synth-check rtl-test cosim-smoke rtl-force ctrl-synth-check ctrl-reset logic-bench
 
 rtl-cosim: $(COSIM_CHANNELS:%=build/cosim/%.vvp)
 
@@ -39,7 +39,26 @@ rtl-synth-check: $(RTL_SOURCES)
 	    -p "read_slang $(RTL_SOURCES); synth -top $(RTL_SYNTH_TOP); check -assert; tee -o build/rtl/synth_stat.txt stat"
 
 rtl-test:
-	python3 -m pytest -q tests/test_rtl.py
+	python3 -m pytest -q tests/test_rtl.py tests/test_ctrl.py tests/test_logic.py
+
+# gincolt_ctrl for sky130_fd_sc_hd: generic synthesis must pass check -assert, and the
+# mapped cell count at tt_025C_1v80 goes to build/rtl/ctrl_cells.txt
+CTRL_LIBERTY ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+ctrl-synth-check: $(RTL_SOURCES)
+	@mkdir -p build/rtl
+	TMPDIR=/tmp $(YOSYS) -q -l build/rtl/ctrl_synth.log \
+	    -p "read_slang $(RTL_SOURCES); synth -top gincolt_ctrl; check -assert; tee -o build/rtl/ctrl_stat.txt stat; \
+	        dfflibmap -liberty $(CTRL_LIBERTY); abc -liberty $(CTRL_LIBERTY); opt_clean; \
+	        tee -o build/rtl/ctrl_cells.txt stat -liberty $(CTRL_LIBERTY)"
+
+ctrl-reset: $(RTL_SOURCES) tests/cases/rtl/tb_ctrl_reset.sv
+	@mkdir -p build/rtl
+	$(IVERILOG) -g2012 -Wall -s tb_ctrl_reset -o build/rtl/tb_ctrl_reset.vvp $(RTL_SOURCES) tests/cases/rtl/tb_ctrl_reset.sv
+	vvp -n build/rtl/tb_ctrl_reset.vvp
+
+logic-bench:
+	python3 benches/logic.py
 
 # the deck names its logic through $$ROOT, as signoff does
 cosim-smoke: build/cosim/frac_18p37.vvp benches/cosim_smoke.sp

@@ -46,7 +46,8 @@ def params_dict(params):
 def run(cases, build_dir):
     """Runs every case in one Icarus process and returns one result a case.
 
-    A case is a dict: params (Params or its dict), n_value, cycles, and optionally
+    A case is a dict: params (Params or its dict), n_value, cycles (counted from the
+    edge that takes the mode write), and optionally
     mode, seed, noise, initial (plant hooks set before the start), events (hooks set
     at a cycle counted from the mode write: {"at": cycle, "set": {...}}), after_lock
     (the same, with "cycles" counted from the first cycle with locked high), setup

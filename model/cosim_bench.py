@@ -99,7 +99,7 @@ async def run_case(harness, case):
              "cp_trim", "locked", "cal_failed")
     record = {name: [] for name in names}
     status = gain = last_count = 0
-    cycles = int(case["cycles"])
+    cycles = len(pending) - 1 + int(case["cycles"])
     mode_cycle = None
     first_lock = None
     write_index = 0

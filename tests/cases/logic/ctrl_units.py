@@ -1,0 +1,306 @@
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, Timer
+
+CHANNEL_INT = 0x00
+CHANNEL_FRAC = 0x01
+MODE = 0x02
+OVERRIDE_BAND = 0x03
+OVERRIDE_TRIM = 0x04
+OVERRIDE_GAIN = 0x05
+OVERRIDE_HOLD = 0x06
+ERROR_CLEAR = 0x07
+STATUS = 0x08
+
+STATE_BAND_SEARCH = 4
+STATE_TAIL_AGAIN = 5
+
+
+def nearest_trim(delta):
+    """Pump trim whose current times the gain read from delta counts is nearest 400 uA x 64 MHz/V."""
+    if delta <= 0:
+        return 1
+    gain = delta / 0.64 / 0.6
+    products = [abs((320 + 80 * code) * gain - 400 * 64) for code in range(4)]
+    return min(range(4), key=lambda code: (products[code], code))
+
+
+async def start_clock(dut, reset=None):
+    cocotb.start_soon(Clock(dut.clk_ref, 10, unit="ns").start())
+    if reset is not None:
+        getattr(dut, reset).value = 0
+        for _ in range(2):
+            await FallingEdge(dut.clk_ref)
+        getattr(dut, reset).value = 1
+        await FallingEdge(dut.clk_ref)
+
+
+# pump trim
+
+@cocotb.test()
+async def pump_trim_rule(dut):
+    for delta in range(-5, 90):
+        dut.count_low.value = 400
+        dut.count_high.value = 400 + delta
+        await Timer(1, unit="ns")
+        assert int(dut.cp_trim.value) == nearest_trim(delta), f"delta {delta}"
+
+
+# gain loop
+
+async def gain_run(dut, pattern, start=30000):
+    """Drives (residue, early) pairs at the loop's ports one clock apart, as the
+    modulator and the sign flop present them, and returns G after each edge."""
+    dut.load.value = 1
+    dut.load_value.value = start
+    dut.load_fine.value = 0
+    dut.enable.value = 0
+    dut.early.value = 0
+    dut.residue.value = 0x8000
+    await FallingEdge(dut.clk_ref)
+    dut.load.value = 0
+    dut.enable.value = 1
+    gains = []
+    for residue, early in pattern:
+        dut.residue.value = residue
+        dut.early.value = early
+        await FallingEdge(dut.clk_ref)
+        gains.append(int(dut.gain.value))
+    dut.enable.value = 0
+    return gains
+
+
+@cocotb.test()
+async def gain_loop_sign_and_pipeline(dut):
+    await start_clock(dut, "rst_sync_n")
+    residues = [0xC000, 0x4000] * 20
+
+    # early follows the residue of the edge before: a gain that is too small
+    aligned = [(residue, int(previous >= 0x8000)) for residue, previous in zip(residues, [0x8000] + residues)]
+    gains = await gain_run(dut, aligned)
+    assert gains[-1] == 30000 + 128 * (len(residues) - 1), gains[:4]
+
+    # the same decisions one edge late read the opposite sign
+    late = [(residue, int(residue >= 0x8000)) for residue in residues]
+    gains = await gain_run(dut, late)
+    assert gains[-1] == 30000 - 128 * (len(residues) - 1), gains[:4]
+
+    # a residue at its middle carries no sign
+    gains = await gain_run(dut, [(0x8000, 1)] * 10)
+    assert gains[-1] == 30000
+
+    # a fine load steps by 2
+    dut.load.value = 1
+    dut.load_value.value = 30000
+    dut.load_fine.value = 1
+    await FallingEdge(dut.clk_ref)
+    dut.load.value = 0
+    dut.enable.value = 1
+    for residue, early in aligned[:11]:
+        dut.residue.value = residue
+        dut.early.value = early
+        await FallingEdge(dut.clk_ref)
+    assert int(dut.gain.value) == 30000 + 2 * 10
+    assert int(dut.fine.value) == 1
+
+
+@cocotb.test()
+async def gain_loop_ends(dut):
+    await start_clock(dut, "rst_sync_n")
+    up = [(0xC000 if index % 2 else 0x4000, 0 if index % 2 else 1) for index in range(12)]
+    gains = await gain_run(dut, up, start=65300)
+    assert gains[-1] == 0xFFFF
+    assert int(dut.at_end.value) == 1
+
+    down = [(0xC000 if index % 2 else 0x4000, 1 if index % 2 else 0) for index in range(12)]
+    gains = await gain_run(dut, down, start=300)
+    assert gains[-1] == 0
+    assert int(dut.at_end.value) == 1
+
+
+# offset loop
+
+@cocotb.test()
+async def offset_loop_direction_and_ends(dut):
+    await start_clock(dut, "rst_sync_n")
+    dut.stage_limit.value = 2
+    for early, end in ((1, 0), (0, 255)):
+        dut.load.value = 1
+        dut.load_value.value = 128
+        dut.enable.value = 0
+        await FallingEdge(dut.clk_ref)
+        dut.load.value = 0
+        dut.enable.value = 1
+        dut.early.value = early
+
+        # early too often lowers the threshold, by 8 codes a window of 8 at first
+        for _ in range(8):
+            await FallingEdge(dut.clk_ref)
+        assert int(dut.trim.value) == (120 if early else 136)
+        for _ in range(400):
+            await FallingEdge(dut.clk_ref)
+        assert int(dut.trim.value) == end
+        assert int(dut.at_end.value) == 1
+        assert int(dut.converged.value) == 0
+
+
+# gain scaling of a channel moved from its training fraction
+
+@cocotb.test()
+async def gain_scale_known_answers(dut):
+    await start_clock(dut, "rst_sync_n")
+    cases = [(33740, 63488, 65470), (21768, 63488, 65405), (49500, 63488, 64881), (65535, 65000, 63488)]
+    for gain, train, own in cases:
+        numerator = 18 * 65536 + train
+        denominator = 18 * 65536 + own
+        dut.gain_in.value = gain
+        dut.numerator.value = numerator
+        dut.denominator.value = denominator
+        dut.start.value = 1
+        await FallingEdge(dut.clk_ref)
+        dut.start.value = 0
+        for _ in range(80):
+            await FallingEdge(dut.clk_ref)
+            if int(dut.done.value):
+                break
+        assert int(dut.done.value) == 1
+        exact = (2 * gain * numerator + denominator) // (2 * denominator)
+        assert int(dut.overflow.value) == int(exact > 0xFFFF)
+        assert int(dut.gain_out.value) == min(exact, 0xFFFF), (gain, train, own)
+
+
+# gincolt_ctrl: registers and band choice
+
+async def ctrl_reset(dut):
+    dut.reg_write.value = 0
+    dut.reg_addr.value = STATUS
+    dut.reg_wdata.value = 0
+    for name in ("early", "wide", "amp_high", "amp_low", "count"):
+        getattr(dut, name).value = 0
+    dut.rst_n.value = 0
+    for _ in range(2):
+        await FallingEdge(dut.clk_ref)
+    dut.rst_n.value = 1
+    for _ in range(3):
+        await FallingEdge(dut.clk_ref)
+
+
+async def write(dut, address, data):
+    dut.reg_write.value = 1
+    dut.reg_addr.value = address
+    dut.reg_wdata.value = data
+    await FallingEdge(dut.clk_ref)
+    dut.reg_write.value = 0
+
+
+async def read(dut, address):
+    dut.reg_addr.value = address
+    await Timer(1, unit="ns")
+    return int(dut.reg_rdata.value)
+
+
+@cocotb.test()
+async def register_refusals(dut):
+    await start_clock(dut)
+    await ctrl_reset(dut)
+    await write(dut, CHANNEL_FRAC, 24248)
+    await write(dut, CHANNEL_INT, 18)
+    await write(dut, OVERRIDE_GAIN, 31000)
+    assert await read(dut, STATUS) >> 6 & 1 == 0
+    before = [await read(dut, address) for address in range(12)]
+
+    refused = [(STATUS, 1), (0x0B, 1), (0x0C, 5), (0x1F, 0xFFFF), (MODE, 3), (MODE, 0x8001),
+               (CHANNEL_INT, 20), (CHANNEL_INT, 18 + 0x20), (CHANNEL_INT, 19)]
+    for address, data in refused:
+        await write(dut, address, data)
+        assert await read(dut, STATUS) >> 6 & 1 == 1, (address, data)
+        after = [await read(dut, number) for number in range(12)]
+        assert [after[number] for number in range(8)] == [before[number] for number in range(8)], (address, data)
+        await write(dut, ERROR_CLEAR, 0)
+        assert await read(dut, STATUS) >> 6 & 1 == 0
+
+    # a fraction below N = 18.2 is refused when the integer part commits it
+    await write(dut, CHANNEL_FRAC, 13106)
+    await write(dut, CHANNEL_INT, 18)
+    assert await read(dut, STATUS) >> 6 & 1 == 1
+    assert int(dut.channel_frac.value) == 24248
+    await write(dut, ERROR_CLEAR, 0)
+
+    # the channel ends are taken
+    await write(dut, CHANNEL_FRAC, 13107)
+    await write(dut, CHANNEL_INT, 18)
+    assert int(dut.channel_frac.value) == 13107
+    await write(dut, CHANNEL_FRAC, 0)
+    await write(dut, CHANNEL_INT, 19)
+    assert await read(dut, CHANNEL_INT) == 19
+    assert int(dut.channel_integer.value) == 1
+    assert await read(dut, STATUS) >> 6 & 1 == 0
+
+
+@cocotb.test()
+async def hold_rule(dut):
+    await start_clock(dut)
+    await ctrl_reset(dut)
+    for frac, held, slow in ((64936, 0, 1), (64937, 1, 1), (63488, 0, 0), (63487, 0, 0), (65535, 1, 1),
+                             (39322, 0, 0)):
+        await write(dut, CHANNEL_FRAC, frac)
+        await write(dut, CHANNEL_INT, 18)
+        await Timer(1, unit="ns")
+        assert int(dut.held_channel.value) == held, frac
+        assert int(dut.slow_channel.value) == slow, frac
+    await write(dut, CHANNEL_FRAC, 0)
+    await write(dut, CHANNEL_INT, 19)
+    await Timer(1, unit="ns")
+    assert int(dut.held_channel.value) == 0 and int(dut.slow_channel.value) == 0
+
+
+async def search(dut, counts, n_value):
+    """Band search against a table of counts at vmid, one a band; returns the chosen
+    band and the bands that were counted."""
+    await ctrl_reset(dut)
+    frac = int(round((n_value - 18) * 65536))
+    await write(dut, CHANNEL_FRAC, frac)
+    await write(dut, CHANNEL_INT, 18)
+    await write(dut, MODE, 1)
+    counted = []
+    gate = 0
+    for _ in range(2000):
+        band = int(dut.band.value)
+        dut.count.value = counts[band]
+        if gate and not int(dut.fc_gate.value):
+            counted.append(band)
+        gate = int(dut.fc_gate.value)
+        state = await read(dut, STATUS) & 0xF
+        if state == STATE_TAIL_AGAIN:
+            return int(dut.band.value), counted
+        await FallingEdge(dut.clk_ref)
+    raise AssertionError("band search never ended")
+
+
+@cocotb.test()
+async def band_choice(dut):
+    await start_clock(dut)
+    # counts at vmid in steps of about 23 counts (37.5 MHz), band 0 lowest
+    counts = [1088 + 23 * band for band in range(8)]
+    for n_value in (18.2, 18.37, 18.6, 18.99, 19.0 - 1 / 65536):
+        target = 64 * n_value
+        chosen, counted = await search(dut, counts, n_value)
+        best = min(range(8), key=lambda band: abs(counts[band] - target))
+        assert chosen == best, (n_value, chosen, counted)
+        assert counted[0] == 4 and len(counted) in (3, 4)
+
+    # a target beside band 0 needs the fourth count, and band 0 is chosen
+    low = [1165 + 23 * band for band in range(8)]
+    chosen, counted = await search(dut, low, 18.2)
+    assert counted == [4, 2, 1, 0] and chosen == 0
+
+    # and band 7 is measured by the third step
+    high = [1000 + 23 * band for band in range(8)]
+    chosen, counted = await search(dut, high, 18.999)
+    assert counted == [4, 6, 7] and chosen == 7
+
+    # every count is kept: the second count is nearest although the search goes on past it
+    uneven = [1100, 1120, 1140, 1160, 1175, 1177, 1200, 1230]
+    chosen, counted = await search(dut, uneven, 18.34)
+    assert counted == [4, 2, 3] and chosen == 4, (chosen, counted)
+

@@ -1,0 +1,122 @@
+import json
+
+import numpy as np
+import pytest
+
+from model import cosim
+from model.params import ParamsError, nominal
+
+import logic
+
+PERIOD = 10e-9
+
+
+def test_settled_cycle_known_answer():
+    offset = np.full(1000, 10e-12)
+    offset[:300] = 50e-12
+    offset[300:] += np.where(np.arange(700) % 2, 0.5e-12, -0.5e-12)
+    assert cosim.settled_cycle(offset) == 300
+
+    # one late excursion moves the answer past it, an early one does not
+    late = offset.copy()
+    late[450] = 20e-12
+    assert cosim.settled_cycle(late) == 451
+    early = offset.copy()
+    early[100] = 10e-12
+    assert cosim.settled_cycle(early) == 300
+
+    # 4 ps off the mean is settled, 6 ps is not
+    edge = np.full(1000, 10e-12)
+    edge[500] = 14e-12
+    assert cosim.settled_cycle(edge) == 0
+    edge[500] = 16e-12
+    assert cosim.settled_cycle(edge) == 501
+
+
+@pytest.mark.parametrize("cycles", [500, 3000, 10000])
+def test_slow_drift_never_settles(cycles):
+    drift = 2e-12 / 100e-9 * PERIOD * np.arange(cycles)
+    assert cosim.settled_cycle(10e-12 + drift) is None
+    assert cosim.settled_cycle(10e-12 - drift) is None
+
+
+def test_settled_cycle_garbled_input():
+    with pytest.raises(cosim.CosimError):
+        cosim.settled_cycle(np.zeros(100))
+    with pytest.raises(cosim.CosimError):
+        cosim.settled_cycle(np.zeros((300, 2)))
+    gap = np.full(1000, 10e-12)
+    gap[-5] = np.nan
+    assert cosim.settled_cycle(gap) is None
+    gap = np.full(1000, 10e-12)
+    gap[200] = np.nan
+    assert cosim.settled_cycle(gap) == 201
+
+
+def test_cold_start_known_answer(tmp_path):
+    params = nominal()
+    result = cosim.cold_start(params, 18.37, 2500, tmp_path / "cosim")
+    status = result["status"]
+    assert status["locked"] and status["state"] == "lock" and not status["cal_failed"]
+    assert result["lock_cycle"] is not None and result["lock_cycle"] < 2500
+    assert result["lock_time_us"] is not None and result["lock_time_us"] < 30
+
+    # G = 64 Tvco / LSB with the plan's 1 ps LSB, and fb settles on the pump's own lock point
+    assert abs(status["gain"] / (64 / 18.37e8 / 1e-12) - 1) < 0.005
+    settled = result["offset"][-200:]
+    assert abs(np.mean(settled) - params.static_error) < 1e-12
+    assert len(result["offset"]) == 2500
+
+
+def test_cosim_refuses_garbled_cases(tmp_path):
+    with pytest.raises(cosim.CosimError):
+        cosim.run([{"params": nominal(), "cycles": 300}], tmp_path)
+    with pytest.raises(cosim.CosimError):
+        cosim.run([{"params": "params.json", "n_value": 18.37, "cycles": 300}], tmp_path)
+    with pytest.raises(cosim.CosimError):
+        cosim.run([{"params": {"fref": 1e8}, "n_value": 18.37, "cycles": 300}], tmp_path)
+
+
+def test_bench_expected_answers():
+    params = nominal()
+    centres = logic.vmid_frequencies(params)
+    assert centres[0] < centres[7]
+    assert logic.nearest_bands(params, centres[3] + 1e6) == {3}
+    middle = 0.5 * (centres[3] + centres[4])
+    assert logic.nearest_bands(params, middle) == {3, 4}
+    assert logic.nearest_bands(params, middle - 5e6) == {3}
+    assert logic.ideal_gain(params, 18.6) == pytest.approx(64 / 18.6e8 / 1e-12)
+    assert logic.ideal_gain(params, 18.6, scale=0.5) == pytest.approx(2 * 64 / 18.6e8 / 1e-12)
+    assert logic.channel_frac(18.37) == 24248 and logic.channel_frac(19.0) == 0
+    assert logic.held(18.999) and logic.held(18.993) and not logic.held(18.99) and not logic.held(19.0)
+
+
+def test_bench_parameter_sets(tmp_path):
+    folder = tmp_path / "cases"
+    (folder / "logic").mkdir(parents=True)
+    for corner in logic.CORNERS:
+        nominal().to_json(folder / "logic" / f"params_plan_{corner}.json")
+    assert set(logic.parameter_sets(folder)) == set(logic.CORNERS)
+
+    # a measured set takes the planned one's place, and a garbled one fails
+    measured = nominal()
+    measured.run = "measured"
+    measured.to_json(folder / "model_params_ss.json")
+    assert logic.parameter_sets(folder)["ss"].run == "measured"
+    (folder / "model_params_ff.json").write_text("{ not json")
+    with pytest.raises(ParamsError):
+        logic.parameter_sets(folder)
+    (folder / "model_params_ff.json").write_text(json.dumps({"fref": 1e8}))
+    with pytest.raises(ParamsError):
+        logic.parameter_sets(folder)
+    (folder / "model_params_ff.json").unlink()
+    (folder / "logic" / "params_plan_tt.json").unlink()
+    with pytest.raises(FileNotFoundError):
+        logic.parameter_sets(folder)
+
+
+def test_reset_test_sees_unknown_outputs(tmp_path):
+    unknown, failures, _ = logic.reset_test(tmp_path)
+    assert unknown == 0 and failures == 0
+    unknown, failures, _ = logic.reset_test(tmp_path, defines=["UNKNOWN_CAL_FAILED"])
+    assert unknown == 1
