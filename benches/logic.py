@@ -121,6 +121,9 @@ class Bench:
         self.checks = []
 
     def add(self, case, check):
+        # the plant's own noise with a fixed seed, so that the sign decisions dither as on silicon
+        case.setdefault("noise", True)
+        case.setdefault("seed", 1)
         self.cases.append(case)
         self.checks.append(check)
 

@@ -156,6 +156,7 @@ module gincolt_ctrl (
     logic [1:0]  gain_load_select;
     logic        gain_enable;
     logic        gain_fine;
+    logic        in_lock;
     logic [1:0]  gain_coarseness;
     logic        gain_at_end;
     logic [15:0] gain_load_value;
@@ -202,11 +203,12 @@ module gincolt_ctrl (
         .load_value (gain_load_value),
         .load_fine  (gain_load_select == 2'd2),
         .enable     (gain_enable),
-        .fine       (gain_fine),
-        .coarseness (gain_coarseness),
+        .background (in_lock),
         .early      (early),
         .residue    (residue),
         .gain       (gain),
+        .fine       (gain_fine),
+        .coarseness (gain_coarseness),
         .at_end     (gain_at_end)
     );
 
@@ -232,6 +234,8 @@ module gincolt_ctrl (
         .code         (modulator_code),
         .residue      (residue)
     );
+
+    assign in_lock = (state == 4'd11);
 
     // the divider runs at 18 with the DTC at code 0 while the loop is open
     assign s    = loop_closed ? modulator_s : 2'd0;

@@ -2,8 +2,9 @@
 
 module gincolt_gain_loop #(
     parameter int WINDOW     = 64,
-    parameter int SHIFT_TOP  = 7,
-    parameter int SHIFT_FINE = 1
+    parameter int FRACTION   = 3,
+    parameter int SHIFT_TOP  = 10,
+    parameter int SHIFT_FINE = 4
 ) (
     input  logic        clk_ref,
     input  logic        rst_sync_n,
@@ -11,6 +12,7 @@ module gincolt_gain_loop #(
     input  logic [15:0] load_value,
     input  logic        load_fine,
     input  logic        enable,
+    input  logic        background,
     input  logic        early,
     input  logic [15:0] residue,
     output logic [15:0] gain,
@@ -19,21 +21,25 @@ module gincolt_gain_loop #(
     output logic        at_end
 );
 
-    // The step on G is 2^shift, halved when the net direction of a window of decisions
-    // reverses (or has none) and doubled after two windows in one direction. A window
-    // holds WINDOW decisions or more and closes where the residue rises through its
-    // middle, so that a slow residue is weighed over whole periods; a residue period
-    // that trains is 109 cycles at most.
+    // G carries FRACTION bits below the word that the coder takes, and the step is
+    // 2^shift of those, from 128 down to 1/8 of a unit. The step is halved when the net
+    // direction of a window of decisions reverses (or has none) and doubled after two
+    // windows in one direction. A window holds WINDOW decisions or more and closes where
+    // the residue rises through its middle, so that a slow residue is weighed over whole
+    // periods; a residue period that trains is 109 cycles at most.
     localparam int COUNT_WIDTH = $clog2(WINDOW) + 3;
+    localparam int WIDTH       = 16 + FRACTION;
+    localparam logic [WIDTH-1:0] TOP = '1;
 
     logic        residue_high;
     logic        residue_high_last;
     logic        residue_middle;
     logic        window_end;
-    logic [2:0]  shift;
-    logic [7:0]  step;
-    logic [16:0] raised;
-    logic [16:0] lowered;
+    logic [3:0]       shift;
+    logic [WIDTH-1:0] word;
+    logic [WIDTH-1:0] step;
+    logic [WIDTH:0]   raised;
+    logic [WIDTH:0]   lowered;
     logic        up;
     logic [COUNT_WIDTH-1:0]        decisions;
     logic signed [COUNT_WIDTH-1:0] net;
@@ -43,16 +49,17 @@ module gincolt_gain_loop #(
     logic [1:0]  run_length;
     logic        reversal;
 
-    assign step     = 8'd1 << shift;
-    assign raised   = {1'b0, gain} + {9'd0, step};
-    assign lowered  = {1'b0, gain} - {9'd0, step};
+    assign gain     = word[WIDTH-1:FRACTION];
+    assign step     = WIDTH'(1) << shift;
+    assign raised   = {1'b0, word} + {1'b0, step};
+    assign lowered  = {1'b0, word} - {1'b0, step};
     assign up       = (early == residue_high);
     assign net_next = residue_middle ? net : (up ? net + 1'sd1 : net - 1'sd1);
     assign reversal = (net_next == 0) || (moved && ((net_next > 0) != last_up));
-    assign fine     = (shift == 3'(SHIFT_FINE));
+    assign fine     = (shift <= 4'(SHIFT_FINE));
 
-    // 0 while the step is large, 1 in between, 2 at the finest
-    assign coarseness = fine ? 2'd2 : (shift >= 3'd5) ? 2'd0 : 2'd1;
+    // 0 while the step is 32 or more, 1 in between, 2 from the fine step down
+    assign coarseness = fine ? 2'd2 : (shift >= 4'(SHIFT_FINE + 4)) ? 2'd0 : 2'd1;
 
     // the window also closes when its count is about to overflow
     assign window_end = ((decisions >= COUNT_WIDTH'(WINDOW - 1)) && residue_high && !residue_high_last) ||
@@ -65,8 +72,8 @@ module gincolt_gain_loop #(
             residue_high      <= 1'b0;
             residue_high_last <= 1'b0;
             residue_middle    <= 1'b1;
-            gain              <= 16'd34409;
-            shift          <= 3'(SHIFT_TOP);
+            word              <= {16'd34409, FRACTION'(0)};
+            shift          <= 4'(SHIFT_TOP);
             decisions      <= '0;
             net            <= '0;
             last_up        <= 1'b0;
@@ -78,8 +85,8 @@ module gincolt_gain_loop #(
             residue_high_last <= residue_high;
             residue_middle    <= (residue == 16'h8000);
             if (load) begin
-                gain       <= load_value;
-                shift      <= load_fine ? 3'(SHIFT_FINE) : 3'(SHIFT_TOP);
+                word       <= {load_value, FRACTION'(0)};
+                shift      <= load_fine ? 4'(SHIFT_FINE) : 4'(SHIFT_TOP);
                 decisions  <= '0;
                 net        <= '0;
                 moved      <= 1'b0;
@@ -88,19 +95,19 @@ module gincolt_gain_loop #(
             end else if (enable) begin
                 if (!residue_middle) begin
                     if (up) begin
-                        if (gain == 16'hffff)
+                        if (word == TOP)
                             at_end <= 1'b1;
-                        else if (raised[16])
-                            gain <= 16'hffff;
+                        else if (raised[WIDTH])
+                            word <= TOP;
                         else
-                            gain <= raised[15:0];
+                            word <= raised[WIDTH-1:0];
                     end else begin
-                        if (gain == 16'h0000)
+                        if (word == '0)
                             at_end <= 1'b1;
-                        else if (lowered[16])
-                            gain <= '0;
+                        else if (lowered[WIDTH])
+                            word <= '0;
                         else
-                            gain <= lowered[15:0];
+                            word <= lowered[WIDTH-1:0];
                     end
                 end
 
@@ -112,12 +119,13 @@ module gincolt_gain_loop #(
                     net       <= '0;
                     if (reversal) begin
                         run_length <= '0;
-                        if (shift != 3'(SHIFT_FINE))
-                            shift <= shift - 3'd1;
+                        if (shift != 4'd0)
+                            shift <= shift - 4'd1;
                     end else if (run_length == 2'd1) begin
                         run_length <= '0;
-                        if (shift != 3'(SHIFT_TOP))
-                            shift <= shift + 3'd1;
+                        // in lock the step grows no further than the fine step
+                        if (shift != 4'(SHIFT_TOP) && !(background && fine && shift == 4'(SHIFT_FINE)))
+                            shift <= shift + 4'd1;
                     end else begin
                         run_length <= run_length + 2'd1;
                     end

@@ -54,6 +54,7 @@ async def gain_run(dut, pattern, start=30000):
     dut.load.value = 1
     dut.load_value.value = start
     dut.load_fine.value = 0
+    dut.background.value = 0
     dut.enable.value = 0
     dut.early.value = 0
     dut.residue.value = 0x8000
