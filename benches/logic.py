@@ -33,6 +33,10 @@ GAIN_START = 34409
 CHANNEL_INT = 0x00
 CHANNEL_FRAC = 0x01
 MODE = 0x02
+OVERRIDE_BAND = 0x03
+OVERRIDE_TRIM = 0x04
+OVERRIDE_GAIN = 0x05
+OVERRIDE_HOLD = 0x06
 ERROR_CLEAR = 0x07
 STATUS = 0x08
 
@@ -330,6 +334,29 @@ class Bench:
             self.add({"name": f"register_refusals{'_cleared' if cleared else ''}_tt_18.37", "params": params,
                       "n_value": 18.37, "cycles": COLD_START_CYCLES, "writes": writes + extra},
                      lambda result, cleared=cleared: check(result, cleared))
+
+        # mode 2 runs on the override words with no search
+        band = min(nearest_bands(params, 18.37 * params.fref))
+        gain = int(round(ideal_gain(params, 18.37)))
+        setup = [[OVERRIDE_BAND, band], [OVERRIDE_TRIM, (128 << 8) | (1 << 2) | 2], [OVERRIDE_GAIN, gain],
+                 [OVERRIDE_HOLD, 0]]
+
+        def check_manual(result):
+            status = result["status"]
+            reasons = []
+            if not status["locked"] or status["state"] != "manual":
+                reasons.append(f"not locked in mode 2 (state {status['state']})")
+            if status["band"] != band or status["amp"] != 2 or status["cp_trim"] != 1:
+                reasons.append(f"band {status['band']}, tail {status['amp']} or pump trim {status['cp_trim']} "
+                               "not the override")
+            if (result["state"] == 4).any():
+                reasons.append("band search ran in mode 2")
+            if abs(status["gain"] / gain - 1) > GAIN_TOLERANCE:
+                reasons.append(f"G {status['gain']} against {gain}")
+            return reasons
+
+        self.add({"name": "overrides_tt_18.37", "params": params, "n_value": 18.37, "mode": 2,
+                  "cycles": 1500, "setup": setup}, check_manual)
 
         # an accepted channel write while locked searches again and locks on the new channel
         def check_move(result):

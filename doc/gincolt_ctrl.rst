@@ -1,23 +1,365 @@
 gincolt_ctrl
 ============
 
-gincolt_ctrl is the control logic of the PLL, clocked by clk_ref. The delta-sigma modulator and the DTC coder are built (rtl/). The sequencer, band search, VCO-gain measurement, lock detection, register block and LMS loops are not built yet, and the rules below are the ones they must follow. Each is listed on signoff/pending until its part exists.
+gincolt_ctrl is the control logic of the PLL. It starts the oscillator, chooses the band, measures the VCO gain and sets the pump trim, closes the loop, trains the sign flop's offset trim and the DTC gain word, watches lock and the tank swing, and runs the delta-sigma modulator and the DTC coder. Every flop is clocked by clk_ref, the buffered 100 MHz reference. Reset is asserted asynchronously and released on the second clk_ref edge after rst_n rises (gincolt_reset_sync), and every flop has a reset value, so every output is known from the first clock edge of reset on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Module
+     - Contents
+   * - gincolt_ctrl
+     - top: reset synchroniser, channel words, hold rule, loop multiplexers
+   * - gincolt_ctrl_regs
+     - register block
+   * - gincolt_sequencer
+     - start-up sequence, band search, VCO gain and pump trim, lock and loss of lock, tail regulation
+   * - gincolt_count_window
+     - freq_counter gate, clear and read, with the wide and swing flags of each window
+   * - gincolt_pump_trim
+     - pump trim from the counts at vlo and vhi
+   * - gincolt_offset_loop
+     - sign flop offset trim
+   * - gincolt_gain_loop
+     - sign-sign LMS on the gain word
+   * - gincolt_gain_scale
+     - gain word scaled by the ratio of two values of N
+   * - gincolt_dsm, gincolt_dtc_coder
+     - modulator and coder of the fractional path (below)
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 8 8 69
+
+   * - Port
+     - Dir
+     - Width
+     - Meaning
+   * - clk_ref
+     - in
+     - 1
+     - reference after ref_buffer
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - reg_write, reg_addr, reg_wdata
+     - in
+     - 1, 5, 16
+     - register write, taken at the clk_ref edge while reg_write is high
+   * - reg_rdata
+     - out
+     - 16
+     - register word at reg_addr, combinational
+   * - early
+     - in
+     - 1
+     - sign flop decision on the fb edge compared at the edge before
+   * - wide
+     - in
+     - 1
+     - pfd window flag on the same comparison
+   * - amp_high, amp_low
+     - in
+     - 1, 1
+     - amp_detect levels
+   * - count
+     - in
+     - 12
+     - freq_counter
+   * - bias_en, vco_en, cp_en
+     - out
+     - 1 each
+     - block enables
+   * - hold
+     - out
+     - 2
+     - filter preset: 0 none, 1 vlo, 2 vmid, 3 vhi
+   * - band, amp, cp_trim, sf_trim
+     - out
+     - 3, 2, 2, 8
+     - bank, tail current, pump trim, sign flop trim
+   * - fc_gate, fc_clear
+     - out
+     - 1, 1
+     - freq_counter gate and clear
+   * - s, code
+     - out
+     - 2, 10
+     - swallow count and DTC code
+   * - locked, cal_failed
+     - out
+     - 1, 1
+     - status, as in STATUS
+
+Every output but reg_rdata is a flop or a multiplexer of flops with a flop select. Outputs change just after a clk_ref edge. An early or wide decision on the divider edge that carries the code issued at edge k is sampled at edge k+2.
+
+Start-up sequence
+-----------------
+
+A write of 1 to MODE starts the sequence from the beginning, and the sequencer walks the states below. The state number is STATUS[3:0]. Times are at 100 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 50 30
+
+   * - State
+     - Name
+     - Outputs and action
+     - Time
+   * - 0
+     - off
+     - every enable low, loop open, s and code at 0
+     -
+   * - 1
+     - bias
+     - bias_en
+     - 0.3 us
+   * - 2
+     - vco start
+     - vco_en, amp = 3, hold at vmid
+     - 0.7 us
+   * - 3
+     - tail trim
+     - amp steps down while amp_high reads high at the end of a 0.2 us step
+     - 0.2 to 0.6 us
+   * - 4
+     - band search
+     - counts at vmid with s = 0 and code 0 (below)
+     - 4.8 or 6.4 us
+   * - 5
+     - tail trim again
+     - amp = 3 in the chosen band, then as state 3
+     - 0.2 to 0.6 us
+   * - 6
+     - VCO gain
+     - counts at vlo and vhi, pump trim, then the preset whose count lies nearest the target
+     - 3.2 to 3.5 us
+   * - 7
+     - acquire
+     - hold released, cp_en, modulator on s and code; count windows until one shows lock
+     - 1.3 us a window, 6 windows at most
+   * - 8
+     - offset
+     - offset loop until it reaches its finest step
+     - 0.4 to 3 us
+   * - 9
+     - gain
+     - gain loop until its step reaches 2, then 2.56 us more
+     - 10.24 us at most
+   * - 10
+     - move
+     - channel moved from its training fraction, G scaled, loop settling
+     - 2.55 us
+   * - 11
+     - lock
+     - locked once a window shows lock; background loops and tail regulation
+     -
+   * - 12
+     - manual
+     - mode 2 (below)
+     -
+
+The closed loop starts from a preset to avoid a long pull from vhi, where the gain count leaves the filter. A channel written while the sequencer is in states 4 to 11 restarts band search at once, and so does loss of lock in states 8 to 11. Loss of lock also counts in STATUS, a channel write does not.
+
+Counts
+------
+
+Each count clears freq_counter for one cycle, opens fc_gate for 128 reference cycles, and reads count two edges after the gate closes. A count therefore takes 131 cycles, and with the 0.3 us preset settle ahead of it, 1.6 us. The gate window also counts the cycles in which wide was high, and notes whether amp_high or amp_low stayed high through it.
+
+Band search
+-----------
+
+While the search runs s is 0, so each prescaler pulse is two VCO cycles and the target is 64N counts, or 1179648 + F in units of 1/1024 count (1245184 at N = 19.0). Band 0 is the lowest frequency. The search counts band 4 and moves two bands toward the target, then one more, so the third count falls on band 1, 3, 5 or 7. When it falls on band 1, band 0 is counted as well. Each count is compared with the nearest so far as it arrives, which keeps every count, and the band nearest the target is chosen. On a tie the band counted first is kept.
+
+VCO gain and pump trim
+----------------------
+
+The chosen band is counted at vlo and at vhi. The presets lie 0.6 V apart, so a gain of 64 MHz/V reads 24.576 counts. The pump trim is the code i whose current 320 + 80i uA times the measured gain is nearest 400 uA times 64 MHz/V. With delta the vhi count less the vlo count, that is:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - delta (counts)
+     - cp_trim
+     - Pump current
+   * - 0 or less
+     - 1
+     - 400 uA, the gain is not readable
+   * - 1 to 18
+     - 3
+     - 560 uA
+   * - 19 to 22
+     - 2
+     - 480 uA
+   * - 23 to 27
+     - 1
+     - 400 uA
+   * - 28 or more
+     - 0
+     - 320 uA
+
+Lock and loss of lock
+---------------------
+
+Once the loop is closed every divider cycle holds exactly 9 prescaler pulses, so a window counts 1152 at every N. A window shows lock when its count is within one of 1152 and wide stayed low for all 128 cycles. It shows loss of lock when its count is off by two or more or wide was high in 8 of the 128 cycles. Windows run back to back from state 7 on. A VCO whose curve cannot reach the target, with the control voltage railed 1 MHz short, counts within one of 1152, and the slipping phase sets wide, so loss of lock is seen through wide. Runs of equal sign decisions are used for neither, because a residue that the gain loop cannot cancel gives runs of 50 to 70 equal decisions on a locked loop near N = 19.
+
+In lock a window with amp_high high throughout steps the tail down by one code, and a window with amp_low high throughout steps it up by one.
+
+Offset loop
+-----------
+
+The offset loop servoes sf_trim until early has a zero mean. A larger trim raises the flop's threshold, so too many early decisions lower the trim. The loop counts early decisions over a window and steps once a window: 8 codes over 8 decisions, 2 over 16, then 1 over 32. A reversal of direction or a balanced window moves to the next finer step, and three windows in one direction move back to the coarser one, so that the trim follows a mean that is still settling. Reaching the finest step ends state 8. The loop keeps running afterwards, and while the gain loop's step is 32 or more its steps are held at 8 codes, and at 2 codes until the gain loop reaches its fine step, because a wrong gain word spreads the offsets wide.
+
+Gain loop
+---------
+
+The gain loop is a sign-sign LMS on G. At each edge k+2 it takes early and the sign of residue - 32768 of the code issued at edge k (the residue is delayed by one edge, early is taken as it arrives), and raises G when the two agree. A residue of exactly 32768 gives no step. G carries three bits below the word that the coder uses. The step runs from 128 units of G down to 1/8: it halves when the net direction of a window reverses or is zero, and doubles after two windows in one direction. A window holds 64 decisions or more and closes where the residue rises through its middle, so that a slow residue is weighed over whole periods. State 9 counts the gain as trained 2.56 us after the step first reaches 2 units. In lock the step never grows past 2 units. G starts at 34409 (64·Tvco/LSB at N = 18.6 with a 1 ps LSB).
+
+The gain loop is held while min(F, 65536 - F) < 600, a residue period above 1.09 us, because the PLL follows slower residues and the correlation then changes sign. Every channel with min(F, 65536 - F) < 2048 is trained first at the fraction with min(F, 65536 - F) = 2048 on its own side (F = 63488 near N = 19), in the same band, and then moved to its own F with G scaled by the ratio of the two values of N (rounded, in gincolt_gain_scale). A channel of 600 or more trains on in place at the fine step after the move. A held channel keeps the scaled word and both loops stop. N = 19.0 runs as integer 19 with the DTC at code 0 and skips both loops. Training near N = 19 at the fraction 2048 away is what lets the large starting errors of the corners (the gain word ranges from about 22,000 to 56,000 between the slow and fast DTC) converge in time. A residue with a 1 us period correlates too weakly to pull G that far.
+
+Calibration failure
+-------------------
+
+A loop that asks for a step beyond the end of its word (sf_trim at 0 or 255, G at 0 or 65535 with its fraction bits, a scaled G above 65535) sets cal_failed. The sequencer then goes on to lock as usual, with no restart. cal_failed clears on a mode write and when band search starts again.
+
+Register map
+------------
+
+Words are 16 bits at reg_addr[4:0]. Unused bits read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 8 66
+
+   * - Addr
+     - Name
+     - Access
+     - Contents
+   * - 0x00
+     - CHANNEL_INT
+     - rw
+     - integer part of N, 18 or 19. A write commits {CHANNEL_INT, CHANNEL_FRAC} as the running channel, and restarts band search while the sequencer is in states 4 to 11. Refused unless the word is 18 with the pending fraction at 13107 or more, or 19 with the pending fraction at 0. Reads the running integer part. Reset: 18
+   * - 0x01
+     - CHANNEL_FRAC
+     - rw
+     - fraction F of N = 18 + F/65536, pending until CHANNEL_INT is written. Reset: 39322 (N = 18.6), also the running fraction
+   * - 0x02
+     - MODE
+     - rw
+     - 0 off, 1 run (cold start of the sequencer), 2 run on the overrides. Any other word is refused. Reset: 0
+   * - 0x03
+     - OVERRIDE_BAND
+     - rw
+     - [2:0] band. Reset: 4
+   * - 0x04
+     - OVERRIDE_TRIM
+     - rw
+     - [1:0] amp, [3:2] cp_trim, [15:8] sf_trim. Reset: amp 3, cp_trim 1, sf_trim 128
+   * - 0x05
+     - OVERRIDE_GAIN
+     - rw
+     - [15:0] gain word G. Reset: 34409
+   * - 0x06
+     - OVERRIDE_HOLD
+     - rw
+     - [1:0] filter hold, [2] gain loop held, [3] offset loop held. Reset: 0
+   * - 0x07
+     - ERROR_CLEAR
+     - wo
+     - any write clears STATUS[6] and STATUS[7]. Reads 0
+   * - 0x08
+     - STATUS
+     - ro
+     - [3:0] sequencer state, [4] locked, [5] calibration failed, [6] write refused (sticky), [7] lock lost (sticky), [11:8] restarts of band search after loss of lock, saturating at 15
+   * - 0x09
+     - STATUS_TRIM
+     - ro
+     - [2:0] band, [4:3] amp, [6:5] cp_trim, [15:8] sf_trim
+   * - 0x0A
+     - STATUS_GAIN
+     - ro
+     - [15:0] G
+   * - 0x0B
+     - STATUS_COUNT
+     - ro
+     - [11:0] last count of freq_counter
+   * - 0x0C to 0x1F
+     -
+     -
+     - unused, read 0
+
+A write to a read-only or unused address, of an unknown mode, or of a channel outside 18.2 to 19.0 is refused. It sets STATUS[6] and changes nothing else, so the running channel, the mode and the loops are kept. A write to CHANNEL_FRAC is always taken, because it only changes the pending fraction.
+
+Mode 2
+------
+
+A write of 2 to MODE runs states 1 and 2 and then stays in state 12. band, amp and cp_trim follow their override fields and hold follows OVERRIDE_HOLD[1:0]. With hold at 0 the pump is on and the modulator drives s and code, otherwise the loop is open with s and code at 0. The offset loop and the gain loop start from the override words, which a write reloads, and run at their own steps unless OVERRIDE_HOLD[3] or [2] holds them. The gain loop obeys the hold rule above and no channel is trained elsewhere. Count windows run back to back and locked follows them, but loss of lock starts nothing.
 
 Fractional path
 ---------------
 
-At reference edge k the logic sets the swallow count for the divider cycle that starts at the next divider edge, and the DTC code for that same divider edge. The code for a divider edge comes from the accumulator as it stood after the addition that chose the modulus of the cycle ending at that edge. The code is acc x G / 2^22, saturated at 1023, with the 16-bit gain word G = 64·Tvco/LSB.
+At reference edge k the logic sets the swallow count for the divider cycle that starts at the next divider edge, and the DTC code for that same divider edge. The code for a divider edge comes from the accumulator as it stood after the addition that chose the modulus of the cycle ending at that edge. The code is acc·G/2^22, saturated at 1023, with the 16-bit gain word G = 64·Tvco/LSB. doc/notes/rtl-frac.md describes the modulator and the coder, and doc/notes/rtl-cosim.md their use in the transistor decks.
 
-Band search and lock detection
-------------------------------
+Verification
+------------
 
-freq_counter counts prescaler output pulses over 128 reference cycles. While band search holds S at 0 the prescaler divides by 2, so the target is 64N counts. Once the loop is closed, every divider cycle holds exactly P = 9 prescaler pulses whatever the modulus, so the closed-loop target is 128 x 9 = 1152 at every N.
+The logic bench (benches/logic.py, the logic bench of signoff/gincolt.toml) runs gincolt_ctrl in Icarus through cocotb around the edge-by-edge plant (model/plant.py, with its noise on and a fixed seed), one reference cycle a step, through model/cosim.py. Its cases run on the parameter sets of the three corners, taken from tests/cases/model_params_*.json once the model bench writes them. Until then it runs on the planned sets of tests/cases/logic/, which come from the architecture's figures and are not measured. A case fails when any of its checks fails.
 
-The search keeps every count and chooses the band whose count at vmid is nearest the target. Three binary steps over eight bands leave one end band unmeasured, so a fourth count of that band is taken whenever the search ends beside it.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
 
-Lock is declared when the count is within one of 1152 and the fb to ref offset has stayed inside a phase window (below 1 ns) for 128 cycles. Loss of lock is a count off by two or more or an offset outside the window, and it restarts band search. Runs of equal sign-flop decisions are not used for either, because a residue the LMS cannot cancel gives runs of 50 to 70 equal decisions on a locked loop near N = 19.
+   * - Cases
+     - Checks
+   * - cold start at N = 18.2, 18.37, 18.6, 18.99, 18.993, 18.998, 18.999, 19.0 on each set
+     - locked at the end with no restart and no calibration failure, the offset within 5 ps of its settled mean within 30 us of the mode write, the band nearest the target at vmid, G within 1% of 64·Tvco/LSB
+   * - band edges, seven a set, the target 2.5 MHz either side of the point between two bands (curves moved by a frequency offset)
+     - the band on the target's side
+   * - end bands at their own centres and 20 MHz beyond
+     - band 0 (after the fourth count) and band 7
+   * - closed-loop count at N = 18.6
+     - every count in lock within one of 1152
+   * - DTC at 0.45 of its gain at N = 18.37, 18.99, 18.993
+     - locked, calibration failure reported, no loss of lock, G at its end
+   * - N = 18.999 on ff, N = 18.9945 with G starting 10% low
+     - the cold-start checks, G never at an end, and G still over the last 10 us
+   * - pump lock point 10 ps below the lowest threshold of the trim
+     - locked, calibration failure reported, sf_trim at 0
+   * - swing 15% up 1 us after lock, on each set
+     - the tail stepped down until the swing lies below amp_detect's upper threshold
+   * - every band 1 MHz short of N = 18.2 with the control voltage railed, from cold and after lock
+     - lock never reported (from cold), loss of lock reported and band search restarted
+   * - ten refused writes after lock, with and without ERROR_CLEAR
+     - refusal flag, channel and mode kept, no loss of lock
+   * - channel write after lock, N = 18.37 to 18.6
+     - band search runs again, lock on the new channel within 30 us of the write
+   * - mode 2 on the override words
+     - locked in state 12 on the override band, tail and pump trim, G trained
 
-LMS loops
+The reset test (tests/cases/rtl/tb_ctrl_reset.sv, also run by the bench) holds rst_n low from time zero, checks every output for x or z at every clock from the first edge in reset through 6000 cycles of a cold start with random inputs and register traffic, and checks the reset values when reset is asserted again between edges. unknown_outputs counts the output ports ever seen unknown. tests/test_ctrl.py tests the pump trim rule, the gain loop's sign, pipeline and ends, the offset loop's direction and ends, the gain scaling, the hold rule, the band choice and the register refusals in cocotb with known answers, and tests/test_logic.py tests the lock-time measure and the bench's inputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Run (RTL, planned parameter sets, plant noise on)
+     - Result
+   * - logic bench, 94 cases and the reset test
+     - 95 passed, 0 failed, unknown_outputs 0
+   * - lock time of the cold starts
+     - 13.4 us (N = 19.0, ff) to 29.2 us (N = 18.999, ss); 15.1 us at N = 18.37 typical
+   * - co-simulation speed
+     - about 3,000 reference cycles a second, plant included
+
+Lock time is measured from the edge that takes the mode write to the first cycle after which every offset (fb minus ref) stays within 5 ps of the mean of the last 2 us. A run whose last 2 us do not stay within 5 ps of their own mean has not settled.
+
+Synthesis
 ---------
 
-The offset loop servoes the sign flop's trim until its output has zero mean, and only then does the gain loop correlate sign(early) with sign(acc - 32768). The gain loop holds while min(F, 65536 - F) < 1311, a residue period longer than 0.5 us, because for slower residues the loop follows the ramp and the correlation changes sign. Such a channel is trained at a nearby fraction in the same band with a short residue period (F = 63488 near N = 19), and G is then scaled by the ratio of the two values of N. The gain word saturates at its ends, and the status register then reports that calibration failed while the PLL stays locked.
+`make -f mk/rtl.mk ctrl-synth-check` reads rtl/ with read_slang and runs synth with gincolt_ctrl on top and check -assert, which passes with no warning. Mapped to sky130_fd_sc_hd at tt_025C_1v80 (dfflibmap and abc) it is 3965 cells and 33,806 um², 439 of them flops. That is 32% over the 3,000 cells planned. The 16 × 16 multiplier of the coder takes about a quarter. It can be replaced by a product register that grows by F·G each edge and drops by 65536·G on a carry, with a shifted residue for each gain step, so that a multiply is needed only when F is written.

@@ -385,6 +385,7 @@ module gincolt_sequencer (
                             hold          <= HOLD_VMID;
                             loop_closed   <= 1'b0;
                             training      <= 1'b0;
+                            cal_failed    <= 1'b0;
                             lock_lost     <= 1'b1;
                             if (restarts != 4'hf)
                                 restarts <= restarts + 4'd1;

@@ -1,0 +1,20 @@
+# gincolt_ctrl: gain training from large starting errors
+
+## Design
+
+The gain word starts at 34409, which is 64·Tvco/LSB at N = 18.6 for a 1 ps LSB. The DTC's LSB is about 1.1 ps at typical, 0.64 ps at ff (654 ps over 1023 codes) and near 1.5 ps at ss, so the word that the loop must reach lies from about 22,000 to 56,000, up to 45% away from the start. The logic bench's lock time limit is 30 us from the mode write.
+
+## Failures
+
+All figures are logic-bench cold starts on the planned parameter sets of tests/cases/logic/ (not measured), with the plant's noise off unless stated.
+
+1. Fixed coarse, middle and fine stages of 2.56 us each (steps 16, 4 and 1) trained N = 18.37 at typical in 13 us, but the held channels landed at 26.2 us, and at ff the word had not moved far enough when the stages ran out.
+2. Steps of 128, 16 and 2 with a move to the next step on each reversal of a 32-decision window failed 8 of 24 cold starts. At N = 18.99 the residue period is 100 cycles, so a window of 32 saw a third of a period and reversed by itself. At the training fraction (a 32-cycle period) a step of 128 a cycle overshot by more than 1,500 units before a window reversed.
+3. An adaptive step (halved on a reversal, doubled after three windows in one direction) over windows of 64 decisions that close where the residue rises through its middle, so that they hold whole periods, passed 21 of 24. N = 18.99 at ss and ff still ended 10 to 17% off. A 1 us residue is at the loop's bandwidth, it correlates weakly, and steps of 64 to 128 a cycle shift the mean DTC delay faster than the loop follows.
+4. Training every channel with min(F, 65536 - F) < 2048 first at the fraction 2048 away (F = 63488 near N = 19), then moving it with G scaled by N and training on in place at the fine step, passed 22 of 24, and 21 of 24 with the step doubled after two windows in one direction instead of three. The held channels at ss ended 1.2 to 1.5% off, enough for a 7 ps sawtooth on the slow residue.
+5. The offset loop had reached its 1-code step while the spread of offsets from a wrong gain word was still 300 ps wide, so it tracked the median at 0.03 codes a cycle and sat 30 ps off while G trained, which weakened the correlation. Holding the offset loop at 8-code steps while the gain step is 32 or more, and at 2-code steps until the gain step is fine, passed 24 of 24 with lock times of 13.4 to 28.5 us.
+6. With the plant's noise on, N = 18.99 at ss wandered between 1.4% low and 0.3% high in lock. Three windows in one direction kept doubling the step back up to 128. Three bits of G below the coder's word (steps down to 1/8) and a step that never grows past 2 units in lock hold it within 0.6%, and all 24 cold starts pass with lock times of 13.4 to 29.2 us.
+
+## Fix
+
+The gain loop of item 6, with the training of item 4 and the offset steps of item 5. The held channel at N = 18.999 at ss is the slowest at 29.2 us, 0.8 us inside the limit. Where the measured parameter sets change this, the time comes back first from the acquisition, which takes two to three count windows because the loop closes at a random phase.
