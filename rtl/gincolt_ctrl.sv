@@ -258,7 +258,6 @@ module gincolt_ctrl (
         .override_trim_write (override_trim_write),
         .override_gain_write (override_gain_write),
         .amp_high            (amp_high),
-        .amp_low             (amp_low),
         .window_start        (window_start),
         .window_abort        (window_abort),
         .window_busy         (window_busy),

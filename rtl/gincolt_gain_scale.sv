@@ -19,16 +19,16 @@ module gincolt_gain_scale (
     phase_t      phase;
     logic [5:0]  bit_count;
     logic [37:0] product;
-    logic [21:0] remainder;
+    logic [20:0] remainder;
     logic [17:0] quotient;
     logic [21:0] shifted;
     logic [22:0] difference;
-    logic [17:0] rounded;
+    logic [16:0] rounded;
     logic        finished;
 
-    assign shifted    = {remainder[20:0], product[37]};
+    assign shifted    = {remainder, product[37]};
     assign difference = {1'b0, shifted} - {2'b0, denominator};
-    assign rounded    = quotient + 18'd1;
+    assign rounded    = 17'((quotient + 18'd1) >> 1);
 
     always_ff @(posedge clk_ref or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
@@ -64,10 +64,10 @@ module gincolt_gain_scale (
                 DIVIDE: begin
                     product <= {product[36:0], 1'b0};
                     if (!difference[22]) begin
-                        remainder <= difference[21:0];
+                        remainder <= difference[20:0];
                         quotient  <= {quotient[16:0], 1'b1};
                     end else begin
-                        remainder <= shifted;
+                        remainder <= shifted[20:0];
                         quotient  <= {quotient[16:0], 1'b0};
                     end
                     if (bit_count == 0) begin
@@ -84,8 +84,8 @@ module gincolt_gain_scale (
                 finished <= 1'b1;
             if (finished) begin
                 done     <= 1'b1;
-                overflow <= rounded[17];
-                gain_out <= rounded[17] ? 16'hffff : rounded[16:1];
+                overflow <= rounded[16];
+                gain_out <= rounded[16] ? 16'hffff : rounded[15:0];
             end
         end
     end

@@ -19,7 +19,6 @@ module gincolt_sequencer (
     input  logic        override_gain_write,
 
     input  logic        amp_high,
-    input  logic        amp_low,
 
     output logic        window_start,
     output logic        window_abort,
