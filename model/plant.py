@@ -2,10 +2,9 @@ import bisect
 import math
 import random
 
-PRESCALER_PULSES = 9
 LOGIC_DELAY = 1.5e-9
 TAKE_LEAD_CYCLES = 4
-HOLD_TIME_CONSTANT = 0.1e-6
+HOLD_SETTLE = 0.3e-6
 COUNTER_MASK = 0xFFF
 
 CTRL_DEFAULTS = {
@@ -96,6 +95,20 @@ class Filter:
                 v[0] * integral0 + v[1] * integral1)
 
 
+def hold_resistance(r1, c1, c2, settle):
+    """Preset switch resistance whose slower mode settles to 2% in settle."""
+    wanted = -math.log(50.0) / settle
+    low, high = 1e-3, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        slow = Filter._mode(r1, c1, c2, 1.0 / middle)[0]
+        if slow < wanted:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
 def _phi(rate, h):
     """(exp(rate h) - 1)/rate and its integral over [0, h], safe at rate 0."""
     x = rate * h
@@ -120,8 +133,15 @@ class Plant:
 
     step() takes the outputs that gincolt_ctrl sets just after reference
     edge k and runs the loop to just after edge k+1. It returns the inputs
-    that the logic samples at edge k+1, with the early and wide decisions of
-    the comparison at edge k, and that comparison's record."""
+    that the logic samples at edge k+1 (early, wide, amp_high, amp_low,
+    count), where early and wide judge the comparison at edge k. The same
+    dict holds that comparison's record: edge (k), offset (fb minus ref in
+    seconds, nan with no fb within half a period), and at the end of the
+    step vctrl, the VCO frequency and the output phase in radians against
+    channel_n times the reference.
+
+    The test hooks below are read as the loop runs, so a value set between
+    two steps acts from the next one."""
 
     def __init__(self, params, channel_n, seed=1, noise=False):
         self.params = params
@@ -129,10 +149,10 @@ class Plant:
         self.period = 1.0 / params.fref
         self.curves = [Curve(band.vctrl, band.frequency) for band in params.bands]
         self.filter = Filter(params.r1, params.c1, params.c2,
-                             HOLD_TIME_CONSTANT / (params.c1 + params.c2))
+                             hold_resistance(params.r1, params.c1, params.c2, HOLD_SETTLE))
         self.presets = {1: params.vlo, 2: params.vmid, 3: params.vhi}
 
-        # test hooks, read at the start of every step
+        # test hooks
         self.dtc_gain_scale = 1.0
         self.amplitude_scale = 1.0
         self.frequency_offset_hz = 0.0
@@ -407,20 +427,26 @@ class Plant:
     def _noise_setup(self):
         """White FM of the VCO and white edge jitter, from the densities.
 
-        The VCO's diffusion constant comes from L(f) at the top of the grid,
-        where it falls at 20 dB a decade. Each edge density is taken as
-        white over the first Nyquist zone of the reference."""
+        The VCO's diffusion constant comes from L(f) at 1 MHz, taken to fall
+        at 20 dB a decade there, and its flicker region is left out. Each
+        edge density and the pump's current noise are taken as white at
+        their median over the grid."""
         p = self.params
         if p.noise is None:
             raise ValueError("noise was asked for but the parameters hold no densities")
-        grid = p.noise.frequency
-        top = len(grid) - 1
+        grid = [math.log(f) for f in p.noise.frequency]
+        at_1mhz = _interpolate(grid, p.noise.vco_phase_noise, math.log(1e6))
         f_vco = self.channel_n * p.fref
-        self.vco_diffusion = 10.0 ** (p.noise.vco_phase_noise[top] / 10.0) * grid[top] ** 2 / f_vco ** 2
+        self.vco_diffusion = 10.0 ** (at_1mhz / 10.0) * 1e12 / f_vco ** 2
         self.pump_noise = _median(p.noise.pump_current)
         white = sum(_median(getattr(p.noise, name))
                     for name in ("ref_buffer_jitter", "divider_jitter", "dtc_jitter"))
         self.edge_jitter = math.sqrt(white * 0.5 * p.fref)
+
+
+def _interpolate(x, y, value):
+    index = min(max(bisect.bisect_right(x, value) - 1, 0), len(x) - 2)
+    return y[index] + (y[index + 1] - y[index]) * (value - x[index]) / (x[index + 1] - x[index])
 
 
 def _median(values):
