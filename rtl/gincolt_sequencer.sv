@@ -81,7 +81,7 @@ module gincolt_sequencer (
     localparam int TAIL_STEP_CYCLES = 20;
     localparam int SETTLE_CYCLES    = 28;
     localparam int ACQUIRE_WINDOWS  = 6;
-    localparam int GAIN_FINE_CYCLES = 256;
+    localparam int GAIN_FINE_CYCLES = 128;
     localparam int GAIN_LONGEST     = 1023;
     localparam int MOVE_CYCLES      = 200;
 
@@ -402,11 +402,12 @@ module gincolt_sequencer (
                         timer            <= 10'(GAIN_LONGEST);
                     end
 
-                    // the fine step runs 2.56 us before the word counts as trained; a word
-                    // that stops at an end or never reaches the fine step moves on as well
+                    // the fine step runs 1.28 us before the word counts as trained, within
+                    // 10.24 us of the start; a word that stops at an end moves on at once
                     GAIN: if (gain_fine && !fine_started) begin
                         fine_started <= 1'b1;
-                        timer        <= 10'(GAIN_FINE_CYCLES - 1);
+                        if (timer > 10'(GAIN_FINE_CYCLES - 1))
+                            timer <= 10'(GAIN_FINE_CYCLES - 1);
                     end else if (timer == 0 || gain_at_end) begin
                         if (training) begin
                             state         <= MOVE;

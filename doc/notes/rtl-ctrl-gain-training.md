@@ -15,6 +15,8 @@ All figures are logic-bench cold starts on the planned parameter sets of tests/c
 5. The offset loop had reached its 1-code step while the spread of offsets from a wrong gain word was still 300 ps wide, so it tracked the median at 0.03 codes a cycle and sat 30 ps off while G trained, which weakened the correlation. Holding the offset loop at 8-code steps while the gain step is 32 or more, and at 2-code steps until the gain step is fine, passed 24 of 24 with lock times of 13.4 to 28.5 us.
 6. With the plant's noise on, N = 18.99 at ss wandered between 1.4% low and 0.3% high in lock. Three windows in one direction kept doubling the step back up to 128. Three bits of G below the coder's word (steps down to 1/8) and a step that never grows past 2 units in lock hold it within 0.6%, and all 24 cold starts pass with lock times of 13.4 to 29.2 us.
 
+7. State 9 waited 2.56 us at the fine step however late the step got there, so N = 18.99 at typical took 28.8 us once the plant's preset switch settled faster. A fine stage of 1.28 us inside a hard 10.24 us limit on the state gives 13.5 to 26.7 us over the 24 cold starts.
+
 ## Fix
 
-The gain loop of item 6, with the training of item 4 and the offset steps of item 5. The held channel at N = 18.999 at ss is the slowest at 29.2 us, 0.8 us inside the limit. Where the measured parameter sets change this, the time comes back first from the acquisition, which takes two to three count windows because the loop closes at a random phase.
+The gain loop of item 6, with the training of item 4, the offset steps of item 5 and the state limit of item 7. The slowest cold start, N = 18.998 at typical, settles 3.3 us inside the limit. Where the measured parameter sets change this, the time comes back first from the acquisition, which takes two to three count windows because the loop closes at a random phase.
