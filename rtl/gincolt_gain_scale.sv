@@ -12,12 +12,15 @@ module gincolt_gain_scale (
     output logic        overflow
 );
 
-    // round(gain_in * numerator / denominator): 16 edges of shift and add, then
-    // 38 edges of restoring division of twice the product, one quotient bit an edge
+    // round(gain_in * numerator / denominator): 16 edges of shift and add, then a
+    // restoring division of twice the product, one quotient bit every two edges so
+    // that the subtraction has a cycle of its own
     typedef enum logic [1:0] {IDLE, MULTIPLY, DIVIDE} phase_t;
 
     phase_t      phase;
     logic [5:0]  bit_count;
+    logic        subtracted;
+    logic [22:0] difference_held;
     logic [37:0] product;
     logic [20:0] remainder;
     logic [17:0] quotient;
@@ -34,6 +37,8 @@ module gincolt_gain_scale (
         if (!rst_sync_n) begin
             phase     <= IDLE;
             bit_count <= '0;
+            subtracted      <= 1'b0;
+            difference_held <= '0;
             product   <= '0;
             remainder <= '0;
             quotient  <= '0;
@@ -53,34 +58,40 @@ module gincolt_gain_scale (
                 MULTIPLY: begin
                     product <= {product[36:0], 1'b0} + (gain_in[bit_count[3:0]] ? {16'd0, numerator, 1'b0} : 38'd0);
                     if (bit_count == 0) begin
-                        phase     <= DIVIDE;
-                        bit_count <= 6'd37;
-                        remainder <= '0;
-                        quotient  <= '0;
+                        phase      <= DIVIDE;
+                        bit_count  <= 6'd37;
+                        subtracted <= 1'b0;
+                        remainder  <= '0;
+                        quotient   <= '0;
                     end else begin
                         bit_count <= bit_count - 6'd1;
                     end
                 end
                 DIVIDE: begin
-                    product <= {product[36:0], 1'b0};
-                    if (!difference[22]) begin
-                        remainder <= difference[20:0];
-                        quotient  <= {quotient[16:0], 1'b1};
+                    subtracted <= !subtracted;
+                    if (!subtracted) begin
+                        difference_held <= difference;
                     end else begin
-                        remainder <= shifted[20:0];
-                        quotient  <= {quotient[16:0], 1'b0};
-                    end
-                    if (bit_count == 0) begin
-                        phase <= IDLE;
-                    end else begin
-                        bit_count <= bit_count - 6'd1;
+                        product <= {product[36:0], 1'b0};
+                        if (!difference_held[22]) begin
+                            remainder <= difference_held[20:0];
+                            quotient  <= {quotient[16:0], 1'b1};
+                        end else begin
+                            remainder <= shifted[20:0];
+                            quotient  <= {quotient[16:0], 1'b0};
+                        end
+                        if (bit_count == 0) begin
+                            phase <= IDLE;
+                        end else begin
+                            bit_count <= bit_count - 6'd1;
+                        end
                     end
                 end
                 default: phase <= IDLE;
             endcase
 
             // the last quotient bit lands with the move to idle
-            if (phase == DIVIDE && bit_count == 0)
+            if (phase == DIVIDE && subtracted && bit_count == 0)
                 finished <= 1'b1;
             if (finished) begin
                 done     <= 1'b1;

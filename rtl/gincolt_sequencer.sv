@@ -110,14 +110,37 @@ module gincolt_sequencer (
     logic        fine_started;
     logic [22:0] low_distance;
 
-    // count against 64N in units of 1/1024 count: count*1024 - (18*65536 + F)
-    logic signed [23:0] search_error;
-    logic [22:0]        search_distance;
-    logic               below_target;
+    // count against 64N in units of 1/1024 count: count*1024 - (18*65536 + F), both
+    // differences at once so that the distance needs no negation after the subtraction
+    logic [23:0] above_by;
+    logic [23:0] below_by;
+    logic [22:0] search_distance;
+    logic        below_target;
 
-    assign search_error    = $signed({2'b0, window_count, 10'd0}) - $signed({3'b0, channel_word});
-    assign below_target    = search_error[23];
-    assign search_distance = below_target ? 23'(-search_error) : search_error[22:0];
+    assign above_by        = {2'b0, window_count, 10'd0} - {3'b0, channel_word};
+    assign below_by        = {3'b0, channel_word} - {2'b0, window_count, 10'd0};
+    assign below_target    = above_by[23];
+    assign search_distance = below_target ? below_by[22:0] : above_by[22:0];
+
+    // the distance is registered, and the search acts one edge after the count is read,
+    // to keep the subtraction and the comparison with the nearest count in separate cycles
+    logic        counted;
+    logic [22:0] distance;
+    logic        below;
+
+    always_ff @(posedge clk_ref or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            counted  <= 1'b0;
+            distance <= '0;
+            below    <= 1'b0;
+        end else begin
+            counted <= window_done;
+            if (window_done) begin
+                distance <= search_distance;
+                below    <= below_target;
+            end
+        end
+    end
 
     // closed-loop judgement of one count window
     logic signed [12:0] closed_error;
@@ -154,7 +177,7 @@ module gincolt_sequencer (
         window_start = 1'b0;
         if (monitoring && !window_busy && !window_done)
             window_start = 1'b1;
-        else if (counting && !window_busy && !window_done && timer == 0)
+        else if (counting && !window_busy && !window_done && !counted && timer == 0)
             window_start = 1'b1;
     end
 
@@ -309,16 +332,16 @@ module gincolt_sequencer (
                     end
 
                     // three binary steps from band 4, then band 0 when the search ends at band 1
-                    BAND: if (window_done) begin
-                        if (search_distance < best_error) begin
-                            best_error <= search_distance;
+                    BAND: if (counted) begin
+                        if (distance < best_error) begin
+                            best_error <= distance;
                             best_band  <= band;
                         end
                         timer <= 10'(SETTLE_CYCLES);
                         step  <= step + 2'd1;
                         case (step)
-                            2'd0: band <= below_target ? 3'd6 : 3'd2;
-                            2'd1: band <= below_target ? band + 3'd1 : band - 3'd1;
+                            2'd0: band <= below ? 3'd6 : 3'd2;
+                            2'd1: band <= below ? band + 3'd1 : band - 3'd1;
                             2'd2: if (band == 3'd1) band <= 3'd0;
                             default: ;
                         endcase
@@ -327,24 +350,24 @@ module gincolt_sequencer (
                             state    <= TAIL_AGAIN;
                             amp      <= 2'd3;
                             timer    <= 10'(TAIL_STEP_CYCLES - 1);
-                            band     <= (search_distance < best_error) ? band : best_band;
+                            band     <= (distance < best_error) ? band : best_band;
                         end
                     end
 
                     // counts at vlo and vhi give the gain that sets the pump trim, and the
                     // loop closes from whichever preset read nearest the target
                     VCO_GAIN: begin
-                        if (window_done && step == 2'd0) begin
+                        if (counted && step == 2'd0) begin
                             count_low    <= window_count;
-                            low_distance <= search_distance;
+                            low_distance <= distance;
                             step         <= 2'd1;
                             hold         <= HOLD_VHI;
                             timer        <= 10'(SETTLE_CYCLES);
-                        end else if (window_done) begin
+                        end else if (counted) begin
                             cp_trim  <= trim_rule;
                             counting <= 1'b0;
                             step     <= 2'd2;
-                            if (search_distance <= best_error && search_distance <= low_distance) begin
+                            if (distance <= best_error && distance <= low_distance) begin
                                 timer <= '0;
                             end else if (best_error <= low_distance) begin
                                 hold  <= HOLD_VMID;

@@ -160,7 +160,7 @@ async def gain_scale_known_answers(dut):
         dut.start.value = 1
         await FallingEdge(dut.clk_ref)
         dut.start.value = 0
-        for _ in range(80):
+        for _ in range(120):
             await FallingEdge(dut.clk_ref)
             if int(dut.done.value):
                 break

@@ -19,4 +19,4 @@ All figures are logic-bench cold starts on the planned parameter sets of tests/c
 
 ## Fix
 
-The gain loop of item 6, with the training of item 4, the offset steps of item 5 and the state limit of item 7. The slowest cold start, N = 18.998 at typical, settles 3.3 us inside the limit. Where the measured parameter sets change this, the time comes back first from the acquisition, which takes two to three count windows because the loop closes at a random phase.
+The gain loop of item 6, with the training of item 4, the offset steps of item 5 and the state limit of item 7. The lock times move by up to 2 us with the plant's noise from one build to the next: after the band search's distance was registered (doc/notes/rtl-ctrl-timing.md), the slowest cold start was N = 18.999 at typical at 28.1 us, 1.9 us inside the limit. Acquisition, two or three count windows from a random phase, is where time can still come from. Where the measured parameter sets change this, the time comes back first from the acquisition, which takes two to three count windows because the loop closes at a random phase.
