@@ -137,8 +137,8 @@ A write of 1 to MODE starts the sequence from the beginning, and the sequencer w
      - 0.2 to 0.6 us
    * - 6
      - VCO gain
-     - counts at vlo and vhi, pump trim, then the preset whose count lies nearest the target
-     - 3.2 to 3.5 us
+     - counts at vlo and vhi, pump trim, then the preset whose count lies nearest the target with the divider on the modulator, and the phase brought inside the pfd's window
+     - 3.2 to 5.5 us
    * - 7
      - acquire
      - hold released, cp_en, modulator on s and code; count windows until one shows lock
@@ -164,7 +164,7 @@ A write of 1 to MODE starts the sequence from the beginning, and the sequencer w
      - mode 2 (below)
      -
 
-The closed loop starts from a preset to avoid a long pull from vhi, where the gain count leaves the filter. A channel written while the sequencer is in states 4 to 11 restarts band search at once, and so does loss of lock in states 8 to 11. Loss of lock also counts in STATUS, a channel write does not.
+The closed loop starts from a preset to avoid a long pull from vhi, where the gain count leaves the filter. Before it closes, the divider already runs on the modulator with the pump off, and while wide reads high, one divider cycle in every four is lengthened by a VCO cycle (s + 1) when early reads high, or shortened (s - 1, at the next cycle of modulus 19) when it reads low. The loop closes once wide has read low for three edges, or after 2 us in any case, so that it starts inside the pfd's window and seldom slips a cycle. A channel written while the sequencer is in states 4 to 11 restarts band search at once, and so does loss of lock in states 8 to 11. Loss of lock also counts in STATUS, a channel write does not.
 
 Counts
 ------
@@ -219,7 +219,7 @@ The offset loop servoes sf_trim until early has a zero mean. A larger trim raise
 Gain loop
 ---------
 
-The gain loop is a sign-sign LMS on G. At each edge k+2 it takes early and the sign of residue - 32768 of the code issued at edge k (the residue is delayed by one edge, early is taken as it arrives), and raises G when the two agree. A residue of exactly 32768 gives no step. G carries three bits below the word that the coder uses. The step runs from 128 units of G down to 1/8: it halves when the net direction of a window reverses or is zero, and doubles after two windows in one direction. A window holds 64 decisions or more and closes where the residue rises through its middle, so that a slow residue is weighed over whole periods. State 9 counts the gain as trained 1.28 us after the step first reaches 2 units, and ends 10.24 us after it began in any case. In lock the step never grows past 2 units. G starts at 34409 (64·Tvco/LSB at N = 18.6 with a 1 ps LSB).
+The gain loop is a sign-sign LMS on G. At each edge k+2 it takes early and the sign of residue - 32768 of the code issued at edge k (the residue is delayed by one edge, early is taken as it arrives), and raises G when the two agree. A residue of exactly 32768 gives no step. G carries three bits below the word that the coder uses. The step runs from 128 units of G down to 1/8: it halves when the net direction of a window reverses or is zero, and doubles after three windows in one direction. A window holds 32 decisions or more and closes where the residue rises through its middle, so that a slow residue is weighed over whole periods (32 cycles at the training fraction, 100 at N = 18.99). State 9 counts the gain as trained 1.28 us after the step first reaches 2 units, and ends 10.24 us after it began in any case. In lock the step never grows past 2 units. G starts at 34409 (64·Tvco/LSB at N = 18.6 with a 1 ps LSB).
 
 The gain loop is held while min(F, 65536 - F) < 600, a residue period above 1.09 us, because the PLL follows slower residues and the correlation then changes sign. Every channel with min(F, 65536 - F) < 2048 is trained first at the fraction with min(F, 65536 - F) = 2048 on its own side (F = 63488 near N = 19), in the same band, and then moved to its own F with G scaled by the ratio of the two values of N (rounded, in gincolt_gain_scale). A channel of 600 or more trains on in place at the fine step after the move. A held channel keeps the scaled word and both loops stop. N = 19.0 runs as integer 19 with the DTC at code 0 and skips both loops. Training near N = 19 at the fraction 2048 away is what lets the large starting errors of the corners (the gain word ranges from about 22,000 to 56,000 between the slow and fast DTC) converge in time. A residue with a 1 us period correlates too weakly to pull G that far.
 
@@ -353,7 +353,7 @@ The reset test (tests/cases/rtl/tb_ctrl_reset.sv, also run by the bench) holds r
    * - logic bench, 94 cases and the reset test
      - 95 passed, 0 failed, unknown_outputs 0
    * - lock time of the cold starts
-     - 12.2 us (N = 19.0, ff) to 28.1 us (N = 18.999, tt); 15.4 us at N = 18.37 typical
+     - 12.9 us (N = 19.0, ss) to 23.6 us (N = 18.999, ff); 13.3 us at N = 18.37 typical. Seeds 2 and 3 of the plant's noise give at most 24.8 and 23.9 us
    * - co-simulation speed
      - about 3,000 reference cycles a second, plant included
 

@@ -166,6 +166,8 @@ module gincolt_ctrl (
     logic [15:0] scaled_gain;
     logic [15:0] residue;
     logic        loop_closed;
+    logic [1:0]  s_adjust;
+    logic [1:0]  aligned_s;
     logic [1:0]  modulator_s;
     logic [9:0]  modulator_code;
 
@@ -237,8 +239,31 @@ module gincolt_ctrl (
 
     assign in_lock = (state == 4'd11);
 
-    // the divider runs at 18 with the DTC at code 0 while the loop is open
-    assign s    = loop_closed ? modulator_s : 2'd0;
+    // the divider runs at 18 with the DTC at code 0 while the loop is open; before it
+    // closes, one cycle can be lengthened or shortened to bring fb into the window
+    logic [1:0] adjust;
+    logic       shorten_now;
+
+    assign shorten_now = (adjust == 2'd2) && (modulator_s != 2'd0);
+
+    always_ff @(posedge clk_ref or negedge rst_sync_n) begin
+        if (!rst_sync_n)
+            adjust <= 2'd0;
+        else if (s_adjust != 2'd0)
+            adjust <= s_adjust;
+        else if (adjust == 2'd1 || shorten_now || !loop_closed)
+            adjust <= 2'd0;
+    end
+
+    always_comb begin
+        aligned_s = modulator_s;
+        if (adjust == 2'd1)
+            aligned_s = modulator_s + 2'd1;
+        else if (shorten_now)
+            aligned_s = modulator_s - 2'd1;
+    end
+
+    assign s    = loop_closed ? aligned_s : 2'd0;
     assign code = loop_closed ? modulator_code : 10'd0;
 
     gincolt_sequencer sequencer (
@@ -258,6 +283,8 @@ module gincolt_ctrl (
         .override_trim_write (override_trim_write),
         .override_gain_write (override_gain_write),
         .amp_high            (amp_high),
+        .wide                (wide),
+        .early               (early),
         .window_start        (window_start),
         .window_abort        (window_abort),
         .window_busy         (window_busy),
@@ -288,6 +315,7 @@ module gincolt_ctrl (
         .amp                 (amp),
         .cp_trim             (cp_trim),
         .loop_closed         (loop_closed),
+        .s_adjust            (s_adjust),
         .training            (training),
         .locked              (locked),
         .cal_failed          (cal_failed),

@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 module gincolt_gain_loop #(
-    parameter int WINDOW     = 64,
+    parameter int WINDOW     = 32,
     parameter int FRACTION   = 3,
     parameter int SHIFT_TOP  = 10,
     parameter int SHIFT_FINE = 4
@@ -23,7 +23,7 @@ module gincolt_gain_loop #(
 
     // G carries FRACTION bits below the word that the coder takes, and the step is
     // 2^shift of those, from 128 down to 1/8 of a unit. The step is halved when the net
-    // direction of a window of decisions reverses (or has none) and doubled after two
+    // direction of a window of decisions reverses (or has none) and doubled after three
     // windows in one direction. A window holds WINDOW decisions or more and closes where
     // the residue rises through its middle, so that a slow residue is weighed over whole
     // periods; a residue period that trains is 109 cycles at most.
@@ -121,7 +121,7 @@ module gincolt_gain_loop #(
                         run_length <= '0;
                         if (shift != 4'd0)
                             shift <= shift - 4'd1;
-                    end else if (run_length == 2'd1) begin
+                    end else if (run_length == 2'd2) begin
                         run_length <= '0;
                         // in lock the step grows no further than the fine step
                         if (shift != 4'(SHIFT_TOP) && !(background && fine && shift == 4'(SHIFT_FINE)))

@@ -19,6 +19,8 @@ module gincolt_sequencer (
     input  logic        override_gain_write,
 
     input  logic        amp_high,
+    input  logic        wide,
+    input  logic        early,
 
     output logic        window_start,
     output logic        window_abort,
@@ -54,6 +56,7 @@ module gincolt_sequencer (
     output logic [1:0]  amp,
     output logic [1:0]  cp_trim,
     output logic        loop_closed,
+    output logic [1:0]  s_adjust,
     output logic        training,
     output logic        locked,
     output logic        cal_failed,
@@ -84,6 +87,11 @@ module gincolt_sequencer (
     localparam int GAIN_FINE_CYCLES = 128;
     localparam int GAIN_LONGEST     = 1023;
     localparam int MOVE_CYCLES      = 200;
+    localparam int ALIGN_CYCLES     = 200;
+
+    localparam logic [1:0] ADJUST_NONE    = 2'd0;
+    localparam logic [1:0] ADJUST_LONGER  = 2'd1;
+    localparam logic [1:0] ADJUST_SHORTER = 2'd2;
 
     localparam logic [11:0] CLOSED_COUNT = 12'd1152;
 
@@ -108,6 +116,8 @@ module gincolt_sequencer (
     logic [1:0]  trim_rule;
     logic        moved;
     logic        fine_started;
+    logic [1:0]  align_phase;
+    logic [1:0]  in_window;
     logic [22:0] low_distance;
 
     // count against 64N in units of 1/1024 count: count*1024 - (18*65536 + F), both
@@ -193,6 +203,9 @@ module gincolt_sequencer (
             count_low            <= '0;
             moved                <= 1'b0;
             fine_started         <= 1'b0;
+            align_phase          <= '0;
+            in_window               <= '0;
+            s_adjust             <= ADJUST_NONE;
             low_distance         <= '0;
             bias_en              <= 1'b0;
             vco_en               <= 1'b0;
@@ -219,6 +232,7 @@ module gincolt_sequencer (
             window_abort         <= 1'b0;
             offset_load          <= 1'b0;
             gain_load            <= 1'b0;
+            s_adjust             <= ADJUST_NONE;
             scale_start          <= 1'b0;
             if (timer != 0)
                 timer <= timer - 10'd1;
@@ -354,8 +368,13 @@ module gincolt_sequencer (
                         end
                     end
 
-                    // counts at vlo and vhi give the gain that sets the pump trim, and the
-                    // loop closes from whichever preset read nearest the target
+                    // counts at vlo and vhi give the gain that sets the pump trim. The loop
+                    // closes from whichever preset read nearest the target, with the divider
+                    // already on the modulator. While wide reads high, every fourth cycle one
+                    // divider cycle is lengthened (fb early) or shortened (fb late) by a VCO
+                    // cycle, so that the loop starts inside the pfd's window instead of at a
+                    // random phase. A shortening waits for a cycle of modulus 19. A step
+                    // every fourth cycle outruns a preset 15 MHz off the target
                     VCO_GAIN: begin
                         if (counted && step == 2'd0) begin
                             count_low    <= window_count;
@@ -364,11 +383,13 @@ module gincolt_sequencer (
                             hold         <= HOLD_VHI;
                             timer        <= 10'(SETTLE_CYCLES);
                         end else if (counted) begin
-                            cp_trim  <= trim_rule;
-                            counting <= 1'b0;
-                            step     <= 2'd2;
+                            cp_trim     <= trim_rule;
+                            counting    <= 1'b0;
+                            step        <= 2'd2;
+                            loop_closed <= 1'b1;
+                            training    <= slow_channel;
                             if (distance <= best_error && distance <= low_distance) begin
-                                timer <= '0;
+                                timer <= 10'd3;
                             end else if (best_error <= low_distance) begin
                                 hold  <= HOLD_VMID;
                                 timer <= 10'(SETTLE_CYCLES + 1);
@@ -377,12 +398,21 @@ module gincolt_sequencer (
                                 timer <= 10'(SETTLE_CYCLES + 1);
                             end
                         end else if (step == 2'd2 && timer == 0) begin
-                            state       <= ACQUIRE;
-                            hold        <= HOLD_NONE;
-                            cp_en       <= 1'b1;
-                            loop_closed <= 1'b1;
-                            training    <= slow_channel;
-                            windows     <= '0;
+                            step        <= 2'd3;
+                            timer       <= 10'(ALIGN_CYCLES - 1);
+                            align_phase <= '0;
+                            in_window   <= '0;
+                        end else if (step == 2'd3) begin
+                            align_phase <= align_phase + 2'd1;
+                            in_window   <= wide ? 2'd0 : (in_window == 2'd3 ? in_window : in_window + 2'd1);
+                            if (in_window == 2'd3 || timer == 0) begin
+                                state   <= ACQUIRE;
+                                hold    <= HOLD_NONE;
+                                cp_en   <= 1'b1;
+                                windows <= '0;
+                            end else if (align_phase == 2'd0 && wide) begin
+                                s_adjust <= early ? ADJUST_LONGER : ADJUST_SHORTER;
+                            end
                         end
                     end
 
