@@ -14,4 +14,4 @@ The sequencer keeps the distance of the counts at vlo, vmid (the chosen band's s
 
 ## Phase at the close
 
-With the plant's noise on and the windows above, the loop still took two or three count windows to show lock from the nearest preset, because it closed at a random phase and slipped cycles. Waiting for wide to read low before closing did not help: a preset close to the target moves the phase by 2.5 ps a cycle, so the 200-cycle wait ran out 3.2 ns away. The divider therefore runs on the modulator from the end of the gain count, and while wide reads high, one divider cycle in four is lengthened or shortened by a VCO cycle, in the direction that early gives. A step every eighth cycle lost to a preset 13.5 MHz off at ff (71 ps a cycle against 452 ps a step); a step every fourth cycle wins. A shortening waits for a cycle of modulus 19, which at N = 18.2 comes every fifth cycle. The loop now shows lock in its first count window at every corner.
+With the plant's noise on and the windows above, the loop still took two or three count windows to show lock from the nearest preset, because it closed at a random phase and slipped cycles. Waiting for wide to read low before closing did not help: a preset close to the target moves the phase by 2.5 ps a cycle, so the 200-cycle wait ran out 3.2 ns away. The divider therefore runs on the modulator from the end of the gain count, and while wide reads high, one divider cycle in four is lengthened or shortened by a VCO cycle, in the direction that early gives. A step every eighth cycle lost to a preset 13.5 MHz off at ff (71 ps a cycle against 452 ps a step); a step every fourth cycle wins. A shortening waits for a cycle of modulus 19, which at N = 18.2 comes every fifth cycle. The loop now shows lock in its first count window in 16 of the 24 cold starts and in its second in the others, six of them at ff, where the gain is highest and the preset lies farthest from the target.
