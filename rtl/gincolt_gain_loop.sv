@@ -54,7 +54,7 @@ module gincolt_gain_loop #(
     assign raised   = {1'b0, word} + {1'b0, step};
     assign lowered  = {1'b0, word} - {1'b0, step};
     assign up       = (early == residue_high);
-    assign net_next = residue_middle ? net : (up ? net + 1'sd1 : net - 1'sd1);
+    assign net_next = residue_middle ? net : (up ? net + COUNT_WIDTH'(1) : net - COUNT_WIDTH'(1));
     assign reversal = (net_next == 0) || (moved && ((net_next > 0) != last_up));
     assign fine     = (shift <= 4'(SHIFT_FINE));
 

@@ -17,8 +17,8 @@ All figures are logic-bench cold starts on the planned parameter sets of tests/c
 
 7. State 9 waited 2.56 us at the fine step however late the step got there, so N = 18.99 at typical took 28.8 us once the plant's preset switch settled faster. A fine stage of 1.28 us inside a hard 10.24 us limit on the state gives 13.5 to 26.7 us over the 24 cold starts.
 
-8. With the plant's noise on, the held channels at ff reached a gain within 0.2% in 4 us but stayed in state 9 until its 10.24 us limit: near the optimum the windows of 64 decisions reversed at random, the step halved on half of them and doubled on a quarter, so it took about 24 windows to come down from 128 to 2 units. Windows of 32 decisions (one period at the training fraction) and doubling only after three windows in one direction bring the slowest cold start (N = 18.999 at ff) to 23.6 us, and 24.8 us at most over two more noise seeds.
+8. With the plant's noise on, the held channels at ff reached a gain within 0.2% in 4 us but stayed in state 9 until its 10.24 us limit: near the optimum the windows of 64 decisions reversed at random, the step halved on half of them and doubled on a quarter, so it took about 24 windows to come down from 128 to 2 units. Windows of 32 decisions (one period at the training fraction) and doubling only after three windows in one direction bring the slowest cold start (N = 18.999 at ff) to 24.3 us, and 25.3 us at most over two more noise seeds.
 
 ## Fix
 
-The gain loop of items 6 and 8, with the training of item 4, the offset steps of item 5 and the state limit of item 7, and the phase alignment before the loop closes (doc/notes/rtl-ctrl-loop-start.md). The slowest cold start settles 6.4 us inside the limit.
+The gain loop of items 6 and 8, with the training of item 4, the offset steps of item 5 and the state limit of item 7, and the phase alignment before the loop closes (doc/notes/rtl-ctrl-loop-start.md). The slowest cold start settles 5.7 us inside the limit.
