@@ -11,7 +11,7 @@ UNITS = {
     "gincolt_gain_loop": ["gain_loop_sign_and_pipeline", "gain_loop_ends"],
     "gincolt_offset_loop": ["offset_loop_direction_and_ends"],
     "gincolt_gain_scale": ["gain_scale_known_answers"],
-    "gincolt_ctrl": ["register_refusals", "hold_rule", "band_choice"],
+    "gincolt_ctrl": ["register_refusals", "hold_rule", "band_choice", "mode_writes"],
 }
 
 

@@ -305,3 +305,55 @@ async def band_choice(dut):
     chosen, counted = await search(dut, uneven, 18.34)
     assert counted == [4, 2, 3] and chosen == 4, (chosen, counted)
 
+
+
+@cocotb.test()
+async def mode_writes(dut):
+    await start_clock(dut)
+    await ctrl_reset(dut)
+    assert await read(dut, STATUS) & 0xF == 0
+    assert int(dut.bias_en.value) == 0 and int(dut.vco_en.value) == 0
+
+    # a run starts with the bias alone, then the oscillator at full tail on vmid
+    await write(dut, MODE, 1)
+    await FallingEdge(dut.clk_ref)
+    assert await read(dut, STATUS) & 0xF == 1
+    assert int(dut.bias_en.value) == 1 and int(dut.vco_en.value) == 0
+    for _ in range(40):
+        await FallingEdge(dut.clk_ref)
+    assert await read(dut, STATUS) & 0xF == 2
+    assert int(dut.vco_en.value) == 1 and int(dut.amp.value) == 3 and int(dut.hold.value) == 2
+
+    # off from anywhere
+    await write(dut, MODE, 0)
+    await FallingEdge(dut.clk_ref)
+    assert await read(dut, STATUS) & 0xF == 0
+    assert int(dut.bias_en.value) == 0 and int(dut.vco_en.value) == 0 and int(dut.cp_en.value) == 0
+    assert int(dut.fc_gate.value) == 0 and int(dut.s.value) == 0 and int(dut.code.value) == 0
+
+    # mode 2 runs on the override words, with the loop open while a preset is held
+    await write(dut, OVERRIDE_BAND, 6)
+    await write(dut, OVERRIDE_TRIM, (77 << 8) | (2 << 2) | 1)
+    await write(dut, OVERRIDE_GAIN, 31000)
+    await write(dut, OVERRIDE_HOLD, 0b1111)
+    await write(dut, MODE, 2)
+    for _ in range(110):
+        await FallingEdge(dut.clk_ref)
+    assert await read(dut, STATUS) & 0xF == 12
+    assert int(dut.band.value) == 6 and int(dut.amp.value) == 1 and int(dut.cp_trim.value) == 2
+    assert int(dut.sf_trim.value) == 77 and await read(dut, 0x0A) == 31000
+    assert int(dut.hold.value) == 3 and int(dut.cp_en.value) == 0 and int(dut.s.value) == 0
+
+    # released, with both loops held: the pump runs and the words stay
+    await write(dut, OVERRIDE_HOLD, 0b1100)
+    for _ in range(50):
+        dut.early.value = 1
+        await FallingEdge(dut.clk_ref)
+    assert int(dut.hold.value) == 0 and int(dut.cp_en.value) == 1
+    assert int(dut.sf_trim.value) == 77 and await read(dut, 0x0A) == 31000
+
+    # a trim write reloads the word in mode 2
+    await write(dut, OVERRIDE_TRIM, (90 << 8) | (2 << 2) | 1)
+    for _ in range(3):
+        await FallingEdge(dut.clk_ref)
+    assert int(dut.sf_trim.value) == 90
