@@ -13,32 +13,37 @@ module gincolt_gain_scale (
 );
 
     // round(gain_in * numerator / denominator): 16 edges of shift and add, then a
-    // restoring division of twice the product, one quotient bit every two edges so
-    // that the subtraction has a cycle of its own
+    // restoring division of twice the product, one quotient bit every two edges. The
+    // subtraction is split at bit 11 with its borrow held between the two edges, so
+    // that neither half of it is a long carry chain.
     typedef enum logic [1:0] {IDLE, MULTIPLY, DIVIDE} phase_t;
 
     phase_t      phase;
     logic [5:0]  bit_count;
     logic        subtracted;
-    logic [22:0] difference_held;
+    logic [10:0] low_held;
+    logic        borrow_held;
+    logic [11:0] low;
+    logic [11:0] high;
     logic [37:0] product;
     logic [20:0] remainder;
     logic [17:0] quotient;
     logic [21:0] shifted;
-    logic [22:0] difference;
     logic [16:0] rounded;
     logic        finished;
 
     assign shifted    = {remainder, product[37]};
-    assign difference = {1'b0, shifted} - {2'b0, denominator};
+    assign low        = {1'b0, shifted[10:0]} - {1'b0, denominator[10:0]};
+    assign high       = {1'b0, shifted[21:11]} - {2'b0, denominator[20:11]} - {11'd0, borrow_held};
     assign rounded    = 17'((quotient + 18'd1) >> 1);
 
     always_ff @(posedge clk_ref or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
             phase     <= IDLE;
             bit_count <= '0;
-            subtracted      <= 1'b0;
-            difference_held <= '0;
+            subtracted  <= 1'b0;
+            low_held    <= '0;
+            borrow_held <= 1'b0;
             product   <= '0;
             remainder <= '0;
             quotient  <= '0;
@@ -70,11 +75,12 @@ module gincolt_gain_scale (
                 DIVIDE: begin
                     subtracted <= !subtracted;
                     if (!subtracted) begin
-                        difference_held <= difference;
+                        low_held    <= low[10:0];
+                        borrow_held <= low[11];
                     end else begin
                         product <= {product[36:0], 1'b0};
-                        if (!difference_held[22]) begin
-                            remainder <= difference_held[20:0];
+                        if (!high[11]) begin
+                            remainder <= {high[9:0], low_held};
                             quotient  <= {quotient[16:0], 1'b1};
                         end else begin
                             remainder <= shifted[20:0];
