@@ -362,4 +362,4 @@ Lock time is measured from the edge that takes the mode write to the first cycle
 Synthesis
 ---------
 
-`make -f mk/rtl.mk ctrl-synth-check` reads rtl/ with read_slang and runs synth with gincolt_ctrl on top and check -assert, which passes with no warning. Mapped to sky130_fd_sc_hd at tt_025C_1v80 (dfflibmap and abc) it is 4166 cells and 35,936 um², 493 of them flops. That is 39% over the 3,000 cells planned. doc/notes/rtl-ctrl-timing.md gives the long paths before layout. The 16 × 16 multiplier of the coder takes about a quarter. It can be replaced by a product register that grows by F·G each edge and drops by 65536·G on a carry, with a shifted residue for each gain step, so that a multiply is needed only when F is written.
+`make -f mk/rtl.mk ctrl-synth-check` reads rtl/ with read_slang and runs synth with gincolt_ctrl on top and check -assert, which passes with no warning. Mapped to sky130_fd_sc_hd at tt_025C_1v80 (dfflibmap and abc) it is 4092 cells and 35,597 um², 483 of them flops. That is 36% over the 3,000 cells planned. doc/notes/rtl-ctrl-timing.md gives the long paths before layout. The 16 × 16 multiplier of the coder takes about a quarter. It can be replaced by a product register that grows by F·G each edge and drops by 65536·G on a carry, with a shifted residue for each gain step, so that a multiply is needed only when F is written.
