@@ -1,0 +1,202 @@
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import numpy as np
+
+from gincolt.measure import MeasurementError
+from gincolt.spice import SimulationError, corner_from_environment, print_figures
+
+import pll_blocks
+import pll_noise
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# GINCOLT_SAVE_PARAMS=1 also writes the parameter set to tests/cases/model_params_<process>.json
+SAVE_PARAMS = "GINCOLT_SAVE_PARAMS"
+
+BANDWIDTH_CHANNELS = (18.2, 18.37, 18.6, 18.99, 19.0)
+LOCK_CHANNELS = (18.2, 18.37, 18.998, 19.0)
+JITTER_CHANNEL = 18.37
+SPUR_CHANNEL = 18.99
+SPUR_OFFSET = 1e6
+DRIFT = 1.01
+
+
+class Notes:
+    def __init__(self):
+        self.start = time.monotonic()
+
+    def __call__(self, text):
+        print(f"# {text}", flush=True)
+
+    def elapsed(self):
+        return time.monotonic() - self.start
+
+
+def commit():
+    try:
+        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                                capture_output=True, text=True, timeout=10)
+    except (OSError, subprocess.TimeoutExpired):
+        return "unknown commit"
+    return result.stdout.strip() or "unknown commit"
+
+
+def measure_params(corner, note, noise=True):
+    """Every block's parameters at the corner, as the model takes them."""
+    from model.params import NoiseDensities, Params, TuningCurve
+
+    vlo, vmid, vhi = pll_blocks.presets(corner)
+    note(f"presets {vlo:.4f}, {vmid:.4f}, {vhi:.4f} V")
+
+    curves, in_use = pll_blocks.tuning(corner, vlo, vhi)
+    for band in range(pll_blocks.BANDS):
+        vctrl, frequency = curves[band]
+        note(f"band {band}: {frequency[0] / 1e9:.4f} to {frequency[-1] / 1e9:.4f} GHz over "
+             f"{vctrl[0]:.2f} to {vctrl[-1]:.2f} V" + (", whole window" if band in in_use else ""))
+
+    if pll_blocks.has_tail_code():
+        amplitude = pll_blocks.amplitudes(corner, vmid)
+    else:
+        raise SimulationError("spice/vco.sp has no tail code yet, so the amplitude per code and the "
+                              "amplitude detector's thresholds cannot be measured")
+    note("tank amplitude per tail code " + ", ".join(f"{value:.3f}" for value in amplitude) + " V")
+    amp_high, amp_low = pll_blocks.amp_detect_thresholds(corner)
+    note(f"amplitude detector: high above {amp_high:.3f} V, low below {amp_low:.3f} V")
+
+    up, down = pll_blocks.pump_currents(corner)
+    note("pump up " + ", ".join(f"{value * 1e6:.1f}" for value in up) + " uA, down "
+         + ", ".join(f"{value * 1e6:.1f}" for value in down) + " uA, trims 0 to 3")
+    static, reset = pll_blocks.static_error(corner)
+    window = pll_blocks.pfd_window(corner)
+    note(f"static error {static * 1e12:.2f} ps, reset delay {reset * 1e12:.1f} ps, window {window * 1e12:.0f} ps")
+
+    r1, c1, c2 = pll_blocks.filter_values(corner)
+    note(f"filter R1 {r1:.1f} Ohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
+
+    dtc_delay, dtc_zero, residual = pll_blocks.dtc_delays(corner)
+    note(f"dtc: code 0 at {dtc_zero * 1e12:.1f} ps, span {dtc_delay[-1] * 1e12:.1f} ps, "
+         f"fit residual {residual * 1e12:.3f} ps rms")
+    divider, _ = pll_blocks.divider_delay(corner)
+    reference = pll_blocks.ref_buffer_delay(corner)
+    note(f"divider {divider * 1e12:.1f} ps (modulo a VCO period), reference buffer {reference * 1e12:.1f} ps")
+
+    thresholds = pll_blocks.sign_flop_thresholds(corner)
+    note(f"sign flop threshold {thresholds[0] * 1e12:.1f} ps at trim 0, "
+         f"{thresholds[len(thresholds) // 2] * 1e12:.1f} ps at the centre, {thresholds[-1] * 1e12:.1f} ps at the top")
+
+    densities = None
+    if noise:
+        densities = measure_noise(corner, note, curves, amplitude)
+
+    params = Params(
+        corner=corner.name,
+        run=f"benches/pll.py at {corner.name}, commit {commit()}, netlist {corner.netlist.name}",
+        fref=pll_blocks.FREF, vdd=corner.vdd,
+        bands=[TuningCurve(vctrl=list(map(float, curves[band][0])), frequency=list(map(float, curves[band][1])))
+               for band in range(pll_blocks.BANDS)],
+        amplitude=[float(value) for value in amplitude],
+        amp_high_threshold=amp_high, amp_low_threshold=amp_low,
+        pump_up=up, pump_down=down, static_error=static,
+        pfd_reset_delay=reset, pfd_window=window,
+        r1=r1, c1=c1, c2=c2, vlo=vlo, vmid=vmid, vhi=vhi,
+        dtc_delay=[float(value) for value in dtc_delay],
+        divider_delay=divider + dtc_zero, ref_buffer_delay=reference,
+        sign_flop_threshold=[float(value) for value in thresholds],
+        noise=densities and NoiseDensities(**densities),
+    )
+    return params
+
+
+def channel_band(curves, frequency, vmid):
+    """Band and control voltage that put the oscillator at frequency, nearest the middle of the window."""
+    best = None
+    for band, (vctrl, frequencies) in curves.items():
+        order = np.argsort(frequencies)
+        f = np.asarray(frequencies)[order]
+        if not f[0] <= frequency <= f[-1]:
+            continue
+        crossing = float(np.interp(frequency, f, np.asarray(vctrl)[order]))
+        if best is None or abs(crossing - vmid) < abs(best[1] - vmid):
+            best = (band, crossing)
+    if best is None:
+        raise MeasurementError(f"no band reaches {frequency / 1e9:.4f} GHz")
+    return best
+
+
+def measure_noise(corner, note, curves, amplitude):
+    frequency = JITTER_CHANNEL * pll_blocks.FREF
+    band, vctrl = channel_band(curves, frequency, 0.85)
+    vco, parts = pll_noise.vco_phase_noise(corner, band, vctrl, 1 / frequency)
+    note(f"vco phase noise at {frequency / 1e9:.3f} GHz (band {band}, {vctrl:.3f} V): "
+         f"{np.interp(6, np.log10(pll_noise.GRID), vco):.1f} dBc/Hz at 1 MHz, "
+         f"{np.interp(6, np.log10(pll_noise.GRID), parts['white_dbc']):.1f} from white noise alone; "
+         f"sensitivity {np.min(parts['sensitivity']):.3g} to {np.max(parts['sensitivity']):.3g} rad/C "
+         f"from {parts['phase'].size} kicks")
+    pump = pll_noise.pump_noise(corner)
+    note(f"pump output noise {np.sqrt(pump[0]) * 1e12:.2f} pA/rtHz at 1 kHz, "
+         f"{np.sqrt(pump[-1]) * 1e12:.2f} at {pll_noise.GRID[-1] / 1e6:.0f} MHz, switches on")
+    jitters = {
+        "ref_buffer": pll_noise.ref_buffer_jitter(corner),
+        "divider": pll_noise.divider_jitter(corner, amplitude[-1], frequency),
+        "dtc": pll_noise.dtc_jitter(corner),
+    }
+    note("edge jitter " + ", ".join(f"{name} {value * 1e15:.1f} fs" for name, value in jitters.items())
+         + " rms, white, from .noise at the switching point")
+    flat = {f"{name}_jitter": [pll_noise.pll_measure.timing_density(value, pll_blocks.FREF)] * pll_noise.GRID.size
+            for name, value in jitters.items()}
+    return dict(frequency=[float(f) for f in pll_noise.GRID], vco_phase_noise=[float(v) for v in vco],
+                pump_current=[float(v) for v in pump], **flat)
+
+
+def save_params(params, corner, note):
+    path = corner.directory / "model_params.json"
+    params.to_json(path)
+    note(f"parameters written to {path}")
+    if os.environ.get(SAVE_PARAMS):
+        case = ROOT / "tests" / "cases" / f"model_params_{corner.process}.json"
+        params.to_json(case)
+        note(f"parameters written to {case.relative_to(ROOT)}")
+
+
+def model_rows(corner, params, note):
+    """The model's rows from cold starts of the logic in Icarus around the plant."""
+    try:
+        from model import cosim
+    except ImportError as error:
+        raise SimulationError(f"model/cosim.py is not in the tree yet ({error}), so the pump trim, "
+                              "lock time and spur cannot come from the logic") from error
+    raise SimulationError("model rows are not wired to model/cosim.py yet")
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
+        print("usage: pll.py model|loop", file=sys.stderr)
+        return 2
+    mode = sys.argv[1]
+    corner = corner_from_environment()
+    note = Notes()
+    params = measure_params(corner, note, noise=mode == "model")
+    note(f"block measurements took {note.elapsed() / 60:.2f} minutes")
+    save_params(params, corner, note)
+    if mode == "model":
+        figures = model_rows(corner, params, note)
+    else:
+        import loop_bench
+        figures = loop_bench.run(corner, params)
+    note(f"{mode} bench took {note.elapsed() / 60:.2f} minutes")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, MeasurementError, ValueError, FileNotFoundError) as error:
+        print(f"pll: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,503 @@
+import re
+from pathlib import Path
+
+import numpy as np
+
+from gincolt import measure
+from gincolt.measure import MeasurementError, crossings
+from gincolt.spice import BENCH_INVERTER, SimulationError, read_measures, read_wrdata, run
+
+import dtc_measure
+import pll_measure
+import pump_measure
+import sign_flop
+
+ROOT = Path(__file__).resolve().parents[1]
+FREF = 100e6
+PERIOD = 1 / FREF
+BANDS = 8
+TAIL_CODES = 4
+PUMP_TRIMS = 4
+
+# one fixed step for every oscillator run: 1/50 of a 1.86 GHz period
+VCO_STEP = 1 / (50 * 1.86e9)
+PAIR_SETTLE, PAIR_WINDOW = 8e-9, 5e-9
+CURVE_SETTLE, CURVE_WINDOW = 10e-9, 8e-9
+CURVE_VCTRL = (0.40, 0.625, 0.85, 1.075, 1.30)
+OUTPUT_RANGE = (1.82e9, 1.90e9)
+AMPLITUDE_BAND = 4
+
+PUMP_VCTRL = 0.85
+C1_NOMINAL, C2_NOMINAL = 135e-12, 8.5e-12
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
+
+
+def ports(cell):
+    """Ports of a project subcircuit, read from its file in spice/."""
+    text = (ROOT / "spice" / f"{cell}.sp").read_text()
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise SimulationError(f"spice/{cell}.sp has no subcircuit {cell}")
+    return match.group(1).split()
+
+
+def instance(name, cell, nets=None):
+    """An instance whose nets carry the port names, vss on ground, unless nets renames some."""
+    nets = dict(nets or {})
+    nets.setdefault("vss", "0")
+    return f"{name} " + " ".join(nets.get(port, port) for port in ports(cell)) + f" {cell}"
+
+
+def control(lines):
+    return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                      *lines, ".endc", ".end", ""])
+
+
+def bias_lines(vdd):
+    """The bias block with a diode for every output that the deck leaves unused."""
+    return f"""vdd vdd 0 {vdd}
+ven en 0 {vdd}
+xbias vdd 0 en ib_cp ib_vco ib_buf ib_amp ib_det vlo vmid vhi bias
+"""
+
+
+def diode(net, width=2):
+    return (f"xdiode_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w={width} l=1 "
+            f"ad={0.29 * width:.3g} as={0.29 * width:.3g} pd={2 * width + 0.58:.3g} ps={2 * width + 0.58:.3g}\n")
+
+
+# bias presets
+
+def presets(corner):
+    deck = f"""* bias presets
+{corner.includes}{bias_lines(corner.vdd)}{diode('ib_cp')}{diode('ib_vco', 10)}{diode('ib_buf', 5)}{diode('ib_amp')}{diode('ib_det')}
+""" + control(["op", "let low = v(vlo)", "let middle = v(vmid)", "let high = v(vhi)",
+                "print low middle high"])
+    values = read_measures(run(deck, "presets", corner.directory))
+    try:
+        return values["low"], values["middle"], values["high"]
+    except KeyError as error:
+        raise SimulationError(f"presets: no value for {error}") from error
+
+
+# oscillator
+
+def vco_lines(corner):
+    """The vco level with its bias, the divider input and the LO load, as the loop has them."""
+    vco_ports = ports("vco")
+    lines = bias_lines(corner.vdd) + diode("ib_cp") + diode("ib_amp")
+    if "ib_det" not in vco_ports:
+        lines += diode("ib_det")
+    lines += f"""vvctrl vctrl 0 0.85
+vband2 band2 0 0
+vband1 band1 0 0
+vband0 band0 0 0
+"""
+    if "amp1" in vco_ports:
+        lines += f"vamp1 amp1 0 {corner.vdd}\nvamp0 amp0 0 {corner.vdd}\n"
+    lines += instance("xvco", "vco") + "\n"
+    lines += f"""xdivider_input vdd 0 tank_p tank_n ck divider_input
+* prescaler clock input
+cck ck 0 6f
+clo_p lo_p 0 150f
+clo_n lo_n 0 150f
+"""
+    return lines
+
+
+def has_tail_code():
+    return "amp1" in ports("vco")
+
+
+def vco_runs(corner, points, settle, window, name):
+    """Frequency and tank amplitude for each (band, vctrl, tail code), one transient each."""
+    vdd = corner.vdd
+    body = []
+    for index, (band, vctrl, code) in enumerate(points):
+        body += [f"alter vband{2 - k} dc = {vdd * bit}" for k, bit in enumerate(bits(band, 3))]
+        body.append(f"alter vvctrl dc = {vctrl}")
+        if has_tail_code():
+            body += [f"alter vamp1 dc = {vdd * (code >> 1)}", f"alter vamp0 dc = {vdd * (code & 1)}"]
+        elif code != TAIL_CODES - 1:
+            raise SimulationError("the present vco has no tail code")
+        body += [f"tran {VCO_STEP:.6g} {settle + window:.6g} {settle:.6g} {VCO_STEP:.6g}",
+                 f"wrdata {name}_{index:02d}.txt v(tank_p) v(tank_n)", "destroy all"]
+    deck = f"""* oscillator runs {name}
+{corner.includes}.include {ROOT / 'spice' / 'vco.sp'}
+.options method=trap
+{vco_lines(corner)}.ic v(tank_p)={vdd + 0.1} v(tank_n)={vdd - 0.1}
+""" + control(body)
+    run(deck, name, corner.directory)
+    results = []
+    for index in range(len(points)):
+        wave = read_wrdata(corner.directory / f"{name}_{index:02d}.txt")
+        t = wave["time"]
+        f = measure.frequency(t, wave["v(tank_p)"] - wave["v(tank_n)"], 0.0)
+        results.append((pll_measure.trap_corrected(f, VCO_STEP), measure.amplitude(t, wave["v(tank_p)"])))
+    return results
+
+
+def tuning(corner, vlo, vhi):
+    """Tuning curve of every band: a short pair at vlo and vhi, and the whole window for the bands in use."""
+    top = TAIL_CODES - 1
+    pairs = [(band, vctrl, top) for band in range(BANDS) for vctrl in (vlo, vhi)]
+    pair_results = vco_runs(corner, pairs, PAIR_SETTLE, PAIR_WINDOW, "vco_pairs")
+    curves = {}
+    for band in range(BANDS):
+        (f_low, _), (f_high, _) = pair_results[2 * band:2 * band + 2]
+        curves[band] = ([vlo, vhi], [f_low, f_high])
+    in_use = [band for band in range(BANDS)
+              if min(curves[band][1]) < OUTPUT_RANGE[1] and max(curves[band][1]) > OUTPUT_RANGE[0]]
+    if not in_use:
+        raise MeasurementError("no band reaches the output range")
+    points = [(band, vctrl, top) for band in in_use for vctrl in CURVE_VCTRL]
+    results = vco_runs(corner, points, CURVE_SETTLE, CURVE_WINDOW, "vco_curves")
+    for k, band in enumerate(in_use):
+        frequencies = [f for f, _ in results[k * len(CURVE_VCTRL):(k + 1) * len(CURVE_VCTRL)]]
+        curves[band] = (list(CURVE_VCTRL), frequencies)
+    return curves, in_use
+
+
+def amplitudes(corner, vmid):
+    """Tank amplitude (peak, each side) at every tail code, middle band at vmid."""
+    if not has_tail_code():
+        raise SimulationError("the present vco has no tail code, so the amplitude per code cannot be run")
+    points = [(AMPLITUDE_BAND, vmid, code) for code in range(TAIL_CODES)]
+    return [a for _, a in vco_runs(corner, points, CURVE_SETTLE, CURVE_WINDOW, "vco_amplitude")]
+
+
+def amp_detect_thresholds(corner):
+    """Tank amplitudes at which high rises and low falls, from one run with a slow amplitude ramp."""
+    if not (ROOT / "spice" / "amp_detect.sp").exists():
+        raise SimulationError("spice/amp_detect.sp is not in the tree yet")
+    vdd = corner.vdd
+    stop = 2e-6
+    lines = [f"* amplitude detector thresholds", corner.includes.rstrip(),
+             bias_lines(vdd).rstrip(), diode("ib_cp").rstrip(), diode("ib_vco", 10).rstrip(),
+             diode("ib_buf", 5).rstrip(), diode("ib_amp").rstrip(),
+             "* 1.86 GHz tank from 0.3 to 1.3 V peak and back, through the tank's own 150 Ohm",
+             f"bswing_p src_p 0 v = {vdd} + (0.3 + 1.0 * (1 - abs(2 * time / {stop} - 1))) * sin(2 * pi * 1.86e9 * time)",
+             f"bswing_n src_n 0 v = {vdd} - (0.3 + 1.0 * (1 - abs(2 * time / {stop} - 1))) * sin(2 * pi * 1.86e9 * time)",
+             "rswing_p src_p tank_p 150", "rswing_n src_n tank_n 150",
+             instance("xdetect", "amp_detect", {"ib": "ib_det"}),
+             "chigh high 0 2f", "clow low 0 2f",
+             ".options method=trap"]
+    body = [f"tran {VCO_STEP:.6g} {stop:.6g} 0 {4 * VCO_STEP:.6g}", "wrdata amp_detect.txt v(high) v(low)"]
+    run("\n".join(lines) + "\n" + control(body), "amp_detect", corner.directory)
+    wave = read_wrdata(corner.directory / "amp_detect.txt")
+    t = wave["time"]
+    swing = 0.3 + 1.0 * (1 - np.abs(2 * t / stop - 1))
+    level = vdd / 2
+    rise = crossings(t, wave["v(high)"], level, "rise")
+    fall = crossings(t, wave["v(low)"], level, "fall")
+    rise, fall = rise[rise < stop / 2], fall[fall < stop / 2]
+    if rise.size == 0 or fall.size == 0:
+        raise MeasurementError("the detector did not switch on the rising amplitude")
+    return float(np.interp(rise[0], t, swing)), float(np.interp(fall[0], t, swing))
+
+
+# pump
+
+def pump_currents(corner):
+    """Up and down current at every trim code, by DC with vctrl held at the middle of the window."""
+    vdd = corner.vdd
+    body = []
+    for trim in range(PUMP_TRIMS):
+        high, low = bits(trim, 2)
+        body += [f"alter vtrim1 dc = {vdd * high}", f"alter vtrim0 dc = {vdd * low}",
+                 f"alter vup dc = {vdd}", f"alter vupb dc = 0", "alter vdn dc = 0", f"alter vdnb dc = {vdd}",
+                 "op", f"let up{trim} = i(vforce)", f"print up{trim}",
+                 "alter vup dc = 0", f"alter vupb dc = {vdd}", f"alter vdn dc = {vdd}", "alter vdnb dc = 0",
+                 "op", f"let dn{trim} = -i(vforce)", f"print dn{trim}"]
+    deck = f"""* pump currents
+{corner.includes}{bias_lines(vdd)}{diode('ib_vco', 10)}{diode('ib_buf', 5)}{diode('ib_det')}
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+vforce vctrl 0 {PUMP_VCTRL}
+{instance('xcp', 'charge_pump', {'en': 'vdd', 'iref': 'ib_cp'})}
+""" + control(body)
+    values = read_measures(run(deck, "pump_currents", corner.directory))
+    try:
+        up = [values[f"up{trim}"] for trim in range(PUMP_TRIMS)]
+        dn = [values[f"dn{trim}"] for trim in range(PUMP_TRIMS)]
+    except KeyError as error:
+        raise SimulationError(f"pump currents: no value for {error}") from error
+    if min(up + dn) <= 0:
+        raise MeasurementError("a pump current flows the wrong way")
+    return up, dn
+
+
+def pfd_pump_lines(vdd, first_edge):
+    """Reference through its buffer, fb through a driver stage, pfd, pump at trim 01 and the filter."""
+    return f"""{bias_lines(vdd)}{diode('ib_vco', 10)}{diode('ib_buf', 5)}{diode('ib_det')}
+vref ref_src 0 pulse(0 {vdd} {first_edge - 150e-12:.6e} 300p 300p {PERIOD / 2 - 300e-12:.6e} {PERIOD:.6e})
+rref ref_src ref_in 50
+xrefbuf vdd 0 ref_in ref ref_buffer
+vfb fb_src 0 pulse(0 {vdd} {{{first_edge - 150e-12}+off}} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})
+xfb1 vdd 0 fb_src fb_b bench_inverter wn=1 wp=2
+xfb2 vdd 0 fb_b fb bench_inverter wn=2 wp=4
+{instance('xpfd', 'pfd')}
+{instance('xcp', 'charge_pump', {'en': 'vdd', 'trim1': '0', 'trim0': 'vdd', 'iref': 'ib_cp'})}
+xlf vdd vctrl 0 vlo vmid vhi 0 0 loop_filter
+"""
+
+
+STATIC_OFFSETS = (-30e-12, 30e-12)
+STATIC_CYCLES = 5
+STATIC_EDGE = 2e-9
+
+
+def static_error(corner, ref_delay, fb_delay):
+    """fb minus ref at the pfd's pins at which the pump leaves no net charge, filter at the middle of the window.
+
+    Two runs with fb late and early by 30 ps at the pins; the charge of each cycle comes from the filter's
+    stored charge, so the zero is interpolated between them. The pulse widths give the reset delay too."""
+    vdd = corner.vdd
+    stop = STATIC_EDGE + STATIC_CYCLES * PERIOD + 1e-9
+    # the sources' midpoints differ by half the difference of their edges, 100 ps
+    skew = ref_delay - fb_delay + 100e-12
+    body = []
+    for index, offset in enumerate(STATIC_OFFSETS):
+        body += [f"alterparam off={offset + skew:.4e}", "reset", f"tran 1p {stop:.6e} 0 5p",
+                 f"wrdata static{index}.txt v(ref) v(fb) v(up) v(dn) v(vctrl) v(xlf.vint)"]
+    deck = f"""* static phase error and reset delay
+{corner.includes}{BENCH_INVERTER}.param off=0
+.options method=trap
+{pfd_pump_lines(vdd, STATIC_EDGE)}.ic v(vctrl)={PUMP_VCTRL} v(xlf.vint)={PUMP_VCTRL}
+""" + control(body)
+    run(deck, "static_error", corner.directory)
+    level = vdd / 2
+    offsets, charges, resets = [], [], []
+    for index in range(len(STATIC_OFFSETS)):
+        wave = read_wrdata(corner.directory / f"static{index}.txt")
+        t = wave["time"]
+        ref = crossings(t, wave["v(ref)"], level, "rise")
+        fb = crossings(t, wave["v(fb)"], level, "rise")
+        if ref.size < STATIC_CYCLES or fb.size < STATIC_CYCLES:
+            raise MeasurementError(f"static run {index}: {ref.size} ref and {fb.size} fb edges")
+        offsets.append(float(np.mean(fb[:STATIC_CYCLES] - ref[:STATIC_CYCLES])))
+        times = ref[1:STATIC_CYCLES] - 1e-9
+        charges.append(pump_measure.charge_per_cycle(t, wave["v(vctrl)"], wave["v(xlf.vint)"],
+                                                     C2_NOMINAL, C1_NOMINAL, times))
+        resets.append(pll_measure.reset_delay(t, wave["v(up)"], wave["v(dn)"], level, ref[1] - 1e-9))
+    zero = pump_measure.zero_charge_offset(offsets, charges, 40e-12)
+    return zero, float(np.mean(resets))
+
+
+WINDOW_OFFSETS = np.arange(0.2e-9, 3.01e-9, 0.2e-9)
+
+
+def pfd_window(corner):
+    """Smallest |fb - ref| at which wide is asserted, from a run whose fb offset grows a cycle at a time."""
+    if "wide" not in ports("pfd"):
+        raise SimulationError("the present pfd has no wide output")
+    vdd = corner.vdd
+    offsets = np.concatenate([WINDOW_OFFSETS, -WINDOW_OFFSETS])
+    cycles = offsets.size
+    first = 2e-9
+    ref_times = first + PERIOD * np.arange(cycles)
+    fb_times = ref_times + offsets
+
+    def source(name, node, times, edge):
+        points = ["0 0"]
+        for time in times:
+            points += [f"{time - edge / 2:.6e} 0", f"{time + edge / 2:.6e} {vdd}",
+                       f"{time + PERIOD / 2:.6e} {vdd}", f"{time + PERIOD / 2 + edge:.6e} 0"]
+        return f"v{name} {node} 0 pwl({' '.join(points)})\n"
+
+    deck = f"""* pfd window
+{corner.includes}{BENCH_INVERTER}.options method=trap
+{bias_lines(vdd)}{diode('ib_vco', 10)}{diode('ib_buf', 5)}{diode('ib_det')}
+{source('ref', 'ref_src', ref_times, 300e-12)}rref ref_src ref_in 50
+xrefbuf vdd 0 ref_in ref ref_buffer
+{source('fb', 'fb_src', fb_times, 100e-12)}xfb1 vdd 0 fb_src fb_b bench_inverter wn=1 wp=2
+xfb2 vdd 0 fb_b fb bench_inverter wn=2 wp=4
+{instance('xpfd', 'pfd')}
+{instance('xcp', 'charge_pump', {'en': 'vdd', 'trim1': '0', 'trim0': 'vdd', 'iref': 'ib_cp'})}
+vhold vctrl 0 {PUMP_VCTRL}
+cwide wide 0 2f
+""" + control([f"tran 2p {first + cycles * PERIOD:.6e} 0 10p", "wrdata window.txt v(ref) v(fb) v(wide)"])
+    run(deck, "pfd_window", corner.directory)
+    wave = read_wrdata(corner.directory / "window.txt")
+    t = wave["time"]
+    level = vdd / 2
+    ref = crossings(t, wave["v(ref)"], level, "rise")
+    fb = crossings(t, wave["v(fb)"], level, "rise")
+    if ref.size != cycles or fb.size != cycles:
+        raise MeasurementError(f"pfd window: {ref.size} ref and {fb.size} fb edges for {cycles} cycles")
+    measured = fb - ref
+    wide = dtc_measure.levels_at(t, wave["v(wide)"], np.minimum(ref, fb) + PERIOD / 2, level)
+    return pll_measure.window_edges(measured, wide)
+
+
+# filter
+
+FILTER_FREQUENCIES = np.logspace(3, 9, 25)
+
+
+def filter_values(corner):
+    """R1, C1 and C2 from the admittance that the loop filter shows at vctrl with no hold."""
+    vdd = corner.vdd
+    deck = f"""* loop filter admittance
+{corner.includes}{bias_lines(vdd)}{diode('ib_cp')}{diode('ib_vco', 10)}{diode('ib_buf', 5)}{diode('ib_amp')}{diode('ib_det')}
+vforce vctrl 0 dc {PUMP_VCTRL} ac 1
+xlf vdd vctrl 0 vlo vmid vhi 0 0 loop_filter
+""" + control([f"ac dec 4 {FILTER_FREQUENCIES[0]:g} {FILTER_FREQUENCIES[-1]:g}",
+               "let yr = -real(i(vforce))", "let yi = -imag(i(vforce))",
+               "wrdata filter.txt yr yi"])
+    run(deck, "filter", corner.directory)
+    data = np.loadtxt(corner.directory / "filter.txt", skiprows=1, ndmin=2)
+    if data.shape[1] < 3 or data.shape[0] < 10:
+        raise MeasurementError("filter run wrote too few points")
+    return pll_measure.filter_parts(data[:, 0], data[:, 1] + 1j * data[:, 2])
+
+
+# dtc
+
+DTC_CYCLE = 10e-9
+
+
+def dtc_delays(corner):
+    """Delay of every code, relative to code 0, from one staircase over a subset, and the code-0 delay."""
+    import dtc
+    codes = pll_measure.dtc_staircase_codes()
+    delays, _ = dtc.measure_curve(corner, codes, "dtc_staircase")
+    curve, residual = pll_measure.dtc_curve(codes, delays)
+    return curve, float(delays[0]), residual
+
+
+# divider and reference buffer
+
+DIVIDER_FREQUENCY = 1.86e9
+DIVIDER_PERIODS = 4
+
+
+def divider_delay(corner):
+    """Tank's rising crossing to div_out, divider at 18, in lock-like drive from a tank-like source."""
+    vdd = corner.vdd
+    moduli = 18
+    stop = (DIVIDER_PERIODS + 1.5) * moduli / DIVIDER_FREQUENCY
+    step = 1 / (50 * DIVIDER_FREQUENCY)
+    deck = f"""* divider delay
+{corner.includes}.include {ROOT / 'spice' / 'divider.sp'}
+.options method=trap
+vdd vdd 0 {vdd}
+vp src_p 0 sin({vdd} 0.5 {DIVIDER_FREQUENCY:g})
+vn src_n 0 sin({vdd} -0.5 {DIVIDER_FREQUENCY:g})
+rp src_p in_p 150
+rn src_n in_n 150
+vs1 s1 0 0
+vs0 s0 0 0
+xdiv vdd 0 in_p in_n s1 s0 div_out pout divider
+* dtc input and the freq_counter's clock
+cdtc div_out 0 15f
+cpout pout 0 5f
+""" + control([f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", "wrdata divider.txt v(in_p) v(in_n) v(div_out)"])
+    run(deck, "divider", corner.directory)
+    wave = read_wrdata(corner.directory / "divider.txt")
+    t = wave["time"]
+    tank = crossings(t, wave["v(in_p)"] - wave["v(in_n)"], 0.0, "rise")
+    out = crossings(t, wave["v(div_out)"], vdd / 2, "rise")
+    out = out[out > 2 * moduli / DIVIDER_FREQUENCY]
+    if out.size < 2 or tank.size < 2:
+        raise MeasurementError("divider run: too few edges")
+    delays = []
+    for edge in out:
+        before = tank[tank < edge]
+        if before.size == 0:
+            raise MeasurementError("a divider edge has no tank edge before it")
+        delays.append(edge - before[-1])
+    # the edge is taken from the last tank crossing before it, so a delay past a period is folded
+    period = 1 / DIVIDER_FREQUENCY
+    delay = float(np.mean(delays))
+    return delay, period
+
+
+def edge_delays(corner):
+    """Reference buffer delay, ref_in to ref, and that of the bench's fb driver, fb_src to fb."""
+    vdd = corner.vdd
+    deck = f"""* reference buffer and fb driver delays
+{corner.includes}{BENCH_INVERTER}.options method=trap
+vdd vdd 0 {vdd}
+vref ref_src 0 pulse(0 {vdd} 1n 300p 300p {PERIOD / 2 - 300e-12:.6e} {PERIOD:.6e})
+rref ref_src ref_in 50
+xrefbuf vdd 0 ref_in ref ref_buffer
+vfb fb_src 0 pulse(0 {vdd} 1n 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})
+xfb1 vdd 0 fb_src fb_b bench_inverter wn=1 wp=2
+xfb2 vdd 0 fb_b fb bench_inverter wn=2 wp=4
+* pfd, sign flop and logic inputs on ref, pfd and sign flop inputs on fb
+xload1 vdd 0 ref ref_b1 bench_inverter wn=1 wp=2
+xload2 vdd 0 ref ref_b2 bench_inverter wn=1 wp=2
+xload3 vdd 0 ref ref_b3 bench_inverter wn=1 wp=2
+xload4 vdd 0 fb fb_b1 bench_inverter wn=1 wp=2
+xload5 vdd 0 fb fb_b2 bench_inverter wn=1 wp=2
+""" + control([f"tran 1p {1e-9 + 2.5 * PERIOD:.6e} 0 5p", "wrdata edges.txt v(ref_in) v(ref) v(fb_src) v(fb)"])
+    run(deck, "edge_delays", corner.directory)
+    wave = read_wrdata(corner.directory / "edges.txt")
+    t = wave["time"]
+    level = vdd / 2
+    delays = []
+    for source, out in (("v(ref_in)", "v(ref)"), ("v(fb_src)", "v(fb)")):
+        start = crossings(t, wave[source], level, "rise")
+        stop = crossings(t, wave[out], level, "rise")
+        if start.size < 2 or stop.size < 2:
+            raise MeasurementError(f"edge delay run: too few edges on {out}")
+        delays.append(float(np.mean(stop[:2] - start[:2])))
+    return delays[0], delays[1]
+
+
+# sign flop
+
+FLOP_SWEEP = np.arange(-40e-12, 40.1e-12, 2e-12)
+FLOP_END_SWEEP = np.arange(-12e-12, 12.1e-12, 2e-12)
+FLOP_DELAY_TRIMS = 9
+
+
+def flop_decisions(corner, offsets, trims, name):
+    """Offset at the pins, decision and fb delay inside the flop for every cycle of one run."""
+    waveform, _ = sign_flop.simulate(corner, list(offsets), list(trims), name)
+    level = corner.vdd / 2
+    ref, measured = sign_flop.pin_offsets(waveform, level, len(offsets))
+    t = waveform["time"]
+    early = dtc_measure.levels_at(t, waveform["v(early)"], ref + sign_flop.SAMPLE_DELAY, level)
+    fb = crossings(t, waveform["v(fb)"], level, "rise")
+    inner = crossings(t, waveform["v(xflop.fbd)"], level, "rise")
+    if inner.size != fb.size:
+        raise MeasurementError(f"{name}: {inner.size} inner fb edges for {fb.size} at the pins")
+    return measured, np.asarray(early), inner - fb
+
+
+def sign_flop_thresholds(corner):
+    """Threshold of every trim: a sweep at the centre trim, the fb delay at a few trims, and
+    short sweeps at both end trims where that delay says their thresholds lie."""
+    top = 2 ** sign_flop.BITS - 1
+    centre = (top + 1) // 2
+    delay_trims = np.unique(np.linspace(0, top, FLOP_DELAY_TRIMS).round().astype(int))
+    offsets = list(FLOP_SWEEP) + [0.0] * delay_trims.size
+    trims = [centre] * FLOP_SWEEP.size + list(delay_trims)
+    measured, early, delays = flop_decisions(corner, offsets, trims, "flop_centre")
+    sweep = slice(0, FLOP_SWEEP.size)
+    centre_threshold = dtc_measure.decision_threshold(measured[sweep], early[sweep])
+    skew = float(np.mean(measured[sweep] - FLOP_SWEEP))
+    delay_points = np.concatenate([[centre], delay_trims])
+    delay_values = np.concatenate([[np.mean(delays[sweep])], delays[FLOP_SWEEP.size:]])
+    order = np.argsort(delay_points)
+    every = np.interp(np.arange(top + 1), delay_points[order], delay_values[order])
+
+    offsets, trims = [], []
+    for trim in (0, top):
+        guess = centre_threshold - (every[trim] - every[centre]) - skew
+        offsets += list(guess + FLOP_END_SWEEP)
+        trims += [trim] * FLOP_END_SWEEP.size
+    measured, early, _ = flop_decisions(corner, offsets, trims, "flop_ends")
+    count = FLOP_END_SWEEP.size
+    ends = [dtc_measure.decision_threshold(measured[:count], early[:count]),
+            dtc_measure.decision_threshold(measured[count:], early[count:])]
+    return pll_measure.thresholds_per_trim([0, centre, top], [ends[0], centre_threshold, ends[1]], every)

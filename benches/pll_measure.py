@@ -1,0 +1,236 @@
+import numpy as np
+
+from gincolt.measure import MeasurementError, crossings
+
+BOLTZMANN = 1.380649e-23
+
+
+def _finite(values, name, ndim=1, least=1):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != ndim or values.shape[0] < least:
+        raise MeasurementError(f"{name}: {least} or more values needed")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{name}: values are not finite")
+    return values
+
+
+def trap_corrected(frequency, step):
+    """Frequency of an LC oscillator corrected for trap integration at a fixed step.
+
+    Trap turns an angle w*h a step into 2*atan(w*h/2), so a run reads low by
+    about (w*h)**2/12; the inverse is exact for a linear tank."""
+    if frequency <= 0 or step <= 0:
+        raise MeasurementError("frequency and step must be positive")
+    measured = 2 * np.pi * frequency * step
+    if measured >= np.pi:
+        raise MeasurementError("fewer than two steps a cycle")
+    return float(2 * np.tan(measured / 2) / (2 * np.pi * step))
+
+
+def level_crossing(x, y, level):
+    """x at which y first crosses level, linearly interpolated; y is a sweep along x."""
+    x = _finite(x, "sweep", least=2)
+    y = _finite(y, "response", least=2)
+    if x.shape != y.shape:
+        raise MeasurementError("sweep and response differ in length")
+    above = y >= level
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    if index.size == 0:
+        raise MeasurementError(f"the response never crosses {level:g}")
+    k = index[0]
+    return float(x[k] + (level - y[k]) * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
+
+
+# dtc
+
+def dtc_basis(codes, binary_bits=7, segments=7):
+    """Columns: offset, each binary bit, each thermometer segment, and a bow in code**2 and code**3."""
+    codes = np.asarray(codes, dtype=int)
+    if codes.ndim != 1 or np.any(codes < 0) or np.any(codes >= (segments + 1) << binary_bits):
+        raise MeasurementError("codes out of range")
+    upper = codes >> binary_bits
+    x = codes / float(((segments + 1) << binary_bits) - 1)
+    columns = [np.ones(codes.size)]
+    columns += [((codes >> bit) & 1).astype(float) for bit in range(binary_bits)]
+    columns += [(upper >= segment).astype(float) for segment in range(1, segments + 1)]
+    columns += [x ** 2, x ** 3]
+    return np.column_stack(columns)
+
+
+def dtc_staircase_codes(binary_bits=7, segments=7):
+    """Every sixteenth code with the low bits rotating, and both sides of every segment boundary."""
+    top = (segments + 1) << binary_bits
+    codes = {16 * k + (7 * k) % 16 for k in range(top // 16)}
+    for segment in range(1, segments + 1):
+        codes.update({(segment << binary_bits) - 1, segment << binary_bits})
+    codes.update({0, 1, 2, 4, top - 1})
+    return np.array(sorted(codes))
+
+
+def dtc_curve(codes, delays, binary_bits=7, segments=7):
+    """Delay of every code from a staircase over some of them, relative to code 0.
+
+    The delay is fitted as a sum of bit and segment weights plus a smooth bow, which
+    the switched-load structure gives. Returns the curve and the rms residual of the fit."""
+    codes = np.asarray(codes, dtype=int)
+    delays = _finite(delays, "dtc delays")
+    if codes.shape != delays.shape:
+        raise MeasurementError("codes and delays differ in length")
+    basis = dtc_basis(codes, binary_bits, segments)
+    if codes.size < 2 * basis.shape[1]:
+        raise MeasurementError(f"{codes.size} codes cannot fit {basis.shape[1]} weights")
+    weights, _, rank, _ = np.linalg.lstsq(basis, delays, rcond=None)
+    if rank < basis.shape[1]:
+        raise MeasurementError("the staircase does not set every bit of the code")
+    residual = delays - basis @ weights
+    every = np.arange((segments + 1) << binary_bits)
+    curve = dtc_basis(every, binary_bits, segments) @ weights
+    return curve - curve[0], float(np.sqrt(np.mean(residual ** 2)))
+
+
+# sign flop
+
+def thresholds_per_trim(trims, thresholds, delays):
+    """Threshold of every trim from a few measured ones and the fb delay of every trim.
+
+    The trim only delays fb inside the flop, so the threshold falls one for one with
+    that delay; the line through the measured trims also takes in any gain error."""
+    trims = np.asarray(trims, dtype=int)
+    thresholds = _finite(thresholds, "thresholds", least=2)
+    delays = _finite(delays, "trim delays", least=2)
+    if trims.shape != thresholds.shape or np.unique(trims).size != trims.size:
+        raise MeasurementError("one threshold for each of two or more distinct trims")
+    if trims.min() < 0 or trims.max() >= delays.size:
+        raise MeasurementError("a trim lies outside the delay sweep")
+    slope, intercept = np.polyfit(delays[trims], thresholds, 1)
+    if not -1.5 < slope < -0.5:
+        raise MeasurementError(f"threshold moves {slope:.3g} times the fb delay, about -1 expected")
+    return slope * delays + intercept
+
+
+# pfd
+
+def reset_delay(t, up, dn, level, start):
+    """Mean width of the overlap of up and dn pulses after start, one for each ref cycle."""
+    t = _finite(t, "time", least=2)
+    both = np.minimum(_finite(up, "up", least=2), _finite(dn, "dn", least=2))
+    rises = crossings(t, both, level, "rise")
+    falls = crossings(t, both, level, "fall")
+    rises = rises[rises >= start]
+    widths = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
+    if not widths:
+        raise MeasurementError("no overlap of up and dn after start")
+    return float(np.mean(widths))
+
+
+def window_edges(offsets, wide):
+    """Smallest |fb - ref| at which wide is asserted, the nearer of the late and the early side.
+
+    Each side must run from offsets with wide low to offsets with it high."""
+    offsets = _finite(offsets, "offsets", least=4)
+    wide = np.asarray(wide)
+    if wide.shape != offsets.shape or not np.all(np.isin(wide, (0, 1))):
+        raise MeasurementError("one decision of 0 or 1 for each offset")
+    sides = []
+    for side in (offsets > 0, offsets < 0):
+        distance, flag = np.abs(offsets[side]), wide[side]
+        if distance.size < 2 or flag[np.argmin(distance)] != 0 or flag[np.argmax(distance)] != 1:
+            raise MeasurementError("a side of the sweep does not run from wide low to wide high")
+        sides.append(0.5 * (distance[flag == 0].max() + distance[flag == 1].min()))
+    return float(min(sides))
+
+
+# filter
+
+def filter_parts(frequency, admittance):
+    """R1, C1 and C2 of C2 in parallel with R1 in series with C1, from the admittance at vctrl."""
+    frequency = _finite(frequency, "frequency", least=3)
+    admittance = np.asarray(admittance, dtype=complex)
+    if admittance.shape != frequency.shape or not np.all(np.isfinite(admittance)):
+        raise MeasurementError("one finite admittance for each frequency")
+    s = 2j * np.pi * frequency
+    # Y (1 + s R1 C1) = s (C1 + C2) + s^2 R1 C1 C2 is linear in a = R1 C1, b = C1 + C2, c = R1 C1 C2
+    rows = np.column_stack([s * admittance, -s, -s ** 2])
+    # each equation is weighted by |Y| and each column scaled to one, since the terms span 20 decades
+    weight = 1 / np.abs(admittance)
+    rows = rows * weight[:, None]
+    lhs = np.vstack([rows.real, rows.imag])
+    rhs = np.concatenate([-(admittance * weight).real, -(admittance * weight).imag])
+    scale = np.max(np.abs(lhs), axis=0)
+    if np.any(scale == 0):
+        raise MeasurementError("the admittance holds no information")
+    solution, *_ = np.linalg.lstsq(lhs / scale, rhs, rcond=None)
+    a, b, c = solution / scale
+    if a <= 0 or b <= 0 or c <= 0:
+        raise MeasurementError("the admittance does not fit a second-order filter")
+    c2 = c / a
+    c1 = b - c2
+    if c1 <= 0:
+        raise MeasurementError("the admittance gives no series capacitor")
+    return float(a / c1), float(c1), float(c2)
+
+
+# noise
+
+def edge_jitter(noise_density, frequency, slew):
+    """rms timing noise of an edge: the output noise voltage at the switching point over its slew."""
+    frequency = _finite(frequency, "frequency", least=2)
+    noise_density = _finite(noise_density, "noise density", least=2)
+    if noise_density.shape != frequency.shape or np.any(noise_density < 0) or slew <= 0:
+        raise MeasurementError("densities must be non-negative with a positive slew")
+    return float(np.sqrt(np.trapezoid(noise_density, frequency)) / slew)
+
+
+def timing_density(jitter_rms, fref):
+    """One-sided density (s^2/Hz) of a white timing error of jitter_rms on every edge at fref."""
+    if jitter_rms < 0 or fref <= 0:
+        raise MeasurementError("jitter must be non-negative and fref positive")
+    return 2 * jitter_rms ** 2 / fref
+
+
+def phase_steps(kicked, reference, kick_times, period, settle):
+    """Phase step (rad) caused by each kick, from the crossing times of a kicked and an unkicked run.
+
+    Both runs share their step, so their difference is the kicks' alone. The step of kick k is the
+    change of the timing difference from just before it to settle later, before kick k + 1."""
+    kicked = _finite(kicked, "kicked crossings", least=2)
+    reference = _finite(reference, "reference crossings", least=2)
+    kick_times = _finite(kick_times, "kick times")
+    count = min(kicked.size, reference.size)
+    if count < 4 or abs(kicked[0] - reference[0]) > 0.25 * period:
+        raise MeasurementError("the runs' crossings do not pair up")
+    times = reference[:count]
+    lag = kicked[:count] - times
+    steps = []
+    for k, kick in enumerate(kick_times):
+        before = times < kick
+        after = times > kick + settle
+        if k + 1 < kick_times.size:
+            after &= times < kick_times[k + 1]
+        if not before.any() or not after.any():
+            raise MeasurementError(f"kick {k} has no crossing before it or after it")
+        # a later crossing is a phase lag
+        steps.append(-2 * np.pi * (np.mean(lag[after]) - lag[before][-1]) / period)
+    return np.asarray(steps)
+
+
+def oscillator_phase_noise(offsets, sensitivity, white, slow):
+    """Single-sideband phase noise L(f) (1/Hz) of an oscillator from its phase sensitivity and noise.
+
+    sensitivity holds the phase step a coulomb (rad/C) at points spread evenly over the cycle; white
+    the density (A^2/Hz) of the differential tank current at each point, and slow the part of that
+    current which varies slower than the cycle, as a signed amplitude (A/rtHz, one row a point, one
+    column an offset). White noise adds as the mean of the squares over the cycle, slow noise as the
+    square of the mean, so that a symmetric coupling cancels."""
+    offsets = _finite(offsets, "offsets")
+    sensitivity = _finite(sensitivity, "sensitivity", least=4)
+    white = _finite(white, "white noise", least=4)
+    slow = np.asarray(slow, dtype=float)
+    if white.shape != sensitivity.shape or slow.shape != (sensitivity.size, offsets.size):
+        raise MeasurementError("one noise value for each point of the cycle and each offset")
+    if np.any(white < 0) or not np.all(np.isfinite(slow)) or np.any(offsets <= 0):
+        raise MeasurementError("noise must be finite, white noise non-negative, offsets positive")
+    fast = np.mean(sensitivity ** 2 * white)
+    upconverted = np.mean(sensitivity[:, None] * slow, axis=0) ** 2
+    phase = (fast + upconverted) / (2 * np.pi * offsets) ** 2
+    return phase / 2
