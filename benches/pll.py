@@ -24,8 +24,15 @@ BANDWIDTH_CHANNELS = (18.2, 18.37, 18.6, 18.99, 19.0)
 LOCK_CHANNELS = (18.2, 18.37, 18.998, 19.0)
 JITTER_CHANNEL = 18.37
 SPUR_CHANNEL = 18.99
-SPUR_OFFSET = 1e6
 DRIFT = 1.01
+
+# cold starts run 40 us; the spur record is the last 20 us of a 60 us run, and the drift
+# of the DTC's gain comes 2 us after lock in a run that then goes on for 100 us
+COLD_CYCLES = 4000
+SPUR_CYCLES = 6000
+SPUR_RECORD = 2000
+DRIFT_CYCLES = 14000
+DRIFT_AFTER = 200
 
 
 class Notes:
@@ -165,14 +172,106 @@ def save_params(params, corner, note):
         note(f"parameters written to {case.relative_to(ROOT)}")
 
 
+def spur_frequency(n_value, fref):
+    fraction = round((n_value - 18) * 65536) % 65536
+    return fref * min(fraction, 65536 - fraction) / 65536
+
+
+def cold_start_cases(params):
+    cases = [dict(params=params, n_value=n_value, cycles=COLD_CYCLES, name=f"cold start at {n_value}")
+             for n_value in sorted(set(BANDWIDTH_CHANNELS) | set(LOCK_CHANNELS))]
+    cases.append(dict(params=params, n_value=SPUR_CHANNEL, cycles=SPUR_CYCLES, name="spur"))
+    cases.append(dict(params=params, n_value=SPUR_CHANNEL, cycles=DRIFT_CYCLES, name="drift",
+                      after_lock=[{"cycles": DRIFT_AFTER, "set": {"dtc_gain_scale": DRIFT}}]))
+    return cases
+
+
+def spur_dbc(result, params, note):
+    """Fractional spur at the output from the last compared edges of a run, through the open loop's gain."""
+    from model import loop as loop_model
+    from model import spur as spur_model
+
+    status = result["status"]
+    offsets = np.asarray(result["offset"], dtype=float)[-SPUR_RECORD:]
+    if offsets.size < SPUR_RECORD or not np.all(np.isfinite(offsets)):
+        raise MeasurementError(f"{result['name']}: no whole record of {SPUR_RECORD} edges at its end")
+    figures = loop_model.loop_for(params, SPUR_CHANNEL, status["cp_trim"], status["band"])
+    frequency = spur_frequency(SPUR_CHANNEL, params.fref)
+    # the edge error e leaves the output at -e L, so the open loop's gain carries it out
+    gain = float(loop_model.magnitude(figures.loop, [frequency])[0])
+    value = spur_model.spur_from_edge_record(offsets, params.fref, frequency, SPUR_CHANNEL * params.fref, gain)
+    note(f"{result['name']}: gain word {status['gain']}, |L| {gain:.3f} at {frequency / 1e6:.4f} MHz, "
+         f"spur {value:.1f} dBc from the last {SPUR_RECORD} edges")
+    return value
+
+
 def model_rows(corner, params, note):
-    """The model's rows from cold starts of the logic in Icarus around the plant."""
+    """The model's rows from runs of the logic in Icarus around the plant."""
     try:
         from model import cosim
     except ImportError as error:
-        raise SimulationError(f"model/cosim.py is not in the tree yet ({error}), so the pump trim, "
-                              "lock time and spur cannot come from the logic") from error
-    raise SimulationError("model rows are not wired to model/cosim.py yet")
+        raise SimulationError(f"model/cosim.py is not in the tree ({error})") from error
+    from model import loop as loop_model
+    from model import noise as noise_model
+
+    cases = cold_start_cases(params)
+    results = {case["name"]: result for case, result in zip(cases, cosim.run(cases, corner.directory / "cosim"))}
+    note(f"logic in Icarus around the plant: {sum(case['cycles'] for case in cases)} reference cycles "
+         f"at {next(iter(results.values()))['cycles_per_second']:.0f} a second")
+    missing = []
+    for name, result in results.items():
+        status = result["status"]
+        note(f"{name}: {status['state']}, locked {status['locked']}, calibration failed {status['cal_failed']}, "
+             f"band {status['band']}, tail {status['amp']}, pump trim {status['cp_trim']}, "
+             f"sign flop trim {status['sf_trim']}, gain word {status['gain']}, "
+             f"settled after {result['lock_time_us']} us")
+        if not status["locked"]:
+            missing.append(f"{name} did not end locked")
+
+    bandwidths, margins = [], []
+    for n_value in BANDWIDTH_CHANNELS:
+        status = results[f"cold start at {n_value}"]["status"]
+        figures = loop_model.loop_for(params, n_value, status["cp_trim"], status["band"])
+        note(f"N = {n_value}: band {figures.band} at {figures.vctrl:.3f} V, Kvco {figures.kvco / 1e6:.1f} MHz/V, "
+             f"Icp {figures.icp * 1e6:.1f} uA at trim {status['cp_trim']}")
+        bandwidths.append(figures.bandwidth_hz / 1e6)
+        margins.append(figures.phase_margin_deg)
+    print_rows("bandwidth_mhz", bandwidths)
+    print_rows("phase_margin_deg", margins)
+
+    status = results[f"cold start at {JITTER_CHANNEL}"]["status"]
+    estimate = noise_model.jitter(params, JITTER_CHANNEL, status["cp_trim"], status["band"])
+    note("random jitter is an estimate from .noise at the bias points of the cycle and the oscillator's "
+         "phase sensitivity, shaped by the loop; the reference source's own noise is left out")
+    note("jitter by source " + ", ".join(f"{name} {value:.3f} ps" for name, value in estimate.sources_ps.items()))
+    write_phase_noise(corner, estimate)
+    print_rows("jitter_rms_ps", [estimate.rms_ps])
+
+    spurs = [spur_dbc(results["spur"], params, note), spur_dbc(results["drift"], params, note)]
+    print_rows("frac_spur_dbc", spurs)
+
+    times = []
+    for n_value in LOCK_CHANNELS:
+        value = results[f"cold start at {n_value}"]["lock_time_us"]
+        if value is None:
+            missing.append(f"the cold start at {n_value} never settled within 5 ps")
+        else:
+            times.append(value)
+    print_rows("lock_time_us", times)
+    if missing:
+        raise SimulationError("; ".join(missing))
+
+
+def print_rows(name, values):
+    for value in values:
+        print_figures({name: value})
+
+
+def write_phase_noise(corner, estimate):
+    names = list(estimate.phase_noise)
+    table = np.column_stack([estimate.frequency] + [estimate.phase_noise[name] for name in names])
+    np.savetxt(corner.directory / "phase_noise_by_source.csv", table, delimiter=",",
+               header=",".join(["frequency_hz"] + [f"{name}_dbc_per_hz" for name in names]), comments="")
 
 
 def main():
