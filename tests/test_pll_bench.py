@@ -1,0 +1,46 @@
+import pytest
+
+from gincolt.measure import MeasurementError
+
+import pll
+
+
+def test_spur_frequency_of_the_spur_channel():
+    # F = 64881, so the residue repeats every 65536 / 655 reference cycles
+    assert pll.spur_frequency(18.99, 100e6) == pytest.approx(100e6 * 655 / 65536)
+    assert pll.spur_frequency(18.01, 100e6) == pytest.approx(100e6 * 655 / 65536)
+    assert pll.spur_frequency(18.5, 100e6) == pytest.approx(50e6)
+
+
+def test_channel_band_takes_the_crossing_nearest_vmid_in_either_order():
+    curves = {3: ([0.4, 1.3], [1.80e9, 1.86e9]), 4: ([0.4, 1.3], [1.83e9, 1.89e9])}
+    band, vctrl = pll.channel_band(curves, 1.837e9, 0.85)
+    assert band == 3 and vctrl == pytest.approx(0.4 + 0.9 * 37 / 60)
+    swapped = {4: curves[4], 3: curves[3]}
+    assert pll.channel_band(swapped, 1.837e9, 0.85)[0] == 3
+    assert pll.channel_band(curves, 1.85e9, 0.85)[0] == 4
+    assert pll.channel_band(swapped, 1.85e9, 0.85)[0] == 4
+
+
+def test_channel_band_refuses_an_unreached_frequency():
+    with pytest.raises(MeasurementError):
+        pll.channel_band({0: ([0.4, 1.3], [1.70e9, 1.75e9])}, 1.837e9, 0.85)
+
+
+def test_cold_starts_cover_every_channel_of_the_rows():
+    cases = pll.cold_start_cases(params=None)
+    channels = {case["n_value"] for case in cases}
+    assert set(pll.BANDWIDTH_CHANNELS) <= channels and set(pll.LOCK_CHANNELS) <= channels
+    drift = [case for case in cases if case["name"] == "drift"][0]
+    assert drift["after_lock"][0]["set"] == {"dtc_gain_scale": pytest.approx(1.01)}
+    assert drift["cycles"] - drift["after_lock"][0]["cycles"] > 2 * pll.SPUR_RECORD
+
+
+def test_bench_needs_its_mode(capsys):
+    import sys
+    argv = sys.argv
+    sys.argv = ["pll.py", "both"]
+    try:
+        assert pll.main() == 2
+    finally:
+        sys.argv = argv
