@@ -80,7 +80,8 @@ def measure_params(corner, note, noise=True):
     up, down = pll_blocks.pump_currents(corner)
     note("pump up " + ", ".join(f"{value * 1e6:.1f}" for value in up) + " uA, down "
          + ", ".join(f"{value * 1e6:.1f}" for value in down) + " uA, trims 0 to 3")
-    static, reset = pll_blocks.static_error(corner)
+    reference, fb_driver = pll_blocks.edge_delays(corner)
+    static, reset = pll_blocks.static_error(corner, reference, fb_driver)
     window = pll_blocks.pfd_window(corner)
     note(f"static error {static * 1e12:.2f} ps, reset delay {reset * 1e12:.1f} ps, window {window * 1e12:.0f} ps")
 
@@ -91,7 +92,6 @@ def measure_params(corner, note, noise=True):
     note(f"dtc: code 0 at {dtc_zero * 1e12:.1f} ps, span {dtc_delay[-1] * 1e12:.1f} ps, "
          f"fit residual {residual * 1e12:.3f} ps rms")
     divider, _ = pll_blocks.divider_delay(corner)
-    reference = pll_blocks.ref_buffer_delay(corner)
     note(f"divider {divider * 1e12:.1f} ps (modulo a VCO period), reference buffer {reference * 1e12:.1f} ps")
 
     thresholds = pll_blocks.sign_flop_thresholds(corner)
