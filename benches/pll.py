@@ -13,6 +13,7 @@ from gincolt.measure import MeasurementError
 from gincolt.spice import SimulationError, corner_from_environment, print_figures
 
 import pll_blocks
+import pll_measure
 import pll_noise
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -62,20 +63,21 @@ def measure_params(corner, note, noise=True):
     vlo, vmid, vhi = pll_blocks.presets(corner)
     note(f"presets {vlo:.4f}, {vmid:.4f}, {vhi:.4f} V")
 
-    curves, in_use = pll_blocks.tuning(corner, vlo, vhi)
+    if not pll_blocks.has_tail_code():
+        raise SimulationError("spice/vco.sp has no tail code yet, so the amplitude per code and the "
+                              "amplitude detector's thresholds cannot be measured")
+    amplitude = pll_blocks.amplitudes(corner, vmid)
+    note("tank amplitude per tail code " + ", ".join(f"{value:.3f}" for value in amplitude) + " V")
+    amp_high, amp_low = pll_blocks.amp_detect_thresholds(corner)
+    code = pll_measure.regulated_code(amplitude, amp_high)
+    note(f"amplitude detector: high above {amp_high:.3f} V, low below {amp_low:.3f} V; "
+         f"the tail settles at code {code}, where the oscillator runs are made")
+
+    curves, in_use = pll_blocks.tuning(corner, vlo, vhi, code)
     for band in range(pll_blocks.BANDS):
         vctrl, frequency = curves[band]
         note(f"band {band}: {frequency[0] / 1e9:.4f} to {frequency[-1] / 1e9:.4f} GHz over "
              f"{vctrl[0]:.2f} to {vctrl[-1]:.2f} V" + (", whole window" if band in in_use else ""))
-
-    if pll_blocks.has_tail_code():
-        amplitude = pll_blocks.amplitudes(corner, vmid)
-    else:
-        raise SimulationError("spice/vco.sp has no tail code yet, so the amplitude per code and the "
-                              "amplitude detector's thresholds cannot be measured")
-    note("tank amplitude per tail code " + ", ".join(f"{value:.3f}" for value in amplitude) + " V")
-    amp_high, amp_low = pll_blocks.amp_detect_thresholds(corner)
-    note(f"amplitude detector: high above {amp_high:.3f} V, low below {amp_low:.3f} V")
 
     up, down = pll_blocks.pump_currents(corner)
     note("pump up " + ", ".join(f"{value * 1e6:.1f}" for value in up) + " uA, down "
@@ -100,7 +102,7 @@ def measure_params(corner, note, noise=True):
 
     densities = None
     if noise:
-        densities = measure_noise(corner, note, curves, amplitude)
+        densities = measure_noise(corner, note, curves, amplitude, code)
 
     params = Params(
         corner=corner.name,
@@ -137,10 +139,10 @@ def channel_band(curves, frequency, vmid):
     return best
 
 
-def measure_noise(corner, note, curves, amplitude):
+def measure_noise(corner, note, curves, amplitude, code):
     frequency = JITTER_CHANNEL * pll_blocks.FREF
     band, vctrl = channel_band(curves, frequency, 0.85)
-    vco, parts = pll_noise.vco_phase_noise(corner, band, vctrl, 1 / frequency)
+    vco, parts = pll_noise.vco_phase_noise(corner, band, vctrl, code, 1 / frequency)
     note(f"vco phase noise at {frequency / 1e9:.3f} GHz (band {band}, {vctrl:.3f} V): "
          f"{np.interp(6, np.log10(pll_noise.GRID), vco):.1f} dBc/Hz at 1 MHz, "
          f"{np.interp(6, np.log10(pll_noise.GRID), parts['white_dbc']):.1f} from white noise alone; "
@@ -151,7 +153,7 @@ def measure_noise(corner, note, curves, amplitude):
          f"{np.sqrt(pump[-1]) * 1e12:.2f} at {pll_noise.GRID[-1] / 1e6:.0f} MHz, switches on")
     jitters = {
         "ref_buffer": pll_noise.ref_buffer_jitter(corner),
-        "divider": pll_noise.divider_jitter(corner, amplitude[-1], frequency),
+        "divider": pll_noise.divider_jitter(corner, amplitude[code], frequency),
         "dtc": pll_noise.dtc_jitter(corner),
     }
     note("edge jitter " + ", ".join(f"{name} {value * 1e15:.1f} fs" for name, value in jitters.items())

@@ -85,7 +85,7 @@ def presets(corner):
 
 # oscillator
 
-def vco_lines(corner):
+def vco_lines(corner, code=None):
     """The vco level with its bias, the divider input and the LO load, as the loop has them."""
     vco_ports = ports("vco")
     lines = bias_lines(corner.vdd) + diode("ib_cp") + diode("ib_amp")
@@ -97,7 +97,8 @@ vband1 band1 0 0
 vband0 band0 0 0
 """
     if "amp1" in vco_ports:
-        lines += f"vamp1 amp1 0 {corner.vdd}\nvamp0 amp0 0 {corner.vdd}\n"
+        code = TAIL_CODES - 1 if code is None else code
+        lines += f"vamp1 amp1 0 {corner.vdd * (code >> 1)}\nvamp0 amp0 0 {corner.vdd * (code & 1)}\n"
     lines += instance("xvco", "vco") + "\n"
     lines += f"""xdivider_input vdd 0 tank_p tank_n ck divider_input
 * prescaler clock input
@@ -140,10 +141,10 @@ def vco_runs(corner, points, settle, window, name):
     return results
 
 
-def tuning(corner, vlo, vhi):
-    """Tuning curve of every band: a short pair at vlo and vhi, and the whole window for the bands in use."""
-    top = TAIL_CODES - 1
-    pairs = [(band, vctrl, top) for band in range(BANDS) for vctrl in (vlo, vhi)]
+def tuning(corner, vlo, vhi, code):
+    """Tuning curve of every band at a tail code: a short pair at vlo and vhi, and the whole
+    window for the bands in use."""
+    pairs = [(band, vctrl, code) for band in range(BANDS) for vctrl in (vlo, vhi)]
     pair_results = vco_runs(corner, pairs, PAIR_SETTLE, PAIR_WINDOW, "vco_pairs")
     curves = {}
     for band in range(BANDS):
@@ -153,7 +154,7 @@ def tuning(corner, vlo, vhi):
               if min(curves[band][1]) < OUTPUT_RANGE[1] and max(curves[band][1]) > OUTPUT_RANGE[0]]
     if not in_use:
         raise MeasurementError("no band reaches the output range")
-    points = [(band, vctrl, top) for band in in_use for vctrl in CURVE_VCTRL]
+    points = [(band, vctrl, code) for band in in_use for vctrl in CURVE_VCTRL]
     results = vco_runs(corner, points, CURVE_SETTLE, CURVE_WINDOW, "vco_curves")
     for k, band in enumerate(in_use):
         frequencies = [f for f, _ in results[k * len(CURVE_VCTRL):(k + 1) * len(CURVE_VCTRL)]]

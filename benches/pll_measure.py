@@ -41,6 +41,15 @@ def level_crossing(x, y, level):
     return float(x[k] + (level - y[k]) * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
 
 
+def regulated_code(amplitude, high):
+    """Tail code at which the trim from full current stops: the highest whose amplitude lies below high."""
+    amplitude = _finite(amplitude, "amplitudes", least=2)
+    if np.any(np.diff(amplitude) <= 0):
+        raise MeasurementError("the amplitude must rise with the tail code")
+    below = np.nonzero(amplitude < high)[0]
+    return int(below[-1]) if below.size else 0
+
+
 # dtc
 
 def dtc_basis(codes, binary_bits=7, segments=7):

@@ -46,7 +46,7 @@ def probe_lines(source, scale=1.0):
 
 # oscillator
 
-def isf_deck(corner, band, vctrl, period, kicked):
+def isf_deck(corner, band, vctrl, code, period, kicked):
     vdd = corner.vdd
     step = period / STEPS_PER_PERIOD
     width = KICK_WIDTH * step
@@ -60,7 +60,7 @@ def isf_deck(corner, band, vctrl, period, kicked):
     deck = f"""* oscillator phase sensitivity {'with' if kicked else 'without'} kicks
 {corner.includes}.include {ROOT / 'spice' / 'vco.sp'}
 .options method=trap
-{vco_lines(corner)}* charge into tank_p and out of tank_n
+{vco_lines(corner, code)}* charge into tank_p and out of tank_n
 ikick tank_n tank_p pwl({' '.join(points)})
 .ic v(tank_p)={vdd + 0.1} v(tank_n)={vdd - 0.1}
 """
@@ -71,11 +71,11 @@ ikick tank_n tank_p pwl({' '.join(points)})
     return deck + control(body), name, times
 
 
-def phase_sensitivity(corner, band, vctrl, period):
+def phase_sensitivity(corner, band, vctrl, code, period):
     """Phase step a coulomb at points over the cycle, and the free run's waveform."""
     waves = {}
     for kicked in (False, True):
-        deck, name, times = isf_deck(corner, band, vctrl, period, kicked)
+        deck, name, times = isf_deck(corner, band, vctrl, code, period, kicked)
         run(deck, name, corner.directory)
         waves[kicked] = read_wrdata(corner.directory / f"{name}.txt")
     free = waves[False]
@@ -104,7 +104,7 @@ def cycle_points(free, period):
     return phases, np.interp(times, t, free["v(tank_p)"]), np.interp(times, t, free["v(tank_n)"])
 
 
-def tank_noise(corner, band, vctrl, tank_p, tank_n):
+def tank_noise(corner, band, vctrl, code, tank_p, tank_n):
     """Differential noise current into the tank with its nodes held at each point of the cycle.
 
     Returns the white floor at each point (A^2/Hz) and the slower part above it as a signed
@@ -121,7 +121,7 @@ def tank_noise(corner, band, vctrl, tank_p, tank_n):
                  f"print coupling{index}", "destroy all"]
     deck = f"""* tank noise currents over the cycle
 {corner.includes}.include {ROOT / 'spice' / 'vco.sp'}
-{vco_lines(corner)}vhold_p tank_p 0 {vdd}
+{vco_lines(corner, code)}vhold_p tank_p 0 {vdd}
 vhold_n tank_n 0 {vdd}
 itail_probe 0 ib_vco dc 0 ac 1
 * half the difference of the currents into the held nodes
@@ -142,11 +142,11 @@ rprobe probe 0 1g noisy=0
     return np.array(white), np.array(slow)
 
 
-def vco_phase_noise(corner, band, vctrl, period):
+def vco_phase_noise(corner, band, vctrl, code, period):
     """L(f) in dBc/Hz on GRID at the band and control voltage of a channel, and its working parts."""
-    phase, sensitivity, free, measured = phase_sensitivity(corner, band, vctrl, period)
+    phase, sensitivity, free, measured = phase_sensitivity(corner, band, vctrl, code, period)
     points, tank_p, tank_n = cycle_points(free, measured)
-    white, slow = tank_noise(corner, band, vctrl, tank_p, tank_n)
+    white, slow = tank_noise(corner, band, vctrl, code, tank_p, tank_n)
     # sensitivity at the noise points of the cycle, periodic interpolation
     wrapped = np.concatenate([phase - 1, phase, phase + 1])
     values = np.concatenate([sensitivity] * 3)

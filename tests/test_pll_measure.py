@@ -222,3 +222,12 @@ def test_oscillator_phase_noise_refuses_garbled_noise():
         pll_measure.oscillator_phase_noise([1e6], sensitivity, -np.ones(8), np.zeros((8, 1)))
     with pytest.raises(MeasurementError):
         pll_measure.oscillator_phase_noise([1e6], sensitivity, np.ones(8), np.zeros((7, 1)))
+
+
+def test_regulated_code_is_the_first_below_the_upper_threshold():
+    amplitude = [0.23, 0.35, 0.54, 0.83]
+    assert pll_measure.regulated_code(amplitude, 0.533) == 1
+    assert pll_measure.regulated_code(amplitude, 0.9) == 3
+    assert pll_measure.regulated_code(amplitude, 0.1) == 0
+    with pytest.raises(MeasurementError):
+        pll_measure.regulated_code(amplitude[::-1], 0.533)
