@@ -18,7 +18,8 @@ import pll_noise
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# GINCOLT_SAVE_PARAMS=1 also writes the parameter set to tests/cases/model_params_<process>.json
+# GINCOLT_SAVE_PARAMS=1 signoff sim signoff/gincolt.toml model --corner tt_1v80_27c writes
+# tests/cases/model_params_tt.json, and likewise at ss_1v71_85c and ff_1v89_m40c
 SAVE_PARAMS = "GINCOLT_SAVE_PARAMS"
 
 BANDWIDTH_CHANNELS = (18.2, 18.37, 18.6, 18.99, 19.0)

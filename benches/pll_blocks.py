@@ -481,6 +481,7 @@ def sign_flop_thresholds(corner):
     top = 2 ** sign_flop.BITS - 1
     centre = (top + 1) // 2
     delay_trims = np.unique(np.linspace(0, top, FLOP_DELAY_TRIMS).round().astype(int))
+    delay_trims = delay_trims[delay_trims != centre]
     offsets = list(FLOP_SWEEP) + [0.0] * delay_trims.size
     trims = [centre] * FLOP_SWEEP.size + list(delay_trims)
     measured, early, delays = flop_decisions(corner, offsets, trims, "flop_centre")
