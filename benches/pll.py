@@ -288,10 +288,13 @@ def main():
     note(f"block measurements took {note.elapsed() / 60:.2f} minutes")
     save_params(params, corner, note)
     if mode == "model":
-        figures = model_rows(corner, params, note)
+        model_rows(corner, params, note)
     else:
-        import loop_bench
-        figures = loop_bench.run(corner, params)
+        try:
+            import loop_bench
+        except ImportError as error:
+            raise SimulationError(f"benches/loop_bench.py is not in the tree ({error})") from error
+        loop_bench.run(corner, params)
     note(f"{mode} bench took {note.elapsed() / 60:.2f} minutes")
     return 0
 
