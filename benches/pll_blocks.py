@@ -292,7 +292,7 @@ def static_error(corner, ref_delay, fb_delay):
     return zero, float(np.mean(resets))
 
 
-WINDOW_OFFSETS = np.arange(0.2e-9, 3.01e-9, 0.2e-9)
+WINDOW_OFFSETS = np.arange(0.4e-9, 2.01e-9, 0.2e-9)
 
 
 def pfd_window(corner):
@@ -324,7 +324,7 @@ xfb2 vdd 0 fb_b fb bench_inverter wn=2 wp=4
 {instance('xcp', 'charge_pump', {'en': 'vdd', 'trim1': '0', 'trim0': 'vdd', 'iref': 'ib_cp'})}
 vhold vctrl 0 {PUMP_VCTRL}
 cwide wide 0 2f
-""" + control([f"tran 2p {first + cycles * PERIOD:.6e} 0 10p", "wrdata window.txt v(ref) v(fb) v(wide)"])
+""" + control([f"tran 2p {first + cycles * PERIOD:.6e} 0 20p", "wrdata window.txt v(ref) v(fb) v(wide)"])
     run(deck, "pfd_window", corner.directory)
     wave = read_wrdata(corner.directory / "window.txt")
     t = wave["time"]
