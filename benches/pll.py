@@ -107,7 +107,7 @@ def measure_params(corner, note, noise=True):
 
     params = Params(
         corner=corner.name,
-        run=f"benches/pll.py at {corner.name}, commit {commit()}, netlist {corner.netlist.name}",
+        run=f"benches/pll.py model at {corner.name}, commit {commit()}",
         fref=pll_blocks.FREF, vdd=corner.vdd,
         bands=[TuningCurve(vctrl=list(map(float, curves[band][0])), frequency=list(map(float, curves[band][1])))
                for band in range(pll_blocks.BANDS)],

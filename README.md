@@ -62,6 +62,8 @@ Both commands install what they need on a fresh machine first (scripts/setup.sh)
 
 While designing, `make sim BENCH=vco CORNER=ss_1v71_85c` runs one bench at one corner.
 
+The loop model's parameter sets in tests/cases are written by the model bench itself: `GINCOLT_SAVE_PARAMS=1 signoff sim signoff/gincolt.toml model --corner tt_1v80_27c` measures every block at that corner, runs the model's rows and writes tests/cases/model_params_tt.json (likewise ss_1v71_85c and ff_1v89_m40c). The phase-noise figure comes from the same run: `python3 scripts/phase_noise_plot.py build/signoff/gincolt.sim.model/spec/model/tt_1v80_27c doc/img/phase_noise_typical.png`.
+
 ## Layout of the repository
 
 | Folder | Contents |
