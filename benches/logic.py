@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss", "ff")
 COLD_START_CHANNELS = (18.2, 18.37, 18.6, 18.99, 18.993, 18.998, 18.999, 19.0)
 COLD_START_CYCLES = 3500
-SEARCH_CYCLES = 700
+SEARCH_CYCLES = 900
 EDGE_MARGIN = 2.5e6
 LOCK_LIMIT_US = 30.0
 CLOSED_COUNT = 1152
@@ -33,16 +33,20 @@ GAIN_START = 34409
 CHANNEL_INT = 0x00
 CHANNEL_FRAC = 0x01
 MODE = 0x02
+OVERRIDE_BAND = 0x03
+OVERRIDE_TRIM = 0x04
+OVERRIDE_GAIN = 0x05
+OVERRIDE_HOLD = 0x06
 ERROR_CLEAR = 0x07
 STATUS = 0x08
 
 
-def parameter_sets():
+def parameter_sets(folder=ROOT / "tests" / "cases"):
     """Measured sets from the model bench where they exist, the planned ones otherwise."""
     sets = {}
     for corner in CORNERS:
-        measured = ROOT / "tests" / "cases" / f"model_params_{corner}.json"
-        planned = ROOT / "tests" / "cases" / "logic" / f"params_plan_{corner}.json"
+        measured = folder / f"model_params_{corner}.json"
+        planned = folder / "logic" / f"params_plan_{corner}.json"
         sets[corner] = Params.from_json(measured if measured.exists() else planned)
     return sets
 
@@ -90,14 +94,14 @@ def check_locked(result, restarts_allowed=False):
     return reasons
 
 
-def check_cold_start(result, params, n_value, scale=1.0):
+def check_cold_start(result, params, n_value, scale=1.0, since=0):
     status = result["status"]
     reasons = check_locked(result)
     if status["cal_failed"]:
         reasons.append("calibration failed")
     if result["lock_time_us"] is None:
         reasons.append("offset never settled within 5 ps")
-    elif result["lock_time_us"] > LOCK_LIMIT_US:
+    elif result["lock_time_us"] - since / params.fref * 1e6 > LOCK_LIMIT_US:
         reasons.append(f"lock time {result['lock_time_us']:.2f} us")
     bands = nearest_bands(params, n_value * params.fref)
     if status["band"] not in bands:
@@ -121,6 +125,9 @@ class Bench:
         self.checks = []
 
     def add(self, case, check):
+        # the plant's own noise with a fixed seed, so that the sign decisions dither as on silicon
+        case.setdefault("noise", True)
+        case.setdefault("seed", 1)
         self.cases.append(case)
         self.checks.append(check)
 
@@ -192,8 +199,9 @@ class Bench:
                     reasons.append("calibration failure not reported")
                 if status["lock_lost"]:
                     reasons.append("lock reported lost")
-                if status["gain"] != 0xFFFF:
-                    reasons.append(f"G {status['gain']} short of its end")
+                # a channel trained at its training fraction is moved with G scaled from the end
+                if result["gain"].max() != 0xFFFF:
+                    reasons.append(f"G never reached its end (highest {result['gain'].max()})")
                 return reasons
 
             self.add({"name": f"unreachable_gain_tt_{n_value}", "params": params, "n_value": n_value,
@@ -303,7 +311,7 @@ class Bench:
         bad = [(STATUS, 0x1234), (0x0C, 1), (0x1F, 0xFFFF), (MODE, 3), (MODE, 0xFFFF),
                (CHANNEL_FRAC, 1000), (CHANNEL_INT, 18), (CHANNEL_INT, 19), (CHANNEL_INT, 20),
                (CHANNEL_INT, 18 + 0x100)]
-        start = 2300
+        start = 2800
         writes = [[start + 10 * index, address, data] for index, (address, data) in enumerate(bad)]
 
         def check(result, cleared):
@@ -327,28 +335,45 @@ class Bench:
                       "n_value": 18.37, "cycles": COLD_START_CYCLES, "writes": writes + extra},
                      lambda result, cleared=cleared: check(result, cleared))
 
+        # mode 2 runs on the override words with no search
+        band = min(nearest_bands(params, 18.37 * params.fref))
+        gain = int(round(ideal_gain(params, 18.37)))
+        setup = [[OVERRIDE_BAND, band], [OVERRIDE_TRIM, (128 << 8) | (1 << 2) | 2], [OVERRIDE_GAIN, gain],
+                 [OVERRIDE_HOLD, 0]]
+
+        def check_manual(result):
+            status = result["status"]
+            reasons = []
+            if not status["locked"] or status["state"] != "manual":
+                reasons.append(f"not locked in mode 2 (state {status['state']})")
+            if status["band"] != band or status["amp"] != 2 or status["cp_trim"] != 1:
+                reasons.append(f"band {status['band']}, tail {status['amp']} or pump trim {status['cp_trim']} "
+                               "not the override")
+            if (result["state"] == 4).any():
+                reasons.append("band search ran in mode 2")
+            if abs(status["gain"] / gain - 1) > GAIN_TOLERANCE:
+                reasons.append(f"G {status['gain']} against {gain}")
+            return reasons
+
+        self.add({"name": "overrides_tt_18.37", "params": params, "n_value": 18.37, "mode": 2,
+                  "cycles": 1500, "setup": setup}, check_manual)
+
         # an accepted channel write while locked searches again and locks on the new channel
         def check_move(result):
-            reasons = check_cold_start(result, params, 18.6)
+            reasons = check_cold_start(result, params, 18.6, since=start)
             if result["status"]["lock_lost"]:
                 reasons.append("a channel write counted as loss of lock")
+            if not (result["state"][start:] == 4).any():
+                reasons.append("band search did not run again")
             return reasons
 
         self.add({"name": "channel_write_tt_18.37_to_18.6", "params": params, "n_value": 18.37,
-                  "cycles": COLD_START_CYCLES + 2000,
+                  "cycles": start + COLD_START_CYCLES,
                   "writes": [[start, CHANNEL_FRAC, channel_frac(18.6)], [start + 1, CHANNEL_INT, 18]]},
-                 lambda result: check_move_restart(result, check_move, start))
+                 check_move)
 
 
-def check_move_restart(result, check, start):
-    reasons = check(result)
-    states = result["state"][start:]
-    if not (states == 4).any():
-        reasons.append("band search did not run again")
-    return reasons
-
-
-def reset_test(build_dir):
+def reset_test(build_dir, defines=()):
     """The Icarus reset test: returns (unknown outputs, failures, log)."""
     for name in ("iverilog", "vvp"):
         if shutil.which(name) is None:
@@ -356,7 +381,8 @@ def reset_test(build_dir):
     build_dir.mkdir(parents=True, exist_ok=True)
     target = build_dir / "tb_ctrl_reset.vvp"
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "tb_ctrl_reset", "-o", str(target),
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", *[f"-D{name}" for name in defines],
+                               "-s", "tb_ctrl_reset", "-o", str(target),
                                *sources, str(ROOT / "tests" / "cases" / "rtl" / "tb_ctrl_reset.sv")],
                               capture_output=True, text=True)
     if compiled.returncode:

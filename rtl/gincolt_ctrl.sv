@@ -34,6 +34,7 @@ module gincolt_ctrl (
     localparam logic [15:0] GAIN_START  = 16'd34409;
     localparam logic [7:0]  TRIM_CENTRE = 8'd128;
     localparam logic [15:0] HOLD_BELOW  = 16'd600;
+    localparam logic [15:0] TRAIN_BELOW = 16'd2048;
     localparam logic [15:0] TRAIN_HIGH  = 16'd63488;
     localparam logic [15:0] TRAIN_LOW   = 16'd2048;
 
@@ -112,6 +113,7 @@ module gincolt_ctrl (
     // channel words: 18*65536 + F, and the training fraction of a held channel
     logic [15:0] distance_to_integer;
     logic        held_channel;
+    logic        slow_channel;
     logic [15:0] train_frac;
     logic [20:0] channel_word;
     logic [20:0] train_word;
@@ -119,6 +121,7 @@ module gincolt_ctrl (
 
     assign distance_to_integer = channel_frac[15] ? (16'd0 - channel_frac) : channel_frac;
     assign held_channel        = !channel_integer && (distance_to_integer < HOLD_BELOW);
+    assign slow_channel        = !channel_integer && (distance_to_integer < TRAIN_BELOW);
     assign train_frac          = channel_frac[15] ? TRAIN_HIGH : TRAIN_LOW;
     assign channel_word        = channel_integer ? 21'd1245184 : (21'd1179648 + {5'd0, channel_frac});
     assign train_word          = 21'd1179648 + {5'd0, train_frac};
@@ -153,6 +156,8 @@ module gincolt_ctrl (
     logic [1:0]  gain_load_select;
     logic        gain_enable;
     logic        gain_fine;
+    logic        in_lock;
+    logic [1:0]  gain_coarseness;
     logic        gain_at_end;
     logic [15:0] gain_load_value;
     logic        scale_start;
@@ -161,6 +166,8 @@ module gincolt_ctrl (
     logic [15:0] scaled_gain;
     logic [15:0] residue;
     logic        loop_closed;
+    logic [1:0]  s_adjust;
+    logic [1:0]  aligned_s;
     logic [1:0]  modulator_s;
     logic [9:0]  modulator_code;
 
@@ -184,6 +191,7 @@ module gincolt_ctrl (
         .load       (offset_load),
         .load_value (offset_load_value),
         .enable     (offset_enable),
+        .stage_limit(gain_enable ? gain_coarseness : 2'd2),
         .early      (early),
         .trim       (sf_trim),
         .converged  (offset_converged),
@@ -195,11 +203,14 @@ module gincolt_ctrl (
         .rst_sync_n (rst_sync_n),
         .load       (gain_load),
         .load_value (gain_load_value),
+        .load_fine  (gain_load_select == 2'd2),
         .enable     (gain_enable),
-        .fine       (gain_fine),
+        .background (in_lock),
         .early      (early),
         .residue    (residue),
         .gain       (gain),
+        .fine       (gain_fine),
+        .coarseness (gain_coarseness),
         .at_end     (gain_at_end)
     );
 
@@ -226,8 +237,33 @@ module gincolt_ctrl (
         .residue      (residue)
     );
 
-    // the divider runs at 18 with the DTC at code 0 while the loop is open
-    assign s    = loop_closed ? modulator_s : 2'd0;
+    assign in_lock = (state == 4'd11);
+
+    // the divider runs at 18 with the DTC at code 0 while the loop is open; before it
+    // closes, one cycle can be lengthened or shortened to bring fb into the window
+    logic [1:0] adjust;
+    logic       shorten_now;
+
+    assign shorten_now = (adjust == 2'd2) && (modulator_s != 2'd0);
+
+    always_ff @(posedge clk_ref or negedge rst_sync_n) begin
+        if (!rst_sync_n)
+            adjust <= 2'd0;
+        else if (s_adjust != 2'd0)
+            adjust <= s_adjust;
+        else if (adjust == 2'd1 || shorten_now || !loop_closed)
+            adjust <= 2'd0;
+    end
+
+    always_comb begin
+        aligned_s = modulator_s;
+        if (adjust == 2'd1)
+            aligned_s = modulator_s + 2'd1;
+        else if (shorten_now)
+            aligned_s = modulator_s - 2'd1;
+    end
+
+    assign s    = loop_closed ? aligned_s : 2'd0;
     assign code = loop_closed ? modulator_code : 10'd0;
 
     gincolt_sequencer sequencer (
@@ -239,6 +275,7 @@ module gincolt_ctrl (
         .channel_word        (channel_word),
         .integer_channel     (channel_integer),
         .held_channel        (held_channel),
+        .slow_channel        (slow_channel),
         .override_band       (override_band),
         .override_amp        (override_amp),
         .override_cp_trim    (override_cp_trim),
@@ -246,7 +283,8 @@ module gincolt_ctrl (
         .override_trim_write (override_trim_write),
         .override_gain_write (override_gain_write),
         .amp_high            (amp_high),
-        .amp_low             (amp_low),
+        .wide                (wide),
+        .early               (early),
         .window_start        (window_start),
         .window_abort        (window_abort),
         .window_busy         (window_busy),
@@ -277,6 +315,7 @@ module gincolt_ctrl (
         .amp                 (amp),
         .cp_trim             (cp_trim),
         .loop_closed         (loop_closed),
+        .s_adjust            (s_adjust),
         .training            (training),
         .locked              (locked),
         .cal_failed          (cal_failed),

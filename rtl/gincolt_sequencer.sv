@@ -10,6 +10,7 @@ module gincolt_sequencer (
     input  logic [20:0] channel_word,
     input  logic        integer_channel,
     input  logic        held_channel,
+    input  logic        slow_channel,
     input  logic [2:0]  override_band,
     input  logic [1:0]  override_amp,
     input  logic [1:0]  override_cp_trim,
@@ -18,7 +19,8 @@ module gincolt_sequencer (
     input  logic        override_gain_write,
 
     input  logic        amp_high,
-    input  logic        amp_low,
+    input  logic        wide,
+    input  logic        early,
 
     output logic        window_start,
     output logic        window_abort,
@@ -54,6 +56,7 @@ module gincolt_sequencer (
     output logic [1:0]  amp,
     output logic [1:0]  cp_trim,
     output logic        loop_closed,
+    output logic [1:0]  s_adjust,
     output logic        training,
     output logic        locked,
     output logic        cal_failed,
@@ -81,9 +84,14 @@ module gincolt_sequencer (
     localparam int TAIL_STEP_CYCLES = 20;
     localparam int SETTLE_CYCLES    = 28;
     localparam int ACQUIRE_WINDOWS  = 6;
-    localparam int GAIN_FINE_CYCLES = 256;
+    localparam int GAIN_FINE_CYCLES = 128;
     localparam int GAIN_LONGEST     = 1023;
     localparam int MOVE_CYCLES      = 200;
+    localparam int ALIGN_CYCLES     = 200;
+
+    localparam logic [1:0] ADJUST_NONE    = 2'd0;
+    localparam logic [1:0] ADJUST_LONGER  = 2'd1;
+    localparam logic [1:0] ADJUST_SHORTER = 2'd2;
 
     localparam logic [11:0] CLOSED_COUNT = 12'd1152;
 
@@ -108,16 +116,41 @@ module gincolt_sequencer (
     logic [1:0]  trim_rule;
     logic        moved;
     logic        fine_started;
+    logic [1:0]  align_phase;
+    logic [1:0]  in_window;
     logic [22:0] low_distance;
 
-    // count against 64N in units of 1/1024 count: count*1024 - (18*65536 + F)
-    logic signed [23:0] search_error;
-    logic [22:0]        search_distance;
-    logic               below_target;
+    // count against 64N in units of 1/1024 count: count*1024 - (18*65536 + F), both
+    // differences at once so that the distance needs no negation after the subtraction
+    logic [23:0] above_by;
+    logic [23:0] below_by;
+    logic [22:0] search_distance;
+    logic        below_target;
 
-    assign search_error    = $signed({2'b0, window_count, 10'd0}) - $signed({3'b0, channel_word});
-    assign below_target    = search_error[23];
-    assign search_distance = below_target ? 23'(-search_error) : search_error[22:0];
+    assign above_by        = {2'b0, window_count, 10'd0} - {3'b0, channel_word};
+    assign below_by        = {3'b0, channel_word} - {2'b0, window_count, 10'd0};
+    assign below_target    = above_by[23];
+    assign search_distance = below_target ? below_by[22:0] : above_by[22:0];
+
+    // the distance is registered, and the search acts one edge after the count is read,
+    // to keep the subtraction and the comparison with the nearest count in separate cycles
+    logic        counted;
+    logic [22:0] distance;
+    logic        below;
+
+    always_ff @(posedge clk_ref or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            counted  <= 1'b0;
+            distance <= '0;
+            below    <= 1'b0;
+        end else begin
+            counted <= window_done;
+            if (window_done) begin
+                distance <= search_distance;
+                below    <= below_target;
+            end
+        end
+    end
 
     // closed-loop judgement of one count window
     logic signed [12:0] closed_error;
@@ -154,7 +187,7 @@ module gincolt_sequencer (
         window_start = 1'b0;
         if (monitoring && !window_busy && !window_done)
             window_start = 1'b1;
-        else if (counting && !window_busy && !window_done && timer == 0)
+        else if (counting && !window_busy && !window_done && !counted && timer == 0)
             window_start = 1'b1;
     end
 
@@ -170,6 +203,9 @@ module gincolt_sequencer (
             count_low            <= '0;
             moved                <= 1'b0;
             fine_started         <= 1'b0;
+            align_phase          <= '0;
+            in_window               <= '0;
+            s_adjust             <= ADJUST_NONE;
             low_distance         <= '0;
             bias_en              <= 1'b0;
             vco_en               <= 1'b0;
@@ -196,6 +232,7 @@ module gincolt_sequencer (
             window_abort         <= 1'b0;
             offset_load          <= 1'b0;
             gain_load            <= 1'b0;
+            s_adjust             <= ADJUST_NONE;
             scale_start          <= 1'b0;
             if (timer != 0)
                 timer <= timer - 10'd1;
@@ -309,16 +346,16 @@ module gincolt_sequencer (
                     end
 
                     // three binary steps from band 4, then band 0 when the search ends at band 1
-                    BAND: if (window_done) begin
-                        if (search_distance < best_error) begin
-                            best_error <= search_distance;
+                    BAND: if (counted) begin
+                        if (distance < best_error) begin
+                            best_error <= distance;
                             best_band  <= band;
                         end
                         timer <= 10'(SETTLE_CYCLES);
                         step  <= step + 2'd1;
                         case (step)
-                            2'd0: band <= below_target ? 3'd6 : 3'd2;
-                            2'd1: band <= below_target ? band + 3'd1 : band - 3'd1;
+                            2'd0: band <= below ? 3'd6 : 3'd2;
+                            2'd1: band <= below ? band + 3'd1 : band - 3'd1;
                             2'd2: if (band == 3'd1) band <= 3'd0;
                             default: ;
                         endcase
@@ -327,25 +364,32 @@ module gincolt_sequencer (
                             state    <= TAIL_AGAIN;
                             amp      <= 2'd3;
                             timer    <= 10'(TAIL_STEP_CYCLES - 1);
-                            band     <= (search_distance < best_error) ? band : best_band;
+                            band     <= (distance < best_error) ? band : best_band;
                         end
                     end
 
-                    // counts at vlo and vhi give the gain that sets the pump trim, and the
-                    // loop closes from whichever preset read nearest the target
+                    // counts at vlo and vhi give the gain that sets the pump trim. The loop
+                    // closes from whichever preset read nearest the target, with the divider
+                    // already on the modulator. While wide reads high, every fourth cycle one
+                    // divider cycle is lengthened (fb early) or shortened (fb late) by a VCO
+                    // cycle, so that the loop starts inside the pfd's window instead of at a
+                    // random phase. A shortening waits for a cycle of modulus 19. A step
+                    // every fourth cycle outruns a preset 15 MHz off the target
                     VCO_GAIN: begin
-                        if (window_done && step == 2'd0) begin
+                        if (counted && step == 2'd0) begin
                             count_low    <= window_count;
-                            low_distance <= search_distance;
+                            low_distance <= distance;
                             step         <= 2'd1;
                             hold         <= HOLD_VHI;
                             timer        <= 10'(SETTLE_CYCLES);
-                        end else if (window_done) begin
-                            cp_trim  <= trim_rule;
-                            counting <= 1'b0;
-                            step     <= 2'd2;
-                            if (search_distance <= best_error && search_distance <= low_distance) begin
-                                timer <= '0;
+                        end else if (counted) begin
+                            cp_trim     <= trim_rule;
+                            counting    <= 1'b0;
+                            step        <= 2'd2;
+                            loop_closed <= 1'b1;
+                            training    <= slow_channel;
+                            if (distance <= best_error && distance <= low_distance) begin
+                                timer <= 10'd3;
                             end else if (best_error <= low_distance) begin
                                 hold  <= HOLD_VMID;
                                 timer <= 10'(SETTLE_CYCLES + 1);
@@ -354,12 +398,21 @@ module gincolt_sequencer (
                                 timer <= 10'(SETTLE_CYCLES + 1);
                             end
                         end else if (step == 2'd2 && timer == 0) begin
-                            state       <= ACQUIRE;
-                            hold        <= HOLD_NONE;
-                            cp_en       <= 1'b1;
-                            loop_closed <= 1'b1;
-                            training    <= held_channel && !integer_channel;
-                            windows     <= '0;
+                            step        <= 2'd3;
+                            timer       <= 10'(ALIGN_CYCLES - 1);
+                            align_phase <= '0;
+                            in_window   <= '0;
+                        end else if (step == 2'd3) begin
+                            align_phase <= align_phase + 2'd1;
+                            in_window   <= wide ? 2'd0 : (in_window == 2'd3 ? in_window : in_window + 2'd1);
+                            if (in_window == 2'd3 || timer == 0) begin
+                                state   <= ACQUIRE;
+                                hold    <= HOLD_NONE;
+                                cp_en   <= 1'b1;
+                                windows <= '0;
+                            end else if (align_phase == 2'd0 && wide) begin
+                                s_adjust <= early ? ADJUST_LONGER : ADJUST_SHORTER;
+                            end
                         end
                     end
 
@@ -384,6 +437,7 @@ module gincolt_sequencer (
                             hold          <= HOLD_VMID;
                             loop_closed   <= 1'b0;
                             training      <= 1'b0;
+                            cal_failed    <= 1'b0;
                             lock_lost     <= 1'b1;
                             if (restarts != 4'hf)
                                 restarts <= restarts + 4'd1;
@@ -401,11 +455,12 @@ module gincolt_sequencer (
                         timer            <= 10'(GAIN_LONGEST);
                     end
 
-                    // the fine step runs 2.56 us before the word counts as trained; a word
-                    // that stops at an end or never reaches the fine step moves on as well
+                    // the fine step runs 1.28 us before the word counts as trained, within
+                    // 10.24 us of the start; a word that stops at an end moves on at once
                     GAIN: if (gain_fine && !fine_started) begin
                         fine_started <= 1'b1;
-                        timer        <= 10'(GAIN_FINE_CYCLES - 1);
+                        if (timer > 10'(GAIN_FINE_CYCLES - 1))
+                            timer <= 10'(GAIN_FINE_CYCLES - 1);
                     end else if (timer == 0 || gain_at_end) begin
                         if (training) begin
                             state         <= MOVE;
@@ -418,7 +473,7 @@ module gincolt_sequencer (
                         end
                     end
 
-                    // a held channel moves from its training fraction with G scaled by N
+                    // a channel near N = 19 moves from its training fraction with G scaled by N
                     MOVE: begin
                         if (scale_done) begin
                             training         <= 1'b0;
@@ -427,7 +482,10 @@ module gincolt_sequencer (
                             moved            <= 1'b1;
                             timer            <= 10'(MOVE_CYCLES - 1);
                         end else if (moved && timer == 0) begin
-                            state <= LOCK;
+                            // a channel that is not held trains on in place at the fine step
+                            state         <= LOCK;
+                            gain_enable   <= !held_channel;
+                            offset_enable <= !held_channel;
                         end
                     end
 
