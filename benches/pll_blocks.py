@@ -28,6 +28,7 @@ OUTPUT_RANGE = (1.82e9, 1.90e9)
 AMPLITUDE_BAND = 4
 
 PUMP_VCTRL = 0.85
+# the zero-charge point depends on the ratio of C1 to C2 alone, and both are cap_mim_m3_1
 C1_NOMINAL, C2_NOMINAL = 135e-12, 8.5e-12
 
 
@@ -57,7 +58,7 @@ def control(lines):
 
 
 def bias_lines(vdd):
-    """The bias block with a diode for every output that the deck leaves unused."""
+    """The bias block, enabled; each deck loads the outputs it leaves unused with a diode."""
     return f"""vdd vdd 0 {vdd}
 ven en 0 {vdd}
 xbias vdd 0 en ib_cp ib_vco ib_buf ib_amp ib_det vlo vmid vhi bias
@@ -170,34 +171,41 @@ def amplitudes(corner, vmid):
     return [a for _, a in vco_runs(corner, points, CURVE_SETTLE, CURVE_WINDOW, "vco_amplitude")]
 
 
+# the ramp spans both thresholds at 0.6 V/us, slow enough that the detector's lag stays near 4 mV
+SWING_LOW, SWING_HIGH, SWING_TIME = 0.15, 0.75, 1e-6
+
+
 def amp_detect_thresholds(corner):
-    """Tank amplitudes at which high rises and low falls, from one run with a slow amplitude ramp."""
+    """Tank amplitudes at which high rises and low falls, from one run with a slowly rising amplitude."""
     if not (ROOT / "spice" / "amp_detect.sp").exists():
         raise SimulationError("spice/amp_detect.sp is not in the tree yet")
     vdd = corner.vdd
-    stop = 2e-6
-    lines = [f"* amplitude detector thresholds", corner.includes.rstrip(),
+    swing = f"({SWING_LOW} + {SWING_HIGH - SWING_LOW} * time / {SWING_TIME})"
+    lines = ["* amplitude detector thresholds", corner.includes.rstrip(),
              bias_lines(vdd).rstrip(), diode("ib_cp").rstrip(), diode("ib_vco", 10).rstrip(),
              diode("ib_buf", 5).rstrip(), diode("ib_amp").rstrip(),
-             "* 1.86 GHz tank from 0.3 to 1.3 V peak and back, through the tank's own 150 Ohm",
-             f"bswing_p src_p 0 v = {vdd} + (0.3 + 1.0 * (1 - abs(2 * time / {stop} - 1))) * sin(2 * pi * 1.86e9 * time)",
-             f"bswing_n src_n 0 v = {vdd} - (0.3 + 1.0 * (1 - abs(2 * time / {stop} - 1))) * sin(2 * pi * 1.86e9 * time)",
+             "* a 1.86 GHz tank swing, through the tank's own 150 Ohm",
+             f"bswing_p src_p 0 v = {vdd} + {swing} * sin(2 * pi * 1.86e9 * time)",
+             f"bswing_n src_n 0 v = {vdd} - {swing} * sin(2 * pi * 1.86e9 * time)",
              "rswing_p src_p tank_p 150", "rswing_n src_n tank_n 150",
              instance("xdetect", "amp_detect", {"ib": "ib_det"}),
+             "* logic inputs",
              "chigh high 0 2f", "clow low 0 2f",
              ".options method=trap"]
-    body = [f"tran {VCO_STEP:.6g} {stop:.6g} 0 {4 * VCO_STEP:.6g}", "wrdata amp_detect.txt v(high) v(low)"]
+    body = [f"tran {VCO_STEP:.6g} {SWING_TIME:.6g} 0 {2 * VCO_STEP:.6g}", "wrdata amp_detect.txt v(high) v(low)"]
     run("\n".join(lines) + "\n" + control(body), "amp_detect", corner.directory)
     wave = read_wrdata(corner.directory / "amp_detect.txt")
     t = wave["time"]
-    swing = 0.3 + 1.0 * (1 - np.abs(2 * t / stop - 1))
+    amplitude = SWING_LOW + (SWING_HIGH - SWING_LOW) * t / SWING_TIME
     level = vdd / 2
-    rise = crossings(t, wave["v(high)"], level, "rise")
-    fall = crossings(t, wave["v(low)"], level, "fall")
-    rise, fall = rise[rise < stop / 2], fall[fall < stop / 2]
-    if rise.size == 0 or fall.size == 0:
-        raise MeasurementError("the detector did not switch on the rising amplitude")
-    return float(np.interp(rise[0], t, swing)), float(np.interp(fall[0], t, swing))
+    thresholds = []
+    for node, edge in (("v(high)", "rise"), ("v(low)", "fall")):
+        times = crossings(t, wave[node], level, edge)
+        times = times[times > 0.05 * SWING_TIME]
+        if times.size != 1:
+            raise MeasurementError(f"{node} switched {times.size} times on the rising amplitude, once expected")
+        thresholds.append(float(np.interp(times[0], t, amplitude)))
+    return tuple(thresholds)
 
 
 # pump

@@ -2,7 +2,7 @@
 
 ## Design
 
-The model bench measures the DTC's code-to-delay curve at the corner, runs gincolt_ctrl in Icarus around the edge-by-edge plant from a cold start at N = 18.99, and takes the spur from the last 2000 compared edges (fb minus ref). The edge error e leaves the output as -e·L through the loop, so the output's time deviation is the tone of e times |L| at the residue frequency (0.9995 MHz), and the spur is 20·log10(π·f_out·a·|L|). A second run moves the DTC's gain by 1% 2 us after lock and takes the spur 118 us later, after the gain loop has had time to follow.
+The model bench measures the DTC's code-to-delay curve at the corner, runs gincolt_ctrl in Icarus around the edge-by-edge plant from a cold start at N = 18.99, and takes the spur from the last 2000 compared edges (fb minus ref). The edge error e leaves the output as -e·L through the loop, so the output's time deviation is the tone of e times |L| at the residue frequency (0.9995 MHz), and the spur is 20·log10(π·f_out·a·|L|). A second run moves the DTC's gain by 1% 2 us after lock and takes the spur over the last 20 us of its 140 us, after the gain loop has had time to follow.
 
 ## Failure
 
