@@ -94,7 +94,7 @@ def measure_params(corner, note, noise=True):
     dtc_delay, dtc_zero, residual = pll_blocks.dtc_delays(corner)
     note(f"dtc: code 0 at {dtc_zero * 1e12:.1f} ps, span {dtc_delay[-1] * 1e12:.1f} ps, "
          f"fit residual {residual * 1e12:.3f} ps rms")
-    divider, _ = pll_blocks.divider_delay(corner)
+    divider = pll_blocks.divider_delay(corner)
     note(f"divider {divider * 1e12:.1f} ps (modulo a VCO period), reference buffer {reference * 1e12:.1f} ps")
 
     thresholds = pll_blocks.sign_flop_thresholds(corner)

@@ -7,6 +7,7 @@ from gincolt import measure
 from gincolt.measure import MeasurementError, crossings
 from gincolt.spice import BENCH_INVERTER, SimulationError, read_measures, read_wrdata, run
 
+import dtc
 import dtc_measure
 import pll_measure
 import pump_measure
@@ -372,12 +373,8 @@ xlf vdd vctrl 0 vlo vmid vhi 0 0 loop_filter
 
 # dtc
 
-DTC_CYCLE = 10e-9
-
-
 def dtc_delays(corner):
     """Delay of every code, relative to code 0, from one staircase over a subset, and the code-0 delay."""
-    import dtc
     codes = pll_measure.dtc_staircase_codes()
     delays, _ = dtc.measure_curve(corner, codes, "dtc_staircase")
     curve, residual = pll_measure.dtc_curve(codes, delays)
@@ -391,7 +388,7 @@ DIVIDER_PERIODS = 4
 
 
 def divider_delay(corner):
-    """Tank's rising crossing to div_out, divider at 18, in lock-like drive from a tank-like source."""
+    """Tank's rising crossing to div_out, modulo a VCO period, divider at 18 on a tank-like source."""
     vdd = corner.vdd
     moduli = 18
     stop = (DIVIDER_PERIODS + 1.5) * moduli / DIVIDER_FREQUENCY
@@ -426,9 +423,7 @@ cpout pout 0 5f
             raise MeasurementError("a divider edge has no tank edge before it")
         delays.append(edge - before[-1])
     # the edge is taken from the last tank crossing before it, so a delay past a period is folded
-    period = 1 / DIVIDER_FREQUENCY
-    delay = float(np.mean(delays))
-    return delay, period
+    return float(np.mean(delays))
 
 
 def edge_delays(corner):

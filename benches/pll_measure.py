@@ -1,13 +1,12 @@
 import numpy as np
 
-from gincolt.measure import MeasurementError, crossings
+from gincolt.measure import MeasurementError
 
-BOLTZMANN = 1.380649e-23
+import pump_measure
 
-
-def _finite(values, name, ndim=1, least=1):
+def _finite(values, name, least=1):
     values = np.asarray(values, dtype=float)
-    if values.ndim != ndim or values.shape[0] < least:
+    if values.ndim != 1 or values.size < least:
         raise MeasurementError(f"{name}: {least} or more values needed")
     if not np.all(np.isfinite(values)):
         raise MeasurementError(f"{name}: values are not finite")
@@ -25,20 +24,6 @@ def trap_corrected(frequency, step):
     if measured >= np.pi:
         raise MeasurementError("fewer than two steps a cycle")
     return float(2 * np.tan(measured / 2) / (2 * np.pi * step))
-
-
-def level_crossing(x, y, level):
-    """x at which y first crosses level, linearly interpolated; y is a sweep along x."""
-    x = _finite(x, "sweep", least=2)
-    y = _finite(y, "response", least=2)
-    if x.shape != y.shape:
-        raise MeasurementError("sweep and response differ in length")
-    above = y >= level
-    index = np.nonzero(above[:-1] != above[1:])[0]
-    if index.size == 0:
-        raise MeasurementError(f"the response never crosses {level:g}")
-    k = index[0]
-    return float(x[k] + (level - y[k]) * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
 
 
 def regulated_code(amplitude, high):
@@ -120,33 +105,19 @@ def thresholds_per_trim(trims, thresholds, delays):
 # pfd
 
 def reset_delay(t, up, dn, level, start):
-    """Mean width of the overlap of up and dn pulses after start, one for each ref cycle."""
-    t = _finite(t, "time", least=2)
+    """Mean width of the overlap of up and dn pulses that start after start."""
     both = np.minimum(_finite(up, "up", least=2), _finite(dn, "dn", least=2))
-    rises = crossings(t, both, level, "rise")
-    falls = crossings(t, both, level, "fall")
-    rises = rises[rises >= start]
-    widths = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
-    if not widths:
-        raise MeasurementError("no overlap of up and dn after start")
-    return float(np.mean(widths))
+    return float(np.mean(pump_measure.pulse_widths(t, both, level, start)))
 
 
 def window_edges(offsets, wide):
-    """Smallest |fb - ref| at which wide is asserted, the nearer of the late and the early side.
-
-    Each side must run from offsets with wide low to offsets with it high."""
+    """Smallest |fb - ref| at which wide is asserted, the nearer of the late and the early side."""
     offsets = _finite(offsets, "offsets", least=4)
     wide = np.asarray(wide)
     if wide.shape != offsets.shape or not np.all(np.isin(wide, (0, 1))):
         raise MeasurementError("one decision of 0 or 1 for each offset")
-    sides = []
-    for side in (offsets > 0, offsets < 0):
-        distance, flag = np.abs(offsets[side]), wide[side]
-        if distance.size < 2 or flag[np.argmin(distance)] != 0 or flag[np.argmax(distance)] != 1:
-            raise MeasurementError("a side of the sweep does not run from wide low to wide high")
-        sides.append(0.5 * (distance[flag == 0].max() + distance[flag == 1].min()))
-    return float(min(sides))
+    return min(pump_measure.window_edge(np.abs(offsets[side]), wide[side] == 1)
+               for side in (offsets > 0, offsets < 0))
 
 
 # filter

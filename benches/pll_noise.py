@@ -1,6 +1,5 @@
 import numpy as np
 
-from gincolt import measure
 from gincolt.measure import MeasurementError, crossings
 from gincolt.spice import BENCH_INVERTER, SimulationError, read_measures, read_wrdata, run
 
@@ -10,7 +9,6 @@ from pll_blocks import (PERIOD, PUMP_VCTRL, ROOT, bias_lines, bits, control, dio
 # offsets of every density the model gets, 1 kHz to 300 MHz
 GRID = 10.0 ** np.arange(3.0, 8.51, 0.25)
 NOISE_TOP = 1e10
-OFFSET_WINDOW = (1e4, 5e7)
 
 # kicks of 10 fC, 43 ps wide, each one 6 periods and a 32nd of a period after the last
 KICKS = 32
@@ -187,7 +185,11 @@ vnode {node} 0 {(low + high) / 2}
 """ + control([f"dc vnode {low} {high} {(high - low) / 400:.6g}", f"wrdata {name}_dc.txt v({output})"])
     run(deck, f"{name}_dc", corner.directory)
     data = read_wrdata(corner.directory / f"{name}_dc.txt")
-    return pll_measure.level_crossing(data["v-sweep"], data[f"v({output})"], corner.vdd / 2)
+    trips = [crossings(data["v-sweep"], data[f"v({output})"], corner.vdd / 2, edge) for edge in ("rise", "fall")]
+    trips = np.sort(np.concatenate(trips))
+    if trips.size != 1:
+        raise MeasurementError(f"{name}: the output crosses VDD/2 {trips.size} times over the sweep, once expected")
+    return float(trips[0])
 
 
 def input_referred_jitter(corner, name, lines, node, output, slew, trip):
@@ -209,7 +211,7 @@ vnode {node} 0 dc {trip:.6f} ac 1
     return pll_measure.edge_jitter(density[keep], frequency[keep], slew)
 
 
-def edge_jitter(corner, name, lines, node, output, slew, sweep):
+def switching_jitter(corner, name, lines, node, output, slew, sweep):
     trip = switching_point(corner, name, lines, node, output, sweep)
     return input_referred_jitter(corner, name, lines, node, output, slew, trip)
 
@@ -223,7 +225,7 @@ xload2 vdd 0 ref ref_b2 bench_inverter wn=1 wp=2
 xload3 vdd 0 ref ref_b3 bench_inverter wn=1 wp=2
 """
     # the crystal oscillator's edge: VDD in 300 ps
-    return edge_jitter(corner, "ref_buffer", lines, "node", "ref", vdd / 300e-12, (0.2 * vdd, 0.8 * vdd))
+    return switching_jitter(corner, "ref_buffer", lines, "node", "ref", vdd / 300e-12, (0.2 * vdd, 0.8 * vdd))
 
 
 def divider_jitter(corner, amplitude, frequency):
@@ -239,7 +241,7 @@ cck ck 0 6f
 """
     # a 128 fF coupling cap against about 10 fF of gate keeps 90% of the swing
     slew = 2 * np.pi * frequency * 0.9 * amplitude
-    return edge_jitter(corner, "divider", lines, "xdi.gate_n", "ck", slew, (0.3 * vdd, 0.7 * vdd))
+    return switching_jitter(corner, "divider", lines, "xdi.gate_n", "ck", slew, (0.3 * vdd, 0.7 * vdd))
 
 
 DTC_CODE = 512
@@ -264,14 +266,13 @@ xstage1 vdd 0 in_src in_b bench_inverter wn=0.5 wp=1
 xstage2 vdd 0 in_b in bench_inverter wn=1 wp=2
 xdtc vdd 0 in {code_nets} out dtc
 {loads}.options method=trap
-""" + control(["tran 1p 6n 0 5p", "wrdata dtc_ramp.txt v(in) v(xdtc.ramp) v(xdtc.mid)"])
+""" + control(["tran 1p 6n 0 5p", "wrdata dtc_ramp.txt v(in) v(xdtc.ramp)"])
     run(transient, "dtc_ramp", corner.directory)
     wave = read_wrdata(corner.directory / "dtc_ramp.txt")
     t = wave["time"]
     start = crossings(t, wave["v(in)"], vdd / 2, "rise")
-    mid_rise = crossings(t, wave["v(xdtc.mid)"], vdd / 2, "rise")
-    if start.size == 0 or mid_rise.size == 0:
-        raise MeasurementError("dtc ramp run: no edge")
+    if start.size == 0:
+        raise MeasurementError("dtc ramp run: no edge on in")
 
     lines = f"""vdd vdd 0 {vdd}
 {code_lines}vin in 0 {vdd}

@@ -23,14 +23,6 @@ def test_trap_correction_refuses_bad_input():
         pll_measure.trap_corrected(1e9, 1e-9)
 
 
-def test_level_crossing_known_line():
-    x = np.linspace(0, 1, 11)
-    assert pll_measure.level_crossing(x, 2 * x - 0.5, 0.4) == pytest.approx(0.45)
-    assert pll_measure.level_crossing(x, 0.5 - 2 * x, 0.4) == pytest.approx(0.05)
-    with pytest.raises(MeasurementError):
-        pll_measure.level_crossing(x, x, 5.0)
-
-
 # dtc
 
 def synthetic_dtc(codes):
@@ -118,11 +110,12 @@ def test_reset_delay_needs_an_overlap():
 
 def test_window_is_the_nearer_side_in_either_order():
     offsets = np.array([0.2, 0.4, 0.6, 0.8, 1.0, 1.2, -0.2, -0.4, -0.6, -0.8]) * 1e-9
-    late_first = np.array([0, 0, 0, 1, 1, 1, 0, 0, 0, 0])
-    late_first[-1] = 1
-    assert pll_measure.window_edges(offsets, late_first) == pytest.approx(0.7e-9)
-    early_first = np.array([0, 0, 0, 0, 0, 1, 0, 1, 1, 1])
-    assert pll_measure.window_edges(offsets, early_first) == pytest.approx(0.3e-9)
+    late_nearer = np.array([0, 1, 1, 1, 1, 1, 0, 0, 0, 1])
+    assert pll_measure.window_edges(offsets, late_nearer) == pytest.approx(0.3e-9)
+    early_nearer = np.array([0, 0, 0, 0, 0, 1, 0, 1, 1, 1])
+    assert pll_measure.window_edges(offsets, early_nearer) == pytest.approx(0.3e-9)
+    both_far = np.array([0, 0, 0, 0, 0, 1, 0, 0, 0, 1])
+    assert pll_measure.window_edges(offsets, both_far) == pytest.approx(0.7e-9)
 
 
 def test_window_refuses_a_side_that_never_asserts():
