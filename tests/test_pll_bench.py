@@ -44,3 +44,20 @@ def test_bench_needs_its_mode(capsys):
         assert pll.main() == 2
     finally:
         sys.argv = argv
+
+
+def test_instances_take_their_ports_from_the_cell():
+    import pll_blocks
+    line = pll_blocks.instance("xcp", "charge_pump", {"en": "vdd", "iref": "ib_cp"})
+    ports = pll_blocks.ports("charge_pump")
+    assert line.split()[0] == "xcp" and line.split()[-1] == "charge_pump"
+    nets = line.split()[1:-1]
+    assert len(nets) == len(ports)
+    assert nets[ports.index("vss")] == "0" and nets[ports.index("iref")] == "ib_cp"
+    assert nets[ports.index("vctrl")] == "vctrl"
+
+
+def test_a_missing_cell_fails():
+    import pll_blocks
+    with pytest.raises(FileNotFoundError):
+        pll_blocks.ports("nokit_cell")
