@@ -165,11 +165,11 @@ def measure_noise(corner, note, curves, amplitude, code):
                 pump_current=[float(v) for v in pump], **flat)
 
 
-def save_params(params, corner, note):
+def save_params(params, corner, note, cases):
     path = corner.directory / "model_params.json"
     params.to_json(path)
     note(f"parameters written to {path}")
-    if os.environ.get(SAVE_PARAMS):
+    if cases and os.environ.get(SAVE_PARAMS):
         case = ROOT / "tests" / "cases" / f"model_params_{corner.process}.json"
         params.to_json(case)
         note(f"parameters written to {case.relative_to(ROOT)}")
@@ -283,17 +283,19 @@ def main():
         return 2
     mode = sys.argv[1]
     corner = corner_from_environment()
-    note = Notes()
-    params = measure_params(corner, note, noise=mode == "model")
-    note(f"block measurements took {note.elapsed() / 60:.2f} minutes")
-    save_params(params, corner, note)
-    if mode == "model":
-        model_rows(corner, params, note)
-    else:
+    if mode == "loop":
         try:
             import loop_bench
         except ImportError as error:
             raise SimulationError(f"benches/loop_bench.py is not in the tree ({error})") from error
+    note = Notes()
+    params = measure_params(corner, note, noise=mode == "model")
+    note(f"block measurements took {note.elapsed() / 60:.2f} minutes")
+    # the loop mode leaves out the noise runs, so only the model mode writes the sets
+    save_params(params, corner, note, cases=mode == "model")
+    if mode == "model":
+        model_rows(corner, params, note)
+    else:
         loop_bench.run(corner, params)
     note(f"{mode} bench took {note.elapsed() / 60:.2f} minutes")
     return 0
@@ -302,6 +304,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimulationError, MeasurementError, ValueError, FileNotFoundError) as error:
+    except (RuntimeError, MeasurementError, ValueError, FileNotFoundError) as error:
         print(f"pll: {error}", file=sys.stderr)
         sys.exit(1)
