@@ -64,9 +64,6 @@ def measure_params(corner, note, noise=True):
     vlo, vmid, vhi = pll_blocks.presets(corner)
     note(f"presets {vlo:.4f}, {vmid:.4f}, {vhi:.4f} V")
 
-    if not pll_blocks.has_tail_code():
-        raise SimulationError("spice/vco.sp has no tail code yet, so the amplitude per code and the "
-                              "amplitude detector's thresholds cannot be measured")
     amplitude = pll_blocks.amplitudes(corner, vmid)
     note("tank amplitude per tail code " + ", ".join(f"{value:.3f}" for value in amplitude) + " V")
     amp_high, amp_low = pll_blocks.amp_detect_thresholds(corner)
@@ -103,7 +100,7 @@ def measure_params(corner, note, noise=True):
 
     densities = None
     if noise:
-        densities = measure_noise(corner, note, curves, amplitude, code)
+        densities = measure_noise(corner, note, curves, vmid, amplitude[code], code)
 
     params = Params(
         corner=corner.name,
@@ -140,9 +137,9 @@ def channel_band(curves, frequency, vmid):
     return best
 
 
-def measure_noise(corner, note, curves, amplitude, code):
+def measure_noise(corner, note, curves, vmid, amplitude, code):
     frequency = JITTER_CHANNEL * pll_blocks.FREF
-    band, vctrl = channel_band(curves, frequency, 0.85)
+    band, vctrl = channel_band(curves, frequency, vmid)
     vco, parts = pll_noise.vco_phase_noise(corner, band, vctrl, code, 1 / frequency)
     note(f"vco phase noise at {frequency / 1e9:.3f} GHz (band {band}, {vctrl:.3f} V): "
          f"{np.interp(6, np.log10(pll_noise.GRID), vco):.1f} dBc/Hz at 1 MHz, "
@@ -154,12 +151,12 @@ def measure_noise(corner, note, curves, amplitude, code):
          f"{np.sqrt(pump[-1]) * 1e12:.2f} at {pll_noise.GRID[-1] / 1e6:.0f} MHz, switches on")
     jitters = {
         "ref_buffer": pll_noise.ref_buffer_jitter(corner),
-        "divider": pll_noise.divider_jitter(corner, amplitude[code], frequency),
+        "divider": pll_noise.divider_jitter(corner, amplitude, frequency),
         "dtc": pll_noise.dtc_jitter(corner),
     }
     note("edge jitter " + ", ".join(f"{name} {value * 1e15:.1f} fs" for name, value in jitters.items())
          + " rms, white, from .noise at the switching point")
-    flat = {f"{name}_jitter": [pll_noise.pll_measure.timing_density(value, pll_blocks.FREF)] * pll_noise.GRID.size
+    flat = {f"{name}_jitter": [pll_measure.timing_density(value, pll_blocks.FREF)] * pll_noise.GRID.size
             for name, value in jitters.items()}
     return dict(frequency=[float(f) for f in pll_noise.GRID], vco_phase_noise=[float(v) for v in vco],
                 pump_current=[float(v) for v in pump], **flat)

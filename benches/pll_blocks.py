@@ -91,18 +91,15 @@ def presets(corner):
 
 def vco_lines(corner, code=None):
     """The vco level with its bias, the divider input and the LO load, as the loop has them."""
-    vco_ports = ports("vco")
+    code = TAIL_CODES - 1 if code is None else code
     lines = bias_lines(corner.vdd) + diode("ib_cp") + diode("ib_amp")
-    if "ib_det" not in vco_ports:
-        lines += diode("ib_det")
     lines += f"""vvctrl vctrl 0 0.85
 vband2 band2 0 0
 vband1 band1 0 0
 vband0 band0 0 0
+vamp1 amp1 0 {corner.vdd * (code >> 1)}
+vamp0 amp0 0 {corner.vdd * (code & 1)}
 """
-    if "amp1" in vco_ports:
-        code = TAIL_CODES - 1 if code is None else code
-        lines += f"vamp1 amp1 0 {corner.vdd * (code >> 1)}\nvamp0 amp0 0 {corner.vdd * (code & 1)}\n"
     lines += instance("xvco", "vco") + "\n"
     lines += f"""xdivider_input vdd 0 tank_p tank_n ck divider_input
 * prescaler clock input
@@ -113,10 +110,6 @@ clo_n lo_n 0 150f
     return lines
 
 
-def has_tail_code():
-    return "amp1" in ports("vco")
-
-
 def vco_runs(corner, points, settle, window, name):
     """Frequency and tank amplitude for each (band, vctrl, tail code), one transient each."""
     vdd = corner.vdd
@@ -124,10 +117,7 @@ def vco_runs(corner, points, settle, window, name):
     for index, (band, vctrl, code) in enumerate(points):
         body += [f"alter vband{2 - k} dc = {vdd * bit}" for k, bit in enumerate(bits(band, 3))]
         body.append(f"alter vvctrl dc = {vctrl}")
-        if has_tail_code():
-            body += [f"alter vamp1 dc = {vdd * (code >> 1)}", f"alter vamp0 dc = {vdd * (code & 1)}"]
-        elif code != TAIL_CODES - 1:
-            raise SimulationError("the present vco has no tail code")
+        body += [f"alter vamp1 dc = {vdd * (code >> 1)}", f"alter vamp0 dc = {vdd * (code & 1)}"]
         body += [f"tran {VCO_STEP:.6g} {settle + window:.6g} {settle:.6g} {VCO_STEP:.6g}",
                  f"wrdata {name}_{index:02d}.txt v(tank_p) v(tank_n)", "destroy all"]
     deck = f"""* oscillator runs {name}
@@ -168,8 +158,6 @@ def tuning(corner, vlo, vhi, code):
 
 def amplitudes(corner, vmid):
     """Tank amplitude (peak, each side) at every tail code, middle band at vmid."""
-    if not has_tail_code():
-        raise SimulationError("the present vco has no tail code, so the amplitude per code cannot be run")
     points = [(AMPLITUDE_BAND, vmid, code) for code in range(TAIL_CODES)]
     return [a for _, a in vco_runs(corner, points, CURVE_SETTLE, CURVE_WINDOW, "vco_amplitude")]
 
@@ -180,8 +168,6 @@ SWING_LOW, SWING_HIGH, SWING_TIME = 0.15, 0.75, 1e-6
 
 def amp_detect_thresholds(corner):
     """Tank amplitudes at which high rises and low falls, from one run with a slowly rising amplitude."""
-    if not (ROOT / "spice" / "amp_detect.sp").exists():
-        raise SimulationError("spice/amp_detect.sp is not in the tree yet")
     vdd = corner.vdd
     swing = f"({SWING_LOW} + {SWING_HIGH - SWING_LOW} * time / {SWING_TIME})"
     lines = ["* amplitude detector thresholds", corner.includes.rstrip(),
@@ -308,8 +294,6 @@ WINDOW_OFFSETS = np.arange(0.4e-9, 2.01e-9, 0.2e-9)
 
 def pfd_window(corner):
     """Smallest |fb - ref| at which wide is asserted, from a run whose fb offset grows a cycle at a time."""
-    if "wide" not in ports("pfd"):
-        raise SimulationError("the present pfd has no wide output")
     vdd = corner.vdd
     offsets = np.concatenate([WINDOW_OFFSETS, -WINDOW_OFFSETS])
     cycles = offsets.size

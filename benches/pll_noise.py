@@ -10,7 +10,7 @@ from pll_blocks import (PERIOD, PUMP_VCTRL, ROOT, bias_lines, bits, control, dio
 GRID = 10.0 ** np.arange(3.0, 8.51, 0.25)
 NOISE_TOP = 1e10
 
-# kicks of 10 fC, 43 ps wide, each one 6 periods and a 32nd of a period after the last
+# kicks of 10 fC, four steps wide, each one 6 periods and a 32nd of a period after the last
 KICKS = 32
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 4
@@ -37,9 +37,9 @@ def on_grid(frequency, density):
     return np.exp(np.interp(np.log(GRID), np.log(frequency), np.log(np.maximum(density, 1e-60))))
 
 
-def probe_lines(source, scale=1.0):
+def probe_lines(source):
     """v(probe) follows the current through source; the H source adds no noise."""
-    return f"hprobe probe 0 {source} {scale}\nrprobe probe 0 1g noisy=0\n"
+    return f"hprobe probe 0 {source} 1\nrprobe probe 0 1g noisy=0\n"
 
 
 # oscillator
@@ -70,7 +70,7 @@ ikick tank_n tank_p pwl({' '.join(points)})
 
 
 def phase_sensitivity(corner, band, vctrl, code, period):
-    """Phase step a coulomb at points over the cycle, and the free run's waveform."""
+    """Phase step a coulomb at points over the cycle, the free run's waveform and its period."""
     waves = {}
     for kicked in (False, True):
         deck, name, times = isf_deck(corner, band, vctrl, code, period, kicked)
