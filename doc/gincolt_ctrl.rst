@@ -342,7 +342,7 @@ The logic bench (benches/logic.py, the logic bench of signoff/gincolt.toml) runs
    * - mode 2 on the override words
      - locked in state 12 on the override band, tail and pump trim, G trained
 
-The reset test (tests/cases/rtl/tb_ctrl_reset.sv, also run by the bench) holds rst_n low from time zero, checks every output for x or z at every clock from the first edge in reset through 6000 cycles of a cold start with random inputs and register traffic, and checks the reset values when reset is asserted again between edges. unknown_outputs counts the output ports ever seen unknown. tests/test_ctrl.py tests the pump trim rule, the gain loop's sign, pipeline and ends, the offset loop's direction and ends, the gain scaling, the hold rule, the band choice and the register refusals in cocotb with known answers, and tests/test_logic.py tests the lock-time measure and the bench's inputs.
+The reset test (tests/cases/rtl/tb_ctrl_reset.sv, also run by the bench) holds rst_n low from time zero, checks every output for x or z at every clock from the first edge in reset through 6000 cycles of a cold start with random inputs and register traffic, and checks the reset values when reset is asserted again between edges. unknown_outputs counts the output ports ever seen unknown. tests/test_ctrl.py tests the pump trim rule, the gain loop's sign, pipeline and ends, the offset loop's direction and ends, the gain scaling, the hold rule, the band choice, the register refusals and the mode writes in cocotb with known answers, and tests/test_logic.py tests the lock-time measure and the bench's inputs.
 
 .. list-table::
    :header-rows: 1
@@ -353,7 +353,7 @@ The reset test (tests/cases/rtl/tb_ctrl_reset.sv, also run by the bench) holds r
    * - logic bench, 94 cases and the reset test
      - 95 passed, 0 failed, unknown_outputs 0
    * - lock time of the cold starts
-     - 12.9 us (N = 19.0, ss) to 23.6 us (N = 18.999, ff); 13.3 us at N = 18.37 typical. Seeds 2 and 3 of the plant's noise give at most 24.8 and 23.9 us
+     - 12.9 us (N = 19.0, ss) to 24.3 us (N = 18.999, ff); 13.3 us at N = 18.37 typical. Seeds 2 and 3 of the plant's noise give at most 25.3 and 25.0 us
    * - co-simulation speed
      - about 3,000 reference cycles a second, plant included
 
@@ -362,4 +362,4 @@ Lock time is measured from the edge that takes the mode write to the first cycle
 Synthesis
 ---------
 
-`make -f mk/rtl.mk ctrl-synth-check` reads rtl/ with read_slang and runs synth with gincolt_ctrl on top and check -assert, which passes with no warning. Mapped to sky130_fd_sc_hd at tt_025C_1v80 (dfflibmap and abc) it is 4178 cells and 35,401 um², 486 of them flops. That is 39% over the 3,000 cells planned. doc/notes/rtl-ctrl-timing.md gives the long paths before layout. The 16 × 16 multiplier of the coder takes about a quarter. It can be replaced by a product register that grows by F·G each edge and drops by 65536·G on a carry, with a shifted residue for each gain step, so that a multiply is needed only when F is written.
+`make -f mk/rtl.mk ctrl-synth-check` reads rtl/ with read_slang and runs synth with gincolt_ctrl on top and check -assert, which passes with no warning. Mapped to sky130_fd_sc_hd at tt_025C_1v80 (dfflibmap and abc) it is 4092 cells and 35,597 um², 483 of them flops. That is 36% over the 3,000 cells planned. doc/notes/rtl-ctrl-timing.md gives the long paths before layout. The 16 × 16 multiplier of the coder takes about a quarter. It can be replaced by a product register that grows by F·G each edge and drops by 65536·G on a carry, with a shifted residue for each gain step, so that a multiply is needed only when F is written.
