@@ -15,15 +15,17 @@ ROOT = Path(__file__).resolve().parents[1]
 F_REF = 100e6
 PERIOD = 1.0 / F_REF
 FIRST_EDGE = 1e-9
+PRESET_OPEN = 0.4e-9
 CYCLES = 4
 # a 10 ps step moves the static error by under 1 ps against 5 ps and halves the run
 MAX_STEP = "10p"
 WINDOW = (0.40, 1.30)
 VCTRL_NOMINAL = 0.85
+VCTRL_TOLERANCE = 0.01
 
 # the fb source is delayed by this much so that its edge reaches the detector near ref's at typical
 FB_DELAY = 158e-12
-# pump current per second of edge offset, used only to place the next static run
+# static error search, with the pump current per second of edge offset used only to place the next run
 CHARGE_SLOPE = 400e-6
 STATIC_CLOSE = 4e-12
 STATIC_RUNS = 4
@@ -33,7 +35,7 @@ STATIC_STEP_MIN = 8e-12
 C1 = 135e-12
 C2 = 8.5e-12
 
-# window search over the edge offset at the detector, to about 12 ps
+# window search over the edge offset at the detector, to about 16 ps
 WINDOW_SEARCH = (0.2e-9, 2.2e-9)
 WINDOW_EDGE = 2.5e-9
 WINDOW_STEPS = 7
@@ -77,7 +79,14 @@ xwiden widebar wide 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd
 xwidep widebar wide vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcp vdd 0 up upb dn dnb vdd 0 vdd ib_cp ib_amp vctrl charge_pump
 xlf vdd vctrl 0 vlo vmid vhi 0 0 loop_filter
-.ic v(vctrl)={vctrl} v(xlf.vint)={vctrl}
+
+* vctrl preset through a transmission gate that opens before the first edge
+* an .ic on the floating filter nodes was lost in some slow-corner samples, where ngspice fell back to source stepping
+vpreset preset 0 {vctrl}
+vhold hold 0 pwl(0 {{vdd}} {PRESET_OPEN - 100e-12} {{vdd}} {PRESET_OPEN} 0)
+vholdb holdb 0 pwl(0 0 {PRESET_OPEN - 100e-12} 0 {PRESET_OPEN} {{vdd}})
+xpresetn preset hold vctrl 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpresetp preset holdb vctrl vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 """
 
 
@@ -158,7 +167,10 @@ def edge_times(wave, vdd, count):
     return ref[:count], fb[:count]
 
 
-def offset_and_charge(wave, vdd):
+def offset_and_charge(wave, vdd, vctrl):
+    start = float(sample(wave["time"], wave["v(vctrl)"], FIRST_EDGE)[0])
+    if abs(start - vctrl) > VCTRL_TOLERANCE:
+        raise MeasurementError(f"vctrl starts at {start:.3f} V, not at {vctrl} V")
     ref, fb = edge_times(wave, vdd, CYCLES)
     offset = float(np.mean(fb - ref))
     # sample each cycle 1 ns before its ref edge, past the first cycle's start-up
@@ -179,7 +191,7 @@ def static_error(corner, vctrl, folder):
         name = f"static{index}"
         run(transient_deck(corner, vctrl, FIRST_EDGE, delay, name, stop, MAX_STEP), f"pump_{name}", folder)
         wave = read_wrdata(folder / f"{name}.dat")
-        offset, charge = offset_and_charge(wave, corner.vdd)
+        offset, charge = offset_and_charge(wave, corner.vdd, vctrl)
         offsets.append(offset)
         charges.append(charge)
         if len(offsets) >= 2:

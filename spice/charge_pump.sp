@@ -40,7 +40,7 @@ xgup1 upb_g up vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 xgup2 upb_g en vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
 xgun1 upb_g up gux vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
 xgun2 gux en vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.15
-* up_g = nor(upb, enb), series pfets of 11 um so that both currents switch together (static error near 0 ps)
+* up_g = nor(upb, enb), series pfets of 13 um so that both currents switch together (static error near 0 ps)
 xgvp1 gvx upb vdd vdd sky130_fd_pr__pfet_01v8 w=13 ad=3.77 as=3.77 pd=26.58 ps=26.58 l=0.15
 xgvp2 up_g enb gvx vdd sky130_fd_pr__pfet_01v8 w=13 ad=3.77 as=3.77 pd=26.58 ps=26.58 l=0.15
 xgvn1 up_g upb vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15
@@ -58,7 +58,7 @@ xgxn2 gxx en vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * replica amplifier
 * complementary input pairs, each summed into out1 by mirrors, so that one pair keeps the gain at either end of the window
-* the class a second stage sinks or sources the up and down mismatch of the dummy branch without moving the input
+* the second stage sinks or sources the up and down mismatch of the dummy branch without moving the input
 xna ib_amp ib_amp vss vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1
 xnleg pdiode ib_amp vss vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1
 xpd pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=1
@@ -68,10 +68,10 @@ xpd pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 
 xnt ntail ib_amp vss vss sky130_fd_pr__nfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1
 xn1a d1a vctrl ntail vss sky130_fd_pr__nfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.5
 xn1b d1b dummy ntail vss sky130_fd_pr__nfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.5
-xp1a d1a d1a vdd vdd sky130_fd_pr__pfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=1
-xp1b d1b d1b vdd vdd sky130_fd_pr__pfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=1
-xp1bo out1 d1b vdd vdd sky130_fd_pr__pfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=1
-xp1ao z1 d1a vdd vdd sky130_fd_pr__pfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=1
+xp1a d1a d1a vdd vdd sky130_fd_pr__pfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.5
+xp1b d1b d1b vdd vdd sky130_fd_pr__pfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.5
+xp1bo out1 d1b vdd vdd sky130_fd_pr__pfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.5
+xp1ao z1 d1a vdd vdd sky130_fd_pr__pfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.5
 xnz1 z1 z1 vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=1
 xnz1o out1 z1 vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=1
 
@@ -87,7 +87,7 @@ xpz2 z2 z2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l
 xpz2o out1 z2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=1
 
 * output stage, 60 uA
-* the sink has six times the density of the first stage's nfet diodes, so out1 rests at their level
+* the sink is six of the first stage's nfet diodes wide, so at 60 uA out1 rests at their level
 xno dummy out1 vss vss sky130_fd_pr__nfet_01v8 w=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 l=1
 xps dummy pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=1 m=3 mult=3
 
