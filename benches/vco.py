@@ -269,7 +269,7 @@ def trim_runs(corner, points, name, table):
             band=band, vctrl=vctrl, code=code,
             high=logic_level(data["v(amp_high)"], vdd), low=logic_level(data["v(amp_low)"], vdd),
             amplitude=measure.amplitude(t, data["v(tank_p)"]),
-            stress=worst_stress(stresses), margin=margin,
+            stress=worst_stress(stresses), devices=stresses, margin=margin,
             power=measure.average_power(t, data["i(vdd)"], vdd, t[0], t[-1]),
         ))
     return results
@@ -447,6 +447,12 @@ def main():
         stress[key] = worst["stress"][key][0]
         print(f"# largest {key} {stress[key]:.3f} V on {worst['stress'][key][1]}, band {worst['band']}, "
               f"vctrl {worst['vctrl']:.2f}, amp {worst['code']}")
+    devices = {}
+    for r in runs:
+        for device, values in r["devices"].items():
+            devices[device] = max(devices.get(device, 0.0), values["vgb"])
+    ranked = sorted(devices.items(), key=lambda item: -item[1])[:4]
+    print("# largest vgb by device: " + ", ".join(f"{device} {value:.3f} V" for device, value in ranked))
     cycling = sum(1 for results in visited.values() if len(results) > 1)
 
     codes = trim_runs(corner, [CODE_POINT + (code,) for code in range(4)], "codes", core_nets(corner))
