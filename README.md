@@ -35,9 +35,9 @@ Figures from the clean-clone CI run (`bash .ci/run`, which runs `signoff run sig
 | Power at typical | at most 90 mW | 25.1 mW | schematic, lock bench |
 | Loop bandwidth, N = 18.2 to 19.0 | 0.7 to 1.3 MHz | 0.888 to 1.290 MHz (both ff) | model, model bench |
 | Phase margin, N = 18.2 to 19.0 | at least 55 deg | 60.5 deg (ss) | model, model bench |
-| Random jitter, 10 kHz to 50 MHz, N = 18.37 (estimate) | at most 1.5 ps | 0.503 ps (ff) | model, model bench |
-| Fractional spur, N = 18.99, after LMS trim and after a 1% drift | at most -42 dBc | -35.3 dBc (ff), missed | model on the schematic DTC, model bench |
-| Lock time from cold start, band search included | at most 30 us | 25.9 us (tt) | model, model bench |
+| Random jitter, 10 kHz to 50 MHz, N = 18.37 (estimate) | at most 1.5 ps | 0.509 ps (ss) | model, model bench |
+| Fractional spur, N = 18.99, after LMS trim and after a 1% drift | at most -42 dBc | -32.4 dBc (ff), missed | model on the schematic DTC, model bench |
+| Lock time from cold start, band search included | at most 30 us | 27.8 us (ss) | model, model bench |
 | Settle, lock count, correction and agreement at every corner | | not built | loop bench |
 | Logic bench, reset test, routing and slack | | not built | logic and flow |
 
@@ -49,7 +49,7 @@ The lock transient above and the tuning curves below come from the same run (mad
 
 ![VCO tuning at typical](doc/img/tuning_typical.png)
 
-The model rows come from `signoff sim signoff/gincolt.toml model` at each corner at commit deb0b1f. That bench measures every block on the schematic at the corner (4.9 to 5.3 minutes of one core on a shared machine), fills the model's parameters and runs gincolt_ctrl in Icarus around the edge-by-edge plant (about 12 s). Random jitter is an estimate from .noise at the bias points of the cycle and the oscillator's phase sensitivity from charge kicks, and leaves out the reference source's own noise.
+The model rows come from `signoff sim signoff/gincolt.toml model` at each corner at commit 12950f6. That bench measures every block on the schematic at the corner (5.0 to 5.7 minutes of one core on a shared machine), fills the model's parameters and runs gincolt_ctrl in Icarus around the edge-by-edge plant (about 12 s). Random jitter is an estimate from .noise at the bias points of the cycle and the oscillator's phase sensitivity from charge kicks, and leaves out the reference source's own noise.
 
 ![Phase noise by source at typical](doc/img/phase_noise_typical.png)
 
