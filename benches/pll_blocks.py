@@ -242,6 +242,8 @@ vfb fb_src 0 pulse(0 {vdd} {{{first_edge - 150e-12}+off}} 100p 100p {PERIOD / 2 
 xfb1 vdd 0 fb_src fb_b bench_inverter wn=1 wp=2
 xfb2 vdd 0 fb_b fb bench_inverter wn=2 wp=4
 {instance('xpfd', 'pfd')}
+* logic input on wide
+cwide wide 0 2f
 {instance('xcp', 'charge_pump', {'en': 'vdd', 'trim1': '0', 'trim0': 'vdd', 'iref': 'ib_cp'})}
 xlf vdd vctrl 0 vlo vmid vhi 0 0 loop_filter
 """
@@ -318,6 +320,7 @@ xfb2 vdd 0 fb_b fb bench_inverter wn=2 wp=4
 {instance('xpfd', 'pfd')}
 {instance('xcp', 'charge_pump', {'en': 'vdd', 'trim1': '0', 'trim0': 'vdd', 'iref': 'ib_cp'})}
 vhold vctrl 0 {PUMP_VCTRL}
+* logic input on wide
 cwide wide 0 2f
 """ + control([f"tran 2p {first + cycles * PERIOD:.6e} 0 20p", "wrdata window.txt v(ref) v(fb) v(wide)"])
     run(deck, "pfd_window", corner.directory)
