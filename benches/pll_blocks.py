@@ -377,8 +377,8 @@ DIVIDER_PERIODS = 4
 def divider_delay(corner):
     """Tank's rising crossing to div_out, modulo a VCO period, divider at 18 on a tank-like source."""
     vdd = corner.vdd
-    moduli = 18
-    stop = (DIVIDER_PERIODS + 1.5) * moduli / DIVIDER_FREQUENCY
+    modulus = 18
+    stop = (DIVIDER_PERIODS + 1.5) * modulus / DIVIDER_FREQUENCY
     step = 1 / (50 * DIVIDER_FREQUENCY)
     deck = f"""* divider delay
 {corner.includes}.include {ROOT / 'spice' / 'divider.sp'}
@@ -400,7 +400,7 @@ cpout pout 0 5f
     t = wave["time"]
     tank = crossings(t, wave["v(in_p)"] - wave["v(in_n)"], 0.0, "rise")
     out = crossings(t, wave["v(div_out)"], vdd / 2, "rise")
-    out = out[out > 2 * moduli / DIVIDER_FREQUENCY]
+    out = out[out > 2 * modulus / DIVIDER_FREQUENCY]
     if out.size < 2 or tank.size < 2:
         raise MeasurementError("divider run: too few edges")
     delays = []
