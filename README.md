@@ -33,7 +33,11 @@ Figures from the clean-clone CI run (`bash .ci/run`, which runs `signoff run sig
 | Whole transistor loop, settled error | at most 5 ps | 1.29 ps (tt) | schematic, lock bench |
 | Whole transistor loop, divider periods off the modulus | 0 | 0 (tt) | schematic, lock bench |
 | Power at typical | at most 90 mW | 25.1 mW | schematic, lock bench |
-| Bandwidth, phase margin, jitter, fractional spur, lock time | | not built | loop model |
+| Loop bandwidth, N = 18.2 to 19.0 | 0.7 to 1.3 MHz | 0.888 to 1.290 MHz (both ff) | model, model bench |
+| Phase margin, N = 18.2 to 19.0 | at least 55 deg | 60.5 deg (ss) | model, model bench |
+| Random jitter, 10 kHz to 50 MHz, N = 18.37 (estimate) | at most 1.5 ps | 0.509 ps (ss) | model, model bench |
+| Fractional spur, N = 18.99, after LMS trim and after a 1% drift | at most -42 dBc | -32.4 dBc (ff), missed | model on the schematic DTC, model bench |
+| Lock time from cold start, band search included | at most 30 us | 27.8 us (ss) | model, model bench |
 | Settle, lock count, correction and agreement at every corner | | not built | loop bench |
 | Logic bench, reset test, routing and slack | | not built | logic and flow |
 
@@ -44,6 +48,10 @@ The lock bench runs the whole transistor loop at N = 18.37 with the modulator ac
 The lock transient above and the tuning curves below come from the same run (made by scripts/plots.py from the files the lock and vco benches leave in their run folders).
 
 ![VCO tuning at typical](doc/img/tuning_typical.png)
+
+The model rows come from `signoff sim signoff/gincolt.toml model` at each corner at commit 12950f6. That bench measures every block on the schematic at the corner (5.0 to 5.7 minutes of one core on a shared machine), fills the model's parameters and runs gincolt_ctrl in Icarus around the edge-by-edge plant (about 12 s). Random jitter is an estimate from .noise at the bias points of the cycle and the oscillator's phase sensitivity from charge kicks, and leaves out the reference source's own noise.
+
+![Phase noise by source at typical](doc/img/phase_noise_typical.png)
 
 Rows that are missed or not built yet stand in signoff/pending with their reason, and CI prints that list.
 
@@ -61,6 +69,8 @@ Both commands install what they need on a fresh machine first (scripts/setup.sh)
 | `make test` | The tests: pytest on every measurement and on the RTL, then `signoff run signoff/gincolt.toml` on every bench at every corner. CI runs this (.ci/run). |
 
 While designing, `make sim BENCH=vco CORNER=ss_1v71_85c` runs one bench at one corner.
+
+The loop model's parameter sets in tests/cases are written by the model bench itself: `GINCOLT_SAVE_PARAMS=1 signoff sim signoff/gincolt.toml model --corner tt_1v80_27c` measures every block at that corner, runs the model's rows and writes tests/cases/model_params_tt.json (likewise ss_1v71_85c and ff_1v89_m40c). The phase-noise figure comes from the same run: `python3 scripts/phase_noise_plot.py build/signoff/gincolt.sim.model/spec/model/tt_1v80_27c doc/img/phase_noise_typical.png`.
 
 ## Layout of the repository
 
