@@ -69,7 +69,9 @@ def jitter(params, n_value, cp_trim, band=None, f_low=BAND_LOW, f_high=BAND_HIGH
     low_pass = loop_model.magnitude(reference, frequency) ** 2
     high_pass = loop_model.magnitude(vco, frequency) ** 2
 
-    # the pump conducts for the reset delay and the static error each cycle
+    # the pump conducts for the reset delay and the static error each cycle.
+    # Weighting by the duty is right for its white noise and overstates its
+    # flicker noise, which the switching passes with the duty squared.
     duty = (params.pfd_reset_delay + abs(params.static_error)) / period
     pump_to_time = duty * (period / figures.icp) ** 2
 
