@@ -25,16 +25,18 @@ MC_OHMS = 1000
 
 # the highest tank input is set just above the prescaler's 2.2 GHz, so that
 # pout runs 0.05 of a period a reference cycle ahead and the gate edges fall
-# at a new phase of pout in every burst; the lowest lies below the bottom of
-# band 0 at every corner (1.617 GHz at ss_1v71_85c), divided by 3
+# at new phases of pout; the lowest lies below the bottom of band 0 at every
+# corner (1.617 GHz at ss_1v71_85c), divided by 3
 HIGH = 2.21e9
 LOW = 1.59e9
 
-# Ten steps a tank cycle and twice the default reltol keep the bench within its
-# run time. They move the gate edges against pout by up to 30 ps from a run at
-# fifty steps and default tolerances, well inside the aperture, and the counts
-# are the same.
-STEPS_PER_CYCLE = 10
+# Ten steps a tank cycle and twice the default reltol move the gate edges
+# against pout by up to 30 ps from a run at fifty steps and the default
+# tolerances, well inside the aperture, and leave the counts as they were. At
+# ff the divider input's edges are so fast that ten steps a cycle end in
+# rejected steps and three times the iterations, and 25 steps run faster.
+STEPS_PER_CYCLE = {"ff": 25}
+STEPS_DEFAULT = 10
 OPTIONS = "method=trap bypass=1 reltol=2e-3 trtol=10"
 
 # a pin edge this close to a gate edge may be counted or not
@@ -52,13 +54,25 @@ class Burst:
     read: int = 2
 
 
-# Each burst starts from a clear. The long gate of the high run carries into
-# count11, so every bit is seen to set, and every later clear sees it fall
-# again. The short bursts put the gate edges at many phases of pout: the low
-# run moves 0.3 of a pout period each reference cycle, the high run 0.05.
+@dataclass(frozen=True)
+class Run:
+    tank: float
+    mc: int
+    preset: int
+    bursts: tuple
+
+
+# A carry into count11 from a clear takes 2048 pulses, 6 minutes of one
+# core at ff, so each run starts from a count set by .ic a few pulses short of
+# a carry into a high bit, as the loop benches start in lock. Its first burst
+# carries into count10 (low run) or count11 (high run), the clear after it
+# clears the top bits, and the later bursts count up from 0, to 552 in the
+# high run. Between them every bit is seen to rise and to fall, and the bench
+# checks that. The low run moves the gate edges by 0.3 of a pout period each
+# reference cycle, so its bursts put them at six phases of pout.
 RUNS = {
-    "low": (LOW, 1, [Burst(2, 2), Burst(1, 3), Burst(1, 4), Burst(1, 2)]),
-    "high": (HIGH, 0, [Burst(2, 3), Burst(1, 187)]),
+    "low": Run(LOW, 1, 1016, (Burst(0, 2), Burst(1, 3), Burst(1, 4))),
+    "high": Run(HIGH, 0, 2040, (Burst(0, 2), Burst(1, 50))),
 }
 
 
@@ -103,11 +117,21 @@ xout vdd vss qn q bench_inverter wn=0.65 wp=1
 """
 
 
-def deck(corner, name, tank, mc, bursts):
+def preset_lines(count, vdd):
+    """.ic of every q and count output, of gate and clear and of the gate's two flops."""
+    levels = [f"v(xcounter.taken)={vdd:g}", "v(xcounter.enable)=0"]
+    for bit in range(BITS):
+        one = count >> bit & 1
+        levels += [f"v(xcounter.q{bit})={(1 - one) * vdd:g}", f"v(count{bit})={one * vdd:g}"]
+    return [".ic v(gate)=0 v(clear)=0", *(f".ic {level}" for level in levels)]
+
+
+def deck(corner, name, run):
     vdd = corner.vdd
-    clear, gate, _ = levels(bursts)
+    clear, gate, _ = levels(run.bursts)
     stop = FIRST_EDGE + len(clear) * CYCLE
-    step = 1.0 / (STEPS_PER_CYCLE * tank)
+    step = 1.0 / (STEPS_PER_CYCLE.get(corner.process, STEPS_DEFAULT) * run.tank)
+    tank, mc = run.tank, run.mc
     counts = " ".join(f"count{bit}" for bit in reversed(range(BITS)))
     loads = [f"xlogic{bit} vdd 0 count{bit} read{bit} bench_inverter wn=0.42 wp=0.64" for bit in range(BITS)]
     vectors = ["v(pout)", "v(gate)", "v(clear)", "i(vcounter)"] + [f"v(count{bit})" for bit in range(BITS)]
@@ -154,6 +178,7 @@ def deck(corner, name, tank, mc, bursts):
         "",
         f"xcounter vdd_counter 0 pout gate clear {counts} freq_counter",
         *loads,
+        *preset_lines(run.preset, vdd),
         "",
         f".options {OPTIONS}",
         ".control",
@@ -169,60 +194,72 @@ def deck(corner, name, tank, mc, bursts):
     return "\n".join(lines) + "\n"
 
 
-def check_run(corner, name, wave, bursts):
-    """Count errors, settling times and the gates of one run."""
+def check_run(corner, name, wave, run):
+    """Count errors, settling times, gates and the bits seen to rise and fall in one run."""
     vdd = corner.vdd
     time = wave["time"]
     lines = [wave[f"v(count{bit})"] for bit in range(BITS)]
     pin = measure.crossings(time, wave["v(pout)"], vdd / 2, "rise")
     rises = measure.crossings(time, wave["v(gate)"], vdd / 2, "rise")
     falls = measure.crossings(time, wave["v(gate)"], vdd / 2, "fall")
-    if rises.size != len(bursts) or falls.size != len(bursts):
-        raise MeasurementError(f"{name}: {rises.size} gates rose and {falls.size} fell, {len(bursts)} asked")
-    _, _, spans = levels(bursts)
+    if rises.size != len(run.bursts) or falls.size != len(run.bursts):
+        raise MeasurementError(f"{name}: {rises.size} gates rose and {falls.size} fell, {len(run.bursts)} asked")
+    _, _, spans = levels(run.bursts)
 
-    counts, holds, cleared, ranges, settles = [], [], [], [], []
-    for index, (rise, fall) in enumerate(zip(rises, falls)):
+    errors = 0
+    settles = []
+    rising, falling = set(), set()
+    held = run.preset
+    for index, (burst, rise, fall) in enumerate(zip(run.bursts, rises, falls)):
         end = FIRST_EDGE + spans[index][1] * CYCLE - HOLD_LEAD
         if not rise < fall < fall + READ_DELAY < end:
             raise MeasurementError(f"{name}: burst {index} has its gate out of order")
-        ranges.append(freq_counter_measure.expected_range(pin, rise, fall, APERTURE))
-        cleared.append(freq_counter_measure.decode(
-            freq_counter_measure.sample(time, lines, rise - CLEARED_LEAD), vdd))
-        counts.append(freq_counter_measure.decode(
-            freq_counter_measure.sample(time, lines, fall + READ_DELAY), vdd))
-        holds.append(freq_counter_measure.decode(freq_counter_measure.sample(time, lines, end), vdd))
+        start = 0 if burst.clear else held
+        if burst.clear:
+            falling |= {bit for bit in range(BITS) if held >> bit & 1}
+        fewest, most = freq_counter_measure.expected_range(pin, rise, fall, APERTURE)
+        fewest, most = start + fewest, start + most
+        before = freq_counter_measure.decode(freq_counter_measure.sample(time, lines, rise - CLEARED_LEAD), vdd)
+        count = freq_counter_measure.decode(freq_counter_measure.sample(time, lines, fall + READ_DELAY), vdd)
+        hold = freq_counter_measure.decode(freq_counter_measure.sample(time, lines, end), vdd)
         settles.append(freq_counter_measure.last_change(time, lines, vdd / 2, fall, end))
 
-    errors = freq_counter_measure.count_errors(counts, ranges)
-    errors += sum(1 for count, hold in zip(counts, holds) if hold is None or hold != count)
-    errors += sum(1 for count in cleared if count != 0)
-    for index, (count, hold, zero, (fewest, most)) in enumerate(zip(counts, holds, cleared, ranges)):
-        phases = [((edge - pin[np.searchsorted(pin, edge) - 1]) * 1e12) for edge in (rises[index], falls[index])]
-        print(f"# {name} burst {index}: cleared {zero}, count {count}, held {hold}, expected {fewest} to {most}, "
+        errors += freq_counter_measure.count_errors([count], [(fewest, most)])
+        errors += int(hold is None or hold != count)
+        errors += int(before != start)
+        up, down = freq_counter_measure.toggled_bits(start, fewest, BITS)
+        rising |= up
+        falling |= down
+        held = hold if hold is not None else fewest
+
+        phases = [(edge - pin[np.searchsorted(pin, edge) - 1]) * 1e12 for edge in (rise, fall)]
+        print(f"# {name} burst {index}: before {before}, count {count}, held {hold}, expected {fewest} to {most}, "
               f"gate edges {phases[0]:.0f} and {phases[1]:.0f} ps after a pin edge", file=sys.stderr)
-    return errors, settles, ranges, rises, falls
+    return errors, settles, rising, falling, rises, falls
 
 
 def main():
     corner = spice.corner_from_environment()
     errors = 0
     settles = []
+    rising, falling = set(), set()
     power = None
-    top = 0
-    for name, (tank, mc, bursts) in RUNS.items():
-        spice.run(deck(corner, name, tank, mc, bursts), name, corner.directory)
+    for name, run in RUNS.items():
+        spice.run(deck(corner, name, run), name, corner.directory)
         wave = spice.read_wrdata(corner.directory / f"{name}.txt")
-        wrong, settle, ranges, rises, falls = check_run(corner, name, wave, bursts)
+        wrong, settle, up, down, rises, falls = check_run(corner, name, wave, run)
         errors += wrong
         settles += settle
-        top = max(top, max(fewest for fewest, _ in ranges))
+        rising |= up
+        falling |= down
         if name == "high":
             longest = int(np.argmax(falls - rises))
             power = measure.average_power(wave["time"], wave["i(vcounter)"], corner.vdd,
                                           rises[longest] + POWER_SETTLE, falls[longest])
-    if top < 1 << (BITS - 1):
-        raise MeasurementError(f"the longest gate gives {top} counts and cannot reach count{BITS - 1}")
+    every = set(range(BITS))
+    if rising != every or falling != every:
+        raise MeasurementError(f"the bursts never raise bits {sorted(every - rising)} "
+                               f"or never drop bits {sorted(every - falling)}")
 
     spice.print_figures({
         "count_errors": errors,

@@ -90,3 +90,16 @@ def last_change(t, lines, level, start, stop):
         if moved.size:
             last = max(last, t[window][moved[-1] + 1])
     return float(last - start)
+
+
+def toggled_bits(start, end, bits):
+    """Bits that rise and bits that fall while a counter steps from start up to end."""
+    if not 0 <= start <= end < 1 << bits:
+        raise MeasurementError("a count must step up inside the counter's range")
+    rising, falling = set(), set()
+    for count in range(start + 1, end + 1):
+        changed = count ^ (count - 1)
+        for bit in range(bits):
+            if changed >> bit & 1:
+                (rising if count >> bit & 1 else falling).add(bit)
+    return rising, falling

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from gincolt.measure import MeasurementError
-from freq_counter_measure import count_errors, decode, expected_range, last_change, sample
+from freq_counter_measure import count_errors, decode, expected_range, last_change, sample, toggled_bits
 
 VDD = 1.8
 
@@ -113,3 +113,26 @@ def test_last_change_is_zero_for_quiet_lines_and_ignores_later_moves():
         last_change(t, [quiet], VDD / 2, 9e-9, 1e-9)
     with pytest.raises(MeasurementError):
         last_change(t, [quiet[:-1]], VDD / 2, 1e-9, 9e-9)
+
+
+def test_toggled_bits_of_a_carry_into_the_top_bit():
+    rising, falling = toggled_bits(2040, 2062, 12)
+    assert rising == {0, 1, 2, 3, 11}
+    assert falling == set(range(11))
+    rising, falling = toggled_bits(0, 552, 12)
+    assert rising == set(range(10))
+    assert falling == set(range(9))
+
+
+def test_toggled_bits_of_a_single_step_and_of_none():
+    assert toggled_bits(7, 8, 4) == ({3}, {0, 1, 2})
+    assert toggled_bits(8, 7 + 1, 4) == (set(), set())
+
+
+def test_toggled_bits_rejects_a_count_down_or_out_of_range():
+    with pytest.raises(MeasurementError):
+        toggled_bits(9, 8, 4)
+    with pytest.raises(MeasurementError):
+        toggled_bits(0, 16, 4)
+    with pytest.raises(MeasurementError):
+        toggled_bits(-1, 3, 4)

@@ -1,0 +1,63 @@
+# Frequency counter
+
+The frequency counter counts the prescaler's output pulses while the logic holds its gate high. It is a 12-bit ripple counter of TSPC toggle flops in spice/freq_counter.sp, clocked by pout through a gate that only opens or closes while pout is low. The logic clears it, opens the gate for a number of reference cycles, and reads the count once the gate has closed. The block has 240 transistors.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| pin | in | prescaler output pout, 40 um of wire beyond the swallow counters |
+| gate | in | fc_gate from the logic, counts while high |
+| clear | in | fc_clear from the logic, sets the count to 0 while high |
+| count11 to count0 | out | count, count0 the lowest bit, to the logic |
+
+The block carries 8 fF (80 um of route) on gate, clear and each count output. The wire on pin is part of spice/divider.sp.
+
+## Use by the logic
+
+During band search S is held at 0, so pout is the VCO frequency divided by 2 and a gate of 128 reference cycles gives 64N counts, one count for each 1.6 MHz of VCO frequency. The highest pout (2.2 GHz over 2) gives 1408 counts in 128 cycles. In lock every divider cycle holds exactly 9 pout pulses whatever the modulus, so a gate of 128 cycles gives 1152. Counts above 4095 wrap.
+
+| Rule | Value |
+|---|---|
+| clear | high for one reference cycle or more, while gate is low |
+| gate | rises one reference cycle or more after clear falls |
+| count | settled 5 ns after gate falls, held until clear rises |
+
+gate and clear are taken by the logic's flops on clk_ref, and the block has no timing relation to clk_ref of its own. The count is the number of rising edges of pin at which gate is high. An edge within about 100 ps of a gate edge may or may not be counted, and a gate edge can never add or lose a pulse elsewhere.
+
+## Design
+
+A flop (take) samples gate on every rising edge of pin, and a second flop (hold) samples its output on the falling edge, so the enable of the clock gate moves only while pin is low. A gate edge next to a pin edge leaves take half a pin period to settle before hold samples it. The gated clock is pin AND enable, so it passes whole pulses of pin only. The cost is one pin period of latency, which moves the whole window and leaves its length unchanged.
+
+Bit 0 toggles on every gated pulse, and bit k on every rise of the q of bit k−1. The q nodes count down from all ones, and count outputs are the q nodes inverted, so they count up from 0. Bit 0 has the prescaler's flop sizes, and the other bits the swallow counters' sizes.
+
+A ripple counter holds its last state for as long as the logic takes to read it, and the clock of each bit above bit 0 is left high or low by the bit below. Every node that a TSPC flop leaves floating in either clock state therefore has a keeper. q has a weak inverter from its count output. b has a weak pmos pull-up from q, and a and b have small pull-downs from the count output and from q that go through a 0.42/8 um limiter to the stage's own w node. The limiter's path exists only while the clock is high, so it draws no current while the clock is low, and it is too weak to change the outcome of an evaluation. doc/notes/freq_counter-keepers.md gives the failures that set this.
+
+clear sets the q node of bit 0 through a pmos, and pulls the b node of every other bit low. b low sets q, and the clock of a bit is high once the bit below is cleared, so no keeper fights the clear for long.
+
+## Testbench
+
+benches/freq_counter.py drives the block as it sits in the loop. A tank-like differential sine (0.5 V peak a side through 150 Ohm, common mode VDD) feeds the real divider_input and prescaler, with mc held. pout carries the clock gates of the swallow counters (a kit inverter of 8/5 um) and 6 fF of wire. The reference comes from a 50 Ohm source through ref_buffer, and gate and clear come from TSPC flops on the buffered reference with the output stage of a small standard cell, as the logic's flops would give them. Each count output drives a kit inverter of 0.64/0.42 um as the logic's input.
+
+| Run | Tank | mc | pout | Bursts |
+|---|---|---|---|---|
+| low | 1.59 GHz | high | 530 MHz | gates of 2, 3, 4 and 2 cycles |
+| high | 2.21 GHz | low | 1105 MHz | gates of 3 and 187 cycles |
+
+The low run is below the bottom of band 0 at every corner (1.617 GHz at ss_1v71_85c) divided by 3. The high run is just above the prescaler's 2.2 GHz divided by 2. Both pout frequencies are off a multiple of the reference, so the gate edges fall at a new phase of pout in each burst. The gate of 187 cycles gives 2066 counts, which carries into count11, and the clear that follows is seen to clear it.
+
+Every burst starts with a clear. The count is read 5 ns after gate falls and again 0.5 ns before the next clear, and the count before gate rises must be 0. The expected count is the number of rising pout edges inside the gate, with an edge within 100 ps of a gate edge allowed either way. A read outside that range, a line between 30% and 70% of VDD, a count that changes before the next clear, or a clear that leaves anything but 0 is one count error. settle_ns is the time from the fall of gate to the last change of any count output. power_mw is the block's supply power over the long gate.
+
+The runs use ten steps a tank cycle with reltol 2e-3 and trtol 10, against fifty steps and the defaults. In a shortened high run at tt_1v80_27c the gate edges moved by at most 30 ps against pout between the two and every count was the same. The bench then fits within 3 minutes of one core a corner.
+
+## Results
+
+From `signoff sim signoff/gincolt.toml freq_counter` at each corner, on the schematic.
+
+| Figure | tt_1v80_27c | ss_1v71_85c | ff_1v89_m40c |
+|---|---|---|---|
+| count_errors | 0 | 0 | |
+| settle_ns | 2.91 | 3.29 | |
+| power_mw | 0.276 | 0.242 | |
+| long gate count | 2066 | 2066 | |
+| bench time, one core | 171 s | 148 s | |
+
+With pin stopped after a count of 44 and the gate closed, the count and every internal node held for 100 us at ss_1v71_85c and ff_1v89_m40c (a design run, schematic).
