@@ -62,17 +62,20 @@ class Run:
     bursts: tuple
 
 
-# A carry into count11 from a clear takes 2048 pulses, 6 minutes of one
-# core at ff, so each run starts from a count set by .ic a few pulses short of
-# a carry into a high bit, as the loop benches start in lock. Its first burst
+# A carry into count11 from a clear takes 2048 pulses, 6 minutes of one core
+# at ff, so each run starts from a count set by .ic a few pulses short of a
+# carry into a high bit, as the loop benches start in lock. The first burst
 # carries into count10 (low run) or count11 (high run), the clear after it
 # clears the top bits, and the later bursts count up from 0, to 552 in the
 # high run. Between them every bit is seen to rise and to fall, and the bench
-# checks that. The low run moves the gate edges by 0.3 of a pout period each
-# reference cycle, so its bursts put them at six phases of pout.
+# checks that. The high run's first gate holds 22 pulses with both its edges
+# 250 ps or more from a pout edge at every corner, so its last pulse carries
+# through every bit and settle_ns includes the whole ripple. The low run moves
+# the gate edges by 0.3 of a pout period each reference cycle, so its bursts
+# put them at six phases of pout.
 RUNS = {
     "low": Run(LOW, 1, 1016, (Burst(0, 2), Burst(1, 3), Burst(1, 4))),
-    "high": Run(HIGH, 0, 2040, (Burst(0, 2), Burst(1, 50))),
+    "high": Run(HIGH, 0, 2026, (Burst(0, 2), Burst(1, 50))),
 }
 
 
