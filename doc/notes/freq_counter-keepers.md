@@ -13,3 +13,5 @@ Every node that a flop leaves floating must be held. The weak inverter from the 
 | 5 | q and the b pull-up as 1. Pull-downs of a (gate on the count output) and b (gate on q), both 0.42/0.15 um, into one 0.42/8 um limiter to w | counts right at every corner, count and every node held for 100 us at ss and ff |
 
 The limiter keeps the keeper current to a few microamps, so an evaluation always wins while the nodes are still held against leakage. Through w the path exists only while the clock is high, so the keepers draw no static current. The pull-downs of a and b are never both on in a settled state, which lets them share the limiter.
+
+The limiter was later shortened to 0.42/4 um and the evaluation path widened, so that a carry settles in time (doc/notes/freq_counter-carry.md).
