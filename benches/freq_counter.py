@@ -122,11 +122,11 @@ xout vdd vss qn q bench_inverter wn=0.65 wp=1
 
 def preset_lines(count, vdd):
     """.ic of every q and count output, of gate and clear and of the gate's two flops."""
-    levels = [f"v(xcounter.taken)={vdd:g}", "v(xcounter.enable)=0"]
+    nodes = [f"v(xcounter.taken)={vdd:g}", "v(xcounter.enable)=0"]
     for bit in range(BITS):
         one = count >> bit & 1
-        levels += [f"v(xcounter.q{bit})={(1 - one) * vdd:g}", f"v(count{bit})={one * vdd:g}"]
-    return [".ic v(gate)=0 v(clear)=0", *(f".ic {level}" for level in levels)]
+        nodes += [f"v(xcounter.q{bit})={(1 - one) * vdd:g}", f"v(count{bit})={one * vdd:g}"]
+    return [".ic v(gate)=0 v(clear)=0", *(f".ic {node}" for node in nodes)]
 
 
 def deck(corner, name, run):
@@ -180,7 +180,9 @@ def deck(corner, name, run):
         "xclear_flop vdd 0 clear_d ref clear logic_flop",
         "",
         f"xcounter vdd_counter 0 pout gate clear {counts} freq_counter",
+        "* inputs of the logic",
         *loads,
+        "* count at the start",
         *preset_lines(run.preset, vdd),
         "",
         f".options {OPTIONS}",
