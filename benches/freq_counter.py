@@ -70,12 +70,16 @@ class Run:
 # high run. Between them every bit is seen to rise and to fall, and the bench
 # checks that. The high run's first gate holds 22 pulses with both its edges
 # 250 ps or more from a pout edge at every corner, so its last pulse carries
-# through every bit and settle_ns includes the whole ripple. The low run moves
-# the gate edges by 0.3 of a pout period each reference cycle, so its bursts
-# put them at six phases of pout.
+# through every bit and settle_ns includes the whole ripple.
+#
+# pout moves 0.3 of its period against the reference each cycle in the low
+# run and 0.05 in the high run. The clears are long enough that three gates
+# rise while pout is high (about 700 and 880 ps into a 1890 ps period, 220 ps
+# into a 905 ps period), where a gate that is not taken on pout would cut a
+# pulse and add a count.
 RUNS = {
-    "low": Run(LOW, 1, 1016, (Burst(0, 2), Burst(1, 3), Burst(1, 4))),
-    "high": Run(HIGH, 0, 2026, (Burst(0, 2), Burst(1, 50))),
+    "low": Run(LOW, 1, 1016, (Burst(0, 2), Burst(3, 3), Burst(1, 4))),
+    "high": Run(HIGH, 0, 2026, (Burst(0, 2), Burst(7, 50))),
 }
 
 

@@ -39,10 +39,10 @@ benches/freq_counter.py drives the block as it sits in the loop. A tank-like dif
 
 | Run | Tank | mc | pout | Start | Gates, in reference cycles |
 |---|---|---|---|---|---|
-| low | 1.59 GHz | high | 530 MHz | 1016 | 2 from the start, then 3 and 4 after clears |
-| high | 2.21 GHz | low | 1105 MHz | 2026 | 2 from the start, then 50 after a clear |
+| low | 1.59 GHz | high | 530 MHz | 1016 | 2 from the start, then 3 and 4 after clears of 3 and 1 cycles |
+| high | 2.21 GHz | low | 1105 MHz | 2026 | 2 from the start, then 50 after a clear of 7 cycles |
 
-The low run is below the bottom of band 0 at every corner (1.617 GHz at ss_1v71_85c) divided by 3. The high run is just above the prescaler's 2.2 GHz divided by 2. Both pout frequencies are off a multiple of the reference, so the gate edges fall at many phases of pout.
+The low run is below the bottom of band 0 at every corner (1.617 GHz at ss_1v71_85c) divided by 3. The high run is just above the prescaler's 2.2 GHz divided by 2. Both pout frequencies are off a multiple of the reference, and pout moves by 0.3 of its period each reference cycle in the low run and by 0.05 in the high run. The clears are as long as they are so that three gates rise while pout is high (about 700 and 880 ps into the low run's 1890 ps period, about 220 ps into the high run's 905 ps), where a gate applied straight to the clock would add a count. A copy of the block with enable taken from gate itself gave 3 count errors at tt_1v80_27c, where the block as drawn gives none.
 
 A carry into count11 from a clear would take 2048 pulses and 6 minutes of one core at ff_1v89_m40c (doc/notes/freq_counter-bench-time.md). Each run therefore starts from a count set by .ic a few pulses short of a carry into a high bit. The first gate of the low run carries into count10 and that of the high run into count11. The latter ends on the carry from 2047 to 2048, so settle_ns covers a ripple through every bit. The clears that follow clear the top bits, and the later gates count up from 0, to 552 in the high run. The bench checks that every bit is seen to rise and to fall across the bursts.
 
@@ -57,8 +57,8 @@ From `signoff sim signoff/gincolt.toml freq_counter` at each corner, on the sche
 | Figure | tt_1v80_27c | ss_1v71_85c | ff_1v89_m40c |
 |---|---|---|---|
 | count_errors | 0 | 0 | 0 |
-| settle_ns | 2.39 | 2.94 | 2.14 |
+| settle_ns | 2.40 | 2.94 | 2.16 |
 | power_mw | 0.267 | 0.240 | 0.297 |
-| bench time, one core | 60 s | 55 s | 143 s |
+| bench time, one core | 64 s | 56 s | 144 s |
 
 With pin stopped after a count of 44 and the gate closed, the count and every internal node held for 100 us at ss_1v71_85c and ff_1v89_m40c, and the count for 20 us at tt_1v80_27c (design runs on the schematic, outside the bench).
