@@ -55,12 +55,13 @@ Xbit0_nk q0 count0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.121
 Xbit0_pr q0 clear_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bits 1 to 11, each clocked by the q of the bit below, with a wide
-* evaluation path because a carry through all of them must settle in 5 ns
-* A bit can sit in one state for a whole count and read, with its clock high
-* or low, so q, b and a have keepers. The pull-downs of a and b go through a
-* 0.42/4 um limiter to w, so that they are off while the clock is low and lose
-* every race against an evaluation while it is high. Clear pulls b low, which
-* sets q because the clock of a bit is high once the bit below is cleared.
+* evaluation path so that a carry through all of them settles in 5 ns
+* a bit can sit in one state for a whole count and read, with its clock high
+* or low, so q, b and a have keepers; the pull-downs of a and b go through a
+* 0.42/4 um limiter to w, so that they are off while the clock is low and
+* lose every race against an evaluation while it is high
+* clear pulls b low, which sets q because the clock of a bit is high once the
+* bit below is cleared
 Xbit1_pd bit1_u q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 Xbit1_pc bit1_a q0 bit1_u vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 Xbit1_nd bit1_a q1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
