@@ -271,6 +271,7 @@ def trim_runs(corner, points, name, table):
             amplitude=measure.amplitude(t, data["v(tank_p)"]),
             stress=worst_stress(stresses), devices=stresses, margin=margin,
             power=measure.average_power(t, data["i(vdd)"], vdd, t[0], t[-1]),
+            f=measure.frequency(t, data["v(tank_p)"] - data["v(tank_n)"], 0.0),
         ))
     return results
 
@@ -457,6 +458,8 @@ def main():
 
     codes = trim_runs(corner, [CODE_POINT + (code,) for code in range(4)], "codes", core_nets(corner))
     trimmed = codes[start_code(lambda code: codes[code]["high"])]
+    print(f"# band {CODE_POINT[0]} at {CODE_POINT[1]} V, amp 0 to 3: "
+          + ", ".join(f"{r['f'] / 1e9:.4f}" for r in codes) + " GHz")
     print(f"# power {power_full * 1e3:.2f} mW at amp 3, {trimmed['power'] * 1e3:.2f} mW at amp {trimmed['code']} "
           f"chosen by the trim in band {CODE_POINT[0]} at {CODE_POINT[1]} V")
     thresholds = detector_run(corner)

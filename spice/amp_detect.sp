@@ -1,8 +1,8 @@
 .subckt amp_detect vdd vss tank_p tank_n ib high low
 * reference string, about 9 uA, detector bias at 2/3 of vdd: thresholds are fractions of vdd above the detector bias
 xstring_top vdd ref_high vss sky130_fd_pr__res_high_po w=0.35 l=28
-xstring_mid ref_high ref_low vss sky130_fd_pr__res_high_po w=0.35 l=30
-xstring_step ref_low detect_bias vss sky130_fd_pr__res_high_po w=0.35 l=12
+xstring_mid ref_high ref_low vss sky130_fd_pr__res_high_po w=0.35 l=33
+xstring_step ref_low detect_bias vss sky130_fd_pr__res_high_po w=0.35 l=9
 xstring_bottom detect_bias vss vss sky130_fd_pr__res_high_po w=0.35 l=140
 
 * 50 fF couplings keep the tank load small and pass 0.9 of the swing

@@ -6,6 +6,8 @@ xen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xpass ib en tail_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoff tail_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* the tail trim, rather than a lower tank level at the centre tap, holds the slow-corner start-up and
+* the fast-corner swing together and keeps the headroom of M1, M3 and M0; the tank stays at vdd
 * tail trim decode: segment a while amp > 0, b while amp1, c while amp = 3
 xnor_p1 nor_mid amp1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnor_p0 seg_a_b amp0 nor_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -30,14 +32,14 @@ xoff_b gate_b seg_b_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xpass_c tail_gate seg_c gate_c vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoff_c gate_c seg_c_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tail of 24, 34, 50 and 76 units for amp 0 to 3, each unit 10/1 um on the 10/1 um diode
+* tail of 24, 34, 54 and 76 units for amp 0 to 3, each unit 10/1 um on the 10/1 um diode
 * the full 76 carry 8 mA with channel-length modulation on the bias block's 100.7 uA
 xdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * long channel for flicker noise and output resistance
 xm0 tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=24 mult=24
 xm0a tail gate_a vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10 mult=10
-xm0b tail gate_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16 mult=16
-xm0c tail gate_c vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=26 mult=26
+xm0b tail gate_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20 mult=20
+xm0c tail gate_c vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=22 mult=22
 
 * colpitts halves, 4 mA a side
 * gm/id near 14 with the source at 0.95 V

@@ -26,25 +26,25 @@ spice/vco.sp holds the coil, vco_core, amp_detect and cml_buffer with their wire
 |---|---|---|
 | M1, M2 | 1000/0.15 um | gm/ID about 15 at 3.9 mA with the source at 0.95 V |
 | M3, M4 | 120/0.15 um | gates at vdd, so they run in triode; a wide pair gives more gm3 per mA |
-| M0 | 24, 34, 50 or 76 units of 10/1 um | mirror from a 10/1 um diode on the bias block's 100.7 uA, 8 mA at amp = 3 |
+| M0 | 24, 34, 54 or 76 units of 10/1 um | mirror from a 10/1 um diode on the bias block's 100.7 uA, 8 mA at amp = 3 |
 | C1, C2 | 6.9 pF each | C1/C2 = 1, n = 0.5 |
 
 The body of every nfet is vss. M1 therefore sees a body bias of about 1 V and a threshold near 0.84 V, which sets the headroom left to M3 and M0 (tail at about 0.68 V).
 
 ## Tail trim
 
-M0 is split into a fixed 24 units and three segments of 10, 16 and 26 units. Segment a is on while amp is not 0, segment b while amp1 is high, and segment c at amp = 3. A selected segment takes its gate from the tail gate through a 2/0.15 um nfet, and an unselected one has its gate held at vss. The steps are close to geometric. Between the codes that the trim can leave, one code moves the swing by a factor of 1.3 to 1.7, which is less than the ratio of the two thresholds of amp_detect.
+M0 is split into a fixed 24 units and three segments of 10, 20 and 22 units. Segment a is on while amp is not 0, segment b while amp1 is high, and segment c at amp = 3. A selected segment takes its gate from the tail gate through a 2/0.15 um nfet, and an unselected one has its gate held at vss. The steps are close to geometric. Between the codes that the trim can leave, one code moves the swing by a factor of 1.3 to 1.7, which is less than the ratio of the two thresholds of amp_detect.
 
 | amp | Units | Tail at typical |
 |---|---|---|
 | 0 | 24 | 2.5 mA |
 | 1 | 34 | 3.6 mA |
-| 2 | 50 | 5.3 mA |
+| 2 | 54 | 5.7 mA |
 | 3 | 76 | 8.0 mA |
 
 ## Amplitude detector
 
-amp_detect is a full-wave peak detector. Two 2/0.15 um nfets with their gates coupled to the tank through 50 fF and biased at 2/3 of vdd pull a 200 fF hold node up to the crest, against a 10 uA sink. Two replicas of the same pair, biased at taps of the same res_high_po string and run at the same current, give the hold node's level at each threshold. Two nfet comparators with pfet mirror loads and an inverter each compare the hold node with the replicas. amp_high is asserted while the crest is above the upper replica, and amp_low while it is below the lower one. The taps sit 0.057·vdd and 0.2·vdd above the detector bias, so the thresholds follow vdd by resistor ratio. All branches are mirrored from the 50 uA of ib_det.
+amp_detect is a full-wave peak detector. Two 2/0.15 um nfets with their gates coupled to the tank through 50 fF and biased at 2/3 of vdd pull a 200 fF hold node up to the crest, against a 10 uA sink. Two replicas of the same pair, biased at taps of the same res_high_po string and run at the same current, give the hold node's level at each threshold. Two nfet comparators with pfet mirror loads and an inverter each compare the hold node with the replicas. amp_high is asserted while the crest is above the upper replica, and amp_low while it is below the lower one. The taps sit 0.043·vdd and 0.2·vdd above the detector bias, so the thresholds follow vdd by resistor ratio. All branches are mirrored from the 50 uA of ib_det.
 
 The upper threshold is set by the stress of the vdd-biased varactor slices at the fast corner. Their gate sees vdd + 0.82·A against a vctrl of 0.40 V, so 1.98 V allows a swing of 0.60 V at 1.89 V. The lower threshold is set so that their ratio stays above the amplitude ratio of one tail code.
 
