@@ -33,7 +33,7 @@ DEVICE = ".msky130_fd_pr__nfet_01v8"
 TRIM_POINTS = [(band, vctrl) for band in BANDS for vctrl in (0.4, 1.3)]
 # trim runs need crests, not frequency: 35 steps a cycle read a crest within 0.4%
 TRIM_STEP = 1 / (35 * 1.86e9)
-TRIM_SETTLE = 28e-9
+TRIM_SETTLE = 17e-9
 TRIM_WINDOW = 3e-9
 # a larger kick leaves the ac-coupled varactor gates off their bias for over 100 ns, which moves their stress
 TRIM_KICK = 0.02

@@ -66,7 +66,7 @@ benches/vco.py runs five kinds of ngspice deck a corner. The first sweeps every 
 
 The second deck is an operating point and single-frequency AC runs at the oscillation frequency of each point. A differential AC current into the tank gives the tank impedance with en low (coil, bank, varactor, buffer and divider loads only) and with en high. The loaded Rp to the centre tap is 1/(2 Re Y) with en low. The core's own conductance is the difference of the two admittances. The startup factor is the core's differential conductance divided by the single-ended conductance of the same core with the gates of M3 and M4 moved to an AC ground at vdd (the plain GS-Colpitts of eq. (2)). It is compared with 0.5[1 + (gm3/gm1)(1 + C1/C2)] on the operating-point gm values and the drawn C1/C2.
 
-The trim decks run every band at vctrl 0.40 and 1.30 V, starting at amp = 3. Each run settles for 28 ns from a kick of ±0.02 V and is read over the next 3 ns at 35 steps a cycle. amp_high and amp_low are read as logic levels against vdd/2, loaded by a logic inverter each. Points where amp_high is asserted are run again one code lower, until it is not or amp is 0, which is the logic's start-up rule. Where amp_low is then asserted, the code above is kept as well, because the lock rule would step up to it. The stress figures and the M1 margin are the worst over every code kept, and the terminal voltages of each device come from the netlist's own vco_core.
+The trim decks run every band at vctrl 0.40 and 1.30 V, starting at amp = 3. Each run settles for 17 ns from a kick of ±0.02 V and is read over the next 3 ns at 35 steps a cycle (a 28 ns settle gave the same swing and detector level within 1 mV). amp_high and amp_low are read as logic levels against vdd/2, loaded by a logic inverter each. Points where amp_high is asserted are run again one code lower, until it is not or amp is 0, which is the logic's start-up rule. Where amp_low is then asserted, the code above is kept as well, because the lock rule would step up to it. The stress figures and the M1 margin are the worst over every code kept, and the terminal voltages of each device come from the netlist's own vco_core.
 
 A further deck runs band 4 at 0.80 V at each code, for the amplitude at each code and for the power at the code that the start-up rule picks there. The detector deck drives amp_detect alone through 150 Ohm a side from a differential sine about vdd whose amplitude ramps from 0.15 to 0.75 V in 150 ns, at 1.70, 1.86 and 2.02 GHz, with ib_det from the bias block. Each threshold is the amplitude of tank_p over the two periods before its output crosses vdd/2.
 
@@ -89,19 +89,38 @@ A further deck runs band 4 at 0.80 V at each code, for the amplitude at each cod
 
 ## Results
 
-The table below is from `signoff sim signoff/gincolt.toml vco` at each corner, on the schematic, with the 77-unit tail and with bench current sources and 20 fF estimates in place of the bias block and the divider input. The figures with the bias block and divider input in place are in the datasheet.
+The table below is from `signoff sim signoff/gincolt.toml vco` at each corner, on the schematic, with the bias block and the divider input in place. Each corner's run took 4.8 (tt), 3.9 (ss) and 5.6 (ff) minutes of one core.
 
 | Figure | tt_1v80_27c | ss_1v71_85c | ff_1v89_m40c |
 |---|---|---|---|
-| f_low_ghz | 1.692 | 1.617 | 1.776 |
-| f_high_ghz | 2.006 | 1.926 | 2.075 |
-| overlap_pct | 30.9 | 29.1 | 33.6 |
-| amplitude_law_error_pct | 8.1 | 11.6 | 17.6 |
-| startup_factor_error_pct | 14.1 | 14.1 | 13.3 |
-| startup_gain | 3.86 | 2.61 | 6.90 |
-| startup_gain_ac | 2.76 | 1.90 | 4.24 |
-| kvco_min_mhz_per_v | 46.3 | 46.0 | 46.0 |
-| kvco_max_mhz_per_v | 79.2 | 78.5 | 73.5 |
-| power_mw | 21.3 | 19.9 | 22.8 |
+| f_low_ghz | 1.692 | 1.617 | 1.778 |
+| f_high_ghz | 2.001 | 1.921 | 2.071 |
+| overlap_pct | 32.7 | 31.7 | 35.0 |
+| amplitude_law_error_pct | 7.9 | 12.3 | 16.9 |
+| startup_factor_error_pct | 14.4 | 11.0 | 14.8 |
+| startup_gain | 3.81 | 2.51 | 6.85 |
+| startup_gain_ac | 2.72 | 1.86 | 4.15 |
+| kvco_min_mhz_per_v | 46.7 | 46.9 | 46.2 |
+| kvco_max_mhz_per_v | 79.5 | 79.2 | 73.4 |
+| power_mw | 13.76 (amp 1) | 15.38 (amp 2) | 13.04 (amp 0) |
+| vgs_max_v | 1.842 | 1.765 | 1.936 |
+| vgd_max_v | 1.842 | 1.765 | 1.936 |
+| vds_max_v | 1.810 | 1.722 | 1.900 |
+| vgb_depleted_max_v | 2.281 | 2.135 | 2.423 |
+| m1_saturation_margin_v | 0.352 | 0.342 | 0.348 |
+| trim_cycling_points | 0 | 0 | 0 |
+| amplitude_trimmed_min_v | 0.314 | 0.370 | 0.373 |
+| amplitude_trimmed_max_v | 0.521 | 0.521 | 0.523 |
+| amplitude_code0_v | 0.225 | 0.108 | 0.387 |
+| amplitude_code1_v | 0.346 | 0.206 | 0.564 |
+| amplitude_code2_v | 0.579 | 0.382 | 0.903 |
+| amplitude_code3_v | 0.827 | 0.562 | 1.111 |
+| amp_threshold_high_v | 0.548 to 0.550 | 0.545 to 0.546 | 0.550 to 0.552 |
+| amp_threshold_low_v | 0.271 | 0.310 to 0.313 | 0.239 to 0.240 |
+| amp_threshold_ratio | 2.02 to 2.03 | 1.75 to 1.76 | 2.29 to 2.31 |
+| amp_threshold_high_spread_mv | 2.3 | 0.5 | 2.1 |
+| amp_threshold_low_spread_mv | 0.6 | 2.1 | 1.3 |
 
-At typical, with the bench's own step, the loaded VCO reaches 1.837 GHz in band 3 at vctrl 1.181 V and in band 4 at 0.603 V, and in no other band. Band 4 is the preset for N = 18.37, because its frequency at 0.85 V (1.853 GHz) is the nearest to the target and its crossing leaves 0.20 V to the window edge.
+At amp = 3 the core, buffer and detector draw 21.76 mW at typical, but the full tail runs only until the trim has settled, and the trim picks amp = 1 in band 4 at 0.80 V. vgb_depleted_max_v misses the project's 1.98 V at every corner (doc/notes/vco-gate-stress.md). The tuning curves are taken at amp = 3, and a lower code lowers the frequency by up to 0.45%: band 4 at 0.80 V runs at 1.8371, 1.8385, 1.8424 and 1.8454 GHz for amp = 0 to 3 at typical.
+
+At typical, with the bench's own step and amp = 3, the loaded VCO reaches 1.837 GHz in band 3 at vctrl 1.194 V and in band 4 at 0.632 V, and in no other band. Band 4 is the preset for N = 18.37, because its crossing leaves the most room to the window edges.

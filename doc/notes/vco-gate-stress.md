@@ -14,18 +14,18 @@ The vco bench runs every band at vctrl 0.40 and 1.30 V, applies the start-up rul
 
 | Figure | tt_1v80_27c | ss_1v71_85c | ff_1v89_m40c |
 |---|---|---|---|
-| vgs_max_v | 1.846 | 1.763 | 1.933 |
-| vgd_max_v | 1.846 | 1.763 | 1.933 |
-| vds_max_v | 1.811 | 1.722 | 1.900 |
-| vgb_depleted_max_v | 2.284 | 2.135 | 2.422 |
+| vgs_max_v | 1.842 | 1.765 | 1.936 |
+| vgd_max_v | 1.842 | 1.765 | 1.936 |
+| vds_max_v | 1.810 | 1.722 | 1.900 |
+| vgb_depleted_max_v | 2.281 | 2.135 | 2.423 |
 
-These are schematic figures from `signoff sim signoff/gincolt.toml vco`. The largest |Vgs| and |Vgd| are on the vdd-biased varactor slices at vctrl 0.40 V, and the largest |Vds| is on the bank inverters, which see vdd.
+These are schematic figures from `signoff sim signoff/gincolt.toml vco`. The largest |Vgs| and |Vgd| are on a varactor slice biased at vdd (xvar7_n in bands 0 to 3) at vctrl 0.40 V, and the largest |Vds| is on the bank inverters, which see vdd.
 
 ## Gate to body
 
 Gate to body counts only while the device has no channel. The bench takes a channel to be present while the gate is above the lower of source and drain by more than the model's own threshold at that instant. By that rule the row vco_gate_body_depleted is missed at every corner, for two reasons that the tail trim cannot remove.
 
 - M1 and M2 run in class C. At the crest their gate is at vdd plus the swing, while the source has risen to about 1.37 V, so Vgs is within a few tens of millivolts of the threshold (0.90 V against 0.88 V at typical).
-- The vdd-biased varactor slices at vctrl 1.30 V have their channel only above about 1.3 + 0.9 V, so their gate reaches vdd plus 0.82 of the swing while still depleted.
+- The vdd-biased varactor slices at vctrl 1.30 V have their channel only above about 1.3 + 0.9 V, so their gate reaches vdd plus 0.82 of the swing while still depleted. They set the figure at ss (2.135 V) and read 2.162 V at typical and 2.197 V at ff.
 
-Attempt 1 was the tail trim with the plate bias above. It brought the largest swing at typical from 0.93 to 0.52 V, and left the figure at 2.28 V at typical, 2.14 V at ss and 2.42 V at ff. Meeting 1.98 V needs the tank's DC level lowered to about 1.45 V (a pfet source into the centre tap, which takes 0.35 V of headroom from M1, M3 and M0 and with it the slow-corner start-up gain of 2.5) and the vdd-biased varactor slices moved below about 1.5 V, which moves their transition to vctrl 0.55 V and takes the gain at the top of the window below the 45 MHz/V row. Neither fits the present core, so the row stays open with these figures.
+Attempt 1 was the tail trim with the plate bias above. It brought the largest swing at typical from 0.93 to 0.52 V, and left the figure at 2.28 V at typical, 2.14 V at ss and 2.42 V at ff, with M1 and M2 setting it at typical and ff. Meeting 1.98 V needs the tank's DC level lowered to about 1.45 V (a pfet source into the centre tap, which takes 0.35 V of headroom from M1, M3 and M0 and with it the slow-corner start-up gain of 2.5) and the vdd-biased varactor slices moved below about 1.5 V, which moves their transition to vctrl 0.55 V and takes the gain at the top of the window below the 45 MHz/V row. Neither fits the present core, so the row stays open with these figures.

@@ -6,8 +6,8 @@ The tail trim now lowers the tail once the core has started, until amp_detect no
 
 | Corner | m1_saturation_margin_v |
 |---|---|
-| tt_1v80_27c | 0.355 |
-| ss_1v71_85c | 0.351 |
-| ff_1v89_m40c | 0.349 |
+| tt_1v80_27c | 0.352 |
+| ss_1v71_85c | 0.342 |
+| ff_1v89_m40c | 0.348 |
 
 These are schematic figures from `signoff sim signoff/gincolt.toml vco`, and the project row vco_m1_saturation holds the margin at 0 or more at every corner.
