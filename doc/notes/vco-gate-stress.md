@@ -28,4 +28,16 @@ Gate to body counts only while the device has no channel. The bench takes a chan
 - M1 and M2 run in class C. At the crest their gate is at vdd plus the swing, while the source has risen to about 1.37 V, so Vgs is within a few tens of millivolts of the threshold (0.90 V against 0.88 V at typical).
 - The vdd-biased varactor slices at vctrl 1.30 V have their channel only above about 1.3 + 0.9 V, so their gate reaches vdd plus 0.82 of the swing while still depleted. They set the figure at ss (2.135 V) and read 2.162 V at typical and 2.197 V at ff.
 
-Attempt 1 was the tail trim with the plate bias above. It brought the largest swing at typical from 0.93 to 0.52 V, and left the figure at 2.28 V at typical, 2.14 V at ss and 2.42 V at ff, with M1 and M2 setting it at typical and ff. Meeting 1.98 V needs the tank's DC level lowered to about 1.45 V (a pfet source into the centre tap, which takes 0.35 V of headroom from M1, M3 and M0 and with it the slow-corner start-up gain of 2.5) and the vdd-biased varactor slices moved below about 1.5 V, which moves their transition to vctrl 0.55 V and takes the gain at the top of the window below the 45 MHz/V row. Neither fits the present core, so the row stays open with these figures.
+Attempt 1 was the tail trim with the plate bias above. It brought the largest swing at typical from 0.93 to 0.52 V, and left the figure at 2.28 V at typical, 2.14 V at ss and 2.42 V at ff, with M1 and M2 setting it at typical and ff.
+
+Attempt 2 was a scratch run, not a design change, with the centre tap held by an ideal source below vdd and the bias currents from ideal sources. It shows what lowering the tank's DC level buys for M1.
+
+| Point | Centre tap | Swing | Tail | M1 gate to body without a channel |
+|---|---|---|---|---|
+| ff_1v89_m40c, band 3, 0.40 V, amp 1 | 1.89 V | 0.503 V | 1.022 V | 2.402 V |
+| ff_1v89_m40c, band 3, 0.40 V, amp 1 | 1.50 V | 0.485 V | 0.652 V | 1.993 V |
+| ff_1v89_m40c, band 3, 0.40 V, amp 1 | 1.45 V | 0.482 V | 0.605 V | 1.940 V |
+| tt_1v80_27c, band 1, 1.30 V, amp 2 | 1.45 V | 0.496 V | 0.534 V | 1.913 V |
+| ss_1v71_85c, band 0, 0.40 V, amp 3 | 1.45 V | 0.439 V | 0.457 V | 1.799 V |
+
+A centre tap near 1.45 V brings M1 and M2 within 1.98 V at every corner, and the slow corner still oscillates at amp = 3 with the tail at 0.46 V. It needs a pfet regulator that sources the 8 mA tail into the centre tap from vdd, and the slow corner's start-up gain must then be measured again, since M0 leaves saturation near 0.46 V. It does nothing for the vdd-biased varactor slices at vctrl 1.30 V (2.14 to 2.20 V), which need a bias below about 1.5 V. That moves their transition to about vctrl 0.55 V and takes the gain at the top of the window below the 45 MHz/V row, so the varactor plan would have to change as well. Neither fits the present core, and the row stays open with the figures of attempt 1.
