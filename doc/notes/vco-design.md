@@ -2,7 +2,7 @@
 
 The oscillator is the gm-boosted differential GS-Colpitts of Hong and Lee ("Low Phase Noise Gm-Boosted Differential Gate-to-Source Feedback Colpitts CMOS VCO", Fig. 1(b)), ported to 1.8 V. The coil's centre tap is tied to vdd, so the tank and the gates of M1 and M2 idle at vdd. M1 and M2 have their drains on the centre tap and their sources on the feedback node between C1 (gate to source) and C2 (source to vss). The boosting pair M3 and M4 takes its gates from the opposite tank node and its drains from the feedback nodes, and the long-channel tail M0 sinks about 8 mA at full current.
 
-The full tail is needed to start the slow corner with a loop gain of 2, but it drives the tank far past what the thin oxide may carry at the other corners. The tail is therefore trimmed by a 2-bit code amp1 amp0. The core starts at amp = 3, and the logic steps the code down while amp_detect asserts amp_high. In lock the logic steps it down when amp_high and up when amp_low is asserted for a whole count window. The tank stays at vdd through the centre tap, because the trim keeps the slow-corner start-up and the fast-corner swing together.
+The full tail is needed to start the slow corner with a loop gain of 2, but it drives the tank far past what the thin oxide may carry at the other corners. The tail is therefore trimmed by a 2-bit code amp1 amp0. The core starts at amp = 3, and the logic steps the code down while amp_detect asserts amp_high. In lock the logic steps it down when amp_high and up when amp_low is asserted for a whole count window. The tank stays at vdd through the centre tap, because the trim keeps the slow-corner start-up and the fast-corner swing together. The gate-to-body row that this leaves open is described in doc/notes/vco-gate-stress.md.
 
 spice/vco.sp holds the coil, vco_core, amp_detect and cml_buffer with their wire loads. The tank nodes are brought out because the divider input also hangs on them.
 
@@ -10,7 +10,6 @@ spice/vco.sp holds the coil, vco_core, amp_detect and cml_buffer with their wire
 |---|---|---|
 | vctrl | in | control voltage, 0.40 to 1.30 V window; frequency rises with vctrl |
 | band2, band1, band0 | in | bank code, 0 or vdd; band 0 is the lowest frequency |
-| ib_vco | in | 100 uA from the bias block into a diode in vco_core |
 | amp1, amp0 | in | tail code, 0 or vdd; 3 is the full tail |
 | ib_vco | in | 100 uA from the bias block into a diode in vco_core |
 | ib_buf | in | 50 uA from the bias block into a diode in cml_buffer |
@@ -35,7 +34,7 @@ The body of every nfet is vss. M1 therefore sees a body bias of about 1 V and a 
 
 M0 is split into a fixed 24 units and three segments of 10, 20 and 22 units. Segment a is on while amp is not 0, segment b while amp1 is high, and segment c at amp = 3. A selected segment takes its gate from the tail gate through a 2/0.15 um nfet, and an unselected one has its gate held at vss. The steps are close to geometric. Between the codes that the trim can leave, one code moves the swing by a factor of 1.3 to 1.7, which is less than the ratio of the two thresholds of amp_detect.
 
-| amp | Units | Tail at typical |
+| amp | Units | Tail at typical, by unit count |
 |---|---|---|
 | 0 | 24 | 2.5 mA |
 | 1 | 34 | 3.6 mA |
