@@ -33,7 +33,7 @@ DEVICE = ".msky130_fd_pr__nfet_01v8"
 TRIM_POINTS = [(band, vctrl) for band in BANDS for vctrl in (0.4, 1.3)]
 # trim runs need crests, not frequency: 35 steps a cycle read a crest within 0.4%
 TRIM_STEP = 1 / (35 * 1.86e9)
-TRIM_SETTLE = 28e-9
+TRIM_SETTLE = 17e-9
 TRIM_WINDOW = 3e-9
 # a larger kick leaves the ac-coupled varactor gates off their bias for over 100 ns, which moves their stress
 TRIM_KICK = 0.02
@@ -271,6 +271,7 @@ def trim_runs(corner, points, name, table):
             amplitude=measure.amplitude(t, data["v(tank_p)"]),
             stress=worst_stress(stresses), devices=stresses, margin=margin,
             power=measure.average_power(t, data["i(vdd)"], vdd, t[0], t[-1]),
+            f=measure.frequency(t, data["v(tank_p)"] - data["v(tank_n)"], 0.0),
         ))
     return results
 
@@ -457,6 +458,8 @@ def main():
 
     codes = trim_runs(corner, [CODE_POINT + (code,) for code in range(4)], "codes", core_nets(corner))
     trimmed = codes[start_code(lambda code: codes[code]["high"])]
+    print(f"# band {CODE_POINT[0]} at {CODE_POINT[1]} V, amp 0 to 3: "
+          + ", ".join(f"{r['f'] / 1e9:.4f}" for r in codes) + " GHz")
     print(f"# power {power_full * 1e3:.2f} mW at amp 3, {trimmed['power'] * 1e3:.2f} mW at amp {trimmed['code']} "
           f"chosen by the trim in band {CODE_POINT[0]} at {CODE_POINT[1]} V")
     thresholds = detector_run(corner)
