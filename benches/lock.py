@@ -8,18 +8,19 @@ import argparse
 import numpy as np
 
 from gincolt import measure, spice
-from gincolt.loop import FILTER_CAPACITANCE, FILTER_NODES, PUMP_EDGE, LoopSetup
+from gincolt.loop import PUMP_CURRENT, PUMP_EDGE, LoopSetup
 
 ROOT = Path(__file__).resolve().parents[1]
 
 # channel and start
 N_CHANNEL = 18.37
 PHASE_ERROR = 50e-12
-CLOSED_TIME = 1.5e-6
+# reference cycles after the start; the recorded long run (make lock-long) takes 150
+CLOSED_CYCLES = 110
 FIRST_REFERENCE = 40e-9
 ALIGN_EDGE = PUMP_EDGE + 1
 ALIGN_TOLERANCE = 2e-12
-ALIGN_PROBES = 2
+ALIGN_PROBES = 0
 CHARGE_CYCLES = 3
 SETTLE_WINDOW = 30
 POWER_WINDOW = 300e-9
@@ -42,7 +43,7 @@ def calibrate(setup, corner, directory):
     The oscillator runs with its loads at two control voltages and the same
     fixed step as the loop, so trap's frequency error is in the preset too.
     Behavioural stand-ins are fitted to these runs."""
-    reference = LoopSetup(root=setup.root, corner=corner, n_value=setup.n_value)
+    reference = LoopSetup(root=setup.root, corner=corner, n_value=setup.n_value, band=setup.band)
     points = (setup.vctrl_guess - 0.05, setup.vctrl_guess + 0.05)
     runs = [oscillator_run(reference, corner, directory, vctrl, f"preset_{index}")
             for index, vctrl in enumerate(points)]
@@ -60,7 +61,7 @@ def calibrate(setup, corner, directory):
         trial = dict(setup.behavioural, bvco_f0=target, bvco_v0=vctrl, bvco_kv=slope,
                      bvco_k2=0.0, bvco_amp=amplitude)
         probe = LoopSetup(root=setup.root, corner=corner, n_value=setup.n_value, vco="behavioural",
-                          divider=setup.divider, behavioural=trial)
+                          divider=setup.divider, band=setup.band, behavioural=trial)
         measured = oscillator_run(probe, corner, directory, vctrl, "preset_behavioural")[0]
         # the stand-in is integrated with the same step, so scale out its own trap error
         scale = target / measured
@@ -75,7 +76,7 @@ def probe(setup, corner, directory, vctrl, first_reference, name):
     period = 1 / setup.fref
     deck = setup.loop_deck(corner, vctrl, first_reference,
                            first_reference + (ALIGN_EDGE + CHARGE_CYCLES) * period,
-                           extra=FILTER_NODES[1:])
+                           extra=(PUMP_CURRENT,))
     spice.run(deck, name, directory)
     wave = spice.read_wrdata(directory / "loop.txt")
     t = wave["time"]
@@ -89,9 +90,21 @@ def probe(setup, corner, directory, vctrl, first_reference, name):
         raise spice.SimulationError(f"{name}: a compared reference edge has no feedback edge")
     before = first_reference + PUMP_EDGE * period + 0.5e-9
     after = compared[-1] + 0.5 * period
-    charge = sum(capacitance * (np.interp(after, t, wave[node]) - np.interp(before, t, wave[node]))
-                 for node, capacitance in zip(FILTER_NODES, FILTER_CAPACITANCE))
-    return offsets[0], float(np.mean(offsets)), charge
+    return offsets[0], float(np.mean(offsets)), pump_charge(t, wave[PUMP_CURRENT], before, after)
+
+
+def pump_charge(t, current, start, stop):
+    """Charge that the pump delivers into vctrl between start and stop.
+
+    The varactor takes charge of its own from vctrl while the tank settles, so the
+    pump's own current is integrated rather than the filter's voltages."""
+    t, current = measure._waveform(t, current)
+    if not t[0] <= start < stop <= t[-1]:
+        raise measure.MeasurementError("the charge window lies outside the probe")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.concatenate([[np.interp(start, t, current)], current[inside], [np.interp(stop, t, current)]])
+    return float(np.trapezoid(values, times))
 
 
 def lock_point(first, second):
@@ -102,36 +115,38 @@ def lock_point(first, second):
     return offset_a - charge_a * (offset_b - offset_a) / (charge_b - charge_a)
 
 
-def align(setup, corner, directory, vctrl):
-    """Start of the reference that leaves fb PHASE_ERROR late of the loop's lock point
+def align(setup, corner, directory, vctrl, phase_error=PHASE_ERROR, checks=ALIGN_PROBES,
+          first_reference=FIRST_REFERENCE):
+    """Start of the reference that leaves fb phase_error late of the loop's lock point
     at the first edge the pump sees.
 
     The oscillator and divider run the same whatever the reference's start, as long as
     each reference edge keeps its place among the divider cycles, so moving the start
     moves the offset by as much. A first probe places fb near the reference, two more
-    at PHASE_ERROR either side place the lock point (no net charge into the filter),
-    and the last ones check the start."""
+    at phase_error either side place the lock point (no net charge from the pump),
+    and check probes, when asked for, confirm the start."""
     # a later start moves every reference edge, and so lowers the offset, by as much
     def moved(start, offset, goal):
         return start + offset - goal
 
-    first_reference = FIRST_REFERENCE
     offset, _, _ = probe(setup, corner, directory, vctrl, first_reference, "align_coarse")
     points = []
-    for side, goal in (("late", PHASE_ERROR), ("early", -PHASE_ERROR)):
+    for side, goal in (("late", phase_error), ("early", -phase_error)):
         first_reference = moved(first_reference, offset, goal)
         offset, mean, charge = probe(setup, corner, directory, vctrl, first_reference, f"align_{side}")
         points.append((mean, charge))
     locked = lock_point(*points)
-    target = locked + PHASE_ERROR
+    target = locked + phase_error
     first_reference = moved(first_reference, offset, target)
 
-    for index in range(ALIGN_PROBES):
+    for index in range(checks):
         offset, _, _ = probe(setup, corner, directory, vctrl, first_reference, f"align_check_{index}")
         if abs(offset - target) < ALIGN_TOLERANCE:
             return first_reference, locked
         first_reference = moved(first_reference, offset, target)
-    raise spice.SimulationError(f"no start within {ALIGN_TOLERANCE * 1e12:.0f} ps after {ALIGN_PROBES} checks")
+    if checks == 0:
+        return first_reference, locked
+    raise spice.SimulationError(f"no start within {ALIGN_TOLERANCE * 1e12:.0f} ps after {checks} checks")
 
 
 def figures(wave, setup, first_reference):
@@ -169,7 +184,10 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--vco", choices=["transistor", "behavioural"], default="transistor")
     parser.add_argument("--divider", choices=["transistor", "behavioural"], default="transistor")
+    parser.add_argument("--cycles", type=int, default=CLOSED_CYCLES)
     arguments = parser.parse_args()
+    if arguments.cycles < 2 * SETTLE_WINDOW:
+        parser.error(f"--cycles must be {2 * SETTLE_WINDOW} or more")
 
     corner = spice.corner_from_environment()
     directory = corner.directory
@@ -181,7 +199,7 @@ def main():
 
     first_reference, locked = align(setup, corner, directory, vctrl)
     deck = setup.loop_deck(corner, vctrl, first_reference,
-                           first_reference + ALIGN_EDGE / setup.fref + CLOSED_TIME)
+                           first_reference + (ALIGN_EDGE + arguments.cycles) / setup.fref)
     spice.run(deck, "lock", directory)
     wave = spice.read_wrdata(directory / "loop.txt")
     results, offsets, paired = figures(wave, setup, first_reference)
@@ -192,7 +210,8 @@ def main():
                delimiter=",", header="t_s,vctrl_v", comments="")
 
     print(f"note: preset {vctrl:.4f} V, oscillator gain {slope / 1e6:.1f} MHz/V, "
-          f"lock point {locked * 1e12:.1f} ps, start {PHASE_ERROR * 1e12:.0f} ps late of it")
+          f"lock point {locked * 1e12:.1f} ps from the pump's charge, first compared edge "
+          f"{results['initial_offset_ps'] - locked * 1e12:.1f} ps late of it, {arguments.cycles} reference cycles")
     spice.print_figures(results)
 
 

@@ -1,4 +1,5 @@
 import shutil
+import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -13,9 +14,8 @@ SAVED = ["v(ref)", "v(fb)", "v(div_out)", "v(tank_p)", "v(tank_n)", "v(s1)", "v(
 # so the pump starts after edge PUMP_EDGE, once its codes reach the divider
 PUMP_EDGE = 4
 
-# the filter's integrating node, read to weigh the charge the pump delivers
-FILTER_NODES = ("v(vctrl)", "v(xdut.xfilter.vint)")
-FILTER_CAPACITANCE = (8.5e-12, 135e-12)
+# the pump's output current, integrated for the charge it delivers
+PUMP_CURRENT = "i(v.xdut.vpump_sense)"
 
 # preset of the typical band plan for N = 18.37, read off the vco bench
 PRESET_BAND = 4
@@ -24,6 +24,64 @@ PRESET_VCTRL = 0.60
 
 def channel_name(n_value):
     return f"{n_value:.2f}".replace(".", "p")
+
+
+def fraction_word(n_value):
+    word = int(round((n_value - 18) * 65536))
+    if not 0 <= word <= 65535:
+        raise ValueError(f"N = {n_value} has no 16-bit fraction")
+    return word
+
+
+def gain_word(n_value, lsb, fref=FREF):
+    """G = 64*Tvco/LSB, the coder's code = acc*G/2**22 for a residue of acc/65536 periods."""
+    if not lsb > 0:
+        raise ValueError(f"DTC LSB must be positive, not {lsb}")
+    word = int(round(64 / (n_value * fref * lsb)))
+    if not 0 < word <= 65535:
+        raise ValueError(f"gain word {word} for an LSB of {lsb * 1e12:.4f} ps is not a 16-bit word")
+    return word
+
+
+def build_logic(root, directory, n_value, gain, behavioural_divider=False):
+    """Compile the fractional path for one channel and gain word with Icarus.
+
+    Returns the .vvp under a lower-case name, since ngspice lowers sim_args."""
+    root = Path(root)
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    top = "loop_behavioural_cosim" if behavioural_divider else "gincolt_frac_cosim"
+    sources = sorted((root / "rtl").glob("*.sv")) + sorted((root / "benches" / "cosim").glob("*.sv"))
+    if behavioural_divider:
+        sources += [root / "benches" / "behavioural" / name
+                    for name in ("divider_behavioural.sv", "loop_behavioural_cosim.sv")]
+    prefix = "loop_behavioural" if behavioural_divider else "frac"
+    target = directory / f"{prefix}_{channel_name(n_value)}_g{gain}.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-s", top,
+               "-P", f"{top}.FRAC={fraction_word(n_value)}", "-P", f"{top}.GAIN={gain}",
+               "-P", f"{top}.INTEGER_MODE=0", "-o", str(target)] + [str(source) for source in sources]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not target.exists():
+        raise RuntimeError(f"iverilog failed for {target.name}: {result.stderr.strip()}")
+    return target
+
+
+def reference_source(first_reference, period, stop, vdd, step_edge=None, step=0.0, edge=300e-12):
+    """PWL of the crystal oscillator's cmos output, every edge from step_edge on moved by step."""
+    high = period / 2 - edge
+    points = [(0.0, 0.0)]
+    k = 0
+    while True:
+        start = first_reference + k * period
+        if step_edge is not None and k >= step_edge:
+            start += step
+        if start > stop:
+            break
+        points += [(start, 0.0), (start + edge, vdd), (start + edge + high, vdd),
+                   (start + 2 * edge + high, 0.0)]
+        k += 1
+    text = " ".join(f"{time:.6e} {value:g}" for time, value in points)
+    return f"vref ref_source 0 pwl({text})"
 
 
 def bits(value, width):
@@ -82,6 +140,7 @@ class LoopSetup:
     oscillator_settle: float = 20e-9
     oscillator_stop: float = 60e-9
     behavioural: dict = field(default_factory=dict)
+    logic: dict = field(default_factory=dict)
 
     @property
     def vdd(self):
@@ -93,10 +152,14 @@ class LoopSetup:
 
     @property
     def logic_vvp(self):
+        if "frac" in self.logic:
+            return self.logic["frac"]
         return self.root / "build" / "lock" / f"frac_{channel_name(self.n_value)}.vvp"
 
     @property
     def loop_behavioural_vvp(self):
+        if "behavioural" in self.logic:
+            return self.logic["behavioural"]
         return self.root / "build" / "lock" / f"loop_behavioural_{channel_name(self.n_value)}.vvp"
 
     def _require(self, path):
@@ -157,7 +220,7 @@ class LoopSetup:
         ]
         return "\n".join(lines)
 
-    def loop_deck(self, corner, vctrl, first_reference, stop, extra=()):
+    def loop_deck(self, corner, vctrl, first_reference, stop, extra=(), reference_step=None):
         vdd = self.vdd
         period = 1 / self.fref
         pump_start = first_reference + PUMP_EDGE * period + 1e-9
@@ -170,9 +233,14 @@ class LoopSetup:
                          + [f"sf_trim{index}" for index in range(6, -1, -1)]
                          + ["ref", "early", "vctrl", "lo_p", "lo_n", "div_out", "fb", "pout",
                             "tank_p", "tank_n"])
+        if reference_step is None:
+            source = f"vref ref_source 0 pulse(0 {vdd} {first_reference:.6e} 300p 300p {period / 2 - 300e-12:.6e} {period:.6e})"
+        else:
+            step_edge, step = reference_step
+            source = reference_source(first_reference, period, stop, vdd, step_edge, step)
         lines += [
             "* crystal oscillator's cmos output through 50 ohm",
-            f"vref ref_source 0 pulse(0 {vdd} {first_reference:.6e} 300p 300p {period / 2 - 300e-12:.6e} {period:.6e})",
+            source,
             "rref ref_source ref_in 50",
             "* the modulator is out of reset from the start, the pump starts once its codes act",
             f"vcp_en cp_en 0 pwl(0 0 {pump_start:.6e} 0 {pump_start + 0.1e-9:.6e} {vdd})",

@@ -69,12 +69,26 @@ def edge_offsets(reference, feedback, period):
 
 
 def settle_error(offsets, window):
-    """Largest distance of the last window offsets from their mean."""
+    """Largest distance of the last window offsets from their settled value.
+
+    The settled value is the mean of the tail. A tail that still drifts is carried
+    one more window along its least-squares line, and the distance that line reaches
+    from the mean counts as well, because a slow drift is not settled however small
+    the spread about its own mean."""
     offsets = np.asarray(offsets, dtype=float)
-    if window < 2 or offsets.size < window:
+    if window < 3 or offsets.ndim != 1 or offsets.size < window:
         raise MeasurementError(f"{offsets.size} offsets, a window of {window} asked")
     tail = offsets[-window:]
-    return float(np.max(np.abs(tail - tail.mean())))
+    if not np.all(np.isfinite(tail)):
+        raise MeasurementError("offsets are not finite")
+    mean = tail.mean()
+    index = np.arange(window)
+    slope = np.polyfit(index, tail, 1)[0]
+
+    # the fitted line crosses the mean at the window's centre
+    reach = abs(slope) * (2 * window - 1 - 0.5 * (window - 1))
+    spread = np.max(np.abs(tail - mean))
+    return float(max(spread, reach))
 
 
 def average_power(t, current, vdd, start, stop):

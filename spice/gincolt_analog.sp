@@ -9,7 +9,9 @@ xref vdd vss ref_in ref ref_buffer
 
 * phase detector, pump and filter
 xpfd vdd vss ref fb up upb dn dnb pfd
-xpump vdd vss up upb dn dnb cp_en cp_trim1 cp_trim0 ib_cp ib_amp vctrl charge_pump
+xpump vdd vss up upb dn dnb cp_en cp_trim1 cp_trim0 ib_cp ib_amp pump_out charge_pump
+* zero-volt sense of the pump's output current, read by the lock bench's probes
+vpump_sense pump_out vctrl 0
 xfilter vdd vctrl vss vlo vmid vhi hold1 hold0 loop_filter
 
 * oscillator

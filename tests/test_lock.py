@@ -104,3 +104,27 @@ def test_probes_that_cannot_place_the_lock_point_fail():
         lock.lock_point((50e-12, 1e-15), (50e-12, 2e-15))
     with pytest.raises(lock.spice.SimulationError):
         lock.lock_point((50e-12, 1e-15), (-50e-12, 1e-15))
+
+
+def test_pump_charge_integrates_the_pump_current_in_its_window():
+    t = np.linspace(0, 100e-9, 10001)
+    # 400 uA pulses of 250 ps each 10 ns, up then down in turn
+    current = np.zeros_like(t)
+    for k in range(10):
+        sign = 1 if k % 2 == 0 else -1
+        current[(t >= k * 10e-9 + 1e-9) & (t < k * 10e-9 + 1.25e-9)] = sign * 400e-6
+    assert lock.pump_charge(t, current, 0.5e-9, 10.5e-9) == pytest.approx(100e-15, rel=0.05)
+    assert lock.pump_charge(t, current, 10.5e-9, 20.5e-9) == pytest.approx(-100e-15, rel=0.05)
+    assert lock.pump_charge(t, current, 0.5e-9, 20.5e-9) == pytest.approx(0.0, abs=5e-15)
+
+
+def test_pump_charge_fails_outside_its_probe():
+    t = np.linspace(0, 100e-9, 101)
+    with pytest.raises(MeasurementError):
+        lock.pump_charge(t, np.zeros_like(t), 50e-9, 150e-9)
+    with pytest.raises(MeasurementError):
+        lock.pump_charge(t, np.zeros_like(t), 60e-9, 50e-9)
+    garbled = np.zeros_like(t)
+    garbled[10] = np.nan
+    with pytest.raises(MeasurementError):
+        lock.pump_charge(t, garbled, 10e-9, 50e-9)

@@ -85,10 +85,33 @@ def test_edge_offsets_reject_empty_input():
 def test_settle_error_reads_the_tail_only():
     decaying = 50e-12 * np.exp(-np.arange(200) / 10.0) + 3e-12
     assert measure.settle_error(decaying, 20) < 1e-15
-    ramp = np.linspace(0, 20e-12, 20)
-    assert measure.settle_error(ramp, 20) == pytest.approx(10e-12)
     with pytest.raises(MeasurementError):
-        measure.settle_error(ramp, 40)
+        measure.settle_error(decaying[:10], 20)
+
+
+def test_settle_error_reads_ripple_about_a_settled_value():
+    cycles = np.arange(200)
+    ripple = -40e-12 + 1.5e-12 * np.sin(2 * np.pi * cycles / 3) + 0.5e-12 * np.cos(2 * np.pi * cycles / 7)
+    error = measure.settle_error(ripple, 30)
+    assert 1.0e-12 < error < 2.1e-12
+    assert measure.settle_error(ripple[::-1], 30) == pytest.approx(error, rel=0.5)
+
+
+def test_settle_error_fails_a_slow_drift():
+    # 2 ps each 100 ns is 0.2 ps a reference cycle: spread 2.9 ps, reach one window on 8.9 ps
+    drift = -40e-12 + 0.2e-12 * np.arange(200)
+    assert measure.settle_error(drift, 30) == pytest.approx(8.9e-12, rel=1e-6)
+    assert measure.settle_error(drift[::-1], 30) == pytest.approx(8.9e-12, rel=1e-6)
+    assert measure.settle_error(drift, 30) > 5e-12
+
+
+def test_settle_error_fails_garbled_offsets():
+    offsets = np.zeros(40)
+    offsets[-3] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.settle_error(offsets, 30)
+    with pytest.raises(MeasurementError):
+        measure.settle_error(np.zeros((40, 2)), 30)
 
 
 def test_average_power_of_a_constant_and_a_square_current():

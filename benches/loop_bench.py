@@ -1,0 +1,351 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import numpy as np
+
+from gincolt import measure, spice
+from gincolt.loop import FREF, PRESET_BAND, LoopSetup, build_logic, fraction_word, gain_word
+
+import dtc
+import lock
+
+ROOT = Path(__file__).resolve().parents[1]
+
+N_CHANNEL = 18.37
+CONTROL_WINDOW = (0.40, 1.30)
+BAND_SEARCH_VCTRL = 0.85
+NOMINAL_GAIN = 64e6
+
+# behavioural settle
+SETTLE_PHASE_ERROR = 100e-12
+SETTLE_CYCLES = 250
+SETTLE_FIRST_REFERENCE = 40e-9
+
+# ten cycles on transistors; the step moves the reference from the edge after the first
+# compared one, so that one edge shows both runs starting alike
+STEP = 50e-12
+STEP_CYCLES = 10
+STEP_FIRST_REFERENCE = 20e-9
+STEP_EDGE = lock.ALIGN_EDGE + 1
+STEP_MARGIN = 3e-9
+
+# dtc staircase for the gain word
+STAIRCASE_CODES = np.arange(0, 705, 64)
+
+# the modulator's first active edge is the third after its reset is released
+MODULATOR_FIRST_EDGE = 2
+
+
+# measurements
+
+def fb_displacement(reference, with_step, without_step, period):
+    """fb with the step less fb without it, at every reference edge given.
+
+    reference holds the edges of the run without the step from the step edge on. Each
+    edge must have an fb edge within half a period in both runs."""
+    reference = np.asarray(reference, dtype=float)
+    if reference.ndim != 1 or reference.size < 2 or not np.all(np.isfinite(reference)):
+        raise measure.MeasurementError("two or more finite reference edges needed")
+    displaced = []
+    for name, feedback in (("with the step", with_step), ("without it", without_step)):
+        feedback = np.asarray(feedback, dtype=float)
+        if feedback.ndim != 1 or feedback.size == 0 or not np.all(np.isfinite(feedback)):
+            raise measure.MeasurementError(f"no finite fb edges {name}")
+        nearest = feedback[np.argmin(np.abs(feedback[None, :] - reference[:, None]), axis=1)]
+        if np.any(np.abs(nearest - reference) >= 0.5 * period):
+            raise measure.MeasurementError(f"a reference edge has no fb edge {name}")
+        displaced.append(nearest)
+    return displaced[0] - displaced[1]
+
+
+def correction_pct(displacement, step):
+    """Share of the reference step that fb has followed at the last edge, with its sign."""
+    displacement = np.asarray(displacement, dtype=float)
+    if displacement.ndim != 1 or displacement.size == 0 or not np.all(np.isfinite(displacement)):
+        raise measure.MeasurementError("no finite displacement")
+    if not np.isfinite(step) or step == 0:
+        raise measure.MeasurementError("the step must be finite and not zero")
+    return float(100.0 * displacement[-1] / step)
+
+
+def agreement_pct(measured, modelled):
+    """Largest distance of the measured displacement from the model's, edge by edge,
+    as a share of the model's largest displacement."""
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if measured.ndim != 1 or measured.shape != modelled.shape or measured.size < 2:
+        raise measure.MeasurementError("measured and modelled responses differ in length")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled))):
+        raise measure.MeasurementError("a response is not finite")
+    scale = np.max(np.abs(modelled))
+    if scale == 0:
+        raise measure.MeasurementError("the model does not respond")
+    return float(100.0 * np.max(np.abs(measured - modelled)) / scale)
+
+
+def staircase_lsb(codes, delays, period):
+    """Least-squares DTC gain over the codes that one VCO period uses, and one code beyond."""
+    codes = np.asarray(codes, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if codes.ndim != 1 or codes.shape != delays.shape or codes.size < 3:
+        raise measure.MeasurementError("three or more codes and delays needed")
+    if not (np.all(np.isfinite(delays)) and np.all(np.diff(codes) > 0) and codes[0] == 0):
+        raise measure.MeasurementError("codes must rise from 0 and delays be finite")
+    lsb = (delays[-1] - delays[0]) / (codes[-1] - codes[0])
+    for _ in range(3):
+        if not lsb > 0:
+            raise measure.MeasurementError("the staircase does not rise")
+        last = np.searchsorted(codes, period / lsb)
+        if last < 2:
+            raise measure.MeasurementError("fewer than three codes within one period")
+        if last >= codes.size:
+            raise measure.MeasurementError("the staircase ends inside one period")
+        used = slice(0, last + 1)
+        lsb = float(np.polyfit(codes[used], delays[used], 1)[0])
+    return lsb
+
+
+def divider_errors(wave, vdd, start):
+    """Divider periods after start off the modulus 18 + s taken at their first edge."""
+    t = wave["time"]
+    half = vdd / 2
+    divider = measure.crossings(t, wave["v(div_out)"], half, "rise")
+    divider = divider[divider > start]
+    vco = measure.crossings(t, wave["v(tank_p)"] - wave["v(tank_n)"], 0.0, "rise")
+    counts = measure.cycle_counts(divider, vco)
+    if counts.size == 0:
+        raise measure.MeasurementError("no whole divider period after the start")
+    swallow = (np.interp(divider[:-1], t, wave["v(s1)"]) > half) * 2 \
+        + (np.interp(divider[:-1], t, wave["v(s0)"]) > half)
+    return measure.count_errors(counts, 18 + swallow), counts.size
+
+
+# preset
+
+def band_from_params(params, target):
+    """Band whose measured curve meets target nearest the middle of the window."""
+    best = None
+    for index, band in enumerate(params.bands):
+        vctrl = np.asarray(band.vctrl, dtype=float)
+        frequency = np.asarray(band.frequency, dtype=float)
+        order = np.argsort(frequency)
+        if not frequency[order[0]] <= target <= frequency[order[-1]]:
+            continue
+        crossing = float(np.interp(target, frequency[order], vctrl[order]))
+        if CONTROL_WINDOW[0] <= crossing <= CONTROL_WINDOW[1]:
+            distance = abs(crossing - BAND_SEARCH_VCTRL)
+            if best is None or distance < best[0]:
+                best = (distance, index, crossing)
+    if best is None:
+        raise spice.SimulationError(f"no measured band reaches {target / 1e9:.4f} GHz in the window")
+    return best[1], best[2]
+
+
+def band_from_runs(corner, directory, target):
+    """Band and control voltage from oscillator runs at mid-window, two bands apart at most."""
+    def frequency(band):
+        setup = LoopSetup(root=ROOT, corner=corner, n_value=N_CHANNEL, band=band)
+        return lock.oscillator_run(setup, corner, directory, BAND_SEARCH_VCTRL, f"band_{band}")[0]
+
+    first = frequency(PRESET_BAND)
+    neighbour = PRESET_BAND + 1 if PRESET_BAND < 7 else PRESET_BAND - 1
+    step = (frequency(neighbour) - first) / (neighbour - PRESET_BAND)
+    if step == 0:
+        raise spice.SimulationError("adjacent bands run at one frequency")
+    band = int(np.clip(PRESET_BAND + round((target - first) / step), 0, 7))
+    guess = BAND_SEARCH_VCTRL + (target - first - step * (band - PRESET_BAND)) / NOMINAL_GAIN
+    return band, float(np.clip(guess, CONTROL_WINDOW[0] + 0.05, CONTROL_WINDOW[1] - 0.05))
+
+
+# model
+
+def model_displacement(params, n_value, gain, band, cycles, step, step_edge):
+    """fb displacement in the edge-by-edge model for the same step, started in lock.
+
+    Model edge 1 is the first that the pump compares, as lock.ALIGN_EDGE is in the deck,
+    and the modulator's rows are those that the deck's logic issues at the same edges."""
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    from model.plant import Plant
+
+    fraction = fraction_word(n_value)
+    first_row = lock.ALIGN_EDGE - 1 - MODULATOR_FIRST_EDGE
+    model_step_edge = step_edge - lock.ALIGN_EDGE + 1
+    edges = model_step_edge + cycles + 1
+    runs = []
+    for shift in (step, 0.0):
+        plant = Plant(params, n_value)
+        plant.start_in_lock(band=band)
+        accumulator = (first_row * fraction) & 0xFFFF
+        offsets = {}
+        for k in range(edges + 1):
+            if k == model_step_edge - 1:
+                plant.reference_shift_s = shift
+            swallow = (accumulator + fraction) >> 16
+            code = (accumulator * gain) >> 22
+            outputs = plant.step({"bias_en": 1, "vco_en": 1, "cp_en": 1, "hold": 0, "band": band,
+                                  "cp_trim": 1, "s": swallow, "code": code})
+            accumulator = (accumulator + fraction) & 0xFFFF
+            offsets[outputs["edge"]] = outputs["offset"]
+        runs.append(np.array([offsets[edge] for edge in range(model_step_edge, model_step_edge + cycles + 1)]))
+    return runs[0] + step - runs[1]
+
+
+# runs
+
+def measure_lsb(corner, period):
+    delays, _ = dtc.measure_curve(corner, STAIRCASE_CODES, "dtc_staircase")
+    return staircase_lsb(STAIRCASE_CODES, delays, period)
+
+
+def settle_run(setup, corner, directory, vctrl):
+    first_reference, locked = lock.align(setup, corner, directory, vctrl, phase_error=SETTLE_PHASE_ERROR,
+                                         checks=0, first_reference=SETTLE_FIRST_REFERENCE)
+    period = 1 / setup.fref
+    stop = first_reference + (lock.ALIGN_EDGE + SETTLE_CYCLES) * period + STEP_MARGIN
+    spice.run(setup.loop_deck(corner, vctrl, first_reference, stop), "settle", directory)
+    wave = spice.read_wrdata(directory / "loop.txt")
+    t = wave["time"]
+    half = setup.vdd / 2
+    ref = measure.crossings(t, wave["v(ref)"], half, "rise")
+    fb = measure.crossings(t, wave["v(fb)"], half, "rise")
+    ref = ref[ref > first_reference + (lock.ALIGN_EDGE - 0.5) * period]
+    paired, offsets = measure.edge_offsets(ref, fb, period)
+    if offsets.size != ref.size:
+        raise spice.SimulationError(f"settle: {ref.size - offsets.size} reference edges have no fb edge")
+    np.savetxt(directory / "settle_offsets.csv", np.column_stack([paired, offsets]),
+               delimiter=",", header="t_ref_s,fb_minus_ref_s", comments="")
+    error = measure.settle_error(offsets, lock.SETTLE_WINDOW)
+    settled = float(np.mean(offsets[-lock.SETTLE_WINDOW:]))
+    return error, settled, float(offsets[0]), locked
+
+
+def step_runs(setup, corner, directory, vctrl, lock_offset):
+    """The ten cycles without and with the step, started with fb at lock_offset."""
+    period = 1 / setup.fref
+
+    def deck(first_reference, stop, step):
+        return setup.loop_deck(corner, vctrl, first_reference, stop,
+                               reference_step=(STEP_EDGE, step))
+
+    first_reference = STEP_FIRST_REFERENCE
+    stop = first_reference + lock.ALIGN_EDGE * period + STEP_MARGIN
+    spice.run(deck(first_reference, stop, 0.0), "step_align", directory)
+    wave = spice.read_wrdata(directory / "loop.txt")
+    start = first_edge_offset(wave, setup, first_reference)
+    first_reference += start - lock_offset
+
+    stop = first_reference + (STEP_EDGE + STEP_CYCLES) * period + STEP_MARGIN
+    waves = {}
+    for name, step in (("steady", 0.0), ("step", STEP)):
+        spice.run(deck(first_reference, stop, step), name, directory)
+        waves[name] = spice.read_wrdata(directory / "loop.txt")
+    return first_reference, waves
+
+
+def first_edge_offset(wave, setup, first_reference):
+    period = 1 / setup.fref
+    half = setup.vdd / 2
+    ref = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")
+    fb = measure.crossings(wave["time"], wave["v(fb)"], half, "rise")
+    ref = ref[ref > first_reference + (lock.ALIGN_EDGE - 0.5) * period][:1]
+    _, offsets = measure.edge_offsets(ref, fb, period)
+    if offsets.size != 1:
+        raise spice.SimulationError("the first compared reference edge has no fb edge")
+    return float(offsets[0])
+
+
+def step_figures(waves, setup, first_reference):
+    period = 1 / setup.fref
+    half = setup.vdd / 2
+    steady, stepped = waves["steady"], waves["step"]
+    ref = measure.crossings(steady["time"], steady["v(ref)"], half, "rise")
+    ref = ref[ref > first_reference + (STEP_EDGE - 0.5) * period][:STEP_CYCLES + 1]
+    if ref.size != STEP_CYCLES + 1:
+        raise spice.SimulationError(f"{ref.size} reference edges after the step, {STEP_CYCLES + 1} needed")
+    fb = {name: measure.crossings(wave["time"], wave["v(fb)"], half, "rise") for name, wave in waves.items()}
+    displacement = fb_displacement(ref, fb["step"], fb["steady"], period)
+    start = first_reference + (lock.ALIGN_EDGE - 0.5) * period
+    errors = [divider_errors(wave, setup.vdd, start) for wave in (steady, stepped)]
+    first = first_edge_offset(steady, setup, first_reference)
+    return displacement, sum(count for count, _ in errors), min(size for _, size in errors), first
+
+
+def run(corner, params):
+    """The loop bench at one corner: prints its notes and figures and returns the figures."""
+    directory = Path(corner.directory)
+    target = N_CHANNEL * FREF
+    if params is not None and getattr(params, "bands", None):
+        band, guess = band_from_params(params, target)
+    else:
+        band, guess = band_from_runs(corner, directory, target)
+
+    # preset and behavioural fit from this corner's oscillator runs
+    behavioural = LoopSetup(root=ROOT, corner=corner, n_value=N_CHANNEL, vco="behavioural",
+                            divider="behavioural", band=band, vctrl_guess=guess)
+    vctrl, slope, fitted = lock.calibrate(behavioural, corner, directory)
+    behavioural.behavioural.update(fitted)
+
+    # gain word from this corner's dtc
+    lsb = measure_lsb(corner, 1 / target)
+    gain = gain_word(N_CHANNEL, lsb)
+    logic_directory = directory / "logic"
+    behavioural.logic["behavioural"] = build_logic(ROOT, logic_directory, N_CHANNEL, gain,
+                                                   behavioural_divider=True)
+    transistor = LoopSetup(root=ROOT, corner=corner, n_value=N_CHANNEL, band=band, vctrl_guess=guess)
+    transistor.logic["frac"] = build_logic(ROOT, logic_directory, N_CHANNEL, gain)
+
+    settle, settled, initial, probed = settle_run(behavioural, corner, directory, vctrl)
+    print(f"note: settle_error_ps from the run settle: behavioural VCO fitted to this corner's "
+          f"oscillator runs and behavioural divider, every other block on the schematic, N = {N_CHANNEL}, "
+          f"band {band} at {vctrl:.4f} V, {SETTLE_CYCLES} reference cycles from fb {initial * 1e12:.1f} ps "
+          f"against its settled {settled * 1e12:.1f} ps (probed lock point {probed * 1e12:.1f} ps)")
+
+    first_reference, waves = step_runs(transistor, corner, directory, vctrl, settled)
+    displacement, errors, periods, start = step_figures(waves, transistor, first_reference)
+    np.savetxt(directory / "step_displacement.csv", displacement * 1e12, delimiter=",",
+               header="fb_displacement_ps", comments="")
+    correction = correction_pct(displacement, STEP)
+    print(f"note: count_errors and correction_pct from the runs steady and step: every block on the "
+          f"schematic, started at {start * 1e12:.1f} ps (the settled offset of the run settle), gain word {gain} "
+          f"from a DTC LSB of {lsb * 1e12:.4f} ps, {STEP * 1e12:.0f} ps reference step "
+          f"{STEP_CYCLES} cycles before the end, {periods} divider periods checked in each run")
+
+    figures = {"settle_error_ps": settle * 1e12, "count_errors": float(errors), "correction_pct": correction}
+    spice.print_figures(figures)
+
+    if params is None:
+        raise spice.SimulationError("agreement_pct needs the model's parameters of this corner")
+    modelled = model_displacement(params, N_CHANNEL, gain, band, STEP_CYCLES, STEP, STEP_EDGE)
+    np.savetxt(directory / "step_model.csv", np.column_stack([displacement, modelled]) * 1e12,
+               delimiter=",", header="transistor_ps,model_ps", comments="")
+    figures["agreement_pct"] = agreement_pct(displacement, modelled)
+    print(f"note: agreement_pct from the runs steady and step against the edge-by-edge model with "
+          f"this run's parameters on the same step, model correction "
+          f"{correction_pct(modelled, STEP):.1f}%")
+    spice.print_figures({"agreement_pct": figures["agreement_pct"]})
+    return figures
+
+
+def main():
+    import argparse
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--params", type=Path, help="the model's parameters of this corner (JSON)")
+    arguments = parser.parse_args()
+    params = None
+    if arguments.params is not None:
+        sys.path.insert(0, str(ROOT))
+        from model.params import Params
+        params = Params.from_json(arguments.params)
+    run(spice.corner_from_environment(), params)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError, FileNotFoundError, RuntimeError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

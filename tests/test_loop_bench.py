@@ -1,0 +1,153 @@
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+import loop_bench
+from gincolt.loop import build_logic, fraction_word, gain_word, reference_source
+from gincolt.measure import MeasurementError
+
+PERIOD = 10e-9
+
+
+def edges(count=11, start=70e-9):
+    return start + PERIOD * np.arange(count)
+
+
+def test_displacement_is_the_difference_of_fb_edges():
+    reference = edges()
+    response = 50e-12 * (1 - np.exp(-np.arange(11) / 20.0))
+    steady = reference - 40e-12 + 3e-12 * np.arange(11)
+    stepped = steady + response
+    displacement = loop_bench.fb_displacement(reference, stepped, steady, PERIOD)
+    assert displacement == pytest.approx(response, abs=1e-18)
+    swapped = loop_bench.fb_displacement(reference, steady, stepped, PERIOD)
+    assert swapped == pytest.approx(-response, abs=1e-18)
+
+
+def test_a_common_frequency_error_cancels():
+    reference = edges()
+    drift = 8.5e-12 * np.arange(11)
+    steady = reference + drift
+    stepped = reference + drift + 19e-12
+    displacement = loop_bench.fb_displacement(reference, stepped, steady, PERIOD)
+    assert displacement == pytest.approx(np.full(11, 19e-12), abs=1e-18)
+
+
+def test_displacement_picks_the_nearest_fb_edge_of_many():
+    reference = edges()
+    steady = np.concatenate([reference - 40e-12, reference + 4e-9])
+    stepped = np.concatenate([reference - 30e-12, reference - 6e-9])
+    displacement = loop_bench.fb_displacement(reference, np.sort(stepped), np.sort(steady), PERIOD)
+    assert displacement == pytest.approx(np.full(11, 10e-12), abs=1e-18)
+
+
+def test_displacement_fails_a_missing_or_garbled_fb():
+    reference = edges()
+    with pytest.raises(MeasurementError):
+        loop_bench.fb_displacement(reference, np.array([]), reference, PERIOD)
+    with pytest.raises(MeasurementError):
+        loop_bench.fb_displacement(reference, reference[:3], reference, PERIOD)
+    garbled = reference.copy()
+    garbled[4] = np.nan
+    with pytest.raises(MeasurementError):
+        loop_bench.fb_displacement(reference, garbled, reference, PERIOD)
+
+
+def test_correction_keeps_its_sign():
+    followed = np.linspace(0, 19e-12, 11)
+    assert loop_bench.correction_pct(followed, 50e-12) == pytest.approx(38.0)
+    assert loop_bench.correction_pct(-followed, 50e-12) == pytest.approx(-38.0)
+    assert loop_bench.correction_pct(-followed, -50e-12) == pytest.approx(38.0)
+    # the last edge counts, not the largest
+    overshoot = np.array([0.0, 30e-12, 60e-12, 45e-12])
+    assert loop_bench.correction_pct(overshoot, 50e-12) == pytest.approx(90.0)
+
+
+def test_correction_fails_garbled_input():
+    with pytest.raises(MeasurementError):
+        loop_bench.correction_pct(np.array([]), 50e-12)
+    with pytest.raises(MeasurementError):
+        loop_bench.correction_pct(np.array([0.0, np.nan]), 50e-12)
+    with pytest.raises(MeasurementError):
+        loop_bench.correction_pct(np.array([0.0, 1e-12]), 0.0)
+
+
+def test_agreement_reads_the_worst_edge_in_either_order():
+    model = np.linspace(0, 20e-12, 11)
+    early = model.copy()
+    early[2] += 3e-12
+    early[9] += 1e-12
+    late = model.copy()
+    late[2] += 1e-12
+    late[9] += 3e-12
+    assert loop_bench.agreement_pct(early, model) == pytest.approx(15.0)
+    assert loop_bench.agreement_pct(late, model) == pytest.approx(15.0)
+    assert loop_bench.agreement_pct(model, model) == 0.0
+    # a transistor response of half the model's is 50% off, not 100%
+    assert loop_bench.agreement_pct(0.5 * model, model) == pytest.approx(50.0)
+
+
+def test_agreement_fails_garbled_input():
+    model = np.linspace(0, 20e-12, 11)
+    with pytest.raises(MeasurementError):
+        loop_bench.agreement_pct(model[:5], model)
+    with pytest.raises(MeasurementError):
+        loop_bench.agreement_pct(model, np.zeros(11))
+    garbled = model.copy()
+    garbled[3] = np.inf
+    with pytest.raises(MeasurementError):
+        loop_bench.agreement_pct(garbled, model)
+
+
+def test_staircase_lsb_reads_the_used_codes():
+    codes = loop_bench.STAIRCASE_CODES
+    bowed = 1.1e-12 * codes + 2e-12 * np.maximum(codes - 600, 0) / 100
+    # 544 ps at 1.1 ps a code uses codes up to 494, so the bend above 600 is left out
+    assert loop_bench.staircase_lsb(codes, bowed, 544e-12) == pytest.approx(1.1e-12, rel=1e-9)
+    assert loop_bench.staircase_lsb(codes, 0.9e-12 * codes, 544e-12) == pytest.approx(0.9e-12)
+    with pytest.raises(MeasurementError):
+        loop_bench.staircase_lsb(codes, 0.5e-12 * codes, 544e-12)
+    with pytest.raises(MeasurementError):
+        loop_bench.staircase_lsb(codes, -1e-12 * codes, 544e-12)
+    with pytest.raises(MeasurementError):
+        loop_bench.staircase_lsb(codes[::-1], 1e-12 * codes, 544e-12)
+
+
+def test_gain_and_fraction_words():
+    assert fraction_word(18.37) == 24248
+    assert gain_word(18.37, 1.1076e-12) == 31455
+    assert gain_word(18.37, 1.0e-12) == 34839
+    with pytest.raises(ValueError):
+        gain_word(18.37, 0.0)
+    with pytest.raises(ValueError):
+        gain_word(18.37, 0.1e-12)
+
+
+def test_reference_step_moves_every_later_edge():
+    line = reference_source(20e-9, PERIOD, 100e-9, 1.8, step_edge=3, step=50e-12)
+    values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+    times = np.array(values[0::2])
+    levels = np.array(values[1::2])
+    rises = times[1:][(levels[:-1] == 0) & (levels[1:] == 1.8)] - 300e-12
+    expected = 20e-9 + PERIOD * np.arange(rises.size) + np.where(np.arange(rises.size) >= 3, 50e-12, 0)
+    assert rises == pytest.approx(expected, abs=1e-15)
+    assert np.all(np.diff(times) >= 0)
+
+
+def test_logic_builds_with_its_gain_word(tmp_path):
+    target = build_logic(loop_bench.ROOT, tmp_path, 18.37, 31000)
+    assert target.exists() and target.name == target.name.lower()
+    assert "31000" in target.name
+
+
+def test_band_from_params_picks_the_band_nearest_mid_window():
+    curves = [SimpleNamespace(vctrl=[0.4, 1.3], frequency=[1.70e9 + 37.5e6 * (7 - band),
+                                                            1.76e9 + 37.5e6 * (7 - band)])
+              for band in range(8)]
+    band, vctrl = loop_bench.band_from_params(SimpleNamespace(bands=curves), 1.837e9)
+    frequencies = curves[band].frequency
+    assert vctrl == pytest.approx(0.4 + 0.9 * (1.837e9 - frequencies[0]) / (frequencies[1] - frequencies[0]))
+    assert abs(vctrl - 0.85) < 0.9 * 37.5 / 60
+    with pytest.raises(loop_bench.spice.SimulationError):
+        loop_bench.band_from_params(SimpleNamespace(bands=curves), 3e9)
