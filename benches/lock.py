@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 N_CHANNEL = 18.37
 PHASE_ERROR = 50e-12
 # reference cycles after the start; the recorded long run (make lock-long) takes 150
-CLOSED_CYCLES = 110
+CLOSED_CYCLES = 120
 FIRST_REFERENCE = 40e-9
 ALIGN_EDGE = PUMP_EDGE + 1
 ALIGN_TOLERANCE = 2e-12
@@ -61,7 +61,7 @@ def calibrate(setup, corner, directory):
         trial = dict(setup.behavioural, bvco_f0=target, bvco_v0=vctrl, bvco_kv=slope,
                      bvco_k2=0.0, bvco_amp=amplitude)
         probe = LoopSetup(root=setup.root, corner=corner, n_value=setup.n_value, vco="behavioural",
-                          divider=setup.divider, band=setup.band, behavioural=trial)
+                          divider=setup.divider, band=setup.band, behavioural=trial, max_step=setup.max_step)
         measured = oscillator_run(probe, corner, directory, vctrl, "preset_behavioural")[0]
         # the stand-in is integrated with the same step, so scale out its own trap error
         scale = target / measured

@@ -21,8 +21,8 @@ NOMINAL_GAIN = 64e6
 
 # behavioural settle
 SETTLE_PHASE_ERROR = 100e-12
-SETTLE_CYCLES = 250
-SETTLE_FIRST_REFERENCE = 40e-9
+SETTLE_CYCLES = 200
+SETTLE_FIRST_REFERENCE = 20e-9
 
 # ten cycles on transistors; the step moves the reference from the edge after the first
 # compared one, so that one edge shows both runs starting alike
@@ -35,8 +35,8 @@ STEP_MARGIN = 3e-9
 # dtc staircase for the gain word
 STAIRCASE_CODES = np.arange(0, 705, 64)
 
-# the modulator's first active edge is the third after its reset is released
-MODULATOR_FIRST_EDGE = 2
+# the decks' pump trim (cp_trim = 01)
+PUMP_TRIM = 1
 
 
 # measurements
@@ -162,36 +162,15 @@ def band_from_runs(corner, directory, target):
 
 # model
 
-def model_displacement(params, n_value, gain, band, cycles, step, step_edge):
-    """fb displacement in the edge-by-edge model for the same step, started in lock.
-
-    Model edge 1 is the first that the pump compares, as lock.ALIGN_EDGE is in the deck,
-    and the modulator's rows are those that the deck's logic issues at the same edges."""
+def model_displacement(params, n_value, gain, band, cycles, step, lead):
+    """fb displacement in the edge-by-edge model for the same step, started in lock."""
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
-    from model.plant import Plant
+    from model.loop import plant_step_response
 
-    fraction = fraction_word(n_value)
-    first_row = lock.ALIGN_EDGE - 1 - MODULATOR_FIRST_EDGE
-    model_step_edge = step_edge - lock.ALIGN_EDGE + 1
-    edges = model_step_edge + cycles + 1
-    runs = []
-    for shift in (step, 0.0):
-        plant = Plant(params, n_value)
-        plant.start_in_lock(band=band)
-        accumulator = (first_row * fraction) & 0xFFFF
-        offsets = {}
-        for k in range(edges + 1):
-            if k == model_step_edge - 1:
-                plant.reference_shift_s = shift
-            swallow = (accumulator + fraction) >> 16
-            code = (accumulator * gain) >> 22
-            outputs = plant.step({"bias_en": 1, "vco_en": 1, "cp_en": 1, "hold": 0, "band": band,
-                                  "cp_trim": 1, "s": swallow, "code": code})
-            accumulator = (accumulator + fraction) & 0xFFFF
-            offsets[outputs["edge"]] = outputs["offset"]
-        runs.append(np.array([offsets[edge] for edge in range(model_step_edge, model_step_edge + cycles + 1)]))
-    return runs[0] + step - runs[1]
+    offsets = plant_step_response(params, n_value, PUMP_TRIM, step=step, cycles=cycles, band=band,
+                                  fraction=fraction_word(n_value), gain=gain, lead=lead)
+    return np.asarray(offsets, dtype=float) + step
 
 
 # runs
@@ -319,7 +298,8 @@ def run(corner, params):
 
     if params is None:
         raise spice.SimulationError("agreement_pct needs the model's parameters of this corner")
-    modelled = model_displacement(params, N_CHANNEL, gain, band, STEP_CYCLES, STEP, STEP_EDGE)
+    modelled = model_displacement(params, N_CHANNEL, gain, band, STEP_CYCLES, STEP,
+                                  STEP_EDGE - lock.ALIGN_EDGE)
     np.savetxt(directory / "step_model.csv", np.column_stack([displacement, modelled]) * 1e12,
                delimiter=",", header="transistor_ps,model_ps", comments="")
     figures["agreement_pct"] = agreement_pct(displacement, modelled)
@@ -346,6 +326,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasurementError, FileNotFoundError, RuntimeError) as error:
+    except (spice.SimulationError, measure.MeasurementError, FileNotFoundError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

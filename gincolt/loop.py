@@ -3,6 +3,8 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from gincolt.spice import BENCH_INVERTER, SimulationError
+
 FREF = 100e6
 STEP = 10e-12
 LOGIC_DELAY = 1.5e-9
@@ -62,7 +64,7 @@ def build_logic(root, directory, n_value, gain, behavioural_divider=False):
                "-P", f"{top}.INTEGER_MODE=0", "-o", str(target)] + [str(source) for source in sources]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not target.exists():
-        raise RuntimeError(f"iverilog failed for {target.name}: {result.stderr.strip()}")
+        raise SimulationError(f"iverilog failed for {target.name}: {result.stderr.strip()}")
     return target
 
 
@@ -92,9 +94,9 @@ def logic_lines(vvp, vdd, behavioural_divider=False):
     """The modulator and coder as RTL through d_cosim on Icarus.
 
     With the behavioural divider its counter runs in the same Icarus run,
-    clocked by the sharpened tank edge on pout, and drives div_out."""
+    clocked by the sharpened tank edge on pout, and arms the retimer on div_gate."""
     inputs = ["ref", "rst_n"] + (["pout"] if behavioural_divider else [])
-    outputs = LOGIC_OUTPUTS + (["div_out"] if behavioural_divider else [])
+    outputs = LOGIC_OUTPUTS + (["div_gate"] if behavioural_divider else [])
     digital_in = " ".join(f"{name}_d" for name in inputs)
     digital_out = " ".join(f"{name}_d" for name in outputs)
     driven = " ".join(f"{name}_logic" for name in outputs)
@@ -114,7 +116,7 @@ def logic_lines(vvp, vdd, behavioural_divider=False):
 def behavioural_divider(vdd):
     """Stand-in for the divider level: it only sharpens the tank edge onto pout.
 
-    Its counter runs in the logic's Icarus run (logic_lines), which drives div_out."""
+    Its counter runs in the logic's Icarus run (logic_lines), and retimer() makes div_out."""
     return "\n".join([
         ".subckt divider vdd vss in_p in_n s1 s0 div_out pout",
         f"bsharp sharp_drive vss v = {vdd / 2}*(1+tanh(40*v(in_p,in_n)))",
@@ -126,6 +128,26 @@ def behavioural_divider(vdd):
         "cs0 s0 vss 2f",
         ".ends divider",
     ])
+
+
+def retimer(vdd):
+    """div_out of the behavioural divider, taken from the tank crossing itself.
+
+    The counter raises div_gate half a vco period before the edge that ends each
+    cycle, and the latch rises at that crossing. An edge taken from the counter
+    would carry up to one time step of jitter from the adc_bridge on pout."""
+    arm = f"0.5*(1+tanh(20*(v(div_gate)-{vdd / 2})))"
+    edge = "0.5*(1+tanh(40*v(tank_p,tank_n)))"
+    return [
+        "* retimer latch, set at the tank crossing while armed, cleared with the gate",
+        "cgate div_gate 0 2f",
+        f"blatch 0 latch i = 2m*({arm}*{edge}*(1-v(latch)/{vdd}) - (1-{arm})*v(latch)/{vdd})",
+        "clatch latch 0 10f",
+        "* output stage like the dtc bench's, so that the dtc sees the edge it was measured with",
+        BENCH_INVERTER.rstrip(),
+        "xstage1 vdd 0 latch latch_b bench_inverter wn=0.5 wp=1",
+        "xstage2 vdd 0 latch_b div_out bench_inverter wn=1 wp=2",
+    ]
 
 
 @dataclass
@@ -141,6 +163,7 @@ class LoopSetup:
     oscillator_stop: float = 60e-9
     behavioural: dict = field(default_factory=dict)
     logic: dict = field(default_factory=dict)
+    max_step: float = STEP
 
     @property
     def vdd(self):
@@ -214,7 +237,7 @@ class LoopSetup:
             "xdtc vdd 0 div_out 0 0 0 0 0 0 0 0 0 0 fb dtc",
             f".ic v(tank_p)={vdd + 0.2} v(tank_n)={vdd - 0.2}",
             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            f"tran {STEP} {self.oscillator_stop} 0 {STEP}",
+            f"tran {self.max_step} {self.oscillator_stop} 0 {self.max_step}",
             "wrdata preset.txt v(tank_p) v(tank_n)",
             ".endc", ".end", "",
         ]
@@ -250,6 +273,7 @@ class LoopSetup:
         ]
         if self.divider == "behavioural":
             lines += logic_lines(self._local_copy(self.loop_behavioural_vvp), vdd, behavioural_divider=True)
+            lines += retimer(vdd)
         else:
             lines += logic_lines(self._local_copy(self.logic_vvp), vdd)
         lines += [
@@ -257,7 +281,7 @@ class LoopSetup:
             ".save " + " ".join(SAVED + list(extra)),
             # klu runs this deck about 12% faster than the default solver
             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option klu",
-            f"tran {STEP} {stop:.6e} 0 {STEP}",
+            f"tran {self.max_step} {stop:.6e} 0 {self.max_step}",
             "wrdata loop.txt " + " ".join(SAVED + list(extra)),
             ".endc", ".end", "",
         ]

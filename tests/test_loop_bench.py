@@ -151,3 +151,14 @@ def test_band_from_params_picks_the_band_nearest_mid_window():
     assert abs(vctrl - 0.85) < 0.9 * 37.5 / 60
     with pytest.raises(loop_bench.spice.SimulationError):
         loop_bench.band_from_params(SimpleNamespace(bands=curves), 3e9)
+
+
+def test_model_displacement_follows_the_step_with_its_sign():
+    from model.params import nominal
+    params = nominal()
+    late = loop_bench.model_displacement(params, 18.37, gain_word(18.37, 1.0e-12), None, 10, 50e-12, 1)
+    early = loop_bench.model_displacement(params, 18.37, gain_word(18.37, 1.0e-12), None, 10, -50e-12, 1)
+    assert late.size == 11
+    assert late[0] == pytest.approx(0.0, abs=0.2e-12)
+    assert 10.0 < loop_bench.correction_pct(late, 50e-12) < 80.0
+    assert early == pytest.approx(-late, abs=0.5e-12)

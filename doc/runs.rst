@@ -1,0 +1,35 @@
+Recorded runs
+=============
+
+Runs that are too long for CI are make targets, and each result is kept here with the commit and the command that made it, failures included.
+
+Whole transistor loop for 1.5 us (make lock-long)
+-------------------------------------------------
+
+The lock bench's deck with every block as a transistor schematic, at tt_1v80_27c, N = 18.37, band 4 at the preset control voltage, with fb placed 50 ps late of the lock point that the pump's own charge gives, for 150 reference cycles. CI runs the same bench for 120 cycles (lock_cycles in signoff/gincolt.toml).
+
+Commit cab35a7, command ``signoff sim signoff/gincolt.toml lock --corner tt_1v80_27c -D lock_cycles=150`` (the command of ``make lock-long``), schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - settle_error_ps
+     - 1.83
+   * - count_errors
+     - 0
+   * - power_mw
+     - 25.07
+   * - Preset control voltage
+     - 0.5652 V (57.6 MHz/V)
+   * - Lock point from the pump's charge
+     - -40.9 ps
+   * - First compared edge
+     - 9.07 ps (50.0 ps late of the lock point)
+   * - Mean of the last 30 offsets
+     - -36.86 ps
+   * - Run time
+     - 14.7 minutes of one core, with the machine fully loaded by other runs
+
+The offsets of the same run give the settle figure that a shorter run would read, since the run up to any edge does not depend on where it stops. They are 1.56 ps after 100 cycles, 1.57 ps after 120 cycles and 3.01 ps after 140 cycles. The figure is not monotonic because the slow tail of the filter's zero and the ripple of the offsets move the line fitted to the last 30 cycles.
