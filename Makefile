@@ -5,7 +5,7 @@ CORNER ?= tt_1v80_27c
 export TMPDIR := /tmp
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup build test lock lock-long sim pytest signoff clean
+.PHONY: setup build test lock lock-long settle sim pytest signoff clean
 
 setup:
 	bash scripts/setup.sh
@@ -34,6 +34,8 @@ lock: setup
 lock-long: setup
 	$(MAKE) build
 	$(SIGNOFF) sim $(CONFIG) lock --corner tt_1v80_27c -D lock_cycles=150
+
+settle: lock-long
 
 # one bench at one corner while designing: make sim BENCH=vco CORNER=ss_1v71_85c
 sim: build

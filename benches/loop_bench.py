@@ -33,7 +33,7 @@ STEP_EDGE = lock.ALIGN_EDGE + 1
 STEP_MARGIN = 3e-9
 
 # dtc staircase for the gain word
-STAIRCASE_CODES = np.arange(0, 705, 64)
+STAIRCASE_CODES = np.append(np.arange(0, 1024, 64), 1023)
 
 # the decks' pump trim (cp_trim = 01)
 PUMP_TRIM = 1

@@ -33,7 +33,7 @@ The first two rows are ``signoff sim signoff/gincolt.toml lock --corner tt_1v80_
      - -38.5 (settled mean; the probes placed it at 7.1)
      - 25.07
 
-With the transistor VCO the two charge probes placed the lock point 46 ps above the offset at which the loop settled, so that run started about 96 ps from its settled offset rather than 50 ps. The probes weigh only the charge on C1 and C2, and the varactor on vctrl takes charge of its own while the tank swing settles. The run settled all the same.
+With the transistor VCO the two charge probes placed the lock point 46 ps above the offset at which the loop settled, so that run started about 96 ps from its settled offset rather than 50 ps. The probes weighed only the charge on C1 and C2, and the varactor on vctrl takes charge of its own while the tank swing settles. The run settled all the same. The probes now integrate the pump's own output current (doc/notes/lock-start.md). In the 150-cycle run of doc/runs.rst they placed the lock point at -40.9 ps, and the loop settled at -36.9 ps from a start 50.0 ps late of it.
 
 The behavioural divider turns the tank edge into a digital event at the next accepted time point, so its edges carry up to one 10 ps step of jitter that the transistor divider does not have. This is why the fully behavioural run reads a larger settle error than the runs with the transistor divider.
 

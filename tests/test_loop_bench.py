@@ -105,7 +105,7 @@ def test_staircase_lsb_reads_the_used_codes():
     bowed = 1.1e-12 * codes + 2e-12 * np.maximum(codes - 600, 0) / 100
     # 544 ps at 1.1 ps a code uses codes up to 494, so the bend above 600 is left out
     assert loop_bench.staircase_lsb(codes, bowed, 544e-12) == pytest.approx(1.1e-12, rel=1e-9)
-    assert loop_bench.staircase_lsb(codes, 0.9e-12 * codes, 544e-12) == pytest.approx(0.9e-12)
+    assert loop_bench.staircase_lsb(codes, 0.65e-12 * codes, 544e-12) == pytest.approx(0.65e-12)
     with pytest.raises(MeasurementError):
         loop_bench.staircase_lsb(codes, 0.5e-12 * codes, 544e-12)
     with pytest.raises(MeasurementError):
