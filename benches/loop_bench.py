@@ -18,10 +18,11 @@ N_CHANNEL = 18.37
 CONTROL_WINDOW = (0.40, 1.30)
 BAND_SEARCH_VCTRL = 0.85
 NOMINAL_GAIN = 64e6
+RECALIBRATE = 0.04
 
 # behavioural settle
 SETTLE_PHASE_ERROR = 100e-12
-SETTLE_CYCLES = 200
+SETTLE_CYCLES = 250
 SETTLE_FIRST_REFERENCE = 20e-9
 
 # ten cycles on transistors; the step moves the reference from the edge after the first
@@ -266,6 +267,10 @@ def run(corner, params):
     behavioural = LoopSetup(root=ROOT, corner=corner, n_value=N_CHANNEL, vco="behavioural",
                             divider="behavioural", band=band, vctrl_guess=guess)
     vctrl, slope, fitted = lock.calibrate(behavioural, corner, directory)
+    if abs(vctrl - guess) > RECALIBRATE:
+        # the fit is a line through two runs, so take them again about the preset
+        behavioural.vctrl_guess = vctrl
+        vctrl, slope, fitted = lock.calibrate(behavioural, corner, directory)
     behavioural.behavioural.update(fitted)
 
     # gain word from this corner's dtc

@@ -10,7 +10,7 @@ The loop bench closes the loop at every corner in two runs, since the whole tran
 | preset_behavioural | behavioural VCO, open loop | preset control voltage | 60 ns |
 | dtc_staircase | DTC with the DTC bench's driver and load | codes 0 to 1023 in steps of 64 | 17 cycles |
 | align_coarse, align_late, align_early | behavioural VCO and divider | fb near ref, then 100 ps late and early of zero | 8 cycles |
-| settle | behavioural VCO and divider | fb 100 ps late of the probed lock point | 200 cycles |
+| settle | behavioural VCO and divider | fb 100 ps late of the probed lock point | 250 cycles |
 | step_align | every block on transistors | preset control voltage | 5 cycles |
 | steady, step | every block on transistors | fb at the settled offset of the run settle | 16 cycles |
 
