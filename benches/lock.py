@@ -43,7 +43,8 @@ def calibrate(setup, corner, directory):
     The oscillator runs with its loads at two control voltages and the same
     fixed step as the loop, so trap's frequency error is in the preset too.
     Behavioural stand-ins are fitted to these runs."""
-    reference = LoopSetup(root=setup.root, corner=corner, n_value=setup.n_value, band=setup.band)
+    reference = LoopSetup(root=setup.root, corner=corner, n_value=setup.n_value, band=setup.band,
+                          amp_code=setup.amp_code)
     points = (setup.vctrl_guess - 0.05, setup.vctrl_guess + 0.05)
     runs = [oscillator_run(reference, corner, directory, vctrl, f"preset_{index}")
             for index, vctrl in enumerate(points)]
@@ -61,7 +62,8 @@ def calibrate(setup, corner, directory):
         trial = dict(setup.behavioural, bvco_f0=target, bvco_v0=vctrl, bvco_kv=slope,
                      bvco_k2=0.0, bvco_amp=amplitude)
         probe = LoopSetup(root=setup.root, corner=corner, n_value=setup.n_value, vco="behavioural",
-                          divider=setup.divider, band=setup.band, behavioural=trial, max_step=setup.max_step)
+                          divider=setup.divider, band=setup.band, behavioural=trial, max_step=setup.max_step,
+                          amp_code=setup.amp_code)
         measured = oscillator_run(probe, corner, directory, vctrl, "preset_behavioural")[0]
         # the stand-in is integrated with the same step, so scale out its own trap error
         scale = target / measured

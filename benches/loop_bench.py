@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np
 
 from gincolt import measure, spice
-from gincolt.loop import FREF, PRESET_BAND, LoopSetup, build_logic, fraction_word, gain_word
+from gincolt.loop import FREF, PRESET_AMP_CODE, PRESET_BAND, LoopSetup, build_logic, fraction_word, gain_word
 
 import dtc
 import lock
@@ -161,6 +161,15 @@ def band_from_runs(corner, directory, target):
     return band, float(np.clip(guess, CONTROL_WINDOW[0] + 0.05, CONTROL_WINDOW[1] - 0.05))
 
 
+def tail_code(params):
+    """Tail code where the trim from full current stops: the highest whose amplitude lies below amp_high."""
+    amplitude = np.asarray(params.amplitude, dtype=float)
+    if amplitude.ndim != 1 or amplitude.size < 2 or not np.all(np.isfinite(amplitude)):
+        raise measure.MeasurementError("an amplitude for every tail code is needed")
+    below = np.nonzero(amplitude < params.amp_high_threshold)[0]
+    return int(below[-1]) if below.size else 0
+
+
 # model
 
 def model_displacement(params, n_value, gain, band, cycles, step, lead):
@@ -258,14 +267,16 @@ def run(corner, params):
     """The loop bench at one corner: prints its notes and figures and returns the figures."""
     directory = Path(corner.directory)
     target = N_CHANNEL * FREF
-    if params is not None and getattr(params, "bands", None):
+    if params is not None:
         band, guess = band_from_params(params, target)
+        amp_code = tail_code(params)
     else:
         band, guess = band_from_runs(corner, directory, target)
+        amp_code = PRESET_AMP_CODE
 
     # preset and behavioural fit from this corner's oscillator runs
     behavioural = LoopSetup(root=ROOT, corner=corner, n_value=N_CHANNEL, vco="behavioural",
-                            divider="behavioural", band=band, vctrl_guess=guess)
+                            divider="behavioural", band=band, vctrl_guess=guess, amp_code=amp_code)
     vctrl, slope, fitted = lock.calibrate(behavioural, corner, directory)
     if abs(vctrl - guess) > RECALIBRATE:
         # the fit is a line through two runs, so take them again about the preset
@@ -279,13 +290,15 @@ def run(corner, params):
     logic_directory = directory / "logic"
     behavioural.logic["behavioural"] = build_logic(ROOT, logic_directory, N_CHANNEL, gain,
                                                    behavioural_divider=True)
-    transistor = LoopSetup(root=ROOT, corner=corner, n_value=N_CHANNEL, band=band, vctrl_guess=guess)
+    transistor = LoopSetup(root=ROOT, corner=corner, n_value=N_CHANNEL, band=band, vctrl_guess=guess,
+                           amp_code=amp_code)
     transistor.logic["frac"] = build_logic(ROOT, logic_directory, N_CHANNEL, gain)
 
     settle, settled, initial, probed = settle_run(behavioural, corner, directory, vctrl)
     print(f"note: settle_error_ps from the run settle: behavioural VCO fitted to this corner's "
           f"oscillator runs and behavioural divider, every other block on the schematic, N = {N_CHANNEL}, "
-          f"band {band} at {vctrl:.4f} V, {SETTLE_CYCLES} reference cycles from fb {initial * 1e12:.1f} ps "
+          f"band {band} at {vctrl:.4f} V, tail code {amp_code}, {SETTLE_CYCLES} reference cycles "
+          f"from fb {initial * 1e12:.1f} ps "
           f"against its settled {settled * 1e12:.1f} ps (probed lock point {probed * 1e12:.1f} ps)")
 
     first_reference, waves = step_runs(transistor, corner, directory, vctrl, settled)

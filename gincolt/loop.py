@@ -22,6 +22,8 @@ PUMP_CURRENT = "i(v.xdut.vpump_sense)"
 # preset of the typical band plan for N = 18.37, read off the vco bench
 PRESET_BAND = 4
 PRESET_VCTRL = 0.60
+# the vco's tail code where the trim from full current settles at typical
+PRESET_AMP_CODE = 1
 
 
 def channel_name(n_value):
@@ -164,6 +166,7 @@ class LoopSetup:
     behavioural: dict = field(default_factory=dict)
     logic: dict = field(default_factory=dict)
     max_step: float = STEP
+    amp_code: int = PRESET_AMP_CODE
 
     @property
     def vdd(self):
@@ -218,8 +221,12 @@ class LoopSetup:
             lines.append(f"vband{index} band{index} 0 {vdd * bit}")
         lines += [f"vcp_trim1 cp_trim1 0 0", f"vcp_trim0 cp_trim0 0 {vdd}",
                   "vhold1 hold1 0 0", "vhold0 hold0 0 0"]
-        for index, bit in zip(range(6, -1, -1), bits(64, 7)):
+        for index, bit in zip(range(7, -1, -1), bits(128, 8)):
             lines.append(f"vsf_trim{index} sf_trim{index} 0 {vdd * bit}")
+        for index, bit in zip((1, 0), bits(self.amp_code, 2)):
+            lines.append(f"vamp{index} amp{index} 0 {vdd * bit}")
+        lines += ["* the counter counts, as it does in lock for the lock detector",
+                  f"vfc_gate fc_gate 0 {vdd}", "vfc_clear fc_clear 0 0"]
         return lines
 
     def oscillator_deck(self, corner, vctrl):
@@ -231,8 +238,9 @@ class LoopSetup:
             f"vctrl vctrl 0 {vctrl}",
             "vs1 s1 0 0", "vs0 s0 0 0",
             "xbias vdd 0 en ib_cp ib_vco ib_buf ib_amp ib_det vlo vmid vhi bias",
-            "xvco vdd 0 vctrl band2 band1 band0 ib_vco ib_buf en tank_p tank_n lo_p lo_n vco",
-            "clo_p lo_p 0 150f", "clo_n lo_n 0 150f",
+            "xvco vdd 0 vctrl band2 band1 band0 amp1 amp0 ib_vco ib_buf ib_det en tank_p tank_n lo_p lo_n "
+            "amp_high amp_low vco",
+            "clo_p lo_p 0 150f", "clo_n lo_n 0 150f", "camp_high amp_high 0 2f", "camp_low amp_low 0 2f",
             "xdivider vdd 0 tank_p tank_n s1 s0 div_out pout divider",
             "xdtc vdd 0 div_out 0 0 0 0 0 0 0 0 0 0 fb dtc",
             f".ic v(tank_p)={vdd + 0.2} v(tank_n)={vdd - 0.2}",
@@ -251,11 +259,12 @@ class LoopSetup:
         lines += self._levels()
         lines.append(f".include {self.root}/spice/gincolt_analog.sp")
         lines += self._statics()
-        ports = " ".join(["vdd", "0", "ref_in", "en", "cp_en", "band2", "band1", "band0",
+        ports = " ".join(["vdd", "0", "ref_in", "en", "cp_en", "band2", "band1", "band0", "amp1", "amp0",
                           "cp_trim1", "cp_trim0", "hold1", "hold0"] + LOGIC_OUTPUTS
-                         + [f"sf_trim{index}" for index in range(6, -1, -1)]
-                         + ["ref", "early", "vctrl", "lo_p", "lo_n", "div_out", "fb", "pout",
-                            "tank_p", "tank_n"])
+                         + [f"sf_trim{index}" for index in range(7, -1, -1)]
+                         + ["fc_gate", "fc_clear", "ref", "early", "wide", "amp_high", "amp_low"]
+                         + [f"count{index}" for index in range(11, -1, -1)]
+                         + ["vctrl", "lo_p", "lo_n", "div_out", "fb", "pout", "tank_p", "tank_n"])
         if reference_step is None:
             source = f"vref ref_source 0 pulse(0 {vdd} {first_reference:.6e} 300p 300p {period / 2 - 300e-12:.6e} {period:.6e})"
         else:
@@ -270,7 +279,10 @@ class LoopSetup:
             f"vrst rst_n 0 {vdd}",
             f"xdut {ports} gincolt_analog",
             "clo_p lo_p 0 150f", "clo_n lo_n 0 150f",
+            "* logic inputs on the analog outputs",
+            "cearly early 0 2f", "cwide wide 0 2f", "camp_high amp_high 0 2f", "camp_low amp_low 0 2f",
         ]
+        lines += [f"ccount{index} count{index} 0 2f" for index in range(11, -1, -1)]
         if self.divider == "behavioural":
             lines += logic_lines(self._local_copy(self.loop_behavioural_vvp), vdd, behavioural_divider=True)
             lines += retimer(vdd)

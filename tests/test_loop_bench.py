@@ -162,3 +162,15 @@ def test_model_displacement_follows_the_step_with_its_sign():
     assert late[0] == pytest.approx(0.0, abs=0.2e-12)
     assert 10.0 < loop_bench.correction_pct(late, 50e-12) < 80.0
     assert early == pytest.approx(-late, abs=0.5e-12)
+
+
+def test_tail_code_is_the_highest_below_the_detector():
+    params = SimpleNamespace(amplitude=[0.30, 0.45, 0.60, 0.75], amp_high_threshold=0.53)
+    assert loop_bench.tail_code(params) == 1
+    params.amp_high_threshold = 0.80
+    assert loop_bench.tail_code(params) == 3
+    params.amp_high_threshold = 0.20
+    assert loop_bench.tail_code(params) == 0
+    params.amplitude = [0.30, np.nan, 0.60, 0.75]
+    with pytest.raises(MeasurementError):
+        loop_bench.tail_code(params)
