@@ -1,6 +1,9 @@
 import shutil
+import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from gincolt.spice import BENCH_INVERTER, SimulationError
 
 FREF = 100e6
 STEP = 10e-12
@@ -13,17 +16,76 @@ SAVED = ["v(ref)", "v(fb)", "v(div_out)", "v(tank_p)", "v(tank_n)", "v(s1)", "v(
 # so the pump starts after edge PUMP_EDGE, once its codes reach the divider
 PUMP_EDGE = 4
 
-# the filter's integrating node, read to weigh the charge the pump delivers
-FILTER_NODES = ("v(vctrl)", "v(xdut.xfilter.vint)")
-FILTER_CAPACITANCE = (8.5e-12, 135e-12)
+# the pump's output current, integrated for the charge it delivers
+PUMP_CURRENT = "i(v.xdut.vpump_sense)"
 
 # preset of the typical band plan for N = 18.37, read off the vco bench
 PRESET_BAND = 4
 PRESET_VCTRL = 0.60
+# the vco's tail code where the trim from full current settles at typical
+PRESET_AMP_CODE = 1
 
 
 def channel_name(n_value):
     return f"{n_value:.2f}".replace(".", "p")
+
+
+def fraction_word(n_value):
+    word = int(round((n_value - 18) * 65536))
+    if not 0 <= word <= 65535:
+        raise ValueError(f"N = {n_value} has no 16-bit fraction")
+    return word
+
+
+def gain_word(n_value, lsb, fref=FREF):
+    """G = 64*Tvco/LSB, the coder's code = acc*G/2**22 for a residue of acc/65536 periods."""
+    if not lsb > 0:
+        raise ValueError(f"DTC LSB must be positive, not {lsb}")
+    word = int(round(64 / (n_value * fref * lsb)))
+    if not 0 < word <= 65535:
+        raise ValueError(f"gain word {word} for an LSB of {lsb * 1e12:.4f} ps is not a 16-bit word")
+    return word
+
+
+def build_logic(root, directory, n_value, gain, behavioural_divider=False):
+    """Compile the fractional path for one channel and gain word with Icarus.
+
+    Returns the .vvp under a lower-case name, since ngspice lowers sim_args."""
+    root = Path(root)
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    top = "loop_behavioural_cosim" if behavioural_divider else "gincolt_frac_cosim"
+    sources = sorted((root / "rtl").glob("*.sv")) + sorted((root / "benches" / "cosim").glob("*.sv"))
+    if behavioural_divider:
+        sources += [root / "benches" / "behavioural" / name
+                    for name in ("divider_behavioural.sv", "loop_behavioural_cosim.sv")]
+    prefix = "loop_behavioural" if behavioural_divider else "frac"
+    target = directory / f"{prefix}_{channel_name(n_value)}_g{gain}.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-s", top,
+               "-P", f"{top}.FRAC={fraction_word(n_value)}", "-P", f"{top}.GAIN={gain}",
+               "-P", f"{top}.INTEGER_MODE=0", "-o", str(target)] + [str(source) for source in sources]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not target.exists():
+        raise SimulationError(f"iverilog failed for {target.name}: {result.stderr.strip()}")
+    return target
+
+
+def reference_source(first_reference, period, stop, vdd, step_edge=None, step=0.0, edge=300e-12):
+    """PWL of the crystal oscillator's cmos output, every edge from step_edge on moved by step."""
+    high = period / 2 - edge
+    points = [(0.0, 0.0)]
+    k = 0
+    while True:
+        start = first_reference + k * period
+        if step_edge is not None and k >= step_edge:
+            start += step
+        if start > stop:
+            break
+        points += [(start, 0.0), (start + edge, vdd), (start + edge + high, vdd),
+                   (start + 2 * edge + high, 0.0)]
+        k += 1
+    text = " ".join(f"{time:.6e} {value:g}" for time, value in points)
+    return f"vref ref_source 0 pwl({text})"
 
 
 def bits(value, width):
@@ -34,9 +96,9 @@ def logic_lines(vvp, vdd, behavioural_divider=False):
     """The modulator and coder as RTL through d_cosim on Icarus.
 
     With the behavioural divider its counter runs in the same Icarus run,
-    clocked by the sharpened tank edge on pout, and drives div_out."""
+    clocked by the sharpened tank edge on pout, and arms the retimer on div_gate."""
     inputs = ["ref", "rst_n"] + (["pout"] if behavioural_divider else [])
-    outputs = LOGIC_OUTPUTS + (["div_out"] if behavioural_divider else [])
+    outputs = LOGIC_OUTPUTS + (["div_gate"] if behavioural_divider else [])
     digital_in = " ".join(f"{name}_d" for name in inputs)
     digital_out = " ".join(f"{name}_d" for name in outputs)
     driven = " ".join(f"{name}_logic" for name in outputs)
@@ -56,7 +118,7 @@ def logic_lines(vvp, vdd, behavioural_divider=False):
 def behavioural_divider(vdd):
     """Stand-in for the divider level: it only sharpens the tank edge onto pout.
 
-    Its counter runs in the logic's Icarus run (logic_lines), which drives div_out."""
+    Its counter runs in the logic's Icarus run (logic_lines), and retimer() makes div_out."""
     return "\n".join([
         ".subckt divider vdd vss in_p in_n s1 s0 div_out pout",
         f"bsharp sharp_drive vss v = {vdd / 2}*(1+tanh(40*v(in_p,in_n)))",
@@ -68,6 +130,26 @@ def behavioural_divider(vdd):
         "cs0 s0 vss 2f",
         ".ends divider",
     ])
+
+
+def retimer(vdd):
+    """div_out of the behavioural divider, taken from the tank crossing itself.
+
+    The counter raises div_gate half a vco period before the edge that ends each
+    cycle, and the latch rises at that crossing. An edge taken from the counter
+    would carry up to one time step of jitter from the adc_bridge on pout."""
+    arm = f"0.5*(1+tanh(20*(v(div_gate)-{vdd / 2})))"
+    edge = "0.5*(1+tanh(40*v(tank_p,tank_n)))"
+    return [
+        "* retimer latch, set at the tank crossing while armed, cleared with the gate",
+        "cgate div_gate 0 2f",
+        f"blatch 0 latch i = 2m*({arm}*{edge}*(1-v(latch)/{vdd}) - (1-{arm})*v(latch)/{vdd})",
+        "clatch latch 0 10f",
+        "* output stage like the dtc bench's, so that the dtc sees the edge it was measured with",
+        BENCH_INVERTER.rstrip(),
+        "xstage1 vdd 0 latch latch_b bench_inverter wn=0.5 wp=1",
+        "xstage2 vdd 0 latch_b div_out bench_inverter wn=1 wp=2",
+    ]
 
 
 @dataclass
@@ -82,6 +164,9 @@ class LoopSetup:
     oscillator_settle: float = 20e-9
     oscillator_stop: float = 60e-9
     behavioural: dict = field(default_factory=dict)
+    logic: dict = field(default_factory=dict)
+    max_step: float = STEP
+    amp_code: int = PRESET_AMP_CODE
 
     @property
     def vdd(self):
@@ -93,10 +178,14 @@ class LoopSetup:
 
     @property
     def logic_vvp(self):
+        if "frac" in self.logic:
+            return self.logic["frac"]
         return self.root / "build" / "lock" / f"frac_{channel_name(self.n_value)}.vvp"
 
     @property
     def loop_behavioural_vvp(self):
+        if "behavioural" in self.logic:
+            return self.logic["behavioural"]
         return self.root / "build" / "lock" / f"loop_behavioural_{channel_name(self.n_value)}.vvp"
 
     def _require(self, path):
@@ -132,8 +221,12 @@ class LoopSetup:
             lines.append(f"vband{index} band{index} 0 {vdd * bit}")
         lines += [f"vcp_trim1 cp_trim1 0 0", f"vcp_trim0 cp_trim0 0 {vdd}",
                   "vhold1 hold1 0 0", "vhold0 hold0 0 0"]
-        for index, bit in zip(range(6, -1, -1), bits(64, 7)):
+        for index, bit in zip(range(7, -1, -1), bits(128, 8)):
             lines.append(f"vsf_trim{index} sf_trim{index} 0 {vdd * bit}")
+        for index, bit in zip((1, 0), bits(self.amp_code, 2)):
+            lines.append(f"vamp{index} amp{index} 0 {vdd * bit}")
+        lines += ["* the counter counts, as it does in lock for the lock detector",
+                  f"vfc_gate fc_gate 0 {vdd}", "vfc_clear fc_clear 0 0"]
         return lines
 
     def oscillator_deck(self, corner, vctrl):
@@ -145,19 +238,20 @@ class LoopSetup:
             f"vctrl vctrl 0 {vctrl}",
             "vs1 s1 0 0", "vs0 s0 0 0",
             "xbias vdd 0 en ib_cp ib_vco ib_buf ib_amp ib_det vlo vmid vhi bias",
-            "xvco vdd 0 vctrl band2 band1 band0 ib_vco ib_buf en tank_p tank_n lo_p lo_n vco",
-            "clo_p lo_p 0 150f", "clo_n lo_n 0 150f",
+            "xvco vdd 0 vctrl band2 band1 band0 amp1 amp0 ib_vco ib_buf ib_det en tank_p tank_n lo_p lo_n "
+            "amp_high amp_low vco",
+            "clo_p lo_p 0 150f", "clo_n lo_n 0 150f", "camp_high amp_high 0 2f", "camp_low amp_low 0 2f",
             "xdivider vdd 0 tank_p tank_n s1 s0 div_out pout divider",
             "xdtc vdd 0 div_out 0 0 0 0 0 0 0 0 0 0 fb dtc",
             f".ic v(tank_p)={vdd + 0.2} v(tank_n)={vdd - 0.2}",
             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            f"tran {STEP} {self.oscillator_stop} 0 {STEP}",
+            f"tran {self.max_step} {self.oscillator_stop} 0 {self.max_step}",
             "wrdata preset.txt v(tank_p) v(tank_n)",
             ".endc", ".end", "",
         ]
         return "\n".join(lines)
 
-    def loop_deck(self, corner, vctrl, first_reference, stop, extra=()):
+    def loop_deck(self, corner, vctrl, first_reference, stop, extra=(), reference_step=None):
         vdd = self.vdd
         period = 1 / self.fref
         pump_start = first_reference + PUMP_EDGE * period + 1e-9
@@ -165,23 +259,33 @@ class LoopSetup:
         lines += self._levels()
         lines.append(f".include {self.root}/spice/gincolt_analog.sp")
         lines += self._statics()
-        ports = " ".join(["vdd", "0", "ref_in", "en", "cp_en", "band2", "band1", "band0",
+        ports = " ".join(["vdd", "0", "ref_in", "en", "cp_en", "band2", "band1", "band0", "amp1", "amp0",
                           "cp_trim1", "cp_trim0", "hold1", "hold0"] + LOGIC_OUTPUTS
-                         + [f"sf_trim{index}" for index in range(6, -1, -1)]
-                         + ["ref", "early", "vctrl", "lo_p", "lo_n", "div_out", "fb", "pout",
-                            "tank_p", "tank_n"])
+                         + [f"sf_trim{index}" for index in range(7, -1, -1)]
+                         + ["fc_gate", "fc_clear", "ref", "early", "wide", "amp_high", "amp_low"]
+                         + [f"count{index}" for index in range(11, -1, -1)]
+                         + ["vctrl", "lo_p", "lo_n", "div_out", "fb", "pout", "tank_p", "tank_n"])
+        if reference_step is None:
+            source = f"vref ref_source 0 pulse(0 {vdd} {first_reference:.6e} 300p 300p {period / 2 - 300e-12:.6e} {period:.6e})"
+        else:
+            step_edge, step = reference_step
+            source = reference_source(first_reference, period, stop, vdd, step_edge, step)
         lines += [
             "* crystal oscillator's cmos output through 50 ohm",
-            f"vref ref_source 0 pulse(0 {vdd} {first_reference:.6e} 300p 300p {period / 2 - 300e-12:.6e} {period:.6e})",
+            source,
             "rref ref_source ref_in 50",
             "* the modulator is out of reset from the start, the pump starts once its codes act",
             f"vcp_en cp_en 0 pwl(0 0 {pump_start:.6e} 0 {pump_start + 0.1e-9:.6e} {vdd})",
             f"vrst rst_n 0 {vdd}",
             f"xdut {ports} gincolt_analog",
             "clo_p lo_p 0 150f", "clo_n lo_n 0 150f",
+            "* logic inputs on the analog outputs",
+            "cearly early 0 2f", "cwide wide 0 2f", "camp_high amp_high 0 2f", "camp_low amp_low 0 2f",
         ]
+        lines += [f"ccount{index} count{index} 0 2f" for index in range(11, -1, -1)]
         if self.divider == "behavioural":
             lines += logic_lines(self._local_copy(self.loop_behavioural_vvp), vdd, behavioural_divider=True)
+            lines += retimer(vdd)
         else:
             lines += logic_lines(self._local_copy(self.logic_vvp), vdd)
         lines += [
@@ -189,7 +293,7 @@ class LoopSetup:
             ".save " + " ".join(SAVED + list(extra)),
             # klu runs this deck about 12% faster than the default solver
             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option klu",
-            f"tran {STEP} {stop:.6e} 0 {STEP}",
+            f"tran {self.max_step} {stop:.6e} 0 {self.max_step}",
             "wrdata loop.txt " + " ".join(SAVED + list(extra)),
             ".endc", ".end", "",
         ]
