@@ -27,6 +27,7 @@ LOCK_CHANNELS = (18.2, 18.37, 18.998, 19.0)
 JITTER_CHANNEL = 18.37
 SPUR_CHANNEL = 18.99
 DRIFT = 1.01
+HOLD_FRACTION = 65536 - 600
 
 # cold starts run 40 us; the spur record is the last 20 us of a 60 us run, and the drift
 # of the DTC's gain comes 2 us after lock in a run that then goes on for 100 us
@@ -205,6 +206,35 @@ def spur_dbc(result, params, note):
     return value
 
 
+def best_gain_word(params, n_value):
+    """Gain word of the least-squares line through the DTC codes that one VCO period spans."""
+    from model import loop as loop_model
+
+    delay = np.asarray(params.dtc_delay)
+    codes = np.arange(delay.size)
+    span = 1.0 / (n_value * params.fref)
+    lsb = np.polyfit(codes, delay, 1)[0]
+    if not lsb > 0:
+        raise MeasurementError(f"the DTC curve does not rise ({lsb * 1e12:.4g} ps a code)")
+    used = codes <= min(delay.size - 1, span / lsb)
+    return loop_model.gain_word(n_value, np.polyfit(codes[used], delay[used], 1)[0])
+
+
+def gain_sign_errors(params, note):
+    """Wrong-signed gain correlations at the gain loop's hold threshold, with the DTC
+    long and short by the drift that the loop must remove."""
+    from model import loop as loop_model
+
+    n_value = 18 + HOLD_FRACTION / 65536
+    gain = best_gain_word(params, n_value)
+    errors = 0
+    for scale, sign in ((DRIFT, -1.0), (2.0 - DRIFT, 1.0)):
+        value = loop_model.gain_correlation(params, HOLD_FRACTION, gain, scale)
+        note(f"gain correlation at F = {HOLD_FRACTION} with the DTC scaled by {scale:.2f}: {value:+.3f}")
+        errors += int(np.sign(value) != sign)
+    return errors
+
+
 def model_rows(corner, params, note):
     """The model's rows from runs of the logic in Icarus around the plant."""
     try:
@@ -249,6 +279,7 @@ def model_rows(corner, params, note):
 
     spurs = [spur_dbc(results["spur"], params, note), spur_dbc(results["drift"], params, note)]
     print_rows("frac_spur_dbc", spurs)
+    print_rows("gain_sign_errors", [gain_sign_errors(params, note)])
 
     times = []
     for n_value in LOCK_CHANNELS:

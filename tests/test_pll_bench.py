@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from gincolt.measure import MeasurementError
@@ -61,3 +62,30 @@ def test_a_missing_cell_fails():
     import pll_blocks
     with pytest.raises(FileNotFoundError):
         pll_blocks.ports("nokit_cell")
+
+
+def test_best_gain_word_fits_only_the_codes_one_period_spans():
+    from dataclasses import replace
+
+    from model import loop as loop_model
+    from model.params import nominal
+
+    params = nominal()
+    codes = np.arange(len(params.dtc_delay))
+    # 1.1 ps up to code 600, then a bend past the span that must not count
+    delay = np.where(codes <= 600, 1.1e-12 * codes, 1.1e-12 * 600 + 3e-12 * (codes - 600))
+    params = replace(params, dtc_delay=list(delay))
+    n_value = 18.99
+    assert pll.best_gain_word(params, n_value) == loop_model.gain_word(n_value, 1.1e-12)
+    halved = replace(params, dtc_delay=list(delay / 2))
+    assert pll.best_gain_word(halved, n_value) == pytest.approx(2 * loop_model.gain_word(n_value, 1.1e-12), abs=1)
+
+
+def test_best_gain_word_refuses_a_flat_curve():
+    from dataclasses import replace
+
+    from model.params import nominal
+
+    params = replace(nominal(), dtc_delay=[0.0] * 1024)
+    with pytest.raises(MeasurementError):
+        pll.best_gain_word(params, 18.99)
