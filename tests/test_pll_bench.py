@@ -89,3 +89,14 @@ def test_best_gain_word_refuses_a_flat_curve():
     params = replace(nominal(), dtc_delay=[0.0] * 1024)
     with pytest.raises(MeasurementError):
         pll.best_gain_word(params, 18.99)
+
+
+@pytest.mark.parametrize("long, short, errors", [(-0.3, 0.2, 0), (0.3, -0.2, 2), (-0.3, -0.2, 1), (0.4, 0.1, 1)])
+def test_gain_sign_errors_counts_each_wrong_sign(monkeypatch, long, short, errors):
+    from model import loop as loop_model
+    from model.params import nominal
+
+    values = {pll.DRIFT: long, 2.0 - pll.DRIFT: short}
+    monkeypatch.setattr(loop_model, "gain_correlation",
+                        lambda params, fraction, gain, scale: values[scale])
+    assert pll.gain_sign_errors(nominal(), lambda text: None) == errors
