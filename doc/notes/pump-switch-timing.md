@@ -20,3 +20,5 @@ The static phase error is taken as the fb edge time minus the ref edge time at t
 | ff_1v89_m40c | 5.4 | 6.1 | -10.9 | 25.9 |
 
 The skew of the output inverters is the centring knob of the static phase error. A change of their widths must be followed by a run at all three corners, since it also moves the reset pulse.
+
+Later figures, taken at vctrl 0.45, 0.85 and 1.25 V with the window sampler and the two-stage replica amplifier, are given in the note on the static phase error at the ends of the control window.
