@@ -42,4 +42,4 @@ The runs below were made by `signoff sim` with 16 samples at each corner, one ru
 | ss_1v71_85c | 14.5 | 23.5 | 82 | 795 |
 | ff_1v89_m40c | 14.4 | 18.1 | 86 | 791 |
 
-The whole bench over the three corners, three control voltages and 16 samples took 38.4 minutes of one core, against about 40 that CI allows it.
+The whole bench over the three corners, three control voltages and 16 samples took 38.4 minutes of one core, against about 40 that CI allows it. A separate `signoff sim` of three static error runs at ss_1v71_85c and 0.45 V, one of them a three-run search, took 42.9 s of processor time (user and system) in 42.6 s of wall-clock time, so signoff's runs use one thread and the wall-clock figures above are core time.
