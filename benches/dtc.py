@@ -20,11 +20,15 @@ CODE_RES = "1k"
 # in rises 6 ns after the code has settled, the shortest set-up the logic gives
 IN_TIME = 7.6e-9
 IN_EDGE = 50e-12
+# in falls just after the last code bit has moved, so that both events share the
+# simulator's short steps, and 0.8 ns after the slowest out edge at ss
+IN_HIGH = 4.16e-9
 VCO_PERIOD = 1.0 / 1.899e9
 BITS = 10
-# a tight truncation tolerance resolves the ramps better than a short maximum step, and faster
-MAX_STEP = 200e-12
-OPTIONS = "reltol=1e-4 trtol=1"
+# a 200 ps step read code 1023 0.28 ps early at ff and code 0 on time, a bow of its own.
+# At 100 ps every delay is within 0.1 ps of a run at 5 ps and reltol 1e-5.
+MAX_STEP = 100e-12
+OPTIONS = "reltol=1e-4 trtol=1 bypass=1"
 
 
 def code_source(bit, codes, vdd):
@@ -41,13 +45,11 @@ def code_source(bit, codes, vdd):
 
 
 def load_lines(vdd):
-    """The sign flop at its centre trim and an estimate of the pfd's fb input."""
-    trims = " ".join(["vdd"] + ["0"] * 7)
-    return f"""* sign flop on out, clocked by a reference edge at every cycle start
-vreference reference 0 pulse(0 {vdd} {CYCLE - 60e-12:.4e} {IN_EDGE:.3e} {IN_EDGE:.3e} {CYCLE / 2 - IN_EDGE:.4e} {CYCLE:.4e})
-xreference1 vdd 0 reference reference_b bench_inverter wn=1 wp=2
-xreference2 vdd 0 reference_b ref bench_inverter wn=2 wp=4
-xflop vdd 0 ref out {trims} early sign_flop
+    """The fb inputs of the sign flop and the pfd."""
+    return """* the sign flop's fb input is an inverter of 2 um and 4 um. The whole flop would double
+* the run time, and in its place every code's delay moves by the same 0.5 ps.
+xflopinput vdd 0 out flop_fbl bench_inverter wn=2 wp=4
+cflopinput flop_fbl 0 20f
 * pfd fb input, until its netlist is on the main line
 cpfd out 0 10f
 """
@@ -65,7 +67,7 @@ vsupply vdd 0 {vdd}
 vdtc vdd_dtc 0 {vdd}
 
 * divider edge through an output stage like the counters'
-vdivider divider 0 pulse(0 {vdd} {IN_TIME - 60e-12:.4e} {IN_EDGE:.3e} {IN_EDGE:.3e} {CYCLE / 2 - IN_EDGE:.4e} {CYCLE:.4e})
+vdivider divider 0 pulse(0 {vdd} {IN_TIME - 60e-12:.4e} {IN_EDGE:.3e} {IN_EDGE:.3e} {IN_HIGH - IN_EDGE:.4e} {CYCLE:.4e})
 xstage1 vdd 0 divider divider_b bench_inverter wn=0.5 wp=1
 xstage2 vdd 0 divider_b in bench_inverter wn=1 wp=2
 

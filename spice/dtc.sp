@@ -28,9 +28,9 @@ xdet2p det2 det1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xdet3n mid det2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdet3p mid det2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* fixed load of 1.25 pF keeps the ramp's time constant within two to one over the
+* fixed load of 2 pF keeps the ramp's time constant within 1.8 to one over the
 * codes in use, where the detector's delay is nearly linear in it
-xbase ramp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xbase ramp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * output latch, set by the ramp and cleared by the falling edge of in
 * 2 um NAND for the pfd, the sign flop and 50 um of wire
