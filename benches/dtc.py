@@ -26,9 +26,6 @@ IN_EDGE = 50e-12
 IN_HIGH = 5.1e-9
 VCO_PERIOD = 1.0 / 1.899e9
 BITS = 10
-# one cycle at full code before the sweep, so that every plate has been switched off once,
-# as it has in operation
-WARM_UP = [2 ** BITS - 1]
 # a 200 ps step read code 1023 0.28 ps early at ff and code 0 on time, a bow of its own.
 # At 100 ps every delay is within 0.1 ps of a run at 5 ps and reltol 1e-5.
 MAX_STEP = 100e-12
@@ -112,8 +109,8 @@ def measure_curve(corner, codes, name):
 def main():
     corner = corner_from_environment()
     codes = np.arange(2 ** BITS)
-    delays, power = measure_curve(corner, np.concatenate([WARM_UP, codes]), "dtc_curve")
-    delays_ps = delays[len(WARM_UP):] * 1e12
+    delays, power = measure_curve(corner, codes, "dtc_curve")
+    delays_ps = delays * 1e12
 
     used = dtc_measure.codes_used(delays_ps, VCO_PERIOD * 1e12)
     deviation, slope = dtc_measure.line_deviation(delays_ps[:used])

@@ -13,4 +13,8 @@ The code bits change 10 ps apart (bit k at 1.5 ns plus k times 10 ps), which the
 
 ## Run time
 
-The DTC sweep takes 1025 cycles of 10 ns with 74 transistors of the DTC and 40 of the sign flop on its output. A 20 ps maximum step gave 0.23 s a cycle, too slow for the 3 minute aim. A 200 ps maximum step with reltol 1e-4 and trtol 1 follows a 2 ps reference to within 0.14 ps in every delay and 0.03 ps in every step, and takes 0.16 s a cycle on an idle machine. A whole corner takes 3 to 9 minutes, depending on the load of the machine.
+The sweep is 1025 cycles of 10 ns, codes 0 to 1023 after a first cycle at code 0. In lock out comes 1 to 2 ns before the next code, so in rises 5 ns after the code has settled and the slowest out edge (3.8 ns at ss) comes 1 ns before the next code. in falls just after the last code bit has moved, so that both events share the simulator's short steps.
+
+Most of the run time went into the sign flop on out, which doubled the cost of every time step, and into the short steps that a tight tolerance takes at each edge. The bench now loads out with an inverter of the size of the flop's fb input (2 um and 4 um) and 10 fF for the pfd. Against the whole flop every delay moves by the same 0.5 ps (±0.04 ps over 20 codes at ff), so no figure changes. A maximum step of 100 ps with reltol 1e-4, trtol 1 and device bypass keeps every delay within 0.13 ps of a run at 5 ps and reltol 1e-5. A 200 ps step was faster but read the slow ramps early (see doc/notes/dtc-bow.md), and reltol 2e-4 saved 13% but moved the fundamental by 0.04 ps at ff.
+
+A corner takes 3.2 to 3.5 minutes of one core (3.2 at ss, 3.4 at typical, 3.5 at ff) on this machine under a load average of about 8, against about 10 minutes before. That is above the 3 minute aim. The remaining time is spent in about 400 time steps a cycle, 110 at the code change and the fall of in, 60 at the rise of in, 130 at the end of the ramp, the output latch and the reset, and 80 between them.
