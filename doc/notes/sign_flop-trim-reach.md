@@ -16,7 +16,7 @@ The first cut had a 7-bit trim of 1 um2 MIM units switched by pfets on an nfet-d
 
 ## Fix
 
-The trim now needs a unit whose size at ss is at most twice its size at ff. A res_high_po in place of the nfet's resistance and the gate capacitance of the trim units in place of MIM give a ratio of 1.24 (1.06 ps against 1.32 ps), since the resistor moves by 35% over the corners and the gate capacitance of a unit by a few percent. One inverter a unit keeps the eight weights exactly binary. The trim must settle within one reference cycle, and every unit settles within a few hundred picoseconds.
+The trim now needs a unit whose size at ss is at most twice its size at ff. A res_high_po in place of the nfet's resistance and the gate capacitance of the trim units in place of MIM give a ratio of 1.24 (1.06 ps against 1.32 ps), since the resistor moves by 35% over the corners and the gate capacitance of a unit by a few percent. One inverter a unit keeps the eight weights exactly binary. The trim must settle within one reference cycle. The bench sets each trim 1.5 ns after the ref edge of the cycle before, as the logic does, and the steps at the major carries (127 to 128 at ss: 1.31 ps against a median of 1.32 ps) show no unsettled bit.
 
 ## Results
 
