@@ -19,7 +19,7 @@ First review
      - At N = 18.99 the residue is a 1 MHz sawtooth at the loop crossover. A 3 ps INL fundamental gives -35 dBc and a 0.4% gain residue -48 dBc, so the spur budget was 8 to 15 dB short.
      - serious
      - Total edge-error fundamental of 0.75 ps (DTC INL 0.6 ps, gain residue 0.2 ps). The DTC bow must stay within 1.5 ps, with thermometer-coded upper bits and a current-limited driver. A piecewise-linear correction in the coder is the remedy if the drawn DTC misses.
-     - The dtc bench prints inl_ps and inl_fundamental_ps at every corner (rows dtc_inl and dtc_inl_fundamental). The model's fractional_spur row on the measured curve is not built yet (gincolt:spec:fractional_spur).
+     - The dtc bench prints inl_ps and inl_fundamental_ps at every corner (rows dtc_inl and dtc_inl_fundamental). The model bench's fractional_spur row runs on the DTC curve that it measures at each corner; on the schematic DTC it is missed and listed (gincolt:spec:fractional_spur), and the drawn DTC is not built yet (dtc_layout).
    * - R2
      - The amplitude law and the start-up factor are per half circuit, so Rp is 154 Ohm at typical and 133 Ohm at ss. At C1/C2 = 0.5 and 1.5 mA a side the loop gain is 1.3 to 1.7 before any tank load.
      - serious
@@ -34,27 +34,27 @@ First review
      - A 128-cycle count of div_out is 14.4 MHz a count, so targets 13 and 28 MHz above a band centre read alike and the wrong band rails the control voltage.
      - serious
      - freq_counter on the prescaler output (1.6 MHz a count) and a search that keeps every count and picks the nearest band.
-     - Not built yet: the logic bench sweeping targets across every band edge (freq_counter, gincolt_ctrl).
+     - The logic bench's band_edge cases put the target just either side of every band edge on the tt, ss and ff parameter sets and check the chosen band.
    * - R5
      - A pump fed from the beta multiplier gives Icp·R1 from 0.78 to 1.19, so the loop gain spans 0.63 to 1.43 against a 0.69 to 1.33 window.
      - serious
      - The pump reference is VDD·k/Rref with Rref matched to R1, and a 2-bit pump trim is set from the VCO gain measured at vlo and vhi.
-     - The bias bench holds Icp·R1 against VDD·k·R1/Rref at every corner (row bias_pump_current_r1), and the pump bench holds the up and down currents at trim 01 at typical. The model's bandwidth row at five N with the RTL's trim rule is not built yet (gincolt:spec:bandwidth).
+     - The bias bench holds Icp·R1 against VDD·k·R1/Rref at every corner (row bias_pump_current_r1). The model bench prints bandwidth_mhz and phase_margin_deg at N = 18.2, 18.37, 18.6, 18.99 and 19.0 at every corner, with the pump trim that gincolt_ctrl chose in a cold start of its own (rows bandwidth and phase_margin).
    * - R6
      - Ten transistor cycles correct 19 ps of a 50 ps step, while a preset frequency error moves the fb edge by up to 85 ps, so the run measures the preset.
      - serious
      - The ten cycles run twice from the same preset with the same fixed step, with and without the step, and the figures come from the difference.
-     - Not built yet: the loop bench (gincolt:spec:lock_correction, gincolt:spec:model_agreement).
+     - The loop bench runs the ten transistor cycles twice from the same preset with the same fixed step, with and without a 50 ps reference step, and takes its figures from the difference (rows lock_correction and model_agreement at every corner).
    * - R7
      - Above N = 18.998 the loop follows the residue ramp, and the sign-sign LMS drives G to its end.
      - serious
      - The gain loop holds for slow residues and such channels are trained first at another fraction. S3 and S4 change the threshold and the training fraction.
-     - Not built yet: the logic-bench cold start at N = 18.999 on the fast corner's parameters (gincolt_ctrl).
+     - The logic bench's slow_residue cases: a cold start at N = 18.999 on the ff set and N = 18.9945 with a 10% starting gain error, where G must settle and never reach an end.
    * - R8
      - With the wrong band and a railed control voltage 1 MHz short, the 128-cycle count differs by 0.07 and reports lock.
      - serious
      - Loss of lock also watches the phase, not the count alone. S5 replaces the sign-run test with a phase window.
-     - Not built yet: the logic-bench case with a VCO curve that cannot reach the target (gincolt_ctrl).
+     - The logic bench's unreachable_curve cases: a VCO curve that cannot reach the target with the control voltage railed must report loss of lock and restart band search.
 
 Second review
 -------------
@@ -72,32 +72,32 @@ Second review
      - At N = 18.6 band search expects 64N = 1190 counts, but with the loop closed every divider cycle holds exactly P = 9 prescaler pulses whatever the modulus, so a locked loop counts 128 x 9 = 1152 and lock is never declared.
      - serious
      - The closed-loop target is 1152 at every N, and 64N applies only while S is held at 0. The logic bench counts prescaler pulses with the modulus in use.
-     - Not built yet (review_lock_count_target).
+     - The logic bench's closed_count case at N = 18.6, whose plant counts prescaler pulses at the modulus in use.
    * - S2
      - Three binary steps over eight bands test only seven bands, so one end band can never be chosen, and at ff or ss one range edge cannot lock.
      - serious
      - A fourth count of the unmeasured end band when the search ends beside it (1.6 us, inside the margin), and the lock-time model at N = 18.2 and 19.0 at every corner.
-     - Not built yet (review_band_search_end_bands).
+     - The logic bench's end_band cases on every set, and the model bench's lock_time at N = 18.2 and 19.0 at every corner (row lock_time).
    * - S3
      - At N = 18.998 the channel trains at F = 32768 (1.850 GHz), which lies outside the band chosen for 1.8998 GHz, so the gain trains on an unlocked loop.
      - serious
      - Held channels train at a nearby fraction in the same band, for example F = 63488 (1.8969 GHz, a residue period of 0.32 us), then move to the target F.
-     - Not built yet (review_training_fraction).
+     - gincolt_ctrl trains channels near N = 19 at the fraction 2048 away in the same band. The logic bench's cold starts at N = 18.998 and 18.999 on every set, and the model bench's lock_time at N = 18.998 at every corner.
    * - S4
      - At N = 18.9945 (a residue period of 1.82 us) the loop high-passes the residue and the correlation with sign(acc - 32768) turns negative, so G runs to its end.
      - serious
      - The hold threshold rises from 328 to 1311 (a residue period of 0.5 us), with held channels trained as in S3.
-     - Not built yet (review_gain_hold_threshold).
+     - Superseded by T2: the hold threshold is 600. The logic bench's slow_residue case at N = 18.9945 with a 10% starting gain error.
    * - S5
      - At N = 18.993 with a gain the LMS cannot reach, the residue gives runs of about 71 equal sign decisions, so a locked loop reports loss of lock, and at 18.99 the sign-change rule blocks lock.
      - serious
      - Lock and loss of lock use a phase window (for example the fb to ref offset below 1 ns for 128 cycles) beside the count. The calibration-failure case runs at N = 18.99 and 18.993.
-     - Not built yet (review_phase_window_lock).
+     - Lock and loss of lock use the count and the pfd's window output wide, never sign runs. The logic bench's unreachable_gain cases at N = 18.37, 18.99 and 18.993 must stay locked, keep band search idle and report calibration failed.
    * - S6
      - The fractional spur row would be computed on the schematic DTC, so a 4 ps routing bow (about -39.5 dBc) would pass unseen.
      - serious
      - The model command extracts the DTC layout in its own run and uses that netlist for the code-to-delay curve at each corner, and the spur row fails without it.
-     - Not built yet (review_spur_on_extracted_dtc).
+     - Not built yet: the DTC's layout (dtc_layout, review_spur_on_extracted_dtc). Once drawn, its [[cell]] gets the layout key, so the model bench's spur run takes the extracted netlist.
 
 Third review
 ------------
@@ -117,24 +117,24 @@ The revised plan went to one more review with the requirements, the plan, the fi
      - At ff_1v89_m40c the sign flop's trim spans 67.5 ps about a +7.4 ps offset, so its lowest threshold is -26.3 ps while the pump locks at -40.9 ps at vctrl 0.45 V. early never reaches zero mean, the gain loop never starts, and no failure is flagged.
      - serious
      - The trim reaches 60 ps either side of the pump's lock point at every corner, with steps of 2 ps or less at ss, and a trim stopped at either end reports a failed calibration.
-     - TBD
+     - The sign_flop bench's rows sign_flop_reach_low and sign_flop_reach_high (the threshold at trim 0 at least 100 ps early and at trim 255 at least 100 ps late, 60 ps either side of any lock point within the specification's 40 ps) and sign_flop_trim_step at every corner, and the logic bench's trim_end case, which puts the pump's lock point at the end of the trim and must report calibration failed.
    * - T2
      - N = 18.99 has min(F, 65536 - F) = 655, under the hold threshold of 1311, so it would be trained once and then held, although its 1.0 us residue period is short enough to train. 20 C of drift after lock leaves 1.1% gain error, about -38.5 dBc.
      - serious
      - The gain loop holds only below 600 (a residue period of 1.09 us), so N = 18.99 trains in place.
-     - TBD
+     - gincolt_ctrl holds the gain loop only while min(F, 65536 - F) < 600. The model bench prints model.gain_sign_errors, the correlation's sign at the threshold with the DTC 1% long and 1% short (project row model_gain_sign), and model.frac_spur_dbc at N = 18.99 after the LMS trim and again after a 1% DTC gain drift after lock. Both are missed at the typical and fast corners and listed (gincolt:spec:model_gain_sign, gincolt:spec:fractional_spur).
    * - T3
      - A typical part that starts at 85 C keeps the full tail and cools while locked to a 1.02 V swing at 27 C, which puts 2.12 V from gate to source on M3.
      - serious
      - amp_detect keeps running in lock with an upper and a lower threshold, and the sequencer steps the tail one code for each.
-     - TBD
+     - amp_detect with its two thresholds, measured in the vco bench at every corner (rows on both thresholds and their spread), and the logic bench's rising_swing cases, where the tail must step down after lock.
    * - T4
      - Every core nfet has its body at vss and its gate near VDD, so a stress row on any two terminals counts gate to body (2.68 V) and can never be met.
      - serious
      - The stress rows are |Vgs|, |Vgd| and |Vds|, each printed, with gate to body counted only while the device has no channel.
-     - TBD
+     - The vco bench prints vco.vgs_max_v, vco.vgd_max_v and vco.vds_max_v after the trim at every corner (project rows of 1.98 V), and gate to body while a device has no channel as a fourth figure, which is missed and listed (gincolt:spec:vco_gate_body_depleted).
    * - T5
      - The 1.5 us whole-transistor run took 15 to 23 minutes with about 450 MOSFETs, and the new blocks add about 210, which passes the 30-minute limit for one run.
      - serious
      - The lock point is probed after the tank has settled, the run's length in reference cycles keeps it under 25 minutes of one core, and the 1.5 us run is a recorded make target.
-     - TBD
+     - The lock bench places the lock point from the pump's own current after the tank has settled and runs a length in reference cycles that keeps it under 25 minutes of one core; the 1.5 us run is the recorded make target lock-long (doc/runs.rst).
