@@ -1,15 +1,45 @@
 Gincolt datasheet
 =================
 
-Gincolt is a fractional-N local-oscillator PLL that makes 1.82 to 1.90 GHz from a 100 MHz reference on SKY130 at 1.8 V ± 5% and -40 to 85 C. A first-order 16-bit delta-sigma modulator sets N = 18 + F/65536 between 18.2 and 19.0, and a 10-bit DTC on the divider edge removes the modulator's residue before the phase detector. Every analog block is a hand-written SPICE schematic on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, and the modulator and DTC coder are SystemVerilog run through ngspice's d_cosim on Icarus. Nothing is drawn yet, so every figure here comes from the schematic (with junction areas and estimated wire loads) or is marked as not built.
+Gincolt is a fractional-N local-oscillator PLL for the frequency synthesizer of a SKY130 transceiver. It makes 1.82 to 1.90 GHz from a 100 MHz CMOS reference at 1.8 V ± 5% and -40 to 85 C. A first-order 16-bit delta-sigma modulator sets N = 18 + F/65536 between 18.2 and 19.0, and a 10-bit DTC on the divider edge delays each edge by the modulator's residue before the phase detector sees it. The DTC's gain is trained in the background by a sign-sign LMS loop that reads a bang-bang sign flop on the same edge. The oscillator is the gm-boosted differential gate-to-source feedback Colpitts VCO of Hong and Lee, ported to 1.8 V.
+
+The analog blocks are hand-written SPICE subcircuits on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, joined in gincolt_analog (spice/gincolt_analog.sp). The logic, gincolt_ctrl, is SystemVerilog for sky130_fd_sc_hd and runs on the buffered reference. No block is drawn yet. Every measured figure here comes either from the schematic, simulated with junction areas and estimated wire loads, or from the edge-by-edge model on parameters measured on the schematic, and each one says which.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Parameter
+     - Value
+   * - Output
+     - 1.82 to 1.90 GHz, differential CML on lo_p and lo_n
+   * - Reference
+     - 100 MHz CMOS, through a 50 Ohm line
+   * - Division ratio
+     - N = 18 + F/65536 from 18.2 to 19.0, and integer 19 at N = 19.0
+   * - Charge pump
+     - 400 uA nominal, 2-bit trim
+   * - Loop filter
+     - R1 4.9 kOhm, C1 135 pF, C2 8.5 pF
+   * - Control window
+     - 0.40 to 1.30 V
+   * - Oscillator
+     - eight bands, band 0 lowest, and a 2-bit tail trim
+   * - DTC
+     - 10 bits, switched load
+   * - Logic clock
+     - the buffered reference (ref, clk_ref of gincolt_ctrl)
+
+The filter was sized by hand calculation for a bandwidth of 1.00 MHz and a phase margin of 62.6 deg at the nominal loop gain (400 uA and 64 MHz/V), with its zero at 0.24 MHz and its pole at 4.1 MHz. The model's bandwidth and phase margin over N and the corners are in the results.
 
 Interface
 ---------
 
-gincolt_analog (spice/gincolt_analog.sp) joins the blocks. Its ports are listed below.
+gincolt_analog holds every analog block. Logic levels are 0 and vdd.
 
 .. list-table::
    :header-rows: 1
+   :widths: 22 10 68
 
    * - Port
      - Direction
@@ -22,555 +52,320 @@ gincolt_analog (spice/gincolt_analog.sp) joins the blocks. Its ports are listed 
      - 100 MHz CMOS reference from the crystal oscillator
    * - en
      - in
-     - enables the bias block and the VCO core
+     - enables the bias block and the VCO core. While it is low every bias output is off and the core's tail gate is held at vss.
    * - cp_en
      - in
-     - steers the pump currents into the filter while high; the pump's mirrors stay biased while it is low
-   * - band2 to band0
+     - steers the pump currents into the filter while high. While it is low both currents flow into the pump's dummy branch, and the mirrors stay biased.
+   * - band2, band1, band0
      - in
-     - VCO bank, band 0 lowest in frequency
+     - VCO band, band 0 lowest in frequency
+   * - amp1, amp0
+     - in
+     - VCO tail code, 3 is the full tail and lower codes lower it
    * - cp_trim1, cp_trim0
      - in
-     - pump current 320, 400, 480 or 560 uA for 00 to 11
+     - pump current 320, 400, 480 or 560 uA for 00 to 11 (at typical, since the current follows VDD/Rref)
    * - hold1, hold0
      - in
-     - 00 releases the filter, 01, 10 and 11 hold C1 at vlo, vmid or vhi (0.55, 0.85, 1.15 V); cp_en must be low while a hold is applied
+     - 00 releases the filter, 01, 10 and 11 hold the top of C1 at vlo, vmid or vhi
    * - s1, s0
      - in
-     - swallow count S, N = 18 + S, taken 1.9 to 2.3 ns before the divider edge that starts the cycle
+     - swallow count S = 2·s1 + s0 from 0 to 2, for a divider cycle of 18 + S VCO cycles (3 is read as 2)
    * - code9 to code0
      - in
-     - DTC code, stable from 6 ns before the divider edge it delays
-   * - sf_trim6 to sf_trim0
+     - DTC code, a higher code delays fb more
+   * - sf_trim7 to sf_trim0
      - in
-     - sign-flop offset trim, 64 is the centre
-   * - ref, early
+     - sign flop offset trim, 128 is the centre and a higher code moves the threshold later
+   * - fc_gate, fc_clear
+     - in
+     - frequency counter gate (counts while high) and clear (count 0 while high)
+   * - ref
      - out
-     - buffered reference (clock of the logic) and the sign flop's decision
+     - buffered reference, the clock of the logic
+   * - early
+     - out
+     - sign flop decision, asserted when fb rose before the flop's threshold
+   * - wide
+     - out
+     - phase window flag of the pfd, asserted when the edge offset is beyond about 1 ns
+   * - amp_high, amp_low
+     - out
+     - amplitude detector, asserted while the tank swing is above the upper threshold or below the lower one
+   * - count11 to count0
+     - out
+     - frequency counter, count0 the lowest bit
    * - lo_p, lo_n
      - out
-     - LO output of the CML buffer, 150 fF a side
-   * - vctrl, div_out, fb, pout, tank_p, tank_n
+     - LO output, specified into 150 fF a side
+   * - vctrl
      - out
-     - observation nodes of the loop
+     - control voltage, for observation only
+   * - div_out, fb, pout
+     - out
+     - divider output, DTC output and prescaler output, for observation only
+   * - tank_p, tank_n
+     - out
+     - tank nodes, for observation only, since any load detunes the oscillator
+
+The logic drives every input from hold1 to fc_clear and reads every output from early to count0, and the ports of gincolt_ctrl carry the same names as buses. ref is its clk_ref. gincolt_analog has a single en, while gincolt_ctrl has bias_en and vco_en. No netlist yet joins the two levels.
+
+Timing of the logic's signals
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The logic is planned to change its outputs 1 to 2 ns after a rising edge of ref (the transistor decks run it with 1.5 ns). The blocks take them as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Signal
+     - Rule
+   * - s1, s0
+     - taken by the counters 1.9 to 2.3 ns before the div_out edge that starts the cycle they set, and ignored at every other time. A change 1 to 2 ns after the ref edge leaves at least 3.6 ns of set-up and 1.8 ns of hold.
+   * - code9 to code0
+     - must be settled when div_out rises and must not change until the DTC has reset its ramp, a few hundred picoseconds after fb rises, because a plate switched off under a high ramp is driven below vss. In lock fb rises close to the ref edge, so a change 1 to 2 ns after that edge is safe.
+   * - sf_trim7 to sf_trim0
+     - settles within one reference cycle. The trim set 1.5 ns after a ref edge holds for the decision at the next one.
+   * - early
+     - made at each ref edge and held by the flop's latch until the next. The logic samples the decision on the divider edge that carries the code of edge k at edge k+2.
+   * - wide
+     - asserted from about 1.5 ns after the edge that set the pulse until the next sample, one reference cycle later. It is undefined while the reference is stopped.
+   * - hold1, hold0
+     - cp_en must be low while hold is not 00.
+   * - fc_clear
+     - high for one reference cycle or more while fc_gate is low. The counter must be cleared after the VCO has started, because its gate flops are not refreshed while pout is stopped.
+   * - fc_gate
+     - rises one reference cycle or more after fc_clear falls. A pout edge within about 100 ps of a gate edge may or may not be counted.
+   * - count11 to count0
+     - settled 5 ns after fc_gate falls and held until fc_clear rises. Counts above 4095 wrap.
+   * - amp_high, amp_low
+     - levels. The logic acts on a level that holds for a whole step of its tail trim or a whole count window.
+
+Operation
+---------
+
+A write of 1 to the logic's MODE register starts the PLL from cold. The logic enables the bias and the VCO with the full tail, lowers the tail code until amp_high falls, and searches the band with the filter held at vmid and S held at 0, counting prescaler pulses over 128 reference cycles (1.6 MHz of VCO frequency a count). It sets the tail again in the chosen band, counts the band at vlo and vhi to measure the VCO gain and picks the pump trim from it. It then closes the loop from the preset nearest the target, trains the sign flop's trim to the pump's lock point and the DTC's gain word, and reports lock. In lock it watches the count and wide for loss of lock, which restarts the band search, and steps the tail one code whenever amp_high or amp_low holds for a whole count window, so that a part that cools while locked keeps its swing. doc/gincolt_ctrl.rst gives the states, their times, the band search, the lock and loss-of-lock rules, the loops and the register map.
+
+At reference edge k the logic sets the swallow count of the divider cycle that starts at the next divider edge, and the DTC code of that same edge, code = acc·G/2^22, from the accumulator that left the edge early. The gain word G = 64·Tvco/LSB covers 150 to 1023 codes a VCO period. The gain loop is held for channels whose residue period is longer than 1.09 us (min(F, 65536 - F) < 600), and a channel with min(F, 65536 - F) < 2048 is trained first at the fraction 2048 from its own end of the range (F = 63488 near N = 19) and then moved with G scaled by the ratio of N. N = 19.0 runs as integer 19 with the DTC at code 0.
+
+Blocks
+------
+
+Bias
+^^^^
+
+The bias block is a beta multiplier (10 uA a branch, k = 4, 8.5 kOhm) with a start-up kick that pulls the pfet gate line low until the nfet line is up, so the mirrors settle from above. It gives ib_vco (100 uA), ib_buf (50 uA), ib_det (50 uA, for amp_detect) and ib_amp (20 uA, for the pump's replica amplifier). Its current rises with absolute temperature and falls with the res_high_po sheet resistance, which cancel at the three corners because the slow corner is hot with high resistance.
+
+The pump reference ib_cp (20 uA) is 17/36 of VDD across 42.5 kOhm of res_high_po of the same width as R1, so the pump current times R1 follows VDD alone, while the pump current itself moves with the supply and the resistor corner. The presets vlo, vmid and vhi are buffered taps at 11/36, 17/36 and 23/36 of VDD (0.55, 0.85 and 1.15 V at 1.8 V). They scale with the supply like the pump reference, so the supply ratio cancels in the VCO gain that the logic measures between vlo and vhi and the pump trim that it picks. Each preset is a two-stage follower whose sink gate follows the first stage through a capacitor, so that it can sink milliamps while a preset takes the filter and then returns to its idle current.
+
+At the crossings of the ranges, which lie outside the three corners, the bias currents move by -34% to +55%, and slow process at -40 C misses the start-up and preset-settle rows (bias bench runs on the schematic outside CI, doc/notes/bias-corners.md).
+
+Reference buffer
+^^^^^^^^^^^^^^^^
+
+ref_buffer is two inverters. The first is small for the 50 Ohm line from the crystal oscillator, and the second drives the pfd, the sign flop, the logic and 200 um of route.
+
+Phase detector
+^^^^^^^^^^^^^^
+
+The pfd has its own flops behind an inverter pair on each input, so both flops see the same sharp edge whatever the input slope. Part of the reset delay is a res_high_po into a gate capacitance, which spreads less over the corners than gate delay, and the reset gates are wide to keep the rest of the delay short. The output inverters are skewed so that the charge of the up and down pulses balances at typical.
+
+wide is made by two true single-phase flops. One samples up on a delayed copy of ref, and the other samples dn on a delayed copy of fb. In lock both pulses have ended long before the sample. Each delay line is four inverters with two res_high_po into nfet gate capacitances. The flops are dynamic and are refreshed every reference cycle.
+
+Charge pump
+^^^^^^^^^^^
+
+The pump copies ib_cp into a fixed 32 uA and trim legs of 8 and 16 uA, and mirrors their sum ten to one into the up and down sources. The mirrors stay biased whatever cp_en is, and cp_en gates the four steering drives, so the pump starts within one gate delay when the loop closes. Steering switches are 16 um on both sides, so that the four drives carry one gate load.
+
+A replica amplifier holds the dummy branch at vctrl, so that no charge is shared when the switches move the current. It has complementary input pairs (16/0.5 um, 20 uA tails) summed into one high-impedance node, so that one pair keeps the gain at either end of the control window, and a class A output stage that takes the up and down mismatch of the dummy branch. In a DC sweep of the schematic with both currents in the dummy branch, the dummy node stays within 2.7 mV of vctrl from 0.40 to 1.30 V at every corner (doc/notes/pump-window-ends.md). The amplifier draws about 180 uA.
+
+Loop filter
+^^^^^^^^^^^
+
+R1 is res_high_po 1.41 um wide, C1 is 75 MIM cells and C2 is 5. A hold applies its preset to the top of C1 through two transmission gates in series, so vctrl follows through R1 with the R1·C2 time constant (42 ns). The gates are sized so that a 0.85 V preset step on C1 settles to 2% in the 0.3 us that the logic allows before a count.
+
+Oscillator
+^^^^^^^^^^
+
+The vco level (spice/vco.sp) holds the coil, vco_core, amp_detect and cml_buffer with their wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 10 65
+
+   * - Port
+     - Direction
+     - Use
+   * - vctrl
+     - in
+     - control voltage, frequency rises with vctrl
+   * - band2, band1, band0
+     - in
+     - bank code
+   * - amp1, amp0
+     - in
+     - tail code
+   * - ib_vco, ib_buf, ib_det
+     - in
+     - 100, 50 and 50 uA from the bias block into diodes in vco_core, cml_buffer and amp_detect
+   * - en
+     - in
+     - low stops the core by pulling the tail gate to vss
+   * - tank_p, tank_n
+     - out
+     - tank, for the divider input
+   * - lo_p, lo_n
+     - out
+     - LO output
+   * - amp_high, amp_low
+     - out
+     - amp_detect levels, to the logic
+
+The coil is a pi model of 2.4 nH differential with a Q of 11 at 1.86 GHz and 27 C, whose series resistance has aluminium's temperature coefficient (Q of 9.0 at 85 C and 14.9 at -40 C). It stays outside every block.
+
+The tail M0 is split into a fixed 24 units of 10/1 um and segments of 10, 20 and 22 units, each switched by a small nfet in its gate line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - amp
+     - Units
+     - Tail at typical, by unit count
+   * - 0
+     - 24
+     - 2.5 mA
+   * - 1
+     - 34
+     - 3.6 mA
+   * - 2
+     - 54
+     - 5.7 mA
+   * - 3
+     - 76
+     - 8.0 mA
+
+The varactor is built of nfet_01v8 slices (5/0.5 um fingers, source and drain on vctrl) whose gates are coupled to the tank through MIM capacitors and biased through 100 kOhm from a 10 uA res_high_po string. Two slices sit at 0.9 V, one at 1.3 V and three at vdd, because the body effect keeps each slice's transition near vctrl = Vbias - 0.85 V and the top of the window would otherwise lose its slope. Two more slices act in bands 0 to 3 only and are parked at their lowest capacitance while band2 is high, so that the gain does not grow with the cube of frequency across the bank.
+
+The bank is binary (one, two and four units) of 0.30 pF MIM pairs per side with an 80/0.15 um nfet between the plates, and a unit is switched in while its bit is low. A unit's plates are pulled to 0 V while its switch is on and to the 0.9 V tap of the varactor string while it is off. The junctions then stay reverse biased under the swing, and the gate of an off switch sees no more than about 0.9 V plus the swing. A unit with its switch on has a Q of 60 at 2.02 GHz (AC run of one unit at typical, schematic).
+
+Amplitude detector
+^^^^^^^^^^^^^^^^^^
+
+amp_detect is a full-wave peak detector. Two small nfets with their gates coupled to the tank through 50 fF and biased at 2/3 of vdd pull a hold node up to the crest against a 10 uA sink. Two replicas of the same pair, biased at taps of the same res_high_po string, give the hold node's level at each threshold, and two comparators assert amp_high while the crest is above the upper replica and amp_low while it is below the lower one. The taps sit 0.2·vdd and 0.043·vdd above the detector bias, so the thresholds follow vdd by resistor ratio. The upper threshold is placed by the stress of the varactor slices at vdd at the fast corner. The lower one is placed so that the ratio of the two exceeds the swing ratio of one tail code, and the lock rule then never moves the code back and forth. Every branch is mirrored from ib_det.
+
+LO buffer
+^^^^^^^^^
+
+cml_buffer is an nfet pair (60/0.15 um) with 150 Ohm res_high_po loads and a 4 mA tail mirrored from ib_buf. Its gates are coupled to the tank through 0.2 pF and biased near 1.1 V, which adds about 55 fF to each tank node. The tail switched fully into 150 Ohm gives 0.6 V a side.
+
+Divider
+^^^^^^^
+
+divider_input couples both tank nodes through 128 fF MIM capacitors into self-biased inverters. Only the stage on in_n drives the clock, and the stage on in_p drives an equal dummy, so the tank sees the same load on both sides. The prescaler is a TSPC 2/3, and the counters are a nine-state TSPC ring clocked by pout (P = 9), two flops that take s once a divider period, and a gate that makes the prescaler's modulus control. Every divider edge comes from the same flop and transition, and the swallows fall in states 3 and 4, away from the edge that raises div_out, so the delay from the tank to div_out does not follow S. TSPC flops have no reset, and the ring joins its cycle of nine from any state within eleven pout periods.
+
+DTC
+^^^
+
+The DTC charges a ramp node from vdd through a res_high_po and a wide pfet. The node carries 1023 unit capacitors of 1 um² MIM, each grounded by an nfet switch, in seven binary bits and seven thermometer segments of 128 units, and a fixed 2 pF base load. The base load keeps the ramp's time constant within 1.8 to one over the codes in use, where the edge detector's delay is nearly linear in it, which holds the bow of the code-to-delay curve. The edge detector is a wide inverter that drives only a minimum inverter. A NAND latch holds the output until in falls, and the ramp is reset as soon as the output has latched, so that a switched-off plate never sits under a high ramp when the code changes. The gain word of the logic is trained to the LSB of the corner, so the LSB's spread over the corners costs only resolution.
+
+The largest steps are at the thermometer boundaries, where seven binary plates switch off together and keep a charge memory of about 42 mV below vss. They miss the specification's 2.5 ps at the slow corner (doc/notes/dtc-slow-step.md, signoff/pending). The specification holds the fractional spur on the drawn and extracted DTC, which is not drawn yet.
+
+Sign flop
+^^^^^^^^^
+
+fb passes through an inverter whose pull-down runs through a res_high_po, so that its fall is an RC edge into the trim load. The trim load is 255 binary-weighted units, each a minimum nfet whose gate is on the edge and whose source and drain sit on a minimum inverter of its own. A unit whose bit is set sits at vdd and forms no channel, so fb reaches the sense amplifier earlier and the threshold moves later. Resistor and gate capacitance track each other over the corners far better than an nfet and MIM plates do, so the trim's reach at the fast corner and its step at the slow corner are met together. The ref path is a copy of the fb path with 80 units on, because the sense amplifier resolves well into its clock edge. A StrongARM sense amplifier and an SR latch make early.
+
+Frequency counter
+^^^^^^^^^^^^^^^^^
+
+freq_counter is a 12-bit ripple counter of TSPC toggle flops on pout. One flop samples fc_gate on each rising edge of pout and a second passes it on the falling edge, so the clock gate opens and closes only while pout is low and passes whole pulses. Every node that a flop leaves floating has a keeper, because a bit holds its state between gates with its clock stopped. While band search holds S at 0, 128 reference cycles count 64N, one count for each 1.6 MHz of VCO frequency. Once the loop is closed every divider cycle holds exactly nine pout pulses, so 128 cycles count 1152 at every N.
+
+Logic
+^^^^^
+
+gincolt_ctrl holds the start-up sequencer, the band search, the VCO gain measurement and pump trim, lock and loss-of-lock detection, the tail regulation, the register block, the modulator, the DTC coder and the offset and gain loops. Every flop runs on clk_ref, and reset is asserted asynchronously and released synchronously. A loop that reaches the end of its word sets cal_failed while the PLL stays locked. A write outside 18.2 to 19.0, to a read-only or unused address, or of an unknown mode is refused and flagged, and the running channel is kept. doc/gincolt_ctrl.rst is the logic's manual and holds its ports, states and register map. The logic has not been through place and route yet.
+
+Loop model
+^^^^^^^^^^
+
+The model (model/) is an edge-by-edge plant on numpy, scipy and control. Its parameters (model/params.py) are one corner's measured figures, which the model bench takes from short runs of every block on the schematic at that corner: tuning curves, amplitude per tail code, amp_detect thresholds, pump currents per trim, static phase error, filter values, presets, the DTC's delay per code, the divider and reference delays, the sign flop's threshold per trim code, the pfd's reset delay and window, and the noise densities. The model bench runs gincolt_ctrl in Icarus around the plant for the lock time and the fractional spur, so those figures come from the logic that ships. The logic bench runs the same RTL around the plant through cocotb (doc/gincolt_ctrl.rst), and the loop bench compares the plant with ten reference cycles of the transistor loop after a 50 ps reference step at each corner (doc/notes/loop-bench.md).
+
+The plant puts the pump's charge on C2 alone and moves the VCO by its static gain. It leaves out the varactor's load on vctrl and the time constant of the varactor's bias, so on a phase step it corrects faster than the transistors do (doc/notes/loop-model-agreement.md).
 
 Oscillator port
 ---------------
 
 The core is the gm-boosted differential gate-to-source feedback Colpitts VCO of J.-P. Hong and S.-G. Lee ("Low Phase Noise Gm-Boosted Differential Gate-to-Source Feedback Colpitts CMOS VCO", Fig. 1(b)), published in 0.18 um at 0.9 V. Moving it to SKY130 at 1.8 V changed the following.
 
-- Feedback ratio. The paper trades C1/C2 for phase noise (Section III-C). Here C1/C2 = 1 (n = 0.5, 6.9 pF each) is kept, because the loop gain at the slow corner has no room for the lower ratio. The tank's Rp to the centre tap at ss_1v71_85c is 90 to 110 Ohm in the lowest band, below the 133 Ohm that the plan assumed.
-- Tail device. The tail M0 is a long-channel nfet (760/1 um, a 76-unit mirror of the bias block's 100 uA) for low flicker noise and high output resistance, sinking about 8 mA for 4 mA a side.
-- Headroom. The tank sits at VDD through the coil's centre tap, so the gates of M1 and M2 idle at VDD and M1, M3 and M0 share about 1 V. M1 (1000/0.15 um) runs at a gm/ID near 15 with its source at 0.95 V, and M3 (120/0.15 um), whose gate also idles at VDD, runs in triode, where a wide device gives the most gm3 per mA.
-- Tuning. A MOS varactor of nfet_01v8 slices, coupled to the tank by MIM capacitors and biased at staggered voltages (0.9 V, 1.3 V and VDD), sits beside a 3-bit binary bank of switched cap_mim_m3_1 units with a Q of 60 at 2.02 GHz. Two extra varactor slices act in bands 0 to 3 only, so that the gain does not grow with the cube of frequency across the bank.
+- Feedback ratio. The paper trades C1/C2 for phase noise (Section III-C). Here C1/C2 = 1 (n = 0.5, 6.9 pF each) is kept, because the start-up gain at the slow corner has no room for a lower ratio. The tank's Rp to the centre tap at ss_1v71_85c is about 90 Ohm in the lowest band, below the 133 Ohm that was planned, because the coil's series resistance is fixed by its Q at 85 C and Rp falls with the square of frequency.
+- Tail device. The tail M0 is a long-channel nfet (units of 10/1 um mirrored from the bias block's 100 uA) for low flicker noise and high output resistance. The slow corner needs the full 8 mA to start with a loop gain of 2, but that drives the tank past what the thin oxide may carry at the other corners, so the tail is trimmed by amp1 amp0 from 76 units down to 24. The core starts at amp = 3, and the logic lowers the code until amp_detect no longer asserts amp_high.
+- Headroom. The tank stays at VDD through the coil's centre tap, because the tail trim keeps the slow corner's start-up and M1's saturation at the fast corner together. The gates of M1 and M2 therefore idle at VDD, and M1, M3 and M0 share about 1 V. M1 (1000/0.15 um) runs at a gm/ID near 15 with its source at 0.95 V and a body bias of about 1 V. M3 (120/0.15 um), whose gate also idles at VDD, runs in triode, where a wide device gives the most gm3 per mA.
+- Tuning. A MOS varactor of nfet_01v8 slices at staggered biases sits beside a 3-bit binary bank of switched cap_mim_m3_1 units (Blocks, Oscillator). The tuning curves are taken from transient runs, since a small-signal analysis misplaces a large-amplitude oscillator.
 
-The vco bench checks the amplitude law n(1 + 2/π)(2IB)Rp and the start-up factor 0.5[1 + (gm3/gm1)(1 + C1/C2)] on the loaded tank (doc/notes/vco-design.md gives the method).
+The amplitude law n(1 + 2/π)(2IB)Rp and the start-up factor 0.5[1 + (gm3/gm1)(1 + C1/C2)] hold per half circuit, with Rp from a tank node to the centre tap. The vco bench checks both on the loaded tank (doc/notes/vco-design.md gives the method), and prints the small-signal loop gain n(1-n)(gm1 + (1 + C1/C2)gm3)Rp with every tank load as its own row.
+
+After the tail trim the vco bench takes the largest \|Vgs\|, \|Vgd\| and \|Vds\| of every core device over a cycle, every band at vctrl 0.40 and 1.30 V, and holds each to the project's 1.98 V. Gate to body counts only while a device has no channel, because the body of every core nfet is at vss while its gate idles at VDD. That row is missed at every corner, for two reasons that the tail trim cannot remove. M1 and M2 run in class C and reach VDD plus the swing with their channel just off at the crest, and the varactor slices at VDD are still depleted at vctrl 1.30 V when their gate peaks. A scratch run with the centre tap held at 1.45 V by an ideal source brought M1 within the limit but left the varactor slices, and biasing those slices lower takes the VCO gain past both gain rows, so the row stays open on signoff/pending (doc/notes/vco-gate-stress.md).
 
 Results
 -------
 
-The table below is the one that ``signoff run signoff/gincolt.toml`` left in build/signoff/gincolt/spec/table.md in the clean-clone CI run (``bash .ci/run``) at commit 70532d1. Every measured figure comes from the schematic, with junction areas and estimated wire loads. Worst is the figure nearest its limit over the corners (tt_1v80_27c, ss_1v71_85c, ff_1v89_m40c) and, for the static phase error, over 16 fixed-seed mismatch samples at each. Rows marked not measured have no bench yet and stand on signoff/pending, as do the four missed rows.
+The table below is generated by scripts/results_table.py from the table that signoff left after the whole run named in its caption. Worst is the figure nearest its limit over the three corners (tt_1v80_27c, ss_1v71_85c, ff_1v89_m40c) and, for a row run with mismatch, over its fixed-seed samples at each corner. The last column names the source of each figure. Every row that is missed or not built stands on signoff/pending with its reason.
 
-.. list-table::
-   :header-rows: 1
+Random jitter is an estimate from .noise and the impulse sensitivity function, not the jitter of a simulated run. The oscillator's noise comes from .noise with the tank held at points of its cycle, weighted by the impulse sensitivity function that 32 small charge kicks give in one transient. The pump's noise comes from .noise with both switches conducting, and the edge jitter of the reference buffer, the divider input and the DTC from .noise at their switching points. The model's transfer functions carry each source to the output, and the sum is integrated from 10 kHz to 50 MHz at N = 18.37. The reference source's own noise is excluded.
 
-   * - Row
-     - Limit
-     - Worst
-     - Unit
-     - Where
-     - Least
-     - Greatest
-     - Status
-   * - Lowest output frequency reached (lowest band, control window)
-     - at most 1.82
-     - 1.7784
-     - GHz
-     - ff_1v89_m40c
-     - 1.6182
-     - 1.7784
-     - met on the schematic
-   * - Highest output frequency reached (highest band, control window)
-     - at least 1.9
-     - 1.9294
-     - GHz
-     - ss_1v71_85c
-     - 1.9294
-     - 2.0773
-     - met on the schematic
-   * - Overlap of adjacent bands, share of the narrower band
-     - at least 20
-     - 30.064
-     - %
-     - ss_1v71_85c
-     - 30.064
-     - 33.459
-     - met on the schematic
-   * - Tank amplitude against n(1+2/pi)(2IB)Rp, current-limited region
-     - at most 25
-     - 17.045
-     - %
-     - ff_1v89_m40c
-     - 7.9122
-     - 17.045
-     - met on the schematic
-   * - Negative-conductance gain against 0.5[1+(gm3/gm1)(1+C1/C2)]
-     - at most 25
-     - 14.803
-     - %
-     - ff_1v89_m40c
-     - 10.943
-     - 14.803
-     - met on the schematic
-   * - Static phase error, untrimmed, with mismatch
-     - at least -40, at most 40
-     - 29.87
-     - ps
-     - ss_1v71_85c, 3sigma of 16 samples
-     - -26.133
-     - 29.87
-     - met on the schematic
-   * - Reference spur at 100 MHz offset, untrimmed
-     - at most -45
-     - -83.414
-     - dBc
-     - ss_1v71_85c
-     - -84.335
-     - -83.414
-     - met on the schematic
-   * - DTC span, code 0 to 1023 (worst at the fast corner)
-     - at least 600
-     - 654.41
-     - ps
-     - ff_1v89_m40c
-     - 654.41
-     - 1826.4
-     - met on the schematic
-   * - Largest step between adjacent DTC codes (worst at the slow corner)
-     - at most 2.5
-     - 5.6612
-     - ps
-     - ss_1v71_85c
-     - 0.92302
-     - 5.6612
-     - missed on the schematic
-   * - Loop bandwidth over the output range
-     - at least 0.7, at most 1.3
-     -  
-     - MHz
-     -  
-     -  
-     -  
-     - not measured
-   * - Phase margin over the output range
-     - at least 55
-     -  
-     - deg
-     -  
-     -  
-     -  
-     - not measured
-   * - Random jitter, 10 kHz to 50 MHz, N = 18.37 (estimate)
-     - at most 1.5
-     -  
-     - ps
-     -  
-     -  
-     -  
-     - not measured
-   * - Random jitter, stretch
-     - at most 1.2
-     -  
-     - ps
-     -  
-     -  
-     -  
-     - not measured (stretch)
-   * - Fractional spur, N = 18.99, 1 MHz offset, after LMS trim, extracted DTC
-     - at most -42
-     -  
-     - dBc
-     -  
-     -  
-     -  
-     - not measured
-   * - Fractional spur, stretch
-     - at most -45
-     -  
-     - dBc
-     -  
-     -  
-     -  
-     - not measured (stretch)
-   * - Cold start to within 5 ps, band search included
-     - at most 30
-     -  
-     - us
-     -  
-     -  
-     -  
-     - not measured
-   * - Settled phase error, behavioural VCO and dividers fitted at the corner
-     - at most 5
-     -  
-     - ps
-     -  
-     -  
-     -  
-     - not measured
-   * - Divider periods off the modulator's modulus, ten cycles on transistors
-     - at most 0
-     -  
-     -  
-     -  
-     -  
-     -  
-     - not measured
-   * - Share of a phase step corrected in ten cycles on transistors
-     - at least 10
-     -  
-     - %
-     -  
-     -  
-     -  
-     - not measured
-   * - Model against transistors on the same phase step
-     - at most 20
-     -  
-     - %
-     -  
-     -  
-     -  
-     - not measured
-   * - Whole transistor loop from preset band and phase error, settled error
-     - at most 5
-     - 1.2854
-     - ps
-     - tt_1v80_27c
-     - 1.2854
-     - 1.2854
-     - met on the schematic
-   * - Whole transistor loop, divider periods off the modulus
-     - at most 0
-     - 0
-     -  
-     - tt_1v80_27c
-     - 0
-     - 0
-     - met on the schematic
-   * - Supply power of the analog blocks in lock
-     - at most 90
-     - 25.074
-     - mW
-     - tt_1v80_27c
-     - 25.074
-     - 25.074
-     - met on the schematic
-   * - Self-checking bench failures, calibration-fail case included
-     - at most 0
-     -  
-     -  
-     -  
-     -  
-     -  
-     - not measured
-   * - Outputs unknown after reset
-     - at most 0
-     -  
-     -  
-     -  
-     -  
-     -  
-     - not measured
-   * - Violations after routing
-     - at most 0
-     -  
-     -  
-     -  
-     -  
-     -  
-     - not measured
-   * - Setup slack at slow and fast corners, 5% derate
-     - at least 0
-     -  
-     - ns
-     -  
-     -  
-     -  
-     - not measured
-   * - Hold slack at slow and fast corners, 5% derate
-     - at least 0
-     -  
-     - ns
-     -  
-     -  
-     -  
-     - not measured
-   * - Small-signal loop gain n(1-n)(gm1 + (1+C1/C2)gm3)Rp with every tank load, worst band and control voltage
-     - at least 2
-     - 2.5097
-     -  
-     - ss_1v71_85c
-     - 2.5097
-     - 6.8642
-     - met on the schematic
-   * - Lowest local VCO gain over bands and the 0.40 to 1.30 V window
-     - at least 45
-     - 46.115
-     - MHz/V
-     - ff_1v89_m40c
-     - 46.115
-     - 46.66
-     - met on the schematic
-   * - Highest local VCO gain over bands and the 0.40 to 1.30 V window
-     - at most 85
-     - 80.084
-     - MHz/V
-     - ss_1v71_85c
-     - 73.248
-     - 80.084
-     - met on the schematic
-   * - Core and LO buffer supply power while oscillating
-     - at most 21.6
-     - 21.57
-     - mW
-     - tt_1v80_27c
-     - 21.57
-     - 21.57
-     - met on the schematic
-   * - Up current at trim 01 and vctrl 0.85 V
-     - at least 360, at most 440
-     - 389.03
-     - uA
-     - tt_1v80_27c
-     - 389.03
-     - 389.03
-     - met on the schematic
-   * - Down current at trim 01 and vctrl 0.85 V
-     - at least 360, at most 440
-     - 397.66
-     - uA
-     - tt_1v80_27c
-     - 397.66
-     - 397.66
-     - met on the schematic
-   * - Worst up and down mismatch over the 0.40 to 1.30 V window, trim 01
-     - at most 5
-     - 4.563
-     - %
-     - ff_1v89_m40c
-     - 4.2162
-     - 4.563
-     - met on the schematic
-   * - Width of the up and down pulses in lock
-     - at least 150, at most 250
-     - 252.04
-     - ps
-     - ss_1v71_85c
-     - 164.46
-     - 252.04
-     - missed on the schematic
-   * - DTC deviation from its least-squares line over the codes that N = 18.99 uses
-     - at most 1.5
-     - 1.0976
-     - ps
-     - ff_1v89_m40c
-     - 0.62944
-     - 1.0976
-     - met on the schematic
-   * - Fundamental of that deviation as the residue sweeps those codes once
-     - at most 0.6
-     - 0.60028
-     - ps
-     - ff_1v89_m40c
-     - 0.32996
-     - 0.60028
-     - missed on the schematic
-   * - DTC gain over those codes, inside the reach of the gain word (150 to 1023 codes a VCO period)
-     - at least 0.515, at most 3.51
-     - 0.64105
-     - ps
-     - ff_1v89_m40c
-     - 0.64105
-     - 1.8036
-     - met on the schematic
-   * - DTC supply power over the code sweep
-     - at most 1.5
-     - 0.65384
-     - mW
-     - ss_1v71_85c
-     - 0.55937
-     - 0.65384
-     - met on the schematic
-   * - Wrong decisions 5 ps or more from the measured threshold, centre trim
-     - at most 0
-     - 0
-     -  
-     - tt_1v80_27c
-     - 0
-     - 0
-     - met on the schematic
-   * - Untrimmed input offset, so that the trim still spans the pump's static phase error
-     - at least -20, at most 20
-     - 7.4255
-     - ps
-     - ff_1v89_m40c
-     - -6.6803
-     - 7.4255
-     - met on the schematic
-   * - Threshold at trim 127 less that at trim 0
-     - at least 100
-     - 67.469
-     - ps
-     - ff_1v89_m40c
-     - 67.469
-     - 197.47
-     - missed on the schematic
-   * - Largest step of the fb delay between adjacent trim codes
-     - at most 2
-     - 1.8915
-     - ps
-     - ss_1v71_85c
-     - 0.69187
-     - 1.8915
-     - met on the schematic
-   * - Sign flop supply power at the centre trim
-     - at most 0.5
-     - 0.20994
-     - mW
-     - ss_1v71_85c
-     - 0.17849
-     - 0.20994
-     - met on the schematic
-   * - Divider periods off 18 + S, 1.82, 1.90 and 2.20 GHz with s changing 6 to 8 ns before each edge
-     - at most 0
-     - 0
-     -  
-     - tt_1v80_27c
-     - 0
-     - 0
-     - met on the schematic
-   * - Divider input, prescaler and counters at 1.90 GHz
-     - at most 4.5
-     - 0.60344
-     - mW
-     - tt_1v80_27c
-     - 0.60344
-     - 0.60344
-     - met on the schematic
-   * - Spread of the in_p to div_out delay over moduli and swallow counts
-     - at most 1
-     - 0.36542
-     - ps
-     - ff_1v89_m40c
-     - 0.10307
-     - 0.36542
-     - met on the schematic
-   * - s is taken no earlier than this before the divider edge it serves
-     - at most 5
-     - 2.327
-     - ns
-     - ss_1v71_85c
-     - 2.2701
-     - 2.327
-     - met on the schematic
-   * - s is taken no later than this before the divider edge it serves
-     - at least 1
-     - 1.8834
-     - ns
-     - ff_1v89_m40c
-     - 1.8834
-     - 1.9387
-     - met on the schematic
-   * - Highest input of 2.2, 2.6 and 3.0 GHz up to which every period counts right
-     - at least 2.6
-     - 3
-     - GHz
-     - tt_1v80_27c
-     - 3
-     - 3
-     - met on the schematic
-   * - Capacitance that the divider puts on each tank node at 1.90 GHz
-     - at most 20
-     - 8.8104
-     - fF
-     - ff_1v89_m40c
-     - 8.4353
-     - 8.8104
-     - met on the schematic
-   * - VCO tail reference into a diode load, 100 uA nominal
-     - at least 85, at most 115
-     - 95.54
-     - uA
-     - ss_1v71_85c
-     - 95.54
-     - 103.57
-     - met on the schematic
-   * - Pump reference times a loop filter r1 replica, against VDD*k*R1/Rref
-     - at most 7
-     - 0.30704
-     - %
-     - ff_1v89_m40c
-     - 0.072617
-     - 0.30704
-     - met on the schematic
-   * - End of a 1 us supply ramp to every output current within 5%
-     - at most 300
-     - 159.06
-     - ns
-     - ss_1v71_85c
-     - 19.666
-     - 159.06
-     - met on the schematic
-   * - Preset onto 143.5 pF through a hold switch, to within 5 mV
-     - at most 300
-     - 262.66
-     - ns
-     - ss_1v71_85c
-     - 134.51
-     - 262.66
-     - met on the schematic
-   * - Output current left 0.85 us after en falls, share of the enabled current
-     - at most 1
-     - 0.60299
-     - %
-     - ff_1v89_m40c
-     - 0.013843
-     - 0.60299
-     - met on the schematic
-   * - Reference input to buffered reference, 50% to 50%, slower edge
-     - at most 250
-     - 170.9
-     - ps
-     - ss_1v71_85c
-     - 125.94
-     - 170.9
-     - met on the schematic
-   * - Buffered reference rise, 10% to 90%, into the pfd, sign flop and logic
-     - at most 100
-     - 70.33
-     - ps
-     - ss_1v71_85c
-     - 50.63
-     - 70.33
-     - met on the schematic
-   * - Duty cycle of the buffered reference
-     - at least 48, at most 52
-     - 50.239
-     - %
-     - ff_1v89_m40c
-     - 50.152
-     - 50.239
-     - met on the schematic
-
+.. include:: results_table.rst
 
 Figures outside the rows
 ------------------------
 
-- Lock at typical (the same run): the loop settled to a mean edge offset of -38.5 ps (fb early), with vctrl at about 0.570 V in band 4 and a VCO gain of 57.6 MHz/V at the preset. The lock transient is doc/img/lock_typical.png.
-- VCO tuning at typical (the same run): bands 0 to 7 span 1.69 to 2.01 GHz over the 0.40 to 1.30 V window (doc/img/tuning_typical.png).
-- Pump static phase error at the window ends (one run at typical without mismatch, ``signoff sim`` with the bench started at 0.45 and 1.25 V, before the enable gating): -50.4 ps and +41.0 ps, past the specification's 40 ps. It stands on signoff/pending.
-- VCO: M1's gate rises 1.20 V above its drain at ff_1v89_m40c against a threshold of 0.85 V, so M1 leaves saturation there, and the gates of M3 and M4 swing to about 3 V. Both stand on signoff/pending.
+The figures below are not rows of signoff/gincolt.toml, and each names its run.
 
-Random jitter, phase noise, the fractional spur, the bandwidth and phase margin and the lock time from cold start come from the loop model, which is not built yet. No jitter figure is given, and the jitter of a noiseless transient is not one.
+VCO bench on the schematic, ``signoff sim signoff/gincolt.toml vco`` at each corner (doc/notes/vco-design.md). The tuning span is every band over the control window at amp = 3, and the swing is half the peak-to-peak of tank_p in band 4 at vctrl 0.80 V.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27c
+     - ss_1v71_85c
+     - ff_1v89_m40c
+   * - Tuning span
+     - 1.692 to 2.001 GHz
+     - 1.617 to 1.921 GHz
+     - 1.778 to 2.071 GHz
+   * - Swing at amp = 0
+     - 0.225 V
+     - 0.108 V
+     - 0.387 V
+   * - Swing at amp = 1
+     - 0.346 V
+     - 0.206 V
+     - 0.564 V
+   * - Swing at amp = 2
+     - 0.579 V
+     - 0.382 V
+     - 0.903 V
+   * - Swing at amp = 3
+     - 0.827 V
+     - 0.562 V
+     - 1.111 V
+   * - Swing after the tail trim, every band at 0.40 and 1.30 V
+     - 0.314 to 0.521 V
+     - 0.370 to 0.521 V
+     - 0.373 to 0.523 V
+
+A lower tail code lowers the frequency by up to 0.45%. In the same run at typical, band 4 at 0.80 V runs at 1.8371, 1.8385, 1.8424 and 1.8454 GHz for amp = 0 to 3.
+
+DTC bench on the schematic, ``signoff sim signoff/gincolt.toml dtc`` at ss_1v71_85c (doc/notes/dtc-bow.md). The delay from in to out is 1.99 ns at code 0 and 3.81 ns at code 1023.
+
+Sign flop bench on the schematic, ``signoff sim signoff/gincolt.toml sign_flop`` at each corner (doc/notes/sign_flop-trim-reach.md). The mean step of the fb delay over the 255 trim steps is 1.20 ps at typical, 1.32 ps at ss_1v71_85c and 1.06 ps at ff_1v89_m40c.
+
+Divider bench (benches/divider.py) on the schematic at each corner (doc/notes/divider-design.md). The delay from the tank to div_out at 1.90 GHz is 550 ps at typical, 718 ps at ss_1v71_85c and 431 ps at ff_1v89_m40c.
+
+doc/runs.rst records the runs of the whole transistor loop that are too long for CI, each with its commit and command.
+
+Phase noise by source at typical, N = 18.37, from the model bench at commit 12950f6 (``signoff sim signoff/gincolt.toml model --corner tt_1v80_27c``), the model on block runs of the schematic of that commit, whose DTC base load and tail segments predate the present ones. It is the estimate described under Results, with the reference source excluded. The pump's noise sets the total inside the loop bandwidth.
+
+.. image:: img/phase_noise_typical.png
+   :alt: Phase noise by source at typical, model estimate
