@@ -29,6 +29,8 @@ SETTLED_GAIN = 0.005
 UNREACHABLE_SCALE = 0.45
 GAIN_ERROR_START = 1.10
 GAIN_START = 34409
+CODE_TOP = 1023
+GAIN_FIT_ROUNDS = 20
 
 CHANNEL_INT = 0x00
 CHANNEL_FRAC = 0x01
@@ -65,13 +67,35 @@ def nearest_bands(params, target, offset=0.0, tie_hz=3.2e6):
     return {band for band, value in enumerate(distance) if value - best < tie_hz}
 
 
-def dtc_lsb(params, scale=1.0):
-    codes = np.arange(len(params.dtc_delay))
-    return np.polyfit(codes, np.asarray(params.dtc_delay), 1)[0] * scale
+def used_codes(gain):
+    """Codes 0 to the highest one that a residue can reach with the gain word."""
+    return min(int(65535 * gain) >> 22, CODE_TOP) + 1
+
+
+def dtc_lsb(params, n_value, scale=1.0):
+    """Slope of the line fitted to the DTC's delays over the codes that the channel uses.
+
+    The codes reach about Tvco/LSB, so the fit and its range are iterated together.
+    A line over all 1024 codes misses a bowed curve by up to 1% there."""
+    delays = np.asarray(params.dtc_delay, dtype=float) * scale
+    if delays.shape != (CODE_TOP + 1,) or not np.all(np.isfinite(delays)):
+        raise ValueError("the DTC's delays must be 1024 finite values")
+    codes = np.arange(CODE_TOP + 1)
+    period = 1.0 / (n_value * params.fref)
+    count = CODE_TOP + 1
+    for _ in range(GAIN_FIT_ROUNDS):
+        slope = np.polyfit(codes[:count], delays[:count], 1)[0]
+        if slope <= 0.0:
+            raise ValueError("the DTC's delay does not rise with its code")
+        wanted = used_codes(64.0 * period / slope)
+        if wanted == count:
+            break
+        count = wanted
+    return slope
 
 
 def ideal_gain(params, n_value, scale=1.0):
-    return 64.0 / (n_value * params.fref) / dtc_lsb(params, scale)
+    return 64.0 / (n_value * params.fref) / dtc_lsb(params, n_value, scale)
 
 
 def channel_frac(n_value):

@@ -159,6 +159,8 @@ module gincolt_ctrl (
     logic        in_lock;
     logic [1:0]  gain_coarseness;
     logic        gain_at_end;
+    logic        gain_edge;
+    logic        gain_edges_only;
     logic [15:0] gain_load_value;
     logic        scale_start;
     logic        scale_done;
@@ -192,6 +194,7 @@ module gincolt_ctrl (
         .load_value (offset_load_value),
         .enable     (offset_enable),
         .stage_limit(gain_enable ? gain_coarseness : 2'd2),
+        .take       (!(gain_enable && gain_edges_only) || gain_edge),
         .early      (early),
         .trim       (sf_trim),
         .converged  (offset_converged),
@@ -206,11 +209,14 @@ module gincolt_ctrl (
         .load_fine  (gain_load_select == 2'd2),
         .enable     (gain_enable),
         .background (in_lock),
+        .slow_residue (slow_channel && !training),
         .early      (early),
         .residue    (residue),
         .gain       (gain),
         .fine       (gain_fine),
         .coarseness (gain_coarseness),
+        .edges_only (gain_edges_only),
+        .edge_decision (gain_edge),
         .at_end     (gain_at_end)
     );
 

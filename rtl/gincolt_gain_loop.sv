@@ -4,7 +4,9 @@ module gincolt_gain_loop #(
     parameter int WINDOW     = 32,
     parameter int FRACTION   = 3,
     parameter int SHIFT_TOP  = 10,
-    parameter int SHIFT_FINE = 4
+    parameter int SHIFT_FINE = 4,
+    parameter int EDGE_BITS  = 3,
+    parameter int EDGE_SHIFT = 8
 ) (
     input  logic        clk_ref,
     input  logic        rst_sync_n,
@@ -13,11 +15,14 @@ module gincolt_gain_loop #(
     input  logic        load_fine,
     input  logic        enable,
     input  logic        background,
+    input  logic        slow_residue,
     input  logic        early,
     input  logic [15:0] residue,
     output logic [15:0] gain,
     output logic        fine,
     output logic [1:0]  coarseness,
+    output logic        edges_only,
+    output logic        edge_decision,
     output logic        at_end
 );
 
@@ -27,6 +32,13 @@ module gincolt_gain_loop #(
     // windows in one direction. A window holds WINDOW decisions or more and closes where
     // the residue rises through its middle, so that a slow residue is weighed over whole
     // periods; a residue period that trains is 109 cycles at most.
+    //
+    // On a slow residue trained in place, decisions at steps below 32 units are taken only
+    // where the residue lies in the outer 2^-EDGE_BITS of its range on either side, next
+    // to the accumulator's wrap, and each one steps 2^(EDGE_BITS-1) times as far, so that G
+    // moves as fast a cycle as before. The loop absorbs the step of a gain error within
+    // about 20 cycles, and over the rest of a 1 us residue period the signs follow the
+    // DTC's bow and the loop's own tracking, which held G 1% to 2% low at N = 18.99.
     localparam int COUNT_WIDTH = $clog2(WINDOW) + 3;
     localparam int WIDTH       = 16 + FRACTION;
     localparam logic [WIDTH-1:0] TOP = '1;
@@ -34,6 +46,8 @@ module gincolt_gain_loop #(
     logic        residue_high;
     logic        residue_high_last;
     logic        residue_middle;
+    logic        residue_edge;
+    logic        take;
     logic        window_end;
     logic [3:0]       shift;
     logic [WIDTH-1:0] word;
@@ -49,14 +63,17 @@ module gincolt_gain_loop #(
     logic [1:0]  run_length;
     logic        reversal;
 
-    assign gain     = word[WIDTH-1:FRACTION];
-    assign step     = WIDTH'(1) << shift;
-    assign raised   = {1'b0, word} + {1'b0, step};
-    assign lowered  = {1'b0, word} - {1'b0, step};
-    assign up       = (early == residue_high);
-    assign net_next = residue_middle ? net : (up ? net + COUNT_WIDTH'(1) : net - COUNT_WIDTH'(1));
-    assign reversal = (net_next == 0) || (moved && ((net_next > 0) != last_up));
-    assign fine     = (shift <= 4'(SHIFT_FINE));
+    assign gain          = word[WIDTH-1:FRACTION];
+    assign edges_only    = slow_residue && (shift < 4'(EDGE_SHIFT));
+    assign edge_decision = residue_edge;
+    assign take          = !residue_middle && (residue_edge || !edges_only);
+    assign step          = WIDTH'(1) << (edges_only ? shift + 4'(EDGE_BITS - 1) : shift);
+    assign raised        = {1'b0, word} + {1'b0, step};
+    assign lowered       = {1'b0, word} - {1'b0, step};
+    assign up            = (early == residue_high);
+    assign net_next      = !take ? net : (up ? net + COUNT_WIDTH'(1) : net - COUNT_WIDTH'(1));
+    assign reversal      = (net_next == 0) || (moved && ((net_next > 0) != last_up));
+    assign fine          = (shift <= 4'(SHIFT_FINE));
 
     // 0 while the step is 32 or more, 1 in between, 2 from the fine step down
     assign coarseness = fine ? 2'd2 : (shift >= 4'(SHIFT_FINE + 4)) ? 2'd0 : 2'd1;
@@ -72,6 +89,7 @@ module gincolt_gain_loop #(
             residue_high      <= 1'b0;
             residue_high_last <= 1'b0;
             residue_middle    <= 1'b1;
+            residue_edge      <= 1'b0;
             word              <= {16'd34409, FRACTION'(0)};
             shift          <= 4'(SHIFT_TOP);
             decisions      <= '0;
@@ -84,6 +102,7 @@ module gincolt_gain_loop #(
             residue_high      <= residue[15];
             residue_high_last <= residue_high;
             residue_middle    <= (residue == 16'h8000);
+            residue_edge      <= (residue[15 -: EDGE_BITS] == '0) || (residue[15 -: EDGE_BITS] == '1);
             if (load) begin
                 word       <= {load_value, FRACTION'(0)};
                 shift      <= load_fine ? 4'(SHIFT_FINE) : 4'(SHIFT_TOP);
@@ -93,7 +112,7 @@ module gincolt_gain_loop #(
                 run_length <= '0;
                 at_end     <= 1'b0;
             end else if (enable) begin
-                if (!residue_middle) begin
+                if (take) begin
                     if (up) begin
                         if (word == TOP)
                             at_end <= 1'b1;

@@ -7,6 +7,7 @@ module gincolt_offset_loop (
     input  logic [7:0] load_value,
     input  logic       enable,
     input  logic [1:0] stage_limit,
+    input  logic       take,
     input  logic       early,
     output logic [7:0] trim,
     output logic       converged,
@@ -18,6 +19,8 @@ module gincolt_offset_loop (
     // in one direction move back to the coarser one, so that the trim follows a mean
     // that is still settling. Reaching the finest step is convergence. stage_limit keeps
     // the steps coarse while the gain word is far off and the offsets spread wide.
+    // A decision counts only while take is high, so that the threshold can be
+    // centred on the same edges that the gain loop weighs.
     logic [1:0] stage;
     logic [5:0] decisions;
     logic [5:0] earlies;
@@ -76,7 +79,7 @@ module gincolt_offset_loop (
             run_length <= '0;
             converged  <= 1'b0;
             at_end     <= 1'b0;
-        end else if (enable) begin
+        end else if (enable && take) begin
             if (stage > stage_limit)
                 stage <= stage_limit;
             if (!window_end) begin

@@ -84,7 +84,7 @@ module gincolt_sequencer (
     localparam int TAIL_STEP_CYCLES = 20;
     localparam int SETTLE_CYCLES    = 28;
     localparam int ACQUIRE_WINDOWS  = 6;
-    localparam int GAIN_FINE_CYCLES = 128;
+    localparam int GAIN_FINE_CYCLES = 256;
     localparam int GAIN_LONGEST     = 1023;
     localparam int MOVE_CYCLES      = 200;
     localparam int ALIGN_CYCLES     = 200;
