@@ -91,6 +91,37 @@ def test_bench_expected_answers():
     assert logic.held(18.999) and logic.held(18.993) and not logic.held(18.99) and not logic.held(19.0)
 
 
+@pytest.mark.parametrize("bow", [1e-17, -1e-17])
+def test_ideal_gain_fits_the_codes_in_use(bow):
+    params = nominal()
+    codes = np.arange(1024)
+    params.dtc_delay = list(1e-12 * codes + bow * codes ** 2)
+    gain = logic.ideal_gain(params, 18.6)
+
+    # a line over codes 0 to M of a + k c^2 has the slope 1 ps + k M exactly
+    top = logic.used_codes(gain) - 1
+    assert 380 < top < 700
+    assert gain == pytest.approx(64 / 18.6e8 / (1e-12 + bow * top), rel=2e-5)
+    whole = 64 / 18.6e8 / (1e-12 + bow * 1023)
+    assert (gain > whole) == (bow > 0)
+    assert abs(gain / whole - 1) > 0.003
+
+
+def test_ideal_gain_garbled_curve():
+    params = nominal()
+    params.dtc_delay = params.dtc_delay[:512]
+    with pytest.raises(ValueError):
+        logic.ideal_gain(params, 18.6)
+    params = nominal()
+    params.dtc_delay = [-value for value in params.dtc_delay]
+    with pytest.raises(ValueError):
+        logic.ideal_gain(params, 18.6)
+    params = nominal()
+    params.dtc_delay = [float("nan")] + list(params.dtc_delay[1:])
+    with pytest.raises(ValueError):
+        logic.ideal_gain(params, 18.6)
+
+
 def test_bench_parameter_sets(tmp_path):
     folder = tmp_path / "cases"
     (folder / "logic").mkdir(parents=True)

@@ -48,13 +48,14 @@ async def pump_trim_rule(dut):
 
 # gain loop
 
-async def gain_run(dut, pattern, start=30000):
+async def gain_run(dut, pattern, start=30000, fine=False, slow=False):
     """Drives (residue, early) pairs at the loop's ports one clock apart, as the
     modulator and the sign flop present them, and returns G after each edge."""
     dut.load.value = 1
     dut.load_value.value = start
-    dut.load_fine.value = 0
+    dut.load_fine.value = int(fine)
     dut.background.value = 0
+    dut.slow_residue.value = int(slow)
     dut.enable.value = 0
     dut.early.value = 0
     dut.residue.value = 0x8000
@@ -105,6 +106,49 @@ async def gain_loop_sign_and_pipeline(dut):
     assert int(dut.fine.value) == 1
 
 
+def aligned(residues, too_small):
+    """(residue, early) pairs with early judging the residue of the edge before."""
+    previous = [0x8000] + residues
+    return [(residue, int((last >= 0x8000) == too_small)) for residue, last in zip(residues, previous)]
+
+
+@cocotb.test()
+async def gain_loop_edge_rule(dut):
+    await start_clock(dut, "rst_sync_n")
+    outer = [0xF000, 0x0800] * 10
+    inner = [0xC000, 0x4000] * 10
+
+    # on a slow residue at the fine step, an edge next to the wrap steps by 4 x 2 units
+    gains = await gain_run(dut, aligned(outer, True), fine=True, slow=True)
+    assert gains[-1] == 30000 + 8 * (len(outer) - 1), gains[:4]
+    assert int(dut.edges_only.value) == 1
+    gains = await gain_run(dut, aligned(outer, False), fine=True, slow=True)
+    assert gains[-1] == 30000 - 8 * (len(outer) - 1), gains[:4]
+
+    # the same edges one edge late read the opposite sign
+    late = [(residue, int(residue >= 0x8000)) for residue in outer]
+    gains = await gain_run(dut, late, fine=True, slow=True)
+    assert gains[-1] == 30000 - 8 * (len(outer) - 1), gains[:4]
+
+    # residues away from the wrap carry no decision there, but do on a fast residue
+    gains = await gain_run(dut, aligned(inner, True), fine=True, slow=True)
+    assert gains[-1] == 30000
+    assert int(dut.edge_decision.value) == 0
+    gains = await gain_run(dut, aligned(inner, True), fine=True, slow=False)
+    assert gains[-1] == 30000 + 2 * (len(inner) - 1)
+    assert int(dut.edges_only.value) == 0
+
+    # only one side of the wrap: decisions alternate with gaps, and each one counts
+    mixed = [0xF000, 0x4000, 0x0800, 0xC000] * 5
+    gains = await gain_run(dut, aligned(mixed, False), fine=True, slow=True)
+    assert gains[-1] == 30000 - 8 * 10, gains[:6]
+
+    # a coarse step weighs every edge even on a slow residue
+    gains = await gain_run(dut, aligned(inner, True), slow=True)
+    assert gains[-1] == 30000 + 128 * (len(inner) - 1)
+    assert int(dut.edges_only.value) == 0
+
+
 @cocotb.test()
 async def gain_loop_ends(dut):
     await start_clock(dut, "rst_sync_n")
@@ -125,6 +169,7 @@ async def gain_loop_ends(dut):
 async def offset_loop_direction_and_ends(dut):
     await start_clock(dut, "rst_sync_n")
     dut.stage_limit.value = 2
+    dut.take.value = 1
     for early, end in ((1, 0), (0, 255)):
         dut.load.value = 1
         dut.load_value.value = 128
@@ -143,6 +188,26 @@ async def offset_loop_direction_and_ends(dut):
         assert int(dut.trim.value) == end
         assert int(dut.at_end.value) == 1
         assert int(dut.converged.value) == 0
+
+    # decisions count only while take is high, so a window of 8 takes 16 edges at half
+    dut.load.value = 1
+    dut.load_value.value = 128
+    dut.enable.value = 0
+    await FallingEdge(dut.clk_ref)
+    dut.load.value = 0
+    dut.enable.value = 1
+    dut.early.value = 1
+    dut.take.value = 0
+    for _ in range(40):
+        await FallingEdge(dut.clk_ref)
+    assert int(dut.trim.value) == 128
+    for index in range(15):
+        dut.take.value = index % 2
+        await FallingEdge(dut.clk_ref)
+    assert int(dut.trim.value) == 128
+    dut.take.value = 1
+    await FallingEdge(dut.clk_ref)
+    assert int(dut.trim.value) == 120
 
 
 # gain scaling of a channel moved from its training fraction
