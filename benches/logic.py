@@ -29,6 +29,11 @@ SETTLED_GAIN = 0.005
 UNREACHABLE_SCALE = 0.45
 GAIN_ERROR_START = 1.10
 GAIN_START = 34409
+HOLD_THRESHOLD = 600
+THRESHOLD_CYCLES = 3000
+DRIFT = 1.01
+DRIFT_AFTER = 200
+DRIFT_RESIDUE = 0.004
 CODE_TOP = 1023
 GAIN_FIT_ROUNDS = 20
 
@@ -252,6 +257,33 @@ class Bench:
             self.add({"name": f"slow_residue_{corner}_{n_value}", "params": params, "n_value": n_value,
                       "cycles": COLD_START_CYCLES + 500, "initial": {"dtc_gain_scale": scale}}, check)
 
+    def hold_threshold(self):
+        """A 1% step of the DTC's gain 2 us after lock, either way, at min(F, 65536 - F) = 600,
+        the slowest residue that trains in place, and one step at 599, where G is held."""
+        for corner, params in self.sets.items():
+            for distance, scale in ((HOLD_THRESHOLD, DRIFT), (HOLD_THRESHOLD, 1 / DRIFT), (HOLD_THRESHOLD - 1, DRIFT)):
+                n_value = 19.0 - distance / 65536
+
+                def check(result, params=params, n_value=n_value, scale=scale, held_word=distance < HOLD_THRESHOLD):
+                    reasons = check_locked(result)
+                    first = lock_index(result)
+                    if first is None:
+                        return reasons + ["never locked"]
+                    gain = result["gain"]
+                    before = int(gain[first + DRIFT_AFTER - 4])
+                    after = int(gain[-1])
+                    if held_word:
+                        if (gain[first:] != before).any():
+                            reasons.append(f"G moved from {before} to {after} on a held channel")
+                    elif abs(after * scale / before - 1) > DRIFT_RESIDUE:
+                        reasons.append(f"G {after} after the step, {before / scale:.0f} wanted from {before}")
+                    return reasons
+
+                side = "held" if distance < HOLD_THRESHOLD else ("up" if scale > 1 else "down")
+                self.add({"name": f"hold_threshold_{corner}_{distance}_{side}", "params": params,
+                          "n_value": n_value, "cycles": COLD_START_CYCLES + THRESHOLD_CYCLES,
+                          "after_lock": [{"cycles": DRIFT_AFTER, "set": {"dtc_gain_scale": scale}}]}, check)
+
     def trim_end(self):
         params = self.sets["tt"]
         shift = params.sign_flop_threshold[0] - 10e-12 - params.static_error
@@ -433,7 +465,7 @@ def main(argv=None):
 
     bench = Bench(parameter_sets())
     for builder in (bench.cold_starts, bench.band_edges, bench.closed_count, bench.unreachable_gain,
-                    bench.slow_residue, bench.trim_end, bench.rising_swing, bench.unreachable_curve,
+                    bench.slow_residue, bench.hold_threshold, bench.trim_end, bench.rising_swing, bench.unreachable_curve,
                     bench.register_writes):
         builder()
     chosen = [(case, check) for case, check in zip(bench.cases, bench.checks)

@@ -149,7 +149,7 @@ A write of 1 to MODE starts the sequence from the beginning, and the sequencer w
      - 0.4 to 3 us
    * - 9
      - gain
-     - gain loop until its step reaches 2, then 1.28 us more
+     - gain loop until its step reaches 2, then 2.56 us more
      - 10.24 us at most
    * - 10
      - move
@@ -214,12 +214,39 @@ In lock a window with amp_high high throughout steps the tail down by one code, 
 Offset loop
 -----------
 
-The offset loop servoes sf_trim until early has a zero mean. A larger trim raises the flop's threshold, so too many early decisions lower the trim. The loop counts early decisions over a window and steps once a window: 8 codes over 8 decisions, 2 over 16, then 1 over 32. A reversal of direction or a balanced window moves to the next finer step, and three windows in one direction move back to the coarser one, so that the trim follows a mean that is still settling. Reaching the finest step ends state 8. The loop keeps running afterwards, and while the gain loop's step is 32 or more its steps are held at 8 codes, and at 2 codes until the gain loop reaches its fine step, because a wrong gain word spreads the offsets wide.
+The offset loop servoes sf_trim until early has a zero mean. A larger trim raises the flop's threshold, so too many early decisions lower the trim. The loop counts early decisions over a window and steps once a window: 8 codes over 8 decisions, 2 over 16, then 1 over 32. A reversal of direction or a balanced window moves to the next finer step, and three windows in one direction move back to the coarser one, so that the trim follows a mean that is still settling. Reaching the finest step ends state 8. The loop keeps running afterwards, and while the gain loop's step is 32 or more its steps are held at 8 codes, and at 2 codes until the gain loop reaches its fine step, because a wrong gain word spreads the offsets wide. While the gain loop weighs only the edges next to the accumulator's wrap (below), the offset loop counts only those decisions, so that the threshold sits at the median of the same edges.
 
 Gain loop
 ---------
 
-The gain loop is a sign-sign LMS on G. At each edge k+2 it takes early and the sign of residue - 32768 of the code issued at edge k (the residue is delayed by one edge, early is taken as it arrives), and raises G when the two agree. A residue of exactly 32768 gives no step. G carries three bits below the word that the coder uses. The step runs from 128 units of G down to 1/8: it halves when the net direction of a window reverses or is zero, and doubles after three windows in one direction. A window holds 32 decisions or more and closes where the residue rises through its middle, so that a slow residue is weighed over whole periods (32 cycles at the training fraction, 100 at N = 18.99). State 9 counts the gain as trained 1.28 us after the step first reaches 2 units, and ends 10.24 us after it began in any case. In lock the step never grows past 2 units. G starts at 34409 (64·Tvco/LSB at N = 18.6 with a 1 ps LSB).
+The gain loop is a sign-sign LMS on G. At each edge k+2 it takes early and the sign of residue - 32768 of the code issued at edge k (the residue is delayed by one edge, early is taken as it arrives), and raises G when the two agree. A residue of exactly 32768 gives no step. G carries three bits below the word that the coder uses. The step runs from 128 units of G down to 1/8: it halves when the net direction of a window reverses or is zero, and doubles after three windows in one direction. A window holds 32 decisions or more and closes where the residue rises through its middle, so that a slow residue is weighed over whole periods (32 cycles at the training fraction, 100 at N = 18.99). State 9 counts the gain as trained 2.56 us after the step first reaches 2 units, and ends 10.24 us after it began in any case. In lock the step never grows past 2 units. G starts at 34409 (64·Tvco/LSB at N = 18.6 with a 1 ps LSB).
+
+A channel with min(F, 65536 - F) from 600 to 2047 trains in place on a residue of 32 to 109 cycles, near the loop's bandwidth. The loop absorbs the step that a gain error leaves at the accumulator's wrap within about 20 cycles, and over the rest of the period the sign decisions follow the DTC's bow and the loop's own tracking, which would hold G 1% to 2% low at N = 18.99. On such a channel, at steps below 32 units, the loop takes only the decisions whose residue has its three top bits all 0 or all 1 (the outer eighth of the range on either side of the wrap), and each of them moves G by four times the step, so that G moves as fast a cycle as with every decision. The rule is sketched below for a gain word that is too small.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Residue of the code at edge k
+     - early at edge k+2
+     - Step at 2 units
+     - Channel
+   * - 0xE000 or more
+     - 1
+     - G + 8
+     - min(F, 65536 - F) from 600 to 2047
+   * - below 0x2000
+     - 0
+     - G + 8
+     - min(F, 65536 - F) from 600 to 2047
+   * - 0x2000 to 0xDFFF
+     - either
+     - none
+     - min(F, 65536 - F) from 600 to 2047
+   * - any but 0x8000
+     - as above
+     - G + 2
+     - every other fractional channel, and the training fraction
 
 The gain loop is held while min(F, 65536 - F) < 600, a residue period above 1.09 us, because the PLL follows slower residues and the correlation then changes sign. Every channel with min(F, 65536 - F) < 2048 is trained first at the fraction with min(F, 65536 - F) = 2048 on its own side (F = 63488 near N = 19), in the same band, and then moved to its own F with G scaled by the ratio of the two values of N (rounded, in gincolt_gain_scale). A channel of 600 or more trains on in place at the fine step after the move. A held channel keeps the scaled word and both loops stop. N = 19.0 runs as integer 19 with the DTC at code 0 and skips both loops. Training near N = 19 at the fraction 2048 away is what lets the large starting errors of the corners (the gain word ranges from about 22,000 to 56,000 between the slow and fast DTC) converge in time. A residue with a 1 us period correlates too weakly to pull G that far.
 
@@ -318,7 +345,7 @@ The logic bench (benches/logic.py, the logic bench of signoff/gincolt.toml) runs
    * - Cases
      - Checks
    * - cold start at N = 18.2, 18.37, 18.6, 18.99, 18.993, 18.998, 18.999, 19.0 on each set
-     - locked at the end with no restart and no calibration failure, the offset within 5 ps of its settled mean within 30 us of the mode write, the band nearest the target at vmid, G within 1% of 64·Tvco/LSB
+     - locked at the end with no restart and no calibration failure, the offset within 5 ps of its settled mean within 30 us of the mode write, the band nearest the target at vmid, G within 1% of 64·Tvco/LSB, with the LSB fitted over the codes that the channel uses (doc/notes/rtl-ctrl-gain-reference.md)
    * - band edges, seven a set, the target 2.5 MHz either side of the point between two bands (curves moved by a frequency offset)
      - the band on the target's side
    * - end bands at their own centres and 20 MHz beyond
@@ -329,6 +356,8 @@ The logic bench (benches/logic.py, the logic bench of signoff/gincolt.toml) runs
      - locked, calibration failure reported, no loss of lock, G at its end
    * - N = 18.999 on ff, N = 18.9945 with G starting 10% low
      - the cold-start checks, G never at an end, and G still over the last 10 us
+   * - min(F, 65536 - F) = 600 with the DTC's gain stepped 1% up and 1% down 2 us after lock, and 599 with it stepped up, on each set
+     - locked, G within 0.4% of the word before the step divided by the step at 600, G never moving after lock at 599
    * - pump lock point 10 ps below the lowest threshold of the trim
      - locked, calibration failure reported, sf_trim at 0
    * - swing 15% up 1 us after lock, on each set
@@ -342,18 +371,18 @@ The logic bench (benches/logic.py, the logic bench of signoff/gincolt.toml) runs
    * - mode 2 on the override words
      - locked in state 12 on the override band, tail and pump trim, G trained
 
-The reset test (tests/cases/rtl/tb_ctrl_reset.sv, also run by the bench) holds rst_n low from time zero, checks every output for x or z at every clock from the first edge in reset through 6000 cycles of a cold start with random inputs and register traffic, and checks the reset values when reset is asserted again between edges. unknown_outputs counts the output ports ever seen unknown. tests/test_ctrl.py tests the pump trim rule, the gain loop's sign, pipeline and ends, the offset loop's direction and ends, the gain scaling, the hold rule, the band choice, the register refusals and the mode writes in cocotb with known answers, and tests/test_logic.py tests the lock-time measure and the bench's inputs.
+The reset test (tests/cases/rtl/tb_ctrl_reset.sv, also run by the bench) holds rst_n low from time zero, checks every output for x or z at every clock from the first edge in reset through 6000 cycles of a cold start with random inputs and register traffic, and checks the reset values when reset is asserted again between edges. unknown_outputs counts the output ports ever seen unknown. tests/test_ctrl.py tests the pump trim rule, the gain loop's sign, pipeline and ends, its rule for the edges next to the wrap in both directions, the offset loop's direction, ends and take input, the gain scaling, the hold rule, the band choice, the register refusals and the mode writes in cocotb with known answers, and tests/test_logic.py tests the lock-time measure and the bench's inputs.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 60
 
-   * - Run (RTL, planned parameter sets, plant noise on)
+   * - Run (RTL, measured parameter sets of commit c3d8c94, plant noise on)
      - Result
-   * - logic bench, 94 cases and the reset test
-     - 95 passed, 0 failed, unknown_outputs 0
+   * - logic bench, 103 cases and the reset test
+     - 104 passed, 0 failed, unknown_outputs 0
    * - lock time of the cold starts
-     - 12.9 us (N = 19.0, ss) to 24.3 us (N = 18.999, ff); 13.3 us at N = 18.37 typical. Seeds 2 and 3 of the plant's noise give at most 25.3 and 25.0 us
+     - 13.1 us (N = 19.0, typical) to 28.4 us (N = 18.99, ss); 16.3 us at N = 18.37 typical
    * - co-simulation speed
      - about 3,000 reference cycles a second, plant included
 
@@ -362,4 +391,4 @@ Lock time is measured from the edge that takes the mode write to the first cycle
 Synthesis
 ---------
 
-`make -f mk/rtl.mk ctrl-synth-check` reads rtl/ with read_slang and runs synth with gincolt_ctrl on top and check -assert, which passes with no warning. Mapped to sky130_fd_sc_hd at tt_025C_1v80 (dfflibmap and abc) it is 4092 cells and 35,597 um², 483 of them flops. That is 36% over the 3,000 cells planned. doc/notes/rtl-ctrl-timing.md gives the long paths before layout. The 16 × 16 multiplier of the coder takes about a quarter. It can be replaced by a product register that grows by F·G each edge and drops by 65536·G on a carry, with a shifted residue for each gain step, so that a multiply is needed only when F is written.
+`make -f mk/rtl.mk ctrl-synth-check` reads rtl/ with read_slang and runs synth with gincolt_ctrl on top and check -assert, which passes with no warning. Mapped to sky130_fd_sc_hd at tt_025C_1v80 (dfflibmap and abc) it is 4155 cells and 35,403 um², 484 of them flops. That is 39% over the 3,000 cells planned. doc/notes/rtl-ctrl-timing.md gives the long paths before layout. The 16 × 16 multiplier of the coder takes about a quarter. It can be replaced by a product register that grows by F·G each edge and drops by 65536·G on a carry, with a shifted residue for each gain step, so that a multiply is needed only when F is written.

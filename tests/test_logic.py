@@ -151,3 +151,40 @@ def test_reset_test_sees_unknown_outputs(tmp_path):
     assert unknown == 0 and failures == 0
     unknown, failures, _ = logic.reset_test(tmp_path, defines=["UNKNOWN_CAL_FAILED"])
     assert unknown == 1
+
+
+def threshold_checks():
+    bench = logic.Bench({corner: nominal() for corner in logic.CORNERS})
+    bench.hold_threshold()
+    return {case["name"]: (case, check) for case, check in zip(bench.cases, bench.checks)}
+
+
+def drift_result(before, after, lock=1000, cycles=4000, locked=True):
+    gain = np.full(cycles, before)
+    gain[lock + logic.DRIFT_AFTER + 100:] = after
+    flags = np.zeros(cycles, dtype=int)
+    if locked:
+        flags[lock:] = 1
+    status = {"locked": locked, "state": "lock" if locked else "acquire", "restarts": 0}
+    return {"status": status, "locked": flags, "gain": gain}
+
+
+def test_hold_threshold_cases():
+    checks = threshold_checks()
+    assert len(checks) == 9
+    case, up = checks["hold_threshold_tt_600_up"]
+    _, down = checks["hold_threshold_tt_600_down"]
+    _, held = checks["hold_threshold_tt_599_held"]
+    assert logic.channel_frac(case["n_value"]) == 65536 - 600
+    assert case["after_lock"][0]["set"]["dtc_gain_scale"] == pytest.approx(1.01)
+
+    # a 1% larger DTC gain wants G 1% lower, and the other way round
+    assert up(drift_result(30300, 30000)) == []
+    assert down(drift_result(30000, 30300)) == []
+    assert up(drift_result(30000, 30300)) and down(drift_result(30300, 30000))
+
+    # a word that stays or moves half way fails, a held word that moves fails
+    assert up(drift_result(30300, 30300)) and up(drift_result(30300, 30150))
+    assert held(drift_result(30300, 30300)) == []
+    assert held(drift_result(30300, 30299))
+    assert up(drift_result(30300, 30000, locked=False))

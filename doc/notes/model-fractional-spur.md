@@ -6,7 +6,7 @@ The model bench measures the DTC's code-to-delay curve at the corner, runs ginco
 
 ## Failure
 
-The specification's -42 dBc was missed at every corner in the first runs (model bench, schematic netlist, commit 549cfb0, attempt 1), was met at the typical and slow corners after the gain loop's rework (commit deb0b1f, attempt 2), and is missed at every corner again with the logic of commit 12950f6 (attempt 3). The gain words are those at the end of the cold start, the spur run and the drift run, and the spur is the worse of the last two.
+The specification's -42 dBc was missed at every corner in the first runs (model bench, schematic netlist, commit 549cfb0, attempt 1), was met at the typical and slow corners after the gain loop's rework (commit deb0b1f, attempt 2), was missed at every corner again with the logic of commit 12950f6 (attempt 3), and is met at every corner with the gain loop weighing the edges next to the accumulator's wrap (attempt 7). The gain words are those at the end of the cold start, the spur run and the drift run, and the spur is the worse of the last two.
 
 | Corner | Attempt | Gain word at N = 18.99 | Best gain word for the measured curve | Gain word at N = 18.998 | Spur |
 |---|---|---|---|---|---|
@@ -24,6 +24,39 @@ The measured DTC curve is not the limit. With the best gain word, the edge error
 
 With the gain loop weighing its decisions over windows of 32 and ending its training after the fine step (attempt 2), it settled within 0.3% of the best word at typical and 0.7% at the slow corner, but 1.3% below it at the fast corner, where the loop is widest (1.29 MHz at N = 18.99) and |L| at the spur is 1.33. A 1.3% gain error on a 526 ps period leaves a sawtooth of 6.8 ps peak to peak, whose fundamental of 2.2 ps gives about -35 dBc there. With the logic of attempt 3 the word lies 0.9% to 2.2% below the best one at every corner, and after the 1% drift it follows the new best word (the old one divided by 1.01) with the same bias, so the drift run is no better.
 
+## Cause
+
+The bias came from the sign-sign rule itself, not from the DTC's bow alone. Runs of the plant at N = 18.99 with the gain word held fixed (noise off, the loop started in lock, the parameter sets of tests/cases/model_params_*.json) show how the edge error follows the residue. At N = 18.99 the accumulator falls by 655 a cycle and wraps once in 100 cycles, and a gain error leaves a step in the edge error at the wrap. The loop absorbs that step within about 20 cycles, so over the other 80 the edge error hardly depends on the gain word and its sign follows the DTC's bow and the loop's own tracking of the slow ramp. With the gain word 2% low at typical, the mean edge error in the eighths of the residue's range runs from -1.7 ps to +0.1 ps over the first twelve eighths and from -1.5 ps to -11.1 ps over the last four, which are the cycles just after the wrap.
+
+A rule that counts every decision alike therefore weighs mostly edges that carry no gain information. The table gives the mean direction that each rule asks for with the gain word held off the word of lowest spur, for an ideal threshold at the median of the edges it weighs. A positive value raises G.
+
+| Corner | Gain word against the best | Spur | Every edge | Edges in the outer eighths |
+|---|---|---|---|---|
+| tt_1v80_27c | -0.5% | -45.0 dBc | -0.05 | +0.90 |
+| tt_1v80_27c | -0.25% | -49.1 dBc | -0.17 | +0.50 |
+| tt_1v80_27c | 0 | -52.3 dBc | -0.35 | -0.35 |
+| tt_1v80_27c | +0.25% | -49.0 dBc | -0.61 | -1.00 |
+| ss_1v71_85c | -0.25% | -50.5 dBc | +0.04 | +0.65 |
+| ss_1v71_85c | +0.25% | -51.0 dBc | -0.34 | -0.51 |
+| ff_1v89_m40c | -1% | -38.7 dBc | -0.23 | +1.00 |
+| ff_1v89_m40c | -0.25% | -46.2 dBc | -0.49 | +0.17 |
+| ff_1v89_m40c | 0 | -47.9 dBc | -0.71 | -0.91 |
+
+Every edge asks for a lower word until it lies 1% or more below the best one at typical and at ff, which is the bias of attempt 3. The edges whose residue lies in the outer eighth on either side of the wrap (the last 12 and the first 12 cycles of a period) change sign within 0.25% of the best word at every corner, because the step at the wrap reaches them before the loop can respond. A threshold at the median of every edge leaves those decisions on one side at ff, where the rule then asks for nothing from 1% to 0.25% below the best word, so the offset loop must be centred on the same edges. The DTC's bow is not the limit, so no piecewise-linear correction is needed in the coder.
+
 ## Fix
 
-None in the bench. The gain loop's behaviour at N = 18.99 belongs to gincolt_ctrl and the hold threshold of 600 (architecture, Fractional path). The row stays pending until the gain loop settles within 0.1% of the best word at every corner, and until the spur is taken on the extracted DTC.
+On a slow residue trained in place (min(F, 65536 - F) from 600 to 2047), the gain loop takes its decisions at steps below 32 units only from edges whose residue lies in the outer eighth of its range on either side, and each of them steps four times as far, so that G moves as fast a cycle as before. The offset loop counts the same decisions whenever the gain loop weighs edges this way. Training at the fraction 2048 from the integer keeps the rule over every edge, because its 32-cycle residue is far above the loop's bandwidth. The fine stage of state 9 lasts 2.56 us instead of 1.28 us, which brings the held channels' words at ss within 0.4% (doc/notes/rtl-ctrl-gain-training.md, item 9).
+
+Attempts 4 to 7 were measured with the model bench's spur and drift cases (benches/pll.py, cold_start_cases and spur_dbc) run on the stored parameter sets from the runs at 12950f6, which the bench measures afresh at each corner, and attempt 7 was then confirmed by the model bench itself. The logic bench was run on the same sets.
+
+| Attempt | Change | Spur tt, after trim and after drift | Spur ss | Spur ff | Logic bench |
+|---|---|---|---|---|---|
+| 4 | outer eighths on every channel from the fine step on, offset loop on the same edges | -50.9, -51.8 dBc | -55.4, -55.9 dBc | -46.4, -47.2 dBc | 2 failed |
+| 5 | as 4, on slow residues only, from a step below 32 units | -52.3, -52.0 dBc | -56.1, -56.5 dBc | -46.6, -47.4 dBc | 2 failed |
+| 6 | as 5, windows closed on cycles, not on taken decisions, steps four times as far | | | -45.9, -47.2 dBc | 1 failed |
+| 7 | as 6, in place only, fine stage of 2.56 us | -51.0, -51.8 dBc | -56.1, -56.4 dBc | -46.0, -47.3 dBc | 0 failed |
+
+Attempt 4 also weighed the edges of fast residues. At N = 18.6 the residue takes five values and only one of them lies in the outer eighths, so the decisions there carried no sign, and after a channel write G drifted 1.2% off over 25 us. Attempt 5 trained the held channels with the edge rule at the fraction 2048 from the integer, where it moved a quarter as fast, so state 9 ran to its 10.24 us limit with G 1.2% low at ff (N = 18.999). Attempt 6 restored the rate but the words trained at ss still ended 0.4% to 0.7% low, and N = 18.993 settled 31 us after the mode write.
+
+With attempt 7 the word at the end of the spur run is 30406, 18676 and 52451 against best words of 30425, 18682 and 52581, and after the drift it follows the new best word to within 0.2%. The row stays to be judged on the extracted DTC (review_spur_on_extracted_dtc).
