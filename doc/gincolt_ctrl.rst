@@ -382,7 +382,7 @@ The reset test (tests/cases/rtl/tb_ctrl_reset.sv, also run by the bench) holds r
    * - logic bench, 103 cases and the reset test
      - 104 passed, 0 failed, unknown_outputs 0
    * - lock time of the cold starts
-     - 13.1 us (N = 19.0, typical) to 28.4 us (N = 18.99, ss); 16.3 us at N = 18.37 typical
+     - 13.1 us (N = 19.0, typical) to 28.4 us (N = 18.99, ss); 16.3 us at N = 18.37 typical. Seeds 2 and 3 of the plant's noise give at most 27.5 and 26.2 us for the channels from N = 18.99 up
    * - co-simulation speed
      - about 3,000 reference cycles a second, plant included
 

@@ -19,6 +19,9 @@ The specification's -42 dBc was missed at every corner in the first runs (model 
 | tt_1v80_27c | 3 | 30221, 30162, 29815 | 30425 | 30442 | -39.8 dBc |
 | ss_1v71_85c | 3 | 18564, 18540, 18335 | 18682 | 18585 | -41.1 dBc |
 | ff_1v89_m40c | 3 | 51451, 51416, 50913 | 52581 | 52340 | -32.4 dBc |
+| tt_1v80_27c | 7 | 30406, 30406, 30102 | 30425 | 30442 | -51.0 dBc |
+| ss_1v71_85c | 7 | 18676, 18676, 18505 | 18682 | 18585 | -56.1 dBc |
+| ff_1v89_m40c | 7 | 52408, 52451, 51974 | 52581 | 52343 | -46.0 dBc |
 
 The measured DTC curve is not the limit. With the best gain word, the edge error left by the curve's own nonlinearity has a fundamental of 0.42 ps at typical, 0.27 ps at the slow corner and 0.61 ps at the fast one, which gives about -52, -56 and -46 dBc. In the first runs the gain loop, trained in place at N = 18.99, settled 1.5% below that word at typical, wandered up to 59% from it at the slow corner and stayed 31% to 42% below it at the fast corner, while the sign flop's trim walked up to 38 codes from the centre. The held channel N = 18.998, trained at F = 63488 and scaled, came within 0.5% of the best word at every corner. The sign-sign correlation at a 1.0 us residue period, next to the loop's 1 MHz crossover, was therefore biased at typical and unstable at the slow and fast corners.
 
@@ -52,11 +55,19 @@ Attempts 4 to 7 were measured with the model bench's spur and drift cases (bench
 
 | Attempt | Change | Spur tt, after trim and after drift | Spur ss | Spur ff | Logic bench |
 |---|---|---|---|---|---|
-| 4 | outer eighths on every channel from the fine step on, offset loop on the same edges | -50.9, -51.8 dBc | -55.4, -55.9 dBc | -46.4, -47.2 dBc | 2 failed |
-| 5 | as 4, on slow residues only, from a step below 32 units | -52.3, -52.0 dBc | -56.1, -56.5 dBc | -46.6, -47.4 dBc | 2 failed |
-| 6 | as 5, windows closed on cycles, not on taken decisions, steps four times as far | | | -45.9, -47.2 dBc | 1 failed |
-| 7 | as 6, in place only, fine stage of 2.56 us | -51.0, -51.8 dBc | -56.1, -56.4 dBc | -46.0, -47.3 dBc | 0 failed |
+| 4 | outer eighths on every fractional channel from the fine step on, offset loop on the same edges | -50.9, -51.8 dBc | -55.4, -55.9 dBc | -46.4, -47.2 dBc | 2 of 95 failed |
+| 5 | as 4, on slow residues only (the training fraction included), from a step below 32 units | -52.3, -52.0 dBc | -56.1, -56.5 dBc | -46.6, -47.4 dBc | 2 of 95 failed |
+| 6 | windows closed on cycles, edges stepping four times as far, the rule at the training fraction or in place only | | | -42.9 to -46.0 dBc | slow channels only, 1 failed in each variant |
+| 7 | in place only, edges stepping four times as far, fine stage of 2.56 us | -51.0, -51.8 dBc | -56.1, -56.4 dBc | -46.0, -47.3 dBc | 0 of 95 failed |
 
-Attempt 4 also weighed the edges of fast residues. At N = 18.6 the residue takes five values and only one of them lies in the outer eighths, so the decisions there carried no sign, and after a channel write G drifted 1.2% off over 25 us. Attempt 5 trained the held channels with the edge rule at the fraction 2048 from the integer, where it moved a quarter as fast, so state 9 ran to its 10.24 us limit with G 1.2% low at ff (N = 18.999). Attempt 6 restored the rate but the words trained at ss still ended 0.4% to 0.7% low, and N = 18.993 settled 31 us after the mode write.
+Attempt 4 also weighed the edges of fast residues. At N = 18.6 the residue takes five values and only one of them lies in the outer eighths, so the decisions there carried no sign, and after the channel write from N = 18.37 G drifted 1.2% off; N = 18.993 at ss never settled within 5 ps. Attempt 5 counted its windows on taken decisions, so at the training fraction the step adapted a quarter as fast, state 9 ran to its 10.24 us limit and N = 18.999 at ff ended 1.2% low. In attempt 6, with the edge rule at the training fraction, N = 18.999 at ff still ended 1.3% low, and without it the words trained at ss ended 0.6% to 0.7% low, so N = 18.993 settled 31.0 us after the mode write. In place only and without the larger step, G at ff was still climbing at the end of the spur run (-42.9 dBc).
 
-With attempt 7 the word at the end of the spur run is 30406, 18676 and 52451 against best words of 30425, 18682 and 52581, and after the drift it follows the new best word to within 0.2%. The row stays to be judged on the extracted DTC (review_spur_on_extracted_dtc).
+The model bench itself (schematic netlist, RTL of commit ea5112f, unchanged through 57c625d) gives for attempt 7:
+
+| Corner | Spur after trim | Spur after the 1% drift | Lock time, N = 18.2 to 19.0 |
+|---|---|---|---|
+| tt_1v80_27c | -51.0 dBc | -51.8 dBc | 13.0 to 27.5 us |
+| ss_1v71_85c | -56.1 dBc | -56.4 dBc | 13.7 to 27.8 us |
+| ff_1v89_m40c | -46.0 dBc | -47.3 dBc | 13.9 to 25.0 us |
+
+The word at the end of the spur run lies within 0.25% of the best word at every corner, and after the drift it follows the new best word (the old one divided by 1.01) to within 0.2%. The longest lock time is 27.8 us (N = 18.998 at ss), which includes the fine stage of 2.56 us. The spur is still to be taken on the extracted DTC (review_spur_on_extracted_dtc).
