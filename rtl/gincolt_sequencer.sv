@@ -455,7 +455,7 @@ module gincolt_sequencer (
                         timer            <= 10'(GAIN_LONGEST);
                     end
 
-                    // the fine step runs 1.28 us before the word counts as trained, within
+                    // the fine step runs 2.56 us before the word counts as trained, within
                     // 10.24 us of the start; a word that stops at an end moves on at once
                     GAIN: if (gain_fine && !fine_started) begin
                         fine_started <= 1'b1;
