@@ -371,7 +371,7 @@ The logic bench (benches/logic.py, the logic bench of signoff/gincolt.toml) runs
    * - mode 2 on the override words
      - locked in state 12 on the override band, tail and pump trim, G trained
 
-The reset test (tests/cases/rtl/tb_ctrl_reset.sv, also run by the bench) holds rst_n low from time zero, checks every output for x or z at every clock from the first edge in reset through 6000 cycles of a cold start with random inputs and register traffic, and checks the reset values when reset is asserted again between edges. unknown_outputs counts the output ports ever seen unknown. tests/test_ctrl.py tests the pump trim rule, the gain loop's sign, pipeline and ends, its rule for the edges next to the wrap in both directions, the offset loop's direction, ends and take input, the gain scaling, the hold rule, the band choice, the register refusals and the mode writes in cocotb with known answers, and tests/test_logic.py tests the lock-time measure and the bench's inputs.
+The reset test (tests/cases/rtl/tb_ctrl_reset.sv, also run by the bench) holds rst_n low from time zero, checks every output for x or z at every clock from the first edge in reset through 6000 cycles of a cold start with random inputs and register traffic, and checks the reset values when reset is asserted again between edges. unknown_outputs counts the output ports ever seen unknown. tests/test_ctrl.py tests the pump trim rule, the gain loop's sign, pipeline and ends, its rule for the edges next to the wrap in both directions, the offset loop's direction, ends and take input, the gain scaling, the hold rule, the band choice, the register refusals and the mode writes in cocotb with known answers, and tests/test_logic.py tests the lock-time measure, the bench's inputs, the gain word's reference on bowed DTC curves and the checks at the hold threshold.
 
 .. list-table::
    :header-rows: 1
