@@ -34,6 +34,7 @@ THRESHOLD_CYCLES = 3000
 DRIFT = 1.01
 DRIFT_AFTER = 200
 DRIFT_RESIDUE = 0.004
+MANUAL_GAIN_ERROR = 0.03
 CODE_TOP = 1023
 GAIN_FIT_ROUNDS = 20
 
@@ -283,6 +284,31 @@ class Bench:
                 self.add({"name": f"hold_threshold_{corner}_{distance}_{side}", "params": params,
                           "n_value": n_value, "cycles": COLD_START_CYCLES + THRESHOLD_CYCLES,
                           "after_lock": [{"cycles": DRIFT_AFTER, "set": {"dtc_gain_scale": scale}}]}, check)
+
+            # mode 2 trains in place from the override word at the coarsest step
+            n_value = 19.0 - HOLD_THRESHOLD / 65536
+            ideal = ideal_gain(params, n_value)
+            band = min(nearest_bands(params, n_value * params.fref))
+            for error in (-MANUAL_GAIN_ERROR, MANUAL_GAIN_ERROR):
+                start = int(round(ideal * (1 + error)))
+                setup = [[OVERRIDE_BAND, band], [OVERRIDE_TRIM, (128 << 8) | 2], [OVERRIDE_GAIN, start],
+                         [OVERRIDE_HOLD, 0]]
+
+                def check_manual(result, ideal=ideal, start=start):
+                    status = result["status"]
+                    reasons = []
+                    if not status["locked"] or status["state"] != "manual":
+                        reasons.append(f"not locked in mode 2 (state {status['state']})")
+                    gain = result["gain"][result["state"] == 12]
+                    if len(gain) and (gain.max() >= 0xFFFF or gain.min() <= 0):
+                        reasons.append("G ran to an end")
+                    if abs(status["gain"] / ideal - 1) > GAIN_TOLERANCE:
+                        reasons.append(f"G {status['gain']} against {ideal:.0f} from {start}")
+                    return reasons
+
+                self.add({"name": f"hold_threshold_{corner}_{HOLD_THRESHOLD}_manual_{'low' if error < 0 else 'high'}",
+                          "params": params, "n_value": n_value, "mode": 2, "cycles": THRESHOLD_CYCLES,
+                          "setup": setup}, check_manual)
 
     def trim_end(self):
         params = self.sets["tt"]

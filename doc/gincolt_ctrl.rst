@@ -221,7 +221,7 @@ Gain loop
 
 The gain loop is a sign-sign LMS on G. At each edge k+2 it takes early and the sign of residue - 32768 of the code issued at edge k (the residue is delayed by one edge, early is taken as it arrives), and raises G when the two agree. A residue of exactly 32768 gives no step. G carries three bits below the word that the coder uses. The step runs from 128 units of G down to 1/8: it halves when the net direction of a window reverses or is zero, and doubles after three windows in one direction. A window holds 32 decisions or more and closes where the residue rises through its middle, so that a slow residue is weighed over whole periods (32 cycles at the training fraction, 100 at N = 18.99). State 9 counts the gain as trained 2.56 us after the step first reaches 2 units, and ends 10.24 us after it began in any case. In lock the step never grows past 2 units. G starts at 34409 (64·Tvco/LSB at N = 18.6 with a 1 ps LSB).
 
-A channel with min(F, 65536 - F) from 600 to 2047 trains in place on a residue of 32 to 109 cycles, near the loop's bandwidth. The loop absorbs the step that a gain error leaves at the accumulator's wrap within about 20 cycles, and over the rest of the period the sign decisions follow the DTC's bow and the loop's own tracking, which would hold G 1% to 2% low at N = 18.99. On such a channel, at steps below 32 units, the loop takes only the decisions whose residue has its three top bits all 0 or all 1 (the outer eighth of the range on either side of the wrap), and each of them moves G by four times the step, so that G moves as fast a cycle as with every decision. The rule is sketched below for a gain word that is too small.
+A channel with min(F, 65536 - F) from 600 to 2047 trains in place on a residue of 32 to 109 cycles, near the loop's bandwidth. The loop absorbs the step that a gain error leaves at the accumulator's wrap within about 20 cycles, and over the rest of the period the sign decisions follow the DTC's bow and the loop's own tracking, which would hold G 1% to 2% low at N = 18.99. On such a channel the loop takes only the decisions whose residue has its three top bits all 0 or all 1 (the outer eighth of the range on either side of the wrap), and each of them moves G by four times the step, so that G moves as fast a cycle as with every decision. The rule is sketched below for a gain word that is too small.
 
 .. list-table::
    :header-rows: 1
@@ -358,6 +358,8 @@ The logic bench (benches/logic.py, the logic bench of signoff/gincolt.toml) runs
      - the cold-start checks, G never at an end, and G still over the last 10 us
    * - min(F, 65536 - F) = 600 with the DTC's gain stepped 1% up and 1% down 2 us after lock, and 599 with it stepped up, on each set
      - locked, G within 0.4% of the word before the step divided by the step at 600, G never moving after lock at 599
+   * - mode 2 at min(F, 65536 - F) = 600 with G started 3% either side of its word, on each set
+     - locked in state 12, G never at an end and within 1% of 64·Tvco/LSB
    * - pump lock point 10 ps below the lowest threshold of the trim
      - locked, calibration failure reported, sf_trim at 0
    * - swing 15% up 1 us after lock, on each set
@@ -379,8 +381,8 @@ The reset test (tests/cases/rtl/tb_ctrl_reset.sv, also run by the bench) holds r
 
    * - Run (RTL, measured parameter sets of commit c3d8c94, plant noise on)
      - Result
-   * - logic bench, 103 cases and the reset test
-     - 104 passed, 0 failed, unknown_outputs 0
+   * - logic bench, 109 cases and the reset test
+     - 110 passed, 0 failed, unknown_outputs 0
    * - lock time of the cold starts
      - 13.1 us (N = 19.0, typical) to 28.4 us (N = 18.99, ss); 16.3 us at N = 18.37 typical. Seeds 2 and 3 of the plant's noise give at most 27.5 and 26.2 us for the channels from N = 18.99 up
    * - co-simulation speed
@@ -391,4 +393,4 @@ Lock time is measured from the edge that takes the mode write to the first cycle
 Synthesis
 ---------
 
-`make -f mk/rtl.mk ctrl-synth-check` reads rtl/ with read_slang and runs synth with gincolt_ctrl on top and check -assert, which passes with no warning. Mapped to sky130_fd_sc_hd at tt_025C_1v80 (dfflibmap and abc) it is 4155 cells and 35,403 um², 484 of them flops. That is 39% over the 3,000 cells planned. doc/notes/rtl-ctrl-timing.md gives the long paths before layout. The 16 × 16 multiplier of the coder takes about a quarter. It can be replaced by a product register that grows by F·G each edge and drops by 65536·G on a carry, with a shifted residue for each gain step, so that a multiply is needed only when F is written.
+`make -f mk/rtl.mk ctrl-synth-check` reads rtl/ with read_slang and runs synth with gincolt_ctrl on top and check -assert, which passes with no warning. Mapped to sky130_fd_sc_hd at tt_025C_1v80 (dfflibmap and abc) it is 4157 cells and 35,441 um², 484 of them flops. That is 39% over the 3,000 cells planned. doc/notes/rtl-ctrl-timing.md gives the long paths before layout. The 16 × 16 multiplier of the coder takes about a quarter. It can be replaced by a product register that grows by F·G each edge and drops by 65536·G on a carry, with a shifted residue for each gain step, so that a multiply is needed only when F is written.

@@ -160,7 +160,7 @@ module gincolt_ctrl (
     logic [1:0]  gain_coarseness;
     logic        gain_at_end;
     logic        gain_edge;
-    logic        gain_edges_only;
+    logic        weigh_edges;
     logic [15:0] gain_load_value;
     logic        scale_start;
     logic        scale_done;
@@ -194,7 +194,7 @@ module gincolt_ctrl (
         .load_value (offset_load_value),
         .enable     (offset_enable),
         .stage_limit(gain_enable ? gain_coarseness : 2'd2),
-        .take       (!(gain_enable && gain_edges_only) || gain_edge),
+        .take       (!(gain_enable && weigh_edges) || gain_edge),
         .early      (early),
         .trim       (sf_trim),
         .converged  (offset_converged),
@@ -209,13 +209,12 @@ module gincolt_ctrl (
         .load_fine  (gain_load_select == 2'd2),
         .enable     (gain_enable),
         .background (in_lock),
-        .slow_residue (slow_channel && !training),
+        .slow_residue (weigh_edges),
         .early      (early),
         .residue    (residue),
         .gain       (gain),
         .fine       (gain_fine),
         .coarseness (gain_coarseness),
-        .edges_only (gain_edges_only),
         .edge_decision (gain_edge),
         .at_end     (gain_at_end)
     );
@@ -244,6 +243,9 @@ module gincolt_ctrl (
     );
 
     assign in_lock = (state == 4'd11);
+
+    // a slow residue trained in place is weighed at the accumulator's wrap alone
+    assign weigh_edges = slow_channel && !training;
 
     // the divider runs at 18 with the DTC at code 0 while the loop is open; before it
     // closes, one cycle can be lengthened or shortened to bring fb into the window

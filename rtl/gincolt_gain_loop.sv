@@ -5,8 +5,7 @@ module gincolt_gain_loop #(
     parameter int FRACTION   = 3,
     parameter int SHIFT_TOP  = 10,
     parameter int SHIFT_FINE = 4,
-    parameter int EDGE_BITS  = 3,
-    parameter int EDGE_SHIFT = 8
+    parameter int EDGE_BITS  = 3
 ) (
     input  logic        clk_ref,
     input  logic        rst_sync_n,
@@ -21,7 +20,6 @@ module gincolt_gain_loop #(
     output logic [15:0] gain,
     output logic        fine,
     output logic [1:0]  coarseness,
-    output logic        edges_only,
     output logic        edge_decision,
     output logic        at_end
 );
@@ -33,10 +31,10 @@ module gincolt_gain_loop #(
     // the residue rises through its middle, so that a slow residue is weighed over whole
     // periods; a residue period that trains is 109 cycles at most.
     //
-    // On a slow residue trained in place, decisions at steps below 32 units are taken only
-    // where the residue lies in the outer 2^-EDGE_BITS of its range on either side, next
-    // to the accumulator's wrap, and each one steps 2^(EDGE_BITS-1) times as far, so that G
-    // moves as fast a cycle as before. The loop absorbs the step of a gain error within
+    // On a slow residue trained in place, decisions are taken only where the residue lies
+    // in the outer 2^-EDGE_BITS of its range on either side, next to the accumulator's
+    // wrap, and each one steps 2^(EDGE_BITS-1) times as far, so that G moves as fast a
+    // cycle as with every decision. The loop absorbs the step of a gain error within
     // about 20 cycles, and over the rest of a 1 us residue period the signs follow the
     // DTC's bow and the loop's own tracking, which held G 1% to 2% low at N = 18.99.
     localparam int COUNT_WIDTH = $clog2(WINDOW) + 3;
@@ -64,10 +62,9 @@ module gincolt_gain_loop #(
     logic        reversal;
 
     assign gain          = word[WIDTH-1:FRACTION];
-    assign edges_only    = slow_residue && (shift < 4'(EDGE_SHIFT));
     assign edge_decision = residue_edge;
-    assign take          = !residue_middle && (residue_edge || !edges_only);
-    assign step          = WIDTH'(1) << (edges_only ? shift + 4'(EDGE_BITS - 1) : shift);
+    assign take          = !residue_middle && (residue_edge || !slow_residue);
+    assign step          = WIDTH'(1) << (slow_residue ? shift + 4'(EDGE_BITS - 1) : shift);
     assign raised        = {1'b0, word} + {1'b0, step};
     assign lowered       = {1'b0, word} - {1'b0, step};
     assign up            = (early == residue_high);

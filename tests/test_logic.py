@@ -171,7 +171,7 @@ def drift_result(before, after, lock=1000, cycles=4000, locked=True):
 
 def test_hold_threshold_cases():
     checks = threshold_checks()
-    assert len(checks) == 9
+    assert len(checks) == 15
     case, up = checks["hold_threshold_tt_600_up"]
     _, down = checks["hold_threshold_tt_600_down"]
     _, held = checks["hold_threshold_tt_599_held"]
@@ -188,3 +188,27 @@ def test_hold_threshold_cases():
     assert held(drift_result(30300, 30300)) == []
     assert held(drift_result(30300, 30299))
     assert up(drift_result(30300, 30000, locked=False))
+
+
+def test_hold_threshold_manual_cases():
+    checks = threshold_checks()
+    case, check = checks["hold_threshold_ff_600_manual_low"]
+    assert case["mode"] == 2
+    start = dict((address, data) for address, data in case["setup"])[logic.OVERRIDE_GAIN]
+    ideal = logic.ideal_gain(nominal(), case["n_value"])
+    assert start == pytest.approx(0.97 * ideal, abs=1)
+
+    def manual(final, highest=None):
+        state = np.full(3000, 12)
+        state[:100] = 2
+        gain = np.full(3000, final)
+        gain[200] = highest or final
+        status = {"locked": True, "state": "manual", "gain": final}
+        return {"status": status, "state": state, "gain": gain}
+
+    assert check(manual(round(ideal))) == []
+    assert check(manual(round(1.02 * ideal)))
+    assert check(manual(round(ideal), highest=0xFFFF))
+    unlocked = manual(round(ideal))
+    unlocked["status"]["state"] = "lock"
+    assert check(unlocked)

@@ -121,7 +121,6 @@ async def gain_loop_edge_rule(dut):
     # on a slow residue at the fine step, an edge next to the wrap steps by 4 x 2 units
     gains = await gain_run(dut, aligned(outer, True), fine=True, slow=True)
     assert gains[-1] == 30000 + 8 * (len(outer) - 1), gains[:4]
-    assert int(dut.edges_only.value) == 1
     gains = await gain_run(dut, aligned(outer, False), fine=True, slow=True)
     assert gains[-1] == 30000 - 8 * (len(outer) - 1), gains[:4]
 
@@ -136,18 +135,17 @@ async def gain_loop_edge_rule(dut):
     assert int(dut.edge_decision.value) == 0
     gains = await gain_run(dut, aligned(inner, True), fine=True, slow=False)
     assert gains[-1] == 30000 + 2 * (len(inner) - 1)
-    assert int(dut.edges_only.value) == 0
 
     # only one side of the wrap: decisions alternate with gaps, and each one counts
     mixed = [0xF000, 0x4000, 0x0800, 0xC000] * 5
     gains = await gain_run(dut, aligned(mixed, False), fine=True, slow=True)
     assert gains[-1] == 30000 - 8 * 10, gains[:6]
 
-    # a coarse step weighs every edge even on a slow residue
-    gains = await gain_run(dut, aligned(inner, True), slow=True)
-    assert gains[-1] == 30000 + 128 * (len(inner) - 1)
-    assert int(dut.edges_only.value) == 0
-
+    # the coarse step as well, four times 128 units an edge
+    gains = await gain_run(dut, aligned(outer, False), slow=True)
+    assert gains[-1] == 30000 - 512 * (len(outer) - 1), gains[:4]
+    gains = await gain_run(dut, aligned(inner, False), slow=True)
+    assert gains[-1] == 30000
 
 @cocotb.test()
 async def gain_loop_ends(dut):

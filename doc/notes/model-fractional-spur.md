@@ -49,7 +49,7 @@ Every edge asks for a lower word until it lies 1% or more below the best one at 
 
 ## Fix
 
-On a slow residue trained in place (min(F, 65536 - F) from 600 to 2047), the gain loop takes its decisions at steps below 32 units only from edges whose residue lies in the outer eighth of its range on either side, and each of them steps four times as far, so that G moves as fast a cycle as before. The offset loop counts the same decisions whenever the gain loop weighs edges this way. Training at the fraction 2048 from the integer keeps the rule over every edge, because its 32-cycle residue is far above the loop's bandwidth. The fine stage of state 9 lasts 2.56 us instead of 1.28 us, which brings the held channels' words at ss within 0.4% (doc/notes/rtl-ctrl-gain-training.md, item 9).
+On a slow residue trained in place (min(F, 65536 - F) from 600 to 2047), the gain loop takes its decisions only from edges whose residue lies in the outer eighth of its range on either side, and each of them steps four times as far, so that G moves as fast a cycle as before. The offset loop counts the same decisions whenever the gain loop weighs edges this way. Training at the fraction 2048 from the integer keeps the rule over every edge, because its 32-cycle residue is far above the loop's bandwidth. The fine stage of state 9 lasts 2.56 us instead of 1.28 us, which brings the held channels' words at ss within 0.4% (doc/notes/rtl-ctrl-gain-training.md, item 9). In mode 1 a channel trained in place always runs at the fine step, and the rule at coarser steps serves mode 2, which starts in place from the override word at the coarsest step. There, at min(F, 65536 - F) = 600 on the ff set, the rule over every edge ran G to its end from 3% on either side of its word, while the edge rule brings it within 0.5%.
 
 Attempts 4 to 7 were measured with the model bench's spur and drift cases (benches/pll.py, cold_start_cases and spur_dbc) run on the stored parameter sets from the runs at 12950f6, which the bench measures afresh at each corner, and attempt 7 was then confirmed by the model bench itself. The logic bench was run on the same sets.
 

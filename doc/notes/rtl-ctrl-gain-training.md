@@ -19,7 +19,7 @@ All figures are logic-bench cold starts on the planned parameter sets of tests/c
 
 8. With the plant's noise on, the held channels at ff reached a gain within 0.2% in 4 us but stayed in state 9 until its 10.24 us limit: near the optimum the windows of 64 decisions reversed at random, the step halved on half of them and doubled on a quarter, so it took about 24 windows to come down from 128 to 2 units. Windows of 32 decisions (one period at the training fraction) and doubling only after three windows in one direction bring the slowest cold start (N = 18.999 at ff) to 24.3 us, and 25.3 us at most over two more noise seeds.
 
-9. On the measured parameter sets, N = 18.99 trained in place settled 0.9% to 2.2% below the word of lowest spur, because the sign decisions away from the accumulator's wrap follow the DTC's bow and the loop's tracking of the slow residue (doc/notes/model-fractional-spur.md). On a slow residue trained in place, the loop now takes its decisions below a step of 32 units only from the edges in the outer eighth of the residue's range on either side, each with four times the step, and the offset loop counts the same decisions. The held channels trained at ss with the rule over every edge still ended 0.6% to 0.7% low after a 1.28 us fine stage, and N = 18.993 settled 31 us after the mode write. A fine stage of 2.56 us brings them within 0.4%, and every cold start on the measured sets settles in 13.1 to 28.4 us.
+9. On the measured parameter sets, N = 18.99 trained in place settled 0.9% to 2.2% below the word of lowest spur, because the sign decisions away from the accumulator's wrap follow the DTC's bow and the loop's tracking of the slow residue (doc/notes/model-fractional-spur.md). On a slow residue trained in place, the loop now takes its decisions only from the edges in the outer eighth of the residue's range on either side, each with four times the step, and the offset loop counts the same decisions. The held channels trained at ss with the rule over every edge still ended 0.6% to 0.7% low after a 1.28 us fine stage, and N = 18.993 settled 31 us after the mode write. A fine stage of 2.56 us brings them within 0.4%, and every cold start on the measured sets settles in 13.1 to 28.4 us.
 
 ## Fix
 
