@@ -62,7 +62,7 @@ Attempts 4 to 7 were measured with the model bench's spur and drift cases (bench
 
 Attempt 4 also weighed the edges of fast residues. At N = 18.6 the residue takes five values and only one of them lies in the outer eighths, so the decisions there carried no sign, and after the channel write from N = 18.37 G drifted 1.2% off; N = 18.993 at ss never settled within 5 ps. Attempt 5 counted its windows on taken decisions, so at the training fraction the step adapted a quarter as fast, state 9 ran to its 10.24 us limit and N = 18.999 at ff ended 1.2% low. In attempt 6, with the edge rule at the training fraction, N = 18.999 at ff still ended 1.3% low, and without it the words trained at ss ended 0.6% to 0.7% low, so N = 18.993 settled 31.0 us after the mode write. In place only and without the larger step, G at ff was still climbing at the end of the spur run (-42.9 dBc).
 
-The model bench itself (schematic netlist, RTL of commit ea5112f, unchanged through 57c625d) gives for attempt 7:
+The model bench itself (schematic netlist, RTL of commit ea5112f, unchanged through 57c625d) gives the figures below for attempt 7. The later change of commit aaefecb acts in mode 2 alone, and the spur and drift runs at ff repeat to the same gain words with it.
 
 | Corner | Spur after trim | Spur after the 1% drift | Lock time, N = 18.2 to 19.0 |
 |---|---|---|---|
