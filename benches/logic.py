@@ -29,6 +29,14 @@ SETTLED_GAIN = 0.005
 UNREACHABLE_SCALE = 0.45
 GAIN_ERROR_START = 1.10
 GAIN_START = 34409
+HOLD_THRESHOLD = 600
+THRESHOLD_CYCLES = 3000
+DRIFT = 1.01
+DRIFT_AFTER = 200
+DRIFT_RESIDUE = 0.004
+MANUAL_GAIN_ERROR = 0.03
+CODE_TOP = 1023
+GAIN_FIT_ROUNDS = 20
 
 CHANNEL_INT = 0x00
 CHANNEL_FRAC = 0x01
@@ -65,13 +73,35 @@ def nearest_bands(params, target, offset=0.0, tie_hz=3.2e6):
     return {band for band, value in enumerate(distance) if value - best < tie_hz}
 
 
-def dtc_lsb(params, scale=1.0):
-    codes = np.arange(len(params.dtc_delay))
-    return np.polyfit(codes, np.asarray(params.dtc_delay), 1)[0] * scale
+def used_codes(gain):
+    """Codes 0 to the highest one that a residue can reach with the gain word."""
+    return min(int(65535 * gain) >> 22, CODE_TOP) + 1
+
+
+def dtc_lsb(params, n_value, scale=1.0):
+    """Slope of the line fitted to the DTC's delays over the codes that the channel uses.
+
+    The codes reach about Tvco/LSB, so the fit and its range are iterated together.
+    A line over all 1024 codes misses a bowed curve by up to 1% there."""
+    delays = np.asarray(params.dtc_delay, dtype=float) * scale
+    if delays.shape != (CODE_TOP + 1,) or not np.all(np.isfinite(delays)):
+        raise ValueError("the DTC's delays must be 1024 finite values")
+    codes = np.arange(CODE_TOP + 1)
+    period = 1.0 / (n_value * params.fref)
+    count = CODE_TOP + 1
+    for _ in range(GAIN_FIT_ROUNDS):
+        slope = np.polyfit(codes[:count], delays[:count], 1)[0]
+        if slope <= 0.0:
+            raise ValueError("the DTC's delay does not rise with its code")
+        wanted = used_codes(64.0 * period / slope)
+        if wanted == count:
+            break
+        count = wanted
+    return slope
 
 
 def ideal_gain(params, n_value, scale=1.0):
-    return 64.0 / (n_value * params.fref) / dtc_lsb(params, scale)
+    return 64.0 / (n_value * params.fref) / dtc_lsb(params, n_value, scale)
 
 
 def channel_frac(n_value):
@@ -227,6 +257,58 @@ class Bench:
 
             self.add({"name": f"slow_residue_{corner}_{n_value}", "params": params, "n_value": n_value,
                       "cycles": COLD_START_CYCLES + 500, "initial": {"dtc_gain_scale": scale}}, check)
+
+    def hold_threshold(self):
+        """A 1% step of the DTC's gain 2 us after lock, either way, at min(F, 65536 - F) = 600,
+        the slowest residue that trains in place, and one step at 599, where G is held."""
+        for corner, params in self.sets.items():
+            for distance, scale in ((HOLD_THRESHOLD, DRIFT), (HOLD_THRESHOLD, 1 / DRIFT), (HOLD_THRESHOLD - 1, DRIFT)):
+                n_value = 19.0 - distance / 65536
+
+                def check(result, params=params, n_value=n_value, scale=scale, held_word=distance < HOLD_THRESHOLD):
+                    reasons = check_locked(result)
+                    first = lock_index(result)
+                    if first is None:
+                        return reasons + ["never locked"]
+                    gain = result["gain"]
+                    before = int(gain[first + DRIFT_AFTER - 4])
+                    after = int(gain[-1])
+                    if held_word:
+                        if (gain[first:] != before).any():
+                            reasons.append(f"G moved from {before} to {after} on a held channel")
+                    elif abs(after * scale / before - 1) > DRIFT_RESIDUE:
+                        reasons.append(f"G {after} after the step, {before / scale:.0f} wanted from {before}")
+                    return reasons
+
+                side = "held" if distance < HOLD_THRESHOLD else ("up" if scale > 1 else "down")
+                self.add({"name": f"hold_threshold_{corner}_{distance}_{side}", "params": params,
+                          "n_value": n_value, "cycles": COLD_START_CYCLES + THRESHOLD_CYCLES,
+                          "after_lock": [{"cycles": DRIFT_AFTER, "set": {"dtc_gain_scale": scale}}]}, check)
+
+            # mode 2 trains in place from the override word at the coarsest step
+            n_value = 19.0 - HOLD_THRESHOLD / 65536
+            ideal = ideal_gain(params, n_value)
+            band = min(nearest_bands(params, n_value * params.fref))
+            for error in (-MANUAL_GAIN_ERROR, MANUAL_GAIN_ERROR):
+                start = int(round(ideal * (1 + error)))
+                setup = [[OVERRIDE_BAND, band], [OVERRIDE_TRIM, (128 << 8) | 2], [OVERRIDE_GAIN, start],
+                         [OVERRIDE_HOLD, 0]]
+
+                def check_manual(result, ideal=ideal, start=start):
+                    status = result["status"]
+                    reasons = []
+                    if not status["locked"] or status["state"] != "manual":
+                        reasons.append(f"not locked in mode 2 (state {status['state']})")
+                    gain = result["gain"][result["state"] == 12]
+                    if len(gain) and (gain.max() >= 0xFFFF or gain.min() <= 0):
+                        reasons.append("G ran to an end")
+                    if abs(status["gain"] / ideal - 1) > GAIN_TOLERANCE:
+                        reasons.append(f"G {status['gain']} against {ideal:.0f} from {start}")
+                    return reasons
+
+                self.add({"name": f"hold_threshold_{corner}_{HOLD_THRESHOLD}_manual_{'low' if error < 0 else 'high'}",
+                          "params": params, "n_value": n_value, "mode": 2, "cycles": THRESHOLD_CYCLES,
+                          "setup": setup}, check_manual)
 
     def trim_end(self):
         params = self.sets["tt"]
@@ -409,7 +491,7 @@ def main(argv=None):
 
     bench = Bench(parameter_sets())
     for builder in (bench.cold_starts, bench.band_edges, bench.closed_count, bench.unreachable_gain,
-                    bench.slow_residue, bench.trim_end, bench.rising_swing, bench.unreachable_curve,
+                    bench.slow_residue, bench.hold_threshold, bench.trim_end, bench.rising_swing, bench.unreachable_curve,
                     bench.register_writes):
         builder()
     chosen = [(case, check) for case, check in zip(bench.cases, bench.checks)

@@ -159,6 +159,8 @@ module gincolt_ctrl (
     logic        in_lock;
     logic [1:0]  gain_coarseness;
     logic        gain_at_end;
+    logic        gain_edge;
+    logic        weigh_edges;
     logic [15:0] gain_load_value;
     logic        scale_start;
     logic        scale_done;
@@ -192,6 +194,7 @@ module gincolt_ctrl (
         .load_value (offset_load_value),
         .enable     (offset_enable),
         .stage_limit(gain_enable ? gain_coarseness : 2'd2),
+        .take       (!(gain_enable && weigh_edges) || gain_edge),
         .early      (early),
         .trim       (sf_trim),
         .converged  (offset_converged),
@@ -206,11 +209,13 @@ module gincolt_ctrl (
         .load_fine  (gain_load_select == 2'd2),
         .enable     (gain_enable),
         .background (in_lock),
+        .slow_residue (weigh_edges),
         .early      (early),
         .residue    (residue),
         .gain       (gain),
         .fine       (gain_fine),
         .coarseness (gain_coarseness),
+        .edge_decision (gain_edge),
         .at_end     (gain_at_end)
     );
 
@@ -238,6 +243,9 @@ module gincolt_ctrl (
     );
 
     assign in_lock = (state == 4'd11);
+
+    // a slow residue trained in place is weighed at the accumulator's wrap alone
+    assign weigh_edges = slow_channel && !training;
 
     // the divider runs at 18 with the DTC at code 0 while the loop is open; before it
     // closes, one cycle can be lengthened or shortened to bring fb into the window

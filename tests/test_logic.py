@@ -91,6 +91,37 @@ def test_bench_expected_answers():
     assert logic.held(18.999) and logic.held(18.993) and not logic.held(18.99) and not logic.held(19.0)
 
 
+@pytest.mark.parametrize("bow", [1e-17, -1e-17])
+def test_ideal_gain_fits_the_codes_in_use(bow):
+    params = nominal()
+    codes = np.arange(1024)
+    params.dtc_delay = list(1e-12 * codes + bow * codes ** 2)
+    gain = logic.ideal_gain(params, 18.6)
+
+    # a line over codes 0 to M of a + k c^2 has the slope 1 ps + k M exactly
+    top = logic.used_codes(gain) - 1
+    assert 380 < top < 700
+    assert gain == pytest.approx(64 / 18.6e8 / (1e-12 + bow * top), rel=2e-5)
+    whole = 64 / 18.6e8 / (1e-12 + bow * 1023)
+    assert (gain > whole) == (bow > 0)
+    assert abs(gain / whole - 1) > 0.003
+
+
+def test_ideal_gain_garbled_curve():
+    params = nominal()
+    params.dtc_delay = params.dtc_delay[:512]
+    with pytest.raises(ValueError):
+        logic.ideal_gain(params, 18.6)
+    params = nominal()
+    params.dtc_delay = [-value for value in params.dtc_delay]
+    with pytest.raises(ValueError):
+        logic.ideal_gain(params, 18.6)
+    params = nominal()
+    params.dtc_delay = [float("nan")] + list(params.dtc_delay[1:])
+    with pytest.raises(ValueError):
+        logic.ideal_gain(params, 18.6)
+
+
 def test_bench_parameter_sets(tmp_path):
     folder = tmp_path / "cases"
     (folder / "logic").mkdir(parents=True)
@@ -120,3 +151,64 @@ def test_reset_test_sees_unknown_outputs(tmp_path):
     assert unknown == 0 and failures == 0
     unknown, failures, _ = logic.reset_test(tmp_path, defines=["UNKNOWN_CAL_FAILED"])
     assert unknown == 1
+
+
+def threshold_checks():
+    bench = logic.Bench({corner: nominal() for corner in logic.CORNERS})
+    bench.hold_threshold()
+    return {case["name"]: (case, check) for case, check in zip(bench.cases, bench.checks)}
+
+
+def drift_result(before, after, lock=1000, cycles=4000, locked=True):
+    gain = np.full(cycles, before)
+    gain[lock + logic.DRIFT_AFTER + 100:] = after
+    flags = np.zeros(cycles, dtype=int)
+    if locked:
+        flags[lock:] = 1
+    status = {"locked": locked, "state": "lock" if locked else "acquire", "restarts": 0}
+    return {"status": status, "locked": flags, "gain": gain}
+
+
+def test_hold_threshold_cases():
+    checks = threshold_checks()
+    assert len(checks) == 15
+    case, up = checks["hold_threshold_tt_600_up"]
+    _, down = checks["hold_threshold_tt_600_down"]
+    _, held = checks["hold_threshold_tt_599_held"]
+    assert logic.channel_frac(case["n_value"]) == 65536 - 600
+    assert case["after_lock"][0]["set"]["dtc_gain_scale"] == pytest.approx(1.01)
+
+    # a 1% larger DTC gain wants G 1% lower, and the other way round
+    assert up(drift_result(30300, 30000)) == []
+    assert down(drift_result(30000, 30300)) == []
+    assert up(drift_result(30000, 30300)) and down(drift_result(30300, 30000))
+
+    # a word that stays or moves half way fails, a held word that moves fails
+    assert up(drift_result(30300, 30300)) and up(drift_result(30300, 30150))
+    assert held(drift_result(30300, 30300)) == []
+    assert held(drift_result(30300, 30299))
+    assert up(drift_result(30300, 30000, locked=False))
+
+
+def test_hold_threshold_manual_cases():
+    checks = threshold_checks()
+    case, check = checks["hold_threshold_ff_600_manual_low"]
+    assert case["mode"] == 2
+    start = dict((address, data) for address, data in case["setup"])[logic.OVERRIDE_GAIN]
+    ideal = logic.ideal_gain(nominal(), case["n_value"])
+    assert start == pytest.approx(0.97 * ideal, abs=1)
+
+    def manual(final, highest=None):
+        state = np.full(3000, 12)
+        state[:100] = 2
+        gain = np.full(3000, final)
+        gain[200] = highest or final
+        status = {"locked": True, "state": "manual", "gain": final}
+        return {"status": status, "state": state, "gain": gain}
+
+    assert check(manual(round(ideal))) == []
+    assert check(manual(round(1.02 * ideal)))
+    assert check(manual(round(ideal), highest=0xFFFF))
+    unlocked = manual(round(ideal))
+    unlocked["status"]["state"] = "lock"
+    assert check(unlocked)
