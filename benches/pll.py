@@ -222,14 +222,40 @@ def best_gain_word(params, n_value):
 
 def gain_sign_errors(params, note):
     """Wrong-signed gain correlations at the gain loop's hold threshold, with the DTC
-    long and short by the drift that the loop must remove."""
+    long and short by the drift that the loop must remove.
+
+    The correlation is taken over the decisions next to the accumulator's wrap, as
+    gincolt_ctrl takes them on a slow residue, on the plant with its noise. The offset
+    loop dithers the sign flop's trim between the two codes whose early means bracket
+    zero, so each correlation is the mix of those two trims that balances early."""
     from model import loop as loop_model
 
     n_value = 18 + HOLD_FRACTION / 65536
     gain = best_gain_word(params, n_value)
+
+    def correlation(scale, trim):
+        return loop_model.edge_correlation(params, HOLD_FRACTION, gain, scale, trim, noise=True)
+
+    thresholds = np.asarray(params.sign_flop_threshold)
+    trim = int(np.argmin(np.abs(thresholds - params.static_error)))
+    mean = correlation(1.0, trim)[1]
+    # early is asserted while fb leads the threshold, and a higher trim moves the threshold later
+    direction = -1 if mean > 0 else 1
+    for _ in range(len(thresholds)):
+        following = trim + direction
+        if not 0 <= following < len(thresholds):
+            raise MeasurementError("the sign flop's trim cannot balance early next to the wrap")
+        next_mean = correlation(1.0, following)[1]
+        if np.sign(next_mean) != np.sign(mean):
+            break
+        trim, mean = following, next_mean
+    weight = next_mean / (next_mean - mean)
+    note(f"early balanced next to the wrap between sign flop trims {trim} and {following} "
+         f"({weight:.2f} of the first)")
+
     errors = 0
     for scale, sign in ((DRIFT, -1.0), (2.0 - DRIFT, 1.0)):
-        value = loop_model.gain_correlation(params, HOLD_FRACTION, gain, scale)
+        value = weight * correlation(scale, trim)[0] + (1 - weight) * correlation(scale, following)[0]
         note(f"gain correlation at F = {HOLD_FRACTION} with the DTC scaled by {scale:.2f}: {value:+.3f}")
         errors += int(np.sign(value) != sign)
     return errors

@@ -115,12 +115,34 @@ def gain_correlation(params, fraction, gain, dtc_gain_scale, cycles=4000, settle
     decision is paired with the residue whose code it judged (issued two
     edges before it is sampled). A DTC that is too long gives a negative
     mean wherever the loop cannot follow the residue."""
-    n_value = 18 + fraction / 2 ** FRACTION_BITS
-    plant = Plant(params, n_value)
-    chosen, _ = plant.start_in_lock(band)
-    plant.dtc_gain_scale = dtc_gain_scale
     thresholds = np.asarray(params.sign_flop_threshold)
     trim = int(np.argmin(np.abs(thresholds - params.static_error)))
+    decisions, residues = early_decisions(params, fraction, gain, dtc_gain_scale, trim, cycles, settle, band)
+    signs = np.sign(residues - 2 ** (FRACTION_BITS - 1))
+    return float(np.mean(decisions * signs))
+
+
+def edge_correlation(params, fraction, gain, dtc_gain_scale, trim, edge_bits=3, cycles=4000, settle=1000,
+                     band=None, noise=False):
+    """Mean of sign(early) times sign(residue - 32768), and the mean of early,
+    over the decisions whose residue lies in the outer 2^-edge_bits of its range
+    on either side, next to the accumulator's wrap."""
+    decisions, residues = early_decisions(params, fraction, gain, dtc_gain_scale, trim, cycles, settle, band, noise)
+    top = residues.astype(int) >> (FRACTION_BITS - edge_bits)
+    taken = (top == 0) | (top == 2 ** edge_bits - 1)
+    if not np.any(taken):
+        raise ValueError(f"no residue of F = {fraction} lies next to the wrap")
+    signs = np.sign(residues[taken] - 2 ** (FRACTION_BITS - 1))
+    return float(np.mean(decisions[taken] * signs)), float(np.mean(decisions[taken]))
+
+
+def early_decisions(params, fraction, gain, dtc_gain_scale, trim, cycles, settle, band=None, noise=False):
+    """Early decisions (+1 or -1) on a locked plant at a fixed trim and gain word,
+    each with the residue whose code it judged."""
+    n_value = 18 + fraction / 2 ** FRACTION_BITS
+    plant = Plant(params, n_value, noise=noise)
+    chosen, _ = plant.start_in_lock(band)
+    plant.dtc_gain_scale = dtc_gain_scale
     ctrl = dict(CTRL_DEFAULTS, bias_en=1, vco_en=1, cp_en=1, band=chosen, sf_trim=trim)
 
     residues, early = [], []
@@ -131,8 +153,7 @@ def gain_correlation(params, fraction, gain, dtc_gain_scale, cycles=4000, settle
         early.append(plant.step(dict(ctrl, s=swallow, code=code))["early"])
     # the record of step k+1 judges the code issued with residue k
     decisions = 2 * np.array(early[settle + 1:]) - 1
-    signs = np.sign(np.array(residues[settle:-1]) - 2 ** (FRACTION_BITS - 1))
-    return float(np.mean(decisions * signs))
+    return decisions, np.array(residues[settle:-1], dtype=float)
 
 
 def gain_word(n_value, lsb, fref=100e6):

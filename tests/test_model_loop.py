@@ -122,3 +122,18 @@ def test_gain_correlation_sign(fraction, scale, sign):
     n_value = 18 + fraction / 65536
     correlation = loop.gain_correlation(params, fraction, loop.gain_word(n_value, 1e-12), scale, cycles=3000)
     assert correlation * sign > 0.05
+
+
+def test_edge_correlation_follows_the_sign_of_the_gain_error():
+    from model import loop as loop_model
+    from model.params import nominal
+
+    params = nominal()
+    fraction = 65536 - 600
+    gain = loop_model.gain_word(18 + fraction / 65536, 1e-12)
+    trim = int(np.argmin(np.abs(np.asarray(params.sign_flop_threshold) - params.static_error)))
+    long, _ = loop_model.edge_correlation(params, fraction, gain, 1.03, trim, noise=True)
+    short, _ = loop_model.edge_correlation(params, fraction, gain, 0.97, trim, noise=True)
+    centred, mean = loop_model.edge_correlation(params, fraction, gain, 1.0, trim, noise=True)
+    assert long < -0.5 and short > 0.5
+    assert abs(centred) < 0.2 and abs(mean) < 0.2

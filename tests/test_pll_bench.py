@@ -91,12 +91,41 @@ def test_best_gain_word_refuses_a_flat_curve():
         pll.best_gain_word(params, 18.99)
 
 
+def fake_edge_correlation(values, balance):
+    # early leads below the trim balance and lags from it, so the means bracket zero there
+    def correlation(params, fraction, gain, scale, trim, noise=False):
+        assert noise and fraction == pll.HOLD_FRACTION
+        return values[scale], (-0.5 if trim < balance else 0.5)
+    return correlation
+
+
 @pytest.mark.parametrize("long, short, errors", [(-0.3, 0.2, 0), (0.3, -0.2, 2), (-0.3, -0.2, 1), (0.4, 0.1, 1)])
 def test_gain_sign_errors_counts_each_wrong_sign(monkeypatch, long, short, errors):
     from model import loop as loop_model
     from model.params import nominal
 
-    values = {pll.DRIFT: long, 2.0 - pll.DRIFT: short}
-    monkeypatch.setattr(loop_model, "gain_correlation",
-                        lambda params, fraction, gain, scale: values[scale])
+    values = {1.0: 0.0, pll.DRIFT: long, 2.0 - pll.DRIFT: short}
+    monkeypatch.setattr(loop_model, "edge_correlation", fake_edge_correlation(values, 140))
     assert pll.gain_sign_errors(nominal(), lambda text: None) == errors
+
+
+@pytest.mark.parametrize("balance", [90, 200])
+def test_gain_sign_errors_finds_the_balance_on_either_side(monkeypatch, balance):
+    from model import loop as loop_model
+    from model.params import nominal
+
+    notes = []
+    values = {1.0: 0.0, pll.DRIFT: -0.3, 2.0 - pll.DRIFT: 0.2}
+    monkeypatch.setattr(loop_model, "edge_correlation", fake_edge_correlation(values, balance))
+    assert pll.gain_sign_errors(nominal(), notes.append) == 0
+    assert f"trims {balance - 1} and {balance}" in notes[0] or f"trims {balance} and {balance - 1}" in notes[0]
+
+
+def test_gain_sign_errors_fails_where_early_never_balances(monkeypatch):
+    from model import loop as loop_model
+    from model.params import nominal
+
+    monkeypatch.setattr(loop_model, "edge_correlation",
+                        lambda params, fraction, gain, scale, trim, noise=False: (0.0, 0.5))
+    with pytest.raises(MeasurementError):
+        pll.gain_sign_errors(nominal(), lambda text: None)
