@@ -19,7 +19,7 @@ First review
      - At N = 18.99 the residue is a 1 MHz sawtooth at the loop crossover. A 3 ps INL fundamental gives -35 dBc and a 0.4% gain residue -48 dBc, so the spur budget was 8 to 15 dB short.
      - serious
      - Total edge-error fundamental of 0.75 ps (DTC INL 0.6 ps, gain residue 0.2 ps). The DTC bow must stay within 1.5 ps, with thermometer-coded upper bits and a current-limited driver. A piecewise-linear correction in the coder is the remedy if the drawn DTC misses.
-     - The dtc bench prints inl_ps and inl_fundamental_ps at every corner (rows dtc_inl and dtc_inl_fundamental). The model bench's fractional_spur row runs on the DTC curve that it measures at each corner; on the schematic DTC it is missed and listed (gincolt:spec:fractional_spur), and the drawn DTC is not built yet (dtc_layout).
+     - The dtc bench prints inl_ps and inl_fundamental_ps at every corner (rows dtc_inl and dtc_inl_fundamental). The model bench's fractional_spur row runs on the DTC curve that it measures at each corner, on the schematic DTC until the drawn one exists (dtc_layout, review_spur_on_extracted_dtc).
    * - R2
      - The amplitude law and the start-up factor are per half circuit, so Rp is 154 Ohm at typical and 133 Ohm at ss. At C1/C2 = 0.5 and 1.5 mA a side the loop gain is 1.3 to 1.7 before any tank load.
      - serious
@@ -122,7 +122,7 @@ The revised plan went to one more review with the requirements, the plan, the fi
      - N = 18.99 has min(F, 65536 - F) = 655, under the hold threshold of 1311, so it would be trained once and then held, although its 1.0 us residue period is short enough to train. 20 C of drift after lock leaves 1.1% gain error, about -38.5 dBc.
      - serious
      - The gain loop holds only below 600 (a residue period of 1.09 us), so N = 18.99 trains in place.
-     - gincolt_ctrl holds the gain loop only while min(F, 65536 - F) < 600. The model bench prints model.gain_sign_errors, the correlation's sign at the threshold with the DTC 1% long and 1% short (project row model_gain_sign), and model.frac_spur_dbc at N = 18.99 after the LMS trim and again after a 1% DTC gain drift after lock. Both are missed at the typical and fast corners and listed (gincolt:spec:model_gain_sign, gincolt:spec:fractional_spur).
+     - gincolt_ctrl holds the gain loop only while min(F, 65536 - F) < 600. The model bench prints model.gain_sign_errors, the correlation's sign at the threshold with the DTC 1% long and 1% short over the decisions next to the accumulator's wrap that the gain loop takes on a slow residue (project row model_gain_sign), and model.frac_spur_dbc at N = 18.99 after the LMS trim and again after a 1% DTC gain drift after lock (row fractional_spur), at every corner. The logic bench adds the hold-threshold cases at min(F, 65536 - F) = 600, where G must follow a 1% step either way, and 599, where G must stay held.
    * - T3
      - A typical part that starts at 85 C keeps the full tail and cools while locked to a 1.02 V swing at 27 C, which puts 2.12 V from gate to source on M3.
      - serious
