@@ -50,13 +50,8 @@ STATUS = 0x08
 
 
 def parameter_sets(folder=ROOT / "tests" / "cases"):
-    """Measured sets from the model bench where they exist, the planned ones otherwise."""
-    sets = {}
-    for corner in CORNERS:
-        measured = folder / f"model_params_{corner}.json"
-        planned = folder / "logic" / f"params_plan_{corner}.json"
-        sets[corner] = Params.from_json(measured if measured.exists() else planned)
-    return sets
+    """The sets that the model bench measured at each corner."""
+    return {corner: Params.from_json(folder / f"model_params_{corner}.json") for corner in CORNERS}
 
 
 # expected answers from the parameters

@@ -336,7 +336,7 @@ At reference edge k the logic sets the swallow count for the divider cycle that 
 Verification
 ------------
 
-The logic bench (benches/logic.py, the logic bench of signoff/gincolt.toml) runs gincolt_ctrl in Icarus through cocotb around the edge-by-edge plant (model/plant.py, with its noise on and a fixed seed), one reference cycle a step, through model/cosim.py. Its cases run on the parameter sets of the three corners, taken from tests/cases/model_params_*.json once the model bench writes them. Until then it runs on the planned sets of tests/cases/logic/, which come from the architecture's figures and are not measured. A case fails when any of its checks fails.
+The logic bench (benches/logic.py, the logic bench of signoff/gincolt.toml) runs gincolt_ctrl in Icarus through cocotb around the edge-by-edge plant (model/plant.py, with its noise on and a fixed seed), one reference cycle a step, through model/cosim.py. Its cases run on the parameter sets of the three corners that the model bench measured on the schematic (tests/cases/model_params_*.json), and a missing or garbled set fails the bench. A case fails when any of its checks fails.
 
 .. list-table::
    :header-rows: 1

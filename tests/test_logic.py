@@ -124,16 +124,16 @@ def test_ideal_gain_garbled_curve():
 
 def test_bench_parameter_sets(tmp_path):
     folder = tmp_path / "cases"
-    (folder / "logic").mkdir(parents=True)
+    folder.mkdir()
     for corner in logic.CORNERS:
-        nominal().to_json(folder / "logic" / f"params_plan_{corner}.json")
-    assert set(logic.parameter_sets(folder)) == set(logic.CORNERS)
+        measured = nominal()
+        measured.run = f"measured at {corner}"
+        measured.to_json(folder / f"model_params_{corner}.json")
+    sets = logic.parameter_sets(folder)
+    assert set(sets) == set(logic.CORNERS)
+    assert sets["ss"].run == "measured at ss"
 
-    # a measured set takes the planned one's place, and a garbled one fails
-    measured = nominal()
-    measured.run = "measured"
-    measured.to_json(folder / "model_params_ss.json")
-    assert logic.parameter_sets(folder)["ss"].run == "measured"
+    # a garbled or missing set fails
     (folder / "model_params_ff.json").write_text("{ not json")
     with pytest.raises(ParamsError):
         logic.parameter_sets(folder)
@@ -141,7 +141,6 @@ def test_bench_parameter_sets(tmp_path):
     with pytest.raises(ParamsError):
         logic.parameter_sets(folder)
     (folder / "model_params_ff.json").unlink()
-    (folder / "logic" / "params_plan_tt.json").unlink()
     with pytest.raises(FileNotFoundError):
         logic.parameter_sets(folder)
 
