@@ -109,7 +109,10 @@ module gincolt_gain_loop #(
                 run_length <= '0;
                 at_end     <= 1'b0;
             end else if (enable) begin
-                if (take) begin
+                // a word that asked past its end stays there until the next load, so that
+                // the word scaled from it is the end and not one decision back; in lock
+                // it may leave the end again to follow a drift back
+                if (take && !(at_end && !background)) begin
                     if (up) begin
                         if (word == TOP)
                             at_end <= 1'b1;

@@ -155,6 +155,14 @@ async def gain_loop_ends(dut):
     assert gains[-1] == 0xFFFF
     assert int(dut.at_end.value) == 1
 
+    # past the end the word stays there, however the decisions turn, until the next load
+    turned = up + [(0xC000 if index % 2 else 0x4000, 1 if index % 2 else 0) for index in range(6)]
+    gains = await gain_run(dut, turned, start=65300)
+    assert gains[-6:] == [0xFFFF] * 6, gains
+    gains = await gain_run(dut, turned[:4], start=30000)
+    assert gains[-1] == 30000 + 128 * 3, gains
+    assert int(dut.at_end.value) == 0
+
     down = [(0xC000 if index % 2 else 0x4000, 1 if index % 2 else 0) for index in range(12)]
     gains = await gain_run(dut, down, start=300)
     assert gains[-1] == 0
