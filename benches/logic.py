@@ -271,8 +271,13 @@ class Bench:
                     if held_word:
                         if (gain[first:] != before).any():
                             reasons.append(f"G moved from {before} to {after} on a held channel")
-                    elif abs(after * scale / before - 1) > DRIFT_RESIDUE:
-                        reasons.append(f"G {after} after the step, {before / scale:.0f} wanted from {before}")
+                        return reasons
+
+                    # the word in place is still settling 2 us after lock, so the wanted word
+                    # comes from the stepped curve and not from G before the step
+                    wanted = ideal_gain(params, n_value, scale)
+                    if abs(after / wanted - 1) > DRIFT_RESIDUE:
+                        reasons.append(f"G {after} after the step, {wanted:.0f} wanted (G {before} before it)")
                     return reasons
 
                 side = "held" if distance < HOLD_THRESHOLD else ("up" if scale > 1 else "down")

@@ -178,12 +178,20 @@ def test_hold_threshold_cases():
     assert case["after_lock"][0]["set"]["dtc_gain_scale"] == pytest.approx(1.01)
 
     # a 1% larger DTC gain wants G 1% lower, and the other way round
-    assert up(drift_result(30300, 30000)) == []
-    assert down(drift_result(30000, 30300)) == []
-    assert up(drift_result(30000, 30300)) and down(drift_result(30300, 30000))
+    ideal = logic.ideal_gain(nominal(), case["n_value"])
+    lower, higher = round(ideal / 1.01), round(ideal * 1.01)
+    assert up(drift_result(round(ideal), lower)) == []
+    assert down(drift_result(round(ideal), higher)) == []
+    assert up(drift_result(round(ideal), higher)) and down(drift_result(round(ideal), lower))
+
+    # the wanted word is the stepped curve's, whatever G was before the step
+    assert up(drift_result(round(0.99 * ideal), lower)) == []
+    assert up(drift_result(round(0.99 * ideal), round(0.99 * lower)))
+    assert down(drift_result(round(1.01 * ideal), round(1.005 * higher)))
+    assert down(drift_result(round(1.01 * ideal), round(1.003 * higher))) == []
 
     # a word that stays or moves half way fails, a held word that moves fails
-    assert up(drift_result(30300, 30300)) and up(drift_result(30300, 30150))
+    assert up(drift_result(round(ideal), round(ideal))) and up(drift_result(round(ideal), round(ideal / 1.005)))
     assert held(drift_result(30300, 30300)) == []
     assert held(drift_result(30300, 30299))
     assert up(drift_result(30300, 30000, locked=False))
