@@ -253,7 +253,7 @@ The gain loop is held while min(F, 65536 - F) < 600, a residue period above 1.09
 Calibration failure
 -------------------
 
-A loop that asks for a step beyond the end of its word (sf_trim at 0 or 255, G at 0 or 65535 with its fraction bits, a scaled G above 65535) sets cal_failed. The sequencer then goes on to lock as usual, with no restart. cal_failed clears on a mode write and when band search starts again.
+A loop that asks for a step beyond the end of its word (sf_trim at 0 or 255, G at 0 or 65535 with its fraction bits, a scaled G above 65535) sets cal_failed. The sequencer then goes on to lock as usual, with no restart. Until lock, G stays at the end that it asked past, so that a channel trained at its training fraction is moved with G scaled from that end (doc/notes/rtl-ctrl-gain-end.md). In lock it can leave the end again to follow a drift back. cal_failed clears on a mode write and when band search starts again.
 
 Register map
 ------------
@@ -357,7 +357,7 @@ The logic bench (benches/logic.py, the logic bench of signoff/gincolt.toml) runs
    * - N = 18.999 on ff, N = 18.9945 with G starting 10% low
      - the cold-start checks, G never at an end, and G still over the last 10 us
    * - min(F, 65536 - F) = 600 with the DTC's gain stepped 1% up and 1% down 2 us after lock, and 599 with it stepped up, on each set
-     - locked, G within 0.4% of the word before the step divided by the step at 600, G never moving after lock at 599
+     - locked, G within 0.4% of 64·Tvco/LSB on the stepped curve at 600 (doc/notes/rtl-ctrl-gain-reference.md), G never moving after lock at 599
    * - mode 2 at min(F, 65536 - F) = 600 with G started 3% either side of its word, on each set
      - locked in state 12, G never at an end and within 1% of 64·Tvco/LSB
    * - pump lock point 10 ps below the lowest threshold of the trim
