@@ -253,7 +253,7 @@ The gain loop is held while min(F, 65536 - F) < 600, a residue period above 1.09
 Calibration failure
 -------------------
 
-A loop that asks for a step beyond the end of its word (sf_trim at 0 or 255, G at 0 or 65535 with its fraction bits, a scaled G above 65535) sets cal_failed. The sequencer then goes on to lock as usual, with no restart. Until lock, G stays at the end that it asked past, so that a channel trained at its training fraction is moved with G scaled from that end (doc/notes/rtl-ctrl-gain-end.md). In lock it can leave the end again to follow a drift back. cal_failed clears on a mode write and when band search starts again.
+A loop that asks for a step beyond the end of its word (sf_trim at 0 or 255, G at 0 or 65535 with its fraction bits, a scaled G above 65535) sets cal_failed. The sequencer then goes on to lock as usual, with no restart. Outside state 11, G stays at the end that it asked past until it is loaded again, so that a channel trained at its training fraction is moved with G scaled from that end (doc/notes/rtl-ctrl-gain-end.md). In state 11 it can leave the end again to follow a drift back. cal_failed clears on a mode write and when band search starts again.
 
 Register map
 ------------

@@ -10,7 +10,7 @@ On the measured parameter sets, the logic bench's case with the DTC at 0.45 of i
 
 ## Fix
 
-Once at_end is set, the word stays where it is until the next load while the sequencer is not in lock, so that state 9 ends with G at its end and the scaled word comes from that end. In lock the loop may leave the end again to follow a drift back, as before. The cocotb unit test of the loop's ends checks that the word stays at 65535 over six down decisions after at_end and that a load clears at_end. The case now ends with G at 65535 during the move and 65451 after scaling, and every other case of the logic bench kept its outcome.
+Once at_end is set, the word stays where it is until the next load while the sequencer is outside state 11, so that state 9 ends with G at its end and the scaled word comes from that end. In mode 2 a write of OVERRIDE_GAIN or MODE loads it again. In lock the loop may leave the end again to follow a drift back, as before. The cocotb unit test of the loop's ends checks that the word stays at 65535 over six down decisions after at_end and that a load clears at_end. The case now ends with G at 65535 during the move and 65451 after scaling, and every other case of the logic bench kept its outcome.
 
 The model bench meets every row at every corner after the change (signoff sim of the model bench at each corner, schematic netlist, commit 62179b9). Its spur and lock time are those measured on the same sets before the change.
 
