@@ -110,8 +110,8 @@ module gincolt_gain_loop #(
                 at_end     <= 1'b0;
             end else if (enable) begin
                 // a word that asked past its end stays there until the next load, so that
-                // the word scaled from it is the end and not one decision back; in lock
-                // it may leave the end again to follow a drift back
+                // a trained word is scaled from the end and not from one decision back.
+                // In lock it may leave the end again to follow a drift back.
                 if (take && !(at_end && !background)) begin
                     if (up) begin
                         if (word == TOP)
