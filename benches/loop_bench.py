@@ -274,9 +274,11 @@ def run(corner, params):
         band, guess = band_from_runs(corner, directory, target)
         amp_code = PRESET_AMP_CODE
 
-    # preset and behavioural fit from this corner's oscillator runs
+    # preset and behavioural fit from this corner's oscillator runs; the behavioural divider's pout
+    # runs at the vco's rate, not the prescaler's, so the counter is held clear in those runs
     behavioural = LoopSetup(root=ROOT, corner=corner, n_value=N_CHANNEL, vco="behavioural",
-                            divider="behavioural", band=band, vctrl_guess=guess, amp_code=amp_code)
+                            divider="behavioural", band=band, vctrl_guess=guess, amp_code=amp_code,
+                            counting=False)
     vctrl, slope, fitted = lock.calibrate(behavioural, corner, directory)
     if abs(vctrl - guess) > RECALIBRATE:
         # the fit is a line through two runs, so take them again about the preset

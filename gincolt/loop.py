@@ -167,6 +167,7 @@ class LoopSetup:
     logic: dict = field(default_factory=dict)
     max_step: float = STEP
     amp_code: int = PRESET_AMP_CODE
+    counting: bool = True
 
     @property
     def vdd(self):
@@ -225,8 +226,11 @@ class LoopSetup:
             lines.append(f"vsf_trim{index} sf_trim{index} 0 {vdd * bit}")
         for index, bit in zip((1, 0), bits(self.amp_code, 2)):
             lines.append(f"vamp{index} amp{index} 0 {vdd * bit}")
-        lines += ["* the counter counts, as it does in lock for the lock detector",
-                  f"vfc_gate fc_gate 0 {vdd}", "vfc_clear fc_clear 0 0"]
+        if self.counting:
+            lines += ["* the counter counts, as it does in lock for the lock detector",
+                      f"vfc_gate fc_gate 0 {vdd}", "vfc_clear fc_clear 0 0"]
+        else:
+            lines += ["* the counter is held clear", "vfc_gate fc_gate 0 0", f"vfc_clear fc_clear 0 {vdd}"]
         return lines
 
     def oscillator_deck(self, corner, vctrl):

@@ -14,7 +14,7 @@ The loop bench closes the loop at every corner in two runs, since the whole tran
 | step_align | every block on transistors | preset control voltage | 5 cycles |
 | steady, step | every block on transistors | fb at the settled offset of the run settle | 16 cycles |
 
-The band is the one whose measured tuning curve (params.bands) meets N·fref nearest 0.85 V. Without parameters the bench measures two bands at 0.85 V and steps to the nearest. The preset control voltage comes from two oscillator runs with the loop's loads and its 10 ps step, so trap's frequency error is in the preset. The behavioural VCO is fitted to the same runs and scaled by its own run at the preset.
+The band is the one whose measured tuning curve (params.bands) meets N·fref nearest 0.85 V, and the VCO's tail code is the highest whose measured amplitude lies below amp_detect's upper threshold, where the trim from full current stops. Without parameters the bench measures two bands at 0.85 V, steps to the nearest, and takes tail code 1, where the trim stops at typical. The preset control voltage comes from two oscillator runs with the loop's loads and its 10 ps step, so trap's frequency error is in the preset. The behavioural VCO is fitted to the same runs and scaled by its own run at the preset.
 
 The DTC's LSB is the least-squares slope of the staircase over the codes that one VCO period uses, and the gain word G = 64·Tvco/LSB is built into the logic of every loop run of that corner. The lock point of the settle run is placed by the pump's own charge, as in the lock bench (doc/notes/lock-start.md).
 
