@@ -274,8 +274,9 @@ def run(corner, params):
         band, guess = band_from_runs(corner, directory, target)
         amp_code = PRESET_AMP_CODE
 
-    # preset and behavioural fit from this corner's oscillator runs; the behavioural divider's pout
-    # runs at the vco's rate, not the prescaler's, so the counter is held clear in those runs
+    # preset and behavioural fit from this corner's oscillator runs. The frequency counter is held
+    # clear in every loop run: its count is no figure here, the behavioural divider's pout runs at
+    # the vco's rate, and counting took a third of the transistor runs' time
     behavioural = LoopSetup(root=ROOT, corner=corner, n_value=N_CHANNEL, vco="behavioural",
                             divider="behavioural", band=band, vctrl_guess=guess, amp_code=amp_code,
                             counting=False)
@@ -293,7 +294,7 @@ def run(corner, params):
     behavioural.logic["behavioural"] = build_logic(ROOT, logic_directory, N_CHANNEL, gain,
                                                    behavioural_divider=True)
     transistor = LoopSetup(root=ROOT, corner=corner, n_value=N_CHANNEL, band=band, vctrl_guess=guess,
-                           amp_code=amp_code)
+                           amp_code=amp_code, counting=False)
     transistor.logic["frac"] = build_logic(ROOT, logic_directory, N_CHANNEL, gain)
 
     settle, settled, initial, probed = settle_run(behavioural, corner, directory, vctrl)
