@@ -275,8 +275,8 @@ def run(corner, params):
         amp_code = PRESET_AMP_CODE
 
     # preset and behavioural fit from this corner's oscillator runs. The frequency counter is held
-    # clear in every loop run: its count is no figure here, the behavioural divider's pout runs at
-    # the vco's rate, and counting took a third of the transistor runs' time
+    # clear in every loop run, since its count is no figure here and the behavioural divider's
+    # pout runs at the vco's rate
     behavioural = LoopSetup(root=ROOT, corner=corner, n_value=N_CHANNEL, vco="behavioural",
                             divider="behavioural", band=band, vctrl_guess=guess, amp_code=amp_code,
                             counting=False)

@@ -33,3 +33,34 @@ Commit cab35a7, command ``signoff sim signoff/gincolt.toml lock --corner tt_1v80
      - 14.7 minutes of one core, with the machine fully loaded by other runs
 
 The offsets of the same run give the settle figure that a shorter run would read, since the run up to any edge does not depend on where it stops. They are 1.56 ps after 100 cycles, 1.57 ps after 120 cycles and 3.01 ps after 140 cycles. The figure is not monotonic because the slow tail of the filter's zero and the ripple of the offsets move the line fitted to the last 30 cycles.
+
+Lock bench with every block (CI length)
+---------------------------------------
+
+The lock bench as CI runs it, for 120 reference cycles, once the amplitude detector, the pfd's window output, the eight-bit flop trim and the frequency counter had joined the deck. The VCO runs at tail code 1 and the frequency counter counts, as in lock.
+
+Commit bb5bc91, command ``signoff sim signoff/gincolt.toml lock --corner tt_1v80_27c``, schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - settle_error_ps
+     - 3.86
+   * - count_errors
+     - 0
+   * - power_mw
+     - 17.72
+   * - Preset control voltage
+     - 0.7354 V (55.3 MHz/V)
+   * - Lock point from the pump's charge
+     - -23.2 ps
+   * - First compared edge
+     - 26.8 ps (49.9 ps late of the lock point)
+   * - Mean of the last 30 offsets
+     - -28.77 ps
+   * - Run time
+     - 25.8 minutes (25.2 minutes of processor time), with other runs sharing the machine
+
+The same offsets read 7.74 ps after 100 cycles and 4.41 ps after 110. The 1.5 us run (make lock-long) has not been repeated with these blocks.

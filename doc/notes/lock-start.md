@@ -24,7 +24,9 @@ The pump's output now reaches vctrl through a zero-volt source (vpump_sense in g
 
 ## Run length
 
-The lock deck ran 1.5 us while it held about 450 MOSFETs. freq_counter, amp_detect and the pfd's window sampler add about 210, which would take a 1.5 us run past 30 minutes. The bench therefore runs a number of reference cycles after the start (lock_cycles, 120 in CI), and the 150-cycle run is the make target lock-long, recorded in doc/runs.rst. In that run the whole bench took 14.7 minutes of one core with the present blocks, of which the 150 cycles took 10.5. At 120 cycles it reads 1.57 ps on the same offsets.
+The lock deck ran 1.5 us while it held about 450 MOSFETs. freq_counter, amp_detect and the pfd's window sampler add about 210, which would take a 1.5 us run past 30 minutes. The bench therefore runs a number of reference cycles after the start (lock_cycles, 120 in CI), and the 150-cycle run is the make target lock-long, recorded in doc/runs.rst. In that run the whole bench took 14.7 minutes of one core with the blocks of that commit, of which the 150 cycles took 10.5. At 120 cycles it reads 1.57 ps on the same offsets.
+
+With the amplitude detector, the window output, the eight-bit flop trim and the frequency counter in the deck, and the VCO at tail code 1 (commit bb5bc91), the 120-cycle bench took 25.8 minutes (25.2 minutes of processor time) with other runs sharing the machine, of which the three probes took 5.6 minutes and the 120 cycles 19.9. It read 3.86 ps, 0 count errors and 17.7 mW. The loop now overshoots to about -38 ps from a start at 26.8 ps and returns slowly toward its settled mean of -28.8 ps, so the same offsets read 4.41 ps after 110 cycles and 7.74 ps after 100. The run length therefore stays at 120 cycles, which is at the 25-minute aim. The probes placed the lock point at -23.2 ps, 5.6 ps above the settled mean.
 
 ## Start alignment
 
