@@ -274,9 +274,12 @@ def run(corner, params):
         band, guess = band_from_runs(corner, directory, target)
         amp_code = PRESET_AMP_CODE
 
-    # preset and behavioural fit from this corner's oscillator runs
+    # preset and behavioural fit from this corner's oscillator runs. The frequency counter is held
+    # clear in every loop run, since its count is no figure here and the behavioural divider's
+    # pout runs at the vco's rate
     behavioural = LoopSetup(root=ROOT, corner=corner, n_value=N_CHANNEL, vco="behavioural",
-                            divider="behavioural", band=band, vctrl_guess=guess, amp_code=amp_code)
+                            divider="behavioural", band=band, vctrl_guess=guess, amp_code=amp_code,
+                            counting=False)
     vctrl, slope, fitted = lock.calibrate(behavioural, corner, directory)
     if abs(vctrl - guess) > RECALIBRATE:
         # the fit is a line through two runs, so take them again about the preset
@@ -291,7 +294,7 @@ def run(corner, params):
     behavioural.logic["behavioural"] = build_logic(ROOT, logic_directory, N_CHANNEL, gain,
                                                    behavioural_divider=True)
     transistor = LoopSetup(root=ROOT, corner=corner, n_value=N_CHANNEL, band=band, vctrl_guess=guess,
-                           amp_code=amp_code)
+                           amp_code=amp_code, counting=False)
     transistor.logic["frac"] = build_logic(ROOT, logic_directory, N_CHANNEL, gain)
 
     settle, settled, initial, probed = settle_run(behavioural, corner, directory, vctrl)
