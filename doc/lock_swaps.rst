@@ -38,3 +38,5 @@ With the transistor VCO the two charge probes placed the lock point 46 ps above 
 The behavioural divider turns the tank edge into a digital event at the next accepted time point, so its edges carry up to one 10 ps step of jitter that the transistor divider does not have. This is why the fully behavioural run reads a larger settle error than the runs with the transistor divider.
 
 The first closings met four faults, each with its note: the modulator started after the pump (doc/notes/lock-start.md), the pump's slow enable (doc/notes/pump-enable.md), the DTC's 10 ps bow (doc/notes/dtc-bow.md), and a gain word that the RTL tests overwrote (doc/notes/lock-start.md). Before the DTC landed, a code-blind stand-in for it showed the loop locking in frequency with no count error and 24.5 mW, while the uncancelled residue left 280 ps of settle error. That stand-in was used only in a scratch run and is not part of the project.
+
+Beside the behavioural divider, freq_counter is replaced by a stand-in that keeps its load on pout (5 fF) and holds its count outputs low (gincolt/loop.py, counter_stand_in). The behavioural divider's pout is the sharpened tank edge at the VCO's own rate, which the counter never sees in silicon, and the counter's sampling flops toggling at that rate made the loop bench's 250-cycle behavioural settle take 29 minutes of one core at ss_1v71_85c. The counter is not in the loop's path, and every transistor run keeps the real counter, held clear.

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from dataclasses import dataclass, field
@@ -152,6 +153,30 @@ def retimer(vdd):
     ]
 
 
+def counter_stand_in():
+    """Stand-in for freq_counter beside the behavioural divider, whose pout runs at the
+    vco's rate, which the counter never sees: its load on pout and the logic's lines,
+    and its outputs held low."""
+    counts = " ".join(f"count{bit}" for bit in range(11, -1, -1))
+    lines = [f".subckt freq_counter_stand_in vdd vss pin gate clear {counts}",
+             "* the first stage and the gate's sampling flops on pin",
+             "cpin pin vss 5f", "cgate gate vss 2f", "cclear clear vss 2f"]
+    lines += [f"rcount{bit} count{bit} vss 10k" for bit in range(11, -1, -1)]
+    lines.append(".ends freq_counter_stand_in")
+    return lines
+
+
+def analog_level(root, behavioural_counter):
+    """The analog level as spice/gincolt_analog.sp holds it, or with the counter's stand-in."""
+    path = Path(root) / "spice" / "gincolt_analog.sp"
+    if not behavioural_counter:
+        return [f".include {path}"]
+    text, swaps = re.subn(r"^(x\S+ .*) freq_counter$", r"\1 freq_counter_stand_in", path.read_text(), flags=re.M)
+    if swaps != 1:
+        raise SimulationError(f"{path}: {swaps} freq_counter instances, one expected")
+    return counter_stand_in() + text.splitlines()
+
+
 @dataclass
 class LoopSetup:
     root: Path
@@ -261,7 +286,7 @@ class LoopSetup:
         pump_start = first_reference + PUMP_EDGE * period + 1e-9
         lines = [f"closed loop at N = {self.n_value}", corner.includes.rstrip()]
         lines += self._levels()
-        lines.append(f".include {self.root}/spice/gincolt_analog.sp")
+        lines += analog_level(self.root, self.divider == "behavioural")
         lines += self._statics()
         ports = " ".join(["vdd", "0", "ref_in", "en", "cp_en", "band2", "band1", "band0", "amp1", "amp0",
                           "cp_trim1", "cp_trim0", "hold1", "hold0"] + LOGIC_OUTPUTS

@@ -1,3 +1,4 @@
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -10,6 +11,7 @@ VDD = 1.8
 FREF = 100e6
 PERIOD = 1 / FREF
 SETUP = SimpleNamespace(vdd=VDD, fref=FREF)
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def square(t, rising, high_time):
@@ -128,3 +130,31 @@ def test_pump_charge_fails_outside_its_probe():
     garbled[10] = np.nan
     with pytest.raises(MeasurementError):
         lock.pump_charge(t, garbled, 10e-9, 50e-9)
+
+
+def test_analog_level_swaps_the_counter_beside_the_behavioural_divider(tmp_path):
+    from gincolt.loop import analog_level
+
+    real = analog_level(ROOT, False)
+    assert real == [f".include {ROOT / 'spice' / 'gincolt_analog.sp'}"]
+    swapped = analog_level(ROOT, True)
+    instances = [line for line in swapped if line.startswith("xcount")]
+    assert len(instances) == 1 and instances[0].endswith(" freq_counter_stand_in")
+    assert sum(line.startswith(".subckt freq_counter_stand_in") for line in swapped) == 1
+    assert not any(line.endswith(" freq_counter") for line in swapped)
+
+
+@pytest.mark.parametrize("extra", ["", "xcount2 vdd vss pout g c " + " ".join(["n"] * 12) + " freq_counter\n"])
+def test_analog_level_refuses_a_level_without_exactly_one_counter(tmp_path, extra):
+    from gincolt.loop import analog_level
+    from gincolt.spice import SimulationError
+
+    (tmp_path / "spice").mkdir()
+    text = (ROOT / "spice" / "gincolt_analog.sp").read_text()
+    if not extra:
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("xcount"))
+    else:
+        text = text.replace(".ends gincolt_analog", extra + ".ends gincolt_analog")
+    (tmp_path / "spice" / "gincolt_analog.sp").write_text(text)
+    with pytest.raises(SimulationError):
+        analog_level(tmp_path, True)
