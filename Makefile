@@ -45,9 +45,10 @@ clean:
 	rm -rf build
 
 # the lock bench's logic, in files of its own that the tests never rebuild; its gain
-# word G = 64*Tvco/LSB takes the LSB of signoff sim ... dtc at tt_1v80_27c (schematic)
+# word G = 64*Tvco/LSB takes the LSB over the codes that one period at N = 18.37 spans,
+# from the loop bench's DTC staircase at tt_1v80_27c (schematic, commit 280f08f: G = 31743)
 LOCK_CHANNEL := 18p37
-LOCK_LSB_PS := 1.1076
+LOCK_LSB_PS := 1.0975
 build/lock/%.args: DTC_LSB_PS = $(LOCK_LSB_PS)
 
 # the loop with the behavioural divider: logic and divider share one Icarus run

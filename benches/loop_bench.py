@@ -22,7 +22,7 @@ RECALIBRATE = 0.04
 
 # behavioural settle
 SETTLE_PHASE_ERROR = 100e-12
-SETTLE_CYCLES = 250
+SETTLE_CYCLES = 200
 SETTLE_FIRST_REFERENCE = 20e-9
 
 # ten cycles on transistors; the step moves the reference from the edge after the first

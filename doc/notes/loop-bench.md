@@ -10,7 +10,7 @@ The loop bench closes the loop at every corner in two runs, since the whole tran
 | preset_behavioural | behavioural VCO, open loop | preset control voltage | 60 ns |
 | dtc_staircase | DTC with the DTC bench's driver and load | codes 0 to 1023 in steps of 64 | 17 cycles |
 | align_coarse, align_late, align_early | behavioural VCO and divider | fb near ref, then 100 ps late and early of zero | 8 cycles |
-| settle | behavioural VCO and divider | fb 100 ps late of the probed lock point | 250 cycles |
+| settle | behavioural VCO and divider | fb 100 ps late of the probed lock point | 200 cycles |
 | step_align | every block on transistors | preset control voltage | 5 cycles |
 | steady, step | every block on transistors | fb at the settled offset of the run settle | 16 cycles |
 
@@ -30,3 +30,7 @@ The DTC's LSB is the least-squares slope of the staircase over the codes that on
 The step moves every reference edge from the second compared one on by 50 ps, so the first compared edge shows both runs starting alike. The two runs share the preset and the fixed maximum step, so a preset frequency error moves fb in both by the same amount and cancels in the displacement. The model's response is model/loop.py's plant_step_response with the same band, pump trim (01), fraction, gain word and step, started in lock.
 
 Each figure is printed after a note line that names its run.
+
+## Run time
+
+With every block in the deck the bench took 34.5 minutes of one core a corner, with three corners and other runs sharing the machine (signoff sim at each corner, commit 280f08f, 250 settle cycles): about 3.5 minutes of block measurements for the model, 4 of oscillator runs, DTC staircase and alignment, 17 for the behavioural settle (about 4 s a reference cycle) and 10 for the three runs on transistors (about 16 s a cycle). The settle figure of those runs, taken over their first 200 cycles, reads 1.42 ps at tt_1v80_27c, 2.35 ps at ss_1v71_85c and 1.31 ps at ff_1v89_m40c (1.28, 1.55 and 1.45 ps over all 250), so the settle run now stops after 200 cycles, which saves about 3.4 minutes a corner. The bench still takes about 31 minutes a corner, past the 30 minutes of one CI run, and the whole CI run past its 180 core-minutes (loop_bench_time on signoff/pending).
