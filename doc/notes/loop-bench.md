@@ -34,3 +34,5 @@ Each figure is printed after a note line that names its run.
 ## Run time
 
 With every block in the deck the bench took 34.5 minutes of one core a corner, with three corners and other runs sharing the machine (signoff sim at each corner, commit 280f08f, 250 settle cycles): about 3.5 minutes of block measurements for the model, 4 of oscillator runs, DTC staircase and alignment, 17 for the behavioural settle (about 4 s a reference cycle) and 10 for the three runs on transistors (about 16 s a cycle). The settle figure of those runs, taken over their first 200 cycles, reads 1.42 ps at tt_1v80_27c, 2.35 ps at ss_1v71_85c and 1.31 ps at ff_1v89_m40c (1.28, 1.55 and 1.45 ps over all 250), so the settle run now stops after 200 cycles, which saves about 3.4 minutes a corner. The bench still takes about 31 minutes a corner, past the 30 minutes of one CI run, and the whole CI run past its 180 core-minutes (loop_bench_time on signoff/pending).
+
+In the clean-clone CI run at commit cceb70f (200 settle cycles, eight benches at a time on 8 cores) the bench took 30.5 minutes at ss_1v71_85c and ff_1v89_m40c. At tt_1v80_27c it passed its 40-minute time-out in the run step_align, five reference cycles with every block on transistors, which had also not ended after 14 minutes of one core in the signoff sim run at commit 280f08f. The same run at ss and ff takes about 3 minutes. The cause is not found yet.
