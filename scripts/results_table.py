@@ -36,16 +36,22 @@ def specs(configuration):
     return rows
 
 
+def cells_of(line):
+    """The cells of a markdown table line; an escaped bar stays in its cell, escaped for reST too."""
+    hidden = line.strip().strip("|").replace("\\|", "\0")
+    return [cell.strip().replace("\0", "\\|") for cell in hidden.split("|")]
+
+
 def read_table(text):
     lines = [line.strip() for line in text.splitlines() if line.strip().startswith("|")]
     if len(lines) < 2:
         raise TableError("no table")
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    header = cells_of(lines[0])
     if header != COLUMNS:
         raise TableError(f"unexpected columns {header}")
     rows = []
     for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        cells = cells_of(line)
         if len(cells) != len(COLUMNS):
             raise TableError(f"a row has {len(cells)} cells: {line}")
         rows.append(dict(zip(COLUMNS, cells)))
@@ -67,7 +73,7 @@ def render(rows, known, run):
     header = ["Row", "Limit", "Worst", "Unit", "Where", "Status", "Source"]
     lines.append("   * - " + "\n     - ".join(header))
     for row in rows:
-        spec = known.get(row["Row"])
+        spec = known.get(row["Row"].replace("\\|", "|"))
         if spec is None:
             raise TableError(f"no [[spec]] has the about text '{row['Row']}'")
         cells = [row["Row"], row["Limit"], row["Worst"], row["Unit"] or "-", row["Where"] or "-",

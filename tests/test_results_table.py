@@ -44,3 +44,9 @@ def test_a_garbled_table_fails(text):
 
 def test_a_missing_table_fails(tmp_path):
     assert results_table.main(["results_table.py", str(tmp_path / "table.md"), "run"]) == 1
+
+
+def test_an_escaped_bar_stays_in_its_cell():
+    line = "| Largest \\|Vgs\\| of any device | at most 1.98 | 1.9 | V | ff_1v89_m40c | 1.7 | 1.9 | met |"
+    cells = results_table.cells_of(line)
+    assert len(cells) == 8 and cells[0] == "Largest \\|Vgs\\| of any device"
