@@ -47,7 +47,7 @@ Every figure below comes from the clean-clone CI run at commit cceb70f (`bash .c
 
 The stretch rows are met as well (jitter 0.51 ps against 1.2 ps, fractional spur -51.8 dBc against -45 dBc). Rows that are missed or not built stand in signoff/pending with their reason and attempt, and CI prints that list. At tt_1v80_27c the loop bench's first run on transistors stalls and the bench passes its time-out (doc/notes/loop-bench.md), and the loop bench takes 30.5 minutes a corner, which puts the whole run past its 180 core-minutes.
 
-The lock bench runs the whole transistor loop at N = 18.37 with the modulator acting, from band 4 at its preset control voltage, with fb placed 50 ps late of the lock point that the pump's own charge gives, for 120 reference cycles. Its run took about 25 minutes of one core and was the longest run of CI but for the loop bench.
+The lock bench runs the whole transistor loop at N = 18.37 with the modulator acting, from band 4 at its preset control voltage, with fb placed 50 ps late of the lock point that the pump's own charge gives, for 120 reference cycles. Its main run took 23 minutes of one core in that CI run, the longest single simulation of CI but for the loop bench's stalled run at typical.
 
 ![Lock transient at typical](doc/img/lock_typical.png)
 
