@@ -14,6 +14,8 @@ import numpy as np
 
 from model import cosim
 from model.params import Params
+from model.registers import (CHANNEL_FRAC, CHANNEL_INT, ERROR_CLEAR, MODE, OVERRIDE_BAND, OVERRIDE_GAIN,
+                             OVERRIDE_HOLD, OVERRIDE_TRIM, STATUS)
 from model.plant import Curve
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,15 +40,6 @@ MANUAL_GAIN_ERROR = 0.03
 CODE_TOP = 1023
 GAIN_FIT_ROUNDS = 20
 
-CHANNEL_INT = 0x00
-CHANNEL_FRAC = 0x01
-MODE = 0x02
-OVERRIDE_BAND = 0x03
-OVERRIDE_TRIM = 0x04
-OVERRIDE_GAIN = 0x05
-OVERRIDE_HOLD = 0x06
-ERROR_CLEAR = 0x07
-STATUS = 0x08
 
 
 def parameter_sets(folder=ROOT / "tests" / "cases"):

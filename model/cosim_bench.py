@@ -15,14 +15,8 @@ if str(ROOT) not in sys.path:
 from model.params import Params  # noqa: E402
 from model.plant import Plant  # noqa: E402
 
-CHANNEL_INT = 0x00
-CHANNEL_FRAC = 0x01
-MODE = 0x02
-STATUS = 0x08
-STATUS_TRIM = 0x09
-STATUS_GAIN = 0x0A
-STATUS_COUNT = 0x0B
-REGISTERS = 12
+from model.registers import (CHANNEL_FRAC, CHANNEL_INT, MODE, REGISTERS, STATUS,  # noqa: E402
+                             STATUS_COUNT, STATUS_GAIN, STATUS_TRIM)
 
 CTRL_PORTS = ("bias_en", "vco_en", "cp_en", "hold", "band", "amp", "cp_trim", "sf_trim",
               "fc_gate", "fc_clear", "s", "code")

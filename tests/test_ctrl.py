@@ -1,3 +1,4 @@
+import importlib
 from pathlib import Path
 
 import pytest
@@ -16,7 +17,7 @@ UNITS = {
 
 
 def run_unit(toplevel, tests):
-    runner_module = pytest.importorskip("cocotb_tools.runner")
+    runner_module = importlib.import_module("cocotb_tools.runner")
     runner = runner_module.get_runner("icarus")
     build_dir = BUILD / toplevel
     runner.build(sources=SOURCES, hdl_toplevel=toplevel, build_dir=build_dir, build_args=["-g2012"],

@@ -1,16 +1,16 @@
+import sys
+from pathlib import Path
+
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, Timer
 
-CHANNEL_INT = 0x00
-CHANNEL_FRAC = 0x01
-MODE = 0x02
-OVERRIDE_BAND = 0x03
-OVERRIDE_TRIM = 0x04
-OVERRIDE_GAIN = 0x05
-OVERRIDE_HOLD = 0x06
-ERROR_CLEAR = 0x07
-STATUS = 0x08
+ROOT = Path(__file__).resolve().parents[3]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model.registers import (CHANNEL_FRAC, CHANNEL_INT, ERROR_CLEAR, MODE, OVERRIDE_BAND,  # noqa: E402
+                             OVERRIDE_GAIN, OVERRIDE_HOLD, OVERRIDE_TRIM, STATUS)
 
 STATE_BAND_SEARCH = 4
 STATE_TAIL_AGAIN = 5
@@ -92,17 +92,8 @@ async def gain_loop_sign_and_pipeline(dut):
     assert gains[-1] == 30000
 
     # a fine load steps by 2
-    dut.load.value = 1
-    dut.load_value.value = 30000
-    dut.load_fine.value = 1
-    await FallingEdge(dut.clk_ref)
-    dut.load.value = 0
-    dut.enable.value = 1
-    for residue, early in aligned[:11]:
-        dut.residue.value = residue
-        dut.early.value = early
-        await FallingEdge(dut.clk_ref)
-    assert int(dut.gain.value) == 30000 + 2 * 10
+    gains = await gain_run(dut, aligned[:11], fine=True)
+    assert gains[-1] == 30000 + 2 * 10
     assert int(dut.fine.value) == 1
 
 
