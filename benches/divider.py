@@ -100,14 +100,7 @@ def deck(corner, plans, stop, name):
     step = 1.0 / (STEPS_PER_CYCLE * max(frequency for frequency, _, _ in plans))
     lines += [
         ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
-        f"wrdata {name}.txt " + " ".join(vectors),
-        ".endc",
-        ".end",
+        *spice.transient_control(step, stop, f"{name}.txt", vectors),
     ]
     return "\n".join(lines) + "\n"
 

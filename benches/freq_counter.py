@@ -190,15 +190,7 @@ def deck(corner, name, run):
         *preset_lines(run.preset, vdd),
         "",
         f".options {OPTIONS}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(vectors),
-        f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
-        f"wrdata {name}.txt " + " ".join(vectors),
-        ".endc",
-        ".end",
+        *spice.transient_control(step, stop, f"{name}.txt", vectors, save=True),
     ]
     return "\n".join(lines) + "\n"
 

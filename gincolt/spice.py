@@ -91,6 +91,16 @@ def run(deck, name, directory, timeout=3600):
     return log
 
 
+def transient_control(step, stop, data, vectors, save=False):
+    """Control lines of a fixed-step transient that writes vectors to data with wrdata."""
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    if save:
+        lines.append("save " + " ".join(vectors))
+    lines += [f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", f"wrdata {data} " + " ".join(vectors),
+              ".endc", ".end"]
+    return lines
+
+
 def read_wrdata(path):
     """Read a file written by wrdata with wr_singlescale and wr_vecnames set."""
     path = Path(path)

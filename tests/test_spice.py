@@ -86,3 +86,12 @@ def test_run_returns_the_log_of_a_good_deck(tmp_path):
     log = spice.run(deck, "good", tmp_path)
     assert spice.read_measures(log)["vb"] == pytest.approx(0.9)
     assert np.isclose(spice.read_measures(log)["vb"], 0.9)
+
+
+def test_transient_control_writes_what_it_saves():
+    lines = spice.transient_control(1e-11, 2e-7, "run.txt", ["v(a)", "i(vdd)"], save=True)
+    assert lines[0] == ".control" and lines[-2:] == [".endc", ".end"]
+    assert "set num_threads=1" in lines
+    assert lines.index("save v(a) i(vdd)") < lines.index("tran 1.0000e-11 2.000000e-07 0 1.0000e-11")
+    assert "wrdata run.txt v(a) i(vdd)" in lines
+    assert not any(line.startswith("save") for line in spice.transient_control(1e-11, 2e-7, "x", ["v(a)"]))
