@@ -8,8 +8,8 @@ import numpy as np
 
 from gincolt.measure import MeasurementError, crossings, frequency, gain
 from gincolt.spice import SimulationError, corner_from_environment, print_figures, read_wrdata, run
-from pump_measure import (charge_per_cycle, control_voltage, pulse_widths, sample, spur_dbc,
-                          tone_amplitude, window_edge, worst_mismatch_pct, zero_charge_offset)
+from pump_measure import (control_voltage, pulse_widths, sample, spur_dbc, static_cycles, tone_amplitude,
+                          window_edge, worst_mismatch_pct, zero_charge_offset)
 
 ROOT = Path(__file__).resolve().parents[1]
 F_REF = 100e6
@@ -25,11 +25,15 @@ VCTRL_TOLERANCE = 0.01
 
 # the fb source is delayed by this much so that its edge reaches the detector near ref's at typical
 FB_DELAY = 158e-12
-# static error search, with the pump current per second of edge offset used only to place the next run
-CHARGE_SLOPE = 400e-6
-STATIC_CLOSE = 4e-12
-STATIC_RUNS = 4
-STATIC_STEP_MIN = 8e-12
+
+# static error runs, each a warm-up and a measured cycle at either end of a pair of fb delays
+STATIC_SPAN = 16e-12
+STATIC_REACH = 4e-12
+STATIC_RUNS = 3
+STATIC_LEAD = 1e-9
+# first pair's centre beyond FB_DELAY, by process and by vctrl, where the mean sample locks
+STATIC_PLACEMENT = {"tt": -2e-12, "ss": 14e-12, "ff": -20e-12}
+STATIC_PLACEMENT_VCTRL = ((0.45, 0.85, 1.25), (10e-12, 0.0, -3e-12))
 
 # the zero-charge point depends on the ratio of C1 to C2 alone, and both are cap_mim_m3_1
 C1 = 135e-12
@@ -49,10 +53,13 @@ VCO_SETTLE = 14e-9
 VCO_WINDOW = 12e-9
 
 
-def circuit(corner, vctrl, first_edge):
+def circuit(corner, vctrl, first_edge, fb_source=None):
+    if fb_source is None:
+        fb_source = f"pulse(0 {{vdd}} {{{first_edge - 150e-12}+off}} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})"
     return f"""{corner.includes}
 .param off=0
-.options method=trap
+* gmin stepping fails on every run of this deck and costs over a second, so source stepping is tried first
+.options method=trap gminsteps=0
 vdd vdd 0 {{vdd}}
 
 * bias block, its unused outputs into the diodes of their consumers
@@ -67,7 +74,7 @@ rref refsrc refin 50
 xrefbuf vdd 0 refin ref ref_buffer
 
 * fb through an inverter pair, as the delay line drives it
-vfb fbsrc 0 pulse(0 {{vdd}} {{{first_edge - 150e-12}+off}} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})
+vfb fbsrc 0 {fb_source}
 xfbn1 fbmid fbsrc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfbp1 fbmid fbsrc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfbn2 fb fbmid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -105,6 +112,21 @@ tran 1p {stop:.6g} 0 {step}
 wrdata {name}.dat v(ref) v(fb) v(up) v(dn) v(wide) v(vctrl) v(xlf.vint)
 """
     return circuit(corner, vctrl, first_edge) + control_block(body)
+
+
+def static_deck(corner, vctrl, delays, name, stop):
+    """One fb edge a cycle, each cycle's edge at its own delay."""
+    points = ["0 0"]
+    for cycle, delay in enumerate(delays):
+        rise = FIRST_EDGE - 150e-12 + cycle * PERIOD + delay
+        points += [f"{rise:.6g} 0", f"{rise + 100e-12:.6g} {{vdd}}", f"{rise + PERIOD / 2:.6g} {{vdd}}",
+                   f"{rise + PERIOD / 2 + 100e-12:.6g} 0"]
+    vectors = "v(ref) v(fb) v(vctrl) v(xlf.vint)"
+    body = f"""save {vectors}
+tran 1p {stop:.6g} 0 {MAX_STEP}
+wrdata {name}.dat {vectors}
+"""
+    return circuit(corner, vctrl, FIRST_EDGE, "pwl(" + " ".join(points) + ")") + control_block(body)
 
 
 def currents_deck(corner):
@@ -166,44 +188,40 @@ def edge_times(wave, vdd, count):
     return ref[:count], fb[:count]
 
 
-def offset_and_charge(wave, vdd, vctrl):
-    start = float(sample(wave["time"], wave["v(vctrl)"], FIRST_EDGE)[0])
-    if abs(start - vctrl) > VCTRL_TOLERANCE:
-        raise MeasurementError(f"vctrl starts at {start:.3f} V, not at {vctrl} V")
-    ref, fb = edge_times(wave, vdd, CYCLES)
-    offset = float(np.mean(fb - ref))
-    # sample each cycle 1 ns before its ref edge, past the first cycle's start-up
-    times = ref[1:] - 1e-9
-    charge = charge_per_cycle(wave["time"], wave["v(vctrl)"], wave["v(xlf.vint)"], C2, C1, times)
-    return offset, charge
+def first_placement(process, vctrl):
+    """fb source delay for the centre of the first pair of a static error run."""
+    points, shifts = STATIC_PLACEMENT_VCTRL
+    return FB_DELAY + STATIC_PLACEMENT.get(process, 0.0) + float(np.interp(vctrl, points, shifts))
 
 
 def static_error(corner, vctrl, folder):
     """Edge offset (fb minus ref) at zero net charge a cycle, and the fb source delay that gives it.
 
-    Each run moves the fb source to the zero predicted so far. The search ends once the zero lies
-    between the last two runs or close beside them, so the straight-line fit spans a few picoseconds."""
-    stop = FIRST_EDGE + (CYCLES - 1) * PERIOD + 0.5e-9
-    offsets, charges = [], []
-    delay = FB_DELAY
+    Each run holds the fb delay for two cycles at each end of a pair, and the second cycle of each is
+    measured. The pump keeps some memory of its last cycle's charge (the replica amplifier follows the
+    step on vctrl), so a measured cycle must follow one at its own delay. A zero that lies farther from
+    the pair than STATIC_REACH is run again with a pair centred on it."""
+    stop = FIRST_EDGE + 4 * PERIOD - STATIC_LEAD + 0.5e-9
+    centre = first_placement(corner.process, vctrl)
     for index in range(STATIC_RUNS):
+        pair = (centre - STATIC_SPAN / 2, centre + STATIC_SPAN / 2)
         name = f"static{index}"
-        run(transient_deck(corner, vctrl, FIRST_EDGE, delay, name, stop, MAX_STEP), f"pump_{name}", folder)
+        delays = [pair[0], pair[0], pair[1], pair[1]]
+        run(static_deck(corner, vctrl, delays, name, stop), f"pump_{name}", folder)
         wave = read_wrdata(folder / f"{name}.dat")
-        offset, charge = offset_and_charge(wave, corner.vdd, vctrl)
-        offsets.append(offset)
-        charges.append(charge)
-        if len(offsets) >= 2:
-            zero = zero_charge_offset(offsets[-2:], charges[-2:], 40e-12)
-        else:
-            zero = offset - charge / CHARGE_SLOPE
-        if len(offsets) >= 2 and min(offsets[-2:]) - STATIC_CLOSE <= zero <= max(offsets[-2:]) + STATIC_CLOSE:
-            return zero, delay + zero - offset
-        step = zero - offset
-        if abs(step) < STATIC_STEP_MIN:
-            step = STATIC_STEP_MIN if step >= 0 else -STATIC_STEP_MIN
-        delay += step
-    raise MeasurementError(f"no zero-charge point within {STATIC_CLOSE * 1e12:g} ps after {STATIC_RUNS} runs")
+
+        start = float(sample(wave["time"], wave["v(vctrl)"], FIRST_EDGE)[0])
+        if abs(start - vctrl) > VCTRL_TOLERANCE:
+            raise MeasurementError(f"vctrl starts at {start:.3f} V, not at {vctrl} V")
+        offsets, charges = static_cycles(wave["time"], wave["v(ref)"], wave["v(fb)"], wave["v(vctrl)"],
+                                         wave["v(xlf.vint)"], 0.5 * corner.vdd, C2, C1, PERIOD, STATIC_LEAD,
+                                         len(delays))
+        offsets, charges = offsets[1::2], charges[1::2]
+        zero = zero_charge_offset(offsets, charges, 10 * STATIC_SPAN)
+        centre = pair[0] + zero - offsets[0]
+        if offsets.min() - STATIC_REACH <= zero <= offsets.max() + STATIC_REACH:
+            return zero, centre
+    raise MeasurementError(f"no zero-charge point within {STATIC_REACH * 1e12:g} ps of a pair after {STATIC_RUNS} runs")
 
 
 def window_width(corner, folder, side):

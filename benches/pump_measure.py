@@ -19,15 +19,23 @@ def sample(t, v, times):
     return np.interp(times, t, v)
 
 
-def charge_per_cycle(t, vctrl, vint, c2, c1, times):
-    """Mean net charge a cycle into the filter, from its stored charge C2*vctrl + C1*vint at times one period apart."""
-    times = np.asarray(times, dtype=float)
-    if times.size < 3:
-        raise MeasurementError("three or more sample times needed")
-    if c1 <= 0 or c2 <= 0:
-        raise MeasurementError("capacitances must be positive")
+def static_cycles(t, ref, fb, vctrl, vint, level, c2, c1, period, lead, cycles):
+    """Edge offset (fb minus ref) and net charge into the filter of each of the first cycles of a run.
+
+    A cycle runs from lead before its ref edge to lead before the next, and its charge is the change of
+    the filter's stored charge C2*vctrl + C1*vint over that time."""
+    if c1 <= 0 or c2 <= 0 or period <= 0 or not 0 < lead < period or cycles < 1:
+        raise MeasurementError("capacitances, period, lead and cycles must be positive, lead inside the period")
+    ref_edges = crossings(t, ref, level, "rise")
+    fb_edges = crossings(t, fb, level, "rise")
+    if ref_edges.size < cycles or fb_edges.size < cycles:
+        raise MeasurementError(f"{ref_edges.size} ref and {fb_edges.size} fb edges, {cycles} needed")
+    offsets = fb_edges[:cycles] - ref_edges[:cycles]
+    if np.any(np.abs(offsets) >= 0.5 * period):
+        raise MeasurementError("a fb edge lies half a period or more from its ref edge")
+    times = np.append(ref_edges[:cycles], ref_edges[cycles - 1] + period) - lead
     charge = c2 * sample(t, vctrl, times) + c1 * sample(t, vint, times)
-    return float(np.polyfit(np.arange(times.size), charge, 1)[0])
+    return offsets, np.diff(charge)
 
 
 def zero_charge_offset(offsets, charges, reach):

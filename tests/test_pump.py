@@ -2,33 +2,91 @@ import numpy as np
 import pytest
 
 from gincolt.measure import MeasurementError
-from pump_measure import (charge_per_cycle, control_voltage, pulse_widths, sample, spur_dbc, tone_amplitude,
+from pump_measure import (control_voltage, pulse_widths, sample, spur_dbc, static_cycles, tone_amplitude,
                           window_edge, worst_mismatch_pct, zero_charge_offset)
 
 
-def test_charge_per_cycle_weights_both_capacitors():
-    t = np.linspace(0, 60e-9, 601)
-    vctrl = 0.85 + 2e-3 * t / 10e-9
-    vint = 0.85 + 1e-3 * t / 10e-9
-    times = np.arange(1, 6) * 10e-9
-    charge = charge_per_cycle(t, vctrl, vint, 8.5e-12, 135e-12, times)
-    assert charge == pytest.approx(8.5e-12 * 2e-3 + 135e-12 * 1e-3, rel=1e-6)
+PERIOD = 10e-9
+LEAD = 1e-9
+C1 = 135e-12
+C2 = 8.5e-12
 
 
-def test_charge_per_cycle_keeps_its_sign():
-    t = np.linspace(0, 60e-9, 601)
-    falling = 0.85 - 1e-3 * t / 10e-9
-    times = np.arange(1, 6) * 10e-9
-    assert charge_per_cycle(t, falling, falling, 8.5e-12, 135e-12, times) < 0
+def static_run(delays, charges, into_c1=0.9, stop=40.5e-9):
+    """Waveforms of a static error run: ref edges at 1 ns and every period on, fb edges delayed by each
+    cycle's delay, and each cycle's charge put on the filter 0.3 to 0.6 ns after its ref edge."""
+    t = np.arange(0.0, stop, 5e-12)
+    ref = np.zeros_like(t)
+    fb = np.zeros_like(t)
+    stored = np.zeros_like(t)
+    for cycle, (delay, charge) in enumerate(zip(delays, charges)):
+        edge = 1e-9 + cycle * PERIOD
+        ref += np.clip((t - edge + 50e-12) / 100e-12, 0, 1) - np.clip((t - edge - PERIOD / 2 + 50e-12) / 100e-12, 0, 1)
+        fb += (np.clip((t - edge - delay + 50e-12) / 100e-12, 0, 1)
+               - np.clip((t - edge - delay - PERIOD / 2 + 50e-12) / 100e-12, 0, 1))
+        stored += charge * np.clip((t - edge - 0.3e-9) / 0.3e-9, 0, 1)
+    vint = 0.85 + into_c1 * stored / C1
+    vctrl = 0.85 + (1 - into_c1) * stored / C2
+    return t, 1.8 * ref, 1.8 * fb, vctrl, vint
 
 
-def test_charge_per_cycle_needs_samples_inside_the_run():
-    t = np.linspace(0, 60e-9, 601)
-    v = np.full_like(t, 0.85)
+def test_static_cycles_reads_each_cycle():
+    delays = [-10e-12, -10e-12, 6e-12, 6e-12]
+    charges = [-9e-15, -7e-15, 3e-15, 2.5e-15]
+    t, ref, fb, vctrl, vint = static_run(delays, charges)
+    offsets, measured = static_cycles(t, ref, fb, vctrl, vint, 0.9, C2, C1, PERIOD, LEAD, 4)
+    assert offsets == pytest.approx(delays, abs=0.01e-12)
+    assert measured == pytest.approx(charges, abs=1e-19)
+
+
+def test_static_cycles_weights_both_capacitors():
+    charges = [4e-15, 4e-15, 4e-15]
+    for into_c1 in (0.0, 0.5, 1.0):
+        t, ref, fb, vctrl, vint = static_run([0.0] * 3, charges, into_c1)
+        _, measured = static_cycles(t, ref, fb, vctrl, vint, 0.9, C2, C1, PERIOD, LEAD, 3)
+        assert measured == pytest.approx(charges, abs=1e-19)
+
+
+def test_static_pair_gives_the_known_zero_in_either_order():
+    # 0.6 fC a picosecond about a zero at -3 ps, the measured cycle of each pair following one at its delay
+    def charge(offset):
+        return 0.6e-3 * (offset + 3e-12)
+
+    for first, second in ((-12e-12, 4e-12), (4e-12, -12e-12)):
+        delays = [first, first, second, second]
+        t, ref, fb, vctrl, vint = static_run(delays, [charge(delay) for delay in delays])
+        offsets, charges = static_cycles(t, ref, fb, vctrl, vint, 0.9, C2, C1, PERIOD, LEAD, 4)
+        assert charges[1] * charges[3] < 0
+        assert (charges[1] > 0) == (first > second)
+        zero = zero_charge_offset(offsets[1::2], charges[1::2], 100e-12)
+        assert zero == pytest.approx(-3e-12, abs=0.02e-12)
+
+
+def test_static_cycles_rejects_missing_and_garbled_waveforms():
+    delays = [0.0, 0.0, 8e-12, 8e-12]
+    t, ref, fb, vctrl, vint = static_run(delays, [1e-15] * 4)
     with pytest.raises(MeasurementError):
-        charge_per_cycle(t, v, v, 8.5e-12, 135e-12, [10e-9, 20e-9, 70e-9])
+        static_cycles(t, ref, np.zeros_like(fb), vctrl, vint, 0.9, C2, C1, PERIOD, LEAD, 4)
     with pytest.raises(MeasurementError):
-        charge_per_cycle(t, v, v, 8.5e-12, 135e-12, [10e-9, 20e-9])
+        static_cycles(t, ref, fb, vctrl, vint, 0.9, C2, C1, PERIOD, LEAD, 5)
+    broken = vint.copy()
+    broken[3000] = np.nan
+    with pytest.raises(MeasurementError):
+        static_cycles(t, ref, fb, vctrl, broken, 0.9, C2, C1, PERIOD, LEAD, 4)
+    with pytest.raises(MeasurementError):
+        static_cycles(t[::-1], ref, fb, vctrl, vint, 0.9, C2, C1, PERIOD, LEAD, 4)
+    with pytest.raises(MeasurementError):
+        static_cycles(t, ref, fb, vctrl[:-1], vint, 0.9, C2, C1, PERIOD, LEAD, 4)
+    short = t < 35e-9
+    with pytest.raises(MeasurementError):
+        static_cycles(t[short], ref[short], fb[short], vctrl[short], vint[short], 0.9, C2, C1, PERIOD, LEAD, 4)
+
+
+def test_static_cycles_rejects_an_unpaired_fb_edge():
+    t, ref, fb, vctrl, vint = static_run([0.0] * 3, [1e-15] * 3)
+    late = np.interp(t - 6e-9, t, fb, left=0.0)
+    with pytest.raises(MeasurementError):
+        static_cycles(t, ref, late, vctrl, vint, 0.9, C2, C1, PERIOD, LEAD, 3)
 
 
 def test_zero_charge_offset_of_a_known_line():
