@@ -58,7 +58,7 @@ def circuit(corner, vctrl, first_edge, fb_source=None):
         fb_source = f"pulse(0 {{vdd}} {{{first_edge - 150e-12}+off}} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})"
     return f"""{corner.includes}
 .param off=0
-* gmin stepping fails on every run of this deck and costs over a second, so source stepping is tried first
+* gmin stepping fails in many runs of these decks and costs about a second, so source stepping is tried first
 .options method=trap gminsteps=0
 vdd vdd 0 {{vdd}}
 
