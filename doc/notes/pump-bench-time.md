@@ -60,7 +60,7 @@ The static error decks save only the four vectors that they write. This takes 0.
 
 ## Comparison with the previous search
 
-The previous search (commit 80d510b) and this one (commit 7600224) were run by `signoff sim signoff/gincolt.toml pump --corner X --samples 4 -j 1`, one after the other at each corner and side by side with each other, so at most two ngspice runs were active at a time alongside other users' simulations. Both use signoff's own mismatch seeds, and the previous search gave exactly the figures of the CI run on every sample. Times are wall-clock seconds from the first deck to the last waveform of each sampled run.
+The previous search (commit 80d510b) and this one (commit 7600224) were run by `signoff sim signoff/gincolt.toml pump --corner X --samples 4 -j 1`, one after the other at each corner and side by side with each other, so at most two of these ngspice runs were active at a time, alongside other simulations on the machine. Both use signoff's own mismatch seeds, and the previous search gave exactly the figures of the CI run on every sample. Times are wall-clock seconds from the first deck to the last waveform of each sampled run.
 
 | Corner | vctrl (V) | Sample | Previous (ps) | New (ps) | Difference (ps) | Previous runs | New runs | Previous (s) | New (s) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -134,7 +134,7 @@ The nominal runs (SIGNOFF_VCTRL unset) give the same up_ua, dn_ua, mismatch_pct,
 
 ## Time
 
-A full `signoff sim signoff/gincolt.toml pump --corner ss_1v71_85c -j 1` at commit 7600224, with all 16 samples, took 496 s of wall-clock time and 495 s of processor time, on the shared machine with one other run of ours beside it. Its 48 sampled runs took 8.6 s on average and 16.4 s at most (4 of them needed a second run), and the nominal run 64 s. Every sample lies within 0.73 ps of the CI run of the previous search (mean difference +0.21 ps), and the row's figures agree.
+A full `signoff sim signoff/gincolt.toml pump --corner ss_1v71_85c -j 1` at commit 7600224, with all 16 samples, took 496 s of wall-clock time and 495 s of processor time, on the shared machine with at most one other pump bench run beside it. Its 48 sampled runs took 8.6 s on average and 16.4 s at most (4 of them needed a second run), and the nominal run 64 s. Every sample lies within 0.73 ps of the CI run of the previous search (mean difference +0.21 ps), and the row's figures agree.
 
 | vctrl (V) | Previous, mean + 3 sigma (ps) | New (ps) | Previous, mean - 3 sigma (ps) | New (ps) |
 |---|---|---|---|---|
@@ -142,10 +142,10 @@ A full `signoff sim signoff/gincolt.toml pump --corner ss_1v71_85c -j 1` at comm
 | 0.85 | 22.95 | 23.50 | -18.59 | -18.58 |
 | 1.25 | 19.58 | 19.80 | -20.54 | -20.52 |
 
-| Corner | Previous CI run (s) | New (s) |
-|---|---|---|
-| tt_1v80_27c | 717 | about 510 |
-| ss_1v71_85c | 795 | 496 |
-| ff_1v89_m40c | 791 | about 515 |
+| Corner | Previous, 16-sample runs (s) | Previous, estimate (s) | New (s) |
+|---|---|---|---|
+| tt_1v80_27c | 717 | 766 | about 506 |
+| ss_1v71_85c | 795 | 839 | 496 |
+| ff_1v89_m40c | 791 | 867 | about 515 |
 
-The tt and ff figures are estimates, each the nominal run plus 48 times the mean sampled run of the comparison above. The whole bench over the three corners comes to about 25 minutes of one core, against 38.4 before.
+The 16-sample runs of the previous search are those of the earlier version of this note, on a machine whose eight cores were all busy. Each estimate is the nominal run plus 48 times the mean sampled run of the comparison above, made on the same day as the new runs. The new whole bench over the three corners comes to about 25 minutes of one core, against 38.4 minutes measured and about 41.2 estimated for the previous search.
