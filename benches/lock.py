@@ -10,6 +10,10 @@ import numpy as np
 from gincolt import measure, spice
 from gincolt.loop import PUMP_CURRENT, PUMP_EDGE, LoopSetup
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import pll_blocks
+
 ROOT = Path(__file__).resolve().parents[1]
 
 # channel and start
@@ -22,6 +26,8 @@ ALIGN_EDGE = PUMP_EDGE + 1
 ALIGN_TOLERANCE = 2e-12
 ALIGN_PROBES = 0
 CHARGE_CYCLES = 3
+# the decks' pump trim (cp_trim = 01)
+PUMP_TRIM = 1
 SETTLE_WINDOW = 30
 POWER_WINDOW = 300e-9
 
@@ -57,7 +63,10 @@ def calibrate(setup, corner, directory):
         raise spice.SimulationError(f"preset band misses {target / 1e9:.4f} GHz: {vctrl:.3f} V")
 
     fitted = {}
-    if setup.vco == "behavioural":
+    if setup.vco == "phase":
+        # the phase-domain vco runs exactly at its tuning line, so it needs no run of its own
+        fitted.update(pvco_f0=target, pvco_v0=vctrl, pvco_kv=slope, pvco_k2=0.0)
+    elif setup.vco == "behavioural":
         amplitude = 0.5 * (runs[0][1] + runs[1][1])
         trial = dict(setup.behavioural, bvco_f0=target, bvco_v0=vctrl, bvco_kv=slope,
                      bvco_k2=0.0, bvco_amp=amplitude)
@@ -70,6 +79,22 @@ def calibrate(setup, corner, directory):
         fitted.update(bvco_f0=target * scale, bvco_v0=vctrl, bvco_kv=slope * scale,
                       bvco_k2=0.0, bvco_amp=amplitude)
     return vctrl, slope, fitted
+
+
+def coarse_offset(setup, corner, directory, vctrl, first_reference, name):
+    """Edge offset at the first compared edge alone, from a run that stops half a cycle later."""
+    period = 1 / setup.fref
+    deck = setup.loop_deck(corner, vctrl, first_reference, first_reference + (ALIGN_EDGE + 0.5) * period)
+    spice.run(deck, name, directory)
+    wave = spice.read_wrdata(directory / "loop.txt")
+    ref = measure.crossings(wave["time"], wave["v(ref)"], setup.vdd / 2, "rise")
+    fb = measure.crossings(wave["time"], wave["v(fb)"], setup.vdd / 2, "rise")
+    if ref.size <= ALIGN_EDGE:
+        raise spice.SimulationError(f"{name}: too few reference edges")
+    _, offsets = measure.edge_offsets(ref[ALIGN_EDGE:ALIGN_EDGE + 1], fb, period)
+    if offsets.size != 1:
+        raise spice.SimulationError(f"{name}: the first compared reference edge has no feedback edge")
+    return float(offsets[0])
 
 
 def probe(setup, corner, directory, vctrl, first_reference, name):
@@ -117,27 +142,44 @@ def lock_point(first, second):
     return offset_a - charge_a * (offset_b - offset_a) / (charge_b - charge_a)
 
 
+def charge_lock_point(mean, charge, current, cycles=CHARGE_CYCLES):
+    """Mean edge offset at which the pump delivers no charge, from one probe and the pump's
+    current: a late fb lengthens the up pulse, so each second of offset is current*cycles
+    of charge into vctrl."""
+    if not current > 0:
+        raise spice.SimulationError(f"a pump current of {current} A cannot place the lock point")
+    return mean - charge / (current * cycles)
+
+
 def align(setup, corner, directory, vctrl, phase_error=PHASE_ERROR, checks=ALIGN_PROBES,
-          first_reference=FIRST_REFERENCE):
+          first_reference=FIRST_REFERENCE, pump_current=None):
     """Start of the reference that leaves fb phase_error late of the loop's lock point
     at the first edge the pump sees.
 
     The oscillator and divider run the same whatever the reference's start, as long as
     each reference edge keeps its place among the divider cycles, so moving the start
-    moves the offset by as much. A first probe places fb near the reference, two more
-    at phase_error either side place the lock point (no net charge from the pump),
-    and check probes, when asked for, confirm the start."""
+    moves the offset by as much. A first run, short of the pump's cycles, finds fb's
+    place. Given the pump's current, one probe with fb on the reference then places the
+    lock point from its charge (no net charge from the pump); otherwise two probes at
+    phase_error either side place it. The pump's charge is linear in the offset only
+    near lock, so no probe is weighed far from it. Check probes, when asked for, confirm
+    the start."""
     # a later start moves every reference edge, and so lowers the offset, by as much
     def moved(start, offset, goal):
         return start + offset - goal
 
-    offset, _, _ = probe(setup, corner, directory, vctrl, first_reference, "align_coarse")
-    points = []
-    for side, goal in (("late", phase_error), ("early", -phase_error)):
-        first_reference = moved(first_reference, offset, goal)
-        offset, mean, charge = probe(setup, corner, directory, vctrl, first_reference, f"align_{side}")
-        points.append((mean, charge))
-    locked = lock_point(*points)
+    offset = coarse_offset(setup, corner, directory, vctrl, first_reference, "align_coarse")
+    if pump_current is not None:
+        first_reference = moved(first_reference, offset, 0.0)
+        offset, mean, charge = probe(setup, corner, directory, vctrl, first_reference, "align_zero")
+        locked = charge_lock_point(mean, charge, pump_current)
+    else:
+        points = []
+        for side, goal in (("late", phase_error), ("early", -phase_error)):
+            first_reference = moved(first_reference, offset, goal)
+            offset, mean, charge = probe(setup, corner, directory, vctrl, first_reference, f"align_{side}")
+            points.append((mean, charge))
+        locked = lock_point(*points)
     target = locked + phase_error
     first_reference = moved(first_reference, offset, target)
 
@@ -199,7 +241,10 @@ def main():
     vctrl, slope, fitted = calibrate(setup, corner, directory)
     setup.behavioural.update(fitted)
 
-    first_reference, locked = align(setup, corner, directory, vctrl)
+    # the decks' pump trim is 01; its mean current weighs the probe's charge
+    up, down = pll_blocks.pump_currents(corner)
+    current = 0.5 * (up[PUMP_TRIM] + down[PUMP_TRIM])
+    first_reference, locked = align(setup, corner, directory, vctrl, pump_current=current)
     deck = setup.loop_deck(corner, vctrl, first_reference,
                            first_reference + (ALIGN_EDGE + arguments.cycles) / setup.fref)
     spice.run(deck, "lock", directory)
@@ -212,7 +257,8 @@ def main():
                delimiter=",", header="t_s,vctrl_v", comments="")
 
     print(f"note: preset {vctrl:.4f} V, oscillator gain {slope / 1e6:.1f} MHz/V, "
-          f"lock point {locked * 1e12:.1f} ps from the pump's charge, first compared edge "
+          f"lock point {locked * 1e12:.1f} ps from the pump's charge in one probe and its "
+          f"{current * 1e6:.1f} uA, first compared edge "
           f"{results['initial_offset_ps'] - locked * 1e12:.1f} ps late of it, {arguments.cycles} reference cycles")
     spice.print_figures(results)
 

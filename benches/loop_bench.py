@@ -24,6 +24,9 @@ RECALIBRATE = 0.04
 SETTLE_PHASE_ERROR = 100e-12
 SETTLE_CYCLES = 200
 SETTLE_FIRST_REFERENCE = 20e-9
+# the phase-domain vco has no waveform to follow between edges, so its runs take a
+# longer maximum step; 25 ps moves an edge offset by under 1 ps against 10 ps
+PHASE_STEP = 25e-12
 
 # ten cycles on transistors; the step moves the reference from the edge after the first
 # compared one, so that one edge shows both runs starting alike
@@ -274,32 +277,31 @@ def run(corner, params):
         band, guess = band_from_runs(corner, directory, target)
         amp_code = PRESET_AMP_CODE
 
-    # preset and behavioural fit from this corner's oscillator runs. The frequency counter is held
-    # clear in every loop run, since its count is no figure here and the behavioural divider's
-    # pout runs at the vco's rate
-    behavioural = LoopSetup(root=ROOT, corner=corner, n_value=N_CHANNEL, vco="behavioural",
-                            divider="behavioural", band=band, vctrl_guess=guess, amp_code=amp_code,
-                            counting=False)
-    vctrl, slope, fitted = lock.calibrate(behavioural, corner, directory)
+    # preset and the phase-domain vco's tuning line from this corner's oscillator runs.
+    # The frequency counter is held clear in the settle, whose divider stand-in has
+    # no prescaler, and counts in the runs on transistors as it does in lock
+    phase = LoopSetup(root=ROOT, corner=corner, n_value=N_CHANNEL, vco="phase", divider="phase",
+                            band=band, vctrl_guess=guess, amp_code=amp_code, counting=False,
+                            max_step=PHASE_STEP)
+    vctrl, slope, fitted = lock.calibrate(phase, corner, directory)
     if abs(vctrl - guess) > RECALIBRATE:
         # the fit is a line through two runs, so take them again about the preset
-        behavioural.vctrl_guess = vctrl
-        vctrl, slope, fitted = lock.calibrate(behavioural, corner, directory)
-    behavioural.behavioural.update(fitted)
+        phase.vctrl_guess = vctrl
+        vctrl, slope, fitted = lock.calibrate(phase, corner, directory)
+    phase.behavioural.update(fitted)
 
     # gain word from this corner's dtc
     lsb = measure_lsb(corner, 1 / target)
     gain = gain_word(N_CHANNEL, lsb)
     logic_directory = directory / "logic"
-    behavioural.logic["behavioural"] = build_logic(ROOT, logic_directory, N_CHANNEL, gain,
-                                                   behavioural_divider=True)
+    phase.logic["phase"] = build_logic(ROOT, logic_directory, N_CHANNEL, gain, divider="phase")
     transistor = LoopSetup(root=ROOT, corner=corner, n_value=N_CHANNEL, band=band, vctrl_guess=guess,
-                           amp_code=amp_code, counting=False)
+                           amp_code=amp_code, counting=True)
     transistor.logic["frac"] = build_logic(ROOT, logic_directory, N_CHANNEL, gain)
 
-    settle, settled, initial, probed = settle_run(behavioural, corner, directory, vctrl)
-    print(f"note: settle_error_ps from the run settle: behavioural VCO fitted to this corner's "
-          f"oscillator runs and behavioural divider, every other block on the schematic, N = {N_CHANNEL}, "
+    settle, settled, initial, probed = settle_run(phase, corner, directory, vctrl)
+    print(f"note: settle_error_ps from the run settle: phase-domain VCO fitted to this corner's "
+          f"oscillator runs and phase-domain divider, every other block on the schematic, N = {N_CHANNEL}, "
           f"band {band} at {vctrl:.4f} V, tail code {amp_code}, {SETTLE_CYCLES} reference cycles "
           f"from fb {initial * 1e12:.1f} ps "
           f"against its settled {settled * 1e12:.1f} ps (probed lock point {probed * 1e12:.1f} ps)")

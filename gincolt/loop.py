@@ -17,6 +17,17 @@ SAVED = ["v(ref)", "v(fb)", "v(div_out)", "v(tank_p)", "v(tank_n)", "v(s1)", "v(
 # so the pump starts after edge PUMP_EDGE, once its codes reach the divider
 PUMP_EDGE = 4
 
+# phase-domain divider: bus width, the start of the reference grid's ramps and the
+# place of the edge on each (edges 2 ns ahead of a reference that starts at 20 ns, about
+# the dtc's delay, and clear of the ramp's end and of the bus's change 4.5 ns after
+# the reference edge), the pulse's length in vco cycles and the time constant of its edges
+PHASE_BUS_WIDTH = 20
+PHASE_BUS_BITS = [f"r{bit}" for bit in range(PHASE_BUS_WIDTH - 1, -1, -1)]
+PHASE_GRID_START = 5e-9
+PHASE_EDGE = 3e-9
+PHASE_PULSE = 8
+PHASE_EDGE_WIDTH = 10e-12
+
 # the pump's output current, integrated for the charge it delivers
 PUMP_CURRENT = "i(v.xdut.vpump_sense)"
 
@@ -48,19 +59,28 @@ def gain_word(n_value, lsb, fref=FREF):
     return word
 
 
-def build_logic(root, directory, n_value, gain, behavioural_divider=False):
-    """Compile the fractional path for one channel and gain word with Icarus.
+# the logic's top and its stand-in sources for each divider level
+LOGIC_TOPS = {
+    "transistor": ("gincolt_frac_cosim", "frac", ()),
+    "behavioural": ("loop_behavioural_cosim", "loop_behavioural",
+                    ("divider_behavioural.sv", "loop_behavioural_cosim.sv")),
+    "phase": ("loop_phase_cosim", "loop_phase", ("divider_phase.sv", "loop_phase_cosim.sv")),
+}
+
+
+def build_logic(root, directory, n_value, gain, divider="transistor"):
+    """Compile the fractional path for one channel and gain word with Icarus, with the
+    divider level's stand-in where the divider is not on transistors.
 
     Returns the .vvp under a lower-case name, since ngspice lowers sim_args."""
     root = Path(root)
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
-    top = "loop_behavioural_cosim" if behavioural_divider else "gincolt_frac_cosim"
+    if divider not in LOGIC_TOPS:
+        raise ValueError(f"no logic for a {divider} divider")
+    top, prefix, stand_in = LOGIC_TOPS[divider]
     sources = sorted((root / "rtl").glob("*.sv")) + sorted((root / "benches" / "cosim").glob("*.sv"))
-    if behavioural_divider:
-        sources += [root / "benches" / "behavioural" / name
-                    for name in ("divider_behavioural.sv", "loop_behavioural_cosim.sv")]
-    prefix = "loop_behavioural" if behavioural_divider else "frac"
+    sources += [root / "benches" / "behavioural" / name for name in stand_in]
     target = directory / f"{prefix}_{channel_name(n_value)}_g{gain}.vvp"
     command = ["iverilog", "-g2012", "-Wall", "-s", top,
                "-P", f"{top}.FRAC={fraction_word(n_value)}", "-P", f"{top}.GAIN={gain}",
@@ -93,13 +113,18 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
 
-def logic_lines(vvp, vdd, behavioural_divider=False):
+def logic_lines(vvp, vdd, divider="transistor"):
     """The modulator and coder as RTL through d_cosim on Icarus.
 
     With the behavioural divider its counter runs in the same Icarus run,
-    clocked by the sharpened tank edge on pout, and arms the retimer on div_gate."""
-    inputs = ["ref", "rst_n"] + (["pout"] if behavioural_divider else [])
-    outputs = LOGIC_OUTPUTS + (["div_gate"] if behavioural_divider else [])
+    clocked by the sharpened tank edge on pout, and arms the retimer on div_gate.
+    With the phase-domain divider the same run drives the edge residue's bus."""
+    inputs = ["ref", "rst_n"] + (["pout"] if divider == "behavioural" else [])
+    outputs = list(LOGIC_OUTPUTS)
+    if divider == "behavioural":
+        outputs.append("div_gate")
+    elif divider == "phase":
+        outputs += PHASE_BUS_BITS
     digital_in = " ".join(f"{name}_d" for name in inputs)
     digital_out = " ".join(f"{name}_d" for name in outputs)
     driven = " ".join(f"{name}_logic" for name in outputs)
@@ -147,6 +172,61 @@ def retimer(vdd):
         f"blatch 0 latch i = 2m*({arm}*{edge}*(1-v(latch)/{vdd}) - (1-{arm})*v(latch)/{vdd})",
         "clatch latch 0 10f",
         "* output stage like the dtc bench's, so that the dtc sees the edge it was measured with",
+        BENCH_INVERTER.rstrip(),
+        "xstage1 vdd 0 latch latch_b bench_inverter wn=0.5 wp=1",
+        "xstage2 vdd 0 latch_b div_out bench_inverter wn=1 wp=2",
+    ]
+
+
+def phase_divider():
+    """Stand-in for the divider level beside the phase-domain vco: its loads, and pout at rest.
+
+    div_out comes from phase_edges() outside the analog level."""
+    return "\n".join([
+        ".subckt divider vdd vss in_p in_n s1 s0 div_out pout",
+        "rpout pout vss 10k",
+        "cin_p in_p vss 20f",
+        "cin_n in_n vss 20f",
+        "cs1 s1 vss 2f",
+        "cs0 s0 vss 2f",
+        ".ends divider",
+    ])
+
+
+def phase_edges(vdd, fraction, fref, vco):
+    """div_out of the phase-domain vco and divider.
+
+    The vco's phase runs f_n*t + theta, with f_n = (18 + fraction/65536)*fref and
+    theta the integral of f(vctrl) - f_n, so the divider edge that ends M vco cycles,
+    M = k*N + R, falls at k/fref + (R - theta)/f_n. A sawtooth of 1 V/ns on the
+    reference grid carries k/fref, the logic's bus carries R, and the pulse is high
+    for PHASE_PULSE vco cycles from the edge. Only theta is integrated, so its size
+    stays a few cycles and the edge keeps its accuracy over any run."""
+    f_n = (18 + fraction / 65536) * fref
+    f0, v0, kv, k2 = (vco[name] for name in ("pvco_f0", "pvco_v0", "pvco_kv", "pvco_k2"))
+    period_ns = 1e9 / fref
+    ramp = period_ns - 1e-3
+    weights = " + ".join(f"{2 ** bit}*v({name})" for bit, name in
+                         zip(range(PHASE_BUS_WIDTH - 1, -1, -1), PHASE_BUS_BITS))
+    delay = f"((v(residue) - v(theta))*{1e9 / f_n:.12g})"
+    place = f"(v(grid) - {PHASE_EDGE * 1e9:g} - {delay})"
+    high = PHASE_PULSE * 1e9 / f_n
+    width = PHASE_EDGE_WIDTH * 1e9
+    ramp_up = f"(1 + tanh({place}/{width:g}))"
+    ramp_down = f"(1 + tanh(({high:.6f} - {place})/{width:g}))"
+    return [
+        "* vco phase beyond f_n*t, in cycles",
+        f"btheta 0 theta i = 1e-9*({f0:.10g} + {kv:.10g}*(v(vctrl) - {v0:.9g}) "
+        f"+ {k2:.10g}*(v(vctrl) - {v0:.9g})**2 - {f_n:.10g})",
+        "ctheta theta 0 1n",
+        "* edge residue from the logic's bus, in vco cycles",
+        f"bresidue residue 0 v = ({weights})/{vdd:g}/65536 - {2 ** (PHASE_BUS_WIDTH - 1) / 65536:g}",
+        "* reference grid, 1 V/ns from the start of each ramp",
+        f"vgrid grid 0 pulse(0 {ramp:.6f} {PHASE_GRID_START:.6e} {ramp * 1e-9:.9e} 1p 0 {1 / fref:.6e})",
+        "* divider pulse, then the dtc bench's output stage",
+        f"bpulse pulse 0 v = {vdd:g}*0.25*{ramp_up}*{ramp_down}",
+        "rpulse pulse latch 1k",
+        "clatch latch 0 10f",
         BENCH_INVERTER.rstrip(),
         "xstage1 vdd 0 latch latch_b bench_inverter wn=0.5 wp=1",
         "xstage2 vdd 0 latch_b div_out bench_inverter wn=1 wp=2",
@@ -214,6 +294,12 @@ class LoopSetup:
             return self.logic["behavioural"]
         return self.root / "build" / "lock" / f"loop_behavioural_{channel_name(self.n_value)}.vvp"
 
+    @property
+    def loop_phase_vvp(self):
+        if "phase" not in self.logic:
+            raise SimulationError("the phase-domain loop needs its logic built for the run")
+        return self.logic["phase"]
+
     def _require(self, path):
         if not Path(path).exists():
             raise FileNotFoundError(f"{path} is missing: run make build first")
@@ -232,10 +318,14 @@ class LoopSetup:
             lines.append(f".include {self.root}/benches/behavioural/vco_behavioural.sp")
             for name, value in self.behavioural.items():
                 lines.append(f".param {name}={value:.9g}")
+        elif self.vco == "phase":
+            lines.append(f".include {self.root}/benches/behavioural/vco_phase.sp")
         else:
             lines.append(f".include {self.root}/spice/vco.sp")
         if self.divider == "behavioural":
             lines.append(behavioural_divider(self.vdd))
+        elif self.divider == "phase":
+            lines.append(phase_divider())
         else:
             lines.append(f".include {self.root}/spice/divider.sp")
         return lines
@@ -286,7 +376,7 @@ class LoopSetup:
         pump_start = first_reference + PUMP_EDGE * period + 1e-9
         lines = [f"closed loop at N = {self.n_value}", corner.includes.rstrip()]
         lines += self._levels()
-        lines += analog_level(self.root, self.divider == "behavioural")
+        lines += analog_level(self.root, self.divider != "transistor")
         lines += self._statics()
         ports = " ".join(["vdd", "0", "ref_in", "en", "cp_en", "band2", "band1", "band0", "amp1", "amp0",
                           "cp_trim1", "cp_trim0", "hold1", "hold0"] + LOGIC_OUTPUTS
@@ -313,12 +403,20 @@ class LoopSetup:
         ]
         lines += [f"ccount{index} count{index} 0 2f" for index in range(11, -1, -1)]
         if self.divider == "behavioural":
-            lines += logic_lines(self._local_copy(self.loop_behavioural_vvp), vdd, behavioural_divider=True)
+            lines += logic_lines(self._local_copy(self.loop_behavioural_vvp), vdd, divider="behavioural")
             lines += retimer(vdd)
+        elif self.divider == "phase":
+            if self.vco != "phase":
+                raise SimulationError("the phase-domain divider needs the phase-domain vco")
+            lines += logic_lines(self._local_copy(self.loop_phase_vvp), vdd, divider="phase")
+            lines += phase_edges(vdd, fraction_word(self.n_value), self.fref, self.behavioural)
         else:
             lines += logic_lines(self._local_copy(self.logic_vvp), vdd)
+        if self.vco == "phase":
+            lines.append(f".ic v(vctrl)={vctrl:.5f} v(theta)=0")
+        else:
+            lines.append(f".ic v(vctrl)={vctrl:.5f} v(tank_p)={vdd + 0.2} v(tank_n)={vdd - 0.2}")
         lines += [
-            f".ic v(vctrl)={vctrl:.5f} v(tank_p)={vdd + 0.2} v(tank_n)={vdd - 0.2}",
             ".save " + " ".join(SAVED + list(extra)),
             # klu runs this deck about 12% faster than the default solver
             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option klu",

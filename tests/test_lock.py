@@ -101,6 +101,20 @@ def test_the_lock_point_lies_where_the_pump_charge_is_zero():
     assert lock.lock_point(early, late) == pytest.approx(-20e-12)
 
 
+def test_one_probe_and_the_pump_current_place_the_lock_point():
+    # 400 uA over three cycles, fb 30 ps late of a lock point at -20 ps, and 20 ps early of it
+    assert lock.charge_lock_point(10e-12, 1.2e-3 * 30e-12, 400e-6) == pytest.approx(-20e-12)
+    assert lock.charge_lock_point(-40e-12, 1.2e-3 * -20e-12, 400e-6) == pytest.approx(-20e-12)
+    # half the current places it twice as far from the probe
+    assert lock.charge_lock_point(10e-12, 1.2e-3 * 30e-12, 200e-6) == pytest.approx(-50e-12)
+
+
+def test_a_pump_current_that_is_not_positive_cannot_place_the_lock_point():
+    for current in (0.0, -400e-6, float("nan")):
+        with pytest.raises(lock.spice.SimulationError):
+            lock.charge_lock_point(10e-12, 36e-18, current)
+
+
 def test_probes_that_cannot_place_the_lock_point_fail():
     with pytest.raises(lock.spice.SimulationError):
         lock.lock_point((50e-12, 1e-15), (50e-12, 2e-15))

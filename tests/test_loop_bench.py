@@ -1,3 +1,6 @@
+import os
+import subprocess
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -174,3 +177,59 @@ def test_tail_code_is_the_highest_below_the_detector():
     params.amplitude = [0.30, np.nan, 0.60, 0.75]
     with pytest.raises(MeasurementError):
         loop_bench.tail_code(params)
+
+
+def test_phase_divider_keeps_the_residue_of_the_moduli(tmp_path):
+    # s = 0, 0, 1, 3: each ref edge adds the modulus that the edge before it chose, less N
+    bench = tmp_path / "bench.sv"
+    bench.write_text("""`timescale 1ns/1ps
+module bench;
+    logic clk_ref = 0, s1 = 0, s0 = 0;
+    logic [19:0] bus;
+    divider_phase #(.FRAC(24248)) divider (.clk_ref, .s1, .s0, .bus);
+    initial begin
+        repeat (6) begin
+            #5 clk_ref = 1;
+            #4 $display("%0d", bus);
+            #1 clk_ref = 0;
+        end
+    end
+    initial begin
+        #21 {s1, s0} = 2'd1;
+        #10 {s1, s0} = 2'd3;
+    end
+endmodule
+""")
+    target = tmp_path / "bench.vvp"
+    source = loop_bench.ROOT / "benches" / "behavioural" / "divider_phase.sv"
+    subprocess.run(["iverilog", "-g2012", "-s", "bench", "-o", str(target), str(source), str(bench)], check=True)
+    lines = subprocess.run(["vvp", "-n", str(target)], capture_output=True, text=True, check=True).stdout.split()
+    values = [int(line) - (1 << 19) for line in lines]
+    steps = [-24248, -24248, -24248, 65536 - 24248, 3 * 65536 - 24248]
+    assert values == list(np.cumsum(steps)) + [sum(steps) + 3 * 65536 - 24248]
+
+
+def typical_models():
+    # the output stage's transistors need the kit's typical models
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.exists():
+        raise FileNotFoundError(library)
+    return f".lib {library} tt"
+
+
+def test_phase_vco_runs_at_its_tuning_line(tmp_path):
+    # 10 mV above v0 at 58 MHz/V: theta gains 580.5 kHz of cycles, each divider period
+    # is 3.16 ps short of 10 ns
+    from gincolt.loop import PHASE_BUS_BITS, phase_edges
+    f_n = (18 + 24248 / 65536) * 1e8
+    lines = phase_edges(1.8, 24248, 1e8, dict(pvco_f0=f_n, pvco_v0=0.73, pvco_kv=58e6, pvco_k2=0.0))
+    deck = ["phase-domain vco and divider", typical_models(), "vdd vdd 0 1.8", "vctrl vctrl 0 0.74"]
+    deck += [f"v{bit} {bit} 0 {1.8 if bit == 'r19' else 0}" for bit in PHASE_BUS_BITS]
+    deck += lines + [".ic v(theta)=0"]
+    deck += loop_bench.spice.transient_control(5e-12, 60e-9, "edges.txt", ["v(theta)", "v(div_out)"])
+    loop_bench.spice.run("\n".join(deck) + "\n", "phase", tmp_path)
+    wave = loop_bench.spice.read_wrdata(tmp_path / "edges.txt")
+    t, theta = wave["time"], wave["v(theta)"]
+    assert theta[-1] / t[-1] == pytest.approx(580e3, rel=0.01)
+    edges = loop_bench.measure.crossings(t, wave["v(div_out)"], 0.9, "rise")
+    assert np.diff(edges) == pytest.approx(10e-9 * (1 - 580e3 / f_n), abs=0.2e-12)
