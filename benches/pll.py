@@ -78,6 +78,12 @@ def measure_params(corner, note, noise=True):
         note(f"band {band}: {frequency[0] / 1e9:.4f} to {frequency[-1] / 1e9:.4f} GHz over "
              f"{vctrl[0]:.2f} to {vctrl[-1]:.2f} V" + (", whole window" if band in in_use else ""))
 
+    band, vctrl = channel_band(curves, JITTER_CHANNEL * pll_blocks.FREF, vmid)
+    load, slow, share, lag = pll_blocks.vco_load(corner, band, vctrl, code)
+    note(f"vco load on vctrl at N = {JITTER_CHANNEL} (band {band}, {vctrl:.3f} V): {load * 1e12:.3f} pF at the "
+         f"reference rate and {slow * 1e12:.3f} pF more through the varactor bias; {share:.3f} of a step "
+         f"reaches the varactors at once and the rest follows in {lag * 1e9:.1f} ns")
+
     up, down = pll_blocks.pump_currents(corner)
     note("pump up " + ", ".join(f"{value * 1e6:.1f}" for value in up) + " uA, down "
          + ", ".join(f"{value * 1e6:.1f}" for value in down) + " uA, trims 0 to 3")
@@ -117,6 +123,7 @@ def measure_params(corner, note, noise=True):
         dtc_delay=[float(value) for value in dtc_delay],
         divider_delay=divider + dtc_zero, ref_buffer_delay=reference,
         sign_flop_threshold=[float(value) for value in thresholds],
+        vco_load=load, vco_load_slow=slow, vco_fast_share=share, vco_lag=lag,
         noise=densities and NoiseDensities(**densities),
     )
     return params

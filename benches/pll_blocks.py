@@ -89,14 +89,15 @@ def presets(corner):
 
 # oscillator
 
-def vco_lines(corner, code=None):
+def vco_lines(corner, code=None, band=0, vctrl=0.85, ac=False):
     """The vco level with its bias, the divider input and the LO load, as the loop has them."""
     code = TAIL_CODES - 1 if code is None else code
+    high, middle, low = (corner.vdd * bit for bit in bits(band, 3))
     lines = bias_lines(corner.vdd) + diode("ib_cp") + diode("ib_amp")
-    lines += f"""vvctrl vctrl 0 0.85
-vband2 band2 0 0
-vband1 band1 0 0
-vband0 band0 0 0
+    lines += f"""vvctrl vctrl 0 dc {vctrl}{' ac 1' if ac else ''}
+vband2 band2 0 {high}
+vband1 band1 0 {middle}
+vband0 band0 0 {low}
 vamp1 amp1 0 {corner.vdd * (code >> 1)}
 vamp0 amp0 0 {corner.vdd * (code & 1)}
 """
@@ -160,6 +161,54 @@ def amplitudes(corner, vmid):
     """Tank amplitude (peak, each side) at every tail code, middle band at vmid."""
     points = [(AMPLITUDE_BAND, vmid, code) for code in range(TAIL_CODES)]
     return [a for _, a in vco_runs(corner, points, CURVE_SETTLE, CURVE_WINDOW, "vco_amplitude")]
+
+
+# load on vctrl: the varactor gates are read through the vco level's instance names
+LOAD_SWEEP = (1e3, 1e9, 10)
+COUPLING = re.compile(r"^xcc(\d+)_p\s+tank_p\s+gate\1_p\s+sky130_fd_pr__cap_mim_m3_1\s+w=(\S+)\s+l=(\S+)", re.M)
+
+
+def varactor_slices():
+    """Slice numbers and coupling capacitor areas (um^2) of vco_core's varactor slices."""
+    slices = [(int(number), float(w) * float(l))
+              for number, w, l in COUPLING.findall((ROOT / "spice" / "vco_core.sp").read_text())]
+    if not slices:
+        raise SimulationError("spice/vco_core.sp holds no varactor coupling capacitors")
+    return slices
+
+
+def vco_load(corner, band, vctrl, code):
+    """The vco level's load on vctrl and its tuning lag, from one ac run at the band, control
+    voltage and tail code given: (load at fref, further load at low frequency, fast share, lag).
+
+    The ac run is taken about the operating point with the tank at rest, so the varactors
+    sit at their bias without the swing."""
+    slices = varactor_slices()
+    gates = [f"xvco.xcore.gate{number}_{side}" for number, _ in slices for side in "pn"]
+    start, stop, points = LOAD_SWEEP
+    body = [f"ac dec {points} {start:g} {stop:g}",
+            "let yr = -real(i(vvctrl))", "let yi = -imag(i(vvctrl))"]
+    names = ["yr", "yi"]
+    for index, gate in enumerate(gates):
+        body += [f"let g{index}r = real(v({gate}))", f"let g{index}i = imag(v({gate}))"]
+        names += [f"g{index}r", f"g{index}i"]
+    body.append("wrdata vco_load.txt " + " ".join(names))
+    deck = f"""* vco load on vctrl
+{corner.includes}.include {ROOT / 'spice' / 'vco.sp'}
+{vco_lines(corner, code, band, vctrl, ac=True)}""" + control(body)
+    run(deck, "vco_load", corner.directory)
+    data = np.loadtxt(corner.directory / "vco_load.txt", skiprows=1, ndmin=2)
+    if data.shape[1] != 1 + len(names) or data.shape[0] < 10:
+        raise MeasurementError("the vco load run wrote too few points")
+    frequency = data[:, 0]
+    admittance = data[:, 1] + 1j * data[:, 2]
+    transfers = np.array([1 - (data[:, 2 * k + 3] + 1j * data[:, 2 * k + 4]) for k in range(len(gates))])
+    load, slow = pll_measure.vctrl_load(frequency, admittance, FREF)
+    coupling = np.repeat([area for _, area in slices], 2)
+    at_reference = np.array([np.interp(np.log(FREF), np.log(frequency), row.real) for row in transfers])
+    weights = pll_measure.slice_capacitance(coupling, at_reference)
+    share, lag = pll_measure.tuning_lag(frequency, transfers, weights, FREF)
+    return load, slow, share, lag
 
 
 # the ramp spans both thresholds at 0.6 V/us, slow enough that the detector's lag stays near 4 mV

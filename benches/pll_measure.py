@@ -150,6 +150,92 @@ def filter_parts(frequency, admittance):
     return float(a / c1), float(c1), float(c2)
 
 
+# vco load on vctrl
+
+def vctrl_load(frequency, admittance, fref):
+    """Capacitance that vctrl sees at fref, and how much more it sees at the lowest frequency."""
+    frequency, admittance = _sweep(frequency, admittance, "admittance")
+    if frequency[0] > fref / 1000 or frequency[-1] < fref:
+        raise MeasurementError("the sweep must run from a thousandth of fref to fref")
+    capacitance = admittance.imag / (2 * np.pi * frequency)
+    at_reference = float(np.interp(np.log(fref), np.log(frequency), capacitance))
+    if at_reference <= 0:
+        raise MeasurementError(f"vctrl sees no capacitance at fref ({at_reference:.3g} F)")
+    slow = float(capacitance[0]) - at_reference
+    if slow < -0.02 * at_reference:
+        raise MeasurementError("the load on vctrl falls toward low frequencies")
+    return at_reference, max(slow, 0.0)
+
+
+def slice_capacitance(coupling, transfer):
+    """Varactor capacitance of each slice from its coupling capacitor and the share of vctrl
+    across the varactor, at a frequency where the gate bias resistor carries no current."""
+    coupling = _finite(coupling, "coupling capacitors")
+    transfer = np.asarray(transfer, dtype=complex)
+    if transfer.shape != coupling.shape or not np.all(np.isfinite(transfer)):
+        raise MeasurementError("one finite transfer for each slice")
+    share = transfer.real
+    if np.any(coupling <= 0) or np.any(share <= 0) or np.any(share > 1 + 1e-6):
+        raise MeasurementError("coupling capacitors must be positive and shares lie in (0, 1]")
+    return coupling * np.clip(1 - share, 0.0, None) / share
+
+
+def tuning_lag(frequency, transfers, weights, fref):
+    """Share of a vctrl step that reaches the varactors at once and the time constant of the rest.
+
+    transfers holds one row a slice, the voltage across its varactor per volt of vctrl. The
+    rows are weighed by weights, and their mean up to fref is fitted with
+    share + (1 - share)/(1 + s tau)."""
+    frequency = _finite(frequency, "frequency", least=3)
+    transfers = np.asarray(transfers, dtype=complex)
+    weights = _finite(weights, "weights")
+    if transfers.shape != (weights.size, frequency.size) or not np.all(np.isfinite(transfers)):
+        raise MeasurementError("one finite transfer for each slice and frequency")
+    if np.any(weights < 0) or weights.sum() <= 0:
+        raise MeasurementError("weights must not be negative, nor all zero")
+    mean = weights @ transfers / weights.sum()
+    frequency, mean = _sweep(frequency, mean, "transfer")
+    if frequency[0] > fref / 1000 or frequency[-1] < fref:
+        raise MeasurementError("the sweep must run from a thousandth of fref to fref")
+    if abs(mean[0] - 1) > 0.02:
+        raise MeasurementError(f"the varactors do not follow vctrl at {frequency[0]:.3g} Hz")
+    share = float(np.interp(np.log(fref), np.log(frequency), mean.real))
+    if not 0 < share <= 1 + 1e-6:
+        raise MeasurementError(f"the share at fref lies outside (0, 1]: {share:.4g}")
+    share = min(share, 1.0)
+    if share > 1 - 1e-4:
+        return 1.0, 0.0
+
+    used = frequency <= fref
+    s = 2j * np.pi * frequency[used]
+
+    def misfit(tau):
+        return np.sum(np.abs(mean[used] - share - (1 - share) / (1 + s * tau)) ** 2)
+
+    grid = np.logspace(-11, -3, 401)
+    best = int(np.argmin([misfit(tau) for tau in grid]))
+    if best in (0, grid.size - 1):
+        raise MeasurementError("the lag lies outside 10 ps to 1 ms")
+    low, high = np.log(grid[best - 1]), np.log(grid[best + 1])
+    for _ in range(60):
+        first, second = low + (high - low) / 3, high - (high - low) / 3
+        if misfit(np.exp(first)) < misfit(np.exp(second)):
+            high = second
+        else:
+            low = first
+    return share, float(np.exp(0.5 * (low + high)))
+
+
+def _sweep(frequency, values, name):
+    frequency = _finite(frequency, "frequency", least=3)
+    values = np.asarray(values, dtype=complex)
+    if values.shape != frequency.shape or not np.all(np.isfinite(values)):
+        raise MeasurementError(f"one finite {name} for each frequency")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasurementError("frequencies must be positive and rise")
+    return frequency, values
+
+
 # noise
 
 def edge_jitter(noise_density, frequency, slew):

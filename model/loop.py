@@ -5,21 +5,33 @@ import control
 import numpy as np
 from scipy.linalg import expm
 
-from model.plant import CTRL_DEFAULTS, Plant
+from model.plant import CTRL_DEFAULTS, Plant, VcoLoad
 
 FRACTION_BITS = 16
 CODER_SHIFT = 22
 
 
-def filter_impedance(r1, c1, c2):
-    """Transimpedance of R1-C1 || C2 from pump current to vctrl."""
-    return control.tf([r1 * c1, 1.0], [r1 * c1 * c2, c1 + c2, 0.0])
+def filter_impedance(r1, c1, c2, load=None):
+    """Transimpedance of R1-C1 || C2 from pump current to vctrl, with the VCO's load beside C2."""
+    load = load or VcoLoad()
+    series = np.array([r1 * c1, 1.0])
+    lag = np.array([load.lag, 1.0])
+    admittance = np.polyadd(np.polyadd(np.polymul(np.polymul([c2 + load.fast], series), lag),
+                                       np.polymul([c1], lag)), np.polymul([load.slow], series))
+    return control.tf(np.polymul(series, lag), np.polymul(admittance, [1.0, 0.0]))
 
 
-def open_loop(icp, kvco, n_value, r1, c1, c2):
+def tuning_transfer(load=None):
+    """The VCO's tuning voltage per volt of vctrl: the fast share at once, the rest with the lag."""
+    load = load or VcoLoad()
+    return control.tf([load.share * load.lag, 1.0], [load.lag, 1.0])
+
+
+def open_loop(icp, kvco, n_value, r1, c1, c2, load=None):
     """Loop gain of the type-II loop in continuous time."""
     integrator = control.tf([1.0], [1.0, 0.0])
-    return icp * kvco / n_value * integrator * filter_impedance(r1, c1, c2)
+    path = control.minreal(filter_impedance(r1, c1, c2, load) * tuning_transfer(load), verbose=False)
+    return icp * kvco / n_value * integrator * path
 
 
 def margins(loop):
@@ -79,7 +91,7 @@ def loop_for(params, n_value, cp_trim, band=None):
     band, vctrl = lock_point(params, n_value, band)
     icp = 0.5 * (params.pump_up[cp_trim] + params.pump_down[cp_trim])
     kvco = Plant(params, n_value).curves[band].slope(vctrl)
-    loop = open_loop(icp, kvco, n_value, params.r1, params.c1, params.c2)
+    loop = open_loop(icp, kvco, n_value, params.r1, params.c1, params.c2, VcoLoad.from_params(params))
     bandwidth, phase_margin = margins(loop)
     return LoopFigures(n_value, band, vctrl, icp, kvco, loop, bandwidth, phase_margin)
 

@@ -10,6 +10,10 @@ DTC_CODES = 1024
 FLOP_TRIMS = 256
 
 
+# absent from sets measured before the VCO's load was
+OPTIONAL = ("noise", "vco_load", "vco_load_slow", "vco_fast_share", "vco_lag")
+
+
 class ParamsError(ValueError):
     pass
 
@@ -45,7 +49,13 @@ class Params:
 
     divider_delay runs from the tank's rising crossing to the fb edge with
     the DTC at code 0, and dtc_delay is relative to code 0. The static error
-    and the sign flop's thresholds are fb minus ref at the pfd's inputs."""
+    and the sign flop's thresholds are fb minus ref at the pfd's inputs.
+
+    The VCO loads vctrl with vco_load at the reference rate and with a further
+    vco_load_slow that charges through the varactor bias. vco_fast_share of a
+    vctrl step reaches the varactors at once and the rest follows with the
+    time constant vco_lag. A set written before these were measured reads as
+    a VCO with no load and no lag."""
 
     corner: str
     run: str
@@ -70,6 +80,10 @@ class Params:
     divider_delay: float
     ref_buffer_delay: float
     sign_flop_threshold: list
+    vco_load: float = 0.0
+    vco_load_slow: float = 0.0
+    vco_fast_share: float = 1.0
+    vco_lag: float = 0.0
     noise: NoiseDensities = field(default=None)
 
     def __post_init__(self):
@@ -89,6 +103,16 @@ class Params:
             raise ParamsError("presets must rise from vlo to vhi")
         if self.amp_low_threshold >= self.amp_high_threshold:
             raise ParamsError("amp_detect's low threshold must lie below its high one")
+
+        for name in ("vco_load", "vco_load_slow", "vco_lag"):
+            _finite(name, getattr(self, name))
+            if getattr(self, name) < 0:
+                raise ParamsError(f"{name} must not be negative, got {getattr(self, name)!r}")
+        _finite("vco_fast_share", self.vco_fast_share)
+        if not 0 < self.vco_fast_share <= 1:
+            raise ParamsError(f"vco_fast_share must lie in (0, 1], got {self.vco_fast_share!r}")
+        if (self.vco_fast_share < 1 or self.vco_load_slow > 0) and self.vco_lag <= 0:
+            raise ParamsError("a VCO tuning that lags needs a positive vco_lag")
 
         if len(self.bands) != BANDS:
             raise ParamsError(f"expected {BANDS} bands, got {len(self.bands)}")
@@ -128,7 +152,7 @@ class Params:
         if not isinstance(data, dict):
             raise ParamsError("parameters must be a JSON object")
         names = {item.name for item in fields(cls)}
-        required = {item.name for item in fields(cls) if item.name != "noise"}
+        required = {item.name for item in fields(cls) if item.name not in OPTIONAL}
         missing = required - set(data)
         unknown = set(data) - names
         if missing:

@@ -2,6 +2,8 @@ import bisect
 import math
 import random
 
+import numpy as np
+
 LOGIC_DELAY = 1.5e-9
 TAKE_LEAD_CYCLES = 4
 HOLD_SETTLE = 0.3e-6
@@ -46,53 +48,84 @@ class Curve:
 
 
 class Filter:
-    """R1-C1 || C2 with the hold switch on the top plate of C1.
+    """R1-C1 || C2 with the VCO's load on vctrl and the hold switch on the top plate of C1.
 
-    State (v2, v1) is vctrl on C2 and the top of C1. Each mode is solved in
-    its eigenbasis, so a segment of constant pump current is exact."""
+    The load is a capacitance that vctrl charges at once and a further one
+    that it charges through the varactor bias, with the lag of the VCO's
+    tuning. State is vctrl on C2, the top of C1 and, with a lag, the lagging
+    share of the tuning voltage. Each mode is solved in its eigenbasis, so a
+    segment of constant pump current is exact."""
 
-    def __init__(self, r1, c1, c2, r_hold):
+    def __init__(self, r1, c1, c2, r_hold, load=None):
+        load = load or VcoLoad()
         self.c1, self.c2 = c1, c2
-        self.modes = {False: self._mode(r1, c1, c2, 0.0), True: self._mode(r1, c1, c2, 1.0 / r_hold)}
+        self.node = c2 + load.fast
+        self.tuning = load.tuning_weights()
+        self.size = len(self.tuning)
+        self.modes = {hold: self._mode(r1, c1, c2, load, 1.0 / r_hold if hold else 0.0)
+                      for hold in (False, True)}
 
     @staticmethod
-    def _mode(r1, c1, c2, conductance):
-        a = 1.0 / (r1 * c2)
-        b = 1.0 / (r1 * c1)
-        g = conductance / c1
-        trace = -(a + b + g)
-        determinant = a * g
-        lambda1 = 0.5 * trace - math.sqrt(0.25 * trace * trace - determinant)
-        lambda0 = determinant / lambda1
-        # eigenvectors from the first row of A - lambda I: (a, a + lambda)
-        v00, v01, v10, v11 = a, a, a + lambda0, a + lambda1
-        det = v00 * v11 - v01 * v10
-        inverse = (v11 / det, -v01 / det, -v10 / det, v00 / det)
-        return (lambda0, lambda1, (v00, v01, v10, v11), inverse, conductance)
+    def matrix(r1, c1, c2, load, conductance):
+        node = c2 + load.fast
+        if load.lag > 0.0:
+            slow = load.slow / load.lag
+            return np.array([[-(1.0 / r1 + slow) / node, 1.0 / (r1 * node), slow / node],
+                             [1.0 / (r1 * c1), -(1.0 / r1 + conductance) / c1, 0.0],
+                             [1.0 / load.lag, 0.0, -1.0 / load.lag]])
+        return np.array([[-1.0 / (r1 * node), 1.0 / (r1 * node)],
+                         [1.0 / (r1 * c1), -(1.0 / r1 + conductance) / c1]])
 
-    def segment(self, v2, v1, current, hold, preset):
+    @classmethod
+    def _mode(cls, r1, c1, c2, load, conductance):
+        rates, vectors = np.linalg.eig(cls.matrix(r1, c1, c2, load, conductance))
+        # a passive RC network has real rates
+        rates, vectors = np.real(rates), np.real(vectors)
+        inverse = np.linalg.inv(vectors)
+        return (tuple(float(rate) for rate in rates), vectors.tolist(), inverse.tolist(), conductance)
+
+    def segment(self, state, current, hold, preset):
         """Coefficients of one segment of constant inputs."""
-        lambda0, lambda1, v, w, conductance = self.modes[hold]
-        b0 = current / self.c2
-        b1 = conductance * preset / self.c1 if hold else 0.0
-        z0 = w[0] * v2 + w[1] * v1
-        z1 = w[2] * v2 + w[3] * v1
-        c0 = w[0] * b0 + w[1] * b1
-        c1 = w[2] * b0 + w[3] * b1
-        return (lambda0, lambda1, v, z0, z1, c0, c1)
+        rates, vectors, inverse, conductance = self.modes[hold]
+        drive = [current / self.node, conductance * preset / self.c1 if hold else 0.0, 0.0][:self.size]
+        z = [sum(row[j] * state[j] for j in range(self.size)) for row in inverse]
+        c = [sum(row[j] * drive[j] for j in range(self.size)) for row in inverse]
+        return (rates, vectors, z, c)
 
-    @staticmethod
-    def evolve(segment, h):
-        """(v2, v1, integral of v2) after h seconds."""
-        lambda0, lambda1, v, z0, z1, c0, c1 = segment
-        p1a, p2a = _phi(lambda0, h)
-        p1b, p2b = _phi(lambda1, h)
-        y0 = z0 * (1.0 + lambda0 * p1a) + c0 * p1a
-        y1 = z1 * (1.0 + lambda1 * p1b) + c1 * p1b
-        integral0 = z0 * p1a + c0 * p2a
-        integral1 = z1 * p1b + c1 * p2b
-        return (v[0] * y0 + v[1] * y1, v[2] * y0 + v[3] * y1,
-                v[0] * integral0 + v[1] * integral1)
+    def evolve(self, segment, h):
+        """(state, integral of the tuning voltage) after h seconds."""
+        rates, vectors, z, c = segment
+        y, area = [], []
+        for rate, z_i, c_i in zip(rates, z, c):
+            p1, p2 = _phi(rate, h)
+            y.append(z_i * (1.0 + rate * p1) + c_i * p1)
+            area.append(z_i * p1 + c_i * p2)
+        state = [sum(row[i] * y[i] for i in range(self.size)) for row in vectors]
+        integral = [sum(row[i] * area[i] for i in range(self.size)) for row in vectors]
+        return state, sum(weight * value for weight, value in zip(self.tuning, integral))
+
+    def tune(self, state):
+        return sum(weight * value for weight, value in zip(self.tuning, state))
+
+
+class VcoLoad:
+    """The VCO's small-signal load on vctrl and the lag of its tuning.
+
+    fast is charged at once and slow through the varactor bias with time
+    constant lag; share of a vctrl step reaches the varactors at once and the
+    rest follows with lag."""
+
+    def __init__(self, fast=0.0, slow=0.0, share=1.0, lag=0.0):
+        self.fast, self.slow, self.share, self.lag = float(fast), float(slow), float(share), float(lag)
+
+    @classmethod
+    def from_params(cls, params):
+        return cls(params.vco_load, params.vco_load_slow, params.vco_fast_share, params.vco_lag)
+
+    def tuning_weights(self):
+        if self.lag > 0.0:
+            return (self.share, 0.0, 1.0 - self.share)
+        return (1.0, 0.0)
 
 
 def hold_resistance(r1, c1, c2, settle):
@@ -101,8 +134,8 @@ def hold_resistance(r1, c1, c2, settle):
     low, high = 1e-3, 1e9
     for _ in range(200):
         middle = math.sqrt(low * high)
-        slow = Filter._mode(r1, c1, c2, 1.0 / middle)[0]
-        if slow < wanted:
+        rates = np.linalg.eigvals(Filter.matrix(r1, c1, c2, VcoLoad(), 1.0 / middle)).real
+        if max(rates) < wanted:
             low = middle
         else:
             high = middle
@@ -149,7 +182,8 @@ class Plant:
         self.period = 1.0 / params.fref
         self.curves = [Curve(band.vctrl, band.frequency) for band in params.bands]
         self.filter = Filter(params.r1, params.c1, params.c2,
-                             hold_resistance(params.r1, params.c1, params.c2, HOLD_SETTLE))
+                             hold_resistance(params.r1, params.c1, params.c2, HOLD_SETTLE),
+                             VcoLoad.from_params(params))
         self.presets = {1: params.vlo, 2: params.vmid, 3: params.vhi}
 
         # test hooks
@@ -169,7 +203,7 @@ class Plant:
         self.edge = 0
         self.ref_times = {0: params.ref_buffer_delay}
         self.time = self.ref_times[0] + LOGIC_DELAY
-        self.v2 = self.v1 = self.vctrl_min
+        self.state = [self.vctrl_min] * self.filter.size
         self.phase = 0.0
         self.target = 18.0
         self.cycle_start = 0.0
@@ -184,6 +218,18 @@ class Plant:
         self.previous = dict(CTRL_DEFAULTS)
         self.start_time = self.time
 
+    @property
+    def v2(self):
+        return self.state[0]
+
+    @property
+    def v1(self):
+        return self.state[1]
+
+    @property
+    def tuning(self):
+        return self.filter.tune(self.state)
+
     # set-up
 
     def start_in_lock(self, band=None, offset=0.0):
@@ -197,7 +243,7 @@ class Plant:
             band = min(range(len(self.curves)), key=lambda index: abs(
                 self.curves[index].inverse(target, self.vctrl_min, self.vctrl_max) - self.params.vmid))
         vctrl = self.curves[band].inverse(target, self.vctrl_min, self.vctrl_max)
-        self.v1 = self.v2 = vctrl
+        self.state = [vctrl] * self.filter.size
         frequency = self._frequency(band, vctrl)
 
         lock_point = self.params.static_error + self.static_error_shift_s
@@ -308,7 +354,7 @@ class Plant:
         amplitude = 0.0
         if ctrl["bias_en"] and ctrl["vco_en"]:
             amplitude = p.amplitude[int(ctrl["amp"]) & 3] * self.amplitude_scale
-        frequency = self._frequency(self.band, self.v2) if self.vco_on else 0.0
+        frequency = self._frequency(self.band, self.tuning) if self.vco_on else 0.0
         return {
             "early": early,
             "wide": wide,
@@ -345,38 +391,38 @@ class Plant:
         if self.pump_on:
             current = (self.i_up if self.up else 0.0) - (self.i_down if self.down else 0.0)
         preset = self.presets.get(self.hold, 0.0)
-        return self.filter.segment(self.v2, self.v1, current, self.hold != 0, preset)
+        return self.filter.segment(self.state, current, self.hold != 0, preset)
 
     def _phase_gain(self, segment, h):
-        """VCO cycles over h, exact for a tuning curve straight between the ends."""
-        v2, v1, area = Filter.evolve(segment, h)
-        f_start = self._frequency(self.band, self.v2)
-        f_end = self._frequency(self.band, v2)
-        dv = v2 - self.v2
+        """VCO cycles over h and the state after it, exact for a tuning curve straight between the ends."""
+        state, area = self.filter.evolve(segment, h)
+        start, end = self.tuning, self.filter.tune(state)
+        f_start = self._frequency(self.band, start)
+        dv = end - start
         if abs(dv) > 1e-12:
-            slope = (f_end - f_start) / dv
+            slope = (self._frequency(self.band, end) - f_start) / dv
         else:
-            inside = self.vctrl_min < self.v2 < self.vctrl_max
-            slope = self.curves[self.band].slope(self.v2) if inside else 0.0
-        return max(f_start, 0.0) * h + slope * (area - self.v2 * h), v2, v1
+            inside = self.vctrl_min < start < self.vctrl_max
+            slope = self.curves[self.band].slope(start) if inside else 0.0
+        return max(f_start, 0.0) * h + slope * (area - start * h), state
 
     def _crossing(self, segment, horizon):
         need = self.target - self.phase
         if need <= 0.0:
             return 0.0
-        gain, _, _ = self._phase_gain(segment, horizon)
+        gain, _ = self._phase_gain(segment, horizon)
         if gain < need:
             return None
         low, high = 0.0, horizon
-        h = min(need / max(self._frequency(self.band, self.v2), 1.0), horizon)
+        h = min(need / max(self._frequency(self.band, self.tuning), 1.0), horizon)
         for _ in range(40):
-            gain, v2, _ = self._phase_gain(segment, h)
+            gain, state = self._phase_gain(segment, h)
             error = gain - need
             if error > 0.0:
                 high = h
             else:
                 low = h
-            rate = self._frequency(self.band, v2)
+            rate = self._frequency(self.band, self.filter.tune(state))
             step = error / rate if rate > 0.0 else 0.0
             h_next = h - step
             if not low <= h_next <= high:
@@ -389,22 +435,23 @@ class Plant:
     def _advance(self, segment, h):
         if h <= 0.0:
             return
-        gain, v2, v1 = self._phase_gain(segment, h)
+        gain, state = self._phase_gain(segment, h)
         if self.vco_on:
             self.phase += gain
             if self.noise:
-                self.phase += self.random.gauss(0.0, math.sqrt(self.vco_diffusion * h)) * self._frequency(self.band, v2)
+                frequency = self._frequency(self.band, self.filter.tune(state))
+                self.phase += self.random.gauss(0.0, math.sqrt(self.vco_diffusion * h)) * frequency
         if self.noise and self.pump_on and (self.up or self.down):
-            v2 += self.random.gauss(0.0, math.sqrt(0.5 * self.pump_noise * h)) / self.params.c2
-        self.v2 = min(max(v2, self.vctrl_min), self.vctrl_max)
-        self.v1 = v1
+            state[0] += self.random.gauss(0.0, math.sqrt(0.5 * self.pump_noise * h)) / self.filter.node
+        state[0] = min(max(state[0], self.vctrl_min), self.vctrl_max)
+        self.state = state
 
     def _ctrl_at(self, time):
         return self.active if time >= self.time else self.previous
 
     def _divider_edge(self, crossing):
         p = self.params
-        frequency = self._frequency(self.band, self.v2)
+        frequency = self._frequency(self.band, self.tuning)
         ctrl = self._ctrl_at(crossing - TAKE_LEAD_CYCLES / max(frequency, 1.0))
         swallow = min(int(ctrl["s"]) & 3, 2)
         code = int(ctrl["code"]) & 1023
