@@ -224,3 +224,88 @@ def test_regulated_code_is_the_first_below_the_upper_threshold():
     assert pll_measure.regulated_code(amplitude, 0.1) == 0
     with pytest.raises(MeasurementError):
         pll_measure.regulated_code(amplitude[::-1], 0.533)
+
+
+# vco load on vctrl
+
+LOAD_FREQUENCY = np.logspace(3, 9, 61)
+FREF = 100e6
+
+
+def varactor_slice(frequency, varactor, coupling, bias):
+    """Admittance at vctrl and the voltage across the varactor per volt of vctrl, for a varactor
+    from vctrl to a gate that has its coupling capacitor and bias resistor to ground."""
+    s = 2j * np.pi * frequency
+    gate = s * bias * varactor / (1 + s * bias * (varactor + coupling))
+    return s * varactor * (1 - gate), 1 - gate
+
+
+def test_load_and_lag_of_one_slice_beside_a_fixed_capacitor():
+    varactor, coupling, bias, fixed = 1.0e-12, 0.88e-12, 93e3, 0.4e-12
+    admittance, transfer = varactor_slice(LOAD_FREQUENCY, varactor, coupling, bias)
+    admittance = admittance + 2j * np.pi * LOAD_FREQUENCY * fixed
+    load, slow = pll_measure.vctrl_load(LOAD_FREQUENCY, admittance, FREF)
+    series = varactor * coupling / (varactor + coupling)
+    assert load == pytest.approx(fixed + series, rel=0.01)
+    assert slow == pytest.approx(varactor - series, rel=0.01)
+
+    share, lag = pll_measure.tuning_lag(LOAD_FREQUENCY, [transfer], [1.0], FREF)
+    assert share == pytest.approx(coupling / (varactor + coupling), rel=0.01)
+    assert lag == pytest.approx(bias * (varactor + coupling), rel=0.02)
+
+
+def test_slice_capacitance_comes_back_from_the_gate_divider():
+    coupling = np.array([0.88e-12, 0.27e-12])
+    varactor = np.array([0.3e-12, 0.05e-12])
+    transfer = coupling / (coupling + varactor)
+    assert pll_measure.slice_capacitance(coupling, transfer) == pytest.approx(varactor, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_slices_are_weighed_by_their_capacitance(order):
+    parts = [(0.3e-12, 0.88e-12, 93e3), (0.1e-12, 0.88e-12, 280e3)]
+    parts = [parts[index] for index in order]
+    transfers = [varactor_slice(LOAD_FREQUENCY, *part)[1] for part in parts]
+    weights = [part[0] for part in parts]
+    share, lag = pll_measure.tuning_lag(LOAD_FREQUENCY, transfers, weights, FREF)
+    expected = sum(v * c / (v + c) for v, c, _ in parts) / sum(weights)
+    assert share == pytest.approx(expected, rel=0.01)
+    assert 93e3 * 1.18e-12 < lag < 280e3 * 0.98e-12
+
+
+def test_a_plain_capacitor_has_no_slow_load_and_no_lag():
+    admittance = 2j * np.pi * LOAD_FREQUENCY * 2e-12
+    assert pll_measure.vctrl_load(LOAD_FREQUENCY, admittance, FREF) == pytest.approx((2e-12, 0.0))
+    transfer = np.ones(LOAD_FREQUENCY.size, dtype=complex)
+    assert pll_measure.tuning_lag(LOAD_FREQUENCY, [transfer], [1.0], FREF) == (1.0, 0.0)
+
+
+def test_load_refuses_bad_sweeps():
+    admittance, transfer = varactor_slice(LOAD_FREQUENCY, 1e-12, 0.88e-12, 93e3)
+    short = LOAD_FREQUENCY < 1e7
+    with pytest.raises(MeasurementError):
+        pll_measure.vctrl_load(LOAD_FREQUENCY[short], admittance[short], FREF)
+    with pytest.raises(MeasurementError):
+        pll_measure.vctrl_load(LOAD_FREQUENCY, admittance[:-1], FREF)
+    broken = admittance.copy()
+    broken[5] = np.nan
+    with pytest.raises(MeasurementError):
+        pll_measure.vctrl_load(LOAD_FREQUENCY, broken, FREF)
+    with pytest.raises(MeasurementError):
+        pll_measure.vctrl_load(LOAD_FREQUENCY, -admittance, FREF)
+    with pytest.raises(MeasurementError):
+        pll_measure.vctrl_load(LOAD_FREQUENCY[::-1], admittance[::-1], FREF)
+
+
+def test_lag_refuses_bad_input():
+    _, transfer = varactor_slice(LOAD_FREQUENCY, 1e-12, 0.88e-12, 93e3)
+    with pytest.raises(MeasurementError):
+        pll_measure.tuning_lag(LOAD_FREQUENCY, [transfer], [-1.0], FREF)
+    with pytest.raises(MeasurementError):
+        pll_measure.tuning_lag(LOAD_FREQUENCY, [transfer, transfer], [1.0], FREF)
+    with pytest.raises(MeasurementError):
+        pll_measure.tuning_lag(LOAD_FREQUENCY, [0.5 * transfer], [1.0], FREF)
+    with pytest.raises(MeasurementError):
+        pll_measure.tuning_lag(LOAD_FREQUENCY[:30], [transfer[:30]], [1.0], FREF)
+    with pytest.raises(MeasurementError):
+        pll_measure.slice_capacitance([0.88e-12], [1.5])
