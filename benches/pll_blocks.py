@@ -24,9 +24,9 @@ PUMP_TRIMS = 4
 VCO_STEP = 1 / (50 * 1.86e9)
 PAIR_SETTLE, PAIR_WINDOW = 8e-9, 5e-9
 CURVE_SETTLE, CURVE_WINDOW = 10e-9, 8e-9
-# the bands in use get five points across the window, since the local gain at each
-# channel's lock point sets its bandwidth
-CURVE_VCTRL = (0.40, 0.625, 0.85, 1.075, 1.30)
+# the bands in use get nine points across the window, since the local gain at each
+# channel's lock point sets its bandwidth; the gain turns by up to a third within 0.2 V
+CURVE_VCTRL = (0.40, 0.5125, 0.625, 0.7375, 0.85, 0.9625, 1.075, 1.1875, 1.30)
 OUTPUT_RANGE = (1.82e9, 1.90e9)
 AMPLITUDE_BAND = 4
 

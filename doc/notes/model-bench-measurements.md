@@ -2,7 +2,7 @@
 
 ## Design
 
-The model bench (benches/pll.py model) measures every block at the corner in short ngspice runs and fills the loop model's parameters from them. The runs that cost most are the oscillator's tuning (a pair of points at vlo and vhi in every band, five points across the window in the bands that reach 1.82 to 1.90 GHz), the DTC staircase, the sign flop's decisions and the oscillator's phase sensitivity. Together they take 5.0 to 5.7 minutes of one core a corner on a shared machine (runs at commit 12950f6).
+The model bench (benches/pll.py model) measures every block at the corner in short ngspice runs and fills the loop model's parameters from them. The runs that cost most are the oscillator's tuning (a pair of points at vlo and vhi in every band, nine points across the window in the bands that reach 1.82 to 1.90 GHz), the DTC staircase, the sign flop's decisions and the oscillator's phase sensitivity. Together they take 5.0 to 5.7 minutes of one core a corner on a shared machine (runs at commit 12950f6).
 
 ## DTC curve from a staircase
 
