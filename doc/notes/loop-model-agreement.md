@@ -18,25 +18,27 @@ The clean-clone CI run at commit cceb70f (schematic, parameters measured in the 
 
 The model put the pump's charge on the filter's C2 alone and moved the VCO by its static gain. The VCO's varactor slices hang on vctrl, each in series with its 0.88 pF coupling capacitor to the tank, and add about 2 pF to C2's 8.5 pF at typical. Their gates are biased through 93 kOhm from the tap string, so a step of vctrl first moves each varactor by part of the step and the full tuning gain builds up over about 100 ns, which is ten reference cycles. Both lower the loop's gain over the ten cycles. The model now carries both, as measured by the model bench (doc/notes/model-vco-load.md).
 
-Two further causes were found in the saved runs of the CI run at commit cceb70f, and neither lies in the model.
+Two further causes were found in the saved runs of the CI run at commit cceb70f. The first lies in the transistor runs and the second in the model's tuning curve.
 
 At ss_1v71_85c the transistor runs step_align, steady and step did not start at the preset. Their operating point failed gmin and source stepping, and the transient operating point that ngspice fell back on left vctrl at 0.255 V instead of the 0.7507 V of the deck's .ic line (the logs list vctrl at 0.255078 V). The oscillator then ran at 1.808 GHz, 29 MHz below the channel and below the control window, and fb moved from -290 ps to +1443 ps across the run. The displacement at ss therefore belongs to an unlocked loop outside the window and cannot be compared with the model at the lock point. The run settle, whose operating point converged, started at 0.7507 V. At ff_1v89_m40c gmin stepping failed as well, but vctrl started at its preset of 1.0133 V.
 
-At ff_1v89_m40c the transistor loop's gain at the lock point is above the model's. A scratch transient of the vco level at band 1, 1.0133 V and tail code 0, with a 20 mV step of vctrl while the tank oscillates, settled at 100.8 MHz/V, while the model's tuning curve is straight between its points at 0.85 and 1.075 V with 89.1 MHz/V. The same run gave a fast share of 0.890 and a lag of 73.7 ns, against 0.852 and 77.3 ns from the model bench's ac run with the tank at rest.
+At ff_1v89_m40c the transistor loop's gain at the lock point is above the model's. A scratch transient of the vco level at band 1, 1.0133 V and tail code 0, with a 20 mV step of vctrl while the tank oscillates, settled at 100.8 MHz/V, while the model's tuning curve was straight between its points at 0.85 and 1.075 V with 89.1 MHz/V. The same run gave a fast share of 0.890 and a lag of 73.7 ns, against 0.852 and 77.3 ns from the model bench's ac run with the tank at rest. The model bench now takes the bands in use at nine points (attempt 3).
 
 ## Attempts
 
-Attempt 2 is an offline recomputation against the transistor runs of the CI run at commit cceb70f, on the schematic. The model's displacement was computed again with benches/loop_bench.py's model_displacement on that run's saved parameters (model_params.json), the same band, pump trim, gain word, fraction and step edge, and the VCO's load and lag measured by the model bench's ac run (benches/pll_blocks.py vco_load) on the same run's netlist and corner header at the model's lock point of N = 18.37. The figures are against that run's step_displacement.csv.
+Attempts 2 and 3 are offline recomputations against the transistor runs of the CI run at commit cceb70f, on the schematic. The model's displacement was computed again with benches/loop_bench.py's model_displacement on that run's saved parameters (model_params.json), the same band, pump trim, gain word, fraction and step edge, and the figures are against that run's step_displacement.csv. Attempt 2 adds the VCO's load and lag, measured by the model bench's ac run (benches/pll_blocks.py vco_load) on the same run's netlist and corner header at the model's lock point of N = 18.37. Attempt 3 also replaces the tuning curve of the band in use by one of nine points across the window, taken by the model bench's oscillator runs on the same netlist, where the saved curve has five.
 
-| Corner | vco_load | vco_load_slow | vco_fast_share | vco_lag | Model correction | agreement_pct |
-|---|---|---|---|---|---|---|
-| ss_1v71_85c, attempt 1 | | | | | 36.2% | 45.2% |
-| ss_1v71_85c, attempt 2 | 1.964 pF | 0.160 pF | 0.875 | 138.6 ns | 30.0% | 33.7% |
-| ff_1v89_m40c, attempt 1 | | | | | 61.9% | 8.9% |
-| ff_1v89_m40c, attempt 2 | 1.692 pF | 0.203 pF | 0.845 | 77.8 ns | 53.9% | 24.9% |
+| Corner | Attempt | vco_load | vco_load_slow | vco_fast_share | vco_lag | Model correction | agreement_pct |
+|---|---|---|---|---|---|---|---|
+| ss_1v71_85c | 1 | | | | | 36.2% | 45.2% |
+| ss_1v71_85c | 2 | 1.964 pF | 0.160 pF | 0.875 | 138.6 ns | 30.0% | 33.7% |
+| ss_1v71_85c | 3 | 1.964 pF | 0.160 pF | 0.875 | 138.6 ns | 28.4% | 30.1% |
+| ff_1v89_m40c | 1 | | | | | 61.9% | 8.9% |
+| ff_1v89_m40c | 2 | 1.692 pF | 0.203 pF | 0.845 | 77.8 ns | 53.9% | 24.9% |
+| ff_1v89_m40c | 3 | 1.692 pF | 0.203 pF | 0.845 | 77.8 ns | 59.7% | 12.9% |
 
-The load and lag bring the model 6 points of correction closer to the transistors at ss, where the transistor run is not valid (see above), and take it 8 points further from them at ff. At ff the agreement comes back to 12.7% when the band's gain near the lock point is raised to the 100.8 MHz/V of the transient, and to 10.0% when the share and lag of the transient are used as well. Without the load and lag, the raised gain alone gives 5.5%.
+The load and lag bring the model 6 points of correction closer to the transistors at ss, where the transistor run is not valid (see above), and take it 8 points further from them at ff. At ff the five-point curve is straight from 0.85 to 1.075 V at 89.1 MHz/V, while the nine-point curve gives 100.5 MHz/V from 0.9625 to 1.075 V, which holds the lock point. Oscillator runs at 20 mV steps about 1.0133 V on the same netlist give 98.0 MHz/V below it and 102.1 MHz/V above it. With the nine-point curve and no load, the model gives 5.5% at ff and 42.3% at ss.
 
 ## Status
 
-Open, and listed on signoff/pending. The ss figure needs transistor runs that start at the preset, and the ff figure needs a tuning gain at the lock point that the straight segments of the five-point curve do not give.
+Open, and listed on signoff/pending. The ss figure needs transistor runs that start at the preset, and tt has not been measured. The bench's own figures at ff and ss will come from the loop bench with the model of this attempt.

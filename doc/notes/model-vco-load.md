@@ -19,40 +19,42 @@ In the plant the pump charges C2 and vco_load at once and vco_load_slow through 
 
 ## Measured values
 
-Model bench at commit edcac09, schematic.
+Model bench at commit 4dd8700, schematic.
 
 | Corner | Band, vctrl, tail code | vco_load | vco_load_slow | vco_fast_share | vco_lag |
 |---|---|---|---|---|---|
-| tt_1v80_27c | 4, 0.682 V, 1 | 1.946 pF | 0.199 pF | 0.855 | 112.6 ns |
-| ss_1v71_85c | 6, 0.710 V, 2 | 1.967 pF | 0.160 pF | 0.875 | 138.7 ns |
-| ff_1v89_m40c | 1, 0.974 V, 0 | 1.690 pF | 0.203 pF | 0.845 | 77.8 ns |
+| tt_1v80_27c | 4, 0.685 V, 1 | 1.942 pF | 0.199 pF | 0.855 | 112.5 ns |
+| ss_1v71_85c | 6, 0.715 V, 2 | 1.960 pF | 0.159 pF | 0.875 | 138.5 ns |
+| ff_1v89_m40c | 1, 0.986 V, 0 | 1.674 pF | 0.198 pF | 0.847 | 77.6 ns |
 
 The ac run is taken about the operating point with the tank at rest, where the slices on vdd are inverted and those on tap_lo are depleted. With the tank oscillating the gates swing with it, and a scratch transient at ff_1v89_m40c (band 1, 1.0133 V, tail code 0, a 20 mV step of vctrl against a run without it, on the netlist of the CI run at commit cceb70f) gave a share of 0.890 and a lag of 73.7 ns, where the ac run at the same point gives 0.852 and 77.3 ns. One set of values serves every channel of the corner.
 
 ## Failure: phase margin below 55 deg
 
-With the load and lag, the model bench misses the specification's phase margin of 55 deg at typical and slow (schematic, commit edcac09, attempt 1). The load lowers the filter's pole by about a fifth and costs about 3 deg, and the lag costs about 3 deg more at crossover.
+With the load and lag, the model bench misses the specification's phase margin of 55 deg at typical and slow (schematic, commit 4dd8700, attempt 1). The load lowers the filter's pole by about a fifth and costs about 3 deg, and the lag costs about 3 deg more at crossover. The bands in use now have nine curve points, which moves the gain at some lock points by up to 12%, so the table separates the two changes. The figures before are those of the clean-clone CI run at commit cceb70f, the middle columns come from the parameter sets of commit 4dd8700 with the load taken out, and the figures after are the model bench's at commit 4dd8700. Each channel keeps the band and pump trim that the logic chose in that run.
 
-| Corner | N | Bandwidth before | Bandwidth after | Phase margin before | Phase margin after |
-|---|---|---|---|---|---|
-| tt_1v80_27c | 18.2 | 1.181 MHz | 1.093 MHz | 62.3 deg | 55.2 deg |
-| tt_1v80_27c | 18.37 | 0.909 MHz | 0.858 MHz | 62.6 deg | 56.0 deg |
-| tt_1v80_27c | 18.6 | 1.251 MHz | 1.152 MHz | 62.0 deg | 54.8 deg |
-| tt_1v80_27c | 18.99 | 1.063 MHz | 0.992 MHz | 62.6 deg | 55.7 deg |
-| tt_1v80_27c | 19.0 | 1.062 MHz | 0.991 MHz | 62.6 deg | 55.7 deg |
-| ss_1v71_85c | 18.2 | 1.108 MHz | 1.023 MHz | 60.9 deg | 54.5 deg |
-| ss_1v71_85c | 18.37 | 0.993 MHz | 0.924 MHz | 61.8 deg | 55.5 deg |
-| ss_1v71_85c | 18.6 | 1.139 MHz | 1.050 MHz | 60.7 deg | 54.3 deg |
-| ss_1v71_85c | 18.99 | 0.969 MHz | 1.079 MHz | 61.9 deg | 54.0 deg |
-| ss_1v71_85c | 19.0 | 0.969 MHz | 1.079 MHz | 61.9 deg | 54.0 deg |
-| ff_1v89_m40c | 18.2 | 0.888 MHz | 0.855 MHz | 60.7 deg | 55.2 deg |
-| ff_1v89_m40c | 18.37 | 1.195 MHz | 1.131 MHz | 62.5 deg | 55.9 deg |
-| ff_1v89_m40c | 18.6 | 1.245 MHz | 1.175 MHz | 62.6 deg | 55.9 deg |
-| ff_1v89_m40c | 18.99 | 1.290 MHz | 1.215 MHz | 62.6 deg | 55.8 deg |
-| ff_1v89_m40c | 19.0 | 1.290 MHz | 1.214 MHz | 62.6 deg | 55.8 deg |
+| Corner | N | Bandwidth before | Nine points, no load | Bandwidth after | Phase margin before | Nine points, no load | Phase margin after |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_27c | 18.2 | 1.181 MHz | 1.259 MHz | 1.159 MHz | 62.3 deg | 61.9 deg | 54.8 deg |
+| tt_1v80_27c | 18.37 | 0.909 MHz | 0.867 MHz | 0.821 MHz | 62.6 deg | 62.4 deg | 56.1 deg |
+| tt_1v80_27c | 18.6 | 1.251 MHz | 1.344 MHz | 1.231 MHz | 62.0 deg | 61.5 deg | 54.3 deg |
+| tt_1v80_27c | 18.99 | 1.063 MHz | 1.136 MHz | 1.055 MHz | 62.6 deg | 62.4 deg | 55.4 deg |
+| tt_1v80_27c | 19.0 | 1.062 MHz | 1.135 MHz | 1.054 MHz | 62.6 deg | 62.4 deg | 55.4 deg |
+| ss_1v71_85c | 18.2 | 1.108 MHz | 1.121 MHz | 1.035 MHz | 60.9 deg | 60.8 deg | 54.4 deg |
+| ss_1v71_85c | 18.37 | 0.993 MHz | 0.942 MHz | 0.880 MHz | 61.8 deg | 62.1 deg | 55.9 deg |
+| ss_1v71_85c | 18.6 | 1.139 MHz | 1.147 MHz | 1.057 MHz | 60.7 deg | 60.6 deg | 54.2 deg |
+| ss_1v71_85c | 18.99 | 0.969 MHz | 0.970 MHz | 0.905 MHz | 61.9 deg | 61.9 deg | 55.6 deg |
+| ss_1v71_85c | 19.0 | 0.969 MHz | 0.970 MHz | 0.904 MHz | 61.9 deg | 61.9 deg | 55.7 deg |
+| ff_1v89_m40c | 18.2 | 0.888 MHz | 0.886 MHz | 0.854 MHz | 60.7 deg | 60.7 deg | 55.2 deg |
+| ff_1v89_m40c | 18.37 | 1.195 MHz | 1.336 MHz | 1.256 MHz | 62.5 deg | 62.6 deg | 55.8 deg |
+| ff_1v89_m40c | 18.6 | 1.245 MHz | 1.105 MHz | 1.052 MHz | 62.6 deg | 62.2 deg | 56.0 deg |
+| ff_1v89_m40c | 18.99 | 1.290 MHz | 1.153 MHz | 1.094 MHz | 62.6 deg | 62.4 deg | 56.0 deg |
+| ff_1v89_m40c | 19.0 | 1.290 MHz | 1.152 MHz | 1.094 MHz | 62.6 deg | 62.4 deg | 56.0 deg |
 
-The figures before are those of the clean-clone CI run at commit cceb70f. At ss the logic chose pump trim 1 for N = 18.99 and 19.0 in this run, where it chose trim 0 before. On the parameter sets of this commit, a C2 smaller by vco_load brings N = 18.6 back to 57.8 deg at typical and 57.3 deg at ss, and a lag of a third (a smaller gate bias resistor) to 56.5 and 55.4 deg. Both are changes to the loop filter or the oscillator and are not made here.
+On the parameter sets of commit edcac09 (five curve points), a C2 smaller by vco_load brings N = 18.6 back to 57.8 deg at typical and 57.3 deg at ss, and a lag of a third (a smaller gate bias resistor) to 56.5 and 55.4 deg. Both are changes to the loop filter or the oscillator and are not made here.
 
-## Failure: a held channel at ff settles late in the logic bench
+## Failure: a held channel at ff settled late in the logic bench
 
-On the parameter sets of commit edcac09 the logic bench fails one case of 110 (attempt 1). cold_start_ff_18.998 settles at 31.91 us against the 30 us limit, where it settled at 27.46 us on the sets without the load. The channel is trained at F = 63488 and then held, and its gain word ends at 52530, about 0.5% below the words of the same run with the plant's noise seeded 2 and 3 (52832 and 52784, settling at 24.0 and 23.7 us). The offset steps by 5.1 ps at cycle 3190, at one of the accumulator's wraps (every 500 cycles on this channel), where a gain word off its best value leaves a step, and that step falls outside the 5 ps of the settled mean. Nothing else moves there (gain word, sign flop trim, tail code and state are constant). Without the load the move from the training fraction gave a step of 159 ps that took until cycle 2750 to settle, and the words ended at 52832 to 52951.
+On the parameter sets of commit edcac09 (five curve points with the load) the logic bench failed one case of 110. cold_start_ff_18.998 settled at 31.91 us against the 30 us limit, where it settled at 27.46 us on the sets without the load. The channel is trained at F = 63488 and then held, and its gain word ended at 52530, about 0.5% below the words of the same run with the plant's noise seeded 2 and 3 (52832 and 52784, settling at 24.0 and 23.7 us). The offset stepped by 5.1 ps at cycle 3190, at one of the accumulator's wraps (every 500 cycles on this channel), where a gain word off its best value leaves a step, and that step fell outside the 5 ps of the settled mean. Nothing else moved there (gain word, sign flop trim, tail code and state were constant).
+
+On the sets of commit 4dd8700 (nine curve points with the load) the logic bench passes 110 of 110, and the same case settles at 24.64 us with a gain word of 52957. The margin on the held channels at ff is therefore a few microseconds and depends on where the gain word ends.
