@@ -32,7 +32,7 @@ AMPLITUDE_BAND = 4
 
 PUMP_VCTRL = 0.85
 # the zero-charge point depends on the ratio of C1 to C2 alone, and both are cap_mim_m3_1
-C1_NOMINAL, C2_NOMINAL = 135e-12, 8.5e-12
+C1_NOMINAL, C2_NOMINAL = 135e-12, 6.8e-12
 
 
 def bits(value, width):

@@ -37,7 +37,7 @@ STATIC_PLACEMENT_VCTRL = ((0.45, 0.85, 1.25), (10e-12, 0.0, -3e-12))
 
 # the zero-charge point depends on the ratio of C1 to C2 alone, and both are cap_mim_m3_1
 C1 = 135e-12
-C2 = 8.5e-12
+C2 = 6.8e-12
 
 # window search over the edge offset at the detector, to about 16 ps
 WINDOW_SEARCH = (0.2e-9, 2.2e-9)

@@ -38,6 +38,17 @@ def static_cycles(t, ref, fb, vctrl, vint, level, c2, c1, period, lead, cycles):
     return offsets, np.diff(charge)
 
 
+def charge_per_cycle(t, vctrl, vint, c2, c1, times):
+    """Mean net charge a cycle into the filter, from its stored charge C2*vctrl + C1*vint at times one period apart."""
+    times = np.asarray(times, dtype=float)
+    if times.size < 3:
+        raise MeasurementError("three or more sample times needed")
+    if c1 <= 0 or c2 <= 0:
+        raise MeasurementError("capacitances must be positive")
+    charge = c2 * sample(t, vctrl, times) + c1 * sample(t, vint, times)
+    return float(np.polyfit(np.arange(times.size), charge, 1)[0])
+
+
 def zero_charge_offset(offsets, charges, reach):
     """The edge offset (fb minus ref) at which the net charge a cycle is zero, from a straight-line fit.
 

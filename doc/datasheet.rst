@@ -20,7 +20,7 @@ The analog blocks are hand-written SPICE subcircuits on nfet_01v8, pfet_01v8, re
    * - Charge pump
      - 400 uA nominal, 2-bit trim
    * - Loop filter
-     - R1 4.9 kOhm, C1 135 pF, C2 8.5 pF
+     - R1 4.9 kOhm, C1 135 pF, C2 6.8 pF, with the varactors' 1.7 to 2.0 pF beside it on vctrl
    * - Control window
      - 0.40 to 1.30 V
    * - Oscillator
@@ -183,7 +183,7 @@ A replica amplifier holds the dummy branch at vctrl, so that no charge is shared
 Loop filter
 ^^^^^^^^^^^
 
-R1 is res_high_po 1.41 um wide, C1 is 75 MIM cells and C2 is 5. A hold applies its preset to the top of C1 through two transmission gates in series, so vctrl follows through R1 with the R1·C2 time constant (42 ns). The gates are sized so that a 0.85 V preset step on C1 settles to 2% in the 0.3 us that the logic allows before a count.
+R1 is res_high_po 1.41 um wide, C1 is 75 MIM cells and C2 is 4. The VCO's varactor slices add 1.7 to 2.0 pF on vctrl at the reference rate (model bench), so C2 and the varactors make up the planned 8.5 pF. A hold applies its preset to the top of C1 through two transmission gates in series, so vctrl follows through R1 with the R1·C2 time constant (about 42 ns with the varactors). The gates are sized so that a 0.85 V preset step on C1 settles to 2% in the 0.3 us that the logic allows before a count.
 
 Oscillator
 ^^^^^^^^^^

@@ -1,10 +1,11 @@
 .subckt loop_filter vdd vctrl vss vlo vmid vhi hold1 hold0
 
 * passive filter
-* R1 4.9 kOhm, C1 75 cells of 1.8 pF, C2 5 cells of 1.7 pF
+* R1 4.9 kOhm, C1 75 cells of 1.8 pF, C2 4 cells of 1.7 pF
 xr1 vctrl vint vss sky130_fd_pr__res_high_po w=1.41 l=20.07
 xc1 vint vss sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85 m=75 mult=75
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=5 mult=5
+* the varactor slices add 1.7 to 2.0 pF on vctrl, which makes up the planned 8.5 pF
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=4 mult=4
 
 * hold select
 xph0 h0b hold0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from gincolt.measure import MeasurementError
-from pump_measure import (control_voltage, pulse_widths, sample, spur_dbc, static_cycles, tone_amplitude,
+from pump_measure import (charge_per_cycle, control_voltage, pulse_widths, sample, spur_dbc, static_cycles, tone_amplitude,
                           window_edge, worst_mismatch_pct, zero_charge_offset)
 
 
@@ -87,6 +87,31 @@ def test_static_cycles_rejects_an_unpaired_fb_edge():
     late = np.interp(t - 6e-9, t, fb, left=0.0)
     with pytest.raises(MeasurementError):
         static_cycles(t, ref, late, vctrl, vint, 0.9, C2, C1, PERIOD, LEAD, 3)
+
+
+def test_charge_per_cycle_weights_both_capacitors():
+    t = np.linspace(0, 60e-9, 601)
+    vctrl = 0.85 + 2e-3 * t / 10e-9
+    vint = 0.85 + 1e-3 * t / 10e-9
+    times = np.arange(1, 6) * 10e-9
+    charge = charge_per_cycle(t, vctrl, vint, 8.5e-12, 135e-12, times)
+    assert charge == pytest.approx(8.5e-12 * 2e-3 + 135e-12 * 1e-3, rel=1e-6)
+
+
+def test_charge_per_cycle_keeps_its_sign():
+    t = np.linspace(0, 60e-9, 601)
+    falling = 0.85 - 1e-3 * t / 10e-9
+    times = np.arange(1, 6) * 10e-9
+    assert charge_per_cycle(t, falling, falling, 8.5e-12, 135e-12, times) < 0
+
+
+def test_charge_per_cycle_needs_samples_inside_the_run():
+    t = np.linspace(0, 60e-9, 601)
+    v = np.full_like(t, 0.85)
+    with pytest.raises(MeasurementError):
+        charge_per_cycle(t, v, v, 8.5e-12, 135e-12, [10e-9, 20e-9, 70e-9])
+    with pytest.raises(MeasurementError):
+        charge_per_cycle(t, v, v, 8.5e-12, 135e-12, [10e-9, 20e-9])
 
 
 def test_zero_charge_offset_of_a_known_line():
