@@ -16,5 +16,6 @@ C2 is now four cells (6.8 pF), so that C2 and the varactors make up the planned 
 |---|---|---|
 | tt_1v80_27c | 57.01 to 58.12 | 0.835 to 1.261 |
 | ss_1v71_85c | 57.15 to 58.48 | 0.900 to 1.085 |
+| ff_1v89_m40c | 56.92 to 58.08 | 0.866 to 1.279 |
 
-These are `signoff sim signoff/gincolt.toml model` at each corner on the tree of the commit that made the change. The varactor bias's time constant (about 80 to 140 ns) was left as it is, since a shorter one needs a lower bias resistance on the tank.
+These are `signoff sim signoff/gincolt.toml model` at each corner at commit ddd8d42, the runs that wrote the parameter sets in tests/cases. The largest bandwidth, 1.279 MHz at ff_1v89_m40c, is within 2% of the 1.3 MHz limit. The varactor bias's time constant (about 80 to 140 ns) was left as it is, since a shorter one needs a lower bias resistance on the tank.
