@@ -33,11 +33,11 @@ OPTIONS = "reltol=1e-4 trtol=1"
 SWEEP_OPTIONS = "reltol=1e-5 trtol=1"
 SHIFTS = (12.3e-15, 37.1e-15, 61.7e-15)
 CHECK_OFFSETS = [-20, 20, -5, 5, -2, 2, 2, -2, 5, -5, 20, -20]
-# the centre offset row spans 20 ps either side, so 60 ps is ample for a first look
-COARSE_REACH = 60e-12
+# the centre offset row spans 20 ps either side, so 40 ps is ample for a first look
+COARSE_REACH = 40e-12
 COARSE_STEP = 4e-12
-# fb leads ref by 2 ns in the trim sweep, so that the sense amplifier's kick does not
-# move the edge being timed
+# a timed fb edge sits 2 ns ahead of the slot of ref, clear of the sense amplifier's kick
+# in the coarse cycles that follow
 SWEEP_OFFSET = -2e-9
 
 
@@ -66,13 +66,16 @@ def trim_sources(trims, vdd):
     return text
 
 
-def deck(corner, offsets, trims, data_file, shift=0.0, options=OPTIONS):
-    """Cycle k has fb offset by offsets[k] from ref and the trim trims[k]."""
+def deck(corner, offsets, trims, data_file, shift=0.0, options=OPTIONS, lone=0):
+    """Cycle k has fb offset by offsets[k] from ref and the trim trims[k].
+
+    The first lone cycles have fb alone, with ref held low."""
     vdd = corner.vdd
     cycles = len(offsets)
     stop = (cycles + 1) * CYCLE
     ref_times = [k * CYCLE + REF_TIME for k in range(cycles)]
     fb_times = [time + offset + shift for time, offset in zip(ref_times, offsets)]
+    ref_times = ref_times[lone:]
     trim_nets = " ".join(f"trim{bit}" for bit in reversed(range(BITS)))
     return f"""* sign flop decisions
 {corner.includes}
@@ -105,7 +108,7 @@ wrdata {data_file} v(ref) v(fb) v(early) v(xflop.fbd)
 """
 
 
-def simulate(corner, offsets, trims, name, options=OPTIONS):
+def simulate(corner, offsets, trims, name, options=OPTIONS, lone=0):
     """One run, repeated with fb moved by a few femtoseconds if ngspice stalls on a breakpoint.
 
     In its HSPICE mode ngspice can stall where fb and ref have breakpoints a few
@@ -114,7 +117,7 @@ def simulate(corner, offsets, trims, name, options=OPTIONS):
     data_file = f"{name}.dat"
     for shift in SHIFTS:
         try:
-            log = run(deck(corner, offsets, trims, data_file, shift, options), name, corner.directory)
+            log = run(deck(corner, offsets, trims, data_file, shift, options, lone), name, corner.directory)
             break
         except SimulationError as error:
             if "timestep too small" not in str(error).lower() and "exited" not in str(error):
@@ -146,28 +149,39 @@ def decisions(corner, offsets, trim, name):
     return measured, early, power
 
 
+def sweep_edges(waveform, level, lone, coarse):
+    """Delay from fb to fbd in each of the first lone cycles, then the pin offset and the
+    decision of each of the coarse cycles that follow, which alone have a ref edge."""
+    t = waveform["time"]
+    fb = crossings(t, waveform["v(fb)"], level, "rise")
+    inner = crossings(t, waveform["v(xflop.fbd)"], level, "rise")
+    ref = crossings(t, waveform["v(ref)"], level, "rise")
+    if fb.size != lone + coarse or inner.size != lone + coarse or ref.size != coarse:
+        raise MeasurementError(f"{fb.size} fb, {inner.size} fbd and {ref.size} ref edges for "
+                               f"{lone} lone and {coarse} coarse cycles")
+    if coarse and lone and ref[0] < fb[lone - 1]:
+        raise MeasurementError("a ref edge came before the last lone fb edge")
+    delays = inner - fb
+    if np.any(delays <= 0) or np.any(delays >= CYCLE / 2):
+        raise MeasurementError("an fbd edge does not follow its fb edge")
+    early = dtc_measure.levels_at(t, waveform["v(early)"], ref + SAMPLE_DELAY, level)
+    return delays[:lone], fb[lone:] - ref, early
+
+
 def trim_sweep(corner):
     """Delay from the fb pin to the sense amplifier input at every trim code, then a
     coarse threshold at the centre trim, in one run."""
     trims = [0] + list(range(2 ** BITS))
     offsets = [SWEEP_OFFSET] * len(trims)
     coarse = list(np.arange(-COARSE_REACH, COARSE_REACH + 1e-15, COARSE_STEP))
+    # fb runs alone while the delays are timed, since the edges of ref cost more
+    # time steps than the edge being timed and cannot move it
     waveform, _ = simulate(corner, offsets + coarse, trims + [CENTRE] * len(coarse), "trim_sweep",
-                           SWEEP_OPTIONS)
-    level = corner.vdd / 2
-    t = waveform["time"]
-    fb = crossings(t, waveform["v(fb)"], level, "rise")
-    inner = crossings(t, waveform["v(xflop.fbd)"], level, "rise")
-    cycles = len(trims) + len(coarse)
-    if fb.size != cycles or inner.size != cycles:
-        raise MeasurementError("the trim sweep lost an edge")
-    delays = (inner - fb)[1:len(trims)]
-
-    ref, measured = pin_offsets(waveform, level, cycles)
-    early = dtc_measure.levels_at(t, waveform["v(early)"], ref + SAMPLE_DELAY, level)
-    rough = dtc_measure.decision_threshold(measured[len(trims):], early[len(trims):])
-    skew = float(np.mean(measured[len(trims):] - coarse))
-    return delays, rough, skew
+                           SWEEP_OPTIONS, lone=len(trims))
+    delays, measured, early = sweep_edges(waveform, corner.vdd / 2, len(trims), len(coarse))
+    rough = dtc_measure.decision_threshold(measured, early)
+    skew = float(np.mean(measured - coarse))
+    return delays[1:], rough, skew
 
 
 def fine_sweeps(corner, guesses, skew):

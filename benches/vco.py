@@ -9,8 +9,9 @@ import numpy as np
 from gincolt import measure
 from gincolt.spice import BENCH_INVERTER, SimulationError, corner_from_environment, print_figures, read_measures, read_wrdata, run
 from vco_measure import (amplitude_law, core_conductance, crossing_voltage, device_stress, envelope_at,
-                         first_crossing, half_circuit_resistance, logic_level, lock_step, saturation_margin, slopes,
-                         start_code, startup_factor, startup_gain, subcircuit_devices, worst_stress)
+                         first_crossing, half_circuit_resistance, logic_level, lock_step, next_code, rule_code,
+                         saturation_margin, slopes, start_code, start_guess, startup_factor, startup_gain,
+                         subcircuit_devices, worst_stress)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -19,7 +20,7 @@ VCTRL = [round(0.4 + 0.1 * k, 2) for k in range(10)]
 # one fixed step for every run: 1/50 of a 1.86 GHz period, the centre of the output range
 STEP = 1 / (50 * 1.86e9)
 SETTLE = 10e-9
-WINDOW = 6e-9
+WINDOW = 3e-9
 N = 0.5
 C_RATIO = 1.0
 AMPLITUDE_BAND = 4
@@ -42,6 +43,8 @@ CODE_POINT = (4, 0.8)
 DETECT_FREQUENCIES = [1.70e9, 1.86e9, 2.02e9]
 DETECT_RAMP = (0.15, 0.75)
 DETECT_TIME = 150e-9
+# the run ends once the ramp passes 0.66 V, clear of the highest upper threshold that the rows allow
+DETECT_END = 0.66
 # source impedance of the tank seen from the detector, about Rp
 DETECT_SOURCE = 150
 
@@ -54,7 +57,7 @@ def testbench(corner, title, body, control):
     vdd = corner.vdd
     return f"""* {title}
 {corner.includes}.include {ROOT / 'spice' / 'vco.sp'}
-{BENCH_INVERTER}.options method=trap
+{BENCH_INVERTER}.options method=trap klu
 
 * supplies and bias; iib_vco draws current off the bias block's output for the amplitude law
 vdd vdd 0 {vdd}
@@ -104,24 +107,21 @@ def select(band, vctrl, vdd, current=None, conventional=False, code=3):
     return lines
 
 
-def tuning_run(corner):
+def tuning_run(corner, points, name="tuning"):
     vdd = corner.vdd
     kick = f".ic v(tank_p)={vdd + 0.1} v(tank_n)={vdd - 0.1}"
-    control = []
-    points = [(band, vctrl, 100e-6) for band in BANDS for vctrl in VCTRL]
-    points += [(AMPLITUDE_BAND, 0.8, current) for current in AMPLITUDE_CURRENTS[1:]]
+    control = [f"save v(tank_p) v(tank_n) i(vdd) v({PREFIX}tail)"]
     names = []
     for index, (band, vctrl, current) in enumerate(points):
-        name = f"tune_{index:03d}.txt"
-        names.append(name)
+        names.append(f"{name}_{index:03d}.txt")
         control += select(band, vctrl, vdd, current)
         control += [f"tran {STEP:.6g} {SETTLE + WINDOW:.6g} {SETTLE:.6g} {STEP:.6g}",
-                    f"wrdata {name} v(tank_p) v(tank_n) i(vdd) v({PREFIX}tail)",
+                    f"wrdata {names[-1]} v(tank_p) v(tank_n) i(vdd) v({PREFIX}tail)",
                     "destroy all"]
-    run(testbench(corner, "vco tuning curves", kick, "\n".join(control)), "tuning", corner.directory)
+    run(testbench(corner, "vco tuning curves", kick, "\n".join(control)), name, corner.directory)
     results = []
-    for (band, vctrl, current), name in zip(points, names):
-        data = read_wrdata(corner.directory / name)
+    for (band, vctrl, current), file in zip(points, names):
+        data = read_wrdata(corner.directory / file)
         t = data["time"]
         diff = data["v(tank_p)"] - data["v(tank_n)"]
         results.append(dict(
@@ -164,12 +164,9 @@ def conventional_core(netlist):
     return core + "\n" + vco
 
 
-def small_signal_run(corner, tuning):
+def small_signal_run(corner, tuning, points, name="smallsignal"):
     vdd = corner.vdd
     frequency = {(r["band"], round(r["vctrl"], 3), r["current"]): r["f"] for r in tuning}
-    points = [(band, vctrl, 100e-6) for band, vctrl in STARTUP_POINTS]
-    points.append((FACTOR_POINT[0], FACTOR_POINT[1], 100e-6))
-    points += [(AMPLITUDE_BAND, 0.8, current) for current in AMPLITUDE_CURRENTS]
     body = f"""iac tank_n tank_p dc 0 ac 1
 {conventional_core(corner.netlist)}
 vboost boost_gate 0 {vdd}
@@ -207,7 +204,7 @@ iac_conv conv_n conv_p dc 0 ac 1
                 "let zoni = imag(zon)", f"echo {prefix}zon_im_{index} = $&zoni",
                 "destroy all",
             ]
-    log = run(testbench(corner, "vco small-signal tank and core", body, "\n".join(control)), "smallsignal", corner.directory)
+    log = run(testbench(corner, "vco small-signal tank and core", body, "\n".join(control)), name, corner.directory)
     results = []
     for index, point in enumerate(points):
         boosted = op_values("b", log, index)
@@ -240,7 +237,7 @@ def trim_runs(corner, points, name, table):
     nets = sorted({n for _, terminals, _, _ in table for n in terminals if n != "0"})
     vectors = " ".join(f"v({n})" for n in nets)
     models = " ".join(model for _, _, model, _ in table)
-    control = [f"save all {models}"]
+    control = [f"save {vectors} v(amp_high) v(amp_low) i(vdd) {models}"]
     files = []
     for index, (band, vctrl, code) in enumerate(points):
         files.append(f"{name}_{index:03d}.txt")
@@ -276,27 +273,30 @@ def trim_runs(corner, points, name, table):
     return results
 
 
-def trim_sweep(corner):
-    """Apply the logic's start-up rule from amp_detect's own outputs, then one lock step where low is asserted."""
+def trim_sweep(corner, guesses):
+    """Find the code that the logic's start-up rule leaves on amp_detect's own outputs, then
+    take one lock step where low is asserted.
+
+    Each point's search starts at its guessed code rather than at 3, which gives the same code
+    because amp_high cannot fall as the tail grows, and runs fewer codes."""
     table = core_nets(corner)
     done = {}
-    codes = {point: 3 for point in TRIM_POINTS}
-    pending = list(TRIM_POINTS)
+
+    def high_at(point):
+        return {code: done[point + (code,)]["high"] for code in range(4) if point + (code,) in done}
+
+    pending = {point: next_code({}, guesses[point]) for point in TRIM_POINTS}
     step = 0
     while pending:
-        runs = [(band, vctrl, codes[(band, vctrl)]) for band, vctrl in pending]
-        for r in trim_runs(corner, runs, f"trim_{step}", table):
+        for r in trim_runs(corner, [point + (code,) for point, code in pending.items()], f"trim_{step}", table):
             done[(r["band"], r["vctrl"], r["code"])] = r
-        pending = [point for point in pending if codes[point] > 0 and done[point + (codes[point],)]["high"]]
-        for point in pending:
-            codes[point] -= 1
+        following = {point: next_code(high_at(point), guesses[point]) for point in pending}
+        pending = {point: code for point, code in following.items() if code is not None}
         step += 1
 
     visited = {}
     for point in TRIM_POINTS:
-        final = start_code(lambda code: done[point + (code,)]["high"])
-        if final != codes[point]:
-            raise SimulationError(f"trim of {point} ended at {codes[point]}, the rule gives {final}")
+        final = rule_code(high_at(point))
         result = done[point + (final,)]
         codes_in_lock = [final]
         after = lock_step(final, result["high"], result["low"])
@@ -314,17 +314,18 @@ def detector_run(corner):
     vdd = corner.vdd
     start, stop = DETECT_RAMP
     rate = (stop - start) / DETECT_TIME
+    end = (DETECT_END - start) / rate
     control, files = [], []
     for index, f in enumerate(DETECT_FREQUENCIES):
         files.append(f"detect_{index}.txt")
         control += [f"alterparam frequency = {f:.6g}", "reset",
-                    f"tran {1 / (50 * f):.6g} {DETECT_TIME:.6g} 0 {1 / (50 * f):.6g}",
+                    f"tran {1 / (50 * f):.6g} {end:.6g} 0 {1 / (50 * f):.6g}",
                     f"wrdata {files[-1]} v(tank_p) v(tank_n) v(high) v(low)",
                     "destroy all"]
     deck = f"""* amp_detect thresholds
 {corner.includes}{BENCH_INVERTER}
 .param frequency = {DETECT_FREQUENCIES[0]:.6g}
-.options method=trap
+.options method=trap klu
 vdd vdd 0 {vdd}
 vdd_bias vdd_bias 0 {vdd}
 xbias vdd_bias 0 vdd ib_cp ib_vco ib_buf ib_amp ib_det vlo vmid vhi bias
@@ -373,7 +374,7 @@ def impedance(values, state):
 
 def main():
     corner = corner_from_environment()
-    tuning = tuning_run(corner)
+    tuning = tuning_run(corner, [(band, vctrl, NOMINAL_CURRENT) for band in BANDS for vctrl in VCTRL])
     curves = [r for r in tuning if r["current"] == 100e-6 and r["vctrl"] in VCTRL and r["band"] in BANDS]
     curves = [r for r in curves if (r["band"], r["vctrl"]) in {(b, v) for b in BANDS for v in VCTRL}]
     rows = {}
@@ -394,7 +395,9 @@ def main():
         gains.extend(slopes(v, f) * 1e3)
         presets[band] = crossing_voltage(v, f, TARGET_GHZ)
 
-    small = small_signal_run(corner, tuning)
+    points = [(band, vctrl, NOMINAL_CURRENT) for band, vctrl in STARTUP_POINTS]
+    points += [FACTOR_POINT + (NOMINAL_CURRENT,), (AMPLITUDE_BAND, 0.8, NOMINAL_CURRENT)]
+    small = small_signal_run(corner, tuning, points)
 
     # start-up: bound of the loop gain with every load on the tank, and the ac loop gain beside it
     bound, measured = [], []
@@ -411,10 +414,18 @@ def main():
     factor_measured = g_boosted / (2 * g_plain)
     factor_formula = startup_factor(boosted["gm1"], boosted["gm3"], C_RATIO)
 
-    # eq. (7) at the highest current that keeps the tail saturated through the cycle
+    # eq. (7) at the highest current that keeps the tail saturated through the cycle; the lower
+    # currents are run only when a higher one leaves the tail unsaturated
     amplitude_error = None
-    for (band, vctrl, current), boosted, _ in small[len(STARTUP_POINTS) + 1:]:
-        r = next(x for x in tuning if x["band"] == band and x["vctrl"] == vctrl and x["current"] == current)
+    for current in AMPLITUDE_CURRENTS:
+        band, vctrl = AMPLITUDE_BAND, 0.8
+        if current == NOMINAL_CURRENT:
+            r = next(x for x in tuning if x["band"] == band and x["vctrl"] == vctrl and x["current"] == current)
+            boosted = small[-1][1]
+        else:
+            label = f"{current * 1e6:.0f}ua"
+            r = tuning_run(corner, [(band, vctrl, current)], f"tuning_{label}")[0]
+            boosted = small_signal_run(corner, [r], [(band, vctrl, current)], f"smallsignal_{label}")[0][1]
         if r["tail_min"] < boosted["vdsat0"]:
             continue
         rp = half_circuit_resistance(impedance(boosted, "off"))
@@ -435,8 +446,16 @@ def main():
     print(f"# m1 peak gate-drain {worst:.3f} V against its idle threshold {small[0][1]['vth1']:.3f} V")
     print(f"# startup factor measured {factor_measured:.3f}, formula {factor_formula:.3f}")
 
+    # tail codes at one point and the detector's thresholds, which also guess where each trim search starts
+    codes = trim_runs(corner, [CODE_POINT + (code,) for code in range(4)], "codes", core_nets(corner))
+    thresholds = detector_run(corner)
+    ratios = [r["amplitude"] for r in codes]
+    upper = min(high for _, high, _ in thresholds)
+    swing = {(r["band"], r["vctrl"]): r["amplitude"] for r in curves}
+    guesses = {point: start_guess(swing[point], ratios, upper) for point in TRIM_POINTS}
+
     # tail trim by the logic's rule on amp_detect's own outputs, every band at both window ends
-    visited = trim_sweep(corner)
+    visited = trim_sweep(corner, guesses)
     runs = [r for results in visited.values() for r in results]
     for (band, vctrl), results in sorted(visited.items()):
         path = " then ".join(f"{r['code']} ({r['amplitude']:.3f} V{', high' if r['high'] else ''}{', low' if r['low'] else ''})"
@@ -456,13 +475,11 @@ def main():
     print("# largest vgb by device: " + ", ".join(f"{device} {value:.3f} V" for device, value in ranked))
     cycling = sum(1 for results in visited.values() if len(results) > 1)
 
-    codes = trim_runs(corner, [CODE_POINT + (code,) for code in range(4)], "codes", core_nets(corner))
     trimmed = codes[start_code(lambda code: codes[code]["high"])]
     print(f"# band {CODE_POINT[0]} at {CODE_POINT[1]} V, amp 0 to 3: "
           + ", ".join(f"{r['f'] / 1e9:.4f}" for r in codes) + " GHz")
     print(f"# power {power_full * 1e3:.2f} mW at amp 3, {trimmed['power'] * 1e3:.2f} mW at amp {trimmed['code']} "
           f"chosen by the trim in band {CODE_POINT[0]} at {CODE_POINT[1]} V")
-    thresholds = detector_run(corner)
     for f, high, low in thresholds:
         print(f"# amp_detect at {f / 1e9:.2f} GHz: high above {high:.3f} V, low below {low:.3f} V")
         print(f"amp_threshold_high_v = {high:.6g}")

@@ -141,6 +141,51 @@ def start_code(high_at):
     return code
 
 
+def start_guess(amplitude, ratios, threshold):
+    """Code that the start-up rule will likely leave, from the swing at amp = 3 scaled by the
+    swing ratio of each code (ratios[3] = 1) against the upper threshold of amp_detect."""
+    ratios = np.asarray(ratios, dtype=float)
+    if ratios.shape != (4,) or not np.all(np.isfinite(ratios)) or np.any(np.diff(ratios) <= 0):
+        raise MeasurementError("four swing ratios rising with the code needed")
+    if not amplitude > 0 or not threshold > 0:
+        raise MeasurementError("swing and threshold must be positive")
+    for code in (3, 2, 1):
+        if amplitude * ratios[code] / ratios[3] <= threshold:
+            return code
+    return 0
+
+
+def rule_code(high):
+    """Code the start-up rule leaves, from amp_high at the codes run so far, or None while
+    the runs cannot tell. amp_high must not fall as the code rises."""
+    if any(code not in range(4) for code in high):
+        raise MeasurementError(f"tail codes {sorted(high)} out of range")
+    asserted = [code for code in high if high[code]]
+    clear = [code for code in high if not high[code]]
+    if asserted and clear and min(asserted) < max(clear):
+        raise MeasurementError(f"amp_high falls as the tail code rises: {dict(sorted(high.items()))}")
+    if clear and (max(clear) == 3 or max(clear) + 1 in asserted):
+        return max(clear)
+    if 0 in high and 1 in asserted:
+        return 0
+    return None
+
+
+def next_code(high, guess):
+    """Next code to run in the search for the start-up rule's code, or None once it is known.
+
+    The search starts at guess and walks one code at a time towards the rule's code, so
+    that every point ends with a run at its code and at the code above it."""
+    if not high:
+        if guess not in range(4):
+            raise MeasurementError(f"tail code {guess} out of range")
+        return guess
+    if rule_code(high) is not None:
+        return None
+    asserted = [code for code in high if high[code]]
+    return min(asserted) - 1 if asserted else max(high) + 1
+
+
 def lock_step(code, high, low):
     """Code after one count window in lock: down on high, up on low, held at its ends."""
     if code not in range(4):
