@@ -31,6 +31,8 @@ OPTIONS = "reltol=1e-4 trtol=1"
 # the trim sweep times a lone edge, whose delay wanders by 0.05 ps from cycle to cycle
 # at reltol 1e-4
 SWEEP_OPTIONS = "reltol=1e-5 trtol=1"
+# its tighter reltol resolves the edges, so the sweep's step between them can be twice as long
+SWEEP_STEP = 100e-12
 SHIFTS = (12.3e-15, 37.1e-15, 61.7e-15)
 CHECK_OFFSETS = [-20, 20, -5, 5, -2, 2, 2, -2, 5, -5, 20, -20]
 # the centre offset row spans 20 ps either side, so 40 ps is ample for a first look
@@ -66,7 +68,7 @@ def trim_sources(trims, vdd):
     return text
 
 
-def deck(corner, offsets, trims, data_file, shift=0.0, options=OPTIONS, lone=0):
+def deck(corner, offsets, trims, data_file, shift=0.0, options=OPTIONS, lone=0, max_step=MAX_STEP):
     """Cycle k has fb offset by offsets[k] from ref and the trim trims[k].
 
     The first lone cycles have fb alone, with ref held low."""
@@ -98,7 +100,7 @@ cearly early 0 2f
 .control
 set num_threads=1
 save v(ref) v(fb) v(early) v(xflop.fbd) i(vflop)
-tran 1p {stop:.4e} 0 {MAX_STEP:.3e}
+tran 1p {stop:.4e} 0 {max_step:.3e}
 meas tran flop_current avg i(vflop) from={CYCLE:.4e} to={stop:.4e}
 set wr_singlescale
 set wr_vecnames
@@ -108,7 +110,7 @@ wrdata {data_file} v(ref) v(fb) v(early) v(xflop.fbd)
 """
 
 
-def simulate(corner, offsets, trims, name, options=OPTIONS, lone=0):
+def simulate(corner, offsets, trims, name, options=OPTIONS, lone=0, max_step=MAX_STEP):
     """One run, repeated with fb moved by a few femtoseconds if ngspice stalls on a breakpoint.
 
     In its HSPICE mode ngspice can stall where fb and ref have breakpoints a few
@@ -117,7 +119,8 @@ def simulate(corner, offsets, trims, name, options=OPTIONS, lone=0):
     data_file = f"{name}.dat"
     for shift in SHIFTS:
         try:
-            log = run(deck(corner, offsets, trims, data_file, shift, options, lone), name, corner.directory)
+            log = run(deck(corner, offsets, trims, data_file, shift, options, lone, max_step), name,
+                      corner.directory)
             break
         except SimulationError as error:
             if "timestep too small" not in str(error).lower() and "exited" not in str(error):
@@ -177,7 +180,7 @@ def trim_sweep(corner):
     # fb runs alone while the delays are timed, since the edges of ref cost more
     # time steps than the edge being timed and cannot move it
     waveform, _ = simulate(corner, offsets + coarse, trims + [CENTRE] * len(coarse), "trim_sweep",
-                           SWEEP_OPTIONS, lone=len(trims))
+                           SWEEP_OPTIONS, len(trims), SWEEP_STEP)
     delays, measured, early = sweep_edges(waveform, corner.vdd / 2, len(trims), len(coarse))
     rough = dtc_measure.decision_threshold(measured, early)
     skew = float(np.mean(measured - coarse))

@@ -20,7 +20,7 @@ VCTRL = [round(0.4 + 0.1 * k, 2) for k in range(10)]
 # one fixed step for every run: 1/50 of a 1.86 GHz period, the centre of the output range
 STEP = 1 / (50 * 1.86e9)
 SETTLE = 10e-9
-WINDOW = 3e-9
+WINDOW = 4e-9
 N = 0.5
 C_RATIO = 1.0
 AMPLITUDE_BAND = 4

@@ -35,6 +35,6 @@ Schematic, `signoff sim signoff/gincolt.toml sign_flop` at each corner, no misma
 
 ## Bench
 
-The bench runs three transients. The first sets every trim code in turn with fb 2 ns ahead of ref, which gives the delay from the fb pin to the sense amplifier input at each code, and then sweeps fb over ±60 ps in 4 ps steps at trim 128. The second sweeps fb in 0.5 ps steps about the centre threshold and in 1 ps steps about the thresholds that the delays predict for trim 0 and 255, so that each figure comes from decisions of the flop at that trim. The third repeats the check of wrong decisions at the centre. The trim of a cycle is set 1.5 ns after the ref edge of the cycle before, as the logic sets it.
+The bench runs three transients. The first sets every trim code in turn with fb alone and ref held low, which gives the delay from the fb pin to the sense amplifier input at each code, and then sweeps fb against ref over ±40 ps in 4 ps steps at trim 128. The second sweeps fb in 0.5 ps steps about the centre threshold and in 1 ps steps about the thresholds that the delays predict for trim 0 and 255, so that each figure comes from decisions of the flop at that trim. The third repeats the check of wrong decisions at the centre. The trim of a cycle is set 1.5 ns after the ref edge of the cycle before, as the logic sets it.
 
-A lone fb edge, clear of ref, has a delay that wanders by about 0.05 ps from cycle to cycle at reltol 1e-4, which shows as noise in the steps, so the trim sweep runs at reltol 1e-5. With fb and ref together the sense amplifier's clock kicks fbd and delays it by about 7 ps, and the steps near the code where the two edges meet grew by 20%, which is why the sweep keeps them apart. The decision runs use a 50 ps maximum step and reltol 1e-4, which moves the centre threshold by 0.03 ps against a 5 ps step. A corner takes 2.7 to 3.0 minutes of one core.
+A lone fb edge, clear of ref, has a delay that wanders by about 0.05 ps from cycle to cycle at reltol 1e-4, which shows as noise in the steps, so the trim sweep runs at reltol 1e-5. With fb and ref together the sense amplifier's clock kicks fbd and delays it by about 7 ps, and the steps near the code where the two edges meet grew by 20%, which is why the sweep keeps them apart. The delays are timed with no ref edge at all, because the edges of ref cost more time steps than the timed edge and moved no delay by more than 0.04 ps when they ran 2 ns behind fb. Its tighter reltol lets the sweep take a maximum step of 100 ps between edges. The decision runs use a 50 ps maximum step and reltol 1e-4, which moves the centre threshold by 0.03 ps against a 5 ps step. A corner takes 2.7 to 3.0 minutes of one core.

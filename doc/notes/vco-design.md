@@ -61,13 +61,13 @@ cml_buffer is an nfet pair (60/0.15 um) with 150 Ohm res_high_po loads and a 4 m
 
 ## Bench
 
-benches/vco.py runs five kinds of ngspice deck a corner. The first sweeps every band over vctrl from 0.40 to 1.30 V in 0.10 V steps at amp = 3, with trap and a fixed maximum step of 10.75 ps (1/50 of a 1.86 GHz period). Each run starts from an .ic kick of ±0.1 V on the tank, settles for 10 ns and measures over the next 6 ns (a 14 ns settle and 12 ns window gave the same frequencies within 20 kHz). The tuning curves go to tuning.csv. Each tank node carries the divider input (spice/divider_input.sp, its clock output loaded by an estimated 6 fF for the prescaler), and ib_vco and ib_buf come from the bias block. For the amplitude law a bench current source draws 20 or 40 uA off the bias block's ib_vco output, so the tail runs at 80 and 60 uA of reference as well as at the nominal 100 uA.
+benches/vco.py runs five kinds of ngspice deck a corner. The first sweeps every band over vctrl from 0.40 to 1.30 V in 0.10 V steps at amp = 3, with trap and a fixed maximum step of 10.75 ps (1/50 of a 1.86 GHz period). Each run starts from an .ic kick of ±0.1 V on the tank, settles for 10 ns and measures over the next 4 ns (a 6 ns window gave the same frequencies within 15 kHz, and a 14 ns settle with a 12 ns window within 20 kHz). The tuning curves go to tuning.csv. Each tank node carries the divider input (spice/divider_input.sp, its clock output loaded by an estimated 6 fF for the prescaler), and ib_vco and ib_buf come from the bias block. For the amplitude law a bench current source draws 20 or 40 uA off the bias block's ib_vco output, so the tail runs at 80 and 60 uA of reference as well as at the nominal 100 uA. The lower currents are run, in decks of their own, only when the tail at the higher one leaves saturation. Every deck of the bench uses the KLU solver.
 
 The second deck is an operating point and single-frequency AC runs at the oscillation frequency of each point. A differential AC current into the tank gives the tank impedance with en low (coil, bank, varactor, buffer and divider loads only) and with en high. The loaded Rp to the centre tap is 1/(2 Re Y) with en low. The core's own conductance is the difference of the two admittances. The startup factor is the core's differential conductance divided by the single-ended conductance of the same core with the gates of M3 and M4 moved to an AC ground at vdd (the plain GS-Colpitts of eq. (2)). It is compared with 0.5[1 + (gm3/gm1)(1 + C1/C2)] on the operating-point gm values and the drawn C1/C2.
 
-The trim decks run every band at vctrl 0.40 and 1.30 V, starting at amp = 3. Each run settles for 17 ns from a kick of ±0.02 V and is read over the next 3 ns at 35 steps a cycle (a 28 ns settle gave the same swing and detector level within 1 mV). amp_high and amp_low are read as logic levels against vdd/2, loaded by a logic inverter each. Points where amp_high is asserted are run again one code lower, until it is not or amp is 0, which is the logic's start-up rule. Where amp_low is then asserted, the code above is kept as well, because the lock rule would step up to it. The stress figures and the M1 margin are the worst over every code kept, and the terminal voltages of each device come from the netlist's own vco_core.
+The trim decks run every band at vctrl 0.40 and 1.30 V, starting at amp = 3. Each run settles for 17 ns from a kick of ±0.02 V and is read over the next 3 ns at 35 steps a cycle (a 28 ns settle gave the same swing and detector level within 1 mV). amp_high and amp_low are read as logic levels against vdd/2, loaded by a logic inverter each. The logic's start-up rule steps the code down from 3 while amp_high is asserted, so it leaves the highest code at which amp_high is clear, or 0. amp_high cannot fall as the tail grows, so the bench finds that code by a search that starts at a guessed code and moves one code at a time, up while amp_high is clear and down while it is asserted, until it holds a code with amp_high clear and the code above with amp_high asserted. The guess scales the swing that the tuning run gives at amp = 3 by the swing ratios of the codes at band 4 and 0.80 V, and compares it with the lowest upper threshold of the detector deck. A wrong guess costs runs but not accuracy, and a point where amp_high falls as the code rises stops the bench. Where amp_low is then asserted, the code above is kept as well, because the lock rule would step up to it. The stress figures and the M1 margin are the worst over every code kept, and the terminal voltages of each device come from the netlist's own vco_core.
 
-A further deck runs band 4 at 0.80 V at each code, for the amplitude at each code and for the power at the code that the start-up rule picks there. The detector deck drives amp_detect alone through 150 Ohm a side from a differential sine about vdd whose amplitude ramps from 0.15 to 0.75 V in 150 ns, at 1.70, 1.86 and 2.02 GHz, with ib_det from the bias block. Each threshold is the amplitude of tank_p over the two periods before its output crosses vdd/2.
+A further deck, run before the trim decks, takes band 4 at 0.80 V at each code, for the amplitude at each code and for the power at the code that the start-up rule picks there. The detector deck drives amp_detect alone through 150 Ohm a side from a differential sine about vdd whose amplitude ramps up from 0.15 V at 4 mV/ns, at 1.70, 1.86 and 2.02 GHz, with ib_det from the bias block. Each run stops when the ramp reaches 0.66 V, above the highest upper threshold that the rows allow. Each threshold is the amplitude of tank_p over the two periods before its output crosses vdd/2.
 
 | Figure | Definition |
 |---|---|
