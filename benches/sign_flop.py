@@ -31,15 +31,15 @@ OPTIONS = "reltol=1e-4 trtol=1"
 # the trim sweep times a lone edge, whose delay wanders by 0.05 ps from cycle to cycle
 # at reltol 1e-4
 SWEEP_OPTIONS = "reltol=1e-5 trtol=1"
-# its tighter reltol resolves the edges, so the sweep's step between them can be twice as long
-SWEEP_STEP = 100e-12
+# its tighter reltol resolves the edges, so the sweep's step between them can be four times as long
+SWEEP_STEP = 200e-12
 SHIFTS = (12.3e-15, 37.1e-15, 61.7e-15)
 CHECK_OFFSETS = [-20, 20, -5, 5, -2, 2, 2, -2, 5, -5, 20, -20]
 # the centre offset row spans 20 ps either side, so 40 ps is ample for a first look
 COARSE_REACH = 40e-12
 COARSE_STEP = 4e-12
-# a timed fb edge sits 2 ns ahead of the slot of ref, clear of the sense amplifier's kick
-# in the coarse cycles that follow
+# a timed fb edge sits 2 ns ahead of the slot of ref, where it sat clear of the sense
+# amplifier's kick while ref still ran beside it
 SWEEP_OFFSET = -2e-9
 
 
@@ -152,36 +152,29 @@ def decisions(corner, offsets, trim, name):
     return measured, early, power
 
 
-def sweep_edges(waveform, level, lone, coarse):
-    """Delay from fb to fbd in each of the first lone cycles, then the pin offset and the
-    decision of each of the coarse cycles that follow, which alone have a ref edge."""
+def lone_delays(waveform, level, cycles):
+    """Delay from fb to fbd in each cycle of a run in which ref never rises."""
     t = waveform["time"]
-    fb = crossings(t, waveform["v(fb)"], level, "rise")
-    inner = crossings(t, waveform["v(xflop.fbd)"], level, "rise")
-    ref = crossings(t, waveform["v(ref)"], level, "rise")
-    if fb.size != lone + coarse or inner.size != lone + coarse or ref.size != coarse:
-        raise MeasurementError(f"{fb.size} fb, {inner.size} fbd and {ref.size} ref edges for "
-                               f"{lone} lone and {coarse} coarse cycles")
-    if coarse and lone and ref[0] < fb[lone - 1]:
-        raise MeasurementError("a ref edge came before the last lone fb edge")
-    delays = inner - fb
-    if np.any(delays <= 0) or np.any(delays >= CYCLE / 2):
-        raise MeasurementError("an fbd edge does not follow its fb edge")
-    early = dtc_measure.levels_at(t, waveform["v(early)"], ref + SAMPLE_DELAY, level)
-    return delays[:lone], fb[lone:] - ref, early
+    if crossings(t, waveform["v(ref)"], level, "rise").size:
+        raise MeasurementError("ref rose in a run of lone fb edges")
+    starts, delays = dtc_measure.edge_delays(t, waveform["v(fb)"], waveform["v(xflop.fbd)"], level, CYCLE / 2)
+    if starts.size != cycles:
+        raise MeasurementError(f"{starts.size} fb edges for {cycles} cycles")
+    return delays
 
 
 def trim_sweep(corner):
-    """Delay from the fb pin to the sense amplifier input at every trim code, then a
-    coarse threshold at the centre trim, in one run."""
+    """Delay from the fb pin to the sense amplifier input at every trim code, with fb alone,
+    then a coarse threshold at the centre trim in a run of its own."""
     trims = [0] + list(range(2 ** BITS))
-    offsets = [SWEEP_OFFSET] * len(trims)
-    coarse = list(np.arange(-COARSE_REACH, COARSE_REACH + 1e-15, COARSE_STEP))
-    # fb runs alone while the delays are timed, since the edges of ref cost more
-    # time steps than the edge being timed and cannot move it
-    waveform, _ = simulate(corner, offsets + coarse, trims + [CENTRE] * len(coarse), "trim_sweep",
-                           SWEEP_OPTIONS, len(trims), SWEEP_STEP)
-    delays, measured, early = sweep_edges(waveform, corner.vdd / 2, len(trims), len(coarse))
+    # ref stays low while the delays are timed, since its edges cost more time steps
+    # than the edge being timed and cannot move it
+    waveform, _ = simulate(corner, [SWEEP_OFFSET] * len(trims), trims, "trim_sweep", SWEEP_OPTIONS,
+                           len(trims), SWEEP_STEP)
+    delays = lone_delays(waveform, corner.vdd / 2, len(trims))
+
+    coarse = np.arange(-COARSE_REACH, COARSE_REACH + 1e-15, COARSE_STEP)
+    measured, early, _ = decisions(corner, coarse, CENTRE, "coarse")
     rough = dtc_measure.decision_threshold(measured, early)
     skew = float(np.mean(measured - coarse))
     return delays[1:], rough, skew

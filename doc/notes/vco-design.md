@@ -88,19 +88,19 @@ A further deck, run before the trim decks, takes band 4 at 0.80 V at each code, 
 
 ## Results
 
-The table below is from `signoff sim signoff/gincolt.toml vco` at each corner, on the schematic, with the bias block and the divider input in place. Each corner's run took 4.8 (tt), 3.9 (ss) and 5.6 (ff) minutes of one core.
+The table below is from `signoff sim signoff/gincolt.toml vco` at each corner, on the schematic, with the bias block and the divider input in place, at commit 1316971. Each corner's run took 4.4 (tt), 3.7 (ss) and 4.2 (ff) minutes of one core (doc/notes/vco-bench-time.md).
 
 | Figure | tt_1v80_27c | ss_1v71_85c | ff_1v89_m40c |
 |---|---|---|---|
 | f_low_ghz | 1.692 | 1.617 | 1.778 |
 | f_high_ghz | 2.001 | 1.921 | 2.071 |
 | overlap_pct | 32.7 | 31.7 | 35.0 |
-| amplitude_law_error_pct | 7.9 | 12.3 | 16.9 |
+| amplitude_law_error_pct | 7.9 | 12.3 | 17.0 |
 | startup_factor_error_pct | 14.4 | 11.0 | 14.8 |
 | startup_gain | 3.81 | 2.51 | 6.85 |
 | startup_gain_ac | 2.72 | 1.86 | 4.15 |
-| kvco_min_mhz_per_v | 46.7 | 46.9 | 46.2 |
-| kvco_max_mhz_per_v | 79.5 | 79.2 | 73.4 |
+| kvco_min_mhz_per_v | 46.8 | 47.1 | 46.2 |
+| kvco_max_mhz_per_v | 79.5 | 79.1 | 73.4 |
 | power_mw | 13.76 (amp 1) | 15.38 (amp 2) | 13.04 (amp 0) |
 | vgs_max_v | 1.842 | 1.765 | 1.936 |
 | vgd_max_v | 1.842 | 1.765 | 1.936 |
