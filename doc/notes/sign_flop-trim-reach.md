@@ -20,12 +20,12 @@ The trim now needs a unit whose size at ss is at most twice its size at ff. A re
 
 ## Results
 
-Schematic, `signoff sim signoff/gincolt.toml sign_flop` at each corner, no mismatch.
+Schematic, `signoff sim signoff/gincolt.toml sign_flop` at each corner, no mismatch, at commit 5828dd8.
 
 | Figure | Limit | tt_1v80_27c | ss_1v71_85c | ff_1v89_m40c |
 |---|---|---|---|---|
-| reach_low_ps (threshold at trim 0 below zero) | at least 100 | 156.1 | 162.2 | 141.2 |
-| reach_high_ps (threshold at trim 255) | at least 100 | 153.2 | 177.7 | 130.2 |
+| reach_low_ps (threshold at trim 0 below zero) | at least 100 | 156.0 | 162.2 | 141.2 |
+| reach_high_ps (threshold at trim 255) | at least 100 | 153.1 | 176.6 | 130.1 |
 | offset_ps (trim 128) | -20 to 20 | -1.7 | 6.8 | -5.3 |
 | trim_step_max_ps | at most 2 | 1.24 | 1.38 | 1.10 |
 | trim_reversals | 0 | 0 | 0 | 0 |
@@ -35,6 +35,6 @@ Schematic, `signoff sim signoff/gincolt.toml sign_flop` at each corner, no misma
 
 ## Bench
 
-The bench runs three transients. The first sets every trim code in turn with fb alone and ref held low, which gives the delay from the fb pin to the sense amplifier input at each code, and then sweeps fb against ref over ±40 ps in 4 ps steps at trim 128. The second sweeps fb in 0.5 ps steps about the centre threshold and in 1 ps steps about the thresholds that the delays predict for trim 0 and 255, so that each figure comes from decisions of the flop at that trim. The third repeats the check of wrong decisions at the centre. The trim of a cycle is set 1.5 ns after the ref edge of the cycle before, as the logic sets it.
+The bench runs four transients. The first sets every trim code in turn with fb alone and ref held low, which gives the delay from the fb pin to the sense amplifier input at each code. The second sweeps fb against ref over ±40 ps in 4 ps steps at trim 128 for a first threshold. The third sweeps fb in 0.5 ps steps about the centre threshold and in 1 ps steps about the thresholds that the delays predict for trim 0 and 255, so that each figure comes from decisions of the flop at that trim. The fourth repeats the check of wrong decisions at the centre. The trim of a cycle is set 1.5 ns after the ref edge of the cycle before (in the first run, after the time at which that edge would come), as the logic sets it.
 
-A lone fb edge, clear of ref, has a delay that wanders by about 0.05 ps from cycle to cycle at reltol 1e-4, which shows as noise in the steps, so the trim sweep runs at reltol 1e-5. With fb and ref together the sense amplifier's clock kicks fbd and delays it by about 7 ps, and the steps near the code where the two edges meet grew by 20%, which is why the sweep keeps them apart. The delays are timed with no ref edge at all, because the edges of ref cost more time steps than the timed edge and moved no delay by more than 0.04 ps when they ran 2 ns behind fb. Its tighter reltol lets the sweep take a maximum step of 100 ps between edges. The decision runs use a 50 ps maximum step and reltol 1e-4, which moves the centre threshold by 0.03 ps against a 5 ps step. A corner takes 2.7 to 3.0 minutes of one core.
+A lone fb edge, clear of ref, has a delay that wanders by about 0.05 ps from cycle to cycle at reltol 1e-4, which shows as noise in the steps, so the trim sweep runs at reltol 1e-5. With fb and ref together the sense amplifier's clock kicks fbd and delays it by about 7 ps, and the steps near the code where the two edges meet grew by 20%, which is why the sweep keeps them apart. The delays are timed with no ref edge at all, because the edges of ref cost more time steps than the timed edge and moved no delay by more than 0.04 ps when they ran 2 ns behind fb. Its tighter reltol lets the sweep take a maximum step of 200 ps between edges. The decision runs use a 50 ps maximum step and reltol 1e-4, which moves the centre threshold by 0.03 ps against a 5 ps step. A corner takes 1.6 to 2.0 minutes of one core (doc/notes/sign_flop-bench-time.md).
