@@ -10,7 +10,7 @@ The amplitude law is checked at the highest of 100, 80 and 60 uA of reference th
 
 ## Trim decks
 
-The logic's start-up rule leaves the highest tail code at which amp_high is clear, or 0. The bench used to run every point at amp = 3 and step down one code a deck, so a point whose rule ends at amp = 0 took four runs. It now guesses each point's code from the swing that the tuning deck gives at amp = 3, scaled by the swing of each code at band 4 and 0.80 V and compared with the lowest upper threshold of the detector deck, and searches from the guess. The search ends with a run at the rule's code and at the code above it, which is all that the rule and the lock step need. amp_high cannot fall as the tail grows, and the search stops the bench if it ever does. The runs at the codes that are kept are the same runs as before, and the stress rows and the M1 margin came out unchanged to every printed digit.
+The logic's start-up rule leaves the highest tail code at which amp_high is clear, or 0. The bench used to run every point at amp = 3 and step down one code a deck, so a point whose rule ends at amp = 0 took four runs. It now guesses each point's code from the swing that the tuning deck gives at amp = 3, scaled by the swing of each code at band 4 and 0.80 V and compared with the lowest upper threshold of the detector deck, and searches from the guess. The search ends with a run at the rule's code and at the code above it (only the first at amp = 3), which is all that the rule and the lock step need. At tt, ss and ff the trim decks took 32, 25 and 32 runs against 43, 25 and 58 before, and no guess cost an extra run. amp_high cannot fall as the tail grows, and the search stops the bench if it ever does. The runs at the codes that are kept are the same runs as before, and the stress rows and the M1 margin came out unchanged to every printed digit.
 
 The settle of 17 ns from the ±0.02 V kick is kept. In 36 runs at typical (the rule's code and the code above at every point, and band 4 at 0.80 V at each code) amp_high read over 14 to 17 ns differed from 17 to 20 ns in one run (band 3 at 0.40 V, amp 2, a swing of 0.530 V against an upper threshold of about 0.55 V), over 12 to 15 ns in two and over 10 to 13 ns in seven. The largest depleted |Vgb| of a run still moved by up to 18 mV between the windows from 14 and from 17 ns. Kicks of ±0.005 and ±0.01 V settled later, since the tank then grows from a smaller swing.
 
@@ -64,4 +64,4 @@ User and system CPU time of `signoff sim` for one corner, with the run of 80d510
 | ss_1v71_85c | 285 | 221 | 77% |
 | ff_1v89_m40c | 389 | 252 | 65% |
 
-The bench takes 65 to 77% of its former time. The tuning deck is now about three fifths of the bench, and both its 10 ns settle and its 80 points are fixed by the figures, as described above. A 3 ns window would save about 4% more of the bench, but in earlier runs of this branch it moved kvco_min_mhz_per_v by +0.28 MHz/V at typical and at ss, so it was not kept.
+A second pair at typical gave 248 s against 325 s (76%) with the same figures, so the ratio is good to a few percent. The bench takes 65 to 77% of its former time. The tuning deck is now about three fifths of the bench, and both its 10 ns settle and its 80 points are fixed by the figures, as described above. A 3 ns window would save about 4% more of the bench, but in earlier runs of this branch it moved kvco_min_mhz_per_v by +0.28 MHz/V at typical and at ss, so it was not kept.
