@@ -31,13 +31,15 @@ OPTIONS = "reltol=1e-4 trtol=1"
 # the trim sweep times a lone edge, whose delay wanders by 0.05 ps from cycle to cycle
 # at reltol 1e-4
 SWEEP_OPTIONS = "reltol=1e-5 trtol=1"
+# its tighter reltol resolves the edges, so the sweep's step between them can be four times as long
+SWEEP_STEP = 200e-12
 SHIFTS = (12.3e-15, 37.1e-15, 61.7e-15)
 CHECK_OFFSETS = [-20, 20, -5, 5, -2, 2, 2, -2, 5, -5, 20, -20]
-# the centre offset row spans 20 ps either side, so 60 ps is ample for a first look
-COARSE_REACH = 60e-12
+# the centre offset row spans 20 ps either side, so 40 ps is ample for a first look
+COARSE_REACH = 40e-12
 COARSE_STEP = 4e-12
-# fb leads ref by 2 ns in the trim sweep, so that the sense amplifier's kick does not
-# move the edge being timed
+# a timed fb edge sits 2 ns ahead of the slot of ref, where it sat clear of the sense
+# amplifier's kick while ref still ran beside it
 SWEEP_OFFSET = -2e-9
 
 
@@ -66,13 +68,16 @@ def trim_sources(trims, vdd):
     return text
 
 
-def deck(corner, offsets, trims, data_file, shift=0.0, options=OPTIONS):
-    """Cycle k has fb offset by offsets[k] from ref and the trim trims[k]."""
+def deck(corner, offsets, trims, data_file, shift=0.0, options=OPTIONS, lone=0, max_step=MAX_STEP):
+    """Cycle k has fb offset by offsets[k] from ref and the trim trims[k].
+
+    The first lone cycles have fb alone, with ref held low."""
     vdd = corner.vdd
     cycles = len(offsets)
     stop = (cycles + 1) * CYCLE
     ref_times = [k * CYCLE + REF_TIME for k in range(cycles)]
     fb_times = [time + offset + shift for time, offset in zip(ref_times, offsets)]
+    ref_times = ref_times[lone:]
     trim_nets = " ".join(f"trim{bit}" for bit in reversed(range(BITS)))
     return f"""* sign flop decisions
 {corner.includes}
@@ -95,7 +100,7 @@ cearly early 0 2f
 .control
 set num_threads=1
 save v(ref) v(fb) v(early) v(xflop.fbd) i(vflop)
-tran 1p {stop:.4e} 0 {MAX_STEP:.3e}
+tran 1p {stop:.4e} 0 {max_step:.3e}
 meas tran flop_current avg i(vflop) from={CYCLE:.4e} to={stop:.4e}
 set wr_singlescale
 set wr_vecnames
@@ -105,7 +110,7 @@ wrdata {data_file} v(ref) v(fb) v(early) v(xflop.fbd)
 """
 
 
-def simulate(corner, offsets, trims, name, options=OPTIONS):
+def simulate(corner, offsets, trims, name, options=OPTIONS, lone=0, max_step=MAX_STEP):
     """One run, repeated with fb moved by a few femtoseconds if ngspice stalls on a breakpoint.
 
     In its HSPICE mode ngspice can stall where fb and ref have breakpoints a few
@@ -114,7 +119,8 @@ def simulate(corner, offsets, trims, name, options=OPTIONS):
     data_file = f"{name}.dat"
     for shift in SHIFTS:
         try:
-            log = run(deck(corner, offsets, trims, data_file, shift, options), name, corner.directory)
+            log = run(deck(corner, offsets, trims, data_file, shift, options, lone, max_step), name,
+                      corner.directory)
             break
         except SimulationError as error:
             if "timestep too small" not in str(error).lower() and "exited" not in str(error):
@@ -146,28 +152,32 @@ def decisions(corner, offsets, trim, name):
     return measured, early, power
 
 
-def trim_sweep(corner):
-    """Delay from the fb pin to the sense amplifier input at every trim code, then a
-    coarse threshold at the centre trim, in one run."""
-    trims = [0] + list(range(2 ** BITS))
-    offsets = [SWEEP_OFFSET] * len(trims)
-    coarse = list(np.arange(-COARSE_REACH, COARSE_REACH + 1e-15, COARSE_STEP))
-    waveform, _ = simulate(corner, offsets + coarse, trims + [CENTRE] * len(coarse), "trim_sweep",
-                           SWEEP_OPTIONS)
-    level = corner.vdd / 2
+def lone_delays(waveform, level, cycles):
+    """Delay from fb to fbd in each cycle of a run in which ref never rises."""
     t = waveform["time"]
-    fb = crossings(t, waveform["v(fb)"], level, "rise")
-    inner = crossings(t, waveform["v(xflop.fbd)"], level, "rise")
-    cycles = len(trims) + len(coarse)
-    if fb.size != cycles or inner.size != cycles:
-        raise MeasurementError("the trim sweep lost an edge")
-    delays = (inner - fb)[1:len(trims)]
+    if crossings(t, waveform["v(ref)"], level, "rise").size:
+        raise MeasurementError("ref rose in a run of lone fb edges")
+    starts, delays = dtc_measure.edge_delays(t, waveform["v(fb)"], waveform["v(xflop.fbd)"], level, CYCLE / 2)
+    if starts.size != cycles:
+        raise MeasurementError(f"{starts.size} fb edges for {cycles} cycles")
+    return delays
 
-    ref, measured = pin_offsets(waveform, level, cycles)
-    early = dtc_measure.levels_at(t, waveform["v(early)"], ref + SAMPLE_DELAY, level)
-    rough = dtc_measure.decision_threshold(measured[len(trims):], early[len(trims):])
-    skew = float(np.mean(measured[len(trims):] - coarse))
-    return delays, rough, skew
+
+def trim_sweep(corner):
+    """Delay from the fb pin to the sense amplifier input at every trim code, with fb alone,
+    then a coarse threshold at the centre trim in a run of its own."""
+    trims = [0] + list(range(2 ** BITS))
+    # ref stays low while the delays are timed, since its edges cost more time steps
+    # than the edge being timed and cannot move it
+    waveform, _ = simulate(corner, [SWEEP_OFFSET] * len(trims), trims, "trim_sweep", SWEEP_OPTIONS,
+                           len(trims), SWEEP_STEP)
+    delays = lone_delays(waveform, corner.vdd / 2, len(trims))
+
+    coarse = np.arange(-COARSE_REACH, COARSE_REACH + 1e-15, COARSE_STEP)
+    measured, early, _ = decisions(corner, coarse, CENTRE, "coarse")
+    rough = dtc_measure.decision_threshold(measured, early)
+    skew = float(np.mean(measured - coarse))
+    return delays[1:], rough, skew
 
 
 def fine_sweeps(corner, guesses, skew):
