@@ -8,7 +8,7 @@ import argparse
 import numpy as np
 
 from gincolt import measure, spice
-from gincolt.loop import PUMP_CURRENT, PUMP_EDGE, LoopSetup
+from gincolt.loop import PUMP_CURRENT, PUMP_EDGE, LoopSetup, check_preset
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
@@ -87,6 +87,7 @@ def coarse_offset(setup, corner, directory, vctrl, first_reference, name):
     deck = setup.loop_deck(corner, vctrl, first_reference, first_reference + (ALIGN_EDGE + 0.5) * period)
     spice.run(deck, name, directory)
     wave = spice.read_wrdata(directory / "loop.txt")
+    check_preset(wave, vctrl, first_reference, name)
     ref = measure.crossings(wave["time"], wave["v(ref)"], setup.vdd / 2, "rise")
     fb = measure.crossings(wave["time"], wave["v(fb)"], setup.vdd / 2, "rise")
     if ref.size <= ALIGN_EDGE:
@@ -106,6 +107,7 @@ def probe(setup, corner, directory, vctrl, first_reference, name):
                            extra=(PUMP_CURRENT,))
     spice.run(deck, name, directory)
     wave = spice.read_wrdata(directory / "loop.txt")
+    check_preset(wave, vctrl, first_reference, name)
     t = wave["time"]
     ref = measure.crossings(t, wave["v(ref)"], setup.vdd / 2, "rise")
     fb = measure.crossings(t, wave["v(fb)"], setup.vdd / 2, "rise")
@@ -249,6 +251,7 @@ def main():
                            first_reference + (ALIGN_EDGE + arguments.cycles) / setup.fref)
     spice.run(deck, "lock", directory)
     wave = spice.read_wrdata(directory / "loop.txt")
+    check_preset(wave, vctrl, first_reference, "lock")
     results, offsets, paired = figures(wave, setup, first_reference)
     np.savetxt(directory / "offsets.csv", np.column_stack([paired, offsets]),
                delimiter=",", header="t_ref_s,fb_minus_ref_s", comments="")

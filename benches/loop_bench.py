@@ -7,7 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np
 
 from gincolt import measure, spice
-from gincolt.loop import FREF, PRESET_AMP_CODE, PRESET_BAND, LoopSetup, build_logic, fraction_word, gain_word
+from gincolt.loop import (FREF, PRESET_AMP_CODE, PRESET_BAND, LoopSetup, build_logic, check_preset, fraction_word,
+                          gain_word)
 
 import dtc
 import lock
@@ -200,6 +201,7 @@ def settle_run(setup, corner, directory, vctrl):
     stop = first_reference + (lock.ALIGN_EDGE + SETTLE_CYCLES) * period + STEP_MARGIN
     spice.run(setup.loop_deck(corner, vctrl, first_reference, stop), "settle", directory)
     wave = spice.read_wrdata(directory / "loop.txt")
+    check_preset(wave, vctrl, first_reference, "settle")
     t = wave["time"]
     half = setup.vdd / 2
     ref = measure.crossings(t, wave["v(ref)"], half, "rise")
@@ -227,6 +229,7 @@ def step_runs(setup, corner, directory, vctrl, lock_offset):
     stop = first_reference + lock.ALIGN_EDGE * period + STEP_MARGIN
     spice.run(deck(first_reference, stop, 0.0), "step_align", directory)
     wave = spice.read_wrdata(directory / "loop.txt")
+    check_preset(wave, vctrl, first_reference, "step_align")
     start = first_edge_offset(wave, setup, first_reference)
     first_reference += start - lock_offset
 
@@ -235,6 +238,7 @@ def step_runs(setup, corner, directory, vctrl, lock_offset):
     for name, step in (("steady", 0.0), ("step", STEP)):
         spice.run(deck(first_reference, stop, step), name, directory)
         waves[name] = spice.read_wrdata(directory / "loop.txt")
+        check_preset(waves[name], vctrl, first_reference, name)
     return first_reference, waves
 
 
@@ -306,6 +310,8 @@ def run(corner, params):
           f"from fb {initial * 1e12:.1f} ps "
           f"against its settled {settled * 1e12:.1f} ps (probed lock point {probed * 1e12:.1f} ps)")
 
+    spice.print_figures({"settle_error_ps": settle * 1e12})
+
     first_reference, waves = step_runs(transistor, corner, directory, vctrl, settled)
     displacement, errors, periods, start = step_figures(waves, transistor, first_reference)
     np.savetxt(directory / "step_displacement.csv", displacement * 1e12, delimiter=",",
@@ -317,7 +323,7 @@ def run(corner, params):
           f"{STEP_CYCLES} cycles before the end, {periods} divider periods checked in each run")
 
     figures = {"settle_error_ps": settle * 1e12, "count_errors": float(errors), "correction_pct": correction}
-    spice.print_figures(figures)
+    spice.print_figures({name: figures[name] for name in ("count_errors", "correction_pct")})
 
     if params is None:
         raise spice.SimulationError("agreement_pct needs the model's parameters of this corner")

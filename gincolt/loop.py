@@ -4,6 +4,8 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from gincolt.spice import BENCH_INVERTER, SimulationError
 
 FREF = 100e6
@@ -27,6 +29,11 @@ PHASE_GRID_START = 5e-9
 PHASE_EDGE = 3e-9
 PHASE_PULSE = 8
 PHASE_EDGE_WIDTH = 10e-12
+
+# the vctrl preset's gate opens this long after the start, and a run whose vctrl
+# lies further than PRESET_TOLERANCE from its preset when the pump starts is refused
+PRESET_OPEN = 0.4e-9
+PRESET_TOLERANCE = 10e-3
 
 # the pump's output current, integrated for the charge it delivers
 PUMP_CURRENT = "i(v.xdut.vpump_sense)"
@@ -215,10 +222,12 @@ def phase_edges(vdd, fraction, fref, vco):
     ramp_up = f"(1 + tanh({place}/{width:g}))"
     ramp_down = f"(1 + tanh(({high:.6f} - {place})/{width:g}))"
     return [
-        "* vco phase beyond f_n*t, in cycles",
-        f"btheta 0 theta i = 1e-9*({f0:.10g} + {kv:.10g}*(v(vctrl) - {v0:.9g}) "
+        "* vco phase beyond f_n*t, in cycles; the integral starts with the transient, so the",
+        "* operating point puts theta at zero whichever way ngspice reaches it",
+        f"btheta 0 theta i = (time > 0)*1e-9*({f0:.10g} + {kv:.10g}*(v(vctrl) - {v0:.9g}) "
         f"+ {k2:.10g}*(v(vctrl) - {v0:.9g})**2 - {f_n:.10g})",
         "ctheta theta 0 1n",
+        "rtheta theta 0 1e12",
         "* edge residue from the logic's bus, in vco cycles",
         f"bresidue residue 0 v = ({weights})/{vdd:g}/65536 - {2 ** (PHASE_BUS_WIDTH - 1) / 65536:g}",
         "* reference grid, 1 V/ns from the start of each ramp",
@@ -231,6 +240,34 @@ def phase_edges(vdd, fraction, fref, vco):
         "xstage1 vdd 0 latch latch_b bench_inverter wn=0.5 wp=1",
         "xstage2 vdd 0 latch_b div_out bench_inverter wn=1 wp=2",
     ]
+
+
+def preset_gate(vdd, vctrl):
+    """vctrl preset through a transmission gate that opens before the first edge.
+
+    An .ic on vctrl is lost wherever ngspice falls back to a transient operating point,
+    as the full decks do at some corners, and the loop then starts far from its preset."""
+    return [
+        "* vctrl preset through a transmission gate that opens before the first edge",
+        f"vpreset preset 0 {vctrl:.5f}",
+        f"vpreset_hold preset_hold 0 pwl(0 {vdd} {PRESET_OPEN - 100e-12:.3e} {vdd} {PRESET_OPEN:.3e} 0)",
+        f"vpreset_holdb preset_holdb 0 pwl(0 0 {PRESET_OPEN - 100e-12:.3e} 0 {PRESET_OPEN:.3e} {vdd})",
+        "xpreset_n preset preset_hold vctrl 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "xpreset_p preset preset_holdb vctrl vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 "
+        "ps=16.58",
+    ]
+
+
+def check_preset(wave, vctrl, at, name, tolerance=PRESET_TOLERANCE):
+    """Fail a run whose vctrl did not start at its preset.
+
+    ngspice drops every .ic when it falls back to a transient operating point, and
+    the loop then starts tens of MHz from its channel."""
+    start = float(np.interp(at, wave["time"], wave["v(vctrl)"]))
+    if not abs(start - vctrl) <= tolerance:
+        raise SimulationError(f"{name}: vctrl was {start:.4f} V at {at * 1e9:.1f} ns against its preset "
+                              f"{vctrl:.4f} V, so the run did not start from its operating point")
+    return start
 
 
 def counter_stand_in():
@@ -413,8 +450,12 @@ class LoopSetup:
         else:
             lines += logic_lines(self._local_copy(self.logic_vvp), vdd)
         if self.vco == "phase":
-            lines.append(f".ic v(vctrl)={vctrl:.5f} v(theta)=0")
+            # the phase-domain deck falls back to a transient operating point at some
+            # corners, so its preset is held by a gate rather than an .ic
+            lines += preset_gate(vdd, vctrl)
         else:
+            # a gate holding vctrl stalls the transient operating point of the transistor
+            # vco's deck, so its preset stays an .ic, which check_preset confirms
             lines.append(f".ic v(vctrl)={vctrl:.5f} v(tank_p)={vdd + 0.2} v(tank_n)={vdd - 0.2}")
         lines += [
             ".save " + " ".join(SAVED + list(extra)),

@@ -225,7 +225,7 @@ def test_phase_vco_runs_at_its_tuning_line(tmp_path):
     lines = phase_edges(1.8, 24248, 1e8, dict(pvco_f0=f_n, pvco_v0=0.73, pvco_kv=58e6, pvco_k2=0.0))
     deck = ["phase-domain vco and divider", typical_models(), "vdd vdd 0 1.8", "vctrl vctrl 0 0.74"]
     deck += [f"v{bit} {bit} 0 {1.8 if bit == 'r19' else 0}" for bit in PHASE_BUS_BITS]
-    deck += lines + [".ic v(theta)=0"]
+    deck += lines
     deck += loop_bench.spice.transient_control(5e-12, 60e-9, "edges.txt", ["v(theta)", "v(div_out)"])
     loop_bench.spice.run("\n".join(deck) + "\n", "phase", tmp_path)
     wave = loop_bench.spice.read_wrdata(tmp_path / "edges.txt")
@@ -233,3 +233,23 @@ def test_phase_vco_runs_at_its_tuning_line(tmp_path):
     assert theta[-1] / t[-1] == pytest.approx(580e3, rel=0.01)
     edges = loop_bench.measure.crossings(t, wave["v(div_out)"], 0.9, "rise")
     assert np.diff(edges) == pytest.approx(10e-9 * (1 - 580e3 / f_n), abs=0.2e-12)
+
+
+def test_a_run_that_lost_its_preset_is_refused():
+    from gincolt.loop import check_preset
+    t = np.linspace(0, 100e-9, 1001)
+    kept = {"time": t, "v(vctrl)": 0.75 + 2e-3 * t / 100e-9}
+    assert check_preset(kept, 0.75, 20e-9, "kept") == pytest.approx(0.7504)
+    lost = {"time": t, "v(vctrl)": np.full_like(t, 0.255)}
+    with pytest.raises(loop_bench.spice.SimulationError):
+        check_preset(lost, 0.75, 20e-9, "lost")
+    # 12 mV off either way is refused, 8 mV is kept
+    for offset, refused in ((12e-3, True), (-12e-3, True), (8e-3, False)):
+        wave = {"time": t, "v(vctrl)": np.full_like(t, 0.75 + offset)}
+        if refused:
+            with pytest.raises(loop_bench.spice.SimulationError):
+                check_preset(wave, 0.75, 20e-9, "offset")
+        else:
+            check_preset(wave, 0.75, 20e-9, "offset")
+    with pytest.raises(loop_bench.spice.SimulationError):
+        check_preset({"time": t, "v(vctrl)": np.full_like(t, np.nan)}, 0.75, 20e-9, "garbled")
