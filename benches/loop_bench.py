@@ -312,7 +312,13 @@ def run(corner, params):
 
     spice.print_figures({"settle_error_ps": settle * 1e12})
 
-    first_reference, waves = step_runs(transistor, corner, directory, vctrl, settled)
+    # a run on transistors that cannot start from its operating point gives no figures,
+    # and signoff reports the three rows as not measured; the settle figure stands
+    try:
+        first_reference, waves = step_runs(transistor, corner, directory, vctrl, settled)
+    except spice.SimulationError as error:
+        print(f"loop: the runs on transistors gave no figures: {error}", file=sys.stderr)
+        return {"settle_error_ps": settle * 1e12}
     displacement, errors, periods, start = step_figures(waves, transistor, first_reference)
     np.savetxt(directory / "step_displacement.csv", displacement * 1e12, delimiter=",",
                header="fb_displacement_ps", comments="")

@@ -137,4 +137,4 @@ The revised plan went to one more review with the requirements, the plan, the fi
      - The 1.5 us whole-transistor run took 15 to 23 minutes with about 450 MOSFETs, and the new blocks add about 210, which passes the 30-minute limit for one run.
      - serious
      - The lock point is probed after the tank has settled, the run's length in reference cycles keeps it under 25 minutes of one core, and the 1.5 us run is a recorded make target.
-     - The lock bench places the lock point from the pump's own current after the tank has settled and runs 120 reference cycles; its main run took 23 minutes of one core in the clean-clone CI run at commit cceb70f with every block in the deck. The 150-cycle run is the recorded make target lock-long (doc/runs.rst), not yet repeated with every block.
+     - The lock bench finds fb's place in a short run, then weighs the pump's own charge in one probe with fb on the reference, after the tank has settled, against the pump's measured current, and runs 120 reference cycles. Its main run took 20.5 minutes of one core and the whole bench 27 minutes in ``signoff sim signoff/gincolt.toml lock --corner tt_1v80_27c`` at commit ddd8d42, with about eight other simulations sharing the machine. The 150-cycle run is the recorded make target lock-long (doc/runs.rst), not yet repeated with every block.

@@ -64,3 +64,34 @@ Commit bb5bc91, command ``signoff sim signoff/gincolt.toml lock --corner tt_1v80
      - 25.8 minutes (25.2 minutes of processor time), with other runs sharing the machine
 
 The same offsets read 7.74 ps after 100 cycles and 4.41 ps after 110. The 1.5 us run (make lock-long) has not been repeated with these blocks.
+
+Lock bench with C2 at four cells and one charge probe
+-----------------------------------------------------
+
+The same bench once C2 became four MIM cells (doc/notes/loop-filter-c2.md) and the start was placed by one probe with fb on the reference, weighed against the pump's measured current (393.3 uA at trim 01), after a short run that finds fb's place.
+
+Commit ddd8d42, command ``signoff sim signoff/gincolt.toml lock --corner tt_1v80_27c``, schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - settle_error_ps
+     - 4.00
+   * - count_errors
+     - 0
+   * - power_mw
+     - 17.84
+   * - Preset control voltage
+     - 0.7354 V (55.3 MHz/V)
+   * - Lock point from the pump's charge
+     - -27.7 ps
+   * - First compared edge
+     - 22.3 ps (49.9 ps late of the lock point)
+   * - Mean of the last 30 offsets
+     - -28.72 ps
+   * - Run time
+     - 27.0 minutes, of which 20.5 for the main run, with about eight other simulations sharing the machine's 8 cores
+
+The lock point of the single probe lies 1.0 ps from the mean of the last 30 offsets, against 5.6 ps for the two probes at 50 ps either side in the run above. A single probe far from lock does not work: fb 2.1 ns early of the reference gave a lock point of -102 ps, because the pump's charge over such long pulses is not proportional to the offset, so the probe is placed with fb on the reference first.

@@ -35,3 +35,7 @@ Moving the reference's start moves every reference edge and leaves the oscillato
 ## Gain word overwritten by the tests
 
 The lock bench first read the modulator from build/cosim, where the RTL tests rebuild the same channel with their own gain word (the default for a 1.0 ps LSB, 34839, against 31455 for the DTC's 1.1076 ps). After a test run the DTC cancelled the residue with a gain 10.8% high, and the behavioural-VCO loop with the transistor divider settled to a 3-cycle sawtooth of 28 ps (the DTC's delay rose 601 ps over a residue period against 544 ps). The lock bench's logic is now built by the top Makefile into build/lock, which no test writes, with the gain word taken from LOCK_LSB_PS.
+
+## One probe near lock
+
+The three transistor probes (fb near the reference, then 50 ps either side) took about 7 minutes of the bench. The bench now runs a short first run to the first compared edge only, to find fb's place, and one probe with fb on the reference, whose charge over three cycles is weighed against the pump's current from a DC run (charge_lock_point in benches/lock.py). A first version weighed the first run itself, with fb 2.1 ns early of the reference, and put the lock point at -102 ps, because the pump's charge over such long pulses is not proportional to the offset (787 fC a cycle against 821 fC for 393 uA over 2.09 ns), and the loop then started 29 ps early instead of 50 ps late. With the probe on the reference the lock point came out 1.0 ps from the loop's settled offset (doc/runs.rst, commit ddd8d42).

@@ -15,3 +15,21 @@ The operating point is hard because the frequency counter was held clear (fc_cle
 The runs on transistors now leave the counter counting (fc_gate high, fc_clear low), as in lock and in the lock bench. The counter's count is no figure of the loop bench, and it stays below 200 in a run, far from its 12 bits. The step_align deck of the CI run with the counter counting reached its operating point by source stepping under signoff's `.spiceinit` and finished in 94 s of one core.
 
 The settle run keeps the counter's stand-in (freq_counter_stand_in, its loads only), since its divider stand-in has no prescaler.
+
+## The slow corner
+
+At ss_1v71_85c the runs on transistors still fall back to the transient operating point with the counter counting, and that fallback drops every `.ic`. In the clean-clone CI run at commit cceb70f the ten-cycle runs there started with vctrl at 0.255 V instead of its preset 0.7507 V, 29 MHz below the channel, so fb drifted by 1.7 ns over the run and the figures of those runs did not describe a loop started in lock. Every loop run now checks vctrl at its first reference edge and fails when it lies more than 10 mV from its preset (check_preset in gincolt/loop.py), so such a run stops the bench instead of giving figures.
+
+Attempts on the step_align deck of ss_1v71_85c, each run with signoff's `.spiceinit`:
+
+| Attempt | Operating point |
+|---|---|
+| counter counting (as now) | gmin and source stepping fail, transient operating point, .ic lost |
+| vctrl preset by a transmission gate instead of .ic | transient operating point stalls (over 5 minutes) |
+| the same with `optran 0 0 0 10p 3n 0` and a kick current into the tank | ends, but C1 is not preset, so vctrl falls from 0.71 to 0.02 V in 70 ns |
+| `option rshunt=1e12`, or `itl1=1000 itl2=500`, or `gminsteps=100 srcsteps=100`, or `gmin=3e-11` | stepping fails, transient operating point |
+| no `.ic` on the tank, with a kick current instead | stepping fails, transient operating point |
+| `tran ... uic` with .ic on vctrl, C1 and the tank | runs, but the bias is off for 60 ns and the tank dies after its kick |
+| en low at the operating point, high from 0.1 ns | source stepping converges; the bias takes about 40 ns to start and the tank's swing is still growing at the first compared edge (70 ns) |
+
+Operating points alone (`op`, which ignores `.ic`) converged with the bias block disabled and failed with every other single block removed, so the beta multiplier's two states are part of the difficulty, but the transient's operating point with its `.ic` behaves differently. The phase-domain settle deck, whose operating point also fell back at ff_1v89_m40c, now holds vctrl by a transmission gate that opens at 0.4 ns and starts its phase integral with the transient, which made that deck start at its preset (checked on the align_coarse deck of ff_1v89_m40c).

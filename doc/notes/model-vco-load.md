@@ -51,7 +51,7 @@ With the load and lag, the model bench misses the specification's phase margin o
 | ff_1v89_m40c | 18.99 | 1.290 MHz | 1.153 MHz | 1.094 MHz | 62.6 deg | 62.4 deg | 56.0 deg |
 | ff_1v89_m40c | 19.0 | 1.290 MHz | 1.152 MHz | 1.094 MHz | 62.6 deg | 62.4 deg | 56.0 deg |
 
-On the parameter sets of commit edcac09 (five curve points), a C2 smaller by vco_load brings N = 18.6 back to 57.8 deg at typical and 57.3 deg at ss, and a lag of a third (a smaller gate bias resistor) to 56.5 and 55.4 deg. Both are changes to the loop filter or the oscillator and are not made here.
+On the parameter sets of commit edcac09 (five curve points), a C2 smaller by vco_load brings N = 18.6 back to 57.8 deg at typical and 57.3 deg at ss, and a lag of a third (a smaller gate bias resistor) to 56.5 and 55.4 deg. C2 is now four MIM cells instead of five, so that C2 and the varactors make up the planned 8.5 pF, and the model bench then gives 56.9 deg or more at every corner (doc/notes/loop-filter-c2.md, commit ddd8d42).
 
 ## Failure: a held channel at ff settled late in the logic bench
 
