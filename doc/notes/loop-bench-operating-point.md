@@ -33,3 +33,5 @@ Attempts on the step_align deck of ss_1v71_85c, each run with signoff's `.spicei
 | en low at the operating point, high from 0.1 ns | source stepping converges; the bias takes about 40 ns to start and the tank's swing is still growing at the first compared edge (70 ns) |
 
 Operating points alone (`op`, which ignores `.ic`) converged with the bias block disabled and failed with every other single block removed, so the beta multiplier's two states are part of the difficulty, but the transient's operating point with its `.ic` behaves differently. The phase-domain settle deck, whose operating point also fell back at ff_1v89_m40c, now holds vctrl by a transmission gate that opens at 0.4 ns and starts its phase integral with the transient, which made that deck start at its preset (checked on the align_coarse deck of ff_1v89_m40c).
+
+The loop bench at ss_1v71_85c therefore prints its settle figure, from the phase-domain deck, and stops before the ten-cycle runs, whose step_align run started with vctrl at 0.2551 V against its preset 0.7513 V (`signoff sim signoff/gincolt.toml loop --corner ss_1v71_85c` at commit 435245c). lock_count, lock_correction and model_agreement have no value there and are listed on signoff/pending.

@@ -47,3 +47,11 @@ With every block in the deck the bench took 34.5 minutes of one core a corner, w
 In the clean-clone CI run at commit cceb70f (200 settle cycles, eight benches at a time on 8 cores) the bench took 30.5 minutes at ss_1v71_85c and ff_1v89_m40c, and at tt_1v80_27c it passed its 40-minute time-out in the run step_align (doc/notes/loop-bench-operating-point.md). Its settle run, with the quadrature-oscillator stand-in, took 12.6 minutes at ss_1v71_85c for 244,536 time points.
 
 With the phase-domain stand-ins and the counter counting in the runs on transistors, `signoff sim signoff/gincolt.toml loop --corner tt_1v80_27c` took 22.3 minutes, with about seven other simulations sharing the machine's 8 cores: 3.4 minutes of block measurements, 1 of oscillator runs and DTC staircase, 1.1 for the three alignment probes (about 22 s each, against about 40 s before), 6.7 for the settle (108,272 time points) and 9.9 for the three runs on transistors (95, 255 and about 250 s).
+
+With C2 at four cells and the model carrying the VCO's load and lag, the same command took 22.7 minutes at tt_1v80_27c (commit ddd8d42, nine other simulations on the machine) and 21.8 minutes at ff_1v89_m40c (commit 435245c). The block measurements now take 3.7 to 4.9 minutes, with nine-point tuning curves in the bands in use and the VCO's load run. At ss_1v71_85c the bench stops after its settle run, in 13.7 minutes, because its runs on transistors cannot start from their operating point (doc/notes/loop-bench-operating-point.md).
+
+| Corner | settle_error_ps | count_errors | correction_pct | agreement_pct | Run |
+|---|---|---|---|---|---|
+| tt_1v80_27c | 1.44 | 0 | 35.2 | 12.6 | commit ddd8d42 |
+| ss_1v71_85c | 1.30 | not measured | not measured | not measured | commit 435245c |
+| ff_1v89_m40c | 1.25 | 0 | 70.8 | 12.3 | commit 435245c |
