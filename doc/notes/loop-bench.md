@@ -21,7 +21,7 @@ In the runs on transistors the frequency counter counts, as it does in lock. Hel
 
 The settle run's VCO and divider are stand-ins that need no waveform at the VCO's rate (benches/behavioural/vco_phase.sp, divider_phase.sv and the deck lines of gincolt/loop.py's phase_edges). The VCO's phase is f_n·t + θ, with f_n = (18 + F/65536)·fref and θ the integral of f(vctrl) − f_n on a 1 nF node, so θ stays within a few cycles and keeps its accuracy over any run. The divider edge that ends M = k·N + R VCO cycles then falls at k/fref + (R − θ)/f_n. The logic's Icarus run keeps R in 1/65536 of a cycle, adding 18 + s − N at each reference edge with the pipeline of the transistor divider (the modulus chosen at edge k ends at divider edge k + 2), and drives it as a 20-bit offset-binary bus 4.5 ns after the edge, after one divider pulse has ended and before the next begins. A sawtooth of 1 V/ns on the reference grid carries k/fref, and a smooth window on it makes the divider pulse, eight VCO cycles long, which drives the DTC through the DTC bench's output stage as before.
 
-With no 1.84 GHz waveform to follow, these runs take a 25 ps maximum step, against 10 ps for every run with the transistor VCO. In an open-loop check (10 mV above the preset, the stand-ins alone) the divider period came out within 0.07 ps of its exact value at a 5 ps step, with 0.4 to 0.6 ps rms of timing noise at 10 ps and 1.1 to 1.5 ps at 25 ps. In the whole settle deck, whose transistor edges shorten the steps about every edge, the cycle-to-cycle noise of the last 60 offsets about a cubic fit was 0.61 ps rms at typical, against 0.54 ps with the quadrature-oscillator stand-in of earlier runs and 0.49 ps in the lock bench's transistor loop (signoff sim loop at tt_1v80_27c, this commit's tree, against the clean-clone CI run at commit cceb70f).
+With no 1.84 GHz waveform to follow, these runs take a 25 ps maximum step, against 10 ps for every run with the transistor VCO. In an open-loop check (10 mV above the preset, the stand-ins alone) the divider period came out within 0.07 ps of its exact value at a 5 ps step, with 0.4 to 0.6 ps rms of timing noise at 10 ps and 1.1 to 1.5 ps at 25 ps. In the whole settle deck, whose transistor edges shorten the steps about every edge, the cycle-to-cycle noise of the last 60 offsets about a cubic fit was 0.61 ps rms at typical, against 0.54 ps with the quadrature-oscillator stand-in of earlier runs and 0.49 ps in the lock bench's transistor loop (signoff sim loop at tt_1v80_27c on the tree of commit c931d44, against the clean-clone CI run at commit cceb70f).
 
 The two stand-ins settle to the same offset (−25.7 ps against −26.5 ps, from 78.2 ps against 78.4 ps) with the same settle figure (1.40 ps against 1.42 ps), but they follow the step differently. Normalised to its start, the offset at the tenth cycle is 0.62 with the phase-domain stand-ins, 0.49 with the quadrature oscillator and 0.55 in the lock bench's transistor loop (from a 50 ps start), so the two stand-ins lie either side of the transistors by about a tenth of the step. The cause of the quadrature oscillator's faster response was not found. The settle figure is a spread over the last 30 cycles and the ten-cycle runs are on transistors, so neither row rests on the stand-ins' early response.
 
