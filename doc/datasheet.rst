@@ -289,9 +289,9 @@ gincolt_ctrl holds the start-up sequencer, the band search, the VCO gain measure
 Loop model
 ^^^^^^^^^^
 
-The model (model/) is an edge-by-edge plant on numpy, scipy and control. Its parameters (model/params.py) are one corner's measured figures, which the model bench takes from short runs of every block on the schematic at that corner: tuning curves, amplitude per tail code, amp_detect thresholds, pump currents per trim, static phase error, filter values, presets, the DTC's delay per code, the divider and reference delays, the sign flop's threshold per trim code, the pfd's reset delay and window, and the noise densities. The model bench runs gincolt_ctrl in Icarus around the plant for the lock time and the fractional spur, so those figures come from the logic that ships. The logic bench runs the same RTL around the plant through cocotb (doc/gincolt_ctrl.rst), and the loop bench compares the plant with ten reference cycles of the transistor loop after a 50 ps reference step at each corner (doc/notes/loop-bench.md).
+The model (model/) is an edge-by-edge plant on numpy, scipy and control. Its parameters (model/params.py) are one corner's measured figures, which the model bench takes from short runs of every block on the schematic at that corner: tuning curves, amplitude per tail code, amp_detect thresholds, pump currents per trim, static phase error, filter values, presets, the DTC's delay per code, the divider and reference delays, the sign flop's threshold per trim code, the pfd's reset delay and window, the VCO's load and lag on vctrl, and the noise densities. The model bench runs gincolt_ctrl in Icarus around the plant for the lock time and the fractional spur, so those figures come from the logic that ships. The logic bench runs the same RTL around the plant through cocotb (doc/gincolt_ctrl.rst), and the loop bench compares the plant with ten reference cycles of the transistor loop after a 50 ps reference step at each corner (doc/notes/loop-bench.md).
 
-The plant puts the pump's charge on C2 alone and moves the VCO by its static gain. It leaves out the varactor's load on vctrl and the time constant of the varactor's bias, so on a phase step it corrects faster than the transistors do (doc/notes/loop-model-agreement.md).
+The plant puts the pump's charge on C2 and the VCO's measured load on vctrl, and tunes the VCO by the share of a vctrl step that reaches the varactors at once plus the rest through the varactor bias's time constant (78 to 139 ns), all three measured by an ac run of the VCO level at the corner (doc/notes/model-vco-load.md). The linear analysis behind the bandwidth and phase margin rows carries the same load and lag. The loop bench's settle run uses phase-domain stand-ins for the VCO and the divider, which integrate the VCO's phase from vctrl on the fitted tuning line and place each divider edge from the modulator's residue (doc/notes/loop-bench.md).
 
 Oscillator port
 ---------------

@@ -19,35 +19,35 @@ ref_in ─► ref_buffer ─ ref ─┬────────────► p
 
 ## Results
 
-Every figure below comes from the clean-clone CI run at commit cceb70f (`bash .ci/run`, which runs pytest and then `signoff run signoff/gincolt.toml`; 48.6 minutes on 8 cores, 216 core-minutes). Transistor figures come from the schematic, with junction areas and estimated wire loads; nothing is drawn or extracted yet. Model figures come from the edge-by-edge model on parameters that the same bench measured on the schematic at that corner, with gincolt_ctrl itself in Icarus closing the loops. Worst is the worst of tt_1v80_27c, ss_1v71_85c and ff_1v89_m40c, and of 16 fixed-seed mismatch samples where a row asks for them. The datasheet (doc/datasheet.rst) has every row.
+Every figure below comes from the clean-clone CI run at commit 157a766 (`bash .ci/run`, which runs pytest and then `signoff run signoff/gincolt.toml`; 36.4 minutes on 8 cores, with the benches' own times adding up to 170 core-minutes). Transistor figures come from the schematic, with junction areas and estimated wire loads; nothing is drawn or extracted yet. Model figures come from the edge-by-edge model on parameters that the same bench measured on the schematic at that corner, with gincolt_ctrl itself in Icarus closing the loops. Worst is the worst of tt_1v80_27c, ss_1v71_85c and ff_1v89_m40c, and of 16 fixed-seed mismatch samples where a row asks for them. The datasheet (doc/datasheet.rst) has every row.
 
 | Row | Limit | Worst | Source |
 |---|---|---|---|
 | Lowest output frequency | at most 1.82 GHz | 1.778 GHz (ff) | schematic, vco bench |
 | Highest output frequency | at least 1.90 GHz | 1.921 GHz (ss) | schematic, vco bench |
 | Adjacent band overlap | at least 20% | 31.7% (ss) | schematic, vco bench |
-| Amplitude law n(1+2/π)(2IB)Rp | within 25% | 16.9% (ff) | schematic, vco bench |
+| Amplitude law n(1+2/π)(2IB)Rp | within 25% | 17.0% (ff) | schematic, vco bench |
 | Start-up factor 0.5[1+(gm3/gm1)(1+C1/C2)] | within 25% | 14.8% (ff) | schematic, vco bench |
-| Static phase error, mean ± 3 sigma of 16 samples, vctrl 0.45, 0.85 and 1.25 V | ±40 ps | +39.6 ps (ss, 0.45 V) | schematic, pump bench |
-| Reference spur | at most -45 dBc | -93.2 dBc (ss) | schematic, pump bench |
+| Static phase error, mean ± 3 sigma of 16 samples, vctrl 0.45, 0.85 and 1.25 V | ±40 ps | +39.8 ps (ss, 0.45 V) | schematic, pump bench |
+| Reference spur | at most -45 dBc | -91.2 dBc (ss) | schematic, pump bench |
 | DTC span | at least 600 ps | 649 ps (ff) | schematic, dtc bench |
 | DTC largest step | at most 2.5 ps | 3.22 ps (ss), missed | schematic, dtc bench |
-| Loop bandwidth, N = 18.2, 18.37, 18.6, 18.99, 19.0 | 0.7 to 1.3 MHz | 0.888 to 1.290 MHz (both ff) | model, model bench |
-| Phase margin, same channels | at least 55 deg | 60.7 deg (ss) | model, model bench |
-| Random jitter, 10 kHz to 50 MHz, N = 18.37 (estimate) | at most 1.5 ps | 0.51 ps (ss) | model, model bench |
-| Fractional spur, N = 18.99, after LMS trim and after a 1% DTC drift | at most -42 dBc | -51.8 dBc (ff) | model on the schematic DTC, model bench |
-| Lock time from cold start, band search included, N = 18.2, 18.37, 18.998, 19.0 | at most 30 us | 27.9 us (ss, N = 18.998) | model, model bench |
-| Settled error, behavioural VCO and divider | at most 5 ps | 2.18 ps (ss), not measured at tt | schematic and behavioural stand-ins, loop bench |
-| Ten cycles on transistors: count errors, correction of a 50 ps step | 0, at least 10% | 0, 19.9% (ss), not measured at tt | schematic, loop bench |
-| Model against transistors on that step | at most 20% | 45.2% (ss), missed | schematic and model, loop bench |
-| Whole transistor loop, settled error and count errors | at most 5 ps, 0 | 4.01 ps, 0 (tt) | schematic, lock bench |
+| Loop bandwidth, N = 18.2, 18.37, 18.6, 18.99, 19.0 | 0.7 to 1.3 MHz | 0.835 (tt) to 1.280 MHz (ff) | model, model bench |
+| Phase margin, same channels | at least 55 deg | 56.9 deg (ff) | model, model bench |
+| Random jitter, 10 kHz to 50 MHz, N = 18.37 (estimate) | at most 1.5 ps | 0.51 ps (ff) | model, model bench |
+| Fractional spur, N = 18.99, after LMS trim and after a 1% DTC drift | at most -42 dBc | -50.6 dBc (ff) | model on the schematic DTC, model bench |
+| Lock time from cold start, band search included, N = 18.2, 18.37, 18.998, 19.0 | at most 30 us | 27.2 us (ff) | model, model bench |
+| Settled error, phase-domain VCO and divider | at most 5 ps | 1.45 ps (tt) | schematic and phase-domain stand-ins, loop bench |
+| Ten cycles on transistors: count errors, correction of a 50 ps step | 0, at least 10% | 0, 35.3% (tt); not measured at ss | schematic, loop bench |
+| Model against transistors on that step | at most 20% | 12.7% (tt); not measured at ss | schematic and model, loop bench |
+| Whole transistor loop, settled error and count errors | at most 5 ps, 0 | 4.00 ps, 0 (tt) | schematic, lock bench |
 | Power at typical, in lock | at most 90 mW | 17.8 mW | schematic, lock bench |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 110 cases, 0 | RTL in Icarus around the model, logic bench |
 | Routing and slack of the logic | | not built | flow |
 
-The stretch rows are met as well (jitter 0.51 ps against 1.2 ps, fractional spur -51.8 dBc against -45 dBc). Rows that are missed or not built stand in signoff/pending with their reason and attempt, and CI prints that list. At tt_1v80_27c the loop bench's first run on transistors stalls and the bench passes its time-out (doc/notes/loop-bench.md), and the loop bench takes 30.5 minutes a corner, which puts the whole run past its 180 core-minutes.
+The stretch rows are met as well (jitter 0.51 ps against 1.2 ps, fractional spur -50.6 dBc against -45 dBc). Rows that are missed or not built stand in signoff/pending with their reason and attempt, and CI prints that list. At ss_1v71_85c the loop bench's ten-cycle runs on transistors cannot start from their operating point: ngspice falls back to a transient operating point, which drops the preset of vctrl, and the bench refuses such a run (doc/notes/loop-bench-operating-point.md), so lock_count, lock_correction and model_agreement have no value there.
 
-The lock bench runs the whole transistor loop at N = 18.37 with the modulator acting, from band 4 at its preset control voltage, with fb placed 50 ps late of the lock point that the pump's own charge gives, for 120 reference cycles. Its main run took 23 minutes of one core in that CI run, the longest single simulation of CI but for the loop bench's stalled run at typical.
+The longest bench of that run was the lock bench, 27.0 minutes of one core (its main run about 20 minutes); the loop bench took 22.0, 13.6 and 22.4 minutes at tt, ss and ff. The lock bench runs the whole transistor loop at N = 18.37 with the modulator acting, from band 4 at its preset control voltage, with fb placed 50 ps late of the lock point that the pump's own charge gives, for 120 reference cycles.
 
 ![Lock transient at typical](doc/img/lock_typical.png)
 

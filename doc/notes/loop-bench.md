@@ -42,7 +42,7 @@ Each figure is printed after a note line that names its run.
 
 ## Run time
 
-With every block in the deck the bench took 34.5 minutes of one core a corner, with three corners and other runs sharing the machine (signoff sim at each corner, commit 280f08f, 250 settle cycles): about 3.5 minutes of block measurements for the model, 4 of oscillator runs, DTC staircase and alignment, 17 for the behavioural settle (about 4 s a reference cycle) and 10 for the three runs on transistors (about 16 s a cycle). The settle figure of those runs, taken over their first 200 cycles, reads 1.42 ps at tt_1v80_27c, 2.35 ps at ss_1v71_85c and 1.31 ps at ff_1v89_m40c (1.28, 1.55 and 1.45 ps over all 250), so the settle run now stops after 200 cycles, which saves about 3.4 minutes a corner. The bench still takes about 31 minutes a corner, past the 30 minutes of one CI run, and the whole CI run past its 180 core-minutes (loop_bench_time on signoff/pending).
+With every block in the deck the bench took 34.5 minutes of one core a corner, with three corners and other runs sharing the machine (signoff sim at each corner, commit 280f08f, 250 settle cycles): about 3.5 minutes of block measurements for the model, 4 of oscillator runs, DTC staircase and alignment, 17 for the behavioural settle (about 4 s a reference cycle) and 10 for the three runs on transistors (about 16 s a cycle). The settle figure of those runs, taken over their first 200 cycles, reads 1.42 ps at tt_1v80_27c, 2.35 ps at ss_1v71_85c and 1.31 ps at ff_1v89_m40c (1.28, 1.55 and 1.45 ps over all 250), so the settle run now stops after 200 cycles, which saves about 3.4 minutes a corner. The bench then still took about 31 minutes a corner, past the 30 minutes of one CI run, and the whole CI run passed its 180 core-minutes.
 
 In the clean-clone CI run at commit cceb70f (200 settle cycles, eight benches at a time on 8 cores) the bench took 30.5 minutes at ss_1v71_85c and ff_1v89_m40c, and at tt_1v80_27c it passed its 40-minute time-out in the run step_align (doc/notes/loop-bench-operating-point.md). Its settle run, with the quadrature-oscillator stand-in, took 12.6 minutes at ss_1v71_85c for 244,536 time points.
 
@@ -55,3 +55,5 @@ With C2 at four cells and the model carrying the VCO's load and lag, the same co
 | tt_1v80_27c | 1.44 | 0 | 35.2 | 12.6 | commit ddd8d42 |
 | ss_1v71_85c | 1.30 | not measured | not measured | not measured | commit 435245c |
 | ff_1v89_m40c | 1.25 | 0 | 70.8 | 12.3 | commit 435245c |
+
+In the clean-clone CI run at commit 157a766 (`bash .ci/run`, eight benches at a time on 8 cores) the bench took 22.0 minutes at tt_1v80_27c, 13.6 at ss_1v71_85c (settle only) and 22.4 at ff_1v89_m40c, with the same figures as the table above but for tt (settle 1.45 ps, correction 35.3%, agreement 12.7%). The whole run took 36.4 minutes, and its benches' own times add up to 170 core-minutes, the lock bench's 27.0 minutes being the longest. Runs on transistors at ss_1v71_85c, once they start from their operating point, would add about 9 minutes.
