@@ -285,8 +285,7 @@ def run(corner, params):
     # The frequency counter is held clear in the settle, whose divider stand-in has
     # no prescaler, and counts in the runs on transistors as it does in lock
     phase = LoopSetup(root=ROOT, corner=corner, n_value=N_CHANNEL, vco="phase", divider="phase",
-                            band=band, vctrl_guess=guess, amp_code=amp_code, counting=False,
-                            max_step=PHASE_STEP)
+                      band=band, vctrl_guess=guess, amp_code=amp_code, counting=False, max_step=PHASE_STEP)
     vctrl, slope, fitted = lock.calibrate(phase, corner, directory)
     if abs(vctrl - guess) > RECALIBRATE:
         # the fit is a line through two runs, so take them again about the preset

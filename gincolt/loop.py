@@ -31,7 +31,7 @@ PHASE_PULSE = 8
 PHASE_EDGE_WIDTH = 10e-12
 
 # the vctrl preset's gate opens this long after the start, and a run whose vctrl
-# lies further than PRESET_TOLERANCE from its preset when the pump starts is refused
+# lies further than PRESET_TOLERANCE from its preset at its first reference edge is refused
 PRESET_OPEN = 0.4e-9
 PRESET_TOLERANCE = 10e-3
 
@@ -179,6 +179,12 @@ def retimer(vdd):
         f"blatch 0 latch i = 2m*({arm}*{edge}*(1-v(latch)/{vdd}) - (1-{arm})*v(latch)/{vdd})",
         "clatch latch 0 10f",
         "* output stage like the dtc bench's, so that the dtc sees the edge it was measured with",
+    ] + output_stage()
+
+
+def output_stage():
+    """The dtc bench's two inverters from the stand-in's latch to div_out."""
+    return [
         BENCH_INVERTER.rstrip(),
         "xstage1 vdd 0 latch latch_b bench_inverter wn=0.5 wp=1",
         "xstage2 vdd 0 latch_b div_out bench_inverter wn=1 wp=2",
@@ -219,8 +225,8 @@ def phase_edges(vdd, fraction, fref, vco):
     place = f"(v(grid) - {PHASE_EDGE * 1e9:g} - {delay})"
     high = PHASE_PULSE * 1e9 / f_n
     width = PHASE_EDGE_WIDTH * 1e9
-    ramp_up = f"(1 + tanh({place}/{width:g}))"
-    ramp_down = f"(1 + tanh(({high:.6f} - {place})/{width:g}))"
+    rise = f"(1 + tanh({place}/{width:g}))"
+    fall = f"(1 + tanh(({high:.6f} - {place})/{width:g}))"
     return [
         "* vco phase beyond f_n*t, in cycles; the integral starts with the transient, so the",
         "* operating point puts theta at zero whichever way ngspice reaches it",
@@ -233,13 +239,10 @@ def phase_edges(vdd, fraction, fref, vco):
         "* reference grid, 1 V/ns from the start of each ramp",
         f"vgrid grid 0 pulse(0 {ramp:.6f} {PHASE_GRID_START:.6e} {ramp * 1e-9:.9e} 1p 0 {1 / fref:.6e})",
         "* divider pulse, then the dtc bench's output stage",
-        f"bpulse pulse 0 v = {vdd:g}*0.25*{ramp_up}*{ramp_down}",
+        f"bpulse pulse 0 v = {vdd:g}*0.25*{rise}*{fall}",
         "rpulse pulse latch 1k",
         "clatch latch 0 10f",
-        BENCH_INVERTER.rstrip(),
-        "xstage1 vdd 0 latch latch_b bench_inverter wn=0.5 wp=1",
-        "xstage2 vdd 0 latch_b div_out bench_inverter wn=1 wp=2",
-    ]
+    ] + output_stage()
 
 
 def preset_gate(vdd, vctrl):
