@@ -225,6 +225,9 @@ def step_runs(setup, corner, directory, vctrl, lock_offset):
         return setup.loop_deck(corner, vctrl, first_reference, stop,
                                reference_step=(STEP_EDGE, step))
 
+    # the whole deck's operating point fails gmin and source stepping at ss_1v71_85c and
+    # ngspice's fallback drops the .ic, so its two halves' operating points guide it
+    setup.operating_point_guide(corner, vctrl, directory)
     first_reference = STEP_FIRST_REFERENCE
     stop = first_reference + lock.ALIGN_EDGE * period + STEP_MARGIN
     spice.run(deck(first_reference, stop, 0.0), "step_align", directory)

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from gincolt.spice import BENCH_INVERTER, SimulationError
+from gincolt.spice import run as run_deck
 
 FREF = 100e6
 STEP = 10e-12
@@ -34,6 +35,13 @@ PHASE_EDGE_WIDTH = 10e-12
 # lies further than PRESET_TOLERANCE from its preset at its first reference edge is refused
 PRESET_OPEN = 0.4e-9
 PRESET_TOLERANCE = 10e-3
+
+# the analog level's two halves whose operating points, each found on its own, guide
+# the whole deck's by .nodeset: the whole fails gmin and source stepping at ss_1v71_85c,
+# where ngspice's fallback, a transient operating point, drops every .ic
+# (doc/notes/loop-bench-operating-point.md); both halves carry the bias
+GUIDE_HALVES = {"oscillator": ("xbias", "xvco", "xdivider", "xdtc", "xsign", "xcount"),
+                "pump": ("xbias", "xref", "xpfd", "xpump", "xfilter")}
 
 # the pump's output current, integrated for the charge it delivers
 PUMP_CURRENT = "i(v.xdut.vpump_sense)"
@@ -286,15 +294,84 @@ def counter_stand_in():
     return lines
 
 
-def analog_level(root, behavioural_counter):
-    """The analog level as spice/gincolt_analog.sp holds it, or with the counter's stand-in."""
+def analog_level(root, behavioural_counter, blocks=None):
+    """The analog level as spice/gincolt_analog.sp holds it, or with the counter's stand-in,
+    or with only the instances named in blocks."""
     path = Path(root) / "spice" / "gincolt_analog.sp"
-    if not behavioural_counter:
+    if not behavioural_counter and blocks is None:
         return [f".include {path}"]
-    text, swaps = re.subn(r"^(x\S+ .*) freq_counter$", r"\1 freq_counter_stand_in", path.read_text(), flags=re.M)
-    if swaps != 1:
-        raise SimulationError(f"{path}: {swaps} freq_counter instances, one expected")
-    return counter_stand_in() + text.splitlines()
+    text = path.read_text()
+    if behavioural_counter:
+        text, swaps = re.subn(r"^(x\S+ .*) freq_counter$", r"\1 freq_counter_stand_in", text, flags=re.M)
+        if swaps != 1:
+            raise SimulationError(f"{path}: {swaps} freq_counter instances, one expected")
+    if blocks is not None:
+        text = keep_blocks(text, blocks, path)
+    return (counter_stand_in() if behavioural_counter else []) + text.splitlines()
+
+
+def keep_blocks(text, blocks, path="the analog level"):
+    """The analog level's text with only the instances named in blocks (voltage sources stay)."""
+    instances = re.findall(r"^(x\S+) ", text, flags=re.M)
+    missing = set(blocks) - set(instances)
+    if missing:
+        raise SimulationError(f"{path}: no instance {', '.join(sorted(missing))}")
+    lines = [line for line in text.splitlines()
+             if not re.match(r"x\S+ ", line) or line.split()[0] in blocks]
+    return "\n".join(lines) + "\n"
+
+
+def read_guide(path):
+    """The node voltages inside the analog level (under xdut) of an `op` run's `print all`,
+    for .nodeset: its ports, which the bench drives or presets by .ic, are top-level
+    nodes and are left out, as are a device's own internal nodes (named with #)."""
+    guide = {}
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} is missing: the operating point run wrote nothing")
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if match is None:
+            raise SimulationError(f"{path}: unparsed line {line!r}")
+        name, value = match.groups()
+        try:
+            value = float(value)
+        except ValueError as error:
+            raise SimulationError(f"{path}: {name} has no number ({value!r})") from error
+        if not np.isfinite(value):
+            raise SimulationError(f"{path}: {name} is {value}")
+        if "#" in name or not name.startswith("xdut."):
+            continue
+        guide[name] = value
+    if not guide:
+        raise SimulationError(f"{path}: no node under xdut")
+    return guide
+
+
+def merge_guide(halves, text, plan=None):
+    """One .nodeset value a node from the halves' operating points.
+
+    A node inside a block (xdut.xvco.…) takes the value of the first half that holds the
+    block; a net of the analog level (xdut.ib_cp) that of the half holding every block on it,
+    since in the other half it is left open, as ib_cp is beside the oscillator."""
+    plan = GUIDE_HALVES if plan is None else plan
+    nets = {}
+    for line in text.splitlines():
+        if re.match(r"x\S+ ", line):
+            fields = line.split()
+            for net in fields[1:-1]:
+                nets.setdefault(net, set()).add(fields[0])
+    guide = {}
+    for name, values in halves.items():
+        for node, value in values.items():
+            path = node.split(".")[1:]
+            owners = {path[0]} if len(path) > 1 else nets.get(path[0], set())
+            if not owners or not owners <= set(plan[name]):
+                continue
+            guide.setdefault(node, value)
+    return guide
 
 
 @dataclass
@@ -313,6 +390,7 @@ class LoopSetup:
     max_step: float = STEP
     amp_code: int = PRESET_AMP_CODE
     counting: bool = True
+    nodesets: dict = field(default_factory=dict)
 
     @property
     def vdd(self):
@@ -410,13 +488,15 @@ class LoopSetup:
         ]
         return "\n".join(lines)
 
-    def loop_deck(self, corner, vctrl, first_reference, stop, extra=(), reference_step=None):
+    def loop_deck(self, corner, vctrl, first_reference, stop, extra=(), reference_step=None, blocks=None):
+        """The closed loop's transient, or with blocks the operating point of those
+        blocks alone at the preset, written by `print all` to guide.txt."""
         vdd = self.vdd
         period = 1 / self.fref
         pump_start = first_reference + PUMP_EDGE * period + 1e-9
         lines = [f"closed loop at N = {self.n_value}", corner.includes.rstrip()]
         lines += self._levels()
-        lines += analog_level(self.root, self.divider != "transistor")
+        lines += analog_level(self.root, self.divider != "transistor", blocks)
         lines += self._statics()
         ports = " ".join(["vdd", "0", "ref_in", "en", "cp_en", "band2", "band1", "band0", "amp1", "amp0",
                           "cp_trim1", "cp_trim0", "hold1", "hold0"] + LOGIC_OUTPUTS
@@ -452,14 +532,22 @@ class LoopSetup:
             lines += phase_edges(vdd, fraction_word(self.n_value), self.fref, self.behavioural)
         else:
             lines += logic_lines(self._local_copy(self.logic_vvp), vdd)
+        if blocks is not None:
+            return "\n".join(lines + [
+                "* vctrl at its preset; the removed blocks' nodes reach ground through rshunt",
+                f"vguide vctrl 0 {vctrl:.5f}",
+                ".option rshunt=1e12",
+                ".control", "set num_threads=1", "op", "print all > guide.txt", ".endc", ".end", ""])
         if self.vco == "phase":
             # the phase-domain deck falls back to a transient operating point at some
             # corners, so its preset is held by a gate rather than an .ic
             lines += preset_gate(vdd, vctrl)
         else:
             # a gate holding vctrl stalls the transient operating point of the transistor
-            # vco's deck, so its preset stays an .ic, which check_preset confirms
+            # vco's deck, so its preset stays an .ic, which check_preset confirms; the
+            # halves' operating points guide the deck's own (operating_point_guide)
             lines.append(f".ic v(vctrl)={vctrl:.5f} v(tank_p)={vdd + 0.2} v(tank_n)={vdd - 0.2}")
+            lines += [f".nodeset v({name})={value:.6g}" for name, value in self.nodesets.items()]
         lines += [
             ".save " + " ".join(SAVED + list(extra)),
             # klu runs this deck about 12% faster than the default solver
@@ -469,3 +557,16 @@ class LoopSetup:
             ".endc", ".end", "",
         ]
         return "\n".join(lines)
+
+    def operating_point_guide(self, corner, vctrl, directory):
+        """The operating points of the analog level's two halves (GUIDE_HALVES), each on its
+        own at the preset, kept as the .nodeset of the decks on transistors that follow."""
+        halves = {}
+        for name, blocks in GUIDE_HALVES.items():
+            output = Path(directory) / "guide.txt"
+            output.unlink(missing_ok=True)
+            run_deck(self.loop_deck(corner, vctrl, 20e-9, 100e-9, blocks=blocks), f"guide_{name}", directory)
+            halves[name] = read_guide(output)
+        text = (Path(self.root) / "spice" / "gincolt_analog.sp").read_text()
+        self.nodesets = merge_guide(halves, text)
+        return self.nodesets

@@ -172,3 +172,95 @@ def test_analog_level_refuses_a_level_without_exactly_one_counter(tmp_path, extr
     (tmp_path / "spice" / "gincolt_analog.sp").write_text(text)
     with pytest.raises(SimulationError):
         analog_level(tmp_path, True)
+
+
+GUIDE_PRINT = """xdut.xbias.nbias = 7.4980064138e-01
+xdut.xdivider.q1 = 1.7100000000e+00
+
+vctrl = 7.5132000000e-01
+xdut.xbias.xrs.rb = 9.2665716741e-02
+xdut.xvco.xm1.msky130_fd_pr__nfet_01v8#dbody = 1.2e-01
+v.xdut.vpump_sense#branch = -3.0e-09
+"""
+
+
+def test_read_guide_keeps_the_nodes_inside_the_analog_level(tmp_path):
+    from gincolt.loop import read_guide
+
+    path = tmp_path / "guide.txt"
+    path.write_text(GUIDE_PRINT)
+    assert read_guide(path) == {"xdut.xbias.nbias": pytest.approx(0.74980064138),
+                                "xdut.xdivider.q1": pytest.approx(1.71),
+                                "xdut.xbias.xrs.rb": pytest.approx(0.092665716741)}
+
+
+@pytest.mark.parametrize("text", [None, "", "vctrl = 0.75\n", "xdut.xbias.nbias 0.7\n",
+                                  "xdut.xbias.nbias = nan\n", "xdut.xbias.nbias = 0.7V\n",
+                                  GUIDE_PRINT + "xdut.xbias.pbias = \n"])
+def test_read_guide_fails_a_missing_or_garbled_print(tmp_path, text):
+    from gincolt.loop import read_guide
+    from gincolt.spice import SimulationError
+
+    path = tmp_path / "guide.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SimulationError):
+        read_guide(path)
+
+
+def test_the_guide_halves_take_every_block_of_the_analog_level():
+    import re
+    from gincolt.loop import GUIDE_HALVES, keep_blocks
+
+    text = (ROOT / "spice" / "gincolt_analog.sp").read_text()
+    instances = set(re.findall(r"^(x\S+) ", text, flags=re.M))
+    assert set().union(*GUIDE_HALVES.values()) == instances
+    for blocks in GUIDE_HALVES.values():
+        kept = keep_blocks(text, blocks)
+        assert set(re.findall(r"^(x\S+) ", kept, flags=re.M)) == set(blocks)
+        assert "vpump_sense pump_out vctrl 0" in kept
+        assert kept.count(".ends gincolt_analog") == 1
+
+
+def test_keep_blocks_refuses_a_block_the_level_lacks():
+    from gincolt.loop import keep_blocks
+    from gincolt.spice import SimulationError
+
+    text = (ROOT / "spice" / "gincolt_analog.sp").read_text()
+    with pytest.raises(SimulationError):
+        keep_blocks(text, ("xbias", "xnokit"))
+
+
+def test_guide_deck_runs_an_operating_point_and_the_loop_deck_carries_its_nodesets(tmp_path):
+    from gincolt.loop import LoopSetup
+
+    corner = SimpleNamespace(vdd=1.71, includes=".include header.spice\n", directory=tmp_path)
+    (tmp_path / "logic").mkdir()
+    vvp = tmp_path / "logic" / "frac.vvp"
+    vvp.write_text("")
+    setup = LoopSetup(root=ROOT, corner=corner, n_value=18.37, band=6, vctrl_guess=0.75)
+    setup.logic["frac"] = vvp
+    guide = setup.loop_deck(corner, 0.75132, 20e-9, 73e-9, blocks=("xbias", "xpump"))
+    assert "\nop\n" in guide and "print all > guide.txt" in guide and "\ntran " not in guide
+    assert "vguide vctrl 0 0.75132" in guide and ".ic " not in guide
+    assert "\nxpump " in guide and "\nxvco " not in guide and "gincolt_analog.sp" not in guide
+    setup.nodesets = {"xdut.xbias.nbias": 0.7498, "xdut.xdivider.q1": 1.71}
+    deck = setup.loop_deck(corner, 0.75132, 20e-9, 73e-9)
+    assert ".nodeset v(xdut.xbias.nbias)=0.7498" in deck and ".nodeset v(xdut.xdivider.q1)=1.71" in deck
+    assert ".ic v(vctrl)=0.75132" in deck and "\ntran " in deck and "vguide" not in deck
+
+
+def test_merge_guide_takes_each_net_from_the_half_that_drives_and_loads_it():
+    from gincolt.loop import merge_guide
+
+    text = (ROOT / "spice" / "gincolt_analog.sp").read_text()
+    oscillator = {"xdut.ib_cp": 1.71, "xdut.ib_vco": 0.81, "xdut.xbias.nbias": 0.75, "xdut.xvco.tail": 0.3,
+                  "xdut.xpump.out": 0.0}
+    pump = {"xdut.ib_cp": 0.52, "xdut.ib_vco": 1.71, "xdut.xbias.nbias": 0.74, "xdut.xpump.out": 0.9}
+    for order in (("oscillator", "pump"), ("pump", "oscillator")):
+        halves = {name: {"oscillator": oscillator, "pump": pump}[name] for name in order}
+        guide = merge_guide(halves, text)
+        assert guide["xdut.ib_cp"] == 0.52 and guide["xdut.ib_vco"] == 0.81
+        assert guide["xdut.xvco.tail"] == 0.3 and guide["xdut.xpump.out"] == 0.9
+        assert guide["xdut.xbias.nbias"] == (0.75 if order[0] == "oscillator" else 0.74)
+        assert len(guide) == 5

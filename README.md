@@ -45,7 +45,7 @@ Every figure below comes from the clean-clone CI run at commit 157a766 (`bash .c
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 110 cases, 0 | RTL in Icarus around the model, logic bench |
 | Routing and slack of the logic | | not built | flow |
 
-The stretch rows are met as well (jitter 0.51 ps against 1.2 ps, fractional spur -50.6 dBc against -45 dBc). Rows that are missed or not built stand in signoff/pending with their reason and attempt, and CI prints that list. At ss_1v71_85c the loop bench's ten-cycle runs on transistors cannot start from their operating point: ngspice falls back to a transient operating point, which drops the preset of vctrl, and the bench refuses such a run (doc/notes/loop-bench-operating-point.md), so lock_count, lock_correction and model_agreement have no value there.
+The stretch rows are met as well (jitter 0.51 ps against 1.2 ps, fractional spur -50.6 dBc against -45 dBc). Rows that are missed or not built stand in signoff/pending with their reason and attempt, and CI prints that list. At ss_1v71_85c the loop bench's ten-cycle runs on transistors could not start from their operating point in that run. The operating points of the analog level's two halves now guide the whole deck's (doc/notes/loop-bench-operating-point.md), and a `signoff sim` of the loop bench at ss_1v71_85c after that change gave count_errors 0, correction 38.8% and agreement 24.4%, which misses its 20% (doc/notes/loop-model-agreement.md); no clean-clone CI run has been made since.
 
 The longest bench of that run was the lock bench, 27.0 minutes of one core (its main run about 20 minutes); the loop bench took 22.0, 13.6 and 22.4 minutes at tt, ss and ff. The lock bench runs the whole transistor loop at N = 18.37 with the modulator acting, from band 4 at its preset control voltage, with fb placed 50 ps late of the lock point that the pump's own charge gives, for 120 reference cycles.
 

@@ -34,4 +34,24 @@ Attempts on the step_align deck of ss_1v71_85c, each run with signoff's `.spicei
 
 Operating points alone (`op`, which ignores `.ic`) converged with the bias block disabled and failed with every other single block removed, so the beta multiplier's two states are part of the difficulty, but the transient's operating point with its `.ic` behaves differently. The phase-domain settle deck, whose operating point also fell back at ff_1v89_m40c, now holds vctrl by a transmission gate that opens at 0.4 ns and starts its phase integral with the transient, which made that deck start at its preset (checked on the align_coarse deck of ff_1v89_m40c).
 
-The loop bench at ss_1v71_85c therefore prints its settle figure, from the phase-domain deck, and stops before the ten-cycle runs, whose step_align run started with vctrl at 0.2551 V against its preset 0.7513 V (`signoff sim signoff/gincolt.toml loop --corner ss_1v71_85c` at commit 435245c). lock_count, lock_correction and model_agreement have no value there and are listed on signoff/pending.
+Until the eighth attempt the loop bench at ss_1v71_85c printed its settle figure, from the phase-domain deck, and stopped before the ten-cycle runs, whose step_align run started with vctrl at 0.2551 V against its preset 0.7513 V (`signoff sim signoff/gincolt.toml loop --corner ss_1v71_85c` at commit 435245c).
+
+### Cause at the slow corner
+
+`op` runs of the step_align deck of ss_1v71_85c with the analog level cut into parts (each removed block's floating nodes to ground through `option rshunt=1e12`, with signoff's `.spiceinit`) show where the operating point is lost. Bias with the VCO converges at once, and so does bias with the reference buffer, phase detector, pump and filter. Adding the divider makes gmin stepping fail, and source stepping then still converges; with the whole level source stepping fails too. At DC the tank's coil shorts tank_p to tank_n, so the divider's first stage sees no differential input and its latches sit at a balanced point with more than one solution nearby. The two halves of the level, each on its own, converge in 1 to 10 s; together they do not. A `.nodeset` of the bias block alone, or of the divider and counter alone, taken from those runs, did not help, and nor did a `.nodeset` of every node from the typical corner's operating point.
+
+### Fix (attempt 8)
+
+Before its runs on transistors, the loop bench now finds the operating point of each half of the analog level on its own: bias, VCO, divider, DTC, sign flop and counter in one, bias, reference buffer, phase detector, pump and filter in the other, each with vctrl held at its preset by a source (GUIDE_HALVES and LoopSetup.operating_point_guide in gincolt/loop.py). About 520 node voltages inside the level from those two `op` runs go into the decks on transistors as `.nodeset`, beside the `.ic` on vctrl and the tank. With them the whole deck's operating point converges at once, with no stepping and no fallback, so its `.ic` holds.
+
+Scratch runs of the product code on the step_align decks of each corner (the decks of the clean-clone CI run at commit 157a766 for tt_1v80_27c and ff_1v89_m40c, of the bench run at commit 435245c for ss_1v71_85c, with signoff's `.spiceinit`):
+
+| Corner | Two halves' `op` runs | step_align run | vctrl at the first reference edge (20 ns) |
+|---|---|---|---|
+| ss_1v71_85c | 14 s | 72 s | 0.7530 V against the preset 0.7513 V |
+| tt_1v80_27c | 15 s | 74 s | 0.7319 V, the same to 0.1 mV as without the guide |
+| ff_1v89_m40c | 26 s | 114 s | 1.0056 V, the same to 0.1 mV as without the guide |
+
+At tt_1v80_27c and ff_1v89_m40c the deck had reached its operating point by stepping before, and its vctrl waveform over the first 20 ns is the same with the guide, so the guide picks the same operating point there. Every loop run still checks its start (check_preset).
+
+The loop bench with the guide, `signoff sim signoff/gincolt.toml loop --corner ss_1v71_85c --out build/signoff/loop_ss2` on the schematic (the working tree of this fix, on commit cf15e9d), took 20.5 minutes of one core, about 7 minutes more than when it stopped after its settle run. Its ten-cycle runs started at their preset and gave settle 1.30 ps, count_errors 0, correction 38.8% and agreement 24.4% against the 20% of the row (doc/notes/loop-model-agreement.md). No clean-clone CI run has been made with the guide yet.

@@ -39,6 +39,18 @@ Attempts 2 and 3 are offline recomputations against the transistor runs of the C
 
 The load and lag bring the model 6 points of correction closer to the transistors at ss, where the transistor run is not valid (see above), and take it 8 points further from them at ff. At ff the five-point curve is straight from 0.85 to 1.075 V at 89.1 MHz/V, while the nine-point curve gives 100.5 MHz/V from 0.9625 to 1.075 V, which holds the lock point. Oscillator runs at 20 mV steps about 1.0133 V on the same netlist give 98.0 MHz/V below it and 102.1 MHz/V above it. With the nine-point curve and no load, the model gives 5.5% at ff and 42.3% at ss.
 
+## The slow corner, started at its preset
+
+With the operating-point guide (doc/notes/loop-bench-operating-point.md) the ten-cycle runs at ss_1v71_85c start at their preset. `signoff sim signoff/gincolt.toml loop --corner ss_1v71_85c` (working tree on commit cf15e9d, schematic) gave a transistor correction of 38.8% against the model's 31.2%, agreement 24.4%; the transistor displacement lies 8 to 26% above the model's at every compared edge.
+
+Analysis, from scratch runs on that bench run's decks and parameters:
+
+- The steady and step decks, run again with the pump's output current saved, give a change of pump charge per change of fb offset of 357 to 404 uA over the ten cycles, while the model takes the DC currents of trim 1, 316.9 uA up and 323.4 uA down. The tuning gain seen in the same runs, change of tank frequency over change of vctrl over the next cycle, is 63 to 66 MHz/V, the model's 72.8 MHz/V at the lock point times its fast share of 0.875 (63.7 MHz/V). So the gap lies in the pump's charge, not in the VCO.
+- The model bench's static-error deck (pump at trim 1 with its filter), run at ten offsets from -150 to +120 ps, gives a charge per offset of 305 to 325 uA about zero offset with vctrl at 0.85 V, where the model bench runs it, and 342 to 386 uA with vctrl at the loop's 0.751 V. The pump's DC currents change by less than 1% over 0.60 to 1.00 V, so the pump's charge in a pulse of about 250 ps depends on vctrl where its DC current does not.
+- The model's pump currents scaled by 1.1, 1.17 and 1.2 give agreement 13.9%, 7.8% and 5.7% at ss. At tt_1v80_27c and ff_1v89_m40c (transistor runs of the clean-clone CI run at commit 157a766) the two-offset slope of the model bench's own static-error runs is 1.174 and 1.160 times the mean DC current, and the model's currents scaled by 1.17 give agreement 2.4% and 1.7% there.
+
+So the model's pump relation should take its gain from the pump's transient charge at the lock's control voltage rather than from DC currents. This is attempt 4's plan: the static-error run's two-offset slope as the pump's charge gain in the model, with the loop bench's own run at its preset. It is not built yet.
+
 ## Status
 
-Open, and listed on signoff/pending. The ss figure needs transistor runs that start at the preset, and tt has not been measured. The bench's own figures at ff and ss will come from the loop bench with the model of this attempt.
+Open, and listed on signoff/pending: 24.4% at ss_1v71_85c against 20%.
