@@ -310,10 +310,15 @@ def analog_level(root, behavioural_counter, blocks=None):
     return (counter_stand_in() if behavioural_counter else []) + text.splitlines()
 
 
+def level_instances(text):
+    """The analog level's instances (x lines) with the nets each one connects."""
+    return {fields[0]: fields[1:-1] for fields in (line.split() for line in text.splitlines()
+                                                    if re.match(r"x\S+ ", line))}
+
+
 def keep_blocks(text, blocks, path="the analog level"):
     """The analog level's text with only the instances named in blocks (voltage sources stay)."""
-    instances = re.findall(r"^(x\S+) ", text, flags=re.M)
-    missing = set(blocks) - set(instances)
+    missing = set(blocks) - set(level_instances(text))
     if missing:
         raise SimulationError(f"{path}: no instance {', '.join(sorted(missing))}")
     lines = [line for line in text.splitlines()
@@ -358,11 +363,9 @@ def merge_guide(halves, text, plan=None):
     since in the other half it is left open, as ib_cp is beside the oscillator."""
     plan = GUIDE_HALVES if plan is None else plan
     nets = {}
-    for line in text.splitlines():
-        if re.match(r"x\S+ ", line):
-            fields = line.split()
-            for net in fields[1:-1]:
-                nets.setdefault(net, set()).add(fields[0])
+    for instance, connected in level_instances(text).items():
+        for net in connected:
+            nets.setdefault(net, set()).add(instance)
     guide = {}
     for name, values in halves.items():
         for node, value in values.items():

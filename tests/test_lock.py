@@ -209,15 +209,15 @@ def test_read_guide_fails_a_missing_or_garbled_print(tmp_path, text):
 
 
 def test_the_guide_halves_take_every_block_of_the_analog_level():
-    import re
-    from gincolt.loop import GUIDE_HALVES, keep_blocks
+    from gincolt.loop import GUIDE_HALVES, keep_blocks, level_instances
 
     text = (ROOT / "spice" / "gincolt_analog.sp").read_text()
-    instances = set(re.findall(r"^(x\S+) ", text, flags=re.M))
+    instances = set(level_instances(text))
+    assert len(instances) == 10 and "xvco" in instances and "xpump" in instances
     assert set().union(*GUIDE_HALVES.values()) == instances
     for blocks in GUIDE_HALVES.values():
         kept = keep_blocks(text, blocks)
-        assert set(re.findall(r"^(x\S+) ", kept, flags=re.M)) == set(blocks)
+        assert set(level_instances(kept)) == set(blocks)
         assert "vpump_sense pump_out vctrl 0" in kept
         assert kept.count(".ends gincolt_analog") == 1
 
