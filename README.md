@@ -45,9 +45,9 @@ Every figure below comes from the clean-clone CI run at commit 157a766 (`bash .c
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 110 cases, 0 | RTL in Icarus around the model, logic bench |
 | Routing and slack of the logic | | not built | flow |
 
-The stretch rows are met as well (jitter 0.51 ps against 1.2 ps, fractional spur -50.6 dBc against -45 dBc). Rows that are missed or not built stand in signoff/pending with their reason and attempt, and CI prints that list. At ss_1v71_85c the loop bench's ten-cycle runs on transistors could not start from their operating point in that run. The operating points of the analog level's two halves now guide the whole deck's (doc/notes/loop-bench-operating-point.md), and a `signoff sim` of the loop bench at ss_1v71_85c after that change gave count_errors 0, correction 38.8% and agreement 24.4%, which misses its 20% (doc/notes/loop-model-agreement.md); no clean-clone CI run has been made since.
+The stretch rows are met as well (jitter 0.51 ps against 1.2 ps, fractional spur -50.6 dBc against -45 dBc). Rows that are missed or not built stand in signoff/pending with their reason and attempt, and CI prints that list. At ss_1v71_85c the loop bench's ten-cycle runs on transistors could not start from their operating point in that run. The operating points of the analog level's two halves now guide the whole deck's (doc/notes/loop-bench-operating-point.md), and in the clean-clone CI run at commit 8ecae44 the loop bench at ss_1v71_85c gave count_errors 0, correction 38.8% and agreement 24.4%, which misses its 20% (doc/notes/loop-model-agreement.md). That run took 34.4 minutes on 8 cores and 181.2 core-minutes, past the 180 allowed (ci_time on signoff/pending).
 
-The longest bench of that run was the lock bench, 27.0 minutes of one core (its main run about 20 minutes); the loop bench took 22.0, 13.6 and 22.4 minutes at tt, ss and ff. The lock bench runs the whole transistor loop at N = 18.37 with the modulator acting, from band 4 at its preset control voltage, with fb placed 50 ps late of the lock point that the pump's own charge gives, for 120 reference cycles.
+The longest bench of that run was the lock bench, 27.0 minutes of one core (its main run about 20 minutes); the loop bench took 22.0, 13.6 and 22.4 minutes at tt, ss and ff. In the clean-clone CI run at commit 8ecae44 the lock bench took 25.1 minutes and the loop bench 21.1, 20.0 and 23.2 minutes at tt, ss and ff, the ss figure now with its runs on transistors. The lock bench runs the whole transistor loop at N = 18.37 with the modulator acting, from band 4 at its preset control voltage, with fb placed 50 ps late of the lock point that the pump's own charge gives, for 120 reference cycles.
 
 ![Lock transient at typical](doc/img/lock_typical.png)
 

@@ -54,4 +54,4 @@ Scratch runs of the product code on the step_align decks of each corner (the dec
 
 At tt_1v80_27c and ff_1v89_m40c the deck had reached its operating point by stepping before, and its vctrl waveform over the first 20 ns is the same with the guide, so the guide picks the same operating point there. Every loop run still checks its start (check_preset).
 
-The loop bench with the guide, `signoff sim signoff/gincolt.toml loop --corner ss_1v71_85c --out build/signoff/loop_ss2` on the schematic (the working tree of this fix, on commit cf15e9d), took 20.5 minutes of one core, about 7 minutes more than when it stopped after its settle run. Its ten-cycle runs started at their preset and gave settle 1.30 ps, count_errors 0, correction 38.8% and agreement 24.4% against the 20% of the row (doc/notes/loop-model-agreement.md). No clean-clone CI run has been made with the guide yet.
+The loop bench with the guide, `signoff sim signoff/gincolt.toml loop --corner ss_1v71_85c --out build/signoff/loop_ss2` on the schematic (the working tree of this fix, on commit cf15e9d), took 20.5 minutes of one core, about 7 minutes more than when it stopped after its settle run. Its ten-cycle runs started at their preset and gave settle 1.30 ps, count_errors 0, correction 38.8% and agreement 24.4% against the 20% of the row (doc/notes/loop-model-agreement.md). The clean-clone CI run at commit 8ecae44 (`bash .ci/run` with an empty HOME and a copy of shared/ beside the clone) gave the same figures at ss_1v71_85c, and at tt_1v80_27c and ff_1v89_m40c the same loop figures as the run at commit 157a766 (settle 1.45 and 1.25 ps, count 0, correction 35.3% and 70.8%, agreement 12.7% and 12.3%), so the guide changed nothing where the operating point had converged before.

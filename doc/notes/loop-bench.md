@@ -57,3 +57,5 @@ With C2 at four cells and the model carrying the VCO's load and lag, the same co
 | ff_1v89_m40c | 1.25 | 0 | 70.8 | 12.3 | commit 435245c |
 
 In the clean-clone CI run at commit 157a766 (`bash .ci/run`, eight benches at a time on 8 cores) the bench took 22.0 minutes at tt_1v80_27c, 13.6 at ss_1v71_85c (settle only) and 22.4 at ff_1v89_m40c, with the same figures as the table above but for tt (settle 1.45 ps, correction 35.3%, agreement 12.7%). The whole run took 36.4 minutes, and its benches' own times add up to 170 core-minutes, the lock bench's 27.0 minutes being the longest. Runs on transistors at ss_1v71_85c, once they start from their operating point, would add about 9 minutes.
+
+In the clean-clone CI run at commit 8ecae44, with the operating-point guide, the bench took 21.1 minutes at tt_1v80_27c, 20.0 at ss_1v71_85c (now with its runs on transistors) and 23.2 at ff_1v89_m40c. The whole run took 34.4 minutes on 8 cores, and its benches' own times add up to 181.2 core-minutes, past the 180 allowed; that stands on signoff/pending as ci_time.

@@ -53,4 +53,4 @@ So the model's pump relation should take its gain from the pump's transient char
 
 ## Status
 
-Open, and listed on signoff/pending: 24.4% at ss_1v71_85c against 20%.
+Open, and listed on signoff/pending: 24.4% at ss_1v71_85c against 20%, the same in the clean-clone CI run at commit 8ecae44.
