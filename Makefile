@@ -26,14 +26,21 @@ test: setup
 	$(MAKE) pytest
 	$(MAKE) signoff
 
+# the lock bench's steps and the main run's simulated time are shown from its log as it runs
+LOCK_RUN := build/signoff/lock
+LOCK_LOG := $(LOCK_RUN)/spec/lock/tt_1v80_27c/command.log
+
 lock: setup
 	$(MAKE) build
-	$(SIGNOFF) sim $(CONFIG) lock --corner tt_1v80_27c
+	rm -rf $(LOCK_RUN)
+	bash scripts/follow_run.sh $(LOCK_LOG) -- $(SIGNOFF) sim $(CONFIG) lock --corner tt_1v80_27c --out $(LOCK_RUN)
 
 # the whole transistor loop for 1.5 us, recorded in doc/runs.rst
 lock-long: setup
 	$(MAKE) build
-	$(SIGNOFF) sim $(CONFIG) lock --corner tt_1v80_27c -D lock_cycles=150
+	rm -rf $(LOCK_RUN)
+	bash scripts/follow_run.sh $(LOCK_LOG) -- $(SIGNOFF) sim $(CONFIG) lock --corner tt_1v80_27c --out $(LOCK_RUN) \
+	    -D lock_cycles=150
 
 settle: lock-long
 

@@ -226,6 +226,10 @@ def figures(wave, setup, first_reference):
     }, offsets, paired
 
 
+def step(text):
+    print(f"# {text}", flush=True)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--vco", choices=["transistor", "behavioural"], default="transistor")
@@ -240,16 +244,21 @@ def main():
     setup = LoopSetup(root=ROOT, corner=corner, n_value=N_CHANNEL,
                       vco=arguments.vco, divider=arguments.divider)
 
+    step(f"presets: oscillator runs of band {setup.band} at two control voltages")
     vctrl, slope, fitted = calibrate(setup, corner, directory)
     setup.behavioural.update(fitted)
+    step(f"preset {vctrl:.4f} V, oscillator gain {slope / 1e6:.1f} MHz/V")
 
     # the decks' pump trim is 01; its mean current weighs the probe's charge
     up, down = pll_blocks.pump_currents(corner)
     current = 0.5 * (up[PUMP_TRIM] + down[PUMP_TRIM])
+    step("alignment: a short run places fb, a probe places the lock point")
     first_reference, locked = align(setup, corner, directory, vctrl, pump_current=current)
+    step(f"main run: {arguments.cycles} reference cycles after the first compared edge, "
+         f"{ALIGN_EDGE + arguments.cycles} in all")
     deck = setup.loop_deck(corner, vctrl, first_reference,
                            first_reference + (ALIGN_EDGE + arguments.cycles) / setup.fref)
-    spice.run(deck, "lock", directory)
+    spice.run(deck, "lock", directory, echo="progress:")
     wave = spice.read_wrdata(directory / "loop.txt")
     check_preset(wave, vctrl, first_reference, "lock")
     results, offsets, paired = figures(wave, setup, first_reference)

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -69,26 +70,58 @@ def check_log(text, name="ngspice"):
         raise SimulationError(f"{name}: {match.group(0).strip()}")
 
 
-def run(deck, name, directory, timeout=3600):
-    """Write deck as NAME.sp in directory, run ngspice in batch mode and return its log."""
+def run(deck, name, directory, timeout=3600, echo=None):
+    """Write deck as NAME.sp in directory, run ngspice in batch mode and return its log.
+
+    With echo set, every line of the log that holds that marker is printed from the marker on
+    as soon as ngspice writes it, so that a long run shows how far it has got."""
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     deck_path = directory / f"{name}.sp"
     log_path = directory / f"{name}.log"
     deck_path.write_text(deck)
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck_path.name],
-            cwd=directory, capture_output=True, text=True, timeout=timeout,
-        )
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from error
-    log = result.stdout + result.stderr
+    if echo is None:
+        try:
+            result = subprocess.run(
+                ["ngspice", "-b", deck_path.name],
+                cwd=directory, capture_output=True, text=True, timeout=timeout,
+            )
+        except subprocess.TimeoutExpired as error:
+            raise SimulationError(f"{name}: ngspice ran past {timeout} s") from error
+        log, returncode = result.stdout + result.stderr, result.returncode
+    else:
+        log, returncode = _run_echoing(deck_path, timeout, echo, name)
     log_path.write_text(log)
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log_path}")
+    if returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {returncode}, see {log_path}")
     check_log(log, name)
     return log
+
+
+def _run_echoing(deck_path, timeout, marker, name):
+    process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, text=True,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    expired = threading.Event()
+
+    def kill():
+        expired.set()
+        process.kill()
+
+    timer = threading.Timer(timeout, kill)
+    timer.start()
+    lines = []
+    try:
+        # text mode splits on the carriage returns of ngspice's own progress as well
+        for line in process.stdout:
+            lines.append(line)
+            if marker in line:
+                print(line[line.index(marker):].rstrip(), flush=True)
+        returncode = process.wait()
+    finally:
+        timer.cancel()
+    if expired.is_set():
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s")
+    return "".join(lines), returncode
 
 
 def transient_control(step, stop, data, vectors, save=False):

@@ -95,3 +95,19 @@ def test_transient_control_writes_what_it_saves():
     assert lines.index("save v(a) i(vdd)") < lines.index("tran 1.0000e-11 2.000000e-07 0 1.0000e-11")
     assert "wrdata run.txt v(a) i(vdd)" in lines
     assert not any(line.startswith("save") for line in spice.transient_control(1e-11, 2e-7, "x", ["v(a)"]))
+
+
+def test_run_echoes_marked_lines_as_they_come(tmp_path, capsys):
+    deck = ("* echo\nr1 a 0 1k\ni1 0 a 1m\n.control\nop\necho progress: half way\necho quiet line\n"
+            "print v(a)\n.endc\n.end\n")
+    log = spice.run(deck, "echo", tmp_path, echo="progress:")
+    printed = capsys.readouterr().out.splitlines()
+    assert printed == ["progress: half way"]
+    assert "quiet line" in log and "v(a) = 1" in log
+    assert (tmp_path / "echo.log").read_text() == log
+
+
+def test_run_with_echo_reports_a_failing_deck(tmp_path):
+    with pytest.raises(SimulationError):
+        spice.run("* bad\nx1 a b nosuch\n.control\nop\necho progress: x\n.endc\n.end\n", "bad", tmp_path,
+                  echo="progress:")

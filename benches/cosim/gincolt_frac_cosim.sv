@@ -5,7 +5,8 @@
 module gincolt_frac_cosim #(
     parameter int FRAC         = 24248,
     parameter int GAIN         = 34839,
-    parameter int INTEGER_MODE = 0
+    parameter int INTEGER_MODE = 0,
+    parameter int PROGRESS     = 10
 ) (
     input  logic clk_ref,
     input  logic rst_n,
@@ -39,6 +40,16 @@ module gincolt_frac_cosim #(
     initial begin
         powered = 1'b0;
         #0.001 powered = 1'b1;
+    end
+
+    // a long run reports its simulated time, flushed so that a pipe shows it at once
+    int unsigned cycles = 0;
+    always @(posedge clk_ref) begin
+        cycles <= cycles + 1;
+        if (PROGRESS > 0 && cycles > 0 && cycles % PROGRESS == 0) begin
+            $display("progress: reference cycle %0d, %0.1f ns simulated", cycles, $realtime);
+            $fflush;
+        end
     end
 
     gincolt_frac frac_path (
