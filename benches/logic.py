@@ -39,6 +39,24 @@ DRIFT_RESIDUE = 0.004
 MANUAL_GAIN_ERROR = 0.03
 CODE_TOP = 1023
 GAIN_FIT_ROUNDS = 20
+WINDOW_CYCLES = 131
+RELOCK_CHANNEL = 18.2
+KICK_HZ = 30e6
+KICK_AFTER = 200
+KICK_CYCLES = 40
+RELOCK_CYCLES = 7000
+CHATTER_FROM = 90
+CHATTER_TO = 200
+TAIL_STEP_CYCLES = 20
+TAIL_DECISIONS = 4
+HELD_COUNTS = (1150, 1154)
+HELD_AFTER = 200
+HELD_COLD_CYCLES = 2800
+WIDE_BURSTS = (7, 8)
+WIDE_AFTER = 200
+FALLING_SCALE = 0.45
+SIGN_CHANNELS = (18.5, 18.37)
+SIGN_SCALES = (1.02, 0.98)
 
 
 
@@ -112,9 +130,9 @@ def check_locked(result, restarts_allowed=False):
     return reasons
 
 
-def check_cold_start(result, params, n_value, scale=1.0, since=0):
+def check_cold_start(result, params, n_value, scale=1.0, since=0, restarts_allowed=False):
     status = result["status"]
-    reasons = check_locked(result)
+    reasons = check_locked(result, restarts_allowed)
     if status["cal_failed"]:
         reasons.append("calibration failed")
     if result["lock_time_us"] is None:
@@ -132,8 +150,44 @@ def check_cold_start(result, params, n_value, scale=1.0, since=0):
 
 
 def lock_index(result):
-    locked = np.nonzero(result["locked"])[0]
+    """First cycle in lock with both loops trained, where events after lock count from."""
+    locked = np.nonzero(np.asarray(result["locked"]) & np.asarray(result["trained"]))[0]
     return int(locked[0]) if len(locked) else None
+
+
+def first_index(flags, since=0):
+    found = np.nonzero(np.asarray(flags)[since:])[0]
+    return int(found[0]) + since if len(found) else None
+
+
+def check_lock_flag(result, integer=False):
+    """locked rises with the first window that shows lock after the loop closes, ahead of
+    the trained loops on a fractional channel, and stays high through a clean start."""
+    first_locked = first_index(result["locked"])
+    first_trained = first_index(result["trained"])
+    if first_locked is None or first_trained is None:
+        return ["locked or trained never rose"]
+    reasons = []
+    if first_locked > first_trained or (not integer and first_locked == first_trained):
+        reasons.append(f"locked rose at cycle {first_locked}, the loops trained at {first_trained}")
+    if not np.all(result["locked"][first_locked:]):
+        reasons.append("locked fell during a clean start")
+    return reasons
+
+
+def check_products(result):
+    """Every edge of the run: the code is the residue times the gain word, over 2^22."""
+    checks = result.get("product_checks", 0)
+    if not checks:
+        return ["no code was checked against acc·G"]
+    count = result.get("product_error_count")
+    if count is None:
+        return ["the code check left no count"]
+    if count:
+        cycle, code, expected, residue, gain = result["product_errors"][0]
+        return [f"{count} of {checks} codes differ from acc·G/2^22, first at cycle {cycle} "
+                f"(code {code}, {residue}·{gain} gives {expected})"]
+    return []
 
 
 class Bench:
@@ -147,14 +201,17 @@ class Bench:
         case.setdefault("noise", True)
         case.setdefault("seed", 1)
         self.cases.append(case)
-        self.checks.append(check)
+        self.checks.append(lambda result, check=check: check(result) + check_products(result))
 
     def cold_starts(self):
         for corner, params in self.sets.items():
             for n_value in COLD_START_CHANNELS:
+                def check(result, params=params, n_value=n_value):
+                    return (check_cold_start(result, params, n_value) +
+                            check_lock_flag(result, integer=n_value >= 19.0))
+
                 self.add({"name": f"cold_start_{corner}_{n_value}", "params": params, "n_value": n_value,
-                          "cycles": COLD_START_CYCLES},
-                         lambda result, params=params, n_value=n_value: check_cold_start(result, params, n_value))
+                          "cycles": COLD_START_CYCLES}, check)
 
     def band_edges(self):
         """Targets just either side of the point between adjacent bands, moved onto
@@ -381,6 +438,164 @@ class Bench:
                   "cycles": COLD_START_CYCLES + 1500,
                   "after_lock": [{"cycles": 100, "set": {"frequency_offset_hz": shift}}]}, check_drift)
 
+    def relock(self):
+        """A 40-cycle frequency kick after lock that slips the phase: one loss of lock, then
+        a search whose every count is new, ending in the nearest band."""
+        for corner, params in self.sets.items():
+            def check(result, params=params):
+                first = lock_index(result)
+                if first is None:
+                    return ["never locked"]
+                status = result["status"]
+                kick = first + KICK_AFTER
+                reasons = check_cold_start(result, params, RELOCK_CHANNEL, since=kick, restarts_allowed=True)
+                if not status["lock_lost"] or status["restarts"] != 1:
+                    reasons.append(f"{status['restarts']} restarts, one loss of lock wanted")
+                if result["locked"][kick:].all():
+                    reasons.append("locked never fell")
+                return reasons
+
+            self.add({"name": f"relock_{corner}_{RELOCK_CHANNEL}", "params": params, "n_value": RELOCK_CHANNEL,
+                      "cycles": RELOCK_CYCLES,
+                      "after_lock": [{"cycles": KICK_AFTER, "set": {"frequency_offset_hz": KICK_HZ}},
+                                     {"cycles": KICK_AFTER + KICK_CYCLES, "set": {"frequency_offset_hz": 0.0}}]},
+                     check)
+
+    def amp_chatter(self):
+        """amp_high toggling at random times off the clock through the first tail trim. Each
+        tail decision must follow amp_high as it stood two edges before, and the sequencer
+        must go on to lock."""
+        n_value = 18.37
+        for corner, params in self.sets.items():
+            def check(result, params=params):
+                reasons = check_cold_start(result, params, n_value)
+                probes = result["probes"]
+                state, timer, edge = probes["state_now"], probes["timer"], probes["amp_high_edge"]
+                amp = result["amp"]
+                decisions = wrong = 0
+                for cycle in range(1, len(state) - 1):
+                    if state[cycle] not in (3, 5) or timer[cycle] != 0 or np.isnan(edge[cycle - 1]):
+                        continue
+                    decisions += 1
+                    stepped = amp[cycle + 1] == amp[cycle] - 1
+                    if stepped != (edge[cycle - 1] == 1 and amp[cycle] != 0):
+                        wrong += 1
+                if decisions < 2:
+                    reasons.append(f"{decisions} tail decisions under chatter")
+                if wrong:
+                    reasons.append(f"{wrong} of {decisions} tail decisions did not follow amp_high two edges back")
+                trimming = int(np.sum(state == 3))
+                if trimming > TAIL_DECISIONS * TAIL_STEP_CYCLES + 2:
+                    reasons.append(f"tail trim held for {trimming} cycles")
+                return reasons
+
+            self.add({"name": f"amp_high_chatter_{corner}_{n_value}", "params": params, "n_value": n_value,
+                      "cycles": COLD_START_CYCLES, "probes": True,
+                      "events": [{"at": CHATTER_FROM, "set": {"amp_high_chatter": True}},
+                                 {"at": CHATTER_TO, "set": {"amp_high_chatter": False}}]}, check)
+
+    def held_counts(self):
+        """The closed-loop count held two off 1152 from the closing of the loop (no lock) and
+        after lock (loss of lock)."""
+        n_value = 18.37
+        for corner, params in self.sets.items():
+            for held in HELD_COUNTS:
+                def check_cold(result, held=held):
+                    reasons = []
+                    if result["locked"].any():
+                        reasons.append(f"lock reported with the count at {held}")
+                    if result["status"]["restarts"] < 1:
+                        reasons.append("acquisition never gave up")
+                    return reasons
+
+                self.add({"name": f"count_{held}_cold_{corner}_{n_value}", "params": params, "n_value": n_value,
+                          "cycles": HELD_COLD_CYCLES, "initial": {"count_hold": held}}, check_cold)
+
+                def check_after(result, held=held):
+                    first = lock_index(result)
+                    if first is None:
+                        return ["never locked"]
+                    start = first + HELD_AFTER
+                    status = result["status"]
+                    reasons = []
+                    if not status["lock_lost"] or status["restarts"] < 1:
+                        reasons.append("loss of lock not reported")
+                    fall = first_index(result["locked"] == 0, start)
+                    if fall is None or fall - start > 2 * WINDOW_CYCLES:
+                        reasons.append(f"locked did not fall within two windows of the count at {held}")
+                    elif result["locked"][fall:].any():
+                        reasons.append(f"lock reported again with the count at {held}")
+                    return reasons
+
+                self.add({"name": f"count_{held}_after_lock_{corner}_{n_value}", "params": params,
+                          "n_value": n_value, "cycles": COLD_START_CYCLES + 500,
+                          "after_lock": [{"cycles": HELD_AFTER, "set": {"count_hold": held}}]}, check_after)
+
+    def wide_windows(self):
+        """7 wide cycles in one window after lock keep lock, 8 lose it."""
+        n_value = 18.37
+        for corner, params in self.sets.items():
+            for cycles in WIDE_BURSTS:
+                def check(result, cycles=cycles):
+                    first = lock_index(result)
+                    if first is None:
+                        return ["never locked"]
+                    status = result["status"]
+                    start = first + WIDE_AFTER
+                    if cycles < 8:
+                        reasons = check_locked(result)
+                        if status["lock_lost"]:
+                            reasons.append(f"lock lost on {cycles} wide cycles")
+                        if not result["locked"][first:].all():
+                            reasons.append(f"locked fell on {cycles} wide cycles")
+                        return reasons
+                    reasons = []
+                    if not status["lock_lost"] or status["restarts"] < 1:
+                        reasons.append(f"loss of lock not reported on {cycles} wide cycles")
+                    fall = first_index(result["locked"] == 0, start)
+                    if fall is None or fall - start > 2 * WINDOW_CYCLES:
+                        reasons.append("locked did not fall within two windows")
+                    return reasons
+
+                self.add({"name": f"wide_{cycles}_cycles_{corner}_{n_value}", "params": params, "n_value": n_value,
+                          "cycles": COLD_START_CYCLES + 500,
+                          "after_lock": [{"cycles": WIDE_AFTER, "set": {"wide_burst": cycles}}]}, check)
+
+    def falling_swing(self):
+        for corner, params in self.sets.items():
+            scale = FALLING_SCALE
+
+            def check(result, params=params, scale=scale):
+                reasons = check_locked(result)
+                first = lock_index(result)
+                if first is None:
+                    return reasons + ["never locked"]
+                before, after = int(result["amp"][first]), int(result["amp"][-1])
+                swing = params.amplitude[after] * scale
+                if params.amplitude[before] * scale < params.amp_low_threshold and after <= before:
+                    reasons.append(f"tail stayed at {after}")
+                if swing < params.amp_low_threshold and after != 3:
+                    reasons.append(f"swing {swing:.3f} V left below the threshold at tail {after}")
+                if swing > params.amp_high_threshold:
+                    reasons.append(f"swing {swing:.3f} V above the upper threshold at tail {after}")
+                return reasons
+
+            self.add({"name": f"falling_swing_{corner}_18.6", "params": params, "n_value": 18.6,
+                      "cycles": COLD_START_CYCLES,
+                      "after_lock": [{"cycles": 100, "set": {"amplitude_scale": scale}}]}, check)
+
+    def gain_sign(self):
+        """A DTC 2% long or short at F = 32768 and N = 18.37, where a decision taken one edge
+        late reverses the lag-one correlation: G must still reach the word that the DTC needs."""
+        for corner, params in self.sets.items():
+            for n_value in SIGN_CHANNELS:
+                for scale in SIGN_SCALES:
+                    self.add({"name": f"gain_sign_{corner}_{n_value}_dtc_{'long' if scale > 1 else 'short'}",
+                              "params": params, "n_value": n_value, "cycles": COLD_START_CYCLES,
+                              "initial": {"dtc_gain_scale": scale}},
+                             lambda result, params=params, n_value=n_value, scale=scale:
+                             check_cold_start(result, params, n_value, scale))
+
     def register_writes(self):
         params = self.sets["tt"]
         bad = [(STATUS, 0x1234), (0x0C, 1), (0x1F, 0xFFFF), (MODE, 3), (MODE, 0xFFFF),
@@ -472,7 +687,7 @@ def reset_test(build_dir, defines=()):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="logic bench of gincolt_ctrl around the plant")
-    parser.add_argument("--only", help="run the cases whose name contains this text")
+    parser.add_argument("--only", help="run the cases whose name contains one of these comma-separated texts")
     args = parser.parse_args(argv)
 
     directory = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
@@ -485,10 +700,11 @@ def main(argv=None):
     bench = Bench(parameter_sets())
     for builder in (bench.cold_starts, bench.band_edges, bench.closed_count, bench.unreachable_gain,
                     bench.slow_residue, bench.hold_threshold, bench.trim_end, bench.rising_swing, bench.unreachable_curve,
-                    bench.register_writes):
+                    bench.register_writes, bench.relock, bench.amp_chatter, bench.held_counts, bench.wide_windows,
+                    bench.falling_swing, bench.gain_sign):
         builder()
     chosen = [(case, check) for case, check in zip(bench.cases, bench.checks)
-              if not args.only or args.only in case["name"]]
+              if not args.only or any(text in case["name"] for text in args.only.split(","))]
 
     started = time.perf_counter()
     results = cosim.run([case for case, _ in chosen], directory / "cosim")

@@ -48,11 +48,12 @@ def run(cases, build_dir):
 
     A case is a dict: params (Params or its dict), n_value, cycles (counted from the
     edge that takes the mode write), and optionally
-    mode, seed, noise, initial (plant hooks set before the start), events (hooks set
-    at a cycle counted from the mode write: {"at": cycle, "set": {...}}), after_lock
-    (the same, with "cycles" counted from the first cycle with locked high), setup
-    (register writes before the mode write) and writes ([cycle, address, data] after
-    it)."""
+    mode, seed, noise, initial (plant and harness hooks set before the start), events
+    (hooks set at a cycle counted from the mode write: {"at": cycle, "set": {...}}),
+    after_lock (the same, with "cycles" counted from the first cycle with locked high
+    and both loops trained), setup (register writes before the mode write), writes
+    ([cycle, address, data] after it) and probes (true to record the sequencer's state,
+    its timer and amp_high at each edge)."""
     build_dir = Path(build_dir)
     runner = build(build_dir)
     prepared = []
@@ -112,6 +113,7 @@ def summarise(case, result):
 
     offset = trace("offset", float)
     locked = trace("locked")
+    probes = {name: trace(name, float) for name in ("state_now", "timer", "amp_high_edge") if name in record}
     status = trace("status")
     final = result["final"]
     final_status = final["status"]
@@ -129,6 +131,7 @@ def summarise(case, result):
         "state": status & 0xF,
         "status_trace": status,
         "locked": locked,
+        "trained": trace("trained"),
         "cal_failed": trace("cal_failed"),
         "gain": trace("gain"),
         "last_count": trace("last_count"),
@@ -139,6 +142,10 @@ def summarise(case, result):
         "vctrl": trace("vctrl", float),
         "count": trace("count"),
         "registers": final["registers"],
+        "probes": probes,
+        "product_checks": final["product_checks"],
+        "product_error_count": final["product_error_count"],
+        "product_errors": final["product_errors"],
         "status": {
             "state": STATE_NAMES[state] if state < len(STATE_NAMES) else "unknown",
             "locked": bool(final["locked"]),
@@ -146,6 +153,7 @@ def summarise(case, result):
             "write_refused": bool(final_status >> 6 & 1),
             "lock_lost": bool(final_status >> 7 & 1),
             "restarts": final_status >> 8 & 0xF,
+            "trained": bool(final_status >> 12 & 1),
             "band": final_trim & 7,
             "amp": final_trim >> 3 & 3,
             "cp_trim": final_trim >> 5 & 3,

@@ -46,6 +46,41 @@ module gincolt_ctrl (
         .rst_sync_n (rst_sync_n)
     );
 
+    // amp_high and amp_low pass two flops. early and wide settle within 1.5 ns of the
+    // rising edge that makes them in lock, so they are taken on the falling edge and feed
+    // the rising-edge flops directly as a half-cycle path: a second stage would move each
+    // decision one edge away from the residue that it judges
+    logic amp_high_meta;
+    logic amp_high_sync;
+    logic amp_low_meta;
+    logic amp_low_sync;
+    logic early_taken;
+    logic wide_taken;
+
+    always_ff @(posedge clk_ref or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            amp_high_meta <= 1'b0;
+            amp_high_sync <= 1'b0;
+            amp_low_meta  <= 1'b0;
+            amp_low_sync  <= 1'b0;
+        end else begin
+            amp_high_meta <= amp_high;
+            amp_high_sync <= amp_high_meta;
+            amp_low_meta  <= amp_low;
+            amp_low_sync  <= amp_low_meta;
+        end
+    end
+
+    always_ff @(negedge clk_ref or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            early_taken <= 1'b0;
+            wide_taken  <= 1'b0;
+        end else begin
+            early_taken <= early;
+            wide_taken  <= wide;
+        end
+    end
+
     // registers
     logic [15:0] channel_frac;
     logic        channel_integer;
@@ -63,6 +98,7 @@ module gincolt_ctrl (
     logic        clear_flags;
 
     logic [3:0]  state;
+    logic        trained;
     logic        lock_lost;
     logic [3:0]  restarts;
     logic [15:0] gain;
@@ -99,6 +135,7 @@ module gincolt_ctrl (
         .clear_flags         (clear_flags),
         .state               (state),
         .locked              (locked),
+        .trained             (trained),
         .cal_failed          (cal_failed),
         .lock_lost           (lock_lost),
         .restarts            (restarts),
@@ -131,9 +168,9 @@ module gincolt_ctrl (
         .rst_sync_n  (rst_sync_n),
         .start       (window_start),
         .abort       (window_abort),
-        .wide        (wide),
-        .amp_high    (amp_high),
-        .amp_low     (amp_low),
+        .wide        (wide_taken),
+        .amp_high    (amp_high_sync),
+        .amp_low     (amp_low_sync),
         .count       (count),
         .fc_gate     (fc_gate),
         .fc_clear    (fc_clear),
@@ -195,7 +232,7 @@ module gincolt_ctrl (
         .enable     (offset_enable),
         .stage_limit(gain_enable ? gain_coarseness : 2'd2),
         .take       (!(gain_enable && weigh_edges) || gain_edge),
-        .early      (early),
+        .early      (early_taken),
         .trim       (sf_trim),
         .converged  (offset_converged),
         .at_end     (offset_at_end)
@@ -210,7 +247,7 @@ module gincolt_ctrl (
         .enable     (gain_enable),
         .background (in_lock),
         .slow_residue (weigh_edges),
-        .early      (early),
+        .early      (early_taken),
         .residue    (residue),
         .gain       (gain),
         .fine       (gain_fine),
@@ -290,9 +327,9 @@ module gincolt_ctrl (
         .override_hold       (override_hold),
         .override_trim_write (override_trim_write),
         .override_gain_write (override_gain_write),
-        .amp_high            (amp_high),
-        .wide                (wide),
-        .early               (early),
+        .amp_high            (amp_high_sync),
+        .wide                (wide_taken),
+        .early               (early_taken),
         .window_start        (window_start),
         .window_abort        (window_abort),
         .window_busy         (window_busy),
@@ -326,6 +363,7 @@ module gincolt_ctrl (
         .s_adjust            (s_adjust),
         .training            (training),
         .locked              (locked),
+        .trained             (trained),
         .cal_failed          (cal_failed),
         .lock_lost           (lock_lost),
         .restarts            (restarts),

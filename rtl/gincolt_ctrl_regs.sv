@@ -25,6 +25,7 @@ module gincolt_ctrl_regs (
 
     input  logic [3:0]  state,
     input  logic        locked,
+    input  logic        trained,
     input  logic        cal_failed,
     input  logic        lock_lost,
     input  logic [3:0]  restarts,
@@ -144,7 +145,7 @@ module gincolt_ctrl_regs (
             OVERRIDE_TRIM: reg_rdata = {override_sf_trim, 4'd0, override_cp_trim, override_amp};
             OVERRIDE_GAIN: reg_rdata = override_gain;
             OVERRIDE_HOLD: reg_rdata = {12'd0, override_hold};
-            STATUS:        reg_rdata = {4'd0, restarts, lock_lost, write_error, cal_failed, locked, state};
+            STATUS:        reg_rdata = {3'd0, trained, restarts, lock_lost, write_error, cal_failed, locked, state};
             STATUS_TRIM:   reg_rdata = {sf_trim, 1'b0, cp_trim, amp, band};
             STATUS_GAIN:   reg_rdata = gain;
             STATUS_COUNT:  reg_rdata = {4'd0, last_count};

@@ -59,6 +59,7 @@ module gincolt_sequencer (
     output logic [1:0]  s_adjust,
     output logic        training,
     output logic        locked,
+    output logic        trained,
     output logic        cal_failed,
     output logic        lock_lost,
     output logic [3:0]  restarts,
@@ -144,7 +145,9 @@ module gincolt_sequencer (
             distance <= '0;
             below    <= 1'b0;
         end else begin
-            counted <= window_done;
+            // only a count that the search or the gain measurement asked for is taken, so
+            // that the window which showed a loss of lock is not read as the first band's
+            counted <= window_done && counting;
             if (window_done) begin
                 distance <= search_distance;
                 below    <= below_target;
@@ -174,6 +177,7 @@ module gincolt_sequencer (
     logic running;
     logic monitoring;
     logic restart;
+    logic judged;
 
     assign running    = (state != OFF) && (state != BIAS) && (state != VCO_START) &&
                         (state != TAIL_TRIM) && (state != MANUAL);
@@ -181,6 +185,9 @@ module gincolt_sequencer (
                         (state == MOVE) || (state == LOCK) || (state == MANUAL);
     assign restart    = window_done && lock_lost_now &&
                         ((state == OFFSET) || (state == GAIN) || (state == MOVE) || (state == LOCK));
+    assign judged     = (state == ACQUIRE) || (state == OFFSET) || (state == GAIN) ||
+                        (state == MOVE) || (state == LOCK);
+    assign trained    = (state == LOCK);
 
     // count windows run back to back whenever the loop is watched
     always_comb begin
@@ -298,6 +305,11 @@ module gincolt_sequencer (
                         restarts <= restarts + 4'd1;
                 end
             end else begin
+                // locked follows the lock rule from the closing of the loop on, and a loss
+                // of lock from state 8 on restarts the search above
+                if (window_done && judged && lock_seen)
+                    locked <= 1'b1;
+
                 case (state)
                     OFF: ;
 
@@ -490,8 +502,6 @@ module gincolt_sequencer (
                     end
 
                     LOCK: if (window_done) begin
-                        if (lock_seen)
-                            locked <= 1'b1;
                         // one tail step for a swing out of its window over a whole count
                         if (window_high_all && amp != 2'd0)
                             amp <= amp - 2'd1;

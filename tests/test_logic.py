@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from model import cosim
+from model.cosim_bench import expected_code
 from model.params import ParamsError, nominal
 
 import logic
@@ -165,7 +166,8 @@ def drift_result(before, after, lock=1000, cycles=4000, locked=True):
     if locked:
         flags[lock:] = 1
     status = {"locked": locked, "state": "lock" if locked else "acquire", "restarts": 0}
-    return {"status": status, "locked": flags, "gain": gain}
+    return {"status": status, "locked": flags, "trained": flags, "gain": gain, "product_checks": cycles,
+            "product_error_count": 0, "product_errors": []}
 
 
 def test_hold_threshold_cases():
@@ -211,7 +213,8 @@ def test_hold_threshold_manual_cases():
         gain = np.full(3000, final)
         gain[200] = highest or final
         status = {"locked": True, "state": "manual", "gain": final}
-        return {"status": status, "state": state, "gain": gain}
+        return {"status": status, "state": state, "gain": gain, "product_checks": 3000,
+                "product_error_count": 0, "product_errors": []}
 
     assert check(manual(round(ideal))) == []
     assert check(manual(round(1.02 * ideal)))
@@ -219,3 +222,141 @@ def test_hold_threshold_manual_cases():
     unlocked = manual(round(ideal))
     unlocked["status"]["state"] = "lock"
     assert check(unlocked)
+
+
+def test_expected_code_known_answers():
+    # half a VCO period at G = 34840 is 272.19 codes, and the top of both words is 1023
+    assert expected_code(32768, 34840, True) == 272
+    assert expected_code(65535, 65535, True) == 1023
+    assert expected_code(65535, 65535, False) == 0
+    assert expected_code(1, 34840, True) == 0
+    assert expected_code(24248, 2 * 34840, True) == (24248 * 69680) >> 22
+
+
+def test_product_check():
+    clean = {"product_checks": 500, "product_error_count": 0, "product_errors": []}
+    assert logic.check_products(clean) == []
+    wrong = {"product_checks": 500, "product_error_count": 2, "product_errors": [(40, 271, 272, 32768, 34840)]}
+    assert "2 of 500" in logic.check_products(wrong)[0]
+    assert logic.check_products({"product_checks": 0, "product_error_count": 0})
+    assert logic.check_products({"product_checks": 500})
+    assert logic.check_products({})
+
+
+def flag_result(locked_at, trained_at, cycles=3000, falls=None):
+    locked = np.zeros(cycles, dtype=int)
+    trained = np.zeros(cycles, dtype=int)
+    if locked_at is not None:
+        locked[locked_at:] = 1
+    if falls is not None:
+        locked[falls:falls + 131] = 0
+    if trained_at is not None:
+        trained[trained_at:] = 1
+    return {"locked": locked, "trained": trained}
+
+
+def test_lock_flag_check():
+    assert logic.check_lock_flag(flag_result(1500, 2050)) == []
+    assert logic.check_lock_flag(flag_result(2050, 2050))
+    assert logic.check_lock_flag(flag_result(2050, 2050), integer=True) == []
+    assert logic.check_lock_flag(flag_result(2200, 2050), integer=True)
+    assert logic.check_lock_flag(flag_result(1500, 2050, falls=1800))
+    assert logic.check_lock_flag(flag_result(None, 2050))
+    assert logic.check_lock_flag(flag_result(1500, None))
+
+
+def new_checks():
+    bench = logic.Bench({corner: nominal() for corner in logic.CORNERS})
+    for builder in (bench.relock, bench.amp_chatter, bench.held_counts, bench.wide_windows, bench.falling_swing,
+                    bench.gain_sign):
+        builder()
+    return {case["name"]: (case, check) for case, check in zip(bench.cases, bench.checks)}
+
+
+def after_lock_result(lock=1000, falls=None, lost=False, restarts=0, cycles=4000, again=None):
+    locked = np.zeros(cycles, dtype=int)
+    locked[lock:] = 1
+    if falls is not None:
+        locked[falls:] = 0
+    if again is not None:
+        locked[again:] = 1
+    final = bool(locked[-1])
+    status = {"locked": final, "state": "lock" if final else "acquire", "restarts": restarts, "lock_lost": lost}
+    return {"status": status, "locked": locked, "trained": locked.copy(), "product_checks": cycles,
+            "product_error_count": 0, "product_errors": []}
+
+
+def test_new_cases_cover_every_set():
+    checks = new_checks()
+    for prefix in ("relock", "amp_high_chatter", "falling_swing"):
+        assert {name for name in checks if name.startswith(prefix)} == \
+            {f"{prefix}_{corner}_{value}" for corner in logic.CORNERS
+             for value in ([18.2] if prefix == "relock" else [18.37] if prefix == "amp_high_chatter" else ["18.6"])}
+    assert len([name for name in checks if name.startswith("count_")]) == 12
+    assert len([name for name in checks if name.startswith("wide_")]) == 6
+    assert len([name for name in checks if name.startswith("gain_sign_")]) == 12
+    case, _ = checks["gain_sign_ss_18.5_dtc_long"]
+    assert logic.channel_frac(case["n_value"]) == 32768 and case["initial"]["dtc_gain_scale"] == 1.02
+
+
+def test_wide_window_checks():
+    checks = new_checks()
+    _, seven = checks["wide_7_cycles_tt_18.37"]
+    _, eight = checks["wide_8_cycles_tt_18.37"]
+    start = 1000 + logic.WIDE_AFTER
+    assert seven(after_lock_result()) == []
+    assert seven(after_lock_result(falls=start + 140, lost=True, restarts=1, again=start + 2000))
+    assert eight(after_lock_result(falls=start + 140, lost=True, restarts=1)) == []
+    assert eight(after_lock_result())
+    assert eight(after_lock_result(falls=start + 400, lost=True, restarts=1))
+
+
+def test_held_count_checks():
+    checks = new_checks()
+    _, cold = checks["count_1150_cold_ff_18.37"]
+    _, after = checks["count_1154_after_lock_ff_18.37"]
+    start = 1000 + logic.HELD_AFTER
+    never = after_lock_result(lock=4000, restarts=2)
+    never["trained"][:] = 0
+    assert cold(never) == []
+    assert cold(after_lock_result(restarts=2))
+    never["status"]["restarts"] = 0
+    assert cold(never)
+    assert after(after_lock_result(falls=start + 200, lost=True, restarts=1)) == []
+    assert after(after_lock_result(falls=start + 200, lost=True, restarts=1, again=start + 1500))
+    assert after(after_lock_result(falls=start + 200))
+    assert after(after_lock_result())
+
+
+def chatter_result(follow_lag):
+    """Tail decisions every 20 cycles from cycle 120, each taken on amp_high follow_lag
+    edges before the decision's edge."""
+    cycles = 400
+    rng = np.random.default_rng(3)
+    edge = rng.integers(0, 2, cycles).astype(float)
+    state = np.full(cycles, 4)
+    state[100:200] = 3
+    timer = np.full(cycles, 5)
+    amp = np.zeros(cycles, dtype=int)
+    amp[:] = 3
+    for cycle in range(119, 200, 20):
+        timer[cycle] = 0
+        level = amp[cycle]
+        if edge[cycle + 1 - follow_lag] == 1 and level:
+            amp[cycle + 1:] = level - 1
+        else:
+            state[cycle + 1:200] = 4
+            break
+    return {"probes": {"state_now": state, "timer": timer, "amp_high_edge": edge}, "amp": amp}
+
+
+def test_chatter_decisions(monkeypatch):
+    checks = new_checks()
+    _, check = checks["amp_high_chatter_tt_18.37"]
+    monkeypatch.setattr(logic, "check_cold_start", lambda *args, **kwargs: [])
+    assert check({**chatter_result(2), "product_checks": 400, "product_error_count": 0}) == []
+    late = [reason for reason in check({**chatter_result(0), "product_checks": 400, "product_error_count": 0})]
+    assert late and "two edges back" in late[0]
+    quiet = chatter_result(2)
+    quiet["probes"]["timer"][:] = 5
+    assert check({**quiet, "product_checks": 400, "product_error_count": 0})

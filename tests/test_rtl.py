@@ -81,6 +81,7 @@ def test_frac_path(testbench, case):
     assert figures.get("failures") == 0, log
     assert figures.get("unknown_outputs") == 0, log
     assert figures["edge_spread_lsb"] <= 1.0
+    assert figures["random_edges"] == 20000
     expected = 1.0 if integer_case else frac / 65536
     assert abs(figures["mean_modulus"] - expected) <= 1.0 / cycles
     if not integer_case:

@@ -76,6 +76,11 @@ module tb_ctrl_reset;
     int seed = 7;
     int cycle;
 
+    // offset, gain and lock must be reached by the traffic
+    localparam int CALM_CYCLES = 4500;
+    int reached[3] = '{8, 9, 11};
+    logic [15:0] visited = '0;
+
     function automatic int unsigned draw(input int unsigned limit);
         return unsigned'($random(seed)) % limit;
     endfunction
@@ -91,11 +96,15 @@ module tb_ctrl_reset;
             #1 check_outputs();
         end
 
-        // released, then a cold start with random traffic on every input
-        @(negedge clk_ref) rst_n = 1'b1;
+        // released, then a cold start with random traffic on every input. Inputs change
+        // 2 ns after the rising edge, as early and wide do in lock. For the first part
+        // the count sits within one of 1152 and wide is rare, so that the sequencer can
+        // reach the offset, gain and lock states, and then every input runs wild
+        @(posedge clk_ref) #2 rst_n = 1'b1;
         for (cycle = 0; cycle < 6000; cycle++) begin
-            @(negedge clk_ref);
-            check_outputs();
+            @(posedge clk_ref);
+            #2 check_outputs();
+            visited[dut.state] = 1'b1;
             reg_write = 1'b0;
             reg_addr  = 5'(draw(16));
             if (cycle == 2) begin
@@ -108,11 +117,22 @@ module tb_ctrl_reset;
                 reg_wdata = 16'(draw(65536));
             end
             early    = 1'(draw(2));
-            wide     = (draw(50) == 0);
             amp_high = (draw(4) == 0);
             amp_low  = (draw(4) == 0);
-            count    = 12'(1100 + draw(120));
+            if (cycle < CALM_CYCLES) begin
+                wide  = (draw(4000) == 0);
+                count = 12'(1151 + draw(3));
+            end else begin
+                wide  = (draw(50) == 0);
+                count = 12'(1100 + draw(120));
+            end
         end
+
+        foreach (reached[i])
+            if (!visited[reached[i]]) begin
+                $display("FAIL state %0d never reached", reached[i]);
+                failures++;
+            end
 
         // asserted again in the middle of a clock cycle: every flop clears at once
         @(posedge clk_ref);
@@ -124,6 +144,7 @@ module tb_ctrl_reset;
         check_reset_values("first clock after reset asserted");
 
         $display("checks = %0d", checks);
+        $display("states_visited = 0x%04h", visited);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", $countones(unknown));
         for (int i = 0; i < OUTPUTS; i++)

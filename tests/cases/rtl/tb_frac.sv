@@ -26,22 +26,29 @@ module tb_frac;
     );
 
     // coder at its own width and with a wider gain word for the clamp
-    logic [15:0] coder_residue;
-    logic [15:0] coder_gain;
+    logic        coder_reset_n = 1'b0;
+    logic [15:0] coder_residue = '0;
+    logic [15:0] coder_gain = '0;
     logic [9:0]  coder_code;
-    logic [17:0] wide_gain;
+    logic [17:0] wide_gain = '0;
     logic [9:0]  wide_code;
 
     gincolt_dtc_coder coder (
-        .residue (coder_residue),
-        .gain    (coder_gain),
-        .code    (coder_code)
+        .clk_ref    (clk_ref),
+        .rst_sync_n (coder_reset_n),
+        .clear      (1'b0),
+        .residue    (coder_residue),
+        .gain       (coder_gain),
+        .code       (coder_code)
     );
 
     gincolt_dtc_coder #(.GAIN_WIDTH(18)) wide_coder (
-        .residue (coder_residue),
-        .gain    (wide_gain),
-        .code    (wide_code)
+        .clk_ref    (clk_ref),
+        .rst_sync_n (coder_reset_n),
+        .clear      (1'b0),
+        .residue    (coder_residue),
+        .gain       (wide_gain),
+        .code       (wide_code)
     );
 
     always #(CLOCK_PERIOD_NS / 2) clk_ref = ~clk_ref;
@@ -55,11 +62,16 @@ module tb_frac;
     real lsb_ps = 1.0;
     int  seed = 1;
 
-    // reference accumulator
+    // reference accumulator: the code at an edge is the residue times the gain word of
+    // the edge before, and a new F is added from the edge after it is seen, except on
+    // the first addition after reset or integer mode
     int model_acc;
     int model_s;
     int model_code;
     int model_residue;
+    int model_frac;
+    int model_gain;
+    bit model_primed;
 
     int  issued_s[MAX_CYCLES];
     int  issued_code[MAX_CYCLES];
@@ -80,20 +92,29 @@ module tb_frac;
         model_s = 0;
         model_code = 0;
         model_residue = 0;
+        model_frac = 0;
+        model_gain = 0;
+        model_primed = 0;
     endtask
 
     task automatic model_step();
+        int added;
         if (integer_mode) begin
             model_acc = 0;
             model_s = 1;
             model_code = 0;
             model_residue = 0;
+            model_primed = 0;
         end else begin
-            model_s = (model_acc + frac) >> 16;
-            model_code = reference_code(model_acc, gain);
+            added = model_primed ? model_frac : frac;
+            model_s = (model_acc + added) >> 16;
+            model_code = reference_code(model_acc, model_gain);
             model_residue = model_acc;
-            model_acc = (model_acc + frac) & 16'hffff;
+            model_acc = (model_acc + added) & 16'hffff;
+            model_primed = 1;
         end
+        model_frac = frac;
+        model_gain = gain;
     endtask
 
     task automatic check_known(input string where);
@@ -162,57 +183,91 @@ module tb_frac;
         return (high - low) / lsb_ps;
     endfunction
 
+    // the coder takes residue and gain at one edge and gives their code at the next
+    task automatic coder_cycle(input longint r, input longint g, input longint w);
+        @(negedge clk_ref);
+        coder_residue = r;
+        coder_gain = g;
+        wide_gain = w;
+        repeat (2) @(negedge clk_ref);
+    endtask
+
     task automatic check_coder();
-        longint r, g;
+        longint r[3], g[3], w[3];
         int expected;
         int values[5] = '{0, 1, 32768, 65534, 65535};
 
+        coder_reset_n = 1'b1;
         foreach (values[i]) foreach (values[j]) begin
-            coder_residue = values[i];
-            coder_gain = values[j];
-            #1;
+            coder_cycle(values[i], values[j], 0);
             expected = reference_code(values[i], values[j]);
             if (coder_code !== expected[9:0])
                 fail($sformatf("coder %0d x %0d gives %0d, expected %0d", values[i], values[j], coder_code, expected));
         end
 
         // one half of a VCO period at G = 34840 is 272.19 codes
-        coder_residue = 32768;
-        coder_gain = 34840;
-        #1;
+        coder_cycle(32768, 34840, 0);
         if (coder_code !== 10'd272) fail($sformatf("coder half period gives %0d, expected 272", coder_code));
 
-        coder_residue = 65535;
-        coder_gain = 65535;
-        #1;
+        coder_cycle(65535, 65535, 0);
         if (coder_code !== 10'd1023) fail($sformatf("coder top gives %0d, expected 1023", coder_code));
 
-        repeat (20000) begin
-            r = $unsigned($random(seed)) & 16'hffff;
-            g = $unsigned($random(seed)) & 16'hffff;
-            coder_residue = r;
-            coder_gain = g;
-            wide_gain = ($unsigned($random(seed)) & 18'h3ffff);
-            #1;
-            expected = reference_code(r, g);
-            if (coder_code !== expected[9:0])
-                fail($sformatf("coder %0d x %0d gives %0d, expected %0d", r, g, coder_code, expected));
-            expected = reference_code(r, wide_gain);
-            if (wide_code !== expected[9:0])
-                fail($sformatf("wide coder %0d x %0d gives %0d, expected %0d", r, wide_gain, wide_code, expected));
+        // a new pair every edge, each code checked two falling edges after its pair
+        for (int k = 0; k < 20002; k++) begin
+            if (k >= 2) begin
+                expected = reference_code(r[(k - 2) % 3], g[(k - 2) % 3]);
+                if (coder_code !== expected[9:0])
+                    fail($sformatf("coder %0d x %0d gives %0d, expected %0d", r[(k - 2) % 3], g[(k - 2) % 3],
+                                   coder_code, expected));
+                expected = reference_code(r[(k - 2) % 3], w[(k - 2) % 3]);
+                if (wide_code !== expected[9:0])
+                    fail($sformatf("wide coder %0d x %0d gives %0d, expected %0d", r[(k - 2) % 3],
+                                   w[(k - 2) % 3], wide_code, expected));
+            end
+            r[k % 3] = $unsigned($random(seed)) & 16'hffff;
+            g[k % 3] = $unsigned($random(seed)) & 16'hffff;
+            w[k % 3] = $unsigned($random(seed)) & 18'h3ffff;
+            coder_residue = r[k % 3];
+            coder_gain = g[k % 3];
+            wide_gain = w[k % 3];
+            @(negedge clk_ref);
         end
 
         // clamp at 1023 once the wide product passes it
-        coder_residue = 65535;
-        wide_gain = 18'h3ffff;
-        #1;
+        coder_cycle(65535, 0, 18'h3ffff);
         if (wide_code !== 10'd1023) fail($sformatf("wide coder clamp gives %0d", wide_code));
-        coder_residue = 16'd40000;
-        wide_gain = 18'd200000;
-        #1;
+        coder_cycle(40000, 0, 200000);
         if (wide_code !== 10'd1023) fail($sformatf("wide coder clamp gives %0d", wide_code));
     endtask
 
+    // the gain word moves as the gain loop, the registers and the scaling move it, and
+    // the fraction as channel changes and the training move do, with integer mode between
+    int steps_run;
+
+    task automatic random_traffic(input int count);
+        int draw;
+        longint moved;
+        for (int k = 0; k < count; k++) begin
+            run_cycle("random gain", -1);
+            draw = $unsigned($random(seed)) % 1000;
+            if (draw < 400) begin
+                moved = longint'(gain) + (($random(seed) & 1) ? 1 : -1) * (longint'(1) << ($unsigned($random(seed)) % 8));
+                gain = (moved < 0) ? 16'd0 : (moved > 65535) ? 16'hffff : 16'(moved);
+            end else if (draw < 420) begin
+                gain = $unsigned($random(seed)) & 16'hffff;
+            end else if (draw < 430) begin
+                gain = 16'((longint'(gain) * (1179648 + 63488)) / (1179648 + 65208));
+            end else if (draw < 440) begin
+                frac = $unsigned($random(seed)) & 16'hffff;
+            end else if (draw < 442) begin
+                integer_mode = !integer_mode;
+            end else if (draw < 443) begin
+                gain = (draw & 1) ? 16'hffff : 16'd0;
+            end
+            steps_run++;
+        end
+        integer_mode = integer_case != 0;
+    endtask
     initial begin
         real spread, spread_late, spread_early, mean_s;
         int carries, expected_carries;
@@ -272,12 +327,18 @@ module tb_frac;
         integer_mode = integer_case != 0;
         for (int k = 0; k < 200; k++) run_cycle("after integer mode", -1);
 
+        // random gain steps, gain loads, scalings, channel changes and integer mode
+        steps_run = 0;
+        random_traffic(20000);
+        for (int k = 0; k < 50; k++) run_cycle("after random traffic", -1);
+
         check_coder();
 
         $display("mean_modulus = %.6f", mean_s);
         $display("expected_modulus = %.6f", integer_case ? 1.0 : frac_word / 65536.0);
         $display("edge_spread_lsb = %.4f", spread);
         $display("misaligned_spread_lsb = %.4f", (spread_late < spread_early) ? spread_late : spread_early);
+        $display("random_edges = %0d", steps_run);
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("failures = %0d", failures);
         if (failures != 0) $fatal(1, "%0d failures", failures);
