@@ -10,7 +10,7 @@ gincolt_ctrl is the control logic of the PLL. It starts the oscillator, chooses 
    * - Module
      - Contents
    * - gincolt_ctrl
-     - top: reset synchroniser, channel words, hold rule, loop multiplexers
+     - top: reset synchroniser, input flops, channel words, hold rule, loop multiplexers
    * - gincolt_ctrl_regs
      - register block
    * - gincolt_sequencer
@@ -58,7 +58,7 @@ Ports
    * - early
      - in
      - 1
-     - sign flop decision on the fb edge compared at the edge before
+     - sign flop decision on the fb edge compared at the rising edge before
    * - wide
      - in
      - 1
@@ -96,7 +96,31 @@ Ports
      - 1, 1
      - status, as in STATUS
 
-Every output but reg_rdata is a flop or a multiplexer of flops with a flop select. Outputs change just after a clk_ref edge. An early or wide decision on the divider edge that carries the code issued at edge k is sampled at edge k+2.
+Every output but reg_rdata is a flop or a multiplexer of flops with a flop select. Outputs change just after a clk_ref edge. An early or wide decision on the divider edge that carries the code issued at edge k is taken by the falling edge that follows edge k+1 and used at edge k+2.
+
+Inputs
+------
+
+Every input from an analog block passes a flop before any decision reads it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Input
+     - Taken by
+     - Read by
+   * - amp_high, amp_low
+     - two rising-edge flops
+     - tail trim, the swing flags of each count window
+   * - early, wide
+     - one falling-edge flop each
+     - offset and gain loops, the alignment before the loop closes, the wide count of each window
+   * - count
+     - the count window, two edges after the gate closes, when the ripple has settled
+     - band search, VCO gain, lock detection
+
+early and wide settle within 1.5 ns of the rising edge in lock, so the falling-edge flop has half a cycle for them, and the rising-edge flops that read it form a half-cycle path, which is a timing exception for the flow. No second stage is placed on the rising edge, because it would move each decision one edge away from the residue that it judges, and the lag-one correlation changes sign for F between 16384 and 49152. The synchronised amp_high decides between another tail step and the band search, so a comparator that chatters at its threshold can no longer leave the search waiting for a count that never starts (doc/notes/rtl-ctrl-inputs.md).
 
 Start-up sequence
 -----------------
@@ -157,19 +181,19 @@ A write of 1 to MODE starts the sequence from the beginning, and the sequencer w
      - 2.55 us
    * - 11
      - lock
-     - locked once a window shows lock; background loops and tail regulation
+     - both loops trained (STATUS[12]); background loops and tail regulation
      -
    * - 12
      - manual
      - mode 2 (below)
      -
 
-The closed loop starts from a preset to avoid a long pull from vhi, where the gain count leaves the filter. Before it closes, the divider already runs on the modulator with the pump off, and while wide reads high, one divider cycle in every four is lengthened by a VCO cycle (s + 1) when early reads high, or shortened (s - 1, at the next cycle of modulus 19) when it reads low. The loop closes once wide has read low for three edges, or after 2 us in any case, so that it starts inside the pfd's window and seldom slips a cycle. A channel written while the sequencer is in states 4 to 11 restarts band search at once, and so does loss of lock in states 8 to 11. Loss of lock also counts in STATUS, a channel write does not.
+The closed loop starts from a preset to avoid a long pull from vhi, where the gain count leaves the filter. Before it closes, the divider already runs on the modulator with the pump off, and while wide reads high, one divider cycle in every four is lengthened by a VCO cycle (s + 1) when early reads high, or shortened (s - 1, at the next cycle of modulus 19) when it reads low. The loop closes once wide has read low for three edges, or after 2 us in any case, so that it starts inside the pfd's window and seldom slips a cycle. A channel written while the sequencer is in states 4 to 11 restarts band search at once, and so does loss of lock in states 8 to 11. Loss of lock also counts in STATUS, a channel write does not. A restart drops the count window in flight, so every band of the new search is counted afresh (doc/notes/rtl-ctrl-relock.md).
 
 Counts
 ------
 
-Each count clears freq_counter for one cycle, opens fc_gate for 128 reference cycles, and reads count two edges after the gate closes. A count therefore takes 131 cycles, and with the 0.3 us preset settle ahead of it, 1.6 us. The gate window also counts the cycles in which wide was high, and notes whether amp_high or amp_low stayed high through it.
+Each count clears freq_counter for one cycle, opens fc_gate for 128 reference cycles, and reads count two edges after the gate closes. A count therefore takes 131 cycles, and with the 0.3 us preset settle ahead of it, 1.6 us. The gate window also counts the cycles in which wide was high, and notes whether amp_high or amp_low stayed high through it. Band search and the VCO gain take only the counts that they started, never a window that was running for lock detection.
 
 Band search
 -----------
@@ -207,7 +231,9 @@ The chosen band is counted at vlo and at vhi. The presets lie 0.6 V apart, so a 
 Lock and loss of lock
 ---------------------
 
-Once the loop is closed every divider cycle holds exactly 9 prescaler pulses, so a window counts 1152 at every N. A window shows lock when its count is within one of 1152 and wide stayed low for all 128 cycles. It shows loss of lock when its count is off by two or more or wide was high in 8 of the 128 cycles. Windows run back to back from state 7 on. A VCO whose curve cannot reach the target, with the control voltage railed 1 MHz short, counts within one of 1152, and the slipping phase sets wide, so loss of lock is seen through wide. Runs of equal sign decisions are used for neither, because a residue that the gain loop cannot cancel gives runs of 50 to 70 equal decisions on a locked loop near N = 19.
+Once the loop is closed every divider cycle holds exactly 9 prescaler pulses, so a window counts 1152 at every N. A window shows lock when its count is within one of 1152 and wide stayed low for all 128 cycles. It shows loss of lock when its count is off by two or more or wide was high in 8 of the 128 cycles. Windows run back to back from state 7 on.
+
+locked follows these rules from the closing of the loop. It rises with the first window in state 7 that shows lock, which also starts the offset loop, and stays high through the training in states 8 to 10 and in state 11. A window that shows loss of lock in states 8 to 11 clears it and restarts band search, and a window that shows neither leaves it as it is. STATUS[12] (trained) is high in state 11 alone, once the offset and gain loops have finished. A VCO whose curve cannot reach the target, with the control voltage railed 1 MHz short, counts within one of 1152, and the slipping phase sets wide, so loss of lock is seen through wide. Runs of equal sign decisions are used for neither, because a residue that the gain loop cannot cancel gives runs of 50 to 70 equal decisions on a locked loop near N = 19.
 
 In lock a window with amp_high high throughout steps the tail down by one code, and a window with amp_low high throughout steps it up by one.
 
@@ -219,7 +245,7 @@ The offset loop servoes sf_trim until early has a zero mean. A larger trim raise
 Gain loop
 ---------
 
-The gain loop is a sign-sign LMS on G. At each edge k+2 it takes early and the sign of residue - 32768 of the code issued at edge k (the residue is delayed by one edge, early is taken as it arrives), and raises G when the two agree. A residue of exactly 32768 gives no step. G carries three bits below the word that the coder uses. The step runs from 128 units of G down to 1/8: it halves when the net direction of a window reverses or is zero, and doubles after three windows in one direction. A window holds 32 decisions or more and closes where the residue rises through its middle, so that a slow residue is weighed over whole periods (32 cycles at the training fraction, 100 at N = 18.99). State 9 counts the gain as trained 2.56 us after the step first reaches 2 units, and ends 10.24 us after it began in any case. In lock the step never grows past 2 units. G starts at 34409 (64·Tvco/LSB at N = 18.6 with a 1 ps LSB).
+The gain loop is a sign-sign LMS on G. At each edge k+2 it takes early and the sign of residue - 32768 of the code issued at edge k (the residue is delayed by one edge, early comes from the falling-edge flop half a cycle before), and raises G when the two agree. A residue of exactly 32768 gives no step. G carries three bits below the word that the coder uses. The step runs from 128 units of G down to 1/8: it halves when the net direction of a window reverses or is zero, and doubles after three windows in one direction. A window holds 32 decisions or more and closes where the residue rises through its middle, so that a slow residue is weighed over whole periods (32 cycles at the training fraction, 100 at N = 18.99). State 9 counts the gain as trained 2.56 us after the step first reaches 2 units, and ends 10.24 us after it began in any case. In lock the step never grows past 2 units. G starts at 34409 (64·Tvco/LSB at N = 18.6 with a 1 ps LSB).
 
 A channel with min(F, 65536 - F) from 600 to 2047 trains in place on a residue of 32 to 109 cycles, near the loop's bandwidth. The loop absorbs the step that a gain error leaves at the accumulator's wrap within about 20 cycles, and over the rest of the period the sign decisions follow the DTC's bow and the loop's own tracking, which would hold G 1% to 2% low at N = 18.99. On such a channel the loop takes only the decisions whose residue has its three top bits all 0 or all 1 (the outer eighth of the range on either side of the wrap), and each of them moves G by four times the step, so that G moves as fast a cycle as with every decision. The rule is sketched below for a gain word that is too small.
 
@@ -303,7 +329,7 @@ Words are 16 bits at reg_addr[4:0]. Unused bits read 0.
    * - 0x08
      - STATUS
      - ro
-     - [3:0] sequencer state, [4] locked, [5] calibration failed, [6] write refused (sticky), [7] lock lost (sticky), [11:8] restarts of band search after loss of lock, saturating at 15
+     - [3:0] sequencer state, [4] locked (from the closing of the loop), [5] calibration failed, [6] write refused (sticky), [7] lock lost (sticky), [11:8] restarts of band search after loss of lock, saturating at 15, [12] trained (offset and gain loops finished, state 11)
    * - 0x09
      - STATUS_TRIM
      - ro
@@ -331,12 +357,14 @@ A write of 2 to MODE runs states 1 and 2 and then stays in state 12. band, amp a
 Fractional path
 ---------------
 
-At reference edge k the logic sets the swallow count for the divider cycle that starts at the next divider edge, and the DTC code for that same divider edge. The code for a divider edge comes from the accumulator as it stood after the addition that chose the modulus of the cycle ending at that edge. The code is acc·G/2^22, saturated at 1023, with the 16-bit gain word G = 64·Tvco/LSB. doc/notes/rtl-frac.md describes the modulator and the coder, and doc/notes/rtl-cosim.md their use in the transistor decks.
+At reference edge k the logic sets the swallow count for the divider cycle that starts at the next divider edge, and the DTC code for that same divider edge. The code for a divider edge comes from the accumulator as it stood after the addition that chose the modulus of the cycle ending at that edge. The code is acc·G/2^22, saturated at 1023, with the 16-bit gain word G = 64·Tvco/LSB.
+
+No multiplier lies between the gain word and the code within one cycle. The accumulator runs one edge ahead of the residue, the coder reduces the sixteen partial products of that accumulator and G to two rows in carry-save adders and registers them, and the next edge adds the two rows into the code. The code issued at edge k+1 is therefore the residue issued with it times G as G stood before edge k, and nothing is carried from edge to edge that could drift from acc·G. The rows and the code are cleared at reset and in integer mode. A new F enters the accumulator from the second edge after it changes, except in the first addition after reset or integer mode, which takes F at once, so that from reset s and code follow the same sequence as an accumulator without the extra stage. doc/notes/rtl-frac.md describes the modulator and the coder, and doc/notes/rtl-cosim.md their use in the transistor decks.
 
 Verification
 ------------
 
-The logic bench (benches/logic.py, the logic bench of signoff/gincolt.toml) runs gincolt_ctrl in Icarus through cocotb around the edge-by-edge plant (model/plant.py, with its noise on and a fixed seed), one reference cycle a step, through model/cosim.py. Its cases run on the parameter sets of the three corners that the model bench measured on the schematic (tests/cases/model_params_*.json), and a missing or garbled set fails the bench. A case fails when any of its checks fails.
+The logic bench (benches/logic.py, the logic bench of signoff/gincolt.toml) runs gincolt_ctrl in Icarus through cocotb around the edge-by-edge plant (model/plant.py, with its noise on and a fixed seed), one reference cycle a step, through model/cosim.py. Inputs are written 2 ns after each rising edge of clk_ref, so that early and wide are in place for the falling edge that takes them. Its cases run on the parameter sets of the three corners that the model bench measured on the schematic (tests/cases/model_params_*.json), and a missing or garbled set fails the bench. A case fails when any of its checks fails. Times after lock count from the first cycle with locked high in state 11, once both loops have trained. On every edge of every case the code is compared with the modulator's residue times the gain word of two edges before, over 2^22 (0 while the loop is open), and a single difference fails the case.
 
 .. list-table::
    :header-rows: 1
@@ -345,7 +373,7 @@ The logic bench (benches/logic.py, the logic bench of signoff/gincolt.toml) runs
    * - Cases
      - Checks
    * - cold start at N = 18.2, 18.37, 18.6, 18.99, 18.993, 18.998, 18.999, 19.0 on each set
-     - locked at the end with no restart and no calibration failure, the offset within 5 ps of its settled mean within 30 us of the mode write, the band nearest the target at vmid, G within 1% of 64·Tvco/LSB, with the LSB fitted over the codes that the channel uses (doc/notes/rtl-ctrl-gain-reference.md)
+     - locked at the end with no restart and no calibration failure, the offset within 5 ps of its settled mean within 30 us of the mode write, the band nearest the target at vmid, G within 1% of 64·Tvco/LSB, with the LSB fitted over the codes that the channel uses (doc/notes/rtl-ctrl-gain-reference.md), locked high from the first window that shows lock to the end and ahead of trained (together at N = 19.0)
    * - band edges, seven a set, the target 2.5 MHz either side of the point between two bands (curves moved by a frequency offset)
      - the band on the target's side
    * - end bands at their own centres and 20 MHz beyond
@@ -372,25 +400,41 @@ The logic bench (benches/logic.py, the logic bench of signoff/gincolt.toml) runs
      - band search runs again, lock on the new channel within 30 us of the write
    * - mode 2 on the override words
      - locked in state 12 on the override band, tail and pump trim, G trained
+   * - a 30 MHz frequency kick for 40 cycles 2 us after lock at N = 18.2, on each set
+     - one loss of lock and one restart, then lock in the nearest band within 30 us of the kick
+   * - amp_high driven at random times off the clock's edges through the first tail trim at N = 18.37, on each set
+     - every tail decision follows amp_high as it stood two rising edges before, the trim ends within four steps, and the cold-start checks
+   * - the closed-loop count held at 1150 or 1154 from the closing of the loop, and from 2 us after lock, at N = 18.37 on each set
+     - lock never reported and the acquisition given up at least once (from the closing), or locked cleared within two windows, loss of lock reported and lock never reported again (after lock)
+   * - wide held high for 7 or 8 cycles of one window 2 us after lock at N = 18.37, on each set
+     - 7 cycles: still locked throughout with no loss of lock, 8 cycles: loss of lock reported and locked cleared within two windows
+   * - swing down to 0.45 of its value 1 us after lock, on each set
+     - the tail stepped up until the swing lies above amp_detect's lower threshold (or at tail 3), and below the upper one
+   * - the DTC 2% long and 2% short at F = 32768 (N = 18.5) and N = 18.37, on each set
+     - the cold-start checks, with G within 1% of the word that the scaled DTC needs
 
-The reset test (tests/cases/rtl/tb_ctrl_reset.sv, also run by the bench) holds rst_n low from time zero, checks every output for x or z at every clock from the first edge in reset through 6000 cycles of a cold start with random inputs and register traffic, and checks the reset values when reset is asserted again between edges. unknown_outputs counts the output ports ever seen unknown. tests/test_ctrl.py tests the pump trim rule, the gain loop's sign, pipeline and ends, its rule for the edges next to the wrap in both directions, the offset loop's direction, ends and take input, the gain scaling, the hold rule, the band choice, the register refusals and the mode writes in cocotb with known answers, and tests/test_logic.py tests the lock-time measure, the bench's inputs, the gain word's reference on bowed DTC curves and the checks at the hold threshold.
+The reset test (tests/cases/rtl/tb_ctrl_reset.sv, also run by the bench) holds rst_n low from time zero, checks every output for x or z at every clock from the first edge in reset through 6000 cycles of a cold start with random inputs and register traffic, and checks the reset values when reset is asserted again between edges. For its first 4500 cycles the count lies within one of 1152 and wide is rare, so the traffic reaches the offset, gain and lock states (8, 9 and 11), and the test fails if any of them is never reached. After that every input runs wild. unknown_outputs counts the output ports ever seen unknown. tests/test_ctrl.py tests the pump trim rule, the gain loop's sign, pipeline and ends, its rule for the edges next to the wrap in both directions, the offset loop's direction, ends and take input, the gain scaling, the hold rule, the band choice, the register refusals and the mode writes in cocotb with known answers, and tests/test_logic.py tests the lock-time measure, the bench's inputs, the gain word's reference on bowed DTC curves, the checks at the hold threshold and those of the relock, wide, held-count and chatter cases on made-up runs, and the code check's known answers. tests/test_rtl.py runs tests/cases/rtl/tb_frac.sv, which compares s, code and residue with a reference accumulator on every edge, through 20,000 edges of random gain steps of 1 to 128 units, loaded and scaled gain words, words at either end, new fractions and spells of integer mode, with the accumulator wrapping throughout. Every case that pins a rule fails on a copy of the RTL with that rule broken (doc/notes/rtl-ctrl-mutants.md).
 
 .. list-table::
    :header-rows: 1
    :widths: 40 60
 
-   * - Run (RTL, measured parameter sets of commit c3d8c94, plant noise on)
+   * - Run (`signoff sim signoff/gincolt.toml logic` at commit 8c5285e, RTL around the model on the measured parameter sets, plant noise on)
      - Result
-   * - logic bench, 109 cases and the reset test
-     - 110 passed, 0 failed, unknown_outputs 0
+   * - logic bench, 148 cases and the reset test
+     - 149 passed, 0 failed, unknown_outputs 0
    * - lock time of the cold starts
-     - 13.1 us (N = 19.0, typical) to 28.4 us (N = 18.99, ss); 16.3 us at N = 18.37 typical. Seeds 2 and 3 of the plant's noise give at most 27.5 and 26.2 us for the channels from N = 18.99 up
-   * - co-simulation speed
-     - about 3,000 reference cycles a second, plant included
+     - 13.07 us (N = 19.0, typical) to 27.63 us (N = 18.998, ff); 16.39 us at N = 18.37 typical
+   * - relock after the frequency kick
+     - 14.3 to 14.8 us after the kick, one restart on each set
+   * - code against acc·G/2^22
+     - no difference on any edge of any case
+   * - co-simulation speed and run time
+     - 1,730 reference cycles a second, plant included, and 4.1 minutes of one core for the whole bench
 
 Lock time is measured from the edge that takes the mode write to the first cycle after which every offset (fb minus ref) stays within 5 ps of the mean of the last 2 us. A run whose last 2 us do not stay within 5 ps of their own mean has not settled.
 
 Synthesis
 ---------
 
-`make -f mk/rtl.mk ctrl-synth-check` reads rtl/ with read_slang and runs synth with gincolt_ctrl on top and check -assert, which passes with no warning. Mapped to sky130_fd_sc_hd at tt_025C_1v80 (dfflibmap and abc) it is 4157 cells and 35,441 um², 484 of them flops. That is 39% over the 3,000 cells planned. doc/notes/rtl-ctrl-timing.md gives the long paths before layout. The 16 × 16 multiplier of the coder takes about a quarter. It can be replaced by a product register that grows by F·G each edge and drops by 65536·G on a carry, with a shifted residue for each gain step, so that a multiply is needed only when F is written.
+`make -f mk/rtl.mk ctrl-synth-check` reads rtl/ with read_slang and runs synth with gincolt_ctrl on top and check -assert, which passes with no warning (no latch, loop or multiple driver). Mapped to sky130_fd_sc_hd at tt_025C_1v80 (dfflibmap and abc) it is 4609 cells and 37,106 um², 557 of them flops, two of those on the falling edge (commit 8c5285e). That is 54% over the 3,000 cells planned. Against the single-cycle product of commit 0921d62 it grew by 452 cells and 73 flops, most of them the coder's two registered rows. doc/notes/rtl-ctrl-timing.md gives the long paths before layout.

@@ -238,7 +238,7 @@ async def run_case(harness, case):
         trained = int(harness.trained.value)
 
         # every edge: the code against the residue and the gain word two samples back
-        code_word = int(dut.code.value)
+        code_word = outputs["code"]
         residue = int(harness.residue.value)
         expected = expected_code(residue, gains[0], int(harness.loop_closed.value))
         product_checks += 1
