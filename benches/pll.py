@@ -148,15 +148,32 @@ def channel_band(curves, frequency, vmid):
 def measure_noise(corner, note, curves, vmid, amplitude, code):
     frequency = JITTER_CHANNEL * pll_blocks.FREF
     band, vctrl = channel_band(curves, frequency, vmid)
-    vco, parts = pll_noise.vco_phase_noise(corner, band, vctrl, code, 1 / frequency)
+    parts, working = pll_noise.vco_phase_noise(corner, band, vctrl, code, 1 / frequency)
+
+    def _at(density, decade):
+        return float(np.sqrt(np.interp(decade, np.log10(pll_noise.GRID), density))) * 1e12
+
+    total = 10 * np.log10(sum(10 ** (value / 10) for value in parts.values()))
+    at_offset = {name: np.interp(6, np.log10(pll_noise.GRID), value) for name, value in parts.items()}
+    gains = working["gains"]
     note(f"vco phase noise at {frequency / 1e9:.3f} GHz (band {band}, {vctrl:.3f} V): "
-         f"{np.interp(6, np.log10(pll_noise.GRID), vco):.1f} dBc/Hz at 1 MHz, "
-         f"{np.interp(6, np.log10(pll_noise.GRID), parts['white_dbc']):.1f} from white noise alone; "
-         f"sensitivity {np.min(parts['sensitivity']):.3g} to {np.max(parts['sensitivity']):.3g} rad/C "
-         f"from {parts['phase'].size} kicks")
-    pump = pll_noise.pump_noise(corner)
-    note(f"pump output noise {np.sqrt(pump[0]) * 1e12:.2f} pA/rtHz at 1 kHz, "
-         f"{np.sqrt(pump[-1]) * 1e12:.2f} at {pll_noise.GRID[-1] / 1e6:.0f} MHz, switches on")
+         f"{np.interp(6, np.log10(pll_noise.GRID), total):.1f} dBc/Hz at 1 MHz, of which "
+         + ", ".join(f"{name} {value:.1f}" for name, value in at_offset.items())
+         + f"; sensitivity {np.min(working['sensitivity']):.3g} to {np.max(working['sensitivity']):.3g} rad/C "
+         f"from {working['phase'].size} kicks")
+    note("varactor gates " + ", ".join(f"{net} {gain / 1e6:+.2f} MHz/V" for net, gain in gains.items())
+         + f" each; tail {working['tail_gain'] / 1e9:+.3f} MHz/mA measured against "
+         f"{working['tail_isf_gain'] / 1e9:.3f} from the impulse sensitivity function alone, whose "
+         f"{100 * working['tail_share']:.1f}% share of the tank's white term is left out; tail current noise "
+         f"{np.sqrt(working['tail_density'][0]) * 1e9:.2f} nA/rtHz at 1 kHz and "
+         f"{np.sqrt(np.interp(6, np.log10(pll_noise.GRID), working['tail_density'])) * 1e9:.2f} at 1 MHz")
+    pump = pll_noise.pump_noise(corner, vctrl)
+    loop_filter = pll_noise.filter_noise(corner, vctrl)
+    note(f"pump output noise at 1 kHz and 1 MHz (pA/rtHz): switches open "
+         f"{_at(pump['always_on'], 3):.2f} and {_at(pump['always_on'], 6):.2f}, pulsed white "
+         f"{_at(pump['pulsed_white'], 3):.2f} and {_at(pump['pulsed_white'], 6):.2f}, pulsed flicker "
+         f"{_at(pump['pulsed_flicker'], 3):.2f} and {_at(pump['pulsed_flicker'], 6):.2f}; loop filter "
+         f"{_at(loop_filter, 3):.2f} and {_at(loop_filter, 6):.2f}, at {vctrl:.3f} V")
     jitters = {
         "ref_buffer": pll_noise.ref_buffer_jitter(corner),
         "divider": pll_noise.divider_jitter(corner, amplitude, frequency),
@@ -166,8 +183,15 @@ def measure_noise(corner, note, curves, vmid, amplitude, code):
          + " rms, white, from .noise at the switching point")
     flat = {f"{name}_jitter": [pll_measure.timing_density(value, pll_blocks.FREF)] * pll_noise.GRID.size
             for name, value in jitters.items()}
-    return dict(frequency=[float(f) for f in pll_noise.GRID], vco_phase_noise=[float(v) for v in vco],
-                pump_current=[float(v) for v in pump], **flat)
+
+    def listed(values):
+        return [float(value) for value in values]
+
+    return dict(frequency=listed(pll_noise.GRID), vco_phase_noise=listed(total),
+                pump_current=listed(pump["closed"]), **flat,
+                **{name: listed(value) for name, value in parts.items()},
+                pump_always_on=listed(pump["always_on"]), pump_pulsed_white=listed(pump["pulsed_white"]),
+                pump_pulsed_flicker=listed(pump["pulsed_flicker"]), filter_current=listed(loop_filter))
 
 
 def save_params(params, corner, note, cases):

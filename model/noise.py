@@ -5,7 +5,8 @@ import numpy as np
 
 from model import loop as loop_model
 
-SOURCES = ("vco", "pump", "ref_buffer", "divider", "dtc")
+SOURCES = ("vco_tank", "vco_varactor", "vco_tail", "loop_filter", "pump_always_on", "pump_pulsed",
+           "ref_buffer", "divider", "dtc")
 BAND_LOW = 1e4
 BAND_HIGH = 50e6
 
@@ -51,38 +52,54 @@ class JitterEstimate:
     bandwidth_hz: float
 
 
+def pump_duty(params):
+    """Share of the reference period in which the pump's switches conduct in lock."""
+    return (params.pfd_reset_delay + abs(params.static_error)) * params.fref
+
+
 def jitter(params, n_value, cp_trim, band=None, f_low=BAND_LOW, f_high=BAND_HIGH, points=2001):
     """Output jitter from each block's density shaped by the loop.
 
-    The VCO is high-passed by 1/(1+L); the pump and the edge jitter of the
-    reference buffer, divider and DTC are referred to the pfd in time and
-    low-passed by L/(1+L). The reference source's own noise is left out."""
+    The VCO's parts are high-passed by 1/(1+L). The pump's and the loop
+    filter's currents, and the edge jitter of the reference buffer, divider
+    and DTC, are referred to the pfd in time and low-passed by L/(1+L). The
+    reference source's own noise is left out."""
     if params.noise is None:
         raise ValueError("the parameters hold no noise densities")
+    noise = params.noise
+    if not noise.split:
+        raise ValueError("the noise densities lack the oscillator's and the pump's split parts")
     figures = loop_model.loop_for(params, n_value, cp_trim, band)
     reference, vco = loop_model.closed_loop(figures.loop)
     f_out = n_value * params.fref
     period = 1.0 / params.fref
-    noise = params.noise
 
     frequency = np.geomspace(f_low, f_high, points)
     low_pass = loop_model.magnitude(reference, frequency) ** 2
     high_pass = loop_model.magnitude(vco, frequency) ** 2
 
-    # the pump conducts for the reset delay and the static error each cycle.
-    # Weighting by the duty is right for its white noise and overstates its
-    # flicker noise, which the switching passes with the duty squared.
-    duty = (params.pfd_reset_delay + abs(params.static_error)) / period
-    pump_to_time = duty * (period / figures.icp) ** 2
+    def grid(values):
+        return log_interpolate(noise.frequency, values, frequency)
 
-    vco_density = phase_noise_to_jitter(log_interpolate(noise.frequency, noise.vco_phase_noise, frequency), f_out)
-    densities = {
-        "vco": vco_density * high_pass,
-        "pump": log_interpolate(noise.frequency, noise.pump_current, frequency) * pump_to_time * low_pass,
-        "ref_buffer": log_interpolate(noise.frequency, noise.ref_buffer_jitter, frequency) * low_pass,
-        "divider": log_interpolate(noise.frequency, noise.divider_jitter, frequency) * low_pass,
-        "dtc": log_interpolate(noise.frequency, noise.dtc_jitter, frequency) * low_pass,
-    }
+    # a current at vctrl acts as the pump's mean current, so it moves the pfd's
+    # time by period/icp per amp. The pulsed part flows only while the switches
+    # conduct: its white noise adds once for each pulse, by the duty, while its
+    # flicker is nearly constant over a pulse, so the charge follows the duty
+    # and the power its square
+    current_to_time = (period / figures.icp) ** 2
+    duty = pump_duty(params)
+    pulsed = duty * grid(noise.pump_pulsed_white) + duty ** 2 * grid(noise.pump_pulsed_flicker)
+
+    densities = {name: phase_noise_to_jitter(grid(getattr(noise, name)), f_out) * high_pass
+                 for name in ("vco_tank", "vco_varactor", "vco_tail")}
+    densities.update({
+        "loop_filter": grid(noise.filter_current) * current_to_time * low_pass,
+        "pump_always_on": grid(noise.pump_always_on) * current_to_time * low_pass,
+        "pump_pulsed": pulsed * current_to_time * low_pass,
+        "ref_buffer": grid(noise.ref_buffer_jitter) * low_pass,
+        "divider": grid(noise.divider_jitter) * low_pass,
+        "dtc": grid(noise.dtc_jitter) * low_pass,
+    })
     variances = {name: integrate(frequency, density, f_low, f_high) for name, density in densities.items()}
     return JitterEstimate(
         rms_ps=math.sqrt(sum(variances.values())) * 1e12,

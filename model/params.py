@@ -30,10 +30,16 @@ class TuningCurve:
 class NoiseDensities:
     """One-sided densities on a common offset grid.
 
-    pump_current is the pump's output current noise while its switches
-    conduct; the model weights it by the share of the reference period in
-    which they do. The jitter densities are those of the edge times at each
-    block's output."""
+    The oscillator's free-running L(f) (dBc/Hz) is vco_phase_noise, the sum of
+    its tank noise through the impulse sensitivity function (vco_tank) and the
+    frequency modulation by its varactor bias (vco_varactor) and tail current
+    (vco_tail). The pump's output current noise (A^2/Hz) is pump_current with its
+    switches conducting, and for the model pump_always_on with them open, which
+    reaches vctrl all the time, and the excess that reaches it only during the
+    pulses, as white and flicker parts. filter_current is the loop filter's own
+    noise as a current into vctrl. The jitter densities are those of the edge
+    times at each block's output. The split parts are absent from sets measured
+    before they were, and the jitter estimate refuses such a set."""
 
     frequency: list
     vco_phase_noise: list
@@ -41,6 +47,29 @@ class NoiseDensities:
     ref_buffer_jitter: list
     divider_jitter: list
     dtc_jitter: list
+    vco_tank: list = None
+    vco_varactor: list = None
+    vco_tail: list = None
+    pump_always_on: list = None
+    pump_pulsed_white: list = None
+    pump_pulsed_flicker: list = None
+    filter_current: list = None
+
+    SPLIT = ("vco_tank", "vco_varactor", "vco_tail", "pump_always_on", "pump_pulsed_white",
+             "pump_pulsed_flicker", "filter_current")
+
+    def __post_init__(self):
+        for name in self.SPLIT:
+            values = getattr(self, name)
+            if values is None:
+                continue
+            _series("noise." + name, values, len(self.frequency))
+            if not name.startswith("vco_") and any(value < 0 for value in values):
+                raise ParamsError(f"noise.{name} must not be negative")
+
+    @property
+    def split(self):
+        return all(getattr(self, name) is not None for name in self.SPLIT)
 
 
 @dataclass
@@ -213,13 +242,24 @@ def nominal():
                                  frequency=[centre + 64e6 * (v - 0.85) for v in vctrl]))
 
     grid = [10.0 ** (3 + 0.25 * step) for step in range(21)]
+    tank = [-127.0 - 20.0 * math.log10(f / 1e6) for f in grid]
+    varactor = [-131.0 - 20.0 * math.log10(f / 1e6) for f in grid]
+    tail = [-135.0 - 20.0 * math.log10(f / 1e6) + 10.0 * math.log10(1.0 + 1e5 / f) for f in grid]
     noise = NoiseDensities(
         frequency=grid,
-        vco_phase_noise=[-125.0 - 20.0 * math.log10(f / 1e6) for f in grid],
+        vco_phase_noise=[10.0 * math.log10(sum(10.0 ** (part[k] / 10.0) for part in (tank, varactor, tail)))
+                         for k in range(len(grid))],
         pump_current=[4e-23 * (1.0 + 1e5 / f) for f in grid],
         ref_buffer_jitter=[5e-35 for _ in grid],
         divider_jitter=[2e-34 for _ in grid],
         dtc_jitter=[2e-34 for _ in grid],
+        vco_tank=tank,
+        vco_varactor=varactor,
+        vco_tail=tail,
+        pump_always_on=[1e-27 for _ in grid],
+        pump_pulsed_white=[4e-23 for _ in grid],
+        pump_pulsed_flicker=[4e-23 * 1e5 / f for f in grid],
+        filter_current=[4 * 1.380649e-23 * 300.0 / 4.9e3 / (1.0 + (2.4e5 / f) ** 2) for f in grid],
     )
 
     return Params(

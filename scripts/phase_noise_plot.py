@@ -21,15 +21,20 @@ def main(folder, output):
     sources = [name for name in data.dtype.names if name.endswith("_dbc_per_hz")]
     total = 10 * np.log10(sum(10 ** (data[name] / 10) for name in sources))
 
-    figure, axes = plt.subplots(figsize=(6.4, 4.2))
+    figure, axes = plt.subplots(figsize=(6.4, 4.4))
     for name in sources:
-        axes.semilogx(frequency, data[name], linewidth=1.0, label=name.removesuffix("_dbc_per_hz").replace("_", " "))
+        label = name.removesuffix("_dbc_per_hz")
+        # the oscillator's parts are high-passed by the loop, the rest low-passed
+        style = "-" if label.startswith("vco") else "--"
+        axes.semilogx(frequency, data[name], style, linewidth=1.0, label=label.replace("_", " "))
     axes.semilogx(frequency, total, "k", linewidth=1.6, label="total")
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) at the output (dBc/Hz)")
-    axes.set_ylim(max(total.min(), -180) - 10, total.max() + 10)
+    # every source stays in view down to -200 dBc/Hz, and the legend sits above the curves
+    lowest = min(float(np.min(data[name])) for name in sources)
+    axes.set_ylim(max(lowest, -200) - 5, total.max() + 30)
     axes.grid(alpha=0.3, which="both")
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=7, ncol=3, loc="upper right")
     axes.set_title(f"Phase noise by source, N = 18.37, {Path(folder).resolve().name}, model estimate", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=80)

@@ -30,16 +30,21 @@ def test_flat_phase_noise_to_jitter():
 
 def quiet(params):
     zero = [0.0] * len(params.noise.frequency)
-    params.noise.pump_current = list(zero)
-    params.noise.ref_buffer_jitter = list(zero)
-    params.noise.divider_jitter = list(zero)
-    params.noise.dtc_jitter = list(zero)
+    for name in ("pump_current", "ref_buffer_jitter", "divider_jitter", "dtc_jitter", "pump_always_on",
+                 "pump_pulsed_white", "pump_pulsed_flicker", "filter_current"):
+        setattr(params.noise, name, list(zero))
+    for name in ("vco_phase_noise", "vco_tank", "vco_varactor", "vco_tail"):
+        setattr(params.noise, name, [-300.0] * len(zero))
     return params
+
+
+def flat(params, value):
+    return [value] * len(params.noise.frequency)
 
 
 def test_vco_noise_is_high_passed_by_the_loop():
     params = quiet(nominal())
-    params.noise.vco_phase_noise = [-120.0] * len(params.noise.frequency)
+    params.noise.vco_tail = flat(params, -120.0)
     estimate = noise.jitter(params, 19.0, 1)
 
     figures = loop.loop_for(params, 19.0, 1)
@@ -50,13 +55,22 @@ def test_vco_noise_is_high_passed_by_the_loop():
     shaped = 2e-12 * np.abs(1 / (1 + gain)) ** 2 / (2 * math.pi * 19e8) ** 2
     expected = math.sqrt(np.trapezoid(shaped, frequency)) * 1e12
     assert estimate.rms_ps == pytest.approx(expected, rel=1e-3)
-    assert estimate.sources_ps["vco"] == pytest.approx(estimate.rms_ps)
+    assert estimate.sources_ps["vco_tail"] == pytest.approx(estimate.rms_ps)
     assert estimate.sources_ps["dtc"] == 0.0
+
+
+def test_vco_parts_add_in_power():
+    params = quiet(nominal())
+    params.noise.vco_tank = flat(params, -120.0)
+    tank = noise.jitter(params, 19.0, 1).rms_ps
+    params.noise.vco_varactor = flat(params, -120.0 + 10 * math.log10(3))
+    both = noise.jitter(params, 19.0, 1)
+    assert both.rms_ps == pytest.approx(2.0 * tank, rel=1e-6)
+    assert both.sources_ps["vco_varactor"] == pytest.approx(math.sqrt(3) * tank, rel=1e-6)
 
 
 def test_edge_jitter_is_low_passed_and_sources_add_in_power():
     params = quiet(nominal())
-    params.noise.vco_phase_noise = [-300.0] * len(params.noise.frequency)
     params.noise.dtc_jitter = [1e-34] * len(params.noise.frequency)
     one = noise.jitter(params, 19.0, 1)
     params.noise.divider_jitter = [3e-34] * len(params.noise.frequency)
@@ -68,21 +82,60 @@ def test_edge_jitter_is_low_passed_and_sources_add_in_power():
     assert both.total_phase_noise[0] - both.phase_noise["dtc"][0] == pytest.approx(10 * math.log10(4), abs=1e-6)
 
 
-def test_pump_noise_is_referred_through_its_duty_and_current():
+def pump_equivalent(params, density):
+    """The edge-jitter density that a current density at vctrl matches, by the nominal 400 uA."""
+    return [density * (10e-9 / 400e-6) ** 2] * len(params.noise.frequency)
+
+
+@pytest.mark.parametrize("name, power", [("pump_pulsed_white", 1), ("pump_pulsed_flicker", 2),
+                                         ("pump_always_on", 0), ("filter_current", 0)])
+def test_pump_and_filter_currents_are_referred_through_their_duty(name, power):
     params = quiet(nominal())
-    params.noise.vco_phase_noise = [-300.0] * len(params.noise.frequency)
-    params.noise.pump_current = [1e-22] * len(params.noise.frequency)
-    pump = noise.jitter(params, 19.0, 1).rms_ps
-    params.noise.pump_current = [0.0] * len(params.noise.frequency)
+    setattr(params.noise, name, flat(params, 1e-22))
+    current = noise.jitter(params, 19.0, 1).rms_ps
+    setattr(params.noise, name, flat(params, 0.0))
     duty = (params.pfd_reset_delay + params.static_error) * params.fref
-    params.noise.dtc_jitter = [1e-22 * duty * (10e-9 / 400e-6) ** 2] * len(params.noise.frequency)
-    assert noise.jitter(params, 19.0, 1).rms_ps == pytest.approx(pump, rel=1e-9)
+    params.noise.dtc_jitter = pump_equivalent(params, 1e-22 * duty ** power)
+    assert noise.jitter(params, 19.0, 1).rms_ps == pytest.approx(current, rel=1e-9)
+
+
+def test_pulsed_flicker_follows_the_square_of_the_duty():
+    params = quiet(nominal())
+    params.noise.pump_pulsed_flicker = [1e-20 * 1e4 / f for f in params.noise.frequency]
+    params.noise.pump_pulsed_white = flat(params, 1e-22)
+    short = noise.jitter(params, 19.0, 1).sources_ps["pump_pulsed"]
+    params.pfd_reset_delay = 3 * params.pfd_reset_delay + 2 * params.static_error
+    long = noise.jitter(params, 19.0, 1).sources_ps["pump_pulsed"]
+    # the duty triples: white power by 3, flicker power by 9
+    params.noise.pump_pulsed_white = flat(params, 0.0)
+    flicker_long = noise.jitter(params, 19.0, 1).sources_ps["pump_pulsed"]
+    white_long = math.sqrt(long ** 2 - flicker_long ** 2)
+    params.pfd_reset_delay = (params.pfd_reset_delay - 2 * params.static_error) / 3
+    flicker_short = noise.jitter(params, 19.0, 1).sources_ps["pump_pulsed"]
+    white_short = math.sqrt(short ** 2 - flicker_short ** 2)
+    assert flicker_long / flicker_short == pytest.approx(3.0, rel=1e-9)
+    assert white_long / white_short == pytest.approx(math.sqrt(3.0), rel=1e-9)
+
+
+def test_static_error_of_either_sign_widens_the_pulse():
+    params = quiet(nominal())
+    params.noise.pump_pulsed_flicker = flat(params, 1e-22)
+    late = noise.jitter(params, 19.0, 1).rms_ps
+    params.static_error = -params.static_error
+    assert noise.jitter(params, 19.0, 1).rms_ps == pytest.approx(late, rel=1e-12)
+
+
+def test_set_without_the_split_parts_fails():
+    params = nominal()
+    params.noise.pump_pulsed_flicker = None
+    with pytest.raises(ValueError):
+        noise.jitter(params, 18.37, 1)
 
 
 def test_nominal_jitter_is_near_the_plan():
     estimate = noise.jitter(nominal(), 18.37, 1)
     assert 0.05 < estimate.rms_ps < 0.4
-    assert max(estimate.sources_ps, key=estimate.sources_ps.get) == "vco"
+    assert max(estimate.sources_ps, key=estimate.sources_ps.get).startswith("vco")
 
 
 def test_missing_densities_fail():
@@ -97,8 +150,15 @@ def test_noisy_plant_agrees_with_the_estimate():
 
     from model.plant import CTRL_DEFAULTS, Plant
 
-    params = nominal()
-    params.noise.pump_current = [4e-23] * len(params.noise.frequency)
+    # the plant takes the VCO as white FM at its 1 MHz level and the pump's noise as white
+    # while it conducts, so the estimate is given the same densities
+    params = quiet(nominal())
+    params.noise.vco_phase_noise = [-125.0 - 20.0 * math.log10(f / 1e6) for f in params.noise.frequency]
+    params.noise.vco_tank = list(params.noise.vco_phase_noise)
+    params.noise.pump_current = flat(params, 4e-23)
+    params.noise.pump_pulsed_white = flat(params, 4e-23)
+    for name in ("ref_buffer_jitter", "divider_jitter", "dtc_jitter"):
+        setattr(params.noise, name, list(getattr(nominal().noise, name)))
     estimate = noise.jitter(params, 19.0, 1, f_low=1e5)
 
     plant = Plant(params, 19.0, seed=2, noise=True)
