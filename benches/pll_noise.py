@@ -287,6 +287,7 @@ TAIL_SHIFT = 50e-6
 # the tank settles in about 10 ns after the start, and a 16 ns window averages the
 # slower ripple of the bias and the detector
 SENSE_SETTLE, SENSE_WINDOW = 12e-9, 16e-9
+MAX_CONDITION = 100
 BIAS_NETS = re.compile(r"^xrb(\d+)_([pn])\s+gate\1_\2\s+(\S+)", re.M)
 # the devices that set the tail current; the kit's resistors are missing from a noise
 # summary and stay in the tail's share, since every resistor near the tail is the bias block's
@@ -319,8 +320,9 @@ def fm_gains(gate_shifts, gate_steps, tail_shifts, tail_step, tail_current):
     if not (np.all(np.isfinite(shifts)) and np.all(np.isfinite(steps)) and np.all(np.isfinite(tail_shifts))
             and np.isfinite(tail_step)) or tail_current == 0:
         raise MeasurementError("shifts and steps must be finite, and the tail must move")
-    if np.any(np.abs(np.diag(shifts)) <= np.sum(np.abs(shifts), axis=1) - np.abs(np.diag(shifts))):
-        raise MeasurementError("each run pair must move its own group more than all the others")
+    # groups on joined taps move together, so only a system that cannot be told apart is refused
+    if np.linalg.cond(shifts) > MAX_CONDITION:
+        raise MeasurementError("the run pairs do not move the groups of gates apart")
     gains = np.linalg.solve(shifts, steps)
     return gains, float((tail_step - tail_shifts @ gains) / tail_current)
 

@@ -133,7 +133,8 @@ def test_fm_phase_noise_of_a_known_frequency_noise():
 
 def test_fm_gains_solve_shared_taps():
     gains = np.array([-3e6, -10e6, 1.5e6])
-    shifts = np.array([[0.06, 0.03, 0.0], [0.016, 0.054, 0.0], [0.0, -0.001, 0.031]])
+    # the second group shares its tap with the third, as tap_mid and tap_park do in bands 0 to 3
+    shifts = np.array([[0.06, 0.03, 0.01], [0.016, 0.054, 0.04], [0.016, 0.04, 0.058]])
     tail_shifts = np.array([0.0, -0.0005, 0.0004])
     tail_gain = 1.1e9
     solved, tail = pll_noise.fm_gains(shifts, shifts @ gains, tail_shifts, tail_shifts @ gains + tail_gain * 1e-4, 1e-4)
@@ -146,8 +147,8 @@ def test_fm_gains_solve_shared_taps():
     assert swapped == pytest.approx(gains[order])
 
 
-def test_fm_gains_refuse_runs_that_do_not_move_their_group():
-    shifts = np.array([[0.01, 0.03], [0.02, 0.05]])
+def test_fm_gains_refuse_runs_that_do_not_move_the_groups_apart():
+    shifts = np.array([[0.03, 0.03], [0.0301, 0.0299]])
     with pytest.raises(MeasurementError):
         pll_noise.fm_gains(shifts, [1e4, 2e4], [0, 0], 1e3, 1e-4)
     with pytest.raises(MeasurementError):
