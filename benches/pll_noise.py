@@ -409,8 +409,20 @@ rprobe probe 0 1g noisy=0
                                       "alter rtail resistance = 1e-3"]
     frequency, total, shares, _ = summary_noise(oscillator.directory, "tail_noise", lines, setup, "v(probe)", "vtail",
                                                 f"dec 8 {GRID[0]:g} {NOISE_TOP:g}")
-    others = sum(value for name, value in shares.items() if not name.startswith(TAIL_DEVICES))
-    return frequency, np.maximum(total - others, 0.0)
+    return frequency, tail_share(total, shares)
+
+
+def tail_share(total, shares):
+    """The part of a held tail node's noise (unit^2/Hz) that the tail devices give: the total
+    less every other listed device's share."""
+    total = np.asarray(total, dtype=float)
+    if not shares or not any(name.startswith(TAIL_DEVICES) for name in shares):
+        raise MeasurementError("the noise summary lists no tail device")
+    others = sum((np.asarray(value, dtype=float) for name, value in shares.items()
+                  if not name.startswith(TAIL_DEVICES)), np.zeros_like(total))
+    if others.shape != total.shape or np.any(others > total * (1 + 1e-6)):
+        raise MeasurementError("the other devices' shares exceed the total")
+    return np.maximum(total - others, 0.0)
 
 
 def vco_phase_noise(corner, band, vctrl, code, period):
@@ -456,7 +468,17 @@ vforce vctrl 0 dc {vctrl} ac 1
         frequency, total, _, flicker = summary_noise(corner.directory, f"pump_noise_{state}", lines, [], "v(probe)",
                                                      "vforce", f"dec 8 {GRID[0]:g} {NOISE_TOP:g}")
         spectra[state] = (on_grid(frequency, total), on_grid(frequency, sum(flicker.values())))
-    (open_total, open_flicker), (closed_total, closed_flicker) = spectra["open"], spectra["closed"]
+    return pump_split(*spectra["open"], *spectra["closed"])
+
+
+def pump_split(open_total, open_flicker, closed_total, closed_flicker):
+    """The pump's always-on noise, and the white and flicker parts of what the closed switches add."""
+    open_total, open_flicker, closed_total, closed_flicker = (
+        np.asarray(value, dtype=float) for value in (open_total, open_flicker, closed_total, closed_flicker))
+    if not open_total.shape == open_flicker.shape == closed_total.shape == closed_flicker.shape:
+        raise MeasurementError("one density of each kind at every offset")
+    if np.any(open_flicker > open_total * (1 + 1e-6)) or np.any(closed_flicker > closed_total * (1 + 1e-6)):
+        raise MeasurementError("a flicker part exceeds its total")
     pulsed = np.maximum(closed_total - open_total, 0.0)
     pulsed_flicker = np.clip(closed_flicker - open_flicker, 0.0, pulsed)
     return dict(closed=closed_total, always_on=open_total, pulsed_white=pulsed - pulsed_flicker,

@@ -210,3 +210,36 @@ def test_garbled_raw_file_fails(tmp_path):
         pll_noise.read_raw(path)
     with pytest.raises(SimulationError):
         pll_noise.read_raw(tmp_path / "absent.raw")
+
+
+# pump and tail
+
+def test_pump_split_of_known_densities():
+    split = pll_noise.pump_split([1e-27, 1e-27], [0.0, 0.0], [5e-22, 2e-22], [4e-22, 1e-22])
+    assert split["always_on"] == pytest.approx([1e-27, 1e-27])
+    assert split["pulsed_flicker"] == pytest.approx([4e-22, 1e-22])
+    assert split["pulsed_white"] == pytest.approx([1e-22 - 1e-27, 1e-22 - 1e-27])
+    assert split["closed"] == pytest.approx([5e-22, 2e-22])
+    # open and closed swapped: the closed switches add nothing
+    swapped = pll_noise.pump_split([5e-22, 2e-22], [4e-22, 1e-22], [1e-27, 1e-27], [0.0, 0.0])
+    assert swapped["pulsed_white"] == pytest.approx([0.0, 0.0]) and swapped["pulsed_flicker"] == pytest.approx([0.0, 0.0])
+
+
+def test_pump_split_refuses_garbled_densities():
+    with pytest.raises(MeasurementError):
+        pll_noise.pump_split([1e-27], [2e-27], [5e-22], [4e-22])
+    with pytest.raises(MeasurementError):
+        pll_noise.pump_split([1e-27, 1e-27], [0.0], [5e-22, 2e-22], [4e-22, 1e-22])
+
+
+def test_tail_share_keeps_the_tail_devices():
+    shares = {"m.xvco.xcore.xm0.msky130_fd_pr__nfet_01v8": np.array([3e-16]),
+              "m.xbias.xmn1.msky130_fd_pr__nfet_01v8": np.array([2e-16]),
+              "m.xvco.xcore.xm3.msky130_fd_pr__nfet_01v8": np.array([4e-16]),
+              "m.xvco.xcore.xm4.msky130_fd_pr__nfet_01v8": np.array([1e-16])}
+    # 0.5e-16 of the total comes from resistors the summary does not list, and stays with the tail
+    assert pll_noise.tail_share(np.array([10.5e-16]), shares) == pytest.approx([5.5e-16])
+    with pytest.raises(MeasurementError):
+        pll_noise.tail_share(np.array([4e-16]), shares)
+    with pytest.raises(MeasurementError):
+        pll_noise.tail_share(np.array([10e-16]), {"m.xvco.xcore.xm3.msky130_fd_pr__nfet_01v8": np.array([4e-16])})
