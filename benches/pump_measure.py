@@ -1,4 +1,6 @@
 import os
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -148,3 +150,119 @@ def window_edge(offsets, asserted):
     if low >= high:
         raise MeasurementError(f"wide is low at {low:.3g} s but high at {high:.3g} s")
     return float(0.5 * (low + high))
+
+
+def window_mismatch_pct(vctrl, up, dn, window):
+    """Worst up and down mismatch of a sweep, in percent, over the points that lie inside window.
+
+    The sweep must reach both ends of the window, so that a short sweep can't pass."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    up = np.asarray(up, dtype=float)
+    dn = np.asarray(dn, dtype=float)
+    if vctrl.shape != up.shape or vctrl.shape != dn.shape or vctrl.size == 0 or not np.all(np.isfinite(vctrl)):
+        raise MeasurementError("control voltage, up and down sweeps must be finite and of one length")
+    inside = (vctrl >= window[0] - 1e-6) & (vctrl <= window[1] + 1e-6)
+    if not inside.any() or vctrl[inside].min() > window[0] + 1e-6 or vctrl[inside].max() < window[1] - 1e-6:
+        raise MeasurementError(f"the sweep does not cover the window {window}")
+    return worst_mismatch_pct(up[inside], dn[inside])
+
+
+def largest_gain(points, frequencies):
+    """Largest local slope of a tuning curve, between neighbouring control voltages.
+
+    A curve that falls anywhere is an error, since the oscillator's frequency rises with vctrl."""
+    points = np.asarray(points, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if points.shape != frequencies.shape or points.size < 2 or not np.all(np.isfinite(frequencies)):
+        raise MeasurementError("one finite frequency for each of two or more control voltages needed")
+    steps = np.diff(points)
+    if np.any(steps <= 0):
+        raise MeasurementError("control voltages must rise")
+    slopes = np.diff(frequencies) / steps
+    if np.any(slopes <= 0):
+        raise MeasurementError("the tuning curve does not rise with vctrl")
+    return float(slopes.max())
+
+
+def loop_margins(frequencies, loop):
+    """DC gain (dB, at the lowest frequency), unity-gain frequency and phase margin (deg) of a return ratio.
+
+    loop is the complex loop gain, positive at low frequency where the feedback is negative. The margin
+    is 180 deg plus its phase where its magnitude first falls through one."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if frequencies.shape != loop.shape or frequencies.size < 3:
+        raise MeasurementError("one loop gain for each of three or more frequencies needed")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(loop))) or np.any(np.diff(frequencies) <= 0):
+        raise MeasurementError("frequencies must be finite and rise, and the loop gain finite")
+    magnitude = np.abs(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if magnitude[0] <= 1:
+        raise MeasurementError(f"loop gain {magnitude[0]:.3g} at the lowest frequency, no gain to judge")
+    if abs(phase[0]) > 30:
+        raise MeasurementError(f"loop phase {phase[0]:.1f} deg at the lowest frequency, the feedback is not negative")
+    below = np.nonzero(magnitude <= 1)[0]
+    if below.size == 0:
+        raise MeasurementError("the loop gain does not fall to one within the sweep")
+    k = below[0]
+    logs = np.log10(frequencies[k - 1:k + 1])
+    gains = np.log10(magnitude[k - 1:k + 1])
+    fraction = gains[0] / (gains[0] - gains[1])
+    crossover = 10 ** (logs[0] + fraction * (logs[1] - logs[0]))
+    margin = 180.0 + phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+    return float(20.0 * np.log10(magnitude[0])), float(crossover), float(margin)
+
+
+def recovery_time(t, error, event, tolerance, hold):
+    """Time from event until error stays within tolerance of its final value, the mean of its last hold seconds.
+
+    The run must be settled, with the whole of its last hold seconds within half the tolerance of that value."""
+    t = np.asarray(t, dtype=float)
+    error = np.asarray(error, dtype=float)
+    if t.size < 2 or t.shape != error.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(error))):
+        raise MeasurementError("time and error must be finite arrays of one length")
+    if np.any(np.diff(t) < 0):
+        raise MeasurementError("time does not increase")
+    if tolerance <= 0 or hold <= 0 or not t[0] <= event < t[-1] - hold:
+        raise MeasurementError("tolerance and hold must be positive, and the event must precede the final hold")
+    tail = t >= t[-1] - hold
+    final = float(np.mean(error[tail]))
+    if np.max(np.abs(error[tail] - final)) > 0.5 * tolerance:
+        raise MeasurementError(f"not settled at the end of the run (spread {np.ptp(error[tail]):.3g})")
+    after = t >= event
+    outside = np.nonzero(after & (np.abs(error - final) > tolerance))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    return float(t[last + 1] - event)
+
+
+def open_loop_pump(netlist):
+    """The corner's charge_pump with its replica loop broken for injection.
+
+    Every gate on the replica node moves to a node of its own, and a source between the two carries the
+    AC signal, so the loop's DC operating point is unchanged. The transconductor's gates are the only
+    load on that side, and the replica's 3 pF on the other, so the voltage ratio is the return ratio."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise MeasurementError(f"{netlist}: the corner's netlist can't be read") from error
+    found = re.search(r"^\.subckt\s+charge_pump\s.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
+    if found is None:
+        raise MeasurementError(f"{netlist}: no charge_pump subcircuit")
+    lines = []
+    moved = 0
+    for line in found.group(0).splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and len(fields) > 5 and "fet" in fields[5] and fields[2] == "rmid":
+            fields[2] = "rsense"
+            line = " ".join(fields)
+            moved += 1
+        elif fields and fields[0].lower() == ".subckt":
+            line = line.replace("charge_pump", "charge_pump_open", 1)
+        elif fields and fields[0].lower() == ".ends":
+            line = "vinject rsense rmid dc 0 ac 1\n.ends charge_pump_open"
+        lines.append(line)
+    if moved != 2:
+        raise MeasurementError(f"{moved} gates on the replica node, the two input pairs' expected")
+    return "\n".join(lines) + "\n"

@@ -19,9 +19,60 @@ xpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=
 xpcs nu pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1 m=40 mult=40
 
 * down mirror, 2 up and 5 down
+* the diode keeps the sink gates at low impedance, and the replica loop adds its trim current here
 xpm nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1 m=8 mult=8
 xnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=1 m=8 mult=8
 xncs nd nbias vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=1 m=40 mult=40
+
+* replica branch, always on, every device a tenth of its pump counterpart (4 of 40 units, 1.6 of 16 um), so
+* that at rmid = vctrl it sees the pump's drain voltages
+xrpcs ru pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1 m=4 mult=4
+xrsu ru vss rmid vdd sky130_fd_pr__pfet_01v8 w=1.6 ad=0.464 as=0.464 pd=3.78 ps=3.78 l=0.15
+xrsd rmid vdd rd vss sky130_fd_pr__nfet_01v8 w=1.6 ad=0.464 as=0.464 pd=3.78 ps=3.78 l=0.15
+xrncs rd nbias vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=1 m=4 mult=4
+* 3 pF makes the dominant pole with 60 deg left where both pairs add their gain (ff, mid-window), and is
+* small enough for the bounded trim to slew it back after an overdrive
+xcr rmid vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+
+* trim transconductor, rmid against vctrl, its output current summed into nbias
+* the tails follow the pump trim through pbias, so the trim is bounded at every setting
+* the nfet tail, 20% of the diode current, is the only one left above the window, so the pull-down keeps 80%
+* when vctrl leaves the up source's compliance; the pfet tail is 27% for gain at the low end
+xtp ttp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=17.6 ad=5.104 as=5.104 pd=35.78 ps=35.78 l=1
+* a 10 uA copy of pbias into a diode of the sinks' 4/1 unit biases the nfet tail
+xtnp tnb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1
+xtnd tnb tnb vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=1
+xtn ttn tnb vss vss sky130_fd_pr__nfet_01v8 w=6.4 ad=1.856 as=1.856 pd=13.38 ps=13.38 l=1
+
+* nfet pair for the upper part of the window, 4/0.5 um in weak inversion for the most gm per tail current
+xtna ta vctrl ttn vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=0.5
+xtnb tb rmid ttn vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=0.5
+* 2/0.5 um diode loads, small so that their nodes' poles lie far above the loop's crossover, with
+* cross-coupled pfets of 0.75 their width, which lift the gain 4 times and stay clear of latching with
+* 3 sigma of load mismatch
+xtla ta ta vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.5
+xtlb tb tb vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.5
+xtxa ta tb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 l=0.5
+xtxb tb ta vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 l=0.5
+* output mirrors at 1:1, the far side turned round by a 1/0.5 um nfet diode
+xtob nbias tb vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.5
+xtoa tz ta vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.5
+xtzd tz tz vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.5
+xtzo nbias tz vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.5
+
+* pfet pair for the lower part of the window, 8/0.5 um for about the nfet pair's gm, with 1/0.5 um nfet
+* diode loads and the same mirrors
+xtpa sa vctrl ttp vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=0.5
+xtpb sb rmid ttp vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=0.5
+xtma sa sa vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.5
+xtmb sb sb vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.5
+* cross-coupled nfets of 0.85 here, since this pair alone sets the gain at the low end
+xtya sa sb vss vss sky130_fd_pr__nfet_01v8 w=0.85 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 l=0.5
+xtyb sb sa vss vss sky130_fd_pr__nfet_01v8 w=0.85 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 l=0.5
+xtsb nbias sb vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.5
+xtsa sz sa vss vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.5
+xtsz sz sz vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.5
+xtso nbias sz vdd vdd sky130_fd_pr__pfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=0.5
 
 * enable
 xpen enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=0.15

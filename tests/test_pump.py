@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from gincolt.measure import MeasurementError
-from pump_measure import (charge_per_cycle, control_voltage, pulse_widths, sample, spur_dbc, static_cycles, tone_amplitude,
-                          window_edge, worst_mismatch_pct, zero_charge_offset)
+from pump_measure import (charge_per_cycle, control_voltage, largest_gain, loop_margins, open_loop_pump, pulse_widths,
+                          recovery_time, sample, spur_dbc, static_cycles, tone_amplitude, window_edge,
+                          window_mismatch_pct, worst_mismatch_pct, zero_charge_offset)
 
 
 PERIOD = 10e-9
@@ -230,3 +231,156 @@ def test_window_edge_rejects_a_swapped_or_one_sided_reading():
         window_edge([0.9e-9], [False])
     with pytest.raises(MeasurementError):
         window_edge([0.9e-9, np.nan], [False, True])
+
+
+def test_window_mismatch_ignores_the_overdrive_in_either_order():
+    vctrl = np.array([0.40, 0.85, 1.30, 1.50])
+    up = np.array([400.0, 400.0, 392.0, 300.0])
+    dn = np.array([404.0, 400.0, 400.0, 380.0])
+    assert window_mismatch_pct(vctrl, up, dn, WINDOW) == pytest.approx(100 * 8 / 396)
+    assert window_mismatch_pct(vctrl, dn, up, WINDOW) == pytest.approx(100 * 8 / 396)
+    assert window_mismatch_pct(vctrl[::-1], up[::-1], dn[::-1], WINDOW) == pytest.approx(100 * 8 / 396)
+
+
+def test_window_mismatch_needs_the_whole_window():
+    vctrl = np.array([0.40, 0.85, 1.25])
+    with pytest.raises(MeasurementError):
+        window_mismatch_pct(vctrl, np.full(3, 400.0), np.full(3, 400.0), WINDOW)
+    with pytest.raises(MeasurementError):
+        window_mismatch_pct(np.array([0.40, np.nan, 1.30]), np.full(3, 400.0), np.full(3, 400.0), WINDOW)
+    with pytest.raises(MeasurementError):
+        window_mismatch_pct(np.array([0.40, 1.30]), np.full(3, 400.0), np.full(3, 400.0), WINDOW)
+
+
+def test_largest_gain_picks_the_steepest_step_in_either_order():
+    points = [0.75, 0.90, 1.05]
+    assert largest_gain(points, [1.80e9, 1.81e9, 1.822e9]) == pytest.approx(80e6)
+    assert largest_gain(points, [1.80e9, 1.812e9, 1.822e9]) == pytest.approx(80e6)
+
+
+def test_largest_gain_rejects_a_falling_or_garbled_curve():
+    with pytest.raises(MeasurementError):
+        largest_gain([0.75, 0.90, 1.05], [1.822e9, 1.81e9, 1.80e9])
+    with pytest.raises(MeasurementError):
+        largest_gain([0.90, 0.75, 1.05], [1.80e9, 1.81e9, 1.822e9])
+    with pytest.raises(MeasurementError):
+        largest_gain([0.75, 0.90, 1.05], [1.80e9, np.nan, 1.822e9])
+    with pytest.raises(MeasurementError):
+        largest_gain([0.75], [1.80e9])
+
+
+def two_pole_loop(gain, first, second, frequencies):
+    s = 2j * np.pi * frequencies
+    return gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+def test_loop_margins_of_a_known_two_pole_loop():
+    # 40 dB with poles at 10 kHz and 10 MHz, against a fine search of the same function
+    frequencies = np.logspace(1, 9, 321)
+    loop = two_pole_loop(100.0, 1e4, 1e7, frequencies)
+    gain_db, crossover, margin = loop_margins(frequencies, loop)
+    fine = np.logspace(5, 8, 300001)
+    exact = fine[np.argmin(np.abs(np.abs(two_pole_loop(100.0, 1e4, 1e7, fine)) - 1))]
+    exact_margin = 180 + np.degrees(np.angle(two_pole_loop(100.0, 1e4, 1e7, exact)))
+    assert gain_db == pytest.approx(40.0, abs=0.01)
+    assert crossover == pytest.approx(exact, rel=0.01)
+    assert margin == pytest.approx(exact_margin, abs=0.5)
+    assert margin == pytest.approx(180 - np.degrees(np.arctan(exact / 1e4) + np.arctan(exact / 1e7)), abs=0.5)
+
+    doubled = loop_margins(frequencies, two_pole_loop(200.0, 1e4, 1e7, frequencies))
+    assert doubled[0] == pytest.approx(46.02, abs=0.01)
+    assert doubled[2] < margin - 5
+
+
+def test_loop_margins_rejects_positive_feedback_and_a_loop_that_never_crosses():
+    frequencies = np.logspace(1, 9, 321)
+    with pytest.raises(MeasurementError):
+        loop_margins(frequencies, -two_pole_loop(100.0, 1e4, 1e7, frequencies))
+    with pytest.raises(MeasurementError):
+        loop_margins(frequencies, two_pole_loop(100.0, 1e4, 1e12, frequencies) * 1e6)
+    with pytest.raises(MeasurementError):
+        loop_margins(frequencies, two_pole_loop(0.5, 1e4, 1e7, frequencies))
+
+
+def test_loop_margins_rejects_garbled_sweeps():
+    frequencies = np.logspace(1, 9, 321)
+    loop = two_pole_loop(100.0, 1e4, 1e7, frequencies)
+    with pytest.raises(MeasurementError):
+        loop_margins(frequencies[::-1], loop)
+    broken = loop.copy()
+    broken[10] = np.nan
+    with pytest.raises(MeasurementError):
+        loop_margins(frequencies, broken)
+    with pytest.raises(MeasurementError):
+        loop_margins(frequencies[:-1], loop)
+
+
+def settling(amplitude, tau=30e-9, final=-4e-3, event=60e-9):
+    t = np.arange(0, 460e-9, 1e-9)
+    error = np.where(t < event, final + amplitude, final + amplitude * np.exp(-(t - event) / tau))
+    return t, error
+
+
+def test_recovery_time_of_a_known_settling_either_sign():
+    # 100 mV settling with 30 ns to 1 mV takes 30 ns * ln(100)
+    for amplitude in (0.1, -0.1):
+        t, error = settling(amplitude)
+        assert recovery_time(t, error, 60e-9, 1e-3, 40e-9) == pytest.approx(30e-9 * np.log(100), abs=1.5e-9)
+    t, error = settling(0.2)
+    assert recovery_time(t, error, 60e-9, 1e-3, 40e-9) == pytest.approx(30e-9 * np.log(200), abs=1.5e-9)
+
+
+def test_recovery_time_is_zero_when_nothing_moves():
+    t = np.arange(0, 460e-9, 10e-9)
+    assert recovery_time(t, np.full_like(t, -2e-3), 60e-9, 1e-3, 40e-9) == 0.0
+
+
+def test_recovery_time_rejects_an_unsettled_or_garbled_run():
+    t, error = settling(0.1, tau=200e-9)
+    with pytest.raises(MeasurementError):
+        recovery_time(t, error, 60e-9, 1e-3, 40e-9)
+    t, error = settling(0.1)
+    with pytest.raises(MeasurementError):
+        recovery_time(t, error, 440e-9, 1e-3, 40e-9)
+    broken = error.copy()
+    broken[200] = np.nan
+    with pytest.raises(MeasurementError):
+        recovery_time(t, broken, 60e-9, 1e-3, 40e-9)
+    with pytest.raises(MeasurementError):
+        recovery_time(t[::-1], error, 60e-9, 1e-3, 40e-9)
+
+
+PUMP_NETLIST = """* charge_pump
+.subckt charge_pump vdd vss up upb dn dnb en trim1 trim0 iref ib_amp vctrl
+xrsu ru vss rmid vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15
+xtnb tb rmid ttn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+xtpb sb rmid ttp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5
+xcr rmid vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+.ends
+.subckt loop_filter vdd vctrl vss vlo vmid vhi hold1 hold0
+xgate rmid rmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends
+"""
+
+
+def test_open_loop_pump_moves_the_two_gates_alone(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(PUMP_NETLIST)
+    text = open_loop_pump(netlist)
+    assert text.startswith(".subckt charge_pump_open vdd vss")
+    assert "xtnb tb rsense ttn vss" in text and "xtpb sb rsense ttp vdd" in text
+    assert "xrsu ru vss rmid vdd" in text and "xcr rmid vss" in text
+    assert "vinject rsense rmid dc 0 ac 1" in text
+    assert "loop_filter" not in text and "xgate" not in text
+
+
+def test_open_loop_pump_rejects_a_missing_or_changed_pump(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(PUMP_NETLIST.replace(".subckt charge_pump ", ".subckt charge_pump_old "))
+    with pytest.raises(MeasurementError):
+        open_loop_pump(netlist)
+    netlist.write_text(PUMP_NETLIST.replace("xtpb sb rmid", "xtpb sb vctrl"))
+    with pytest.raises(MeasurementError):
+        open_loop_pump(netlist)
+    with pytest.raises(MeasurementError):
+        open_loop_pump(tmp_path / "missing.spice")
