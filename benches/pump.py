@@ -184,7 +184,6 @@ def currents_deck(corner):
                  + f"alter vupdc = 0\nalter vupbdc = {corner.vdd}\nalter vdndc = {corner.vdd}\nalter vdnbdc = 0\n"
                  + sweep + f"wrdata dn{name}.dat -i(vforce)\n")
     return f"""{corner.includes}
-.options gminsteps=0
 vdd vdd 0 {{vdd}}
 vddcp vddcp 0 {{vdd}}
 xbias vdd 0 vdd ib_cp ib_vco ib_buf ib_amp ib_det vlo vmid vhi bias
@@ -212,7 +211,6 @@ def loop_deck(corner):
                      f"let loop_re = real(loop)\nlet loop_im = imag(loop)\n"
                      f"wrdata loop{trim[0]}{trim[1]}_{index}.dat loop_re loop_im\n")
     return f"""{corner.includes}{open_loop_pump(corner.netlist)}
-.options gminsteps=0
 vdd vdd 0 {{vdd}}
 xbias vdd 0 vdd ib_cp ib_vco ib_buf ib_amp ib_det vlo vmid vhi bias
 xdvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -1,0 +1,60 @@
+# Pump replica loop
+
+## Failure
+
+The replica amplifier held the dummy node at vctrl, which stops charge sharing, but nothing set the down current against the up current. The up current passed one mirror from the trim sum and the down current two, and the output conductances of the up sources and the down sinks differ, so the two currents crossed near 0.6 V and parted towards both ends of the window. In the pump bench at tt_1v80_27c (trim 01, schematic) the currents were as follows.
+
+| vctrl (V) | up (uA) | dn (uA) |
+|---|---|---|
+| 0.40 | 390.1 | 381.4 |
+| 0.85 | 389.0 | 397.7 |
+| 1.30 | 383.8 | 400.4 |
+
+The worst mismatch was 4.2% at 1.30 V. The static phase error reached +39.8 ps (mean plus three sigma of 16 samples) at ss_1v71_85c and 0.45 V, against 40 ps.
+
+## Design
+
+A replica branch copies the up source, the down sink and their steering switches at a tenth of their size (4 of 40 units, 1.6 of 16 um), with its switches always on. Its middle node, rmid, carries the pump's current per unit and sees the pump's drain voltages when it sits at vctrl. A transconductor compares rmid with vctrl and steers a trim current into the down mirror's diode, so that the sinks of the pump and of the replica move together. With rmid held at vctrl the replica's up and down currents are equal by Kirchhoff's law, and the pump's are equal to within the mirrors' match.
+
+| Part | Size | Reason |
+|---|---|---|
+| Replica node capacitor | 3 pF MIM | dominant pole, with 60 deg left where both input pairs add gain, and small enough for the bounded trim to slew |
+| nfet input pair | 4/0.5 um, tail 20% of the diode current | gain in the upper part of the window, and the only pair left above it |
+| pfet input pair | 8/0.5 um, tail 27% of the diode current | gain in the lower part of the window |
+| Loads | 2/0.5 um pfet and 1/0.5 um nfet diodes, cross-coupled at 0.75 (nfet pair) and 0.85 (pfet pair) | gain of 4 and 6.7 over plain diodes, clear of latching under load mismatch |
+| Output mirrors | 1:1 into the diode | the two pairs' currents add in the down mirror |
+
+The tails are copies of pbias, so the trim current scales with the pump trim and the bound holds at every setting. The diode keeps the sink gates at low impedance. When vctrl rises past the up source's compliance, rmid cannot follow and the nfet pair, the only one still conducting, lowers the down current by its tail at most, so the pull-down keeps at least 80% of its current. The dummy-node amplifier is unchanged.
+
+The loop gain is taken by injection. The bench copies the corner's charge_pump subcircuit from the netlist that signoff gives, moves the two gates on rmid to a node of their own and places an AC source between the two nodes. Only the pairs' gates load that side and the 3 pF the other, so the ratio of the two voltages is the return ratio.
+
+## Results
+
+The pump bench ran on the schematic at commit bf9ba97, with `signoff sim signoff/gincolt.toml pump --corner C --samples 0` at each corner.
+
+| Figure | tt_1v80_27c | ss_1v71_85c | ff_1v89_m40c |
+|---|---|---|---|
+| Worst mismatch, 0.40 to 1.30 V, every trim | 0.25% | 0.49% | 0.31% |
+| Loop DC gain, lowest | 30.2 dB | 19.5 dB | 33.8 dB |
+| Loop phase margin, worst | 66.6 deg | SS_PM | 66.3 deg |
+| Down current at 1.5 V against 0.85 V, lowest trim | 96.8% | SS_OD | 98.0% |
+| Recovery from vctrl at 1.5 V | 180 ns | SS_ODR | 130 ns |
+| Recovery after en rises | 0 ns | 0 ns | 0 ns |
+| Recovery after a trim step between 00 and 11 | 30 ns | SS_TR | 30 ns |
+| Supply, worst trim | SUPPLY_TT | SUPPLY_SS | SUPPLY_FF |
+| Static phase error at 0.85 V, no mismatch | -4.3 ps | SS_SPE | -10.6 ps |
+| Reference spur, worst of 0.45, 0.85 and 1.25 V | -85.9 dBc | SS_SPUR | -86.9 dBc |
+
+A recovery is the time until rmid stays within 1 mV of its settled distance from vctrl, read once a cycle. 1 mV there moves the trim by about 0.5 to 1.5% of the down current at typical. After the overdrive the time is set by the slew of rmid, which the bounded trim current charges at about 2 V/us, and by vctrl returning through R1.
+
+The DC gain misses 30 dB at ss_1v71_85c and 1.30 V, with 25.1 dB at trim 10 and 19.5 dB at trim 11. There the replica's up source reaches the end of its compliance at 1.71 V, and the output resistance of rmid collapses. Every other point has 28 dB or more at ss and 30 dB or more at tt and ff. The residual mismatch, which the 30 dB was chosen to hold under 1%, is 0.49% at that corner, so the pump's matching holds where the gain does not.
+
+## Static phase error
+
+One run of the sampled row at ss_1v71_85c (`signoff sim signoff/gincolt.toml pump --corner ss_1v71_85c`, 16 samples at each vctrl, the default draw) gave the following.
+
+SPE_TABLE
+
+## Time
+
+TIME_TEXT
