@@ -180,9 +180,9 @@ The pump copies ib_cp into a fixed 32 uA and trim legs of 8 and 16 uA, and mirro
 
 A replica amplifier holds the dummy branch at vctrl, so that no charge is shared when the switches move the current. It has complementary input pairs (16/0.5 um, 20 uA tails) summed into one high-impedance node, so that one pair keeps the gain at either end of the control window, and a class A output stage that takes the up and down mismatch of the dummy branch. In a DC sweep of the schematic with both currents in the dummy branch, the dummy node stays within 2.7 mV of vctrl from 0.40 to 1.30 V at every corner. The amplifier draws about 180 uA.
 
-The down current is set against the up current by a replica loop, after "Charge pump with perfect current matching characteristics in phase-locked loops" (Electronics Letters, 2000). A replica branch, an always-on copy of the up source, the down sink and their switches at a tenth of their size, carries the pump's current through its middle node. A transconductor compares that node with vctrl and steers a trim current into the down sinks' diode, so that the pump's and the replica's down currents move together and equal the up current at whatever vctrl the loop locks to. The diode keeps the sink gates at low impedance, and a 3 pF capacitor on the replica's node makes the loop's dominant pole. The transconductor has an nfet and a pfet input pair, so that it keeps its gain over the window, and each pair's tail is a fixed share of the down mirror's current that follows the trim. Above the window only the nfet pair is left, so the down current can fall by at most 20% when vctrl leaves the up source's compliance and the pull-down stays alive. The pump, its replica loop and the dummy-node amplifier draw 0.94 mA at typical with trim 11.
+The down current is set against the up current by a replica loop, after "Charge pump with perfect current matching characteristics in phase-locked loops" (Electronics Letters, 2000). A replica branch, an always-on copy of the up source, the down sink and their switches at a tenth of their size, carries the pump's current through its middle node. A transconductor compares that node with vctrl and steers a trim current into the down sinks' diode, so that the pump's and the replica's down currents move together and equal the up current at whatever vctrl the loop locks to. The diode keeps the sink gates at low impedance, and a 3 pF capacitor on the replica's node makes the loop's dominant pole. The transconductor has an nfet and a pfet input pair, so that it keeps its gain over the window, and each pair's tail is a fixed share of the down mirror's current that follows the trim. Above the window only the nfet pair is left, so the down current can fall by at most 20% when vctrl leaves the up source's compliance and the pull-down stays alive. The pump, its replica loop and the dummy-node amplifier draw 0.93 mA at typical with trim 11.
 
-The pump bench measures the following on the schematic (commit bf9ba97, ``signoff sim signoff/gincolt.toml pump --corner C --samples 0``; the static phase error rows with mismatch come from the same command with samples).
+The pump bench measures the following on the schematic (commit 3345e2b, ``signoff sim signoff/gincolt.toml pump --corner C --samples 0``).
 
 .. list-table::
    :header-rows: 1
@@ -201,22 +201,22 @@ The pump bench measures the following on the schematic (commit bf9ba97, ``signof
      - 33.8 dB
    * - Replica loop phase margin, worst of the same points
      - 66.6 deg
-     - SS_PM
+     - 69.1 deg
      - 66.3 deg
    * - Down current at vctrl 1.5 V against 0.85 V, lowest trim
      - 96.8%
-     - SS_OD
+     - 94.7%
      - 98.0%
    * - Recovery after vctrl is released from 1.5 V
      - 180 ns
-     - SS_ODR
+     - 250 ns
      - 130 ns
    * - Recovery after en rises, and after a trim step 00 to 11 either way
      - 0 ns, 30 ns
-     - SS_EN
+     - 0 ns, 40 ns
      - 0 ns, 30 ns
 
-The DC gain misses its 30 dB at ss_1v71_85c with vctrl at 1.30 V and trims 10 and 11 (25.1 and 19.5 dB), where the up source of the replica reaches the end of its compliance at 1.71 V and the replica node loses its output resistance. The mismatch there is still 0.49%.
+The DC gain misses its 30 dB at ss_1v71_85c with vctrl at 1.30 V and trims 10 and 11 (25.1 and 19.5 dB), where the up source of the replica reaches the end of its compliance at 1.71 V and the replica node loses its output resistance. The mismatch there is still 0.49%. With 16 mismatch samples at ss_1v71_85c (circuit of commit bf9ba97) the static phase error is +33.3 ps at 0.45 V, -18.5 ps at 0.85 V and -26.2 ps at 1.25 V, each the worse side of the mean plus or minus three sigma.
 
 Loop filter
 ^^^^^^^^^^^

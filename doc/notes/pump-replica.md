@@ -21,7 +21,7 @@ A replica branch copies the up source, the down sink and their steering switches
 | Replica node capacitor | 3 pF MIM | dominant pole, with 60 deg left where both input pairs add gain, and small enough for the bounded trim to slew |
 | nfet input pair | 4/0.5 um, tail 20% of the diode current | gain in the upper part of the window, and the only pair left above it |
 | pfet input pair | 8/0.5 um, tail 27% of the diode current | gain in the lower part of the window |
-| Loads | 2/0.5 um pfet and 1/0.5 um nfet diodes, cross-coupled at 0.75 (nfet pair) and 0.85 (pfet pair) | gain of 4 and 6.7 over plain diodes, clear of latching under load mismatch |
+| Loads | 2/0.5 um pfet and 1/0.5 um nfet diodes, cross-coupled at 0.75 (nfet pair) and 0.85 (pfet pair) | gain of 4 and 6.7 over plain diodes, and no latching in the 48 mismatch samples at ss_1v71_85c |
 | Output mirrors | 1:1 into the diode | the two pairs' currents add in the down mirror |
 
 The tails are copies of pbias, so the trim current scales with the pump trim and the bound holds at every setting. The diode keeps the sink gates at low impedance. When vctrl rises past the up source's compliance, rmid cannot follow and the nfet pair, the only one still conducting, lowers the down current by its tail at most, so the pull-down keeps at least 80% of its current. The dummy-node amplifier is unchanged.
@@ -30,20 +30,21 @@ The loop gain is taken by injection. The bench copies the corner's charge_pump s
 
 ## Results
 
-The pump bench ran on the schematic at commit bf9ba97, with `signoff sim signoff/gincolt.toml pump --corner C --samples 0` at each corner.
+The pump bench ran on the schematic at commit 3345e2b, with `signoff sim signoff/gincolt.toml pump --corner C --samples 0` at each corner.
 
 | Figure | tt_1v80_27c | ss_1v71_85c | ff_1v89_m40c |
 |---|---|---|---|
 | Worst mismatch, 0.40 to 1.30 V, every trim | 0.25% | 0.49% | 0.31% |
 | Loop DC gain, lowest | 30.2 dB | 19.5 dB | 33.8 dB |
-| Loop phase margin, worst | 66.6 deg | SS_PM | 66.3 deg |
-| Down current at 1.5 V against 0.85 V, lowest trim | 96.8% | SS_OD | 98.0% |
-| Recovery from vctrl at 1.5 V | 180 ns | SS_ODR | 130 ns |
+| Loop phase margin, worst | 66.6 deg | 69.1 deg | 66.3 deg |
+| Down current at 1.5 V against 0.85 V, lowest trim | 96.8% | 94.7% | 98.0% |
+| Recovery from vctrl at 1.5 V | 180 ns | 250 ns | 130 ns |
 | Recovery after en rises | 0 ns | 0 ns | 0 ns |
-| Recovery after a trim step between 00 and 11 | 30 ns | SS_TR | 30 ns |
-| Supply, worst trim | SUPPLY_TT | SUPPLY_SS | SUPPLY_FF |
-| Static phase error at 0.85 V, no mismatch | -4.3 ps | SS_SPE | -10.6 ps |
-| Reference spur, worst of 0.45, 0.85 and 1.25 V | -85.9 dBc | SS_SPUR | -86.9 dBc |
+| Recovery after a trim step between 00 and 11 | 30 ns | 40 ns | 30 ns |
+| Supply at 0.85 V, detector idle, worst trim | 0.93 mA | 0.78 mA | 1.13 mA |
+| Static phase error at 0.85 V, no mismatch | -4.3 ps | -0.1 ps | -10.6 ps |
+| Largest VCO gain, bands 3 and 7, 0.75 to 1.05 V | 78.7 MHz/V | 78.4 MHz/V | 72.7 MHz/V |
+| Reference spur, worst of 0.45, 0.85 and 1.25 V | -85.9 dBc | -85.3 dBc | -86.9 dBc |
 
 A recovery is the time until rmid stays within 1 mV of its settled distance from vctrl, read once a cycle. 1 mV there moves the trim by about 0.5 to 1.5% of the down current at typical. After the overdrive the time is set by the slew of rmid, which the bounded trim current charges at about 2 V/us, and by vctrl returning through R1.
 
@@ -53,8 +54,22 @@ The DC gain misses 30 dB at ss_1v71_85c and 1.30 V, with 25.1 dB at trim 10 and 
 
 One run of the sampled row at ss_1v71_85c (`signoff sim signoff/gincolt.toml pump --corner ss_1v71_85c`, 16 samples at each vctrl, the default draw) gave the following.
 
-SPE_TABLE
+| vctrl (V) | Mean (ps) | Sigma (ps) | Mean - 3 sigma (ps) | Mean + 3 sigma (ps) | Before, mean - 3 sigma (ps) | Before, mean + 3 sigma (ps) |
+|---|---|---|---|---|---|---|
+| 0.45 | 14.7 | 6.2 | -4.0 | 33.3 | -13.4 | 39.6 |
+| 0.85 | -2.7 | 5.3 | -18.5 | 13.1 | -18.6 | 22.9 |
+| 1.25 | -9.6 | 5.6 | -26.2 | 7.1 | -20.5 | 19.6 |
+
+The circuit is that of commit bf9ba97, which 3345e2b leaves unchanged. The earlier figures are those of the note on the window ends. Every point holds 40 ps, and the worst is now 33.3 ps against 39.8 ps. The 20 ps aimed at is not reached at either end of the window. The current mismatch is now below 0.5%, about 1 ps of static error at a 200 ps reset pulse, so the remaining slope of 24 ps between 0.45 and 1.25 V comes from the switches' charge, which changes with vctrl, and not from the currents. The row is met by about 17%, close to the 15% that a second draw of samples can move it, so a run with another seed should follow any change to the switches or the detector.
 
 ## Time
 
-TIME_TEXT
+The nominal run of the bench now measures the currents at four trims, the replica loop at twelve points, three lock points for the spur, three recovery runs and six VCO runs, against one trim, one lock point and two VCO runs before. Processor times of `signoff sim ... --samples 0 -j 1` on the shared machine were as follows.
+
+| Corner | Nominal run before (s) | Nominal run at 3345e2b (s) |
+|---|---|---|
+| tt_1v80_27c | 51 (commit 0921d62) | 207 |
+| ss_1v71_85c | 64 (note on the pump bench's time) | 181 |
+| ff_1v89_m40c | 77 (note on the pump bench's time) | 249 |
+
+The currents deck (about 40 s at ff, where every point of its DC sweeps needs gmin stepping) and the run with en rising in lock (about 30 s) take the most. One static error deck of the sampled runs at typical took 9.2 s of processor time against 8.0 s for the same deck of the previous pump, so the 48 sampled runs of a corner grow by about 15%. At ss_1v71_85c 8 of the 48 sampled runs needed a second static error run, against 4 before, because the means at 0.85 and 1.25 V moved away from their placements. The whole ss run with samples took 13.5 minutes of processor time on a loaded machine, against 8.3 minutes in the earlier record. Over three corners the pump bench grows by about 9 core-minutes in its nominal runs and 3 in its sampled runs.
