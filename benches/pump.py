@@ -9,8 +9,9 @@ import numpy as np
 
 from gincolt.measure import MeasurementError, crossings, frequency
 from gincolt.spice import SimulationError, corner_from_environment, print_figures, read_wrdata, run
-from pump_measure import (control_voltage, largest_gain, loop_margins, open_loop_pump, pulse_widths, recovery_time, sample, spur_dbc,
-                          static_cycles, tone_amplitude, window_edge, window_mismatch_pct, zero_charge_offset)
+from pump_measure import (control_voltage, largest_gain, loop_margins, open_loop_pump, pulse_widths, recovery_time,
+                          sample, spur_dbc, static_cycles, tone_amplitude, window_edge, window_mismatch_pct,
+                          zero_charge_offset)
 
 ROOT = Path(__file__).resolve().parents[1]
 F_REF = 100e6
@@ -52,6 +53,9 @@ WINDOW_READ = 3.5e-9
 # 76.1 in band 7 at typical, against 66.8 in band 4), and its hump lies between 0.65 and 1.05 V
 VCO_BANDS = (3, 7)
 VCO_POINTS = (0.75, 0.90, 1.05)
+VCO_STEP = 1 / (50 * 1.86e9)
+VCO_SETTLE = 14e-9
+VCO_WINDOW = 12e-9
 SPUR_VCTRL = (0.45, 0.85, 1.25)
 
 TRIMS = ((0, 0), (0, 1), (1, 0), (1, 1))
@@ -71,9 +75,6 @@ RECOVERY_STOP = 660e-9
 # the detector's pulses make the enable run the slow one, and the mirrors stay biased through it
 ENABLE_STOP = 360e-9
 RECOVERY_STEP = "100p"
-VCO_STEP = 1 / (50 * 1.86e9)
-VCO_SETTLE = 14e-9
-VCO_WINDOW = 12e-9
 
 
 def trim_levels(trim, vdd):
