@@ -48,7 +48,7 @@ The pump bench ran on the schematic at commit 3345e2b, with `signoff sim signoff
 
 A recovery is the time until rmid stays within 1 mV of its settled distance from vctrl, read once a cycle. 1 mV there moves the trim by about 0.5 to 1.5% of the down current at typical. After the overdrive the time is set by the slew of rmid, which the bounded trim current charges at about 2 V/us, and by vctrl returning through R1.
 
-The DC gain misses 30 dB at ss_1v71_85c and 1.30 V, with 25.1 dB at trim 10 and 19.5 dB at trim 11. There the replica's up source reaches the end of its compliance at 1.71 V, and the output resistance of rmid collapses. Every other point has 28 dB or more at ss and 30 dB or more at tt and ff. The residual mismatch, which the 30 dB was chosen to hold under 1%, is 0.49% at that corner, so the pump's matching holds where the gain does not.
+The DC gain misses 30 dB at ss_1v71_85c and 1.30 V, with 25.1 dB at trim 10 and 19.5 dB at trim 11. There the replica's up source reaches the end of its compliance at 1.71 V, and the output resistance of rmid collapses. Every other point has 30 dB or more at every corner, the lowest being 30.1 dB at ss and 30.2 dB at tt, both at 1.30 V. The residual mismatch, which the 30 dB was chosen to hold under 1%, is 0.49% at that corner, so the pump's matching holds where the gain does not.
 
 ## Static phase error
 
