@@ -216,7 +216,7 @@ The pump bench measures the following on the schematic (commit 3345e2b, ``signof
      - 0 ns, 40 ns
      - 0 ns, 30 ns
 
-The DC gain misses its 30 dB at ss_1v71_85c with vctrl at 1.30 V and trims 10 and 11 (25.1 and 19.5 dB), where the up source of the replica reaches the end of its compliance at 1.71 V and the replica node loses its output resistance. The mismatch there is still 0.49%. With 16 mismatch samples at ss_1v71_85c (circuit of commit bf9ba97) the static phase error is +33.3 ps at 0.45 V, -18.5 ps at 0.85 V and -26.2 ps at 1.25 V, each the worse side of the mean plus or minus three sigma.
+The DC gain misses its 30 dB at ss_1v71_85c with vctrl at 1.30 V and trims 10 and 11 (25.1 and 19.5 dB), where the up source of the replica reaches the end of its compliance at 1.71 V and the replica node loses its output resistance. The mismatch there is still 0.49%. With 16 mismatch samples the static phase error, taken as the worse side of the mean plus or minus three sigma, is at most 24.0 ps at tt_1v80_27c, 33.3 ps at ss_1v71_85c (0.45 V) and 26.8 ps at ff_1v89_m40c over vctrl 0.45, 0.85 and 1.25 V (ss on the circuit of commit bf9ba97, tt and ff at 3345e2b, which leaves it unchanged).
 
 Loop filter
 ^^^^^^^^^^^

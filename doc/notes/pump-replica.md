@@ -52,24 +52,30 @@ The DC gain misses 30 dB at ss_1v71_85c and 1.30 V, with 25.1 dB at trim 10 and 
 
 ## Static phase error
 
-One run of the sampled row at ss_1v71_85c (`signoff sim signoff/gincolt.toml pump --corner ss_1v71_85c`, 16 samples at each vctrl, the default draw) gave the following.
+One run of the sampled row at each corner (`signoff sim signoff/gincolt.toml pump --corner C`, 16 samples at each vctrl, the default draw) gave the following. The ss run was made on the circuit of commit bf9ba97 and the tt and ff runs at commit 3345e2b, which leaves the circuit unchanged. The earlier figures are those of the note on the window ends.
 
-| vctrl (V) | Mean (ps) | Sigma (ps) | Mean - 3 sigma (ps) | Mean + 3 sigma (ps) | Before, mean - 3 sigma (ps) | Before, mean + 3 sigma (ps) |
+| Corner | vctrl (V) | Mean (ps) | Sigma (ps) | Mean - 3 sigma (ps) | Mean + 3 sigma (ps) | Before, worst side (ps) |
 |---|---|---|---|---|---|---|
-| 0.45 | 14.7 | 6.2 | -4.0 | 33.3 | -13.4 | 39.6 |
-| 0.85 | -2.7 | 5.3 | -18.5 | 13.1 | -18.6 | 22.9 |
-| 1.25 | -9.6 | 5.6 | -26.2 | 7.1 | -20.5 | 19.6 |
+| tt_1v80_27c | 0.45 | 9.1 | 4.3 | -3.7 | 21.9 | 28.7 |
+| tt_1v80_27c | 0.85 | -6.3 | 3.7 | -17.4 | 4.8 | -17.4 |
+| tt_1v80_27c | 1.25 | -11.7 | 4.1 | -24.0 | 0.6 | -19.5 |
+| ss_1v71_85c | 0.45 | 14.7 | 6.2 | -4.0 | 33.3 | 39.6 |
+| ss_1v71_85c | 0.85 | -2.7 | 5.3 | -18.5 | 13.1 | 22.9 |
+| ss_1v71_85c | 1.25 | -9.6 | 5.6 | -26.2 | 7.1 | -20.5 |
+| ff_1v89_m40c | 0.45 | 3.4 | 2.8 | -5.1 | 11.9 | 17.8 |
+| ff_1v89_m40c | 0.85 | -12.0 | 2.7 | -20.1 | -3.8 | -21.6 |
+| ff_1v89_m40c | 1.25 | -17.4 | 3.1 | -26.8 | -8.0 | -25.0 |
 
-The circuit is that of commit bf9ba97, which 3345e2b leaves unchanged. The earlier figures are those of the note on the window ends. Every point holds 40 ps, and the worst is now 33.3 ps against 39.8 ps. The 20 ps aimed at is not reached at either end of the window. The current mismatch is now below 0.5%, about 1 ps of static error at a 200 ps reset pulse, so the remaining slope of 24 ps between 0.45 and 1.25 V comes from the switches' charge, which changes with vctrl, and not from the currents. The row is met by about 17%, close to the 15% that a second draw of samples can move it, so a run with another seed should follow any change to the switches or the detector.
+Every point holds 40 ps, and the worst is now 33.3 ps against 39.8 ps. The 20 ps aimed at is not reached at either end of the window. The current mismatch is now below 0.5%, about 1 ps of static error at a 200 ps reset pulse, so the remaining slope of 18 to 24 ps between 0.45 and 1.25 V comes from the switches' charge, which changes with vctrl, and not from the currents. The worst point is met by about 17%, close to the 15% that a second draw of samples can move it, so a run with another seed should follow any change to the switches or the detector.
 
 ## Time
 
-The nominal run of the bench now measures the currents at four trims, the replica loop at twelve points, three lock points for the spur, three recovery runs and six VCO runs, against one trim, one lock point and two VCO runs before. Processor times of `signoff sim ... --samples 0 -j 1` on the shared machine were as follows.
+The nominal run of the bench now measures the currents at four trims, the replica loop at twelve points, three lock points for the spur, three recovery runs and six VCO runs, against one trim, one lock point and two VCO runs before. The currents deck (about 40 s at ff, where every point of its DC sweeps needs gmin stepping) and the run with en rising in lock (about 30 s) take the most. One static error deck of the sampled runs at typical took 9.2 s of processor time against 8.0 s for the same deck of the previous pump, because of the added devices. Processor times of `signoff sim ... -j 1` on the shared machine were as follows.
 
-| Corner | Nominal run before (s) | Nominal run at 3345e2b (s) |
-|---|---|---|
-| tt_1v80_27c | 51 (commit 0921d62) | 207 |
-| ss_1v71_85c | 64 (note on the pump bench's time) | 181 |
-| ff_1v89_m40c | 77 (note on the pump bench's time) | 249 |
+| Corner | Nominal, before (s) | Nominal, 3345e2b (s) | With samples, before (min) | With samples, now (min) | Sampled runs needing a second run |
+|---|---|---|---|---|---|
+| tt_1v80_27c | 51 | 207 | about 8.4 | 10.4 | 3 of 48 |
+| ss_1v71_85c | 64 | 181 | 8.3 | 13.5 | 8 of 48 |
+| ff_1v89_m40c | 77 | 249 | about 8.6 | 11.5 | 2 of 48 |
 
-The currents deck (about 40 s at ff, where every point of its DC sweeps needs gmin stepping) and the run with en rising in lock (about 30 s) take the most. One static error deck of the sampled runs at typical took 9.2 s of processor time against 8.0 s for the same deck of the previous pump, so the 48 sampled runs of a corner grow by about 15%. At ss_1v71_85c 8 of the 48 sampled runs needed a second static error run, against 4 before, because the means at 0.85 and 1.25 V moved away from their placements. The whole ss run with samples took 13.5 minutes of processor time on a loaded machine, against 8.3 minutes in the earlier record. Over three corners the pump bench grows by about 9 core-minutes in its nominal runs and 3 in its sampled runs.
+The earlier figures are those of the note on the pump bench's time, except the typical nominal run, which was run at commit 0921d62. The ss run with samples was made on a machine loaded with other simulations and with a currents deck whose sweeps fell back to source stepping, so it overstates the time. Over the three corners the pump bench grows by about 8 to 10 core-minutes.
