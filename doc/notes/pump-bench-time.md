@@ -6,10 +6,12 @@ signoff runs the pump bench once at each corner for the rows that have no contro
 
 | SIGNOFF_VCTRL | Runs a corner | Work | Figures |
 |---|---|---|---|
-| unset | 1 | pump currents, static error at 0.85 V, a run at the lock point, window search, VCO gain | up_ua, dn_ua, mismatch_pct, static_phase_error_ps, reset_delay_ps, vctrl_ripple_mv, kvco_mhz_per_v, ref_spur_dbc, window_ns (twice) |
+| unset | 1 | pump currents and idle supply at every trim, replica loop gain by injection, static error and a run at the lock point at 0.45, 0.85 and 1.25 V, recovery runs, window search, largest VCO gain | up_ua, dn_ua, mismatch_pct, overdrive_dn_pct, supply_ma, replica_gain_db, replica_margin_deg, static_phase_error_ps (0.85 V), reset_delay_ps, vctrl_ripple_mv, overdrive_recovery_ns, enable_recovery_ns, trim_recovery_ns, kvco_mhz_per_v, ref_spur_dbc, window_ns (twice) |
 | 0.45, 0.85 or 1.25 | 48 | static error search at that vctrl | static_phase_error_ps |
 
 A value of SIGNOFF_VCTRL that is not a number or lies outside 0.40 to 1.30 V stops the bench with an error.
+
+The times of the bench since the replica loop are given in the note on the pump replica loop.
 
 ## Static error search
 
