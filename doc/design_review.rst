@@ -138,3 +138,63 @@ The revised plan went to one more review with the requirements, the plan, the fi
      - serious
      - The lock point is probed after the tank has settled, the run's length in reference cycles keeps it under 25 minutes of one core, and the 1.5 us run is a recorded make target.
      - The lock bench finds fb's place in a short run, then weighs the pump's own charge in one probe with fb on the reference, after the tank has settled, against the pump's measured current, and runs 120 reference cycles. Its main run took 20.5 minutes of one core and the whole bench 27 minutes in ``signoff sim signoff/gincolt.toml lock --corner tt_1v80_27c`` at commit ddd8d42, with about eight other simulations sharing the machine. The 150-cycle run is the recorded make target lock-long (doc/runs.rst), not yet repeated with every block.
+
+Review of the second part
+-------------------------
+
+The built loop, logic and model were reviewed against the specification, the plan and a clean-clone CI run of the landed design. Nine serious findings came out of it, and the repairs drew five more (V1 to V5), which the fixes below take in. U8 and V3 belong to the DTC's boundary steps and are cured with the drawn DTC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The pump's amplifier held the dummy node at vctrl but nothing set the down current against the up current. Up was 1 to 2% high at 0.45 V and 3 to 4% low at 1.25 V, and static_phase_error reached 39.8 ps at ss_1v71_85c and 0.45 V.
+     - serious
+     - A replica branch at a tenth of the pump's size, whose middle node a trim amplifier holds at vctrl by steering a bounded current into the down sinks' diode mirror, with the dominant pole on the replica's node (V2).
+     - The pump bench's mismatch over 0.40 to 1.30 V at every trim (row pump_mismatch), static_phase_error at 0.45, 0.85 and 1.25 V with 16 samples, the reference spur at the worst of the three voltages with the corner's largest VCO gain, and the project rows on the replica loop: phase margin and DC gain by injection at 0.40, 0.85 and 1.30 V and every trim, the pull-down with vctrl forced to 1.5 V, and the recoveries after release, en rising and a trim step (pump_replica_margin, pump_replica_gain, pump_overdrive_pulldown, pump_overdrive_recovery, pump_enable_recovery, pump_trim_recovery). pump_replica_gain misses at ss_1v71_85c and stands on signoff/pending.
+   * - U2
+     - The model took the pump's DC current, while a short pulse delivers 12 to 25% more charge, and at ss the ratio depends on vctrl. The static-error charge used nominal C1 and C2, and the hold resistance was a sizing target.
+     - serious
+     - The pump's charge per ps of offset is measured at five control voltages for each trim, each trim in one transient, and the plant and the linear loop take it at the lock voltage. R1, C1, C2 and the hold switch come from the corner's netlist, the VCO's load and lag from a control step with the tank running, and the linear loop carries the divider's and DTC's delay.
+     - tests/test_model_loop.py and tests/test_pll_measure.py (a known pump against its charge slope, the delay in the loop), the loop bench's model_agreement at every corner (attempt 4 in doc/notes/loop-model-agreement.md), and the model bench's bandwidth and phase_margin rows.
+   * - U3
+     - Bandwidth was judged at five channels, and a channel between them left the window.
+     - serious
+     - bandwidth and phase_margin over the whole output range: the band and pump trim that gincolt_ctrl chooses are found once a band in a cold start around the plant, and each band is swept in 10 mV steps with both bands near each switch and both trims near each break (V4).
+     - The model bench's bandwidth and phase_margin rows, printed as the worst of each band at every corner (doc/notes/model-bandwidth-range.md). bandwidth misses at tt_1v80_27c and ff_1v89_m40c and stands on signoff/pending.
+   * - U4
+     - A restart after loss of lock took the window that found the loss as the first band's count. At N = 18.2 a frequency kick after lock gave five restarts and no lock in 90 us.
+     - serious
+     - A count is taken only while the band search or the gain measurement is counting, so the count in flight is dropped and each band is measured afresh.
+     - The logic bench's relock cases on the tt, ss and ff sets (a 40-cycle kick after lock that must relock in the nearest band).
+   * - U5
+     - amp_high chose between stepping the tail and starting the band search in several flops at once, and wide enabled an 8-bit increment asynchronously.
+     - serious
+     - amp_high and amp_low pass two flops. early and wide are taken on the falling edge of clk_ref, and that flop feeds the gain loop's rising-edge flops directly as a half-cycle path (V5).
+     - The logic bench's amp_high_chatter cases on the three sets, its gain_sign cases at F = 32768 and N = 18.37 with the DTC 2% long and short, and the reset test, whose random traffic now reaches the offset, gain and lock states.
+   * - U6
+     - Mutants that widen the lock count to ±3, raise the wide threshold from 8 to 64, or delete the tail's step up passed every case.
+     - serious
+     - Cases that pin each rule.
+     - The logic bench's count_1150 and count_1154 cases (from the closing of the loop and after lock), wide_7_cycles and wide_8_cycles, and falling_swing, on the three sets. Each fails on a copy of the RTL with its rule broken (doc/notes/rtl-ctrl-mutants.md).
+   * - U7
+     - From gain word to code the path was 9.0 ns at ss_100C_1v60, against 9.5 ns less clock-to-output and set-up.
+     - serious
+     - The product acc·G is pipelined with the accumulator one edge ahead, in carry-save rows registered between the edges, and cleared at reset and in integer mode (V1).
+     - tests/cases/rtl/tb_frac.sv, which compares the code with acc·G/2^22 bit for bit over 20,000 edges of random gain steps, scalings, overrides, channel changes and wraps, and the logic bench's code check on every edge of every case. The flow's setup slack (logic_setup) is not built yet.
+   * - U8
+     - The DTC's ramp is still high when the code changes, and the plates switched off then keep a memory below vss.
+     - serious
+     - The ramp reset before the code changes and every plate grounded across it (V3).
+     - The drawn DTC's part: dtc_step and the code-sequence difference in the dtc bench. Not built yet (gincolt:spec:dtc_step on signoff/pending).
+   * - U9
+     - The VCO's phase noise fell at exactly 20 dB a decade, so no flicker reached it. The varactor bias, the tail current and R1 were missing, and the pump's pulsed flicker was weighted by d.
+     - serious
+     - FM sensitivities of the varactor bias, the tail current and R1 with their .noise densities, the pump split into its always-on and pulsed parts (white by d, flicker by d²), the tail counted once, and the white floor read at the carrier.
+     - tests/test_phase_noise.py (an ideal LC tank with a noisy Rp and an ideal limiter against Leeson's formula with F = 1, within 1 dB), tests/test_model_noise.py (d against d²), and the model bench's jitter row at every corner with the jitter by source (doc/notes/model-jitter.md).
