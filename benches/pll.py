@@ -16,26 +16,16 @@ import pll_blocks
 import pll_measure
 import pll_noise
 
+from model import figures
+from model.figures import channel_band
+
 ROOT = Path(__file__).resolve().parents[1]
 
 # GINCOLT_SAVE_PARAMS=1 signoff sim signoff/gincolt.toml model --corner tt_1v80_27c writes
 # tests/cases/model_params_tt.json, and likewise at ss_1v71_85c and ff_1v89_m40c
 SAVE_PARAMS = "GINCOLT_SAVE_PARAMS"
 
-BANDWIDTH_CHANNELS = (18.2, 18.37, 18.6, 18.99, 19.0)
-LOCK_CHANNELS = (18.2, 18.37, 18.998, 19.0)
-JITTER_CHANNEL = 18.37
-SPUR_CHANNEL = 18.99
-DRIFT = 1.01
-HOLD_FRACTION = 65536 - 600
-
-# cold starts run 40 us; the spur record is the last 20 us of a 60 us run, and the drift
-# of the DTC's gain comes 2 us after lock in a run that then goes on for 100 us
-COLD_CYCLES = 4000
-SPUR_CYCLES = 6000
-SPUR_RECORD = 2000
-DRIFT_CYCLES = 14000
-DRIFT_AFTER = 200
+JITTER_CHANNEL = figures.JITTER_CHANNEL
 
 
 class Notes:
@@ -80,20 +70,26 @@ def measure_params(corner, note, noise=True):
 
     band, vctrl = channel_band(curves, JITTER_CHANNEL * pll_blocks.FREF, vmid)
     load, slow, share, lag = pll_blocks.vco_load(corner, band, vctrl, code)
-    note(f"vco load on vctrl at N = {JITTER_CHANNEL} (band {band}, {vctrl:.3f} V): {load * 1e12:.3f} pF at the "
-         f"reference rate and {slow * 1e12:.3f} pF more through the varactor bias; {share:.3f} of a step "
-         f"reaches the varactors at once and the rest follows in {lag * 1e9:.1f} ns")
+    note(f"vco load on vctrl at N = {JITTER_CHANNEL} (band {band}, {vctrl:.3f} V, a step of "
+         f"{pll_blocks.LOAD_STEP * 1e3:.0f} mV with the tank running): {load * 1e12:.3f} pF at once and "
+         f"{slow * 1e12:.3f} pF more through the varactor bias; {share:.3f} of the tuning follows at once "
+         f"and the rest in {lag * 1e9:.1f} ns")
 
     up, down = pll_blocks.pump_currents(corner)
     note("pump up " + ", ".join(f"{value * 1e6:.1f}" for value in up) + " uA, down "
-         + ", ".join(f"{value * 1e6:.1f}" for value in down) + " uA, trims 0 to 3")
-    reference, fb_driver = pll_blocks.edge_delays(corner)
-    static, reset = pll_blocks.static_error(corner, reference, fb_driver)
-    window = pll_blocks.pfd_window(corner)
-    note(f"static error {static * 1e12:.2f} ps, reset delay {reset * 1e12:.1f} ps, window {window * 1e12:.0f} ps")
-
+         + ", ".join(f"{value * 1e6:.1f}" for value in down) + " uA, trims 0 to 3, DC at 0.85 V")
     r1, c1, c2 = pll_blocks.filter_values(corner)
     note(f"filter R1 {r1:.1f} Ohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
+    hold = pll_blocks.hold_resistance(corner, (vlo, vmid, vhi))
+    note(f"hold path {hold:.1f} Ohm from the top of C1 to the preset, the largest of the three")
+
+    reference, fb_driver = pll_blocks.edge_delays(corner)
+    gains, static, reset = pll_blocks.pump_charge(corner, reference, fb_driver, c1, c2)
+    note("pump charge gain per trim over " + ", ".join(f"{v:.3f}" for v in pll_blocks.CHARGE_VCTRL) + " V: "
+         + "; ".join(f"trim {trim} " + ", ".join(f"{value * 1e6:.1f}" for value in row) + " uA"
+                     for trim, row in enumerate(gains)))
+    window = pll_blocks.pfd_window(corner)
+    note(f"static error {static * 1e12:.2f} ps, reset delay {reset * 1e12:.1f} ps, window {window * 1e12:.0f} ps")
 
     dtc_delay, dtc_zero, residual = pll_blocks.dtc_delays(corner)
     note(f"dtc: code 0 at {dtc_zero * 1e12:.1f} ps, span {dtc_delay[-1] * 1e12:.1f} ps, "
@@ -117,9 +113,9 @@ def measure_params(corner, note, noise=True):
                for band in range(pll_blocks.BANDS)],
         amplitude=[float(value) for value in amplitude],
         amp_high_threshold=amp_high, amp_low_threshold=amp_low,
-        pump_up=up, pump_down=down, static_error=static,
-        pfd_reset_delay=reset, pfd_window=window,
-        r1=r1, c1=c1, c2=c2, vlo=vlo, vmid=vmid, vhi=vhi,
+        pump_up=up, pump_down=down, pump_charge_vctrl=list(pll_blocks.CHARGE_VCTRL), pump_charge_gain=gains,
+        static_error=static, pfd_reset_delay=reset, pfd_window=window,
+        r1=r1, c1=c1, c2=c2, hold_resistance=hold, vlo=vlo, vmid=vmid, vhi=vhi,
         dtc_delay=[float(value) for value in dtc_delay],
         divider_delay=divider + dtc_zero, ref_buffer_delay=reference,
         sign_flop_threshold=[float(value) for value in thresholds],
@@ -127,22 +123,6 @@ def measure_params(corner, note, noise=True):
         noise=densities and NoiseDensities(**densities),
     )
     return params
-
-
-def channel_band(curves, frequency, vmid):
-    """Band and control voltage that put the oscillator at frequency, nearest the middle of the window."""
-    best = None
-    for band, (vctrl, frequencies) in curves.items():
-        order = np.argsort(frequencies)
-        f = np.asarray(frequencies)[order]
-        if not f[0] <= frequency <= f[-1]:
-            continue
-        crossing = float(np.interp(frequency, f, np.asarray(vctrl)[order]))
-        if best is None or abs(crossing - vmid) < abs(best[1] - vmid):
-            best = (band, crossing)
-    if best is None:
-        raise MeasurementError(f"no band reaches {frequency / 1e9:.4f} GHz")
-    return best
 
 
 def measure_noise(corner, note, curves, vmid, amplitude, code):
@@ -180,150 +160,14 @@ def save_params(params, corner, note, cases):
         note(f"parameters written to {case.relative_to(ROOT)}")
 
 
-def spur_frequency(n_value, fref):
-    fraction = round((n_value - 18) * 65536) % 65536
-    return fref * min(fraction, 65536 - fraction) / 65536
-
-
-def cold_start_cases(params):
-    cases = [dict(params=params, n_value=n_value, cycles=COLD_CYCLES, name=f"cold start at {n_value}")
-             for n_value in sorted(set(BANDWIDTH_CHANNELS) | set(LOCK_CHANNELS))]
-    cases.append(dict(params=params, n_value=SPUR_CHANNEL, cycles=SPUR_CYCLES, name="spur"))
-    cases.append(dict(params=params, n_value=SPUR_CHANNEL, cycles=DRIFT_CYCLES, name="drift",
-                      after_lock=[{"cycles": DRIFT_AFTER, "set": {"dtc_gain_scale": DRIFT}}]))
-    return cases
-
-
-def spur_dbc(result, params, note):
-    """Fractional spur at the output from the last compared edges of a run, through the open loop's gain."""
-    from model import loop as loop_model
-    from model import spur as spur_model
-
-    status = result["status"]
-    offsets = np.asarray(result["offset"], dtype=float)[-SPUR_RECORD:]
-    if offsets.size < SPUR_RECORD or not np.all(np.isfinite(offsets)):
-        raise MeasurementError(f"{result['name']}: no whole record of {SPUR_RECORD} edges at its end")
-    figures = loop_model.loop_for(params, SPUR_CHANNEL, status["cp_trim"], status["band"])
-    frequency = spur_frequency(SPUR_CHANNEL, params.fref)
-    # the edge error e leaves the output at -e L, so the open loop's gain carries it out
-    gain = float(loop_model.magnitude(figures.loop, [frequency])[0])
-    value = spur_model.spur_from_edge_record(offsets, params.fref, frequency, SPUR_CHANNEL * params.fref, gain)
-    note(f"{result['name']}: gain word {status['gain']}, |L| {gain:.3f} at {frequency / 1e6:.4f} MHz, "
-         f"spur {value:.1f} dBc from the last {SPUR_RECORD} edges")
-    return value
-
-
-def best_gain_word(params, n_value):
-    """Gain word of the least-squares line through the DTC codes that one VCO period spans."""
-    from model import loop as loop_model
-
-    delay = np.asarray(params.dtc_delay)
-    codes = np.arange(delay.size)
-    span = 1.0 / (n_value * params.fref)
-    lsb = np.polyfit(codes, delay, 1)[0]
-    if not lsb > 0:
-        raise MeasurementError(f"the DTC curve does not rise ({lsb * 1e12:.4g} ps a code)")
-    used = codes <= min(delay.size - 1, span / lsb)
-    return loop_model.gain_word(n_value, np.polyfit(codes[used], delay[used], 1)[0])
-
-
-def gain_sign_errors(params, note):
-    """Wrong-signed gain correlations at the gain loop's hold threshold, with the DTC
-    long and short by the drift that the loop must remove.
-
-    The correlation is taken over the decisions next to the accumulator's wrap, as
-    gincolt_ctrl takes them on a slow residue, on the plant with its noise. The offset
-    loop dithers the sign flop's trim between the two codes whose early means bracket
-    zero, so each correlation is the mix of those two trims that balances early."""
-    from model import loop as loop_model
-
-    n_value = 18 + HOLD_FRACTION / 65536
-    gain = best_gain_word(params, n_value)
-
-    def correlation(scale, trim):
-        return loop_model.edge_correlation(params, HOLD_FRACTION, gain, scale, trim, noise=True)
-
-    thresholds = np.asarray(params.sign_flop_threshold)
-    trim = int(np.argmin(np.abs(thresholds - params.static_error)))
-    mean = correlation(1.0, trim)[1]
-    # early is asserted while fb leads the threshold, and a higher trim moves the threshold later
-    direction = -1 if mean > 0 else 1
-    for _ in range(len(thresholds)):
-        following = trim + direction
-        if not 0 <= following < len(thresholds):
-            raise MeasurementError("the sign flop's trim cannot balance early next to the wrap")
-        next_mean = correlation(1.0, following)[1]
-        if np.sign(next_mean) != np.sign(mean):
-            break
-        trim, mean = following, next_mean
-    weight = next_mean / (next_mean - mean)
-    note(f"early balanced next to the wrap between sign flop trims {trim} and {following} "
-         f"({weight:.2f} of the first)")
-
-    errors = 0
-    for scale, sign in ((DRIFT, -1.0), (2.0 - DRIFT, 1.0)):
-        value = weight * correlation(scale, trim)[0] + (1 - weight) * correlation(scale, following)[0]
-        note(f"gain correlation at F = {HOLD_FRACTION} with the DTC scaled by {scale:.2f}: {value:+.3f}")
-        errors += int(np.sign(value) != sign)
-    return errors
-
-
 def model_rows(corner, params, note):
-    """The model's rows from runs of the logic in Icarus around the plant."""
-    try:
-        from model import cosim
-    except ImportError as error:
-        raise SimulationError(f"model/cosim.py is not in the tree ({error})") from error
-    from model import loop as loop_model
-    from model import noise as noise_model
-
-    cases = cold_start_cases(params)
-    results = {case["name"]: result for case, result in zip(cases, cosim.run(cases, corner.directory / "cosim"))}
-    note(f"logic in Icarus around the plant: {sum(case['cycles'] for case in cases)} reference cycles "
-         f"at {next(iter(results.values()))['cycles_per_second']:.0f} a second")
-    missing = []
-    for name, result in results.items():
-        status = result["status"]
-        note(f"{name}: {status['state']}, locked {status['locked']}, calibration failed {status['cal_failed']}, "
-             f"band {status['band']}, tail {status['amp']}, pump trim {status['cp_trim']}, "
-             f"sign flop trim {status['sf_trim']}, gain word {status['gain']}, "
-             f"settled after {result['lock_time_us']} us")
-        if not status["locked"]:
-            missing.append(f"{name} did not end locked")
-
-    bandwidths, margins = [], []
-    for n_value in BANDWIDTH_CHANNELS:
-        status = results[f"cold start at {n_value}"]["status"]
-        figures = loop_model.loop_for(params, n_value, status["cp_trim"], status["band"])
-        note(f"N = {n_value}: band {figures.band} at {figures.vctrl:.3f} V, Kvco {figures.kvco / 1e6:.1f} MHz/V, "
-             f"Icp {figures.icp * 1e6:.1f} uA at trim {status['cp_trim']}")
-        bandwidths.append(figures.bandwidth_hz / 1e6)
-        margins.append(figures.phase_margin_deg)
-    print_rows("bandwidth_mhz", bandwidths)
-    print_rows("phase_margin_deg", margins)
-
-    status = results[f"cold start at {JITTER_CHANNEL}"]["status"]
-    estimate = noise_model.jitter(params, JITTER_CHANNEL, status["cp_trim"], status["band"])
-    note("random jitter is an estimate from .noise at the bias points of the cycle and the oscillator's "
-         "phase sensitivity, shaped by the loop; the reference source's own noise is left out")
-    note("jitter by source " + ", ".join(f"{name} {value:.3f} ps" for name, value in estimate.sources_ps.items()))
-    write_phase_noise(corner, estimate)
-    print_rows("jitter_rms_ps", [estimate.rms_ps])
-
-    spurs = [spur_dbc(results["spur"], params, note), spur_dbc(results["drift"], params, note)]
-    print_rows("frac_spur_dbc", spurs)
-    print_rows("gain_sign_errors", [gain_sign_errors(params, note)])
-
-    times = []
-    for n_value in LOCK_CHANNELS:
-        value = results[f"cold start at {n_value}"]["lock_time_us"]
-        if value is None:
-            missing.append(f"the cold start at {n_value} never settled within 5 ps")
-        else:
-            times.append(value)
-    print_rows("lock_time_us", times)
-    if missing:
-        raise SimulationError("; ".join(missing))
+    """The model's rows from the measured parameters, printed."""
+    rows = figures.model_rows(params, corner.directory / "cosim", note)
+    write_phase_noise(corner, rows.jitter)
+    for name, values in rows.figures.items():
+        print_rows(name, values)
+    if rows.problems:
+        raise SimulationError("; ".join(rows.problems))
 
 
 def print_rows(name, values):

@@ -31,8 +31,6 @@ OUTPUT_RANGE = (1.82e9, 1.90e9)
 AMPLITUDE_BAND = 4
 
 PUMP_VCTRL = 0.85
-# the zero-charge point depends on the ratio of C1 to C2 alone, and both are cap_mim_m3_1
-C1_NOMINAL, C2_NOMINAL = 135e-12, 6.8e-12
 
 
 def bits(value, width):
@@ -89,12 +87,12 @@ def presets(corner):
 
 # oscillator
 
-def vco_lines(corner, code=None, band=0, vctrl=0.85, ac=False):
+def vco_lines(corner, code=None, band=0, vctrl=0.85, source=None):
     """The vco level with its bias, the divider input and the LO load, as the loop has them."""
     code = TAIL_CODES - 1 if code is None else code
     high, middle, low = (corner.vdd * bit for bit in bits(band, 3))
     lines = bias_lines(corner.vdd) + diode("ib_cp") + diode("ib_amp")
-    lines += f"""vvctrl vctrl 0 dc {vctrl}{' ac 1' if ac else ''}
+    lines += f"""vvctrl vctrl 0 {source or f'dc {vctrl}'}
 vband2 band2 0 {high}
 vband1 band1 0 {middle}
 vband0 band0 0 {low}
@@ -163,52 +161,57 @@ def amplitudes(corner, vmid):
     return [a for _, a in vco_runs(corner, points, CURVE_SETTLE, CURVE_WINDOW, "vco_amplitude")]
 
 
-# load on vctrl: the varactor gates are read through the vco level's instance names
-LOAD_SWEEP = (1e3, 1e9, 10)
-COUPLING = re.compile(r"^xcc(\d+)_p\s+tank_p\s+gate\1_p\s+sky130_fd_pr__cap_mim_m3_1\s+w=(\S+)\s+l=(\S+)", re.M)
-
-
-def varactor_slices():
-    """Slice numbers and coupling capacitor areas (um^2) of vco_core's varactor slices."""
-    slices = [(int(number), float(w) * float(l))
-              for number, w, l in COUPLING.findall((ROOT / "spice" / "vco_core.sp").read_text())]
-    if not slices:
-        raise SimulationError("spice/vco_core.sp holds no varactor coupling capacitors")
-    return slices
+# load on vctrl: a step of vctrl about the lock point with the tank running, read from the tank's
+# frequency and the charge that the step draws
+LOAD_STEP = 40e-3
+LOAD_SETTLE, LOAD_BEFORE, LOAD_AFTER = 12e-9, 16e-9, 320e-9
+LOAD_EDGE = 100e-12
+LOAD_WINDOW = 8
 
 
 def vco_load(corner, band, vctrl, code):
-    """The vco level's load on vctrl and its tuning lag, from one ac run at the band, control
-    voltage and tail code given: (load at fref, further load at low frequency, fast share, lag).
+    """The vco level's load on vctrl and its tuning lag, from one transient at the band, control
+    voltage and tail code given: (load charged at once, further load through the varactor bias,
+    fast share, lag).
 
-    The ac run is taken about the operating point with the tank at rest, so the varactors
-    sit at their bias without the swing."""
-    slices = varactor_slices()
-    gates = [f"xvco.xcore.gate{number}_{side}" for number, _ in slices for side in "pn"]
-    start, stop, points = LOAD_SWEEP
-    body = [f"ac dec {points} {start:g} {stop:g}",
-            "let yr = -real(i(vvctrl))", "let yi = -imag(i(vvctrl))"]
-    names = ["yr", "yi"]
-    for index, gate in enumerate(gates):
-        body += [f"let g{index}r = real(v({gate}))", f"let g{index}i = imag(v({gate}))"]
-        names += [f"g{index}r", f"g{index}i"]
-    body.append("wrdata vco_load.txt " + " ".join(names))
-    deck = f"""* vco load on vctrl
+    vctrl steps by LOAD_STEP across the given voltage while the tank oscillates, so the
+    varactors see the tank's swing as they do in lock."""
+    start = LOAD_SETTLE + LOAD_BEFORE
+    low, high = vctrl - LOAD_STEP / 2, vctrl + LOAD_STEP / 2
+    source = f"pwl(0 {low} {start:.6e} {low} {start + LOAD_EDGE:.6e} {high})"
+    stop = start + LOAD_AFTER
+    deck = f"""* vco load on vctrl and its tuning lag
 {corner.includes}.include {ROOT / 'spice' / 'vco.sp'}
-{vco_lines(corner, code, band, vctrl, ac=True)}""" + control(body)
+.options method=trap
+{vco_lines(corner, code, band, low, source)}.ic v(tank_p)={corner.vdd + 0.1} v(tank_n)={corner.vdd - 0.1}
+""" + control([f"tran {VCO_STEP:.6g} {stop:.6g} {LOAD_SETTLE:.6g} {VCO_STEP:.6g}",
+               "wrdata vco_load.txt v(tank_p) v(tank_n) i(vvctrl)"])
     run(deck, "vco_load", corner.directory)
-    data = np.loadtxt(corner.directory / "vco_load.txt", skiprows=1, ndmin=2)
-    if data.shape[1] != 1 + len(names) or data.shape[0] < 10:
-        raise MeasurementError("the vco load run wrote too few points")
-    frequency = data[:, 0]
-    admittance = data[:, 1] + 1j * data[:, 2]
-    transfers = np.array([1 - (data[:, 2 * k + 3] + 1j * data[:, 2 * k + 4]) for k in range(len(gates))])
-    load, slow = pll_measure.vctrl_load(frequency, admittance, FREF)
-    coupling = np.repeat([area for _, area in slices], 2)
-    at_reference = np.array([np.interp(np.log(FREF), np.log(frequency), row.real) for row in transfers])
-    weights = pll_measure.slice_capacitance(coupling, at_reference)
-    share, lag = pll_measure.tuning_lag(frequency, transfers, weights, FREF)
-    return load, slow, share, lag
+    wave = read_wrdata(corner.directory / "vco_load.txt")
+    t = wave["time"]
+    tank = crossings(t, wave["v(tank_p)"] - wave["v(tank_n)"], 0.0, "rise")
+    edges = tank[::LOAD_WINDOW]
+    if edges.size < 8:
+        raise MeasurementError("the tank ran too few cycles in the load run")
+    keep = (edges[1:] <= start) | (edges[:-1] >= start + LOAD_EDGE)
+    middles = (0.5 * (edges[1:] + edges[:-1]))[keep]
+    frequency = (LOAD_WINDOW / np.diff(edges))[keep]
+    _, at_once, settled, lag = pll_measure.step_fit(middles, frequency, start, LOAD_BEFORE)
+    if settled <= 0:
+        raise MeasurementError("a rise of vctrl lowered the tank frequency")
+    share = at_once / settled
+    if not 0 < share <= 1.02:
+        raise MeasurementError(f"the share of the step that reaches the varactors at once is {share:.3f}")
+
+    # the source's current flows into vctrl as -i(vvctrl)
+    charge = np.concatenate([[0.0], np.cumsum(-0.5 * (wave["i(vvctrl)"][1:] + wave["i(vvctrl)"][:-1])
+                                              * np.diff(t))])
+    stored = pll_measure.window_means(t, charge, edges)[keep]
+    _, charged, total, _ = pll_measure.step_fit(middles, stored, start, LOAD_BEFORE, lag)
+    load, slow = charged / LOAD_STEP, (total - charged) / LOAD_STEP
+    if load <= 0 or slow < -0.02 * load:
+        raise MeasurementError(f"vctrl draws {load:.3g} F at once and {slow:.3g} F more later")
+    return load, max(slow, 0.0), min(share, 1.0), lag
 
 
 # the ramp spans both thresholds at 0.6 V/us, slow enough that the detector's lag stays near 4 mV
@@ -281,63 +284,95 @@ vforce vctrl 0 {PUMP_VCTRL}
     return up, dn
 
 
-def pfd_pump_lines(vdd, first_edge):
-    """Reference through its buffer, fb through a driver stage, pfd, pump at trim 01 and the filter."""
-    return f"""{bias_lines(vdd)}{diode('ib_vco', 10)}{diode('ib_buf', 5)}{diode('ib_det')}
-vref ref_src 0 pulse(0 {vdd} {first_edge - 150e-12:.6e} 300p 300p {PERIOD / 2 - 300e-12:.6e} {PERIOD:.6e})
-rref ref_src ref_in 50
+# charge gain: at each of five control voltages, a settling cycle and then three fb offsets at the pins
+CHARGE_VCTRL = (0.40, 0.625, 0.85, 1.075, 1.30)
+CHARGE_OFFSETS = (-45e-12, 0.0, 45e-12)
+CHARGE_FIRST = 6e-9
+# a bench switch holds vctrl and the top of C1 at the level through the operating point and the
+# settling cycle, and the filter floats from 3 ns before the first measured edge as it does in the
+# loop, so that each cycle's charge includes the pump's recovery from its pulse
+CHARGE_OPEN, CHARGE_LEAD = 3e-9, 2e-9
+CHARGE_STEP = 10e-12
+
+
+def pump_charge(corner, ref_delay, fb_delay, c1, c2):
+    """Charge a cycle per second of fb offset at every trim and each of CHARGE_VCTRL.
+
+    Each level runs from its own operating point, because the pump's replica loop takes far
+    longer than a few reference cycles to follow a step of vctrl. Returns the gains (one row a
+    trim), the zero-charge offset of trim 01 at PUMP_VCTRL, which is the static error, and the
+    reset delay."""
+    vdd = corner.vdd
+    offsets = (0.0,) + CHARGE_OFFSETS
+    ref_times = CHARGE_FIRST + PERIOD * np.arange(len(offsets))
+    fb_times = ref_times + ref_delay - fb_delay + np.array(offsets)
+    stop = ref_times[-1] + PERIOD
+
+    def clock(name, node, times, edge):
+        points = ["0 0"]
+        for time in times:
+            points += [f"{time - edge / 2:.6e} 0", f"{time + edge / 2:.6e} {vdd}",
+                       f"{time + PERIOD / 2:.6e} {vdd}", f"{time + PERIOD / 2 + edge:.6e} 0"]
+        return f"v{name} {node} 0 pwl({' '.join(points)})\n"
+
+    opened = ref_times[1] - CHARGE_OPEN
+    body = []
+    for trim in range(PUMP_TRIMS):
+        high, low = bits(trim, 2)
+        body += [f"alter vtrim1 dc = {vdd * high}", f"alter vtrim0 dc = {vdd * low}"]
+        for index, vctrl in enumerate(CHARGE_VCTRL):
+            body += [f"alter vlevel dc = {vctrl}", f"tran 1p {stop:.6e} 0 {CHARGE_STEP:.3g}",
+                     f"wrdata charge{trim}{index}.txt v(ref) v(fb) v(up) v(dn) v(vctrl) v(xlf.vint)"]
+    deck = f"""* pump charge gain over the control window
+{corner.includes}{BENCH_INVERTER}.options method=trap
+{bias_lines(vdd)}{diode('ib_vco', 10)}{diode('ib_buf', 5)}{diode('ib_det')}
+{clock('ref', 'ref_src', ref_times, 300e-12)}rref ref_src ref_in 50
 xrefbuf vdd 0 ref_in ref ref_buffer
-vfb fb_src 0 pulse(0 {vdd} {{{first_edge - 150e-12}+off}} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})
-xfb1 vdd 0 fb_src fb_b bench_inverter wn=1 wp=2
+{clock('fb', 'fb_src', fb_times, 100e-12)}xfb1 vdd 0 fb_src fb_b bench_inverter wn=1 wp=2
 xfb2 vdd 0 fb_b fb bench_inverter wn=2 wp=4
 {instance('xpfd', 'pfd')}
 * logic input on wide
 cwide wide 0 2f
-{instance('xcp', 'charge_pump', {'en': 'vdd', 'trim1': '0', 'trim0': 'vdd', 'iref': 'ib_cp'})}
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+{instance('xcp', 'charge_pump', {'en': 'vdd', 'iref': 'ib_cp'})}
 xlf vdd vctrl 0 vlo vmid vhi 0 0 loop_filter
-"""
-
-
-STATIC_OFFSETS = (-30e-12, 30e-12)
-STATIC_CYCLES = 5
-STATIC_EDGE = 2e-9
-
-
-def static_error(corner, ref_delay, fb_delay):
-    """fb minus ref at the pfd's pins at which the pump leaves no net charge, filter at the middle of the window.
-
-    Two runs with fb late and early by 30 ps at the pins; the charge of each cycle comes from the filter's
-    stored charge, so the zero is interpolated between them. The pulse widths give the reset delay too."""
-    vdd = corner.vdd
-    stop = STATIC_EDGE + STATIC_CYCLES * PERIOD + 1e-9
-    # the sources' midpoints differ by half the difference of their edges, 100 ps
-    skew = ref_delay - fb_delay + 100e-12
-    body = []
-    for index, offset in enumerate(STATIC_OFFSETS):
-        body += [f"alterparam off={offset + skew:.4e}", "reset", f"tran 1p {stop:.6e} 0 5p",
-                 f"wrdata static{index}.txt v(ref) v(fb) v(up) v(dn) v(vctrl) v(xlf.vint)"]
-    deck = f"""* static phase error and reset delay
-{corner.includes}{BENCH_INVERTER}.param off=0
-.options method=trap
-{pfd_pump_lines(vdd, STATIC_EDGE)}.ic v(vctrl)={PUMP_VCTRL} v(xlf.vint)={PUMP_VCTRL}
+* bench preset of vctrl and the top of C1 until the measured cycles
+.model hold_switch sw vt={vdd / 2} vh=0.1 ron=1 roff=1e12
+vlevel level 0 dc {CHARGE_VCTRL[0]}
+vswitch close 0 pwl(0 {vdd} {opened:.6e} {vdd} {opened + 50e-12:.6e} 0)
+shold_top vctrl level close 0 hold_switch
+shold_c1 xlf.vint level close 0 hold_switch
 """ + control(body)
-    run(deck, "static_error", corner.directory)
+    run(deck, "pump_charge", corner.directory)
+
     level = vdd / 2
-    offsets, charges, resets = [], [], []
-    for index in range(len(STATIC_OFFSETS)):
-        wave = read_wrdata(corner.directory / f"static{index}.txt")
-        t = wave["time"]
-        ref = crossings(t, wave["v(ref)"], level, "rise")
-        fb = crossings(t, wave["v(fb)"], level, "rise")
-        if ref.size < STATIC_CYCLES or fb.size < STATIC_CYCLES:
-            raise MeasurementError(f"static run {index}: {ref.size} ref and {fb.size} fb edges")
-        offsets.append(float(np.mean(fb[:STATIC_CYCLES] - ref[:STATIC_CYCLES])))
-        times = ref[1:STATIC_CYCLES] - 1e-9
-        charges.append(pump_measure.charge_per_cycle(t, wave["v(vctrl)"], wave["v(xlf.vint)"],
-                                                     C2_NOMINAL, C1_NOMINAL, times))
-        resets.append(pll_measure.reset_delay(t, wave["v(up)"], wave["v(dn)"], level, ref[1] - 1e-9))
-    zero = pump_measure.zero_charge_offset(offsets, charges, 40e-12)
-    return zero, float(np.mean(resets))
+    gains, zero, resets = [], None, []
+    for trim in range(PUMP_TRIMS):
+        row = []
+        for index, vctrl in enumerate(CHARGE_VCTRL):
+            wave = read_wrdata(corner.directory / f"charge{trim}{index}.txt")
+            t = wave["time"]
+            ref = crossings(t, wave["v(ref)"], level, "rise")
+            fb = crossings(t, wave["v(fb)"], level, "rise")
+            if ref.size != len(offsets) or fb.size != len(offsets):
+                raise MeasurementError(f"pump charge, trim {trim} at {vctrl} V: {ref.size} ref and "
+                                       f"{fb.size} fb edges for {len(offsets)} cycles")
+            source = ref_times[1:]
+            charges = pll_measure.window_charges(t, wave["v(vctrl)"], wave["v(xlf.vint)"], c2, c1,
+                                                 source - CHARGE_LEAD, source + PERIOD - CHARGE_LEAD)
+            held = pump_measure.sample(t, wave["v(vctrl)"], source[0] - CHARGE_LEAD)
+            if abs(held - vctrl) > 1e-3:
+                raise MeasurementError(f"pump charge, trim {trim}: vctrl started at {held} V, not {vctrl} V")
+            gain, offset_zero = pll_measure.charge_gain((fb - ref)[1:], charges)
+            row.append(gain)
+            if trim == 1 and abs(vctrl - PUMP_VCTRL) < 1e-9:
+                zero = offset_zero
+                resets.append(pll_measure.reset_delay(t, wave["v(up)"], wave["v(dn)"], level, ref[0] - 1e-9))
+        gains.append(row)
+    if zero is None:
+        raise MeasurementError(f"the charge runs have no level at {PUMP_VCTRL} V for the static error")
+    return gains, zero, resets[0]
 
 
 WINDOW_OFFSETS = np.arange(0.4e-9, 2.01e-9, 0.2e-9)
@@ -405,6 +440,45 @@ xlf vdd vctrl 0 vlo vmid vhi 0 0 loop_filter
     if data.shape[1] < 3 or data.shape[0] < 10:
         raise MeasurementError("filter run wrote too few points")
     return pll_measure.filter_parts(data[:, 0], data[:, 1] + 1j * data[:, 2])
+
+
+HOLD_NUDGE = 20e-3
+
+
+def hold_resistance(corner, presets):
+    """Resistance of the preset path from the top of C1 to the bias, the largest of the three holds.
+
+    vctrl is forced either side of each preset, and the path's resistance is the change of the
+    top of C1 over the change of the current through it."""
+    vdd = corner.vdd
+    body = []
+    for code, preset in enumerate(presets, start=1):
+        high, low = bits(code, 2)
+        body += [f"alter vhold1 dc = {vdd * high}", f"alter vhold0 dc = {vdd * low}"]
+        for side, value in (("a", preset - HOLD_NUDGE), ("b", preset + HOLD_NUDGE)):
+            body += [f"alter vforce dc = {value:.6f}", "op",
+                     f"let i{code}{side} = -i(vforce)", f"let v{code}{side} = v(xlf.vint)",
+                     f"print i{code}{side} v{code}{side}"]
+    deck = f"""* hold path resistance
+{corner.includes}{bias_lines(vdd)}{diode('ib_cp')}{diode('ib_vco', 10)}{diode('ib_buf', 5)}{diode('ib_amp')}{diode('ib_det')}
+vforce vctrl 0 dc {PUMP_VCTRL}
+vhold1 hold1 0 0
+vhold0 hold0 0 0
+xlf vdd vctrl 0 vlo vmid vhi hold1 hold0 loop_filter
+""" + control(body)
+    values = read_measures(run(deck, "hold", corner.directory))
+    resistances = []
+    for code, preset in enumerate(presets, start=1):
+        try:
+            currents = values[f"i{code}b"] - values[f"i{code}a"]
+            voltages = values[f"v{code}b"] - values[f"v{code}a"]
+            middle = 0.5 * (values[f"v{code}b"] + values[f"v{code}a"])
+        except KeyError as error:
+            raise SimulationError(f"hold run: no value for {error}") from error
+        if abs(middle - preset) > HOLD_NUDGE:
+            raise MeasurementError(f"hold {code} does not connect the preset at {preset:.3f} V")
+        resistances.append(pll_measure.path_resistance(voltages, currents))
+    return max(resistances)
 
 
 # dtc

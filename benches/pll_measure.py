@@ -120,6 +120,45 @@ def window_edges(offsets, wide):
                for side in (offsets > 0, offsets < 0))
 
 
+def window_charges(t, vctrl, vint, c2, c1, starts, stops):
+    """Net charge into the filter over each window, the change of its stored charge C2*vctrl + C1*vint."""
+    starts = _finite(starts, "window starts")
+    stops = _finite(stops, "window stops")
+    if starts.shape != stops.shape or np.any(stops <= starts):
+        raise MeasurementError("each window must end after it starts")
+    if c1 <= 0 or c2 <= 0:
+        raise MeasurementError("capacitances must be positive")
+
+    def stored(times):
+        return c2 * pump_measure.sample(t, vctrl, times) + c1 * pump_measure.sample(t, vint, times)
+
+    return stored(stops) - stored(starts)
+
+
+def charge_gain(offsets, charges):
+    """Charge a cycle per second of edge offset (A), and the offset of zero charge, from a straight line.
+
+    A later fb edge must bring more up charge, so a line that does not rise is an error."""
+    offsets = _finite(offsets, "offsets", least=3)
+    charges = _finite(charges, "charges", least=3)
+    if offsets.shape != charges.shape or np.ptp(offsets) == 0:
+        raise MeasurementError("three or more distinct offsets with one charge each needed")
+    slope, intercept = np.polyfit(offsets, charges, 1)
+    if slope <= 0:
+        raise MeasurementError(f"net charge does not rise with the fb delay (slope {slope:.3g})")
+    return float(slope), float(-intercept / slope)
+
+
+def path_resistance(voltage_change, current_change):
+    """Resistance from a change of voltage over the change of current it drove."""
+    for name, value in (("voltage change", voltage_change), ("current change", current_change)):
+        if isinstance(value, bool) or not np.isfinite(value):
+            raise MeasurementError(f"{name} must be finite")
+    if current_change == 0 or voltage_change / current_change <= 0:
+        raise MeasurementError("the current must rise with the voltage across the path")
+    return float(voltage_change / current_change)
+
+
 # filter
 
 def filter_parts(frequency, admittance):
@@ -152,78 +191,66 @@ def filter_parts(frequency, admittance):
 
 # vco load on vctrl
 
-def vctrl_load(frequency, admittance, fref):
-    """Capacitance that vctrl sees at fref, and how much more it sees at the lowest frequency."""
-    frequency, admittance = _sweep(frequency, admittance, "admittance")
-    if frequency[0] > fref / 1000 or frequency[-1] < fref:
-        raise MeasurementError("the sweep must run from a thousandth of fref to fref")
-    capacitance = admittance.imag / (2 * np.pi * frequency)
-    at_reference = float(np.interp(np.log(fref), np.log(frequency), capacitance))
-    if at_reference <= 0:
-        raise MeasurementError(f"vctrl sees no capacitance at fref ({at_reference:.3g} F)")
-    slow = float(capacitance[0]) - at_reference
-    if slow < -0.02 * at_reference:
-        raise MeasurementError("the load on vctrl falls toward low frequencies")
-    return at_reference, max(slow, 0.0)
+def window_means(times, values, edges):
+    """Mean of a sampled waveform over each window between successive edges, by trapezoids."""
+    times = _finite(times, "times", least=2)
+    values = _finite(values, "values", least=2)
+    edges = _finite(edges, "window edges", least=2)
+    if times.shape != values.shape or np.any(np.diff(times) < 0) or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("times must rise with one value each, and windows must follow one another")
+    if edges[0] < times[0] or edges[-1] > times[-1]:
+        raise MeasurementError("a window lies outside the waveform")
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(times))])
+    at_edges = np.interp(edges, times, area)
+    return np.diff(at_edges) / np.diff(edges)
 
 
-def slice_capacitance(coupling, transfer):
-    """Varactor capacitance of each slice from its coupling capacitor and the share of vctrl
-    across the varactor, at a frequency where the gate bias resistor carries no current."""
-    coupling = _finite(coupling, "coupling capacitors")
-    transfer = np.asarray(transfer, dtype=complex)
-    if transfer.shape != coupling.shape or not np.all(np.isfinite(transfer)):
-        raise MeasurementError("one finite transfer for each slice")
-    share = transfer.real
-    if np.any(coupling <= 0) or np.any(share <= 0) or np.any(share > 1 + 1e-6):
-        raise MeasurementError("coupling capacitors must be positive and shares lie in (0, 1]")
-    return coupling * np.clip(1 - share, 0.0, None) / share
+def step_fit(times, values, start, before, tau=None):
+    """Fit of a step response: (level before, at-once change, settled change, time constant).
 
+    values before start give the level before, and those after it are fitted with
+    level + settled - (settled - at_once) exp(-(t - start)/tau). A tau given is taken as it is."""
+    times = _finite(times, "times", least=6)
+    values = _finite(values, "values", least=6)
+    if times.shape != values.shape:
+        raise MeasurementError("one value for each time")
+    earlier = (times < start) & (times >= start - before)
+    later = times > start
+    if earlier.sum() < 2 or later.sum() < 4:
+        raise MeasurementError("two or more values before the step and four after it needed")
+    level = float(np.mean(values[earlier]))
+    elapsed = times[later] - start
+    change = values[later] - level
 
-def tuning_lag(frequency, transfers, weights, fref):
-    """Share of a vctrl step that reaches the varactors at once and the time constant of the rest.
+    def solve(tau):
+        decay = np.exp(-elapsed / tau)
+        basis = np.column_stack([np.ones_like(elapsed), -decay])
+        (settled, lagging), *_ = np.linalg.lstsq(basis, change, rcond=None)
+        return float(np.sum((basis @ (settled, lagging) - change) ** 2)), settled, lagging
 
-    transfers holds one row a slice, the voltage across its varactor per volt of vctrl. The
-    rows are weighed by weights, and their mean up to fref is fitted with
-    share + (1 - share)/(1 + s tau)."""
-    frequency = _finite(frequency, "frequency", least=3)
-    transfers = np.asarray(transfers, dtype=complex)
-    weights = _finite(weights, "weights")
-    if transfers.shape != (weights.size, frequency.size) or not np.all(np.isfinite(transfers)):
-        raise MeasurementError("one finite transfer for each slice and frequency")
-    if np.any(weights < 0) or weights.sum() <= 0:
-        raise MeasurementError("weights must not be negative, nor all zero")
-    mean = weights @ transfers / weights.sum()
-    frequency, mean = _sweep(frequency, mean, "transfer")
-    if frequency[0] > fref / 1000 or frequency[-1] < fref:
-        raise MeasurementError("the sweep must run from a thousandth of fref to fref")
-    if abs(mean[0] - 1) > 0.02:
-        raise MeasurementError(f"the varactors do not follow vctrl at {frequency[0]:.3g} Hz")
-    share = float(np.interp(np.log(fref), np.log(frequency), mean.real))
-    if not 0 < share <= 1 + 1e-6:
-        raise MeasurementError(f"the share at fref lies outside (0, 1]: {share:.4g}")
-    share = min(share, 1.0)
-    if share > 1 - 1e-4:
-        return 1.0, 0.0
+    if tau is not None:
+        if not tau > 0:
+            raise MeasurementError("the time constant must be positive")
+        _, settled, lagging = solve(tau)
+        return level, float(settled - lagging), float(settled), float(tau)
 
-    used = frequency <= fref
-    s = 2j * np.pi * frequency[used]
-
-    def misfit(tau):
-        return np.sum(np.abs(mean[used] - share - (1 - share) / (1 + s * tau)) ** 2)
-
-    grid = np.logspace(-11, -3, 401)
-    best = int(np.argmin([misfit(tau) for tau in grid]))
+    grid = np.geomspace(elapsed[elapsed > 0].min(), 20 * elapsed.max(), 241)
+    costs = [solve(tau)[0] for tau in grid]
+    best = int(np.argmin(costs))
     if best in (0, grid.size - 1):
-        raise MeasurementError("the lag lies outside 10 ps to 1 ms")
+        raise MeasurementError("the step response has no time constant inside the record")
     low, high = np.log(grid[best - 1]), np.log(grid[best + 1])
     for _ in range(60):
         first, second = low + (high - low) / 3, high - (high - low) / 3
-        if misfit(np.exp(first)) < misfit(np.exp(second)):
+        if solve(np.exp(first))[0] < solve(np.exp(second))[0]:
             high = second
         else:
             low = first
-    return share, float(np.exp(0.5 * (low + high)))
+    tau = float(np.exp(0.5 * (low + high)))
+    _, settled, lagging = solve(tau)
+    if settled == 0:
+        raise MeasurementError("the step moved nothing")
+    return level, float(settled - lagging), float(settled), tau
 
 
 def _sweep(frequency, values, name):

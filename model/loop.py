@@ -9,6 +9,8 @@ from model.plant import CTRL_DEFAULTS, Plant, VcoLoad
 
 FRACTION_BITS = 16
 CODER_SHIFT = 22
+# a delay of a few ns turns by under 20 deg at 50 MHz, where a third-order Pade is still exact to 1e-6
+DELAY_ORDER = 3
 
 
 def filter_impedance(r1, c1, c2, load=None):
@@ -27,11 +29,14 @@ def tuning_transfer(load=None):
     return control.tf([load.share * load.lag, 1.0], [load.lag, 1.0])
 
 
-def open_loop(icp, kvco, n_value, r1, c1, c2, load=None):
-    """Loop gain of the type-II loop in continuous time."""
+def open_loop(icp, kvco, n_value, r1, c1, c2, load=None, delay=0.0):
+    """Loop gain of the type-II loop in continuous time, with the feedback edge's delay."""
     integrator = control.tf([1.0], [1.0, 0.0])
     path = control.minreal(filter_impedance(r1, c1, c2, load) * tuning_transfer(load), verbose=False)
-    return icp * kvco / n_value * integrator * path
+    loop = icp * kvco / n_value * integrator * path
+    if delay > 0.0:
+        loop = loop * control.tf(*control.pade(delay, DELAY_ORDER))
+    return loop
 
 
 def margins(loop):
@@ -77,6 +82,7 @@ class LoopFigures:
     vctrl: float
     icp: float
     kvco: float
+    delay: float
     loop: object
     bandwidth_hz: float
     phase_margin_deg: float
@@ -86,14 +92,31 @@ class LoopFigures:
         return self.bandwidth_hz / 1e6
 
 
+def loop_delay(params, n_value):
+    """Delay from the tank's crossing to the fb edge, with the DTC at the mean of the codes the channel uses.
+
+    A fractional channel's codes spread evenly over one VCO period of the DTC's curve,
+    and an integer channel runs at code 0."""
+    fraction = round((n_value - 18.0) * 2 ** FRACTION_BITS)
+    if abs(n_value - round(n_value)) < 1e-9 or fraction % 2 ** FRACTION_BITS == 0:
+        return params.divider_delay
+    delay = np.asarray(params.dtc_delay, dtype=float)
+    period = 1.0 / (n_value * params.fref)
+    used = delay[delay <= period]
+    return params.divider_delay + float(np.mean(used))
+
+
 def loop_for(params, n_value, cp_trim, band=None):
-    """The linear loop at a channel, with the pump trim that the logic chose."""
+    """The linear loop at a channel, with the pump trim that the logic chose.
+
+    The pump's charge gain and the VCO's local gain are both taken at the lock voltage."""
     band, vctrl = lock_point(params, n_value, band)
-    icp = 0.5 * (params.pump_up[cp_trim] + params.pump_down[cp_trim])
+    icp = params.pump_gain(cp_trim, vctrl)
     kvco = Plant(params, n_value).curves[band].slope(vctrl)
-    loop = open_loop(icp, kvco, n_value, params.r1, params.c1, params.c2, VcoLoad.from_params(params))
+    delay = loop_delay(params, n_value)
+    loop = open_loop(icp, kvco, n_value, params.r1, params.c1, params.c2, VcoLoad.from_params(params), delay)
     bandwidth, phase_margin = margins(loop)
-    return LoopFigures(n_value, band, vctrl, icp, kvco, loop, bandwidth, phase_margin)
+    return LoopFigures(n_value, band, vctrl, icp, kvco, delay, loop, bandwidth, phase_margin)
 
 
 def reference_gain(params, n_value, cp_trim, frequency, band=None):

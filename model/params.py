@@ -1,3 +1,4 @@
+import bisect
 import json
 import math
 from dataclasses import asdict, dataclass, field, fields
@@ -6,6 +7,7 @@ from pathlib import Path
 BANDS = 8
 TAIL_CODES = 4
 PUMP_TRIMS = 4
+PUMP_CHARGE_POINTS = 5
 DTC_CODES = 1024
 FLOP_TRIMS = 256
 
@@ -51,6 +53,12 @@ class Params:
     the DTC at code 0, and dtc_delay is relative to code 0. The static error
     and the sign flop's thresholds are fb minus ref at the pfd's inputs.
 
+    pump_up and pump_down are the pump's DC currents. The loop takes its
+    gain from pump_charge_gain instead: for each trim, the charge into
+    vctrl a cycle per second of edge offset (A) at each of pump_charge_vctrl,
+    from short pulses as the pfd gives them. hold_resistance is the preset
+    path from the top of C1 to the bias, switch included.
+
     The VCO loads vctrl with vco_load at the reference rate and with a further
     vco_load_slow that charges through the varactor bias. vco_fast_share of a
     vctrl step reaches the varactors at once and the rest follows with the
@@ -67,12 +75,15 @@ class Params:
     amp_low_threshold: float
     pump_up: list
     pump_down: list
+    pump_charge_vctrl: list
+    pump_charge_gain: list
     static_error: float
     pfd_reset_delay: float
     pfd_window: float
     r1: float
     c1: float
     c2: float
+    hold_resistance: float
     vlo: float
     vmid: float
     vhi: float
@@ -94,7 +105,7 @@ class Params:
         self.validate()
 
     def validate(self):
-        for name in ("fref", "vdd", "r1", "c1", "c2", "vlo", "vmid", "vhi",
+        for name in ("fref", "vdd", "r1", "c1", "c2", "hold_resistance", "vlo", "vmid", "vhi",
                      "pfd_reset_delay", "pfd_window", "amp_high_threshold", "amp_low_threshold"):
             _positive(name, getattr(self, name))
         for name in ("static_error", "divider_delay", "ref_buffer_delay"):
@@ -129,6 +140,13 @@ class Params:
         _series("amplitude", self.amplitude, TAIL_CODES)
         _series("pump_up", self.pump_up, PUMP_TRIMS, positive=True)
         _series("pump_down", self.pump_down, PUMP_TRIMS, positive=True)
+        _series("pump_charge_vctrl", self.pump_charge_vctrl, PUMP_CHARGE_POINTS)
+        if any(b <= a for a, b in zip(self.pump_charge_vctrl, self.pump_charge_vctrl[1:])):
+            raise ParamsError("pump_charge_vctrl must rise")
+        if not isinstance(self.pump_charge_gain, (list, tuple)) or len(self.pump_charge_gain) != PUMP_TRIMS:
+            raise ParamsError(f"pump_charge_gain must hold one row for each of {PUMP_TRIMS} trims")
+        for trim, row in enumerate(self.pump_charge_gain):
+            _series(f"pump_charge_gain[{trim}]", row, PUMP_CHARGE_POINTS, positive=True)
         _series("dtc_delay", self.dtc_delay, DTC_CODES)
         _series("sign_flop_threshold", self.sign_flop_threshold, FLOP_TRIMS)
 
@@ -143,6 +161,16 @@ class Params:
                 _series("noise." + name, values, len(grid))
                 if any(value < 0 for value in values):
                     raise ParamsError(f"noise.{name} must not be negative")
+
+    def pump_gain(self, trim, vctrl):
+        """Charge gain of a pump trim at vctrl, straight between the measured points and held past the ends."""
+        x, y = self.pump_charge_vctrl, self.pump_charge_gain[trim]
+        if vctrl <= x[0]:
+            return y[0]
+        if vctrl >= x[-1]:
+            return y[-1]
+        index = bisect.bisect_right(x, vctrl) - 1
+        return y[index] + (y[index + 1] - y[index]) * (vctrl - x[index]) / (x[index + 1] - x[index])
 
     def to_dict(self):
         return asdict(self)
@@ -203,7 +231,9 @@ def nominal():
 
     Nothing here is measured: the bands are straight lines of 64 MHz/V on
     37.5 MHz steps, the DTC is an ideal 1 ps LSB and the noise densities are
-    round figures of the right order."""
+    round figures of the right order. The pump's charge gain equals its DC
+    current at every control voltage, and the hold path settles a preset on
+    C1 and C2 to 2% in about 0.3 us."""
 
     vctrl = [0.40, 0.85, 1.30]
     bands = []
@@ -233,12 +263,15 @@ def nominal():
         amp_low_threshold=0.60,
         pump_up=[320e-6, 400e-6, 480e-6, 560e-6],
         pump_down=[320e-6, 400e-6, 480e-6, 560e-6],
+        pump_charge_vctrl=[0.40, 0.625, 0.85, 1.075, 1.30],
+        pump_charge_gain=[[current] * 5 for current in (320e-6, 400e-6, 480e-6, 560e-6)],
         static_error=10e-12,
         pfd_reset_delay=200e-12,
         pfd_window=1.0e-9,
         r1=4.9e3,
         c1=135e-12,
         c2=8.5e-12,
+        hold_resistance=500.0,
         vlo=0.55,
         vmid=0.85,
         vhi=1.15,

@@ -6,7 +6,6 @@ import numpy as np
 
 LOGIC_DELAY = 1.5e-9
 TAKE_LEAD_CYCLES = 4
-HOLD_SETTLE = 0.3e-6
 COUNTER_MASK = 0xFFF
 
 CTRL_DEFAULTS = {
@@ -128,20 +127,6 @@ class VcoLoad:
         return (1.0, 0.0)
 
 
-def hold_resistance(r1, c1, c2, settle):
-    """Preset switch resistance whose slower mode settles to 2% in settle."""
-    wanted = -math.log(50.0) / settle
-    low, high = 1e-3, 1e9
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        rates = np.linalg.eigvals(Filter.matrix(r1, c1, c2, VcoLoad(), 1.0 / middle)).real
-        if max(rates) < wanted:
-            low = middle
-        else:
-            high = middle
-    return math.sqrt(low * high)
-
-
 def _phi(rate, h):
     """(exp(rate h) - 1)/rate and its integral over [0, h], safe at rate 0."""
     x = rate * h
@@ -181,8 +166,7 @@ class Plant:
         self.channel_n = float(channel_n)
         self.period = 1.0 / params.fref
         self.curves = [Curve(band.vctrl, band.frequency) for band in params.bands]
-        self.filter = Filter(params.r1, params.c1, params.c2,
-                             hold_resistance(params.r1, params.c1, params.c2, HOLD_SETTLE),
+        self.filter = Filter(params.r1, params.c1, params.c2, params.hold_resistance,
                              VcoLoad.from_params(params))
         self.presets = {1: params.vlo, 2: params.vmid, 3: params.vhi}
 
@@ -275,7 +259,10 @@ class Plant:
         powered = bool(ctrl["bias_en"])
         self.pump_on = powered and bool(ctrl["cp_en"])
         trim = int(ctrl["cp_trim"]) & 3
-        self.i_up, self.i_down = p.pump_up[trim], p.pump_down[trim]
+        # a short pulse delivers more charge than the DC current would, so the pulse's
+        # charge gain at this vctrl scales both currents and their DC ratio keeps the null
+        scale = 2.0 * p.pump_gain(trim, self.v2) / (p.pump_up[trim] + p.pump_down[trim])
+        self.i_up, self.i_down = p.pump_up[trim] * scale, p.pump_down[trim] * scale
         self.pump_shift = self._pump_shift()
         self.hold = int(ctrl["hold"]) & 3 if powered else 0
         self.vco_on = powered and bool(ctrl["vco_en"])

@@ -6,7 +6,7 @@ import pytest
 
 from model import loop
 from model.params import Params, ParamsError, nominal
-from model.plant import CTRL_DEFAULTS, Filter, Plant, VcoLoad, hold_resistance
+from model.plant import CTRL_DEFAULTS, Filter, Plant, VcoLoad
 
 R1, C1, C2 = 4.9e3, 135e-12, 8.5e-12
 LOAD = VcoLoad(fast=2.0e-12, slow=0.3e-12, share=0.8, lag=100e-9)
@@ -79,8 +79,7 @@ def test_plant_vctrl_after_a_pump_pulse_sees_the_load():
 
 
 def test_hold_settles_as_without_the_load():
-    r_hold = hold_resistance(R1, C1, C2, 0.3e-6)
-    network = Filter(R1, C1, C2, r_hold, LOAD)
+    network = Filter(R1, C1, C2, nominal().hold_resistance, LOAD)
     state = [0.4] * network.size
     state, _ = network.evolve(network.segment(state, 0.0, True, 0.85), 2e-6)
     assert state[0] == pytest.approx(0.85, abs=1e-3)

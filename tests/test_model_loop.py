@@ -48,12 +48,16 @@ def test_closed_loops_pass_and_stop_where_they_should():
     assert 1.05 < max(loop.magnitude(reference, np.geomspace(1e5, 1e6, 50))) < 1.3
 
 
-def test_loop_for_reads_gain_and_current_from_the_params():
+def test_loop_for_reads_gain_and_charge_gain_from_the_params():
     params = nominal()
+    # the DC currents do not count, and the charge gain is read at the lock voltage
     params.pump_down = [value * 1.2 for value in params.pump_down]
+    params.pump_charge_gain[2] = [500e-6, 520e-6, 540e-6, 560e-6, 580e-6]
     figures = loop.loop_for(params, 18.6, 2)
     assert figures.kvco == pytest.approx(64e6, rel=1e-9)
-    assert figures.icp == pytest.approx(480e-6 * 1.1)
+    assert figures.icp == pytest.approx(np.interp(figures.vctrl, params.pump_charge_vctrl,
+                                                  params.pump_charge_gain[2]))
+    assert figures.icp == pytest.approx(params.pump_gain(2, figures.vctrl))
     assert params.bands[figures.band].frequency[0] < 18.6e8 < params.bands[figures.band].frequency[-1]
     assert abs(figures.vctrl - params.vmid) < 0.3
 
@@ -137,3 +141,61 @@ def test_edge_correlation_follows_the_sign_of_the_gain_error():
     centred, mean = loop_model.edge_correlation(params, fraction, gain, 1.0, trim, noise=True)
     assert long < -0.5 and short > 0.5
     assert abs(centred) < 0.2 and abs(mean) < 0.2
+
+
+# delay of the feedback edge
+
+def test_delay_costs_its_phase_at_crossover_and_no_gain():
+    plain = loop.open_loop(n_value=18.6, **PLAN)
+    delayed = loop.open_loop(n_value=18.6, delay=5e-9, **PLAN)
+    bandwidth, margin = loop.margins(plain)
+    delayed_bandwidth, delayed_margin = loop.margins(delayed)
+    assert delayed_bandwidth == pytest.approx(bandwidth, rel=1e-6)
+    assert margin - delayed_margin == pytest.approx(360 * bandwidth * 5e-9, abs=0.01)
+    frequency = np.geomspace(1e4, 50e6, 40)
+    assert loop.magnitude(delayed, frequency) == pytest.approx(loop.magnitude(plain, frequency), rel=1e-9)
+    # a delay of a few ns keeps its phase to the top of the jitter band
+    short = loop.open_loop(n_value=18.6, delay=2e-9, **PLAN)
+    phase = np.angle(short(2j * np.pi * 50e6) / plain(2j * np.pi * 50e6))
+    assert phase == pytest.approx(-2 * np.pi * 50e6 * 2e-9, abs=1e-5)
+
+
+def test_loop_delay_takes_the_divider_and_the_mean_code_of_the_channel():
+    params = nominal()
+    # an ideal 1 ps DTC over one period of 1.899 GHz spans codes 0 to 526
+    fractional = loop.loop_delay(params, 18.99)
+    assert fractional - params.divider_delay == pytest.approx(0.5 * 526e-12, abs=0.6e-12)
+    assert loop.loop_delay(params, 19.0) == params.divider_delay
+    assert loop.loop_for(params, 18.99, 1).delay == pytest.approx(fractional)
+
+
+# spur row against the output's own phase
+
+def test_spur_row_tells_the_open_loop_from_the_closed_loop():
+    from model import figures, spur
+    from model.plant import CTRL_DEFAULTS, Plant
+
+    params = nominal()
+    fraction = 65536 - 328
+    n_value = 18 + fraction / 65536
+    plant = Plant(params, n_value)
+    band, _ = plant.start_in_lock()
+    plant.dtc_gain_scale = 1.02
+    ctrl = dict(CTRL_DEFAULTS, bias_en=1, vco_en=1, cp_en=1, band=band)
+    records = [plant.step(dict(ctrl, s=s, code=code))
+               for s, code in loop.modulator(fraction, loop.gain_word(n_value, 1e-12), 3200)]
+    kept = records[-2400:]
+    frequency = figures.spur_frequency(n_value, params.fref)
+    assert frequency == pytest.approx(0.5e6, rel=0.001)
+
+    result = {"name": "spur", "status": {"cp_trim": 1, "band": band, "gain": 0},
+              "offset": [record["offset"] for record in kept]}
+    row = figures.spur_dbc(result, params, lambda text: None, n_value=n_value, record=2400)
+    phase = spur.spur_from_phase_record([record["phase"] for record in kept], params.fref, frequency)
+    assert row == pytest.approx(phase, abs=0.3)
+
+    # the closed loop's gain there is about 5 dB off, and a tolerance of 0.3 dB tells them apart
+    reference, _ = loop.closed_loop(loop.loop_for(params, n_value, 1, band).loop)
+    wrong = spur.spur_from_edge_record(np.array(result["offset"]), params.fref, frequency,
+                                       n_value * params.fref, float(loop.magnitude(reference, frequency)))
+    assert abs(wrong - phase) > 3.0

@@ -228,84 +228,119 @@ def test_regulated_code_is_the_first_below_the_upper_threshold():
 
 # vco load on vctrl
 
-LOAD_FREQUENCY = np.logspace(3, 9, 61)
-FREF = 100e6
+def test_window_means_of_a_ramp_and_a_sine():
+    t = np.linspace(0, 10e-9, 10001)
+    ramp = pll_measure.window_means(t, 2e9 * t, [0, 2e-9, 6e-9])
+    assert ramp == pytest.approx([2.0, 8.0], rel=1e-6)
+    # whole periods of a tone average to its offset
+    tone = 0.3 + np.sin(2 * np.pi * 1e9 * t)
+    assert pll_measure.window_means(t, tone, [1e-9, 4e-9, 9e-9]) == pytest.approx([0.3, 0.3], abs=1e-4)
 
 
-def varactor_slice(frequency, varactor, coupling, bias):
-    """Admittance at vctrl and the voltage across the varactor per volt of vctrl, for a varactor
-    from vctrl to a gate that has its coupling capacitor and bias resistor to ground."""
-    s = 2j * np.pi * frequency
-    gate = s * bias * varactor / (1 + s * bias * (varactor + coupling))
-    return s * varactor * (1 - gate), 1 - gate
-
-
-def test_load_and_lag_of_one_slice_beside_a_fixed_capacitor():
-    varactor, coupling, bias, fixed = 1.0e-12, 0.88e-12, 93e3, 0.4e-12
-    admittance, transfer = varactor_slice(LOAD_FREQUENCY, varactor, coupling, bias)
-    admittance = admittance + 2j * np.pi * LOAD_FREQUENCY * fixed
-    load, slow = pll_measure.vctrl_load(LOAD_FREQUENCY, admittance, FREF)
-    series = varactor * coupling / (varactor + coupling)
-    assert load == pytest.approx(fixed + series, rel=0.01)
-    assert slow == pytest.approx(varactor - series, rel=0.01)
-
-    share, lag = pll_measure.tuning_lag(LOAD_FREQUENCY, [transfer], [1.0], FREF)
-    assert share == pytest.approx(coupling / (varactor + coupling), rel=0.01)
-    assert lag == pytest.approx(bias * (varactor + coupling), rel=0.02)
-
-
-def test_slice_capacitance_comes_back_from_the_gate_divider():
-    coupling = np.array([0.88e-12, 0.27e-12])
-    varactor = np.array([0.3e-12, 0.05e-12])
-    transfer = coupling / (coupling + varactor)
-    assert pll_measure.slice_capacitance(coupling, transfer) == pytest.approx(varactor, rel=1e-9)
-
-
-@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
-def test_slices_are_weighed_by_their_capacitance(order):
-    parts = [(0.3e-12, 0.88e-12, 93e3), (0.1e-12, 0.88e-12, 280e3)]
-    parts = [parts[index] for index in order]
-    transfers = [varactor_slice(LOAD_FREQUENCY, *part)[1] for part in parts]
-    weights = [part[0] for part in parts]
-    share, lag = pll_measure.tuning_lag(LOAD_FREQUENCY, transfers, weights, FREF)
-    expected = sum(v * c / (v + c) for v, c, _ in parts) / sum(weights)
-    assert share == pytest.approx(expected, rel=0.01)
-    assert 93e3 * 1.18e-12 < lag < 280e3 * 0.98e-12
-
-
-def test_a_plain_capacitor_has_no_slow_load_and_no_lag():
-    admittance = 2j * np.pi * LOAD_FREQUENCY * 2e-12
-    assert pll_measure.vctrl_load(LOAD_FREQUENCY, admittance, FREF) == pytest.approx((2e-12, 0.0))
-    transfer = np.ones(LOAD_FREQUENCY.size, dtype=complex)
-    assert pll_measure.tuning_lag(LOAD_FREQUENCY, [transfer], [1.0], FREF) == (1.0, 0.0)
-
-
-def test_load_refuses_bad_sweeps():
-    admittance, transfer = varactor_slice(LOAD_FREQUENCY, 1e-12, 0.88e-12, 93e3)
-    short = LOAD_FREQUENCY < 1e7
+def test_window_means_refuse_bad_windows():
+    t = np.linspace(0, 10e-9, 101)
     with pytest.raises(MeasurementError):
-        pll_measure.vctrl_load(LOAD_FREQUENCY[short], admittance[short], FREF)
+        pll_measure.window_means(t, t, [0, 11e-9])
     with pytest.raises(MeasurementError):
-        pll_measure.vctrl_load(LOAD_FREQUENCY, admittance[:-1], FREF)
-    broken = admittance.copy()
-    broken[5] = np.nan
+        pll_measure.window_means(t, t, [5e-9, 2e-9])
     with pytest.raises(MeasurementError):
-        pll_measure.vctrl_load(LOAD_FREQUENCY, broken, FREF)
-    with pytest.raises(MeasurementError):
-        pll_measure.vctrl_load(LOAD_FREQUENCY, -admittance, FREF)
-    with pytest.raises(MeasurementError):
-        pll_measure.vctrl_load(LOAD_FREQUENCY[::-1], admittance[::-1], FREF)
+        pll_measure.window_means(t, t[:-1], [0, 2e-9])
 
 
-def test_lag_refuses_bad_input():
-    _, transfer = varactor_slice(LOAD_FREQUENCY, 1e-12, 0.88e-12, 93e3)
+def step_record(share, lag, before=1.0, after=3.0):
+    """A step of 2 at t = 0 with share of it at once, sampled every ns."""
+    times = np.arange(-20e-9, 400e-9, 1e-9) + 0.5e-9
+    values = np.where(times < 0, before, before + 2.0 * (1 - (1 - share) * np.exp(-times / lag)))
+    return times, values
+
+
+@pytest.mark.parametrize("share, lag", [(0.85, 112e-9), (0.95, 58e-9), (0.5, 20e-9)])
+def test_step_fit_finds_share_and_lag(share, lag):
+    times, values = step_record(share, lag)
+    level, at_once, settled, tau = pll_measure.step_fit(times, values, 0.0, 16e-9)
+    assert level == pytest.approx(1.0)
+    assert settled == pytest.approx(2.0, rel=1e-4)
+    assert at_once / settled == pytest.approx(share, rel=1e-4)
+    assert tau == pytest.approx(lag, rel=1e-3)
+    # a falling step keeps its sign
+    _, at_once, settled, _ = pll_measure.step_fit(times, 2.0 - values, 0.0, 16e-9)
+    assert settled == pytest.approx(-2.0, rel=1e-4) and at_once == pytest.approx(-2.0 * share, rel=1e-3)
+
+
+def test_step_fit_with_a_given_time_constant():
+    times, values = step_record(0.9, 80e-9)
+    _, at_once, settled, tau = pll_measure.step_fit(times, values, 0.0, 16e-9, 80e-9)
+    assert (at_once, settled, tau) == pytest.approx((1.8, 2.0, 80e-9), rel=1e-6)
+
+
+def test_step_fit_refuses_a_short_or_flat_record():
+    times, values = step_record(0.9, 80e-9)
     with pytest.raises(MeasurementError):
-        pll_measure.tuning_lag(LOAD_FREQUENCY, [transfer], [-1.0], FREF)
+        pll_measure.step_fit(times[times > 0], values[times > 0], 0.0, 16e-9)
     with pytest.raises(MeasurementError):
-        pll_measure.tuning_lag(LOAD_FREQUENCY, [transfer, transfer], [1.0], FREF)
+        pll_measure.step_fit(times, np.ones_like(times), 0.0, 16e-9)
+    broken = values.copy()
+    broken[40] = np.nan
     with pytest.raises(MeasurementError):
-        pll_measure.tuning_lag(LOAD_FREQUENCY, [0.5 * transfer], [1.0], FREF)
+        pll_measure.step_fit(times, broken, 0.0, 16e-9)
     with pytest.raises(MeasurementError):
-        pll_measure.tuning_lag(LOAD_FREQUENCY[:30], [transfer[:30]], [1.0], FREF)
+        pll_measure.step_fit(times, values, 0.0, 16e-9, -1e-9)
+
+
+# pump charge gain
+
+def pump_cycle(offset, up=480e-6, down=420e-6, reset=200e-12, leak=-3e-15):
+    """Net charge of one cycle of an ideal pump, fb minus ref = offset."""
+    if offset >= 0:
+        return up * (reset + offset) - down * reset + leak
+    return up * reset - down * (reset - offset) + leak
+
+
+@pytest.mark.parametrize("offsets", [[-45e-12, 0.0, 45e-12], [45e-12, -45e-12, 0.0]])
+def test_charge_gain_of_a_known_pump(offsets):
+    # only late fb edges: the slope is the up current; only early ones: the down current
+    late = [5e-12, 25e-12, 45e-12]
+    early = [-45e-12, -25e-12, -5e-12]
+    assert pll_measure.charge_gain(late, [pump_cycle(x) for x in late])[0] == pytest.approx(480e-6)
+    assert pll_measure.charge_gain(early, [pump_cycle(x) for x in early])[0] == pytest.approx(420e-6)
+    gain, zero = pll_measure.charge_gain(offsets, [pump_cycle(x) for x in offsets])
+    assert 420e-6 < gain < 480e-6
+    # early fb leaves 480u 200p - 420u (200p - x) - 3f = 9 fC + 420u x, zero at -21.4 ps
+    assert zero == pytest.approx(-9e-15 / 420e-6, abs=1.5e-12)
+
+
+def test_charge_gain_refuses_a_falling_line_and_bad_input():
+    offsets = [-45e-12, 0.0, 45e-12]
     with pytest.raises(MeasurementError):
-        pll_measure.slice_capacitance([0.88e-12], [1.5])
+        pll_measure.charge_gain(offsets, [-pump_cycle(x) for x in offsets])
+    with pytest.raises(MeasurementError):
+        pll_measure.charge_gain(offsets[:2], [1e-15, 2e-15])
+    with pytest.raises(MeasurementError):
+        pll_measure.charge_gain(offsets, [1e-15, np.nan, 2e-15])
+    with pytest.raises(MeasurementError):
+        pll_measure.charge_gain([1e-12] * 3, [1e-15, 2e-15, 3e-15])
+
+
+def test_window_charges_from_the_stored_charge():
+    t = np.linspace(0, 20e-9, 2001)
+    # 10 fC onto C2 at 5 ns, a share of which moves on to C1 through R1
+    c2, c1 = 8e-12, 135e-12
+    vctrl = 0.85 + np.where(t > 5e-9, 10e-15 / c2 * (1 - 0.4 * (1 - np.exp(-(t - 5e-9) / 2e-9))), 0.0)
+    vint = 0.85 + np.where(t > 5e-9, 10e-15 * 0.4 * (1 - np.exp(-(t - 5e-9) / 2e-9)) / c1, 0.0)
+    charges = pll_measure.window_charges(t, vctrl, vint, c2, c1, [1e-9, 3e-9], [19e-9, 4e-9])
+    assert charges == pytest.approx([10e-15, 0.0], abs=1e-19)
+    # the wrong capacitors miss by the charge that moved
+    wrong = pll_measure.window_charges(t, vctrl, vint, c2, 2 * c1, [1e-9], [19e-9])
+    assert wrong[0] > 13e-15
+    with pytest.raises(MeasurementError):
+        pll_measure.window_charges(t, vctrl, vint, c2, c1, [4e-9], [3e-9])
+    with pytest.raises(MeasurementError):
+        pll_measure.window_charges(t, vctrl, vint, c2, c1, [1e-9], [25e-9])
+
+
+def test_path_resistance_of_a_known_path():
+    assert pll_measure.path_resistance(20e-3, 40e-6) == pytest.approx(500.0)
+    assert pll_measure.path_resistance(-20e-3, -40e-6) == pytest.approx(500.0)
+    for voltage, current in ((20e-3, -40e-6), (20e-3, 0.0), (np.nan, 1e-6)):
+        with pytest.raises(MeasurementError):
+            pll_measure.path_resistance(voltage, current)
