@@ -48,8 +48,9 @@ def commit():
     return result.stdout.strip() or "unknown commit"
 
 
-def measure_params(corner, note, noise=True):
-    """Every block's parameters at the corner, as the model takes them."""
+def measure_params(corner, note, noise=True, pump_trims=tuple(range(pll_blocks.PUMP_TRIMS))):
+    """Every block's parameters at the corner, as the model takes them, the pump's charge gain
+    at the trims given."""
     from model.params import NoiseDensities, Params, TuningCurve
 
     vlo, vmid, vhi = pll_blocks.presets(corner)
@@ -84,10 +85,10 @@ def measure_params(corner, note, noise=True):
     note(f"hold path {hold:.1f} Ohm from the top of C1 to the preset, the largest of the three")
 
     reference, fb_driver = pll_blocks.edge_delays(corner)
-    gains, static, reset = pll_blocks.pump_charge(corner, reference, fb_driver, c1, c2)
+    gains, static, reset = pll_blocks.pump_charge(corner, reference, fb_driver, c1, c2, pump_trims)
     note("pump charge gain per trim over " + ", ".join(f"{v:.3f}" for v in pll_blocks.CHARGE_VCTRL) + " V: "
          + "; ".join(f"trim {trim} " + ", ".join(f"{value * 1e6:.1f}" for value in row) + " uA"
-                     for trim, row in enumerate(gains)))
+                     for trim, row in enumerate(gains) if row is not None))
     window = pll_blocks.pfd_window(corner)
     note(f"static error {static * 1e12:.2f} ps, reset delay {reset * 1e12:.1f} ps, window {window * 1e12:.0f} ps")
 
@@ -194,7 +195,9 @@ def main():
         except ImportError as error:
             raise SimulationError(f"benches/loop_bench.py is not in the tree ({error})") from error
     note = Notes()
-    params = measure_params(corner, note, noise=mode == "model")
+    # the loop bench's model runs at the decks' own pump trim alone
+    trims = tuple(range(pll_blocks.PUMP_TRIMS)) if mode == "model" else (loop_bench.PUMP_TRIM,)
+    params = measure_params(corner, note, noise=mode == "model", pump_trims=trims)
     note(f"block measurements took {note.elapsed() / 60:.2f} minutes")
     # the loop mode leaves out the noise runs, so only the model mode writes the sets
     save_params(params, corner, note, cases=mode == "model")

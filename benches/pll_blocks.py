@@ -295,13 +295,14 @@ CHARGE_OPEN, CHARGE_LEAD = 3e-9, 2e-9
 CHARGE_STEP = 10e-12
 
 
-def pump_charge(corner, ref_delay, fb_delay, c1, c2):
-    """Charge a cycle per second of fb offset at every trim and each of CHARGE_VCTRL.
+def pump_charge(corner, ref_delay, fb_delay, c1, c2, trims=range(PUMP_TRIMS)):
+    """Charge a cycle per second of fb offset at each trim given and each of CHARGE_VCTRL.
 
     Each level runs from its own operating point, because the pump's replica loop takes far
     longer than a few reference cycles to follow a step of vctrl. Returns the gains (one row a
-    trim), the zero-charge offset of trim 01 at PUMP_VCTRL, which is the static error, and the
-    reset delay."""
+    trim, None for a trim not run), the zero-charge offset of trim 01 at PUMP_VCTRL, which is the
+    static error, and the reset delay."""
+    trims = sorted(set(trims) | {1})
     vdd = corner.vdd
     offsets = (0.0,) + CHARGE_OFFSETS
     ref_times = CHARGE_FIRST + PERIOD * np.arange(len(offsets))
@@ -317,7 +318,7 @@ def pump_charge(corner, ref_delay, fb_delay, c1, c2):
 
     opened = ref_times[1] - CHARGE_OPEN
     body = []
-    for trim in range(PUMP_TRIMS):
+    for trim in trims:
         high, low = bits(trim, 2)
         body += [f"alter vtrim1 dc = {vdd * high}", f"alter vtrim0 dc = {vdd * low}"]
         for index, vctrl in enumerate(CHARGE_VCTRL):
@@ -347,8 +348,8 @@ shold_c1 xlf.vint level close 0 hold_switch
     run(deck, "pump_charge", corner.directory)
 
     level = vdd / 2
-    gains, zero, resets = [], None, []
-    for trim in range(PUMP_TRIMS):
+    gains, zero, resets = [None] * PUMP_TRIMS, None, []
+    for trim in trims:
         row = []
         for index, vctrl in enumerate(CHARGE_VCTRL):
             wave = read_wrdata(corner.directory / f"charge{trim}{index}.txt")
@@ -362,14 +363,14 @@ shold_c1 xlf.vint level close 0 hold_switch
             charges = pll_measure.window_charges(t, wave["v(vctrl)"], wave["v(xlf.vint)"], c2, c1,
                                                  source - CHARGE_LEAD, source + PERIOD - CHARGE_LEAD)
             held = pump_measure.sample(t, wave["v(vctrl)"], source[0] - CHARGE_LEAD)
-            if abs(held - vctrl) > 1e-3:
-                raise MeasurementError(f"pump charge, trim {trim}: vctrl started at {held} V, not {vctrl} V")
+            if abs(held[0] - vctrl) > 1e-3:
+                raise MeasurementError(f"pump charge, trim {trim}: vctrl started at {held[0]:.4f} V, not {vctrl} V")
             gain, offset_zero = pll_measure.charge_gain((fb - ref)[1:], charges)
             row.append(gain)
             if trim == 1 and abs(vctrl - PUMP_VCTRL) < 1e-9:
                 zero = offset_zero
                 resets.append(pll_measure.reset_delay(t, wave["v(up)"], wave["v(dn)"], level, ref[0] - 1e-9))
-        gains.append(row)
+        gains[trim] = row
     if zero is None:
         raise MeasurementError(f"the charge runs have no level at {PUMP_VCTRL} V for the static error")
     return gains, zero, resets[0]

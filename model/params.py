@@ -56,7 +56,8 @@ class Params:
     pump_up and pump_down are the pump's DC currents. The loop takes its
     gain from pump_charge_gain instead: for each trim, the charge into
     vctrl a cycle per second of edge offset (A) at each of pump_charge_vctrl,
-    from short pulses as the pfd gives them. hold_resistance is the preset
+    from short pulses as the pfd gives them, or None for a trim that was not
+    measured. hold_resistance is the preset
     path from the top of C1 to the bias, switch included.
 
     The VCO loads vctrl with vco_load at the reference rate and with a further
@@ -146,7 +147,10 @@ class Params:
         if not isinstance(self.pump_charge_gain, (list, tuple)) or len(self.pump_charge_gain) != PUMP_TRIMS:
             raise ParamsError(f"pump_charge_gain must hold one row for each of {PUMP_TRIMS} trims")
         for trim, row in enumerate(self.pump_charge_gain):
-            _series(f"pump_charge_gain[{trim}]", row, PUMP_CHARGE_POINTS, positive=True)
+            if row is not None:
+                _series(f"pump_charge_gain[{trim}]", row, PUMP_CHARGE_POINTS, positive=True)
+        if all(row is None for row in self.pump_charge_gain):
+            raise ParamsError("pump_charge_gain holds no measured trim")
         _series("dtc_delay", self.dtc_delay, DTC_CODES)
         _series("sign_flop_threshold", self.sign_flop_threshold, FLOP_TRIMS)
 
@@ -165,6 +169,8 @@ class Params:
     def pump_gain(self, trim, vctrl):
         """Charge gain of a pump trim at vctrl, straight between the measured points and held past the ends."""
         x, y = self.pump_charge_vctrl, self.pump_charge_gain[trim]
+        if y is None:
+            raise ParamsError(f"the pump's charge gain was not measured at trim {trim}")
         if vctrl <= x[0]:
             return y[0]
         if vctrl >= x[-1]:

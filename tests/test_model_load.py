@@ -153,3 +153,70 @@ def test_garbage_in_the_load_fails(tmp_path, change):
     path.write_text(json.dumps(data))
     with pytest.raises(ParamsError):
         Params.from_json(path)
+
+
+# the pump's charge gain and the hold path
+
+def test_pump_gain_follows_vctrl_and_holds_past_the_ends():
+    params = nominal()
+    params.pump_charge_gain[1] = [420e-6, 440e-6, 450e-6, 455e-6, 445e-6]
+    assert params.pump_gain(1, 0.85) == pytest.approx(450e-6)
+    assert params.pump_gain(1, 0.5125) == pytest.approx(430e-6)
+    assert params.pump_gain(1, 0.2) == pytest.approx(420e-6)
+    assert params.pump_gain(1, 1.5) == pytest.approx(445e-6)
+    assert params.pump_gain(2, 0.85) == pytest.approx(480e-6)
+
+
+@pytest.mark.parametrize("name", ["pump_charge_gain", "pump_charge_vctrl", "hold_resistance"])
+def test_a_set_without_the_charge_gain_or_the_hold_path_fails(tmp_path, name):
+    data = nominal().to_dict()
+    data.pop(name)
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ParamsError):
+        Params.from_json(path)
+
+
+@pytest.mark.parametrize("change", [
+    dict(pump_charge_vctrl=[0.40, 0.625, 0.85, 1.30, 1.075]),
+    dict(pump_charge_vctrl=[0.40, 0.85, 1.30]),
+    dict(pump_charge_gain=[[400e-6] * 5] * 3),
+    dict(pump_charge_gain=[[400e-6] * 5, [400e-6] * 4, [400e-6] * 5, [400e-6] * 5]),
+    dict(pump_charge_gain=[[400e-6] * 5, [400e-6, -1e-6, 400e-6, 400e-6, 400e-6], [400e-6] * 5, [400e-6] * 5]),
+    dict(pump_charge_gain=[[400e-6] * 5, [400e-6, None, 400e-6, 400e-6, 400e-6], [400e-6] * 5, [400e-6] * 5]),
+    dict(hold_resistance=0.0),
+    dict(hold_resistance="500"),
+])
+def test_garbage_in_the_charge_gain_or_the_hold_path_fails(tmp_path, change):
+    data = nominal().to_dict()
+    data.update(change)
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ParamsError):
+        Params.from_json(path)
+
+
+def test_hold_settles_through_the_measured_path():
+    fast, slow = nominal(), nominal()
+    slow.hold_resistance = 4 * fast.hold_resistance
+    settled = {}
+    for name, params in (("fast", fast), ("slow", slow)):
+        plant = Plant(params, 18.5)
+        records = [plant.step(dict(CTRL_DEFAULTS, bias_en=1, vco_en=1, hold=3)) for _ in range(40)]
+        settled[name] = abs(records[-1]["vctrl"] - params.vhi)
+    assert settled["fast"] < 0.01 < settled["slow"]
+
+
+def test_a_trim_left_unmeasured_loads_and_refuses_its_gain(tmp_path):
+    data = nominal().to_dict()
+    data["pump_charge_gain"] = [None, [400e-6] * 5, None, None]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(data))
+    params = Params.from_json(path)
+    assert params.pump_gain(1, 0.7) == pytest.approx(400e-6)
+    with pytest.raises(ParamsError):
+        params.pump_gain(0, 0.7)
+    data["pump_charge_gain"] = [None] * 4
+    path.write_text(json.dumps(data))
+    with pytest.raises(ParamsError):
+        Params.from_json(path)

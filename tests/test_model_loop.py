@@ -199,3 +199,105 @@ def test_spur_row_tells_the_open_loop_from_the_closed_loop():
     wrong = spur.spur_from_edge_record(np.array(result["offset"]), params.fref, frequency,
                                        n_value * params.fref, float(loop.magnitude(reference, frequency)))
     assert abs(wrong - phase) > 3.0
+
+
+# bandwidth over the output range
+
+def switch_params():
+    """Straight bands of 64 MHz/V on 37.5 MHz steps, with band 4 steep enough that its gain count,
+    27.3, lies within one count of the trim break between 27 and 28."""
+    params = nominal()
+    steep = 27.3 * (2 * params.fref / 128) / (params.vhi - params.vlo)
+    band = params.bands[4]
+    middle = band.frequency[1]
+    band.frequency = [middle + steep * (v - 0.85) for v in band.vctrl]
+    params.pump_charge_gain[0] = [330e-6] * 5
+    params.pump_charge_gain[1] = [420e-6] * 5
+    return params
+
+
+def test_band_ranges_end_two_counts_past_each_switch():
+    params = switch_params()
+    count = 2 * params.fref / 128
+    ranges = {item.band: item for item in figures_module().band_ranges(params)}
+    assert sorted(ranges) == [2, 3, 4, 5]
+    centre = [1.7288e9 + 37.5e6 * band for band in range(8)]
+    switch_34 = 0.5 * (centre[3] + centre[4])
+    assert ranges[3].high_hz == pytest.approx(switch_34 + 2 * count)
+    assert ranges[4].low_hz == pytest.approx(switch_34 - 2 * count)
+    assert ranges[2].low_hz == pytest.approx(1.82e9) and ranges[5].high_hz == pytest.approx(1.90e9)
+    # each band's cold start runs inside what band search alone gives it
+    for item in ranges.values():
+        assert item.low_hz < item.channel * params.fref < item.high_hz
+
+
+def test_trims_near_a_break_are_both_swept():
+    params = switch_params()
+    figures = figures_module()
+    assert figures.trims_near(params, 4, 1) == [1, 0]
+    assert figures.trims_near(params, 4, 0) == [0, 1]
+    assert figures.trims_near(params, 3, 1) == [1]
+
+
+def fake_band_results(ranges, chosen=None):
+    chosen = chosen or {}
+    return {f"band {item.band} at {item.channel:.5f}": {"status": {
+        "state": "lock", "band": chosen.get(item.band, item.band), "cp_trim": 1}} for item in ranges}
+
+
+def test_sweep_reads_each_band_to_its_switches_with_both_trims():
+    params = switch_params()
+    figures = figures_module()
+    ranges = figures.band_ranges(params)
+    sweeps = {sweep.band: sweep for sweep in figures.bandwidth_sweeps(params, ranges, fake_band_results(ranges),
+                                                                      lambda text: None)}
+    band_range = {item.band: item for item in ranges}[3]
+    three = sweeps[3]
+    assert min(three.n_values) * params.fref == pytest.approx(band_range.low_hz, rel=1e-9)
+    assert max(three.n_values) * params.fref == pytest.approx(band_range.high_hz, rel=1e-9)
+    assert np.max(np.diff(three.vctrl)) <= 0.010 + 1e-12
+    assert set(three.trim_of_point) == {1}
+
+    four = sweeps[4]
+    assert set(four.trim_of_point) == {0, 1}
+    (low, _, trim_low), (high, _, trim_high), (margin, n_margin, _) = four.worst()
+    # the smaller pump gives the lowest bandwidth and the larger the highest, each at its own end
+    assert trim_low == 0 and trim_high == 1
+    expected_low = min(loop.loop_for(params, n, 0, 4).bandwidth_hz for n in four.n_values)
+    assert low == pytest.approx(expected_low)
+    assert margin == pytest.approx(min(four.phase_margin_deg))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_reads_either_order(order):
+    figures = figures_module()
+    sweep = figures.BandSweep(3, [1], [0.5, 0.6][::order], [18.3, 18.4][::order],
+                              [0.9e6, 1.2e6][::order], [60.0, 57.0][::order], [1, 1])
+    (low, n_low, _), (high, n_high, _), (margin, n_margin, _) = sweep.worst()
+    assert (low, n_low, high, n_high, margin, n_margin) == (0.9e6, 18.3, 1.2e6, 18.4, 57.0, 18.4)
+
+
+def test_a_band_chosen_elsewhere_is_swept_there_too():
+    params = switch_params()
+    figures = figures_module()
+    ranges = figures.band_ranges(params)
+    notes = []
+    sweeps = figures.bandwidth_sweeps(params, ranges, fake_band_results(ranges, {5: 4}), notes.append)
+    bands = [sweep.band for sweep in sweeps]
+    assert bands.count(4) == 2 and 5 not in bands
+    assert any("band 4" in text for text in notes)
+
+
+def test_a_cold_start_that_never_set_the_trim_fails():
+    params = switch_params()
+    figures = figures_module()
+    ranges = figures.band_ranges(params)
+    results = fake_band_results(ranges)
+    next(iter(results.values()))["status"]["state"] = "band_search"
+    with pytest.raises(ValueError):
+        figures.bandwidth_sweeps(params, ranges, results, lambda text: None)
+
+
+def figures_module():
+    from model import figures
+    return figures

@@ -243,3 +243,23 @@ def test_random_outputs_never_break_the_plant():
         assert 0 <= record["count"] <= 4095
         assert all(record[name] in (0, 1) for name in ("early", "wide", "amp_high", "amp_low"))
         assert math.isfinite(record["phase"])
+
+
+@pytest.mark.parametrize("offset", [-40e-12, 30e-12])
+def test_one_cycle_delivers_the_charge_gain_times_the_offset(offset):
+    # a pump whose short pulses give 1.5 times the DC current at the lock voltage and a little
+    # less beside it; the charge of one compared edge follows the gain there and its sign
+    params = nominal()
+    params.vco_load = params.vco_load_slow = 0.0
+    params.pump_charge_gain[1] = [450e-6, 550e-6, 600e-6, 650e-6, 700e-6]
+    plant = Plant(params, 19.0)
+    band, vctrl = plant.start_in_lock(offset=offset)
+    ctrl = dict(RUNNING, band=band, cp_en=1)
+    # the pulses of edge 1 fall in the first step, whose record of edge 1 comes with the next
+    before = params.c2 * plant.v2 + params.c1 * plant.v1
+    plant.step(dict(ctrl, s=1, code=0))
+    after = params.c2 * plant.v2 + params.c1 * plant.v1
+    record = plant.step(dict(ctrl, s=1, code=0))
+    gain = np.interp(vctrl, params.pump_charge_vctrl, params.pump_charge_gain[1])
+    assert record["offset"] - params.static_error == pytest.approx(offset, abs=0.5e-12)
+    assert after - before == pytest.approx(gain * offset, rel=0.03)
