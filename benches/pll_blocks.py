@@ -161,8 +161,8 @@ def amplitudes(corner, vmid):
     return [a for _, a in vco_runs(corner, points, CURVE_SETTLE, CURVE_WINDOW, "vco_amplitude")]
 
 
-# load on vctrl: a step of vctrl about the lock point with the tank running, read from the tank's
-# frequency and the charge that the step draws
+# load on vctrl: a step of vctrl about the lock point with the tank running, against the same run
+# without the step, read from the tank's frequency and the charge that the step draws
 LOAD_STEP = 40e-3
 LOAD_SETTLE, LOAD_BEFORE, LOAD_AFTER = 12e-9, 16e-9, 320e-9
 LOAD_EDGE = 100e-12
@@ -170,44 +170,60 @@ LOAD_WINDOW = 8
 
 
 def vco_load(corner, band, vctrl, code):
-    """The vco level's load on vctrl and its tuning lag, from one transient at the band, control
+    """The vco level's load on vctrl and its tuning lag, from two transients at the band, control
     voltage and tail code given: (load charged at once, further load through the varactor bias,
     fast share, lag).
 
     vctrl steps by LOAD_STEP across the given voltage while the tank oscillates, so the
-    varactors see the tank's swing as they do in lock."""
+    varactors see the tank's swing as they do in lock. The second run holds vctrl, and the
+    difference of the two takes out the tank's own settling, which at ff_1v89_m40c still moves
+    its frequency by tens of kHz a ns when the step comes."""
     start = LOAD_SETTLE + LOAD_BEFORE
-    low, high = vctrl - LOAD_STEP / 2, vctrl + LOAD_STEP / 2
-    source = f"pwl(0 {low} {start:.6e} {low} {start + LOAD_EDGE:.6e} {high})"
+    low = vctrl - LOAD_STEP / 2
+    source = f"pwl(0 {low} {start:.6e} {low} {start + LOAD_EDGE:.6e} {{{low}+lift}})"
     stop = start + LOAD_AFTER
     deck = f"""* vco load on vctrl and its tuning lag
 {corner.includes}.include {ROOT / 'spice' / 'vco.sp'}
+.param lift={LOAD_STEP}
 .options method=trap
 {vco_lines(corner, code, band, low, source)}.ic v(tank_p)={corner.vdd + 0.1} v(tank_n)={corner.vdd - 0.1}
 """ + control([f"tran {VCO_STEP:.6g} {stop:.6g} {LOAD_SETTLE:.6g} {VCO_STEP:.6g}",
-               "wrdata vco_load.txt v(tank_p) v(tank_n) i(vvctrl)"])
+               "wrdata vco_step.txt v(tank_p) v(tank_n) i(vvctrl)",
+               "alterparam lift=0", "reset",
+               f"tran {VCO_STEP:.6g} {stop:.6g} {LOAD_SETTLE:.6g} {VCO_STEP:.6g}",
+               "wrdata vco_held.txt v(tank_p) v(tank_n) i(vvctrl)"])
     run(deck, "vco_load", corner.directory)
-    wave = read_wrdata(corner.directory / "vco_load.txt")
-    t = wave["time"]
-    tank = crossings(t, wave["v(tank_p)"] - wave["v(tank_n)"], 0.0, "rise")
-    edges = tank[::LOAD_WINDOW]
-    if edges.size < 8:
-        raise MeasurementError("the tank ran too few cycles in the load run")
-    keep = (edges[1:] <= start) | (edges[:-1] >= start + LOAD_EDGE)
-    middles = (0.5 * (edges[1:] + edges[:-1]))[keep]
-    frequency = (LOAD_WINDOW / np.diff(edges))[keep]
-    _, at_once, settled, lag = pll_measure.step_fit(middles, frequency, start, LOAD_BEFORE)
+
+    frequencies, charges, middles = [], [], None
+    for name in ("vco_step", "vco_held"):
+        wave = read_wrdata(corner.directory / f"{name}.txt")
+        t = wave["time"]
+        tank = crossings(t, wave["v(tank_p)"] - wave["v(tank_n)"], 0.0, "rise")
+        edges = tank[::LOAD_WINDOW]
+        if edges.size < 8:
+            raise MeasurementError(f"the tank ran too few cycles in the run {name}")
+        keep = (edges[1:] <= start) | (edges[:-1] >= start + LOAD_EDGE)
+        centres = (0.5 * (edges[1:] + edges[:-1]))[keep]
+        # the source's current flows into vctrl as -i(vvctrl)
+        charge = np.concatenate([[0.0], np.cumsum(-0.5 * (wave["i(vvctrl)"][1:] + wave["i(vvctrl)"][:-1])
+                                                  * np.diff(t))])
+        frequency = (LOAD_WINDOW / np.diff(edges))[keep]
+        stored = pll_measure.window_means(t, charge, edges)[keep]
+        if middles is None:
+            middles = centres
+        else:
+            frequency = np.interp(middles, centres, frequency)
+            stored = np.interp(middles, centres, stored)
+        frequencies.append(frequency)
+        charges.append(stored)
+
+    _, at_once, settled, lag = pll_measure.step_fit(middles, frequencies[0] - frequencies[1], start, LOAD_BEFORE)
     if settled <= 0:
         raise MeasurementError("a rise of vctrl lowered the tank frequency")
     share = at_once / settled
     if not 0 < share <= 1.02:
         raise MeasurementError(f"the share of the step that reaches the varactors at once is {share:.3f}")
-
-    # the source's current flows into vctrl as -i(vvctrl)
-    charge = np.concatenate([[0.0], np.cumsum(-0.5 * (wave["i(vvctrl)"][1:] + wave["i(vvctrl)"][:-1])
-                                              * np.diff(t))])
-    stored = pll_measure.window_means(t, charge, edges)[keep]
-    _, charged, total, _ = pll_measure.step_fit(middles, stored, start, LOAD_BEFORE, lag)
+    _, charged, total, _ = pll_measure.step_fit(middles, charges[0] - charges[1], start, LOAD_BEFORE, lag)
     load, slow = charged / LOAD_STEP, (total - charged) / LOAD_STEP
     if load <= 0 or slow < -0.02 * load:
         raise MeasurementError(f"vctrl draws {load:.3g} F at once and {slow:.3g} F more later")

@@ -4,30 +4,28 @@
 
 Each varactor slice of vco_core has its channel on vctrl and its gate coupled to the tank through a MIM capacitor (0.88 pF in slices 0 to 5), with the gate biased through 93 kOhm from the tap string or vdd. A change of vctrl divides between the varactor and the coupling capacitor, so only part of it reaches the varactor at once. The rest follows as the bias resistor charges the gate, with a time constant of R(Cvar + Ccc) plus the tap string's own resistance. vctrl sees the varactor in series with its coupling capacitor at the reference rate and the whole varactor at low frequency, beside the fixed junction and overlap capacitance of the slices.
 
-The model bench measures this in one ac run of the vco level, with its divider input and LO load, at the band, control voltage and tail code of N = 18.37 (benches/pll_blocks.py vco_load, about 2 s). The sweep runs from 1 kHz to 1 GHz and reads the current into vctrl and the voltage of every varactor gate.
+The model bench measures this in two transients of the vco level, with its divider input and LO load, at the band, control voltage and tail code of N = 18.37 (benches/pll_blocks.py vco_load). The tank starts from a kick and runs for 28 ns, and in the first run vctrl then steps by 40 mV across the lock voltage in 100 ps and is held for 320 ns more, at the fixed step of the tuning runs. The second run holds vctrl, and every figure comes from the difference of the two, because the tank is still settling when the step comes (at ff_1v89_m40c its frequency falls by about 10 kHz a ns then, and a single run read a lag of 358 ns). The tank's frequency is read over windows of eight cycles and the charge that the step draws from the vctrl source over the same windows.
 
 | Parameter | Taken as |
 |---|---|
-| vco_load | Im(Y)/ω of vctrl at 100 MHz |
-| vco_load_slow | Im(Y)/ω at 1 kHz less vco_load |
-| vco_fast_share | the voltage across the varactors per volt of vctrl at 100 MHz, averaged over the slices |
-| vco_lag | τ of share + (1 - share)/(1 + sτ) fitted to that average up to 100 MHz |
+| vco_lag | τ of f0 + Δf(1 - (1 - share) exp(-t/τ)) fitted to the frequency after the step |
+| vco_fast_share | the frequency change at once over the settled change, from the same fit |
+| vco_load | the charge drawn at once per volt, from a fit of the charge with the same τ |
+| vco_load_slow | the further charge drawn with τ per volt |
 
-The slices are averaged with the weight of their varactor capacitance, which the gate divider gives at 100 MHz from the coupling capacitor's area in spice/vco_core.sp. A corner whose run fails, or whose sweep does not reach from 100 kHz to 100 MHz, stops the bench.
+A share above 1 (the tuning overshoots) up to 1.02 is taken as 1, and beyond that, or with a falling frequency, a share of 0 or a negative load, the bench stops. In the plant the pump charges C2 and vco_load at once and vco_load_slow through a resistance that gives it the time constant vco_lag. The voltage on that slow part is the lagging share of the tuning, so the VCO runs at the tuning curve's frequency for share·vctrl + (1 - share)·vslow. The linear loop (model/loop.py) takes the same network, with the tuning transfer (1 + s·share·τ)/(1 + sτ).
 
-In the plant the pump charges C2 and vco_load at once and vco_load_slow through a resistance that gives it the time constant vco_lag. The voltage on that slow part is the lagging share of the tuning, so the VCO runs at the tuning curve's frequency for share·vctrl + (1 - share)·vslow. The linear loop (model/loop.py) takes the same network, with the tuning transfer (1 + s·share·τ)/(1 + sτ). Parameter sets written before these four values were measured read as a VCO with no load and no lag.
+An ac run about the operating point, which the bench used before, holds the tank at rest, where the slices on vdd are inverted and those on tap_lo are depleted. With the tank oscillating the gates swing with it, and the varactors follow a step of vctrl faster than the ac run says. One set of values serves every channel of the corner.
 
 ## Measured values
 
-Model bench at commit 4dd8700, schematic.
+| Corner | Band, vctrl, tail code | vco_load | vco_load_slow | vco_fast_share | vco_lag | Run |
+|---|---|---|---|---|---|---|
+| tt_1v80_27c | 4, 0.685 V, 1 | 1.936 pF | 0.226 pF | 0.951 | 63.0 ns | model bench, commit 1756732, schematic |
+| ss_1v71_85c | 6, 0.715 V, 2 | 1.911 pF | 0.203 pF | 1.000 (1.017 measured) | 50.2 ns | model bench, commit 1756732, schematic |
+| ff_1v89_m40c | FF_BAND | FF_LOAD | FF_SLOW | FF_SHARE | FF_LAG | model bench, commit 1756732, schematic |
 
-| Corner | Band, vctrl, tail code | vco_load | vco_load_slow | vco_fast_share | vco_lag |
-|---|---|---|---|---|---|
-| tt_1v80_27c | 4, 0.685 V, 1 | 1.942 pF | 0.199 pF | 0.855 | 112.5 ns |
-| ss_1v71_85c | 6, 0.715 V, 2 | 1.960 pF | 0.159 pF | 0.875 | 138.5 ns |
-| ff_1v89_m40c | 1, 0.986 V, 0 | 1.674 pF | 0.198 pF | 0.847 | 77.6 ns |
-
-The ac run is taken about the operating point with the tank at rest, where the slices on vdd are inverted and those on tap_lo are depleted. With the tank oscillating the gates swing with it, and a scratch transient at ff_1v89_m40c (band 1, 1.0133 V, tail code 0, a 20 mV step of vctrl against a run without it, on the netlist of the CI run at commit cceb70f) gave a share of 0.890 and a lag of 73.7 ns, where the ac run at the same point gives 0.852 and 77.3 ns. One set of values serves every channel of the corner.
+The ac run of the model bench at commit 4dd8700 gave, at the same points, 1.942, 1.960 and 1.674 pF at once, 0.199, 0.159 and 0.198 pF more, shares of 0.855, 0.875 and 0.847 and lags of 112.5, 138.5 and 77.6 ns. The step was checked against a scratch run on the tt netlist with the same deck (frequency before the step 1833.54 MHz, 1835.51 MHz 3 ns after it and 1835.61 MHz at 180 ns). At ss_1v71_85c the frequency jumps by 2.41 MHz and then falls back by 0.04 MHz over about 50 ns, so no part of the tuning lags there.
 
 ## Failure: phase margin below 55 deg
 
