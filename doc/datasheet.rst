@@ -289,9 +289,39 @@ gincolt_ctrl holds the start-up sequencer, the band search, the VCO gain measure
 Loop model
 ^^^^^^^^^^
 
-The model (model/) is an edge-by-edge plant on numpy, scipy and control. Its parameters (model/params.py) are one corner's measured figures, which the model bench takes from short runs of every block on the schematic at that corner: tuning curves, amplitude per tail code, amp_detect thresholds, pump currents per trim, static phase error, filter values, presets, the DTC's delay per code, the divider and reference delays, the sign flop's threshold per trim code, the pfd's reset delay and window, the VCO's load and lag on vctrl, and the noise densities. The model bench runs gincolt_ctrl in Icarus around the plant for the lock time and the fractional spur, so those figures come from the logic that ships. The logic bench runs the same RTL around the plant through cocotb (doc/gincolt_ctrl.rst), and the loop bench compares the plant with ten reference cycles of the transistor loop after a 50 ps reference step at each corner (doc/notes/loop-bench.md).
+The model (model/) is an edge-by-edge plant on numpy, scipy and control. Its parameters (model/params.py) are one corner's measured figures, which the model bench takes from short runs of every block on the schematic at that corner: tuning curves, amplitude per tail code, amp_detect thresholds, the pump's DC currents and its charge per ps of edge offset per trim, static phase error, filter values, the hold path, presets, the DTC's delay per code, the divider and reference delays, the sign flop's threshold per trim code, the pfd's reset delay and window, the VCO's load and lag on vctrl, and the noise densities. model/figures.py turns one set into the model's rows. It runs gincolt_ctrl in Icarus around the plant for the band and pump trim of each band, the lock time and the fractional spur, so those figures come from the logic that ships. The logic bench runs the same RTL around the plant through cocotb (doc/gincolt_ctrl.rst), and the loop bench compares the plant with ten reference cycles of the transistor loop after a 50 ps reference step at each corner (doc/notes/loop-bench.md).
 
-The plant puts the pump's charge on C2 and the VCO's measured load on vctrl, and tunes the VCO by the share of a vctrl step that reaches the varactors at once plus the rest through the varactor bias's time constant (78 to 139 ns), all three measured by an ac run of the VCO level at the corner (doc/notes/model-vco-load.md). The linear analysis behind the bandwidth and phase margin rows carries the same load and lag. The loop bench's settle run uses phase-domain stand-ins for the VCO and the divider, which integrate the VCO's phase from vctrl on the fitted tuning line and place each divider edge from the modulator's residue (doc/notes/loop-bench.md).
+The loop's gain comes from the pump's charge per ps of offset, not its DC current. A pulse of about 200 ps delivers 7% to 18% more charge per ps than the DC current would, and the figure depends on vctrl, so it is measured at five control voltages from 0.40 to 1.30 V for each trim, three offsets a voltage, and taken at the lock voltage (doc/notes/loop-model-agreement.md). The plant puts the pump's charge on C2 and the VCO's measured load on vctrl, and tunes the VCO by the share of a vctrl step that reaches the varactors at once plus the rest through the varactor bias's time constant. Load, share and lag come from a 40 mV step of vctrl with the tank running (doc/notes/model-vco-load.md). The hold path is the resistance from the top of C1 to the preset at the corner. The linear analysis behind the bandwidth and phase margin rows carries the same load and lag, the pump's charge gain at the lock voltage and the delay from the tank to the fb edge as exp(-sτ). Bandwidth and phase margin are swept over every band that band search gives in 10 mV steps of the lock voltage, with the pump trim that the logic chose for that band (doc/notes/model-bandwidth-range.md). The loop bench's settle run uses phase-domain stand-ins for the VCO and the divider, which integrate the VCO's phase from vctrl on the fitted tuning line and place each divider edge from the modulator's residue (doc/notes/loop-bench.md).
+
+The model bench at commit ba40bd8 (``GINCOLT_SAVE_PARAMS=1 signoff sim signoff/gincolt.toml model --corner C``, model on block runs of the schematic at each corner) gives the figures below. Bandwidth and phase margin are the extremes of the sweep over every band, lock time the longest of eight cold starts with noise, and the spur the worse of the runs after trim and after a 1% drift. The bandwidth above 1.3 MHz at typical and fast is on signoff/pending (doc/notes/model-bandwidth-range.md). On the same commit the loop bench (``signoff sim signoff/gincolt.toml loop --corner C``) gives model_agreement of 2.7%, 5.0% and 2.0% at tt_1v80_27c, ss_1v71_85c and ff_1v89_m40c, the model against ten cycles of the schematic loop after a 50 ps reference step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bandwidth
+     - Phase margin
+     - Jitter (estimate)
+     - Fractional spur
+     - Lock time
+   * - tt_1v80_27c
+     - 0.760 to 1.437 MHz
+     - 57.9 deg
+     - 0.395 ps
+     - -52.6 dBc
+     - 23.65 us
+   * - ss_1v71_85c
+     - 0.753 to 1.268 MHz
+     - 56.4 deg
+     - 0.449 ps
+     - -58.1 dBc
+     - 25.79 us
+   * - ff_1v89_m40c
+     - 0.956 to 1.594 MHz
+     - 57.7 deg
+     - 0.465 ps
+     - -50.8 dBc
+     - 26.50 us
 
 Oscillator port
 ---------------

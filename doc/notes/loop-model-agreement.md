@@ -49,8 +49,22 @@ Analysis, from scratch runs on that bench run's decks and parameters:
 - The model bench's static-error deck (pump at trim 1 with its filter), run at ten offsets from -150 to +120 ps, gives a charge per offset of 305 to 325 uA about zero offset with vctrl at 0.85 V, where the model bench runs it, and 342 to 386 uA with vctrl at the loop's 0.751 V. The pump's DC currents change by less than 1% over 0.60 to 1.00 V, so the pump's charge in a pulse of about 250 ps depends on vctrl where its DC current does not.
 - The model's pump currents scaled by 1.1, 1.17 and 1.2 give agreement 13.9%, 7.8% and 5.7% at ss. At tt_1v80_27c and ff_1v89_m40c (transistor runs of the clean-clone CI run at commit 157a766) the two-offset slope of the model bench's own static-error runs is 1.174 and 1.160 times the mean DC current, and the model's currents scaled by 1.17 give agreement 2.4% and 1.7% there.
 
-So the model's pump relation should take its gain from the pump's transient charge at the lock's control voltage rather than from DC currents. This is attempt 4's plan: the static-error run's two-offset slope as the pump's charge gain in the model, with the loop bench's own run at its preset. It is not built yet.
+So the model's pump relation should take its gain from the pump's transient charge at the lock's control voltage rather than from DC currents.
+
+## Attempt 4: the pump's charge gain
+
+The model now takes the pump's charge per ps of offset in place of its DC current, as a table over five control voltages for each trim, interpolated at the lock voltage (doc/notes/model-bench-measurements.md). C1 and C2 in that measurement are the corner's own, the hold path is the switch at the corner, the VCO's load, share and lag come from a control step with the tank running (doc/notes/model-vco-load.md), and the linear loop carries the delay of the fb edge. The loop bench measures the charge gain at trim 01, which its decks use, in the same run as the ten cycles on transistors, and compares on its own parameters.
+
+| Corner | Charge gain of trim 01 at the lock voltage | DC current | vco_fast_share, vco_lag | Transistor correction | Model correction | agreement_pct | Run |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_27c | 441.3 uA at 0.733 V | 393.3 uA | 0.934, 200.7 ns | 35.3% | 36.2% | 2.7% | loop bench, commit ba40bd8, /work/runs/modelloop/loop_tt_2 |
+| ss_1v71_85c | 371.6 uA at 0.751 V | 320.1 uA | 0.933, 188.0 ns | 38.8% | 37.1% | 5.0% | loop bench, commit ba40bd8, /work/runs/modelloop/loop_ss_2 |
+| ff_1v89_m40c | 559.7 uA at 1.013 V | 493.2 uA | 0.884, 76.6 ns | 70.8% | 70.9% | 2.0% | loop bench, commit ba40bd8, /work/runs/modelloop/loop_ff_2 |
+
+Each run is `signoff sim signoff/gincolt.toml loop --corner C`, the model against the schematic. The charge gain is 1.12 to 1.16 times the DC current at the lock voltage, and with it the model follows the transistors within 5% at every corner, against 12.7%, 24.4% and 12.3% before.
+
+A first run at ss_1v71_85c took the VCO's share and lag from a single run with the step, where the tank's own settling read a share of 1.000 and a lag of 50 ns (loop bench, commit 1756732, /work/runs/modelloop/loop_ss_1). It gave a transistor correction of 38.8% against the model's 38.9% and agreement 1.75%. The runs in the table take them from the difference of a run with the step and one without.
 
 ## Status
 
-Open, and listed on signoff/pending: 24.4% at ss_1v71_85c against 20%, the same in the clean-clone CI run at commit 8ecae44.
+Met at every corner with attempt 4 (2.7%, 5.0% and 2.0% against 20%), and taken off signoff/pending. The same charge gain takes the model's bandwidth past 1.3 MHz at typical and fast (doc/notes/model-bandwidth-range.md).

@@ -19,13 +19,15 @@ An ac run about the operating point, which the bench used before, holds the tank
 
 ## Measured values
 
-| Corner | Band, vctrl, tail code | vco_load | vco_load_slow | vco_fast_share | vco_lag | Run |
-|---|---|---|---|---|---|---|
-| tt_1v80_27c | 4, 0.685 V, 1 | 1.936 pF | 0.226 pF | 0.951 | 63.0 ns | model bench, commit 1756732, schematic |
-| ss_1v71_85c | 6, 0.715 V, 2 | 1.911 pF | 0.203 pF | 1.000 (1.017 measured) | 50.2 ns | model bench, commit 1756732, schematic |
-| ff_1v89_m40c | FF_BAND | FF_LOAD | FF_SLOW | FF_SHARE | FF_LAG | model bench, commit 1756732, schematic |
+Model bench at commit ba40bd8 (`signoff sim signoff/gincolt.toml model --corner C`), schematic.
 
-The ac run of the model bench at commit 4dd8700 gave, at the same points, 1.942, 1.960 and 1.674 pF at once, 0.199, 0.159 and 0.198 pF more, shares of 0.855, 0.875 and 0.847 and lags of 112.5, 138.5 and 77.6 ns. The step was checked against a scratch run on the tt netlist with the same deck (frequency before the step 1833.54 MHz, 1835.51 MHz 3 ns after it and 1835.61 MHz at 180 ns). At ss_1v71_85c the frequency jumps by 2.41 MHz and then falls back by 0.04 MHz over about 50 ns, so no part of the tuning lags there.
+| Corner | Band, vctrl, tail code | vco_load | vco_load_slow | vco_fast_share | vco_lag |
+|---|---|---|---|---|---|
+| tt_1v80_27c | 4, 0.685 V, 1 | 1.971 pF | 0.211 pF | 0.934 | 200.7 ns |
+| ss_1v71_85c | 6, 0.715 V, 2 | 1.946 pF | 0.152 pF | 0.933 | 188.0 ns |
+| ff_1v89_m40c | 1, 0.986 V, 0 | 1.570 pF | 0.144 pF | 0.884 | 76.6 ns |
+
+The ac run of the model bench at commit 4dd8700 gave, at the same points, 1.942, 1.960 and 1.674 pF at once, 0.199, 0.159 and 0.198 pF more, shares of 0.855, 0.875 and 0.847 and lags of 112.5, 138.5 and 77.6 ns. With the tank running, more of a step reaches the varactors at once and the rest follows more slowly. At typical the difference of the two runs is 1.974 MHz 4 ns after the step, 1.991 MHz at 40 ns and 2.075 MHz at 320 ns, so the slow part itself holds a faster and a slower time constant, which the single exponential averages. A single run with the step alone read shares of 0.951, 1.000 and 0.942 and lags of 63, 50 and 358 ns, because the run without the step drifts by up to 40 kHz over the same time.
 
 ## Failure: phase margin below 55 deg
 
