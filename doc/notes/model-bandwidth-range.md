@@ -42,4 +42,4 @@ The charge gain (452 against 393 uA at typical, 377 against 320 uA at ss and 455
 
 ## Fix
 
-The fix lies in the pump's current or in the trim rule, not in the model. The loop bench's ten cycles on transistors agree with the model's step response within 5% with this charge gain (doc/notes/loop-model-agreement.md), so the higher gain is the transistors' own. The rule in gincolt_pump_trim compares the measured VCO gain with a target set for the DC current, so its breaks should move by the ratio of charge gain to DC current (1.07 to 1.18 over the window and the corners), or the pump's unit current should fall by that ratio. Either changes blocks outside the model, and the row stays on signoff/pending until one of them is made and the model bench is run again.
+The fix lies in the pump's current or in the trim rule, not in the model. The loop bench's ten cycles on transistors agree with the model's step response within 5% with this charge gain (doc/notes/loop-model-agreement.md), so the higher gain is the transistors' own. The rule in gincolt_pump_trim compares the measured VCO gain with a target set for the DC current, so its breaks should move by the ratio of charge gain to DC current (1.07 to 1.18 over the window and the corners), or the pump's unit current should fall by that ratio. At ff_1v89_m40c that is not enough, because the bands already run at the lowest trim and the gain near the top of the window is a third above the mean that the rule reads, so the pump needs a lower trim there or the rule must read the gain nearer the lock voltage. Either changes blocks outside the model, and the row stays on signoff/pending until one of them is made and the model bench is run again.
