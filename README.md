@@ -1,6 +1,6 @@
 # Gincolt
 
-Gincolt is a fractional-N local-oscillator PLL for the frequency synthesizer of a SKY130 radio transceiver. It makes 1.82 to 1.90 GHz from a 100 MHz reference. The oscillator is a gm-boosted differential gate-to-source feedback Colpitts VCO with a 3-bit MIM bank, a sliced MOS varactor and a 2-bit tail trim held by an amplitude detector on the tank. The feedback divider is a TSPC 2/3 prescaler with pulse-swallow counters (N = 18 + S), and a TSPC frequency counter on the prescaler output serves band search and lock detection. A first-order 16-bit delta-sigma modulator sets N between 18.2 and 19.0, and a 10-bit switched-load DTC on the divider edge cancels the modulator's residue before the phase detector sees it. A bang-bang sign flop beside the PFD lets the logic trim the DTC's gain in the background by a sign-sign LMS loop. The PFD, with its own flip-flops and a window output for lock detection, drives a 400 uA charge pump with a replica amplifier into a second-order passive filter.
+Gincolt is a fractional-N local-oscillator PLL for the frequency synthesizer of a SKY130 radio transceiver. It makes 1.82 to 1.90 GHz from a 100 MHz reference. The oscillator is a gm-boosted differential gate-to-source feedback Colpitts VCO with a 3-bit MIM bank, a sliced MOS varactor and a 2-bit tail trim held by an amplitude detector on the tank. The feedback divider is a TSPC 2/3 prescaler with pulse-swallow counters (N = 18 + S), and a TSPC frequency counter on the prescaler output serves band search and lock detection. A first-order 16-bit delta-sigma modulator sets N between 18.2 and 19.0, and a 10-bit switched-load DTC on the divider edge cancels the modulator's residue before the phase detector sees it. A bang-bang sign flop beside the PFD lets the logic trim the DTC's gain in the background by a sign-sign LMS loop. The PFD, with its own flip-flops and a window output for lock detection, drives a 400 uA charge pump into a second-order passive filter. A replica branch at a tenth of the pump's size, held at vctrl by a trim amplifier, matches the pump's down current to its up current at any control voltage.
 
 Every analog block is hand-written SPICE on the SKY130 devices nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 (spice/, one subcircuit a file). The control logic, gincolt_ctrl, is synthesisable SystemVerilog on the reference clock (rtl/): start-up sequencer, band search, VCO-gain measurement and pump trim, lock and loss-of-lock detection, amplitude regulation, the offset and gain loops, the register block, the modulator and the DTC coder. Its reference manual is doc/gincolt_ctrl.rst. The edge-by-edge loop model (model/) takes its parameters from block simulations at each corner and closes the loops around gincolt_ctrl in Icarus through cocotb.
 
@@ -74,7 +74,7 @@ Both commands install what they need on a fresh machine first (scripts/setup.sh)
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: builds the logic and runs the whole transistor loop at typical (N = 18.37, from the preset band and control voltage with fb 50 ps late of the lock point, 120 reference cycles). |
+| `make lock` | The main job: builds the logic and runs the whole transistor loop at typical (N = 18.37, from the preset band and control voltage with fb 50 ps late of the lock point, 120 reference cycles). It prints each step (presets, alignment, the main run) as it starts and the main run's simulated time every ten reference cycles, about every 1.7 minutes, then the rows and the verdict. |
 | `make test` | The tests: pytest on every measurement, the model and the RTL, then `signoff run signoff/gincolt.toml` on every bench at every corner. CI runs this (.ci/run). |
 
 While designing, `make sim BENCH=vco CORNER=ss_1v71_85c` runs one bench at one corner. `make lock-long` runs the lock bench for 150 cycles, and its results are recorded in doc/runs.rst.
