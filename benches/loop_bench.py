@@ -189,7 +189,11 @@ def model_displacement(params, n_value, gain, band, cycles, step, lead):
 
 # runs
 
-def measure_lsb(corner, period):
+def measure_lsb(corner, period, params=None):
+    """DTC gain for the gain word, from the model's curve of this corner where there is one."""
+    if params is not None:
+        delays = np.asarray(params.dtc_delay, dtype=float)
+        return staircase_lsb(np.arange(delays.size), delays, period)
     delays, _ = dtc.measure_curve(corner, STAIRCASE_CODES, "dtc_staircase")
     return staircase_lsb(STAIRCASE_CODES, delays, period)
 
@@ -297,7 +301,7 @@ def run(corner, params):
     phase.behavioural.update(fitted)
 
     # gain word from this corner's dtc
-    lsb = measure_lsb(corner, 1 / target)
+    lsb = measure_lsb(corner, 1 / target, params)
     gain = gain_word(N_CHANNEL, lsb)
     logic_directory = directory / "logic"
     phase.logic["phase"] = build_logic(ROOT, logic_directory, N_CHANNEL, gain, divider="phase")

@@ -48,9 +48,9 @@ def commit():
     return result.stdout.strip() or "unknown commit"
 
 
-def measure_params(corner, note, noise=True, pump_trims=tuple(range(pll_blocks.PUMP_TRIMS))):
+def measure_params(corner, note, noise=True, pump_trims=tuple(range(pll_blocks.PUMP_TRIMS)), channel=None):
     """Every block's parameters at the corner, as the model takes them, the pump's charge gain
-    at the trims given."""
+    at the trims given. With a channel frequency only the bands that reach it get a whole curve."""
     from model.params import NoiseDensities, Params, TuningCurve
 
     vlo, vmid, vhi = pll_blocks.presets(corner)
@@ -63,7 +63,7 @@ def measure_params(corner, note, noise=True, pump_trims=tuple(range(pll_blocks.P
     note(f"amplitude detector: high above {amp_high:.3f} V, low below {amp_low:.3f} V; "
          f"the tail settles at code {code}, where the oscillator runs are made")
 
-    curves, in_use = pll_blocks.tuning(corner, vlo, vhi, code)
+    curves, in_use = pll_blocks.tuning(corner, vlo, vhi, code, channel)
     for band in range(pll_blocks.BANDS):
         vctrl, frequency = curves[band]
         note(f"band {band}: {frequency[0] / 1e9:.4f} to {frequency[-1] / 1e9:.4f} GHz over "
@@ -221,7 +221,9 @@ def main():
     note = Notes()
     # the loop bench's model runs at the decks' own pump trim alone
     trims = tuple(range(pll_blocks.PUMP_TRIMS)) if mode == "model" else (loop_bench.PUMP_TRIM,)
-    params = measure_params(corner, note, noise=mode == "model", pump_trims=trims)
+    # the loop bench runs one channel, so it takes whole curves of the bands that reach it alone
+    channel = None if mode == "model" else loop_bench.N_CHANNEL * pll_blocks.FREF
+    params = measure_params(corner, note, noise=mode == "model", pump_trims=trims, channel=channel)
     note(f"block measurements took {note.elapsed() / 60:.2f} minutes")
     # the loop mode leaves out the noise runs, so only the model mode writes the sets
     save_params(params, corner, note, cases=mode == "model")

@@ -134,9 +134,9 @@ def vco_runs(corner, points, settle, window, name):
     return results
 
 
-def tuning(corner, vlo, vhi, code):
+def tuning(corner, vlo, vhi, code, channel=None):
     """Tuning curve of every band at a tail code: a short pair at vlo and vhi, and the whole
-    window for the bands in use."""
+    window for the bands in use, or with a channel frequency for the bands whose pair reaches it."""
     pairs = [(band, vctrl, code) for band in range(BANDS) for vctrl in (vlo, vhi)]
     pair_results = vco_runs(corner, pairs, PAIR_SETTLE, PAIR_WINDOW, "vco_pairs")
     curves = {}
@@ -145,8 +145,11 @@ def tuning(corner, vlo, vhi, code):
         curves[band] = ([vlo, vhi], [f_low, f_high])
     in_use = [band for band in range(BANDS)
               if min(curves[band][1]) < OUTPUT_RANGE[1] and max(curves[band][1]) > OUTPUT_RANGE[0]]
+    if channel is not None:
+        in_use = [band for band in in_use if min(curves[band][1]) <= channel <= max(curves[band][1])]
     if not in_use:
-        raise MeasurementError("no band reaches the output range")
+        raise MeasurementError("no band reaches the output range" if channel is None
+                               else f"no band reaches {channel / 1e9:.4f} GHz between vlo and vhi")
     points = [(band, vctrl, code) for band in in_use for vctrl in CURVE_VCTRL]
     results = vco_runs(corner, points, CURVE_SETTLE, CURVE_WINDOW, "vco_curves")
     for k, band in enumerate(in_use):
@@ -308,7 +311,10 @@ CHARGE_FIRST = 6e-9
 # settling cycle, and the filter floats from 3 ns before the first measured edge as it does in the
 # loop, so that each cycle's charge includes the pump's recovery from its pulse
 CHARGE_OPEN, CHARGE_LEAD = 3e-9, 2e-9
-CHARGE_STEP = 10e-12
+# a tenth of the default reltol lets the step follow each pulse and stride between them, which
+# reads the gain within 0.3% of a 5 ps fixed step in about 60% of the processor time of a 10 ps one
+CHARGE_STEP = 50e-12
+CHARGE_OPTIONS = "reltol=1e-4"
 
 
 def pump_charge(corner, ref_delay, fb_delay, c1, c2, trims=range(PUMP_TRIMS)):
@@ -333,7 +339,7 @@ def pump_charge(corner, ref_delay, fb_delay, c1, c2, trims=range(PUMP_TRIMS)):
         return f"v{name} {node} 0 pwl({' '.join(points)})\n"
 
     opened = ref_times[1] - CHARGE_OPEN
-    body = []
+    body = [f"option {CHARGE_OPTIONS}"]
     for trim in trims:
         high, low = bits(trim, 2)
         body += [f"alter vtrim1 dc = {vdd * high}", f"alter vtrim0 dc = {vdd * low}"]

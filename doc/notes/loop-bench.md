@@ -7,7 +7,7 @@ The loop bench closes the loop at every corner in two kinds of run, since the wh
 | Run | Blocks | Start | Length |
 |---|---|---|---|
 | band_B, preset_0, preset_1 | VCO, divider and DTC on transistors, open loop | band at 0.85 V, then 0.05 V either side of the estimate | 60 ns each |
-| dtc_staircase | DTC with the DTC bench's driver and load | codes 0 to 1023 in steps of 64 | 17 cycles |
+| dtc_staircase | DTC with the DTC bench's driver and load, only when the bench runs without the model's parameters | codes 0 to 1023 in steps of 64 | 17 cycles |
 | align_coarse, align_late, align_early | phase-domain VCO and divider | fb near ref, then 100 ps late and early of zero | 8 cycles |
 | settle | phase-domain VCO and divider | fb 100 ps late of the probed lock point | 200 cycles |
 | step_align | every block on transistors | preset control voltage | 5 cycles |
@@ -25,7 +25,7 @@ With no 1.84 GHz waveform to follow, these runs take a 25 ps maximum step, again
 
 The two stand-ins settle to the same offset (−25.7 ps against −26.5 ps, from 78.2 ps against 78.4 ps) with the same settle figure (1.40 ps against 1.42 ps), but they follow the step differently. Normalised to its start, the offset at the tenth cycle is 0.62 with the phase-domain stand-ins, 0.49 with the quadrature oscillator and 0.55 in the lock bench's transistor loop (from a 50 ps start), so the two stand-ins lie either side of the transistors by about a tenth of the step. The cause of the quadrature oscillator's faster response was not found. The settle figure is a spread over the last 30 cycles and the ten-cycle runs are on transistors, so neither row rests on the stand-ins' early response.
 
-The DTC's LSB is the least-squares slope of the staircase over the codes that one VCO period uses, and the gain word G = 64·Tvco/LSB is built into the logic of every loop run of that corner. The lock point of the settle run is placed by the pump's own charge, as in the lock bench (doc/notes/lock-start.md).
+The DTC's LSB is the least-squares slope over the codes that one VCO period uses, taken from the model's DTC curve of the corner (params.dtc_delay, fitted to the block measurement's 79-code staircase with the same driver and load), or from the bench's own 17-code staircase when it runs without parameters. The gain word G = 64·Tvco/LSB is built into the logic of every loop run of that corner. The lock point of the settle run is placed by the pump's own charge, as in the lock bench (doc/notes/lock-start.md).
 
 ## Figures
 

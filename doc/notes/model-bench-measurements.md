@@ -8,7 +8,7 @@ The model bench (benches/pll.py model) measures every block at the corner in sho
 
 The loop takes its gain from the charge that the pump delivers into vctrl per ps of edge offset, which a pulse of about 200 ps makes 7% to 18% larger than the DC current and which depends on vctrl. The bench runs the pfd, the pump at each trim and the loop filter with the reference through its buffer and fb through a driver stage, at each of 0.40, 0.625, 0.85, 1.075 and 1.30 V. A bench switch holds vctrl and the top of C1 at the level through the operating point and one settling cycle, and then lets the filter float for three cycles with fb 45 ps early, level and 45 ps late at the pfd's pins. The charge of each cycle is the change of C2·vctrl + C1·vint over one period, with C1 and C2 measured at the corner, and the charge gain is the slope of a line through the three. The zero of trim 01 at 0.85 V is the static error, and the overlap of up and dn there is the reset delay. The loop bench runs trim 01 alone, which its decks use.
 
-Each level runs from its own operating point. In a first version all five levels ran in one transient per trim, with the switch moving vctrl between them, and the pump's replica loop was still settling from the 225 mV step two cycles later, which read 1.7 times the DC current at the upper levels and the right figure at the first. A bench switch that held vctrl until 4 ns after each pulse lost the pump's recovery charge in the same way. With the filter floating over whole cycles the charge of the first level agrees with an ammeter in series with the pump's output to 0.01 fC. A maximum step of 20 ps read the gain 2% to 3% high against 5 ps, and 10 ps agreed with 5 ps within 0.3%, so the runs take 10 ps.
+Each level runs from its own operating point. In a first version all five levels ran in one transient per trim, with the switch moving vctrl between them, and the pump's replica loop was still settling from the 225 mV step two cycles later, which read 1.7 times the DC current at the upper levels and the right figure at the first. A bench switch that held vctrl until 4 ns after each pulse lost the pump's recovery charge in the same way. With the filter floating over whole cycles the charge of the first level agrees with an ammeter in series with the pump's output to 0.01 fC. A fixed maximum step of 20 ps read the gain 2% to 3% high against 5 ps, and 10 ps agreed with 5 ps within 0.3%. The runs now take a 50 ps maximum step with reltol 1e-4, so that the truncation error sets the step around each pulse. On the charge deck of the model bench at tt_1v80_27c (commit 1592529) this read every gain of the four trims and five levels within 0.29% of the 5 ps run (10 ps: 0.26%) and the static error 0.07 ps from it (10 ps: 0.26 ps), in 114 s of processor time against 180 s at 10 ps and 279 s at 5 ps.
 
 The hold path is read from six operating points: vctrl forced 20 mV either side of each preset with that hold applied, and the path's resistance is the change of the top of C1 over the change of current through R1. The largest of the three (363 Ohm at typical and 529 Ohm at ss_1v71_85c) sets the plant's preset settling.
 

@@ -15,7 +15,7 @@ The times of the bench since the replica loop are given in the note on the pump 
 
 ## Static error search
 
-The static phase error is the edge offset (fb minus ref at the detector) at which the net charge into the filter over one reference cycle is zero. Each static error run is one transient of four reference cycles at a 10 ps maximum step. The fb source is piecewise linear, so that every cycle has its own fb delay. The first two cycles sit at the lower delay of a pair and the last two at the upper delay, 16 ps later. The second cycle at each delay is measured, from 1 ns before its ref edge to 1 ns before the next, as the change of C2·vctrl + C1·vint. The straight line through the two measured cycles gives the zero. When the zero lies more than 4 ps outside the pair, a second run is made with its pair centred on that zero, and a third if needed.
+The static phase error is the edge offset (fb minus ref at the detector) at which the net charge into the filter over one reference cycle is zero. Each static error run is one transient of four reference cycles, stepped as the next section but one describes. The fb source is piecewise linear, so that every cycle has its own fb delay. The first two cycles sit at the lower delay of a pair and the last two at the upper delay, 16 ps later. The second cycle at each delay is measured, from 1 ns before its ref edge to 1 ns before the next, as the change of C2·vctrl + C1·vint. The straight line through the two measured cycles gives the zero. When the zero lies more than 4 ps outside the pair, a second run is made with its pair centred on that zero, and a third if needed.
 
 The first cycle of a run is never measured. It follows the operating point and the opening of the preset gate, and its charge differs from that of the next cycle at the same delay by up to 8.8 fC (about 13 ps of offset) at ff_1v89_m40c. A cycle that follows a change of delay also carries a little of the previous cycle's charge, because the replica amplifier is still following the step that this charge put on vctrl. Over the 36 runs of the comparison below, this memory was -2.5% to +1.2% of the change in charge between the two delays. A fit through the cycle right after the change would have moved the zero by up to 0.4 ps, and by 0.7 ps in a run whose zero lay far outside its pair. The second cycle at each delay avoids that error, so each measured cycle follows one at its own delay, as in a settled loop.
 
@@ -35,7 +35,7 @@ The centre of the first pair is the fb delay of 158 ps, which puts the fb edge o
 
 The vctrl shift is interpolated linearly between these points. The samples spread about this placement with a standard deviation of 5 to 9 ps, so the zero lies within the accepted 24 ps (the pair and 4 ps on either side) in most runs. Two of the 36 runs below needed a second run.
 
-A 10 ps maximum step moves the result by under 1 ps against 5 ps, and 20 ps by about 2 ps, so 10 ps is used.
+A 10 ps fixed maximum step moves the result by under 1 ps against 5 ps, and 20 ps by about 2 ps. The decks now take a 50 ps maximum step with reltol 1e-4 (section Step control).
 
 | Maximum step | Edge offset (ps) | Net charge a cycle (fC) | Run (s) |
 |---|---|---|---|
@@ -151,3 +151,19 @@ A full `signoff sim signoff/gincolt.toml pump --corner ss_1v71_85c -j 1` at comm
 | ff_1v89_m40c | 791 | 867 | about 515 |
 
 The 16-sample runs of the previous search are those of the earlier version of this note, on a machine whose eight cores were all busy. Each estimate is the nominal run plus 48 times the mean sampled run of the comparison above, made on the same day as the new runs. The new whole bench over the three corners comes to about 25 minutes of one core, against 38.4 minutes measured and about 41.2 estimated for the previous search.
+
+## Step control
+
+The static error, window and lock-point decks take a 50 ps maximum step with reltol 1e-4, so that the truncation error sets the step. It follows each pulse closely and strides through the quiet part of the cycle. Every deck of the bench also runs ngspice on one thread (`set num_threads=1`), which the decks had left to ngspice's default before. With two threads a static error deck took 6.3 s of wall-clock time and 10.9 s of processor time, and with one thread 8.5 s of both.
+
+One sampled static error deck at ff_1v89_m40c (vctrl 1.25 V, sample 1) was run at several settings, each measured as the bench measures it. The zero from the two measured cycles of that run was as follows.
+
+| Step | reltol | Zero (ps) | Processor time |
+|---|---|---|---|
+| 1 ps fixed | 1e-4 | -20.483 | reference |
+| 2 ps fixed | 1e-3 | -20.477 | |
+| 10 ps fixed (before) | 1e-3 | -19.624 | 8.5 s (one thread) |
+| 50 ps maximum | 1e-4 (now) | -20.481 | about 4.8 s |
+| 50 ps maximum | 1e-5 | -20.572 | |
+
+Over 12 samples at each corner (`signoff sim signoff/gincolt.toml pump --corner C --samples 4 -j 1`, the tree of commit 1592529 with one thread against the new step control) the sampled results moved by -1.20 to +0.90 ps, most by under 0.5 ps. The largest moves were at ff_1v89_m40c and 1.25 V (-1.0 to -1.2 ps), where the fixed 10 ps step read late as in the table. A sampled run took 6 to 21 s against 10 to 34 s on the same machine, run side by side. The nominal runs (`--samples 0 -j 1`) gave the same currents, mismatch, replica loop and recovery figures, the static error within 0.27 ps, the reset delay within 0.8 ps, the ripple within 2.1%, the spur within 0.19 dB and the window within 0.3 ps, in 131, 138 and 168 s at tt_1v80_27c, ss_1v71_85c and ff_1v89_m40c against 351, 351 and 395 s for the earlier decks with one thread on a busier machine.
