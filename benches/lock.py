@@ -26,8 +26,8 @@ ALIGN_EDGE = PUMP_EDGE + 1
 ALIGN_TOLERANCE = 2e-12
 ALIGN_PROBES = 0
 CHARGE_CYCLES = 3
-# the decks' pump trim (cp_trim = 01)
-PUMP_TRIM = 1
+# the decks' pump trim (cp_trim = 10)
+PUMP_TRIM = 2
 SETTLE_WINDOW = 30
 POWER_WINDOW = 300e-9
 
@@ -249,7 +249,7 @@ def main():
     setup.behavioural.update(fitted)
     step(f"preset {vctrl:.4f} V, oscillator gain {slope / 1e6:.1f} MHz/V")
 
-    # the decks' pump trim is 01; its mean current weighs the probe's charge
+    # the decks' pump trim is 10; its mean current weighs the probe's charge
     up, down = pll_blocks.pump_currents(corner)
     current = 0.5 * (up[PUMP_TRIM] + down[PUMP_TRIM])
     step("alignment: a short run places fb, a probe places the lock point")

@@ -41,7 +41,7 @@ STEP_MARGIN = 3e-9
 STAIRCASE_CODES = np.append(np.arange(0, 1024, 64), 1023)
 
 # the decks' pump trim (cp_trim = 01)
-PUMP_TRIM = 1
+PUMP_TRIM = 2
 
 
 # measurements

@@ -19,6 +19,7 @@ PERIOD = 1 / FREF
 BANDS = 8
 TAIL_CODES = 4
 PUMP_TRIMS = 4
+PUMP_NOMINAL = 2
 
 # one fixed step for every oscillator run: 1/50 of a 1.86 GHz period
 VCO_STEP = 1 / (50 * 1.86e9)
@@ -383,7 +384,7 @@ shold_c1 xlf.vint level close 0 hold_switch
                 raise MeasurementError(f"pump charge, trim {trim}: vctrl started at {held[0]:.4f} V, not {vctrl} V")
             gain, offset_zero = pll_measure.charge_gain((fb - ref)[1:], charges)
             row.append(gain)
-            if trim == 1 and abs(vctrl - PUMP_VCTRL) < 1e-9:
+            if trim == PUMP_NOMINAL and abs(vctrl - PUMP_VCTRL) < 1e-9:
                 zero = offset_zero
                 resets.append(pll_measure.reset_delay(t, wave["v(up)"], wave["v(dn)"], level, ref[0] - 1e-9))
         gains[trim] = row
@@ -419,7 +420,7 @@ xrefbuf vdd 0 ref_in ref ref_buffer
 {source('fb', 'fb_src', fb_times, 100e-12)}xfb1 vdd 0 fb_src fb_b bench_inverter wn=1 wp=2
 xfb2 vdd 0 fb_b fb bench_inverter wn=2 wp=4
 {instance('xpfd', 'pfd')}
-{instance('xcp', 'charge_pump', {'en': 'vdd', 'trim1': '0', 'trim0': 'vdd', 'iref': 'ib_cp'})}
+{instance('xcp', 'charge_pump', {'en': 'vdd', 'trim1': 'vdd', 'trim0': '0', 'iref': 'ib_cp'})}
 vhold vctrl 0 {PUMP_VCTRL}
 * logic input on wide
 cwide wide 0 2f

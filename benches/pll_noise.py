@@ -463,7 +463,7 @@ vupb upb 0 {vdd - level}
 vdn dn 0 {level}
 vdnb dnb 0 {vdd - level}
 vforce vctrl 0 dc {vctrl} ac 1
-{instance('xcp', 'charge_pump', {'en': 'vdd', 'trim1': '0', 'trim0': 'vdd', 'iref': 'ib_cp'})}
+{instance('xcp', 'charge_pump', {'en': 'vdd', 'trim1': 'vdd', 'trim0': '0', 'iref': 'ib_cp'})}
 {probe_lines('vforce')}"""
         frequency, total, _, flicker = summary_noise(corner.directory, f"pump_noise_{state}", lines, [], "v(probe)",
                                                      "vforce", f"dec 8 {GRID[0]:g} {NOISE_TOP:g}")

@@ -59,7 +59,7 @@ VCO_WINDOW = 12e-9
 SPUR_VCTRL = (0.45, 0.85, 1.25)
 
 TRIMS = ((0, 0), (0, 1), (1, 0), (1, 1))
-NOMINAL_TRIM = (0, 1)
+NOMINAL_TRIM = (1, 0)
 OVERDRIVE = 1.5
 
 # replica loop, broken by a series source between the replica node and the transconductor's gates
@@ -88,7 +88,7 @@ def circuit(corner, vctrl, first_edge, fb_source=None, ref_source=None, controls
         fb_source = f"pulse(0 {{vdd}} {{{first_edge - 150e-12}+off}} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})"
     if ref_source is None:
         ref_source = f"pulse(0 {{vdd}} {first_edge - 150e-12} 300p 300p {PERIOD / 2 - 300e-12} {PERIOD})"
-    sources = {"en": "{vdd}", "trim1": "0", "trim0": "{vdd}", "hold1": "0", "hold0": "0",
+    sources = {"en": "{vdd}", "trim1": "{vdd}", "trim0": "0", "hold1": "0", "hold0": "0",
                "hold": f"pwl(0 {{vdd}} {PRESET_OPEN - 100e-12} {{vdd}} {PRESET_OPEN} 0)",
                "holdb": f"pwl(0 0 {PRESET_OPEN - 100e-12} 0 {PRESET_OPEN} {{vdd}})"}
     sources.update(controls or {})
@@ -116,7 +116,7 @@ xfbp1 fbmid fbsrc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xfbn2 fb fbmid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfbp2 fb fbmid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* phase detector with the logic's input on wide, pump at trim 01 and filter with no hold unless asked
+* phase detector with the logic's input on wide, pump at trim 10 and filter with no hold unless asked
 xpfd vdd 0 ref fb up upb dn dnb wide pfd
 xwiden widebar wide 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xwidep widebar wide vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -195,8 +195,8 @@ vupdc updc 0 0
 vupbdc upbdc 0 {{vdd}}
 vdndc dndc 0 0
 vdnbdc dnbdc 0 {{vdd}}
-vtrim1 trim1 0 0
-vtrim0 trim0 0 {{vdd}}
+vtrim1 trim1 0 {{vdd}}
+vtrim0 trim0 0 0
 vforce force 0 {VCTRL_NOMINAL}
 xcp vddcp 0 updc upbdc dndc dnbdc vdd trim1 trim0 ib_cp ib_amp force charge_pump
 """ + control_block(body)
@@ -217,8 +217,8 @@ xbias vdd 0 vdd ib_cp ib_vco ib_buf ib_amp ib_det vlo vmid vhi bias
 xdvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xddet ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-vtrim1 trim1 0 0
-vtrim0 trim0 0 {{vdd}}
+vtrim1 trim1 0 {{vdd}}
+vtrim0 trim0 0 0
 vforce force 0 {VCTRL_NOMINAL}
 xcp vdd 0 0 vdd 0 vdd vdd trim1 trim0 ib_cp ib_amp force charge_pump_open
 """ + control_block(body)

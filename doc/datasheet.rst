@@ -64,7 +64,7 @@ gincolt_analog holds every analog block. Logic levels are 0 and vdd.
      - VCO tail code, 3 is the full tail and lower codes lower it
    * - cp_trim1, cp_trim0
      - in
-     - pump current 320, 400, 480 or 560 uA for 00 to 11 (at typical, since the current follows VDD/Rref)
+     - pump current 240, 320, 400 or 480 uA for 00 to 11 (at typical, since the current follows VDD/Rref)
    * - hold1, hold0
      - in
      - 00 releases the filter, 01, 10 and 11 hold the top of C1 at vlo, vmid or vhi
@@ -176,7 +176,7 @@ wide is made by two true single-phase flops. One samples up on a delayed copy of
 Charge pump
 ^^^^^^^^^^^
 
-The pump copies ib_cp into a fixed 32 uA and trim legs of 8 and 16 uA, and mirrors their sum ten to one into the up and down sources. The mirrors stay biased whatever cp_en is, and cp_en gates the four steering drives, so the pump starts within one gate delay when the loop closes. Steering switches are 16 um on both sides, so that the four drives carry one gate load.
+The pump copies ib_cp into a fixed 24 uA and trim legs of 8 and 16 uA, and mirrors their sum ten to one into the up and down sources. The mirrors stay biased whatever cp_en is, and cp_en gates the four steering drives, so the pump starts within one gate delay when the loop closes. Steering switches are 16 um on both sides, so that the four drives carry one gate load.
 
 A replica amplifier holds the dummy branch at vctrl, so that no charge is shared when the switches move the current. It has complementary input pairs (16/0.5 um, 20 uA tails) summed into one high-impedance node, so that one pair keeps the gain at either end of the control window, and a class A output stage that takes the up and down mismatch of the dummy branch. In a DC sweep of the schematic with both currents in the dummy branch, the dummy node stays within 2.7 mV of vctrl from 0.40 to 1.30 V at every corner. The amplifier draws about 180 uA.
 

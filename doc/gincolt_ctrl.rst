@@ -203,7 +203,7 @@ While the search runs s is 0, so each prescaler pulse is two VCO cycles and the 
 VCO gain and pump trim
 ----------------------
 
-The chosen band is counted at vlo and at vhi. The presets lie 0.6 V apart, so a gain of 64 MHz/V reads 24.576 counts. The pump trim is the code i whose current 320 + 80i uA times the measured gain is nearest 400 uA times 64 MHz/V. With delta the vhi count less the vlo count, that is:
+The chosen band is counted at vlo and at vhi. The presets lie 0.6 V apart, so a gain of 64 MHz/V reads 24.576 counts. Code i sets a DC current of 240 + 80i uA, and the pump's pulses deliver about 1.17 times the charge that the DC current gives (doc/notes/model-bandwidth-range.md). The pump trim is the code whose charge gain times the measured gain lies nearest 400 uA times 64 MHz/V by ratio, which puts the 400 uA code at 21 counts. The code changes where the count is 21 over the square root of the product of two adjacent currents in units of 400 uA (19.2, 23.5 and 30.3 counts). With delta the vhi count less the vlo count, that is:
 
 .. list-table::
    :header-rows: 1
@@ -213,20 +213,20 @@ The chosen band is counted at vlo and at vhi. The presets lie 0.6 V apart, so a 
      - cp_trim
      - Pump current
    * - 0 or less
-     - 1
-     - 400 uA, the gain is not readable
-   * - 1 to 18
-     - 3
-     - 560 uA
-   * - 19 to 22
      - 2
+     - 400 uA, the gain is not readable
+   * - 1 to 19
+     - 3
      - 480 uA
-   * - 23 to 27
-     - 1
+   * - 20 to 23
+     - 2
      - 400 uA
-   * - 28 or more
-     - 0
+   * - 24 to 30
+     - 1
      - 320 uA
+   * - 31 or more
+     - 0
+     - 240 uA
 
 Lock and loss of lock
 ---------------------
@@ -313,7 +313,7 @@ Words are 16 bits at reg_addr[4:0]. Unused bits read 0.
    * - 0x04
      - OVERRIDE_TRIM
      - rw
-     - [1:0] amp, [3:2] cp_trim, [15:8] sf_trim. Reset: amp 3, cp_trim 1, sf_trim 128
+     - [1:0] amp, [3:2] cp_trim, [15:8] sf_trim. Reset: amp 3, cp_trim 2, sf_trim 128
    * - 0x05
      - OVERRIDE_GAIN
      - rw

@@ -456,7 +456,7 @@ class LoopSetup:
         lines = [f"vsupply vdd 0 {vdd}", f"ven en 0 {vdd}"]
         for index, bit in zip((2, 1, 0), bits(self.band, 3)):
             lines.append(f"vband{index} band{index} 0 {vdd * bit}")
-        lines += [f"vcp_trim1 cp_trim1 0 0", f"vcp_trim0 cp_trim0 0 {vdd}",
+        lines += [f"vcp_trim1 cp_trim1 0 {vdd}", "vcp_trim0 cp_trim0 0 0",
                   "vhold1 hold1 0 0", "vhold0 hold0 0 0"]
         for index, bit in zip(range(7, -1, -1), bits(128, 8)):
             lines.append(f"vsf_trim{index} sf_trim{index} 0 {vdd * bit}")

@@ -36,7 +36,7 @@ TRIM_COUNTS = 1
 # gincolt_pump_trim's rule: the trim for a count difference up to each break, then the last one.
 # Only the breaks are used here, to find the bands whose trim a count either way would change;
 # the trim itself is the one that the logic chose in its cold start.
-TRIM_RULE = ((0, 1), (18, 3), (22, 2), (27, 1), (None, 0))
+TRIM_RULE = ((0, 2), (19, 3), (23, 2), (30, 1), (None, 0))
 
 
 class FiguresError(ValueError):

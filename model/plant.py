@@ -10,7 +10,7 @@ COUNTER_MASK = 0xFFF
 
 CTRL_DEFAULTS = {
     "bias_en": 0, "vco_en": 0, "cp_en": 0, "hold": 0, "band": 0, "amp": 3,
-    "cp_trim": 1, "sf_trim": 128, "fc_gate": 0, "fc_clear": 0, "s": 0, "code": 0,
+    "cp_trim": 2, "sf_trim": 128, "fc_gate": 0, "fc_clear": 0, "s": 0, "code": 0,
 }
 
 

@@ -84,7 +84,7 @@ module gincolt_ctrl_regs (
             mode_write          <= 1'b0;
             override_band       <= 3'd4;
             override_amp        <= 2'd3;
-            override_cp_trim    <= 2'd1;
+            override_cp_trim    <= 2'd2;
             override_sf_trim    <= 8'd128;
             override_trim_write <= 1'b0;
             override_gain       <= 16'd34409;

@@ -220,7 +220,7 @@ module gincolt_sequencer (
             hold                 <= HOLD_NONE;
             band                 <= 3'd4;
             amp                  <= 2'd3;
-            cp_trim              <= 2'd1;
+            cp_trim              <= 2'd2;
             loop_closed          <= 1'b0;
             training             <= 1'b0;
             locked               <= 1'b0;

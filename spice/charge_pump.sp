@@ -1,9 +1,9 @@
 .subckt charge_pump vdd vss up upb dn dnb en trim1 trim0 iref ib_amp vctrl
 
 * reference and trim, 8 uA a unit
-* l = 2 um units at about 0.15 V overdrive for matching, trim legs of 1 and 2 units on top of 4
+* l = 2 um units at about 0.15 V overdrive for matching, trim legs of 1 and 2 units on top of 3
 xnref iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=2 m=5 mult=5
-xnfix tsum iref vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=2 m=8 mult=8
+xnfix tsum iref vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=2 m=6 mult=6
 xnt0 lt0 iref vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=2 m=2 mult=2
 xnt1 lt1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=2 m=4 mult=4
 * switches in the drains, so that they do not upset the mirror

@@ -67,7 +67,7 @@ def test_plant_vctrl_after_a_pump_pulse_sees_the_load():
         for shift in (0.0, 50e-12):
             plant = Plant(case, 18.5)
             band, _ = plant.start_in_lock()
-            ctrl = dict(CTRL_DEFAULTS, bias_en=1, vco_en=1, cp_en=1, band=band, cp_trim=1, s=0)
+            ctrl = dict(CTRL_DEFAULTS, bias_en=1, vco_en=1, cp_en=1, band=band, cp_trim=2, s=0)
             plant.step(ctrl)
             plant.reference_shift_s = shift
             plant.step(ctrl)
@@ -111,8 +111,8 @@ def test_tuning_transfer_has_its_share_at_once_and_all_at_dc():
 
 
 def test_loop_for_reads_the_load_from_the_params():
-    bare = loop.loop_for(nominal(), 18.6, 1)
-    with_load = loop.loop_for(loaded(), 18.6, 1)
+    bare = loop.loop_for(nominal(), 18.6, 2)
+    with_load = loop.loop_for(loaded(), 18.6, 2)
     assert with_load.bandwidth_hz < bare.bandwidth_hz
     assert with_load.phase_margin_deg < bare.phase_margin_deg - 2
 
@@ -159,12 +159,12 @@ def test_garbage_in_the_load_fails(tmp_path, change):
 
 def test_pump_gain_follows_vctrl_and_holds_past_the_ends():
     params = nominal()
-    params.pump_charge_gain[1] = [420e-6, 440e-6, 450e-6, 455e-6, 445e-6]
-    assert params.pump_gain(1, 0.85) == pytest.approx(450e-6)
-    assert params.pump_gain(1, 0.5125) == pytest.approx(430e-6)
-    assert params.pump_gain(1, 0.2) == pytest.approx(420e-6)
-    assert params.pump_gain(1, 1.5) == pytest.approx(445e-6)
-    assert params.pump_gain(2, 0.85) == pytest.approx(480e-6)
+    params.pump_charge_gain[2] = [420e-6, 440e-6, 450e-6, 455e-6, 445e-6]
+    assert params.pump_gain(2, 0.85) == pytest.approx(450e-6)
+    assert params.pump_gain(2, 0.5125) == pytest.approx(430e-6)
+    assert params.pump_gain(2, 0.2) == pytest.approx(420e-6)
+    assert params.pump_gain(2, 1.5) == pytest.approx(445e-6)
+    assert params.pump_gain(3, 0.85) == pytest.approx(480e-6)
 
 
 @pytest.mark.parametrize("name", ["pump_charge_gain", "pump_charge_vctrl", "hold_resistance"])
@@ -209,11 +209,11 @@ def test_hold_settles_through_the_measured_path():
 
 def test_a_trim_left_unmeasured_loads_and_refuses_its_gain(tmp_path):
     data = nominal().to_dict()
-    data["pump_charge_gain"] = [None, [400e-6] * 5, None, None]
+    data["pump_charge_gain"] = [None, None, [400e-6] * 5, None]
     path = tmp_path / "params.json"
     path.write_text(json.dumps(data))
     params = Params.from_json(path)
-    assert params.pump_gain(1, 0.7) == pytest.approx(400e-6)
+    assert params.pump_gain(2, 0.7) == pytest.approx(400e-6)
     with pytest.raises(ParamsError):
         params.pump_gain(0, 0.7)
     data["pump_charge_gain"] = [None] * 4

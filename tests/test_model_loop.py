@@ -75,12 +75,12 @@ def test_lock_point_needs_a_band_that_reaches():
 
 def test_reference_gain_at_the_spur_offset():
     params = nominal()
-    figures = loop.loop_for(params, 18.99, 1)
+    figures = loop.loop_for(params, 18.99, 2)
     reference, _ = loop.closed_loop(figures.loop)
-    gain = loop.reference_gain(params, 18.99, 1, 1e6)
+    gain = loop.reference_gain(params, 18.99, 2, 1e6)
     assert gain == pytest.approx(float(loop.magnitude(reference, 1e6)))
     assert 0.9 < gain < 1.1
-    assert loop.reference_gain(params, 18.99, 1, 20e6) < 0.1
+    assert loop.reference_gain(params, 18.99, 2, 20e6) < 0.1
 
 
 def test_discrete_loop_corrects_a_step_of_either_sign():
@@ -96,8 +96,8 @@ def test_discrete_loop_corrects_a_step_of_either_sign():
 def test_plant_step_agrees_with_the_discrete_loop(n_value, fraction):
     params = nominal()
     gain = None if fraction is None else loop.gain_word(n_value, 1e-12)
-    plant = loop.plant_step_response(params, n_value, 1, fraction=fraction, gain=gain)
-    figures = loop.loop_for(params, n_value, 1)
+    plant = loop.plant_step_response(params, n_value, 2, fraction=fraction, gain=gain)
+    figures = loop.loop_for(params, n_value, 2)
     discrete = loop.discrete_step_response(figures.icp, figures.kvco, n_value, params.r1, params.c1,
                                            params.c2, params.fref)
     assert plant[0] == pytest.approx(-50e-12, abs=1e-15)
@@ -107,7 +107,7 @@ def test_plant_step_agrees_with_the_discrete_loop(n_value, fraction):
 
 def test_fractional_channel_needs_its_modulator():
     with pytest.raises(ValueError):
-        loop.plant_step_response(nominal(), 18.37, 1)
+        loop.plant_step_response(nominal(), 18.37, 2)
 
 
 def test_modulator_carries_and_codes():
@@ -166,7 +166,7 @@ def test_loop_delay_takes_the_divider_and_the_mean_code_of_the_channel():
     fractional = loop.loop_delay(params, 18.99)
     assert fractional - params.divider_delay == pytest.approx(0.5 * 526e-12, abs=0.6e-12)
     assert loop.loop_delay(params, 19.0) == params.divider_delay
-    assert loop.loop_for(params, 18.99, 1).delay == pytest.approx(fractional)
+    assert loop.loop_for(params, 18.99, 2).delay == pytest.approx(fractional)
 
 
 # spur row against the output's own phase
@@ -188,14 +188,14 @@ def test_spur_row_tells_the_open_loop_from_the_closed_loop():
     frequency = figures.spur_frequency(n_value, params.fref)
     assert frequency == pytest.approx(0.5e6, rel=0.001)
 
-    result = {"name": "spur", "status": {"cp_trim": 1, "band": band, "gain": 0},
+    result = {"name": "spur", "status": {"cp_trim": 2, "band": band, "gain": 0},
               "offset": [record["offset"] for record in kept]}
     row = figures.spur_dbc(result, params, lambda text: None, n_value=n_value, record=2400)
     phase = spur.spur_from_phase_record([record["phase"] for record in kept], params.fref, frequency)
     assert row == pytest.approx(phase, abs=0.3)
 
     # the closed loop's gain there is about 5 dB off, and a tolerance of 0.3 dB tells them apart
-    reference, _ = loop.closed_loop(loop.loop_for(params, n_value, 1, band).loop)
+    reference, _ = loop.closed_loop(loop.loop_for(params, n_value, 2, band).loop)
     wrong = spur.spur_from_edge_record(np.array(result["offset"]), params.fref, frequency,
                                        n_value * params.fref, float(loop.magnitude(reference, frequency)))
     assert abs(wrong - phase) > 3.0
@@ -205,14 +205,14 @@ def test_spur_row_tells_the_open_loop_from_the_closed_loop():
 
 def switch_params():
     """Straight bands of 64 MHz/V on 37.5 MHz steps, with band 4 steep enough that its gain count,
-    27.3, lies within one count of the trim break between 27 and 28."""
+    30.3, lies within one count of the trim break between 30 and 31."""
     params = nominal()
-    steep = 27.3 * (2 * params.fref / 128) / (params.vhi - params.vlo)
+    steep = 30.3 * (2 * params.fref / 128) / (params.vhi - params.vlo)
     band = params.bands[4]
     middle = band.frequency[1]
     band.frequency = [middle + steep * (v - 0.85) for v in band.vctrl]
-    params.pump_charge_gain[0] = [330e-6] * 5
-    params.pump_charge_gain[1] = [420e-6] * 5
+    params.pump_charge_gain[0] = [250e-6] * 5
+    params.pump_charge_gain[1] = [340e-6] * 5
     return params
 
 

@@ -45,9 +45,9 @@ def flat(params, value):
 def test_vco_noise_is_high_passed_by_the_loop():
     params = quiet(nominal())
     params.noise.vco_tail = flat(params, -120.0)
-    estimate = noise.jitter(params, 19.0, 1)
+    estimate = noise.jitter(params, 19.0, 2)
 
-    figures = loop.loop_for(params, 19.0, 1)
+    figures = loop.loop_for(params, 19.0, 2)
     frequency = np.geomspace(1e4, 5e7, 20001)
     s = 2j * math.pi * frequency
     z = (1 + s * params.r1 * params.c1) / (s * (params.c1 + params.c2) * (1 + s * params.r1 * params.c1 * params.c2 / (params.c1 + params.c2)))
@@ -62,9 +62,9 @@ def test_vco_noise_is_high_passed_by_the_loop():
 def test_vco_parts_add_in_power():
     params = quiet(nominal())
     params.noise.vco_tank = flat(params, -120.0)
-    tank = noise.jitter(params, 19.0, 1).rms_ps
+    tank = noise.jitter(params, 19.0, 2).rms_ps
     params.noise.vco_varactor = flat(params, -120.0 + 10 * math.log10(3))
-    both = noise.jitter(params, 19.0, 1)
+    both = noise.jitter(params, 19.0, 2)
     assert both.rms_ps == pytest.approx(2.0 * tank, rel=1e-6)
     assert both.sources_ps["vco_varactor"] == pytest.approx(math.sqrt(3) * tank, rel=1e-6)
 
@@ -72,9 +72,9 @@ def test_vco_parts_add_in_power():
 def test_edge_jitter_is_low_passed_and_sources_add_in_power():
     params = quiet(nominal())
     params.noise.dtc_jitter = [1e-34] * len(params.noise.frequency)
-    one = noise.jitter(params, 19.0, 1)
+    one = noise.jitter(params, 19.0, 2)
     params.noise.divider_jitter = [3e-34] * len(params.noise.frequency)
-    both = noise.jitter(params, 19.0, 1)
+    both = noise.jitter(params, 19.0, 2)
     # flat density through L/(1+L): more than the 1 MHz box, far less than 50 MHz
     assert 1e-34 * 1e6 < (one.rms_ps * 1e-12) ** 2 < 1e-34 * 5e6
     assert both.rms_ps == pytest.approx(2.0 * one.rms_ps, rel=1e-6)
@@ -92,26 +92,26 @@ def pump_equivalent(params, density):
 def test_pump_and_filter_currents_are_referred_through_their_duty(name, power):
     params = quiet(nominal())
     setattr(params.noise, name, flat(params, 1e-22))
-    current = noise.jitter(params, 19.0, 1).rms_ps
+    current = noise.jitter(params, 19.0, 2).rms_ps
     setattr(params.noise, name, flat(params, 0.0))
     duty = (params.pfd_reset_delay + params.static_error) * params.fref
     params.noise.dtc_jitter = pump_equivalent(params, 1e-22 * duty ** power)
-    assert noise.jitter(params, 19.0, 1).rms_ps == pytest.approx(current, rel=1e-9)
+    assert noise.jitter(params, 19.0, 2).rms_ps == pytest.approx(current, rel=1e-9)
 
 
 def test_pulsed_flicker_follows_the_square_of_the_duty():
     params = quiet(nominal())
     params.noise.pump_pulsed_flicker = [1e-20 * 1e4 / f for f in params.noise.frequency]
     params.noise.pump_pulsed_white = flat(params, 1e-22)
-    short = noise.jitter(params, 19.0, 1).sources_ps["pump_pulsed"]
+    short = noise.jitter(params, 19.0, 2).sources_ps["pump_pulsed"]
     params.pfd_reset_delay = 3 * params.pfd_reset_delay + 2 * params.static_error
-    long = noise.jitter(params, 19.0, 1).sources_ps["pump_pulsed"]
+    long = noise.jitter(params, 19.0, 2).sources_ps["pump_pulsed"]
     # the duty triples: white power by 3, flicker power by 9
     params.noise.pump_pulsed_white = flat(params, 0.0)
-    flicker_long = noise.jitter(params, 19.0, 1).sources_ps["pump_pulsed"]
+    flicker_long = noise.jitter(params, 19.0, 2).sources_ps["pump_pulsed"]
     white_long = math.sqrt(long ** 2 - flicker_long ** 2)
     params.pfd_reset_delay = (params.pfd_reset_delay - 2 * params.static_error) / 3
-    flicker_short = noise.jitter(params, 19.0, 1).sources_ps["pump_pulsed"]
+    flicker_short = noise.jitter(params, 19.0, 2).sources_ps["pump_pulsed"]
     white_short = math.sqrt(short ** 2 - flicker_short ** 2)
     assert flicker_long / flicker_short == pytest.approx(3.0, rel=1e-9)
     assert white_long / white_short == pytest.approx(math.sqrt(3.0), rel=1e-9)
@@ -120,20 +120,20 @@ def test_pulsed_flicker_follows_the_square_of_the_duty():
 def test_static_error_of_either_sign_widens_the_pulse():
     params = quiet(nominal())
     params.noise.pump_pulsed_flicker = flat(params, 1e-22)
-    late = noise.jitter(params, 19.0, 1).rms_ps
+    late = noise.jitter(params, 19.0, 2).rms_ps
     params.static_error = -params.static_error
-    assert noise.jitter(params, 19.0, 1).rms_ps == pytest.approx(late, rel=1e-12)
+    assert noise.jitter(params, 19.0, 2).rms_ps == pytest.approx(late, rel=1e-12)
 
 
 def test_set_without_the_split_parts_fails():
     params = nominal()
     params.noise.pump_pulsed_flicker = None
     with pytest.raises(ValueError):
-        noise.jitter(params, 18.37, 1)
+        noise.jitter(params, 18.37, 2)
 
 
 def test_nominal_jitter_is_near_the_plan():
-    estimate = noise.jitter(nominal(), 18.37, 1)
+    estimate = noise.jitter(nominal(), 18.37, 2)
     assert 0.05 < estimate.rms_ps < 0.4
     assert max(estimate.sources_ps, key=estimate.sources_ps.get).startswith("vco")
 
@@ -142,7 +142,7 @@ def test_missing_densities_fail():
     params = nominal()
     params.noise = None
     with pytest.raises(ValueError):
-        noise.jitter(params, 18.37, 1)
+        noise.jitter(params, 18.37, 2)
 
 
 def test_noisy_plant_agrees_with_the_estimate():
@@ -159,7 +159,7 @@ def test_noisy_plant_agrees_with_the_estimate():
     params.noise.pump_pulsed_white = flat(params, 4e-23)
     for name in ("ref_buffer_jitter", "divider_jitter", "dtc_jitter"):
         setattr(params.noise, name, list(getattr(nominal().noise, name)))
-    estimate = noise.jitter(params, 19.0, 1, f_low=1e5)
+    estimate = noise.jitter(params, 19.0, 2, f_low=1e5)
 
     plant = Plant(params, 19.0, seed=2, noise=True)
     band, _ = plant.start_in_lock()

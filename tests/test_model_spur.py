@@ -59,7 +59,7 @@ def test_plant_spur_by_edge_error_and_by_phase_agree():
     phase = np.array([record["phase"] for record in records[500:]])
 
     f_spur = (65536 - fraction) / 65536 * params.fref
-    gain = loop.magnitude(loop.closed_loop(loop.loop_for(params, n_value, 1).loop)[0], f_spur)
+    gain = loop.magnitude(loop.closed_loop(loop.loop_for(params, n_value, 2).loop)[0], f_spur)
     by_edge = spur.spur_from_edge_record(offsets, params.fref, f_spur, n_value * params.fref, gain)
     by_phase = spur.spur_from_phase_record(phase, params.fref, f_spur)
     assert by_edge == pytest.approx(by_phase, abs=0.5)

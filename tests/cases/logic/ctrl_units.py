@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -14,15 +15,18 @@ from model.registers import (CHANNEL_FRAC, CHANNEL_INT, ERROR_CLEAR, MODE, OVERR
 
 STATE_BAND_SEARCH = 4
 STATE_TAIL_AGAIN = 5
+# charge a pulse delivers against the pump's DC current
+CHARGE_RATIO = 1.17
 
 
 def nearest_trim(delta):
-    """Pump trim whose current times the gain read from delta counts is nearest 400 uA x 64 MHz/V."""
+    """Pump trim whose charge gain times the gain read from delta counts is nearest
+    400 uA x 64 MHz/V by ratio."""
     if delta <= 0:
-        return 1
+        return 2
     gain = delta / 0.64 / 0.6
-    products = [abs((320 + 80 * code) * gain - 400 * 64) for code in range(4)]
-    return min(range(4), key=lambda code: (products[code], code))
+    ratios = [abs(math.log(CHARGE_RATIO * (240 + 80 * code) * gain / (400 * 64))) for code in range(4)]
+    return min(range(4), key=lambda code: ratios[code])
 
 
 async def start_clock(dut, reset=None):
@@ -395,14 +399,14 @@ async def mode_writes(dut):
 
     # mode 2 runs on the override words, with the loop open while a preset is held
     await write(dut, OVERRIDE_BAND, 6)
-    await write(dut, OVERRIDE_TRIM, (77 << 8) | (2 << 2) | 1)
+    await write(dut, OVERRIDE_TRIM, (77 << 8) | (3 << 2) | 1)
     await write(dut, OVERRIDE_GAIN, 31000)
     await write(dut, OVERRIDE_HOLD, 0b1111)
     await write(dut, MODE, 2)
     for _ in range(110):
         await FallingEdge(dut.clk_ref)
     assert await read(dut, STATUS) & 0xF == 12
-    assert int(dut.band.value) == 6 and int(dut.amp.value) == 1 and int(dut.cp_trim.value) == 2
+    assert int(dut.band.value) == 6 and int(dut.amp.value) == 1 and int(dut.cp_trim.value) == 3
     assert int(dut.sf_trim.value) == 77 and await read(dut, 0x0A) == 31000
     assert int(dut.hold.value) == 3 and int(dut.cp_en.value) == 0 and int(dut.s.value) == 0
 
@@ -415,7 +419,7 @@ async def mode_writes(dut):
     assert int(dut.sf_trim.value) == 77 and await read(dut, 0x0A) == 31000
 
     # a trim write reloads the word in mode 2
-    await write(dut, OVERRIDE_TRIM, (90 << 8) | (2 << 2) | 1)
+    await write(dut, OVERRIDE_TRIM, (90 << 8) | (3 << 2) | 1)
     for _ in range(3):
         await FallingEdge(dut.clk_ref)
     assert int(dut.sf_trim.value) == 90

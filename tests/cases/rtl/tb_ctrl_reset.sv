@@ -67,7 +67,7 @@ module tb_ctrl_reset;
     task automatic check_reset_values(input string where);
         if (bias_en !== 1'b0 || vco_en !== 1'b0 || cp_en !== 1'b0 || fc_gate !== 1'b0 ||
             fc_clear !== 1'b0 || s !== 2'd0 || code !== 10'd0 || locked !== 1'b0 ||
-            cal_failed !== 1'b0 || amp !== 2'd3) begin
+            cal_failed !== 1'b0 || amp !== 2'd3 || cp_trim !== 2'd2) begin
             $display("FAIL %s: outputs are not at their reset values", where);
             failures++;
         end

@@ -53,7 +53,7 @@ So the model's pump relation should take its gain from the pump's transient char
 
 ## Attempt 4: the pump's charge gain
 
-The model now takes the pump's charge per ps of offset in place of its DC current, as a table over five control voltages for each trim, interpolated at the lock voltage (doc/notes/model-bench-measurements.md). C1 and C2 in that measurement are the corner's own, the hold path is the switch at the corner, the VCO's load, share and lag come from a control step with the tank running (doc/notes/model-vco-load.md), and the linear loop carries the delay of the fb edge. The loop bench measures the charge gain at trim 01, which its decks use, in the same run as the ten cycles on transistors, and compares on its own parameters.
+The model now takes the pump's charge per ps of offset in place of its DC current, as a table over five control voltages for each trim, interpolated at the lock voltage (doc/notes/model-bench-measurements.md). C1 and C2 in that measurement are the corner's own, the hold path is the switch at the corner, the VCO's load, share and lag come from a control step with the tank running (doc/notes/model-vco-load.md), and the linear loop carries the delay of the fb edge. The loop bench measures the charge gain at the nominal trim, which its decks use, in the same run as the ten cycles on transistors, and compares on its own parameters.
 
 | Corner | Charge gain of trim 01 at the lock voltage | DC current | vco_fast_share, vco_lag | Transistor correction | Model correction | agreement_pct | Run |
 |---|---|---|---|---|---|---|---|

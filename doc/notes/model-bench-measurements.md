@@ -6,7 +6,7 @@ The model bench (benches/pll.py model) measures every block at the corner in sho
 
 ## Pump charge gain and the hold path
 
-The loop takes its gain from the charge that the pump delivers into vctrl per ps of edge offset, which a pulse of about 200 ps makes 7% to 18% larger than the DC current and which depends on vctrl. The bench runs the pfd, the pump at each trim and the loop filter with the reference through its buffer and fb through a driver stage, at each of 0.40, 0.625, 0.85, 1.075 and 1.30 V. A bench switch holds vctrl and the top of C1 at the level through the operating point and one settling cycle, and then lets the filter float for three cycles with fb 45 ps early, level and 45 ps late at the pfd's pins. The charge of each cycle is the change of C2·vctrl + C1·vint over one period, with C1 and C2 measured at the corner, and the charge gain is the slope of a line through the three. The zero of trim 01 at 0.85 V is the static error, and the overlap of up and dn there is the reset delay. The loop bench runs trim 01 alone, which its decks use.
+The loop takes its gain from the charge that the pump delivers into vctrl per ps of edge offset, which a pulse of about 200 ps makes 7% to 18% larger than the DC current and which depends on vctrl. The bench runs the pfd, the pump at each trim and the loop filter with the reference through its buffer and fb through a driver stage, at each of 0.40, 0.625, 0.85, 1.075 and 1.30 V. A bench switch holds vctrl and the top of C1 at the level through the operating point and one settling cycle, and then lets the filter float for three cycles with fb 45 ps early, level and 45 ps late at the pfd's pins. The charge of each cycle is the change of C2·vctrl + C1·vint over one period, with C1 and C2 measured at the corner, and the charge gain is the slope of a line through the three. The zero of the nominal trim (10, 400 uA) at 0.85 V is the static error, and the overlap of up and dn there is the reset delay. The loop bench runs the nominal trim alone, which its decks use.
 
 Each level runs from its own operating point. In a first version all five levels ran in one transient per trim, with the switch moving vctrl between them, and the pump's replica loop was still settling from the 225 mV step two cycles later, which read 1.7 times the DC current at the upper levels and the right figure at the first. A bench switch that held vctrl until 4 ns after each pulse lost the pump's recovery charge in the same way. With the filter floating over whole cycles the charge of the first level agrees with an ammeter in series with the pump's output to 0.01 fC. A maximum step of 20 ps read the gain 2% to 3% high against 5 ps, and 10 ps agreed with 5 ps within 0.3%, so the runs take 10 ps.
 
@@ -14,7 +14,7 @@ The hold path is read from six operating points: vctrl forced 20 mV either side 
 
 ## Run time
 
-At commit ba40bd8 the model bench took 8.7, 8.4 and 9.5 minutes of one core at tt_1v80_27c, ss_1v71_85c and ff_1v89_m40c, with six or more other simulations on the machine, against about 6 minutes before. The charge runs take 163 s at typical (20 transients of 46 ns at a 10 ps maximum step) in place of 27 s for the static-error runs, and the two VCO step runs 79 s in place of 0.5 s for the ac run. The cold starts per band and the second seed of the lock runs add about 20 s of Icarus. The loop bench runs trim 01 alone (43 s), so it grew by about 1.5 minutes a corner. A 25-step-a-cycle VCO step run and dropping the settling cycle of the charge runs are the first places to save, both untried.
+At commit ba40bd8 the model bench took 8.7, 8.4 and 9.5 minutes of one core at tt_1v80_27c, ss_1v71_85c and ff_1v89_m40c, with six or more other simulations on the machine, against about 6 minutes before. The charge runs take 163 s at typical (20 transients of 46 ns at a 10 ps maximum step) in place of 27 s for the static-error runs, and the two VCO step runs 79 s in place of 0.5 s for the ac run. The cold starts per band and the second seed of the lock runs add about 20 s of Icarus. The loop bench runs the nominal trim alone (43 s), so it grew by about 1.5 minutes a corner. A 25-step-a-cycle VCO step run and dropping the settling cycle of the charge runs are the first places to save, both untried.
 
 ## DTC curve from a staircase
 
