@@ -180,9 +180,9 @@ The pump copies ib_cp into a fixed 24 uA and trim legs of 8 and 16 uA, and mirro
 
 A replica amplifier holds the dummy branch at vctrl, so that no charge is shared when the switches move the current. It has complementary input pairs (16/0.5 um, 20 uA tails) summed into one high-impedance node, so that one pair keeps the gain at either end of the control window, and a class A output stage that takes the up and down mismatch of the dummy branch. In a DC sweep of the schematic with both currents in the dummy branch, the dummy node stays within 2.7 mV of vctrl from 0.40 to 1.30 V at every corner. The amplifier draws about 180 uA.
 
-The down current is set against the up current by a replica loop, after "Charge pump with perfect current matching characteristics in phase-locked loops" (Electronics Letters, 2000). A replica branch, an always-on copy of the up source, the down sink and their switches at a tenth of their size, carries the pump's current through its middle node. A transconductor compares that node with vctrl and steers a trim current into the down sinks' diode, so that the pump's and the replica's down currents move together and equal the up current at whatever vctrl the loop locks to. The diode keeps the sink gates at low impedance, and a 3 pF capacitor on the replica's node makes the loop's dominant pole. The transconductor has an nfet and a pfet input pair, so that it keeps its gain over the window, and each pair's tail is a fixed share of the down mirror's current that follows the trim. Above the window only the nfet pair is left, so the down current can fall by at most 20% when vctrl leaves the up source's compliance and the pull-down stays alive. The pump, its replica loop and the dummy-node amplifier draw 0.93 mA at typical with trim 11.
+The down current is set against the up current by a replica loop, after "Charge pump with perfect current matching characteristics in phase-locked loops" (Electronics Letters, 2000). A replica branch, an always-on copy of the up source, the down sink and their switches at a tenth of their size, carries the pump's current through its middle node. A transconductor compares that node with vctrl and steers a trim current into the down sinks' diode, so that the pump's and the replica's down currents move together and equal the up current at whatever vctrl the loop locks to. The diode keeps the sink gates at low impedance, and a 3 pF capacitor on the replica's node makes the loop's dominant pole. The transconductor has an nfet and a pfet input pair, so that it keeps its gain over the window, and each pair's tail is a fixed share of the down mirror's current that follows the trim. Above the window only the nfet pair is left, so the down current can fall by at most 20% when vctrl leaves the up source's compliance and the pull-down stays alive. The pump, its replica loop and the dummy-node amplifier draw 0.82 mA at typical with trim 11.
 
-The pump bench measures the following on the schematic (commit 3345e2b, ``signoff sim signoff/gincolt.toml pump --corner C --samples 0``).
+The pump bench measures the following on the schematic (commit c5bd9b4, ``signoff sim signoff/gincolt.toml pump --corner C --samples 0``).
 
 .. list-table::
    :header-rows: 1
@@ -191,32 +191,36 @@ The pump bench measures the following on the schematic (commit 3345e2b, ``signof
      - tt_1v80_27c
      - ss_1v71_85c
      - ff_1v89_m40c
+   * - Up and down current at vctrl 0.85 V, code 10
+     - 388.8, 389.5 uA
+     - 316.7, 317.5 uA
+     - 487.1, 487.9 uA
    * - Worst up and down mismatch, 0.40 to 1.30 V, every trim
-     - 0.25%
-     - 0.49%
-     - 0.31%
+     - 0.26%
+     - 0.35%
+     - 0.32%
    * - Replica loop DC gain, lowest of 0.40, 0.85 and 1.30 V and every trim
-     - 30.2 dB
-     - 19.5 dB
      - 33.8 dB
+     - 25.1 dB
+     - 34.7 dB
    * - Replica loop phase margin, worst of the same points
-     - 66.6 deg
-     - 69.1 deg
-     - 66.3 deg
+     - 65.3 deg
+     - 68.1 deg
+     - 64.6 deg
    * - Down current at vctrl 1.5 V against 0.85 V, lowest trim
-     - 96.8%
-     - 94.7%
-     - 98.0%
+     - 97.2%
+     - 95.3%
+     - 98.1%
    * - Recovery after vctrl is released from 1.5 V
      - 180 ns
      - 250 ns
      - 130 ns
    * - Recovery after en rises, and after a trim step 00 to 11 either way
-     - 0 ns, 30 ns
      - 0 ns, 40 ns
+     - 0 ns, 50 ns
      - 0 ns, 30 ns
 
-The DC gain misses its 30 dB at ss_1v71_85c with vctrl at 1.30 V and trims 10 and 11 (25.1 and 19.5 dB), where the up source of the replica reaches the end of its compliance at 1.71 V and the replica node loses its output resistance. The mismatch there is still 0.49%. With 16 mismatch samples the static phase error, taken as the worse side of the mean plus or minus three sigma, is at most 24.0 ps at tt_1v80_27c, 33.3 ps at ss_1v71_85c (0.45 V) and 26.8 ps at ff_1v89_m40c over vctrl 0.45, 0.85 and 1.25 V (ss on the circuit of commit bf9ba97, tt and ff at 3345e2b, which leaves it unchanged).
+The DC gain misses its 30 dB at ss_1v71_85c with vctrl at 1.30 V and trim 11 (25.1 dB, and 30.1 dB at trim 10), where the up source of the replica reaches the end of its compliance at 1.71 V and the replica node loses its output resistance. The mismatch there is still 0.35%. With 16 mismatch samples the static phase error, taken as the worse side of the mean plus or minus three sigma, is at most 24.0 ps at tt_1v80_27c, 33.3 ps at ss_1v71_85c (0.45 V) and 26.8 ps at ff_1v89_m40c over vctrl 0.45, 0.85 and 1.25 V (ss on the circuit of commit bf9ba97, tt and ff at 3345e2b, which leaves it unchanged). Those sampled runs predate the ladder of 240 + 80i uA, whose code 10 has the same ten units as code 01 had then, and the static error at 0.85 V without mismatch is unchanged on it (-4.3, -0.1 and -10.6 ps).
 
 Loop filter
 ^^^^^^^^^^^
@@ -331,7 +335,7 @@ The model (model/) is an edge-by-edge plant on numpy, scipy and control. Its par
 
 The loop's gain comes from the pump's charge per ps of offset, not its DC current. A pulse of about 200 ps delivers 7% to 18% more charge per ps than the DC current would, and the figure depends on vctrl, so it is measured at five control voltages from 0.40 to 1.30 V for each trim, three offsets a voltage, and taken at the lock voltage (doc/notes/loop-model-agreement.md). The plant puts the pump's charge on C2 and the VCO's measured load on vctrl, and tunes the VCO by the share of a vctrl step that reaches the varactors at once plus the rest through the varactor bias's time constant. Load, share and lag come from a 40 mV step of vctrl with the tank running (doc/notes/model-vco-load.md). The hold path is the resistance from the top of C1 to the preset at the corner. The linear analysis behind the bandwidth and phase margin rows carries the same load and lag, the pump's charge gain at the lock voltage and the delay from the tank to the fb edge as exp(-sτ). Bandwidth and phase margin are swept over every band that band search gives in 10 mV steps of the lock voltage, with the pump trim that the logic chose for that band (doc/notes/model-bandwidth-range.md). The loop bench's settle run uses phase-domain stand-ins for the VCO and the divider, which integrate the VCO's phase from vctrl on the fitted tuning line and place each divider edge from the modulator's residue (doc/notes/loop-bench.md).
 
-The model bench at commit ba40bd8 (``GINCOLT_SAVE_PARAMS=1 signoff sim signoff/gincolt.toml model --corner C``, model on block runs of the schematic at each corner) gives the figures below. Bandwidth and phase margin are the extremes of the sweep over every band, lock time the longest of eight cold starts with noise, and the spur the worse of the runs after trim and after a 1% drift. The bandwidth above 1.3 MHz at typical and fast is on signoff/pending (doc/notes/model-bandwidth-range.md). On the same commit the loop bench (``signoff sim signoff/gincolt.toml loop --corner C``) gives model_agreement of 2.7%, 5.0% and 2.0% at tt_1v80_27c, ss_1v71_85c and ff_1v89_m40c, the model against ten cycles of the schematic loop after a 50 ps reference step.
+The model bench at commit c5bd9b4 (``GINCOLT_SAVE_PARAMS=1 signoff sim signoff/gincolt.toml model --corner C --samples 0``, model on block runs of the schematic at each corner) gives the figures below. Bandwidth and phase margin are the extremes of the sweep over every band, lock time the longest of eight cold starts with noise, and the spur the worse of the runs after trim and after a 1% drift. The bandwidth row is met at every corner since the pump's ladder and trim rule were set for its charge gain (doc/notes/model-bandwidth-range.md, attempt 2). At commit ba40bd8, on the old ladder with the same nominal pump, the loop bench (``signoff sim signoff/gincolt.toml loop --corner C``) gives model_agreement of 2.7%, 5.0% and 2.0% at tt_1v80_27c, ss_1v71_85c and ff_1v89_m40c, the model against ten cycles of the schematic loop after a 50 ps reference step.
 
 .. list-table::
    :header-rows: 1
@@ -343,23 +347,23 @@ The model bench at commit ba40bd8 (``GINCOLT_SAVE_PARAMS=1 signoff sim signoff/g
      - Fractional spur
      - Lock time
    * - tt_1v80_27c
-     - 0.760 to 1.437 MHz
-     - 57.9 deg
-     - 0.395 ps
-     - -52.6 dBc
-     - 23.65 us
+     - 0.759 to 1.218 MHz
+     - 59.0 deg
+     - 0.471 ps
+     - -53.5 dBc
+     - 25.09 us
    * - ss_1v71_85c
-     - 0.753 to 1.268 MHz
-     - 56.4 deg
-     - 0.449 ps
-     - -58.1 dBc
-     - 25.79 us
+     - 0.724 to 1.062 MHz
+     - 58.3 deg
+     - 0.728 ps
+     - -57.6 dBc
+     - 26.82 us
    * - ff_1v89_m40c
-     - 0.956 to 1.594 MHz
-     - 57.7 deg
-     - 0.465 ps
-     - -50.8 dBc
-     - 26.50 us
+     - 0.764 to 1.260 MHz
+     - 56.2 deg
+     - 0.630 ps
+     - -51.6 dBc
+     - 24.43 us
 
 Oscillator port
 ---------------

@@ -167,7 +167,7 @@ The built loop, logic and model were reviewed against the specification, the pla
      - Bandwidth was judged at five channels, and a channel between them left the window.
      - serious
      - bandwidth and phase_margin over the whole output range: the band and pump trim that gincolt_ctrl chooses are found once a band in a cold start around the plant, and each band is swept in 10 mV steps with both bands near each switch and both trims near each break (V4).
-     - The model bench's bandwidth and phase_margin rows, printed as the worst of each band at every corner (doc/notes/model-bandwidth-range.md). bandwidth misses at tt_1v80_27c and ff_1v89_m40c and stands on signoff/pending.
+     - The model bench's bandwidth and phase_margin rows, printed as the worst of each band at every corner (doc/notes/model-bandwidth-range.md). Both are met at every corner since attempt 2, which lowered the pump's ladder and set the trim rule for its charge gain.
    * - U4
      - A restart after loss of lock took the window that found the loss as the first band's count. At N = 18.2 a frequency kick after lock gave five restarts and no lock in 90 us.
      - serious

@@ -50,6 +50,27 @@ A recovery is the time until rmid stays within 1 mV of its settled distance from
 
 The DC gain misses 30 dB at ss_1v71_85c and 1.30 V, with 25.1 dB at trim 10 and 19.5 dB at trim 11. There the replica's up source reaches the end of its compliance at 1.71 V, and the output resistance of rmid collapses. Every other point has 30 dB or more at every corner, the lowest being 30.1 dB at ss and 30.2 dB at tt, both at 1.30 V. The residual mismatch, which the 30 dB was chosen to hold under 1%, is 0.49% at that corner, so the pump's matching holds where the gain does not.
 
+## Results on the lower ladder
+
+The fixed leg of the trim sum was later cut from 8 to 6 units, so the codes give 240, 320, 400 and 480 uA and 400 uA moved to code 10 (doc/notes/model-bandwidth-range.md, attempt 2). The pump bench ran again on the schematic at commit c5bd9b4, with `signoff sim signoff/gincolt.toml pump --corner C --samples 0` at each corner.
+
+| Figure | tt_1v80_27c | ss_1v71_85c | ff_1v89_m40c |
+|---|---|---|---|
+| Up and down current at 0.85 V, code 10 | 388.8, 389.5 uA | 316.7, 317.5 uA | 487.1, 487.9 uA |
+| Worst mismatch, 0.40 to 1.30 V, every trim | 0.26% | 0.35% | 0.32% |
+| Loop DC gain, lowest | 33.8 dB | 25.1 dB | 34.7 dB |
+| Loop phase margin, worst | 65.3 deg | 68.1 deg | 64.6 deg |
+| Down current at 1.5 V against 0.85 V, lowest trim | 97.2% | 95.3% | 98.1% |
+| Recovery from vctrl at 1.5 V | 180 ns | 250 ns | 130 ns |
+| Recovery after en rises | 0 ns | 0 ns | 0 ns |
+| Recovery after a trim step between 00 and 11 | 40 ns | 50 ns | 30 ns |
+| Supply at 0.85 V, detector idle, worst trim | 0.82 mA | 0.69 mA | 0.99 mA |
+| Static phase error at 0.85 V, no mismatch | -4.3 ps | -0.1 ps | -10.6 ps |
+| Width of the up and down pulses in lock | 204.1 ps | 245.6 ps | 162.6 ps |
+| Reference spur, worst of 0.45, 0.85 and 1.25 V | -85.9 dBc | -85.3 dBc | -86.9 dBc |
+
+The DC gain still misses 30 dB at ss_1v71_85c and 1.30 V, now with 25.1 dB at trim 11 (480 uA) and 30.1 dB at trim 10 (400 uA), the same figures as the same currents gave on the old ladder. The lowest gain at tt_1v80_27c and ff_1v89_m40c lies at trim 11 and 0.40 V. The worst phase margin at tt and ff is at trim 00 and 0.85 V, the new lowest current.
+
 ## Static phase error
 
 One run of the sampled row at each corner (`signoff sim signoff/gincolt.toml pump --corner C`, 16 samples at each vctrl, the default draw) gave the following. The ss run was made on the circuit of commit bf9ba97 and the tt and ff runs at commit 3345e2b, which leaves the circuit unchanged. The earlier figures are those of the note on the window ends.
