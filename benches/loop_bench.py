@@ -40,7 +40,7 @@ STEP_MARGIN = 3e-9
 # dtc staircase for the gain word
 STAIRCASE_CODES = np.append(np.arange(0, 1024, 64), 1023)
 
-# the decks' pump trim (cp_trim = 01)
+# the decks' pump trim (cp_trim = 10, 400 uA)
 PUMP_TRIM = 2
 
 
