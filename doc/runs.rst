@@ -97,3 +97,5 @@ Commit ddd8d42, command ``signoff sim signoff/gincolt.toml lock --corner tt_1v80
 The lock point of the single probe lies 1.0 ps from the mean of the last 30 offsets, against 5.6 ps for the two probes at 50 ps either side in the run above. A single probe far from lock does not work: fb 2.1 ns early of the reference gave a lock point of -102 ps, because the pump's charge over such long pulses is not proportional to the offset, so the probe is placed with fb on the reference first.
 
 ``make lock`` at commit b066438, where the bench first prints its steps and the main run's simulated time, gave the same figures to the last digit (settle_error_ps 4.00, count_errors 0, power_mw 17.84, lock point -27.7 ps, first compared edge 22.3 ps). The bench took 20.1 minutes of one core, with about six other simulations on the machine, and printed its four steps and twelve progress lines, one every ten reference cycles, about 1.7 minutes apart. That commit comes before the replica pump, so the lock bench's figures on the present pump are those of the CI run named in the README.
+
+``signoff sim signoff/gincolt.toml lock --corner tt_1v80_27c --samples 0`` on the tree of commit 1592529, with the replica pump at its nominal 400 uA, gave settle_error_ps 4.05, count_errors 0, power_mw 17.97, a final offset of -30.5 ps and a first compared edge at 18.0 ps, 119 divider cycles checked. The bench took 26.7 minutes, of which 45 s for the presets, 3.2 minutes for the alignment and about 17.5 minutes for the main run (8.7 s a reference cycle), with up to eleven other simulations on the machine's 8 cores. The later ladder of 240 + 80i uA gives the lock bench's 400 uA at code 10 from ten units, as code 01 did before, through other legs of the mirror; the lock bench on the present ladder is that of the CI run named in the README.

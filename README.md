@@ -19,7 +19,7 @@ ref_in ─► ref_buffer ─ ref ─┬────────────► p
 
 ## Results
 
-Every figure below comes from the clean-clone CI run at commit 157a766 (`bash .ci/run`, which runs pytest and then `signoff run signoff/gincolt.toml`; 36.4 minutes on 8 cores, with the benches' own times adding up to 170 core-minutes). Transistor figures come from the schematic, with junction areas and estimated wire loads; nothing is drawn or extracted yet. Model figures come from the edge-by-edge model on parameters that the same bench measured on the schematic at that corner, with gincolt_ctrl itself in Icarus closing the loops. Worst is the worst of tt_1v80_27c, ss_1v71_85c and ff_1v89_m40c, and of 16 fixed-seed mismatch samples where a row asks for them. The datasheet (doc/datasheet.rst) has every row.
+Every figure below comes from the clean-clone CI run at commit 5f6d65f (`bash .ci/run`, which runs pytest and then `signoff run signoff/gincolt.toml`, with a copy of the locked limits beside the clone). It ended green with SIGNOFF OPEN: 76 of 83 items passed, and the seven that failed are listed on signoff/pending. Transistor figures come from the schematic, with junction areas and estimated wire loads; nothing is drawn or extracted yet. Model figures come from the edge-by-edge model on parameters that the same bench measured on the schematic at that corner, with gincolt_ctrl itself in Icarus closing the loops. Worst is the worst of tt_1v80_27c, ss_1v71_85c and ff_1v89_m40c, and of 16 fixed-seed mismatch samples where a row asks for them. doc/results_table.rst has every row of that run, and the datasheet (doc/datasheet.rst) gives each with its source.
 
 | Row | Limit | Worst | Source |
 |---|---|---|---|
@@ -28,26 +28,26 @@ Every figure below comes from the clean-clone CI run at commit 157a766 (`bash .c
 | Adjacent band overlap | at least 20% | 31.7% (ss) | schematic, vco bench |
 | Amplitude law n(1+2/π)(2IB)Rp | within 25% | 17.0% (ff) | schematic, vco bench |
 | Start-up factor 0.5[1+(gm3/gm1)(1+C1/C2)] | within 25% | 14.8% (ff) | schematic, vco bench |
-| Static phase error, mean ± 3 sigma of 16 samples, vctrl 0.45, 0.85 and 1.25 V | ±40 ps | +39.8 ps (ss, 0.45 V) | schematic, pump bench |
-| Reference spur | at most -45 dBc | -91.2 dBc (ss) | schematic, pump bench |
+| Static phase error, mean ± 3 sigma of 16 samples, vctrl 0.45, 0.85 and 1.25 V | ±40 ps | +33.1 ps (ss, 0.45 V) | schematic, pump bench |
+| Reference spur, largest VCO gain of the corner | at most -45 dBc | -85.2 dBc (ss) | schematic, pump bench |
 | DTC span | at least 600 ps | 649 ps (ff) | schematic, dtc bench |
 | DTC largest step | at most 2.5 ps | 3.22 ps (ss), missed | schematic, dtc bench |
-| Loop bandwidth, N = 18.2, 18.37, 18.6, 18.99, 19.0 | 0.7 to 1.3 MHz | 0.835 (tt) to 1.280 MHz (ff) | model, model bench |
-| Phase margin, same channels | at least 55 deg | 56.9 deg (ff) | model, model bench |
-| Random jitter, 10 kHz to 50 MHz, N = 18.37 (estimate) | at most 1.5 ps | 0.51 ps (ff) | model, model bench |
-| Fractional spur, N = 18.99, after LMS trim and after a 1% DTC drift | at most -42 dBc | -50.6 dBc (ff) | model on the schematic DTC, model bench |
-| Lock time from cold start, band search included, N = 18.2, 18.37, 18.998, 19.0 | at most 30 us | 27.2 us (ff) | model, model bench |
-| Settled error, phase-domain VCO and divider | at most 5 ps | 1.45 ps (tt) | schematic and phase-domain stand-ins, loop bench |
-| Ten cycles on transistors: count errors, correction of a 50 ps step | 0, at least 10% | 0, 35.3% (tt); not measured at ss | schematic, loop bench |
-| Model against transistors on that step | at most 20% | 12.7% (tt); not measured at ss | schematic and model, loop bench |
-| Whole transistor loop, settled error and count errors | at most 5 ps, 0 | 4.00 ps, 0 (tt) | schematic, lock bench |
-| Power at typical, in lock | at most 90 mW | 17.8 mW | schematic, lock bench |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 110 cases, 0 | RTL in Icarus around the model, logic bench |
+| Loop bandwidth over the output range, every band in 10 mV steps | 0.7 to 1.3 MHz | 0.722 (ss) to 1.246 MHz (ff) | model, model bench |
+| Phase margin over the output range | at least 55 deg | 56.1 deg (ff) | model, model bench |
+| Random jitter, 10 kHz to 50 MHz, N = 18.37 (estimate) | at most 1.5 ps | 0.73 ps (ss) | model, model bench |
+| Fractional spur, N = 18.99, after LMS trim and after a 1% DTC drift | at most -42 dBc | -51.5 dBc (ff) | model on the schematic DTC, model bench |
+| Lock time from cold start, band search included, N = 18.2, 18.37, 18.998, 19.0, two seeds | at most 30 us | 26.6 us (ss) | model, model bench |
+| Settled error, phase-domain VCO and divider | at most 5 ps | 1.16 ps (ff) | schematic and phase-domain stand-ins, loop bench |
+| Ten cycles on transistors: count errors, correction of a 50 ps step | 0, at least 10% | 0, 35.9% (tt) | schematic, loop bench |
+| Model against transistors on that step | at most 20% | 12.5% (ss) | schematic and model, loop bench |
+| Whole transistor loop, settled error and count errors | at most 5 ps, 0 | 4.05 ps, 0 (tt) | schematic, lock bench |
+| Power at typical, in lock | at most 90 mW | 18.0 mW | schematic, lock bench |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 1 of 149 cases (cold_start_ss_18.993, 31.2 us), missed; 0 | RTL in Icarus around the model, logic bench |
 | Routing and slack of the logic | | not built | flow |
 
-The stretch rows are met as well (jitter 0.51 ps against 1.2 ps, fractional spur -50.6 dBc against -45 dBc). Rows that are missed or not built stand in signoff/pending with their reason and attempt, and CI prints that list. At ss_1v71_85c the loop bench's ten-cycle runs on transistors could not start from their operating point in that run. The operating points of the analog level's two halves now guide the whole deck's (doc/notes/loop-bench-operating-point.md), and in the clean-clone CI run at commit 8ecae44 the loop bench at ss_1v71_85c gave count_errors 0, correction 38.8% and agreement 24.4%, which misses its 20% (doc/notes/loop-model-agreement.md). That run took 34.4 minutes on 8 cores and 181.2 core-minutes, past the 180 allowed (ci_time on signoff/pending).
+The stretch rows are met as well (jitter 0.73 ps against 1.2 ps, fractional spur -51.5 dBc against -45 dBc). Rows that are missed or not built stand in signoff/pending with their reason and attempt, and CI prints that list. The bandwidth row is met since the pump's ladder moved one step down (240 + 80i uA, with 400 uA at code 10) and the trim rule's breaks were set for the pump's charge per ps rather than its DC current (doc/notes/model-bandwidth-range.md).
 
-The longest bench of that run was the lock bench, 27.0 minutes of one core (its main run about 20 minutes); the loop bench took 22.0, 13.6 and 22.4 minutes at tt, ss and ff. In the clean-clone CI run at commit 8ecae44 the lock bench took 25.1 minutes and the loop bench 21.1, 20.0 and 23.2 minutes at tt, ss and ff, the ss figure now with its runs on transistors. The lock bench runs the whole transistor loop at N = 18.37 with the modulator acting, from band 4 at its preset control voltage, with fb placed 50 ps late of the lock point that the pump's own charge gives, for 120 reference cycles.
+The run took 40.2 minutes on 8 cores. The benches' own times, each from the start of its run to its last line, add up to 205.4 core-minutes, and the whole run used 206.0 minutes of processor time (user and system, pytest and builds included), past the 180 allowed (ci_time on signoff/pending, doc/notes/ci-time.md). The longest bench was the lock bench, 32.4 minutes of one core with eight simulations sharing the machine (its main run about 17.5 minutes on a quieter machine, doc/runs.rst); the loop bench took 27.1, 24.9 and 29.1 minutes at tt, ss and ff. The lock bench runs the whole transistor loop at N = 18.37 with the modulator acting, from band 4 at its preset control voltage, with fb placed 50 ps late of the lock point that the pump's own charge gives, for 120 reference cycles.
 
 ![Lock transient at typical](doc/img/lock_typical.png)
 
