@@ -82,3 +82,5 @@ The bandwidth row is met at every corner, with 0.024 MHz to spare at the low end
 
 The lower loop gain raises the jitter estimate at N = 18.37 from 0.41, 0.64 and 0.52 ps to 0.47, 0.73 and 0.63 ps at tt_1v80_27c, ss_1v71_85c and ff_1v89_m40c (model/noise.py on the parameter sets of commits ece4558 and c5bd9b4, band and trim as the logic chose them), against 1.5 ps and the stretch row's 1.2 ps. The fractional spur (-51.6 dBc at worst) and the lock time (26.82 us at worst) stay within their rows.
 
+
+The clean-clone CI run at commit 5f6d65f, whose charge runs step by the truncation error at reltol 1e-4 (doc/notes/model-bench-measurements.md), gives 0.722 MHz at ss_1v71_85c and 1.246 MHz at ff_1v89_m40c as the extremes, and a lowest phase margin of 56.1 deg at ff_1v89_m40c.
