@@ -323,9 +323,9 @@ def pump_charge(corner, ref_delay, fb_delay, c1, c2, trims=range(PUMP_TRIMS)):
 
     Each level runs from its own operating point, because the pump's replica loop takes far
     longer than a few reference cycles to follow a step of vctrl. Returns the gains (one row a
-    trim, None for a trim not run), the zero-charge offset of trim 01 at PUMP_VCTRL, which is the
-    static error, and the reset delay."""
-    trims = sorted(set(trims) | {1})
+    trim, None for a trim not run), the zero-charge offset of the nominal trim at PUMP_VCTRL, which
+    is the static error, and the reset delay."""
+    trims = sorted(set(trims) | {PUMP_NOMINAL})
     vdd = corner.vdd
     offsets = (0.0,) + CHARGE_OFFSETS
     ref_times = CHARGE_FIRST + PERIOD * np.arange(len(offsets))
