@@ -27,6 +27,8 @@ Clean-clone CI run at commit 5f6d65f (`bash .ci/run` with the copied lock, 8 cor
 | freq_counter | 1.1 | 1.1 | 2.8 | 5.0 | 6.0 |
 | logic (no corner) | 4.4 | | | 4.4 | 4.4 |
 
+In that run the loop bench also measured the charge gain of code 01, which the charge runs still added for the static error after 400 uA had moved to code 10, so it ran two trims instead of its own alone (about 0.5 minutes a corner). Commit 787b35e adds the nominal code instead.
+
 The bias and ref_buffer decks are signoff's own deck runs and leave no command.log, and they take seconds. The run at 74c764c was stopped by a shutdown of the machine with the loop and lock benches still running.
 
 The pump and model benches fell by 21 core-minutes, but the two closed-loop benches on transistors hold 113.5 of the 205.4, and they ran about half as long again as on a quieter machine. Their time is set by the transistor VCO's 10 ps step and the behavioural settle's 200 cycles (doc/notes/loop-bench.md), which the loop's figures rest on. A tighter reltol with a longer step, which saves 40% in the pump's decks, made the settle deck slower (113 s against 70 s for 45 cycles at typical), so it was not kept there.
