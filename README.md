@@ -47,7 +47,7 @@ Every figure below comes from the clean-clone CI run at commit 5f6d65f (`bash .c
 
 The stretch rows are met as well (jitter 0.73 ps against 1.2 ps, fractional spur -51.5 dBc against -45 dBc). Rows that are missed or not built stand in signoff/pending with their reason and attempt, and CI prints that list. The bandwidth row is met since the pump's ladder moved one step down (240 + 80i uA, with 400 uA at code 10) and the trim rule's breaks were set for the pump's charge per ps rather than its DC current (doc/notes/model-bandwidth-range.md).
 
-The run took 40.2 minutes on 8 cores. The benches' own times, each from the start of its run to its last line, add up to 205.4 core-minutes, and the whole run used 206.0 minutes of processor time (user and system, pytest and builds included), past the 180 allowed (ci_time on signoff/pending, doc/notes/ci-time.md). The longest bench was the lock bench, 32.4 minutes of one core with eight simulations sharing the machine (its main run about 17.5 minutes on a quieter machine, doc/runs.rst); the loop bench took 27.1, 24.9 and 29.1 minutes at tt, ss and ff. The lock bench runs the whole transistor loop at N = 18.37 with the modulator acting, from band 4 at its preset control voltage, with fb placed 50 ps late of the lock point that the pump's own charge gives, for 120 reference cycles.
+The run took 40.2 minutes on 8 cores. The benches' own times, each from the start of its run to its last line, add up to 205.4 core-minutes, and the whole run used 206.0 minutes of processor time (user and system, pytest and builds included). The latest clean-clone CI run, at commit 787b35e, where the loop bench no longer measures a pump trim that it does not use, gave the same table in every figure in 35.6 minutes, with 194.1 core-minutes of the benches' own times and 194.9 minutes of processor time. Both runs are past the 180 allowed (ci_time on signoff/pending, doc/notes/ci-time.md). The longest bench was the lock bench, 32.4 minutes of one core with eight simulations sharing the machine (its main run about 17.5 minutes on a quieter machine, doc/runs.rst); the loop bench took 27.1, 24.9 and 29.1 minutes at tt, ss and ff. The lock bench runs the whole transistor loop at N = 18.37 with the modulator acting, from band 4 at its preset control voltage, with fb placed 50 ps late of the lock point that the pump's own charge gives, for 120 reference cycles.
 
 ![Lock transient at typical](doc/img/lock_typical.png)
 

@@ -33,6 +33,23 @@ The bias and ref_buffer decks are signoff's own deck runs and leave no command.l
 
 The pump and model benches fell by 21 core-minutes, but the two closed-loop benches on transistors hold 113.5 of the 205.4, and they ran about half as long again as on a quieter machine. Their time is set by the transistor VCO's 10 ps step and the behavioural settle's 200 cycles (doc/notes/loop-bench.md), which the loop's figures rest on. A tighter reltol with a longer step, which saves 40% in the pump's decks, made the settle deck slower (113 s against 70 s for 45 cycles at typical), so it was not kept there.
 
+The clean-clone CI run at commit 787b35e, with the loop bench on its own trim alone, was green with SIGNOFF OPEN and the same 76 of 83 items, and signoff's results table was the same in every figure. It took 35.6 minutes on 8 cores. The benches' own times add up to 194.1 core-minutes and the run used 194.9 minutes of processor time, both still past the 180 allowed.
+
+| Bench | tt_1v80_27c (min) | ss_1v71_85c (min) | ff_1v89_m40c (min) | Sum (min) |
+|---|---|---|---|---|
+| loop | 22.2 | 19.9 | 24.7 | 66.8 |
+| lock | 26.5 | | | 26.5 |
+| model | 9.1 | 9.1 | 10.8 | 28.9 |
+| pump, nominal and 48 sampled runs a corner | 8.2 | 9.3 | 9.0 | 26.6 |
+| vco | 4.5 | 3.9 | 4.9 | 13.3 |
+| dtc | 3.8 | 3.6 | 3.8 | 11.2 |
+| divider | 2.0 | 1.8 | 2.1 | 5.8 |
+| sign_flop | 1.9 | 1.6 | 1.8 | 5.4 |
+| freq_counter | 1.2 | 1.2 | 2.8 | 5.3 |
+| logic (no corner) | 4.2 | | | 4.2 |
+
+The two runs differ by 11 core-minutes, most of it in the loop and lock benches (93.3 against 113.5), which shows how far the sharing of the machine moves these figures between runs of nearly the same work.
+
 ## Next
 
 The row stays on signoff/pending. What is left to try: fewer runs at a time in CI, so that the loop and lock benches run nearer their time on a quiet machine (on two cores, two runs at a time); the loop bench's block measurements down to what its ten-cycle model comparison uses (3.9 minutes a corner now); and the lock bench's alignment (3.2 minutes).
