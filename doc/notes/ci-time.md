@@ -50,6 +50,31 @@ The clean-clone CI run at commit 787b35e, with the loop bench on its own trim al
 
 The two runs differ by 11 core-minutes, most of it in the loop and lock benches (93.3 against 113.5), which shows how far the sharing of the machine moves these figures between runs of nearly the same work.
 
+## Attempt 2: simulator settings on the heaviest decks
+
+Scratch runs on copies of the decks of the clean-clone run at 787b35e at tt_1v80_27c, each on one thread:
+
+| Change | Deck | Time | Effect on the result | Kept |
+|---|---|---|---|---|
+| none, three other simulations on the machine | steady, first 40 ns | 52.8 s, of which 40.9 s analysis and 14.1 s netlist expansion and parsing | | |
+| `option bypass=1` | steady, first 40 ns | 27.4 s of analysis | tank edges 91 ps apart after 40 ns, vctrl 0.676 V against 0.733 V | no |
+| maximum step 15 ps, 20 ps | steady, whole | 172 s, 198 s against 202 s | the step is set by the truncation error, not the maximum | no |
+| maximum step 50 ps, 100 ps | settle, whole | 329 s, 320 s against 404 s | edge offsets up to 1.56 ps and 2.36 ps from the 25 ps run, settle error 1.78 ps and 1.64 ps against 1.11 ps | no |
+| eight copies at once | steady, first 40 ns | 41.7 to 53.8 s, mean 48.0 s | | |
+| eight copies at once, four at once | pump static error sample | mean 6.4 s and 6.0 s against 6.4 s alone | | |
+
+Fewer runs at a time would not shorten the benches. Eight copies of a whole-loop deck at once took no longer than one copy beside three other simulations, and a pump sample deck gains 6% with four at once against eight. Within a whole-loop deck, the matrix load (the BSIM4 evaluations of about 990 device instances) takes three quarters of the analysis. Each run of the full netlist spends about 14 s on subcircuit and parameter expansion before it starts, which is 10 to 12 runs a corner in the loop bench and 5 in the lock bench.
+
+The oscillator's start-up can't be cut much in the tuning runs either. In a run of band 4 at 0.8 V from the usual start, the frequency of a 4 ns window starting at 5 ns lies 98 ppm (tt), 59 ppm (ss) and 199 ppm (ff) below that of the window from 10 ns. It takes 8 ns at tt and ss, and more at ff, to come within 5 to 25 ppm.
+
+No change was kept. Where the time goes in the run at 787b35e is listed below (seconds from the deck's creation to its log's last line).
+
+| Bench at tt_1v80_27c | Runs |
+|---|---|
+| loop | settle 449, steady 194, step 173, vco_load 77, step_align 70, preset_0 32, pump_charge 30, vco_pairs 29, preset_1 29, three alignment probes 66, the other block measurements about 140 |
+| lock | main run 1352, align_zero 102, align_coarse 78, presets 57 |
+| model | pump_charge 115, vco_load 84, vco_curves 58, sense 48, isf_kicked 34, isf_free 27, vco_pairs 27, amp_detect 22, the co-simulation about 40 |
+
 ## Next
 
-The row stays on signoff/pending. What is left to try: fewer runs at a time in CI, so that the loop and lock benches run nearer their time on a quiet machine (on two cores, two runs at a time); the loop bench's block measurements down to what its ten-cycle model comparison uses (3.9 minutes a corner now); and the lock bench's alignment (3.2 minutes).
+The row stays on signoff/pending. Fewer runs at a time is ruled out by attempt 2. What is left are cuts of a minute or two each, about 12 core-minutes together by the times above: the loop bench's block measurements down to what its ten-cycle comparison and settle use (the window, the sign flop's thresholds and the curves of far bands), one alignment probe in the loop bench from the pump's measured charge gain as in the lock bench, both preset runs in one ngspice session, the sign flop's trim sweep at a looser reltol if its thresholds hold, and a faster edge-by-edge plant for the co-simulations.
