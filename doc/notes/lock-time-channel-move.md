@@ -12,7 +12,7 @@ The settle after the move is the loop's response to a frequency step. It does no
 
 The bench's case runs with the plant's noise on (seed 1), the scratch run above without it, which is why the two differ. With the noise on (model.cosim.cold_start at N = 18.993, seed 1, noise on, 3500 cycles, on the committed ss set; a scratch run at commit e928d24, 31.22 us as in the bench), the gain loop runs 954 cycles and the move comes at cycle 2324. After the move the offset is within 5 ps of its settled mean (that of the last 200 cycles, as the lock rule takes it) from cycle 2683 (26.8 us) on, except for one cycle: cycle 3121, 5.15 ps from the mean. That one cycle sets the lock time of 31.22 us.
 
-The offset after lock has a standard deviation of 1.20 to 1.38 ps at ss on every channel run (18.2, 18.6, 18.99, 18.999 and 19.0, cycles 2800 to 3500, seed 1). The edge jitter of the reference buffer, divider and DTC gives 0.63 ps of it; the VCO's phase inside the loop, the pump's noise and the DTC's quantisation give the rest. Folded on the accumulator's wrap (143 cycles at N = 18.993), the mean offset moves by about ±1 ps, because the held gain word ends 0.27% below 64·Tvco/LSB (18807 against 18858). The 5 ps of the lock rule therefore sits 3.5 to 4 standard deviations from the settled mean. A single cycle past it, anywhere between 30 us and the end of the run, fails the case however early the loop settled.
+The offset after lock has a standard deviation of 1.20 to 1.38 ps at ss on every channel run (18.2, 18.6, 18.99, 18.999 and 19.0, cycles 2800 to 3500, seed 1). The same cold start at N = 18.993 with the noise off leaves 0.63 ps, mostly the DTC's code steps (an LSB of 1.77 ps at ss), so the noise adds about 1.2 ps. Of that, the edge jitter of the reference buffer, divider and DTC gives 0.63 ps, and the VCO's phase inside the loop and the pump's noise give the rest. Folded on the accumulator's wrap (143 cycles at N = 18.993), the mean offset moves by about ±1 ps, because the held gain word ends 0.27% below 64·Tvco/LSB (18807 against 18858). The 5 ps of the lock rule therefore sits 3.5 to 4 standard deviations from the settled mean. A single cycle past it, anywhere between 30 us and the end of the run, fails the case however early the loop settled.
 
 ## Attempt 1: a ramp of F during the move (not kept)
 
