@@ -20,17 +20,21 @@ class Curve:
     def __init__(self, x, y):
         self.x = [float(value) for value in x]
         self.y = [float(value) for value in y]
+        self.slopes = [(y1 - y0) / (x1 - x0) for x0, x1, y0, y1 in zip(self.x, self.x[1:], self.y, self.y[1:])]
+        self.last = len(self.x) - 2
 
     def __call__(self, value):
-        x, y = self.x, self.y
-        index = min(max(bisect.bisect_right(x, value) - 1, 0), len(x) - 2)
-        slope = (y[index + 1] - y[index]) / (x[index + 1] - x[index])
-        return y[index] + slope * (value - x[index])
+        index = self._index(value)
+        return self.y[index] + self.slopes[index] * (value - self.x[index])
 
     def slope(self, value):
-        x, y = self.x, self.y
-        index = min(max(bisect.bisect_right(x, value) - 1, 0), len(x) - 2)
-        return (y[index + 1] - y[index]) / (x[index + 1] - x[index])
+        return self.slopes[self._index(value)]
+
+    def _index(self, value):
+        index = bisect.bisect_right(self.x, value) - 1
+        if index < 0:
+            return 0
+        return self.last if index > self.last else index
 
     def inverse(self, target, low, high):
         """Control voltage in [low, high] whose frequency is nearest target."""
@@ -63,6 +67,11 @@ class Filter:
         self.size = len(self.tuning)
         self.modes = {hold: self._mode(r1, c1, c2, load, 1.0 / r_hold if hold else 0.0)
                       for hold in (False, True)}
+        self.share, self.rest = self.tuning[0], self.tuning[-1]
+        if self.size == 3:
+            self.tune, self.span = self._tune_lagged, self._span_lagged
+        else:
+            self.tune, self.span = self._tune_bare, self._span_bare
 
     @staticmethod
     def matrix(r1, c1, c2, load, conductance):
@@ -81,30 +90,72 @@ class Filter:
         # a passive RC network has real rates
         rates, vectors = np.real(rates), np.real(vectors)
         inverse = np.linalg.inv(vectors)
-        return (tuple(float(rate) for rate in rates), vectors.tolist(), inverse.tolist(), conductance)
+        return (tuple(float(rate) for rate in rates), _rows(vectors), _rows(inverse), conductance)
 
     def segment(self, state, current, hold, preset):
         """Coefficients of one segment of constant inputs."""
         rates, vectors, inverse, conductance = self.modes[hold]
-        drive = [current / self.node, conductance * preset / self.c1 if hold else 0.0, 0.0][:self.size]
-        z = [sum(row[j] * state[j] for j in range(self.size)) for row in inverse]
-        c = [sum(row[j] * drive[j] for j in range(self.size)) for row in inverse]
+        if self.size == 3:
+            s0, s1, s2 = state
+            z = [row[0] * s0 + row[1] * s1 + row[2] * s2 for row in inverse]
+        else:
+            s0, s1 = state
+            z = [row[0] * s0 + row[1] * s1 for row in inverse]
+
+        # drive on vctrl and, while held, on the top of C1
+        d0 = current / self.node
+        if hold:
+            d1 = conductance * preset / self.c1
+            c = [row[0] * d0 + row[1] * d1 for row in inverse]
+        elif d0 != 0.0:
+            c = [row[0] * d0 for row in inverse]
+        else:
+            c = [0.0] * self.size
         return (rates, vectors, z, c)
 
     def evolve(self, segment, h):
         """(state, integral of the tuning voltage) after h seconds."""
-        rates, vectors, z, c = segment
-        y, area = [], []
-        for rate, z_i, c_i in zip(rates, z, c):
-            p1, p2 = _phi(rate, h)
-            y.append(z_i * (1.0 + rate * p1) + c_i * p1)
-            area.append(z_i * p1 + c_i * p2)
-        state = [sum(row[i] * y[i] for i in range(self.size)) for row in vectors]
-        integral = [sum(row[i] * area[i] for i in range(self.size)) for row in vectors]
-        return state, sum(weight * value for weight, value in zip(self.tuning, integral))
+        state, _, area = self.span(segment, h)
+        return state, area
 
-    def tune(self, state):
-        return sum(weight * value for weight, value in zip(self.tuning, state))
+    # Each sum keeps the term order of the matrix product that it unrolls, and only terms that
+    # are exactly zero are left out. The noise is drawn along the trace, so a change of rounding
+    # would change the whole run.
+    def _span_lagged(self, segment, h):
+        """(state, tuning voltage, its integral) h seconds into a segment of the three-state network."""
+        (r0, r1, r2), vectors, (z0, z1, z2), (c0, c1, c2) = segment
+        p0, q0 = _phi(r0, h)
+        p1, q1 = _phi(r1, h)
+        p2, q2 = _phi(r2, h)
+
+        # modes, then back to the nodes
+        y0 = z0 * (1.0 + r0 * p0) + c0 * p0
+        y1 = z1 * (1.0 + r1 * p1) + c1 * p1
+        y2 = z2 * (1.0 + r2 * p2) + c2 * p2
+        a0 = z0 * p0 + c0 * q0
+        a1 = z1 * p1 + c1 * q1
+        a2 = z2 * p2 + c2 * q2
+        state = [u * y0 + v * y1 + w * y2 for u, v, w in vectors]
+        (u0, v0, w0), _, (u2, v2, w2) = vectors
+        area = self.share * (u0 * a0 + v0 * a1 + w0 * a2) + self.rest * (u2 * a0 + v2 * a1 + w2 * a2)
+        return state, self.share * state[0] + self.rest * state[2], area
+
+    def _span_bare(self, segment, h):
+        """(state, tuning voltage, its integral) h seconds into a segment of the bare filter."""
+        (r0, r1), ((u0, v0), (u1, v1)), (z0, z1), (c0, c1) = segment
+        p0, q0 = _phi(r0, h)
+        p1, q1 = _phi(r1, h)
+        y0 = z0 * (1.0 + r0 * p0) + c0 * p0
+        y1 = z1 * (1.0 + r1 * p1) + c1 * p1
+        state = [u0 * y0 + v0 * y1, u1 * y0 + v1 * y1]
+        return state, state[0], u0 * (z0 * p0 + c0 * q0) + v0 * (z1 * p1 + c1 * q1)
+
+    # the top of C1 does not tune
+    def _tune_lagged(self, state):
+        return self.share * state[0] + self.rest * state[2]
+
+    def _tune_bare(self, state):
+        return state[0]
 
 
 class VcoLoad:
@@ -125,6 +176,10 @@ class VcoLoad:
         if self.lag > 0.0:
             return (self.share, 0.0, 1.0 - self.share)
         return (1.0, 0.0)
+
+
+def _rows(matrix):
+    return tuple(tuple(float(value) for value in row) for row in matrix)
 
 
 def _phi(rate, h):
