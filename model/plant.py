@@ -201,6 +201,9 @@ def pout_offsets(swallow):
     return offsets
 
 
+POUT_OFFSETS = [pout_offsets(swallow) for swallow in range(3)]
+
+
 class Plant:
     """Edge-by-edge model of the analog loop around gincolt_ctrl.
 
@@ -246,7 +249,7 @@ class Plant:
         self.phase = 0.0
         self.target = 18.0
         self.cycle_start = 0.0
-        self.cycle_offsets = pout_offsets(0)
+        self.cycle_offsets = POUT_OFFSETS[0]
         self.pout_base = 0
         self.up = self.down = False
         self.reset_at = None
@@ -341,14 +344,15 @@ class Plant:
             when = max(when, t)
 
             segment = self._segment()
+            span = None
             if self.vco_on:
-                h = self._crossing(segment, when - t)
+                h, span = self._crossing(segment, when - t)
                 if h is not None:
                     self._advance(segment, h)
                     t += h
                     self._divider_edge(t)
                     continue
-            self._advance(segment, when - t)
+            self._advance(segment, when - t, span)
             t = when
 
             if kind == "end":
@@ -425,63 +429,69 @@ class Plant:
         return self.params.static_error + self.static_error_shift_s - null
 
     def _frequency(self, band, vctrl):
-        vctrl = min(max(vctrl, self.vctrl_min), self.vctrl_max)
+        if vctrl < self.vctrl_min:
+            vctrl = self.vctrl_min
+        if vctrl > self.vctrl_max:
+            vctrl = self.vctrl_max
         return self.curves[band](vctrl) + self.frequency_offset_hz
 
     def _segment(self):
+        """Filter coefficients from the present state, with the tuning voltage and VCO frequency there."""
         current = 0.0
         if self.pump_on:
             current = (self.i_up if self.up else 0.0) - (self.i_down if self.down else 0.0)
         preset = self.presets.get(self.hold, 0.0)
-        return self.filter.segment(self.state, current, self.hold != 0, preset)
+        start = self.filter.tune(self.state)
+        coefficients = self.filter.segment(self.state, current, self.hold != 0, preset)
+        return coefficients, start, self._frequency(self.band, start)
 
     def _phase_gain(self, segment, h):
-        """VCO cycles over h and the state after it, exact for a tuning curve straight between the ends."""
-        state, area = self.filter.evolve(segment, h)
-        start, end = self.tuning, self.filter.tune(state)
-        f_start = self._frequency(self.band, start)
+        """(VCO cycles over h, state and frequency after it), exact for a tuning curve straight between the ends."""
+        coefficients, start, f_start = segment
+        state, end, area = self.filter.span(coefficients, h)
+        f_end = self._frequency(self.band, end)
         dv = end - start
         if abs(dv) > 1e-12:
-            slope = (self._frequency(self.band, end) - f_start) / dv
+            slope = (f_end - f_start) / dv
         else:
             inside = self.vctrl_min < start < self.vctrl_max
             slope = self.curves[self.band].slope(start) if inside else 0.0
-        return max(f_start, 0.0) * h + slope * (area - start * h), state
+        return max(f_start, 0.0) * h + slope * (area - start * h), state, f_end
 
     def _crossing(self, segment, horizon):
+        """(time to the next divider edge, or None past horizon, and the phase gain over horizon if it was found)."""
         need = self.target - self.phase
         if need <= 0.0:
-            return 0.0
-        gain, _ = self._phase_gain(segment, horizon)
-        if gain < need:
-            return None
+            return 0.0, None
+        span = self._phase_gain(segment, horizon)
+        if span[0] < need:
+            return None, span
+        _, _, f_start = segment
         low, high = 0.0, horizon
-        h = min(need / max(self._frequency(self.band, self.tuning), 1.0), horizon)
+        h = min(need / max(f_start, 1.0), horizon)
         for _ in range(40):
-            gain, state = self._phase_gain(segment, h)
+            gain, _, rate = self._phase_gain(segment, h)
             error = gain - need
             if error > 0.0:
                 high = h
             else:
                 low = h
-            rate = self._frequency(self.band, self.filter.tune(state))
             step = error / rate if rate > 0.0 else 0.0
             h_next = h - step
             if not low <= h_next <= high:
                 h_next = 0.5 * (low + high)
             if abs(h_next - h) < 1e-18:
-                return h_next
+                return h_next, None
             h = h_next
-        return h
+        return h, None
 
-    def _advance(self, segment, h):
+    def _advance(self, segment, h, span=None):
         if h <= 0.0:
             return
-        gain, state = self._phase_gain(segment, h)
+        gain, state, frequency = span or self._phase_gain(segment, h)
         if self.vco_on:
             self.phase += gain
             if self.noise:
-                frequency = self._frequency(self.band, self.filter.tune(state))
                 self.phase += self.random.gauss(0.0, math.sqrt(self.vco_diffusion * h)) * frequency
         if self.noise and self.pump_on and (self.up or self.down):
             state[0] += self.random.gauss(0.0, math.sqrt(0.5 * self.pump_noise * h)) / self.filter.node
@@ -506,12 +516,12 @@ class Plant:
 
         self.pout_base += len(self.cycle_offsets)
         self.cycle_start = self.target
-        self.cycle_offsets = pout_offsets(swallow)
+        self.cycle_offsets = POUT_OFFSETS[swallow]
         self.target += 18 + swallow
 
     def _pulses(self, phase):
         done = phase - self.cycle_start
-        return self.pout_base + sum(1 for offset in self.cycle_offsets if offset <= done + 1e-9)
+        return self.pout_base + bisect.bisect_right(self.cycle_offsets, done + 1e-9)
 
     def _noise_setup(self):
         """White FM of the VCO and white edge jitter, from the densities.
