@@ -135,8 +135,8 @@ class Filter:
         a0 = z0 * p0 + c0 * q0
         a1 = z1 * p1 + c1 * q1
         a2 = z2 * p2 + c2 * q2
-        state = [u * y0 + v * y1 + w * y2 for u, v, w in vectors]
-        (u0, v0, w0), _, (u2, v2, w2) = vectors
+        (u0, v0, w0), (u1, v1, w1), (u2, v2, w2) = vectors
+        state = [u0 * y0 + v0 * y1 + w0 * y2, u1 * y0 + v1 * y1 + w1 * y2, u2 * y0 + v2 * y1 + w2 * y2]
         area = self.share * (u0 * a0 + v0 * a1 + w0 * a2) + self.rest * (u2 * a0 + v2 * a1 + w2 * a2)
         return state, self.share * state[0] + self.rest * state[2], area
 
