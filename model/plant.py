@@ -20,17 +20,21 @@ class Curve:
     def __init__(self, x, y):
         self.x = [float(value) for value in x]
         self.y = [float(value) for value in y]
+        self.slopes = [(y1 - y0) / (x1 - x0) for x0, x1, y0, y1 in zip(self.x, self.x[1:], self.y, self.y[1:])]
+        self.last = len(self.x) - 2
 
     def __call__(self, value):
-        x, y = self.x, self.y
-        index = min(max(bisect.bisect_right(x, value) - 1, 0), len(x) - 2)
-        slope = (y[index + 1] - y[index]) / (x[index + 1] - x[index])
-        return y[index] + slope * (value - x[index])
+        index = self._index(value)
+        return self.y[index] + self.slopes[index] * (value - self.x[index])
 
     def slope(self, value):
-        x, y = self.x, self.y
-        index = min(max(bisect.bisect_right(x, value) - 1, 0), len(x) - 2)
-        return (y[index + 1] - y[index]) / (x[index + 1] - x[index])
+        return self.slopes[self._index(value)]
+
+    def _index(self, value):
+        index = bisect.bisect_right(self.x, value) - 1
+        if index < 0:
+            return 0
+        return self.last if index > self.last else index
 
     def inverse(self, target, low, high):
         """Control voltage in [low, high] whose frequency is nearest target."""
@@ -63,6 +67,11 @@ class Filter:
         self.size = len(self.tuning)
         self.modes = {hold: self._mode(r1, c1, c2, load, 1.0 / r_hold if hold else 0.0)
                       for hold in (False, True)}
+        self.share, self.rest = self.tuning[0], self.tuning[-1]
+        if self.size == 3:
+            self.tune, self.span = self._tune_lagged, self._span_lagged
+        else:
+            self.tune, self.span = self._tune_bare, self._span_bare
 
     @staticmethod
     def matrix(r1, c1, c2, load, conductance):
@@ -81,30 +90,72 @@ class Filter:
         # a passive RC network has real rates
         rates, vectors = np.real(rates), np.real(vectors)
         inverse = np.linalg.inv(vectors)
-        return (tuple(float(rate) for rate in rates), vectors.tolist(), inverse.tolist(), conductance)
+        return (tuple(float(rate) for rate in rates), _rows(vectors), _rows(inverse), conductance)
 
     def segment(self, state, current, hold, preset):
         """Coefficients of one segment of constant inputs."""
         rates, vectors, inverse, conductance = self.modes[hold]
-        drive = [current / self.node, conductance * preset / self.c1 if hold else 0.0, 0.0][:self.size]
-        z = [sum(row[j] * state[j] for j in range(self.size)) for row in inverse]
-        c = [sum(row[j] * drive[j] for j in range(self.size)) for row in inverse]
+        if self.size == 3:
+            s0, s1, s2 = state
+            z = [row[0] * s0 + row[1] * s1 + row[2] * s2 for row in inverse]
+        else:
+            s0, s1 = state
+            z = [row[0] * s0 + row[1] * s1 for row in inverse]
+
+        # drive on vctrl and, while held, on the top of C1
+        d0 = current / self.node
+        if hold:
+            d1 = conductance * preset / self.c1
+            c = [row[0] * d0 + row[1] * d1 for row in inverse]
+        elif d0 != 0.0:
+            c = [row[0] * d0 for row in inverse]
+        else:
+            c = [0.0] * self.size
         return (rates, vectors, z, c)
 
     def evolve(self, segment, h):
         """(state, integral of the tuning voltage) after h seconds."""
-        rates, vectors, z, c = segment
-        y, area = [], []
-        for rate, z_i, c_i in zip(rates, z, c):
-            p1, p2 = _phi(rate, h)
-            y.append(z_i * (1.0 + rate * p1) + c_i * p1)
-            area.append(z_i * p1 + c_i * p2)
-        state = [sum(row[i] * y[i] for i in range(self.size)) for row in vectors]
-        integral = [sum(row[i] * area[i] for i in range(self.size)) for row in vectors]
-        return state, sum(weight * value for weight, value in zip(self.tuning, integral))
+        state, _, area = self.span(segment, h)
+        return state, area
 
-    def tune(self, state):
-        return sum(weight * value for weight, value in zip(self.tuning, state))
+    # Each sum keeps the term order of the matrix product that it unrolls, and only terms that
+    # are exactly zero are left out. The noise is drawn along the trace, so a change of rounding
+    # would change the whole run.
+    def _span_lagged(self, segment, h):
+        """(state, tuning voltage, its integral) h seconds into a segment of the three-state network."""
+        (r0, r1, r2), vectors, (z0, z1, z2), (c0, c1, c2) = segment
+        p0, q0 = _phi(r0, h)
+        p1, q1 = _phi(r1, h)
+        p2, q2 = _phi(r2, h)
+
+        # modes, then back to the nodes
+        y0 = z0 * (1.0 + r0 * p0) + c0 * p0
+        y1 = z1 * (1.0 + r1 * p1) + c1 * p1
+        y2 = z2 * (1.0 + r2 * p2) + c2 * p2
+        a0 = z0 * p0 + c0 * q0
+        a1 = z1 * p1 + c1 * q1
+        a2 = z2 * p2 + c2 * q2
+        (u0, v0, w0), (u1, v1, w1), (u2, v2, w2) = vectors
+        state = [u0 * y0 + v0 * y1 + w0 * y2, u1 * y0 + v1 * y1 + w1 * y2, u2 * y0 + v2 * y1 + w2 * y2]
+        area = self.share * (u0 * a0 + v0 * a1 + w0 * a2) + self.rest * (u2 * a0 + v2 * a1 + w2 * a2)
+        return state, self.share * state[0] + self.rest * state[2], area
+
+    def _span_bare(self, segment, h):
+        """(state, tuning voltage, its integral) h seconds into a segment of the bare filter."""
+        (r0, r1), ((u0, v0), (u1, v1)), (z0, z1), (c0, c1) = segment
+        p0, q0 = _phi(r0, h)
+        p1, q1 = _phi(r1, h)
+        y0 = z0 * (1.0 + r0 * p0) + c0 * p0
+        y1 = z1 * (1.0 + r1 * p1) + c1 * p1
+        state = [u0 * y0 + v0 * y1, u1 * y0 + v1 * y1]
+        return state, state[0], u0 * (z0 * p0 + c0 * q0) + v0 * (z1 * p1 + c1 * q1)
+
+    # the top of C1 does not tune
+    def _tune_lagged(self, state):
+        return self.share * state[0] + self.rest * state[2]
+
+    def _tune_bare(self, state):
+        return state[0]
 
 
 class VcoLoad:
@@ -127,6 +178,10 @@ class VcoLoad:
         return (1.0, 0.0)
 
 
+def _rows(matrix):
+    return tuple(tuple(float(value) for value in row) for row in matrix)
+
+
 def _phi(rate, h):
     """(exp(rate h) - 1)/rate and its integral over [0, h], safe at rate 0."""
     x = rate * h
@@ -144,6 +199,9 @@ def pout_offsets(swallow):
         offsets.append(total)
         total += period
     return offsets
+
+
+POUT_OFFSETS = [pout_offsets(swallow) for swallow in range(3)]
 
 
 class Plant:
@@ -191,7 +249,7 @@ class Plant:
         self.phase = 0.0
         self.target = 18.0
         self.cycle_start = 0.0
-        self.cycle_offsets = pout_offsets(0)
+        self.cycle_offsets = POUT_OFFSETS[0]
         self.pout_base = 0
         self.up = self.down = False
         self.reset_at = None
@@ -286,14 +344,15 @@ class Plant:
             when = max(when, t)
 
             segment = self._segment()
+            span = None
             if self.vco_on:
-                h = self._crossing(segment, when - t)
+                h, span = self._crossing(segment, when - t)
                 if h is not None:
                     self._advance(segment, h)
                     t += h
                     self._divider_edge(t)
                     continue
-            self._advance(segment, when - t)
+            self._advance(segment, when - t, span)
             t = when
 
             if kind == "end":
@@ -370,63 +429,69 @@ class Plant:
         return self.params.static_error + self.static_error_shift_s - null
 
     def _frequency(self, band, vctrl):
-        vctrl = min(max(vctrl, self.vctrl_min), self.vctrl_max)
+        if vctrl < self.vctrl_min:
+            vctrl = self.vctrl_min
+        if vctrl > self.vctrl_max:
+            vctrl = self.vctrl_max
         return self.curves[band](vctrl) + self.frequency_offset_hz
 
     def _segment(self):
+        """Filter coefficients from the present state, with the tuning voltage and VCO frequency there."""
         current = 0.0
         if self.pump_on:
             current = (self.i_up if self.up else 0.0) - (self.i_down if self.down else 0.0)
         preset = self.presets.get(self.hold, 0.0)
-        return self.filter.segment(self.state, current, self.hold != 0, preset)
+        start = self.filter.tune(self.state)
+        coefficients = self.filter.segment(self.state, current, self.hold != 0, preset)
+        return coefficients, start, self._frequency(self.band, start)
 
     def _phase_gain(self, segment, h):
-        """VCO cycles over h and the state after it, exact for a tuning curve straight between the ends."""
-        state, area = self.filter.evolve(segment, h)
-        start, end = self.tuning, self.filter.tune(state)
-        f_start = self._frequency(self.band, start)
+        """(VCO cycles over h, state and frequency after it), exact for a tuning curve straight between the ends."""
+        coefficients, start, f_start = segment
+        state, end, area = self.filter.span(coefficients, h)
+        f_end = self._frequency(self.band, end)
         dv = end - start
         if abs(dv) > 1e-12:
-            slope = (self._frequency(self.band, end) - f_start) / dv
+            slope = (f_end - f_start) / dv
         else:
             inside = self.vctrl_min < start < self.vctrl_max
             slope = self.curves[self.band].slope(start) if inside else 0.0
-        return max(f_start, 0.0) * h + slope * (area - start * h), state
+        return max(f_start, 0.0) * h + slope * (area - start * h), state, f_end
 
     def _crossing(self, segment, horizon):
+        """(time to the next divider edge, or None past horizon, and the phase gain over horizon if it was found)."""
         need = self.target - self.phase
         if need <= 0.0:
-            return 0.0
-        gain, _ = self._phase_gain(segment, horizon)
-        if gain < need:
-            return None
+            return 0.0, None
+        span = self._phase_gain(segment, horizon)
+        if span[0] < need:
+            return None, span
+        _, _, f_start = segment
         low, high = 0.0, horizon
-        h = min(need / max(self._frequency(self.band, self.tuning), 1.0), horizon)
+        h = min(need / max(f_start, 1.0), horizon)
         for _ in range(40):
-            gain, state = self._phase_gain(segment, h)
+            gain, _, rate = self._phase_gain(segment, h)
             error = gain - need
             if error > 0.0:
                 high = h
             else:
                 low = h
-            rate = self._frequency(self.band, self.filter.tune(state))
             step = error / rate if rate > 0.0 else 0.0
             h_next = h - step
             if not low <= h_next <= high:
                 h_next = 0.5 * (low + high)
             if abs(h_next - h) < 1e-18:
-                return h_next
+                return h_next, None
             h = h_next
-        return h
+        return h, None
 
-    def _advance(self, segment, h):
+    def _advance(self, segment, h, span=None):
         if h <= 0.0:
             return
-        gain, state = self._phase_gain(segment, h)
+        gain, state, frequency = span or self._phase_gain(segment, h)
         if self.vco_on:
             self.phase += gain
             if self.noise:
-                frequency = self._frequency(self.band, self.filter.tune(state))
                 self.phase += self.random.gauss(0.0, math.sqrt(self.vco_diffusion * h)) * frequency
         if self.noise and self.pump_on and (self.up or self.down):
             state[0] += self.random.gauss(0.0, math.sqrt(0.5 * self.pump_noise * h)) / self.filter.node
@@ -451,12 +516,12 @@ class Plant:
 
         self.pout_base += len(self.cycle_offsets)
         self.cycle_start = self.target
-        self.cycle_offsets = pout_offsets(swallow)
+        self.cycle_offsets = POUT_OFFSETS[swallow]
         self.target += 18 + swallow
 
     def _pulses(self, phase):
         done = phase - self.cycle_start
-        return self.pout_base + sum(1 for offset in self.cycle_offsets if offset <= done + 1e-9)
+        return self.pout_base + bisect.bisect_right(self.cycle_offsets, done + 1e-9)
 
     def _noise_setup(self):
         """White FM of the VCO and white edge jitter, from the densities.
