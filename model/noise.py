@@ -4,6 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from model import loop as loop_model
+from model.plant import pump_duty
 
 SOURCES = ("vco_tank", "vco_varactor", "vco_tail", "loop_filter", "pump_always_on", "pump_pulsed",
            "ref_buffer", "divider", "dtc")
@@ -50,11 +51,6 @@ class JitterEstimate:
     phase_noise: dict
     total_phase_noise: np.ndarray
     bandwidth_hz: float
-
-
-def pump_duty(params):
-    """Share of the reference period in which the pump's switches conduct in lock."""
-    return (params.pfd_reset_delay + abs(params.static_error)) * params.fref
 
 
 def jitter(params, n_value, cp_trim, band=None, f_low=BAND_LOW, f_high=BAND_HIGH, points=2001):

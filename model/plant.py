@@ -493,8 +493,9 @@ class Plant:
             self.phase += gain
             if self.noise:
                 self.phase += self.random.gauss(0.0, math.sqrt(self.vco_diffusion * h)) * frequency
-        if self.noise and self.pump_on and (self.up or self.down):
-            state[0] += self.random.gauss(0.0, math.sqrt(0.5 * self.pump_noise * h)) / self.filter.node
+        if self.noise and self.pump_on:
+            density = self.pump_steady_noise + (self.pump_noise if (self.up or self.down) else 0.0)
+            state[0] += self.random.gauss(0.0, math.sqrt(0.5 * density * h)) / self.filter.node
         state[0] = min(max(state[0], self.vctrl_min), self.vctrl_max)
         self.state = state
 
@@ -524,23 +525,36 @@ class Plant:
         return self.pout_base + bisect.bisect_right(self.cycle_offsets, done + 1e-9)
 
     def _noise_setup(self):
-        """White FM of the VCO and white edge jitter, from the densities.
+        """White FM of the VCO, white edge jitter and the pump's current noise, from the densities.
 
         The VCO's diffusion constant comes from L(f) at 1 MHz, taken to fall
         at 20 dB a decade there, and its flicker region is left out. Each
-        edge density and the pump's current noise are taken as white at
-        their median over the grid."""
+        edge density and each part of the pump's noise is taken as white at
+        its median over the grid. The pump's pulsed white part flows while a
+        switch conducts, so it is drawn in the pulses alone. Its always-on
+        part is drawn all the time, and so is its pulsed flicker, which is
+        nearly constant over a pulse and so enters with the square of the
+        duty, as in the jitter estimate."""
         p = self.params
         if p.noise is None:
             raise ValueError("noise was asked for but the parameters hold no densities")
+        if not p.noise.split:
+            raise ValueError("noise was asked for but the densities lack the pump's split parts")
         grid = [math.log(f) for f in p.noise.frequency]
         at_1mhz = _interpolate(grid, p.noise.vco_phase_noise, math.log(1e6))
         f_vco = self.channel_n * p.fref
         self.vco_diffusion = 10.0 ** (at_1mhz / 10.0) * 1e12 / f_vco ** 2
-        self.pump_noise = _median(p.noise.pump_current)
+        self.pump_noise = _median(p.noise.pump_pulsed_white)
+        self.pump_steady_noise = (_median(p.noise.pump_always_on) +
+                                  pump_duty(p) ** 2 * _median(p.noise.pump_pulsed_flicker))
         white = sum(_median(getattr(p.noise, name))
                     for name in ("ref_buffer_jitter", "divider_jitter", "dtc_jitter"))
         self.edge_jitter = math.sqrt(white * 0.5 * p.fref)
+
+
+def pump_duty(params):
+    """Share of the reference period in which the pump's switches conduct in lock."""
+    return (params.pfd_reset_delay + abs(params.static_error)) * params.fref
 
 
 def _interpolate(x, y, value):

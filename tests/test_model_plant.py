@@ -5,7 +5,7 @@ import pytest
 
 from model import loop
 from model.params import nominal
-from model.plant import CTRL_DEFAULTS, Plant
+from model.plant import CTRL_DEFAULTS, Plant, pump_duty
 
 RUNNING = dict(CTRL_DEFAULTS, bias_en=1, vco_en=1, amp=2)
 
@@ -263,3 +263,44 @@ def test_one_cycle_delivers_the_charge_gain_times_the_offset(offset):
     gain = np.interp(vctrl, params.pump_charge_vctrl, params.pump_charge_gain[1])
     assert record["offset"] - params.static_error == pytest.approx(offset, abs=0.5e-12)
     assert after - before == pytest.approx(gain * offset, rel=0.03)
+
+
+# the pump's noise in the plant, part by part
+
+def pump_noise_only(params):
+    grid = params.noise.frequency
+    params.noise.vco_phase_noise = [-300.0] * len(grid)
+    for name in ("ref_buffer_jitter", "divider_jitter", "dtc_jitter"):
+        setattr(params.noise, name, [0.0] * len(grid))
+    params.noise.pump_pulsed_white = [3e-23] * len(grid)
+    params.noise.pump_always_on = [2e-27] * len(grid)
+    params.noise.pump_pulsed_flicker = [5e-20] * len(grid)
+    params.noise.pump_current = [1e-19] * len(grid)
+    return params
+
+
+def test_pump_noise_takes_its_white_part_in_pulses_and_its_flicker_by_the_square_of_the_duty():
+    params = pump_noise_only(nominal())
+    plant = Plant(params, 18.6, noise=True)
+    duty = pump_duty(params)
+    assert 0.005 < duty < 0.2
+    assert plant.pump_noise == pytest.approx(3e-23, rel=1e-12, abs=0.0)
+    assert plant.pump_steady_noise == pytest.approx(2e-27 + duty ** 2 * 5e-20, rel=1e-12, abs=0.0)
+
+
+def test_pump_noise_needs_the_split_parts():
+    params = pump_noise_only(nominal())
+    params.noise.pump_pulsed_flicker = None
+    with pytest.raises(ValueError):
+        Plant(params, 18.6, noise=True)
+
+
+@pytest.mark.parametrize("cp_en, alike", [(0, True), (1, False)])
+def test_pump_noise_reaches_vctrl_only_while_the_pump_runs(cp_en, alike):
+    traces = []
+    for noise in (False, True):
+        plant = Plant(pump_noise_only(nominal()), 19.0, seed=5, noise=noise)
+        band, _ = plant.start_in_lock()
+        records = run(plant, [(1, 0)] * 50, dict(RUNNING, band=band, cp_en=cp_en))
+        traces.append(np.array([record["vctrl"] for record in records]))
+    assert np.array_equal(traces[0], traces[1]) == alike

@@ -1,4 +1,4 @@
-# Lock time: the channel move near N = 19
+# Lock time at the slow corner
 
 ## Failure
 
@@ -29,6 +29,28 @@ gincolt_ctrl was changed to step the modulator's F from the training fraction to
 
 Lock times are in us. A ramp of 4 counts a cycle holds the offset near 37 ps for 400 cycles, as expected for a type II loop following a frequency ramp. The one-step move gives the lowest median at every corner. The worst cases move between seeds and steps, because they are single noise cycles past 5 ps, as above. The ramp removes the transient, but it does not make the runs settle earlier, and it does not remove the late outliers that cause the miss. It was not kept. The logic bench case stays in as a listed miss.
 
-## What would cure it
+## Seeds
 
-Either a smaller offset noise after lock, or a held gain word closer to its best value, which would remove the ±1 ps that it adds at the wrap. The DTC's own edge jitter (0.59 ps at ss) is the largest white term, so the first belongs to the DTC's rework in its drawn part. Neither has been tried yet.
+Twenty seeds of the same cold start at each corner (scratch runs at commit 4bb835b on the committed parameter sets, noise on, 3500 cycles) show how often the rule is missed by such a cycle:
+
+| Corner | N = 18.37 | N = 18.993 | N = 18.998 |
+|---|---|---|---|
+| ss_1v71_85c | 1 of 20 past 30 us (32.43 us) | 4 of 20 (one never within 5 ps at the end) | 2 of 20 (32.01 us) |
+| tt_1v80_27c | 0 of 20 | 0 of 20 | 0 of 20 |
+| ff_1v89_m40c | 0 of 20 | 0 of 20 | 0 of 20 |
+
+So the miss was not particular to the channel move. At ss a few percent of all cold starts fail on a single cycle of noise.
+
+The noise was split by source in the same cold start at N = 18.37 at ss (seeds 1 to 3, cycles 2000 to 3500, each source removed in turn). The offset's standard deviation of 1.36 ps had, in power, 0.84 ps from the pump's current noise, 0.66 ps from the VCO, 0.64 ps from the edge jitter and 0.56 ps that stays with the noise off.
+
+## Attempt 2: the pump's noise in the plant, part by part
+
+The pump's share was too large, because the plant drew the pump's whole current noise (its density with the switches conducting, taken as white at its median over the grid) during the up and down pulses. At ss that median, 1.32e-20 A²/Hz, lies in the flicker region: the pulsed white part is 2.4e-21 A²/Hz, and the flicker part rises from 2.9e-21 at 1 MHz to 9.6e-19 A²/Hz at 1 kHz. White noise drawn during the pulses enters with the duty d, about 0.025. The flicker is nearly constant over a pulse, so it enters with d², as the jitter estimate already takes it. The plant therefore counted the pump's flicker about 1/d, or 40 times, too strongly.
+
+The plant now draws the pulsed white part during the pulses, and the always-on part plus d² times the pulsed flicker all the time while the pump runs, each taken as white at its median as before, with d from the reset delay and the static error as in the jitter estimate. A set without the split parts is refused when the noise is on. The design is unchanged. tests/test_model_plant.py checks the densities (a duty in place of its square fails) and that none of the pump's noise reaches vctrl while cp_en is low.
+
+With this plant, the offset at N = 18.37 at ss has a standard deviation of 1.08 ps. The 20 seeds at each corner and channel of the table above were run again (commit 4bb835b with the plant change, scratch). None of the 180 cold starts was past 30 us, and the worst was 27.60 us at ss and N = 18.993. `python3 benches/logic.py` on the committed parameter sets passed all 149 cases and the reset test, with cold_start_ss_18.993 at 24.60 us. The model's rows from its co-simulations, computed on the committed sets (model.figures.model_rows, scratch), are unchanged apart from lock_time. Its worst lock times moved from 25.09, 26.82 and 24.43 us to 24.19, 25.84 and 27.04 us at tt, ss and ff.
+
+## Margin left
+
+The rule still sits about 4.6 standard deviations from the settled mean at ss. A lower offset noise or a held gain word closer to its best value would widen that. The DTC's edge jitter (0.59 ps at ss) and its code steps (an LSB of 1.77 ps) are the largest terms left, and they belong to the DTC's rework in its drawn part.
