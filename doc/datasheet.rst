@@ -365,7 +365,7 @@ The model bench in the clean-clone CI run at commit 5f6d65f (``signoff run signo
      - -51.5 dBc
      - 25.05 us
 
-The logic bench, run on the parameter sets that the model bench wrote at commit c5bd9b4, has one case over the lock time row: a cold start at N = 18.993 at ss_1v71_85c locks in 31.2 us. The model bench's lock time row runs N = 18.2, 18.37, 18.998 and 19.0, so lock time near the top of the range at ss is open on signoff/pending.
+The logic bench, run on the parameter sets that the model bench wrote at commit c5bd9b4, passes all 149 cases, with its slowest cold start at 27.5 us (N = 18.999 at ss_1v71_85c, python3 benches/logic.py at commit 3b229bd). Before the plant drew the pump's flicker by the square of the duty, one cold start at N = 18.993 at ss_1v71_85c settled at 31.2 us, missed by a single noisy cycle (doc/notes/lock-time-channel-move.md).
 
 Oscillator port
 ---------------
