@@ -197,4 +197,4 @@ The built loop, logic and model were reviewed against the specification, the pla
      - The VCO's phase noise fell at exactly 20 dB a decade, so no flicker reached it. The varactor bias, the tail current and R1 were missing, and the pump's pulsed flicker was weighted by d.
      - serious
      - FM sensitivities of the varactor bias, the tail current and R1 with their .noise densities, the pump split into its always-on and pulsed parts (white by d, flicker by d²), the tail counted once, and the white floor read at the carrier.
-     - tests/test_phase_noise.py (an ideal LC tank with a noisy Rp and an ideal limiter against Leeson's formula with F = 1, within 1 dB), tests/test_model_noise.py (d against d²), and the model bench's jitter row at every corner with the jitter by source (doc/notes/model-jitter.md).
+     - tests/test_phase_noise.py (an ideal LC tank with a noisy Rp and an ideal limiter against Leeson's formula with F = 1, within 1 dB), tests/test_model_noise.py (d against d²), tests/test_model_plant.py (the plant's time-domain noise takes the same parts, with the flicker by d²), and the model bench's jitter row at every corner with the jitter by source (doc/notes/model-jitter.md).
