@@ -100,3 +100,72 @@ The nominal run of the bench now measures the currents at four trims, the replic
 | ff_1v89_m40c | 77 | 249 | about 8.6 | 11.5 | 2 of 48 |
 
 The earlier figures are those of the note on the pump bench's time, except the typical nominal run, which was run at commit 0921d62. The ss run with samples was made on a machine loaded with other simulations and with a currents deck whose sweeps fell back to source stepping, so it overstates the time. Over the three corners the pump bench grows by about 8 to 10 core-minutes.
+
+## Attempt 2 (met, not merged)
+
+This attempt meets the gain at every corner but is not in the pump's netlist, for the reason given under the sampled static phase error below. The replica's up switch is split into a fixed part and a regulated part, and an amplifier holds ru at the pump's own nu. Near vctrl 1.30 V at ss_1v71_85c the up source has about 0.27 V across it against a vdsat of 0.2 V, so it sits at its knee with an output conductance four times that at 0.85 V. With a plain copy of the switch, the replica node then sees about 150 kOhm, against 5 MOhm from the down side, where the down switch acts as a cascode. Once ru follows nu, which depends on vctrl and not on rmid, the up side no longer loads rmid, and the replica's up source still sees the pump source's voltage, to within about 1 mV.
+
+```
+        vdd                               vdd
+         |                                 |
+pbias --[xrpcs, 4 x 8/1]          pbias --[xpcs, 40 x 8/1]   (pump)
+         |                                 |
+         ru ----------+                    nu ---> xsuo, xsud
+         |            |
+ vss --o[xrsu 1.36]  [xrc 0.48]o-- rg
+         |            |
+         +--- rmid ---+
+
+ ru --[xrga]  1/1 nfet pair, 3.2 uA tail,  --- ra ---[xrgn 0.5/1, 2 uA pull-up]--- rg
+ nu --[xrgb]  4/0.5 pfet mirror                 7 x 7 um miller capacitor, ra to rg
+```
+
+| Part | Size | Reason |
+|---|---|---|
+| Fixed part of the up switch (xrsu) | 1.36/0.15 um, gate at vss | 0.85 of the tenth-size copy, so that the regulated part always has current to add, with 3 sigma of mismatch between the two |
+| Regulated part (xrc) | 0.48/0.15 um | at most 0.3 of the copy, so that a disturbance of nu can move ru only so far |
+| First stage | 1/1 um nfet pair at 1.6 uA each, 4/0.5 um pfet mirror | tail and drains saturated with nu between 1.15 and 1.65 V |
+| Second stage | 0.5/1 um nfet, 2 uA pfet pull-up from pdiode | its gate rests near the mirror diode, so the first stage's systematic offset stays near 1 mV |
+| Miller capacitor | 7 x 7 um MIM, about 0.1 pF | regulation far faster than rmid's pole, with the replica loop's margin unchanged |
+
+An offset of ru against nu moves the replica's up current by the source's output conductance, 2 to 8 uS for the four units, so 1 mV of offset is at most 0.02% of the current. The first stage and the pull-up take 5.2 uA from ib_amp's mirrors.
+
+The pump bench ran on the schematic at commit 9bb3cb7, with `signoff sim signoff/gincolt.toml pump --corner C --samples 0` at each corner. The figures before are the same command at commit 2ec0cd7.
+
+| Figure | tt_1v80_27c | ss_1v71_85c | ff_1v89_m40c | Before (tt, ss, ff) |
+|---|---|---|---|---|
+| Loop DC gain, lowest | 34.1 dB | 33.4 dB | 35.1 dB | 33.8, 25.1, 34.7 dB |
+| Loop DC gain at 1.30 V, trim 11 | 54.4 dB | 49.0 dB | 56.1 dB | 33.9, 25.1, 39.0 dB |
+| Loop phase margin, worst | 65.3 deg | 68.1 deg | 64.6 deg | 65.3, 68.1, 64.6 deg |
+| Worst mismatch, 0.40 to 1.30 V, every trim | 0.23% | 0.28% | 0.30% | 0.26, 0.35, 0.32% |
+| Down current at 1.5 V against 0.85 V, lowest trim | 96.6% | 94.3% | 97.7% | 97.2, 95.3, 98.1% |
+| Recovery from vctrl at 1.5 V | 180 ns | 240 ns | 130 ns | 180, 250, 130 ns |
+| Recovery after en rises | 0 ns | 0 ns | 0 ns | 0, 0, 0 ns |
+| Recovery after a trim step between 00 and 11 | 40 ns | 50 ns | 30 ns | 40, 50, 30 ns |
+| Supply at 0.85 V, detector idle, worst trim | 0.824 mA | 0.691 mA | 0.997 mA | 0.818, 0.685, 0.990 mA |
+| Static phase error at 0.85 V, no mismatch | -4.5 ps | -0.3 ps | -10.5 ps | -4.6, -0.4, -10.6 ps |
+| Width of the up and down pulses in lock | 204.1 ps | 244.7 ps | 162.1 ps | 204.2, 245.0, 162.2 ps |
+| Reference spur, worst of 0.45, 0.85 and 1.25 V | -86.0 dBc | -85.3 dBc | -87.1 dBc | -86.0, -85.2, -87.1 dBc |
+
+With the change, the lowest gain lies at trim 11 and 0.40 V at every corner, where the up side was never the limit. Two figures are worse. The down current at 1.5 V is lower by 0.4 to 1.0 points, because above the window the amplifier turns the regulated part off to raise ru towards nu, which leaves 0.85 of the former switch and rmid a little lower, so the bounded trim takes a little more of the down current. The supply rises by the amplifier's 5 to 7 uA.
+
+### Sampled static phase error
+
+The sampled row at ss_1v71_85c (`signoff sim signoff/gincolt.toml pump --corner ss_1v71_85c`, 16 samples at each vctrl, the default draw, commit 9bb3cb7) reads 41.4 ps at 0.45 V (mean 19.2 ps, sigma 7.4 ps) against 40 ps and 33.1 ps at commit 2ec0cd7. The points at 0.85 and 1.25 V are met. The new devices change the mismatch numbers that every later device of the netlist draws, the loop filter's capacitors among them, so a draw of the new circuit is not the same draw of the old one. To compare like with like, the same netlist was run with the regulated part's gate at vdd and the fixed part back at 1.6 um, which is the former replica with the amplifier idle and the same draws (`--at vctrl=0.45`, schematic):
+
+| Draw | Attempt 2 (ps) | Same netlist, former replica (ps) | Commit 2ec0cd7 (ps) |
+|---|---|---|---|
+| default | 41.4 | 41.3 | 33.1 |
+| `--seed 1` | 32.3 | 32.5 | not run |
+| `--seed 3` | 44.5 | 44.5 | 38.1 |
+| `--seed 7` | 35.9 | 36.0 | 37.3 |
+
+On equal draws the regulation moves the mean plus three sigma by 0.2 ps at most, so the change of the default draw comes from the draw. The row was met by 17% before and is met or missed by the draw alone at this point, as the tool notes (Crossings and second draws) warn for rows met within about 15%. It would miss at the default draw, and it is a row already met, so the change stays out of the netlist until the static error at 0.45 V has a margin that a new draw cannot take away. The pump bench's figures in the rest of this note and in the datasheet are those of the netlist without it.
+
+### Tried and not kept
+
+Up mirror units of 24/1 um instead of 8/1 um (pump, replica, down mirror feed and transconductor tails together, with the nfet pair's loads at l = 0.4 um) lowered vdsat to 0.13 V. A run of the same bench at ss on that circuit, not committed, gave 32.8 dB with every loop and recovery figure as good or better except 260 ns from the overdrive. The pump's static phase error at 0.85 V moved from -0.4 to +14.9 ps at ss, however, since the pump's own source grew threefold with the replica's, so the change was dropped.
+
+The next two were scratch runs of the bench's own decks on the schematic, kept only in the run folder. A fully regulated switch, 12.8/0.15 um with a diode clamp on its gate, gave 49 dB at ss but took 290 ns to recover from the overdrive. After the release the dummy node swings by up to 0.33 V from vctrl for about 150 ns, nu follows it while the detector is idle, and a switch of that size let ru follow nu far enough to move rmid by 7 mV. The fixed part and the small regulated part bound that reach, and the recovery is now 240 ns.
+
+A reference made of one source unit and a 0.42/0.16 um switch into rmid, with the other three units regulated to it, gave no gain, because the reference itself follows rmid through its switch.
