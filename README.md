@@ -19,7 +19,7 @@ ref_in ─► ref_buffer ─ ref ─┬────────────► p
 
 ## Results
 
-Every figure below comes from the clean-clone CI run at commit 5f6d65f (`bash .ci/run`, which runs pytest and then `signoff run signoff/gincolt.toml`, with a copy of the locked limits beside the clone). It ended green with SIGNOFF OPEN: 76 of 83 items passed, and the seven that failed are listed on signoff/pending. Transistor figures come from the schematic, with junction areas and estimated wire loads; nothing is drawn or extracted yet. Model figures come from the edge-by-edge model on parameters that the same bench measured on the schematic at that corner, with gincolt_ctrl itself in Icarus closing the loops. Worst is the worst of tt_1v80_27c, ss_1v71_85c and ff_1v89_m40c, and of 16 fixed-seed mismatch samples where a row asks for them. doc/results_table.rst has every row of that run, and the datasheet (doc/datasheet.rst) gives each with its source.
+Every figure below comes from the clean-clone CI run at commit e36d96a (`bash .ci/run`, which runs pytest and then `signoff run signoff/gincolt.toml`, with a copy of the locked limits beside the clone). It ended green with SIGNOFF OPEN: 77 of 83 items passed, and the six that failed are listed on signoff/pending. Transistor figures come from the schematic, with junction areas and estimated wire loads; nothing is drawn or extracted yet. Model figures come from the edge-by-edge model on parameters that the same bench measured on the schematic at that corner, with gincolt_ctrl itself in Icarus closing the loops. Worst is the worst of tt_1v80_27c, ss_1v71_85c and ff_1v89_m40c, and of 16 fixed-seed mismatch samples where a row asks for them. doc/results_table.rst has every row of that run, and the datasheet (doc/datasheet.rst) gives each with its source.
 
 | Row | Limit | Worst | Source |
 |---|---|---|---|
@@ -36,18 +36,18 @@ Every figure below comes from the clean-clone CI run at commit 5f6d65f (`bash .c
 | Phase margin over the output range | at least 55 deg | 56.1 deg (ff) | model, model bench |
 | Random jitter, 10 kHz to 50 MHz, N = 18.37 (estimate) | at most 1.5 ps | 0.73 ps (ss) | model, model bench |
 | Fractional spur, N = 18.99, after LMS trim and after a 1% DTC drift | at most -42 dBc | -51.5 dBc (ff) | model on the schematic DTC, model bench |
-| Lock time from cold start, band search included, N = 18.2, 18.37, 18.998, 19.0, two seeds | at most 30 us | 26.6 us (ss) | model, model bench |
+| Lock time from cold start, band search included, N = 18.2, 18.37, 18.998, 19.0, two seeds | at most 30 us | 27.0 us (ff) | model, model bench |
 | Settled error, phase-domain VCO and divider | at most 5 ps | 1.16 ps (ff) | schematic and phase-domain stand-ins, loop bench |
 | Ten cycles on transistors: count errors, correction of a 50 ps step | 0, at least 10% | 0, 35.9% (tt) | schematic, loop bench |
 | Model against transistors on that step | at most 20% | 12.5% (ss) | schematic and model, loop bench |
 | Whole transistor loop, settled error and count errors | at most 5 ps, 0 | 4.05 ps, 0 (tt) | schematic, lock bench |
 | Power at typical, in lock | at most 90 mW | 18.0 mW | schematic, lock bench |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 1 of 149 cases (cold_start_ss_18.993, 31.2 us), missed; 0 | RTL in Icarus around the model, logic bench |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 149 cases; 0 | RTL in Icarus around the model, logic bench |
 | Routing and slack of the logic | | not built | flow |
 
 The stretch rows are met as well (jitter 0.73 ps against 1.2 ps, fractional spur -51.5 dBc against -45 dBc). Rows that are missed or not built stand in signoff/pending with their reason and attempt, and CI prints that list. The bandwidth row is met since the pump's ladder moved one step down (240 + 80i uA, with 400 uA at code 10) and the trim rule's breaks were set for the pump's charge per ps rather than its DC current (doc/notes/model-bandwidth-range.md).
 
-The run took 40.2 minutes on 8 cores. The benches' own times, each from the start of its run to its last line, add up to 205.4 core-minutes, and the whole run used 206.0 minutes of processor time (user and system, pytest and builds included). The latest clean-clone CI run, at commit 787b35e, where the loop bench no longer measures a pump trim that it does not use, gave the same table in every figure in 35.6 minutes, with 194.1 core-minutes of the benches' own times and 194.9 minutes of processor time. Both runs are past the 180 allowed (ci_time on signoff/pending, doc/notes/ci-time.md). The longest bench was the lock bench, 32.4 minutes of one core with eight simulations sharing the machine (its main run about 17.5 minutes on a quieter machine, doc/runs.rst); the loop bench took 27.1, 24.9 and 29.1 minutes at tt, ss and ff. The lock bench runs the whole transistor loop at N = 18.37 with the modulator acting, from band 4 at its preset control voltage, with fb placed 50 ps late of the lock point that the pump's own charge gives, for 120 reference cycles.
+The run took 27.7 minutes on 8 cores, with nothing else running on the machine. The benches' own times, each from the start of its run to its last line, add up to 160.0 core-minutes, and the whole run used 161.2 minutes of processor time (user and system, pytest and builds included), within the 180 allowed (doc/notes/ci-time.md). Earlier clean-clone runs of nearly the same work took 194 to 206 core-minutes on the same machine, whose other load at the time was not recorded, and the same decks ran 30 to 40% longer there, so a run on a busy machine can still pass 180. The longest bench was the lock bench, 20.3 minutes of one core, of which its main run took 16.0 minutes; the loop bench took 18.2, 16.6 and 20.0 minutes at tt, ss and ff. The lock bench runs the whole transistor loop at N = 18.37 with the modulator acting, from band 4 at its preset control voltage, with fb placed 50 ps late of the lock point that the pump's own charge gives, for 120 reference cycles.
 
 ![Lock transient at typical](doc/img/lock_typical.png)
 

@@ -75,6 +75,27 @@ No change was kept. Where the time goes in the run at 787b35e is listed below (s
 | lock | main run 1352, align_zero 102, align_coarse 78, presets 57 |
 | model | pump_charge 115, vco_load 84, vco_curves 58, sense 48, isf_kicked 34, isf_free 27, vco_pairs 27, amp_detect 22, the co-simulation about 40 |
 
+## Attempt 3: a faster plant, and a run on a quiet machine
+
+The co-simulations' plant (model/plant.py) was rewritten for speed with every trace kept bit for bit: the filter's two- and three-state products unrolled in their original order, the tuning curve's slopes computed once, and the phase gain over a segment reused. Compared on 48 cold starts at three corners, two seeds, with and without noise, and on the logic bench's own output, every trace and figure was equal. The plant alone runs 3.4 times as fast and the co-simulation 1.4 times, since cocotb and Icarus take the rest. In CI the logic bench ran 2,105 reference cycles a second against 1,667 at 787b35e.
+
+The clean-clone CI run at commit e36d96a (`bash .ci/run` with the copied lock, 8 cores, eight runs at a time, and nothing else running on the machine) was green with SIGNOFF OPEN, 77 of 83 items, in 27.7 minutes. The benches' own times add up to 160.0 core-minutes, and the run used 161.2 minutes of processor time. Both are within the 180 allowed.
+
+| Bench | tt_1v80_27c (min) | ss_1v71_85c (min) | ff_1v89_m40c (min) | Sum (min) | Run at 787b35e (min) |
+|---|---|---|---|---|---|
+| loop | 18.2 | 16.6 | 20.0 | 54.8 | 66.8 |
+| model | 8.3 | 8.2 | 9.7 | 26.3 | 28.9 |
+| pump, nominal and 48 sampled runs a corner | 6.3 | 7.1 | 7.5 | 20.9 | 26.6 |
+| lock | 20.3 | | | 20.3 | 26.5 |
+| vco | 3.5 | 3.1 | 3.7 | 10.2 | 13.3 |
+| dtc | 3.4 | 3.2 | 3.6 | 10.1 | 11.2 |
+| divider | 1.5 | 1.6 | 1.6 | 4.8 | 5.8 |
+| sign_flop | 1.7 | 1.5 | 1.6 | 4.8 | 5.4 |
+| freq_counter | 1.1 | 0.9 | 2.3 | 4.3 | 5.3 |
+| logic (no corner) | 3.3 | | | 3.3 | 4.2 |
+
+Apart from the co-simulations (the logic bench and the model bench's cold starts, about 1.5 core-minutes together), the benches ran the same decks as at 787b35e. The rest of the fall comes from the machine. The lock bench's main run took 962 s against 1352 s, and the loop bench's steady run at typical 138 s against 194 s, and 202 s in the scratch runs of attempt 2, which shared the machine with other simulations. The other load during the runs at 5f6d65f and 787b35e was not recorded. The row is met in this run, with 20 core-minutes to spare, on a machine that runs CI alone. A run beside other work can still pass 180, as the earlier runs show.
+
 ## Next
 
-The row stays on signoff/pending. Fewer runs at a time is ruled out by attempt 2. What is left are cuts of a minute or two each, about 12 core-minutes together by the times above: the loop bench's block measurements down to what its ten-cycle comparison and settle use (the window, the sign flop's thresholds and the curves of far bands), one alignment probe in the loop bench from the pump's measured charge gain as in the lock bench, both preset runs in one ngspice session, the sign flop's trim sweep at a looser reltol if its thresholds hold, and a faster edge-by-edge plant for the co-simulations.
+Attempt 3 meets the row. If a later run misses it, fewer runs at a time is ruled out by attempt 2. What is left are cuts of a minute or two each, about 10 core-minutes together by the times of the run at 787b35e: the loop bench's block measurements down to what its ten-cycle comparison and settle use (the window, the sign flop's thresholds and the curves of far bands), one alignment probe in the loop bench from the pump's measured charge gain as in the lock bench, both preset runs in one ngspice session, and the sign flop's trim sweep at a looser reltol if its thresholds hold.
