@@ -138,7 +138,7 @@ class Filter:
         (u0, v0, w0), (u1, v1, w1), (u2, v2, w2) = vectors
         state = [u0 * y0 + v0 * y1 + w0 * y2, u1 * y0 + v1 * y1 + w1 * y2, u2 * y0 + v2 * y1 + w2 * y2]
         area = self.share * (u0 * a0 + v0 * a1 + w0 * a2) + self.rest * (u2 * a0 + v2 * a1 + w2 * a2)
-        return state, self.share * state[0] + self.rest * state[2], area
+        return state, self._tune_lagged(state), area
 
     def _span_bare(self, segment, h):
         """(state, tuning voltage, its integral) h seconds into a segment of the bare filter."""
@@ -494,7 +494,7 @@ class Plant:
             if self.noise:
                 self.phase += self.random.gauss(0.0, math.sqrt(self.vco_diffusion * h)) * frequency
         if self.noise and self.pump_on:
-            density = self.pump_steady_noise + (self.pump_noise if (self.up or self.down) else 0.0)
+            density = self.pump_steady_noise + (self.pump_pulsed_noise if (self.up or self.down) else 0.0)
             state[0] += self.random.gauss(0.0, math.sqrt(0.5 * density * h)) / self.filter.node
         state[0] = min(max(state[0], self.vctrl_min), self.vctrl_max)
         self.state = state
@@ -544,7 +544,7 @@ class Plant:
         at_1mhz = _interpolate(grid, p.noise.vco_phase_noise, math.log(1e6))
         f_vco = self.channel_n * p.fref
         self.vco_diffusion = 10.0 ** (at_1mhz / 10.0) * 1e12 / f_vco ** 2
-        self.pump_noise = _median(p.noise.pump_pulsed_white)
+        self.pump_pulsed_noise = _median(p.noise.pump_pulsed_white)
         self.pump_steady_noise = (_median(p.noise.pump_always_on) +
                                   pump_duty(p) ** 2 * _median(p.noise.pump_pulsed_flicker))
         white = sum(_median(getattr(p.noise, name))

@@ -284,7 +284,7 @@ def test_pump_noise_takes_its_white_part_in_pulses_and_its_flicker_by_the_square
     plant = Plant(params, 18.6, noise=True)
     duty = pump_duty(params)
     assert 0.005 < duty < 0.2
-    assert plant.pump_noise == pytest.approx(3e-23, rel=1e-12, abs=0.0)
+    assert plant.pump_pulsed_noise == pytest.approx(3e-23, rel=1e-12, abs=0.0)
     assert plant.pump_steady_noise == pytest.approx(2e-27 + duty ** 2 * 5e-20, rel=1e-12, abs=0.0)
 
 
