@@ -47,7 +47,7 @@ Every figure below comes from the clean-clone CI run at commit e36d96a (`bash .c
 
 The stretch rows are met as well (jitter 0.73 ps against 1.2 ps, fractional spur -51.5 dBc against -45 dBc). Rows that are missed or not built stand in signoff/pending with their reason and attempt, and CI prints that list. The bandwidth row is met since the pump's ladder moved one step down (240 + 80i uA, with 400 uA at code 10) and the trim rule's breaks were set for the pump's charge per ps rather than its DC current (doc/notes/model-bandwidth-range.md).
 
-The run took 27.7 minutes on 8 cores, with nothing else running on the machine. The benches' own times, each from the start of its run to its last line, add up to 160.0 core-minutes, and the whole run used 161.2 minutes of processor time (user and system, pytest and builds included), within the 180 allowed (doc/notes/ci-time.md). Earlier clean-clone runs of nearly the same work took 194 to 206 core-minutes on the same machine, whose other load at the time was not recorded, and the same decks ran 30 to 40% longer there, so a run on a busy machine can still pass 180. The longest bench was the lock bench, 20.3 minutes of one core, of which its main run took 16.0 minutes; the loop bench took 18.2, 16.6 and 20.0 minutes at tt, ss and ff. The lock bench runs the whole transistor loop at N = 18.37 with the modulator acting, from band 4 at its preset control voltage, with fb placed 50 ps late of the lock point that the pump's own charge gives, for 120 reference cycles.
+The run took 27.7 minutes on 8 cores, with nothing else running on the machine. The benches' own times, each from the start of its run to its last line, add up to 160.0 core-minutes, and the whole run used 161.2 minutes of processor time (user and system, pytest and builds included), within the 180 allowed (doc/notes/ci-time.md). The clean-clone run at commit 794fdf3, whose only change to the model's code renames a field, gave the same table in every figure in 27.2 minutes, with 155.9 core-minutes of the benches' own times and 157.1 minutes of processor time. Earlier clean-clone runs of nearly the same work took 194 to 206 core-minutes on the same machine, whose other load at the time was not recorded, and the same decks ran 30 to 40% longer there, so a run on a busy machine can still pass 180. The longest bench was the lock bench, 20.3 minutes of one core, of which its main run took 16.0 minutes; the loop bench took 18.2, 16.6 and 20.0 minutes at tt, ss and ff. The lock bench runs the whole transistor loop at N = 18.37 with the modulator acting, from band 4 at its preset control voltage, with fb placed 50 ps late of the lock point that the pump's own charge gives, for 120 reference cycles.
 
 ![Lock transient at typical](doc/img/lock_typical.png)
 

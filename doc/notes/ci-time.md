@@ -96,6 +96,8 @@ The clean-clone CI run at commit e36d96a (`bash .ci/run` with the copied lock, 8
 
 Apart from the co-simulations (the logic bench and the model bench's cold starts, about 1.5 core-minutes together), the benches ran the same decks as at 787b35e. The rest of the fall comes from the machine. The lock bench's main run took 962 s against 1352 s, and the loop bench's steady run at typical 138 s against 194 s, and 202 s in the scratch runs of attempt 2, which shared the machine with other simulations. The other load during the runs at 5f6d65f and 787b35e was not recorded. The row is met in this run, with 20 core-minutes to spare, on a machine that runs CI alone. A run beside other work can still pass 180, as the earlier runs show.
 
+The clean-clone run at commit 794fdf3, the same work, was green with the same results table in 27.2 minutes, with 155.9 core-minutes of the benches' own times and 157.1 minutes of processor time.
+
 ## Next
 
 Attempt 3 meets the row. If a later run misses it, fewer runs at a time is ruled out by attempt 2. What is left are cuts of a minute or two each, about 10 core-minutes together by the times of the run at 787b35e: the loop bench's block measurements down to what its ten-cycle comparison and settle use (the window, the sign flop's thresholds and the curves of far bands), one alignment probe in the loop bench from the pump's measured charge gain as in the lock bench, both preset runs in one ngspice session, and the sign flop's trim sweep at a looser reltol if its thresholds hold.
