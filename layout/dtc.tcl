@@ -1,0 +1,513 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/dtc.tcl
+# writes build/layout/dtc.gds and build/layout/dtc.mag
+
+# every cell is saved in the build folder, where the generated devices are read back
+file mkdir build/layout
+cd build/layout
+cellname create dtc
+load dtc
+snap internal
+
+proc grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set x1 [grid $x1]; set y1 [grid $y1]; set x2 [grid $x2]; set y2 [grid $y2]
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc place {cell x y} {
+    set x [grid $x]; set y [grid $y]
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell child 0 0 parent ${x}um ${y}um
+}
+
+# device cells from the kit's generators, saved so that their shapes can be read back
+proc device {type args} {
+    global device_cells
+    set key "$type $args"
+    if {[info exists device_cells($key)]} {return $device_cells($key)}
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args]
+    load $cell
+    save $cell
+    load dtc
+    set device_cells($key) $cell
+    return $cell
+}
+
+proc shapes {cell layer} {
+    set found {}
+    set current ""
+    set file [open $cell.mag]
+    foreach line [split [read $file] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> current]} continue
+        if {$current eq $layer && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            lappend found [list [expr {$a * 0.005}] [expr {$b * 0.005}] [expr {$c * 0.005}] [expr {$d * 0.005}]]
+        }
+        if {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            set guard($cell) [list [expr {$a * 0.005}] [expr {$b * 0.005}] [expr {$c * 0.005}] [expr {$d * 0.005}]]
+        }
+    }
+    close $file
+    if {$layer eq "guard"} {return $guard($cell)}
+    return $found
+}
+
+proc centre {box} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# contacts, drawn as Magic draws them (cut plus enclosure), centred on a point
+proc via1 {x y} {square via1 $x $y 0.26}
+proc via2 {x y} {square via2 $x $y 0.28}
+proc via3 {x y} {square via3 $x $y 0.32}
+proc mcon {x y} {square viali $x $y 0.17}
+
+# mosfet terminals: diffusion contact columns left to right, each a list of
+# contact centres, and gate rails joined by a link right of the last column
+proc mos_columns {cell} {
+    set columns {}
+    foreach type {ndiffc pdiffc} {
+        foreach box [shapes $cell $type] {
+            lassign [centre $box] x y
+            set key [format %.3f $x]
+            dict lappend columns $key $y
+        }
+    }
+    set result {}
+    foreach key [lsort -real [dict keys $columns]] {
+        lappend result [list $key [lsort -real [dict get $columns $key]]]
+    }
+    return $result
+}
+
+# gate pads are joined by m1 rails, one for each row of pads, and a link;
+# returns the link's x and the rails' y
+proc mos_gate {cell x0 y0} {
+    set rails {}
+    foreach box [shapes $cell polycont] {
+        lassign [centre $box] x y
+        dict lappend rails [format %.3f $y] $x
+    }
+    set columns [mos_columns $cell]
+    set last [lindex $columns end 0]
+    set link [expr {$last + 0.45}]
+    set ys [lsort -real [dict keys $rails]]
+    foreach y $ys {
+        set xs [lsort -real [dict get $rails $y]]
+        rect metal1 [expr {$x0 + [lindex $xs 0] - 0.145}] [expr {$y0 + $y - 0.115}] \
+            [expr {$x0 + $link + 0.13}] [expr {$y0 + $y + 0.115}]
+    }
+    rect metal1 [expr {$x0 + $link - 0.13}] [expr {$y0 + [lindex $ys 0] - 0.115}] \
+        [expr {$x0 + $link + 0.13}] [expr {$y0 + [lindex $ys end] + 0.115}]
+    return [list $link $ys]
+}
+
+# m1 pad and via1 on a diffusion contact
+proc contact_via {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+    via1 $x $y
+}
+
+# ---------------------------------------------------------------- array
+
+# Placement: the groups sit side by side in code order, unit columns of eight at one pitch,
+# with a dummy column at the far end. The steps are judged on extracted netlists, which
+# carry no gradient, so a plain order keeps every unit's wiring alike; a common-centroid
+# order would only pay off against process gradients, which no bench models.
+
+set column_pitch 4.06
+set row_pitch 2.6
+set column_rows 8
+
+# groups: units, plate net, gate net
+set groups {
+    1 plate0 code0
+    2 plate1 code1
+    4 plate2 code2
+    8 plate3 code3
+    16 plate4 code4
+    32 plate5 code5
+    64 plate6 code6
+    128 upper1 seg1
+    128 upper2 seg2
+    128 upper3 seg3
+    128 upper4 code9
+    128 upper5 seg5
+    128 upper6 seg6
+    128 upper7 seg7
+}
+
+set unit_params {w 1 l 1 wmin 1 lmin 1 nx 1}
+foreach rows {1 2 4 8} {
+    set column_cell($rows) [device cap_mim_m3_1 {*}$unit_params ny $rows]
+}
+
+# vertical plan, from the switches' vss rail at 0
+set vss_rail 0.0
+set strap_bottom 3.0
+set strap_top 3.5
+set column_bottom 4.6
+set column_top [expr {$column_bottom + $column_rows * $row_pitch}]
+set ramp_bottom [expr {$column_top + 0.5}]
+set ramp_top [expr {$ramp_bottom + 2.0}]
+
+# switch cells: two rows of fingers, except the single unit
+set switch_cell(1) [device nfet_01v8 w 0.42 l 0.15 nf 1 m 1]
+set switch_cell(2) [device nfet_01v8 w 0.42 l 0.15 nf 1 m 2]
+foreach units {4 8 16 32 64 128} {
+    set switch_cell($units) [device nfet_01v8 w 0.42 l 0.15 nf [expr {$units / 2}] m 2]
+}
+
+set array_left 12.0
+set column 0
+set gate_taps {}
+foreach {units plate gate} $groups {
+    set columns [expr {max(1, $units / $column_rows)}]
+    set rows [expr {min($units, $column_rows)}]
+    set first_x [expr {$array_left + $column * $column_pitch}]
+    set last_x [expr {$first_x + ($columns - 1) * $column_pitch}]
+
+    # unit columns, bottom-aligned
+    for {set c 0} {$c < $columns} {incr c} {
+        set x [expr {$first_x + $c * $column_pitch}]
+        place $column_cell($rows) $x [expr {$column_bottom + $rows * $row_pitch / 2.0}]
+        # plate strips over the whole column, since a single unit has none:
+        # top plate up to the ramp strap, bottom plate down to the plate strap
+        rect metal4 [expr {$x - 0.99}] [expr {$column_bottom + 0.3}] [expr {$x - 0.47}] $ramp_top
+        rect metal4 [expr {$x + 0.91}] $strap_bottom [expr {$x + 1.43}] [expr {$column_bottom + $rows * $row_pitch - 0.3}]
+        via3 [expr {$x + 1.17}] [expr {($strap_bottom + $strap_top) / 2.0}]
+    }
+
+    # plate strap, one pitch a column
+    set strap_left [expr {$first_x - $column_pitch / 2.0 + 0.15}]
+    set strap_right [expr {$last_x + $column_pitch / 2.0 - 0.15}]
+    rect metal3 $strap_left $strap_bottom $strap_right $strap_top
+    box values [grid $strap_left]um ${strap_bottom}um [grid [expr {$strap_left + 0.5}]]um ${strap_top}um
+    label $plate c metal3
+
+    # switch, centred under the group
+    set cell $switch_cell($units)
+    set guard [shapes $cell guard]
+    set switch_x [expr {($first_x + $last_x) / 2.0}]
+    set switch_y [expr {$vss_rail - [lindex $guard 1]}]
+    place $cell $switch_x $switch_y
+
+    # substrate ring to the vss rail
+    set ring_left [expr {$switch_x + [lindex $guard 0] + 0.5}]
+    set ring_right [expr {$switch_x + [lindex $guard 2] - 0.5}]
+    for {set x $ring_left} {$x <= $ring_right} {set x [expr {$x + 0.6}]} {
+        mcon $x $vss_rail
+    }
+
+    # drains (odd columns) up to the strap, sources down to the rail
+    set index 0
+    foreach column_entry [mos_columns $cell] {
+        lassign $column_entry cx ys
+        set x [expr {$switch_x + $cx}]
+        foreach y $ys {contact_via $x [expr {$switch_y + $y}]}
+        set low [expr {$switch_y + [lindex $ys 0]}]
+        set high [expr {$switch_y + [lindex $ys end]}]
+        if {$index % 2} {
+            rect metal2 [expr {$x - 0.15}] [expr {$low - 0.2}] [expr {$x + 0.15}] $strap_top
+            via2 $x [expr {($strap_bottom + $strap_top) / 2.0}]
+        } else {
+            rect metal2 [expr {$x - 0.15}] [expr {$vss_rail - 0.2}] [expr {$x + 0.15}] [expr {$high + 0.2}]
+            via1 $x $vss_rail
+        }
+        incr index
+    }
+
+    # gate: rails, link, and a stack down to m4 for the channel
+    lassign [mos_gate $cell $switch_x $switch_y] link rails
+    set gx [expr {$switch_x + $link}]
+    set gy [expr {$switch_y + [lindex $rails 0]}]
+    via1 $gx $gy
+    square metal2 $gx $gy 0.32
+    via2 $gx $gy
+    square metal3 $gx $gy 0.4
+    via3 $gx $gy
+    lappend gate_taps $gate $gx $gy
+
+    incr column $columns
+}
+
+# dummy column, both plates on the ramp, so that the last group's plates see
+# the same neighbours as every other
+set dummy_x [expr {$array_left + $column * $column_pitch}]
+place $column_cell(8) $dummy_x [expr {$column_bottom + 4 * $row_pitch}]
+rect metal4 [expr {$dummy_x - 0.99}] [expr {$column_top - 0.1}] [expr {$dummy_x - 0.47}] $ramp_top
+rect metal4 [expr {$dummy_x + 0.91}] [expr {$column_top - 0.1}] [expr {$dummy_x + 1.43}] $ramp_top
+set array_right [expr {$dummy_x + $column_pitch / 2.0}]
+
+# vss rail over the switches' substrate rings
+set rail_left [expr {$array_left - 4.0}]
+rect metal1 $rail_left [expr {$vss_rail - 0.15}] [expr {$array_right + 0.0}] [expr {$vss_rail + 0.15}]
+
+# base capacitor right of the dummy column, top plate into the ramp strap
+set base_cell [device cap_mim_m3_1 w 32 l 32 wmax 32 lmax 32]
+set base_x [expr {$array_right + 20.0}]
+set base_y 18.0
+place $base_cell $base_x $base_y
+rect metal4 [expr {$array_left - 6.0}] $ramp_bottom [expr {$base_x + 15.0}] $ramp_top
+
+# bottom plate strip down to the vss rail
+set base_strip [expr {$base_x + 16.67}]
+rect metal4 [expr {$base_strip - 0.24}] [expr {$vss_rail - 0.3}] [expr {$base_strip + 0.24}] [expr {$base_y - 15.0}]
+via3 $base_strip $vss_rail
+square metal3 $base_strip $vss_rail 0.4
+via2 $base_strip $vss_rail
+square metal2 $base_strip $vss_rail 0.32
+via1 $base_strip $vss_rail
+rect metal1 $array_right [expr {$vss_rail - 0.15}] [expr {$base_strip + 0.2}] [expr {$vss_rail + 0.15}]
+
+# ---------------------------------------------------------------- logic
+
+# name, type, width, drain, gate, source; widths over 4 um are split into fingers
+set logic {
+    gn1    n 4    gate in gx
+    gn2    n 4    gx hold vss
+    gp1    p 4    gate in vdd
+    gp2    p 4    gate hold vdd
+    drvp   p 24   top gate vdd
+    drvr   r 5.73 top - ramp
+    rstn   n 16   ramp gate vss
+    midn   n 4    det1 ramp vss
+    midp   p 8    det1 ramp vdd
+    det2n  n 0.42 det2 det1 vss
+    det2p  p 0.84 det2 det1 vdd
+    det3n  n 1    mid det2 vss
+    det3p  p 2    mid det2 vdd
+    on1    n 2    out mid ox
+    on2    n 2    ox hold vss
+    op1    p 2    out mid vdd
+    op2    p 2    out hold vdd
+    hn1    n 1    hold in hx
+    hn2    n 1    hx out vss
+    hp1    p 1    hold in vdd
+    hp2    p 1    hold out vdd
+    d1n1   n 0.42 seg1b code9 vss
+    d1n2   n 0.42 seg1b code8 vss
+    d1n3   n 0.42 seg1b code7 vss
+    d1p1   p 1    d1a code9 vdd
+    d1p2   p 1    d1b code8 d1a
+    d1p3   p 1    seg1b code7 d1b
+    d1in   n 0.42 seg1 seg1b vss
+    d1ip   p 1    seg1 seg1b vdd
+    d2n1   n 0.42 seg2b code9 vss
+    d2n2   n 0.42 seg2b code8 vss
+    d2p1   p 1    d2a code9 vdd
+    d2p2   p 1    seg2b code8 d2a
+    d2in   n 0.42 seg2 seg2b vss
+    d2ip   p 1    seg2 seg2b vdd
+    d3n1   n 0.42 seg3b code9 vss
+    d3n2   n 0.42 d3a code8 vss
+    d3n3   n 0.42 seg3b code7 d3a
+    d3p1   p 1    d3b code9 vdd
+    d3p2   p 1    seg3b code8 d3b
+    d3p3   p 1    seg3b code7 d3b
+    d3in   n 0.42 seg3 seg3b vss
+    d3ip   p 1    seg3 seg3b vdd
+    d5n1   n 0.42 d5a code9 vss
+    d5n2   n 0.42 seg5b code8 d5a
+    d5n3   n 0.42 seg5b code7 d5a
+    d5p1   p 1    seg5b code9 vdd
+    d5p2   p 1    d5b code8 vdd
+    d5p3   p 1    seg5b code7 d5b
+    d5in   n 0.42 seg5 seg5b vss
+    d5ip   p 1    seg5 seg5b vdd
+    d6n1   n 0.42 d6a code9 vss
+    d6n2   n 0.42 seg6b code8 d6a
+    d6p1   p 1    seg6b code9 vdd
+    d6p2   p 1    seg6b code8 vdd
+    d6in   n 0.42 seg6 seg6b vss
+    d6ip   p 1    seg6 seg6b vdd
+    d7n1   n 0.42 d7a code9 vss
+    d7n2   n 0.42 d7b code8 d7a
+    d7n3   n 0.42 seg7b code7 d7b
+    d7p1   p 1    seg7b code9 vdd
+    d7p2   p 1    seg7b code8 vdd
+    d7p3   p 1    seg7b code7 vdd
+    d7in   n 0.42 seg7 seg7b vss
+    d7ip   p 1    seg7 seg7b vdd
+}
+set ports {vdd vss in code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 out}
+
+# ---------------------------------------------------------------- channel
+
+# one m3 track for every net below the array, m2 stubs up from the logic,
+# m4 stubs down from the switches
+set nets {vss ramp vdd}
+foreach name $ports {
+    if {$name ni $nets} {lappend nets $name}
+}
+foreach {gate gx gy} $gate_taps {
+    if {$gate ni $nets} {lappend nets $gate}
+}
+foreach {name type width drain gate source} $logic {
+    foreach net [list $drain $gate $source] {
+        if {$net ne "-" && $net ni $nets} {lappend nets $net}
+    }
+}
+
+set y -2.0
+foreach net $nets {
+    set half [expr {$net in {vdd vss} ? 0.6 : ($net eq "ramp" ? 0.4 : 0.17)}]
+    set track_half($net) $half
+    set y [expr {$y - $half}]
+    set track($net) [grid $y]
+    set y [expr {$y - $half - 0.3}]
+    set taps($net) {}
+}
+set row_top [expr {$y - 1.5}]
+
+# array ends of the channel
+foreach {gate gx gy} $gate_taps {
+    rect metal4 [expr {$gx - 0.2}] [expr {$track($gate) - 0.2}] [expr {$gx + 0.2}] [expr {$gy + 0.2}]
+    via3 $gx $track($gate)
+    lappend taps($gate) $gx
+}
+set link_x [expr {$rail_left + 0.5}]
+via1 $link_x $vss_rail
+rect metal2 [expr {$link_x - 0.15}] [expr {$track(vss) - 0.2}] [expr {$link_x + 0.15}] [expr {$vss_rail + 0.2}]
+via2 $link_x $track(vss)
+lappend taps(vss) $link_x
+set link_x [expr {$array_left - 5.0}]
+rect metal4 [expr {$link_x - 0.5}] [expr {$track(ramp) - 0.4}] [expr {$link_x + 0.5}] $ramp_top
+rect via3 [expr {$link_x - 0.4}] [expr {$track(ramp) - 0.16}] [expr {$link_x + 0.4}] [expr {$track(ramp) + 0.16}]
+lappend taps(ramp) $link_x
+
+# m2 stub from a terminal up to its net's track
+proc stub {net x y} {
+    global track taps
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$track($net) + 0.2}]
+    via2 $x $track($net)
+    lappend taps($net) $x
+}
+
+# ---------------------------------------------------------------- logic row
+
+set x 2.0
+set previous ""
+set wells {}
+foreach {name type width drain gate source} $logic {
+    if {$type eq "r"} {
+        set cell [device res_high_po_5p73 l 8.5]
+    } else {
+        set fingers [expr {$width > 4 ? int(ceil($width / 4.0)) : 1}]
+        set finger_width [expr {$width / $fingers}]
+        set cell [device ${type}fet_01v8 w $finger_width l 0.15 nf $fingers]
+    }
+    set guard [shapes $cell guard]
+    lassign $guard gx1 gy1 gx2 gy2
+    set gap [expr {($previous eq "" || $previous eq $type) ? 0.6 : 1.2}]
+    set cx [expr {$x + $gap - $gx1 + 0.3}]
+    set cy [expr {$row_top - $gy2}]
+    place $cell $cx $cy
+    set x [expr {$cx + $gx2 + 0.3}]
+    set previous $type
+
+    # body tap at the ring's upper left corner
+    set body [expr {$type eq "p" ? "vdd" : "vss"}]
+    set bx [expr {$cx + $gx1}]
+    mcon $bx $row_top
+    square metal1 $bx $row_top 0.32
+    via1 $bx $row_top
+    stub $body $bx $row_top
+
+    if {$type eq "r"} {
+        set ends [lsort -real -index 1 [lmap box [shapes $cell metal1] {centre $box}]]
+        lassign [lindex $ends end] ex ey
+        via1 [expr {$cx - 1.5}] [expr {$cy + $ey}]
+        stub $drain [expr {$cx - 1.5}] [expr {$cy + $ey}]
+        lassign [lindex $ends 0] ex ey
+        via1 [expr {$cx + 1.5}] [expr {$cy + $ey}]
+        stub $source [expr {$cx + 1.5}] [expr {$cy + $ey}]
+        continue
+    }
+    if {$type eq "p"} {
+        lappend wells [list [expr {$cx + $gx1 - 0.3}] [expr {$cy + $gy1 - 0.3}] [expr {$cx + $gx2 + 0.3}] [expr {$cy + $gy2 + 0.3}]]
+    }
+
+    set index 0
+    foreach column_entry [mos_columns $cell] {
+        lassign $column_entry px ys
+        set py [lindex $ys end]
+        contact_via [expr {$cx + $px}] [expr {$cy + $py}]
+        stub [expr {$index % 2 ? $drain : $source}] [expr {$cx + $px}] [expr {$cy + $py}]
+        incr index
+    }
+    lassign [mos_gate $cell $cx $cy] link rails
+    set gy [expr {$cy + [lindex $rails end] - 0.2}]
+    via1 [expr {$cx + $link}] $gy
+    stub $gate [expr {$cx + $link}] $gy
+}
+set logic_right $x
+
+# one n-well over each run of pfets
+set run {}
+foreach well $wells {
+    if {$run ne "" && [lindex $well 0] - [lindex $run 2] < 1.5} {
+        lset run 2 [lindex $well 2]
+        lset run 1 [expr {min([lindex $run 1], [lindex $well 1])}]
+        lset run 3 [expr {max([lindex $run 3], [lindex $well 3])}]
+    } else {
+        if {$run ne ""} {rect nwell {*}$run}
+        set run $well
+    }
+}
+if {$run ne ""} {rect nwell {*}$run}
+
+# ---------------------------------------------------------------- tracks and ports
+
+set port_x -2.0
+foreach net $nets {
+    set xs $taps($net)
+    if {$net in $ports} {lappend xs $port_x}
+    if {[llength $xs] < 2} {error "net $net has [llength $xs] connections"}
+    set half $track_half($net)
+    rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$track($net) - $half}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$track($net) + $half}]
+}
+# every track is labelled, so that the extracted netlist keeps the schematic's names
+foreach net $nets {
+    set half $track_half($net)
+    set left [expr {$net in $ports ? $port_x : [tcl::mathfunc::min {*}$taps($net)]}]
+    box values [grid [expr {$left - 0.2}]]um [grid [expr {$track($net) - $half}]]um \
+        [grid [expr {$left + 0.2}]]um [grid [expr {$track($net) + $half}]]um
+    label $net c metal3
+}
+set index 1
+foreach net $ports {
+    port $net index $index
+    port $net use [expr {$net eq "vdd" ? "power" : ($net eq "vss" ? "ground" : "signal")}]
+    incr index
+}
+
+# ---------------------------------------------------------------- output
+
+select top cell
+save dtc
+gds write dtc.gds
+
+# flat extraction with signoff's settings, for scripts/merge_devices.py
+flatten dtc_flat
+load dtc_flat
+extract do local
+extract no resistance
+extract do aliases
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice -o dtc_flat.spice
+quit -noprompt
