@@ -229,11 +229,11 @@ foreach {units plate gate} $groups {
     # gate: rails, link, and a stack down to m4 for the channel
     lassign [mos_gate $cell $switch_x $switch_y] link rails
     set gx [expr {$switch_x + $link}]
-    set gy [expr {$switch_y + [lindex $rails 0]}]
+    set gy [expr {$switch_y + [lindex $rails 0] + 0.3}]
     via1 $gx $gy
-    square metal2 $gx $gy 0.32
+    rect metal2 [expr {$gx - 0.16}] [expr {$gy - 0.2}] [expr {$gx + 0.16}] [expr {$gy + 0.2}]
     via2 $gx $gy
-    square metal3 $gx $gy 0.4
+    square metal3 $gx $gy 0.5
     via3 $gx $gy
     lappend gate_taps $gate $gx $gy
 
@@ -263,9 +263,9 @@ rect metal4 [expr {$array_left - 6.0}] $ramp_bottom [expr {$base_x + 15.0}] $ram
 set base_strip [expr {$base_x + 16.67}]
 rect metal4 [expr {$base_strip - 0.24}] [expr {$vss_rail - 0.3}] [expr {$base_strip + 0.24}] [expr {$base_y - 15.0}]
 via3 $base_strip $vss_rail
-square metal3 $base_strip $vss_rail 0.4
+square metal3 $base_strip $vss_rail 0.5
 via2 $base_strip $vss_rail
-square metal2 $base_strip $vss_rail 0.32
+rect metal2 [expr {$base_strip - 0.16}] [expr {$vss_rail - 0.2}] [expr {$base_strip + 0.16}] [expr {$vss_rail + 0.2}]
 via1 $base_strip $vss_rail
 rect metal1 $array_right [expr {$vss_rail - 0.15}] [expr {$base_strip + 0.2}] [expr {$vss_rail + 0.15}]
 
@@ -424,7 +424,7 @@ foreach {name type width drain gate source} $logic {
     stub $body $bx $row_top
 
     if {$type eq "r"} {
-        set ends [lsort -real -index 1 [lmap box [shapes $cell metal1] {centre $box}]]
+        set ends [lsort -real -index 1 [lmap box [shapes $cell viali] {centre $box}]]
         lassign [lindex $ends end] ex ey
         via1 [expr {$cx - 1.5}] [expr {$cy + $ey}]
         stub $drain [expr {$cx - 1.5}] [expr {$cy + $ey}]
