@@ -160,16 +160,21 @@ set column_top [expr {$column_bottom + $column_rows * $row_pitch}]
 set ramp_bottom [expr {$column_top + 0.5}]
 set ramp_top [expr {$ramp_bottom + 2.0}]
 
-# switch cells: two rows of fingers, except the single unit
+# switch cells: two rows of fingers, so that a drain serves four units; the two smallest
+# groups have one row
 set switch_cell(1) [device nfet_01v8 w 0.42 l 0.15 nf 1 m 1]
-set switch_cell(2) [device nfet_01v8 w 0.42 l 0.15 nf 1 m 2]
+set switch_cell(2) [device nfet_01v8 w 0.42 l 0.15 nf 2 m 1]
 foreach units {4 8 16 32 64 128} {
     set switch_cell($units) [device nfet_01v8 w 0.42 l 0.15 nf [expr {$units / 2}] m 2]
 }
 
+# drain wire per unit up to the strap, as in the two-row switches
+set drain_per_unit 0.63
+
 set array_left 12.0
 set column 0
 set gate_taps {}
+set previous_ring 0.0
 foreach {units plate gate} $groups {
     set columns [expr {max(1, $units / $column_rows)}]
     set rows [expr {min($units, $column_rows)}]
@@ -187,30 +192,59 @@ foreach {units plate gate} $groups {
         via3 [expr {$x + 1.17}] [expr {($strap_bottom + $strap_top) / 2.0}]
     }
 
-    # plate strap, one pitch a column
-    set strap_left [expr {$first_x - $column_pitch / 2.0 + 0.15}]
-    set strap_right [expr {$last_x + $column_pitch / 2.0 - 0.15}]
+    # plate strap, one pitch for eight units; a short group's strap sits over its
+    # column's bottom plate strip, with the switch's drain below it
+    set strip_x [expr {$first_x + 1.17}]
+    if {$units >= $column_rows} {
+        set strap_left [expr {$first_x - $column_pitch / 2.0 + 0.15}]
+        set strap_right [expr {$last_x + $column_pitch / 2.0 - 0.15}]
+    } else {
+        set length [expr {$units * $column_pitch / $column_rows}]
+        set strap_right [expr {min($strip_x + $length / 2.0, $first_x + $column_pitch / 2.0 - 0.15)}]
+        set strap_left [expr {$strap_right - $length}]
+    }
     rect metal3 $strap_left $strap_bottom $strap_right $strap_top
     box values [grid $strap_left]um ${strap_bottom}um [grid [expr {$strap_left + 0.5}]]um ${strap_top}um
     label $plate c metal3
 
-    # switch, centred under the group
+    # switch: a two-row one centred under the group on the vss rail, a one-row one
+    # raised under its strap, to keep its drain wire as short per unit as the others'
     set cell $switch_cell($units)
     set guard [shapes $cell guard]
-    set switch_x [expr {($first_x + $last_x) / 2.0}]
-    set switch_y [expr {$vss_rail - [lindex $guard 1]}]
+    set columns_of_contacts [mos_columns $cell]
+    set rows [llength [lindex $columns_of_contacts 0 1]]
+    if {$units >= $column_rows} {
+        # clear of the previous switch's ring; the strap still covers every drain
+        set switch_x [expr {max(($first_x + $last_x) / 2.0, $previous_ring + 0.6 - [lindex $guard 0])}]
+    } else {
+        set switch_x [expr {$strip_x - [lindex $columns_of_contacts 1 0]}]
+    }
+    if {$rows == 2} {
+        set switch_y [expr {$vss_rail - [lindex $guard 1]}]
+    } else {
+        set switch_y [expr {$strap_top - $drain_per_unit * $units}]
+    }
     place $cell $switch_x $switch_y
+    set previous_ring [expr {$switch_x + [lindex $guard 2]}]
 
-    # substrate ring to the vss rail
-    set ring_left [expr {$switch_x + [lindex $guard 0] + 0.5}]
-    set ring_right [expr {$switch_x + [lindex $guard 2] - 0.5}]
-    for {set x $ring_left} {$x <= $ring_right} {set x [expr {$x + 0.6}]} {
-        mcon $x $vss_rail
+    # substrate ring to vss, on the rail or through the first source wire
+    if {$rows == 2} {
+        set ring_left [expr {$switch_x + [lindex $guard 0] + 0.5}]
+        set ring_right [expr {$switch_x + [lindex $guard 2] - 0.5}]
+        for {set x $ring_left} {$x <= $ring_right} {set x [expr {$x + 0.6}]} {
+            mcon $x $vss_rail
+        }
+    } else {
+        set x [expr {$switch_x + [lindex $columns_of_contacts 0 0]}]
+        set y [expr {$switch_y + [lindex $guard 1]}]
+        mcon $x $y
+        square metal1 $x $y 0.32
+        via1 $x $y
     }
 
     # drains (odd columns) up to the strap, sources down to the rail
     set index 0
-    foreach column_entry [mos_columns $cell] {
+    foreach column_entry $columns_of_contacts {
         lassign $column_entry cx ys
         set x [expr {$switch_x + $cx}]
         foreach y $ys {contact_via $x [expr {$switch_y + $y}]}
@@ -226,10 +260,16 @@ foreach {units plate gate} $groups {
         incr index
     }
 
-    # gate: rails, link, and a stack down to m4 for the channel
+    # gate: rails, link, and a stack down to m4 for the channel, below the rails
+    # of a one-row switch to keep the stack's m3 clear of the strap
     lassign [mos_gate $cell $switch_x $switch_y] link rails
     set gx [expr {$switch_x + $link}]
-    set gy [expr {$switch_y + [lindex $rails 0] + 0.3}]
+    if {$rows == 2} {
+        set gy [expr {$switch_y + [lindex $rails 0] + 0.3}]
+    } else {
+        set gy [expr {$switch_y + [lindex $rails 0] - 0.5}]
+        rect metal1 [expr {$gx - 0.13}] [expr {$gy - 0.2}] [expr {$gx + 0.13}] [expr {$switch_y + [lindex $rails 0]}]
+    }
     via1 $gx $gy
     rect metal2 [expr {$gx - 0.16}] [expr {$gy - 0.2}] [expr {$gx + 0.16}] [expr {$gy + 0.2}]
     via2 $gx $gy
