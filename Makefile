@@ -5,7 +5,7 @@ CORNER ?= tt_1v80_27c
 export TMPDIR := /tmp
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup build test lock lock-long settle sim pytest signoff clean layout layout-png
+.PHONY: setup build test lock lock-long settle sim pytest signoff clean layout extract layout-png
 
 setup:
 	bash scripts/setup.sh
@@ -17,7 +17,7 @@ build: rtl-cosim
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
-signoff: build layout
+signoff: build extract
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/dtc.toml
 	@echo "signoff/pending:"
@@ -52,19 +52,24 @@ sim: build
 clean:
 	rm -rf build
 
-# the DTC's layout from the kit's generators, and its extracted netlist with the parallel
-# fingers and units merged, which the benches simulate (signoff/dtc.toml, extracted)
+# the DTC's layout from the kit's generators, and signoff's extraction of it with the
+# parallel fingers and units merged, which the benches simulate (signoff/dtc.toml, extracted)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/dtc.spice
+layout: build/layout/dtc.gds
 
-build/layout/dtc.gds build/layout/dtc_flat.spice &: layout/dtc.tcl
+build/layout/dtc.gds: layout/dtc.tcl
 	rm -rf build/layout && mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/dtc.tcl < /dev/null > build/dtc_layout.log 2>&1
-	@test -s build/layout/dtc_flat.spice || { grep -i error build/dtc_layout.log; exit 1; }
+	@test -s $@ || { grep -i error build/dtc_layout.log; exit 1; }
 
-build/layout/dtc.spice: build/layout/dtc_flat.spice spice/dtc.sp scripts/merge_devices.py
-	$(PYTHON) scripts/merge_devices.py $< spice/dtc.sp > $@
+extract: build/layout/dtc.spice
+
+build/extracted/dtc.spice: build/layout/dtc.gds spice/dtc.sp
+	$(SIGNOFF) extract -D dtc_netlist= signoff/dtc.toml dtc
+
+build/layout/dtc.spice: build/extracted/dtc.spice scripts/merge_devices.py
+	$(PYTHON) scripts/merge_devices.py $< > $@
 
 layout-png: build/layout/dtc.gds
 	$${PYTHON_EXE:-python3} scripts/layout_png.py $< doc/img/dtc_layout.png

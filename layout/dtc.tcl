@@ -1,5 +1,4 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/dtc.tcl
-# writes build/layout/dtc.gds and build/layout/dtc.mag
 
 # every cell is saved in the build folder, where the generated devices are read back
 file mkdir build/layout
@@ -117,7 +116,7 @@ proc contact_via {x y} {
     via1 $x $y
 }
 
-# ---------------------------------------------------------------- array
+# array
 
 # Placement: the groups sit side by side in code order, unit columns of eight at one pitch,
 # with a dummy column at the far end. The steps are judged on extracted netlists, which
@@ -160,21 +159,37 @@ set column_top [expr {$column_bottom + $column_rows * $row_pitch}]
 set ramp_bottom [expr {$column_top + 0.5}]
 set ramp_top [expr {$ramp_bottom + 2.0}]
 
-# switch cells: two rows of fingers, so that a drain serves four units; the two smallest
-# groups have one row
-set switch_cell(1) [device nfet_01v8 w 0.42 l 0.15 nf 1 m 1]
-set switch_cell(2) [device nfet_01v8 w 0.42 l 0.15 nf 2 m 1]
-foreach units {4 8 16 32 64 128} {
-    set switch_cell($units) [device nfet_01v8 w 0.42 l 0.15 nf [expr {$units / 2}] m 2]
+# switch cells: a drain column for each unit between a code finger and a clear finger,
+# in two mirrored rows with the code gates outside and the clear gates between the rows.
+# They have no guard ring, so that every group's switch fits under its own columns; the
+# substrate is tied by a tap strip under the vss rail.
+set switch_cell(1) [device nfet_01v8 w 0.42 l 0.15 nf 2 m 1 guard 0]
+foreach units {2 4 8 16 32 64 128} {
+    set switch_cell($units) [device nfet_01v8 w 0.42 l 0.15 nf $units m 2 guard 0]
 }
 
-# drain wire per unit up to the strap, as in the two-row switches
-set drain_per_unit 0.63
+# gate pad rows of a switch cell, bottom to top, each with its pads' x
+proc pad_rows {cell} {
+    set pads {}
+    foreach box [shapes $cell polycont] {
+        lassign [centre $box] x y
+        dict lappend pads [format %.3f $y] $x
+    }
+    set rows {}
+    foreach y [lsort -real [dict keys $pads]] {
+        lappend rows [list $y [lsort -real [dict get $pads $y]]]
+    }
+    return $rows
+}
 
+# switch row: two-row cells centred on the clear rail, the single unit's one-row
+# cell with its clear pads on it
+set clear_rail 1.75
 set array_left 12.0
 set column 0
+set switch_cursor -1e9
+set switch_left ""
 set gate_taps {}
-set previous_ring 0.0
 foreach {units plate gate} $groups {
     set columns [expr {max(1, $units / $column_rows)}]
     set rows [expr {min($units, $column_rows)}]
@@ -192,59 +207,40 @@ foreach {units plate gate} $groups {
         via3 [expr {$x + 1.17}] [expr {($strap_bottom + $strap_top) / 2.0}]
     }
 
-    # plate strap, one pitch for eight units; a short group's strap sits over its
-    # column's bottom plate strip, with the switch's drain below it
-    set strip_x [expr {$first_x + 1.17}]
-    if {$units >= $column_rows} {
-        set strap_left [expr {$first_x - $column_pitch / 2.0 + 0.15}]
-        set strap_right [expr {$last_x + $column_pitch / 2.0 - 0.15}]
-    } else {
-        set length [expr {$units * $column_pitch / $column_rows}]
-        set strap_right [expr {min($strip_x + $length / 2.0, $first_x + $column_pitch / 2.0 - 0.15)}]
-        set strap_left [expr {$strap_right - $length}]
-    }
-    rect metal3 $strap_left $strap_bottom $strap_right $strap_top
-    box values [grid $strap_left]um ${strap_bottom}um [grid [expr {$strap_left + 0.5}]]um ${strap_top}um
-    label $plate c metal3
-
-    # switch: a two-row one centred under the group on the vss rail, a one-row one
-    # raised under its strap, to keep its drain wire as short per unit as the others'
+    # switch centred under the plate strips, or as far left as the previous one allows
     set cell $switch_cell($units)
-    set guard [shapes $cell guard]
-    set columns_of_contacts [mos_columns $cell]
-    set rows [llength [lindex $columns_of_contacts 0 1]]
-    if {$units >= $column_rows} {
-        # clear of the previous switch's ring; the strap still covers every drain
-        set switch_x [expr {max(($first_x + $last_x) / 2.0, $previous_ring + 0.6 - [lindex $guard 0])}]
+    set contacts [mos_columns $cell]
+    set pad_rows [pad_rows $cell]
+    set two_rows [expr {[llength $pad_rows] == 4}]
+    set first_strip [expr {$first_x + 1.17}]
+    set last_strip [expr {$last_x + 1.17}]
+    set switch_x [grid [expr {max(($first_strip + $last_strip) / 2.0, $switch_cursor - [lindex $contacts 0 0])}]]
+    if {$two_rows} {
+        set switch_y $clear_rail
     } else {
-        set switch_x [expr {$strip_x - [lindex $columns_of_contacts 1 0]}]
-    }
-    if {$rows == 2} {
-        set switch_y [expr {$vss_rail - [lindex $guard 1]}]
-    } else {
-        set switch_y [expr {$strap_top - $drain_per_unit * $units}]
+        set switch_y [expr {$clear_rail - [lindex $pad_rows end 0]}]
     }
     place $cell $switch_x $switch_y
-    set previous_ring [expr {$switch_x + [lindex $guard 2]}]
+    if {$switch_left eq ""} {set switch_left [expr {$switch_x + [lindex $contacts 0 0]}]}
+    set link [expr {$switch_x + [lindex $contacts end 0] + 0.45}]
+    set switch_cursor [expr {$link + 0.45}]
 
-    # substrate ring to vss, on the rail or through the first source wire
-    if {$rows == 2} {
-        set ring_left [expr {$switch_x + [lindex $guard 0] + 0.5}]
-        set ring_right [expr {$switch_x + [lindex $guard 2] - 0.5}]
-        for {set x $ring_left} {$x <= $ring_right} {set x [expr {$x + 0.6}]} {
-            mcon $x $vss_rail
-        }
-    } else {
-        set x [expr {$switch_x + [lindex $columns_of_contacts 0 0]}]
-        set y [expr {$switch_y + [lindex $guard 1]}]
-        mcon $x $y
-        square metal1 $x $y 0.32
-        via1 $x $y
+    # plate strap, 0.48 um for every unit, over the drains; it must reach the plate strips
+    set first_drain [expr {$switch_x + [lindex $contacts 1 0]}]
+    set last_drain [expr {$switch_x + [lindex $contacts end-1 0]}]
+    set strap_half [expr {$two_rows ? 0.48 : 0.24}]
+    set strap_left [expr {$first_drain - $strap_half}]
+    set strap_right [expr {$last_drain + $strap_half}]
+    if {$strap_left > $first_strip - 0.16 || $strap_right < $last_strip + 0.16} {
+        error "the switch of $plate is off its plate strips"
     }
+    rect metal3 $strap_left $strap_bottom $strap_right $strap_top
+    box values [grid $strap_left]um ${strap_bottom}um [grid [expr {$strap_left + 0.3}]]um ${strap_top}um
+    label $plate c metal3
 
     # drains (odd columns) up to the strap, sources down to the rail
     set index 0
-    foreach column_entry $columns_of_contacts {
+    foreach column_entry $contacts {
         lassign $column_entry cx ys
         set x [expr {$switch_x + $cx}]
         foreach y $ys {contact_via $x [expr {$switch_y + $y}]}
@@ -260,24 +256,61 @@ foreach {units plate gate} $groups {
         incr index
     }
 
-    # gate: rails, link, and a stack down to m4 for the channel, below the rails
-    # of a one-row switch to keep the stack's m3 clear of the strap
-    lassign [mos_gate $cell $switch_x $switch_y] link rails
-    set gx [expr {$switch_x + $link}]
-    if {$rows == 2} {
-        set gy [expr {$switch_y + [lindex $rails 0] + 0.3}]
-    } else {
-        set gy [expr {$switch_y + [lindex $rails 0] - 0.5}]
-        rect metal1 [expr {$gx - 0.13}] [expr {$gy - 0.2}] [expr {$gx + 0.13}] [expr {$switch_y + [lindex $rails 0]}]
+    # code rails, joined by an m2 link right of the cell that runs on down to the
+    # channel stack below the vss rail
+    set code_rows [expr {$two_rows ? [list [lindex $pad_rows 0] [lindex $pad_rows end]] : [list [lindex $pad_rows 0]]}]
+    set link_top -1e9
+    foreach row $code_rows {
+        lassign $row py xs
+        set y [expr {$switch_y + $py}]
+        rect metal1 [expr {$switch_x + [lindex $xs 0] - 0.145}] [expr {$y - 0.115}] [expr {$link + 0.13}] [expr {$y + 0.115}]
+        rect metal1 [expr {$link - 0.13}] [expr {$y - 0.2}] [expr {$link + 0.13}] [expr {$y + 0.2}]
+        via1 $link $y
+        set link_top [expr {max($link_top, $y + 0.2)}]
     }
-    via1 $gx $gy
-    rect metal2 [expr {$gx - 0.16}] [expr {$gy - 0.2}] [expr {$gx + 0.16}] [expr {$gy + 0.2}]
-    via2 $gx $gy
-    square metal3 $gx $gy 0.5
-    via3 $gx $gy
-    lappend gate_taps $gate $gx $gy
+    set gate_y [expr {$vss_rail - 0.9}]
+    rect metal2 [expr {$link - 0.15}] [expr {$gate_y - 0.2}] [expr {$link + 0.15}] $link_top
+    lappend gate_taps $gate $link $gate_y
+
+    # clear pads between the rows onto the rail
+    if {$two_rows} {
+        set low [expr {$switch_y + [lindex $pad_rows 1 0]}]
+        set high [expr {$switch_y + [lindex $pad_rows 2 0]}]
+        set xs [concat [lindex $pad_rows 1 1] [lindex $pad_rows 2 1]]
+        rect metal1 [expr {$switch_x + [tcl::mathfunc::min {*}$xs] - 0.145}] [expr {$low - 0.115}] \
+            [expr {$switch_x + [tcl::mathfunc::max {*}$xs] + 0.145}] [expr {$high + 0.115}]
+    }
 
     incr column $columns
+}
+set switch_right [expr {$switch_cursor + 0.45}]
+
+# clear rail along the switch row, to the channel at both ends
+set clear_left [expr {$switch_left - 0.9}]
+rect metal1 [expr {$clear_left - 0.13}] [expr {$clear_rail - 0.115}] [expr {$switch_right + 0.13}] [expr {$clear_rail + 0.115}]
+foreach x [list $clear_left $switch_right] {
+    rect metal1 [expr {$x - 0.13}] [expr {$clear_rail - 0.2}] [expr {$x + 0.13}] [expr {$clear_rail + 0.2}]
+    via1 $x $clear_rail
+    rect metal2 [expr {$x - 0.16}] [expr {$clear_rail - 0.2}] [expr {$x + 0.16}] [expr {$clear_rail + 0.2}]
+    lappend gate_taps clear $x $clear_rail
+}
+
+# stacks up to m4 for the channel
+foreach {net x y} $gate_taps {
+    via2 $x $y
+    square metal3 $x $y 0.5
+    via3 $x $y
+}
+
+# substrate tap strip under the vss rail, kept low to clear the code gates' pads
+set tap_left [expr {$switch_left - 0.3}]
+set tap_right [expr {$switch_right - 0.3}]
+set tap_y [expr {$vss_rail - 0.06}]
+rect psubdiff $tap_left [expr {$tap_y - 0.205}] $tap_right [expr {$tap_y + 0.205}]
+rect locali [expr {$tap_left + 0.04}] [expr {$tap_y - 0.085}] [expr {$tap_right - 0.04}] [expr {$tap_y + 0.085}]
+for {set x [expr {$tap_left + 0.3}]} {$x <= $tap_right - 0.3} {set x [expr {$x + 0.6}]} {
+    square psubdiffcont $x $tap_y 0.17
+    mcon $x $tap_y
 }
 
 # dummy column, both plates on the ramp, so that the last group's plates see
@@ -286,11 +319,11 @@ set dummy_x [expr {$array_left + $column * $column_pitch}]
 place $column_cell(8) $dummy_x [expr {$column_bottom + 4 * $row_pitch}]
 rect metal4 [expr {$dummy_x - 0.99}] [expr {$column_top - 0.1}] [expr {$dummy_x - 0.47}] $ramp_top
 rect metal4 [expr {$dummy_x + 0.91}] [expr {$column_top - 0.1}] [expr {$dummy_x + 1.43}] $ramp_top
-set array_right [expr {$dummy_x + $column_pitch / 2.0}]
+set array_right [expr {max($dummy_x + $column_pitch / 2.0, $switch_right)}]
 
-# vss rail over the switches' substrate rings
+# vss rail over the tap strip
 set rail_left [expr {$array_left - 4.0}]
-rect metal1 $rail_left [expr {$vss_rail - 0.15}] [expr {$array_right + 0.0}] [expr {$vss_rail + 0.15}]
+rect metal1 $rail_left [expr {$vss_rail - 0.21}] [expr {$array_right + 0.0}] [expr {$vss_rail + 0.15}]
 
 # base capacitor right of the dummy column, top plate into the ramp strap
 set base_cell [device cap_mim_m3_1 w 32 l 32 wmax 32 lmax 32]
@@ -309,7 +342,7 @@ rect metal2 [expr {$base_strip - 0.16}] [expr {$vss_rail - 0.2}] [expr {$base_st
 via1 $base_strip $vss_rail
 rect metal1 $array_right [expr {$vss_rail - 0.15}] [expr {$base_strip + 0.2}] [expr {$vss_rail + 0.15}]
 
-# ---------------------------------------------------------------- logic
+# logic
 
 # name, type, width, drain, gate, source; widths over 4 um are split into fingers
 set logic {
@@ -334,6 +367,20 @@ set logic {
     hn2    n 1    hx out vss
     hp1    p 1    hold in vdd
     hp2    p 1    hold out vdd
+    rbn    n 0.42 refb ref vss
+    rbp    p 0.84 refb ref vdd
+    k1n    n 0.42 keep out vss
+    k2n    n 0.42 keep clr0 vss
+    k1p    p 1    k1 out vdd
+    k2p    p 1    keep clr0 k1
+    c1n    n 1    clr0 keep vss
+    c2n    n 1    clr0 refb vss
+    c1p    p 4    c1 keep vdd
+    c2p    p 4    clr0 refb c1
+    cb1n   n 2    clrb clr0 vss
+    cb1p   p 4    clrb clr0 vdd
+    cb2n   n 8    clear clrb vss
+    cb2p   p 16   clear clrb vdd
     d1n1   n 0.42 seg1b code9 vss
     d1n2   n 0.42 seg1b code8 vss
     d1n3   n 0.42 seg1b code7 vss
@@ -379,9 +426,9 @@ set logic {
     d7in   n 0.42 seg7 seg7b vss
     d7ip   p 1    seg7 seg7b vdd
 }
-set ports {vdd vss in code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 out}
+set ports {vdd vss in ref code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 out}
 
-# ---------------------------------------------------------------- channel
+# channel
 
 # one m3 track for every net below the array, m2 stubs up from the logic,
 # m4 stubs down from the switches
@@ -400,7 +447,7 @@ foreach {name type width drain gate source} $logic {
 
 set y -2.0
 foreach net $nets {
-    set half [expr {$net in {vdd vss} ? 0.6 : ($net eq "ramp" ? 0.4 : 0.17)}]
+    set half [expr {$net in {vdd vss} ? 0.6 : ($net in {ramp clear} ? 0.4 : 0.17)}]
     set track_half($net) $half
     set y [expr {$y - $half}]
     set track($net) [grid $y]
@@ -433,14 +480,14 @@ proc stub {net x y} {
     lappend taps($net) $x
 }
 
-# ---------------------------------------------------------------- logic row
+# logic row
 
 set x 2.0
 set previous ""
 set wells {}
 foreach {name type width drain gate source} $logic {
     if {$type eq "r"} {
-        set cell [device res_high_po_5p73 l 8.5]
+        set cell [device res_high_po_5p73 l 9.3]
     } else {
         set fingers [expr {$width > 4 ? int(ceil($width / 4.0)) : 1}]
         set finger_width [expr {$width / $fingers}]
@@ -506,7 +553,7 @@ foreach well $wells {
 }
 if {$run ne ""} {rect nwell {*}$run}
 
-# ---------------------------------------------------------------- tracks and ports
+# tracks and ports
 
 set port_x -2.0
 foreach net $nets {
@@ -532,22 +579,10 @@ foreach net $ports {
     incr index
 }
 
-# ---------------------------------------------------------------- output
+# output
 
 select top cell
 save dtc
 gds write dtc.gds
 
-# flat extraction with signoff's settings, for scripts/merge_devices.py
-flatten dtc_flat
-load dtc_flat
-extract do local
-extract no resistance
-extract do aliases
-extract all
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice cthresh 0
-ext2spice -o dtc_flat.spice
 quit -noprompt

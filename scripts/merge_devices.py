@@ -1,12 +1,12 @@
-"""Merge the parallel fingers and units of a flat Magic netlist into m= instances.
+"""Merge the parallel fingers and units of signoff's flat extraction into m= instances.
 
-    python3 scripts/merge_devices.py build/layout/dtc_flat.spice spice/dtc.sp > build/layout/dtc.spice
+    python3 scripts/merge_devices.py build/extracted/dtc.spice > build/layout/dtc.spice
 
-Magic writes every finger of a switch and every MIM unit as a device of its own, about
-2,000 in the DTC, which costs the long benches more than the wiring does. Fingers that
-share all four nets, w and l become one instance whose junction areas are the average
-of theirs, so that m times each equals the sum. MIM units with both plates on one net
-(the dummy column) are dropped. The subcircuit takes the schematic's name and port order.
+The extraction holds every finger of a switch and every MIM unit as a device of its own,
+about 3,000 in the DTC, which costs the long benches more than the wiring does. Fingers
+that share all four nets, w and l become one instance whose junction areas are the
+average of theirs, so that m times each equals the sum. MIM units with both plates on one
+net (the dummy column) are dropped. Every parasitic capacitor is kept as it is.
 """
 
 import sys
@@ -28,24 +28,10 @@ def parse(line):
     return words[0], nodes[:-1], nodes[-1], params
 
 
-def schematic_header(path):
-    for line in open(path):
-        if line.lower().startswith(".subckt"):
-            return line.split()[1], line.split()[2:]
-    raise SystemExit(f"{path}: no .subckt line")
-
-
-def merge(lines, cell, ports):
+def merge(lines):
     groups = OrderedDict()
     kept = []
     for line in lines:
-        lower = line.lower()
-        if lower.startswith(".subckt"):
-            kept.append(("line", f".subckt {cell} {' '.join(ports)}"))
-            continue
-        if lower.startswith(".ends"):
-            kept.append(("line", f".ends {cell}"))
-            continue
         if not line.startswith(("X", "x")):
             kept.append(("line", line))
             continue
@@ -98,12 +84,7 @@ def merge(lines, cell, ports):
 def main():
     with open(sys.argv[1]) as source:
         lines = source.read().splitlines()
-    name, ports = schematic_header(sys.argv[2])
-    text = "\n".join(merge(lines, name, ports))
-    missing = [port for port in ports if f" {port} " not in f" {text} ".replace("\n", " ")]
-    if missing:
-        raise SystemExit(f"{sys.argv[1]}: no net for ports {' '.join(missing)}")
-    sys.stdout.write(text + "\n")
+    sys.stdout.write("\n".join(merge(lines)) + "\n")
 
 
 if __name__ == "__main__":
