@@ -6,10 +6,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from gincolt.measure import MeasurementError
-from gincolt.spice import (BENCH_INVERTER, SimulationError, corner_from_environment, print_figures,
-                           read_measures, read_wrdata, run)
+from gincolt.spice import (SimulationError, corner_from_environment, print_figures, read_measures,
+                           read_wrdata, run)
 
 import dtc_measure
+from model.loop import modulator
 
 CYCLE = 10e-9
 CODE_TIME = 1.5e-9
@@ -17,6 +18,9 @@ CODE_EDGE = 100e-12
 # bits are skewed by 10 ps, since coincident breakpoints of many sources stall ngspice
 BIT_SKEW = 10e-12
 CODE_RES = "1k"
+# the code bus from the logic, 100 um a bit, and out's 50 um to the pfd and the sign flop
+CODE_WIRE = "10f"
+OUT_WIRE = "5f"
 # in rises 5 ns after the code has settled, so that the slowest out edge, 3.8 ns at ss,
 # comes 1 ns before the next code as it does in lock
 IN_TIME = 6.6e-9
@@ -24,7 +28,15 @@ IN_EDGE = 50e-12
 # in falls just after the last code bit has moved, so that both events share the
 # simulator's short steps
 IN_HIGH = 5.1e-9
+# the buffered reference rises as the cycle starts and falls halfway, so the plate clear
+# spans the code change and ends 1.6 ns before in rises
+REF_HIGH = 5e-9
+REF_EDGE = 50e-12
 VCO_PERIOD = 1.0 / 1.899e9
+# the codes that the coder gives at N = 18.99, a fall of about 3 codes a cycle and a jump to the
+# top every 100 cycles; 110 cycles hold two jumps
+SEQUENCE_FRACTION = round(0.99 * 2 ** 16)
+SEQUENCE_CYCLES = 110
 BITS = 10
 # a 200 ps step read code 1023 0.28 ps early at ff and code 0 on time, a bow of its own.
 # At 100 ps every delay is within 0.1 ps of a run at 5 ps and reltol 1e-5.
@@ -42,18 +54,24 @@ def code_source(bit, codes, vdd):
             points.append((start, levels[k - 1] * vdd))
             points.append((start + CODE_EDGE, levels[k] * vdd))
     text = " ".join(f"{time * 1e12:.1f}p {value:g}" for time, value in points)
-    return f"vcode{bit} code_src{bit} 0 pwl({text})\nrcode{bit} code_src{bit} code{bit} {CODE_RES}\n"
+    return (f"vcode{bit} code_src{bit} 0 pwl({text})\nrcode{bit} code_src{bit} code{bit} {CODE_RES}\n"
+            f"cwcode{bit} code{bit} 0 {CODE_WIRE}\n")
 
 
-def load_lines(vdd):
+def inverter(name, a, y, wn, wp):
+    """Kit devices only, since the drawn DTC's configuration allows no other own cell."""
+    return (f"x{name}n {y} {a} 0 0 sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29 * wn:.4g} "
+            f"as={0.29 * wn:.4g} pd={2 * (wn + 0.29):.4g} ps={2 * (wn + 0.29):.4g}\n"
+            f"x{name}p {y} {a} vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29 * wp:.4g} "
+            f"as={0.29 * wp:.4g} pd={2 * (wp + 0.29):.4g} ps={2 * (wp + 0.29):.4g}\n")
+
+
+def load_lines():
     """The fb inputs of the sign flop and the pfd."""
-    return """* the sign flop's fb input is an inverter of 2 um and 4 um. The whole flop would double
-* the run time, and in its place every code's delay moves by the same 0.5 ps.
-xflopinput vdd 0 out flop_fbl bench_inverter wn=2 wp=4
-cflopinput flop_fbl 0 20f
-* pfd fb input, until its netlist is on the main line
-cpfd out 0 10f
-"""
+    return ("* the sign flop's fb input is an inverter of 2 um and 4 um. The whole flop would double\n"
+            "* the run time, and in its place every code's delay moves by the same 0.5 ps.\n"
+            + inverter("flopinput", "out", "flop_fbl", 2, 4)
+            + f"cflopinput flop_fbl 0 20f\n* pfd fb input and the wire\ncpfd out 0 10f\ncwout out 0 {OUT_WIRE}\n")
 
 
 def deck(corner, codes, data_file):
@@ -63,18 +81,19 @@ def deck(corner, codes, data_file):
     code_nets = " ".join(f"code{bit}" for bit in reversed(range(BITS)))
     return f"""* dtc code-to-delay curve
 {corner.includes}
-{BENCH_INVERTER}
 vsupply vdd 0 {vdd}
 vdtc vdd_dtc 0 {vdd}
 
 * divider edge through an output stage like the counters'
 vdivider divider 0 pulse(0 {vdd} {IN_TIME - 60e-12:.4e} {IN_EDGE:.3e} {IN_EDGE:.3e} {IN_HIGH - IN_EDGE:.4e} {CYCLE:.4e})
-xstage1 vdd 0 divider divider_b bench_inverter wn=0.5 wp=1
-xstage2 vdd 0 divider_b in bench_inverter wn=1 wp=2
+{inverter("stage1", "divider", "divider_b", 0.5, 1)}{inverter("stage2", "divider_b", "in", 1, 2)}
+* buffered reference through a stage like the ref_buffer's output
+vreference reference 0 pulse(0 {vdd} 0 {REF_EDGE:.3e} {REF_EDGE:.3e} {REF_HIGH - REF_EDGE:.4e} {CYCLE:.4e})
+{inverter("refstage1", "reference", "reference_b", 1, 2)}{inverter("refstage2", "reference_b", "ref", 2, 4)}
 
 {sources}
-xdtc vdd_dtc 0 in {code_nets} out dtc
-{load_lines(vdd)}.options method=trap {OPTIONS}
+xdtc vdd_dtc 0 in ref {code_nets} out dtc
+{load_lines()}.options method=trap {OPTIONS}
 .control
 set num_threads=1
 save v(in) v(out) i(vdtc)
@@ -115,6 +134,13 @@ def main():
     used = dtc_measure.codes_used(delays_ps, VCO_PERIOD * 1e12)
     deviation, slope = dtc_measure.line_deviation(delays_ps[:used])
 
+    # the same codes in the order that lock gives them, against the staircase: what a code
+    # keeps of the code before it
+    gain_word = round(64 * VCO_PERIOD * 1e12 / slope)
+    sequence = np.array([code for _, code in modulator(SEQUENCE_FRACTION, gain_word, SEQUENCE_CYCLES)])
+    sequence_delays, _ = measure_curve(corner, sequence, "dtc_sequence")
+    difference = dtc_measure.sequence_difference(sequence, sequence_delays * 1e12, delays_ps)
+
     curve = np.column_stack([codes, delays_ps])
     np.savetxt(corner.directory / "dtc_curve.csv", curve, delimiter=",", fmt=["%d", "%.4f"],
                header="code,delay_ps", comments="")
@@ -128,6 +154,7 @@ def main():
         "codes_used": float(used),
         "delay_code0_ps": float(delays_ps[0]),
         "power_mw": power * 1e3,
+        "sequence_difference_ps": difference,
     })
 
 

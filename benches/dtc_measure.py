@@ -81,6 +81,22 @@ def fundamental(deviation):
     return float(2.0 * np.abs(np.sum(deviation * phase)) / deviation.size)
 
 
+def sequence_difference(codes, delays, staircase):
+    """Largest distance, either sign, between each code's delay along a sequence and its delay on the staircase.
+
+    The staircase holds one delay per code from 0 up, each measured after the code below it."""
+    codes = np.asarray(codes)
+    delays = np.asarray(delays, dtype=float)
+    staircase = _curve(staircase)
+    if codes.ndim != 1 or codes.size == 0 or codes.shape != delays.shape:
+        raise MeasurementError("one delay is needed for each code of the sequence")
+    if not np.all(np.isfinite(delays)):
+        raise MeasurementError("the sequence's delays are not all finite")
+    if not np.issubdtype(codes.dtype, np.integer) or codes.min() < 0 or codes.max() >= staircase.size:
+        raise MeasurementError("a code of the sequence is not on the staircase")
+    return float(np.max(np.abs(delays - staircase[codes])))
+
+
 def levels_at(t, v, times, level):
     """Logic value of v at each of times, 1 above level."""
     t = np.asarray(t, dtype=float)

@@ -589,7 +589,7 @@ xload2 vdd 0 out out_b2 bench_inverter wn=1 wp=2
 {code_lines}vin in_src 0 pulse(0 {vdd} 1n 50p 50p {PERIOD / 2 - 50e-12:.6e} {PERIOD:.6e})
 xstage1 vdd 0 in_src in_b bench_inverter wn=0.5 wp=1
 xstage2 vdd 0 in_b in bench_inverter wn=1 wp=2
-xdtc vdd 0 in {code_nets} out dtc
+xdtc vdd 0 in 0 {code_nets} out dtc
 {loads}.options method=trap
 """ + control(["tran 1p 6n 0 5p", "wrdata dtc_ramp.txt v(in) v(xdtc.ramp)"])
     run(transient, "dtc_ramp", corner.directory)
@@ -601,7 +601,7 @@ xdtc vdd 0 in {code_nets} out dtc
 
     lines = f"""vdd vdd 0 {vdd}
 {code_lines}vin in 0 {vdd}
-xdtc vdd 0 in {code_nets} out dtc
+xdtc vdd 0 in 0 {code_nets} out dtc
 {loads}"""
     trip = switching_point(corner, "dtc", lines, "xdtc.ramp", "xdtc.mid", (0.2 * vdd, 0.8 * vdd))
     crossing = crossings(t, wave["v(xdtc.ramp)"], trip, "rise")

@@ -192,7 +192,7 @@ The built loop, logic and model were reviewed against the specification, the pla
      - The DTC's ramp is still high when the code changes, and the plates switched off then keep a memory below vss.
      - serious
      - The ramp reset before the code changes and every plate grounded across it (V3).
-     - The drawn DTC's part: dtc_step and the code-sequence difference in the dtc bench. Not built yet (gincolt:spec:dtc_step on signoff/pending).
+     - dtc_step, and dtc_sequence (the code-sequence difference) in the dtc bench, at every corner. Built: a plate clear from out to the falling edge of ref, with one clear device on every unit (doc/notes/dtc-slow-step.md).
    * - U9
      - The VCO's phase noise fell at exactly 20 dB a decade, so no flicker reached it. The varactor bias, the tail current and R1 were missing, and the pump's pulsed flicker was weighted by d.
      - serious

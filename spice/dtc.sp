@@ -1,6 +1,6 @@
 * switched-load digital-to-time converter on the divider edge
 
-.subckt dtc vdd vss in code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 out
+.subckt dtc vdd vss in ref code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 out
 
 * driver gate, low from the rising edge of in until out has latched
 * 4 um to drive the 24 um pfet and the 16 um reset in about 50 ps
@@ -13,9 +13,8 @@ xgp2 gate hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 * about 650 Ohm in all sets 1.1 ps a unit at typical. The pfet is wide to keep its
 * share of that small, since the resistor tracks the corners better.
 xdrvp top gate vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xdrvr top ramp vss sky130_fd_pr__res_high_po w=5.73 l=8.5
-* the ramp is reset as soon as out has latched, so that the code never changes
-* while a switched-off plate is lifted and no plate is driven below vss
+xdrvr top ramp vss sky130_fd_pr__res_high_po w=5.73 l=9.3
+* the ramp is reset as soon as out has latched
 xrstn ramp gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * edge detector
@@ -43,37 +42,74 @@ xhn2 hx out vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xhp1 hold in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhp2 hold out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* binary load, each unit a 1 um2 capacitor over a minimum switch
+* binary load, each unit a 1 um2 capacitor over a minimum switch and a minimum clear
+* device. The two are adjacent fingers on the plate's one drain, and every unit is drawn
+* alike, so that every off plate sees the same junction whatever its group.
 xc0 ramp plate0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xs0 plate0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0 plate0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75
+xcl0 plate0 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75
 xc1 ramp plate1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 mult=2
-xs1 plate1 code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
+xs1 plate1 code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 m=2 mult=2
+xcl1 plate1 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 m=2 mult=2
 xc2 ramp plate2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 mult=4
-xs2 plate2 code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
+xs2 plate2 code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 m=4 mult=4
+xcl2 plate2 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 m=4 mult=4
 xc3 ramp plate3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mult=8
-xs3 plate3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
+xs3 plate3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 m=8 mult=8
+xcl3 plate3 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 m=8 mult=8
 xc4 ramp plate4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 mult=16
-xs4 plate4 code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
+xs4 plate4 code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 m=16 mult=16
+xcl4 plate4 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 m=16 mult=16
 xc5 ramp plate5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32 mult=32
-xs5 plate5 code5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
+xs5 plate5 code5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 m=32 mult=32
+xcl5 plate5 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 m=32 mult=32
 xc6 ramp plate6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=64 mult=64
-xs6 plate6 code6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
+xs6 plate6 code6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 m=64 mult=64
+xcl6 plate6 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 m=64 mult=64
 
 * thermometer load, seven segments of 128 units
 xt1 ramp upper1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=128 mult=128
-xu1 upper1 seg1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128 mult=128
+xu1 upper1 seg1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 m=128 mult=128
+xclu1 upper1 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 m=128 mult=128
 xt2 ramp upper2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=128 mult=128
-xu2 upper2 seg2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128 mult=128
+xu2 upper2 seg2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 m=128 mult=128
+xclu2 upper2 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 m=128 mult=128
 xt3 ramp upper3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=128 mult=128
-xu3 upper3 seg3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128 mult=128
+xu3 upper3 seg3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 m=128 mult=128
+xclu3 upper3 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 m=128 mult=128
 xt4 ramp upper4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=128 mult=128
-xu4 upper4 code9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128 mult=128
+xu4 upper4 code9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 m=128 mult=128
+xclu4 upper4 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 m=128 mult=128
 xt5 ramp upper5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=128 mult=128
-xu5 upper5 seg5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128 mult=128
+xu5 upper5 seg5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 m=128 mult=128
+xclu5 upper5 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 m=128 mult=128
 xt6 ramp upper6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=128 mult=128
-xu6 upper6 seg6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128 mult=128
+xu6 upper6 seg6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 m=128 mult=128
+xclu6 upper6 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 m=128 mult=128
 xt7 ramp upper7 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=128 mult=128
-xu7 upper7 seg7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128 mult=128
+xu7 upper7 seg7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 m=128 mult=128
+xclu7 upper7 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0693 as=0.0693 pd=0.75 ps=0.75 m=128 mult=128
+
+* plate clear
+* every plate is grounded from out, once the ramp is being reset, until ref falls. The code
+* changes inside that window, so a plate switched off starts its next ramp from the same
+* release as every other off plate and carries no charge from one code to the next.
+* reset-dominant, so that an out still high when ref falls cannot hold the clear
+xrbn refb ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrbp refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xk1n keep out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk2n keep clr0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk1p k1 out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xk2p keep clr0 k1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc1n clr0 keep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc2n clr0 refb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc1p c1 keep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc2p clr0 refb c1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* clear drives the gates of 1023 minimum devices, about 0.5 pF; two stages of four
+xcb1n clrb clr0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcb1p clrb clr0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcb2n clear clrb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcb2p clear clrb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * segment decoder
 * seg1 = code9 | code8 | code7
@@ -126,20 +162,5 @@ xd7p2 seg7b code8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xd7p3 seg7b code7 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd7in seg7 seg7b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd7ip seg7 seg7b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire loads
-* out to the pfd and the sign flop, 50 um
-cwout out vss 5f
-* code bus from the logic, 100 um a bit
-cwcode9 code9 vss 10f
-cwcode8 code8 vss 10f
-cwcode7 code7 vss 10f
-cwcode6 code6 vss 10f
-cwcode5 code5 vss 10f
-cwcode4 code4 vss 10f
-cwcode3 code3 vss 10f
-cwcode2 code2 vss 10f
-cwcode1 code1 vss 10f
-cwcode0 code0 vss 10f
 
 .ends dtc

@@ -150,3 +150,29 @@ def test_reversals_reject_a_flat_or_garbled_curve():
         dtc_measure.reversals([0.0, np.nan, 2.0])
     with pytest.raises(MeasurementError):
         dtc_measure.reversals([0.0, 1.0])
+
+
+def test_sequence_difference_takes_the_largest_in_either_sign_and_order():
+    staircase = np.array([10.0, 11.0, 12.0, 13.0, 14.0])
+    assert dtc_measure.sequence_difference([4, 0, 2], [14.0, 10.5, 11.7], staircase) == pytest.approx(0.5, abs=1e-12)
+    assert dtc_measure.sequence_difference([2, 0, 4], [11.7, 10.5, 14.0], staircase) == pytest.approx(0.5, abs=1e-12)
+    assert dtc_measure.sequence_difference([2, 4], [11.2, 14.3], staircase) == pytest.approx(0.8, abs=1e-12)
+    assert dtc_measure.sequence_difference([4, 2], [14.3, 11.2], staircase) == pytest.approx(0.8, abs=1e-12)
+
+
+def test_sequence_difference_reads_the_staircase_at_the_code_not_its_position():
+    staircase = np.array([10.0, 20.0, 30.0])
+    assert dtc_measure.sequence_difference([2, 0], [30.0, 10.0], staircase) == pytest.approx(0.0, abs=1e-12)
+    assert dtc_measure.sequence_difference([0, 2], [30.0, 10.0], staircase) == pytest.approx(20.0, abs=1e-12)
+
+
+def test_sequence_difference_rejects_a_garbled_sequence():
+    staircase = np.array([10.0, 11.0, 12.0])
+    with pytest.raises(MeasurementError):
+        dtc_measure.sequence_difference([0, 1], [10.0], staircase)
+    with pytest.raises(MeasurementError):
+        dtc_measure.sequence_difference([0, 3], [10.0, 13.0], staircase)
+    with pytest.raises(MeasurementError):
+        dtc_measure.sequence_difference([0, 1], [10.0, float("nan")], staircase)
+    with pytest.raises(MeasurementError):
+        dtc_measure.sequence_difference([], [], staircase)
