@@ -29,3 +29,7 @@ A switch that turns off kicks its floating plate about 42 mV below vss (gate ove
 Two plate clears were tried and dropped:
 - An nfet on every unit, held on by a buffered copy of the driver gate while the ramp is reset, removed the memory. Its 430 um of gate is released only some 100 ps into the ramp, so the off units load it fully for that time. The LSB fell to 0.82 ps, and with the resistor lengthened to restore it the fast corner spanned 579 ps with an INL of 1.48 ps and a fundamental of 0.84 ps.
 - One minimum nfet for each group, cleared while in is low, also removed the memory, but its junction does not scale with the group and the step from code 127 to 128 became 2.6 ps.
+
+## Cure
+
+The clear that stands is described with the slow-corner steps (doc/notes/dtc-slow-step.md). It also puts one minimum nfet on every unit, as the first try above did, but it is set once out has latched and released on the falling edge of ref, which comes at least 1.6 ns before in rises. The ramp then starts with every clear device already off and every off plate at the same voltage. The code-sequence difference of the dtc bench bounds what is left of the memory (0.12 to 0.24 ps over the three corners, schematic).
