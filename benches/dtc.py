@@ -1,3 +1,4 @@
+import argparse
 import sys
 from pathlib import Path
 
@@ -125,7 +126,11 @@ def measure_curve(corner, codes, name):
     return delays, power
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="code-to-delay curve of the dtc")
+    parser.add_argument("--no-sequence", action="store_true",
+                        help="the staircase alone, without the N = 18.99 code sequence")
+    args = parser.parse_args(argv)
     corner = corner_from_environment()
     codes = np.arange(2 ** BITS)
     delays, power = measure_curve(corner, codes, "dtc_curve")
@@ -136,10 +141,13 @@ def main():
 
     # the same codes in the order that lock gives them, against the staircase: what a code
     # keeps of the code before it
-    gain_word = round(64 * VCO_PERIOD * 1e12 / slope)
-    sequence = np.array([code for _, code in modulator(SEQUENCE_FRACTION, gain_word, SEQUENCE_CYCLES)])
-    sequence_delays, _ = measure_curve(corner, sequence, "dtc_sequence")
-    difference = dtc_measure.sequence_difference(sequence, sequence_delays * 1e12, delays_ps)
+    figures = {}
+    if not args.no_sequence:
+        gain_word = round(64 * VCO_PERIOD * 1e12 / slope)
+        sequence = np.array([code for _, code in modulator(SEQUENCE_FRACTION, gain_word, SEQUENCE_CYCLES)])
+        sequence_delays, _ = measure_curve(corner, sequence, "dtc_sequence")
+        figures["sequence_difference_ps"] = dtc_measure.sequence_difference(sequence, sequence_delays * 1e12,
+                                                                           delays_ps)
 
     curve = np.column_stack([codes, delays_ps])
     np.savetxt(corner.directory / "dtc_curve.csv", curve, delimiter=",", fmt=["%d", "%.4f"],
@@ -154,7 +162,7 @@ def main():
         "codes_used": float(used),
         "delay_code0_ps": float(delays_ps[0]),
         "power_mw": power * 1e3,
-        "sequence_difference_ps": difference,
+        **figures,
     })
 
 
