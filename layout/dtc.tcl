@@ -110,9 +110,10 @@ proc mos_gate {cell x0 y0} {
     return [list $link $ys]
 }
 
-# m1 pad and via1 on a diffusion contact
+# m1 and m2 pads and via1 on a diffusion contact
 proc contact_via {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     via1 $x $y
 }
 
@@ -247,10 +248,13 @@ foreach {units plate gate} $groups {
         set low [expr {$switch_y + [lindex $ys 0]}]
         set high [expr {$switch_y + [lindex $ys end]}]
         if {$index % 2} {
-            rect metal2 [expr {$x - 0.15}] [expr {$low - 0.2}] [expr {$x + 0.15}] $strap_top
-            via2 $x [expr {($strap_bottom + $strap_top) / 2.0}]
+            set y [expr {($strap_bottom + $strap_top) / 2.0}]
+            rect metal2 [expr {$x - 0.07}] [expr {$low - 0.2}] [expr {$x + 0.07}] $strap_top
+            rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+            via2 $x $y
         } else {
-            rect metal2 [expr {$x - 0.15}] [expr {$vss_rail - 0.2}] [expr {$x + 0.15}] [expr {$high + 0.2}]
+            rect metal2 [expr {$x - 0.07}] [expr {$vss_rail - 0.2}] [expr {$x + 0.07}] [expr {$high + 0.2}]
+            rect metal2 [expr {$x - 0.13}] [expr {$vss_rail - 0.16}] [expr {$x + 0.13}] [expr {$vss_rail + 0.16}]
             via1 $x $vss_rail
         }
         incr index
@@ -285,15 +289,14 @@ foreach {units plate gate} $groups {
 }
 set switch_right [expr {$switch_cursor + 0.45}]
 
-# clear rail along the switch row, to the channel at both ends
+# clear rail along the switch row, to the channel at its left end only, because a
+# track the length of the array would double the load on the clear buffer
 set clear_left [expr {$switch_left - 0.9}]
 rect metal1 [expr {$clear_left - 0.13}] [expr {$clear_rail - 0.115}] [expr {$switch_right + 0.13}] [expr {$clear_rail + 0.115}]
-foreach x [list $clear_left $switch_right] {
-    rect metal1 [expr {$x - 0.13}] [expr {$clear_rail - 0.2}] [expr {$x + 0.13}] [expr {$clear_rail + 0.2}]
-    via1 $x $clear_rail
-    rect metal2 [expr {$x - 0.16}] [expr {$clear_rail - 0.2}] [expr {$x + 0.16}] [expr {$clear_rail + 0.2}]
-    lappend gate_taps clear $x $clear_rail
-}
+rect metal1 [expr {$clear_left - 0.13}] [expr {$clear_rail - 0.2}] [expr {$clear_left + 0.13}] [expr {$clear_rail + 0.2}]
+via1 $clear_left $clear_rail
+rect metal2 [expr {$clear_left - 0.16}] [expr {$clear_rail - 0.2}] [expr {$clear_left + 0.16}] [expr {$clear_rail + 0.2}]
+lappend gate_taps clear $clear_left $clear_rail
 
 # stacks up to m4 for the channel
 foreach {net x y} $gate_taps {
@@ -313,12 +316,19 @@ for {set x [expr {$tap_left + 0.3}]} {$x <= $tap_right - 0.3} {set x [expr {$x +
     mcon $x $tap_y
 }
 
-# dummy column, both plates on the ramp, so that the last group's plates see
-# the same neighbours as every other
+# dummy column, both plates on vss, so that the last segment's plates see a quiet
+# neighbour as every other group's do, and not the ramp
 set dummy_x [expr {$array_left + $column * $column_pitch}]
 place $column_cell(8) $dummy_x [expr {$column_bottom + 4 * $row_pitch}]
-rect metal4 [expr {$dummy_x - 0.99}] [expr {$column_top - 0.1}] [expr {$dummy_x - 0.47}] $ramp_top
-rect metal4 [expr {$dummy_x + 0.91}] [expr {$column_top - 0.1}] [expr {$dummy_x + 1.43}] $ramp_top
+rect metal4 [expr {$dummy_x - 0.99}] [expr {$vss_rail - 0.3}] [expr {$dummy_x - 0.47}] [expr {$column_top - 0.3}]
+rect metal4 [expr {$dummy_x + 0.91}] [expr {$vss_rail - 0.3}] [expr {$dummy_x + 1.43}] [expr {$column_top - 0.3}]
+rect metal4 [expr {$dummy_x - 0.99}] [expr {$vss_rail - 0.3}] [expr {$dummy_x + 1.43}] [expr {$vss_rail + 0.3}]
+set x [expr {$dummy_x + 1.17}]
+via3 $x $vss_rail
+square metal3 $x $vss_rail 0.5
+via2 $x $vss_rail
+rect metal2 [expr {$x - 0.16}] [expr {$vss_rail - 0.2}] [expr {$x + 0.16}] [expr {$vss_rail + 0.2}]
+via1 $x $vss_rail
 set array_right [expr {max($dummy_x + $column_pitch / 2.0, $switch_right)}]
 
 # vss rail over the tap strip
@@ -431,27 +441,34 @@ set ports {vdd vss in ref code9 code8 code7 code6 code5 code4 code3 code2 code1 
 # channel
 
 # one m3 track for every net below the array, m2 stubs up from the logic,
-# m4 stubs down from the switches
+# m4 stubs down from the switches. The array's nets lie next to the array, and the
+# clear's and edge path's next to the logic to keep their stubs short. The edge path's
+# tracks get a wider gap and no two successive stages side by side, because the
+# coupling between them slows the edge detector.
+set edge_path {ref refb c1 k1 keep clrb clr0 top det1 hx det2 gx mid hold in ox out gate}
+set wide_gap {top det1 hx det2 gx mid hold in ox out gate}
 set nets {vss ramp vdd}
-foreach name $ports {
-    if {$name ni $nets} {lappend nets $name}
-}
 foreach {gate gx gy} $gate_taps {
     if {$gate ni $nets} {lappend nets $gate}
 }
+foreach name $ports {
+    if {$name ni $nets && $name ni $edge_path} {lappend nets $name}
+}
 foreach {name type width drain gate source} $logic {
     foreach net [list $drain $gate $source] {
-        if {$net ne "-" && $net ni $nets} {lappend nets $net}
+        if {$net ne "-" && $net ni $nets && $net ni $edge_path} {lappend nets $net}
     }
 }
+lappend nets {*}$edge_path
 
 set y -2.0
 foreach net $nets {
     set half [expr {$net in {vdd vss} ? 0.6 : ($net in {ramp clear} ? 0.4 : 0.17)}]
+    set gap [expr {$net in $wide_gap ? 0.8 : 0.3}]
     set track_half($net) $half
     set y [expr {$y - $half}]
     set track($net) [grid $y]
-    set y [expr {$y - $half - 0.3}]
+    set y [expr {$y - $half - $gap}]
     set taps($net) {}
 }
 set row_top [expr {$y - 1.5}]
