@@ -59,7 +59,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/dtc.gds
 
 build/layout/dtc.gds: layout/dtc.tcl
-	rm -rf build/layout && mkdir -p build
+	mkdir -p build/layout && rm -f build/layout/*.mag build/layout/dtc.gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/dtc.tcl < /dev/null > build/dtc_layout.log 2>&1
 	@test -s $@ || { grep -i error build/dtc_layout.log; exit 1; }
 
