@@ -445,8 +445,8 @@ set ports {vdd vss in ref code9 code8 code7 code6 code5 code4 code3 code2 code1 
 # clear's and edge path's next to the logic to keep their stubs short. The edge path's
 # tracks get a wider gap and no two successive stages side by side, because the
 # coupling between them slows the edge detector.
-set edge_path {ref refb c1 k1 keep clrb clr0 top det1 hx det2 gx mid hold in ox out gate}
-set wide_gap {top det1 hx det2 gx mid hold in ox out gate}
+set edge_path {ref refb c1 k1 keep clrb clr0 gate hold top in out ox det1 gx mid hx det2}
+set wide_gap {gate hold top in out ox det1 gx mid hx det2}
 set nets {vss ramp vdd}
 foreach {gate gx gy} $gate_taps {
     if {$gate ni $nets} {lappend nets $gate}
