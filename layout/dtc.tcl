@@ -119,10 +119,10 @@ proc contact_via {x y} {
 
 # array
 
-# Placement: the groups sit side by side in code order, unit columns of eight at one pitch,
-# with a dummy column at the far end. The steps are judged on extracted netlists, which
-# carry no gradient, so a plain order keeps every unit's wiring alike; a common-centroid
-# order would only pay off against process gradients, which no bench models.
+# the groups sit side by side in code order, unit columns of eight at one pitch over the
+# whole array, with a dummy column at the far end. The steps are judged on extracted
+# netlists, which carry no gradient, so a plain order keeps every unit's wiring alike; a
+# common-centroid order would only pay off against process gradients, which no bench models.
 
 set column_pitch 4.06
 set row_pitch 2.6
