@@ -124,7 +124,7 @@ proc contact_via {x y} {
 # netlists, which carry no gradient, so a plain order keeps every unit's wiring alike; a
 # common-centroid order would only pay off against process gradients, which no bench models.
 
-set column_pitch 4.06
+set column_pitch 4.6
 set row_pitch 2.6
 set column_rows 8
 
@@ -226,13 +226,14 @@ foreach {units plate gate} $groups {
     set link [expr {$switch_x + [lindex $contacts end 0] + 0.45}]
     set switch_cursor [expr {$link + 0.45}]
 
-    # plate strap, 0.48 um for every unit, over the drains; it must reach the plate strips
+    # plate strap, a column pitch for eight units less the gap to the next group's,
+    # over the drains and the plate strips
     set first_drain [expr {$switch_x + [lindex $contacts 1 0]}]
     set last_drain [expr {$switch_x + [lindex $contacts end-1 0]}]
-    set strap_half [expr {$two_rows ? 0.48 : 0.24}]
-    set strap_left [expr {$first_drain - $strap_half}]
-    set strap_right [expr {$last_drain + $strap_half}]
-    if {$strap_left > $first_strip - 0.16 || $strap_right < $last_strip + 0.16} {
+    set strap_half [expr {($units * $column_pitch / $column_rows - ($units >= $column_rows ? 0.3 : 0.0)) / 2.0}]
+    set strap_left [expr {($first_strip + $last_strip) / 2.0 - $strap_half}]
+    set strap_right [expr {($first_strip + $last_strip) / 2.0 + $strap_half}]
+    if {$strap_left > min($first_strip - 0.16, $first_drain - 0.15) || $strap_right < max($last_strip + 0.16, $last_drain + 0.15)} {
         error "the switch of $plate is off its plate strips"
     }
     rect metal3 $strap_left $strap_bottom $strap_right $strap_top
@@ -316,19 +317,30 @@ for {set x [expr {$tap_left + 0.3}]} {$x <= $tap_right - 0.3} {set x [expr {$x +
     mcon $x $tap_y
 }
 
-# dummy column, both plates on vss, so that the last segment's plates see a quiet
-# neighbour as every other group's do, and not the ramp
-set dummy_x [expr {$array_left + $column * $column_pitch}]
-place $column_cell(8) $dummy_x [expr {$column_bottom + 4 * $row_pitch}]
-rect metal4 [expr {$dummy_x - 0.99}] [expr {$vss_rail - 0.3}] [expr {$dummy_x - 0.47}] [expr {$column_top - 0.3}]
-rect metal4 [expr {$dummy_x + 0.91}] [expr {$vss_rail - 0.3}] [expr {$dummy_x + 1.43}] [expr {$column_top - 0.3}]
-rect metal4 [expr {$dummy_x - 0.99}] [expr {$vss_rail - 0.3}] [expr {$dummy_x + 1.43}] [expr {$vss_rail + 0.3}]
-set x [expr {$dummy_x + 1.17}]
-via3 $x $vss_rail
-square metal3 $x $vss_rail 0.5
+# vss shields in m3 between all columns, so that no plate sees another group's plate
+# and every column has the same neighbours. The pitch keeps them 1.34 um from the capm.
+# They hang from a bar under the ramp strap, which reaches the vss rail right of the
+# dummy column.
+set shield_top [expr {$column_top + 0.9}]
+for {set c -1} {$c <= $column} {incr c} {
+    set x [expr {$array_left + $c * $column_pitch + 1.88}]
+    rect metal3 [expr {$x - 0.15}] [expr {$column_bottom + 0.3}] [expr {$x + 0.15}] $shield_top
+}
+set x [expr {$x + 0.6}]
+rect metal3 [expr {$array_left - $column_pitch + 1.73}] [expr {$shield_top - 0.3}] [expr {$x + 0.15}] $shield_top
+rect metal3 [expr {$x - 0.15}] [expr {$vss_rail - 0.25}] [expr {$x + 0.15}] $shield_top
+square metal3 $x $vss_rail 0.45
 via2 $x $vss_rail
 rect metal2 [expr {$x - 0.16}] [expr {$vss_rail - 0.2}] [expr {$x + 0.16}] [expr {$vss_rail + 0.2}]
 via1 $x $vss_rail
+rect metal1 [expr {$x - 0.3}] [expr {$vss_rail - 0.21}] [expr {$x + 0.3}] [expr {$vss_rail + 0.15}]
+
+# dummy column, both plates on the ramp, so that the last segment's plate strips see a
+# ramp strip beyond the shield as every other column's do
+set dummy_x [expr {$array_left + $column * $column_pitch}]
+place $column_cell(8) $dummy_x [expr {$column_bottom + 4 * $row_pitch}]
+rect metal4 [expr {$dummy_x - 0.99}] [expr {$column_top - 0.1}] [expr {$dummy_x - 0.47}] $ramp_top
+rect metal4 [expr {$dummy_x + 0.91}] [expr {$column_top - 0.1}] [expr {$dummy_x + 1.43}] $ramp_top
 set array_right [expr {max($dummy_x + $column_pitch / 2.0, $switch_right)}]
 
 # vss rail over the tap strip
