@@ -76,9 +76,10 @@ layout-png: build/layout/dtc.gds
 
 # the lock bench's logic, in files of its own that the tests never rebuild; its gain
 # word G = 64*Tvco/LSB takes the LSB over the codes that one period at N = 18.37 spans,
-# from the loop bench's DTC staircase at tt_1v80_27c (schematic, commit 280f08f: G = 31743)
+# from the staircase codes 0, 64 ... 1023 of the extracted DTC at tt_1v80_27c (signoff sim
+# signoff/dtc.toml dtc at commit 13adeaa: G = 32862)
 LOCK_CHANNEL := 18p37
-LOCK_LSB_PS := 1.0975
+LOCK_LSB_PS := 1.0602
 build/lock/%.args: DTC_LSB_PS = $(LOCK_LSB_PS)
 
 # the loop with the behavioural divider: logic and divider share one Icarus run

@@ -19,7 +19,7 @@ First review
      - At N = 18.99 the residue is a 1 MHz sawtooth at the loop crossover. A 3 ps INL fundamental gives -35 dBc and a 0.4% gain residue -48 dBc, so the spur budget was 8 to 15 dB short.
      - serious
      - Total edge-error fundamental of 0.75 ps (DTC INL 0.6 ps, gain residue 0.2 ps). The DTC bow must stay within 1.5 ps, with thermometer-coded upper bits and a current-limited driver. A piecewise-linear correction in the coder is the remedy if the drawn DTC misses.
-     - The dtc bench prints inl_ps and inl_fundamental_ps at every corner (rows dtc_inl and dtc_inl_fundamental). The model bench's fractional_spur row runs on the DTC curve that it measures at each corner, on the schematic DTC until the drawn one exists (dtc_layout, review_spur_on_extracted_dtc).
+     - The dtc bench prints inl_ps and inl_fundamental_ps at every corner (rows dtc_inl and dtc_inl_fundamental). The model bench's fractional_spur row runs on the DTC curve that it measures at each corner on the extracted DTC (S6).
    * - R2
      - The amplitude law and the start-up factor are per half circuit, so Rp is 154 Ohm at typical and 133 Ohm at ss. At C1/C2 = 0.5 and 1.5 mA a side the loop gain is 1.3 to 1.7 before any tank load.
      - serious
@@ -97,7 +97,7 @@ Second review
      - The fractional spur row would be computed on the schematic DTC, so a 4 ps routing bow (about -39.5 dBc) would pass unseen.
      - serious
      - The model command extracts the DTC layout in its own run and uses that netlist for the code-to-delay curve at each corner, and the spur row fails without it.
-     - Not built yet: the DTC's layout (dtc_layout, review_spur_on_extracted_dtc). Once drawn, its [[cell]] gets the layout key, so the model bench's spur run takes the extracted netlist.
+     - Built, with the layout key in place of an extraction of the project's own. The dtc [[cell]] of signoff/gincolt.toml names the drawn block (layout/dtc.tcl, built by make layout), signoff extracts it, and every bench that lists the dtc, the model bench's spur run included, simulates that netlist through $SIGNOFF_NETLIST. scripts/merge_devices.py only merges its parallel fingers and units into m= instances, with their junction areas and perimeters summed and every parasitic capacitor kept, and signoff matches the merged netlist against the schematic (signoff/dtc.toml).
 
 Third review
 ------------
@@ -142,7 +142,7 @@ The revised plan went to one more review with the requirements, the plan, the fi
 Review of the second part
 -------------------------
 
-The built loop, logic and model were reviewed against the specification, the plan and a clean-clone CI run of the landed design. Nine serious findings came out of it, and the repairs drew five more (V1 to V5), which the fixes below take in. U8 and V3 belong to the DTC's boundary steps and are cured with the drawn DTC.
+The built loop, logic and model were reviewed against the specification, the plan and a clean-clone CI run of the landed design. Nine serious findings came out of it, and the repairs drew five more (V1 to V5), which the fixes below take in. U8 and V3 belong to the DTC's boundary steps, and the plate clear that cures them is part of the drawn DTC.
 
 .. list-table::
    :header-rows: 1

@@ -9,7 +9,7 @@ fi
 
 python3 -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest control cocotb
 
-for tool in ngspice iverilog vvp yosys signoff; do
+for tool in ngspice iverilog vvp yosys magic netgen signoff; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 for library in /usr/local/lib/ngspice/ivlng.so /usr/local/lib/ngspice/ivlng.vpi; do

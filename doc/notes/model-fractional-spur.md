@@ -70,4 +70,4 @@ The model bench itself (schematic netlist, RTL of commit ea5112f, unchanged thro
 | ss_1v71_85c | -56.1 dBc | -56.4 dBc | 13.7 to 27.8 us |
 | ff_1v89_m40c | -46.0 dBc | -47.3 dBc | 13.9 to 25.0 us |
 
-The word at the end of the spur run lies within 0.25% of the best word at every corner, and after the drift it follows the new best word (the old one divided by 1.01) to within 0.2%. The longest lock time is 27.8 us (N = 18.998 at ss), which includes the fine stage of 2.56 us. The spur is still to be taken on the extracted DTC (review_spur_on_extracted_dtc).
+The word at the end of the spur run lies within 0.25% of the best word at every corner, and after the drift it follows the new best word (the old one divided by 1.01) to within 0.2%. The longest lock time is 27.8 us (N = 18.998 at ss), which includes the fine stage of 2.56 us. The spur is now taken on the extracted DTC, whose [[cell]] carries the layout key (design review S6).
