@@ -1,0 +1,35 @@
+# DTC layout: steps on the extracted netlist
+
+## Design
+
+layout/dtc.tcl places the kit's generators in Magic: 1023 units of 1x1 um cap_mim_m3_1 in columns of eight, one column pitch over the whole array, the groups side by side in code order with a dummy column at the far end, and the 2 pF base capacitor at the right. Each group's switch is one nfet cell whose fingers alternate between the group's code or segment line and clear, with a drain column for each unit between a code finger and a clear finger, so every unit has the schematic's ad = 0.0693 um² and pd = 0.75 um on its plate. The logic row and an m3 track channel sit below the array. signoff extracts the GDS (make extract), and scripts/merge_devices.py merges the 2,137 fingers and 1,032 units of that netlist into 122 instances for the benches.
+
+`signoff run signoff/dtc.toml --only drc,lvs,pex` at commit 13adeaa: no DRC errors in Magic's full rules or the kit's KLayout deck, LVS match (122 devices, 15 ports), dtc.area_um2 = 62,016 and dtc.wiring_fF = 3,374.6.
+
+## Failure
+
+On the extracted netlist the dtc bench misses dtc_step at ss_1v71_85c. The same bench meets every row on the schematic (doc/notes/dtc-slow-step.md).
+
+| Run (signoff sim signoff/dtc.toml dtc, extracted) | Corner | Span | Largest step | Median step | INL | Sequence difference |
+|---|---|---|---|---|---|---|
+| commit 8594567, no shields | ss_1v71_85c | 1886 ps | 3.24 ps | | | |
+| commit 13adeaa, vss shields | ss_1v71_85c | 1777.8 ps | 2.58 ps | 1.72 ps | 1.14 ps | 0.63 ps |
+| commit 13adeaa, vss shields | tt_1v80_27c | 1078.4 ps | 1.65 ps | | 0.84 ps | 0.43 ps |
+| commit 13adeaa, vss shields | ff_1v89_m40c | 624.2 ps | 0.97 ps | | 0.77 ps | 0.41 ps |
+
+The extraction adds about 0.7 pF to the ramp and the off plates and 7 to 13 fF to each detector net, so the delay at code 0 grows from 2.19 to 3.32 ns at ss, and the supply power from 0.97 to 1.41 mW.
+
+## Cause
+
+The largest steps sit at the segment boundaries (383 to 384, 895 to 896, 639 to 640), at 1.46 to 1.50 times the median step. There 127 binary units are weighed against one segment of 128. The groups of 1, 2 and 4 units sit in columns of that many rows, and their plate strips and straps are not cut down in proportion, so each of their units carries more plate parasitic than a segment's unit. Without the shields every plate also coupled to the next group's plate strip.
+
+A second group of large steps, codes 976 to 1012 at ss, comes from the bench. On the extracted block their out edges come about 5.1 ns after in, later than the 3.8 ns of the schematic, and so reach the next code's change at 1.5 ns into the following cycle.
+
+## Attempts
+
+1. vss shields in m3 between all unit columns, at a 4.6 um column pitch (commit 13adeaa). The largest step at ss fell from 3.24 to 2.58 ps, and the span at ff from 681 to 624 ps.
+2. In raised 0.7 ns earlier in the bench, so that the top codes' out edges end before the next code moves (scratch, `signoff sim signoff/dtc.toml dtc` on commit 96bdaa4's tree with IN_TIME = 5.9 ns). The late top codes were gone, but in then rose only 0.9 ns after the clear's release, and the fast corner's curve bowed: INL 1.68 ps and fundamental 0.95 ps against 1.5 and 0.6, span 608.5 ps. At ss the largest step was 2.53 ps, at 127 to 128. Not kept.
+
+## Next
+
+The unit parasitic of the small binary groups must match a segment's: their plate strips and straps cut to their unit count, or the small groups drawn as parts of full columns with dummy units. The bench's in edge should then follow the delay of its own code, as in lock, where in rises one delay ahead of the reference edge. The row stays on signoff/pending (dtc:spec:dtc_step and gincolt:spec:dtc_step).
