@@ -28,7 +28,7 @@ A second group of large steps, codes 976 to 1012 at ss, comes from the bench. On
 ## Attempts
 
 1. vss shields in m3 between all unit columns, at a 4.6 um column pitch (commit 13adeaa). The largest step at ss fell from 3.24 to 2.58 ps, and the span at ff from 681 to 624 ps.
-2. In raised 0.7 ns earlier in the bench, so that the top codes' out edges end before the next code moves (scratch, `signoff sim signoff/dtc.toml dtc` on commit 96bdaa4's tree with IN_TIME = 5.9 ns). The late top codes were gone, but in then rose only 0.9 ns after the clear's release, and the fast corner's curve bowed: INL 1.68 ps and fundamental 0.95 ps against 1.5 and 0.6, span 608.5 ps. At ss the largest step was 2.53 ps, at 127 to 128. Not kept.
+2. In raised 0.7 ns earlier in the bench, so that the top codes' out edges end before the next code moves (scratch, `signoff sim signoff/dtc.toml dtc` on commit 9aa1227 with IN_TIME = 5.9 ns). The late top codes were gone, but in then rose only 0.9 ns after the clear's release, and the fast corner's curve bowed: INL 1.68 ps and fundamental 0.95 ps against 1.5 and 0.6, span 608.5 ps. At ss the largest step was 2.53 ps, at 127 to 128. Not kept.
 
 ## Next
 
