@@ -309,9 +309,56 @@ divider_input couples both tank nodes through 128 fF MIM capacitors into self-bi
 DTC
 ^^^
 
-The DTC charges a ramp node from vdd through a res_high_po and a wide pfet. The node carries 1023 unit capacitors of 1 um² MIM, each grounded by an nfet switch, in seven binary bits and seven thermometer segments of 128 units, and a fixed 2 pF base load. The base load keeps the ramp's time constant within 1.8 to one over the codes in use, where the edge detector's delay is nearly linear in it, which holds the bow of the code-to-delay curve. The edge detector is a wide inverter that drives only a minimum inverter. A NAND latch holds the output until in falls, and the ramp is reset as soon as the output has latched, so that a switched-off plate never sits under a high ramp when the code changes. The gain word of the logic is trained to the LSB of the corner, so the LSB's spread over the corners costs only resolution.
+The DTC charges a ramp node from vdd through a res_high_po and a wide pfet. The node carries 1023 unit capacitors of 1 um² MIM, each grounded by an nfet switch, in seven binary bits and seven thermometer segments of 128 units, and a fixed 2 pF base load. The base load keeps the ramp's time constant within 1.8 to one over the codes in use, where the edge detector's delay is nearly linear in it, which holds the bow of the code-to-delay curve. The edge detector is a wide inverter that drives only a minimum inverter. A NAND latch holds the output until in falls, and the ramp is reset as soon as the output has latched. Every plate is then cleared to vss from the output's edge, while ref is high, until ref falls, so the code changes with every plate held and every switched-off plate starts the next ramp from the same release. Each unit carries its own minimum clear device beside its switch, on the plate's one drain. The gain word of the logic is trained to the LSB of the corner, so the LSB's spread over the corners costs only resolution.
 
-The largest steps are at the thermometer boundaries, where seven binary plates switch off together and keep a charge memory of about 42 mV below vss. They miss the specification's 2.5 ps at the slow corner (doc/notes/dtc-slow-step.md, signoff/pending). The specification holds the fractional spur on the drawn and extracted DTC, which is not drawn yet.
+The block is drawn (layout/dtc.tcl, Magic with the kit's generators) and every bench that lists it simulates signoff's extraction of the layout. The table gives the dtc bench on that extracted netlist, ``signoff sim signoff/dtc.toml dtc --corner C`` at commit 13adeaa, whose layout is the one committed, and the schematic in the same bench at commit 0f5272e. The extraction adds about 0.7 pF to the ramp and the off plates, so the extracted block is about 1.1 ns slower at code 0 at ss and draws more power. The largest step misses 2.5 ps at ss on the extracted netlist, where the small binary groups carry more plate parasitic a unit than the segments (doc/notes/dtc-layout-steps.md, signoff/pending). The area (dtc.area_um2) is 62,016 um² and the wiring capacitance (dtc.wiring_fF) 3,374.6 fF, from ``signoff run signoff/dtc.toml --only drc,lvs,pex`` at commit 13adeaa.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_1v71_85c extracted
+     - tt_1v80_27c extracted
+     - ff_1v89_m40c extracted
+     - ss_1v71_85c schematic
+   * - Span, code 0 to 1023
+     - 1777.8 ps
+     - 1078.4 ps
+     - 624.2 ps
+     - 1822.6 ps
+   * - Largest step
+     - 2.58 ps
+     - 1.65 ps
+     - 0.97 ps
+     - 2.05 ps
+   * - Gain over the codes of N = 18.99
+     - 1.752 ps
+     - 1.061 ps
+     - 0.611 ps
+     - 1.794 ps
+   * - INL and its fundamental over those codes
+     - 1.14, 0.27 ps
+     - 0.84, 0.32 ps
+     - 0.77, 0.38 ps
+     - 0.35, 0.17 ps
+   * - Delay at code 0
+     - 3317.6 ps
+     - 2473.5 ps
+     - 1806.4 ps
+     - 2193.8 ps
+   * - Sequence difference
+     - 0.63 ps
+     - 0.43 ps
+     - 0.41 ps
+     - 0.24 ps
+   * - Power
+     - 1.408 mW
+     - 1.414 mW
+     - 1.411 mW
+     - 0.972 mW
+
+.. image:: img/dtc_layout.png
+   :alt: DTC layout, drawn by KLayout from the built GDS
 
 Sign flop
 ^^^^^^^^^
@@ -480,8 +527,6 @@ VCO bench on the schematic, ``signoff sim signoff/gincolt.toml vco`` at each cor
      - 0.373 to 0.523 V
 
 A lower tail code lowers the frequency by up to 0.45%. In the same run at typical, band 4 at 0.80 V runs at 1.8371, 1.8385, 1.8424 and 1.8454 GHz for amp = 0 to 3.
-
-DTC bench on the schematic, ``signoff sim signoff/gincolt.toml dtc`` at ss_1v71_85c (doc/notes/dtc-bow.md). The delay from in to out is 1.99 ns at code 0 and 3.81 ns at code 1023.
 
 Sign flop bench on the schematic, ``signoff sim signoff/gincolt.toml sign_flop`` at each corner (doc/notes/sign_flop-trim-reach.md). The mean step of the fb delay over the 255 trim steps is 1.20 ps at typical, 1.32 ps at ss_1v71_85c and 1.06 ps at ff_1v89_m40c.
 

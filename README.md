@@ -57,6 +57,10 @@ Random jitter and phase noise are estimates: device noise from .noise at the bia
 
 ![Phase noise by source at typical](doc/img/phase_noise_typical.png)
 
+The DTC as drawn (layout/dtc.tcl, built by `make layout`), pictured by KLayout from the built GDS with `make layout-png` (scripts/layout_png.py). The unit columns run along the top with the base capacitor at the right end, the switch row below them, and the logic and its track channel at the lower left.
+
+![DTC layout](doc/img/dtc_layout.png)
+
 ## Benchmarks
 
 | What | Speed, one core |
@@ -75,7 +79,7 @@ Both commands install what they need on a fresh machine first (scripts/setup.sh)
 | Command | What it does |
 |---|---|
 | `make lock` | The main job: builds the logic and runs the whole transistor loop at typical (N = 18.37, from the preset band and control voltage with fb 50 ps late of the lock point, 120 reference cycles). It prints each step (presets, alignment, the main run) as it starts and the main run's simulated time every ten reference cycles, about every 1.7 minutes, then the rows and the verdict. |
-| `make test` | The tests: pytest on every measurement, the model and the RTL, then `signoff run signoff/gincolt.toml` on every bench at every corner. CI runs this (.ci/run). |
+| `make test` | The tests: pytest on every measurement, the model and the RTL, then the DTC's layout (`make layout`, Magic) and signoff's extraction of it (`make extract`), `signoff run signoff/gincolt.toml` on every bench at every corner, and `signoff run signoff/dtc.toml` on the drawn DTC (DRC, LVS, its bench on the extracted netlist and its layout fault). CI runs this (.ci/run). |
 
 While designing, `make sim BENCH=vco CORNER=ss_1v71_85c` runs one bench at one corner. `make lock-long` runs the lock bench for 150 cycles, and its results are recorded in doc/runs.rst.
 
