@@ -14,7 +14,9 @@ import dtc_measure
 from model.loop import modulator
 
 CYCLE = 10e-9
-CODE_TIME = 1.5e-9
+# the code moves after the slowest out edge of the drawn block (5.1 ns after in at ss, so
+# 1.7 ns into the next cycle) and well inside the plate clear
+CODE_TIME = 2.5e-9
 CODE_EDGE = 100e-12
 # bits are skewed by 10 ps, since coincident breakpoints of many sources stall ngspice
 BIT_SKEW = 10e-12
@@ -22,13 +24,12 @@ CODE_RES = "1k"
 # the code bus from the logic, 100 um a bit, and out's 50 um to the pfd and the sign flop
 CODE_WIRE = "10f"
 OUT_WIRE = "5f"
-# in rises 5 ns after the code has settled, so that the slowest out edge, 3.8 ns at ss,
-# comes 1 ns before the next code as it does in lock
+# in rises 1.6 ns after the plate clear is released
 IN_TIME = 6.6e-9
 IN_EDGE = 50e-12
 # in falls just after the last code bit has moved, so that both events share the
 # simulator's short steps
-IN_HIGH = 5.1e-9
+IN_HIGH = 6.1e-9
 # the buffered reference rises as the cycle starts and falls halfway, so the plate clear
 # spans the code change and ends 1.6 ns before in rises
 REF_HIGH = 5e-9

@@ -482,7 +482,7 @@ class LoopSetup:
             "amp_high amp_low vco",
             "clo_p lo_p 0 150f", "clo_n lo_n 0 150f", "camp_high amp_high 0 2f", "camp_low amp_low 0 2f",
             "xdivider vdd 0 tank_p tank_n s1 s0 div_out pout divider",
-            "xdtc vdd 0 div_out 0 0 0 0 0 0 0 0 0 0 fb dtc",
+            "xdtc vdd 0 div_out 0 0 0 0 0 0 0 0 0 0 0 fb dtc",
             f".ic v(tank_p)={vdd + 0.2} v(tank_n)={vdd - 0.2}",
             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
             f"tran {self.max_step} {self.oscillator_stop} 0 {self.max_step}",
