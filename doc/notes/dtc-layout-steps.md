@@ -30,6 +30,8 @@ A second group of large steps, codes 976 to 1012 at ss, comes from the bench. On
 1. vss shields in m3 between all unit columns, at a 4.6 um column pitch (commit 13adeaa). The largest step at ss fell from 3.24 to 2.58 ps, and the span at ff from 681 to 624 ps.
 2. In raised 0.7 ns earlier in the bench, so that the top codes' out edges end before the next code moves (scratch, `signoff sim signoff/dtc.toml dtc` on commit 9aa1227 with IN_TIME = 5.9 ns). The late top codes were gone, but in then rose only 0.9 ns after the clear's release, and the fast corner's curve bowed: INL 1.68 ps and fundamental 0.95 ps against 1.5 and 0.6, span 608.5 ps. At ss the largest step was 2.53 ps, at 127 to 128. Not kept.
 
+3. The code moved from 1.5 to 2.5 ns into the cycle, after the slowest out edge of the drawn block, with in's timing kept (commit 0636a3f). A first clean-clone CI run at commit 96bdaa4 had shown the cost of the late edges beyond this bench: the model bench's staircase at ss read the top codes during the next code's change, its fitted curve left 1.73 ps rms, and its cold starts at N = 18.37 never settled within 5 ps. Short runs of the extracted block on that run's netlists (codes 0 to 2, 126 to 129, 500 and 976 to 1023) read the top codes at ss up to 20 ps earlier than before, and every code at ff and the lower codes at ss within 0.3 ps of the old timing. The same CI run also stopped the lock and loop benches, whose oscillator preset deck still wired the DTC without ref.
+
 ## Next
 
 The unit parasitic of the small binary groups must match a segment's: their plate strips and straps cut to their unit count, or the small groups drawn as parts of full columns with dummy units. The bench's in edge should then follow the delay of its own code, as in lock, where in rises one delay ahead of the reference edge. The row stays on signoff/pending (dtc:spec:dtc_step and gincolt:spec:dtc_step).
