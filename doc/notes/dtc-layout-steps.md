@@ -32,6 +32,10 @@ A second group of large steps, codes 976 to 1012 at ss, comes from the bench. On
 
 3. The code moved from 1.5 to 2.5 ns into the cycle, after the slowest out edge of the drawn block, with in's timing kept (commit 0636a3f). A first clean-clone CI run at commit 96bdaa4 had shown the cost of the late edges beyond this bench: the model bench's staircase at ss read the top codes during the next code's change, its fitted curve left 1.73 ps rms, and its cold starts at N = 18.37 never settled within 5 ps. Short runs of the extracted block on that run's netlists (codes 0 to 2, 126 to 129, 500 and 976 to 1023) read the top codes at ss up to 20 ps earlier than before, and every code at ff and the lower codes at ss within 0.3 ps of the old timing. The same CI run also stopped the lock and loop benches, whose oscillator preset deck still wired the DTC without ref.
 
+## Bench time
+
+In the clean-clone CI run at commit 0636a3f the dtc bench at ff_1v89_m40c ran out of its 12 minutes: the staircase alone took 11.1 minutes on the fully loaded machine (9.6 minutes for the whole bench beside two other runs), so the code sequence after it was stopped and the corner gave no figure. Both configurations now give the bench 20 minutes. Its cost against the 180 core-minutes of CI is on signoff/pending (ci_time).
+
 ## Next
 
 The unit parasitic of the small binary groups must match a segment's: their plate strips and straps cut to their unit count, or the small groups drawn as parts of full columns with dummy units. The bench's in edge should then follow the delay of its own code, as in lock, where in rises one delay ahead of the reference edge. The row stays on signoff/pending (dtc:spec:dtc_step and gincolt:spec:dtc_step).
