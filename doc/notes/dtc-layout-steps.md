@@ -36,6 +36,10 @@ A second group of large steps, codes 976 to 1012 at ss, comes from the bench. On
 
 In the clean-clone CI run at commit 0636a3f the dtc bench at ff_1v89_m40c ran out of its 12 minutes: the staircase alone took 11.1 minutes on the fully loaded machine (9.6 minutes for the whole bench beside two other runs), so the code sequence after it was stopped and the corner gave no figure. Both configurations now give the bench 20 minutes. Its cost against the 180 core-minutes of CI is on signoff/pending (ci_time).
 
+## The loop at ss
+
+With the extracted DTC in the loop, the loop bench at ss_1v71_85c gives a settle error of 25.3 ps against 5 ps and a model agreement of 35.7% against 20% (clean-clone CI runs at commits 0636a3f and ed4da51), while tt and ff still meet both. The extracted block's delay at ss is 1.1 ns longer than the schematic's, so the first suspect is the loop bench's timing around the fb edge at ss. It is not analysed yet, and both rows stand on signoff/pending.
+
 ## Next
 
 The unit parasitic of the small binary groups must match a segment's: their plate strips and straps cut to their unit count, or the small groups drawn as parts of full columns with dummy units. The bench's in edge should then follow the delay of its own code, as in lock, where in rises one delay ahead of the reference edge. The row stays on signoff/pending (dtc:spec:dtc_step and gincolt:spec:dtc_step).
