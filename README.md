@@ -19,7 +19,7 @@ ref_in ─► ref_buffer ─ ref ─┬────────────► p
 
 ## Results
 
-Every figure below comes from the clean-clone CI run at commit e36d96a (`bash .ci/run`, which runs pytest and then `signoff run signoff/gincolt.toml`, with a copy of the locked limits beside the clone). It ended green with SIGNOFF OPEN: 77 of 83 items passed, and the six that failed are listed on signoff/pending. Transistor figures come from the schematic, with junction areas and estimated wire loads; nothing is drawn or extracted yet. Model figures come from the edge-by-edge model on parameters that the same bench measured on the schematic at that corner, with gincolt_ctrl itself in Icarus closing the loops. Worst is the worst of tt_1v80_27c, ss_1v71_85c and ff_1v89_m40c, and of 16 fixed-seed mismatch samples where a row asks for them. doc/results_table.rst has every row of that run, and the datasheet (doc/datasheet.rst) gives each with its source.
+Every figure below comes from the clean-clone CI run at commit e36d96a (`bash .ci/run`, which runs pytest and then `signoff run signoff/gincolt.toml`, with a copy of the locked limits beside the clone). It ended green with SIGNOFF OPEN: 77 of 83 items passed, and the six that failed are listed on signoff/pending. Transistor figures come from the schematic, with junction areas and estimated wire loads, since nothing was drawn at that commit. The DTC has been drawn since: its figures on the extracted netlist are in the datasheet's DTC section, each with its run, and the clean-clone CI run at commit ed4da51, with the extracted DTC in every bench that lists it, failed on the loop bench at ss_1v71_85c and is not the source of this table (signoff/pending). Model figures come from the edge-by-edge model on parameters that the same bench measured on the schematic at that corner, with gincolt_ctrl itself in Icarus closing the loops. Worst is the worst of tt_1v80_27c, ss_1v71_85c and ff_1v89_m40c, and of 16 fixed-seed mismatch samples where a row asks for them. doc/results_table.rst has every row of that run, and the datasheet (doc/datasheet.rst) gives each with its source.
 
 | Row | Limit | Worst | Source |
 |---|---|---|---|
