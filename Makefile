@@ -17,11 +17,13 @@ build: rtl-cosim
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
+# both configurations run whatever the first gives, and either failing fails the target
 signoff: build extract
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run signoff/dtc.toml
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@status=0; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run signoff/dtc.toml || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
 test: setup
 	$(MAKE) pytest
@@ -31,14 +33,15 @@ test: setup
 LOCK_RUN := build/signoff/lock
 LOCK_LOG := $(LOCK_RUN)/spec/lock/tt_1v80_27c/command.log
 
+# the lock bench simulates the drawn DTC, so its layout and extraction are built first
 lock: setup
-	$(MAKE) build
+	$(MAKE) build extract
 	rm -rf $(LOCK_RUN)
 	bash scripts/follow_run.sh $(LOCK_LOG) -- $(SIGNOFF) sim $(CONFIG) lock --corner tt_1v80_27c --out $(LOCK_RUN)
 
 # the whole transistor loop for 1.5 us, recorded in doc/runs.rst
 lock-long: setup
-	$(MAKE) build
+	$(MAKE) build extract
 	rm -rf $(LOCK_RUN)
 	bash scripts/follow_run.sh $(LOCK_LOG) -- $(SIGNOFF) sim $(CONFIG) lock --corner tt_1v80_27c --out $(LOCK_RUN) \
 	    -D lock_cycles=150
@@ -46,7 +49,7 @@ lock-long: setup
 settle: lock-long
 
 # one bench at one corner while designing: make sim BENCH=vco CORNER=ss_1v71_85c
-sim: build
+sim: build extract
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 clean:
