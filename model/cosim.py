@@ -139,6 +139,7 @@ def summarise(case, result):
         "band": trace("band"),
         "amp": trace("amp"),
         "cp_trim": trace("cp_trim"),
+        "code": trace("code"),
         "vctrl": trace("vctrl", float),
         "count": trace("count"),
         "registers": final["registers"],

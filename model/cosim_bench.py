@@ -175,7 +175,7 @@ async def run_case(harness, case):
     pending.append((MODE, case.get("mode", 1)))
 
     names = ("offset", "vctrl", "count", "status", "gain", "last_count", "sf_trim", "band", "amp",
-             "cp_trim", "locked", "trained", "cal_failed")
+             "cp_trim", "code", "locked", "trained", "cal_failed")
     if probes:
         names += ("state_now", "timer", "amp_high_edge")
     record = {name: [] for name in names}
@@ -270,7 +270,7 @@ async def run_case(harness, case):
         record["status"].append(status)
         record["gain"].append(gain)
         record["last_count"].append(last_count)
-        for name in ("sf_trim", "band", "amp", "cp_trim"):
+        for name in ("sf_trim", "band", "amp", "cp_trim", "code"):
             record[name].append(outputs[name])
         record["locked"].append(locked)
         record["trained"].append(trained)

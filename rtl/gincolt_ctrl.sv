@@ -31,7 +31,7 @@ module gincolt_ctrl (
     output logic        cal_failed
 );
 
-    localparam logic [15:0] GAIN_START  = 16'd34409;
+    localparam logic [15:0] GAIN_START  = 16'd18000;
     localparam logic [7:0]  TRIM_CENTRE = 8'd128;
     localparam logic [15:0] HOLD_BELOW  = 16'd600;
     localparam logic [15:0] TRAIN_BELOW = 16'd2048;
@@ -112,7 +112,7 @@ module gincolt_ctrl (
     logic        window_high_all;
     logic        window_low_all;
 
-    gincolt_ctrl_regs regs (
+    gincolt_ctrl_regs #(.GAIN_RESET(GAIN_START)) regs (
         .clk_ref             (clk_ref),
         .rst_sync_n          (rst_sync_n),
         .reg_write           (reg_write),
@@ -238,7 +238,7 @@ module gincolt_ctrl (
         .at_end     (offset_at_end)
     );
 
-    gincolt_gain_loop gain_loop (
+    gincolt_gain_loop #(.START(GAIN_START)) gain_loop (
         .clk_ref    (clk_ref),
         .rst_sync_n (rst_sync_n),
         .load       (gain_load),

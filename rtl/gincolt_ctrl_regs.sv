@@ -1,6 +1,8 @@
 `timescale 1ns/1ps
 
-module gincolt_ctrl_regs (
+module gincolt_ctrl_regs #(
+    parameter logic [15:0] GAIN_RESET = 16'd18000
+) (
     input  logic        clk_ref,
     input  logic        rst_sync_n,
     input  logic        reg_write,
@@ -87,7 +89,7 @@ module gincolt_ctrl_regs (
             override_cp_trim    <= 2'd2;
             override_sf_trim    <= 8'd128;
             override_trim_write <= 1'b0;
-            override_gain       <= 16'd34409;
+            override_gain       <= GAIN_RESET;
             override_gain_write <= 1'b0;
             override_hold       <= 4'd0;
             clear_flags         <= 1'b0;

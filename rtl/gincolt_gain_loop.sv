@@ -1,11 +1,13 @@
 `timescale 1ns/1ps
 
 module gincolt_gain_loop #(
-    parameter int WINDOW     = 32,
-    parameter int FRACTION   = 3,
-    parameter int SHIFT_TOP  = 10,
-    parameter int SHIFT_FINE = 4,
-    parameter int EDGE_BITS  = 3
+    parameter int WINDOW      = 32,
+    parameter int START       = 18000,
+    parameter int FRACTION    = 3,
+    parameter int SHIFT_TOP   = 10,
+    parameter int SHIFT_START = 8,
+    parameter int SHIFT_FINE  = 4,
+    parameter int EDGE_BITS   = 3
 ) (
     input  logic        clk_ref,
     input  logic        rst_sync_n,
@@ -25,11 +27,18 @@ module gincolt_gain_loop #(
 );
 
     // G carries FRACTION bits below the word that the coder takes, and the step is
-    // 2^shift of those, from 128 down to 1/8 of a unit. The step is halved when the net
-    // direction of a window of decisions reverses (or has none) and doubled after three
-    // windows in one direction. A window holds WINDOW decisions or more and closes where
-    // the residue rises through its middle, so that a slow residue is weighed over whole
-    // periods; a residue period that trains is 109 cycles at most.
+    // 2^shift of those, down to 1/8 of a unit. Above the fine step it is scaled by
+    // G/16384 once G is past 16384 (2^shift/2^17 of G), so that the walk up from a start
+    // below the slowest corner's word takes about as many decisions at ff, where G ends
+    // near 55,000, as at ss. A load starts at shift 8 (G/512) and the step doubles from
+    // there after three windows in one direction, up to shift 10, so that the first
+    // crossing of the trained word at ss overshoots by well under 1%. The step is halved
+    // when the net direction of a window reverses or is zero, and at shift 8 or more also
+    // when the net is under an eighth of the window's decisions, since near the trained
+    // word random windows in one direction would otherwise double it again. A window
+    // holds WINDOW decisions or more and closes where the residue rises through its
+    // middle, so that a slow residue is weighed over whole periods; a residue period
+    // that trains is 109 cycles at most.
     //
     // On a slow residue trained in place, decisions are taken only where the residue lies
     // in the outer 2^-EDGE_BITS of its range on either side, next to the accumulator's
@@ -50,6 +59,8 @@ module gincolt_gain_loop #(
     logic [3:0]       shift;
     logic [WIDTH-1:0] word;
     logic [WIDTH-1:0] step;
+    logic [WIDTH-1:0] unit_step;
+    logic [WIDTH-1:0] scaled_step;
     logic [WIDTH:0]   raised;
     logic [WIDTH:0]   lowered;
     logic        up;
@@ -60,16 +71,23 @@ module gincolt_gain_loop #(
     logic        moved;
     logic [1:0]  run_length;
     logic        reversal;
+    logic [COUNT_WIDTH-1:0] net_size;
+    logic        faint;
 
     assign gain          = word[WIDTH-1:FRACTION];
     assign edge_decision = residue_edge;
     assign take          = !residue_middle && (residue_edge || !slow_residue);
-    assign step          = WIDTH'(1) << (slow_residue ? shift + 4'(EDGE_BITS - 1) : shift);
+    assign unit_step     = WIDTH'(1) << shift;
+    assign scaled_step   = word >> (5'(WIDTH - 2) - {1'b0, shift});
+    assign step          = (shift > 4'(SHIFT_FINE) && scaled_step > unit_step ? scaled_step : unit_step)
+                           << (slow_residue ? EDGE_BITS - 1 : 0);
     assign raised        = {1'b0, word} + {1'b0, step};
     assign lowered       = {1'b0, word} - {1'b0, step};
     assign up            = (early == residue_high);
     assign net_next      = !take ? net : (up ? net + COUNT_WIDTH'(1) : net - COUNT_WIDTH'(1));
-    assign reversal      = (net_next == 0) || (moved && ((net_next > 0) != last_up));
+    assign net_size      = net_next[COUNT_WIDTH-1] ? COUNT_WIDTH'(-net_next) : COUNT_WIDTH'(net_next);
+    assign faint         = (shift >= 4'(SHIFT_FINE + 4)) && ({net_size, 3'b000} < {3'b000, decisions});
+    assign reversal      = (net_next == 0) || faint || (moved && ((net_next > 0) != last_up));
     assign fine          = (shift <= 4'(SHIFT_FINE));
 
     // 0 while the step is 32 or more, 1 in between, 2 from the fine step down
@@ -87,8 +105,8 @@ module gincolt_gain_loop #(
             residue_high_last <= 1'b0;
             residue_middle    <= 1'b1;
             residue_edge      <= 1'b0;
-            word              <= {16'd34409, FRACTION'(0)};
-            shift          <= 4'(SHIFT_TOP);
+            word              <= {16'(START), FRACTION'(0)};
+            shift          <= 4'(SHIFT_START);
             decisions      <= '0;
             net            <= '0;
             last_up        <= 1'b0;
@@ -102,7 +120,7 @@ module gincolt_gain_loop #(
             residue_edge      <= (residue[15 -: EDGE_BITS] == '0) || (residue[15 -: EDGE_BITS] == '1);
             if (load) begin
                 word       <= {load_value, FRACTION'(0)};
-                shift      <= load_fine ? 4'(SHIFT_FINE) : 4'(SHIFT_TOP);
+                shift      <= load_fine ? 4'(SHIFT_FINE) : 4'(SHIFT_START);
                 decisions  <= '0;
                 net        <= '0;
                 moved      <= 1'b0;

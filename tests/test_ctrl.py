@@ -9,7 +9,8 @@ SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 
 UNITS = {
     "gincolt_pump_trim": ["pump_trim_rule"],
-    "gincolt_gain_loop": ["gain_loop_sign_and_pipeline", "gain_loop_ends", "gain_loop_edge_rule"],
+    "gincolt_gain_loop": ["gain_loop_sign_and_pipeline", "gain_loop_coarse_step", "gain_loop_ends",
+                          "gain_loop_edge_rule"],
     "gincolt_offset_loop": ["offset_loop_direction_and_ends"],
     "gincolt_gain_scale": ["gain_scale_known_answers"],
     "gincolt_ctrl": ["register_refusals", "hold_rule", "band_choice", "mode_writes"],

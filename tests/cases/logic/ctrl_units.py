@@ -52,6 +52,26 @@ async def pump_trim_rule(dut):
 
 # gain loop
 
+COARSE_START_SHIFT = 8
+FINE_SHIFT = 4
+
+
+def walk(start, moves, shift=COARSE_START_SHIFT, slow=False):
+    """G after each of moves (+1 up, -1 down) at a fixed shift, with the step scaled by G
+    above the fine step and four times as far on a slow residue."""
+    word = start << 3
+    gains = []
+    for move in moves:
+        step = 1 << shift
+        if shift > FINE_SHIFT:
+            step = max(step, word >> (17 - shift))
+        if slow:
+            step <<= 2
+        word = min(max(word + move * step, 0), (1 << 19) - 1)
+        gains.append(word >> 3)
+    return gains
+
+
 async def gain_run(dut, pattern, start=30000, fine=False, slow=False):
     """Drives (residue, early) pairs at the loop's ports one clock apart, as the
     modulator and the sign flop present them, and returns G after each edge."""
@@ -84,12 +104,12 @@ async def gain_loop_sign_and_pipeline(dut):
     # early follows the residue of the edge before: a gain that is too small
     aligned = [(residue, int(previous >= 0x8000)) for residue, previous in zip(residues, [0x8000] + residues)]
     gains = await gain_run(dut, aligned)
-    assert gains[-1] == 30000 + 128 * (len(residues) - 1), gains[:4]
+    assert gains[-1] == walk(30000, [1] * (len(residues) - 1))[-1], gains[:4]
 
     # the same decisions one edge late read the opposite sign
     late = [(residue, int(residue >= 0x8000)) for residue in residues]
     gains = await gain_run(dut, late)
-    assert gains[-1] == 30000 - 128 * (len(residues) - 1), gains[:4]
+    assert gains[-1] == walk(30000, [-1] * (len(residues) - 1))[-1], gains[:4]
 
     # a residue at its middle carries no sign
     gains = await gain_run(dut, [(0x8000, 1)] * 10)
@@ -136,11 +156,41 @@ async def gain_loop_edge_rule(dut):
     gains = await gain_run(dut, aligned(mixed, False), fine=True, slow=True)
     assert gains[-1] == 30000 - 8 * 10, gains[:6]
 
-    # the coarse step as well, four times 128 units an edge
+    # the coarse step as well, four times as far an edge
     gains = await gain_run(dut, aligned(outer, False), slow=True)
-    assert gains[-1] == 30000 - 512 * (len(outer) - 1), gains[:4]
+    assert gains[-1] == walk(30000, [-1] * (len(outer) - 1), slow=True)[-1], gains[:4]
     gains = await gain_run(dut, aligned(inner, False), slow=True)
     assert gains[-1] == 30000
+
+def decided(residues, moves):
+    """(residue, early) pairs whose decisions are moves, each judging the residue before."""
+    previous = [0x8000] + residues
+    return [(residue, int((last >= 0x8000) == (move > 0))) for residue, last, move in zip(residues, previous, moves)]
+
+
+@cocotb.test()
+async def gain_loop_coarse_step(dut):
+    await start_clock(dut, "rst_sync_n")
+    residues = [0xC000, 0x4000] * 5
+
+    # below 16384 the coarse step is 32 units, above it grows with G; the fine step does not
+    for start in (10000, 30000, 60000):
+        gains = await gain_run(dut, aligned(residues, True), start=start)
+        assert gains[1:] == walk(start, [1] * (len(residues) - 1)), (start, gains)
+    assert walk(10000, [1])[0] == 10032 and walk(60000, [1])[0] == 60117
+    gains = await gain_run(dut, aligned(residues, True), start=60000, fine=True)
+    assert gains[-1] == 60000 + 2 * (len(residues) - 1), gains
+
+    # a window whose net is under an eighth of its decisions halves a coarse step, and one
+    # with a clear net keeps it
+    mixed = [0xC000, 0x4000] * 18
+    for moves, shift in (([0, 1, 1] + [-1, 1] * 16 + [1], COARSE_START_SHIFT - 1),
+                         ([0] + [1] * 35, COARSE_START_SHIFT)):
+        pattern = decided(mixed, moves) + aligned(residues, True)[2:10]
+        gains = await gain_run(dut, pattern, start=30000)
+        expected = walk(gains[-5], [1] * 4, shift=shift)[-1]
+        assert abs(gains[-1] - expected) <= 1, (shift, gains[-5:], expected)
+
 
 @cocotb.test()
 async def gain_loop_ends(dut):
@@ -155,7 +205,7 @@ async def gain_loop_ends(dut):
     gains = await gain_run(dut, turned, start=65300)
     assert gains[-6:] == [0xFFFF] * 6, gains
     gains = await gain_run(dut, turned[:4], start=30000)
-    assert gains[-1] == 30000 + 128 * 3, gains
+    assert gains[-1] == walk(30000, [1] * 3)[-1], gains
     assert int(dut.at_end.value) == 0
 
     down = [(0xC000 if index % 2 else 0x4000, 1 if index % 2 else 0) for index in range(12)]
