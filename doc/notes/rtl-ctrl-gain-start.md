@@ -8,13 +8,13 @@ From a low start the walk at ff is long, up to about 55,400 at N = 18.2. Above t
 
 ## Failure
 
-With G starting at 34409 (537 codes a VCO period at the top of the residue), every ss cold start issued codes of 526 to 536 before training ended, 937 to 955 ps on the ss curve, close to twice the VCO period, so in rose before the plate clear was safely released (finding X3 of the design review, in its section on the drawn DTC in the loop).
+With G starting at 34409 (537 codes a VCO period at the top of the residue), every fractional cold start at ss issued codes of 526 to 536 before training ended, 937 to 955 ps on the ss curve, close to twice the VCO period, so in rose before the plate clear was safely released (finding X3 of the design review, in its section on the drawn DTC in the loop).
 
 ## Attempts
 
 Each attempt was judged on cold starts of gincolt_ctrl around the plant, run as the model bench runs its lock_time row (model.figures.lock_cases: N = 18.2, 18.37, 18.998 and 19.0, seeds 1 and 2, plant noise on, 4000 cycles, through model.cosim.run), on tests/cases/model_params_{tt,ss,ff}.json. These sets were measured by the model bench on the schematic netlist at commit c5bd9b4. The runs came from a scratch script in the run folder, with the blocks not measured again, and are schematic figures. Where more seeds are named, the same cases were run with seeds 3 to 8.
 
-1. G from 18000 with the scaled step from the top (shift 10, G/128). Every lock time held (ss worst 26.43 us, ff 24.15 us), but at ss G swung up to 21,017 at N = 18.998, 11% above the training fraction's word, and codes reached 314. Right after state 8 the offset was still 10 to 30 ps off, so early read the same for whole runs, and with a 32-cycle residue G moved 16 steps up and 16 down within each window. A net of zero per window does not stop that swing.
+1. G from 18000 with the scaled step from the top (shift 10, G/128). Every lock time held (ss worst 26.43 us, ff 24.15 us), but at ss G swung up to 21,017 at N = 18.998, 11% above the training fraction's word, and codes reached 314. Right after state 8 the offset was still 10 to 40 ps off, so early read the same for long runs, and with a 32-cycle residue G moved 16 steps up and 16 down within each window. A net of zero per window does not stop that swing.
 2. Starting at shift 8 (G/512). Seeds 1 and 2 issued codes of 307 at most at ss, with lock times of 26.11, 23.94 and 25.43 us at worst at tt, ss and ff. Seeds 3 to 8 at ss found codes of 311 and 314 at N = 18.2. Near the word, three random windows in one direction had doubled the step back to shift 10, which carried G to 20,233, 2.8% above its word.
 3. As 2, with a window whose net is under a quarter of its decisions halving any step above the fine one. At ss, N = 18.998 with seed 2 reached the fine step with G 1.2% low. The 2.56 us fine stage did not recover it, and the held channel never settled within 5 ps. The same rule limited to shift 8 and above gave the same miss.
 4. As 2 with a maximum of shift 9. At ff, N = 18.998 with seed 1 ended 0.9% high and never settled within 5 ps.
@@ -62,13 +62,21 @@ The largest code issued at ss before state 11, over seeds 1 to 8 after the chang
 | 18.37 | 534 | 304 | 543.1 ps | 544.4 ps | 19,758 |
 | 18.998 | 526 | 296 | 528.7 ps | 526.4 ps | 19,875 |
 
-Two of the 24 ss runs still issue one code slightly beyond a VCO period, by 0.6 ps (N = 18.2, seed 5) and 1.5 ps (N = 18.998 at its training fraction, seed 1, 1.5 ps past the 527.2 ps period there). Both stay within the 549.5 ps span that the cycle budget allows for its earliest in at N = 18.2. G overshoots its word by up to 0.8% at N = 18.2 and 1.3% at N = 18.37. At the training fraction it still swings by up to 5.3% while the offset loop runs at its coarse steps, and those swings only stay within a period because their peaks seldom meet the top of the residue. Removing that swing, for example by moving G once a window by the window's net, is not done.
+Two of the 24 ss runs still issue one code slightly beyond a VCO period, by 0.6 ps (N = 18.2, seed 5) and 1.5 ps (N = 18.998 at its training fraction, seed 1, 1.5 ps past the 527.2 ps period there). The DTC's cycle budget takes its earliest in from a code that spans one period at N = 18.2 (549.5 ps). The code at N = 18.998 stays 21 ps inside that span, and the one at N = 18.2 passes it by 0.6 ps, so the budget is met within 1 ps but not with margin. G overshoots its word by up to 0.8% at N = 18.2 and 1.3% at N = 18.37. At the training fraction it still swings by up to 5.3% while the offset loop runs at its coarse steps, and those swings only stay within a period because their peaks seldom meet the top of the residue. Removing that swing, for example by moving G once a window by the window's net, is not done.
+
+The model's spur cases (model.figures.spur_cases at N = 18.99, after the trim and after the 1% drift of the DTC's gain, through model.figures.spur_dbc, on the same sets, scratch runs) give the following, against -42 dBc and -45 dBc for the stretch.
+
+| Corner | Spur after trim, before | Spur after trim, after | After the drift, before | After the drift, after |
+|---|---|---|---|---|
+| tt | -53.47 dBc | -54.03 dBc | -53.81 dBc | -53.90 dBc |
+| ss | -57.64 dBc | -57.39 dBc | -58.11 dBc | -58.01 dBc |
+| ff | -51.70 dBc | -51.45 dBc | -51.57 dBc | -51.78 dBc |
 
 ## Checks
 
-- `python3 benches/logic.py` after `make build` passed 149 of 149 (148 cases and the reset test), run at 22:24 UTC on the working tree whose logic was committed unchanged as a9ffffa, in 304 s of co-simulation. Its slowest cold starts are 26.35 us (tt, N = 18.993) and 26.12 us (tt, N = 18.998).
+- `python3 benches/logic.py` after `make build` passed 149 of 149 (148 cases and the reset test) at commit 532982b, whose logic is that of a9ffffa, in 322 s of co-simulation. Its slowest cold starts are 26.35 us (tt, N = 18.993) and 26.12 us (tt, N = 18.998).
 - `python3 -m pytest -q tests/test_rtl.py tests/test_logic.py tests/test_ctrl.py tests/test_model_*.py` passed 169 tests at a9ffffa. The new unit test gain_loop_coarse_step checks the scaled step at G = 10000, 30000 and 60000, a fine load at 60000, and the halving on a faint window. It fails with the halving removed, and with the scale one bit off.
 - `make -f mk/rtl.mk ctrl-synth-check` (yosys with read_slang, check -assert) passed at a9ffffa.
 - The co-simulation now records the code on every edge (model/cosim_bench.py), which gives the figures of the second table.
 
-Not run: the model bench through signoff at any corner, so frac_spur and the other model rows were not measured again with the new start, and none of these figures is on the extracted DTC.
+Not run: the model bench through signoff at any corner, so the model's rows other than lock time and spur were not computed again with the new start. None of these figures is on the extracted DTC.
