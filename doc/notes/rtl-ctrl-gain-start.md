@@ -20,6 +20,7 @@ Each attempt was judged on cold starts of gincolt_ctrl around the plant, run as 
 4. As 2 with a maximum of shift 9. At ff, N = 18.998 with seed 1 ended 0.9% high and never settled within 5 ps.
 5. As 2, with the net under an eighth of the decisions halving a step at shift 8 or more. This was kept.
 6. On top of 5, three windows in one direction doubled the step from shift 8 up only when each window's net was at least half its decisions. The largest code did not change (296 at N = 18.998, seed 1), so this was not kept.
+7. As 5 with a load starting at shift 7 (G/1024). At ss the largest code at N = 18.998 fell to 294 over seeds 1 to 8, but at N = 18.2 it rose to 313 (558.9 ps), since the slower approach let the step double near the word. Not kept.
 
 ## Figures
 
