@@ -206,6 +206,17 @@ foreach {units plate gate} $groups {
         rect metal4 [expr {$x - 0.99}] [expr {$column_bottom + 0.3}] [expr {$x - 0.47}] $ramp_top
         rect metal4 [expr {$x + 0.91}] $strap_bottom [expr {$x + 1.43}] [expr {$column_bottom + $rows * $row_pitch - 0.3}]
         via3 [expr {$x + 1.17}] [expr {($strap_bottom + $strap_top) / 2.0}]
+
+        # dummy units fill a short column, so that the group's plates have a full column's
+        # neighbours. They are single cells, whose bottom plates stay clear of the group's
+        # strip, and both their plates are on the ramp, so they carry no code weight.
+        if {$rows < $column_rows} {
+            for {set row $rows} {$row < $column_rows} {incr row} {
+                place $column_cell(1) $x [expr {$column_bottom + ($row + 0.5) * $row_pitch}]
+            }
+            rect metal4 [expr {$x + 0.91}] [expr {$column_bottom + ($rows + 0.5) * $row_pitch - 0.64}] \
+                [expr {$x + 1.43}] $ramp_top
+        }
     }
 
     # switch centred under the plate strips, or as far left as the previous one allows
