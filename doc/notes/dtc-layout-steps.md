@@ -32,6 +32,34 @@ A second group of large steps, codes 976 to 1012 at ss, comes from the bench. On
 
 3. The code moved from 1.5 to 2.5 ns into the cycle, after the slowest out edge of the drawn block, with in's timing kept (commit 0636a3f). A first clean-clone CI run at commit 96bdaa4 had shown the cost of the late edges beyond this bench: the model bench's staircase at ss read the top codes during the next code's change, its fitted curve left 1.73 ps rms, and its cold starts at N = 18.37 never settled within 5 ps. Short runs of the extracted block on that run's netlists (codes 0 to 2, 126 to 129, 500 and 976 to 1023) read the top codes at ss up to 20 ps earlier than before, and every code at ff and the lower codes at ss within 0.3 ps of the old timing. The same CI run also stopped the lock and loop benches, whose oscillator preset deck still wired the DTC without ref.
 
+4. The columns of the groups of 1, 2 and 4 units filled to eight rows with dummy units (commit 5aeb8de). Each dummy is a single cell above the group's own units. Its top plate is on the column's ramp strip, and its bottom plate joins an m4 strip that runs up to the ramp strap, as in the dummy column, so both plates are on the ramp. The 17 dummies carry no code weight, and LVS and scripts/merge_devices.py drop them as shorted. The short groups' units now sit in full columns as a segment's do, but their neighbours in the column are on the ramp, so part of the end fringe that went to vss now goes to the ramp. The per-unit plate wiring from build/layout/dtc.spice (every capacitor on a plate net divided by its units, in aF) before (commit 6c96cde) and after is given below. The wiring to clear, the code lines and the neighbouring plates did not change.
+
+   | Plate | Units | To vss before | To vss after | To ramp before | To ramp after | Total before | Total after |
+   |---|---|---|---|---|---|---|---|
+   | plate0 | 1 | 1060 | 947 | 419 | 582 | 1705 | 1754 |
+   | plate1 | 2 | 903 | 846 | 430 | 518 | 1543 | 1573 |
+   | plate2 | 4 | 831 | 802 | 430 | 474 | 1452 | 1468 |
+   | plate3 | 8 | 792 | 792 | 439 | 441 | 1416 | 1417 |
+   | plate6 | 64 | 789 | 789 | 439 | 439 | 1390 | 1390 |
+   | upper1 | 128 | 789 | 789 | 439 | 439 | 1387 | 1387 |
+
+   Extra wiring to vss makes a unit light and extra wiring to the ramp makes it heavy. Each group's weight was read from the staircase as the mean step where its bit turns on with all lower bits off, less the weights of the lower groups. Before the change plate0, plate1 and plate2 were each about 0.1 ps light as a group (0.114, 0.097 and 0.093 ps), and the 127 binary units together 0.70 ps light against a segment. After it the same three groups are 0.016, 0.048 and 0.061 ps heavy, and the binary units 0.28 ps light, nearly all of it in plate3 to plate6.
+
+   `signoff sim signoff/dtc.toml dtc --corner CORNER`, extracted:
+
+   | Commit | Corner | Span | Largest step | Median step | INL | Fundamental | Power |
+   |---|---|---|---|---|---|---|---|
+   | 6c96cde | ss_1v71_85c | 1758.4 ps | 2.79 ps (767 to 768) | 1.69 ps | 1.08 ps | 0.26 ps | 1.425 mW |
+   | 5aeb8de | ss_1v71_85c | 1758.9 ps | 2.33 ps (157 to 158) | 1.73 ps | 0.96 ps | 0.26 ps | 1.426 mW |
+   | 5aeb8de | tt_1v80_27c | 1078.2 ps | 1.56 ps (292 to 293) | 1.07 ps | 0.65 ps | 0.31 ps | 1.415 mW |
+   | 5aeb8de | ff_1v89_m40c | 624.1 ps | 0.93 ps (409 to 410) | 0.62 ps | 0.71 ps | 0.38 ps | 1.412 mW |
+
+   At ss the seven segment boundaries (127 to 128 and so on up to 895 to 896) went from 2.50, 2.69, 2.59, 2.29, 2.58, 2.79 and 2.22 ps to 2.30, 2.15, 2.01, 1.77, 2.30, 1.89 and 1.83 ps. The delay at code 0 rose from 3317.4 to 3321.3 ps, because the dummies' bottom plates load the ramp. `signoff run signoff/dtc.toml --only drc,lvs,pex` at commit 5aeb8de passed: no DRC errors, LVS match, dtc.area_um2 = 62,016 and dtc.wiring_fF = 3,380.9. tests/faults/dtc_segment_open.patch still applies (11 lines lower), and with it `signoff run signoff/dtc.toml --only lvs` fails as it must.
+
+   Note that the largest steps at ss now fall on codes that move no group boundary (157 to 158 at 2.33 ps, 81 to 82 at 2.32 ps). Adjacent steps there scatter with a standard deviation of 0.16 ps at ss and 0.13 ps at tt, which is the size of the bench's own 0.1 ps delay error at its 100 ps time step, so the 0.17 ps left against the limit is about one such scatter. A quick run of 39 codes on the same netlists (three codes at each boundary, scratch) read the boundaries up to 0.3 ps away from the staircase.
+
+5. The short groups' plate strips cut down, tried on commit 6c96cde by extraction alone. The script already ends each strip at its group's top row and sizes each strap by the unit count, so only the 1.6 um stub from the strap up to the column is shared by fewer units than in a segment. With the stubs of plate0, plate1 and plate2 narrowed from 0.52 to 0.32 um, plate0's plate wiring fell by 17 aF and plate1's by 2 aF a unit, against an excess of about 320 aF on plate0. The excess sits at the ends of the short columns, which only the dummies of attempt 4 reach, so the change was neither committed nor simulated.
+
 ## Bench time
 
 In the clean-clone CI run at commit 0636a3f the dtc bench at ff_1v89_m40c ran out of its 12 minutes: the staircase alone took 11.1 minutes on the fully loaded machine (9.6 minutes for the whole bench beside two other runs), so the code sequence after it was stopped and the corner gave no figure. Both configurations now give the bench 20 minutes. Its cost against the 180 core-minutes of CI is on signoff/pending (ci_time).
