@@ -23,11 +23,17 @@ BASE = 18
 PATTERN = (0, 1, 2, 0, 2, 1, 0, 0, 1, 1, 2, 2)
 START = {1.82e9: 0, 1.90e9: 1, 2.20e9: 2}
 
-# s changes this long before the divider edge that starts its period,
-# from the logic's earliest change to the end of its 6 ns of set-up
-LEADS = (8.0e-9, 7.0e-9, 6.1e-9)
+# s changes this long before the divider edge that starts its period. The cycle
+# runs twice, first with the leads of a loop whose div_out comes late in the
+# reference period, then across 3.7 to 4.7 ns, where the logic's change lands at
+# ss once the DTC's delay puts div_out earlier.
+LEADS = ((8.0e-9, 7.0e-9, 6.1e-9), (4.7e-9, 4.2e-9, 3.7e-9))
 S_EDGE = 100e-12
 S_OHMS = 1000
+
+# the s pin's RC and the edge's share of the divider delay spread move a lead by
+# about 20 ps
+LEAD_TOLERANCE = 0.1e-9
 
 DTC_LOAD = "15f"
 COUNTER_LOAD = "5f"
@@ -42,7 +48,12 @@ SWEEP_PERIODS = 3
 def schedule(frequency):
     start = START[frequency]
     rotated = PATTERN[start:] + PATTERN[:start]
-    return list(rotated) + [rotated[0]]
+    return list(rotated) * len(LEADS) + [rotated[0]]
+
+
+def lead(period):
+    group = LEADS[(period - 1) // len(PATTERN) % len(LEADS)]
+    return group[period % len(group)]
 
 
 def bits(count):
@@ -54,17 +65,27 @@ def predicted_edges(first_edge, frequency, counts):
     return first_edge + cycles / frequency
 
 
-def s_sources(index, counts, edges, vdd):
-    """pwl lines for s1 and s0, each change centred LEADS before its edge"""
-    lines = []
+def changes(counts, edges):
+    """(period, centre, new level) of every change of s1 and of s0"""
+    planned = {}
     for bit, name in enumerate(("s1", "s0")):
         level = bits(counts[0])[bit]
-        points = [(0.0, level)]
+        planned[name] = []
         for period in range(1, len(counts)):
             new = bits(counts[period])[bit]
-            if new == level:
-                continue
-            centre = edges[period] - LEADS[period % len(LEADS)]
+            if new != level:
+                planned[name].append((period, edges[period] - lead(period), new))
+            level = new
+    return planned
+
+
+def s_sources(index, counts, edges, vdd):
+    """pwl lines for s1 and s0, each change centred its lead before its edge"""
+    lines = []
+    for name, planned in changes(counts, edges).items():
+        level = bits(counts[0])[0 if name == "s1" else 1]
+        points = [(0.0, level)]
+        for _, centre, new in planned:
             points += [(centre - S_EDGE / 2, level), (centre + S_EDGE / 2, new)]
             level = new
         pwl = " ".join(f"{time:.6e} {value * vdd:g}" for time, value in points)
@@ -96,7 +117,8 @@ def deck(corner, plans, stop, name):
         ]
         vectors += [f"v(src_p{index})", f"v(in_p{index})", f"v(src_n{index})", f"v(in_n{index})",
                     f"v(xdiv{index}.ck)", f"v(pout{index})", f"v(div{index})",
-                    f"v(xdiv{index}.xcounters.count5_n)", f"i(vdd{index})"]
+                    f"v(xdiv{index}.xcounters.count5_n)", f"v(s1_{index})", f"v(s0_{index})",
+                    f"i(vdd{index})"]
     step = 1.0 / (STEPS_PER_CYCLE * max(frequency for frequency, _, _ in plans))
     lines += [
         ".options method=trap",
@@ -150,7 +172,7 @@ def main():
     wave = simulate(corner, plans, stop, "divider")
     time = wave["time"]
     errors = 0
-    spreads, leads = [], []
+    spreads, leads, s_leads = [], [], []
     for index, (frequency, counts, edges) in enumerate(plans):
         inputs = measure.crossings(time, wave[f"v(in_p{index})"], vdd)
         clocks = measure.crossings(time, wave[f"v(xdiv{index}.ck)"], vdd / 2)
@@ -164,6 +186,32 @@ def main():
         found = measure.cycle_counts(divided, inputs)
         wrong = divider_measure.modulus_errors(found, moduli)
         errors += wrong
+
+        common = min(found.size, moduli.size)
+        wrong_periods = [period for period in range(common) if found[period] != moduli[period]]
+        if common < moduli.size:
+            wrong_periods.append(common)
+
+        # every change of s sits at its planned lead before the real div_out edge, up to
+        # the first wrong period, after which the edges have moved
+        last = wrong_periods[0] if wrong_periods else len(counts)
+        window = []
+        for name, placed in changes(counts, edges).items():
+            node = wave[f"v({name}_{index})"]
+            moved = np.sort(np.concatenate([measure.crossings(time, node, vdd / 2, edge)
+                                            for edge in ("rise", "fall")]))
+            if moved.size != len(placed):
+                raise MeasurementError(f"{moved.size} changes of {name} at {frequency / 1e9:.2f} GHz, "
+                                       f"{len(placed)} placed")
+            kept = [number for number, (period, _, _) in enumerate(placed) if period <= last]
+            measured = divider_measure.change_leads(moved[kept], divided)
+            planned = [lead(placed[number][0]) for number in kept]
+            if divider_measure.placement_error(measured, planned) > LEAD_TOLERANCE:
+                raise MeasurementError(f"{name} off its planned leads at {frequency / 1e9:.2f} GHz")
+            s_leads.append(measured)
+            window += [period for period, _, _ in placed if lead(period) in LEADS[1]]
+        window = set(window)
+        wrong_in_window = len(window.intersection(wrong_periods))
         delays = divider_measure.latency([inputs, clocks, prescaled, divided])
         if delays.size < 3:
             raise MeasurementError(f"{delays.size} delays at {frequency / 1e9:.2f} GHz")
@@ -171,7 +219,9 @@ def main():
         spreads.append(np.ptp(delays[1:]))
         leads.append(divider_measure.latency([taken, divided]))
         print(f"# {frequency / 1e9:.2f} GHz counts {' '.join(str(n) for n in found)}, "
-              f"delay {delays.mean() * 1e12:.1f} ps", file=sys.stderr)
+              f"delay {delays.mean() * 1e12:.1f} ps, {wrong_in_window} of {len(window)} "
+              f"periods wrong with s inside {min(LEADS[1]) * 1e9:.1f} to {max(LEADS[1]) * 1e9:.1f} ns",
+              file=sys.stderr)
         if frequency == 1.90e9:
             delay = delays.mean()
             power = measure.average_power(time, wave[f"i(vdd{index})"], vdd, divided[0], divided[-1])
@@ -181,6 +231,7 @@ def main():
                 capacitance.append(divider_measure.input_capacitance(
                     time, wave[f"v(in_{side}{index})"], current, frequency, divided[0], divided[-1]))
     leads = np.concatenate(leads)
+    s_leads = np.concatenate(s_leads)
 
     fastest = 0.0
     if errors == 0:
@@ -192,6 +243,8 @@ def main():
         "delay_spread_ps": max(spreads) * 1e12,
         "take_lead_min_ns": leads.min() * 1e9,
         "take_lead_max_ns": leads.max() * 1e9,
+        "s_lead_min_ns": s_leads.min() * 1e9,
+        "s_lead_max_ns": s_leads.max() * 1e9,
         "f_max_ok_ghz": fastest / 1e9,
         "power_mw": power * 1e3,
         "input_cap_ff": max(capacitance) * 1e15,

@@ -69,3 +69,32 @@ def modulus_errors(counts, moduli):
     common = min(counts.size, moduli.size)
     wrong = int(np.count_nonzero(counts[:common] != moduli[:common]))
     return wrong + abs(counts.size - moduli.size)
+
+
+def change_leads(changes, edges):
+    """Time from each change of an input to the first edge after it."""
+    changes = np.asarray(changes, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if changes.ndim != 1 or edges.ndim != 1 or changes.size == 0 or edges.size == 0:
+        raise MeasurementError("changes and edges must be non-empty one-dimensional arrays")
+    if not (np.all(np.isfinite(changes)) and np.all(np.isfinite(edges))):
+        raise MeasurementError("changes and edges must be finite")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError("edge times must increase")
+    index = np.searchsorted(edges, changes, side="right")
+    if np.any(index == edges.size):
+        raise MeasurementError("a change has no edge after it")
+    return edges[index] - changes
+
+
+def placement_error(measured, planned):
+    """Largest distance of a measured lead from the lead it was planned with."""
+    measured = np.asarray(measured, dtype=float)
+    planned = np.asarray(planned, dtype=float)
+    if measured.ndim != 1 or measured.size == 0:
+        raise MeasurementError("no measured leads")
+    if measured.shape != planned.shape:
+        raise MeasurementError(f"{measured.size} changes measured, {planned.size} planned")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(planned))):
+        raise MeasurementError("leads must be finite")
+    return float(np.max(np.abs(measured - planned)))

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from gincolt.measure import MeasurementError
-from divider_measure import input_capacitance, latency, modulus_errors, phasor
+from divider_measure import (change_leads, input_capacitance, latency, modulus_errors, phasor,
+                             placement_error)
 
 
 def test_latency_follows_the_chain_back():
@@ -81,3 +82,64 @@ def test_modulus_errors_counts_wrong_and_missing_periods():
         modulus_errors([18], [])
     with pytest.raises(MeasurementError):
         modulus_errors([[18]], [18])
+
+
+def test_change_leads_run_to_the_next_edge():
+    edges = np.arange(1, 6) * 10e-9
+    changes = edges[1:] - [3.7e-9, 4.2e-9, 8.0e-9, 6.1e-9]
+    assert change_leads(changes, edges) == pytest.approx([3.7e-9, 4.2e-9, 8.0e-9, 6.1e-9])
+
+
+def test_change_leads_are_not_lags_from_the_last_edge():
+    # 3.7 ns before the edge at 20 ns is 6.3 ns after the one at 10 ns
+    assert change_leads([16.3e-9], [10e-9, 20e-9]) == pytest.approx([3.7e-9])
+    assert change_leads([10e-9], [10e-9, 20e-9]) == pytest.approx([10e-9])
+
+
+def test_change_leads_reject_garbled_input():
+    with pytest.raises(MeasurementError):
+        change_leads([], [10e-9])
+    with pytest.raises(MeasurementError):
+        change_leads([5e-9], [])
+    with pytest.raises(MeasurementError):
+        change_leads([5e-9], [20e-9, 10e-9])
+    with pytest.raises(MeasurementError):
+        change_leads([25e-9], [10e-9, 20e-9])
+    with pytest.raises(MeasurementError):
+        change_leads([np.nan], [10e-9])
+    with pytest.raises(MeasurementError):
+        change_leads([[5e-9]], [10e-9])
+
+
+def test_placement_error_takes_the_farthest_lead_either_way():
+    planned = [3.7e-9, 8.0e-9]
+    assert placement_error([3.75e-9, 7.8e-9], planned) == pytest.approx(0.2e-9)
+    assert placement_error([3.9e-9, 7.95e-9], planned) == pytest.approx(0.2e-9)
+    assert placement_error([3.7e-9, 8.0e-9], planned) == pytest.approx(0.0, abs=1e-15)
+    assert placement_error([7.4e-9], [3.7e-9]) == pytest.approx(3.7e-9)
+
+
+def test_placement_error_rejects_garbled_input():
+    with pytest.raises(MeasurementError):
+        placement_error([], [])
+    with pytest.raises(MeasurementError):
+        placement_error([3.7e-9], [3.7e-9, 4.2e-9])
+    with pytest.raises(MeasurementError):
+        placement_error([np.inf], [3.7e-9])
+
+
+def test_bench_moves_each_bit_both_ways_at_every_lead():
+    import divider
+
+    seen = set()
+    for frequency in divider.FREQUENCIES:
+        counts = divider.schedule(frequency)
+        edges = divider.predicted_edges(0.0, frequency, counts)
+        for name, placed in divider.changes(counts, edges).items():
+            for period, centre, level in placed:
+                assert edges[period] - centre == pytest.approx(divider.lead(period))
+                seen.add((name, level, divider.lead(period)))
+    leads = [lead for group in divider.LEADS for lead in group]
+    assert min(divider.LEADS[1]) == pytest.approx(3.7e-9)
+    assert max(divider.LEADS[1]) == pytest.approx(4.7e-9)
+    assert seen == {(name, level, lead) for name in ("s1", "s0") for level in (0, 1) for lead in leads}
