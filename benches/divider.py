@@ -23,16 +23,14 @@ BASE = 18
 PATTERN = (0, 1, 2, 0, 2, 1, 0, 0, 1, 1, 2, 2)
 START = {1.82e9: 0, 1.90e9: 1, 2.20e9: 2}
 
-# s changes this long before the divider edge that starts its period. The cycle
-# runs twice, first with the leads of a loop whose div_out comes late in the
-# reference period, then across 3.7 to 4.7 ns, where the logic's change lands at
-# ss once the DTC's delay puts div_out earlier.
+# s changes this long before the divider edge that starts its period, once round
+# the cycle at the leads of a late div_out and once down to the shortest lead
+# that the DTC's delay leaves the logic at ss
 LEADS = ((8.0e-9, 7.0e-9, 6.1e-9), (4.7e-9, 4.2e-9, 3.7e-9))
 S_EDGE = 100e-12
 S_OHMS = 1000
 
-# the s pin's RC and the edge's share of the divider delay spread move a lead by
-# about 20 ps
+# the s pin's RC moves a lead by about 12 ps
 LEAD_TOLERANCE = 0.1e-9
 
 DTC_LOAD = "15f"
