@@ -59,4 +59,4 @@ The testbench drives in_p and in_n from sines of 0.5 V peak a side through 150 O
 
 The figures are from the schematic at 248f345. The delay spread at ff_1v89_m40c rose from 0.37 ps with the second pass, which adds twelve edges to the sample. Its extremes are single edges in either pass, tied to no lead of s and to no one transition.
 
-By hand at ss_1v71_85c with 0.4 V peak a side, the divider counts right up to 3.0 GHz and loses the swallows at 3.4 GHz, and mc settles 360 ps after the pout edge. The input stage alone still clocks the prescaler at 0.2 V peak a side. The input capacitance is well below the 20 fF that the VCO tank allows for the divider.
+By hand at ss_1v71_85c with 0.4 V peak a side, the divider counts right up to 3.0 GHz and loses the swallows at 3.4 GHz, and mc settles 360 ps after the pout edge. The input stage alone still clocks the prescaler at 0.2 V peak a side. With the second pass moved to 3.2, 2.8 and 2.5 ns before the edge (a scratch copy of the testbench at ss_1v71_85c), every period still counts right down to a measured lead of 2.49 ns, so the shortest lead in lock has about 1.2 ns to spare. The input capacitance is well below the 20 fF that the VCO tank allows for the divider.
