@@ -23,8 +23,11 @@ BASE = 18
 PATTERN = (0, 1, 2, 0, 2, 1, 0, 0, 1, 1, 2, 2)
 START = {1.82e9: 0, 1.90e9: 1, 2.20e9: 2}
 
-# s changes this long before the divider edge that starts its period, once round
-# the cycle at the leads of a late div_out and once down to the shortest lead
+# second pass, every change of s once and no holds
+CHANGES = (0, 1, 2, 0, 2, 1)
+
+# s changes this long before the divider edge that starts its period, in the first
+# pass at the leads of a late div_out and in the second down to the shortest lead
 # that the DTC's delay leaves the logic at ss
 LEADS = ((8.0e-9, 7.0e-9, 6.1e-9), (4.7e-9, 4.2e-9, 3.7e-9))
 S_EDGE = 100e-12
@@ -46,11 +49,13 @@ SWEEP_PERIODS = 3
 def schedule(frequency):
     start = START[frequency]
     rotated = PATTERN[start:] + PATTERN[:start]
-    return list(rotated) * len(LEADS) + [rotated[0]]
+    entry = CHANGES.index(rotated[0])
+    second = CHANGES[entry:] + CHANGES[:entry]
+    return list(rotated) + list(second) + [second[0]]
 
 
 def lead(period):
-    group = LEADS[(period - 1) // len(PATTERN) % len(LEADS)]
+    group = LEADS[0] if period <= len(PATTERN) else LEADS[1]
     return group[period % len(group)]
 
 

@@ -128,18 +128,21 @@ def test_placement_error_rejects_garbled_input():
         placement_error([np.inf], [3.7e-9])
 
 
-def test_bench_moves_each_bit_both_ways_at_every_lead():
+def test_bench_makes_every_change_of_s_at_every_lead():
     import divider
 
-    seen = set()
+    seen, bits_seen = set(), set()
     for frequency in divider.FREQUENCIES:
         counts = divider.schedule(frequency)
         edges = divider.predicted_edges(0.0, frequency, counts)
         for name, placed in divider.changes(counts, edges).items():
             for period, centre, level in placed:
                 assert edges[period] - centre == pytest.approx(divider.lead(period))
-                seen.add((name, level, divider.lead(period)))
+                seen.add((counts[period - 1], counts[period], divider.lead(period)))
+                bits_seen.add((name, level, divider.lead(period)))
     leads = [lead for group in divider.LEADS for lead in group]
     assert min(divider.LEADS[1]) == pytest.approx(3.7e-9)
     assert max(divider.LEADS[1]) == pytest.approx(4.7e-9)
-    assert seen == {(name, level, lead) for name in ("s1", "s0") for level in (0, 1) for lead in leads}
+    changes = {(old, new) for old in range(3) for new in range(3) if old != new}
+    assert seen == {(old, new, lead) for old, new in changes for lead in leads}
+    assert bits_seen == {(name, level, lead) for name in ("s1", "s0") for level in (0, 1) for lead in leads}
