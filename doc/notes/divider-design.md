@@ -41,14 +41,14 @@ The rule for the logic is as follows. The divider period that starts at div_out 
 
 ## Results
 
-The testbench drives in_p and in_n from sines of 0.5 V peak a side through 150 Ohm, with common mode VDD, and loads div_out with 15 fF for the DTC input and pout with 5 fF for the frequency counter. At 1.82, 1.90 and 2.20 GHz it steps s twice through every transition of 0, 1 and 2, through 1 kOhm with 100 ps edges. The first pass places each change 8.0, 7.0 or 6.1 ns before the divider edge it serves, and the second 4.7, 4.2 or 3.7 ns before it, down to the shortest lead that the logic leaves at ss_1v71_85c. Each frequency starts the cycle elsewhere, so over the three of them both bits rise and fall at every lead. The testbench counts input cycles between div_out edges against 18 + S. It also measures each change of s at the divider's pins against the div_out edge that follows it, and fails if one lies more than 0.1 ns from its planned lead, because the changes would then no longer test the window. The shortest lead reads 3.69 ns, since s crosses half the supply about 12 ps after the centre of its ramp. It then holds S = 2 at 2.6 and 3.0 GHz. The delay runs from the rising crossing of in_p through VDD to the div_out edge it causes.
+The testbench drives in_p and in_n from sines of 0.5 V peak a side through 150 Ohm, with common mode VDD, and loads div_out with 15 fF for the DTC input and pout with 5 fF for the frequency counter. At 1.82, 1.90 and 2.20 GHz s is driven through 1 kOhm with 100 ps edges in two passes. The first steps s through every transition of 0, 1 and 2, holds included, with each change placed 8.0, 7.0 or 6.1 ns before the divider edge it serves. The second makes each of the six changes of s once, placed 4.7, 4.2 or 3.7 ns before its edge, down to the shortest lead that the logic leaves at ss_1v71_85c. Each frequency starts both passes elsewhere, so over the three of them every change of s meets every lead. The testbench counts input cycles between div_out edges against 18 + S. It also measures each change of s at the divider's pins against the div_out edge that follows it, and fails if one lies more than 0.1 ns from its planned lead, because the changes would then no longer test the window. The shortest lead reads 3.69 ns, since s crosses half the supply about 12 ps after the centre of its ramp. The testbench then holds S = 2 at 2.6 and 3.0 GHz. The delay runs from the rising crossing of in_p through VDD to the div_out edge it causes.
 
 | Figure | tt_1v80_27c | ss_1v71_85c | ff_1v89_m40c |
 |---|---|---|---|
 | count_errors | 0 | 0 | 0 |
 | f_max_ok_ghz | 3.0 | 3.0 | 3.0 |
 | delay_ps at 1.90 GHz | 550 | 718 | 431 |
-| delay_spread_ps | 0.30 | 0.09 | 0.52 |
+| delay_spread_ps | 0.29 | 0.09 | 0.40 |
 | take_lead_min_ns | 1.91 | 1.94 | 1.88 |
 | take_lead_max_ns | 2.29 | 2.33 | 2.27 |
 | s_lead_min_ns | 3.69 | 3.69 | 3.69 |
@@ -57,6 +57,6 @@ The testbench drives in_p and in_n from sines of 0.5 V peak a side through 150 O
 | input_cap_ff | 8.6 | 8.4 | 8.8 |
 | input_cap_mismatch_ff | 0.02 | 0.03 | 0.03 |
 
-The figures are from the schematic at 248f345. The delay spread at ff_1v89_m40c rose from 0.37 ps with the second pass, which adds twelve edges to the sample. Its extremes are single edges in either pass, tied to no lead of s and to no one transition.
+The figures are from the schematic at 4a37ea1. The second pass adds six edges a frequency to the sample, and the delay spread at ff_1v89_m40c reads 0.40 ps against 0.37 ps without it.
 
-By hand at ss_1v71_85c with 0.4 V peak a side, the divider counts right up to 3.0 GHz and loses the swallows at 3.4 GHz, and mc settles 360 ps after the pout edge. The input stage alone still clocks the prescaler at 0.2 V peak a side. With the second pass moved to 3.2, 2.8 and 2.5 ns before the edge (a scratch copy of the testbench at ss_1v71_85c), every period still counts right down to a measured lead of 2.49 ns, so the shortest lead in lock has about 1.2 ns to spare. The input capacitance is well below the 20 fF that the VCO tank allows for the divider.
+By hand at ss_1v71_85c with 0.4 V peak a side, the divider counts right up to 3.0 GHz and loses the swallows at 3.4 GHz, and mc settles 360 ps after the pout edge. The input stage alone still clocks the prescaler at 0.2 V peak a side. With the changes of a second pass moved to 3.2, 2.8 and 2.5 ns before the edge (a scratch copy of the testbench at ss_1v71_85c), every period still counts right down to a measured lead of 2.49 ns, so the shortest lead in lock has about 1.2 ns to spare. The input capacitance is well below the 20 fF that the VCO tank allows for the divider.
