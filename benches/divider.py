@@ -207,11 +207,12 @@ def main():
                 raise MeasurementError(f"{moved.size} changes of {name} at {frequency / 1e9:.2f} GHz, "
                                        f"{len(placed)} placed")
             kept = [number for number, (period, _, _) in enumerate(placed) if period <= last]
-            measured = divider_measure.change_leads(moved[kept], divided)
-            planned = [lead(placed[number][0]) for number in kept]
-            if divider_measure.placement_error(measured, planned) > LEAD_TOLERANCE:
-                raise MeasurementError(f"{name} off its planned leads at {frequency / 1e9:.2f} GHz")
-            s_leads.append(measured)
+            if kept:
+                measured = divider_measure.change_leads(moved[kept], divided)
+                planned = [lead(placed[number][0]) for number in kept]
+                if divider_measure.placement_error(measured, planned) > LEAD_TOLERANCE:
+                    raise MeasurementError(f"{name} off its planned leads at {frequency / 1e9:.2f} GHz")
+                s_leads.append(measured)
             window += [period for period, _, _ in placed if lead(period) in LEADS[1]]
         window = set(window)
         wrong_in_window = len(window.intersection(wrong_periods))
@@ -234,6 +235,8 @@ def main():
                 capacitance.append(divider_measure.input_capacitance(
                     time, wave[f"v(in_{side}{index})"], current, frequency, divided[0], divided[-1]))
     leads = np.concatenate(leads)
+    if not s_leads:
+        raise MeasurementError("no change of s before the first wrong period")
     s_leads = np.concatenate(s_leads)
 
     fastest = 0.0
