@@ -290,14 +290,38 @@ foreach {units plate gate} $groups {
 }
 set switch_right [expr {$switch_cursor + 0.45}]
 
-# clear rail along the switch row, to the channel at its left end only, because a
-# track the length of the array would double the load on the clear buffer
+# clear rail along the switch row, to the channel at its left end
 set clear_left [expr {$switch_left - 0.9}]
 rect metal1 [expr {$clear_left - 0.13}] [expr {$clear_rail - 0.115}] [expr {$switch_right + 0.13}] [expr {$clear_rail + 0.115}]
 rect metal1 [expr {$clear_left - 0.13}] [expr {$clear_rail - 0.2}] [expr {$clear_left + 0.13}] [expr {$clear_rail + 0.2}]
 via1 $clear_left $clear_rail
 rect metal2 [expr {$clear_left - 0.16}] [expr {$clear_rail - 0.2}] [expr {$clear_left + 0.16}] [expr {$clear_rail + 0.2}]
 lappend gate_taps clear $clear_left $clear_rail
+
+# m3 strap over the rail, tied down at both ends and in every m2-free gap between switches.
+# The m1 rail alone is about 0.4 kOhm at 85 C under 0.4 pF, 80 ps from end to end. With
+# the strap (0.8 um, about 40 Ohm hot) the far plates lag the driver by RC/2 = 8 ps along
+# the strap plus RC/8 of the longest m1 stretch between ties (under 1 ps), so under 20 ps.
+set clear_ties [list $clear_left [expr {$switch_right - 0.15}]]
+set previous_right ""
+foreach {units plate gate} $groups {gate_net link gate_y} $gate_taps {
+    if {$gate_net eq "clear"} break
+    set contacts [mos_columns $switch_cell($units)]
+    set cell_left [expr {$link - 0.45 - [lindex $contacts end 0] + [lindex $contacts 0 0] - 0.13}]
+    if {$previous_right ne "" && $cell_left - $previous_right >= 1.2} {
+        lappend clear_ties [expr {($cell_left + $previous_right) / 2.0}]
+    }
+    set previous_right [expr {$link + 0.15}]
+}
+set clear_ties [lsort -real -unique $clear_ties]
+set strap_end [expr {$switch_right + 0.1}]
+rect metal3 [expr {$clear_left - 0.25}] [expr {$clear_rail - 0.4}] $strap_end [expr {$clear_rail + 0.4}]
+foreach x [lrange $clear_ties 1 end] {
+    rect metal1 [expr {$x - 0.13}] [expr {$clear_rail - 0.2}] [expr {$x + 0.13}] [expr {$clear_rail + 0.2}]
+    via1 $x $clear_rail
+    rect metal2 [expr {$x - 0.16}] [expr {$clear_rail - 0.2}] [expr {$x + 0.16}] [expr {$clear_rail + 0.2}]
+    via2 $x $clear_rail
+}
 
 # stacks up to m4 for the channel
 foreach {net x y} $gate_taps {
@@ -399,54 +423,88 @@ set logic {
     c2n    n 1    clr0 refb vss
     c1p    p 4    c1 keep vdd
     c2p    p 4    clr0 refb c1
-    cb1n   n 2    clrb clr0 vss
-    cb1p   p 4    clrb clr0 vdd
-    cb2n   n 8    clear clrb vss
-    cb2p   p 16   clear clrb vdd
-    d1n1   n 0.42 seg1b code9 vss
-    d1n2   n 0.42 seg1b code8 vss
-    d1n3   n 0.42 seg1b code7 vss
-    d1p1   p 1    d1a code9 vdd
-    d1p2   p 1    d1b code8 d1a
-    d1p3   p 1    seg1b code7 d1b
-    d1in   n 0.42 seg1 seg1b vss
-    d1ip   p 1    seg1 seg1b vdd
-    d2n1   n 0.42 seg2b code9 vss
-    d2n2   n 0.42 seg2b code8 vss
-    d2p1   p 1    d2a code9 vdd
-    d2p2   p 1    seg2b code8 d2a
-    d2in   n 0.42 seg2 seg2b vss
-    d2ip   p 1    seg2 seg2b vdd
-    d3n1   n 0.42 seg3b code9 vss
-    d3n2   n 0.42 d3a code8 vss
-    d3n3   n 0.42 seg3b code7 d3a
-    d3p1   p 1    d3b code9 vdd
-    d3p2   p 1    seg3b code8 d3b
-    d3p3   p 1    seg3b code7 d3b
-    d3in   n 0.42 seg3 seg3b vss
-    d3ip   p 1    seg3 seg3b vdd
-    d5n1   n 0.42 d5a code9 vss
-    d5n2   n 0.42 seg5b code8 d5a
-    d5n3   n 0.42 seg5b code7 d5a
-    d5p1   p 1    seg5b code9 vdd
-    d5p2   p 1    d5b code8 vdd
-    d5p3   p 1    seg5b code7 d5b
-    d5in   n 0.42 seg5 seg5b vss
-    d5ip   p 1    seg5 seg5b vdd
-    d6n1   n 0.42 d6a code9 vss
-    d6n2   n 0.42 seg6b code8 d6a
-    d6p1   p 1    seg6b code9 vdd
-    d6p2   p 1    seg6b code8 vdd
-    d6in   n 0.42 seg6 seg6b vss
-    d6ip   p 1    seg6 seg6b vdd
-    d7n1   n 0.42 d7a code9 vss
-    d7n2   n 0.42 d7b code8 d7a
-    d7n3   n 0.42 seg7b code7 d7b
-    d7p1   p 1    seg7b code9 vdd
-    d7p2   p 1    seg7b code8 vdd
-    d7p3   p 1    seg7b code7 vdd
-    d7in   n 0.42 seg7 seg7b vss
-    d7ip   p 1    seg7 seg7b vdd
+    can1   n 2    clrb clr0 cax
+    can2   n 2    cax ref vss
+    cap1   p 2    clrb clr0 vdd
+    cap2   p 6    clrb ref vdd
+    cbn    n 32   clear clrb vss
+    cbp    p 12   clear clrb vdd
+    b0an   n 0.42 code0b code0 vss
+    b0ap   p 0.84 code0b code0 vdd
+    b0n    n 0.42 bit0 code0b vss
+    b0p    p 0.84 bit0 code0b vdd
+    b1an   n 0.42 code1b code1 vss
+    b1ap   p 0.84 code1b code1 vdd
+    b1n    n 0.42 bit1 code1b vss
+    b1p    p 0.84 bit1 code1b vdd
+    b2an   n 0.42 code2b code2 vss
+    b2ap   p 0.84 code2b code2 vdd
+    b2n    n 0.42 bit2 code2b vss
+    b2p    p 0.84 bit2 code2b vdd
+    b3an   n 0.42 code3b code3 vss
+    b3ap   p 0.84 code3b code3 vdd
+    b3n    n 0.5  bit3 code3b vss
+    b3p    p 1    bit3 code3b vdd
+    b4an   n 0.42 code4b code4 vss
+    b4ap   p 0.84 code4b code4 vdd
+    b4n    n 1    bit4 code4b vss
+    b4p    p 2    bit4 code4b vdd
+    b5an   n 0.42 code5b code5 vss
+    b5ap   p 0.84 code5b code5 vdd
+    b5n    n 1    bit5 code5b vss
+    b5p    p 2    bit5 code5b vdd
+    b6an   n 0.42 code6b code6 vss
+    b6ap   p 0.84 code6b code6 vdd
+    b6n    n 2    bit6 code6b vss
+    b6p    p 4    bit6 code6b vdd
+    d1n1   n 1    seg1b code9 vss
+    d1n2   n 1    seg1b code8 vss
+    d1n3   n 1    seg1b code7 vss
+    d1p1   p 2    d1a code9 vdd
+    d1p2   p 2    d1b code8 d1a
+    d1p3   p 2    seg1b code7 d1b
+    d1in   n 4    seg1 seg1b vss
+    d1ip   p 8    seg1 seg1b vdd
+    d2n1   n 1    seg2b code9 vss
+    d2n2   n 1    seg2b code8 vss
+    d2p1   p 2    d2a code9 vdd
+    d2p2   p 2    seg2b code8 d2a
+    d2in   n 4    seg2 seg2b vss
+    d2ip   p 8    seg2 seg2b vdd
+    d3n1   n 1    seg3b code9 vss
+    d3n2   n 1    d3a code8 vss
+    d3n3   n 1    seg3b code7 d3a
+    d3p1   p 2    d3b code9 vdd
+    d3p2   p 2    seg3b code8 d3b
+    d3p3   p 2    seg3b code7 d3b
+    d3in   n 4    seg3 seg3b vss
+    d3ip   p 8    seg3 seg3b vdd
+    b9an   n 1    code9b code9 vss
+    b9ap   p 2    code9b code9 vdd
+    b9n    n 4    seg4 code9b vss
+    b9p    p 8    seg4 code9b vdd
+    d5n1   n 1    d5a code9 vss
+    d5n2   n 1    seg5b code8 d5a
+    d5n3   n 1    seg5b code7 d5a
+    d5p1   p 2    seg5b code9 vdd
+    d5p2   p 2    d5b code8 vdd
+    d5p3   p 2    seg5b code7 d5b
+    d5in   n 4    seg5 seg5b vss
+    d5ip   p 8    seg5 seg5b vdd
+    d6n1   n 1    d6a code9 vss
+    d6n2   n 1    seg6b code8 d6a
+    d6p1   p 2    seg6b code9 vdd
+    d6p2   p 2    seg6b code8 vdd
+    d6in   n 4    seg6 seg6b vss
+    d6ip   p 8    seg6 seg6b vdd
+    d7n1   n 1    d7a code9 vss
+    d7n2   n 1    d7b code8 d7a
+    d7n3   n 1    seg7b code7 d7b
+    d7p1   p 2    seg7b code9 vdd
+    d7p2   p 2    seg7b code8 vdd
+    d7p3   p 2    seg7b code7 vdd
+    d7in   n 4    seg7 seg7b vss
+    d7ip   p 8    seg7 seg7b vdd
 }
 set ports {vdd vss in ref code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 out}
 
@@ -457,8 +515,12 @@ set ports {vdd vss in ref code9 code8 code7 code6 code5 code4 code3 code2 code1 
 # clear's and edge path's next to the logic to keep their stubs short. The edge path's
 # tracks get a wider gap and no two successive stages side by side, because the
 # coupling between them slows the edge detector.
-set edge_path {ref refb c1 k1 keep clrb clr0 gate hold top in out ox det1 gx mid hx det2}
+set edge_path {ref refb c1 k1 keep cax clrb clr0 gate hold top in out ox det1 gx mid hx det2}
 set wide_gap {gate hold top in out ox det1 gx mid hx det2}
+# the switch gates hang on the code line buffers, not on the ports
+set line_names {code0 bit0 code1 bit1 code2 bit2 code3 bit3 code4 bit4 code5 bit5 code6 bit6 code9 seg4}
+set gate_taps [lmap {gate gx gy} $gate_taps {list [expr {[dict exists $line_names $gate] ? [dict get $line_names $gate] : $gate}] $gx $gy}]
+set gate_taps [concat {*}$gate_taps]
 set nets {vss ramp vdd}
 foreach {gate gx gy} $gate_taps {
     if {$gate ni $nets} {lappend nets $gate}
