@@ -298,10 +298,13 @@ via1 $clear_left $clear_rail
 rect metal2 [expr {$clear_left - 0.16}] [expr {$clear_rail - 0.2}] [expr {$clear_left + 0.16}] [expr {$clear_rail + 0.2}]
 lappend gate_taps clear $clear_left $clear_rail
 
-# m3 strap over the rail, tied down at both ends and in every m2-free gap between switches.
-# The m1 rail alone is about 0.4 kOhm at 85 C under 0.4 pF, 80 ps from end to end. With
-# the strap (0.8 um, about 40 Ohm hot) the far plates lag the driver by RC/2 = 8 ps along
-# the strap plus RC/8 of the longest m1 stretch between ties (under 1 ps), so under 20 ps.
+# m3 strap over the rail, tied down at both ends and in every m2-free gap between switches,
+# and fed from the channel at its left end and at the tie nearest its middle. The m1 rail
+# alone is about 0.4 kOhm at 85 C under 0.8 pF of gates and wiring, 160 ps from end to end.
+# The strap is 0.5 um (about 34 Ohm hot a half), so the far plates lag the driver by about
+# 21 Ohm * 0.4 pF = 8 ps in the channel track to the middle feed, RC/2 = 6 ps along the
+# strap's open right half and RC/8 of the longest m1 stretch between ties (under 1 ps):
+# 15 ps in all, under 20 ps.
 set clear_ties [list $clear_left [expr {$switch_right - 0.15}]]
 set previous_right ""
 foreach {units plate gate} $groups {gate_net link gate_y} $gate_taps {
@@ -315,13 +318,19 @@ foreach {units plate gate} $groups {gate_net link gate_y} $gate_taps {
 }
 set clear_ties [lsort -real -unique $clear_ties]
 set strap_end [expr {$switch_right + 0.1}]
-rect metal3 [expr {$clear_left - 0.25}] [expr {$clear_rail - 0.4}] $strap_end [expr {$clear_rail + 0.4}]
+rect metal3 [expr {$clear_left - 0.25}] [expr {$clear_rail - 0.25}] $strap_end [expr {$clear_rail + 0.25}]
 foreach x [lrange $clear_ties 1 end] {
     rect metal1 [expr {$x - 0.13}] [expr {$clear_rail - 0.2}] [expr {$x + 0.13}] [expr {$clear_rail + 0.2}]
     via1 $x $clear_rail
     rect metal2 [expr {$x - 0.16}] [expr {$clear_rail - 0.2}] [expr {$x + 0.16}] [expr {$clear_rail + 0.2}]
     via2 $x $clear_rail
 }
+set middle [expr {($clear_left + $switch_right) / 2.0}]
+set feed [lindex $clear_ties 1]
+foreach x [lrange $clear_ties 1 end-1] {
+    if {abs($x - $middle) < abs($feed - $middle)} {set feed $x}
+}
+lappend gate_taps clear $feed $clear_rail
 
 # stacks up to m4 for the channel
 foreach {net x y} $gate_taps {
@@ -413,50 +422,50 @@ set logic {
     hn2    n 1    hx out vss
     hp1    p 1    hold in vdd
     hp2    p 1    hold out vdd
-    rbn    n 0.42 refb ref vss
-    rbp    p 0.84 refb ref vdd
-    k1n    n 0.42 keep out vss
-    k2n    n 0.42 keep clr0 vss
-    k1p    p 1    k1 out vdd
-    k2p    p 1    keep clr0 k1
+    rbn    n 1    refb ref vss
+    rbp    p 1    refb ref vdd
+    k1n    n 1    keep out vss
+    k2n    n 1    keep clr0 vss
+    k1p    p 2    k1 out vdd
+    k2p    p 2    keep clr0 k1
     c1n    n 1    clr0 keep vss
     c2n    n 1    clr0 refb vss
     c1p    p 4    c1 keep vdd
     c2p    p 4    clr0 refb c1
-    can1   n 2    clrb clr0 cax
-    can2   n 2    cax ref vss
+    can1   n 3    clrb clr0 cax
+    can2   n 3    cax ref vss
     cap1   p 2    clrb clr0 vdd
-    cap2   p 6    clrb ref vdd
-    cbn    n 32   clear clrb vss
-    cbp    p 12   clear clrb vdd
+    cap2   p 8    clrb ref vdd
+    cbn    n 48   clear clrb vss
+    cbp    p 16   clear clrb vdd
     b0an   n 0.42 code0b code0 vss
     b0ap   p 0.84 code0b code0 vdd
-    b0n    n 0.42 bit0 code0b vss
-    b0p    p 0.84 bit0 code0b vdd
+    b0n    n 1    bit0 code0b vss
+    b0p    p 2    bit0 code0b vdd
     b1an   n 0.42 code1b code1 vss
     b1ap   p 0.84 code1b code1 vdd
-    b1n    n 0.42 bit1 code1b vss
-    b1p    p 0.84 bit1 code1b vdd
+    b1n    n 1    bit1 code1b vss
+    b1p    p 2    bit1 code1b vdd
     b2an   n 0.42 code2b code2 vss
     b2ap   p 0.84 code2b code2 vdd
-    b2n    n 0.42 bit2 code2b vss
-    b2p    p 0.84 bit2 code2b vdd
+    b2n    n 1    bit2 code2b vss
+    b2p    p 2    bit2 code2b vdd
     b3an   n 0.42 code3b code3 vss
     b3ap   p 0.84 code3b code3 vdd
-    b3n    n 0.5  bit3 code3b vss
-    b3p    p 1    bit3 code3b vdd
-    b4an   n 0.42 code4b code4 vss
-    b4ap   p 0.84 code4b code4 vdd
-    b4n    n 1    bit4 code4b vss
-    b4p    p 2    bit4 code4b vdd
-    b5an   n 0.42 code5b code5 vss
-    b5ap   p 0.84 code5b code5 vdd
-    b5n    n 1    bit5 code5b vss
-    b5p    p 2    bit5 code5b vdd
-    b6an   n 0.42 code6b code6 vss
-    b6ap   p 0.84 code6b code6 vdd
-    b6n    n 2    bit6 code6b vss
-    b6p    p 4    bit6 code6b vdd
+    b3n    n 1    bit3 code3b vss
+    b3p    p 2    bit3 code3b vdd
+    b4an   n 1    code4b code4 vss
+    b4ap   p 2    code4b code4 vdd
+    b4n    n 2    bit4 code4b vss
+    b4p    p 4    bit4 code4b vdd
+    b5an   n 1    code5b code5 vss
+    b5ap   p 2    code5b code5 vdd
+    b5n    n 2    bit5 code5b vss
+    b5p    p 4    bit5 code5b vdd
+    b6an   n 1    code6b code6 vss
+    b6ap   p 2    code6b code6 vdd
+    b6n    n 3    bit6 code6b vss
+    b6p    p 6    bit6 code6b vdd
     d1n1   n 1    seg1b code9 vss
     d1n2   n 1    seg1b code8 vss
     d1n3   n 1    seg1b code7 vss
@@ -515,7 +524,7 @@ set ports {vdd vss in ref code9 code8 code7 code6 code5 code4 code3 code2 code1 
 # clear's and edge path's next to the logic to keep their stubs short. The edge path's
 # tracks get a wider gap and no two successive stages side by side, because the
 # coupling between them slows the edge detector.
-set edge_path {ref refb c1 k1 keep cax clrb clr0 gate hold top in out ox det1 gx mid hx det2}
+set edge_path {ref c1 refb k1 keep cax clrb clr0 gate hold top in out ox det1 gx mid hx det2}
 set wide_gap {gate hold top in out ox det1 gx mid hx det2}
 # the switch gates hang on the code line buffers, not on the ports
 set line_names {code0 bit0 code1 bit1 code2 bit2 code3 bit3 code4 bit4 code5 bit5 code6 bit6 code9 seg4}
