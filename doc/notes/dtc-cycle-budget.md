@@ -29,7 +29,19 @@ The figures are from a scratch deck on the extracted netlist (build/layout/dtc.s
 
 The same deck on the netlist before the change (main at 6c96cde, extracted) gave at ss a release at 6.81 ns, a set at 1.90 ns and seg1 still moving at 5.2 ns. The sequence power toggles every line each cycle and is not the bench's power_mw row, which is a staircase figure.
 
+The staircase bench at ss on the same netlist (`signoff sim signoff/dtc.toml dtc --corner ss_1v71_85c`, 36e66ef, extracted) gave:
+
+| Figure | 36e66ef | main before the change |
+|---|---|---|
+| span_ps | 1762.8 | 1777.8 |
+| step_max_ps | 2.43 | 2.58 to 2.79 |
+| inl_ps | 0.97 | 1.14 |
+| delay_code0_ps | 3327.9 | |
+| power_mw | 1.5635 | 1.41 |
+
 ## Open failures
+
+- dtc_power at ss is 1.56 mW against 1.5 mW. The extra 0.15 mW comes from the larger clear driver and its predriver (48/16 um switching about 0.9 pF every cycle, and the 8 um NAND pfet), and from the wider latch. The clear's wiring (585 fF, of which the m3 strap is about 200 fF) is the place to save it, for example a strap over fewer m2 lines or feeds from the channel in place of the strap.
 
 - seg1 settles at 3.75 ns at ss against 3.5 ns when the codes fall to 0. The cause is the decoder's three series pfets (2 um) lifting seg1b and its 47 fF track into the 4/8 um inverter. Wider decoder pfets or a NAND of buffered, inverted codes were not tried.
 - The release at ss meets 5.55 ns by 5 ps only. It went from 5.600 ns (32 um final nfet, 0.8 um strap) to 5.539 ns (48 um, 0.5 um strap) and 5.545 ns after the set path was strengthened. A larger pfet on ref would buy more at the cost of ref's load.
