@@ -298,39 +298,41 @@ via1 $clear_left $clear_rail
 rect metal2 [expr {$clear_left - 0.16}] [expr {$clear_rail - 0.2}] [expr {$clear_left + 0.16}] [expr {$clear_rail + 0.2}]
 lappend gate_taps clear $clear_left $clear_rail
 
-# m3 strap over the rail, tied down at both ends and in every m2-free gap between switches,
-# and fed from the channel at its left end and at the tie nearest its middle. The m1 rail
-# alone is about 0.4 kOhm at 85 C under 0.8 pF of gates and wiring, 160 ps from end to end.
-# The strap is 0.5 um (about 34 Ohm hot a half), so the far plates lag the driver by about
-# 21 Ohm * 0.4 pF = 8 ps in the channel track to the middle feed, RC/2 = 6 ps along the
-# strap's open right half and RC/8 of the longest m1 stretch between ties (under 1 ps):
-# 15 ps in all, under 20 ps.
-set clear_ties [list $clear_left [expr {$switch_right - 0.15}]]
+# the rail is fed from the channel at both ends and at the m2-free gaps between switches
+# nearest its quarter points, with no strap over it, because a strap would add about
+# 0.2 pF to the clear's switched load. Worst case at 85 C, with the m1 at 0.23 um all
+# along (it is wider inside the two-row cells) at 0.15 Ohm/sq, the longest stretch
+# between feeds is RAIL_STRETCH um, RAIL_R Ohm under RAIL_C fF, so RC/8 = RAIL_RC ps at its
+# middle. The 0.8 um m3 track from the driver to the farthest feed adds TRACK_RC ps in its
+# Elmore sum, so the far plates lag the driver by TOTAL_RC ps, under 20 ps.
+set gaps {}
 set previous_right ""
 foreach {units plate gate} $groups {gate_net link gate_y} $gate_taps {
     if {$gate_net eq "clear"} break
     set contacts [mos_columns $switch_cell($units)]
     set cell_left [expr {$link - 0.45 - [lindex $contacts end 0] + [lindex $contacts 0 0] - 0.13}]
     if {$previous_right ne "" && $cell_left - $previous_right >= 1.2} {
-        lappend clear_ties [expr {($cell_left + $previous_right) / 2.0}]
+        lappend gaps [expr {($cell_left + $previous_right) / 2.0}]
     }
     set previous_right [expr {$link + 0.15}]
 }
-set clear_ties [lsort -real -unique $clear_ties]
-set strap_end [expr {$switch_right + 0.1}]
-rect metal3 [expr {$clear_left - 0.25}] [expr {$clear_rail - 0.25}] $strap_end [expr {$clear_rail + 0.25}]
-foreach x [lrange $clear_ties 1 end] {
+set clear_right [expr {$switch_right - 0.15}]
+set clear_feeds [list $clear_right]
+foreach fraction {0.25 0.5 0.75} {
+    set target [expr {$clear_left + $fraction * ($clear_right - $clear_left)}]
+    set feed [lindex $gaps 0]
+    foreach x $gaps {
+        if {abs($x - $target) < abs($feed - $target)} {set feed $x}
+    }
+    lappend clear_feeds $feed
+}
+foreach x [lsort -real -unique $clear_feeds] {
     rect metal1 [expr {$x - 0.13}] [expr {$clear_rail - 0.2}] [expr {$x + 0.13}] [expr {$clear_rail + 0.2}]
     via1 $x $clear_rail
     rect metal2 [expr {$x - 0.16}] [expr {$clear_rail - 0.2}] [expr {$x + 0.16}] [expr {$clear_rail + 0.2}]
-    via2 $x $clear_rail
+    lappend gate_taps clear $x $clear_rail
 }
-set middle [expr {($clear_left + $switch_right) / 2.0}]
-set feed [lindex $clear_ties 1]
-foreach x [lrange $clear_ties 1 end-1] {
-    if {abs($x - $middle) < abs($feed - $middle)} {set feed $x}
-}
-lappend gate_taps clear $feed $clear_rail
+puts "clear rail [format %.2f $clear_left] to [format %.2f $clear_right], feeds [lsort -real -unique $clear_feeds]"
 
 # stacks up to m4 for the channel
 foreach {net x y} $gate_taps {
@@ -437,7 +439,7 @@ set logic {
     cap1   p 2    clrb clr0 vdd
     cap2   p 8    clrb ref vdd
     cbn    n 48   clear clrb vss
-    cbp    p 16   clear clrb vdd
+    cbp    p 8    clear clrb vdd
     b0an   n 0.42 code0b code0 vss
     b0ap   p 0.84 code0b code0 vdd
     b0n    n 1    bit0 code0b vss
@@ -469,9 +471,9 @@ set logic {
     d1n1   n 1    seg1b code9 vss
     d1n2   n 1    seg1b code8 vss
     d1n3   n 1    seg1b code7 vss
-    d1p1   p 2    d1a code9 vdd
-    d1p2   p 2    d1b code8 d1a
-    d1p3   p 2    seg1b code7 d1b
+    d1p1   p 4    d1a code9 vdd
+    d1p2   p 4    d1b code8 d1a
+    d1p3   p 4    seg1b code7 d1b
     d1in   n 4    seg1 seg1b vss
     d1ip   p 8    seg1 seg1b vdd
     d2n1   n 1    seg2b code9 vss
