@@ -437,9 +437,10 @@ set logic {
     can1   n 3    clrb clr0 cax
     can2   n 3    cax ref vss
     cap1   p 2    clrb clr0 vdd
-    cap2   p 8    clrb ref vdd
+    cap2   p 6    clrb ref vdd
     cbn    n 48   clear clrb vss
-    cbp    p 8    clear clrb vdd
+    cu1    n 6    vdd ref cu
+    cu2    n 8    cu clr0 clear
     b0an   n 0.42 code0b code0 vss
     b0ap   p 0.84 code0b code0 vdd
     b0n    n 1    bit0 code0b vss

@@ -109,15 +109,21 @@ xc2n clr0 refb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xc1p c1 keep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc2p clr0 refb c1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * clear = clr0 & ref in the last gate, so that ref's fall reaches the clear in two stages
-* and the release no longer waits for refb and the latch (1.3 ns at ss). The 8 um pfet on
-* ref lifts clrb into the final inverter's 64 um of gate in about 0.1 ns.
+* and the release no longer waits for refb and the latch (1.3 ns at ss). The 6 um pfet on
+* ref lifts clrb into the 48 um pull-down in about 0.1 ns.
 xcan1 clrb clr0 cax vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcan2 cax ref vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcap1 clrb clr0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcap2 clrb ref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 48 um to pull the clear's 0.8 pF of gates and rail below 10% in about 0.2 ns at ss
+xcap2 clrb ref vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 48 um to pull the clear's 1.2 pF of gates and wiring below 10% in about 0.25 ns at ss
 xcbn clear clrb vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xcbp clear clrb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the clear is lifted by an nfet pair on ref and clr0, so it rises only to about vdd less
+* an nfet threshold (0.8 V at ss, 1.05 V at ff). That still grounds every plate within
+* 1 mV before the release and takes 30 to 40% less charge from vdd than a full swing.
+* ref cuts the pair off at once when it falls, ahead of the pull-down, so there is no
+* crowbar at the release.
+xcu1 vdd ref cu vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcu2 cu clr0 clear vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * binary code lines, two inverters each, the second sized for its group's gates and
 * its track, which runs up to 60 fF for the smallest groups
