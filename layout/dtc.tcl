@@ -299,12 +299,12 @@ rect metal2 [expr {$clear_left - 0.16}] [expr {$clear_rail - 0.2}] [expr {$clear
 lappend gate_taps clear $clear_left $clear_rail
 
 # the rail is fed from the channel at both ends and at the m2-free gaps between switches
-# nearest its quarter points, with no strap over it, because a strap would add about
-# 0.2 pF to the clear's switched load. Worst case at 85 C, with the m1 at 0.23 um all
-# along (it is wider inside the two-row cells) at 0.15 Ohm/sq, the longest stretch
-# between feeds is RAIL_STRETCH um, RAIL_R Ohm under RAIL_C fF, so RC/8 = RAIL_RC ps at its
-# middle. The 0.8 um m3 track from the driver to the farthest feed adds TRACK_RC ps in its
-# Elmore sum, so the far plates lag the driver by TOTAL_RC ps, under 20 ps.
+# nearest its quarter points, with no strap over it, because a strap adds to the clear's
+# switched load. By hand at 85 C (m1 0.15 Ohm/sq taken at 0.23 um all along, m3 0.055
+# Ohm/sq, the clear's 1.2 pF spread at 2 fF/um), the farthest feed is 16.5 ps from the
+# driver (Elmore sum along the 0.8 um track from the driver at x = 127 um) and the
+# longest stretch between feeds (156 um, 100 Ohm, 0.32 pF) adds RC/8 = 4 ps, so the far
+# plates lag the driver by 19 to 20.5 ps. A 1.6 um track would bring it to about 12 ps.
 set gaps {}
 set previous_right ""
 foreach {units plate gate} $groups {gate_net link gate_y} $gate_taps {
@@ -332,7 +332,6 @@ foreach x [lsort -real -unique $clear_feeds] {
     rect metal2 [expr {$x - 0.16}] [expr {$clear_rail - 0.2}] [expr {$x + 0.16}] [expr {$clear_rail + 0.2}]
     lappend gate_taps clear $x $clear_rail
 }
-puts "clear rail [format %.2f $clear_left] to [format %.2f $clear_right], feeds [lsort -real -unique $clear_feeds]"
 
 # stacks up to m4 for the channel
 foreach {net x y} $gate_taps {

@@ -2,47 +2,39 @@
 
 ## Design
 
-The plate clear is now released by ref directly. The latch (keep, clr0) still remembers out and is still reset by refb, but the clear is clr0 AND ref in a final NAND (clrb) and a 48/16 um inverter, so that ref's fall reaches the clear net in two stages instead of four. Reset dominance is kept twice over: ref low forces clrb high whatever the latch holds, and refb still clears clr0.
+The plate clear is released by ref directly. The latch (keep, clr0) remembers out and is reset by refb, and the clear is clr0 AND ref: a NAND (clrb, 6 um pfet on ref) drives the clear's 48 um pull-down, and an nfet pair on ref (6 um) and clr0 (8 um) lifts the clear. Ref's fall cuts the pair off at once and reaches the pull-down through one stage, so the release takes two stages and the pair never fights the pull-down. Reset dominance is kept twice over: ref low opens the pair and forces clrb high, and refb clears clr0.
 
-Every switch gate hangs on a buffer. The binary groups' gates are bit0 to bit6, two inverters from code0 to code6, the second sized for its group and track (1/2 um up to bit3, 2/4 um for bit4 and bit5, 3/6 um for bit6). The segments' gates are seg1 to seg7: each decoder gate (nfets 1 um, pfets 2 um) drives a 4/8 um inverter, and seg4 is code9 through two inverters. The decode keeps its polarity. The nets carry these names in the layout, so the extracted netlist has xdtc.bit0 and so on.
+The nfet pair lifts the clear only to about vdd less a threshold (0.8 V at ss, 0.9 V at tt, 1.05 V at ff). Every plate is still within 1 mV of vss before the release in lock, and the clear's 1.2 pF then takes 30 to 40% less charge from vdd than with the earlier 16 um pfet, which is what brings the supply power back under its limit.
 
-The clear rail keeps its m1 strip between the switch rows and gets a 0.5 um m3 strap over it, tied down at both ends and in every m2-free gap between switch cells (the longest m1 stretch between ties is 74 um). The channel's clear track feeds the strap at its left end and at the tie nearest its middle. By hand the far plates lag the driver by about 15 ps at 85 C (the figure and its parts are in the layout script beside the strap).
+Every switch gate hangs on a buffer: bit0 to bit6 (two inverters, 1/2 um up to bit3, 2/4 um for bit4 and bit5, 3/6 um for bit6) and seg1 to seg7 (a decoder gate and a 4/8 um inverter, seg4 from code9 through two inverters). The three series pfets of seg1's decoder are 4 um, because at 2 um seg1 settled 3.75 ns after ref at ss when the codes fall to 0.
 
-| Net | Driver (n/p, um) | Extracted wiring |
+The clear rail is the m1 strip between the switch rows, fed from its channel track at both ends and at the m2-free gaps nearest its quarter points (x = 11.8, 167.5, 314.7, 461.9 and 604.0 um). The m3 strap over it is gone, and it saved 53 fF. The hand figure for the far plates against the driver is 19 to 20.5 ps and is given in the layout script.
+
+| Net | Driver (um) | Extracted wiring |
 |---|---|---|
-| clear | 48/16 from clrb | 585 fF to every other net |
-| clrb | NAND, 8 um pfet on ref | 32 fF |
+| clear | 48 nfet down, 6 and 8 nfet pair up | 534 fF |
+| clrb | NAND, 6 um pfet on ref | 32 fF |
 | seg1 to seg7 | 4/8 | 90 to 110 fF |
 | bit0 to bit6 | 1/2 to 3/6 | up to 60 fF |
 
-The gate width on ref grows from 1.26 um to 13 um (refb inverter 1/1, NAND 8 um pfet and 3 um nfet), and the ref net's extracted capacitance from 18 fF to about 33 fF. The ref_buffer's rows were not re-run with this load.
+The DTC's ref input is 17 um of gate (refb inverter 1/1, NAND 6 um pfet and 3 um nfet, pull-up nfet 6 um) and 32 fF of extracted track.
 
 ## Verification
 
-The figures are from a scratch deck on the extracted netlist (build/layout/dtc.spice, made by `make layout extract` at commit 36e66ef) with the dtc bench's input stages, ref at 52% duty, in at 6.09 ns after the ref edge, code bits driven through 1 kOhm and 10 fF and moving from 1.8 ns (at the ports by 2.0 ns), and the sequence 0, 1023, 0, 127, 128, 383, 384, 1023, 0. Times are from ref's rising edge at the DTC's port. `signoff run signoff/dtc.toml --only drc,lvs,pex` passes at 36e66ef, and the segment-open fault, applied to a scratch copy, fails LVS.
+The cycle figures come from a scratch deck on the extracted netlist (build/layout/dtc.spice, `make layout extract` at commit b1e6c06) with the dtc bench's input stages, ref at 52% duty, in at 6.09 ns after the ref edge, code bits through 1 kOhm and 10 fF moving from 1.8 ns (at the ports by 2.0 ns), and the sequence 0, 1023, 0, 127, 128, 383, 384, 1023, 0. Times are from ref's rising edge at the DTC's port. `signoff run signoff/dtc.toml --only drc,lvs,pex` passes at b1e6c06, and the segment-open fault still applies (its LVS failure was not re-run).
 
-| Corner | Latest line within 35 mV | Clear release (10% vdd) | Clear set (90% vdd), in lock | Delay at code 0 | Delay at code 1023 | Sequence power |
-|---|---|---|---|---|---|---|
-| tt_1v80_27c | 3.42 ns (seg1, 1023 to 0) | 5.475 ns | 1.57 ns | 2494 ps | 3564 ps | 1.63 mW |
-| ss_1v71_85c | 3.75 ns (seg1, 1023 to 0) | 5.545 ns | 1.92 to 2.19 ns | 3334 ps | 5090 ps | 1.61 mW |
-| ff_1v89_m40c | 3.16 ns (seg1, 1023 to 0) | 5.412 ns | 1.29 ns | 1824 ps | 2442 ps | 1.68 mW |
+| Corner | Latest line within 35 mV | Clear release (10% vdd) | Clear level at 2.5 / 3.5 ns, in lock | Plates before release | Sequence power |
+|---|---|---|---|---|---|
+| tt_1v80_27c | 3.02 ns (seg7, 0 to 1023) | 5.434 ns | 0.83 / 0.89 V | 0.0 mV | 1.466 mW |
+| ss_1v71_85c | 3.32 ns (seg7, 0 to 1023) | 5.487 ns | 0.69 / 0.77 V | 0.2 to 0.4 mV | 1.441 mW |
+| ff_1v89_m40c | 2.81 ns (seg7, 0 to 1023) | 5.391 ns | 0.96 / 1.01 V | 0.1 mV | 1.520 mW |
 
-The same deck on the netlist before the change (main at 6c96cde, extracted) gave at ss a release at 6.81 ns, a set at 1.90 ns and seg1 still moving at 5.2 ns. The sequence power toggles every line each cycle and is not the bench's power_mw row, which is a staircase figure.
+The clear is set from out. In lock out rises near the ref edge, the clear passes half its final level by about 1.7 ns at ss, and it is within 0.1 V of its final level by 3.5 ns, after the last code line has settled. It stays on until ref falls. After a code of 1023 at ss, which the loop never issues there, out comes 1.2 ns after the ref edge and the plates are still 4 mV high 0.2 ns before the release. The sequence power toggles every line each cycle. On codes 500 to 507, which are closer to the staircase, the same deck gave 1.367 mW at ss and 1.390 mW at ff with the nfet pair, against 1.501 and 1.520 mW with the 8 um pfet (commit 76d426e) and a split of the supply at ss of 0.35 mW in the clear's driver, 0.04 mW in the NAND, 0.04 mW in the latch and 0.05 mW in the code buffers.
 
-The staircase bench at ss on the same netlist (`signoff sim signoff/dtc.toml dtc --corner ss_1v71_85c`, 36e66ef, extracted) gave:
-
-| Figure | 36e66ef | main before the change |
-|---|---|---|
-| span_ps | 1762.8 | 1777.8 |
-| step_max_ps | 2.43 | 2.58 to 2.79 |
-| inl_ps | 0.97 | 1.14 |
-| delay_code0_ps | 3327.9 | |
-| power_mw | 1.5635 | 1.41 |
+The staircase bench (`signoff sim signoff/dtc.toml dtc --corner C`) on b1e6c06 has not given its figures yet (span, step, INL and power_mw at ss and ff). At 36e66ef it gave at ss span 1762.8 ps, step 2.43 ps, INL 0.97 ps and power_mw 1.5635.
 
 ## Open failures
 
-- dtc_power at ss is 1.56 mW against 1.5 mW. The extra 0.15 mW comes from the larger clear driver and its predriver (48/16 um switching about 0.9 pF every cycle, and the 8 um NAND pfet), and from the wider latch. The clear's wiring (585 fF, of which the m3 strap is about 200 fF) is the place to save it, for example a strap over fewer m2 lines or feeds from the channel in place of the strap.
-
-- seg1 settles at 3.75 ns at ss against 3.5 ns when the codes fall to 0. The cause is the decoder's three series pfets (2 um) lifting seg1b and its 47 fF track into the 4/8 um inverter. Wider decoder pfets or a NAND of buffered, inverted codes were not tried.
-- The release at ss meets 5.55 ns by 5 ps only. It went from 5.600 ns (32 um final nfet, 0.8 um strap) to 5.539 ns (48 um, 0.5 um strap) and 5.545 ns after the set path was strengthened. A larger pfet on ref would buy more at the cost of ref's load.
-- The set at ss comes 1.9 to 2.2 ns after the ref edge, about where the codes arrive, so the clear does not yet straddle the code change there. Its slow part is the final pfet (16 um) lifting the clear's 0.9 pF in about 0.6 ns.
+- ref_buffer_rise misses with the DTC's ref input in benches/ref_buffer.sp (`signoff sim signoff/gincolt.toml ref_buffer --corner C`, schematic ref_buffer): 131.8 ps at ss, 112.0 ps at tt and 95.2 ps at ff against 100 ps. Delay (198.6, 172.1, 144.6 ps) and duty (50.1 to 50.2%) are met. Without the DTC the rise is 70.3 ps at ss and with its gates alone 94.0 ps, so both the 17 um of gate and the 32 fF track count. The ref_buffer's output stage (10/5 um) or a smaller DTC input is needed.
+- The clear rail's hand RC is 19 to 20.5 ps against 20 ps. The 0.8 um clear track carries most of it, and a 1.6 um track would bring it to about 12 ps.
+- The release at ss is 5.487 ns, 13 ps short of the 5.50 ns aim though within 5.55 ns. With an 8 um NAND pfet on ref it was 5.44 ns, at 2 um more of ref's load.
