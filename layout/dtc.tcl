@@ -302,9 +302,10 @@ lappend gate_taps clear $clear_left $clear_rail
 # nearest its quarter points, with no strap over it, because a strap adds to the clear's
 # switched load. By hand at 85 C (m1 0.15 Ohm/sq taken at 0.23 um all along, m3 0.055
 # Ohm/sq, the clear's 1.2 pF spread at 2 fF/um), the farthest feed is 16.5 ps from the
-# driver (Elmore sum along the 0.8 um track from the driver at x = 127 um) and the
-# longest stretch between feeds (156 um, 100 Ohm, 0.32 pF) adds RC/8 = 4 ps, so the far
-# plates lag the driver by 19 to 20.5 ps. A 1.6 um track would bring it to about 12 ps.
+# driver (Elmore sum along the track from the driver at x = 127 um) at 0.8 um. The track
+# is drawn 1.6 um wide, which halves that to about 8.3 ps, and the longest stretch between
+# feeds (156 um, 100 Ohm, 0.32 pF) adds RC/8 = 4 ps, so the far plates lag the driver by
+# about 12 ps.
 set gaps {}
 set previous_right ""
 foreach {units plate gate} $groups {gate_net link gate_y} $gate_taps {
@@ -548,7 +549,7 @@ lappend nets {*}$edge_path
 
 set y -2.0
 foreach net $nets {
-    set half [expr {$net in {vdd vss} ? 0.6 : ($net in {ramp clear} ? 0.4 : 0.17)}]
+    set half [expr {$net in {vdd vss} ? 0.6 : ($net eq "clear" ? 0.8 : ($net eq "ramp" ? 0.4 : 0.17))}]
     set gap [expr {$net in $wide_gap ? 0.8 : 0.3}]
     set track_half($net) $half
     set y [expr {$y - $half}]
