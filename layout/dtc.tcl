@@ -301,14 +301,49 @@ foreach {units plate gate} $groups {
 }
 set switch_right [expr {$switch_cursor + 0.45}]
 
-# clear rail along the switch row, to the channel at its left end only, because a
-# track the length of the array would double the load on the clear buffer
+# clear rail along the switch row, to the channel at its left end
 set clear_left [expr {$switch_left - 0.9}]
 rect metal1 [expr {$clear_left - 0.13}] [expr {$clear_rail - 0.115}] [expr {$switch_right + 0.13}] [expr {$clear_rail + 0.115}]
 rect metal1 [expr {$clear_left - 0.13}] [expr {$clear_rail - 0.2}] [expr {$clear_left + 0.13}] [expr {$clear_rail + 0.2}]
 via1 $clear_left $clear_rail
 rect metal2 [expr {$clear_left - 0.16}] [expr {$clear_rail - 0.2}] [expr {$clear_left + 0.16}] [expr {$clear_rail + 0.2}]
 lappend gate_taps clear $clear_left $clear_rail
+
+# the rail is fed from the channel at both ends and at the m2-free gaps between switches
+# nearest its quarter points, with no strap over it, because a strap adds to the clear's
+# switched load. By hand at 85 C (m1 0.15 Ohm/sq taken at 0.23 um all along, m3 0.055
+# Ohm/sq, the clear's 1.2 pF spread at 2 fF/um), the farthest feed is 16.5 ps from the
+# driver (Elmore sum along the track from the driver at x = 127 um) at 0.8 um. The track
+# is drawn 1.6 um wide, which halves that to about 8.3 ps, and the longest stretch between
+# feeds (156 um, 100 Ohm, 0.32 pF) adds RC/8 = 4 ps, so the far plates lag the driver by
+# about 12 ps.
+set gaps {}
+set previous_right ""
+foreach {units plate gate} $groups {gate_net link gate_y} $gate_taps {
+    if {$gate_net eq "clear"} break
+    set contacts [mos_columns $switch_cell($units)]
+    set cell_left [expr {$link - 0.45 - [lindex $contacts end 0] + [lindex $contacts 0 0] - 0.13}]
+    if {$previous_right ne "" && $cell_left - $previous_right >= 1.2} {
+        lappend gaps [expr {($cell_left + $previous_right) / 2.0}]
+    }
+    set previous_right [expr {$link + 0.15}]
+}
+set clear_right [expr {$switch_right - 0.15}]
+set clear_feeds [list $clear_right]
+foreach fraction {0.25 0.5 0.75} {
+    set target [expr {$clear_left + $fraction * ($clear_right - $clear_left)}]
+    set feed [lindex $gaps 0]
+    foreach x $gaps {
+        if {abs($x - $target) < abs($feed - $target)} {set feed $x}
+    }
+    lappend clear_feeds $feed
+}
+foreach x [lsort -real -unique $clear_feeds] {
+    rect metal1 [expr {$x - 0.13}] [expr {$clear_rail - 0.2}] [expr {$x + 0.13}] [expr {$clear_rail + 0.2}]
+    via1 $x $clear_rail
+    rect metal2 [expr {$x - 0.16}] [expr {$clear_rail - 0.2}] [expr {$x + 0.16}] [expr {$clear_rail + 0.2}]
+    lappend gate_taps clear $x $clear_rail
+}
 
 # stacks up to m4 for the channel
 foreach {net x y} $gate_taps {
@@ -400,64 +435,99 @@ set logic {
     hn2    n 1    hx out vss
     hp1    p 1    hold in vdd
     hp2    p 1    hold out vdd
-    rbn    n 0.42 refb ref vss
-    rbp    p 0.84 refb ref vdd
-    k1n    n 0.42 keep out vss
-    k2n    n 0.42 keep clr0 vss
-    k1p    p 1    k1 out vdd
-    k2p    p 1    keep clr0 k1
+    rbn    n 1    refb ref vss
+    rbp    p 1    refb ref vdd
+    k1n    n 1    keep out vss
+    k2n    n 1    keep clr0 vss
+    k1p    p 2    k1 out vdd
+    k2p    p 2    keep clr0 k1
     c1n    n 1    clr0 keep vss
     c2n    n 1    clr0 refb vss
     c1p    p 4    c1 keep vdd
     c2p    p 4    clr0 refb c1
-    cb1n   n 2    clrb clr0 vss
-    cb1p   p 4    clrb clr0 vdd
-    cb2n   n 8    clear clrb vss
-    cb2p   p 16   clear clrb vdd
-    d1n1   n 0.42 seg1b code9 vss
-    d1n2   n 0.42 seg1b code8 vss
-    d1n3   n 0.42 seg1b code7 vss
-    d1p1   p 1    d1a code9 vdd
-    d1p2   p 1    d1b code8 d1a
-    d1p3   p 1    seg1b code7 d1b
-    d1in   n 0.42 seg1 seg1b vss
-    d1ip   p 1    seg1 seg1b vdd
-    d2n1   n 0.42 seg2b code9 vss
-    d2n2   n 0.42 seg2b code8 vss
-    d2p1   p 1    d2a code9 vdd
-    d2p2   p 1    seg2b code8 d2a
-    d2in   n 0.42 seg2 seg2b vss
-    d2ip   p 1    seg2 seg2b vdd
-    d3n1   n 0.42 seg3b code9 vss
-    d3n2   n 0.42 d3a code8 vss
-    d3n3   n 0.42 seg3b code7 d3a
-    d3p1   p 1    d3b code9 vdd
-    d3p2   p 1    seg3b code8 d3b
-    d3p3   p 1    seg3b code7 d3b
-    d3in   n 0.42 seg3 seg3b vss
-    d3ip   p 1    seg3 seg3b vdd
-    d5n1   n 0.42 d5a code9 vss
-    d5n2   n 0.42 seg5b code8 d5a
-    d5n3   n 0.42 seg5b code7 d5a
-    d5p1   p 1    seg5b code9 vdd
-    d5p2   p 1    d5b code8 vdd
-    d5p3   p 1    seg5b code7 d5b
-    d5in   n 0.42 seg5 seg5b vss
-    d5ip   p 1    seg5 seg5b vdd
-    d6n1   n 0.42 d6a code9 vss
-    d6n2   n 0.42 seg6b code8 d6a
-    d6p1   p 1    seg6b code9 vdd
-    d6p2   p 1    seg6b code8 vdd
-    d6in   n 0.42 seg6 seg6b vss
-    d6ip   p 1    seg6 seg6b vdd
-    d7n1   n 0.42 d7a code9 vss
-    d7n2   n 0.42 d7b code8 d7a
-    d7n3   n 0.42 seg7b code7 d7b
-    d7p1   p 1    seg7b code9 vdd
-    d7p2   p 1    seg7b code8 vdd
-    d7p3   p 1    seg7b code7 vdd
-    d7in   n 0.42 seg7 seg7b vss
-    d7ip   p 1    seg7 seg7b vdd
+    can1   n 3    clrb clr0 cax
+    can2   n 3    cax ref vss
+    cap1   p 2    clrb clr0 vdd
+    cap2   p 6    clrb ref vdd
+    cbn    n 48   clear clrb vss
+    cu1    n 6    vdd ref cu
+    cu2    n 8    cu clr0 clear
+    b0an   n 0.42 code0b code0 vss
+    b0ap   p 0.84 code0b code0 vdd
+    b0n    n 1    bit0 code0b vss
+    b0p    p 2    bit0 code0b vdd
+    b1an   n 0.42 code1b code1 vss
+    b1ap   p 0.84 code1b code1 vdd
+    b1n    n 1    bit1 code1b vss
+    b1p    p 2    bit1 code1b vdd
+    b2an   n 0.42 code2b code2 vss
+    b2ap   p 0.84 code2b code2 vdd
+    b2n    n 1    bit2 code2b vss
+    b2p    p 2    bit2 code2b vdd
+    b3an   n 0.42 code3b code3 vss
+    b3ap   p 0.84 code3b code3 vdd
+    b3n    n 1    bit3 code3b vss
+    b3p    p 2    bit3 code3b vdd
+    b4an   n 1    code4b code4 vss
+    b4ap   p 2    code4b code4 vdd
+    b4n    n 2    bit4 code4b vss
+    b4p    p 4    bit4 code4b vdd
+    b5an   n 1    code5b code5 vss
+    b5ap   p 2    code5b code5 vdd
+    b5n    n 2    bit5 code5b vss
+    b5p    p 4    bit5 code5b vdd
+    b6an   n 1    code6b code6 vss
+    b6ap   p 2    code6b code6 vdd
+    b6n    n 3    bit6 code6b vss
+    b6p    p 6    bit6 code6b vdd
+    d1n1   n 1    seg1b code9 vss
+    d1n2   n 1    seg1b code8 vss
+    d1n3   n 1    seg1b code7 vss
+    d1p1   p 4    d1a code9 vdd
+    d1p2   p 4    d1b code8 d1a
+    d1p3   p 4    seg1b code7 d1b
+    d1in   n 4    seg1 seg1b vss
+    d1ip   p 8    seg1 seg1b vdd
+    d2n1   n 1    seg2b code9 vss
+    d2n2   n 1    seg2b code8 vss
+    d2p1   p 2    d2a code9 vdd
+    d2p2   p 2    seg2b code8 d2a
+    d2in   n 4    seg2 seg2b vss
+    d2ip   p 8    seg2 seg2b vdd
+    d3n1   n 1    seg3b code9 vss
+    d3n2   n 1    d3a code8 vss
+    d3n3   n 1    seg3b code7 d3a
+    d3p1   p 2    d3b code9 vdd
+    d3p2   p 2    seg3b code8 d3b
+    d3p3   p 2    seg3b code7 d3b
+    d3in   n 4    seg3 seg3b vss
+    d3ip   p 8    seg3 seg3b vdd
+    b9an   n 1    code9b code9 vss
+    b9ap   p 2    code9b code9 vdd
+    b9n    n 4    seg4 code9b vss
+    b9p    p 8    seg4 code9b vdd
+    d5n1   n 1    d5a code9 vss
+    d5n2   n 1    seg5b code8 d5a
+    d5n3   n 1    seg5b code7 d5a
+    d5p1   p 2    seg5b code9 vdd
+    d5p2   p 2    d5b code8 vdd
+    d5p3   p 2    seg5b code7 d5b
+    d5in   n 4    seg5 seg5b vss
+    d5ip   p 8    seg5 seg5b vdd
+    d6n1   n 1    d6a code9 vss
+    d6n2   n 1    seg6b code8 d6a
+    d6p1   p 2    seg6b code9 vdd
+    d6p2   p 2    seg6b code8 vdd
+    d6in   n 4    seg6 seg6b vss
+    d6ip   p 8    seg6 seg6b vdd
+    d7n1   n 1    d7a code9 vss
+    d7n2   n 1    d7b code8 d7a
+    d7n3   n 1    seg7b code7 d7b
+    d7p1   p 2    seg7b code9 vdd
+    d7p2   p 2    seg7b code8 vdd
+    d7p3   p 2    seg7b code7 vdd
+    d7in   n 4    seg7 seg7b vss
+    d7ip   p 8    seg7 seg7b vdd
 }
 set ports {vdd vss in ref code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 out}
 
@@ -468,8 +538,12 @@ set ports {vdd vss in ref code9 code8 code7 code6 code5 code4 code3 code2 code1 
 # clear's and edge path's next to the logic to keep their stubs short. The edge path's
 # tracks get a wider gap and no two successive stages side by side, because the
 # coupling between them slows the edge detector.
-set edge_path {ref refb c1 k1 keep clrb clr0 gate hold top in out ox det1 gx mid hx det2}
+set edge_path {ref c1 refb k1 keep cax clrb clr0 gate hold top in out ox det1 gx mid hx det2}
 set wide_gap {gate hold top in out ox det1 gx mid hx det2}
+# the switch gates hang on the code line buffers, not on the ports
+set line_names {code0 bit0 code1 bit1 code2 bit2 code3 bit3 code4 bit4 code5 bit5 code6 bit6 code9 seg4}
+set gate_taps [lmap {gate gx gy} $gate_taps {list [expr {[dict exists $line_names $gate] ? [dict get $line_names $gate] : $gate}] $gx $gy}]
+set gate_taps [concat {*}$gate_taps]
 set nets {vss ramp vdd}
 foreach {gate gx gy} $gate_taps {
     if {$gate ni $nets} {lappend nets $gate}
@@ -486,7 +560,7 @@ lappend nets {*}$edge_path
 
 set y -2.0
 foreach net $nets {
-    set half [expr {$net in {vdd vss} ? 0.6 : ($net in {ramp clear} ? 0.4 : 0.17)}]
+    set half [expr {$net in {vdd vss} ? 0.6 : ($net eq "clear" ? 0.8 : ($net eq "ramp" ? 0.4 : 0.17))}]
     set gap [expr {$net in $wide_gap ? 0.8 : 0.3}]
     set track_half($net) $half
     set y [expr {$y - $half}]
