@@ -138,3 +138,115 @@ def wrong_decisions(relative_offsets, early, margin):
     should_be_late = relative_offsets >= margin
     return int(np.count_nonzero(should_be_early & (early == 0)) +
                np.count_nonzero(should_be_late & (early == 1)))
+
+
+
+def _cycles(t, v, starts, stops):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    stops = np.asarray(stops, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2 or not np.all(np.isfinite(v)):
+        raise MeasurementError("a finite waveform is needed")
+    if np.any(np.diff(t) <= 0):
+        raise MeasurementError("time does not increase")
+    if starts.ndim != 1 or starts.size == 0 or starts.shape != stops.shape:
+        raise MeasurementError("one start and one stop are needed for every cycle")
+    if not (np.all(np.isfinite(starts)) and np.all(np.isfinite(stops)) and np.all(stops > starts)):
+        raise MeasurementError("every cycle must end after it starts")
+    if starts.min() < t[0] or stops.max() > t[-1]:
+        raise MeasurementError("a cycle lies outside the waveform")
+    return t, v, starts, stops
+
+
+def release_times(t, clear, starts, stops, level):
+    """Last time in each cycle that the clear falls below level, from the cycle's reference edge."""
+    t, clear, starts, stops = _cycles(t, clear, starts, stops)
+    falls = crossings(t, clear, level, "fall")
+    releases = []
+    for start, stop in zip(starts, stops):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size == 0:
+            raise MeasurementError(f"the clear is not released in the cycle from {start:.4g} s")
+        releases.append(inside[-1] - start)
+    return np.array(releases)
+
+
+def line_settling(t, v, starts, stops, in_edges, rail, band):
+    """Time in each cycle, from its reference edge, after which a code line stays within band of its rail.
+
+    The line's rail is the supply it is nearer at the cycle's in edge. A line within band there
+    settles when it last entered the band before it, and a line still moving then settles when
+    it first enters the band after it. A cycle whose line never left the band gives nan."""
+    t, v, starts, stops = _cycles(t, v, starts, stops)
+    in_edges = np.asarray(in_edges, dtype=float)
+    if in_edges.shape != starts.shape or not np.all(np.isfinite(in_edges)):
+        raise MeasurementError("one in edge is needed for each cycle")
+    if not (np.all(in_edges > starts) and np.all(in_edges < stops)):
+        raise MeasurementError("an in edge lies outside its cycle")
+    if not rail > 0 or not 0 < band < rail / 4:
+        raise MeasurementError("the rail must be positive and the band a small part of it")
+    settles = []
+    for start, fire, stop in zip(starts, in_edges, stops):
+        at_fire = np.interp(fire, t, v)
+        level = rail if at_fire > rail / 2 else 0.0
+        inside = (t >= start) & (t <= stop)
+        times, values = t[inside], v[inside]
+        outside = np.abs(values - level) > band
+        # kicks from the ramp after in are not the code's settling, so they are left out
+        if abs(at_fire - level) > band:
+            later = np.nonzero((times > fire) & ~outside)[0]
+            if later.size == 0:
+                raise MeasurementError(f"a code line does not settle in the cycle from {start:.4g} s")
+            index = later[0]
+        else:
+            before = np.nonzero((times < fire) & outside)[0]
+            if before.size == 0:
+                settles.append(np.nan)
+                continue
+            index = before[-1] + 1
+        t0, t1 = times[index - 1], times[index]
+        e0, e1 = abs(values[index - 1] - level), abs(values[index] - level)
+        entry = t1 if e0 == e1 else t0 + (e0 - band) * (t1 - t0) / (e0 - e1)
+        settles.append(entry - start)
+    return np.array(settles)
+
+
+def cycle_margin(later, earlier):
+    """Least of later minus earlier over the cycles where earlier is known (nan where it is not)."""
+    later = np.asarray(later, dtype=float)
+    earlier = np.asarray(earlier, dtype=float)
+    if later.ndim != 1 or later.shape != earlier.shape or later.size == 0:
+        raise MeasurementError("one value of each is needed for every cycle")
+    if not np.all(np.isfinite(later)):
+        raise MeasurementError("every cycle needs a finite later time")
+    known = np.isfinite(earlier)
+    if not np.any(known):
+        raise MeasurementError("no cycle has an earlier time to compare")
+    return float(np.min(later[known] - earlier[known]))
+
+
+def coder_top(codes, delays, period, margin, shift=22, fraction_bits=16, top=1023):
+    """Highest code that the coder issues with a gain word trained on this curve, raised by margin.
+
+    The slope is the line through the codes up to one period and the next code, iterated with
+    that range. Returns the code and the slope."""
+    codes = np.asarray(codes)
+    delays = np.asarray(delays, dtype=float)
+    if codes.ndim != 1 or codes.shape != delays.shape or codes.size < 3 or not np.all(np.isfinite(delays)):
+        raise MeasurementError("three or more codes with finite delays are needed")
+    if not np.issubdtype(codes.dtype, np.integer) or codes[0] != 0 or np.any(np.diff(codes) <= 0):
+        raise MeasurementError("codes must rise from 0")
+    if not period > 0 or not 0 <= margin < 0.5:
+        raise MeasurementError("the period must be positive and the margin small")
+    slope = (delays[-1] - delays[0]) / (codes[-1] - codes[0])
+    for _ in range(3):
+        if not slope > 0:
+            raise MeasurementError("the curve does not rise")
+        last = min(int(np.searchsorted(codes, period / slope)), codes.size - 1)
+        last = max(last, 2)
+        slope = float(np.polyfit(codes[:last + 1], delays[:last + 1], 1)[0])
+    if not slope > 0:
+        raise MeasurementError("the curve does not rise")
+    gain = round(2 ** (shift - fraction_bits) * period / slope * (1 + margin))
+    return min(((2 ** fraction_bits - 1) * gain) >> shift, top), slope
