@@ -37,8 +37,9 @@ STEP_FIRST_REFERENCE = 20e-9
 STEP_EDGE = lock.ALIGN_EDGE + 1
 STEP_MARGIN = 3e-9
 
-# dtc staircase for the gain word
-STAIRCASE_CODES = np.append(np.arange(0, 1024, 64), 1023)
+# dtc staircase for the gain word, with the corner's top issued code added; the fit takes the
+# codes up to it
+STAIRCASE_CODES = np.append(np.arange(0, 1024, 32), 1023)
 
 # the decks' pump trim (cp_trim = 10, 400 uA)
 PUMP_TRIM = 2
@@ -194,8 +195,11 @@ def measure_lsb(corner, period, params=None):
     if params is not None:
         delays = np.asarray(params.dtc_delay, dtype=float)
         return staircase_lsb(np.arange(delays.size), delays, period)
-    delays, _ = dtc.measure_curve(corner, STAIRCASE_CODES, "dtc_staircase")
-    return staircase_lsb(STAIRCASE_CODES, delays, period)
+    timing = dtc.lock_timing(corner)
+    codes = np.union1d(STAIRCASE_CODES, [timing.top])
+    run, _ = dtc.measure_curve(corner, codes, "dtc_staircase", timing)
+    issued = codes <= timing.top
+    return staircase_lsb(codes[issued], run.delays[issued], period)
 
 
 def settle_run(setup, corner, directory, vctrl):

@@ -92,9 +92,9 @@ def measure_params(corner, note, noise=True, pump_trims=tuple(range(pll_blocks.P
     window = pll_blocks.pfd_window(corner)
     note(f"static error {static * 1e12:.2f} ps, reset delay {reset * 1e12:.1f} ps, window {window * 1e12:.0f} ps")
 
-    dtc_delay, dtc_zero, residual = pll_blocks.dtc_delays(corner)
+    dtc_delay, dtc_zero, residual, dtc_top = pll_blocks.dtc_delays(corner)
     note(f"dtc: code 0 at {dtc_zero * 1e12:.1f} ps, span {dtc_delay[-1] * 1e12:.1f} ps, "
-         f"fit residual {residual * 1e12:.3f} ps rms")
+         f"fit residual {residual * 1e12:.3f} ps rms over codes 0 to {dtc_top}, the ones issued")
     divider = pll_blocks.divider_delay(corner)
     note(f"divider {divider * 1e12:.1f} ps (modulo a VCO period), reference buffer {reference * 1e12:.1f} ps")
 

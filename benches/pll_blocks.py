@@ -508,11 +508,13 @@ xlf vdd vctrl 0 vlo vmid vhi hold1 hold0 loop_filter
 # dtc
 
 def dtc_delays(corner):
-    """Delay of every code, relative to code 0, from one staircase over a subset, and the code-0 delay."""
-    codes = pll_measure.dtc_staircase_codes()
-    delays, _ = dtc.measure_curve(corner, codes, "dtc_staircase")
-    curve, residual = pll_measure.dtc_curve(codes, delays)
-    return curve, float(delays[0]), residual
+    """Delay of every code, relative to code 0, from one staircase over a subset in lock timing,
+    the code-0 delay and the fit's residual over the codes that the coder issues."""
+    timing = dtc.lock_timing(corner)
+    codes = np.union1d(pll_measure.dtc_staircase_codes(), [timing.top])
+    run, _ = dtc.measure_curve(corner, codes, "dtc_staircase", timing)
+    curve, residual = pll_measure.dtc_curve(codes, run.delays, timing.top)
+    return curve, float(run.delays[0]), residual, timing.top
 
 
 # divider and reference buffer

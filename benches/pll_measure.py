@@ -61,24 +61,47 @@ def dtc_staircase_codes(binary_bits=7, segments=7):
     return np.array(sorted(codes))
 
 
-def dtc_curve(codes, delays, binary_bits=7, segments=7):
-    """Delay of every code from a staircase over some of them, relative to code 0.
-
-    The delay is fitted as a sum of bit and segment weights plus a smooth bow, which
-    the switched-load structure gives. Returns the curve and the rms residual of the fit."""
-    codes = np.asarray(codes, dtype=int)
-    delays = _finite(delays, "dtc delays")
-    if codes.shape != delays.shape:
-        raise MeasurementError("codes and delays differ in length")
+def _fit(codes, delays, binary_bits, segments, late=None):
+    """Weights over codes, and the curve of every code without the late column's offset."""
     basis = dtc_basis(codes, binary_bits, segments)
+    # a segment above every code of the fit has no weight to fit
+    reached = [(segment << binary_bits) <= codes.max() for segment in range(1, segments + 1)]
+    used = np.array([True] * (1 + binary_bits) + reached + [True, True])
+    basis = basis[:, used]
+    if late is not None:
+        basis = np.column_stack([basis, late.astype(float)])
     if codes.size < 2 * basis.shape[1]:
         raise MeasurementError(f"{codes.size} codes cannot fit {basis.shape[1]} weights")
     weights, _, rank, _ = np.linalg.lstsq(basis, delays, rcond=None)
     if rank < basis.shape[1]:
         raise MeasurementError("the staircase does not set every bit of the code")
-    residual = delays - basis @ weights
     every = np.arange((segments + 1) << binary_bits)
-    curve = dtc_basis(every, binary_bits, segments) @ weights
+    curve = dtc_basis(every, binary_bits, segments)[:, used] @ weights[:used.sum()]
+    return curve, delays - basis @ weights
+
+
+def dtc_curve(codes, delays, top=None, binary_bits=7, segments=7):
+    """Delay of every code from a staircase over some of them, relative to code 0.
+
+    The delay is fitted as a sum of bit and segment weights plus a smooth bow, which
+    the switched-load structure gives. With top, the fit takes the codes up to top alone,
+    the ones the coder issues. The codes above it keep the shape of a fit over the whole
+    staircase, whose own offset for them (they are fired at another time) is fitted out,
+    joined at top. Returns the curve and the rms residual of the fit."""
+    codes = np.asarray(codes, dtype=int)
+    delays = _finite(delays, "dtc delays")
+    if codes.shape != delays.shape:
+        raise MeasurementError("codes and delays differ in length")
+    every = (segments + 1) << binary_bits
+    if top is None:
+        top = every - 1
+    if not 0 < top < every or top not in codes:
+        raise MeasurementError(f"the staircase does not hold the top code {top}")
+    issued = codes <= top
+    curve, residual = _fit(codes[issued], delays[issued], binary_bits, segments)
+    if top < every - 1:
+        whole, _ = _fit(codes, delays, binary_bits, segments, late=~issued)
+        curve[top + 1:] = whole[top + 1:] - whole[top] + curve[top]
     return curve - curve[0], float(np.sqrt(np.mean(residual ** 2)))
 
 

@@ -176,3 +176,205 @@ def test_sequence_difference_rejects_a_garbled_sequence():
         dtc_measure.sequence_difference([0, 1], [10.0, float("nan")], staircase)
     with pytest.raises(MeasurementError):
         dtc_measure.sequence_difference([], [], staircase)
+
+
+# cycle margins
+
+VDD = 1.8
+CYCLE = 10e-9
+
+
+def piecewise(points, cycles=2, step=1e-12):
+    """Time grid over cycles and a waveform through (time, value) corners, held flat beyond them."""
+    t = np.arange(0.0, cycles * CYCLE + step / 2, step)
+    times, values = zip(*points)
+    return t, np.interp(t, times, values)
+
+
+def cycle_bounds(cycles=2):
+    starts = CYCLE * np.arange(cycles)
+    return starts, starts + CYCLE
+
+
+def test_line_settling_at_a_known_time_either_direction():
+    # falls over 2 to 4 ns in the first cycle, rises over 2 to 3 ns in the second
+    t, v = piecewise([(0.0, VDD), (2e-9, VDD), (4e-9, 0.0), (12e-9, 0.0), (13e-9, VDD)])
+    starts, stops = cycle_bounds()
+    settles = dtc_measure.line_settling(t, v, starts, stops, starts + 6.5e-9, VDD, 0.035)
+    assert settles[0] == pytest.approx(2e-9 + 2e-9 * (1 - 0.035 / VDD), abs=1e-12)
+    assert settles[1] == pytest.approx(2e-9 + 1e-9 * (1 - 0.035 / VDD), abs=1e-12)
+
+
+def test_line_settling_still_moving_at_in_and_kicks_after_in():
+    # the first cycle's line is still falling at in (6 ns) and enters the band at 7.9 ns;
+    # the second cycle's line is still and is kicked 0.2 V by the ramp after in
+    t, v = piecewise([(0.0, VDD), (2e-9, VDD), (8e-9, 0.0), (16.5e-9, 0.0), (16.6e-9, 0.2), (16.8e-9, 0.0)])
+    starts, stops = cycle_bounds()
+    settles = dtc_measure.line_settling(t, v, starts, stops, starts + 6e-9, VDD, 0.035)
+    assert settles[0] == pytest.approx(2e-9 + 6e-9 * (1 - 0.035 / VDD), abs=1e-12)
+    assert np.isnan(settles[1])
+
+
+def test_line_settling_fails_on_a_line_that_never_settles_or_garbled_input():
+    starts, stops = cycle_bounds()
+    t, v = piecewise([(0.0, 0.0), (2e-9, 0.0), (30e-9, VDD)])
+    with pytest.raises(MeasurementError):
+        dtc_measure.line_settling(t, v, starts, stops, starts + 6e-9, VDD, 0.035)
+    t, v = piecewise([(0.0, 0.0), (2e-9, 0.0), (3e-9, VDD)])
+    with pytest.raises(MeasurementError):
+        # an in edge outside its cycle
+        dtc_measure.line_settling(t, v, starts, stops, starts + 11e-9, VDD, 0.035)
+    with pytest.raises(MeasurementError):
+        dtc_measure.line_settling(t, v, starts, stops, (starts + 6e-9)[:1], VDD, 0.035)
+    v[100] = np.nan
+    with pytest.raises(MeasurementError):
+        dtc_measure.line_settling(t, v, starts, stops, starts + 6e-9, VDD, 0.035)
+    with pytest.raises(MeasurementError):
+        dtc_measure.line_settling(t[:5000], v[:5000], starts, stops, starts + 6e-9, VDD, 0.035)
+
+
+def clear_wave(releases):
+    """A clear set 0.3 ns into each cycle and falling over 100 ps from each release."""
+    points = [(0.0, 0.0)]
+    for k, release in enumerate(releases):
+        start = k * CYCLE
+        points += [(start + 0.3e-9, 0.0), (start + 0.4e-9, VDD), (start + release, VDD),
+                   (start + release + 100e-12, 0.0)]
+    return piecewise(points, cycles=len(releases))
+
+
+def test_release_times_read_the_falling_edge_of_each_cycle():
+    t, clear = clear_wave([5.5e-9, 6.3e-9])
+    starts, stops = cycle_bounds()
+    releases = dtc_measure.release_times(t, clear, starts, stops, 0.1 * VDD)
+    # 10% of vdd is reached 90 ps into the 100 ps fall; the rise at 0.3 ns is not taken
+    assert releases == pytest.approx([5.59e-9, 6.39e-9], abs=1e-12)
+
+
+def test_release_times_take_the_last_fall_of_a_cycle():
+    t, clear = piecewise([(0.0, 0.0), (0.3e-9, 0.0), (0.4e-9, VDD), (4e-9, VDD), (4.1e-9, 0.0),
+                          (4.5e-9, 0.0), (4.6e-9, VDD), (5.5e-9, VDD), (5.6e-9, 0.0)], cycles=1)
+    releases = dtc_measure.release_times(t, clear, [0.0], [CYCLE], 0.1 * VDD)
+    assert releases == pytest.approx([5.59e-9], abs=1e-12)
+
+
+def test_release_times_fail_without_a_release():
+    t, clear = piecewise([(0.0, 0.0), (0.3e-9, 0.0), (0.4e-9, VDD)])
+    starts, stops = cycle_bounds()
+    with pytest.raises(MeasurementError):
+        dtc_measure.release_times(t, clear, starts, stops, 0.1 * VDD)
+    with pytest.raises(MeasurementError):
+        dtc_measure.release_times(t, np.zeros_like(t), starts, stops, 0.1 * VDD)
+    t, clear = clear_wave([5.5e-9, 6.3e-9])
+    with pytest.raises(MeasurementError):
+        dtc_measure.release_times(t, clear, starts, stops[::-1], 0.1 * VDD)
+    with pytest.raises(MeasurementError):
+        dtc_measure.release_times(t, clear[:-1], starts, stops, 0.1 * VDD)
+
+
+def test_cycle_margin_picks_the_worst_cycle_in_either_order():
+    releases = np.array([5.5e-9, 6.3e-9, 5.6e-9])
+    settles = np.array([3.0e-9, 5.9e-9, np.nan])
+    assert dtc_measure.cycle_margin(releases, settles) == pytest.approx(0.4e-9, abs=1e-15)
+    assert dtc_measure.cycle_margin(releases[::-1], settles[::-1]) == pytest.approx(0.4e-9, abs=1e-15)
+    # in before the release gives a negative margin, not its size
+    in_edges = np.array([6.1e-9, 6.2e-9, 6.7e-9])
+    assert dtc_measure.cycle_margin(in_edges, releases) == pytest.approx(-0.1e-9, abs=1e-15)
+    assert dtc_measure.cycle_margin(releases, in_edges) == pytest.approx(-1.1e-9, abs=1e-15)
+
+
+def test_cycle_margin_refuses_garbled_input():
+    with pytest.raises(MeasurementError):
+        dtc_measure.cycle_margin([5e-9, 6e-9], [3e-9])
+    with pytest.raises(MeasurementError):
+        dtc_measure.cycle_margin([5e-9, np.nan], [3e-9, 3e-9])
+    with pytest.raises(MeasurementError):
+        dtc_measure.cycle_margin([5e-9, 6e-9], [np.nan, np.nan])
+    with pytest.raises(MeasurementError):
+        dtc_measure.cycle_margin([], [])
+
+
+def test_coder_top_is_one_slowest_period_with_the_margin():
+    codes = np.array([0, 79, 157, 236, 315, 393, 472, 551, 630, 708, 787, 866, 944, 1023])
+    period = 1e12 / 1.82e9
+    # 549.45 ps over 1.75 ps a code is 314.0 codes, and 2% more is 320
+    top, slope = dtc_measure.coder_top(codes, 3300.0 + 1.75 * codes, period, 0.02)
+    assert top == 320 and slope == pytest.approx(1.75)
+    assert dtc_measure.coder_top(codes, 3300.0 + 3.5 * codes, period, 0.02)[0] == 160
+    assert dtc_measure.coder_top(codes, 3300.0 + 1.75 * codes, period, 0.0)[0] == 313
+    # the slope comes from the codes within one period, not from a bowed top
+    bowed = 3300.0 + 1.75 * codes + 0.002 * np.maximum(codes - 400, 0) ** 2
+    assert dtc_measure.coder_top(codes, bowed, period, 0.02)[0] == 320
+    assert dtc_measure.coder_top(codes, 3300.0 + 0.3 * codes, period, 0.02)[0] == 1023
+
+
+def test_coder_top_refuses_a_falling_or_garbled_curve():
+    codes = np.array([0, 100, 200, 300, 400])
+    with pytest.raises(MeasurementError):
+        dtc_measure.coder_top(codes, 3300.0 - 1.75 * codes, 549.45, 0.02)
+    with pytest.raises(MeasurementError):
+        dtc_measure.coder_top(codes[::-1], 3300.0 + 1.75 * codes, 549.45, 0.02)
+    with pytest.raises(MeasurementError):
+        dtc_measure.coder_top(codes, [3300.0, np.nan, 3650.0, 3825.0, 4000.0], 549.45, 0.02)
+    with pytest.raises(MeasurementError):
+        dtc_measure.coder_top(codes[:2], [3300.0, 3475.0], 549.45, 0.02)
+
+
+# lock timing of the bench
+
+def lock_timing(top=320, release=5.5e-9):
+    import dtc
+    codes = np.array([0, 512, 1023])
+    return dtc.LockTiming(185e-12, 170e-12, 95e-12, 100e-12, codes, np.array([3.3e-9, 4.2e-9, 5.1e-9]),
+                          release, top, 1.75e-12)
+
+
+def test_issued_codes_fire_one_delay_ahead_of_fb_and_the_rest_after_the_release():
+    import dtc
+    timing = lock_timing()
+    assert timing.fire(0) == pytest.approx(10e-9 - 40e-12 - 3.3e-9, abs=1e-15)
+    assert timing.fire(256) == pytest.approx(10e-9 - 40e-12 - 3.75e-9, abs=1e-15)
+    assert timing.fire(320) < timing.fire(256)
+    assert timing.fire(321) == pytest.approx(6.0e-9, abs=1e-15)
+    assert dtc.FB_TIME == pytest.approx(9.96e-9)
+
+
+def test_code_bits_reach_the_ports_by_two_nanoseconds():
+    import dtc
+    text = dtc.code_source(9, [0, 0, 512], 1.8)
+    values = text[text.index("pwl(") + 4:text.index(")")].split()
+    times = [float(value.rstrip("p")) * 1e-12 for value in values[0::2]]
+    levels = [float(value) for value in values[1::2]]
+    # cycle 3 carries codes[2], whose bit 9 moves last of the ten and ends at 2.0 ns
+    assert times[-1] == pytest.approx(3 * 10e-9 + 2.0e-9, abs=1e-13)
+    assert times[-2] == pytest.approx(3 * 10e-9 + 1.9e-9, abs=1e-13)
+    assert levels[-2:] == [0.0, 1.8]
+    first = dtc.code_source(0, [0, 0, 1], 1.8)
+    assert "31810.0p 0" in first and "31910.0p 1.8" in first
+
+
+def test_in_source_places_the_port_crossings_and_refuses_overlap():
+    import dtc
+    text = dtc.in_source([6.0e-9, 16.0e-9], [12.05e-9, 22.05e-9], 1.8, 185e-12, 170e-12)
+    # the source's edge is centred 185 ps ahead of the port's rise
+    assert "5790.0p 0 5840.0p 1.8" in text and "11855.0p 1.8 11905.0p 0" in text
+    with pytest.raises(MeasurementError):
+        dtc.in_source([6.0e-9, 12.0e-9], [12.05e-9, 22.05e-9], 1.8, 185e-12, 170e-12)
+
+
+def test_a_missing_switch_gate_net_stops_the_bench(tmp_path):
+    import dtc
+    from gincolt.spice import SimulationError
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\nr1 a b 1k\n.ends\n"
+                       ".subckt dtc vdd vss in ref out\nx1 bit0 clear vss vss nfet\n"
+                       "x2 seg1 clear vss vss nfet\n.ends dtc\n")
+    dtc.check_nets(netlist, ["xdtc.bit0", "xdtc.seg1", "xdtc.clear", "code0"])
+    with pytest.raises(SimulationError):
+        dtc.check_nets(netlist, ["xdtc.bit0", "xdtc.bit1"])
+    with pytest.raises(SimulationError):
+        # a net of another subcircuit is not the block's
+        dtc.check_nets(netlist, ["xdtc.a"])
+    netlist.write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(SimulationError):
+        dtc.check_nets(netlist, ["xdtc.bit0"])

@@ -55,6 +55,32 @@ def test_dtc_curve_needs_every_bit():
         pll_measure.dtc_curve(codes, synthetic_dtc(codes))
 
 
+def test_dtc_curve_fits_the_issued_codes_alone():
+    codes = np.union1d(pll_measure.dtc_staircase_codes(), [320])
+    delays = synthetic_dtc(codes)
+    # codes above 320 were fired late and read 30 ps long, which the issued fit must not see
+    late = codes > 320
+    delays[late] += 30e-12
+    curve, residual = pll_measure.dtc_curve(codes, delays, 320)
+    every = synthetic_dtc(np.arange(1024)) - synthetic_dtc(np.array([0]))[0]
+    assert residual < 1e-16
+    assert np.max(np.abs(curve[:321] - every[:321])) < 1e-16
+    # above it the curve keeps the whole staircase's shape, joined at the top code
+    assert np.max(np.abs(curve[321:] - every[321:])) < 1e-16
+    # the same curve fitted over every code carries the late codes' error into the issued ones
+    whole, _ = pll_measure.dtc_curve(codes, delays)
+    assert np.max(np.abs(whole[:321] - every[:321])) > 1e-12
+
+
+def test_dtc_curve_needs_the_top_code_and_every_bit_below_it():
+    codes = pll_measure.dtc_staircase_codes()
+    with pytest.raises(MeasurementError):
+        pll_measure.dtc_curve(codes, synthetic_dtc(codes), 321)
+    codes = np.arange(0, 321, 8)
+    with pytest.raises(MeasurementError):
+        pll_measure.dtc_curve(codes, synthetic_dtc(codes), 320)
+
+
 def test_dtc_curve_refuses_garbled_delays():
     codes = pll_measure.dtc_staircase_codes()
     delays = synthetic_dtc(codes)
