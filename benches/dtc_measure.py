@@ -190,8 +190,9 @@ def line_settling(t, v, starts, stops, in_edges, rail, band):
     for start, fire, stop in zip(starts, in_edges, stops):
         at_fire = np.interp(fire, t, v)
         level = rail if at_fire > rail / 2 else 0.0
-        inside = (t >= start) & (t <= stop)
-        times, values = t[inside], v[inside]
+        first, last = np.searchsorted(t, [start, stop], side="left")
+        last = min(last + 1, t.size)
+        times, values = t[first:last], v[first:last]
         outside = np.abs(values - level) > band
         # kicks from the ramp after in are not the code's settling, so they are left out
         if abs(at_fire - level) > band:
