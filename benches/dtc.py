@@ -41,8 +41,8 @@ LATE_FIRE = 0.5e-9
 IN_FALL = CODE_END + 50e-12
 OUT_HOLD = 0.3e-9
 # the coder's largest code is one VCO period at the slowest output frequency. The trained
-# gain word is raised by 2% to cover the gain loop's dither about it and the pre-run's slope
-# against the staircase's, both well under 1%.
+# gain word is raised by 2%, since the gain loop dithers about its trained value and the
+# pre-run reads the slope from a few codes fired late, not from the lock-timed staircase.
 SLOWEST_PERIOD = 1.0 / 1.82e9
 GAIN_MARGIN = 0.02
 # pre-run: a few codes on a long cycle, fired well after the latest release of a drawn block
@@ -306,8 +306,7 @@ def cycle_margins(curve, codes, timing, vdd):
     releases = dtc_measure.release_times(t, curve.waveform[f"v({CLEAR_NET})"], starts, stops, RELEASE_LEVEL * vdd)
     settles = np.full(starts.size, np.nan)
     for net in LINE_NETS:
-        line = dtc_measure.line_settling(t, curve.waveform[f"v({net})"], starts, stops, starts + in_edges, vdd,
-                                         LINE_BAND)
+        line = dtc_measure.line_settling(t, curve.waveform[f"v({net})"], starts, stops, releases, vdd, LINE_BAND)
         settles = np.fmax(settles, line)
     if not np.any(np.isfinite(settles)):
         raise MeasurementError("no code line moved over the issued codes")

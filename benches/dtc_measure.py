@@ -172,36 +172,38 @@ def release_times(t, clear, starts, stops, level):
     return np.array(releases)
 
 
-def line_settling(t, v, starts, stops, in_edges, rail, band):
+def line_settling(t, v, starts, stops, releases, rail, band):
     """Time in each cycle, from its reference edge, after which a code line stays within band of its rail.
 
-    The line's rail is the supply it is nearer at the cycle's in edge. A line within band there
-    settles when it last entered the band before it, and a line still moving then settles when
-    it first enters the band after it. A cycle whose line never left the band gives nan."""
+    The line's rail is the supply it is nearer at the cycle's release of the clear. A line within
+    band there settles when it last entered the band before it, and a line still moving then
+    settles when it first enters the band after it. A cycle whose line never left the band
+    before the release gives nan."""
     t, v, starts, stops = _cycles(t, v, starts, stops)
-    in_edges = np.asarray(in_edges, dtype=float)
-    if in_edges.shape != starts.shape or not np.all(np.isfinite(in_edges)):
-        raise MeasurementError("one in edge is needed for each cycle")
-    if not (np.all(in_edges > starts) and np.all(in_edges < stops)):
-        raise MeasurementError("an in edge lies outside its cycle")
+    releases = np.asarray(releases, dtype=float)
+    if releases.shape != starts.shape or not np.all(np.isfinite(releases)):
+        raise MeasurementError("one release is needed for each cycle")
+    ends = starts + releases
+    if not (np.all(releases > 0) and np.all(ends < stops)):
+        raise MeasurementError("a release lies outside its cycle")
     if not rail > 0 or not 0 < band < rail / 4:
         raise MeasurementError("the rail must be positive and the band a small part of it")
     settles = []
-    for start, fire, stop in zip(starts, in_edges, stops):
-        at_fire = np.interp(fire, t, v)
-        level = rail if at_fire > rail / 2 else 0.0
+    for start, end, stop in zip(starts, ends, stops):
+        at_end = np.interp(end, t, v)
+        level = rail if at_end > rail / 2 else 0.0
         first, last = np.searchsorted(t, [start, stop], side="left")
         last = min(last + 1, t.size)
         times, values = t[first:last], v[first:last]
         outside = np.abs(values - level) > band
-        # kicks from the ramp after in are not the code's settling, so they are left out
-        if abs(at_fire - level) > band:
-            later = np.nonzero((times > fire) & ~outside)[0]
+        # the release and the ramp after it kick every line, and that is not the code settling
+        if abs(at_end - level) > band:
+            later = np.nonzero((times > end) & ~outside)[0]
             if later.size == 0:
                 raise MeasurementError(f"a code line does not settle in the cycle from {start:.4g} s")
             index = later[0]
         else:
-            before = np.nonzero((times < fire) & outside)[0]
+            before = np.nonzero((times < end) & outside)[0]
             if before.size == 0:
                 settles.append(np.nan)
                 continue
