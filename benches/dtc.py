@@ -303,10 +303,12 @@ def cycle_margins(curve, codes, timing, vdd):
     issued = np.asarray(codes) <= timing.top
     starts, stops, in_edges = curve.starts[issued], curve.stops[issued], curve.in_edges[issued]
     t = curve.waveform["time"]
-    releases = dtc_measure.release_times(t, curve.waveform[f"v({CLEAR_NET})"], starts, stops, RELEASE_LEVEL * vdd)
+    clear = curve.waveform[f"v({CLEAR_NET})"]
+    releases = dtc_measure.release_times(t, clear, starts, stops, RELEASE_LEVEL * vdd)
+    falls = dtc_measure.release_times(t, clear, starts, stops, (1 - RELEASE_LEVEL) * vdd)
     settles = np.full(starts.size, np.nan)
     for net in LINE_NETS:
-        line = dtc_measure.line_settling(t, curve.waveform[f"v({net})"], starts, stops, releases, vdd, LINE_BAND)
+        line = dtc_measure.line_settling(t, curve.waveform[f"v({net})"], starts, stops, falls, vdd, LINE_BAND)
         settles = np.fmax(settles, line)
     if not np.any(np.isfinite(settles)):
         raise MeasurementError("no code line moved over the issued codes")

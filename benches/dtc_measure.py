@@ -172,20 +172,20 @@ def release_times(t, clear, starts, stops, level):
     return np.array(releases)
 
 
-def line_settling(t, v, starts, stops, releases, rail, band):
+def line_settling(t, v, starts, stops, until, rail, band):
     """Time in each cycle, from its reference edge, after which a code line stays within band of its rail.
 
-    The line's rail is the supply it is nearer at the cycle's release of the clear. A line within
-    band there settles when it last entered the band before it, and a line still moving then
-    settles when it first enters the band after it. A cycle whose line never left the band
-    before the release gives nan."""
+    until is the time in each cycle, from its reference edge, where the clear starts to fall.
+    The line's rail is the supply it is nearer then. A line within band there settles when it
+    last entered the band before it, and a line still moving then settles when it first enters
+    the band after it. A cycle whose line never left the band before until gives nan."""
     t, v, starts, stops = _cycles(t, v, starts, stops)
-    releases = np.asarray(releases, dtype=float)
-    if releases.shape != starts.shape or not np.all(np.isfinite(releases)):
-        raise MeasurementError("one release is needed for each cycle")
-    ends = starts + releases
-    if not (np.all(releases > 0) and np.all(ends < stops)):
-        raise MeasurementError("a release lies outside its cycle")
+    until = np.asarray(until, dtype=float)
+    if until.shape != starts.shape or not np.all(np.isfinite(until)):
+        raise MeasurementError("one time is needed for each cycle")
+    ends = starts + until
+    if not (np.all(until > 0) and np.all(ends < stops)):
+        raise MeasurementError("a time lies outside its cycle")
     if not rail > 0 or not 0 < band < rail / 4:
         raise MeasurementError("the rail must be positive and the band a small part of it")
     settles = []
@@ -196,7 +196,7 @@ def line_settling(t, v, starts, stops, releases, rail, band):
         last = min(last + 1, t.size)
         times, values = t[first:last], v[first:last]
         outside = np.abs(values - level) > band
-        # the release and the ramp after it kick every line, and that is not the code settling
+        # the clear's fall and the ramp after it kick every line, and that is not the code settling
         if abs(at_end - level) > band:
             later = np.nonzero((times > end) & ~outside)[0]
             if later.size == 0:

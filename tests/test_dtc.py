@@ -205,15 +205,15 @@ def test_line_settling_at_a_known_time_either_direction():
     assert settles[1] == pytest.approx(2e-9 + 1e-9 * (1 - 0.035 / VDD), abs=1e-12)
 
 
-def test_line_settling_still_moving_at_the_release_and_kicks_after_it():
-    # the first cycle's line is still falling at its release (6 ns) and enters the band at 7.9 ns;
-    # the second cycle's line is still and is kicked 0.2 V as the clear is released at 5.5 ns
+def test_line_settling_still_moving_as_the_clear_falls_and_kicks_after_it():
+    # the first cycle's line is still falling as the clear starts to fall (6 ns) and enters the band at 7.9 ns;
+    # the second cycle's line is still and is kicked 0.2 V once the clear starts to fall at 5.5 ns
     t, v = piecewise([(0.0, VDD), (2e-9, VDD), (8e-9, 0.0), (15.5e-9, 0.0), (15.6e-9, 0.2), (15.8e-9, 0.0)])
     starts, stops = cycle_bounds()
     settles = dtc_measure.line_settling(t, v, starts, stops, np.array([6e-9, 5.5e-9]), VDD, 0.035)
     assert settles[0] == pytest.approx(2e-9 + 6e-9 * (1 - 0.035 / VDD), abs=1e-12)
     assert np.isnan(settles[1])
-    # the same kick half a nanosecond before the release is the line's own settling
+    # the same kick half a nanosecond earlier is the line's own settling
     settles = dtc_measure.line_settling(t, v, starts, stops, np.array([6e-9, 6e-9]), VDD, 0.035)
     assert settles[1] == pytest.approx(5.8e-9 - 0.035 / 0.2 * 0.2e-9, abs=1e-12)
 
@@ -225,7 +225,7 @@ def test_line_settling_fails_on_a_line_that_never_settles_or_garbled_input():
         dtc_measure.line_settling(t, v, starts, stops, np.full(2, 6e-9), VDD, 0.035)
     t, v = piecewise([(0.0, 0.0), (2e-9, 0.0), (3e-9, VDD)])
     with pytest.raises(MeasurementError):
-        # a release outside its cycle
+        # a time outside its cycle
         dtc_measure.line_settling(t, v, starts, stops, np.full(2, 11e-9), VDD, 0.035)
     with pytest.raises(MeasurementError):
         dtc_measure.line_settling(t, v, starts, stops, np.full(1, 6e-9), VDD, 0.035)
