@@ -43,3 +43,46 @@ With the extracted DTC in the loop, the loop bench at ss_1v71_85c gives a settle
 ## Next
 
 The unit parasitic of the small binary groups must match a segment's: their plate strips and straps cut to their unit count, or the small groups drawn as parts of full columns with dummy units. The bench's in edge should then follow the delay of its own code, as in lock, where in rises one delay ahead of the reference edge. The row stays on signoff/pending (dtc:spec:dtc_step and gincolt:spec:dtc_step).
+
+## Lock timing on the drawn block
+
+The dtc bench now fires in as in lock. A pre-run of 14 codes on a 15 ns cycle, in fired 8 ns after ref, gives the stage delays, a coarse curve and the clear's release. Every code that the coder can issue at the corner (up to the top code that a gain word trained at 1.82 GHz, raised by 2%, gives) then fires one delay of its own code ahead of fb at 9.96 ns, and every higher code 0.5 ns after the pre-run's release. Ref falls 5.2 ns after it rises at the port, and the code bits end their edges by 2.0 ns. The margins are read over the issued codes of the staircase, each cycle from its own ref edge.
+
+The bench is written for the new block's switch-gate nets (bit0 to bit6, seg1 to seg7, clear), so on today's netlist it stops before its staircase: `signoff sim signoff/dtc.toml dtc --corner ss_1v71_85c --samples 0` at commit 1cc5650 ends with "the dtc has no net xdtc.bit0, ..., xdtc.seg4". The figures below come from a scratch copy of the bench in which bits 0 to 6 and segment 4 are today's code ports and the other segments keep their names, run through a scratch copy of signoff/dtc.toml on the merged extracted netlist (build/layout/dtc.spice, `make build layout extract`). The run at ss was at commit cfd6a4e. The runs at tt and ff were at commit 860aae8, whose line settling stopped at in instead of at the clear's fall, and their margins were read again from their own waveforms with the function of commit cfd6a4e, which gave the same values.
+
+| Figure | Row | ss_1v71_85c | tt_1v80_27c | ff_1v89_m40c |
+|---|---|---|---|---|
+| Slope of the pre-run (ps a code) | | 1.750 | 1.059 | 0.610 |
+| Codes issued | | 0 to 320 | 0 to 528 | 0 to 918 |
+| span_ps | min 600 | 1745.7 | 1080.8 | 623.8 |
+| step_max_ps | max 2.5 | 71.8 (320 to 321) | 1.60 | 1.01 |
+| inl_ps | max 1.5 | 5.81 | 0.44 | 0.67 |
+| inl_fundamental_ps | max 0.6 | 4.84 | 0.15 | 0.37 |
+| gain_ps_per_code | 0.515 to 3.51 | 1.870 | 1.062 | 0.611 |
+| power_mw | max 1.5 | 1.41 | 1.42 | 1.43 |
+| sequence_difference_ps | max 0.5 | 1.72 | 0.42 | 0.18 |
+| line_settle_ns | max 3.5 | 7.20 (seg2) | 6.87 (seg3) | 6.70 (seg6) |
+| release_ns | max 5.55 | 6.69 | 6.37 | 6.12 |
+| line_margin_ns | min 0.5 | -0.52 | -0.50 | -0.59 |
+| in_margin_ns | min 0.5 | -0.59 | 0.56 | 1.48 |
+| Bench time (s) | | 497 | 781 | 678 |
+
+At ss the issued codes fire from 6.10 to 6.66 ns, before the release at 6.69 ns, so every one of them starts its ramp with the off plates still grounded. Their delays run 30 to 75 ps longer than in the pre-run, and the slope over the codes that N = 18.99 uses is 1.870 ps a code, against 1.750 from codes fired after the release. The seam between the two timings is the 71.8 ps step from code 320 to 321. Over the issued codes alone the largest step is 2.96 ps (127 to 128), and above them 2.63 ps (767 to 768). The segment lines behind the three-high NOR and its minimum inverter settle latest. At ss, seg1 and seg2 come within 35 mV of their rails at 7.2 ns, after the release.
+
+The clear's own edges couple into every code line. At tt the lines that do not switch (seg5 to seg7) move by up to 53 mV as the clear falls and again as it is set after the ref edge. The settling of a line is therefore judged up to the start of the clear's fall (its 90% crossing). If a line is still outside the band there, the bench takes the time at which it first enters the band afterwards.
+
+The bench times are wall-clock times with other simulations on the machine, and the staircase takes most of them. The top configuration no longer has a dtc bench, so the full staircase is simulated once per corner in all, not twice.
+
+### Merged against raw extraction
+
+`signoff sim` with `-D dtc_netlist=build/extracted/dtc.spice` gives the raw extraction to the bench (3,170 devices in the run folder's cells.spice, against 122 when merged), so the variable works there. The bench cannot finish on the raw netlist. Its pre-run took 575 s there against 15 s on the merged netlist. A scratch run of 21 codes after that pre-run passed the bench's 20 minutes and was stopped by signoff. A whole bench would take several hours. The pre-runs at ss, at commit 1cc5650's bench, agree as follows:
+
+| ss_1v71_85c, pre-run | Merged | Raw |
+|---|---|---|
+| Delay of code 0 | 3301.47 ps | 3301.52 ps |
+| Delay of code 1023 | 5079.05 ps | 5079.10 ps |
+| Largest difference over the 14 codes | | 0.27 ps |
+| Clear's release after ref | 6.6872 ns | 6.6875 ns |
+| Slope, top issued code | 1.7495 ps, 320 | 1.7497 ps, 320 |
+
+The full bench has not been compared on the two netlists.
