@@ -73,6 +73,8 @@ The clear's own edges couple into every code line. At tt the lines that do not s
 
 The bench times are wall-clock times with other simulations on the machine, and the staircase takes most of them. The top configuration no longer has a dtc bench, so the full staircase is simulated once per corner in all, not twice.
 
+The model's curve takes the same timing. A scratch call of the model bench's DTC measurement at ss on the merged netlist (commit d69472e, 81 codes and the top issued code) fits codes 0 to 320 with 1.42 ps rms left, and the fitted curve is not monotonic there. Above code 320 it keeps the shape of the whole staircase, joined at code 320 (606.3 ps, then 606.8 ps at 321).
+
 ### Merged against raw extraction
 
 `signoff sim` with `-D dtc_netlist=build/extracted/dtc.spice` gives the raw extraction to the bench (3,170 devices in the run folder's cells.spice, against 122 when merged), so the variable works there. The bench cannot finish on the raw netlist. Its pre-run took 575 s there against 15 s on the merged netlist. A scratch run of 21 codes after that pre-run passed the bench's 20 minutes and was stopped by signoff. A whole bench would take several hours. The pre-runs at ss, at commit 1cc5650's bench, agree as follows:
