@@ -73,7 +73,7 @@ The clear's own edges couple into every code line. At tt the lines that do not s
 
 The bench times are wall-clock times with other simulations on the machine, and the staircase takes most of them. The top configuration no longer has a dtc bench, so the full staircase is simulated once per corner in all, not twice.
 
-The model's curve takes the same timing. A scratch call of the model bench's DTC measurement at ss on the merged netlist (commit d69472e, 81 codes and the top issued code) fits codes 0 to 320 with 1.42 ps rms left, and the fitted curve is not monotonic there. Above code 320 it keeps the shape of the whole staircase, joined at code 320 (606.3 ps, then 606.8 ps at 321).
+The model's curve takes the same timing. A scratch call of the model bench's DTC measurement at ss on the merged netlist (commit d69472e, 80 codes with the top issued code among them) fits codes 0 to 320 with 1.42 ps rms left, and the fitted curve is not monotonic there. Above code 320 it keeps the shape of the whole staircase, joined at code 320 (606.3 ps, then 606.8 ps at 321).
 
 ### Merged against raw extraction
 
