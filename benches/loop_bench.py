@@ -7,11 +7,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np
 
 from gincolt import measure, spice
-from gincolt.loop import (FREF, PRESET_AMP_CODE, PRESET_BAND, LoopSetup, build_logic, check_preset, fraction_word,
-                          gain_word)
+from gincolt.loop import (FREF, PRESET_AMP_CODE, PRESET_BAND, STEP as OSCILLATOR_STEP, LoopSetup, build_logic,
+                          check_preset, fraction_word, gain_word)
 
 import dtc
 import lock
+import pll_measure
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -149,6 +150,14 @@ def band_from_params(params, target):
     return best[1], best[2]
 
 
+def preset_guess(params, target, step=OSCILLATOR_STEP):
+    """Band and control voltage at which the preset runs, on trap at a fixed step, should read target.
+
+    The model's curves are corrected for trap's error and the preset runs are not, so
+    the guess is taken where the curve gives the frequency that such a run reads as target."""
+    return band_from_params(params, pll_measure.trap_corrected(target, step))
+
+
 def band_from_runs(corner, directory, target):
     """Band and control voltage from oscillator runs at mid-window, two bands apart at most."""
     def frequency(band):
@@ -282,7 +291,7 @@ def run(corner, params):
     directory = Path(corner.directory)
     target = N_CHANNEL * FREF
     if params is not None:
-        band, guess = band_from_params(params, target)
+        band, guess = preset_guess(params, target)
         amp_code = tail_code(params)
     else:
         band, guess = band_from_runs(corner, directory, target)

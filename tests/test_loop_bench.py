@@ -156,6 +156,19 @@ def test_band_from_params_picks_the_band_nearest_mid_window():
         loop_bench.band_from_params(SimpleNamespace(bands=curves), 3e9)
 
 
+def test_preset_guess_aims_above_the_target_by_the_trap_error():
+    curves = [SimpleNamespace(vctrl=[0.4, 1.3], frequency=[1.70e9 + 37.5e6 * (7 - band),
+                                                            1.76e9 + 37.5e6 * (7 - band)])
+              for band in range(8)]
+    params = SimpleNamespace(bands=curves)
+    band, plain = loop_bench.band_from_params(params, 1.837e9)
+    guessed, guess = loop_bench.preset_guess(params, 1.837e9, step=10e-12)
+    # trap at 10 ps reads a 1.837 GHz tank about 2.0 MHz low, 30 mV on this 66.7 MHz/V line
+    assert guessed == band
+    assert guess - plain == pytest.approx(0.9 * 2.04e6 / 60e6, rel=0.02)
+    assert loop_bench.preset_guess(params, 1.837e9, step=1e-15)[1] == pytest.approx(plain, abs=1e-6)
+
+
 def test_model_displacement_follows_the_step_with_its_sign():
     from model.params import nominal
     params = nominal()

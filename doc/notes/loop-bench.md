@@ -13,7 +13,7 @@ The loop bench closes the loop at every corner in two kinds of run, since the wh
 | step_align | every block on transistors | preset control voltage | 5 cycles |
 | steady, step | every block on transistors | fb at the settled offset of the run settle | 16 cycles |
 
-The band is the one whose measured tuning curve (params.bands) meets N·fref nearest 0.85 V, and the VCO's tail code is the highest whose measured amplitude lies below amp_detect's upper threshold, where the trim from full current stops. Without parameters the bench measures two bands at 0.85 V, steps to the nearest, and takes tail code 1, where the trim stops at typical. The preset control voltage comes from two oscillator runs with the loop's loads and its 10 ps step, so trap's frequency error is in the preset, and the phase-domain VCO takes the tuning line through the same two runs.
+The band is the one whose measured tuning curve (params.bands) meets N·fref nearest 0.85 V, and the VCO's tail code is the highest whose measured amplitude lies below amp_detect's upper threshold, where the trim from full current stops. Without parameters the bench measures two bands at 0.85 V, steps to the nearest, and takes tail code 1, where the trim stops at typical. The preset control voltage comes from two oscillator runs with the loop's loads and its 10 ps step, so trap's frequency error is in the preset, and the phase-domain VCO takes the tuning line through the same two runs. The runs lie 0.05 V either side of the estimate, which is read off the band's curve. That curve is corrected for trap's error, so the estimate is taken where it gives the frequency that a 10 ps run reads as N·fref (about 2.0 MHz above it), and the runs are taken again about the first result only if it lies more than 40 mV from the estimate.
 
 In the runs on transistors the frequency counter counts, as it does in lock. Held clear, it made the operating point of those runs fall back to ngspice's transient operating point, which never ended at typical (doc/notes/loop-bench-operating-point.md).
 
