@@ -98,6 +98,56 @@ Apart from the co-simulations (the logic bench and the model bench's cold starts
 
 The clean-clone run at commit 794fdf3, the same work, was green with the same results table in 27.2 minutes, with 155.9 core-minutes of the benches' own times and 157.1 minutes of processor time.
 
+## Attempt 4: the closed-loop benches with the extracted DTC
+
+At ed4da51 the benches of signoff/gincolt.toml took 215 core-minutes, of which the loop bench took 72.8 (three corners), the lock bench 31.1 and the model bench 28.8. The run below shows where the loop bench's time goes once the extracted DTC sits in its decks. `signoff sim signoff/gincolt.toml loop --corner tt_1v80_27c` on the tree of commit 6c96cde, after `make build layout extract`, took 36.1 minutes, and the command used 29.4 minutes of processor time (user and system, children included, by `/usr/bin/time -v`). The load average on the 8 cores was 9 to 12 throughout, with seven workers sharing the machine. The bench read settle_error_ps 1.2618, count_errors 0, correction_pct 34.9873 and agreement_pct 2.03224.
+
+| Runs of the loop bench at tt_1v80_27c | Run at 787b35e, schematic DTC (s) | Run at 6c96cde, extracted DTC (s) |
+|---|---|---|
+| settle | 449 | 617 |
+| steady | 194 | 431 |
+| step | 173 | 384 |
+| step_align | 70 | 202 |
+| guide_oscillator, guide_pump | not listed | 45, 4 |
+| oscillator runs for the preset | 61 (two) | 114 (four) |
+| alignment probes (three) | 66 | 56 |
+| vco_load | 77 | 90 |
+| pump_charge | 30 | 35 |
+| vco_pairs | 29 | 29 |
+| the other block measurements | about 140 | 155 |
+
+The extracted DTC's own cost was measured on the step_align deck of that run (73 ns, every block on transistors), run once as it stood and once with the schematic DTC in its place, one after the other with one other simulation of this work on the machine. The deck took 114.6 s of processor time with the extracted block and 89.7 s with the schematic, for 7,469 and 7,489 time points. The extracted block, with its 376 coupling capacitances, therefore adds about 28% to the runs on transistors, and it does so in the cost of each time point rather than through more of them. Of the factor of 2.2 by which steady grew over the run at 787b35e, the block accounts for about 1.3 and the load of the machine for the rest.
+
+The lock bench at the same commit was stopped after its alignment, to keep within two simulations at a time. Its presets took 35 and 49 s, align_coarse 189 s (78 s at 787b35e) and align_zero more than 300 s (102 s). At align_coarse's rate of 2.0 s for each nanosecond simulated, the 1.29 us main run would take about 43 minutes under that load, close to the bench's 45-minute time-out.
+
+### Preset estimate
+
+The loop bench used to take its preset twice at typical. The band's tuning curve in the model's parameters is corrected for trap's frequency error, while the preset runs, on trap at the loop's 10 ps step, are not and read a 1.837 GHz tank about 2.0 MHz low. The estimate therefore lay 48 mV below the preset (0.6852 V against 0.7329 V), past the 40 mV after which the two oscillator runs are taken again about the first result. The estimate is now read where the curve gives the frequency that a 10 ps run reads as N·fref (0.7227 V at typical), so the first pair of runs lies about the preset and the second pair is not needed. At ss_1v71_85c the earlier estimate (0.7148 V) lay 35.9 mV from the preset (0.7507 V) and the runs were not repeated there, so the change saves no run at that corner, and it centres the pair 5.4 mV from the preset instead of 35.9 mV.
+
+The same command with the new estimate, on the same tree otherwise, ran the two preset runs once (28 and 29 s) and took 21.0 minutes and 21.2 minutes of processor time. That run had a load average of 3.5 to 7, so most of its 15 minutes less than the run above comes from the machine, and the saving of the change itself is the two runs, about 1 core-minute a CI run. At ff_1v89_m40c the earlier estimate lay 26.0 mV from the preset (0.9861 V against 1.0121 V) and the new one 5.8 mV, so ff saves no run either. The runs at ss and ff were stopped after their settle deck was written, so their figures were not compared.
+
+| Figure at tt_1v80_27c | Earlier estimate | New estimate |
+|---|---|---|
+| preset (V) | 0.732916 | 0.733067 |
+| phase-domain VCO gain (MHz/V) | 57.958 | 57.382 |
+| settle_error_ps | 1.2618 | 1.3112 |
+| settled offset (ps) | −52.8 | −52.9 |
+| count_errors | 0 | 0 |
+| correction_pct | 34.9873 | 34.9885 |
+| agreement_pct | 2.0322 | 2.0288 |
+
+The preset moves by 0.15 mV, because the line through the two runs now lies nearer its result, and the phase-domain VCO's gain by 1.0%, since the pair's chord spans other points of the curve. The ten-cycle figures agree within 0.01 percentage points. The settle figure moves by 0.05 ps, which is the size of its own scatter, since it is the largest distance of 30 offsets that carry 0.6 ps rms of cycle-to-cycle noise.
+
+### Tried and not kept
+
+| Change | Result | Kept |
+|---|---|---|
+| one alignment probe in the settle run, weighed against the pump's DC current at trim 10 as the lock bench does | saves one probe (21 s), but placed the lock point at −63.6 ps against −48.8 ps from two probes and a settled −52.7 ps, so the settle started 89 ps instead of 103 ps from the settled offset and read 1.061 ps against 1.262 ps | no |
+| both preset runs in one ngspice session | the second transient's operating point starts from the first run's state, so it read 1.839987 GHz against 1.839965 GHz from a run of its own, moving the preset by 0.19 mV and the slope by 0.4% | no |
+| `option gminsteps=0` on guide_oscillator, whose gmin stepping fails before source stepping succeeds | 19.1 s against 15.7 s of processor time, same operating point | no |
+
+The sign flop's thresholds (flop_centre and flop_ends, 21 s) and the pfd window (23 s) feed none of the loop bench's figures, because plant_step_response reads neither the early nor the wide output of the plant. model/params.py requires both, though, so the loop bench can leave them out only once a parameter set may hold them absent. Each run on transistors spends about 15 s of processor time on expanding the netlist and finding its operating point (a run stopped after 20 ps took 15.9 s), and guide_oscillator takes 16 s at every corner, although the guide was added for ss_1v71_85c, where the whole deck's operating point fails without it.
+
 ## Next
 
-Attempt 3 meets the row. If a later run misses it, fewer runs at a time is ruled out by attempt 2. What is left are cuts of a minute or two each, about 10 core-minutes together by the times of the run at 787b35e: the loop bench's block measurements down to what its ten-cycle comparison and settle use (the window, the sign flop's thresholds and the curves of far bands), one alignment probe in the loop bench from the pump's measured charge gain as in the lock bench, both preset runs in one ngspice session, and the sign flop's trim sweep at a looser reltol if its thresholds hold.
+The change kept saves two oscillator runs at typical, about 1 core-minute a CI run, which is far short of the 35 to 50 core-minutes that CI needs from the loop, lock and model benches. The model bench was not run in this attempt. No saving of that size was found that leaves every figure where it stands. The heavy runs (settle, steady, step and the lock bench's main run) are set by their cycle counts, the transistor VCO's 10 ps step and the settle deck's 25 ps step, which earlier attempts showed the figures rest on. The extracted DTC adds about 28% to every run on transistors. The remaining cuts are a minute or less each: the window and the sign flop's thresholds out of the loop bench once the parameter set allows it (44 s a corner), the guide only where the whole deck's operating point needs it (49 s a corner at tt and ff, if those decks start without it), and the sign flop's trim sweep at a looser reltol if its thresholds hold.
