@@ -305,7 +305,7 @@ def cycle_margins(curve, codes, timing, vdd):
     t = curve.waveform["time"]
     clear = curve.waveform[f"v({CLEAR_NET})"]
     releases = dtc_measure.release_times(t, clear, starts, stops, RELEASE_LEVEL * vdd)
-    falls = dtc_measure.release_times(t, clear, starts, stops, (1 - RELEASE_LEVEL) * vdd)
+    falls = dtc_measure.fall_starts(t, clear, starts, stops, 1 - RELEASE_LEVEL, 3 * RELEASE_LEVEL * vdd)
     settles = np.full(starts.size, np.nan)
     for net in LINE_NETS:
         line = dtc_measure.line_settling(t, curve.waveform[f"v({net})"], starts, stops, falls, vdd, LINE_BAND)

@@ -172,6 +172,30 @@ def release_times(t, clear, starts, stops, level):
     return np.array(releases)
 
 
+def fall_starts(t, clear, starts, stops, fraction, least):
+    """Last time in each cycle that the clear falls below fraction of its own highest level there.
+
+    The clear's pull-up can stop a threshold below vdd, so its fall is placed against the level
+    that it reached in the cycle, which must be least or more."""
+    t, clear, starts, stops = _cycles(t, clear, starts, stops)
+    if not 0 < fraction < 1 or not least > 0:
+        raise MeasurementError("the fraction must lie between 0 and 1 and the least level be positive")
+    falls = []
+    for start, stop in zip(starts, stops):
+        first, last = np.searchsorted(t, [start, stop], side="left")
+        last = min(last + 1, t.size)
+        times, values = t[first:last], clear[first:last]
+        top = float(np.max(values))
+        if top < least:
+            raise MeasurementError(f"the clear is not set in the cycle from {start:.4g} s")
+        inside = crossings(times, values, fraction * top, "fall")
+        inside = inside[(inside > start) & (inside < stop)]
+        if inside.size == 0:
+            raise MeasurementError(f"the clear does not fall in the cycle from {start:.4g} s")
+        falls.append(inside[-1] - start)
+    return np.array(falls)
+
+
 def line_settling(t, v, starts, stops, until, rail, band):
     """Time in each cycle, from its reference edge, after which a code line stays within band of its rail.
 

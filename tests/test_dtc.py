@@ -261,6 +261,44 @@ def test_release_times_take_the_last_fall_of_a_cycle():
     assert releases == pytest.approx([5.59e-9], abs=1e-12)
 
 
+def test_fall_starts_follow_the_level_that_the_clear_reached():
+    # a clear that stops at 0.8 V starts its fall where it drops below 0.72 V, not 90% of vdd
+    points = [(0.0, 0.0)]
+    for k, (top, release) in enumerate([(0.8, 5.5e-9), (VDD, 6.3e-9)]):
+        start = k * CYCLE
+        points += [(start + 0.3e-9, 0.0), (start + 0.4e-9, top), (start + release, top),
+                   (start + release + 100e-12, 0.0)]
+    t, clear = piecewise(points, cycles=2)
+    starts, stops = cycle_bounds()
+    falls = dtc_measure.fall_starts(t, clear, starts, stops, 0.9, 0.3 * VDD)
+    assert falls == pytest.approx([5.51e-9, 6.31e-9], abs=1e-12)
+    # the lower cycle second, so that no level carries over from the cycle before
+    points = [(0.0, 0.0)]
+    for k, (top, release) in enumerate([(VDD, 6.3e-9), (0.8, 5.5e-9)]):
+        start = k * CYCLE
+        points += [(start + 0.3e-9, 0.0), (start + 0.4e-9, top), (start + release, top),
+                   (start + release + 100e-12, 0.0)]
+    t, clear = piecewise(points, cycles=2)
+    falls = dtc_measure.fall_starts(t, clear, starts, stops, 0.9, 0.3 * VDD)
+    assert falls == pytest.approx([6.31e-9, 5.51e-9], abs=1e-12)
+
+
+def test_fall_starts_fail_on_a_clear_never_set_or_garbled():
+    starts, stops = cycle_bounds()
+    t, clear = clear_wave([5.5e-9, 6.3e-9])
+    with pytest.raises(MeasurementError):
+        # set to only a tenth of vdd
+        dtc_measure.fall_starts(t, 0.1 * clear, starts, stops, 0.9, 0.3 * VDD)
+    with pytest.raises(MeasurementError):
+        dtc_measure.fall_starts(t, clear, starts, stops, 1.5, 0.3 * VDD)
+    with pytest.raises(MeasurementError):
+        dtc_measure.fall_starts(t, clear[:-1], starts, stops, 0.9, 0.3 * VDD)
+    t, clear = piecewise([(0.0, 0.0), (0.3e-9, 0.0), (0.4e-9, VDD)])
+    with pytest.raises(MeasurementError):
+        # set and never falling
+        dtc_measure.fall_starts(t, clear, starts, stops, 0.9, 0.3 * VDD)
+
+
 def test_release_times_fail_without_a_release():
     t, clear = piecewise([(0.0, 0.0), (0.3e-9, 0.0), (0.4e-9, VDD)])
     starts, stops = cycle_bounds()
