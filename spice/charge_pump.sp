@@ -24,15 +24,17 @@ xpm nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=
 xnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=1 m=8 mult=8
 xncs nd nbias vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=1 m=40 mult=40
 
-* replica branch, always on, every device a tenth of its pump counterpart (4 of 40 units, 1.6 of 16 um), so
+* replica branch, always on, every device a fifth of its pump counterpart (8 of 40 units, 3.2 of 16 um), so
 * that at rmid = vctrl it sees the pump's drain voltages
-xrpcs ru pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1 m=4 mult=4
-xrsu ru vss rmid vdd sky130_fd_pr__pfet_01v8 w=1.6 ad=0.464 as=0.464 pd=3.78 ps=3.78 l=0.15
-xrsd rmid vdd rd vss sky130_fd_pr__nfet_01v8 w=1.6 ad=0.464 as=0.464 pd=3.78 ps=3.78 l=0.15
-xrncs rd nbias vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=1 m=4 mult=4
-* 3 pF makes the dominant pole with 60 deg left where both pairs add their gain (ff, mid-window), and is
+* a fifth because at a tenth the replica's mismatch against the pump set a third of the static error's
+* variance; its units stay the pump's, since longer ones did not track the pump's current
+xrpcs ru pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1 m=8 mult=8
+xrsu ru vss rmid vdd sky130_fd_pr__pfet_01v8 w=3.2 ad=0.928 as=0.928 pd=6.98 ps=6.98 l=0.15
+xrsd rmid vdd rd vss sky130_fd_pr__nfet_01v8 w=3.2 ad=0.928 as=0.928 pd=6.98 ps=6.98 l=0.15
+xrncs rd nbias vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=1 m=8 mult=8
+* 6 pF makes the dominant pole with 60 deg left where both pairs add their gain (ff, mid-window), and is
 * small enough for the bounded trim to slew it back after an overdrive
-xcr rmid vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+xcr rmid vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
 * trim transconductor, rmid against vctrl, its output current summed into nbias
 * the tails follow the pump trim through pbias, so the trim is bounded at every setting
@@ -127,15 +129,17 @@ xnz1 z1 z1 vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l
 xnz1o out1 z1 vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=1
 
 * pfet pair, 20 uA tail
+* at the low end of the window this half alone sets the offset of dummy against vctrl, so its pair and
+* mirrors have twice the w and l that their gm needs, for half the vth mismatch
 xpt ptail pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=1
-xp2a d2a vctrl ptail vdd sky130_fd_pr__pfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.5
-xp2b d2b dummy ptail vdd sky130_fd_pr__pfet_01v8 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 l=0.5
-xn2a d2a d2a vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=1
-xn2b d2b d2b vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=1
-xn2bo out1 d2b vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=1
-xn2ao z2 d2a vss vss sky130_fd_pr__nfet_01v8 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 l=1
-xpz2 z2 z2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=1
-xpz2o out1 z2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=1
+xp2a d2a vctrl ptail vdd sky130_fd_pr__pfet_01v8 w=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 l=1
+xp2b d2b dummy ptail vdd sky130_fd_pr__pfet_01v8 w=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 l=1
+xn2a d2a d2a vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=2
+xn2b d2b d2b vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=2
+xn2bo out1 d2b vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=2
+xn2ao z2 d2a vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=2
+xpz2 z2 z2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=2
+xpz2o out1 z2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=2
 
 * output stage, 60 uA
 * the sink is six of the first stage's nfet diodes wide, so at 60 uA out1 rests at their level
