@@ -29,7 +29,10 @@ xncs nd nbias vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.5
 * a fifth because at a tenth the replica's mismatch against the pump set a third of the static error's
 * variance; its units stay the pump's, since longer ones did not track the pump's current
 xrpcs ru pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 l=1 m=8 mult=8
-xrsu ru vss rmid vdd sky130_fd_pr__pfet_01v8 w=3.2 ad=0.928 as=0.928 pd=6.98 ps=6.98 l=0.15
+* the up switch is split, and its regulated part xrc, placed with its regulator below, holds ru at the
+* pump's nu, because near 1.30 V at ss the up source sits at its knee and a plain copy lets it load rmid
+* fixed part 0.85 of the 3.2 um copy, so that the regulated part always has current to add
+xrsu ru vss rmid vdd sky130_fd_pr__pfet_01v8 w=2.72 ad=0.7888 as=0.7888 pd=6.02 ps=6.02 l=0.15
 xrsd rmid vdd rd vss sky130_fd_pr__nfet_01v8 w=3.2 ad=0.928 as=0.928 pd=6.98 ps=6.98 l=0.15
 xrncs rd nbias vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=1 m=8 mult=8
 * 6 pF makes the dominant pole with 60 deg left where both pairs add their gain (ff, mid-window), and is
@@ -152,6 +155,23 @@ xrz ncc dummy vss sky130_fd_pr__res_high_po w=0.69 l=2.8
 
 * dummy node reservoir, it carries the full pump current while one switch pair alone is on
 xcd dummy vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* up switch regulator, ru against nu
+* placed after every other device, so that the pump's earlier devices keep their mismatch draws
+* regulated part at most 0.3 of the copy, so that a disturbance of nu can move ru only so far
+xrc ru rg rmid vdd sky130_fd_pr__pfet_01v8 w=0.96 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 l=0.15
+* 1/1 um nfet pair at 1.6 uA a side, its tail and drains saturated with nu between 0.9 and 1.6 V
+xrgt rgt ib_amp vss vss sky130_fd_pr__nfet_01v8 w=1.28 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 l=1
+xrga rgd ru rgt vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=1
+xrgb ra nu rgt vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=1
+xrgd rgd rgd vdd vdd sky130_fd_pr__pfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=0.5
+xrgm ra rgd vdd vdd sky130_fd_pr__pfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=0.5
+* second stage at 2 uA, its pfet at the mirror's current density so that ra rests at the mirror diode and
+* the first stage's systematic offset stays near 1 mV
+xrgp rg ra vdd vdd sky130_fd_pr__pfet_01v8 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 l=0.5
+xrgn rg ib_amp vss vss sky130_fd_pr__nfet_01v8 w=0.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 l=1
+* about 0.1 pF, for regulation far faster than rmid's pole and the replica loop's margin unchanged
+xrgc ra rg sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * wire load, 50 um to the loop filter
 cvctrl vctrl vss 5f
