@@ -160,7 +160,7 @@ xcd dummy vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * placed after every other device, so that the pump's earlier devices keep their mismatch draws
 * regulated part at most 0.3 of the copy, so that a disturbance of nu can move ru only so far
 xrc ru rg rmid vdd sky130_fd_pr__pfet_01v8 w=0.96 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 l=0.15
-* 1/1 um nfet pair at 1.6 uA a side, its tail and drains saturated with nu between 0.9 and 1.6 V
+* 1/1 um nfet pair at 1.6 uA a side, its tail and drains saturated with nu between 1.1 and 1.6 V
 xrgt rgt ib_amp vss vss sky130_fd_pr__nfet_01v8 w=1.28 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 l=1
 xrga rgd ru rgt vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=1
 xrgb ra nu rgt vss sky130_fd_pr__nfet_01v8 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 l=1
