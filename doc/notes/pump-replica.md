@@ -176,9 +176,9 @@ The static error's spread was traced to its devices first, then the largest shar
 
 ### Sources of the spread
 
-The kit's mismatch model (combined/continuous/models_global.spice and models_fet.spice of sky130A) draws one threshold offset for each MOSFET instance and nothing else. Its sigma is 3.356 mV um for nfet_01v8, times a geometry factor of 1.00 to 1.25 for the sizes here, and 5.856 mV um for pfet_01v8, divided by the square root of w times l times the instance's multiplier. The oxide term is commented out in those files, and the MIM capacitors' term is below 0.01% for the loop filter's sizes.
+The kit's mismatch model (combined/continuous/models_global.spice and models_fet.spice of sky130A) draws one threshold offset for each MOSFET instance and nothing else. Its sigma is 3.356 mV um for nfet_01v8, times a geometry factor of 1.0 to 2.4 for the sizes here, and 5.856 mV um for pfet_01v8, divided by the square root of w times l times the instance's multiplier. The oxide term is commented out in those files, and the MIM capacitors' term is below 0.01% for the loop filter's sizes. Resistors were not run.
 
-The sensitivity of the static error to each device was taken on the deck that the pump bench runs for the static error at ss_1v71_85c and vctrl 0.45 V, on the nominal models, at commit 6c96cde. A scratch copy of the netlist placed a source in series with one device's gate, set to that device's own sigma, and the bench's own static error search was run. A zero-volt source alone moves the result by -0.140 ps, the same for every device without influence, and that offset is taken out. 219 devices were run: every MOSFET of the detector, the pump and the loop filter, and 31 of the bias block's. The reference buffer and the bench's own fb inverters were not. Their root sum of squares is 6.38 ps, against 6.2 ps sampled at commit 2ec0cd7.
+The sensitivity of the static error to each device was taken on the deck that the pump bench runs for the static error at ss_1v71_85c and vctrl 0.45 V, on the nominal models, at commit 6c96cde. A scratch copy of the netlist placed a source in series with one device's gate, set to that device's own sigma, and the bench's own static error search was run. A zero-volt source alone moves the result by -0.140 ps, the same for every device without influence, and that offset is taken out. 219 devices were run: every MOSFET of the detector, the pump and the loop filter, and 31 of the bias block's. The reference buffer and the bench's own fb inverters were not. The root sum of squares of the shifts is 6.38 ps, against 6.2 ps sampled at commit 2ec0cd7.
 
 | Device | Block and role | Size (um) | Sigma (mV) | Shift per sigma (ps) | Share of variance |
 |---|---|---|---|---|---|
@@ -208,13 +208,13 @@ Three ways of giving the replica area were tried in scratch copies at ss_1v71_85
 | Every unit of both mirrors (pump, replica, diodes and transconductor tails) at twice w and l | nominal static error 27.7 ps at 0.45 V and +5.9 ps at 0.85 V, against 18.0 and -0.4 ps, from the doubled capacitance on nu and nd |
 | Replica units as two 8/1 um (and 4/1 um) devices in series, 8 in parallel | nominal static error 27.4 ps at 0.45 V and 11.4 ps at 0.85 V, because the stack does not carry half a unit's current |
 
-The kept change gives the replica eight of the pump's units in place of four (a fifth), with 3.2 um switches and 6 pF on rmid, which keeps the replica loop's gain, crossover and slew. It halves the replica's share of the variance and leaves the pump's nodes as they were, and with the amplifier change below the nominal static error at 0.45 and 0.85 V is 18.2 and -0.3 ps (18.0 and -0.4 ps before). The supply rises by the replica's extra current, 44 uA at tt. The replica amplifier's pfet pair goes from 16/0.5 to 32/1 um and its mirrors from 2/1 to 4/2 um (nfet) and 4/1 to 8/2 um (pfet). The ratios inside each mirror are kept, since every device of a mirror changes together, and gm and vdsat stay as they were. The up switches were left alone, because a longer switch needs a slower drive and injects more charge, and so was xgwn1, whose gate is the detector's dnb. The detector's devices belong to its own block and were not changed.
+The kept change gives the replica eight of the pump's units in place of four (a fifth), with 3.2 um switches and 6 pF on rmid, which by design leaves the replica loop's gain, crossover and slew as they were. It halves the replica's share of the variance and leaves the pump's nodes as they were, and with the amplifier change below the nominal static error at 0.45 and 0.85 V is 18.2 and -0.3 ps (18.0 and -0.4 ps before). The supply rises by the replica's extra current, 44 uA at tt. The replica amplifier's pfet pair goes from 16/0.5 to 32/1 um and its mirrors from 2/1 to 4/2 um (nfet) and 4/1 to 8/2 um (pfet). The ratios inside each mirror are kept, since every device of a mirror changes together, and gm and vdsat stay as they were. The up switches were left alone, because a switch with more area loads its drive and injects more charge, and so was xgwn1, a gate driven by the detector's dnb. The detector's devices belong to its own block and were not changed.
 
 The area change was committed as 9b28e71, and each row of the pump bench was run with `signoff sim signoff/gincolt.toml pump --corner C --samples 0`. The ss run was made on a scratch copy with the same devices. The figures before are those of attempt 2's table, at commit 2ec0cd7.
 
 | Figure | tt_1v80_27c | ss_1v71_85c | ff_1v89_m40c | Before (tt, ss, ff) |
 |---|---|---|---|---|
-| Up and down current at 0.85 V, code 10 | 388.8, 389.1 uA | 316.7, 317.1 uA | 487.1, 487.8 uA | 388.8, 389.5; 316.7, 317.5; 487.1, 487.9 uA |
+| Up and down current at 0.85 V, code 10 | 388.8, 389.1 uA | 316.7, 317.1 uA | 487.1, 487.8 uA | 388.8, 389.5; 316.7, 317.5; 487.1, 487.9 uA (c5bd9b4) |
 | Worst mismatch, 0.40 to 1.30 V, every trim | 0.15% | 0.28% | 0.23% | 0.26, 0.35, 0.32% |
 | Loop DC gain, lowest | 33.8 dB | 25.4 dB | 34.7 dB | 33.8, 25.1, 34.7 dB |
 | Loop phase margin, worst | 64.3 deg | 67.1 deg | 63.5 deg | 65.3, 68.1, 64.6 deg |
@@ -234,7 +234,7 @@ The sampled row at 0.45 V alone was run for this step (`signoff sim signoff/ginc
 | default | 15.1 | 5.92 | 32.9 | 33.1 |
 | `--seed 7` | 15.4 | 6.68 | 35.4 | 37.3 |
 
-The gains, 0.2 and 1.9 ps, are what the shifts per volt predict for these draws. Undoing the area change in that linear model, from the offsets drawn in each sample, gives 33.0 and 37.1 ps, against 33.1 and 37.3 ps measured at 2ec0cd7. A larger cut would need the detector's input and output stages and the up switches, which together hold about 40% of what is left.
+The gains, 0.2 and 1.9 ps, are what the shifts per volt predict for these draws. Undoing the area change in that linear model, from the offsets drawn in each sample, gives 33.0 and 37.1 ps, against 33.1 and 37.3 ps measured at 2ec0cd7. A larger cut would need the detector's input and output stages and the up switches, which together hold more than half of what is left.
 
 ### Split up switch
 
@@ -297,4 +297,4 @@ The sampled row ran at ss_1v71_85c on bd9c32a, with `signoff sim signoff/gincolt
 | `--seed 7` | 0.85 | -2.2 | 6.63 | -22.1 | 17.7 | |
 | `--seed 7` | 1.25 | -9.1 | 7.09 | -30.4 | 12.1 | |
 
-Both draws hold 40 ps at every point, the worst being 32.8 and 35.3 ps at 0.45 V. On equal draws the regulator moves the figure at 0.45 V by 0.1 ps, as attempt 2 found. pump_replica_gain and static_phase_error therefore both hold, and attempt 3 is in the netlist. The margin against the draw is still thin, 18% and 12% at the two draws. Most of what is left lies in the detector's input and output stages, in the up switches and at the low end of the window in the mean of 15 ps, which comes from the switches' charge.
+Both draws hold 40 ps at every point, the worst being 32.8 and 35.3 ps at 0.45 V. On equal draws the regulator moves the figure at 0.45 V by 0.1 ps, against 0.2 ps in attempt 2. pump_replica_gain and static_phase_error therefore both hold, and attempt 3 is in the netlist. The margin against the draw is still thin, 18% and 12% at the two draws. Most of what is left lies in the detector's input and output stages, in the up switches and at the low end of the window in the mean of 15 ps, which comes from the switches' charge.
