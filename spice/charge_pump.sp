@@ -35,9 +35,9 @@ xrpcs ru pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 ad=2.32 as=2.32 pd=16.58 ps=1
 xrsu ru vss rmid vdd sky130_fd_pr__pfet_01v8 w=2.72 ad=0.7888 as=0.7888 pd=6.02 ps=6.02 l=0.15
 xrsd rmid vdd rd vss sky130_fd_pr__nfet_01v8 w=3.2 ad=0.928 as=0.928 pd=6.98 ps=6.98 l=0.15
 xrncs rd nbias vss vss sky130_fd_pr__nfet_01v8 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 l=1 m=8 mult=8
-* 6 pF makes the dominant pole with 60 deg left where both pairs add their gain (ff, mid-window), and is
-* small enough for the bounded trim to slew it back after an overdrive
-xcr rmid vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+* 6 pF, in cells within the kit's 30 um limit, makes the dominant pole with 60 deg left where both pairs
+* add their gain (ff, mid-window), and is small enough for the bounded trim to slew it back after an overdrive
+xcr rmid vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 m=4 mult=4
 
 * trim transconductor, rmid against vctrl, its output current summed into nbias
 * the tails follow the pump trim through pbias, so the trim is bounded at every setting
