@@ -297,4 +297,15 @@ The sampled row ran at ss_1v71_85c on bd9c32a, with `signoff sim signoff/gincolt
 | `--seed 7` | 0.85 | -2.2 | 6.63 | -22.1 | 17.7 | |
 | `--seed 7` | 1.25 | -9.1 | 7.09 | -30.4 | 12.1 | |
 
-Both draws hold 40 ps at every point, the worst being 32.8 and 35.3 ps at 0.45 V. On equal draws the regulator moves the figure at 0.45 V by 0.1 ps, against 0.2 ps in attempt 2. pump_replica_gain and static_phase_error therefore both hold, and attempt 3 is in the netlist. The margin against the draw is still thin, 18% and 12% at the two draws. Most of what is left lies in the detector's input and output stages, in the up switches and at the low end of the window in the mean of 15 ps, which comes from the switches' charge.
+Both draws hold 40 ps at every point, the worst being 32.8 and 35.3 ps at 0.45 V.
+
+The replica node capacitor was then drawn as four 27.5 um cells (commit f49968c), since the kit's MIM cell is at most 30 um on a side. The same instance keeps its draw. Both sampled runs at ss_1v71_85c were repeated on that commit and gave the same row to within 0.1 ps (32.9 and 35.3 ps at 0.45 V, every other point unchanged), with a loop phase margin of 67.3 deg and 240 ns from the overdrive, every other figure of the ss column unchanged. The full run at tt_1v80_27c and ff_1v89_m40c on f49968c (`signoff sim signoff/gincolt.toml pump --corner C`, default draw) repeats the tt and ff columns above, except a margin of 64.4 and 63.6 deg and 180 and 120 ns from the overdrive, and gives the sampled row below. The earlier figures are those of the section on the static phase error.
+
+| Corner | vctrl (V) | Mean (ps) | Sigma (ps) | Mean - 3 sigma (ps) | Mean + 3 sigma (ps) | Before, worst side (ps) |
+|---|---|---|---|---|---|---|
+| tt_1v80_27c | 0.45 | 9.6 | 3.91 | -2.1 | 21.4 | 21.9 |
+| tt_1v80_27c | 0.85 | -6.0 | 3.64 | -16.9 | 4.9 | -17.4 |
+| tt_1v80_27c | 1.25 | -11.8 | 4.04 | -23.9 | 0.3 | -24.0 |
+| ff_1v89_m40c | 0.45 | 4.3 | 2.67 | -3.7 | 12.3 | 11.9 |
+| ff_1v89_m40c | 0.85 | -11.7 | 2.59 | -19.4 | -3.9 | -20.1 |
+| ff_1v89_m40c | 1.25 | -17.7 | 2.95 | -26.5 | -8.8 | -26.8 | On equal draws the regulator moves the figure at 0.45 V by 0.1 ps, against 0.2 ps in attempt 2. pump_replica_gain and static_phase_error therefore both hold, and attempt 3 is in the netlist. The margin against the draw is still thin, 18% and 12% at the two draws. Most of what is left lies in the detector's input and output stages, in the up switches and at the low end of the window in the mean of 15 ps, which comes from the switches' charge.
