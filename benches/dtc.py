@@ -34,7 +34,10 @@ REF_EDGE = 50e-12
 IN_EDGE = 50e-12
 # in lock out rises 40 ps before the next ref edge (the pump's static error at N = 18.2)
 FB_TIME = CYCLE - 40e-12
-# codes the coder never issues at the corner fire 0.5 ns after the clear's release
+# codes the coder never issues at the corner fire as in lock while that leaves 0.5 ns after
+# the clear's release, and 0.5 ns after it beyond. A jump to the release's timing at the top
+# issued code would read 2 ps into that code's step, since a ramp started 0.5 ns after the
+# release still carries part of the release's kick.
 LATE_FIRE = 0.5e-9
 # in falls just after the next code has moved, so that both events share the simulator's
 # short steps, and never less than 0.3 ns after out
@@ -89,7 +92,7 @@ class LockTiming:
     def fire(self, code):
         if code <= self.top:
             return FB_TIME - self.delay(code)
-        return self.release + LATE_FIRE
+        return max(FB_TIME - self.delay(code), self.release + LATE_FIRE)
 
 
 def code_source(bit, codes, vdd, cycle=CYCLE):

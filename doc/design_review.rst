@@ -198,3 +198,65 @@ The built loop, logic and model were reviewed against the specification, the pla
      - serious
      - FM sensitivities of the varactor bias, the tail current and R1 with their .noise densities, the pump split into its always-on and pulsed parts (white by d, flicker by d²), the tail counted once, and the white floor read at the carrier.
      - tests/test_phase_noise.py (an ideal LC tank with a noisy Rp and an ideal limiter against Leeson's formula with F = 1, within 1 dB), tests/test_model_noise.py (d against d²), tests/test_model_plant.py (the plant's time-domain noise takes the same parts, with the flicker by d²), and the model bench's jitter row at every corner with the jitter by source (doc/notes/model-jitter.md).
+
+Review of the drawn DTC in the loop
+-----------------------------------
+
+A clean-clone CI run with the drawn DTC in every bench that lists it was read as a designer would, with the DTC's code-sequence deck at ss re-run on the same extracted netlist with its internal nodes saved. It found five serious faults (W1 to W5). The revised timing went to one more reviewer, who found four faults in it (X1 to X4), and the plan took all nine in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - At ss the plate clear fell 6.34 ns after the ref edge (ref's fall at 5.0 ns and four stages into its 0.5 pF line), while in lock in rises 6.15 to 6.7 ns after it. Every code above about 190 started its ramp with the plates grounded, an 8% gain error in lock that the loop bench showed as a 25.3 ps settle error and a 35.7% model disagreement, and that no deck with a fixed in time could show.
+     - serious
+     - The clear is clr0 AND ref in a final NAND and a 48 um pull-down, so ref's fall reaches the clear net in two stages. Every DTC deck fires in as in lock, one delay of its own code ahead of a fixed fb time (the next ref edge less 40 ps), with ref at a 52% duty.
+     - The rows dtc_release (at most 5.55 ns) and dtc_in_margin (at least 0.5 ns) in signoff/dtc.toml at every corner on the extracted block; the model's DTC curve and the loop bench's gain word from the same lock-timed staircase; settle and model_agreement at every corner.
+   * - W2
+     - One minimum inverter drove each segment line (128 switch gates and their wire), which took 2.0 ns to rise and 3.6 ns to fall at ss, so a line was still moving when in rose, and code 126 read after 129 was 4.77 ps off its staircase delay.
+     - serious
+     - A buffer on every switch-gate line, sized for its own load (bit0 to bit6 and seg1 to seg7, seg4 being code9 buffered), and wider pfets in the three-input decode.
+     - The rows dtc_line_settle (at most 3.5 ns), dtc_line_margin (at least 0.5 ns) and dtc_sequence (at most 0.5 ps) at every corner.
+   * - W3
+     - Two rows once met (settle and model_agreement, both at ss) and the CI time were put on the pending list when the extracted DTC joined the loop.
+     - serious
+     - W1 and W2 mended at their cause. None of the three is listed.
+     - CI, which fails on a miss of either row.
+   * - W4
+     - CI took 50.3 minutes on 8 cores and 235 core-minutes, with the DTC's 1024-code staircase simulated three times a corner.
+     - serious
+     - Every DTC row is judged once, in the DTC's own configuration, and the top configuration runs no dtc bench. The model bench's curve is a staircase of about 80 codes.
+     - The README's recorded run and doc/notes/ci-time.md.
+   * - W5
+     - The replica loop's gain at ss was 25.1 dB against 30 dB, and the split up switch that met it waited on a static error with no margin against the mismatch draw.
+     - serious
+     - The static error's variance ranked device by device at ss and 0.45 V (the replica's source and sink against the pump's mirrors, 36%, and the phase detector, 30%). The replica was made a fifth of the pump with twice the area, the replica amplifier's pfet half doubled, and the split up switch merged.
+     - pump_replica_gain at every corner, and static_phase_error with the default draw and with a second seed at ss (doc/notes/pump-replica.md).
+   * - X1
+     - A staircase fired in lock timing over all 1024 codes cannot hold at ss, where code 1023 takes 5.10 ns, so its in would rise before ref falls.
+     - serious
+     - Lock timing for the codes that the coder can issue at the corner (one VCO period at 1.82 GHz with 2% margin). Codes above them fire 0.5 ns after the clear's release, and neither the margins nor the model's fit use them.
+     - tests/test_dtc.py (the coder's top code and the firing plan), and the dtc bench, which fails when an in edge misses its planned time by more than 10 ps.
+   * - X2
+     - With the DTC's rows moved, a failing top configuration stopped make before signoff/dtc.toml.
+     - serious
+     - No dtc bench in the top configuration. make signoff runs both configurations whatever the first gives and fails if either fails.
+     - The Makefile's signoff target, which CI runs.
+   * - X3
+     - The gain word started at 34409, 78% above its trained value at ss, so until training ended in rose as early as 5.74 ns there.
+     - serious
+     - The gain word starts at 18000, below every corner's trained word (18,854 at ss), and its coarse step scales with G, so that the walk to ff's 55,000 stays short.
+     - lock_time at every corner in the model bench, and the logic bench's cases (doc/notes/rtl-ctrl-gain-start.md).
+   * - X4
+     - The clear rail was one 0.23 um metal1 strip of about 600 um driven from its left end, whose far plates a capacitance-only extraction cannot show.
+     - serious
+     - The rail is fed from a 1.6 um channel track at both ends and near its quarter points, about 12 ps from far plate to driver by hand.
+     - The hand calculation beside the rail in layout/dtc.tcl.
+
+The divider bench now also changes s 3.7 to 4.7 ns before div_out, the window that the counters see at ss in lock (row divider_count at every corner).

@@ -452,30 +452,30 @@ set logic {
     cbn    n 48   clear clrb vss
     cu1    n 6    vdd ref cu
     cu2    n 8    cu clr0 clear
-    b0an   n 0.42 code0b code0 vss
-    b0ap   p 0.84 code0b code0 vdd
-    b0n    n 1    bit0 code0b vss
-    b0p    p 2    bit0 code0b vdd
-    b1an   n 0.42 code1b code1 vss
-    b1ap   p 0.84 code1b code1 vdd
-    b1n    n 1    bit1 code1b vss
-    b1p    p 2    bit1 code1b vdd
-    b2an   n 0.42 code2b code2 vss
-    b2ap   p 0.84 code2b code2 vdd
-    b2n    n 1    bit2 code2b vss
-    b2p    p 2    bit2 code2b vdd
-    b3an   n 0.42 code3b code3 vss
-    b3ap   p 0.84 code3b code3 vdd
-    b3n    n 1    bit3 code3b vss
-    b3p    p 2    bit3 code3b vdd
+    b0an   n 1    code0b code0 vss
+    b0ap   p 2    code0b code0 vdd
+    b0n    n 3    bit0 code0b vss
+    b0p    p 6    bit0 code0b vdd
+    b1an   n 1    code1b code1 vss
+    b1ap   p 2    code1b code1 vdd
+    b1n    n 3    bit1 code1b vss
+    b1p    p 6    bit1 code1b vdd
+    b2an   n 1    code2b code2 vss
+    b2ap   p 2    code2b code2 vdd
+    b2n    n 3    bit2 code2b vss
+    b2p    p 6    bit2 code2b vdd
+    b3an   n 1    code3b code3 vss
+    b3ap   p 2    code3b code3 vdd
+    b3n    n 3    bit3 code3b vss
+    b3p    p 6    bit3 code3b vdd
     b4an   n 1    code4b code4 vss
     b4ap   p 2    code4b code4 vdd
-    b4n    n 2    bit4 code4b vss
-    b4p    p 4    bit4 code4b vdd
+    b4n    n 3    bit4 code4b vss
+    b4p    p 6    bit4 code4b vdd
     b5an   n 1    code5b code5 vss
     b5ap   p 2    code5b code5 vdd
-    b5n    n 2    bit5 code5b vss
-    b5p    p 4    bit5 code5b vdd
+    b5n    n 3    bit5 code5b vss
+    b5p    p 6    bit5 code5b vdd
     b6an   n 1    code6b code6 vss
     b6ap   p 2    code6b code6 vdd
     b6n    n 3    bit6 code6b vss

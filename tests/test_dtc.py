@@ -376,7 +376,10 @@ def test_issued_codes_fire_one_delay_ahead_of_fb_and_the_rest_after_the_release(
     assert timing.fire(0) == pytest.approx(10e-9 - 40e-12 - 3.3e-9, abs=1e-15)
     assert timing.fire(256) == pytest.approx(10e-9 - 40e-12 - 3.75e-9, abs=1e-15)
     assert timing.fire(320) < timing.fire(256)
-    assert timing.fire(321) == pytest.approx(6.0e-9, abs=1e-15)
+    # above the top the lock timing goes on while it leaves 0.5 ns after the release
+    assert timing.fire(321) == pytest.approx(10e-9 - 40e-12 - (3.3e-9 + 321 / 512 * 0.9e-9), abs=1e-15)
+    assert timing.fire(1023) == pytest.approx(6.0e-9, abs=1e-15)
+    assert timing.fire(700) == pytest.approx(6.0e-9, abs=1e-15)
     assert dtc.FB_TIME == pytest.approx(9.96e-9)
 
 
