@@ -1,6 +1,6 @@
 # Gincolt
 
-Gincolt is a fractional-N local-oscillator PLL for the frequency synthesizer of a SKY130 radio transceiver. It makes 1.82 to 1.90 GHz from a 100 MHz reference. The oscillator is a gm-boosted differential gate-to-source feedback Colpitts VCO with a 3-bit MIM bank, a sliced MOS varactor and a 2-bit tail trim held by an amplitude detector on the tank. The feedback divider is a TSPC 2/3 prescaler with pulse-swallow counters (N = 18 + S), and a TSPC frequency counter on the prescaler output serves band search and lock detection. A first-order 16-bit delta-sigma modulator sets N between 18.2 and 19.0, and a 10-bit switched-load DTC on the divider edge cancels the modulator's residue before the phase detector sees it. A bang-bang sign flop beside the PFD lets the logic trim the DTC's gain in the background by a sign-sign LMS loop. The PFD, with its own flip-flops and a window output for lock detection, drives a 400 uA charge pump into a second-order passive filter. A replica branch at a tenth of the pump's size, held at vctrl by a trim amplifier, matches the pump's down current to its up current at any control voltage.
+Gincolt is a fractional-N local-oscillator PLL for the frequency synthesizer of a SKY130 radio transceiver. It makes 1.82 to 1.90 GHz from a 100 MHz reference. The oscillator is a gm-boosted differential gate-to-source feedback Colpitts VCO with a 3-bit MIM bank, a sliced MOS varactor and a 2-bit tail trim held by an amplitude detector on the tank. The feedback divider is a TSPC 2/3 prescaler with pulse-swallow counters (N = 18 + S), and a TSPC frequency counter on the prescaler output serves band search and lock detection. A first-order 16-bit delta-sigma modulator sets N between 18.2 and 19.0, and a 10-bit switched-load DTC on the divider edge cancels the modulator's residue before the phase detector sees it. A bang-bang sign flop beside the PFD lets the logic trim the DTC's gain in the background by a sign-sign LMS loop. The PFD, with its own flip-flops and a window output for lock detection, drives a 400 uA charge pump into a second-order passive filter. A replica branch at a fifth of the pump's size, held at vctrl by a trim amplifier and with its up switch regulated to the pump's, matches the pump's down current to its up current at any control voltage.
 
 Every analog block is hand-written SPICE on the SKY130 devices nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 (spice/, one subcircuit a file). The control logic, gincolt_ctrl, is synthesisable SystemVerilog on the reference clock (rtl/): start-up sequencer, band search, VCO-gain measurement and pump trim, lock and loss-of-lock detection, amplitude regulation, the offset and gain loops, the register block, the modulator and the DTC coder. Its reference manual is doc/gincolt_ctrl.rst. The edge-by-edge loop model (model/) takes its parameters from block simulations at each corner and closes the loops around gincolt_ctrl in Icarus through cocotb.
 
