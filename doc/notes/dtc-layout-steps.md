@@ -74,7 +74,7 @@ The unit parasitic of the small binary groups must match a segment's: their plat
 
 ## Lock timing on the drawn block
 
-The dtc bench now fires in as in lock. A pre-run of 14 codes on a 15 ns cycle, in fired 8 ns after ref, gives the stage delays, a coarse curve and the clear's release. Every code that the coder can issue at the corner (up to the top code that a gain word trained at 1.82 GHz, raised by 2%, gives) then fires one delay of its own code ahead of fb at 9.96 ns, and every higher code 0.5 ns after the pre-run's release. Ref falls 5.2 ns after it rises at the port, and the code bits end their edges by 2.0 ns. The margins are read over the issued codes of the staircase, each cycle from its own ref edge.
+The dtc bench now fires in as in lock. A pre-run of 14 codes on a 15 ns cycle, in fired 8 ns after ref, gives the stage delays, a coarse curve and the clear's release. Every code that the coder can issue at the corner (up to the top code that a gain word trained at 1.82 GHz, raised by 2%, gives) then fires one delay of its own code ahead of fb at 9.96 ns. Every higher code fires the same way while that leaves 0.5 ns after the pre-run's release, and 0.5 ns after the release beyond (at first every higher code fired 0.5 ns after the release, which put a seam of about 2 ps into the step at the top issued code, doc/notes/dtc-cycle-budget.md). Ref falls 5.2 ns after it rises at the port, and the code bits end their edges by 2.0 ns. The margins are read over the issued codes of the staircase, each cycle from its own ref edge.
 
 The bench is written for the new block's switch-gate nets (bit0 to bit6, seg1 to seg7, clear), so on today's netlist it stops before its staircase: `signoff sim signoff/dtc.toml dtc --corner ss_1v71_85c --samples 0` at commit 1cc5650 ends with "the dtc has no net xdtc.bit0, ..., xdtc.seg4". The figures below come from a scratch copy of the bench in which bits 0 to 6 and segment 4 are today's code ports and the other segments keep their names, run through a scratch copy of signoff/dtc.toml on the merged extracted netlist (build/layout/dtc.spice, `make build layout extract`). The run at ss was at commit cfd6a4e. The runs at tt and ff were at commit 860aae8, whose line settling stopped at in instead of at the clear's fall, and their margins were read again from their own waveforms with the function of commit cfd6a4e, which gave the same values.
 
@@ -116,3 +116,7 @@ The model's curve takes the same timing. A scratch call of the model bench's DTC
 | Slope, top issued code | 1.7495 ps, 320 | 1.7497 ps, 320 |
 
 The full bench has not been compared on the two netlists.
+
+### On the new block
+
+With the clear released from ref, a buffer on every code line and the short columns filled with dummies, the same bench meets every row at every corner (`signoff sim signoff/dtc.toml dtc --corner C` at commit a3fe0f4, extracted). At ss the largest step is 2.30 ps, the sequence difference 0.47 ps, the release 5.487 ns and the margin to the earliest in 0.59 ns. doc/notes/dtc-cycle-budget.md has every figure.
