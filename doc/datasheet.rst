@@ -309,9 +309,13 @@ divider_input couples both tank nodes through 128 fF MIM capacitors into self-bi
 DTC
 ^^^
 
-The DTC charges a ramp node from vdd through a res_high_po and a wide pfet. The node carries 1023 unit capacitors of 1 um² MIM, each grounded by an nfet switch, in seven binary bits and seven thermometer segments of 128 units, and a fixed 2 pF base load. The base load keeps the ramp's time constant within 1.8 to one over the codes in use, where the edge detector's delay is nearly linear in it, which holds the bow of the code-to-delay curve. The edge detector is a wide inverter that drives only a minimum inverter. A NAND latch holds the output until in falls, and the ramp is reset as soon as the output has latched. Every plate is then cleared to vss from the output's edge, while ref is high, until ref falls, so the code changes with every plate held and every switched-off plate starts the next ramp from the same release. Each unit carries its own minimum clear device beside its switch, on the plate's one drain. The gain word of the logic is trained to the LSB of the corner, so the LSB's spread over the corners costs only resolution.
+The DTC charges a ramp node from vdd through a res_high_po and a wide pfet. The node carries 1023 unit capacitors of 1 um² MIM, each grounded by an nfet switch, in seven binary bits and seven thermometer segments of 128 units, and a fixed 2 pF base load. The base load keeps the ramp's time constant within 1.8 to one over the codes in use, where the edge detector's delay is nearly linear in it, which holds the bow of the code-to-delay curve. The edge detector is a wide inverter that drives only a minimum inverter. A NAND latch holds the output until in falls, and the ramp is reset as soon as the output has latched. Each unit carries its own minimum clear device beside its switch, on the plate's one drain. The gain word of the logic is trained to the LSB of the corner, so the LSB's spread over the corners costs only resolution.
 
-The block is drawn (layout/dtc.tcl, Magic with the kit's generators) and every bench that lists it simulates signoff's extraction of the layout. The table gives the dtc bench on that extracted netlist, ``signoff sim signoff/dtc.toml dtc --corner C`` at commit 13adeaa, whose layout is the one committed, and the schematic in the same bench at commit 0f5272e. The extraction adds about 0.7 pF to the ramp and the off plates, so the extracted block is about 1.1 ns slower at code 0 at ss and draws more power. The largest step misses 2.5 ps at ss on the extracted netlist, where the small binary groups carry more plate parasitic a unit than the segments (doc/notes/dtc-layout-steps.md, signoff/pending). The area (dtc.area_um2) is 62,016 um² and the wiring capacitance (dtc.wiring_fF) 3,374.6 fF, from ``signoff run signoff/dtc.toml --only drc,lvs,pex`` at commit 13adeaa.
+Every plate is grounded from the output's edge, once the ramp is being reset, until ref falls. The clear is the latch's state AND ref, so ref's fall reaches the clear's 48 um pull-down through one NAND, and the plates are released 5.39 to 5.49 ns after ref rises at a 52% ref duty, at least 0.59 ns before the earliest in edge that the loop gives. The code changes inside that window, so every switched-off plate starts the next ramp from the same release. An nfet pair lifts the clear to about a threshold below vdd, which grounds every plate within 1 mV and spares the supply. Every switch gate hangs on a buffer sized for its group and track (bit0 to bit6, seg1 to seg7), and every line settles within 35 mV of its rail by 3.07 ns at ss. The DTC's ref input is 17 um of gate, which the ref_buffer's output stage (20/10 um) carries.
+
+In lock, in rises one delay of its own code ahead of the fb edge. Every DTC figure below, and the DTC curve that the model uses, is taken that way: each code that the coder can issue at the corner fires one delay of its own code ahead of a fixed fb time (the next ref edge less 40 ps), and the higher codes fire as in lock while that leaves 0.5 ns after the release, and 0.5 ns after it beyond.
+
+The block is drawn (layout/dtc.tcl, Magic with the kit's generators) and every bench that lists it simulates signoff's extraction of the layout. The short columns of the 1, 2 and 4 unit groups are filled with dummy units whose plates sit on the ramp, so that each of their units sees a segment unit's surroundings, and the clear rail is fed from a 1.6 um track at both ends and near its quarter points (about 12 ps from driver to far plate by hand). The table gives ``signoff sim signoff/dtc.toml dtc --corner C`` at commit a3fe0f4 on the extracted netlist. The area (dtc.area_um2) is 70,042 um², from ``signoff run signoff/dtc.toml --only drc,lvs,pex`` at the same commit, with no DRC error and an LVS match.
 
 .. list-table::
    :header-rows: 1
@@ -320,42 +324,42 @@ The block is drawn (layout/dtc.tcl, Magic with the kit's generators) and every b
      - ss_1v71_85c extracted
      - tt_1v80_27c extracted
      - ff_1v89_m40c extracted
-     - ss_1v71_85c schematic
    * - Span, code 0 to 1023
-     - 1777.8 ps
-     - 1078.4 ps
-     - 624.2 ps
-     - 1822.6 ps
+     - 1776.2 ps
+     - 1079.7 ps
+     - 623.4 ps
    * - Largest step
-     - 2.58 ps
-     - 1.65 ps
-     - 0.97 ps
-     - 2.05 ps
+     - 2.30 ps
+     - 1.46 ps
+     - 0.88 ps
    * - Gain over the codes of N = 18.99
-     - 1.752 ps
-     - 1.061 ps
-     - 0.611 ps
-     - 1.794 ps
+     - 1.757 ps
+     - 1.059 ps
+     - 0.610 ps
    * - INL and its fundamental over those codes
-     - 1.14, 0.27 ps
-     - 0.84, 0.32 ps
-     - 0.77, 0.38 ps
-     - 0.35, 0.17 ps
-   * - Delay at code 0
-     - 3317.6 ps
-     - 2473.5 ps
-     - 1806.4 ps
-     - 2193.8 ps
+     - 0.53, 0.07 ps
+     - 0.55, 0.23 ps
+     - 0.78, 0.35 ps
    * - Sequence difference
-     - 0.63 ps
-     - 0.43 ps
-     - 0.41 ps
-     - 0.24 ps
+     - 0.47 ps
+     - 0.40 ps
+     - 0.23 ps
+   * - Code lines settled, after ref
+     - 3.07 ns
+     - 2.95 ns
+     - 2.88 ns
+   * - Plates released, after ref
+     - 5.487 ns
+     - 5.436 ns
+     - 5.392 ns
+   * - Release before the earliest in
+     - 0.59 ns
+     - 1.48 ns
+     - 2.19 ns
    * - Power
-     - 1.408 mW
-     - 1.414 mW
-     - 1.411 mW
-     - 0.972 mW
+     - 1.407 mW
+     - 1.417 mW
+     - 1.437 mW
 
 .. image:: img/dtc_layout.png
    :alt: DTC layout, drawn by KLayout from the built GDS

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times, each time by reviewers who had only the specification, the limits and the plan (the third also had the first build's figures). The first review found R1 to R8, the second S1 to S6, the third T1 to T5. Every finding below was worked through with concrete numbers, and the plan was changed where it held. No limit was eased. A finding is covered when the test or run in its row exists and runs in CI; the rest stand on signoff/pending under the key given.
+The plan was reviewed before any design work and again after each part was built, each time by reviewers who had only the specification, the limits, the plan and, from the third review on, the built design's figures. The first review found R1 to R8, the second S1 to S6, the third T1 to T5, the review of the second part U1 to U9 and V1 to V5, and the review of the drawn DTC in the loop W1 to W5 and X1 to X4. Every finding below was worked through with concrete numbers, and the plan was changed where it held. No limit was eased. A finding is covered when the test or run in its row exists and runs in CI; the rest stand on signoff/pending under the key given.
 
 First review
 ------------
