@@ -1,6 +1,7 @@
 """Write the datasheet's results table from the table that signoff leaves after a run.
 
     python3 scripts/results_table.py build/signoff/gincolt/spec/table.md "RUN" > doc/results_table.rst
+    python3 scripts/results_table.py build/signoff/dtc/spec/table.md "RUN" signoff/dtc.toml > doc/results_table_dtc.rst
 
 RUN names the run (commit and command) in the table's caption."""
 import sys
@@ -12,8 +13,11 @@ COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Statu
 
 # where a figure comes from, by its bench
 SOURCES = {
-    "model": "model, on block runs of the schematic",
-    "loop.settle_error_ps": "schematic, behavioural VCO and dividers fitted at the corner",
+    "model": "model, on block runs of the schematic and the extracted DTC",
+    "loop.settle_error_ps": "schematic and extracted DTC, behavioural VCO and dividers fitted at the corner",
+    "loop": "schematic and extracted DTC",
+    "lock": "schematic and extracted DTC",
+    "dtc": "extracted",
     "logic": "RTL in Icarus around the model",
     "flow": "routed netlist",
 }
@@ -83,15 +87,16 @@ def render(rows, known, run):
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) not in (3, 4):
         print(__doc__, file=sys.stderr)
         return 2
+    configuration = ROOT / (argv[3] if len(argv) == 4 else "signoff/gincolt.toml")
     table = Path(argv[1])
     if not table.exists():
         print(f"results_table: {table} is missing", file=sys.stderr)
         return 1
     try:
-        text = render(read_table(table.read_text()), specs(ROOT / "signoff" / "gincolt.toml"), argv[2])
+        text = render(read_table(table.read_text()), specs(configuration), argv[2])
     except TableError as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1
