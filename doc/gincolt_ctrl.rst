@@ -245,7 +245,7 @@ The offset loop servoes sf_trim until early has a zero mean. A larger trim raise
 Gain loop
 ---------
 
-The gain loop is a sign-sign LMS on G. At each edge k+2 it takes early and the sign of residue - 32768 of the code issued at edge k (the residue is delayed by one edge, early comes from the falling-edge flop half a cycle before), and raises G when the two agree. A residue of exactly 32768 gives no step. G carries three bits below the word that the coder uses. At shift s the step is 2^s eighths of a unit, down to 1/8 of a unit at s = 0 and 2 units at the fine step (s = 4). Above the fine step it is scaled by G/16384 once G is past 16384, that is 2^(s - 17) of G, so that the coarse walk takes about as many decisions at every corner. A load other than the scaled word starts at s = 8 (G/512, 37 units at G = 19,000 and 107 units at G = 55,000) and may grow to s = 10 (G/128). The step halves when the net direction of a window reverses or is zero, and at s = 8 or more also when the net is under an eighth of the window's decisions. It doubles after three windows in one direction. The halving on a small net keeps random windows near the trained word from doubling the step again, which carried G up to 2.8% past it at ss (N = 18.2). A window holds 32 decisions or more and closes where the residue rises through its middle, so that a slow residue is weighed over whole periods (32 cycles at the training fraction, 100 at N = 18.99). State 9 counts the gain as trained 2.56 us after the step first reaches 2 units, and ends 10.24 us after it began in any case. In lock the step never grows past 2 units. G starts at 18000, below the word that any corner trains to, so that training raises the codes from below. At ss the largest code issued before lock was measured within 1.5 ps of its own channel's VCO period, and at most 0.6 ps past the period at N = 18.2 (549.5 ps), which sets the earliest in of the DTC's cycle budget. The lowest word that a channel uses at ss is 18,854 (N = 18.998 with an LSB of 1.77 ps), so the start leaves 4.7% for a longer LSB, up to 1.86 ps. At ff the word must walk up to about 55,400 (N = 18.2).
+The gain loop is a sign-sign LMS on G. At each edge k+2 it takes early and the sign of residue - 32768 of the code issued at edge k (the residue is delayed by one edge, early comes from the falling-edge flop half a cycle before), and raises G when the two agree. A residue of exactly 32768 gives no step. G carries three bits below the word that the coder uses. At shift s the step is 2^s eighths of a unit, down to 1/8 of a unit at s = 0 and 2 units at the fine step (s = 4). Above the fine step it is scaled by G/16384 once G is past 16384, that is 2^(s - 17) of G, so that the coarse walk takes about as many decisions at every corner. A load other than the scaled word starts at s = 10 (G/128, 148 units at G = 19,000 and 430 units at G = 55,000), the largest step. The step halves when the net direction of a window reverses or is zero, and at s = 8 or more also when the net is under an eighth of the window's decisions. It doubles after three windows in one direction. The halving on a small net keeps random windows near the trained word from doubling the step again, which carried G up to 2.8% past it at ss (N = 18.2). A window holds 32 decisions or more and closes where the residue rises through its middle, so that a slow residue is weighed over whole periods (32 cycles at the training fraction, 100 at N = 18.99). State 9 counts the gain as trained 2.56 us after the step first reaches 2 units, and ends 10.24 us after it began in any case. In lock the step never grows past 2 units. G starts at 18000, below the word that any corner trains to, so that training raises the codes from below. At ss the largest code issued before lock is 319 on the drawn DTC's curve, 2.5 codes past one VCO period at N = 18.2 and within the 321 codes (one period at 1.82 GHz and 2%) over which the DTC's cycle budget is checked. The lowest word that a channel uses at ss is about 19,160 (N = 18.998 on the drawn DTC's curve), so the start leaves 6% for a longer LSB. At ff the word must walk up to about 55,400 (N = 18.2).
 
 A channel with min(F, 65536 - F) from 600 to 2047 trains in place on a residue of 32 to 109 cycles, near the loop's bandwidth. The loop absorbs the step that a gain error leaves at the accumulator's wrap within about 20 cycles, and over the rest of the period the sign decisions follow the DTC's bow and the loop's own tracking, which would hold G 1% to 2% low at N = 18.99. On such a channel the loop takes only the decisions whose residue has its three top bits all 0 or all 1 (the outer eighth of the range on either side of the wrap), and each of them moves G by four times the step, so that G moves as fast a cycle as with every decision. The rule is sketched below for a gain word that is too small.
 

@@ -5,7 +5,7 @@ module gincolt_gain_loop #(
     parameter int START       = 18000,
     parameter int FRACTION    = 3,
     parameter int SHIFT_TOP   = 10,
-    parameter int SHIFT_START = 8,
+    parameter int SHIFT_START = 10,
     parameter int SHIFT_FINE  = 4,
     parameter int EDGE_BITS   = 3
 ) (
@@ -30,9 +30,10 @@ module gincolt_gain_loop #(
     // 2^shift of those, down to 1/8 of a unit. Above the fine step it is scaled by
     // G/16384 once G is past 16384 (2^shift/2^17 of G), so that the walk up from a start
     // below the slowest corner's word takes about as many decisions at ff, where G ends
-    // near 55,000, as at ss. A load starts at shift 8 (G/512) and the step doubles from
-    // there after three windows in one direction, up to shift 10, so that the first
-    // crossing of the trained word at ss overshoots by well under 1%. The step is halved
+    // near 55,000, as at ss. A load starts at the top, shift 10 (G/128), because a start
+    // at shift 8 on the drawn DTC's ff curve left G 1% low after training at N = 18.998 and
+    // the held channel then settled past 30 us; the first crossing of the trained word at
+    // ss then stays within the codes that the DTC's cycle budget allows. The step is halved
     // when the net direction of a window reverses or is zero, and at shift 8 or more also
     // when the net is under an eighth of the window's decisions, since near the trained
     // word random windows in one direction would otherwise double it again. A window
@@ -79,8 +80,10 @@ module gincolt_gain_loop #(
     assign take          = !residue_middle && (residue_edge || !slow_residue);
     assign unit_step     = WIDTH'(1) << shift;
     assign scaled_step   = word >> (5'(WIDTH - 2) - {1'b0, shift});
-    assign step          = (shift > 4'(SHIFT_FINE) && scaled_step > unit_step ? scaled_step : unit_step)
-                           << (slow_residue ? EDGE_BITS - 1 : 0);
+    // a slow residue's edge decisions already step four times as far, so its step is not
+    // scaled with G, which at the top shift made a manual load at ff run G to its end
+    assign step          = (shift > 4'(SHIFT_FINE) && scaled_step > unit_step && !slow_residue
+                            ? scaled_step : unit_step) << (slow_residue ? EDGE_BITS - 1 : 0);
     assign raised        = {1'b0, word} + {1'b0, step};
     assign lowered       = {1'b0, word} - {1'b0, step};
     assign up            = (early == residue_high);

@@ -52,18 +52,18 @@ async def pump_trim_rule(dut):
 
 # gain loop
 
-COARSE_START_SHIFT = 8
+COARSE_START_SHIFT = 10
 FINE_SHIFT = 4
 
 
 def walk(start, moves, shift=COARSE_START_SHIFT, slow=False):
     """G after each of moves (+1 up, -1 down) at a fixed shift, with the step scaled by G
-    above the fine step and four times as far on a slow residue."""
+    above the fine step, and unscaled but four times as far on a slow residue."""
     word = start << 3
     gains = []
     for move in moves:
         step = 1 << shift
-        if shift > FINE_SHIFT:
+        if shift > FINE_SHIFT and not slow:
             step = max(step, word >> (17 - shift))
         if slow:
             step <<= 2
@@ -173,11 +173,11 @@ async def gain_loop_coarse_step(dut):
     await start_clock(dut, "rst_sync_n")
     residues = [0xC000, 0x4000] * 5
 
-    # below 16384 the coarse step is 32 units, above it grows with G; the fine step does not
+    # below 16384 the coarse step is 128 units, above it grows with G; the fine step does not
     for start in (10000, 30000, 60000):
         gains = await gain_run(dut, aligned(residues, True), start=start)
         assert gains[1:] == walk(start, [1] * (len(residues) - 1)), (start, gains)
-    assert walk(10000, [1])[0] == 10032 and walk(60000, [1])[0] == 60117
+    assert walk(10000, [1])[0] == 10128 and walk(60000, [1])[0] == 60468
     gains = await gain_run(dut, aligned(residues, True), start=60000, fine=True)
     assert gains[-1] == 60000 + 2 * (len(residues) - 1), gains
 

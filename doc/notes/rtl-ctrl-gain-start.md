@@ -81,3 +81,12 @@ The model's spur cases (model.figures.spur_cases at N = 18.99, after the trim an
 - The co-simulation now records the code on every edge (model/cosim_bench.py), which gives the figures of the second table.
 
 Not run: the model bench through signoff at any corner, so the model's rows other than lock time and spur were not computed again with the new start. None of these figures is on the extracted DTC.
+
+## The drawn DTC's curves
+
+The clean-clone CI run at commit 14abc10 (`bash .ci/run`) ran the model bench on the drawn DTC's lock-timed curve. At ff_1v89_m40c the cold start at N = 18.998 with seed 2 settled at 32.36 us, past 30 us, so the bench exited with an error and every model row at ff went unjudged. The same cold starts, run on the parameter set that this bench wrote (its model_params.json, scratch copy), reproduce it: seeds 2 and 3 settle at 32.36 and 37.64 us, with G left 1.0% and 0.7% under its trained word 55,222 after training, while seeds 1 and 4 lock at 25.1 and 24.4 us. The gain loop of commit 6c96cde (start 34409, top step from the start) locks all four seeds in 23.2 to 26.3 us on that set. The drawn DTC's LSB at ff (0.610 ps against the schematic's 0.638 ps) puts the word further up, and the walk from shift 8 reached it with the step already halved.
+
+8. As 5 without the halving on a small net. Seeds 2 and 3 gave the same late lock, so that rule was not the cause. Not kept.
+9. As 5 with a load starting at shift 10 (G/128), the top. This was kept. On the drawn DTC's sets of the CI run above (model_params.json of the model bench at each corner), the eight lock cases give 13.1 to 23.4 us at tt, 13.8 to 23.5 us at ss and 13.9 to 23.8 us at ff, and at ff N = 18.998 with seeds 1 to 4 locks in 23.4 to 24.8 us. At ss the largest code before training ends, over seeds 1 to 8, is 319 at N = 18.2 (2.5 codes, about 4 ps, past one VCO period), 317 at N = 18.37 and 304 at N = 18.998. The DTC's bench checks its cycle budget over codes 0 to 320 at ss, so every code that training issues there lies inside it. `python3 benches/logic.py` passes on this logic (see Checks).
+
+With the load at shift 10, `python3 benches/logic.py` failed two of its 149 cases, hold_threshold_ff_600_manual_low and _high: on a slow residue, whose edge decisions step four times as far, the step scaled by G was 3% of G at ff, and G ran to its end from a manual load 3% off. The step on a slow residue is therefore not scaled with G (the unit step at shift 10 is 128 units, four times that on an edge decision, as before the change). The logic bench then passes all 149 cases, the lock cases above are unchanged (no lock channel trains on a slow residue), and the spur cases at N = 18.99 on the CI run's sets give -55.45 and -55.73 dBc at tt, -66.80 and -68.51 dBc at ss and -53.35 and -53.22 dBc at ff, after the trim and after the 1% drift (scratch runs).
