@@ -151,3 +151,9 @@ The sign flop's thresholds (flop_centre and flop_ends, 21 s) and the pfd window 
 ## Next
 
 The change kept saves two oscillator runs at typical, about 1 core-minute a CI run, which is far short of the 35 to 50 core-minutes that CI needs from the loop, lock and model benches. The model bench was not run in this attempt. No saving of that size was found that leaves every figure where it stands. The heavy runs (settle, steady, step and the lock bench's main run) are set by their cycle counts, the transistor VCO's 10 ps step and the settle deck's 25 ps step, which earlier attempts showed the figures rest on. The extracted DTC adds about 28% to every run on transistors. The remaining cuts are a minute or less each: the window and the sign flop's thresholds out of the loop bench once the parameter set allows it (44 s a corner), the guide only where the whole deck's operating point needs it (49 s a corner at tt and ff, if those decks start without it), and the sign flop's trim sweep at a looser reltol if its thresholds hold.
+
+## The run with the DTC's rows in their own configuration
+
+The clean-clone CI run at commit 14abc10 (`bash .ci/run` with the copied lock, 8 cores, nothing else running) took 53.4 minutes and 239.2 minutes of processor time. The benches' own times add up to 241.3 core-minutes: loop 77.7, dtc (signoff/dtc.toml, once a corner) 40.5, model 34.2, lock 29.7, pump 26.4, vco 11.9, divider 6.8, freq_counter 5.1, sign_flop 4.9 and logic 4.0. Both configurations ran in full, one after the other, signoff/gincolt.toml in 36 minutes and signoff/dtc.toml in 15.
+
+The top configuration no longer runs a dtc bench, but the DTC's staircase on the extracted block is dearer than on the schematic. A 100-cycle cut of its deck at ss (scratch, one thread) took 68 s for 64,501 time points, 26% of them rejected, with 3.2 Newton iterations a point and two thirds of the time in the device loads. The bench's step and tolerance (100 ps, reltol 1e-4, trtol 1) are those that hold every delay within 0.1 ps, so they were not changed. CI is therefore still past 180 core-minutes and 30 minutes, and ci_time stays on signoff/pending.
