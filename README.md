@@ -19,7 +19,7 @@ ref_in ─► ref_buffer ─ ref ─┬────────────► p
 
 ## Results
 
-Every figure below comes from the clean-clone CI run at commit e36d96a (`bash .ci/run`, which runs pytest and then `signoff run signoff/gincolt.toml`, with a copy of the locked limits beside the clone). It ended green with SIGNOFF OPEN: 77 of 83 items passed, and the six that failed are listed on signoff/pending. Transistor figures come from the schematic, with junction areas and estimated wire loads, since nothing was drawn at that commit. The DTC has been drawn since: its figures on the extracted netlist are in the datasheet's DTC section, each with its run, and the clean-clone CI run at commit ed4da51, with the extracted DTC in every bench that lists it, failed on the loop bench at ss_1v71_85c and is not the source of this table (signoff/pending). Model figures come from the edge-by-edge model on parameters that the same bench measured on the schematic at that corner, with gincolt_ctrl itself in Icarus closing the loops. Worst is the worst of tt_1v80_27c, ss_1v71_85c and ff_1v89_m40c, and of 16 fixed-seed mismatch samples where a row asks for them. doc/results_table.rst has every row of that run, and the datasheet (doc/datasheet.rst) gives each with its source.
+Every figure below comes from the clean-clone CI run at commit 4781406 (`bash .ci/run`, which runs pytest and then `signoff run signoff/gincolt.toml` and `signoff run signoff/dtc.toml`, with a copy of the locked limits beside the clone). signoff/gincolt.toml ended with SIGNOFF OPEN, 73 of 77 items passed, and the four that failed (the logic flow's three rows and the VCO's gate-to-body stress) are listed on signoff/pending. signoff/dtc.toml, the drawn DTC on its extracted netlist, ended with SIGNOFF PASS: no DRC error, an LVS match, its layout fault caught, and every DTC row met at every corner. Transistor figures come from the schematic, with junction areas and estimated wire loads, except the DTC, which every bench that lists it simulates as signoff's extraction of its layout. Model figures come from the edge-by-edge model on parameters that the same bench measured at that corner, with gincolt_ctrl itself in Icarus closing the loops. Worst is the worst of tt_1v80_27c, ss_1v71_85c and ff_1v89_m40c, and of 16 fixed-seed mismatch samples where a row asks for them. doc/results_table.rst has every row of that run, and the datasheet (doc/datasheet.rst) gives each with its source.
 
 | Row | Limit | Worst | Source |
 |---|---|---|---|
@@ -28,26 +28,26 @@ Every figure below comes from the clean-clone CI run at commit e36d96a (`bash .c
 | Adjacent band overlap | at least 20% | 31.7% (ss) | schematic, vco bench |
 | Amplitude law n(1+2/π)(2IB)Rp | within 25% | 17.0% (ff) | schematic, vco bench |
 | Start-up factor 0.5[1+(gm3/gm1)(1+C1/C2)] | within 25% | 14.8% (ff) | schematic, vco bench |
-| Static phase error, mean ± 3 sigma of 16 samples, vctrl 0.45, 0.85 and 1.25 V | ±40 ps | +33.1 ps (ss, 0.45 V) | schematic, pump bench |
-| Reference spur, largest VCO gain of the corner | at most -45 dBc | -85.2 dBc (ss) | schematic, pump bench |
-| DTC span | at least 600 ps | 649 ps (ff) | schematic, dtc bench |
-| DTC largest step | at most 2.5 ps | 3.22 ps (ss), missed | schematic, dtc bench |
-| Loop bandwidth over the output range, every band in 10 mV steps | 0.7 to 1.3 MHz | 0.722 (ss) to 1.246 MHz (ff) | model, model bench |
-| Phase margin over the output range | at least 55 deg | 56.1 deg (ff) | model, model bench |
-| Random jitter, 10 kHz to 50 MHz, N = 18.37 (estimate) | at most 1.5 ps | 0.73 ps (ss) | model, model bench |
-| Fractional spur, N = 18.99, after LMS trim and after a 1% DTC drift | at most -42 dBc | -51.5 dBc (ff) | model on the schematic DTC, model bench |
-| Lock time from cold start, band search included, N = 18.2, 18.37, 18.998, 19.0, two seeds | at most 30 us | 27.0 us (ff) | model, model bench |
-| Settled error, phase-domain VCO and divider | at most 5 ps | 1.16 ps (ff) | schematic and phase-domain stand-ins, loop bench |
-| Ten cycles on transistors: count errors, correction of a 50 ps step | 0, at least 10% | 0, 35.9% (tt) | schematic, loop bench |
-| Model against transistors on that step | at most 20% | 12.5% (ss) | schematic and model, loop bench |
-| Whole transistor loop, settled error and count errors | at most 5 ps, 0 | 4.05 ps, 0 (tt) | schematic, lock bench |
-| Power at typical, in lock | at most 90 mW | 18.0 mW | schematic, lock bench |
+| Static phase error, mean ± 3 sigma of 16 samples, vctrl 0.45, 0.85 and 1.25 V | ±40 ps | -29.7 ps (ss, 1.25 V) | schematic, pump bench |
+| Reference spur, largest VCO gain of the corner | at most -45 dBc | -86.0 dBc (ss) | schematic, pump bench |
+| DTC span | at least 600 ps | 623.4 ps (ff) | extracted, dtc bench |
+| DTC largest step | at most 2.5 ps | 2.30 ps (ss) | extracted, dtc bench |
+| Loop bandwidth over the output range, every band in 10 mV steps | 0.7 to 1.3 MHz | 0.723 (ss) to 1.243 MHz (ff) | model, model bench |
+| Phase margin over the output range | at least 55 deg | 55.8 deg (ff) | model, model bench |
+| Random jitter, 10 kHz to 50 MHz, N = 18.37 (estimate) | at most 1.5 ps | 0.69 ps (ss) | model, model bench |
+| Fractional spur, N = 18.99, after LMS trim and after a 1% DTC drift | at most -42 dBc | -53.2 dBc (ff) | model on the extracted DTC's lock-timed curve, model bench |
+| Lock time from cold start, band search included, N = 18.2, 18.37, 18.998, 19.0, two seeds | at most 30 us | 23.8 us (ff) | model, model bench |
+| Settled error, phase-domain VCO and divider | at most 5 ps | 1.53 ps (ss) | schematic and extracted DTC with phase-domain stand-ins, loop bench |
+| Ten cycles on transistors: count errors, correction of a 50 ps step | 0, at least 10% | 0, 34.9% (tt) | schematic and extracted DTC, loop bench |
+| Model against transistors on that step | at most 20% | 11.1% (ss) | schematic, extracted DTC and model, loop bench |
+| Whole transistor loop, settled error and count errors | at most 5 ps, 0 | 3.59 ps, 0 (tt) | schematic and extracted DTC, lock bench |
+| Power at typical, in lock | at most 90 mW | 18.9 mW | schematic and extracted DTC, lock bench |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 149 cases; 0 | RTL in Icarus around the model, logic bench |
 | Routing and slack of the logic | | not built | flow |
 
-The stretch rows are met as well (jitter 0.73 ps against 1.2 ps, fractional spur -51.5 dBc against -45 dBc). Rows that are missed or not built stand in signoff/pending with their reason and attempt, and CI prints that list. The bandwidth row is met since the pump's ladder moved one step down (240 + 80i uA, with 400 uA at code 10) and the trim rule's breaks were set for the pump's charge per ps rather than its DC current (doc/notes/model-bandwidth-range.md).
+The stretch rows are met as well (jitter 0.69 ps against 1.2 ps, fractional spur -53.2 dBc against -45 dBc). Rows that are missed or not built stand in signoff/pending with their reason and attempt, and CI prints that list. The DTC's own rows (its INL, gain, power, code-sequence difference and the margins of its cycle budget) are in doc/results_table_dtc.rst from the same run.
 
-The run took 27.7 minutes on 8 cores, with nothing else running on the machine. The benches' own times, each from the start of its run to its last line, add up to 160.0 core-minutes, and the whole run used 161.2 minutes of processor time (user and system, pytest and builds included), within the 180 allowed (doc/notes/ci-time.md). The clean-clone run at commit 794fdf3, whose only change to the model's code renames a field, gave the same table in every figure in 27.2 minutes, with 155.9 core-minutes of the benches' own times and 157.1 minutes of processor time. Earlier clean-clone runs of nearly the same work took 194 to 206 core-minutes on the same machine, whose other load at the time was not recorded, and the same decks ran 30 to 40% longer there, so a run on a busy machine can still pass 180. The longest bench was the lock bench, 20.3 minutes of one core, of which its main run took 16.0 minutes; the loop bench took 18.2, 16.6 and 20.0 minutes at tt, ss and ff. The lock bench runs the whole transistor loop at N = 18.37 with the modulator acting, from band 4 at its preset control voltage, with fb placed 50 ps late of the lock point that the pump's own charge gives, for 120 reference cycles.
+The run took 50.3 minutes on 8 cores, with nothing else running on the machine, and used 229.7 minutes of processor time (user and system, pytest and builds included). The benches' own times, each from the start of its run to its last line, add up to 230.5 core-minutes, past the 180 allowed and the 30 minutes aimed at, so ci_time stands on signoff/pending (doc/notes/ci-time.md). Divided over two cores that is about 115 minutes, at the edge of CI's 120 (an estimate; no 2-core run was made). The loop bench took 73.8 core-minutes over its three corners, the dtc bench 40.2, the model bench 33.0; the lock bench, which runs the whole transistor loop at N = 18.37 with the modulator acting, from band 4 at its preset control voltage, with fb placed 50 ps late of the lock point that the pump's own charge gives, for 120 reference cycles, took 27.2 minutes.
 
 ![Lock transient at typical](doc/img/lock_typical.png)
 
@@ -78,7 +78,7 @@ Both commands install what they need on a fresh machine first (scripts/setup.sh)
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: builds the logic and runs the whole transistor loop at typical (N = 18.37, from the preset band and control voltage with fb 50 ps late of the lock point, 120 reference cycles). It prints each step (presets, alignment, the main run) as it starts and the main run's simulated time every ten reference cycles, about every 1.7 minutes, then the rows and the verdict. |
+| `make lock` | The main job: builds the logic, the DTC's layout and its extraction, and runs the whole transistor loop at typical (N = 18.37, from the preset band and control voltage with fb 50 ps late of the lock point, 120 reference cycles). It prints each step (presets, alignment, the main run) as it starts and the main run's simulated time every ten reference cycles, about every 1.7 minutes, then the rows and the verdict. |
 | `make test` | The tests: pytest on every measurement, the model and the RTL, then the DTC's layout (`make layout`, Magic) and signoff's extraction of it (`make extract`), `signoff run signoff/gincolt.toml` on every bench at every corner, and `signoff run signoff/dtc.toml` on the drawn DTC (DRC, LVS, its bench on the extracted netlist and its layout fault). CI runs this (.ci/run). |
 
 While designing, `make sim BENCH=vco CORNER=ss_1v71_85c` runs one bench at one corner. `make lock-long` runs the lock bench for 150 cycles, and its results are recorded in doc/runs.rst.

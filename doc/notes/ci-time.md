@@ -157,3 +157,5 @@ The change kept saves two oscillator runs at typical, about 1 core-minute a CI r
 The clean-clone CI run at commit 14abc10 (`bash .ci/run` with the copied lock, 8 cores, nothing else running) took 53.4 minutes and 239.2 minutes of processor time. The benches' own times add up to 241.3 core-minutes: loop 77.7, dtc (signoff/dtc.toml, once a corner) 40.5, model 34.2, lock 29.7, pump 26.4, vco 11.9, divider 6.8, freq_counter 5.1, sign_flop 4.9 and logic 4.0. Both configurations ran in full, one after the other, signoff/gincolt.toml in 36 minutes and signoff/dtc.toml in 15.
 
 The top configuration no longer runs a dtc bench, but the DTC's staircase on the extracted block is dearer than on the schematic. A 100-cycle cut of its deck at ss (scratch, one thread) took 68 s for 64,501 time points, 26% of them rejected, with 3.2 Newton iterations a point and two thirds of the time in the device loads. The bench's step and tolerance (100 ps, reltol 1e-4, trtol 1) are those that hold every delay within 0.1 ps, so they were not changed. CI is therefore still past 180 core-minutes and 30 minutes, and ci_time stays on signoff/pending.
+
+The clean-clone CI run at commit 4781406, whose only change of substance is the gain loop's start at the top step, was green: SIGNOFF OPEN for signoff/gincolt.toml (73 of 77 items, the four failures on signoff/pending) and SIGNOFF PASS for signoff/dtc.toml. It took 50.3 minutes and 229.7 minutes of processor time, and the benches' own times add up to 230.5 core-minutes (loop 73.8, dtc 40.2, model 33.0, lock 27.2).
