@@ -5,7 +5,6 @@ module gincolt_gain_loop #(
     parameter int START       = 18000,
     parameter int FRACTION    = 3,
     parameter int SHIFT_TOP   = 10,
-    parameter int SHIFT_START = 10,
     parameter int SHIFT_FINE  = 4,
     parameter int EDGE_BITS   = 3
 ) (
@@ -109,7 +108,7 @@ module gincolt_gain_loop #(
             residue_middle    <= 1'b1;
             residue_edge      <= 1'b0;
             word              <= {16'(START), FRACTION'(0)};
-            shift          <= 4'(SHIFT_START);
+            shift          <= 4'(SHIFT_TOP);
             decisions      <= '0;
             net            <= '0;
             last_up        <= 1'b0;
@@ -123,7 +122,7 @@ module gincolt_gain_loop #(
             residue_edge      <= (residue[15 -: EDGE_BITS] == '0) || (residue[15 -: EDGE_BITS] == '1);
             if (load) begin
                 word       <= {load_value, FRACTION'(0)};
-                shift      <= load_fine ? 4'(SHIFT_FINE) : 4'(SHIFT_START);
+                shift      <= load_fine ? 4'(SHIFT_FINE) : 4'(SHIFT_TOP);
                 decisions  <= '0;
                 net        <= '0;
                 moved      <= 1'b0;
