@@ -280,10 +280,8 @@ def lock_timing(corner, name="dtc_pre_run"):
                       release, top, lsb)
 
 
-def measure_curve(corner, codes, name, timing=None, lines=False):
-    """Delays of codes in lock timing; the pre-run is taken here unless one is given."""
-    if timing is None:
-        timing = lock_timing(corner)
+def measure_curve(corner, codes, name, timing, lines=False):
+    """Delays of codes in the lock timing that a pre-run gave."""
     fires = np.array([timing.fire(int(code)) for code in codes])
     outs = fires + np.array([timing.delay(int(code)) for code in codes])
     falls = np.maximum(CYCLE + IN_FALL, outs + OUT_HOLD)
@@ -298,7 +296,7 @@ def measure_curve(corner, codes, name, timing=None, lines=False):
         raise MeasurementError(f"{name}: in rises {misplaced * 1e12:.1f} ps from its place")
     if np.max(np.abs(curve.starts - CYCLE * np.arange(1, len(codes) + 1))) > IN_TOLERANCE:
         raise MeasurementError(f"{name}: ref rises away from the cycle's start")
-    return curve, timing
+    return curve
 
 
 def cycle_margins(curve, codes, timing, vdd):
@@ -335,7 +333,7 @@ def main(argv=None):
           f"clear released {timing.release * 1e9:.3f} ns after ref, in stages {timing.in_rise_lead * 1e12:.1f} ps, "
           f"ref stages {timing.ref_rise_lead * 1e12:.1f} ps")
     codes = np.arange(2 ** BITS)
-    curve, _ = measure_curve(corner, codes, "dtc_curve", timing, lines=True)
+    curve = measure_curve(corner, codes, "dtc_curve", timing, lines=True)
     delays_ps = curve.delays * 1e12
     margins = cycle_margins(curve, codes, timing, corner.vdd)
     curve.waveform = {}
@@ -353,7 +351,7 @@ def main(argv=None):
         sequence = np.array([code for _, code in modulator(SEQUENCE_FRACTION, gain_word, SEQUENCE_CYCLES)])
         if sequence.max() > timing.top:
             raise MeasurementError(f"the N = 18.99 sequence reaches code {sequence.max()}, beyond {timing.top}")
-        run_sequence, _ = measure_curve(corner, sequence, "dtc_sequence", timing)
+        run_sequence = measure_curve(corner, sequence, "dtc_sequence", timing)
         figures["sequence_difference_ps"] = dtc_measure.sequence_difference(sequence, run_sequence.delays * 1e12,
                                                                            delays_ps)
 

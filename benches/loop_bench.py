@@ -206,7 +206,7 @@ def measure_lsb(corner, period, params=None):
         return staircase_lsb(np.arange(delays.size), delays, period)
     timing = dtc.lock_timing(corner)
     codes = np.union1d(STAIRCASE_CODES, [timing.top])
-    run, _ = dtc.measure_curve(corner, codes, "dtc_staircase", timing)
+    run = dtc.measure_curve(corner, codes, "dtc_staircase", timing)
     issued = codes <= timing.top
     return staircase_lsb(codes[issued], run.delays[issued], period)
 

@@ -512,7 +512,7 @@ def dtc_delays(corner):
     the code-0 delay and the fit's residual over the codes that the coder issues."""
     timing = dtc.lock_timing(corner)
     codes = np.union1d(pll_measure.dtc_staircase_codes(), [timing.top])
-    run, _ = dtc.measure_curve(corner, codes, "dtc_staircase", timing)
+    run = dtc.measure_curve(corner, codes, "dtc_staircase", timing)
     curve, residual = pll_measure.dtc_curve(codes, run.delays, timing.top)
     return curve, float(run.delays[0]), residual, timing.top
 
