@@ -38,7 +38,9 @@ LEAD_TOLERANCE = 0.1e-9
 
 DTC_LOAD = "15f"
 COUNTER_LOAD = "5f"
-FIRST_WINDOW = 32e-9
+# the first pass needs only the second divider edge, near 8 ns at every corner, or near 18 ns
+# if the start made no edge of its own
+FIRST_WINDOW = 20e-9
 
 # margin above the band, s held at 2 so that both prescaler paths run
 SWEEP = (2.6e9, 3.0e9)
