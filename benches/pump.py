@@ -84,9 +84,9 @@ def trim_levels(trim, vdd):
     return f"{vdd * trim[0]:.6g}", f"{vdd * trim[1]:.6g}"
 
 
-def circuit(corner, vctrl, first_edge, fb_source=None, ref_source=None, controls=None, extra=""):
-    """The detector, pump and filter deck; controls gives the pump's en, trim1 and trim0 and the filter's
-    hold1 and hold0 as source values, and the preset gate's own hold and holdb."""
+def circuit(corner, vctrl, first_edge, fb_source=None, ref_source=None, controls=None, extra="", offset=0.0):
+    """The detector, pump and filter deck, its default fb source delayed by offset; controls gives the pump's en,
+    trim1 and trim0 and the filter's hold1 and hold0 as source values, and the preset gate's own hold and holdb."""
     if fb_source is None:
         fb_source = f"pulse(0 {{vdd}} {{{first_edge - 150e-12}+off}} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})"
     if ref_source is None:
@@ -96,7 +96,7 @@ def circuit(corner, vctrl, first_edge, fb_source=None, ref_source=None, controls
                "holdb": f"pwl(0 0 {PRESET_OPEN - 100e-12} 0 {PRESET_OPEN} {{vdd}})"}
     sources.update(controls or {})
     return f"""{corner.includes}
-.param off=0
+.param off={offset:.6g}
 * gmin stepping fails in many runs of these decks and costs about a second, so source stepping is tried first
 .options method=trap gminsteps=0
 vdd vdd 0 {{vdd}}
@@ -151,13 +151,11 @@ set wr_vecnames
 
 
 def transient_deck(corner, vctrl, first_edge, offset, name, stop, step):
-    body = f"""alterparam off={offset:.6g}
-reset
-option {PULSE_OPTIONS}
+    body = f"""option {PULSE_OPTIONS}
 tran 1p {stop:.6g} 0 {step}
 wrdata {name}.dat v(ref) v(fb) v(up) v(dn) v(wide) v(vctrl) v(xlf.vint)
 """
-    return circuit(corner, vctrl, first_edge) + control_block(body)
+    return circuit(corner, vctrl, first_edge, offset=offset) + control_block(body)
 
 
 def static_deck(corner, vctrl, delays, name, stop):
