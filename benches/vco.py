@@ -318,8 +318,10 @@ def detector_run(corner):
     control, files = [], []
     for index, f in enumerate(DETECT_FREQUENCIES):
         files.append(f"detect_{index}.txt")
-        control += [f"alterparam frequency = {f:.6g}", "reset",
-                    f"tran {1 / (50 * f):.6g} {end:.6g} 0 {1 / (50 * f):.6g}",
+        # the deck starts at the first frequency, and each reset expands the netlist again
+        if index:
+            control += [f"alterparam frequency = {f:.6g}", "reset"]
+        control += [f"tran {1 / (50 * f):.6g} {end:.6g} 0 {1 / (50 * f):.6g}",
                     f"wrdata {files[-1]} v(tank_p) v(tank_n) v(high) v(low)",
                     "destroy all"]
     deck = f"""* amp_detect thresholds
