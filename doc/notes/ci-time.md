@@ -159,3 +159,54 @@ The clean-clone CI run at commit 14abc10 (`bash .ci/run` with the copied lock, 8
 The top configuration no longer runs a dtc bench, but the DTC's staircase on the extracted block is dearer than on the schematic. A 100-cycle cut of its deck at ss (scratch, one thread) took 68 s for 64,501 time points, 26% of them rejected, with 3.2 Newton iterations a point and two thirds of the time in the device loads. The bench's step and tolerance (100 ps, reltol 1e-4, trtol 1) are those that hold every delay within 0.1 ps, so they were not changed. CI is therefore still past 180 core-minutes and 30 minutes, and ci_time stays on signoff/pending.
 
 The clean-clone CI run at commit 4781406, whose only change of substance is the gain loop's start at the top step, was green: SIGNOFF OPEN for signoff/gincolt.toml (73 of 77 items, the four failures on signoff/pending) and SIGNOFF PASS for signoff/dtc.toml. It took 50.3 minutes and 229.7 minutes of processor time, and the benches' own times add up to 230.5 core-minutes (loop 73.8, dtc 40.2, model 33.0, lock 27.2).
+
+## Attempt 5: the short benches
+
+The pump, vco, divider, freq_counter and sign_flop benches took 26, 12, 7, 5 and 5 core-minutes in the run at 4781406. The rule for this attempt was that every printed figure stays as it was, and that each mismatch sample of the pump keeps its figure exactly, so only changes that leave the simulated points themselves unchanged were kept. Each change kept was checked by the bench's own output before and after at the same corner, where every figure was equal in all its printed digits.
+
+### Where the pump's time goes
+
+The pump's 48 samples a corner took 253, 329 and 322 s at tt_1v80_27c, ss_1v71_85c and ff_1v89_m40c in that run, and the nominal runs 153, 160 and 197 s. A sample runs a second static error deck only when its zero lies outside the reach of the first pair, which happened in 2, 8 and 0 of the 48 samples. Almost every sample is therefore one ngspice run. `rusage all` on the first run of one sample (ss_1v71_85c, vctrl 1.25 V, sample 2, one thread) shows where its 5.75 s go:
+
+| Part of the run | Time (s) | Counts |
+|---|---|---|
+| netlist loading, subcircuit and parameter expansion, parsing | 0.31, 0.40, 0.15 | |
+| operating point | 1.57 | 3,255 iterations, source stepping fails and the transient operating point takes over |
+| transient to 40.5 ns | 3.47 | 1,666 time points, 346 of them rejected, 5,970 iterations |
+
+The operating point and the transient fix the figure, so neither was touched. The static error of a sample is a small difference of two charges, and it moves by hundredths of a picosecond with any change in the path to the operating point (below).
+
+### Changes kept
+
+| Commit | Bench | Change | Check |
+|---|---|---|---|
+| 0a532e3 | divider | The first pass ends at 20 ns instead of 32 ns, since it reads only the second divider edge, which falls near 8 ns at every corner. The margin sweep's stop counts from the same window, so it ends 12 ns sooner too. | Every point before the new stop is equal to the run at 4781406 (scratch runs of its decks at tt_1v80_27c). The first pass takes 2,208 time points instead of 3,528 and the sweep 6,470 instead of 8,270. |
+| 2136a94 | pump | The window and lock decks write their fb delay into `.param off` instead of setting it by `alterparam` and `reset`, which expanded the netlist a second time in each of the 17 runs a corner. | A window deck at tt_1v80_27c wrote the same waveform, bit for bit, both ways. |
+| 42cea06 | vco | The detector deck runs its first frequency without `alterparam` and `reset`, since the deck already holds that frequency. | The three detector waveforms at tt_1v80_27c are equal bit for bit, and detect.log shows two resets instead of three. |
+
+Each bench was run with `signoff sim signoff/gincolt.toml BENCH --corner C -j 1`, once on a copy of the tree at cc03ab4 and once on the new tree, both at the same time, with other work on the machine (load average 5 to 8). Processor time is user and system time of the whole command, by `/usr/bin/time`.
+
+| Bench and corner | Processor time at cc03ab4 (s) | Processor time after (s) | Figures |
+|---|---|---|---|
+| divider, tt_1v80_27c | 134.9 | 122.6 | all 11 equal (count_errors 0, delay_ps 550.416, f_max_ok_ghz 3, power_mw 0.603627, input_cap_ff 8.59831) |
+| pump without samples, ss_1v71_85c | 174.5 | 175.4 | all 17 equal (static_phase_error_ps −3.90186, reset_delay_ps 244.766, window_ns 1.28747 and 1.3153, kvco_mhz_per_v 78.4108) |
+| vco, tt_1v80_27c | 256.1 | 250.5 | all 33 printed lines equal (kvco_min_mhz_per_v 46.785, amp_threshold_high_spread_mv 2.25032, power_mw 13.7617) |
+
+The divider saves about 12 s a corner. The pump's 17 decks took 62.5 s of wall time against 64.2 s, a saving of about 0.1 s a run that the whole bench's scatter hides, and the vco saves one expansion, about a second. Together the three changes save about 0.7 core-minutes a CI run.
+
+The pump at ss_1v71_85c with its samples (`signoff sim -j 2 signoff/gincolt.toml pump --corner ss_1v71_85c` at 42cea06) printed every figure of the nominal run and the static_phase_error_ps of all 48 samples exactly as in the CI run at 4781406, and took 596 s of processor time. The sample decks themselves are unchanged by these commits. The same 48 samples on the tree at cc03ab4, run one at a time, also matched the CI run in every sample, so the samples are reproducible from run to run.
+
+### Tried and not kept
+
+| Change | Result | Kept |
+|---|---|---|
+| a sample's second static error run in the ngspice session of its first, the fb source moved by `alter @vfb[pwl]` without a reset | the second operating point starts from the first run's state and converges elsewhere within the tolerances, so each of the 6 samples at ss_1v71_85c that ran twice this way read another figure, by up to 0.028 ps (−17.1429 against −17.1153 ps at vctrl 1.25 V, sample 2) | no |
+| the same with `reset` before the alter | equal bit for bit once the control block's `option reltol=1e-4` is given again after the reset, which otherwise reverts to the default (that run read −10.6858 ps). The mismatch is kept. A reset still expands (0.20 s) and parses (0.14 s) the netlist, against 0.9 to 1.3 s of loading, expansion and parsing for a new run, and only 10 of 144 samples run twice | no |
+| each deck given only the subcircuits it instantiates, without vco_core, coil, cml_buffer and amp_detect | expansion took 0.41 to 0.49 s either way, since ngspice does not expand unused subcircuits | no |
+| `itl1=1` and `itl1=20` on a sample deck | the same 9,225 iterations and the same waveform, so the direct attempt at the operating point costs nothing | no |
+| `srcsteps=0` on the pump's pulse decks, so that the transient operating point starts at once | on the 48 samples at ss_1v71_85c, 6 runs found no operating point, and the other 42 read static errors up to 0.31 ps (mean 0.08 ps) from their earlier values, and the 48 took 19% less processor time, failed runs included | no |
+| `save` of the written vectors alone in the divider's main deck | the same waveform in 93.0 s of processor time, against 87.6 s without it | no |
+
+### What remains
+
+No further saving was found that keeps every figure. The pump's samples, about 15 of its core-minutes, are one run each, and each run's time is set by its operating point and its transient (table above). The pump's nominal runs could share ngspice sessions with a reset between runs, which keeps each run bit for bit and saves about 0.5 s a run, or about 0.5 core-minutes a CI run over its 20 such runs at three corners. The divider's main run, the freq_counter's two runs, the sign flop's trim sweep and the vco's tuning runs are single long transients whose step, tolerance and length set their figures, and none of them simulates time that no figure reads, apart from a few nanoseconds at the end of each run.
