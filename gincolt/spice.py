@@ -173,3 +173,86 @@ def print_figures(figures, prefix=""):
         if value is None or not np.isfinite(value):
             raise SimulationError(f"figure {name} has no finite value")
         print(f"{prefix}{name} = {value:.6g}")
+
+
+class Session:
+    """ngspice in pipe mode, which keeps its circuit between commands.
+
+    The deck's own control block runs first, and its output is kept as opening. Each call of
+    command() sends more control lines and returns what ngspice printed for them, so that a search
+    can read one run before it sets up the next. After a reset, options set in the control block
+    are back at the deck's values and must be given again."""
+
+    def __init__(self, deck, name, directory, timeout=3600):
+        self.name = name
+        self.directory = Path(directory)
+        self.directory.mkdir(parents=True, exist_ok=True)
+        self.log_path = self.directory / f"{name}.log"
+        (self.directory / f"{name}.sp").write_text(deck)
+        self.lines = []
+        self.count = 0
+        self.closed = False
+        self.expired = threading.Event()
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.directory, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.timer = threading.Timer(timeout, self._kill)
+        self.timer.start()
+        self.opening = self.command("")
+
+    def _kill(self):
+        self.expired.set()
+        self.process.kill()
+
+    def command(self, text):
+        """Send text, wait until ngspice has done it, and return its output."""
+        self.count += 1
+        marker = f"session-{self.count}-done"
+        try:
+            self.process.stdin.write((text.rstrip() + "\n" if text.strip() else "") + f"echo {marker}\n")
+            self.process.stdin.flush()
+        except OSError as error:
+            self._fail(f"ngspice took no more commands ({error})")
+        start = len(self.lines)
+        for line in self.process.stdout:
+            self.lines.append(line)
+            if line.strip() == marker:
+                break
+        else:
+            self._fail("ngspice stopped before the end of its commands")
+        output = "".join(self.lines[start:])
+        try:
+            check_log(output, self.name)
+        except SimulationError:
+            self.close(check=False)
+            raise
+        return output
+
+    def _fail(self, reason):
+        self.close(check=False)
+        if self.expired.is_set():
+            raise SimulationError(f"{self.name}: ngspice ran past its time limit")
+        raise SimulationError(f"{self.name}: {reason}, see {self.log_path}")
+
+    def close(self, check=True):
+        """Quit ngspice and keep its log."""
+        if self.closed:
+            return
+        self.closed = True
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+            self.lines += self.process.stdout.readlines()
+        returncode = self.process.wait()
+        self.timer.cancel()
+        self.log_path.write_text("".join(self.lines))
+        if check and returncode != 0:
+            raise SimulationError(f"{self.name}: ngspice exited {returncode}, see {self.log_path}")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        self.close(check=kind is None)

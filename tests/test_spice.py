@@ -111,3 +111,41 @@ def test_run_with_echo_reports_a_failing_deck(tmp_path):
     with pytest.raises(SimulationError):
         spice.run("* bad\nx1 a b nosuch\n.control\nop\necho progress: x\n.endc\n.end\n", "bad", tmp_path,
                   echo="progress:")
+
+
+def test_session_keeps_its_circuit_between_commands(tmp_path):
+    deck = ("* divider\nv1 a 0 1.8\nr1 a b 1k\nr2 b 0 2k\n.control\nset num_threads=1\nop\n"
+            "echo \"first = $&v(b)\"\n.endc\n.end\n")
+    with spice.Session(deck, "divider", tmp_path) as session:
+        first = spice.read_measures(session.opening)
+        session.command("alter r2 = 1k")
+        second = spice.read_measures(session.command("op\necho \"second = $&v(b)\""))
+    assert first["first"] == pytest.approx(1.2)
+    assert second["second"] == pytest.approx(0.9)
+    log = (tmp_path / "divider.log").read_text()
+    assert "first = 1.2" in log and "second = 0.9" in log
+
+
+def test_session_reset_goes_back_to_the_deck(tmp_path):
+    deck = "* divider\n.param bottom=2k\nv1 a 0 1.8\nr1 a b 1k\nr2 b 0 {bottom}\n.control\nop\n.endc\n.end\n"
+    with spice.Session(deck, "divider", tmp_path) as session:
+        session.command("alter r2 = 1k")
+        altered = spice.read_measures(session.command("op\necho \"altered = $&v(b)\""))
+        reset = spice.read_measures(session.command("reset\nop\necho \"reset = $&v(b)\""))
+        moved = spice.read_measures(session.command("alterparam bottom=500\nreset\nop\necho \"moved = $&v(b)\""))
+    assert altered["altered"] == pytest.approx(0.9)
+    assert reset["reset"] == pytest.approx(1.2)
+    assert moved["moved"] == pytest.approx(0.6)
+
+
+def test_session_reports_a_failing_command(tmp_path):
+    deck = "* divider\nv1 a 0 1.8\nr1 a b 1k\nr2 b 0 2k\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(SimulationError):
+        with spice.Session(deck, "divider", tmp_path) as session:
+            session.command("let x = nosuch(1)")
+    assert (tmp_path / "divider.log").exists()
+
+
+def test_session_reports_a_failing_deck(tmp_path):
+    with pytest.raises(SimulationError):
+        spice.Session("* bad\nx1 a b nosuchcell\n.control\nop\n.endc\n.end\n", "bad", tmp_path)
