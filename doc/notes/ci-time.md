@@ -182,19 +182,21 @@ The operating point and the transient fix the figure, so neither was touched. Th
 |---|---|---|---|
 | 0a532e3 | divider | The first pass ends at 20 ns instead of 32 ns, since it reads only the second divider edge, which falls near 8 ns at every corner. The margin sweep's stop counts from the same window, so it ends 12 ns sooner too. | Every point before the new stop is equal to the run at 4781406 (scratch runs of its decks at tt_1v80_27c). The first pass takes 2,208 time points instead of 3,528 and the sweep 6,470 instead of 8,270. |
 | 2136a94 | pump | The window and lock decks write their fb delay into `.param off` instead of setting it by `alterparam` and `reset`, which expanded the netlist a second time in each of the 17 runs a corner. | A window deck at tt_1v80_27c wrote the same waveform, bit for bit, both ways. |
+| 3dcbffe | pump | The 14 runs of the window search share one ngspice session (spice.Session, ngspice in pipe mode). Each later run moves the fb delay by `alterparam` and rebuilds the circuit by `reset`, as the separate decks did, and gives `option reltol=1e-4` again, which the reset undoes. | At ss_1v71_85c all 14 waveforms are equal bit for bit to those of separate runs. |
 | 42cea06 | vco | The detector deck runs its first frequency without `alterparam` and `reset`, since the deck already holds that frequency. | The three detector waveforms at tt_1v80_27c are equal bit for bit, and detect.log shows two resets instead of three. |
 
-Each bench was run with `signoff sim signoff/gincolt.toml BENCH --corner C -j 1`, once on a copy of the tree at cc03ab4 and once on the new tree, both at the same time, with other work on the machine (load average 5 to 8). Processor time is user and system time of the whole command, by `/usr/bin/time`.
+Each bench was run with `signoff sim signoff/gincolt.toml BENCH --corner C -j 1`, once on a copy of the tree at cc03ab4 and once on the new tree, both at the same time, with other work on the machine (load average 5 to 9). Processor time is user and system time of the whole command, by `/usr/bin/time`.
 
 | Bench and corner | Processor time at cc03ab4 (s) | Processor time after (s) | Figures |
 |---|---|---|---|
 | divider, tt_1v80_27c | 134.9 | 122.6 | all 11 equal (count_errors 0, delay_ps 550.416, f_max_ok_ghz 3, power_mw 0.603627, input_cap_ff 8.59831) |
-| pump without samples, ss_1v71_85c | 174.5 | 175.4 | all 17 equal (static_phase_error_ps −3.90186, reset_delay_ps 244.766, window_ns 1.28747 and 1.3153, kvco_mhz_per_v 78.4108) |
+| pump without samples, ss_1v71_85c, at 2136a94 | 174.5 | 175.4 | all 17 equal (static_phase_error_ps −3.90186, reset_delay_ps 244.766, window_ns 1.28747 and 1.3153, kvco_mhz_per_v 78.4108) |
+| pump without samples, ss_1v71_85c, at 3dcbffe | 169.0 | 163.5 | all 17 equal |
 | vco, tt_1v80_27c | 256.1 | 250.5 | all 33 printed lines equal (kvco_min_mhz_per_v 46.785, amp_threshold_high_spread_mv 2.25032, power_mw 13.7617) |
 
-The divider saves about 12 s a corner. The pump's 17 decks took 62.5 s of wall time against 64.2 s, a saving of about 0.1 s a run that the whole bench's scatter hides, and the vco saves one expansion, about a second. Together the three changes save about 0.7 core-minutes a CI run.
+The divider saves about 12 s a corner. Without their own reset, the pump's 17 window and lock decks took 62.5 s of wall time against 64.2 s, a saving of about 0.1 s a run that the whole bench's scatter hides. The shared session then brought the window search from 52.8 s to 43.8 s of wall time, about 0.6 s a run. The vco saves one expansion, about a second. Together the changes save about 1.1 core-minutes a CI run, 36 s in the divider, 28 s in the pump and 3 s in the vco.
 
-The pump at ss_1v71_85c with its samples (`signoff sim -j 2 signoff/gincolt.toml pump --corner ss_1v71_85c` at 42cea06) printed every figure of the nominal run and the static_phase_error_ps of all 48 samples exactly as in the CI run at 4781406, and took 596 s of processor time. The sample decks themselves are unchanged by these commits. The same 48 samples on the tree at cc03ab4, run one at a time, also matched the CI run in every sample, so the samples are reproducible from run to run.
+The pump at ss_1v71_85c with its samples (`signoff sim -j 2 signoff/gincolt.toml pump --corner ss_1v71_85c`) printed every figure of the nominal run and the static_phase_error_ps of all 48 samples exactly as in the CI run at 4781406, both at 42cea06 and at 3dcbffe, and took 596 s and 538 s of processor time under different loads. The sample decks themselves are unchanged by these commits. The same 48 samples on the tree at cc03ab4, run one at a time, also matched the CI run in every sample, so the samples are reproducible from run to run.
 
 ### Tried and not kept
 
@@ -209,4 +211,4 @@ The pump at ss_1v71_85c with its samples (`signoff sim -j 2 signoff/gincolt.toml
 
 ### What remains
 
-No further saving was found that keeps every figure. The pump's samples, about 15 of its core-minutes, are one run each, and each run's time is set by its operating point and its transient (table above). The pump's nominal runs could share ngspice sessions with a reset between runs, which keeps each run bit for bit and saves about 0.5 s a run, or about 0.5 core-minutes a CI run over its 20 such runs at three corners. The divider's main run, the freq_counter's two runs, the sign flop's trim sweep and the vco's tuning runs are single long transients whose step, tolerance and length set their figures, and none of them simulates time that no figure reads, apart from a few nanoseconds at the end of each run.
+No further saving of size was found that keeps every figure. The pump's samples, about 15 of its core-minutes, are one run each, and each run's time is set by its operating point and its transient (table above). The lock runs, the nominal static error runs and a sample's rare second run could join sessions as the window search did, for about 0.6 s a run, which is a few seconds a corner. A reset kept every run of this attempt bit for bit, so spice.Session may serve the benches whose runs spend far longer on expansion, such as the loop bench's (about 14 s a run), once their own figures have been compared. The divider's main run, the freq_counter's two runs, the sign flop's trim sweep and the vco's tuning runs are single long transients whose step, tolerance and length set their figures, and none of them simulates time that no figure reads, apart from a few nanoseconds at the end of each run.
