@@ -194,7 +194,7 @@ Each bench was run with `signoff sim signoff/gincolt.toml BENCH --corner C -j 1`
 | pump without samples, ss_1v71_85c, at 3dcbffe | 169.0 | 163.5 | all 17 equal |
 | vco, tt_1v80_27c | 256.1 | 250.5 | all 33 printed lines equal (kvco_min_mhz_per_v 46.785, amp_threshold_high_spread_mv 2.25032, power_mw 13.7617) |
 
-The divider saves about 12 s a corner. Without their own reset, the pump's 17 window and lock decks took 62.5 s of wall time against 64.2 s, a saving of about 0.1 s a run that the whole bench's scatter hides. The shared session then brought the window search from 52.8 s to 43.8 s of wall time, about 0.6 s a run. The vco saves one expansion, about a second. Together the changes save about 1.1 core-minutes a CI run, 36 s in the divider, 28 s in the pump and 3 s in the vco.
+The divider saves about 12 s a corner, and at ff_1v89_m40c (at db65226) it printed every figure as in the CI run at 4781406, in 143.8 s of processor time. Without their own reset, the pump's 17 window and lock decks took 62.5 s of wall time against 64.2 s, a saving of about 0.1 s a run that the whole bench's scatter hides. The shared session then brought the window search from 52.8 s to 43.8 s of wall time, about 0.6 s a run. The vco saves one expansion, about a second. Together the changes save about 1.1 core-minutes a CI run, 36 s in the divider, 28 s in the pump and 3 s in the vco.
 
 The pump at ss_1v71_85c with its samples (`signoff sim -j 2 signoff/gincolt.toml pump --corner ss_1v71_85c`) printed every figure of the nominal run and the static_phase_error_ps of all 48 samples exactly as in the CI run at 4781406, both at 42cea06 and at 3dcbffe, and took 596 s and 538 s of processor time under different loads. The sample decks themselves are unchanged by these commits. The same 48 samples on the tree at cc03ab4, run one at a time, also matched the CI run in every sample, so the samples are reproducible from run to run.
 
