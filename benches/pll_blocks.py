@@ -236,6 +236,7 @@ def vco_load(corner, band, vctrl, code):
 
 # the ramp spans both thresholds at 0.6 V/us, slow enough that the detector's lag stays near 4 mV
 SWING_LOW, SWING_HIGH, SWING_TIME = 0.15, 0.75, 1e-6
+SWING_STOP = 0.9
 
 
 def amp_detect_thresholds(corner):
@@ -253,7 +254,10 @@ def amp_detect_thresholds(corner):
              "* logic inputs",
              "chigh high 0 2f", "clow low 0 2f",
              ".options method=trap"]
-    body = [f"tran {VCO_STEP:.6g} {SWING_TIME:.6g} 0 {2 * VCO_STEP:.6g}", "wrdata amp_detect.txt v(high) v(low)"]
+    # the run stops once high has risen all the way, since low falls well before it and the rest
+    # of the ramp reads nothing; the points up to there are those of the whole ramp
+    body = [f"stop when v(high) > {SWING_STOP * vdd:.4g}",
+            f"tran {VCO_STEP:.6g} {SWING_TIME:.6g} 0 {2 * VCO_STEP:.6g}", "wrdata amp_detect.txt v(high) v(low)"]
     run("\n".join(lines) + "\n" + control(body), "amp_detect", corner.directory)
     wave = read_wrdata(corner.directory / "amp_detect.txt")
     t = wave["time"]
@@ -311,7 +315,7 @@ CHARGE_FIRST = 6e-9
 # a bench switch holds vctrl and the top of C1 at the level through the operating point and the
 # settling cycle, and the filter floats from 3 ns before the first measured edge as it does in the
 # loop, so that each cycle's charge includes the pump's recovery from its pulse
-CHARGE_OPEN, CHARGE_LEAD = 3e-9, 2e-9
+CHARGE_OPEN, CHARGE_LEAD, CHARGE_TAIL = 3e-9, 2e-9, 0.5e-9
 # a tenth of the default reltol lets the step follow each pulse and stride between them, which
 # reads the gain within 0.3% of a 5 ps fixed step in about 60% of the processor time of a 10 ps one
 CHARGE_STEP = 50e-12
@@ -330,7 +334,9 @@ def pump_charge(corner, ref_delay, fb_delay, c1, c2, trims=range(PUMP_TRIMS)):
     offsets = (0.0,) + CHARGE_OFFSETS
     ref_times = CHARGE_FIRST + PERIOD * np.arange(len(offsets))
     fb_times = ref_times + ref_delay - fb_delay + np.array(offsets)
-    stop = ref_times[-1] + PERIOD
+    # the run ends just past the last window, far enough on that the step ahead of the stop
+    # leaves every point of the window as it was
+    stop = ref_times[-1] + PERIOD - CHARGE_LEAD + CHARGE_TAIL
 
     def clock(name, node, times, edge):
         points = ["0 0"]
@@ -400,6 +406,7 @@ shold_c1 xlf.vint level close 0 hold_switch
 
 
 WINDOW_OFFSETS = np.arange(0.4e-9, 2.01e-9, 0.2e-9)
+WINDOW_STEP, WINDOW_TAIL = 20e-12, 0.5e-9
 
 
 def pfd_window(corner):
@@ -410,6 +417,8 @@ def pfd_window(corner):
     first = 2e-9
     ref_times = first + PERIOD * np.arange(cycles)
     fb_times = ref_times + offsets
+    # the run ends just past the last reading of wide, half a period after the last cycle's first edge
+    stop = np.minimum(ref_times, fb_times).max() + PERIOD / 2 + WINDOW_TAIL
 
     def source(name, node, times, edge):
         points = ["0 0"]
@@ -430,7 +439,7 @@ xfb2 vdd 0 fb_b fb bench_inverter wn=2 wp=4
 vhold vctrl 0 {PUMP_VCTRL}
 * logic input on wide
 cwide wide 0 2f
-""" + control([f"tran 2p {first + cycles * PERIOD:.6e} 0 20p", "wrdata window.txt v(ref) v(fb) v(wide)"])
+""" + control([f"tran 2p {stop:.6e} 0 {WINDOW_STEP:.3g}", "wrdata window.txt v(ref) v(fb) v(wide)"])
     run(deck, "pfd_window", corner.directory)
     wave = read_wrdata(corner.directory / "window.txt")
     t = wave["time"]
