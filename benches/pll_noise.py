@@ -501,20 +501,47 @@ xlf vdd vctrl 0 vlo vmid vhi 0 0 loop_filter
 
 # edges
 
-def switching_point(corner, name, lines, node, output, sweep):
-    """Voltage held on node that puts output at VDD/2, by a DC sweep."""
-    low, high = sweep
+# the sweep's grid, and a coarse pass over every tenth point of it to find the crossing
+SWEEP_POINTS, SWEEP_COARSE = 400, 10
+
+
+def sweep_output(corner, name, lines, node, output, low, high, step):
     deck = f"""* {name} switching point
 {corner.includes}{BENCH_INVERTER}{lines}
 vnode {node} 0 {(low + high) / 2}
-""" + control([f"dc vnode {low} {high} {(high - low) / 400:.6g}", f"wrdata {name}_dc.txt v({output})"])
-    run(deck, f"{name}_dc", corner.directory)
-    data = read_wrdata(corner.directory / f"{name}_dc.txt")
-    trips = [crossings(data["v-sweep"], data[f"v({output})"], corner.vdd / 2, edge) for edge in ("rise", "fall")]
+""" + control([f"dc vnode {low:.9g} {high:.9g} {step:.9g}", f"wrdata {name}.txt v({output})"])
+    run(deck, name, corner.directory)
+    data = read_wrdata(corner.directory / f"{name}.txt")
+    return data["v-sweep"], data[f"v({output})"]
+
+
+def single_crossing(held, output, level, name):
+    """The one crossing of level by output over a sweep of held, and the two sweep points about it."""
+    trips = [crossings(held, output, level, edge) for edge in ("rise", "fall")]
     trips = np.sort(np.concatenate(trips))
     if trips.size != 1:
         raise MeasurementError(f"{name}: the output crosses VDD/2 {trips.size} times over the sweep, once expected")
-    return float(trips[0])
+    after = int(np.searchsorted(held, trips[0]))
+    return float(trips[0]), float(held[after - 1]), float(held[after])
+
+
+def switching_point(corner, name, lines, node, output, sweep):
+    """Voltage held on node that puts output at VDD/2, by a DC sweep.
+
+    The sweep runs first over every tenth point of its grid and then over the grid between the
+    two points about the crossing. At ff_1v89_m40c each point of the DTC's detector takes gmin
+    stepping, so the whole grid took 50 s there."""
+    low, high = sweep
+    step = (high - low) / SWEEP_POINTS
+    level = corner.vdd / 2
+    # each stop lies half a step past the last point, so that rounding can't drop it
+    held, output_level = sweep_output(corner, f"{name}_dc_coarse", lines, node, output, low, high + step / 2,
+                                      SWEEP_COARSE * step)
+    _, below, above = single_crossing(held, output_level, level, name)
+    held, output_level = sweep_output(corner, f"{name}_dc", lines, node, output, below - step,
+                                      above + 1.5 * step, step)
+    trip, _, _ = single_crossing(held, output_level, level, name)
+    return trip
 
 
 def input_referred_jitter(corner, name, lines, node, output, slew, trip):

@@ -243,3 +243,31 @@ def test_tail_share_keeps_the_tail_devices():
         pll_noise.tail_share(np.array([4e-16]), shares)
     with pytest.raises(MeasurementError):
         pll_noise.tail_share(np.array([10e-16]), {"m.xvco.xcore.xm3.msky130_fd_pr__nfet_01v8": np.array([4e-16])})
+
+
+# switching point sweeps
+
+def test_single_crossing_reads_a_falling_output_and_its_bracket():
+    held = np.linspace(0.4, 1.4, 11)
+    output = 1.8 - 2 * (held - 0.4)
+    trip, below, above = pll_noise.single_crossing(held, output, 0.9, "inverter")
+    assert trip == pytest.approx(0.85)
+    assert (below, above) == pytest.approx((0.8, 0.9))
+    trip, below, above = pll_noise.single_crossing(held, 1.8 - output, 0.9, "buffer")
+    assert trip == pytest.approx(0.85)
+    assert (below, above) == pytest.approx((0.8, 0.9))
+
+
+def test_single_crossing_brackets_a_crossing_between_points():
+    held = np.linspace(0.0, 1.0, 11)
+    trip, below, above = pll_noise.single_crossing(held, 2 * held, 0.9, "ramp")
+    assert trip == pytest.approx(0.45)
+    assert (below, above) == pytest.approx((0.4, 0.5))
+
+
+def test_single_crossing_refuses_no_crossing_or_two():
+    held = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(MeasurementError):
+        pll_noise.single_crossing(held, 0.2 * held, 0.9, "flat")
+    with pytest.raises(MeasurementError):
+        pll_noise.single_crossing(held, 1.8 * np.sin(np.pi * held), 0.9, "pulse")
