@@ -80,7 +80,8 @@ def device_spectra(vectors):
     """Each device's output noise (unit^2/Hz) and its flicker part, from a noise run with a
     summary of every generator; resistors of the kit are not listed and stay in the total only."""
     names = {name for name in vectors if name.startswith("onoise.")}
-    devices = names & {name.rsplit(".", 1)[0] for name in names}
+    # sorted, so that the sums over devices add in the same order in every run
+    devices = sorted(names & {name.rsplit(".", 1)[0] for name in names})
     if not devices or "onoise_spectrum" not in vectors:
         raise MeasurementError("the noise run left no device summary")
     return ({name.removeprefix("onoise."): vectors[name] ** 2 for name in devices},
