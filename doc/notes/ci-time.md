@@ -159,3 +159,61 @@ The clean-clone CI run at commit 14abc10 (`bash .ci/run` with the copied lock, 8
 The top configuration no longer runs a dtc bench, but the DTC's staircase on the extracted block is dearer than on the schematic. A 100-cycle cut of its deck at ss (scratch, one thread) took 68 s for 64,501 time points, 26% of them rejected, with 3.2 Newton iterations a point and two thirds of the time in the device loads. The bench's step and tolerance (100 ps, reltol 1e-4, trtol 1) are those that hold every delay within 0.1 ps, so they were not changed. CI is therefore still past 180 core-minutes and 30 minutes, and ci_time stays on signoff/pending.
 
 The clean-clone CI run at commit 4781406, whose only change of substance is the gain loop's start at the top step, was green: SIGNOFF OPEN for signoff/gincolt.toml (73 of 77 items, the four failures on signoff/pending) and SIGNOFF PASS for signoff/dtc.toml. It took 50.3 minutes and 229.7 minutes of processor time, and the benches' own times add up to 230.5 core-minutes (loop 73.8, dtc 40.2, model 33.0, lock 27.2).
+
+## Attempt 5: the block measurements
+
+The block measurements of benches/pll.py take most of the model bench and about a quarter of the loop bench's runs. Their heaviest decks are the pump's charge runs, the oscillator runs (vco_load, vco_curves, vco_pairs, sense and the two impulse sensitivity runs) and, at ff_1v89_m40c, the DTC detector's switching-point sweep. Four changes were kept, and each leaves every point that a figure is read from as it was.
+
+| Deck | Change |
+|---|---|
+| amp_detect | The run stops once high has risen to 0.9 of VDD (`stop when`). Low falls near an amplitude of 0.2 V and high rises near 0.53 V, so the last third of the 1 us ramp read nothing. The points up to the stop are those of the whole run, bit for bit. |
+| pump_charge | Each level's run ends 0.5 ns after its last charge window, at 44.5 ns instead of 46 ns. |
+| pfd_window | The run ends 0.5 ns after the last reading of wide, at 155.5 ns instead of 162 ns. |
+| ref_buffer_dc, divider_dc, dtc_dc | The sweep first runs over every tenth point of its grid (41 points) and then over the grid about the crossing (13 points), instead of all 401 points. At ff_1v89_m40c every point of the DTC detector's sweep needs dynamic gmin stepping, about 400 Newton iterations a point. |
+
+The noise summaries now add the devices' densities in sorted order. Before, they were summed in the order of a Python set, which changes from run to run, so pump_pulsed_white and pump_pulsed_flicker could differ between two runs of the same tree by about 1e-14 of their value. That change came after the runs below (commit 0b6f7a0).
+
+### Figures
+
+`signoff sim signoff/gincolt.toml model --corner CORNER`, timed with `/usr/bin/time -v`, on the tree of commit cc03ab4 (before) and commit 144cde0 (after), with a load average of 6 to 9 on the 8 cores. At ff_1v89_m40c the two runs ran side by side, the earlier tree from a copy of commit cc03ab4 under build/scratch.
+
+| Corner | Processor time before (s) | Processor time after (s) | Saved |
+|---|---|---|---|
+| tt_1v80_27c | 666.2 | 646.5 | 19.7 s, 3.0% |
+| ff_1v89_m40c | 805.9 | 755.2 | 50.7 s, 6.3% |
+
+| Deck | tt before | tt after | ff before | ff after |
+|---|---|---|---|---|
+| amp_detect, time points | 46,509 | 29,559 | 46,509 | 30,034 |
+| amp_detect, s from deck to log | 27 | 16 | 24 | 15 |
+| pump_charge, time points of the 20 runs | 32,012 | 31,412 | 33,275 | 32,675 |
+| pump_charge, s | 142 | 140 | 257 | 264 |
+| pfd_window, time points | 9,590 | 9,257 | 9,776 | 9,444 |
+| pfd_window, s | 22 | 20 | 36 | 34 |
+| dtc_dc, sweep points | 401 | 54 | 401 | 54 |
+| dtc_dc, s | 4 | 2 | 47 | 9 |
+
+The seconds of a deck are wall-clock time on a shared machine and scatter by about 10%, so pump_charge's 2% is lost in them. The count of time points is exact.
+
+Every number in model_params.json was compared before and after. At tt_1v80_27c 1,708 of the 1,710 are equal bit for bit, and the other two are the summation-order difference described above (up to 1.3e-14 of their value). At ff_1v89_m40c all 1,724 are equal. The figures that signoff printed are the same at both corners. The ff run at commit cc03ab4 also matches the clean-clone CI run at 4781406 in every number apart from three in the last bit. The loop bench was not run. It calls the same functions, so its amp_detect, pump_charge and pfd_window decks shorten in the same way (about 10 s a corner at typical), and it runs no switching-point sweep.
+
+### Tried and not kept
+
+Scratch runs on copies of the CI run's decks at 4781406, with signoff's own .spiceinit (ngbehavior=hsa matters: without it the DTC sweep at ff converges directly at every point).
+
+| Change | Result | Kept |
+|---|---|---|
+| pump_charge: the settling cycle 4 ns earlier (2 ns after the operating point instead of 6 ns), on top of the shorter end | 29,805 time points for the 20 runs against 31,412 (5% fewer), but the gains moved by up to 0.43% (trim 0 at 0.85 V, 266.79 against 265.65 uA), the static error by 0.03 fs and the reset delay by less than 0.001 fs | no |
+| pump_charge: `option gminsteps=10` for the operating points | 8,410 Newton iterations for the five levels of a trim against 28,172, but the operating point moves by up to 0.11 mV, which would move the gains as the line above does | no |
+| pump_charge: `option noopiter` | 1.5% fewer iterations, operating points not the same | no |
+| pfd_window: maximum step 50 ps, 100 ps instead of 20 ps | window 1037.0 ps and 1035.0 ps against 1038.0 ps | no |
+| dtc_dc: `option noopiter` | the same sweep, 36.4 s against 48.7 s at ff, but 8.6 s against 4.2 s at tt and 8.3 s against 3.5 s at ss | no |
+| dtc_dc: `option itl2=10` | the same sweep, 3% fewer iterations at ff | no |
+| oscillator runs: KLU, or `save` of the vectors read | no faster, the time goes into the device loads | no |
+| oscillator runs: `option gminsteps=10` or `noopiter` for the operating point | 1,340 and 371 iterations an operating point against about 474, of about 4,840 for a whole 13 ns run | no |
+
+The pump's charge runs step by the truncation error at reltol 1e-4, and their step sequence changes wherever any time point changes. A shift of the run by 4 ns, or an operating point that differs at the level of the solver's tolerance, moves single gains by a few tenths of a percent, which is the scatter that attempt 1 accepted against a 5 ps fixed step (within 0.3%). Under the rule of this attempt nothing in those runs can change, except for what comes after their last reading.
+
+## Next
+
+The oscillator runs (about 280 s a corner in the model bench) step at a fixed 10.75 ps or a hundredth of a period, and their time goes into the device loads at those points. Their settling spans can't be cut with a better start either, since part of the frequency's drift runs through the varactor bias with a lag of about 200 ns (vco_load), so every reading depends on its settle time. The pump's charge runs are held by their step control as described above. The remaining large decks of the model bench (dtc_staircase, dtc_pre_run, flop_centre and flop_ends) come from benches/dtc.py and benches/sign_flop.py. This attempt saved 19.7 s at tt_1v80_27c and 50.7 s at ff_1v89_m40c in the model bench (ss_1v71_85c was not run), and should save about 10 s a corner in the loop bench, so a CI run gains about 2.5 core-minutes. That is far short of the 50 core-minutes by which CI misses its 180.
