@@ -195,7 +195,7 @@ The noise summaries now add the devices' densities in sorted order. Before, they
 
 The seconds of a deck are wall-clock time on a shared machine and scatter by about 10%, so pump_charge's 2% is lost in them. The count of time points is exact.
 
-Every number in model_params.json was compared before and after. At tt_1v80_27c 1,708 of the 1,710 are equal bit for bit, and the other two are the summation-order difference described above (up to 1.3e-14 of their value). At ff_1v89_m40c all 1,724 are equal. The figures that signoff printed are the same at both corners. The ff run at commit cc03ab4 also matches the clean-clone CI run at 4781406 in every number apart from three in the last bit. The loop bench was not run. It calls the same functions, so its amp_detect, pump_charge and pfd_window decks shorten in the same way (about 10 s a corner at typical), and it runs no switching-point sweep.
+Every number in model_params.json was compared before and after. At tt_1v80_27c 1,708 of the 1,710 are equal bit for bit, and the other two are the summation-order difference described above (up to 1.3e-14 of their value). At ff_1v89_m40c all 1,724 are equal. The figures that signoff printed are the same at both corners. The ff run at commit cc03ab4 also matches the clean-clone CI run at 4781406 in every number apart from three in the last bit. The loop bench (`signoff sim signoff/gincolt.toml loop --corner tt_1v80_27c` at commit 0b6f7a0) was run up to its parameter set and then stopped, so its transistor decks were not run. Its model_params.json equals that of the clean-clone CI run at 4781406 in all 1,368 numbers. Its amp_detect wrote 29,559 time points against 46,509, its five charge runs 7,856 against 8,006 and its pfd_window 9,257 against 9,590, so it saves about 10 s a corner at typical. It runs no switching-point sweep.
 
 ### Tried and not kept
 
