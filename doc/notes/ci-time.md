@@ -195,16 +195,20 @@ The noise summaries now add the devices' densities in sorted order. Before, they
 
 The seconds of a deck are wall-clock time on a shared machine and scatter by about 10%, so pump_charge's 2% is lost in them. The count of time points is exact.
 
-Every number in model_params.json was compared before and after. At tt_1v80_27c 1,708 of the 1,710 are equal bit for bit, and the other two are the summation-order difference described above (up to 1.3e-14 of their value). At ff_1v89_m40c all 1,724 are equal. The figures that signoff printed are the same at both corners. At ss_1v71_85c only the later tree was run (commit 0b6f7a0, 625.4 s of processor time). Its model_params.json equals that of the clean-clone CI run at 4781406 in all 1,710 numbers, and its amp_detect wrote 28,897 time points against 46,509, its charge runs 30,187 against 30,787 and its pfd_window 9,230 against 9,562. The ff run at commit cc03ab4 also matches the clean-clone CI run at 4781406 in every number apart from three in the last bit. The loop bench (`signoff sim signoff/gincolt.toml loop --corner tt_1v80_27c` at commit 0b6f7a0) was run up to its parameter set and then stopped, so its transistor decks were not run. Its model_params.json equals that of the clean-clone CI run at 4781406 in all 1,368 numbers. Its amp_detect wrote 29,559 time points against 46,509, its five charge runs 7,856 against 8,006 and its pfd_window 9,257 against 9,590, so it saves about 10 s a corner at typical. It runs no switching-point sweep.
+Every number in model_params.json was compared before and after. At tt_1v80_27c 1,708 of the 1,710 are equal bit for bit, and the other two are the summation-order difference described above (up to 1.3e-14 of their value). At ff_1v89_m40c all 1,724 are equal. The figures that signoff printed are the same at both corners, and the ff run at commit cc03ab4 matches the clean-clone CI run at 4781406 in every number apart from three in the last bit.
+
+At ss_1v71_85c only the later tree was run (commit 0b6f7a0, 625.4 s of processor time). Its model_params.json equals that of the clean-clone CI run at 4781406 in all 1,710 numbers, and its amp_detect wrote 28,897 time points against 46,509, its charge runs 30,187 against 30,787 and its pfd_window 9,230 against 9,562.
+
+The loop bench (`signoff sim signoff/gincolt.toml loop --corner tt_1v80_27c` at commit 0b6f7a0) was run up to its parameter set and then stopped, so its transistor decks were not run. Its model_params.json equals that of the clean-clone CI run at 4781406 in all 1,368 numbers. Its amp_detect wrote 29,559 time points against 46,509, its five charge runs 7,856 against 8,006 and its pfd_window 9,257 against 9,590, so it saves about 10 s a corner at typical. It runs no switching-point sweep.
 
 ### Tried and not kept
 
-Scratch runs on copies of the CI run's decks at 4781406, with signoff's own .spiceinit (ngbehavior=hsa matters: without it the DTC sweep at ff converges directly at every point).
+These were scratch runs on copies of the CI run's decks at 4781406, with signoff's own .spiceinit. Its ngbehavior=hsa matters here, because without it the DTC sweep at ff converges directly at every point.
 
 | Change | Result | Kept |
 |---|---|---|
 | pump_charge: the settling cycle 4 ns earlier (2 ns after the operating point instead of 6 ns), on top of the shorter end | 29,805 time points for the 20 runs against 31,412 (5% fewer), but the gains moved by up to 0.43% (trim 0 at 0.85 V, 266.79 against 265.65 uA), the static error by 0.03 fs and the reset delay by less than 0.001 fs | no |
-| pump_charge: `option gminsteps=10` for the operating points | 8,410 Newton iterations for the five levels of a trim against 28,172, but the operating point moves by up to 0.11 mV, which would move the gains as the line above does | no |
+| pump_charge: `option gminsteps=10` for the operating points | 8,410 Newton iterations for the five levels of a trim against 28,172, but the operating point moves by up to 0.11 mV, which changes the step sequence as the line above does, so it was not carried into a charge run | no |
 | pump_charge: `option noopiter` | 1.5% fewer iterations, operating points not the same | no |
 | pfd_window: maximum step 50 ps, 100 ps instead of 20 ps | window 1037.0 ps and 1035.0 ps against 1038.0 ps | no |
 | dtc_dc: `option noopiter` | the same sweep, 36.4 s against 48.7 s at ff, but 8.6 s against 4.2 s at tt and 8.3 s against 3.5 s at ss | no |
@@ -214,6 +218,6 @@ Scratch runs on copies of the CI run's decks at 4781406, with signoff's own .spi
 
 The pump's charge runs step by the truncation error at reltol 1e-4, and their step sequence changes wherever any time point changes. A shift of the run by 4 ns, or an operating point that differs at the level of the solver's tolerance, moves single gains by a few tenths of a percent, which is the scatter that attempt 1 accepted against a 5 ps fixed step (within 0.3%). Under the rule of this attempt nothing in those runs can change, except for what comes after their last reading.
 
-## Next
+### What remains
 
 The oscillator runs (about 280 s a corner in the model bench) step at a fixed 10.75 ps or a hundredth of a period, and their time goes into the device loads at those points. Their settling spans can't be cut with a better start either, since part of the frequency's drift runs through the varactor bias with a lag of about 200 ns (vco_load), so every reading depends on its settle time. The pump's charge runs are held by their step control as described above. The remaining large decks of the model bench (dtc_staircase, dtc_pre_run, flop_centre and flop_ends) come from benches/dtc.py and benches/sign_flop.py. This attempt saved 19.7 s at tt_1v80_27c and 50.7 s at ff_1v89_m40c in the model bench (ss_1v71_85c has the same cuts as typical, but no earlier run under the same load to compare with), and should save about 10 s a corner in the loop bench, so a CI run gains about 2.5 core-minutes. That is far short of the 50 core-minutes by which CI misses its 180.
