@@ -212,3 +212,65 @@ The pump at ss_1v71_85c with its samples (`signoff sim -j 2 signoff/gincolt.toml
 ### What remains
 
 No further saving of size was found that keeps every figure. The pump's samples, about 15 of its core-minutes, are one run each, and each run's time is set by its operating point and its transient (table above). The lock runs, the nominal static error runs and a sample's rare second run could join sessions as the window search did, for about 0.6 s a run, which is a few seconds a corner. A reset kept every run of this attempt bit for bit, so spice.Session may serve the benches whose runs spend far longer on expansion, such as the loop bench's (about 14 s a run), once their own figures have been compared. The divider's main run, the freq_counter's two runs, the sign flop's trim sweep and the vco's tuning runs are single long transients whose step, tolerance and length set their figures, and none of them simulates time that no figure reads, apart from a few nanoseconds at the end of each run.
+
+## Attempt 5: the block measurements
+
+The block measurements of benches/pll.py take most of the model bench and about a quarter of the loop bench's runs. Their heaviest decks are the pump's charge runs, the oscillator runs (vco_load, vco_curves, vco_pairs, sense and the two impulse sensitivity runs) and, at ff_1v89_m40c, the DTC detector's switching-point sweep. Four changes were kept, and each leaves every point that a figure is read from as it was.
+
+| Deck | Change |
+|---|---|
+| amp_detect | The run stops once high has risen to 0.9 of VDD (`stop when`). Low falls near an amplitude of 0.2 V and high rises near 0.53 V, so the last third of the 1 us ramp read nothing. The points up to the stop are those of the whole run, bit for bit. |
+| pump_charge | Each level's run ends 0.5 ns after its last charge window, at 44.5 ns instead of 46 ns. |
+| pfd_window | The run ends 0.5 ns after the last reading of wide, at 155.5 ns instead of 162 ns. |
+| ref_buffer_dc, divider_dc, dtc_dc | The sweep first runs over every tenth point of its grid (41 points) and then over the grid about the crossing (13 points), instead of all 401 points. At ff_1v89_m40c every point of the DTC detector's sweep needs dynamic gmin stepping, about 400 Newton iterations a point. |
+
+The noise summaries now add the devices' densities in sorted order. Before, they were summed in the order of a Python set, which changes from run to run, so pump_pulsed_white and pump_pulsed_flicker could differ between two runs of the same tree by about 1e-14 of their value. That change came after the runs below (commit 0b6f7a0).
+
+### Figures
+
+`signoff sim signoff/gincolt.toml model --corner CORNER`, timed with `/usr/bin/time -v`, on the tree of commit cc03ab4 (before) and commit 144cde0 (after), with a load average of 6 to 9 on the 8 cores. At ff_1v89_m40c the two runs ran side by side, the earlier tree from a copy of commit cc03ab4 under build/scratch.
+
+| Corner | Processor time before (s) | Processor time after (s) | Saved |
+|---|---|---|---|
+| tt_1v80_27c | 666.2 | 646.5 | 19.7 s, 3.0% |
+| ff_1v89_m40c | 805.9 | 755.2 | 50.7 s, 6.3% |
+
+| Deck | tt before | tt after | ff before | ff after |
+|---|---|---|---|---|
+| amp_detect, time points | 46,509 | 29,559 | 46,509 | 30,034 |
+| amp_detect, s from deck to log | 27 | 16 | 24 | 15 |
+| pump_charge, time points of the 20 runs | 32,012 | 31,412 | 33,275 | 32,675 |
+| pump_charge, s | 142 | 140 | 257 | 264 |
+| pfd_window, time points | 9,590 | 9,257 | 9,776 | 9,444 |
+| pfd_window, s | 22 | 20 | 36 | 34 |
+| dtc_dc, sweep points | 401 | 54 | 401 | 54 |
+| dtc_dc, s | 4 | 2 | 47 | 9 |
+
+The seconds of a deck are wall-clock time on a shared machine and scatter by about 10%, so pump_charge's 2% is lost in them. The count of time points is exact.
+
+Every number in model_params.json was compared before and after. At tt_1v80_27c 1,708 of the 1,710 are equal bit for bit, and the other two are the summation-order difference described above (up to 1.3e-14 of their value). At ff_1v89_m40c all 1,724 are equal. The figures that signoff printed are the same at both corners, and the ff run at commit cc03ab4 matches the clean-clone CI run at 4781406 in every number apart from three in the last bit.
+
+At ss_1v71_85c only the later tree was run (commit 0b6f7a0, 625.4 s of processor time). Its model_params.json equals that of the clean-clone CI run at 4781406 in all 1,710 numbers, and its amp_detect wrote 28,897 time points against 46,509, its charge runs 30,187 against 30,787 and its pfd_window 9,230 against 9,562.
+
+The loop bench (`signoff sim signoff/gincolt.toml loop --corner tt_1v80_27c` at commit 0b6f7a0) was run up to its parameter set and then stopped, so its transistor decks were not run. Its model_params.json equals that of the clean-clone CI run at 4781406 in all 1,368 numbers. Its amp_detect wrote 29,559 time points against 46,509, its five charge runs 7,856 against 8,006 and its pfd_window 9,257 against 9,590, so it saves about 10 s a corner at typical. It runs no switching-point sweep.
+
+### Tried and not kept
+
+These were scratch runs on copies of the CI run's decks at 4781406, with signoff's own .spiceinit. Its ngbehavior=hsa matters here, because without it the DTC sweep at ff converges directly at every point.
+
+| Change | Result | Kept |
+|---|---|---|
+| pump_charge: the settling cycle 4 ns earlier (2 ns after the operating point instead of 6 ns), on top of the shorter end | 29,805 time points for the 20 runs against 31,412 (5% fewer), but the gains moved by up to 0.43% (trim 0 at 0.85 V, 266.79 against 265.65 uA), the static error by 0.03 fs and the reset delay by less than 0.001 fs | no |
+| pump_charge: `option gminsteps=10` for the operating points | 8,410 Newton iterations for the five levels of a trim against 28,172, but the operating point moves by up to 0.11 mV, which changes the step sequence as the line above does, so it was not carried into a charge run | no |
+| pump_charge: `option noopiter` | 1.5% fewer iterations, operating points not the same | no |
+| pfd_window: maximum step 50 ps, 100 ps instead of 20 ps | window 1037.0 ps and 1035.0 ps against 1038.0 ps | no |
+| dtc_dc: `option noopiter` | the same sweep, 36.4 s against 48.7 s at ff, but 8.6 s against 4.2 s at tt and 8.3 s against 3.5 s at ss | no |
+| dtc_dc: `option itl2=10` | the same sweep, 3% fewer iterations at ff | no |
+| oscillator runs: KLU, or `save` of the vectors read | no faster, the time goes into the device loads | no |
+| oscillator runs: `option gminsteps=10` or `noopiter` for the operating point | 1,340 and 371 iterations an operating point against about 474, of about 4,840 for a whole 13 ns run | no |
+
+The pump's charge runs step by the truncation error at reltol 1e-4, and their step sequence changes wherever any time point changes. A shift of the run by 4 ns, or an operating point that differs at the level of the solver's tolerance, moves single gains by a few tenths of a percent, which is the scatter that attempt 1 accepted against a 5 ps fixed step (within 0.3%). Under the rule of this attempt nothing in those runs can change, except for what comes after their last reading.
+
+### What remains
+
+The oscillator runs (about 280 s a corner in the model bench) step at a fixed 10.75 ps or a hundredth of a period, and their time goes into the device loads at those points. Their settling spans can't be cut with a better start either, since part of the frequency's drift runs through the varactor bias with a lag of about 200 ns (vco_load), so every reading depends on its settle time. The pump's charge runs are held by their step control as described above. The remaining large decks of the model bench (dtc_staircase, dtc_pre_run, flop_centre and flop_ends) come from benches/dtc.py and benches/sign_flop.py. This attempt saved 19.7 s at tt_1v80_27c and 50.7 s at ff_1v89_m40c in the model bench (ss_1v71_85c has the same cuts as typical, but no earlier run under the same load to compare with), and should save about 10 s a corner in the loop bench, so a CI run gains about 2.5 core-minutes. That is far short of the 50 core-minutes by which CI misses its 180.
