@@ -159,3 +159,47 @@ The clean-clone CI run at commit 14abc10 (`bash .ci/run` with the copied lock, 8
 The top configuration no longer runs a dtc bench, but the DTC's staircase on the extracted block is dearer than on the schematic. A 100-cycle cut of its deck at ss (scratch, one thread) took 68 s for 64,501 time points, 26% of them rejected, with 3.2 Newton iterations a point and two thirds of the time in the device loads. The bench's step and tolerance (100 ps, reltol 1e-4, trtol 1) are those that hold every delay within 0.1 ps, so they were not changed. CI is therefore still past 180 core-minutes and 30 minutes, and ci_time stays on signoff/pending.
 
 The clean-clone CI run at commit 4781406, whose only change of substance is the gain loop's start at the top step, was green: SIGNOFF OPEN for signoff/gincolt.toml (73 of 77 items, the four failures on signoff/pending) and SIGNOFF PASS for signoff/dtc.toml. It took 50.3 minutes and 229.7 minutes of processor time, and the benches' own times add up to 230.5 core-minutes (loop 73.8, dtc 40.2, model 33.0, lock 27.2).
+
+## Attempt 5: a lighter DTC netlist in the loop decks
+
+The decks of the clean-clone run at 4781406 were copied into a scratch folder with their header.spice and cells.spice, and only the dtc subcircuit of cells.spice was swapped: the loop bench's step_align (73 ns, every block on transistors) and a 60 ns cut of its settle at tt_1v80_27c, and its dtc_staircase (80 codes) at tt_1v80_27c and ss_1v71_85c. The worktree was at cc03ab4, and `make build layout extract` wrote a build/layout/dtc.spice equal to the CI run's dtc subcircuit. Every run used one thread and signoff's own start-up file (the .spiceinit that signoff writes in build/signoff/gincolt/spice, given through SPICE_USERINIT_DIR). With it, the full netlist's staircase reproduced the CI run's dtc_staircase.dat bit for bit at both corners. Without it, the same deck read delays up to 0.26 ps apart. The file's `ngbehavior=hsa` also sets the expansion time. step_align stopped after 20 ps took 13.6 s of processor time without the file (12.2 s of expansion) and 3.5 s with it (1.7 s of expansion), so the 14 to 16 s of expansion in attempts 2 and 4 belong to runs outside signoff, and CI's own runs spend about 2 s on it.
+
+### What the extracted block adds
+
+The merged extraction has the schematic's 157 device instances and its 86 nets, because the merge makes each group of fingers one instance with m. It adds 544 capacitors (85 to vss, one for each other net, 76 to vdd and 383 between the other nets), and the schematic has none. A capacitor's load is cheap beside a BSIM4 evaluation, so the block can only cost through the capacitors and the matrix entries of the couplings. The processor time of the whole step_align deck scatters too much on the shared machine to show that. The transient analysis of the extracted deck took 77.8 to 95.5 s in four runs, and two decks run side by side differed by 15% where their instruction counts differ by 1.5%. The cost was therefore counted in instructions (valgrind's callgrind) over the first 10 ns of step_align, together with ngspice's own counts.
+
+| DTC netlist in step_align, first 10 ns | Instructions | Of them setup and operating point | Time points (rejected) | Newton iterations | Instructions an iteration in the transient |
+|---|---|---|---|---|---|
+| extracted | 58.00 G | 11.69 G | 1,011 (5) | 4,073 | 11.57 M |
+| schematic | 57.52 G | 11.38 G | 1,016 (15) | 4,122 | 11.39 M |
+| extracted, every coupling moved to ground | 57.12 G | 11.45 G | 1,011 (5) | 4,073 | 11.41 M |
+
+The extracted block costs 1.6% more a Newton iteration than the schematic, of which the couplings make 1.4 points, and it needs 1.2% fewer iterations, so the 10 ns are 0.8% dearer in all. Over the whole deck, run two at a time, the extracted block took 84.6 s of processor time beside the schematic's 84.6 s (7,470 time points with 129 rejected and 30,158 iterations, against 7,505 with 200 and 30,546). In the settle deck, where the VCO is a phase model and the DTC holds a larger share of the devices, the extracted block is cheaper: the 60 ns cut took 81.7 G instructions for 2,950 time points (390 rejected, 12,827 iterations) against the schematic's 86.2 G for 3,086 (534 rejected, 14,072 iterations).
+
+The extracted DTC therefore does not add 28% to the runs on transistors. That figure of attempt 4 came from two runs made one after the other on a machine with a load average of 9 to 12, which scatter by as much. Attempt 4 also ran the tree of 6c96cde, whose DTC has since changed, so the figure can't be checked on its own netlist.
+
+### Lighter netlists and the staircase
+
+Each candidate was made from the merged extraction by moving a coupling's capacitance to ground at both of its ends, so that every net keeps its total capacitance. On the staircase at tt_1v80_27c none of them held every code within 0.1 ps.
+
+| Couplings moved to ground | Couplings kept | Largest difference from the full netlist (ps) | Mean difference (ps) | Processor time (s) | Time points (rejected) |
+|---|---|---|---|---|---|
+| none (the full netlist) | 459 | 0 | 0 | 60.5 | 42,307 (13,886) |
+| those to vdd | 383 | 0.52 | −0.15 | 56.7 | 43,709 (14,418) |
+| those to vdd, and every other under 0.3 fF | 185 | 1.28 | +0.68 | 51.5 | 43,950 (14,526) |
+| all but those of the ramp, the plates and the upper plates | 95 | 52.6 | −50.5 | 54.6 | 46,526 (14,340) |
+| all | 0 | 237.2 | +94.4 | 50.5 | 46,533 (14,619) |
+
+The ramp's couplings to the plates lie in parallel with the MIM units, so grounding them loads the ramp in every code. Grounding the couplings that touch neither the ramp nor a plate, among them those between the driver's and the detector's own nodes, shortens every delay by about 50 ps. The move of the couplings to vdd leaves the circuit as it was, since vdd is an ideal source in every deck. It changes the charge that ngspice's truncation-error control weighs on each of those capacitors, though, so the deck takes other time steps and the delays move by up to 0.52 ps at tt_1v80_27c and 0.58 ps at ss_1v71_85c (mean −0.11 ps there). A change to the netlist that alters the staircase's time steps can therefore move its codes by more than 0.1 ps through the deck's own numerical scatter alone, and a change that leaves them alone saves nothing.
+
+No lighter netlist was kept. The saving it could give in the transistor decks is bounded by the grounding of every coupling, 1.5% of step_align's instructions, and that netlist moves the staircase by 237 ps. signoff/gincolt.toml keeps build/layout/dtc.spice, so the loop bench was not run again. The scratch rule (a Python script of 60 lines) was not committed.
+
+### Commands
+
+| Run | Command, in the scratch folder of the copied decks |
+|---|---|
+| processor time and ngspice's counts | `SPICE_USERINIT_DIR=../init /usr/bin/time -f '%U %S %e' ngspice -b step_full.sp`, with `rusage all` at the end of the control block |
+| instructions | the same under `valgrind --tool=callgrind`, the deck's tran stopped at 10 ns, and again at 20 ps for the setup and the operating point |
+| staircase | the CI run's dtc_staircase.sp with the dtc subcircuit swapped, its delays read by dtc_measure.edge_delays as the bench reads them |
+
+The time of the loop and lock benches' runs on transistors is set by their devices' evaluations (about three quarters of the analysis) and their iteration counts, as attempt 2 found, and not by the DTC's wiring.
