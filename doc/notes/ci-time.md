@@ -166,7 +166,7 @@ The decks of the clean-clone run at 4781406 were copied into a scratch folder wi
 
 ### What the extracted block adds
 
-The merged extraction has the schematic's 157 device instances and its 86 nets, because the merge makes each group of fingers one instance with m. It adds 544 capacitors (85 to vss, one for each other net, 76 to vdd and 383 between the other nets), and the schematic has none. A capacitor's load is cheap beside a BSIM4 evaluation, so the block can only cost through the capacitors and the matrix entries of the couplings. The processor time of the whole step_align deck scatters too much on the shared machine to show that. The transient analysis of the extracted deck took 77.8 to 95.5 s in four runs, and two decks run side by side differed by 15% where their instruction counts differ by 1.5%. The cost was therefore counted in instructions (valgrind's callgrind) over the first 10 ns of step_align, together with ngspice's own counts.
+The merged extraction has the schematic's 157 device instances and its 86 nets, because the merge makes each group of fingers one instance with m. It adds 544 capacitors (85 to vss, one for each other net, 76 to vdd and 383 between the other nets), and the schematic has none. The clear rail is one net in this capacitance-only extraction, and 28 of the couplings are under 0.01 fF. A capacitor's load is cheap beside a BSIM4 evaluation, so the block can only cost through the capacitors and the matrix entries of the couplings. The processor time of the whole step_align deck scatters too much on the shared machine to show that. The transient analysis of the extracted deck took 77.8 to 95.5 s in four runs, and two decks run side by side differed by 15% where their instruction counts differ by 1.5%. The cost was therefore counted in instructions (valgrind's callgrind) over the first 10 ns of step_align, together with ngspice's own counts.
 
 | DTC netlist in step_align, first 10 ns | Instructions | Of them setup and operating point | Time points (rejected) | Newton iterations | Instructions an iteration in the transient |
 |---|---|---|---|---|---|
@@ -175,6 +175,8 @@ The merged extraction has the schematic's 157 device instances and its 86 nets, 
 | extracted, every coupling moved to ground | 57.12 G | 11.45 G | 1,011 (5) | 4,073 | 11.41 M |
 
 The extracted block costs 1.6% more a Newton iteration than the schematic, of which the couplings make 1.4 points, and it needs 1.2% fewer iterations, so the 10 ns are 0.8% dearer in all. Over the whole deck, run two at a time, the extracted block took 84.6 s of processor time beside the schematic's 84.6 s (7,470 time points with 129 rejected and 30,158 iterations, against 7,505 with 200 and 30,546). In the settle deck, where the VCO is a phase model and the DTC holds a larger share of the devices, the extracted block is cheaper: the 60 ns cut took 81.7 G instructions for 2,950 time points (390 rejected, 12,827 iterations) against the schematic's 86.2 G for 3,086 (534 rejected, 14,072 iterations).
+
+Only where the DTC stands alone do its capacitors weigh. The loop bench's staircase at tt_1v80_27c took 60.5 s of processor time with the extracted block (42,307 time points, 180,210 iterations) and 49.1 s with the schematic (45,747 and 199,355), so the extracted block costs about a third more an iteration there, which is past the scatter of these runs. The staircase and the pre-run take about 80 s a corner, which puts the extracted block's share of the loop bench near 0.75 core-minutes a CI run.
 
 The extracted DTC therefore does not add 28% to the runs on transistors. That figure of attempt 4 came from two runs made one after the other on a machine with a load average of 9 to 12, which scatter by as much. Attempt 4 also ran the tree of 6c96cde, whose DTC has since changed, so the figure can't be checked on its own netlist.
 
