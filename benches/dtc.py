@@ -2,7 +2,8 @@ import argparse
 import re
 import sys
 import time
-from dataclasses import dataclass
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -65,6 +66,10 @@ SEQUENCE_CYCLES = 110
 # At 100 ps every delay is within 0.1 ps of a run at 5 ps and reltol 1e-5.
 MAX_STEP = 100e-12
 OPTIONS = "reltol=1e-4 trtol=1 bypass=1"
+
+# a staircase may run as parts side by side, each part from two codes ahead of its own so that
+# its first code follows the same two codes as in one long run
+CHUNK_LEAD = 2
 
 # switch-gate nets of the block and its plate clear
 LINE_NETS = [f"xdtc.bit{bit}" for bit in range(7)] + [f"xdtc.seg{segment}" for segment in range(1, 8)]
@@ -143,11 +148,13 @@ def vectors(nets):
 
 
 def deck(corner, codes, fires, falls, data_file, cycle=CYCLE, ref_leads=(0.0, 0.0), in_leads=(0.0, 0.0),
-         nets=()):
+         nets=(), power_window=None):
     """Cycle k + 1 carries codes[k] with in at fires[k] and its fall at falls[k], both from the
-    cycle's ref edge at the port; cycle 0 is a warm-up on codes[0]."""
+    cycle's ref edge at the port; cycle 0 is a warm-up on codes[0]. The supply current is averaged
+    from cycle 1 to the end unless power_window gives other bounds."""
     vdd = corner.vdd
     stop = (len(codes) + 1.5) * cycle
+    power_from, power_to = power_window or (cycle, stop)
     sources = "".join(code_source(bit, codes, vdd, cycle) for bit in range(BITS))
     code_nets = " ".join(f"code{bit}" for bit in reversed(range(BITS)))
     starts = [0.0] + [(k + 1) * cycle for k in range(len(codes))]
@@ -175,10 +182,11 @@ xdtc vdd_dtc 0 in ref {code_nets} out dtc
 set num_threads=1
 save {saved} i(vdtc)
 tran 1p {stop:.4e} 0 {MAX_STEP:.3e}
-meas tran dtc_current avg i(vdtc) from={cycle:.4e} to={stop:.4e}
+meas tran dtc_current avg i(vdtc) from={power_from:.4e} to={power_to:.4e}
 set wr_singlescale
 set wr_vecnames
 wrdata {data_file} {saved}
+rusage all
 .endc
 .end
 """
@@ -204,6 +212,8 @@ class CurveRun:
     starts: np.ndarray
     stops: np.ndarray
     in_times: np.ndarray
+    # a staircase run in parts keeps each part's run and which of its cycles are its own
+    parts: list = field(default_factory=list)
 
     @property
     def in_edges(self):
@@ -211,11 +221,11 @@ class CurveRun:
 
 
 def simulate(corner, codes, fires, falls, name, cycle=CYCLE, ref_leads=(0.0, 0.0), in_leads=(0.0, 0.0),
-             nets=()):
+             nets=(), power_window=None):
     if nets:
         check_nets(corner.netlist, nets)
     data_file = f"{name}.dat"
-    log = run(deck(corner, codes, fires, falls, data_file, cycle, ref_leads, in_leads, nets), name,
+    log = run(deck(corner, codes, fires, falls, data_file, cycle, ref_leads, in_leads, nets, power_window), name,
               corner.directory)
     waveform = read_wrdata(corner.directory / data_file)
     missing = [vector for vector in vectors(nets) if vector not in waveform]
@@ -280,15 +290,42 @@ def lock_timing(corner, name="dtc_pre_run"):
                       release, top, lsb)
 
 
-def measure_curve(corner, codes, name, timing, lines=False):
-    """Delays of codes in the lock timing that a pre-run gave."""
+def chunk_bounds(count, chunks, lead=CHUNK_LEAD):
+    """(first, start, stop) of each part of a staircase of count codes: the part simulates
+    codes[first:stop] and keeps codes[start:stop]."""
+    if count < 1 or chunks < 1 or lead < 0:
+        raise MeasurementError("a staircase needs a code, and a split at least one part")
+    chunks = min(chunks, count)
+    edges = [round(count * k / chunks) for k in range(chunks + 1)]
+    return [(max(start - lead, 0), start, stop) for start, stop in zip(edges[:-1], edges[1:])]
+
+
+def measure_curve(corner, codes, name, timing, lines=False, chunks=1, parallel=None):
+    """Delays of codes in the lock timing that a pre-run gave, from one run or from chunks parts
+    run parallel at a time (all of them unless given)."""
+    codes = np.asarray(codes)
     fires = np.array([timing.fire(int(code)) for code in codes])
     outs = fires + np.array([timing.delay(int(code)) for code in codes])
     falls = np.maximum(CYCLE + IN_FALL, outs + OUT_HOLD)
-    curve = simulate(corner, codes, fires, falls, name,
-                     ref_leads=(timing.ref_rise_lead, timing.ref_fall_lead),
-                     in_leads=(timing.in_rise_lead, timing.in_fall_lead),
-                     nets=[CLEAR_NET] + LINE_NETS if lines else ())
+    nets = [CLEAR_NET] + LINE_NETS if lines else ()
+    bounds = chunk_bounds(len(codes), chunks)
+
+    def part(index):
+        first, start, stop = bounds[index]
+        own_from = (start - first + 1) * CYCLE
+        own_to = (stop - first + 1.5 if stop == len(codes) else stop - first + 1) * CYCLE
+        return simulate(corner, codes[first:stop], fires[first:stop], falls[first:stop],
+                        name if len(bounds) == 1 else f"{name}_{index + 1}",
+                        ref_leads=(timing.ref_rise_lead, timing.ref_fall_lead),
+                        in_leads=(timing.in_rise_lead, timing.in_fall_lead), nets=nets,
+                        power_window=None if len(bounds) == 1 else (own_from, own_to))
+
+    if len(bounds) == 1:
+        curve = part(0)
+    else:
+        with ThreadPoolExecutor(max_workers=parallel or len(bounds)) as pool:
+            runs = list(pool.map(part, range(len(bounds))))
+        curve = join_parts(runs, bounds, len(codes))
 
     # in and ref where they were placed
     misplaced = np.max(np.abs(curve.in_edges - fires))
@@ -299,18 +336,61 @@ def measure_curve(corner, codes, name, timing, lines=False):
     return curve
 
 
-def cycle_margins(curve, codes, timing, vdd):
-    """The cycle's budget over the codes that the coder issues, each cycle from its own ref edge."""
-    issued = np.asarray(codes) <= timing.top
-    starts, stops, in_edges = curve.starts[issued], curve.stops[issued], curve.in_edges[issued]
-    t = curve.waveform["time"]
-    clear = curve.waveform[f"v({CLEAR_NET})"]
+def join_parts(runs, bounds, count):
+    """One staircase from its parts, in the time of a single run; the power is weighted by the
+    time over which each part measured it."""
+    if len(runs) != len(bounds) or bounds[0][1] != 0 or bounds[-1][2] != count:
+        raise MeasurementError("the parts do not cover the staircase")
+    pieces = {key: [] for key in ("delays", "starts", "stops", "in_times")}
+    energy = duration = 0.0
+    parts = []
+    for part, (first, start, stop) in zip(runs, bounds):
+        own = slice(start - first, stop - first)
+        shift = first * CYCLE
+        pieces["delays"].append(part.delays[own])
+        pieces["starts"].append(part.starts[own] + shift)
+        pieces["stops"].append(part.stops[own] + shift)
+        pieces["in_times"].append(part.in_times[own] + shift)
+        span = (stop - start + (0.5 if stop == count else 0.0)) * CYCLE
+        energy += part.power * span
+        duration += span
+        parts.append((part, np.arange(first, stop) >= start))
+    joined = {key: np.concatenate(values) for key, values in pieces.items()}
+    if joined["delays"].size != count or np.any(np.diff(joined["starts"]) <= 0):
+        raise MeasurementError("the parts of the staircase overlap or leave a gap")
+    return CurveRun(joined["delays"], energy / duration, {}, joined["starts"], joined["stops"],
+                    joined["in_times"], parts)
+
+
+def cycle_times(run, keep, vdd):
+    """Clear release, latest line settling and in edge of the kept cycles of one run."""
+    starts, stops, in_edges = run.starts[keep], run.stops[keep], run.in_edges[keep]
+    t = run.waveform["time"]
+    clear = run.waveform[f"v({CLEAR_NET})"]
     releases = dtc_measure.release_times(t, clear, starts, stops, RELEASE_LEVEL * vdd)
     falls = dtc_measure.fall_starts(t, clear, starts, stops, 1 - RELEASE_LEVEL, 3 * RELEASE_LEVEL * vdd)
     settles = np.full(starts.size, np.nan)
     for net in LINE_NETS:
-        line = dtc_measure.line_settling(t, curve.waveform[f"v({net})"], starts, stops, falls, vdd, LINE_BAND)
+        line = dtc_measure.line_settling(t, run.waveform[f"v({net})"], starts, stops, falls, vdd, LINE_BAND)
         settles = np.fmax(settles, line)
+    return releases, settles, in_edges
+
+
+def cycle_margins(curve, codes, timing, vdd):
+    """The cycle's budget over the codes that the coder issues, each cycle from its own ref edge."""
+    issued = np.asarray(codes) <= timing.top
+    if curve.parts:
+        position = 0
+        times = []
+        for part, own in curve.parts:
+            part_issued = np.zeros(own.size, dtype=bool)
+            part_issued[own] = issued[position:position + np.count_nonzero(own)]
+            position += np.count_nonzero(own)
+            if np.any(part_issued):
+                times.append(cycle_times(part, part_issued, vdd))
+        releases, settles, in_edges = (np.concatenate(values) for values in zip(*times))
+    else:
+        releases, settles, in_edges = cycle_times(curve, issued, vdd)
     if not np.any(np.isfinite(settles)):
         raise MeasurementError("no code line moved over the issued codes")
     return {
@@ -325,6 +405,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="code-to-delay curve of the dtc")
     parser.add_argument("--no-sequence", action="store_true",
                         help="the staircase alone, without the N = 18.99 code sequence")
+    parser.add_argument("--chunks", type=int, default=1, help="parts of the staircase, each its own ngspice run")
+    parser.add_argument("--parallel", type=int, default=None,
+                        help="parts run at a time (all of them by default)")
     args = parser.parse_args(argv)
     corner = corner_from_environment()
     started = time.monotonic()
@@ -333,10 +416,11 @@ def main(argv=None):
           f"clear released {timing.release * 1e9:.3f} ns after ref, in stages {timing.in_rise_lead * 1e12:.1f} ps, "
           f"ref stages {timing.ref_rise_lead * 1e12:.1f} ps")
     codes = np.arange(2 ** BITS)
-    curve = measure_curve(corner, codes, "dtc_curve", timing, lines=True)
+    curve = measure_curve(corner, codes, "dtc_curve", timing, lines=True, chunks=args.chunks,
+                          parallel=args.parallel)
     delays_ps = curve.delays * 1e12
     margins = cycle_margins(curve, codes, timing, corner.vdd)
-    curve.waveform = {}
+    curve.waveform, curve.parts = {}, []
 
     used = dtc_measure.codes_used(delays_ps, VCO_PERIOD * 1e12)
     if used > timing.top + 1:
@@ -351,7 +435,8 @@ def main(argv=None):
         sequence = np.array([code for _, code in modulator(SEQUENCE_FRACTION, gain_word, SEQUENCE_CYCLES)])
         if sequence.max() > timing.top:
             raise MeasurementError(f"the N = 18.99 sequence reaches code {sequence.max()}, beyond {timing.top}")
-        run_sequence = measure_curve(corner, sequence, "dtc_sequence", timing)
+        run_sequence = measure_curve(corner, sequence, "dtc_sequence", timing, chunks=args.chunks,
+                                     parallel=args.parallel)
         figures["sequence_difference_ps"] = dtc_measure.sequence_difference(sequence, run_sequence.delays * 1e12,
                                                                            delays_ps)
 

@@ -422,3 +422,95 @@ def test_a_missing_switch_gate_net_stops_the_bench(tmp_path):
     netlist.write_text(".subckt other a b\n.ends\n")
     with pytest.raises(SimulationError):
         dtc.check_nets(netlist, ["xdtc.bit0"])
+
+
+# staircase in parts
+
+def test_chunk_bounds_cover_the_staircase_with_two_codes_ahead():
+    import dtc
+    assert dtc.chunk_bounds(1024, 4) == [(0, 0, 256), (254, 256, 512), (510, 512, 768), (766, 768, 1024)]
+    assert dtc.chunk_bounds(81, 1) == [(0, 0, 81)]
+    # never more parts than codes, and a part at the start has no codes ahead of it
+    assert dtc.chunk_bounds(3, 5) == [(0, 0, 1), (0, 1, 2), (0, 2, 3)]
+    with pytest.raises(MeasurementError):
+        dtc.chunk_bounds(0, 4)
+    with pytest.raises(MeasurementError):
+        dtc.chunk_bounds(16, 0)
+
+
+def part_run(codes, delays, power, start_time=0.0):
+    import dtc
+    count = len(codes)
+    starts = start_time + 10e-9 * np.arange(1, count + 1)
+    in_times = starts + 6e-9
+    return dtc.CurveRun(np.asarray(delays, dtype=float), power, {}, starts, starts + 10e-9, in_times)
+
+
+def test_join_parts_keeps_each_part_own_codes_in_the_time_of_one_run():
+    import dtc
+    bounds = dtc.chunk_bounds(6, 2)
+    assert bounds == [(0, 0, 3), (1, 3, 6)]
+    first = part_run([0, 1, 2], [1.0, 2.0, 3.0], 1e-3)
+    # the second part repeats codes 1 and 2 ahead of its own, which are dropped
+    second = part_run([1, 2, 3, 4, 5], [9.0, 9.0, 4.0, 5.0, 6.0], 2e-3)
+    joined = dtc.join_parts([first, second], bounds, 6)
+    assert list(joined.delays) == [1.0, 2.0, 3.0, 4.0, 5.0, 6.0]
+    assert joined.starts == pytest.approx(10e-9 * np.arange(1, 7), abs=1e-18)
+    assert joined.in_edges == pytest.approx(np.full(6, 6e-9), abs=1e-18)
+    # 3 cycles at 1 mW and 3.5 at 2 mW, the last part holding the half cycle at the end
+    assert joined.power == pytest.approx((3 * 1e-3 + 3.5 * 2e-3) / 6.5)
+    assert [list(own) for _, own in joined.parts] == [[True] * 3, [False, False, True, True, True]]
+
+
+def test_join_parts_refuses_parts_that_miss_the_staircase():
+    import dtc
+    bounds = dtc.chunk_bounds(6, 2)
+    first = part_run([0, 1, 2], [1.0, 2.0, 3.0], 1e-3)
+    short = part_run([1, 2, 3, 4], [9.0, 9.0, 4.0, 5.0], 2e-3)
+    with pytest.raises(MeasurementError):
+        dtc.join_parts([first], bounds, 6)
+    with pytest.raises(MeasurementError):
+        dtc.join_parts([first, short], bounds, 6)
+    # a part whose times run backwards against the one before
+    late = part_run([0, 1, 2], [1.0, 2.0, 3.0], 1e-3, start_time=100e-9)
+    second = part_run([1, 2, 3, 4, 5], [9.0, 9.0, 4.0, 5.0, 6.0], 2e-3)
+    with pytest.raises(MeasurementError):
+        dtc.join_parts([late, second], bounds, 6)
+
+
+def test_cycle_margins_of_parts_match_the_single_run_and_skip_the_lead_cycles():
+    import dtc
+    releases = [5.5e-9, 5.6e-9, 5.4e-9, 6.3e-9]
+    t, clear = clear_wave(releases)
+    # one line falls from 2 ns to 3 ns in cycle 2, the others stay low
+    _, line = piecewise([(0.0, VDD), (12e-9, VDD), (13e-9, 0.0)], cycles=4)
+    waveform = {"time": t, f"v({dtc.CLEAR_NET})": clear}
+    for net in dtc.LINE_NETS:
+        waveform[f"v({net})"] = line if net == dtc.LINE_NETS[3] else np.zeros_like(t)
+    starts = CYCLE * np.arange(4)
+    in_times = starts + np.array([7e-9, 6.9e-9, 6.5e-9, 7.2e-9])
+    single = dtc.CurveRun(np.zeros(4), 1e-3, waveform, starts, starts + CYCLE, in_times)
+    codes = np.arange(4)
+    # code 3 is not issued, so its late release counts nowhere
+    timing = lock_timing(top=2)
+    expected = dtc.cycle_margins(single, codes, timing, VDD)
+    assert expected["release_ns"] == pytest.approx(5.69, abs=1e-3)
+    assert expected["in_margin_ns"] == pytest.approx(6.5 - 5.49, abs=1e-3)
+
+    # the second part starts a cycle early and runs in its own time
+    def view(first, stop):
+        keep = (t >= first * CYCLE - 1e-15) & (t <= stop * CYCLE + 1e-15)
+        shifted = {name: values[keep] for name, values in waveform.items()}
+        shifted["time"] = t[keep] - first * CYCLE
+        own_starts = starts[first:stop] - first * CYCLE
+        return dtc.CurveRun(np.zeros(stop - first), 1e-3, shifted, own_starts, own_starts + CYCLE,
+                            in_times[first:stop] - first * CYCLE)
+
+    split = dtc.CurveRun(np.zeros(4), 1e-3, {}, starts, starts + CYCLE, in_times,
+                         [(view(0, 2), np.array([True, True])), (view(1, 4), np.array([False, True, True]))])
+    margins = dtc.cycle_margins(split, codes, timing, VDD)
+    assert margins == pytest.approx(expected, abs=1e-15)
+    # a part that takes its lead cycle for its own reads the wrong cycles
+    shifted = dtc.CurveRun(np.zeros(4), 1e-3, {}, starts, starts + CYCLE, in_times,
+                           [(view(0, 2), np.array([True, True])), (view(1, 4), np.array([True, True, False]))])
+    assert dtc.cycle_margins(shifted, codes, timing, VDD)["in_margin_ns"] != pytest.approx(expected["in_margin_ns"])
