@@ -159,3 +159,73 @@ The clean-clone CI run at commit 14abc10 (`bash .ci/run` with the copied lock, 8
 The top configuration no longer runs a dtc bench, but the DTC's staircase on the extracted block is dearer than on the schematic. A 100-cycle cut of its deck at ss (scratch, one thread) took 68 s for 64,501 time points, 26% of them rejected, with 3.2 Newton iterations a point and two thirds of the time in the device loads. The bench's step and tolerance (100 ps, reltol 1e-4, trtol 1) are those that hold every delay within 0.1 ps, so they were not changed. CI is therefore still past 180 core-minutes and 30 minutes, and ci_time stays on signoff/pending.
 
 The clean-clone CI run at commit 4781406, whose only change of substance is the gain loop's start at the top step, was green: SIGNOFF OPEN for signoff/gincolt.toml (73 of 77 items, the four failures on signoff/pending) and SIGNOFF PASS for signoff/dtc.toml. It took 50.3 minutes and 229.7 minutes of processor time, and the benches' own times add up to 230.5 core-minutes (loop 73.8, dtc 40.2, model 33.0, lock 27.2).
+
+## Attempt 5: the DTC staircase
+
+The dtc bench of signoff/dtc.toml runs three decks a corner on the extracted block: the pre-run (14 codes on a 15 ns cycle), the staircase of 1,024 codes (10.255 us) and the N = 18.99 code sequence (110 codes). In the clean-clone run at 4781406 the staircase took 667 s at tt_1v80_27c, 620 s at ss_1v71_85c and 717 s at ff_1v89_m40c, the sequence 68 to 81 s and the pre-run 15 s. `signoff sim signoff/dtc.toml dtc --corner tt_1v80_27c` on the tree of cc03ab4 gave the same figures and the same delay for every code as that run, and took 896.6 s of processor time (user and system, signoff's extraction of the block included) and 921 s of wall time, with 516,696 accepted time points in the staircase.
+
+### Where the time points go
+
+A cut of the staircase deck at tt_1v80_27c to its first 61 codes (scratch, with the bench's settings and signoff's .spiceinit) reproduces the delays of the whole run to 0.1 fs. It takes 31,197 accepted and 10,552 rejected time points, 3.2 Newton iterations a point and 47.5 s of analysis, while expansion, parsing and the data file take about 1 s together. About 510 points fall in each 10 ns cycle, nine tenths of them after the events of the cycle.
+
+| Time after the ref edge (ns) | Event | Points a cycle |
+|---|---|---|
+| 0 to 1.25 | ref rises, the plate clear is set | 102 |
+| 1.75 to 3.0 | the next code reaches the ports, the bit and segment lines settle, in falls | 114 |
+| 5.0 to 6.5 | ref falls, the clear is released | 111 |
+| 7.25 to 8.0 | in rises | 66 |
+| 9.25 to 10.0 | out rises | 61 |
+| the other 5.2 ns | quiet, at the 100 ps maximum step | 58 |
+
+### The scatter of the delays
+
+The bench reproduces its figures exactly only because ngspice repeats the same sequence of steps. Any change that moves a time point moves the delays by far more than 0.02 ps. On the cut deck, `tran 10p` in place of `tran 1p`, which sets nothing but the first step, gave 31,186 points and moved the delays by up to 0.40 ps (0.10 ps rms). The scatter lies in the solution and not in the reading of the crossings, since crossings found by a cubic through the points about them differ by as much (0.33 ps). The table compares the cut's delays with those of a run at reltol 1e-5, a 10 ps maximum step and no bypass (90,848 points, 124.7 s).
+
+| Run of the cut at tt_1v80_27c | Accepted points | Analysis (s) | Largest difference from the tight run (ps) | rms (ps) |
+|---|---|---|---|---|
+| the bench's settings | 31,197 | 47.5 | 0.41 | 0.15 |
+| `tran 10p` | 31,186 | 42.6 | 0.44 | 0.17 |
+| trtol=7 | 17,834 | 30.1 | 1.15 | 0.63 |
+| a part from code 28, codes 30 to 60 | | | 0.18 | 0.09 |
+
+The whole bench with `tran 10p` in each of its decks (scratch, a wrapper around benches/dtc.py at 15543cf) moved the delays by up to 0.43 ps at tt_1v80_27c and 0.53 ps at ss_1v71_85c, and its figures as the third and sixth columns of the table below show. At ss_1v71_85c inl_ps fell from 0.530 to 0.370 ps, because it is the largest deviation of one code, and sequence_difference_ps rose from 0.472 to 0.490 ps against its limit of 0.5 ps.
+
+None of the places looked at can therefore save time within 0.02 ps. The tstep, the breakpoints of the code and divider sources and the first step after each, and the code lines' 1 kΩ and 10 fF either set the stimulus, which the line settling figure reads, or the sequence of steps. The saved vectors, the netlist expansion (0.4 s a deck) and one ngspice session for the three decks are worth about 1 s a deck together. trtol=7 saves 43% of the points and 37% of the analysis time but almost triples the error, so it was not tried further. No accuracy setting was changed.
+
+### Staircase in parts
+
+The staircase and the code sequence can now run as parts side by side (`python3 benches/dtc.py --chunks 4`, commit 15543cf, with `--parallel` to limit the parts run at a time). Each part starts two codes ahead of its own, so that its first code follows the same two codes as in the single run, and the parts are joined in the time of the single run. The supply power is weighted by the time over which each part measured it, and the cycle margins are read over each part's own cycles. The first part is a prefix of the single run and gives its delays exactly. The other parts carry the scatter above: their delays differ from the single run's by up to 0.34 ps (tt_1v80_27c), 0.54 ps (ss_1v71_85c) and 0.26 ps (ff_1v89_m40c), with 72, 90 and 45 fs rms, and only 59 to 72% of the codes agree within 0.02 ps. A lead of 8 codes gave no closer agreement than 2 on the cut deck.
+
+The runs in parts were made with `signoff sim signoff/dtc.toml dtc --corner CORNER` with the bench's command set to `python3 benches/dtc.py --chunks 4 --parallel 2` in a tree that was not committed, so that no more than two simulations ran at once. The single runs at ss_1v71_85c and ff_1v89_m40c are those of the clean-clone run at 4781406, whose decks the tree of 15543cf writes unchanged (rusage aside), and whose times were taken on a machine running eight benches.
+
+| Corner | Run | Processor (s) | Wall (s) | Accepted points of the staircase | Staircase runs (s) |
+|---|---|---|---|---|---|
+| tt_1v80_27c | single, cc03ab4 | 896.6 | 921 | 516,696 | 759 |
+| tt_1v80_27c | four parts, two at a time, 15543cf | 908.0 | 489 | 521,052 | 196 to 198 each |
+| ss_1v71_85c | single, clean-clone run at 4781406 | | 727 | 479,315 | 620 |
+| ss_1v71_85c | four parts, two at a time, 15543cf | 836.6 | 486 | 483,338 | 187 to 213 each |
+| ff_1v89_m40c | single, clean-clone run at 4781406 | | 894 | 566,041 | 717 |
+| ff_1v89_m40c | four parts, two at a time, 15543cf | 984.8 | 629 | 570,719 | 218 to 302 each |
+
+| Figure | tt single | tt parts | tt `tran 10p` | ss single | ss parts | ss `tran 10p` | ff single | ff parts |
+|---|---|---|---|---|---|---|---|---|
+| span_ps | 1079.68 | 1079.69 | 1079.28 | 1776.15 | 1776.32 | 1776.18 | 623.394 | 623.4 |
+| step_max_ps | 1.46437 | 1.45858 | 1.48957 | 2.29851 | 2.29851 | 2.32369 | 0.883192 | 0.883192 |
+| inl_ps | 0.549123 | 0.549056 | 0.554241 | 0.529599 | 0.43575 | 0.369658 | 0.777497 | 0.774688 |
+| inl_fundamental_ps | 0.234992 | 0.235229 | 0.236687 | 0.0714818 | 0.0714744 | 0.0837206 | 0.345115 | 0.342758 |
+| gain_ps_per_code | 1.05927 | 1.05927 | 1.05931 | 1.7574 | 1.7574 | 1.75728 | 0.609992 | 0.609994 |
+| codes_used | 499 | 499 | 499 | 301 | 301 | 301 | 865 | 865 |
+| codes_issued | 530 | 530 | 530 | 321 | 321 | 321 | 920 | 920 |
+| delay_code0_ps | 2487.7 | 2487.7 | 2488.03 | 3319.38 | 3319.38 | 3319.52 | 1819.65 | 1819.65 |
+| power_mw | 1.41703 | 1.41703 | 1.41703 | 1.40662 | 1.40663 | 1.40662 | 1.4369 | 1.43691 |
+| line_settle_ns | 2.95386 | 2.95387 | 2.95386 | 3.07213 | 3.07213 | 3.07212 | 2.88009 | 2.88006 |
+| release_ns | 5.43607 | 5.43614 | 5.43607 | 5.48676 | 5.48677 | 5.48676 | 5.39157 | 5.39158 |
+| line_margin_ns | 2.48119 | 2.48114 | 2.48119 | 2.41417 | 2.41417 | 2.41417 | 2.51148 | 2.51151 |
+| in_margin_ns | 1.47608 | 1.47608 | 1.47625 | 0.594163 | 0.594163 | 0.594057 | 2.18853 | 2.18855 |
+| sequence_difference_ps | 0.396092 | 0.395606 | 0.368635 | 0.471801 | 0.499243 | 0.490021 | 0.230596 | 0.244467 |
+
+At tt_1v80_27c the parts took 1.3% more processor time than the single run, for 0.8% more time points in the staircase and 7.5% more in the sequence (the two lead codes and the warm-up cycle of each part). Four parts at once, which was not run, would bring a corner's staircase to the time of its longest part, about 200 s on a quiet machine, and the bench to about 5 minutes against 12 to 15. The three corners of signoff/dtc.toml would then run twelve simulations on 8 cores, so `--parallel 3` fits the machine better.
+
+### Kept
+
+The single run stays the bench's default, so every figure and every delay is where it was, and signoff/dtc.toml is unchanged. The parts move the figures by no more than a change of the first step does, but by more than 0.02 ps: inl_ps at ss_1v71_85c by 0.094 ps and sequence_difference_ps there by 0.027 ps, to 0.499 ps against its limit of 0.5 ps. Both figures rest on the largest value over many codes, each known only to a few tenths of a picosecond, and the sequence row at ss_1v71_85c has less margin than that scatter. The bench's processor time is unchanged.
