@@ -301,8 +301,8 @@ def chunk_bounds(count, chunks, lead=CHUNK_LEAD):
 
 
 def measure_curve(corner, codes, name, timing, lines=False, chunks=1, parallel=None):
-    """Delays of codes in the lock timing that a pre-run gave, from one run or from chunks parts
-    run parallel at a time (all of them unless given)."""
+    """Delays of codes in the lock timing that a pre-run gave, from one run or from chunks parts,
+    of which parallel run at a time (all of them unless given)."""
     codes = np.asarray(codes)
     fires = np.array([timing.fire(int(code)) for code in codes])
     outs = fires + np.array([timing.delay(int(code)) for code in codes])
