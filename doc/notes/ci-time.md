@@ -228,4 +228,4 @@ At tt_1v80_27c the parts took 1.3% more processor time than the single run, for 
 
 ### Kept
 
-The single run stays the bench's default, so every figure and every delay is where it was, and signoff/dtc.toml is unchanged. The parts move the figures by no more than a change of the first step does, but by more than 0.02 ps: inl_ps at ss_1v71_85c by 0.094 ps and sequence_difference_ps there by 0.027 ps, to 0.499 ps against its limit of 0.5 ps. Both figures rest on the largest value over many codes, each known only to a few tenths of a picosecond, and the sequence row at ss_1v71_85c has less margin than that scatter. The bench's processor time is unchanged.
+The single run stays the bench's default, so every figure and every delay is where it was, and signoff/dtc.toml is unchanged. `signoff sim signoff/dtc.toml dtc --corner tt_1v80_27c` on the tree of 08c816a gave the same figures and the same dtc_curve.csv as at cc03ab4, in 937.4 s of processor time and 936 s of wall time. Its staircase took 516,696 accepted and 178,502 rejected time points and 2,237,555 Newton iterations, the sequence 57,816, 19,227 and 247,500, and the pre-run 10,242, 3,260 and 43,132. The parts move the figures by no more than a change of the first step does, but by more than 0.02 ps: inl_ps at ss_1v71_85c by 0.094 ps and sequence_difference_ps there by 0.027 ps, to 0.499 ps against its limit of 0.5 ps. Both figures rest on the largest value over many codes, each known only to a few tenths of a picosecond, and the sequence row at ss_1v71_85c has less margin than that scatter. The bench's processor time is unchanged.
