@@ -17,11 +17,17 @@ build: rtl-cosim
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
-# both configurations run whatever the first gives, and either failing fails the target
+# both configurations always run, and either failing fails the target. The DTC's runs at a
+# lower priority beside the top one, on the cores that its last long benches leave idle
+DTC_CORES := $(shell n=$$(nproc); echo $$(( n < 3 ? n : 3 )))
+DTC_LOG := build/signoff-dtc.log
+
 signoff: build extract
 	@status=0; \
+	nice -n 10 $(SIGNOFF) run -j $(DTC_CORES) signoff/dtc.toml > $(DTC_LOG) 2>&1 & dtc=$$!; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
-	$(SIGNOFF) run signoff/dtc.toml || status=1; \
+	wait $$dtc || status=1; \
+	echo "signoff/dtc.toml:"; cat $(DTC_LOG); \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
