@@ -48,9 +48,11 @@ def commit():
     return result.stdout.strip() or "unknown commit"
 
 
-def measure_params(corner, note, noise=True, pump_trims=tuple(range(pll_blocks.PUMP_TRIMS)), channel=None):
+def measure_params(corner, note, noise=True, pump_trims=tuple(range(pll_blocks.PUMP_TRIMS)), channel=None,
+                   comparisons=True):
     """Every block's parameters at the corner, as the model takes them, the pump's charge gain
-    at the trims given. With a channel frequency only the bands that reach it get a whole curve."""
+    at the trims given. With a channel frequency only the bands that reach it get a whole curve.
+    Without comparisons the pfd's window and the sign flop's thresholds are left unmeasured."""
     from model.params import NoiseDensities, Params, TuningCurve
 
     vlo, vmid, vhi = pll_blocks.presets(corner)
@@ -89,8 +91,9 @@ def measure_params(corner, note, noise=True, pump_trims=tuple(range(pll_blocks.P
     note("pump charge gain per trim over " + ", ".join(f"{v:.3f}" for v in pll_blocks.CHARGE_VCTRL) + " V: "
          + "; ".join(f"trim {trim} " + ", ".join(f"{value * 1e6:.1f}" for value in row) + " uA"
                      for trim, row in enumerate(gains) if row is not None))
-    window = pll_blocks.pfd_window(corner)
-    note(f"static error {static * 1e12:.2f} ps, reset delay {reset * 1e12:.1f} ps, window {window * 1e12:.0f} ps")
+    window = pll_blocks.pfd_window(corner) if comparisons else None
+    note(f"static error {static * 1e12:.2f} ps, reset delay {reset * 1e12:.1f} ps"
+         + (f", window {window * 1e12:.0f} ps" if comparisons else ""))
 
     dtc_delay, dtc_zero, residual, dtc_top = pll_blocks.dtc_delays(corner)
     note(f"dtc: code 0 at {dtc_zero * 1e12:.1f} ps, span {dtc_delay[-1] * 1e12:.1f} ps, "
@@ -98,9 +101,11 @@ def measure_params(corner, note, noise=True, pump_trims=tuple(range(pll_blocks.P
     divider = pll_blocks.divider_delay(corner)
     note(f"divider {divider * 1e12:.1f} ps (modulo a VCO period), reference buffer {reference * 1e12:.1f} ps")
 
-    thresholds = pll_blocks.sign_flop_thresholds(corner)
-    note(f"sign flop threshold {thresholds[0] * 1e12:.1f} ps at trim 0, "
-         f"{thresholds[len(thresholds) // 2] * 1e12:.1f} ps at the centre, {thresholds[-1] * 1e12:.1f} ps at the top")
+    thresholds = None
+    if comparisons:
+        thresholds = [float(value) for value in pll_blocks.sign_flop_thresholds(corner)]
+        note(f"sign flop threshold {thresholds[0] * 1e12:.1f} ps at trim 0, "
+             f"{thresholds[len(thresholds) // 2] * 1e12:.1f} ps at the centre, {thresholds[-1] * 1e12:.1f} ps at the top")
 
     densities = None
     if noise:
@@ -119,7 +124,7 @@ def measure_params(corner, note, noise=True, pump_trims=tuple(range(pll_blocks.P
         r1=r1, c1=c1, c2=c2, hold_resistance=hold, vlo=vlo, vmid=vmid, vhi=vhi,
         dtc_delay=[float(value) for value in dtc_delay],
         divider_delay=divider + dtc_zero, ref_buffer_delay=reference,
-        sign_flop_threshold=[float(value) for value in thresholds],
+        sign_flop_threshold=thresholds,
         vco_load=load, vco_load_slow=slow, vco_fast_share=share, vco_lag=lag,
         noise=densities and NoiseDensities(**densities),
     )
@@ -223,7 +228,9 @@ def main():
     trims = tuple(range(pll_blocks.PUMP_TRIMS)) if mode == "model" else (loop_bench.PUMP_TRIM,)
     # the loop bench runs one channel, so it takes whole curves of the bands that reach it alone
     channel = None if mode == "model" else loop_bench.N_CHANNEL * pll_blocks.FREF
-    params = measure_params(corner, note, noise=mode == "model", pump_trims=trims, channel=channel)
+    # nor does it read the early and wide outputs, so it leaves out their comparisons
+    params = measure_params(corner, note, noise=mode == "model", pump_trims=trims, channel=channel,
+                            comparisons=mode == "model")
     note(f"block measurements took {note.elapsed() / 60:.2f} minutes")
     # the loop mode leaves out the noise runs, so only the model mode writes the sets
     save_params(params, corner, note, cases=mode == "model")

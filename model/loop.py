@@ -215,7 +215,7 @@ def plant_step_response(params, n_value, cp_trim, step=50e-12, cycles=10, band=N
 
     runs = []
     for stepped in (False, True):
-        plant = Plant(params, n_value)
+        plant = Plant(params, n_value, compare=False)
         chosen, _ = plant.start_in_lock(band)
         ctrl = dict(CTRL_DEFAULTS, bias_en=1, vco_en=1, cp_en=1, band=chosen, cp_trim=cp_trim, amp=2)
         offsets = []

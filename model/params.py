@@ -1,7 +1,7 @@
 import bisect
 import json
 import math
-from dataclasses import asdict, dataclass, field, fields
+from dataclasses import asdict, dataclass, field, fields, is_dataclass
 from pathlib import Path
 
 BANDS = 8
@@ -14,6 +14,10 @@ FLOP_TRIMS = 256
 
 # absent from sets measured before the VCO's load was
 OPTIONAL = ("noise", "vco_load", "vco_load_slow", "vco_fast_share", "vco_lag")
+
+# the comparisons behind the early and wide outputs; null in a set that the loop bench
+# measures, since its step response reads neither, and reading them there fails
+COMPARISONS = ("pfd_window", "sign_flop_threshold")
 
 
 class ParamsError(ValueError):
@@ -93,7 +97,10 @@ class Params:
     vco_load_slow that charges through the varactor bias. vco_fast_share of a
     vctrl step reaches the varactors at once and the rest follows with the
     time constant vco_lag. A set written before these were measured reads as
-    a VCO with no load and no lag."""
+    a VCO with no load and no lag.
+
+    pfd_window and sign_flop_threshold may be None (null in JSON), for a set
+    measured without them. Reading either from such a set raises ParamsError."""
 
     corner: str
     run: str
@@ -136,8 +143,10 @@ class Params:
 
     def validate(self):
         for name in ("fref", "vdd", "r1", "c1", "c2", "hold_resistance", "vlo", "vmid", "vhi",
-                     "pfd_reset_delay", "pfd_window", "amp_high_threshold", "amp_low_threshold"):
+                     "pfd_reset_delay", "amp_high_threshold", "amp_low_threshold"):
             _positive(name, getattr(self, name))
+        if self.holds("pfd_window"):
+            _positive("pfd_window", self.pfd_window)
         for name in ("static_error", "divider_delay", "ref_buffer_delay"):
             _finite(name, getattr(self, name))
         if not self.vlo < self.vmid < self.vhi:
@@ -181,7 +190,8 @@ class Params:
         if all(row is None for row in self.pump_charge_gain):
             raise ParamsError("pump_charge_gain holds no measured trim")
         _series("dtc_delay", self.dtc_delay, DTC_CODES)
-        _series("sign_flop_threshold", self.sign_flop_threshold, FLOP_TRIMS)
+        if self.holds("sign_flop_threshold"):
+            _series("sign_flop_threshold", self.sign_flop_threshold, FLOP_TRIMS)
 
         if self.noise is not None:
             grid = self.noise.frequency
@@ -207,8 +217,12 @@ class Params:
         index = bisect.bisect_right(x, vctrl) - 1
         return y[index] + (y[index + 1] - y[index]) * (vctrl - x[index]) / (x[index + 1] - x[index])
 
+    def holds(self, name):
+        """Whether the set holds a measured value of name."""
+        return self.__dict__.get(name) is not None
+
     def to_dict(self):
-        return asdict(self)
+        return {item.name: _plain(self.__dict__[item.name]) for item in fields(self)}
 
     @classmethod
     def from_dict(cls, data):
@@ -237,6 +251,31 @@ class Params:
         except json.JSONDecodeError as error:
             raise ParamsError(f"{path}: {error}") from error
         return cls.from_dict(data)
+
+
+def _measured(name):
+    def read(params):
+        value = params.__dict__[name]
+        if value is None:
+            raise ParamsError(f"{name} was not measured for this set ({params.run})")
+        return value
+
+    def write(params, value):
+        params.__dict__[name] = value
+
+    return property(read, write)
+
+
+for _name in COMPARISONS:
+    setattr(Params, _name, _measured(_name))
+
+
+def _plain(value):
+    if is_dataclass(value):
+        return asdict(value)
+    if isinstance(value, (list, tuple)):
+        return [_plain(item) for item in value]
+    return value
 
 
 def _finite(name, value):

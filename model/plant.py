@@ -217,10 +217,13 @@ class Plant:
     channel_n times the reference.
 
     The test hooks below are read as the loop runs, so a value set between
-    two steps acts from the next one."""
+    two steps acts from the next one. A plant built with compare=False
+    leaves early and wide as None and so runs on a set that lacks the
+    pfd's window and the sign flop's thresholds."""
 
-    def __init__(self, params, channel_n, seed=1, noise=False):
+    def __init__(self, params, channel_n, seed=1, noise=False, compare=True):
         self.params = params
+        self.compare = compare
         self.channel_n = float(channel_n)
         self.period = 1.0 / params.fref
         self.curves = [Curve(band.vctrl, band.frequency) for band in params.bands]
@@ -388,9 +391,11 @@ class Plant:
         compared = self.previous
         if nearby:
             offset = min(nearby, key=lambda edge: abs(edge - reference)) - reference
-            threshold = p.sign_flop_threshold[int(compared["sf_trim"]) & 255]
-            early = int(offset < threshold and bool(compared["bias_en"]))
-            wide = int(abs(offset) > p.pfd_window)
+            early = wide = None
+            if self.compare:
+                threshold = p.sign_flop_threshold[int(compared["sf_trim"]) & 255]
+                early = int(offset < threshold and bool(compared["bias_en"]))
+                wide = int(abs(offset) > p.pfd_window)
         else:
             offset = math.nan
             early = 0
