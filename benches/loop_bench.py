@@ -303,9 +303,11 @@ def run(corner, params):
 
     # preset and the phase-domain vco's tuning line from this corner's oscillator runs.
     # The frequency counter is held clear in the settle, whose divider stand-in has
-    # no prescaler, and counts in the runs on transistors as it does in lock
+    # no prescaler, and counts in the runs on transistors as it does in lock. Nothing in
+    # the settle reads early, so the sign flop keeps only its delay stages there
     phase = LoopSetup(root=ROOT, corner=corner, n_value=N_CHANNEL, vco="phase", divider="phase",
-                      band=band, vctrl_guess=guess, amp_code=amp_code, counting=False, max_step=PHASE_STEP)
+                      band=band, vctrl_guess=guess, amp_code=amp_code, counting=False, max_step=PHASE_STEP,
+                      flop_stand_in=True)
     vctrl, slope, fitted = lock.calibrate(phase, corner, directory)
     if abs(vctrl - guess) > RECALIBRATE:
         # the fit is a line through two runs, so take them again about the preset
@@ -324,7 +326,8 @@ def run(corner, params):
 
     settle, settled, initial, probed = settle_run(phase, corner, directory, vctrl)
     print(f"note: settle_error_ps from the run settle: phase-domain VCO fitted to this corner's "
-          f"oscillator runs and phase-domain divider, every other block on the schematic, N = {N_CHANNEL}, "
+          f"oscillator runs and phase-domain divider, the sign flop's delay stages alone, every other block "
+          f"on the schematic, N = {N_CHANNEL}, "
           f"band {band} at {vctrl:.4f} V, tail code {amp_code}, {SETTLE_CYCLES} reference cycles "
           f"from fb {initial * 1e12:.1f} ps "
           f"against its settled {settled * 1e12:.1f} ps (probed lock point {probed * 1e12:.1f} ps)")

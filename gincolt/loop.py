@@ -43,6 +43,12 @@ PRESET_TOLERANCE = 10e-3
 GUIDE_HALVES = {"oscillator": ("xbias", "xvco", "xdivider", "xdtc", "xsign", "xcount"),
                 "pump": ("xbias", "xref", "xpfd", "xpump", "xfilter")}
 
+# the sign flop's stand-in: the instances kept from spice/sign_flop.sp, and the levels
+# that the always-on and always-off unit lines of the ref path rest at
+FLOP_INPUT_STAGES = ("xfan", "xfar", "xfap", "xfbn", "xfbp", "xran", "xrar", "xrap", "xruon", "xruoff",
+                     "xrbn", "xrbp") + tuple(f"xu{bit}" for bit in range(8))
+FLOP_UNIT_LINES = {"lineon": "vss", "lineoff": "vdd"}
+
 # the pump's output current, integrated for the charge it delivers
 PUMP_CURRENT = "i(v.xdut.vpump_sense)"
 
@@ -294,20 +300,55 @@ def counter_stand_in():
     return lines
 
 
-def analog_level(root, behavioural_counter, blocks=None):
-    """The analog level as spice/gincolt_analog.sp holds it, or with the counter's stand-in,
-    or with only the instances named in blocks."""
+def sign_flop_stand_in(root):
+    """Stand-in for the sign flop where nothing reads early: its fb and ref delay stages
+    as drawn, with the trim units' lines on their static levels, and early held low.
+
+    Each unit line is driven to its own trim bit by two inverters, so the units sit on
+    the trim net itself. The sense amplifier and latch go, and with them about three
+    quarters of the block's devices."""
+    path = Path(root) / "spice" / "sign_flop.sp"
+    text = path.read_text()
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] in FLOP_INPUT_STAGES:
+            line = re.sub(r"\bline(\d)\b", r"trim\1", line)
+            lines.append(re.sub(r"\blineo(n|ff)\b", lambda match: FLOP_UNIT_LINES[match.group(0)], line))
+    missing = set(FLOP_INPUT_STAGES) - {line.split()[0] for line in lines}
+    if missing:
+        raise SimulationError(f"{path}: no instance {', '.join(sorted(missing))} for the sign flop's stand-in")
+    header = re.search(r"^\.subckt sign_flop (.*)$", text, flags=re.M)
+    if header is None:
+        raise SimulationError(f"{path}: no .subckt sign_flop")
+    return ([f".subckt sign_flop_stand_in {header.group(1)}", "* delay stages on fb and ref as drawn"]
+            + lines + ["rearly early vss 10k", "cearly early vss 10f", ".ends sign_flop_stand_in"])
+
+
+def swap_instance(text, cell, stand_in, path):
+    text, swaps = re.subn(rf"^(x\S+ .*) {cell}$", rf"\1 {stand_in}", text, flags=re.M)
+    if swaps != 1:
+        raise SimulationError(f"{path}: {swaps} {cell} instances, one expected")
+    return text
+
+
+def analog_level(root, behavioural_counter, blocks=None, flop_stand_in=False):
+    """The analog level as spice/gincolt_analog.sp holds it, or with the counter's or the
+    sign flop's stand-in, or with only the instances named in blocks."""
     path = Path(root) / "spice" / "gincolt_analog.sp"
-    if not behavioural_counter and blocks is None:
+    if not behavioural_counter and not flop_stand_in and blocks is None:
         return [f".include {path}"]
     text = path.read_text()
+    stand_ins = []
     if behavioural_counter:
-        text, swaps = re.subn(r"^(x\S+ .*) freq_counter$", r"\1 freq_counter_stand_in", text, flags=re.M)
-        if swaps != 1:
-            raise SimulationError(f"{path}: {swaps} freq_counter instances, one expected")
+        text = swap_instance(text, "freq_counter", "freq_counter_stand_in", path)
+        stand_ins += counter_stand_in()
+    if flop_stand_in:
+        text = swap_instance(text, "sign_flop", "sign_flop_stand_in", path)
+        stand_ins += sign_flop_stand_in(root)
     if blocks is not None:
         text = keep_blocks(text, blocks, path)
-    return (counter_stand_in() if behavioural_counter else []) + text.splitlines()
+    return stand_ins + text.splitlines()
 
 
 def level_instances(text):
@@ -394,6 +435,7 @@ class LoopSetup:
     amp_code: int = PRESET_AMP_CODE
     counting: bool = True
     nodesets: dict = field(default_factory=dict)
+    flop_stand_in: bool = False
 
     @property
     def vdd(self):
@@ -499,7 +541,7 @@ class LoopSetup:
         pump_start = first_reference + PUMP_EDGE * period + 1e-9
         lines = [f"closed loop at N = {self.n_value}", corner.includes.rstrip()]
         lines += self._levels()
-        lines += analog_level(self.root, self.divider != "transistor", blocks)
+        lines += analog_level(self.root, self.divider != "transistor", blocks, self.flop_stand_in)
         lines += self._statics()
         ports = " ".join(["vdd", "0", "ref_in", "en", "cp_en", "band2", "band1", "band0", "amp1", "amp0",
                           "cp_trim1", "cp_trim0", "hold1", "hold0"] + LOGIC_OUTPUTS

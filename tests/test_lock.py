@@ -264,3 +264,48 @@ def test_merge_guide_takes_each_net_from_the_half_that_drives_and_loads_it():
         assert guide["xdut.xvco.tail"] == 0.3 and guide["xdut.xpump.out"] == 0.9
         assert guide["xdut.xbias.nbias"] == (0.75 if order[0] == "oscillator" else 0.74)
         assert len(guide) == 5
+
+
+def test_analog_level_swaps_the_sign_flop_for_its_delay_stages():
+    from gincolt.loop import FLOP_INPUT_STAGES, analog_level
+
+    swapped = analog_level(ROOT, True, flop_stand_in=True)
+    instances = [line for line in swapped if line.startswith("xsign")]
+    assert len(instances) == 1 and instances[0].endswith(" sign_flop_stand_in")
+    start = swapped.index(next(line for line in swapped if line.startswith(".subckt sign_flop_stand_in")))
+    body = swapped[start + 1:swapped.index(".ends sign_flop_stand_in")]
+    kept = [line.split()[0] for line in body if line.startswith("x")]
+    assert sorted(kept) == sorted(FLOP_INPUT_STAGES)
+    assert not any("line" in field for line in body for field in line.split()[1:])
+    units = {line.split()[0]: line.split() for line in body if line.startswith("xu")}
+    assert units["xu7"][1:4] == ["trim7", "fbl", "trim7"] and units["xu0"][1:4] == ["trim0", "fbl", "trim0"]
+    ruon = next(line.split() for line in body if line.startswith("xruon "))
+    assert ruon[1:4] == ["vss", "refl", "vss"]
+    assert not any(line.startswith(".subckt sign_flop ") for line in swapped)
+    whole = analog_level(ROOT, True)
+    assert any(line.endswith(" sign_flop") for line in whole if line.startswith("xsign"))
+
+
+def test_sign_flop_stand_in_refuses_a_flop_without_its_stages(tmp_path):
+    from gincolt.loop import sign_flop_stand_in
+    from gincolt.spice import SimulationError
+
+    (tmp_path / "spice").mkdir()
+    text = (ROOT / "spice" / "sign_flop.sp").read_text()
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("xrap "))
+    (tmp_path / "spice" / "sign_flop.sp").write_text(text)
+    with pytest.raises(SimulationError, match="xrap"):
+        sign_flop_stand_in(tmp_path)
+
+
+def test_analog_level_refuses_two_sign_flops(tmp_path):
+    from gincolt.loop import analog_level
+    from gincolt.spice import SimulationError
+
+    (tmp_path / "spice").mkdir()
+    text = (ROOT / "spice" / "gincolt_analog.sp").read_text()
+    extra = "xsign2 vdd vss ref fb " + " ".join(["t"] * 8) + " early2 sign_flop\n"
+    (tmp_path / "spice" / "gincolt_analog.sp").write_text(text.replace(".ends gincolt_analog", extra + ".ends gincolt_analog"))
+    (tmp_path / "spice" / "sign_flop.sp").write_text((ROOT / "spice" / "sign_flop.sp").read_text())
+    with pytest.raises(SimulationError):
+        analog_level(tmp_path, False, flop_stand_in=True)
