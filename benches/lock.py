@@ -249,6 +249,12 @@ def main():
     setup.behavioural.update(fitted)
     step(f"preset {vctrl:.4f} V, oscillator gain {slope / 1e6:.1f} MHz/V")
 
+    if arguments.vco == "transistor" and arguments.divider == "transistor":
+        # the whole deck reaches its operating point only by source stepping, in each of its
+        # three runs, so the two halves' operating points, found once, guide it instead
+        step("operating points of the analog level's two halves, as .nodeset of the runs on transistors")
+        setup.operating_point_guide(corner, vctrl, directory)
+
     # the decks' pump trim is 10; its mean current weighs the probe's charge
     up, down = pll_blocks.pump_currents(corner)
     current = 0.5 * (up[PUMP_TRIM] + down[PUMP_TRIM])
