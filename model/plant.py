@@ -218,8 +218,9 @@ class Plant:
 
     The test hooks below are read as the loop runs, so a value set between
     two steps acts from the next one. A plant built with compare=False
-    leaves early and wide as None and so runs on a set that lacks the
-    pfd's window and the sign flop's thresholds."""
+    skips the comparisons with the pfd's window and the sign flop's
+    thresholds (early and wide are None where fb is near ref), and so runs
+    on a set that lacks them."""
 
     def __init__(self, params, channel_n, seed=1, noise=False, compare=True):
         self.params = params

@@ -159,3 +159,59 @@ The clean-clone CI run at commit 14abc10 (`bash .ci/run` with the copied lock, 8
 The top configuration no longer runs a dtc bench, but the DTC's staircase on the extracted block is dearer than on the schematic. A 100-cycle cut of its deck at ss (scratch, one thread) took 68 s for 64,501 time points, 26% of them rejected, with 3.2 Newton iterations a point and two thirds of the time in the device loads. The bench's step and tolerance (100 ps, reltol 1e-4, trtol 1) are those that hold every delay within 0.1 ps, so they were not changed. CI is therefore still past 180 core-minutes and 30 minutes, and ci_time stays on signoff/pending.
 
 The clean-clone CI run at commit 4781406, whose only change of substance is the gain loop's start at the top step, was green: SIGNOFF OPEN for signoff/gincolt.toml (73 of 77 items, the four failures on signoff/pending) and SIGNOFF PASS for signoff/dtc.toml. It took 50.3 minutes and 229.7 minutes of processor time, and the benches' own times add up to 230.5 core-minutes (loop 73.8, dtc 40.2, model 33.0, lock 27.2).
+
+## Attempt 5: the closed-loop runs
+
+The loop bench's runs at tt_1v80_27c in the clean-clone CI run at 4781406 took 517 s for the settle, 190 s for step, 161 s for steady and 81 s for step_align, with 69 s for the three alignment probes, 62 s for the two preset runs and 9 s for the two guide runs. The lock bench took 1307 s for its main run, 146 s for align_zero, 113 s for align_coarse and 63 s for its presets. Three changes were kept.
+
+The loop bench no longer measures the pfd's window and the sign flop's thresholds (pfd_window, flop_centre and flop_ends, 20, 11 and 7 s in that run), since its step response reads neither the early nor the wide output. A parameter set may hold both as null, as the loop bench's model_params.json now does, and reading either from such a set raises ParamsError, so the plant refuses to compare and the model bench's figures refuse to run on it. The step response builds its plant with compare=False, which skips both comparisons and gives the same offsets as with a full set (tests/test_model_params.py).
+
+The phase-domain decks (the settle and the three alignment probes) carry only the sign flop's fb and ref delay stages, since nothing in them reads early. The sense amplifier, the latch and the trim units' drivers go, and fb and ref keep the flop's own load. The settle deck of the CI run, run whole in scratch beside one other simulation (one thread, plain ngspice), gave:
+
+| Settle deck at tt_1v80_27c | Whole sign flop | Delay stages alone | Whole sign flop, 24 ps maximum step |
+|---|---|---|---|
+| processor time (s) | 456.6 | 392.0 | 449.6 |
+| time points, of which rejected | 122,698, 16,325 | 122,277, 16,037 | 125,041 |
+| Newton iterations | 426,230 | 421,012 | |
+| settle_error_ps | 1.117 | 1.151 | 0.928 |
+| mean of the last 30 offsets (ps) | −55.603 | −55.594 | −55.490 |
+| largest offset change from the whole flop (ps) | | 0.31 | 0.61 |
+
+The run with the whole flop matches the CI run's offsets within 0.005 ps. The stand-in saves 14% and moves the settle figure by 0.034 ps. A maximum step 4% shorter, which only changes where the time points fall, moves the figure by 0.19 ps, so the stand-in's change lies well inside the figure's own numerical scatter. Without any sign flop, a 180 ns cut of the same deck took 39.8 s against 47.1 s.
+
+The lock bench now takes the two halves' operating points as .nodeset before its runs on transistors, as the loop bench does (doc/notes/loop-bench-operating-point.md). Without them, each of its three runs on transistors fell back to source stepping after both gmin steppings failed. With signoff's `ngbehavior=hsa` in a scratch `.spiceinit`, the lock bench's align_coarse deck cut at 20 ps took 17.9 s with stepping and 3.5 s with the guide, and the two guide runs take 8.9 and 1.4 s. That saves about 33 s a lock run.
+
+`signoff sim signoff/gincolt.toml loop --corner tt_1v80_27c` and `signoff sim signoff/gincolt.toml lock --corner tt_1v80_27c` on commit 1c76f9f, one beside the other with a load average of 7 to 9 on the 8 cores, used 23.6 and 30.5 minutes of processor time (by `/usr/bin/time -v`). Their figures against the CI run:
+
+| Figure at tt_1v80_27c | CI run at 4781406 | Commit 1c76f9f |
+|---|---|---|
+| loop settle_error_ps | 1.11681 | 1.15528 |
+| loop settled offset, start and probed lock point (ps) | −55.6, 47.1, −51.8 | −55.6, 47.1, −51.8 |
+| loop count_errors | 0 | 0 |
+| loop correction_pct | 34.9186 | 34.9189 |
+| loop agreement_pct | 2.38299 | 2.38216 |
+| lock settle_error_ps | 3.58682 | 3.59279 |
+| lock count_errors | 0 | 0 |
+| lock power_mw | 18.865 | 18.8654 |
+| lock final_offset_ps | −58.2891 | −58.2907 |
+| lock initial_offset_ps | −16.3496 | −16.3354 |
+| lock divider_cycles | 119 | 119 |
+
+The ten-cycle figures move by less than 0.001 percentage points, since only the settled offset that starts them moved. The lock bench's lock point (−66.6 ps) and first compared edge (50.3 ps late of it) are the same, and none of its 120 offsets moved by more than 0.022 ps.
+
+The machine was busier than in the CI run, so those seconds cannot be set against it. The steady run, with the same 18,730 time points in both, took 228 s against 161 s, and the lock bench's main run (132,570 time points against 132,564) 1685 s against 1307 s. Scaled by the steady run, the settle's 628 s (106,264 time points against 106,375) stands for about 440 s against 517 s. The count-based figures are the ones to carry over: three block runs fewer a corner, 14% off the settle and the probes, and two guide runs in place of three stepped operating points in the lock bench. Together that is about 1.9 minutes a corner of the loop bench and 0.5 minutes of the lock bench, about 6 core-minutes a CI run.
+
+### Tried and not kept
+
+| Change | Result | Kept |
+|---|---|---|
+| steady and step in one ngspice session, the reference source altered between them after `reset` | Icarus refuses a second run in one process ("This VVP simulation has already run and can not be reused"), so no two d_cosim runs share a session, and the common part before the step edge can't be simulated once | no |
+| guide runs only where the whole deck's operating point fails | at typical a stepped operating point takes about 14 s in each of the three runs on transistors, against 10 s for both guide runs, so the guide saves time at every corner | no |
+
+The 14 s of netlist expansion that earlier notes give for a run on transistors holds only for plain ngspice. The step_align deck cut at 20 ps spent 12.7 s in "Subckt and Param expansion" without signoff's `.spiceinit` and 1.9 s with `ngbehavior=hsa`, where the whole guided run took 4.0 s. The fixed cost of a run on transistors in signoff's own runs is therefore about 4 s, and there is little left to save there.
+
+The settle deck spends about 3.2 ms a time point, 70% of it in the device loads. Its blocks on transistors are the extracted DTC (141 devices and 544 coupling capacitances), the pump (93), the phase detector (89), the sign flop (77, now 20), the bias (52), the filter's switches (14) and the reference buffer (4). Apart from the sign flop, each of them acts on fb or vctrl, so nothing else in the deck is simulated needlessly.
+
+### Remaining
+
+Nothing reads early in the ten-cycle runs or the lock bench's runs either. The same stand-in would take 57 of the deck's about 990 devices out of them, perhaps 30 s a corner of the loop bench and 2 minutes of the lock bench, but those runs are to have every block on transistors, and the lock bench's power figure includes the flop's. The oscillator runs for the preset (two a corner in the loop bench and two in the lock bench) reach their operating point by source stepping, about 8 s of a 30 s run. A guide for them would have to come before the preset, at the estimate, and was not tried. The rest of the loop bench's time is in its settle, its ten-cycle runs and the block measurements of benches/pll_blocks.py, which hold their cycle counts and steps.

@@ -1,6 +1,6 @@
 # Loop bench
 
-The loop bench closes the loop at every corner in two kinds of run, since the whole transistor loop from a phase error takes longer than a CI run may. The settle run has phase-domain stand-ins for the VCO and the divider, fitted at the corner, and every other block on transistors. The ten-cycle runs have every block on transistors, start in lock and show the response to a reference step. The command is `python3 benches/pll.py loop`, whose script first measures the blocks at the corner for the model and then calls `run(corner, params)` in benches/loop_bench.py with those parameters. Every run is at N = 18.37 with the modulator and the DTC coder acting as RTL through d_cosim on Icarus.
+The loop bench closes the loop at every corner in two kinds of run, since the whole transistor loop from a phase error takes longer than a CI run may. The settle run has phase-domain stand-ins for the VCO and the divider, fitted at the corner, and every other block on transistors, the sign flop by its fb and ref delay stages alone. The ten-cycle runs have every block on transistors, start in lock and show the response to a reference step. The command is `python3 benches/pll.py loop`, whose script first measures the blocks at the corner for the model and then calls `run(corner, params)` in benches/loop_bench.py with those parameters. Every run is at N = 18.37 with the modulator and the DTC coder acting as RTL through d_cosim on Icarus.
 
 ## Runs
 
@@ -8,8 +8,8 @@ The loop bench closes the loop at every corner in two kinds of run, since the wh
 |---|---|---|---|
 | band_B, preset_0, preset_1 | VCO, divider and DTC on transistors, open loop | band at 0.85 V, then 0.05 V either side of the estimate | 60 ns each |
 | dtc_staircase | DTC with the DTC bench's driver and load, only when the bench runs without the model's parameters | codes 0 to 1023 in steps of 64 | 17 cycles |
-| align_coarse, align_late, align_early | phase-domain VCO and divider | fb near ref, then 100 ps late and early of zero | 8 cycles |
-| settle | phase-domain VCO and divider | fb 100 ps late of the probed lock point | 200 cycles |
+| align_coarse, align_late, align_early | phase-domain VCO and divider, sign flop's delay stages | fb near ref, then 100 ps late and early of zero | 8 cycles |
+| settle | phase-domain VCO and divider, sign flop's delay stages | fb 100 ps late of the probed lock point | 200 cycles |
 | step_align | every block on transistors | preset control voltage | 5 cycles |
 | steady, step | every block on transistors | fb at the settled offset of the run settle | 16 cycles |
 
@@ -22,6 +22,8 @@ In the runs on transistors the frequency counter counts, as it does in lock. Hel
 The settle run's VCO and divider are stand-ins that need no waveform at the VCO's rate (benches/behavioural/vco_phase.sp, divider_phase.sv and the deck lines of gincolt/loop.py's phase_edges). The VCO's phase is f_n·t + θ, with f_n = (18 + F/65536)·fref and θ the integral of f(vctrl) − f_n on a 1 nF node, so θ stays within a few cycles and keeps its accuracy over any run. The divider edge that ends M = k·N + R VCO cycles then falls at k/fref + (R − θ)/f_n. The logic's Icarus run keeps R in 1/65536 of a cycle, adding 18 + s − N at each reference edge with the pipeline of the transistor divider (the modulus chosen at edge k ends at divider edge k + 2), and drives it as a 20-bit offset-binary bus 4.5 ns after the edge, after one divider pulse has ended and before the next begins. A sawtooth of 1 V/ns on the reference grid carries k/fref, and a smooth window on it makes the divider pulse, eight VCO cycles long, which drives the DTC through the DTC bench's output stage as before.
 
 With no 1.84 GHz waveform to follow, these runs take a 25 ps maximum step, against 10 ps for every run with the transistor VCO. In an open-loop check (10 mV above the preset, the stand-ins alone) the divider period came out within 0.07 ps of its exact value at a 5 ps step, with 0.4 to 0.6 ps rms of timing noise at 10 ps and 1.1 to 1.5 ps at 25 ps. In the whole settle deck, whose transistor edges shorten the steps about every edge, the cycle-to-cycle noise of the last 60 offsets about a cubic fit was 0.61 ps rms at typical, against 0.54 ps with the quadrature-oscillator stand-in of earlier runs and 0.49 ps in the lock bench's transistor loop (signoff sim loop at tt_1v80_27c on the tree of commit c931d44, against the clean-clone CI run at commit cceb70f).
+
+Nothing in the settle run or the alignment probes reads the sign flop's early output, so those decks carry only the flop's fb and ref delay stages as drawn, with the trim units' lines on their static levels (sign_flop_stand_in in gincolt/loop.py), and fb and ref keep the flop's own load. The sense amplifier and latch took 14% of the settle's processor time. On the settle deck of the clean-clone CI run at commit 4781406 at typical, from the same start, the stand-in moved the settle figure from 1.117 ps to 1.151 ps and the mean of the last 30 offsets by 0.009 ps, and no offset by more than 0.31 ps.
 
 The two stand-ins settle to the same offset (−25.7 ps against −26.5 ps, from 78.2 ps against 78.4 ps) with the same settle figure (1.40 ps against 1.42 ps), but they follow the step differently. Normalised to its start, the offset at the tenth cycle is 0.62 with the phase-domain stand-ins, 0.49 with the quadrature oscillator and 0.55 in the lock bench's transistor loop (from a 50 ps start), so the two stand-ins lie either side of the transistors by about a tenth of the step. The cause of the quadrature oscillator's faster response was not found. The settle figure is a spread over the last 30 cycles and the ten-cycle runs are on transistors, so neither row rests on the stand-ins' early response.
 
