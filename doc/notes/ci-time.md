@@ -199,6 +199,18 @@ The lock bench now takes the two halves' operating points as .nodeset before its
 
 The ten-cycle figures move by less than 0.001 percentage points, since only the settled offset that starts them moved. The lock bench's lock point (−66.6 ps) and first compared edge (50.3 ps late of it) are the same, and none of its 120 offsets moved by more than 0.022 ps.
 
+The loop bench at the other two corners on commit a798b7b (the same code, `signoff sim signoff/gincolt.toml loop --corner ss_1v71_85c --out build/signoff/loop_ss` and `--corner ff_1v89_m40c`, run side by side with a load average of 2 to 4) used 23.3 and 29.7 minutes of processor time.
+
+| Figure | ss_1v71_85c, CI run | ss_1v71_85c, a798b7b | ff_1v89_m40c, CI run | ff_1v89_m40c, a798b7b |
+|---|---|---|---|---|
+| settle_error_ps | 1.52591 | 1.51524 | 0.926675 | 0.942107 |
+| settled offset, start and probed lock point (ps) | −75.3, 28.7, −69.5 | −75.3, 28.7, −69.5 | −49.2, 50.1, −49.2 | −49.2, 50.1, −49.2 |
+| count_errors | 0 | 0 | 0 | 0 |
+| correction_pct | 39.0517 | 39.0517 | 67.7895 | 67.7895 |
+| agreement_pct | 11.0984 | 11.0984 | 3.05592 | 3.05592 |
+
+The settle figure moves by 0.011 and 0.015 ps there, and the ten-cycle figures are the same to the last digit.
+
 The machine was busier than in the CI run, so those seconds cannot be set against it. The steady run, with the same 18,730 time points in both, took 228 s against 161 s, and the lock bench's main run (132,570 time points against 132,564) 1685 s against 1307 s. Scaled by the steady run, the settle's 628 s (106,264 time points against 106,375) stands for about 440 s against 517 s. The count-based figures are the ones to carry over: three block runs fewer a corner, 14% off the settle and the probes, and two guide runs in place of three stepped operating points in the lock bench. Together that is about 1.9 minutes a corner of the loop bench and 0.5 minutes of the lock bench, about 6 core-minutes a CI run.
 
 ### Tried and not kept
