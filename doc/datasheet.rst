@@ -3,7 +3,7 @@ Gincolt datasheet
 
 Gincolt is a fractional-N local-oscillator PLL for the frequency synthesizer of a SKY130 transceiver. It makes 1.82 to 1.90 GHz from a 100 MHz CMOS reference at 1.8 V ± 5% and -40 to 85 C. A first-order 16-bit delta-sigma modulator sets N = 18 + F/65536 between 18.2 and 19.0, and a 10-bit DTC on the divider edge delays each edge by the modulator's residue before the phase detector sees it. The DTC's gain is trained in the background by a sign-sign LMS loop that reads a bang-bang sign flop on the same edge. The oscillator is the gm-boosted differential gate-to-source feedback Colpitts VCO of Hong and Lee, ported to 1.8 V.
 
-The analog blocks are hand-written SPICE subcircuits on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, joined in gincolt_analog (spice/gincolt_analog.sp). The logic, gincolt_ctrl, is SystemVerilog for sky130_fd_sc_hd and runs on the buffered reference. No block is drawn yet. Every measured figure here comes either from the schematic, simulated with junction areas and estimated wire loads, or from the edge-by-edge model on parameters measured on the schematic, and each one says which.
+The analog blocks are hand-written SPICE subcircuits on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, joined in gincolt_analog (spice/gincolt_analog.sp). The logic, gincolt_ctrl, is SystemVerilog for sky130_fd_sc_hd and runs on the buffered reference. The DTC is drawn (layout/dtc.tcl), and every bench that simulates it uses the extraction of its layout. Every measured figure here comes from the schematic, simulated with junction areas and estimated wire loads, from the extracted DTC, or from the edge-by-edge model on parameters measured on those, and each one says which.
 
 .. list-table::
    :header-rows: 1
@@ -386,35 +386,7 @@ The model (model/) is an edge-by-edge plant on numpy, scipy and control. Its par
 
 The loop's gain comes from the pump's charge per ps of offset, not its DC current. A pulse of about 200 ps delivers 7% to 18% more charge per ps than the DC current would, and the figure depends on vctrl, so it is measured at five control voltages from 0.40 to 1.30 V for each trim, three offsets a voltage, and taken at the lock voltage (doc/notes/loop-model-agreement.md). The plant puts the pump's charge on C2 and the VCO's measured load on vctrl, and tunes the VCO by the share of a vctrl step that reaches the varactors at once plus the rest through the varactor bias's time constant. Load, share and lag come from a 40 mV step of vctrl with the tank running (doc/notes/model-vco-load.md). The hold path is the resistance from the top of C1 to the preset at the corner. The linear analysis behind the bandwidth and phase margin rows carries the same load and lag, the pump's charge gain at the lock voltage and the delay from the tank to the fb edge as exp(-sτ). Bandwidth and phase margin are swept over every band that band search gives in 10 mV steps of the lock voltage, with the pump trim that the logic chose for that band (doc/notes/model-bandwidth-range.md). The loop bench's settle run uses phase-domain stand-ins for the VCO and the divider, which integrate the VCO's phase from vctrl on the fitted tuning line and place each divider edge from the modulator's residue (doc/notes/loop-bench.md).
 
-The model bench in the clean-clone CI run at commit e36d96a (``signoff run signoff/gincolt.toml`` from ``bash .ci/run``, model on block runs of the schematic at each corner) gives the figures below. Bandwidth and phase margin are the extremes of the sweep over every band, lock time the longest of eight cold starts with noise, and the spur the worse of the runs after trim and after a 1% drift. The bandwidth row is met at every corner since the pump's ladder and trim rule were set for its charge gain (doc/notes/model-bandwidth-range.md, attempt 2; the model bench at commit c5bd9b4 gave 0.724 to 1.260 MHz). The lock times differ from those of earlier runs because the plant now draws the pump's pulsed white noise in the pulses and its flicker by the square of the duty (doc/notes/lock-time-channel-move.md). In the same run the loop bench gives model_agreement of 0.6%, 12.5% and 4.6% at tt_1v80_27c, ss_1v71_85c and ff_1v89_m40c, the model against ten cycles of the schematic loop after a 50 ps reference step.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Bandwidth
-     - Phase margin
-     - Jitter (estimate)
-     - Fractional spur
-     - Lock time
-   * - tt_1v80_27c
-     - 0.760 to 1.217 MHz
-     - 59.0 deg
-     - 0.471 ps
-     - -53.5 dBc
-     - 25.09 us
-   * - ss_1v71_85c
-     - 0.722 to 1.059 MHz
-     - 58.3 deg
-     - 0.729 ps
-     - -57.6 dBc
-     - 26.43 us
-   * - ff_1v89_m40c
-     - 0.755 to 1.246 MHz
-     - 56.1 deg
-     - 0.635 ps
-     - -51.5 dBc
-     - 27.02 us
+The model's figures at each corner are under Results. The bandwidth row is met at every corner since the pump's ladder and trim rule were set for its charge gain (doc/notes/model-bandwidth-range.md, attempt 2).
 
 The logic bench, run on the parameter sets that the model bench wrote at commit c5bd9b4, passes all 149 cases, with its slowest cold start at 27.5 us (N = 18.999 at ss_1v71_85c, python3 benches/logic.py at commit 3b229bd). Before the plant drew the pump's flicker by the square of the duty, one cold start at N = 18.993 at ss_1v71_85c settled at 31.2 us, missed by a single noisy cycle (doc/notes/lock-time-channel-move.md).
 
@@ -439,57 +411,15 @@ The table below is generated by scripts/results_table.py from the table that sig
 
 Random jitter is an estimate from .noise and the impulse sensitivity function, not the jitter of a simulated run. The tank's own noise comes from .noise with the tank held at 16 points of its cycle, read at the carrier's offset and weighted by the impulse sensitivity function that 32 small charge kicks give in one transient. Noise that reaches the tank as frequency modulation is added from measured sensitivities, each with its .noise density, flicker included. The varactor gates are taken in Hz per volt from short transients with each bias net's gates shifted up and down, and the tail current in Hz per amp from the same deck. The tail's slow share of the tank term is left out, so that the tail is counted once. The loop filter (R1 through C1) and the pump enter as noise currents into vctrl. The pump's noise that flows only during the up and down pulses is weighted by the duty cycle for its white part and by its square for its flicker, and the part that reaches vctrl with the switches open counts in full. The edge jitter of the reference buffer, the divider input and the DTC comes from .noise at their switching points. The model's transfer functions carry each source to the output, and the sum is integrated from 10 kHz to 50 MHz at N = 18.37. The reference source's own noise is excluded. An ideal tank run through the same path meets Leeson's formula with F = 1 within 0.11 dB (doc/notes/model-jitter.md).
 
-The jitter by source below comes from the model bench in the clean-clone CI run at commit e36d96a, the model on block runs of the schematic.
+The tables below are generated by scripts/model_table.py from the run named in their captions, the model on block runs of the schematic and the extracted DTC at each corner. Bandwidth and phase margin are the extremes of the sweep over every band, lock time the longest of the cold starts, the spur the worse of the runs after trim and after a 1% drift, and the model against transistors the loop bench's model_agreement. The sources' jitters add as a root sum of squares to the jitter row.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Source (ps rms)
-     - tt_1v80_27c
-     - ss_1v71_85c
-     - ff_1v89_m40c
-   * - VCO tank
-     - 0.102
-     - 0.101
-     - 0.065
-   * - VCO varactor bias
-     - 0.083
-     - 0.083
-     - 0.079
-   * - VCO tail current
-     - 0.342
-     - 0.594
-     - 0.531
-   * - Loop filter
-     - 0.058
-     - 0.078
-     - 0.072
-   * - Pump, switches open
-     - 0.001
-     - 0.001
-     - 0.001
-   * - Pump, pulsed
-     - 0.280
-     - 0.376
-     - 0.318
-   * - Reference buffer
-     - 0.019
-     - 0.027
-     - 0.017
-   * - Divider input
-     - 0.025
-     - 0.034
-     - 0.022
-   * - DTC
-     - 0.069
-     - 0.110
-     - 0.065
-   * - Total
-     - 0.471
-     - 0.729
-     - 0.635
+.. include:: model_table.rst
 
 .. include:: results_table.rst
+
+The drawn DTC's rows, from signoff/dtc.toml on the extracted block:
+
+.. include:: results_table_dtc.rst
 
 Figures outside the rows
 ------------------------
@@ -538,7 +468,17 @@ Divider bench (benches/divider.py) on the schematic at each corner (doc/notes/di
 
 doc/runs.rst records the runs of the whole transistor loop that are too long for CI, each with its commit and command.
 
-Phase noise by source at typical, N = 18.37, from the model bench at tt_1v80_27c in the clean-clone CI run at commit e36d96a, the model on block runs of the schematic, drawn by scripts/phase_noise_plot.py from that run's folder. It is the estimate described under Results, with the reference source excluded. The tail current's frequency modulation sets the total from about 100 kHz to 10 MHz, and the pump's pulsed noise below that. The oscillator's parts are drawn solid and the parts that the loop low-passes dashed.
+Phase noise by source at typical, N = 18.37, from the model bench at tt_1v80_27c in the clean-clone CI run at commit 4781406, the model on block runs of the schematic and the extracted DTC, drawn by scripts/phase_noise_plot.py from that run's folder. It is the estimate described under Results, with the reference source excluded. The tail current's frequency modulation sets the total from about 100 kHz to 10 MHz, and the pump's pulsed noise below that. The oscillator's parts are drawn solid and the parts that the loop low-passes dashed.
 
 .. image:: img/phase_noise_typical.png
    :alt: Phase noise by source at typical, model estimate
+
+Tuning curves at typical, every band over the control window, from the vco bench at tt_1v80_27c in the clean-clone CI run at commit 4781406 (schematic), drawn by scripts/plots.py from that run's folder.
+
+.. image:: img/tuning_typical.png
+   :alt: VCO tuning curves at typical, schematic
+
+The lock bench's transient at typical in the same run (schematic with the extracted DTC, 120 reference cycles from fb 50 ps late of the lock point), fb against ref at each reference edge and vctrl averaged over each reference period, drawn by scripts/plots.py from that run's folder.
+
+.. image:: img/lock_typical.png
+   :alt: Lock transient at typical, whole transistor loop
