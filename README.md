@@ -85,7 +85,7 @@ While designing, `make sim BENCH=vco CORNER=ss_1v71_85c` runs one bench at one c
 
 The loop model's parameter sets in tests/cases are written by the model bench itself: `GINCOLT_SAVE_PARAMS=1 signoff sim signoff/gincolt.toml model --corner tt_1v80_27c` measures every block at that corner, runs the model's rows and writes tests/cases/model_params_tt.json (likewise ss_1v71_85c and ff_1v89_m40c). The logic bench runs on those three sets.
 
-The figures in doc/img are made from the files that a bench run leaves in its folder: `python3 scripts/plots.py tuning RUN_FOLDER doc/img/tuning_typical.png` (vco bench), `python3 scripts/plots.py lock RUN_FOLDER doc/img/lock_typical.png` (lock bench) and `python3 scripts/phase_noise_plot.py RUN_FOLDER doc/img/phase_noise_typical.png` (model bench). The datasheet's results table (doc/results_table.rst) is written by `python3 scripts/results_table.py build/signoff/gincolt/spec/table.md "RUN"` from a whole run.
+The figures in doc/img are made from the files that a bench run leaves in its folder: `python3 scripts/plots.py tuning RUN_FOLDER doc/img/tuning_typical.png` (vco bench), `python3 scripts/plots.py lock RUN_FOLDER doc/img/lock_typical.png` (lock bench) and `python3 scripts/phase_noise_plot.py RUN_FOLDER doc/img/phase_noise_typical.png` (model bench). The datasheet's results tables are written from a whole run: doc/results_table.rst by `python3 scripts/results_table.py build/signoff/gincolt/spec/table.md "RUN"`, doc/results_table_dtc.rst likewise from build/signoff/dtc/spec/table.md with signoff/dtc.toml as a third argument, and doc/model_table.rst (the model's rows and jitter by source at each corner) by `python3 scripts/model_table.py build/signoff/gincolt/spec "RUN"`.
 
 ## Layout of the repository
 
