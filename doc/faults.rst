@@ -62,7 +62,25 @@ The reference buffer fault also fails ref_buffer_delay (363.8 ps) and ref_buffer
 Loop bandwidth with the pump reference fault
 --------------------------------------------
 
-The pump mirrors ib_cp, so the narrow rref scales the charge gain of every trim by the ratio of ib_cp with and without the fault (0.2329 at tt, 0.2389 at ss and 0.2267 at ff in the bias bench). That ratio was applied to pump_charge_gain in a copy of each committed parameter set (tests/cases/model_params_*.json, measured at commit c5bd9b4), and the bandwidth and phase margin were computed over every band's range. The trim of each band is the one that gincolt_pump_trim's rule gives for the band's count difference, where the model bench takes the trim that the logic chose in its cold start. The unscaled sets come within 0.4 deg and 0.002 MHz of the worst figures in the results table.
+The model bench was run once at tt_1v80_27c with and without the fault (``signoff sim signoff/gincolt.toml model --corner tt_1v80_27c --samples 0``, 10.8 minutes each). It measures the blocks again with the fault, and the model's rows move as below. Lock time, spur and gain sign stay met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Without
+     - With
+   * - bandwidth (0.7 to 1.3 MHz)
+     - 0.762 to 1.211 MHz
+     - 0.253 to 0.386 MHz
+   * - phase_margin (at least 55 deg)
+     - 58.6 deg
+     - 41.4 deg
+   * - jitter (at most 1.5 ps)
+     - 0.438 ps
+     - 0.985 ps
+
+The rows were also computed at every corner from the committed parameter sets, which is the only figure at ss and ff, where the model bench was not run with the fault. The pump mirrors ib_cp, so the narrow rref scales the charge gain of every trim by the ratio of ib_cp with and without the fault (0.2329 at tt, 0.2389 at ss and 0.2267 at ff in the bias bench). That ratio was applied to pump_charge_gain in a copy of each committed parameter set (tests/cases/model_params_*.json, measured at commit c5bd9b4), and the bandwidth and phase margin were computed over every band's range. The trim of each band is the one that gincolt_pump_trim's rule gives for the band's count difference, where the model bench takes the trim that the logic chose in its cold start. The unscaled sets come within 0.4 deg and 0.002 MHz of the worst figures in the results table, and the scaled tt set within 0.03 MHz and 0.7 deg of the model bench's run with the fault.
 
 .. list-table::
    :header-rows: 1
@@ -136,5 +154,8 @@ Every figure above was measured on the schematic at commit c690204, without the 
    * - logic
      - ``signoff sim signoff/gincolt.toml logic``
      - 4.1 minutes without the fault, 3.8 with it
+   * - model
+     - ``signoff sim signoff/gincolt.toml model --corner tt_1v80_27c --samples 0``
+     - 10.8 minutes
 
 Note that ``signoff run signoff/gincolt.toml --only faults`` also runs the whole spec check without the faults, every bench at every corner, because the faults check compares each patched row with the spec check of the same run. The set is therefore checked in the full run, where the spec check has already run.
