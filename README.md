@@ -97,5 +97,5 @@ The figures in doc/img are made from the files that a bench run leaves in its fo
 | benches/ | The benches of signoff/gincolt.toml, their measurement modules and the behavioural stand-ins |
 | gincolt/ | The ngspice runner, the measurements and the loop decks shared by the benches |
 | tests/ | pytest tests; tests/cases holds inputs written here |
-| doc/ | The datasheet, the logic's manual, the design review, the swap record, the recorded runs and one note for each design failure |
+| doc/ | The datasheet, the logic's manual, the design review, the swap record, the recorded runs, the planted faults (doc/faults.rst) and one note for each design failure |
 | signoff/ | The configuration, the locked limits (an unedited copy) and the pending list |
