@@ -5,7 +5,7 @@ CORNER ?= tt_1v80_27c
 export TMPDIR := /tmp
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup build test lock lock-long settle sim pytest signoff clean layout extract layout-png
+.PHONY: setup build test lock lock-long settle sim pytest signoff clean layout extract layout-png flow
 
 setup:
 	bash scripts/setup.sh
@@ -79,6 +79,11 @@ build/extracted/dtc.spice: build/layout/dtc.gds spice/dtc.sp
 
 build/layout/dtc.spice: build/extracted/dtc.spice scripts/merge_devices.py
 	$(PYTHON) scripts/merge_devices.py $< > $@
+
+# gincolt_ctrl through the stock OpenROAD flow into build/flow, the same run as the flow bench's
+flow:
+	bash flow/run.sh
+	cat build/flow/reports/sky130hd/gincolt_ctrl/base/6_gincolt.rpt
 
 layout-png: build/layout/dtc.gds
 	$${PYTHON_EXE:-python3} scripts/layout_png.py $< doc/img/dtc_layout.png
