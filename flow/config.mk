@@ -17,10 +17,16 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
-export TNS_END_PERCENT    = 100
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+# run time: repair the worst 5% of endpoints after the tree, and none after global
+# routing, where the hold margin covers the routed wires
+export TNS_END_PERCENT         = 5
+export SKIP_LAST_GASP          = 1
+export SKIP_INCREMENTAL_REPAIR = 1
+
+# spread out, the cells leave the detailed router few met1 shorts to clear
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.45
 
 export OR_SEED = 1
 
