@@ -3,6 +3,7 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${FLOW_WORK:-$root/build/flow}
+# nproc follows OMP_NUM_THREADS, which signoff sets to the cores that it gives the bench
 cores=$(nproc)
 cores=$(( cores < 3 ? cores : 3 ))
 

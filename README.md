@@ -43,9 +43,11 @@ Every figure below comes from the clean-clone CI run at commit 4781406 (`bash .c
 | Whole transistor loop, settled error and count errors | at most 5 ps, 0 | 3.59 ps, 0 (tt) | schematic and extracted DTC, lock bench |
 | Power at typical, in lock | at most 90 mW | 18.9 mW | schematic and extracted DTC, lock bench |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 149 cases; 0 | RTL in Icarus around the model, logic bench |
-| Routing and slack of the logic | | not built | flow |
+| Routing and slack of the logic | 0 violations, no negative slack | not in that run (see below) | flow |
 
 The stretch rows are met as well (jitter 0.69 ps against 1.2 ps, fractional spur -53.2 dBc against -45 dBc). Rows that are missed or not built stand in signoff/pending with their reason and attempt, and CI prints that list. The DTC's own rows (its INL, gain, power, code-sequence difference and the margins of its cycle budget) are in doc/results_table_dtc.rst from the same run.
+
+The logic's stock OpenROAD flow was run alone at commit 008b2e9 (`signoff sim signoff/gincolt.toml flow --corner tt_1v80_27c`; `make flow` runs the same script into build/flow). It places and routes gincolt_ctrl in 5,453 cells on a core of 125,408 um² with no routing or antenna violation. Hold is met at both corners, by 0.106 ns at the fast one. Setup is met at the fast corner (+1.75 ns) but missed by 4.59 ns at the slow one (ss_100C_1v60), in the gain loop's half-cycle path from the early flop and in its step update, which need an RTL change (doc/notes/flow.md). The run took 23.4 minutes of wall time and 23.3 minutes of processor time on the one core that signoff gives a bench, and 9.8 minutes of wall time (23.2 of processor time) on three cores.
 
 The run took 50.3 minutes on 8 cores, with nothing else running on the machine, and used 229.7 minutes of processor time (user and system, pytest and builds included). The benches' own times, each from the start of its run to its last line, add up to 230.5 core-minutes, past the 180 allowed and the 30 minutes aimed at, so ci_time stands on signoff/pending (doc/notes/ci-time.md). Divided over two cores that is about 115 minutes, at the edge of CI's 120 (an estimate; no 2-core run was made). The loop bench took 73.8 core-minutes over its three corners, the dtc bench 40.2, the model bench 33.0; the lock bench, which runs the whole transistor loop at N = 18.37 with the modulator acting, from band 4 at its preset control voltage, with fb placed 50 ps late of the lock point that the pump's own charge gives, for 120 reference cycles, took 27.2 minutes.
 
@@ -93,6 +95,7 @@ The figures in doc/img are made from the files that a bench run leaves in its fo
 |---|---|
 | spice/ | One leaf block a file, and the levels above (vco, divider, gincolt_analog) |
 | rtl/ | gincolt_ctrl and its parts, one module a file |
+| flow/ | The stock OpenROAD flow's configuration and constraints for gincolt_ctrl, its run script and its per-corner report |
 | model/ | The edge-by-edge loop model, its analysis and the co-simulation of gincolt_ctrl around it |
 | benches/ | The benches of signoff/gincolt.toml, their measurement modules and the behavioural stand-ins |
 | gincolt/ | The ngspice runner, the measurements and the loop decks shared by the benches |
