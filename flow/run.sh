@@ -2,6 +2,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
+[ -f "${FLOW_HOME:-}/Makefile" ] || { echo "flow: FLOW_HOME has no Makefile" >&2; exit 1; }
 work=${FLOW_WORK:-$root/build/flow}
 # nproc follows OMP_NUM_THREADS, which signoff sets to the cores that it gives the bench
 cores=$(nproc)

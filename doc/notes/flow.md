@@ -21,7 +21,7 @@ Three groups of paths fail, all at the slow corner. The table gives them on the 
 |---|---|---|---|
 | early_taken (falling edge) into gain_loop's shift and run length, a half cycle | 27 | -4.76 ns | 13 |
 | gain_loop.shift to gain_loop.word, a full cycle | 19 | -4.13 ns | 23 |
-| regs.channel_frac to dsm.coder's sum rows, a full cycle | 12 | -0.41 ns | |
+| regs.channel_frac to dsm.coder's sum rows, a full cycle | 12 | -0.41 ns | not counted |
 
 The half-cycle path carries the early decision through `up`, the count of the window (net_next), its magnitude (net_size), the faint and reversal tests and the shift update, 9.5 ns of logic at the slow corner in 5 ns. The full-cycle path shifts the gain word by the variable shift (scaled_step), compares it with unit_step, selects the step and adds or subtracts it into word, 13.8 ns. The same netlist at sky130_fd_sc_hd__tt_025C_1v80 still misses the half-cycle path by 0.11 ns. Neither path can be closed by the flow, since the slow corner needs about half the delay that synthesis gives.
 
