@@ -5,7 +5,7 @@ CORNER ?= tt_1v80_27c
 export TMPDIR := /tmp
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup build test lock lock-long settle sim pytest signoff clean layout extract layout-png
+.PHONY: setup build test lock lock-long settle sim pytest signoff clean layout extract layout-png crossings
 
 setup:
 	bash scripts/setup.sh
@@ -57,6 +57,14 @@ settle: lock-long
 # one bench at one corner while designing: make sim BENCH=vco CORNER=ss_1v71_85c
 sim: build extract
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# one crossing of the ranges a run, outside CI, recorded in doc/crossings.rst: make crossings
+# CROSSING=ff_1v71_85c, and the drawn DTC's staircase (15 minutes) with CROSSING_BENCHES=dtc
+CROSSING ?= ss_1v71_m40c
+CROSSING_BENCHES ?= vco pump divider sign_flop freq_counter bias ref_buffer
+
+crossings: build extract
+	$(SIGNOFF) sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING) -j 1 --samples 0 --out build/crossings/$(CROSSING)/$(firstword $(CROSSING_BENCHES))
 
 clean:
 	rm -rf build
