@@ -37,14 +37,14 @@ The first two cross the transistors with temperature and keep the passives of th
 Method
 ------
 
-Every bench ran at commit fc08af8, on the schematics, apart from the DTC, which is its extracted netlist (build/layout/dtc.spice after ``make build layout extract``). The block benches ran at one crossing a command, two crossings side by side, each with one core:
+The block benches ran at commit fc08af8 and the dtc bench at commit d1d6587, which differs from it in the Makefile alone. Every block is simulated on its schematic, apart from the DTC, which is its extracted netlist (build/layout/dtc.spice after ``make build layout extract``). The block benches ran at one crossing a command, two crossings side by side, each with one core:
 
 ::
 
    signoff sim signoff/crossings.toml vco pump divider sign_flop freq_counter bias ref_buffer \
-       --corner CROSSING -j 1 --samples 0 --out build/crossings/CROSSING
+       --corner NAME -j 1 --samples 0 --out build/crossings/NAME
 
-The DTC ran at the two transistor crossings with ``make crossings CROSSING=ss_1v71_m40c CROSSING_BENCHES=dtc`` (and CROSSING=ff_1v71_85c), which runs ``signoff sim signoff/crossings.toml dtc --corner CROSSING -j 1 --samples 0 --out build/crossings/CROSSING/dtc``. ``make crossings CROSSING=NAME`` runs the block benches of one crossing by the same command as above, into build/crossings/NAME/vco.
+The DTC ran at each crossing with ``make crossings CROSSING=NAME CROSSING_BENCHES=dtc``, the two transistor crossings side by side and then the two passive ones, which runs ``signoff sim signoff/crossings.toml dtc --corner NAME -j 1 --samples 0 --out build/crossings/NAME/dtc``. ``make crossings CROSSING=NAME`` runs the block benches of one crossing by the same command as above, into build/crossings/NAME/vco.
 
 Each printed figure was held against its row in signoff/gincolt.limits.toml, signoff/gincolt.toml, signoff/dtc.limits.toml or signoff/dtc.toml by a short script kept outside the project, which reads the ``name = value`` lines of each bench's log. Where a bench prints a figure more than once (the amplitude detector's thresholds at three tank frequencies, the pfd window on either side), the tables give the worst value. Rows that the configurations hold at the typical corner alone are printed with their figure and are not judged. static_phase_error is a row on the 3-sigma spread of 16 mismatch samples, and ``--samples 0`` leaves the pump bench with the nominal error at vctrl 0.85 V alone, so that figure is shown for its drift and does not stand for the row.
 
@@ -52,10 +52,13 @@ A block's bench took 0.1 to 4.7 minutes of one core at a crossing, and the block
 
 Results
 -------
+
+The tables give each row's worst figure at every crossing, and the limit of that row.
+
 VCO
 ^^^
 
-The vco bench's figures, with every band swept over the control window and the tail trim from amp_detect. Bands 5 and 6 alone reach 1.837 GHz at ss_1v71_m40c and bands 0 and 1 alone at ss_1v71_85c_rclow, but the output range and the overlap rows hold at every crossing. At ss_1v71_m40c the lower threshold of amp_detect rises to 0.506 V, just under the upper one at 0.546 V, so one tail code steps the swing across the whole window and the trim moves the code at every one of the 16 band and vctrl points. At ss_1v71_85c_rclow band 7 at vctrl 0.40 V steps between codes 0 and 1 in the same way. At the hot crossings the measured start-up factor lies 36 to 40% above the formula (1.279 against 0.915 at ff_1v71_85c, 1.183 against 0.870 at ss_1v71_85c_rclow), where the bias gives ib_vco 147 and 155 uA. At the cold crossings the lowest local gain falls to 40 to 42 MHz/V. vco_gate_body_depleted misses at every crossing, as it does at the sign-off corners.
+The vco bench sweeps every band over the control window, with the tail trim set from amp_detect. Bands 5 and 6 alone reach the channel of N = 18.37 (1.837 GHz) at ss_1v71_m40c and bands 0 and 1 alone at ss_1v71_85c_rclow, but the output range and the overlap rows hold at every crossing. At ss_1v71_m40c the lower threshold of amp_detect rises to 0.506 V, just under the upper one at 0.546 V, so one tail code steps the swing across the whole window and the trim moves the code at every one of the 16 band and vctrl points. At ss_1v71_85c_rclow band 7 at vctrl 0.40 V steps between codes 0 and 1 in the same way. At the hot crossings the measured start-up factor lies 36 to 40% above the formula (1.279 against 0.915 at ff_1v71_85c, 1.183 against 0.870 at ss_1v71_85c_rclow), where the bias gives ib_vco 147 and 155 uA. At the cold crossings the lowest local gain falls to 40 to 42 MHz/V. vco_gate_body_depleted misses at every crossing, as it does at the sign-off corners.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +193,7 @@ The vco bench's figures, with every band swept over the control window and the t
 Charge pump and phase detector
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The pump bench with ``--samples 0``. At ss_1v71_m40c the replica loop's DC gain is 23.0 dB at trim 11 and vctrl 1.30 V (31.0 dB at trim 10 there, 34 dB or more elsewhere), and the reset pulse is 261 ps wide. The pump current reads 325 uA at ss_1v71_m40c, outside 360 to 440 uA, which the configurations hold at the typical corner alone, because the current follows the supply and res_high_po by design; bias_pump_current_r1 bounds the product Icp·R1 at every crossing.
+The pump bench ran with ``--samples 0``. At ss_1v71_m40c the replica loop's DC gain is 23.0 dB at trim 11 and vctrl 1.30 V (31.0 dB at trim 10 there, 34 dB or more elsewhere), and the reset pulse is 261 ps wide. The pump current reads 325 uA at ss_1v71_m40c, outside 360 to 440 uA, which the configurations hold at the typical corner alone, because the current follows the supply and res_high_po by design; bias_pump_current_r1 bounds the product Icp·R1 at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -514,12 +517,90 @@ The reference buffer holds every row.
 DTC
 ^^^
 
-The dtc bench of the drawn DTC on its extracted netlist is running at the two transistor crossings and has no figures yet.
+The dtc bench simulates the drawn DTC on its extracted netlist, with the staircase of all 1024 codes in one run. At ss_1v71_m40c its largest step between adjacent codes reads 3.14 ps against 2.5 ps, and a code's delay along the N = 18.99 sequence differs from its delay on the staircase by up to 1.76 ps against 0.5 ps (2.30 ps and 0.47 ps at ss_1v71_85c in the last recorded CI run, doc/results_table_dtc.rst). The release of the plate clear (5.49 ns against 5.55 ns) and the margin to in (0.64 ns against 0.5 ns) hold there with little to spare. At ff_1v89_m40c_rchigh the DTC draws 1.64 mW against 1.5 mW.
+
+At ff_1v71_85c and ss_1v71_85c_rclow the staircase ran to its end (10.255 us), but the bench stopped before it printed a figure, with ``dtc: time does not increase``. In dtc_curve.dat two adjacent time points read 1.024985674e-05 s at ff_1v71_85c, and seven read 4.53982166e-06 s at ss_1v71_85c_rclow. wrdata writes ten significant digits, ngspice took steps less than 10 fs apart there, and the bench's cycle reader refuses a time column that does not rise. The DTC's rows are therefore not judged at those two crossings. The same hazard can stop the bench at any corner whose steps happen to fall that close. A run took 12.6 to 16.3 minutes of processor time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_1v71_m40c
+     - ff_1v71_85c
+     - ff_1v89_m40c_rchigh
+     - ss_1v71_85c_rclow
+   * - dtc_span
+     - at least 600 ps
+     - 1641
+     - bench stopped
+     - 1437
+     - bench stopped
+   * - dtc_step
+     - at most 2.5 ps
+     - 3.143 (missed)
+     - bench stopped
+     - 1.724
+     - bench stopped
+   * - dtc_inl
+     - at most 1.5 ps
+     - 1.408
+     - bench stopped
+     - 0.5587
+     - bench stopped
+   * - dtc_inl_fundamental
+     - at most 0.6 ps
+     - 0.2988
+     - bench stopped
+     - 0.2381
+     - bench stopped
+   * - dtc_gain
+     - 0.515 to 3.51 ps
+     - 1.625
+     - bench stopped
+     - 1.413
+     - bench stopped
+   * - dtc_power
+     - at most 1.5 mW
+     - 1.366
+     - bench stopped
+     - 1.64 (missed)
+     - bench stopped
+   * - dtc_sequence
+     - at most 0.5 ps
+     - 1.758 (missed)
+     - bench stopped
+     - 0.1998
+     - bench stopped
+   * - dtc_line_settle
+     - at most 3.5 ns
+     - 3.065
+     - bench stopped
+     - 2.766
+     - bench stopped
+   * - dtc_release
+     - at most 5.55 ns
+     - 5.491
+     - bench stopped
+     - 5.391
+     - bench stopped
+   * - dtc_line_margin
+     - at least 0.5 ns
+     - 2.426
+     - bench stopped
+     - 2.624
+     - bench stopped
+   * - dtc_in_margin
+     - at least 0.5 ns
+     - 0.6431
+     - bench stopped
+     - 1.559
+     - bench stopped
 
 Rows missed
 -----------
 
-No block stopped working at a crossing. The rows below miss, and none of them was mended here. vco_gate_body_depleted also misses at the three sign-off corners and stands in signoff/pending. Every other row listed holds at the sign-off corners in the last recorded CI run (doc/results_table.rst).
+Every block worked at every crossing. The dtc bench stopped at ff_1v71_85c and ss_1v71_85c_rclow on its reading of the waveform file, as described above, so the DTC's rows are not known there. The rows below miss, and none of them was mended here. vco_gate_body_depleted also misses at the three sign-off corners and stands in signoff/pending. Every other row listed holds at the sign-off corners in the last recorded CI run (doc/results_table.rst and doc/results_table_dtc.rst).
 
 .. list-table::
    :header-rows: 1
@@ -560,11 +641,21 @@ No block stopped working at a crossing. The rows below miss, and none of them wa
    * - pfd_reset_delay
      - 150 to 250 ps
      - 261 (ss_1v71_m40c)
+   * - dtc_step
+     - at most 2.5 ps
+     - 3.14 (ss_1v71_m40c)
+   * - dtc_sequence
+     - at most 0.5 ps
+     - 1.76 (ss_1v71_m40c)
+   * - dtc_power
+     - at most 1.5 mW
+     - 1.64 (ff_1v89_m40c_rchigh)
 
-The runs suggest two causes, which were not taken further. The bias current, which the sign-off corners hold within 5% because temperature and the resistor corner cancel there, moves by -34% to +55% at the crossings. The VCO's gain misses at the two cold crossings, where ib_vco is 66 to 67 uA, and its start-up factor at the two hot ones, where it is 147 to 155 uA. The other misses lie at slow and cold alone, where the low supply and the raised thresholds take the headroom of the amplitude detector, of the replica amplifier at the top of the control window, of the pfd's reset path and of the bias start-up.
+The runs suggest two causes, which were not taken further. The bias current, which the sign-off corners hold within 5% because temperature and the resistor corner cancel there, moves by -34% to +55% at the crossings. The VCO's gain misses at the two cold crossings, where ib_vco is 66 to 67 uA, and its start-up factor at the two hot ones, where it is 147 to 155 uA. The other misses lie at slow and cold alone, where the low supply and the raised thresholds take the headroom of the amplitude detector, of the replica amplifier at the top of the control window, of the pfd's reset path and of the bias start-up, and slow the DTC's steps, apart from the DTC's power at fast and cold with high passives.
 
 Some rows hold with little margin: vco_gate_source and vco_gate_drain read 1.978 V against 1.98 V at ss_1v71_m40c, and the sign flop's offset -17.2 ps and 16.7 ps against ±20 ps at the passive crossings.
+
 What was not run
 ----------------
 
-The dtc bench was not run at the passive crossings, ff_1v89_m40c_rchigh and ss_1v71_85c_rclow. The pump bench's mismatch samples were left out (``--samples 0``), so the static_phase_error row itself was not judged at any crossing, and the pump bench was run at vctrl 0.85 V alone for that figure. Slow and cold at 1.89 V and fast and hot at 1.89 V were not run. The closed-loop benches (lock, loop, model) and the logic bench were not run at the crossings.
+Every block's bench ran once at each of the four crossings. The DTC's rows were not judged at ff_1v71_85c, where its bench stopped before printing. The pump bench's mismatch samples were left out (``--samples 0``), so the static_phase_error row itself was not judged at any crossing, and that bench printed the nominal error at vctrl 0.85 V alone. Slow and cold at 1.89 V and fast and hot at 1.89 V were not run. The closed-loop benches (lock, loop and model) and the logic bench were not run at the crossings.
