@@ -58,8 +58,8 @@ settle: lock-long
 sim: build extract
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# one crossing of the ranges a run, outside CI, recorded in doc/crossings.rst: make crossings
-# CROSSING=ff_1v71_85c, and the drawn DTC's staircase (15 minutes) with CROSSING_BENCHES=dtc
+# the block benches at one crossing of the ranges, outside CI and recorded in doc/crossings.rst:
+# make crossings CROSSING=ff_1v71_85c, and the drawn DTC's staircase (15 minutes) with CROSSING_BENCHES=dtc
 CROSSING ?= ss_1v71_m40c
 CROSSING_BENCHES ?= vco pump divider sign_flop freq_counter bias ref_buffer
 

@@ -439,7 +439,7 @@ The frequency counter counts every edge at every crossing.
 Bias
 ^^^^
 
-The beta multiplier's current rises with temperature and falls with the resistor corner, and at the crossings the two add, so ib_vco misses its 85 to 115 uA at all four. At ss_1v71_m40c the start-up and the preset settling also miss. These figures repeat those of the earlier bias runs outside CI (doc/notes/bias-corners.md) to the printed digit.
+The beta multiplier's current rises with temperature and falls with the resistor corner, and at the crossings the two add, so ib_vco misses its 85 to 115 uA at all four. At ss_1v71_m40c the start-up and the preset settling also miss. The currents agree with those of the earlier bias runs outside CI (doc/notes/bias-corners.md), and the start-up times differ from them by up to 5 ns.
 
 .. list-table::
    :header-rows: 1
@@ -651,11 +651,11 @@ Every block worked at every crossing. The dtc bench stopped at ff_1v71_85c and s
      - at most 1.5 mW
      - 1.64 (ff_1v89_m40c_rchigh)
 
-The runs suggest two causes, which were not taken further. The bias current, which the sign-off corners hold within 5% because temperature and the resistor corner cancel there, moves by -34% to +55% at the crossings. The VCO's gain misses at the two cold crossings, where ib_vco is 66 to 67 uA, and its start-up factor at the two hot ones, where it is 147 to 155 uA. The other misses lie at slow and cold alone, where the low supply and the raised thresholds take the headroom of the amplitude detector, of the replica amplifier at the top of the control window, of the pfd's reset path and of the bias start-up, and slow the DTC's steps, apart from the DTC's power at fast and cold with high passives.
+The runs suggest two causes, which were not taken further. The bias current, which the sign-off corners hold within 5% because temperature and the resistor corner cancel there, moves by -34% to +55% at the crossings. The VCO's gain misses at the two cold crossings, where ib_vco is 66 to 67 uA, and its start-up factor at the two hot ones, where it is 147 to 155 uA. The other misses lie at slow and cold alone, where the low supply and the raised thresholds take the headroom of the amplitude detector, of the replica amplifier at the top of the control window, of the pfd's reset path and of the bias start-up, and lengthen the DTC's largest step. The DTC's power at ff_1v89_m40c_rchigh is the one miss outside both.
 
 Some rows hold with little margin: vco_gate_source and vco_gate_drain read 1.978 V against 1.98 V at ss_1v71_m40c, and the sign flop's offset -17.2 ps and 16.7 ps against ±20 ps at the passive crossings.
 
 What was not run
 ----------------
 
-Every block's bench ran once at each of the four crossings. The DTC's rows were not judged at ff_1v71_85c, where its bench stopped before printing. The pump bench's mismatch samples were left out (``--samples 0``), so the static_phase_error row itself was not judged at any crossing, and that bench printed the nominal error at vctrl 0.85 V alone. Slow and cold at 1.89 V and fast and hot at 1.89 V were not run. The closed-loop benches (lock, loop and model) and the logic bench were not run at the crossings.
+Every block's bench ran once at each of the four crossings. The DTC's rows were not judged at ff_1v71_85c and ss_1v71_85c_rclow, where its bench stopped before printing. The pump bench's mismatch samples were left out (``--samples 0``), so the static_phase_error row itself was not judged at any crossing, and that bench printed the nominal error at vctrl 0.85 V alone. Slow and cold at 1.89 V and fast and hot at 1.89 V were not run. The closed-loop benches (lock, loop and model) and the logic bench were not run at the crossings.
