@@ -29,7 +29,7 @@ First review
      - The MIM bank step grows 11.5% at ss while the varactor swing shrinks, so 25% overlap at typical fell to 13 to 16%.
      - serious
      - Eight bands of 58 MHz on 37.5 MHz steps, 35% overlap at typical and about 25% at ss, spanning 1.70 to 2.02 GHz.
-     - band_overlap at every corner. The crossings run is not built yet (crossings).
+     - band_overlap at every corner, and at the four crossings of the ranges (doc/crossings.rst).
    * - R4
      - A 128-cycle count of div_out is 14.4 MHz a count, so targets 13 and 28 MHz above a band centre read alike and the wrong band rails the control voltage.
      - serious
