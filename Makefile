@@ -52,7 +52,16 @@ lock-long: setup
 	bash scripts/follow_run.sh $(LOCK_LOG) -- $(SIGNOFF) sim $(CONFIG) lock --corner tt_1v80_27c --out $(LOCK_RUN) \
 	    -D lock_cycles=150
 
-settle: lock-long
+# the whole transistor loop from vctrl preset at vmid, recorded in doc/runs.rst
+SETTLE_RUN := build/signoff/settle
+SETTLE_LOG := $(SETTLE_RUN)/spec/settle/tt_1v80_27c/command.log
+
+settle: setup
+	$(MAKE) build extract
+	rm -rf $(SETTLE_RUN)
+	/usr/bin/time -v -o build/settle.time bash scripts/follow_run.sh $(SETTLE_LOG) -- \
+	    $(SIGNOFF) sim benches/settle.toml settle --corner tt_1v80_27c --out $(SETTLE_RUN)
+	@grep -E 'User time|System time|Elapsed' build/settle.time
 
 # one bench at one corner while designing: make sim BENCH=vco CORNER=ss_1v71_85c
 sim: build extract

@@ -29,7 +29,11 @@ CHARGE_CYCLES = 3
 # the decks' pump trim (cp_trim = 10)
 PUMP_TRIM = 2
 SETTLE_WINDOW = 30
+SETTLE_TOLERANCE = 5e-12
 POWER_WINDOW = 300e-9
+# the settle run's guard against a hung ngspice, far above the 8 to 11 s that a cycle takes;
+# the run itself is set by its count of cycles
+SECONDS_PER_CYCLE_GUARD = 60
 
 
 def oscillator_run(setup, corner, directory, vctrl, name):
@@ -195,6 +199,29 @@ def align(setup, corner, directory, vctrl, phase_error=PHASE_ERROR, checks=ALIGN
     raise spice.SimulationError(f"no start within {ALIGN_TOLERANCE * 1e12:.0f} ps after {checks} checks")
 
 
+def settled_cycle(offsets, tolerance=SETTLE_TOLERANCE, window=SETTLE_WINDOW):
+    """First compared cycle from which every offset stays within tolerance of the mean of
+    the last window, or None when the last window itself strays from it."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size < window:
+        raise measure.MeasurementError(f"{offsets.size} offsets, a window of {window} asked")
+    if not np.all(np.isfinite(offsets)):
+        raise measure.MeasurementError("offsets are not finite")
+    outside = np.abs(offsets - offsets[-window:].mean()) > tolerance
+    if outside[-window:].any():
+        return None
+    indices = np.nonzero(outside)[0]
+    return int(indices[-1]) + 1 if indices.size else 0
+
+
+def vmid_start(setup, corner, directory, vctrl, phase_error=PHASE_ERROR, first_reference=FIRST_REFERENCE):
+    """Start of the reference that leaves fb phase_error late of the reference at the first
+    compared edge, with vctrl preset off lock. The VCO then runs off N*fref, so the pump's
+    charge cannot place a lock point and the short run that finds fb's place is all."""
+    offset = coarse_offset(setup, corner, directory, vctrl, first_reference, "align_coarse")
+    return first_reference + offset - phase_error
+
+
 def figures(wave, setup, first_reference):
     t = wave["time"]
     half = setup.vdd / 2
@@ -230,12 +257,60 @@ def step(text):
     print(f"# {text}", flush=True)
 
 
+def save_traces(directory, wave, offsets, paired):
+    np.savetxt(directory / "offsets.csv", np.column_stack([paired, offsets]),
+               delimiter=",", header="t_ref_s,fb_minus_ref_s", comments="")
+    decimated = slice(None, None, 50)
+    np.savetxt(directory / "vctrl.csv", np.column_stack([wave["time"][decimated], wave["v(vctrl)"][decimated]]),
+               delimiter=",", header="t_s,vctrl_v", comments="")
+
+
+def settle_main(setup, corner, directory, cycles):
+    """The loop from band 4 with vctrl preset at the bias block's vmid, off the lock point
+    that calibrate finds, for cycles reference cycles."""
+    step(f"presets: oscillator runs of band {setup.band} at two control voltages, and the bias block's vmid")
+    locked_vctrl, slope, _ = calibrate(setup, corner, directory)
+    vctrl = pll_blocks.presets(corner)[1]
+    step(f"lock point {locked_vctrl:.4f} V, oscillator gain {slope / 1e6:.1f} MHz/V, preset at vmid {vctrl:.4f} V, "
+         f"about {(vctrl - locked_vctrl) * slope / 1e6:.1f} MHz off {setup.n_value * setup.fref / 1e9:.4f} GHz")
+
+    step("operating points of the analog level's two halves, as .nodeset of the runs on transistors")
+    setup.operating_point_guide(corner, vctrl, directory)
+
+    step("alignment: a short run places fb")
+    first_reference = vmid_start(setup, corner, directory, vctrl)
+    step(f"main run: {cycles} reference cycles after the first compared edge, {ALIGN_EDGE + cycles} in all")
+    deck = setup.loop_deck(corner, vctrl, first_reference, first_reference + (ALIGN_EDGE + cycles) / setup.fref)
+    spice.run(deck, "settle", directory, timeout=SECONDS_PER_CYCLE_GUARD * (ALIGN_EDGE + cycles), echo="progress:")
+    wave = spice.read_wrdata(directory / "loop.txt")
+    check_preset(wave, vctrl, first_reference, "settle")
+    results, offsets, paired = figures(wave, setup, first_reference)
+    save_traces(directory, wave, offsets, paired)
+
+    settled = settled_cycle(offsets)
+    results["settled"] = float(results["settle_error_ps"] <= SETTLE_TOLERANCE * 1e12 and results["count_errors"] == 0)
+    if settled is not None:
+        results["settled_cycle"] = float(settled)
+        results["settled_us"] = (paired[settled] - paired[0]) * 1e6
+    results["offset_cycles"] = float(offsets.size)
+    results["peak_offset_ps"] = float(offsets[np.argmax(np.abs(offsets))]) * 1e12
+    print(f"note: lock point {locked_vctrl:.4f} V ({slope / 1e6:.1f} MHz/V), preset at vmid {vctrl:.4f} V, "
+          f"first compared edge {results['initial_offset_ps']:.1f} ps, {cycles} reference cycles; "
+          + ("the offsets never stayed within "
+             if settled is None else f"the offsets stayed from cycle {settled} on within ")
+          + f"{SETTLE_TOLERANCE * 1e12:.0f} ps of the mean of the last {SETTLE_WINDOW}")
+    spice.print_figures(results)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--vco", choices=["transistor", "behavioural"], default="transistor")
     parser.add_argument("--divider", choices=["transistor", "behavioural"], default="transistor")
     parser.add_argument("--cycles", type=int, default=CLOSED_CYCLES)
+    parser.add_argument("--preset", choices=["lock", "vmid"], default="lock")
     arguments = parser.parse_args()
+    if arguments.preset == "vmid" and (arguments.vco, arguments.divider) != ("transistor", "transistor"):
+        parser.error("--preset vmid runs every block on transistors")
     if arguments.cycles < 2 * SETTLE_WINDOW:
         parser.error(f"--cycles must be {2 * SETTLE_WINDOW} or more")
 
@@ -243,6 +318,9 @@ def main():
     directory = corner.directory
     setup = LoopSetup(root=ROOT, corner=corner, n_value=N_CHANNEL,
                       vco=arguments.vco, divider=arguments.divider)
+    if arguments.preset == "vmid":
+        settle_main(setup, corner, directory, arguments.cycles)
+        return
 
     step(f"presets: oscillator runs of band {setup.band} at two control voltages")
     vctrl, slope, fitted = calibrate(setup, corner, directory)
@@ -268,11 +346,7 @@ def main():
     wave = spice.read_wrdata(directory / "loop.txt")
     check_preset(wave, vctrl, first_reference, "lock")
     results, offsets, paired = figures(wave, setup, first_reference)
-    np.savetxt(directory / "offsets.csv", np.column_stack([paired, offsets]),
-               delimiter=",", header="t_ref_s,fb_minus_ref_s", comments="")
-    decimated = slice(None, None, 50)
-    np.savetxt(directory / "vctrl.csv", np.column_stack([wave["time"][decimated], wave["v(vctrl)"][decimated]]),
-               delimiter=",", header="t_s,vctrl_v", comments="")
+    save_traces(directory, wave, offsets, paired)
 
     print(f"note: preset {vctrl:.4f} V, oscillator gain {slope / 1e6:.1f} MHz/V, "
           f"lock point {locked * 1e12:.1f} ps from the pump's charge in one probe and its "
