@@ -309,3 +309,72 @@ def test_analog_level_refuses_two_sign_flops(tmp_path):
     (tmp_path / "spice" / "sign_flop.sp").write_text((ROOT / "spice" / "sign_flop.sp").read_text())
     with pytest.raises(SimulationError):
         analog_level(tmp_path, False, flop_stand_in=True)
+
+
+def test_settled_cycle_is_the_first_from_which_offsets_stay_within_tolerance():
+    # 200 ps decaying with 20 cycles onto -30 ps stays within 5 ps from cycle 74 and within 10 ps from 60
+    offsets = -30e-12 + 200e-12 * np.exp(-np.arange(200) / 20.0)
+    assert lock.settled_cycle(offsets) == 74
+    assert lock.settled_cycle(offsets, tolerance=10e-12) == 60
+
+
+def test_settled_cycle_takes_either_sign_of_a_late_excursion():
+    for sign in (1, -1):
+        offsets = np.full(120, 12e-12)
+        offsets[70] += sign * 6e-12
+        assert lock.settled_cycle(offsets) == 71
+
+
+def test_settled_cycle_of_a_loop_that_starts_settled_is_zero():
+    assert lock.settled_cycle(np.full(40, -3e-12)) == 0
+
+
+def test_settled_cycle_is_none_when_the_last_window_strays():
+    offsets = np.zeros(100)
+    offsets[-5] = 6e-12
+    assert lock.settled_cycle(offsets) is None
+
+
+@pytest.mark.parametrize("offsets", [np.zeros(10), np.array([0.0] * 40 + [np.nan])])
+def test_settled_cycle_fails_short_or_unfinite_offsets(offsets):
+    with pytest.raises(MeasurementError):
+        lock.settled_cycle(offsets)
+
+
+def test_vmid_start_leaves_fb_late_of_the_reference_by_the_phase_error(monkeypatch):
+    for offset in (300e-12, -700e-12):
+        monkeypatch.setattr(lock, "coarse_offset", lambda *args, offset=offset: offset)
+        # a later reference lowers the offset by as much, so fb must end 50 ps late
+        start = lock.vmid_start(None, None, None, 0.858, phase_error=50e-12, first_reference=40e-9)
+        assert start == pytest.approx(40e-9 + offset - 50e-12, abs=1e-16)
+
+
+def test_the_settle_run_starts_at_vmid_and_reads_when_the_offsets_settled(monkeypatch, tmp_path, capsys):
+    wave = synthetic_lock(lambda k: -10e-12 + 200e-12 * np.exp(-k / 4.0), MODULI)
+    wave["v(vctrl)"] = np.full_like(wave["time"], 0.858)
+    presets = []
+    setup = SimpleNamespace(vdd=VDD, fref=FREF, band=4, n_value=18.37,
+                            operating_point_guide=lambda corner, vctrl, directory: presets.append(vctrl),
+                            loop_deck=lambda corner, vctrl, first, stop: presets.append(vctrl) or "deck")
+    monkeypatch.setattr(lock, "calibrate", lambda *args: (0.7354, 55.3e6, {}))
+    monkeypatch.setattr(lock.pll_blocks, "presets", lambda corner: (0.56, 0.858, 1.16))
+    monkeypatch.setattr(lock, "vmid_start", lambda *args: 40e-9)
+    monkeypatch.setattr(lock.spice, "run", lambda *args, **options: "")
+    monkeypatch.setattr(lock.spice, "read_wrdata", lambda path: wave)
+    monkeypatch.setattr(lock, "check_preset", lambda *args: None)
+
+    lock.settle_main(setup, None, tmp_path, len(MODULI) - lock.ALIGN_EDGE)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert presets == [0.858, 0.858]
+    # offsets from edge ALIGN_EDGE on: 200 exp(-k/4) falls within 5 ps at k = 15, 10 cycles after it
+    assert float(printed["settled_cycle"]) == 10
+    assert float(printed["settled_us"]) == pytest.approx(0.10, abs=1e-6)
+    assert float(printed["settled"]) == 1
+    assert float(printed["peak_offset_ps"]) == pytest.approx(-10 + 200 * np.exp(-lock.ALIGN_EDGE / 4.0), abs=0.05)
+    assert (tmp_path / "offsets.csv").exists() and (tmp_path / "vctrl.csv").exists()
+
+
+def test_the_settle_run_refuses_behavioural_blocks(monkeypatch):
+    monkeypatch.setattr("sys.argv", ["lock.py", "--preset", "vmid", "--vco", "behavioural"])
+    with pytest.raises(SystemExit):
+        lock.main()
