@@ -268,11 +268,27 @@ module gincolt_ctrl (
         .overflow    (scale_overflow)
     );
 
+    // the modulator takes its fraction and mode one edge late, from flops of its own,
+    // because channel_frac's fanout and the training select left the first product of
+    // a new channel short of a cycle at the slow corner
+    logic [15:0] modulator_frac;
+    logic        modulator_integer;
+
+    always_ff @(posedge clk_ref or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            modulator_frac    <= 16'd0;
+            modulator_integer <= 1'b0;
+        end else begin
+            modulator_frac    <= training ? train_frac : channel_frac;
+            modulator_integer <= channel_integer;
+        end
+    end
+
     gincolt_dsm dsm (
         .clk_ref      (clk_ref),
         .rst_sync_n   (rst_sync_n),
-        .frac         (training ? train_frac : channel_frac),
-        .integer_mode (channel_integer),
+        .frac         (modulator_frac),
+        .integer_mode (modulator_integer),
         .gain         (gain),
         .mod_s        (modulator_s),
         .code         (modulator_code),

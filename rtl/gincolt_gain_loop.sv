@@ -64,6 +64,13 @@ module gincolt_gain_loop #(
     logic [WIDTH:0]   raised;
     logic [WIDTH:0]   lowered;
     logic        up;
+    logic        stepping;
+    logic        taken;
+    logic        rising;
+    logic [WIDTH-1:0] step_held;
+    logic        closing;
+    logic signed [COUNT_WIDTH-1:0] closing_net;
+    logic [COUNT_WIDTH-1:0]        closing_decisions;
     logic [COUNT_WIDTH-1:0]        decisions;
     logic signed [COUNT_WIDTH-1:0] net;
     logic signed [COUNT_WIDTH-1:0] net_next;
@@ -83,30 +90,43 @@ module gincolt_gain_loop #(
     // scaled with G, which at the top shift made a manual load at ff run G to its end
     assign step          = (shift > 4'(SHIFT_FINE) && scaled_step > unit_step && !slow_residue
                             ? scaled_step : unit_step) << (slow_residue ? EDGE_BITS - 1 : 0);
-    assign raised        = {1'b0, word} + {1'b0, step};
-    assign lowered       = {1'b0, word} - {1'b0, step};
-    assign up            = (early == residue_high);
-    assign net_next      = !take ? net : (up ? net + COUNT_WIDTH'(1) : net - COUNT_WIDTH'(1));
-    assign net_size      = net_next[COUNT_WIDTH-1] ? COUNT_WIDTH'(-net_next) : COUNT_WIDTH'(net_next);
-    assign faint         = (shift >= 4'(SHIFT_FINE + 4)) && ({net_size, 3'b000} < {3'b000, decisions});
-    assign reversal      = (net_next == 0) || faint || (moved && ((net_next > 0) != last_up));
+    assign raised        = {1'b0, word} + {1'b0, step_held};
+    assign lowered       = {1'b0, word} - {1'b0, step_held};
+    assign net_next      = !taken ? net : (up ? net + COUNT_WIDTH'(1) : net - COUNT_WIDTH'(1));
+    assign net_size      = closing_net[COUNT_WIDTH-1] ? COUNT_WIDTH'(-closing_net) : COUNT_WIDTH'(closing_net);
+    assign faint         = (shift >= 4'(SHIFT_FINE + 4)) && ({net_size, 3'b000} < {3'b000, closing_decisions});
+    assign reversal      = (closing_net == 0) || faint || (moved && ((closing_net > 0) != last_up));
     assign fine          = (shift <= 4'(SHIFT_FINE));
 
     // 0 while the step is 32 or more, 1 in between, 2 from the fine step down
     assign coarseness = fine ? 2'd2 : (shift >= 4'(SHIFT_FINE + 4)) ? 2'd0 : 2'd1;
 
     // the window also closes when its count is about to overflow
-    assign window_end = ((decisions >= COUNT_WIDTH'(WINDOW - 1)) && residue_high && !residue_high_last) ||
-                        (decisions == '1);
+    assign window_end = ((decisions >= COUNT_WIDTH'(WINDOW - 1)) && rising) || (decisions == '1);
 
     // the residue of the code issued at edge k meets its early decision at edge k+2,
     // so the residue is delayed by one edge here and early is taken as it arrives
+    //
+    // early comes from a falling-edge flop, so only its comparison with residue_high is
+    // made in the half cycle. The decision is applied to word and to the window one edge
+    // later, the window's tests and the shift one edge after its close, and the step is
+    // registered from the word and shift of the edge before. G thus follows each
+    // decision one cycle late with a step scaled from the word one decision back, and
+    // a new shift takes effect two decisions later in a window of 32 or more.
     always_ff @(posedge clk_ref or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
             residue_high      <= 1'b0;
             residue_high_last <= 1'b0;
             residue_middle    <= 1'b1;
             residue_edge      <= 1'b0;
+            up                <= 1'b0;
+            stepping          <= 1'b0;
+            taken             <= 1'b0;
+            rising            <= 1'b0;
+            step_held         <= '0;
+            closing           <= 1'b0;
+            closing_net       <= '0;
+            closing_decisions <= '0;
             word              <= {16'(START), FRACTION'(0)};
             shift          <= 4'(SHIFT_TOP);
             decisions      <= '0;
@@ -120,6 +140,12 @@ module gincolt_gain_loop #(
             residue_high_last <= residue_high;
             residue_middle    <= (residue == 16'h8000);
             residue_edge      <= (residue[15 -: EDGE_BITS] == '0) || (residue[15 -: EDGE_BITS] == '1);
+            up                <= (early == residue_high);
+            stepping          <= enable && !load;
+            taken             <= take;
+            rising            <= residue_high && !residue_high_last;
+            step_held         <= step;
+
             if (load) begin
                 word       <= {load_value, FRACTION'(0)};
                 shift      <= load_fine ? 4'(SHIFT_FINE) : 4'(SHIFT_TOP);
@@ -128,34 +154,44 @@ module gincolt_gain_loop #(
                 moved      <= 1'b0;
                 run_length <= '0;
                 at_end     <= 1'b0;
-            end else if (enable) begin
-                // a word that asked past its end stays there until the next load, so that
-                // a trained word is scaled from the end and not from one decision back.
-                // In lock it may leave the end again to follow a drift back.
-                if (take && !(at_end && !background)) begin
-                    if (up) begin
-                        if (word == TOP)
-                            at_end <= 1'b1;
-                        else if (raised[WIDTH])
-                            word <= TOP;
-                        else
-                            word <= raised[WIDTH-1:0];
+                closing    <= 1'b0;
+            end else begin
+                if (stepping) begin
+                    // a word that asked past its end stays there until the next load, so that
+                    // a trained word is scaled from the end and not from one decision back.
+                    // In lock it may leave the end again to follow a drift back.
+                    if (taken && !(at_end && !background)) begin
+                        if (up) begin
+                            if (word == TOP)
+                                at_end <= 1'b1;
+                            else if (raised[WIDTH])
+                                word <= TOP;
+                            else
+                                word <= raised[WIDTH-1:0];
+                        end else begin
+                            if (word == '0)
+                                at_end <= 1'b1;
+                            else if (lowered[WIDTH])
+                                word <= '0;
+                            else
+                                word <= lowered[WIDTH-1:0];
+                        end
+                    end
+
+                    if (!window_end) begin
+                        decisions <= decisions + 1'd1;
+                        net       <= net_next;
                     end else begin
-                        if (word == '0)
-                            at_end <= 1'b1;
-                        else if (lowered[WIDTH])
-                            word <= '0;
-                        else
-                            word <= lowered[WIDTH-1:0];
+                        decisions         <= '0;
+                        net               <= '0;
+                        closing_net       <= net_next;
+                        closing_decisions <= decisions;
                     end
                 end
 
-                if (!window_end) begin
-                    decisions <= decisions + 1'd1;
-                    net       <= net_next;
-                end else begin
-                    decisions <= '0;
-                    net       <= '0;
+                // window close
+                closing <= stepping && window_end;
+                if (closing) begin
                     if (reversal) begin
                         run_length <= '0;
                         if (shift != 4'd0)
@@ -168,7 +204,7 @@ module gincolt_gain_loop #(
                     end else begin
                         run_length <= run_length + 2'd1;
                     end
-                    last_up <= (net_next > 0);
+                    last_up <= (closing_net > 0);
                     moved   <= 1'b1;
                 end
             end

@@ -56,15 +56,18 @@ COARSE_START_SHIFT = 10
 FINE_SHIFT = 4
 
 
-def walk(start, moves, shift=COARSE_START_SHIFT, slow=False):
+def walk(start, moves, shift=COARSE_START_SHIFT, slow=False, before=None):
     """G after each of moves (+1 up, -1 down) at a fixed shift, with the step scaled by G
-    above the fine step, and unscaled but four times as far on a slow residue."""
+    above the fine step, and unscaled but four times as far on a slow residue. The loop
+    registers its step, so the scale is the word from one decision further back."""
     word = start << 3
+    scale = word if before is None else before << 3
     gains = []
     for move in moves:
         step = 1 << shift
         if shift > FINE_SHIFT and not slow:
-            step = max(step, word >> (17 - shift))
+            step = max(step, scale >> (17 - shift))
+        scale = word
         if slow:
             step <<= 2
         word = min(max(word + move * step, 0), (1 << 19) - 1)
@@ -74,7 +77,8 @@ def walk(start, moves, shift=COARSE_START_SHIFT, slow=False):
 
 async def gain_run(dut, pattern, start=30000, fine=False, slow=False):
     """Drives (residue, early) pairs at the loop's ports one clock apart, as the
-    modulator and the sign flop present them, and returns G after each edge."""
+    modulator and the sign flop present them, and returns G after each decision, which
+    the loop applies one edge after it is taken."""
     dut.load.value = 1
     dut.load_value.value = start
     dut.load_fine.value = int(fine)
@@ -93,7 +97,10 @@ async def gain_run(dut, pattern, start=30000, fine=False, slow=False):
         await FallingEdge(dut.clk_ref)
         gains.append(int(dut.gain.value))
     dut.enable.value = 0
-    return gains
+    dut.residue.value = 0x8000
+    await FallingEdge(dut.clk_ref)
+    gains.append(int(dut.gain.value))
+    return gains[1:]
 
 
 @cocotb.test()
@@ -188,7 +195,7 @@ async def gain_loop_coarse_step(dut):
                          ([0] + [1] * 35, COARSE_START_SHIFT)):
         pattern = decided(mixed, moves) + aligned(residues, True)[2:10]
         gains = await gain_run(dut, pattern, start=30000)
-        expected = walk(gains[-5], [1] * 4, shift=shift)[-1]
+        expected = walk(gains[-5], [1] * 4, shift=shift, before=gains[-6])[-1]
         assert abs(gains[-1] - expected) <= 1, (shift, gains[-5:], expected)
 
 
