@@ -27,6 +27,8 @@ module gincolt_offset_loop (
     logic       last_down;
     logic       moved;
     logic [1:0] run_length;
+    logic       early_held;
+    logic       counting;
 
     logic [5:0] window;
     logic [3:0] step;
@@ -50,7 +52,7 @@ module gincolt_offset_loop (
 
     // early too often means that the threshold sits above the mean offset
     assign window_end = (decisions == window - 6'd1);
-    assign total      = {1'b0, earlies} + {6'd0, early};
+    assign total      = {1'b0, earlies} + {6'd0, early_held};
     assign doubled    = {total, 1'b0};
     assign go_down    = (doubled > {2'b0, window});
     assign go_up      = (doubled < {2'b0, window});
@@ -58,6 +60,19 @@ module gincolt_offset_loop (
     assign persistent = moved && !reversal && (run_length == 2'd2);
     assign lowered    = {1'b0, trim} - {5'd0, step};
     assign raised     = {1'b0, trim} + {5'd0, step};
+
+    // early comes from a falling-edge flop, so it is registered with its take and counted
+    // one edge later. The trim thus moves one cycle after its window closes, in a window
+    // of 8 decisions or more.
+    always_ff @(posedge clk_ref or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            early_held <= 1'b0;
+            counting   <= 1'b0;
+        end else begin
+            early_held <= early;
+            counting   <= enable && take && !load;
+        end
+    end
 
     always_ff @(posedge clk_ref or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
@@ -79,7 +94,7 @@ module gincolt_offset_loop (
             run_length <= '0;
             converged  <= 1'b0;
             at_end     <= 1'b0;
-        end else if (enable && take) begin
+        end else if (counting) begin
             if (stage > stage_limit)
                 stage <= stage_limit;
             if (!window_end) begin

@@ -237,9 +237,12 @@ async def offset_loop_direction_and_ends(dut):
         dut.enable.value = 1
         dut.early.value = early
 
-        # early too often lowers the threshold, by 8 codes a window of 8 at first
+        # early too often lowers the threshold, by 8 codes a window of 8 at first, one
+        # edge after the window's last decision
         for _ in range(8):
             await FallingEdge(dut.clk_ref)
+        assert int(dut.trim.value) == 128
+        await FallingEdge(dut.clk_ref)
         assert int(dut.trim.value) == (120 if early else 136)
         for _ in range(400):
             await FallingEdge(dut.clk_ref)
@@ -264,6 +267,8 @@ async def offset_loop_direction_and_ends(dut):
         await FallingEdge(dut.clk_ref)
     assert int(dut.trim.value) == 128
     dut.take.value = 1
+    await FallingEdge(dut.clk_ref)
+    dut.take.value = 0
     await FallingEdge(dut.clk_ref)
     assert int(dut.trim.value) == 120
 
