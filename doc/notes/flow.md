@@ -63,4 +63,11 @@ Every decision is still formed at the same edge against the same residue as befo
 
 The flow figures come from `FLOW_WORK=$PWD/build/flow bash flow/run.sh` (report 6_gincolt.rpt, read as benches/flow_report.py reads it), and the logic bench from `python3 benches/logic.py`. At 5888c04 the worst setup paths at the slow corner end at dsm.coder's sum rows (+0.03 ns on sum_row[16], from a scratch OpenSTA run on the routed netlist and its SPEF). They start at dsm.primed, whose select of acc_now fans out to every partial product, so this path is the one with the least margin left. Registering acc_now itself would take the select off it, but it moves gincolt_frac's outputs by an edge against the reference that tests/test_rtl.py checks, so it was not kept.
 
-The model bench at ff_1v89_m40c (`signoff sim signoff/gincolt.toml model --corner ff_1v89_m40c`) gave a worst lock_time of 23.76 us and a fractional spur of -53.2 dBc before these changes, against limits of 30 us and -42 dBc. Its run at 5888c04 had not finished when this note was written, so the model's figures after the change are not given here.
+The model bench at ff_1v89_m40c (`signoff sim signoff/gincolt.toml model --corner ff_1v89_m40c`, schematic DTC curves in the model, extracted DTC netlist present) meets every row at 5888c04.
+
+| Model figure at ff_1v89_m40c | Limit | Before | 5888c04 |
+|---|---|---|---|
+| Worst lock_time | 30 us | 23.76 us | 24.55 us (8 cases from 13.85 us) |
+| Fractional spur | -42 dBc | -53.2 dBc | -53.24 dBc |
+| Gain sign errors | 0 | | 0 |
+| Phase margin, least | 55 deg | | 55.8 deg |
