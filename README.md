@@ -83,7 +83,7 @@ Both commands install what they need on a fresh machine first (scripts/setup.sh)
 | `make lock` | The main job: builds the logic, the DTC's layout and its extraction, and runs the whole transistor loop at typical (N = 18.37, from the preset band and control voltage with fb 50 ps late of the lock point, 120 reference cycles). It prints each step (presets, alignment, the main run) as it starts and the main run's simulated time every ten reference cycles, about every 1.7 minutes, then the rows and the verdict. |
 | `make test` | The tests: pytest on every measurement, the model and the RTL, then the DTC's layout (`make layout`, Magic) and signoff's extraction of it (`make extract`), `signoff run signoff/gincolt.toml` on every bench at every corner, and `signoff run signoff/dtc.toml` on the drawn DTC (DRC, LVS, its bench on the extracted netlist and its layout fault). CI runs this (.ci/run). |
 
-While designing, `make sim BENCH=vco CORNER=ss_1v71_85c` runs one bench at one corner. `make lock-long` runs the lock bench for 150 cycles, and its results are recorded in doc/runs.rst.
+While designing, `make sim BENCH=vco CORNER=ss_1v71_85c` runs one bench at one corner. `make lock-long` runs the lock bench for 150 cycles, and `make settle` runs the whole transistor loop for 500 reference cycles from the band's control voltage preset at vmid, which needs frequency acquisition (about 100 minutes of one core); both results are recorded in doc/runs.rst. `make flow` takes gincolt_ctrl through the stock OpenROAD flow into build/flow, and `make crossings CROSSING=NAME` runs the block benches at one crossing of the ranges (doc/crossings.rst).
 
 The loop model's parameter sets in tests/cases are written by the model bench itself: `GINCOLT_SAVE_PARAMS=1 signoff sim signoff/gincolt.toml model --corner tt_1v80_27c` measures every block at that corner, runs the model's rows and writes tests/cases/model_params_tt.json (likewise ss_1v71_85c and ff_1v89_m40c). The logic bench runs on those three sets.
 
