@@ -377,7 +377,7 @@ freq_counter is a 12-bit ripple counter of TSPC toggle flops on pout. One flop s
 Logic
 ^^^^^
 
-gincolt_ctrl holds the start-up sequencer, the band search, the VCO gain measurement and pump trim, lock and loss-of-lock detection, the tail regulation, the register block, the modulator, the DTC coder and the offset and gain loops. Every flop runs on clk_ref, and reset is asserted asynchronously and released synchronously. A loop that reaches the end of its word sets cal_failed while the PLL stays locked. A write outside 18.2 to 19.0, to a read-only or unused address, or of an unknown mode is refused and flagged, and the running channel is kept. doc/gincolt_ctrl.rst is the logic's manual and holds its ports, states and register map. The logic has not been through place and route yet.
+gincolt_ctrl holds the start-up sequencer, the band search, the VCO gain measurement and pump trim, lock and loss-of-lock detection, the tail regulation, the register block, the modulator, the DTC coder and the offset and gain loops. Every flop runs on clk_ref, and reset is asserted asynchronously and released synchronously. A loop that reaches the end of its word sets cal_failed while the PLL stays locked. A write outside 18.2 to 19.0, to a read-only or unused address, or of an unknown mode is refused and flagged, and the running channel is kept. doc/gincolt_ctrl.rst is the logic's manual and holds its ports, states and register map. The stock OpenROAD flow places and routes it on sky130_fd_sc_hd in 5,169 cells on a core of 129,980 um², with no routing violation and no negative slack at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty with a 5% derate (flow bench, routed netlist; doc/notes/flow.md).
 
 Loop model
 ^^^^^^^^^^
@@ -468,12 +468,12 @@ Divider bench (benches/divider.py) on the schematic at each corner (doc/notes/di
 
 doc/runs.rst records the runs of the whole transistor loop that are too long for CI, each with its commit and command.
 
-Phase noise by source at typical, N = 18.37, from the model bench at tt_1v80_27c in the clean-clone CI run at commit 4781406, the model on block runs of the schematic and the extracted DTC, drawn by scripts/phase_noise_plot.py from that run's folder. It is the estimate described under Results, with the reference source excluded. The tail current's frequency modulation sets the total from about 100 kHz to 10 MHz, and the pump's pulsed noise below that. The oscillator's parts are drawn solid and the parts that the loop low-passes dashed.
+Phase noise by source at typical, N = 18.37, from the model bench at tt_1v80_27c in the clean-clone CI run at commit b3a8547, the model on block runs of the schematic and the extracted DTC, drawn by scripts/phase_noise_plot.py from that run's folder. It is the estimate described under Results, with the reference source excluded. The tail current's frequency modulation sets the total from about 100 kHz to 10 MHz, and the pump's pulsed noise below that. The oscillator's parts are drawn solid and the parts that the loop low-passes dashed.
 
 .. image:: img/phase_noise_typical.png
    :alt: Phase noise by source at typical, model estimate
 
-Tuning curves at typical, every band over the control window, from the vco bench at tt_1v80_27c in the clean-clone CI run at commit 4781406 (schematic), drawn by scripts/plots.py from that run's folder.
+Tuning curves at typical, every band over the control window, from the vco bench at tt_1v80_27c in the clean-clone CI run at commit b3a8547 (schematic), drawn by scripts/plots.py from that run's folder.
 
 .. image:: img/tuning_typical.png
    :alt: VCO tuning curves at typical, schematic

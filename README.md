@@ -19,7 +19,7 @@ ref_in ─► ref_buffer ─ ref ─┬────────────► p
 
 ## Results
 
-Every figure below comes from the clean-clone CI run at commit 4781406 (`bash .ci/run`, which runs pytest and then `signoff run signoff/gincolt.toml` and `signoff run signoff/dtc.toml`, with a copy of the locked limits beside the clone). signoff/gincolt.toml ended with SIGNOFF OPEN, 73 of 77 items passed, and the four that failed (the logic flow's three rows and the VCO's gate-to-body stress) are listed on signoff/pending. signoff/dtc.toml, the drawn DTC on its extracted netlist, ended with SIGNOFF PASS: no DRC error, an LVS match, its layout fault caught, and every DTC row met at every corner. Transistor figures come from the schematic, with junction areas and estimated wire loads, except the DTC, which every bench that lists it simulates as signoff's extraction of its layout. Model figures come from the edge-by-edge model on parameters that the same bench measured at that corner, with gincolt_ctrl itself in Icarus closing the loops. Worst is the worst of tt_1v80_27c, ss_1v71_85c and ff_1v89_m40c, and of 16 fixed-seed mismatch samples where a row asks for them. doc/results_table.rst has every row of that run, and the datasheet (doc/datasheet.rst) gives each with its source.
+Every figure below comes from the clean-clone CI run at commit b3a8547 (`bash .ci/run`, which runs pytest and then `signoff run signoff/gincolt.toml` and, beside it, `signoff run signoff/dtc.toml`, with a copy of the locked limits beside the clone). signoff/gincolt.toml ended with SIGNOFF OPEN: 76 of 77 spec items passed, and the one that failed, the VCO's gate-to-body stress, is listed on signoff/pending; its faults check failed, because the gain loop's sign fault was written against the gain loop before its decision was registered and no longer applied (the patch is mended at 0ba9527, and the logic bench on the patched copy gives 58 failures; a clean-clone CI run at 0ba9527 was not finished in this session). signoff/dtc.toml, the drawn DTC on its extracted netlist, ended with SIGNOFF PASS: no DRC error, an LVS match, its layout fault caught, and every DTC row met at every corner. Transistor figures come from the schematic, with junction areas and estimated wire loads, except the DTC, which every bench that lists it simulates as signoff's extraction of its layout. Model figures come from the edge-by-edge model on parameters that the same bench measured at that corner, with gincolt_ctrl itself in Icarus closing the loops. Worst is the worst of tt_1v80_27c, ss_1v71_85c and ff_1v89_m40c, and of 16 fixed-seed mismatch samples where a row asks for them. doc/results_table.rst has every row of that run, and the datasheet (doc/datasheet.rst) gives each with its source.
 
 | Row | Limit | Worst | Source |
 |---|---|---|---|
@@ -36,20 +36,20 @@ Every figure below comes from the clean-clone CI run at commit 4781406 (`bash .c
 | Phase margin over the output range | at least 55 deg | 55.8 deg (ff) | model, model bench |
 | Random jitter, 10 kHz to 50 MHz, N = 18.37 (estimate) | at most 1.5 ps | 0.69 ps (ss) | model, model bench |
 | Fractional spur, N = 18.99, after LMS trim and after a 1% DTC drift | at most -42 dBc | -53.2 dBc (ff) | model on the extracted DTC's lock-timed curve, model bench |
-| Lock time from cold start, band search included, N = 18.2, 18.37, 18.998, 19.0, two seeds | at most 30 us | 23.8 us (ff) | model, model bench |
-| Settled error, phase-domain VCO and divider | at most 5 ps | 1.53 ps (ss) | schematic and extracted DTC with phase-domain stand-ins, loop bench |
+| Lock time from cold start, band search included, N = 18.2, 18.37, 18.998, 19.0, two seeds | at most 30 us | 24.6 us (ff) | model, model bench |
+| Settled error, phase-domain VCO and divider | at most 5 ps | 1.52 ps (ss) | schematic and extracted DTC with phase-domain stand-ins, loop bench |
 | Ten cycles on transistors: count errors, correction of a 50 ps step | 0, at least 10% | 0, 34.9% (tt) | schematic and extracted DTC, loop bench |
 | Model against transistors on that step | at most 20% | 11.1% (ss) | schematic, extracted DTC and model, loop bench |
 | Whole transistor loop, settled error and count errors | at most 5 ps, 0 | 3.59 ps, 0 (tt) | schematic and extracted DTC, lock bench |
 | Power at typical, in lock | at most 90 mW | 18.9 mW | schematic and extracted DTC, lock bench |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 149 cases; 0 | RTL in Icarus around the model, logic bench |
-| Routing and slack of the logic | 0 violations, no negative slack | not in that run (see below) | flow |
+| Routing and slack of the logic, slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, 5% derate | 0 violations, no negative slack | 0; setup +0.026 ns (slow), hold +0.106 ns (fast) | routed netlist, flow bench |
 
 The stretch rows are met as well (jitter 0.69 ps against 1.2 ps, fractional spur -53.2 dBc against -45 dBc). Rows that are missed or not built stand in signoff/pending with their reason and attempt, and CI prints that list. The DTC's own rows (its INL, gain, power, code-sequence difference and the margins of its cycle budget) are in doc/results_table_dtc.rst from the same run.
 
-The logic's stock OpenROAD flow was run alone at commit 008b2e9 (`signoff sim signoff/gincolt.toml flow --corner tt_1v80_27c`; `make flow` runs the same script into build/flow). It places and routes gincolt_ctrl in 5,453 cells on a core of 125,408 um² with no routing or antenna violation. Hold is met at both corners, by 0.106 ns at the fast one. Setup is met at the fast corner (+1.75 ns) but missed by 4.59 ns at the slow one (ss_100C_1v60), in the gain loop's half-cycle path from the early flop and in its step update, which need an RTL change (doc/notes/flow.md). The run took 23.4 minutes of wall time and 23.3 minutes of processor time on the one core that signoff gives a bench, and 9.8 minutes of wall time (23.2 of processor time) on three cores.
+The logic's stock OpenROAD flow (flow/run.sh, which the flow bench runs and `make flow` runs into build/flow) places and routes gincolt_ctrl in 5,169 cells on a core of 129,980 um² with no routing or antenna violation, in 13.0 minutes of wall time on three cores in that run (9.8 minutes and 23.2 minutes of processor time when run alone at commit 008b2e9). Setup was first missed by 4.59 ns at the slow corner in the gain loop's half-cycle path, and is met since the gain and offset loops register the early decision before using it (doc/notes/flow.md).
 
-The run took 50.3 minutes on 8 cores, with nothing else running on the machine, and used 229.7 minutes of processor time (user and system, pytest and builds included). The benches' own times, each from the start of its run to its last line, add up to 230.5 core-minutes, past the 180 allowed and the 30 minutes aimed at, so ci_time stands on signoff/pending (doc/notes/ci-time.md). Divided over two cores that is about 115 minutes, at the edge of CI's 120 (an estimate; no 2-core run was made). The loop bench took 73.8 core-minutes over its three corners, the dtc bench 40.2, the model bench 33.0; the lock bench, which runs the whole transistor loop at N = 18.37 with the modulator acting, from band 4 at its preset control voltage, with fb placed 50 ps late of the lock point that the pump's own charge gives, for 120 reference cycles, took 27.2 minutes.
+The run took 38.5 minutes on 8 cores, with one other long simulation on the machine for its first minutes, and used 254.8 minutes of processor time (user and system, pytest, builds and the flow's three threads included). That is past the 180 core-minutes allowed and the 30 minutes aimed at, so ci_time stands on signoff/pending (doc/notes/ci-time.md). On a machine of two cores the same work would take at least 127 minutes, past CI's 120 (an estimate; no 2-core run was made). The longest bench is the lock bench, which runs the whole transistor loop at N = 18.37 with the modulator acting, from band 4 at its preset control voltage, with fb placed 50 ps late of the lock point that the pump's own charge gives, for 120 reference cycles, and took 30.2 minutes; the loop bench took 78.4 minutes of wall time over its three corners, and the DTC's configuration ran at a lower priority beside the top one.
 
 ![Lock transient at typical](doc/img/lock_typical.png)
 

@@ -454,3 +454,9 @@ The settle deck spends about 3.2 ms a time point, 70% of it in the device loads.
 ### Remaining
 
 Nothing reads early in the ten-cycle runs or the lock bench's runs either. The same stand-in would take 57 of the deck's about 990 devices out of them, perhaps 30 s a corner of the loop bench and 2 minutes of the lock bench, but those runs are to have every block on transistors, and the lock bench's power figure includes the flop's. The oscillator runs for the preset (two a corner in the loop bench and two in the lock bench) reach their operating point by source stepping, about 8 s of a 30 s run. A guide for them would have to come before the preset, at the estimate, and was not tried. The rest of the loop bench's time is in its settle, its ten-cycle runs and the block measurements of benches/pll_blocks.py, which hold their cycle counts and steps.
+
+## The runs with the flow and the configurations side by side
+
+From commit b3a8547 the Makefile runs signoff/dtc.toml beside signoff/gincolt.toml at a lower priority (nice 10, three cores), and the top configuration holds the logic's OpenROAD flow bench, which runs on three threads. The clean-clone CI run at b3a8547 passed every spec item but vco_gate_body_depleted (on signoff/pending) and failed only in its faults check, because the gain loop's sign fault was written against the gain loop before its decision was registered and no longer applied. It took 38.5 minutes on 8 cores and 254.8 minutes of processor time. The lock bench started 5.5 minutes into signoff's run and ended 36 minutes in, the flow took 13.0 minutes of wall time, and the DTC's configuration ended within the top one's time.
+
+Of its processor time, about 23 minutes are the flow's and about 45 the DTC's staircase on the extracted block, neither of which the run at e36d96a (160 core-minutes) held. CI therefore stays past 180 core-minutes and 30 minutes, and ci_time stays on signoff/pending.
