@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np
 
 from gincolt.measure import MeasurementError, crossings, frequency
-from gincolt.spice import SimulationError, Session, corner_from_environment, print_figures, read_wrdata, run
+from gincolt.spice import SimulationError, corner_from_environment, print_figures, read_wrdata, run
 from pump_measure import (control_voltage, largest_gain, loop_margins, open_loop_pump, pulse_widths, recovery_time,
                           sample, spur_dbc, static_cycles, tone_amplitude, window_edge, window_mismatch_pct,
                           zero_charge_offset)
@@ -150,15 +150,12 @@ set wr_vecnames
 """
 
 
-PULSE_VECTORS = "v(ref) v(fb) v(up) v(dn) v(wide) v(vctrl) v(xlf.vint)"
-
-
-def pulse_run(name, stop, step):
-    return f"option {PULSE_OPTIONS}\ntran 1p {stop:.6g} 0 {step}\nwrdata {name}.dat {PULSE_VECTORS}\n"
-
-
 def transient_deck(corner, vctrl, first_edge, offset, name, stop, step):
-    return circuit(corner, vctrl, first_edge, offset=offset) + control_block(pulse_run(name, stop, step))
+    body = f"""option {PULSE_OPTIONS}
+tran 1p {stop:.6g} 0 {step}
+wrdata {name}.dat v(ref) v(fb) v(up) v(dn) v(wide) v(vctrl) v(xlf.vint)
+"""
+    return circuit(corner, vctrl, first_edge, offset=offset) + control_block(body)
 
 
 def static_deck(corner, vctrl, delays, name, stop):
@@ -377,12 +374,8 @@ def static_error(corner, vctrl, folder):
     raise MeasurementError(f"no zero-charge point within {STATIC_REACH * 1e12:g} ps of a pair after {STATIC_RUNS} runs")
 
 
-def window_width(corner, folder, side, session):
-    """Edge offset beyond which wide is asserted, with ref leading (side up) or fb leading (side dn).
-
-    The runs share one ngspice session, which holds the deck of the first run. Each later run moves
-    the fb delay with alterparam and rebuilds the circuit with reset, so that it starts as a run of
-    its own would, without loading and expanding the netlist again."""
+def window_width(corner, folder, side):
+    """Edge offset beyond which wide is asserted, with ref leading (side up) or fb leading (side dn)."""
     stop = WINDOW_EDGE + WINDOW_SEARCH[1] + WINDOW_READ
     low, high = WINDOW_SEARCH
     level = 0.5 * corner.vdd
@@ -391,11 +384,7 @@ def window_width(corner, folder, side, session):
         lag = 0.5 * (low + high)
         delay = FB_DELAY + (lag if side == "up" else -lag)
         name = f"window_{side}{index}"
-        if session is None:
-            session = Session(transient_deck(corner, VCTRL_NOMINAL, WINDOW_EDGE, delay, name, stop, PULSE_STEP),
-                              "pump_window", folder)
-        else:
-            session.command(f"alterparam off={delay:.6g}\nreset\n" + pulse_run(name, stop, PULSE_STEP))
+        run(transient_deck(corner, VCTRL_NOMINAL, WINDOW_EDGE, delay, name, stop, PULSE_STEP), f"pump_{name}", folder)
         wave = read_wrdata(folder / f"{name}.dat")
         ref, fb = edge_times(wave, corner.vdd, 1)
         offset = float(fb[0] - ref[0]) if side == "up" else float(ref[0] - fb[0])
@@ -408,20 +397,7 @@ def window_width(corner, folder, side, session):
             high = lag
         else:
             low = lag
-    return window_edge(offsets, states), session
-
-
-def window_widths(corner, folder):
-    session = None
-    widths = []
-    try:
-        for side in ("up", "dn"):
-            width, session = window_width(corner, folder, side, session)
-            widths.append(width)
-    finally:
-        if session is not None:
-            session.close(check=sys.exc_info()[0] is None)
-    return widths
+    return window_edge(offsets, states)
 
 
 def currents(corner, folder):
@@ -493,7 +469,7 @@ def nominal(corner, folder):
 
     figures.update(recoveries(corner, folder, lock_delay))
 
-    widths = window_widths(corner, folder)
+    widths = [window_width(corner, folder, side) for side in ("up", "dn")]
 
     run(vco_deck(corner), "pump_vco", folder)
     gains = []

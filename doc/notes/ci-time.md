@@ -460,3 +460,5 @@ Nothing reads early in the ten-cycle runs or the lock bench's runs either. The s
 From commit b3a8547 the Makefile runs signoff/dtc.toml beside signoff/gincolt.toml at a lower priority (nice 10, three cores), and the top configuration holds the logic's OpenROAD flow bench, which runs on three threads. The clean-clone CI run at b3a8547 passed every spec item but vco_gate_body_depleted (on signoff/pending) and failed only in its faults check, because the gain loop's sign fault was written against the gain loop before its decision was registered and no longer applied. It took 38.5 minutes on 8 cores and 254.8 minutes of processor time. The lock bench started 5.5 minutes into signoff's run and ended 36 minutes in, the flow took 13.0 minutes of wall time, and the DTC's configuration ended within the top one's time.
 
 Of its processor time, about 23 minutes are the flow's and about 45 the DTC's staircase on the extracted block, neither of which the run at e36d96a (160 core-minutes) held. CI therefore stays past 180 core-minutes and 30 minutes, and ci_time stays on signoff/pending.
+
+The pump's shared session of 3dcbffe was taken out again after review: it saved about 9 s of one pump run at each corner, well under a core-minute a CI run, at the cost of a pipe-mode ngspice driver of its own with its own time-out, beside the batch runner that every other bench uses. The window search runs its 14 decks one by one again, each with its fb delay in the deck, as at 2136a94, whose waveforms the session had matched bit for bit.
