@@ -14,7 +14,7 @@ The analog blocks are hand-written SPICE subcircuits on nfet_01v8, pfet_01v8, re
    * - Output
      - 1.82 to 1.90 GHz, differential CML on lo_p and lo_n
    * - Reference
-     - 100 MHz CMOS, through a 50 Ohm line
+     - 100 MHz CMOS with a duty cycle of 31 to 52%, through a 50 Ohm line
    * - Division ratio
      - N = 18 + F/65536 from 18.2 to 19.0, and integer 19 at N = 19.0
    * - Charge pump
@@ -30,7 +30,7 @@ The analog blocks are hand-written SPICE subcircuits on nfet_01v8, pfet_01v8, re
    * - Logic clock
      - the buffered reference (ref, clk_ref of gincolt_ctrl)
 
-The filter was sized by hand calculation for a bandwidth of 1.00 MHz and a phase margin of 62.6 deg at the nominal loop gain (400 uA and 64 MHz/V), with its zero at 0.24 MHz and its pole at 4.1 MHz. The model's bandwidth and phase margin over N and the corners are in the results.
+The filter was sized by hand calculation for a bandwidth (the open loop's unity-gain crossover) of 1.00 MHz and a phase margin of 62.6 deg at the nominal loop gain (400 uA and 64 MHz/V), with its zero at 0.24 MHz and its pole at 4.1 MHz. The model's bandwidth and phase margin over N and the corners are in the results.
 
 Interface
 ---------
@@ -311,7 +311,7 @@ DTC
 
 The DTC charges a ramp node from vdd through a res_high_po and a wide pfet. The node carries 1023 unit capacitors of 1 um² MIM, each grounded by an nfet switch, in seven binary bits and seven thermometer segments of 128 units, and a fixed 2 pF base load. The base load keeps the ramp's time constant within 1.8 to one over the codes in use, where the edge detector's delay is nearly linear in it, which holds the bow of the code-to-delay curve. The edge detector is a wide inverter that drives only a minimum inverter. A NAND latch holds the output until in falls, and the ramp is reset as soon as the output has latched. Each unit carries its own minimum clear device beside its switch, on the plate's one drain. The gain word of the logic is trained to the LSB of the corner, so the LSB's spread over the corners costs only resolution.
 
-Every plate is grounded from the output's edge, once the ramp is being reset, until ref falls. The clear is the latch's state AND ref, so ref's fall reaches the clear's 48 um pull-down through one NAND, and the plates are released 5.39 to 5.49 ns after ref rises at a 52% ref duty, at least 0.59 ns before the earliest in edge that the loop gives. The code changes inside that window, so every switched-off plate starts the next ramp from the same release. An nfet pair lifts the clear to about a threshold below vdd, which grounds every plate within 1 mV and spares the supply. Every switch gate hangs on a buffer sized for its group and track (bit0 to bit6, seg1 to seg7), and every line settles within 35 mV of its rail by 3.07 ns at ss. The DTC's ref input is 17 um of gate, which the ref_buffer's output stage (20/10 um) carries.
+Every plate is grounded from the output's edge, once the ramp is being reset, until ref falls. The clear is the latch's state AND ref, so ref's fall reaches the clear's 48 um pull-down through one NAND, and the plates are released 5.39 to 5.49 ns after ref rises at a 52% ref duty, at least 0.59 ns before the earliest in edge that the loop gives. The code changes inside that window, so every switched-off plate starts the next ramp from the same release. An nfet pair lifts the clear to about a threshold below vdd, which grounds every plate within 1 mV and spares the supply. Every switch gate hangs on a buffer sized for its group and track (bit0 to bit6, seg1 to seg7), and every line settles within 35 mV of its rail by 3.07 ns at ss. ref's high time must therefore cover the code lines' settling and end by 52% of the period, because a later fall releases the plates after in has risen for the higher codes and bends the curve, which the LMS loop, training only the gain, does not correct. The DTC's ref input is 17 um of gate, which the ref_buffer's output stage (20/10 um) carries.
 
 In lock, in rises one delay of its own code ahead of the fb edge. Every DTC figure below, and the DTC curve that the model uses, is taken that way: each code that the coder can issue at the corner fires one delay of its own code ahead of a fixed fb time (the next ref edge less 40 ps), and the higher codes fire as in lock while that leaves 0.5 ns after the release, and 0.5 ns after it beyond.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work and again after each part was built, each time by reviewers who had only the specification, the limits, the plan and, from the third review on, the built design's figures. The first review found R1 to R8, the second S1 to S6, the third T1 to T5, the review of the second part U1 to U9 and V1 to V5, and the review of the drawn DTC in the loop W1 to W5 and X1 to X4. Every finding below was worked through with concrete numbers, and the plan was changed where it held. No limit was eased. A finding is covered when the test or run in its row exists and runs in CI; the rest stand on signoff/pending under the key given.
+The plan was reviewed before any design work and again after each part was built, each time by reviewers who had only the specification, the limits, the plan and, from the third review on, the built design's figures. The first review found R1 to R8, the second S1 to S6, the third T1 to T5, the review of the second part U1 to U9 and V1 to V5, and the review of the drawn DTC in the loop W1 to W5 and X1 to X4, and the review of the locked loop Y1 onward. Every finding below was worked through with concrete numbers, and the plan was changed where it held. No limit was eased. A finding is covered when the test or run in its row exists and runs in CI; the rest stand on signoff/pending under the key given.
 
 First review
 ------------
@@ -260,3 +260,21 @@ A clean-clone CI run with the drawn DTC in every bench that lists it was read as
      - The hand calculation beside the rail in layout/dtc.tcl.
 
 The divider bench now also changes s 3.7 to 4.7 ns before div_out, the window that the counters see at ss in lock (row divider_count at every corner).
+
+Review of the locked loop
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - The bandwidth rows named no definition, and no reference duty cycle was given, though the DTC releases its plates on ref's fall.
+     - minor
+     - The unity-gain crossover and a duty cycle of 31 to 52% are stated.
+     - The README and the datasheet.

@@ -32,7 +32,7 @@ Every figure below comes from the clean-clone CI run at commit b3a8547 (`bash .c
 | Reference spur, largest VCO gain of the corner | at most -45 dBc | -86.0 dBc (ss) | schematic, pump bench |
 | DTC span | at least 600 ps | 623.4 ps (ff) | extracted, dtc bench |
 | DTC largest step | at most 2.5 ps | 2.30 ps (ss) | extracted, dtc bench |
-| Loop bandwidth over the output range, every band in 10 mV steps | 0.7 to 1.3 MHz | 0.723 (ss) to 1.243 MHz (ff) | model, model bench |
+| Loop bandwidth (the open loop's unity-gain crossover) over the output range, every band in 10 mV steps | 0.7 to 1.3 MHz | 0.723 (ss) to 1.243 MHz (ff) | model, model bench |
 | Phase margin over the output range | at least 55 deg | 55.8 deg (ff) | model, model bench |
 | Random jitter, 10 kHz to 50 MHz, N = 18.37 (estimate) | at most 1.5 ps | 0.69 ps (ss) | model, model bench |
 | Fractional spur, N = 18.99, after LMS trim and after a 1% DTC drift | at most -42 dBc | -53.2 dBc (ff) | model on the extracted DTC's lock-timed curve, model bench |
