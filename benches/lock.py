@@ -31,7 +31,7 @@ PUMP_TRIM = 2
 SETTLE_WINDOW = 30
 SETTLE_TOLERANCE = 5e-12
 POWER_WINDOW = 300e-9
-# the settle run's guard against a hung ngspice, far above the 8 to 11 s that a cycle takes;
+# the main runs' guard against a hung ngspice, far above the 8 to 11 s that a cycle takes;
 # the run itself is set by its count of cycles
 SECONDS_PER_CYCLE_GUARD = 60
 
@@ -108,7 +108,7 @@ def probe(setup, corner, directory, vctrl, first_reference, name):
     period = 1 / setup.fref
     deck = setup.loop_deck(corner, vctrl, first_reference,
                            first_reference + (ALIGN_EDGE + CHARGE_CYCLES) * period,
-                           extra=(PUMP_CURRENT,))
+                           extra=(PUMP_CURRENT,), pump_sense=True)
     spice.run(deck, name, directory)
     wave = spice.read_wrdata(directory / "loop.txt")
     check_preset(wave, vctrl, first_reference, name)
@@ -342,7 +342,8 @@ def main():
          f"{ALIGN_EDGE + arguments.cycles} in all")
     deck = setup.loop_deck(corner, vctrl, first_reference,
                            first_reference + (ALIGN_EDGE + arguments.cycles) / setup.fref)
-    spice.run(deck, "lock", directory, echo="progress:")
+    spice.run(deck, "lock", directory, timeout=SECONDS_PER_CYCLE_GUARD * (ALIGN_EDGE + arguments.cycles),
+              echo="progress:")
     wave = spice.read_wrdata(directory / "loop.txt")
     check_preset(wave, vctrl, first_reference, "lock")
     results, offsets, paired = figures(wave, setup, first_reference)

@@ -278,3 +278,8 @@ Review of the locked loop
      - minor
      - The unity-gain crossover and a duty cycle of 31 to 52% are stated.
      - The README and the datasheet.
+   * - Y2
+     - The analog top level held an ideal 0 V source between the pump and the filter, a bench probe.
+     - minor
+     - The pump drives vctrl, and the lock bench's probe deck adds its own sense.
+     - tests/test_analog_elements.py

@@ -49,8 +49,10 @@ FLOP_INPUT_STAGES = ("xfan", "xfar", "xfap", "xfbn", "xfbp", "xran", "xrar", "xr
                      "xrbn", "xrbp") + tuple(f"xu{bit}" for bit in range(8))
 FLOP_UNIT_LINES = {"lineon": "vss", "lineoff": "vdd"}
 
-# the pump's output current, integrated for the charge it delivers
+# the pump's output current, integrated for the charge it delivers; only a deck built
+# with pump_sense holds the source
 PUMP_CURRENT = "i(v.xdut.vpump_sense)"
+PUMP_SENSE = "vpump_sense pump_out vctrl 0"
 
 # preset of the typical band plan for N = 18.37, read off the vco bench
 PRESET_BAND = 4
@@ -332,13 +334,30 @@ def swap_instance(text, cell, stand_in, path):
     return text
 
 
-def analog_level(root, behavioural_counter, blocks=None, flop_stand_in=False):
+def sense_pump(text, path="the analog level"):
+    """The analog level's text with the pump driving pump_out and a zero-volt source from
+    there to vctrl, whose current PUMP_CURRENT reads."""
+    pumps = re.findall(r"^xpump .*$", text, flags=re.M)
+    if len(pumps) != 1:
+        raise SimulationError(f"{path}: {len(pumps)} xpump instances, one expected")
+    if not pumps[0].endswith(" vctrl charge_pump"):
+        raise SimulationError(f"{path}: xpump does not drive vctrl ({pumps[0]})")
+    if re.search(r"\bpump_out\b", text):
+        raise SimulationError(f"{path}: the level already has a net pump_out")
+    sensed = pumps[0].removesuffix(" vctrl charge_pump") + " pump_out charge_pump"
+    return text.replace(pumps[0], f"{sensed}\n{PUMP_SENSE}")
+
+
+def analog_level(root, behavioural_counter, blocks=None, flop_stand_in=False, pump_sense=False):
     """The analog level as spice/gincolt_analog.sp holds it, or with the counter's or the
-    sign flop's stand-in, or with only the instances named in blocks."""
+    sign flop's stand-in, or with only the instances named in blocks, or with the sense
+    source on the pump's output (sense_pump)."""
     path = Path(root) / "spice" / "gincolt_analog.sp"
-    if not behavioural_counter and not flop_stand_in and blocks is None:
+    if not behavioural_counter and not flop_stand_in and blocks is None and not pump_sense:
         return [f".include {path}"]
     text = path.read_text()
+    if pump_sense:
+        text = sense_pump(text, path)
     stand_ins = []
     if behavioural_counter:
         text = swap_instance(text, "freq_counter", "freq_counter_stand_in", path)
@@ -533,15 +552,19 @@ class LoopSetup:
         ]
         return "\n".join(lines)
 
-    def loop_deck(self, corner, vctrl, first_reference, stop, extra=(), reference_step=None, blocks=None):
+    def loop_deck(self, corner, vctrl, first_reference, stop, extra=(), reference_step=None, blocks=None,
+                  pump_sense=False):
         """The closed loop's transient, or with blocks the operating point of those
-        blocks alone at the preset, written by `print all` to guide.txt."""
+        blocks alone at the preset, written by `print all` to guide.txt. With pump_sense
+        the deck holds its own copy of the analog level with the pump's sense source."""
+        if PUMP_CURRENT in extra and not pump_sense:
+            raise SimulationError(f"{PUMP_CURRENT} is saved only from a deck built with pump_sense")
         vdd = self.vdd
         period = 1 / self.fref
         pump_start = first_reference + PUMP_EDGE * period + 1e-9
         lines = [f"closed loop at N = {self.n_value}", corner.includes.rstrip()]
         lines += self._levels()
-        lines += analog_level(self.root, self.divider != "transistor", blocks, self.flop_stand_in)
+        lines += analog_level(self.root, self.divider != "transistor", blocks, self.flop_stand_in, pump_sense)
         lines += self._statics()
         ports = " ".join(["vdd", "0", "ref_in", "en", "cp_en", "band2", "band1", "band0", "amp1", "amp0",
                           "cp_trim1", "cp_trim0", "hold1", "hold0"] + LOGIC_OUTPUTS

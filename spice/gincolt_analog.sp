@@ -11,9 +11,7 @@ xref vdd vss ref_in ref ref_buffer
 
 * phase detector, pump and filter
 xpfd vdd vss ref fb up upb dn dnb wide pfd
-xpump vdd vss up upb dn dnb cp_en cp_trim1 cp_trim0 ib_cp ib_amp pump_out charge_pump
-* zero-volt sense of the pump's output current, read by the lock bench's probes
-vpump_sense pump_out vctrl 0
+xpump vdd vss up upb dn dnb cp_en cp_trim1 cp_trim0 ib_cp ib_amp vctrl charge_pump
 xfilter vdd vctrl vss vlo vmid vhi hold1 hold0 loop_filter
 
 * oscillator with its amplitude detector

@@ -180,7 +180,7 @@ xdut.xdivider.q1 = 1.7100000000e+00
 vctrl = 7.5132000000e-01
 xdut.xbias.xrs.rb = 9.2665716741e-02
 xdut.xvco.xm1.msky130_fd_pr__nfet_01v8#dbody = 1.2e-01
-v.xdut.vpump_sense#branch = -3.0e-09
+vguide#branch = -3.0e-09
 """
 
 
@@ -218,8 +218,78 @@ def test_the_guide_halves_take_every_block_of_the_analog_level():
     for blocks in GUIDE_HALVES.values():
         kept = keep_blocks(text, blocks)
         assert set(level_instances(kept)) == set(blocks)
-        assert "vpump_sense pump_out vctrl 0" in kept
+        assert "vpump_sense" not in kept
         assert kept.count(".ends gincolt_analog") == 1
+
+
+def test_only_the_sensed_copy_of_the_level_holds_the_pump_sense():
+    from gincolt.loop import PUMP_SENSE, analog_level
+
+    text = (ROOT / "spice" / "gincolt_analog.sp").read_text()
+    assert "vpump_sense" not in text and "pump_out" not in text
+    assert analog_level(ROOT, False) == [f".include {ROOT / 'spice' / 'gincolt_analog.sp'}"]
+    for counter, flop in ((False, False), (True, True)):
+        sensed = analog_level(ROOT, counter, flop_stand_in=flop, pump_sense=True)
+        assert [line for line in sensed if "vpump_sense" in line] == [PUMP_SENSE]
+        pumps = [line for line in sensed if line.startswith("xpump ")]
+        assert len(pumps) == 1 and pumps[0].endswith(" ib_cp ib_amp pump_out charge_pump")
+        assert sensed.index(PUMP_SENSE) == sensed.index(pumps[0]) + 1
+        plain = analog_level(ROOT, counter, flop_stand_in=flop)
+        if counter:
+            assert not any("vpump_sense" in line or "pump_out" in line for line in plain)
+        assert sum(line.startswith(".subckt gincolt_analog ") for line in sensed) == 1
+
+
+@pytest.mark.parametrize("change", ["none", "two", "elsewhere", "taken"])
+def test_the_pump_sense_refuses_a_level_without_one_pump_on_vctrl(change):
+    from gincolt.loop import sense_pump
+    from gincolt.spice import SimulationError
+
+    text = (ROOT / "spice" / "gincolt_analog.sp").read_text()
+    pump = next(line for line in text.splitlines() if line.startswith("xpump "))
+    text = {"none": text.replace(pump + "\n", ""),
+            "two": text.replace(pump, pump + "\n" + pump),
+            "elsewhere": text.replace(pump, pump.replace(" vctrl charge_pump", " vout charge_pump")),
+            "taken": text.replace(".ends gincolt_analog", "cpump pump_out vss 1f\n.ends gincolt_analog")}[change]
+    with pytest.raises(SimulationError):
+        sense_pump(text)
+
+
+def test_the_probe_deck_alone_carries_the_pump_sense(tmp_path):
+    from gincolt.loop import PUMP_CURRENT, PUMP_SENSE, LoopSetup
+    from gincolt.spice import SimulationError
+
+    corner = SimpleNamespace(vdd=1.8, includes=".include header.spice\n", directory=tmp_path)
+    (tmp_path / "logic").mkdir()
+    vvp = tmp_path / "logic" / "frac.vvp"
+    vvp.write_text("")
+    setup = LoopSetup(root=ROOT, corner=corner, n_value=18.37)
+    setup.logic["frac"] = vvp
+    sensed = setup.loop_deck(corner, 0.75, 40e-9, 120e-9, extra=(PUMP_CURRENT,), pump_sense=True)
+    assert sensed.count(PUMP_SENSE) == 1 and PUMP_CURRENT in sensed and "gincolt_analog.sp" not in sensed
+    plain = setup.loop_deck(corner, 0.75, 40e-9, 120e-9)
+    assert "vpump_sense" not in plain and "gincolt_analog.sp" in plain
+    with pytest.raises(SimulationError):
+        setup.loop_deck(corner, 0.75, 40e-9, 120e-9, extra=(PUMP_CURRENT,))
+
+
+def test_the_probe_asks_for_the_sensed_deck(monkeypatch):
+    asked = {}
+
+    class Stop(Exception):
+        pass
+
+    def loop_deck(corner, vctrl, first, stop, **options):
+        asked.update(options)
+        return "deck"
+
+    def run(*args, **options):
+        raise Stop
+
+    monkeypatch.setattr(lock.spice, "run", run)
+    with pytest.raises(Stop):
+        lock.probe(SimpleNamespace(fref=FREF, loop_deck=loop_deck), None, None, 0.75, 40e-9, "probe")
+    assert asked == {"extra": (lock.PUMP_CURRENT,), "pump_sense": True}
 
 
 def test_keep_blocks_refuses_a_block_the_level_lacks():

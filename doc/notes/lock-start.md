@@ -20,7 +20,7 @@ The bench now places the lock point itself. After a coarse probe, two short prob
 
 The first version weighed the charge from the filter's voltages (C2 at vctrl and C1 at its top plate). With behavioural VCO and divider the settle error fell from 6.0 ps to 4.3 ps. With the transistor VCO those probes read the lock point 46 ps too high (7.1 ps against a settled mean of -38.5 ps in the CI run at commit 70532d1), because the varactor on vctrl takes charge of its own while the tank settles. That run therefore started about 96 ps from lock.
 
-The pump's output now reaches vctrl through a zero-volt source (vpump_sense in gincolt_analog), and the probes integrate its current, which the varactor does not share. In the 150-cycle run at commit cab35a7 (doc/runs.rst) the probes placed the lock point at -40.9 ps, the first compared edge was 50.0 ps late of it, and the last 30 offsets averaged -36.9 ps. The cause of the 4 ps that remain is not established. The settled control voltage (0.562 V) lies within 3 mV of the preset, so the static error's change with vctrl is too small to explain it, while the probes sample the pump in its first three cycles after enable. A check probe after the move is no longer run, because the move is exact for a deck that differs only in the reference's start, and the bench's note gives the start that the run itself measured.
+The probe's deck builds its own copy of gincolt_analog with a zero-volt source (vpump_sense) between the pump's output and vctrl, and the probe integrates its current, which the varactor does not share. In the 150-cycle run at commit cab35a7 (doc/runs.rst) the probes placed the lock point at -40.9 ps, the first compared edge was 50.0 ps late of it, and the last 30 offsets averaged -36.9 ps. The cause of the 4 ps that remain is not established. The settled control voltage (0.562 V) lies within 3 mV of the preset, so the static error's change with vctrl is too small to explain it, while the probes sample the pump in its first three cycles after enable. A check probe after the move is no longer run, because the move is exact for a deck that differs only in the reference's start, and the bench's note gives the start that the run itself measured.
 
 ## Run length
 
