@@ -108,7 +108,7 @@ def probe(setup, corner, directory, vctrl, first_reference, name):
     period = 1 / setup.fref
     deck = setup.loop_deck(corner, vctrl, first_reference,
                            first_reference + (ALIGN_EDGE + CHARGE_CYCLES) * period,
-                           extra=(PUMP_CURRENT,), pump_sense=True)
+                           extra=(PUMP_CURRENT,))
     spice.run(deck, name, directory)
     wave = spice.read_wrdata(directory / "loop.txt")
     check_preset(wave, vctrl, first_reference, name)

@@ -49,8 +49,8 @@ FLOP_INPUT_STAGES = ("xfan", "xfar", "xfap", "xfbn", "xfbp", "xran", "xrar", "xr
                      "xrbn", "xrbp") + tuple(f"xu{bit}" for bit in range(8))
 FLOP_UNIT_LINES = {"lineon": "vss", "lineoff": "vdd"}
 
-# the pump's output current, integrated for the charge it delivers; only a deck built
-# with pump_sense holds the source
+# the pump's output current, integrated for the charge it delivers; only a deck that saves
+# it holds the source
 PUMP_CURRENT = "i(v.xdut.vpump_sense)"
 PUMP_SENSE = "vpump_sense pump_out vctrl 0"
 
@@ -552,13 +552,11 @@ class LoopSetup:
         ]
         return "\n".join(lines)
 
-    def loop_deck(self, corner, vctrl, first_reference, stop, extra=(), reference_step=None, blocks=None,
-                  pump_sense=False):
+    def loop_deck(self, corner, vctrl, first_reference, stop, extra=(), reference_step=None, blocks=None):
         """The closed loop's transient, or with blocks the operating point of those
-        blocks alone at the preset, written by `print all` to guide.txt. With pump_sense
-        the deck holds its own copy of the analog level with the pump's sense source."""
-        if PUMP_CURRENT in extra and not pump_sense:
-            raise SimulationError(f"{PUMP_CURRENT} is saved only from a deck built with pump_sense")
+        blocks alone at the preset, written by `print all` to guide.txt. A deck that saves
+        PUMP_CURRENT holds its own copy of the analog level with the pump's sense source."""
+        pump_sense = PUMP_CURRENT in extra
         vdd = self.vdd
         period = 1 / self.fref
         pump_start = first_reference + PUMP_EDGE * period + 1e-9

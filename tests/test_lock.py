@@ -257,7 +257,6 @@ def test_the_pump_sense_refuses_a_level_without_one_pump_on_vctrl(change):
 
 def test_the_probe_deck_alone_carries_the_pump_sense(tmp_path):
     from gincolt.loop import PUMP_CURRENT, PUMP_SENSE, LoopSetup
-    from gincolt.spice import SimulationError
 
     corner = SimpleNamespace(vdd=1.8, includes=".include header.spice\n", directory=tmp_path)
     (tmp_path / "logic").mkdir()
@@ -265,12 +264,11 @@ def test_the_probe_deck_alone_carries_the_pump_sense(tmp_path):
     vvp.write_text("")
     setup = LoopSetup(root=ROOT, corner=corner, n_value=18.37)
     setup.logic["frac"] = vvp
-    sensed = setup.loop_deck(corner, 0.75, 40e-9, 120e-9, extra=(PUMP_CURRENT,), pump_sense=True)
+    sensed = setup.loop_deck(corner, 0.75, 40e-9, 120e-9, extra=(PUMP_CURRENT,))
     assert sensed.count(PUMP_SENSE) == 1 and PUMP_CURRENT in sensed and "gincolt_analog.sp" not in sensed
-    plain = setup.loop_deck(corner, 0.75, 40e-9, 120e-9)
-    assert "vpump_sense" not in plain and "gincolt_analog.sp" in plain
-    with pytest.raises(SimulationError):
-        setup.loop_deck(corner, 0.75, 40e-9, 120e-9, extra=(PUMP_CURRENT,))
+    for extra in ((), ("v(xdut.ib_cp)",)):
+        plain = setup.loop_deck(corner, 0.75, 40e-9, 120e-9, extra=extra)
+        assert "vpump_sense" not in plain and "gincolt_analog.sp" in plain
 
 
 def test_the_probe_asks_for_the_sensed_deck(monkeypatch):
@@ -289,7 +287,7 @@ def test_the_probe_asks_for_the_sensed_deck(monkeypatch):
     monkeypatch.setattr(lock.spice, "run", run)
     with pytest.raises(Stop):
         lock.probe(SimpleNamespace(fref=FREF, loop_deck=loop_deck), None, None, 0.75, 40e-9, "probe")
-    assert asked == {"extra": (lock.PUMP_CURRENT,), "pump_sense": True}
+    assert asked == {"extra": (lock.PUMP_CURRENT,)}
 
 
 def test_keep_blocks_refuses_a_block_the_level_lacks():

@@ -28,6 +28,8 @@ The lock deck ran 1.5 us while it held about 450 MOSFETs. freq_counter, amp_dete
 
 With the amplitude detector, the window output, the eight-bit flop trim and the frequency counter in the deck, and the VCO at tail code 1 (commit bb5bc91), the 120-cycle bench took 25.8 minutes (25.2 minutes of processor time) with other runs sharing the machine, of which the three probes took 5.6 minutes and the 120 cycles 19.9. It read 3.86 ps, 0 count errors and 17.7 mW. The loop now overshoots to about -38 ps from a start at 26.8 ps and returns slowly toward its settled mean of -28.8 ps, so the same offsets read 4.41 ps after 110 cycles and 7.74 ps after 100. The run length therefore stays at 120 cycles, which is at the 25-minute aim. The probes placed the lock point at -23.2 ps, 5.6 ps above the settled mean.
 
+The main run's guard against a hung ngspice was ngspice's default of 3600 s. With the machine at a load of 8 on 8 cores a cycle took about 29 s, and two runs at tt_1v80_27c (`signoff sim signoff/gincolt.toml lock --corner tt_1v80_27c` at commit 3f66356, with and without the pump's sense source in the analog level) stopped at about reference cycle 115 of 125. The main run's guard is now 60 s a cycle, as the settle run's, and the run itself is still set by its count of cycles.
+
 ## Start alignment
 
 Moving the reference's start moves every reference edge and leaves the oscillator and divider untouched, as long as each reference edge keeps its place among the divider cycles. The bench uses this to set the phase error: each probe runs the same deck up to the third compared edge, and the start is shifted by the measured offset less the wanted one.
