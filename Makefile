@@ -17,15 +17,18 @@ build: rtl-cosim
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
-# both configurations always run, and either failing fails the target. The DTC's runs at a
-# lower priority beside the top one, on the cores that its last long benches leave idle
-DTC_CORES := $(shell n=$$(nproc); echo $$(( n < 3 ? n : 3 )))
+# both configurations always run, and either failing fails the target. They run side by side on
+# cores of their own, so that neither waits on the other beyond its benches' time-outs: the DTC's
+# three staircases take one core (two on eight or more), the top configuration the rest
+CORES := $(shell nproc)
+DTC_CORES := $(shell n=$(CORES); [ $$n -ge 8 ] && echo 2 || echo 1)
+TOP_CORES := $(shell n=$(CORES); d=$(DTC_CORES); [ $$n -gt $$d ] && echo $$((n - d)) || echo 1)
 DTC_LOG := build/signoff-dtc.log
 
 signoff: build extract
 	@status=0; \
-	nice -n 10 $(SIGNOFF) run -j $(DTC_CORES) signoff/dtc.toml > $(DTC_LOG) 2>&1 & dtc=$$!; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run -j $(DTC_CORES) signoff/dtc.toml > $(DTC_LOG) 2>&1 & dtc=$$!; \
+	$(SIGNOFF) run -j $(TOP_CORES) $(CONFIG) || status=1; \
 	wait $$dtc || status=1; \
 	echo "signoff/dtc.toml:"; cat $(DTC_LOG); \
 	echo "signoff/pending:"; cat signoff/pending; \

@@ -462,3 +462,9 @@ From commit b3a8547 the Makefile runs signoff/dtc.toml beside signoff/gincolt.to
 Of its processor time, about 23 minutes are the flow's and about 45 the DTC's staircase on the extracted block, neither of which the run at e36d96a (160 core-minutes) held. CI therefore stays past 180 core-minutes and 30 minutes, and ci_time stays on signoff/pending.
 
 The pump's shared session of 3dcbffe was taken out again after review: it saved about 9 s of one pump run at each corner, well under a core-minute a CI run, at the cost of a pipe-mode ngspice driver of its own with its own time-out, beside the batch runner that every other bench uses. The window search runs its 14 decks one by one again, each with its fb delay in the deck, as at 2136a94, whose waveforms the session had matched bit for bit.
+
+## The configurations on cores of their own
+
+The CI run of the submission at commit 81d0c71 failed after 76 minutes: signoff/dtc.toml's dtc bench had not finished at any of its three corners after its 50-minute time-out, while the top configuration finished. The machine of that run had fewer cores free than the 8 of the runs above (the top configuration alone would take about 35 minutes on 8). At nice 10 the DTC's three staircases got only what the top configuration's runs, at nice 0 and as many as there were cores, left over, which was almost nothing until its long benches ended. A lower priority only works while the top configuration leaves cores idle, so the time-out of a starved run depended on the machine.
+
+Since then the two configurations run side by side on cores of their own, at the same priority: the DTC's takes one core (two from eight cores up) and the top one the rest, so every bench runs on a core of its own and its time-out holds as on an idle machine. On 8 cores that is 2 and 6, on 4 cores 1 and 3. On 4 cores the DTC's configuration needs about 55 minutes (three staircases of about 15 minutes, the layout checks and the extraction) and the top one about 70 (an estimate from the processor times above; no run on 4 cores was made).
