@@ -17,12 +17,13 @@ build: rtl-cosim
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
-# both configurations always run, and either failing fails the target. They run side by side on
-# cores of their own, so that neither waits on the other beyond its benches' time-outs: the DTC's
-# three staircases take one core (two on eight or more), the top configuration the rest
+# both configurations always run, and either failing fails the target. They run side by side at
+# the same priority: the DTC's three staircases on one core (two from eight cores up), the top
+# configuration on all cores but one, so that its lock bench starts as soon as the pump's samples
+# are done, beside the model and loop benches
 CORES := $(shell nproc)
 DTC_CORES := $(shell n=$(CORES); [ $$n -ge 8 ] && echo 2 || echo 1)
-TOP_CORES := $(shell n=$(CORES); d=$(DTC_CORES); [ $$n -gt $$d ] && echo $$((n - d)) || echo 1)
+TOP_CORES := $(shell n=$(CORES); [ $$n -gt 1 ] && echo $$((n - 1)) || echo 1)
 DTC_LOG := build/signoff-dtc.log
 
 signoff: build extract

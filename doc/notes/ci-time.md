@@ -463,8 +463,16 @@ Of its processor time, about 23 minutes are the flow's and about 45 the DTC's st
 
 The pump's shared session of 3dcbffe was taken out again after review: it saved about 9 s of one pump run at each corner, well under a core-minute a CI run, at the cost of a pipe-mode ngspice driver of its own with its own time-out, beside the batch runner that every other bench uses. The window search runs its 14 decks one by one again, each with its fb delay in the deck, as at 2136a94, whose waveforms the session had matched bit for bit.
 
-## The configurations on cores of their own
+## The configurations on cores of their own, and slower machines
 
-The CI run of the submission at commit 81d0c71 failed after 76 minutes: signoff/dtc.toml's dtc bench had not finished at any of its three corners after its 50-minute time-out, while the top configuration finished. The machine of that run had fewer cores free than the 8 of the runs above (the top configuration alone would take about 35 minutes on 8). At nice 10 the DTC's three staircases got only what the top configuration's runs, at nice 0 and as many as there were cores, left over, which was almost nothing until its long benches ended. A lower priority only works while the top configuration leaves cores idle, so the time-out of a starved run depended on the machine.
+The CI run of the submission at commit 81d0c71 failed after 76 minutes: signoff/dtc.toml's dtc bench had not finished at any of its three corners within its 50-minute time-out, while the top configuration finished. At nice 10 the DTC's three staircases got only what the top configuration's runs, at nice 0 and as many as there were cores, left over. A lower priority only works while the top configuration leaves cores idle, so whether a starved run met its time-out depended on the machine.
 
-Since then the two configurations run side by side on cores of their own, at the same priority: the DTC's takes one core (two from eight cores up) and the top one the rest, so every bench runs on a core of its own and its time-out holds as on an idle machine. On 8 cores that is 2 and 6, on 4 cores 1 and 3. On 4 cores the DTC's configuration needs about 55 minutes (three staircases of about 15 minutes, the layout checks and the extraction) and the top one about 70 (an estimate from the processor times above; no run on 4 cores was made).
+A clean-clone run at commit 38d25df, with the two configurations on cores of their own (2 for the DTC's, 6 for the top one), was stopped after 57 minutes of signoff, because it could not end green on this machine:
+
+- With six slots, the lock bench waits behind the vco, pump, model and loop benches and started 26 minutes into signoff's run (5.5 minutes at b3a8547 with eight).
+- The whole-loop decks run far slower on this machine (an Intel Xeon at 2.0 GHz with 8 cores) than on that of the run at b3a8547. The lock bench's preset_0 deck took 66 s of analysis alone on an idle machine, against 32 s in that CI run with seven other runs beside it; the lock bench's main deck ran 100 ns (10 reference cycles) in 297 s alone, 29.7 s a cycle, against 10.8 s a cycle in that CI run, and about 60 s a cycle in this one. The loop bench's settle deck had run 17 minutes without ending, against 7.5 minutes at 787b35e. Smaller decks and Python slow down less: a sampled pump static error deck took 8.7 s against 6.4 s, and `python3 -m model.speed` gave 11,032 reference cycles a second against about 15,000.
+- When the run was stopped, the loop benches were 39 minutes in and still in that settle deck, a minute before their 40-minute time-out, and the lock bench's main run had reached cycle 10 of 125 in 10 minutes, against a time-out of 45 minutes for the whole bench.
+
+Since then the top configuration runs on all cores but one, so that its lock bench starts as soon as the pump's samples are done, beside the model and loop benches; the DTC's takes one core, two from eight cores up (on 8 cores that is 7 and 2, one run more than cores; on 4 cores 3 and 1). Both configurations set patience = 3, which multiplies every bench's time-out by three: the time-outs are there to end a run that hangs, and were set from the times on the faster machine. The run lengths stay as they were, in reference cycles and time steps.
+
+On this machine the CI run is still longer than 120 minutes can hold with certainty: the lock bench alone needs about 80 minutes of one core (its probes about 19, its main run about 62), and the other benches add around it something like twice the 255 processor-minutes of b3a8547 (an estimate from the slowdowns above; no whole run has ended on this machine).
