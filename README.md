@@ -49,7 +49,7 @@ The stretch rows are met as well (jitter 0.69 ps against 1.2 ps, fractional spur
 
 The logic's stock OpenROAD flow (flow/run.sh, which the flow bench runs and `make flow` runs into build/flow) places and routes gincolt_ctrl in 5,169 cells on a core of 129,980 um² with no routing or antenna violation, in 13.0 minutes of wall time on three cores in that run (9.8 minutes and 23.2 minutes of processor time when run alone at commit 008b2e9). Setup was first missed by 4.59 ns at the slow corner in the gain loop's half-cycle path, and is met since the gain and offset loops register the early decision before using it (doc/notes/flow.md).
 
-The run took 38.5 minutes on 8 cores, with one other long simulation on the machine for its first minutes, and used 254.8 minutes of processor time (user and system, pytest, builds and the flow's three threads included). That is past the 180 core-minutes allowed and the 30 minutes aimed at, so ci_time stands on signoff/pending (doc/notes/ci-time.md). On a machine of two cores the same work would take at least 127 minutes, past CI's 120 (an estimate; no 2-core run was made). The longest bench is the lock bench, which runs the whole transistor loop at N = 18.37 with the modulator acting, from band 4 at its preset control voltage, with fb placed 50 ps late of the lock point that the pump's own charge gives, for 120 reference cycles, and took 30.2 minutes; the loop bench took 78.4 minutes of wall time over its three corners, and the DTC's configuration ran at a lower priority beside the top one. `make signoff` now runs the two configurations side by side at the same priority, the DTC's on one core (two from eight cores up) and the top one on all cores but one, and every bench's time-out is three times its minutes, since the whole-loop decks run 2.3 to 2.8 times as long on the present machines (doc/notes/ci-time.md).
+The clean-clone CI run at commit 3c245e2 took 110.9 minutes on 8 cores and used 623.0 minutes of processor time (user and system, pytest, builds and the flow's three threads included), on a machine that runs the whole-loop decks 2.3 to 2.8 times as long as that of the run at b3a8547 (38.5 minutes and 254.8 minutes there). That is past the 180 core-minutes allowed and the 30 minutes aimed at, so ci_time stands on signoff/pending (doc/notes/ci-time.md); on a machine of two cores the same work could not end within CI's 120 minutes. The longest bench is the lock bench, which runs the whole transistor loop at N = 18.37 with the modulator acting, from band 4 at its preset control voltage, with fb placed 50 ps late of the lock point that the pump's own charge gives, for 120 reference cycles, and took 80.2 minutes; the loop bench took 62 to 72 minutes a corner. `make signoff` runs the two configurations side by side at the same priority, the DTC's on one core (two from eight cores up) and the top one on all cores but one, and every bench's time-out is three times its minutes (patience = 3), since the time-outs were set on the faster machine.
 
 ![Lock transient at typical](doc/img/lock_typical.png)
 

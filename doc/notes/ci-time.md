@@ -476,3 +476,5 @@ A clean-clone run at commit 38d25df, with the two configurations on cores of the
 Since then the top configuration runs on all cores but one, so that its lock bench starts as soon as the pump's samples are done, beside the model and loop benches; the DTC's takes one core, two from eight cores up (on 8 cores that is 7 and 2, one run more than cores; on 4 cores 3 and 1). Both configurations set patience = 3, which multiplies every bench's time-out by three: the time-outs are there to end a run that hangs, and were set from the times on the faster machine. The run lengths stay as they were, in reference cycles and time steps.
 
 On this machine the CI run is still longer than 120 minutes can hold with certainty: the lock bench alone needs about 80 minutes of one core (its probes about 19, its main run about 62), and the other benches add around it something like twice the 255 processor-minutes of b3a8547 (an estimate from the slowdowns above; no whole run has ended on this machine).
+
+The clean-clone CI run at commit 3c245e2 on this machine (8 cores, 7 slots for the top configuration and 2 for the DTC's, patience = 3) was green: signoff/gincolt.toml SIGNOFF OPEN with 76 of 77 items (vco_gate_body_depleted, on signoff/pending) and 3 of 3 faults caught, signoff/dtc.toml SIGNOFF PASS. It took 110.9 minutes and 623.0 minutes of processor time; pytest took 3.0 minutes and the set-up, builds and extraction about 6. The lock bench started 13 minutes into signoff's run and took 80.2 minutes (its main run about 30 s a cycle beside other runs and 20 s alone), the loop bench 64.9, 61.7 and 72.0 minutes at tt, ss and ff, the model bench 28.6, 27.8 and 32.5, the flow 29.2, the pump's 144 sampled runs 38.7 in all, and the DTC's configuration ended about 67 minutes into the run. Three of these passed their old time-outs (lock 45, loop 40, model 16 minutes). The lock bench read a settled error of 3.592 ps and 18.865 mW, as at b3a8547 (3.59 ps, 18.9 mW).
