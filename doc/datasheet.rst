@@ -402,7 +402,7 @@ The core is the gm-boosted differential gate-to-source feedback Colpitts VCO of 
 
 The amplitude law n(1 + 2/π)(2IB)Rp and the start-up factor 0.5[1 + (gm3/gm1)(1 + C1/C2)] hold per half circuit, with Rp from a tank node to the centre tap. The vco bench checks both on the loaded tank (doc/notes/vco-design.md gives the method), and prints the small-signal loop gain n(1-n)(gm1 + (1 + C1/C2)gm3)Rp with every tank load as its own row.
 
-After the tail trim the vco bench takes the largest \|Vgs\|, \|Vgd\| and \|Vds\| of every core device over a cycle, every band at vctrl 0.40 and 1.30 V, and holds each to the project's 1.98 V. Gate to body counts only while a device has no channel, because the body of every core nfet is at vss while its gate idles at VDD. That row is missed at every corner, for two reasons that the tail trim cannot remove. M1 and M2 run in class C and reach VDD plus the swing with their channel just off at the crest, and the varactor slices at VDD are still depleted at vctrl 1.30 V when their gate peaks. A scratch run with the centre tap held at 1.45 V by an ideal source brought M1 within the limit but left the varactor slices, and biasing those slices lower takes the VCO gain past both gain rows, so the row stays open on signoff/pending (doc/notes/vco-gate-stress.md).
+After the tail trim the vco bench takes the largest \|Vgs\|, \|Vgd\| and \|Vds\| of every core device over a cycle, every band at vctrl 0.40 and 1.30 V, and holds each to the project's 1.98 V. Gate to body counts only while a device has no channel, because the body of every core nfet is at vss while its gate idles at VDD. That row is missed at every corner, for two reasons that the tail trim cannot remove. M1 and M2 run in class C and reach VDD plus the swing with their channel just off at the crest, and the varactor slices at VDD are still depleted at vctrl 1.30 V when their gate peaks. A scratch run with the centre tap held at 1.45 V by an ideal source brought M1 within the limit but left the varactor slices, and biasing those slices lower takes the VCO gain past both gain rows, so the row stays open on signoff/pending and carries the records of those three attempts as its out_of_reach entry (doc/notes/vco-gate-stress.md).
 
 Results
 -------
