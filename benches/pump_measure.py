@@ -266,3 +266,34 @@ def open_loop_pump(netlist):
     if moved != 2:
         raise MeasurementError(f"{moved} gates on the replica node, the two input pairs' expected")
     return "\n".join(lines) + "\n"
+
+
+def edge_offsets(t, ref, fb, level, cycles, period):
+    """fb minus ref at each of the first cycles' rising crossings of level, and the ref crossings."""
+    ref_edges = crossings(t, ref, level, "rise")
+    fb_edges = crossings(t, fb, level, "rise")
+    if ref_edges.size < cycles or fb_edges.size < cycles:
+        raise MeasurementError(f"{ref_edges.size} ref and {fb_edges.size} fb edges, {cycles} needed")
+    offsets = fb_edges[:cycles] - ref_edges[:cycles]
+    if np.any(np.abs(offsets) >= 0.5 * period):
+        raise MeasurementError("a fb edge lies half a period or more from its ref edge")
+    return offsets, ref_edges[:cycles]
+
+
+def pump_charges(t, current, starts, stops):
+    """Charge of current from each start to its stop, by the trapezoidal rule on the samples."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    starts = np.atleast_1d(np.asarray(starts, dtype=float))
+    stops = np.atleast_1d(np.asarray(stops, dtype=float))
+    if starts.shape != stops.shape or starts.size == 0 or np.any(stops <= starts):
+        raise MeasurementError("each window must have a start before its stop")
+    ends = sample(t, current, np.concatenate([starts, stops]))
+    charges = []
+    for start, stop, first, last in zip(starts, stops, ends[:starts.size], ends[starts.size:]):
+        inside = (t > start) & (t < stop)
+        times = np.concatenate([[start], t[inside], [stop]])
+        values = np.concatenate([[first], current[inside], [last]])
+        charges.append(float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))))
+    return np.array(charges)
+

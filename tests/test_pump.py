@@ -2,9 +2,10 @@ import numpy as np
 import pytest
 
 from gincolt.measure import MeasurementError
-from pump_measure import (charge_per_cycle, control_voltage, largest_gain, loop_margins, open_loop_pump, pulse_widths,
-                          recovery_time, sample, spur_dbc, static_cycles, tone_amplitude, window_edge,
-                          window_mismatch_pct, worst_mismatch_pct, zero_charge_offset)
+from pump_measure import (charge_per_cycle, control_voltage, edge_offsets, largest_gain, loop_margins, open_loop_pump,
+                          pulse_widths, pump_charges, recovery_time, sample, spur_dbc, static_cycles, tone_amplitude,
+                          window_edge, window_mismatch_pct, worst_mismatch_pct, zero_charge_offset)
+from static_phase import pump_code
 
 
 PERIOD = 10e-9
@@ -384,3 +385,71 @@ def test_open_loop_pump_rejects_a_missing_or_changed_pump(tmp_path):
         open_loop_pump(netlist)
     with pytest.raises(MeasurementError):
         open_loop_pump(tmp_path / "missing.spice")
+
+
+def test_edge_offsets_reads_each_cycle_with_its_sign():
+    delays = [-30e-12, 12e-12, 0.0]
+    t, ref, fb, _, _ = static_run(delays, [0.0] * 3, stop=30.5e-9)
+    offsets, ref_edges = edge_offsets(t, ref, fb, 0.9, 3, PERIOD)
+    assert offsets == pytest.approx(delays, abs=0.01e-12)
+    assert ref_edges == pytest.approx(1e-9 + PERIOD * np.arange(3), abs=0.01e-12)
+    swapped, _ = edge_offsets(t, fb, ref, 0.9, 3, PERIOD)
+    assert swapped == pytest.approx([-d for d in delays], abs=0.01e-12)
+
+
+def test_edge_offsets_rejects_missing_and_unpaired_edges():
+    t, ref, fb, _, _ = static_run([0.0] * 3, [0.0] * 3, stop=30.5e-9)
+    with pytest.raises(MeasurementError):
+        edge_offsets(t, ref, np.zeros_like(fb), 0.9, 3, PERIOD)
+    with pytest.raises(MeasurementError):
+        edge_offsets(t, ref, fb, 0.9, 4, PERIOD)
+    late = np.interp(t - 6e-9, t, fb, left=0.0)
+    with pytest.raises(MeasurementError):
+        edge_offsets(t, ref, late, 0.9, 2, PERIOD)
+
+
+def test_pump_charges_of_known_pulses():
+    # 400 uA up for 50 ps in the first window, 200 uA down for 100 ps in the second
+    t = np.arange(0.0, 20e-9, 1e-12)
+    current = np.where((t >= 1e-9) & (t < 1.05e-9), 400e-6, 0.0) - np.where((t >= 11e-9) & (t < 11.1e-9), 200e-6, 0.0)
+    charges = pump_charges(t, current, [0.5e-9, 10.5e-9], [10.5e-9, 19.5e-9])
+    assert charges == pytest.approx([20e-15, -20e-15], abs=0.5e-15)
+    halves = pump_charges(t, np.full_like(t, 1e-6), [0.25e-9], [0.75e-9])
+    assert halves == pytest.approx([0.5e-15], rel=1e-9)
+
+
+def test_pump_charges_rejects_swapped_and_outside_windows():
+    t = np.linspace(0.0, 20e-9, 2001)
+    current = np.zeros_like(t)
+    with pytest.raises(MeasurementError):
+        pump_charges(t, current, [10e-9], [5e-9])
+    with pytest.raises(MeasurementError):
+        pump_charges(t, current, [10e-9], [25e-9])
+    with pytest.raises(MeasurementError):
+        pump_charges(t, current, [1e-9, 2e-9], [3e-9])
+    broken = current.copy()
+    broken[50] = np.nan
+    with pytest.raises(MeasurementError):
+        pump_charges(t, broken, [0.0], [1e-9])
+
+
+def test_pump_code_follows_signoff():
+    assert pump_code({}) == 2
+    assert pump_code({"SIGNOFF_CP_CODE": "1"}) == 1
+    assert pump_code({"SIGNOFF_CP_CODE": "0.0"}) == 0
+    for text in ("", "two", "1.5", "4", "-1", "nan"):
+        with pytest.raises(MeasurementError):
+            pump_code({"SIGNOFF_CP_CODE": text})
+
+
+def test_static_phase_schedule_reads_the_second_cycle_of_each_offset():
+    from static_phase import FIRST_EDGE, IN_FALL, PATH_DELAY, PERIOD, schedule
+    edges, groups = schedule("ss", (-90e-12, -60e-12))
+    assert groups == [[1], [3]]
+    rises = np.array([rise for rise, _ in edges])
+    expected = FIRST_EDGE + PERIOD * np.arange(4) + np.array([-90e-12, -90e-12, -60e-12, -60e-12]) - PATH_DELAY["ss"]
+    assert rises == pytest.approx(expected, abs=1e-15)
+    assert [fall for _, fall in edges] == pytest.approx(FIRST_EDGE + PERIOD * np.arange(4) + IN_FALL, abs=1e-15)
+    assert rises.min() > 0
+    with pytest.raises(KeyError):
+        schedule("nokit", (-90e-12, -60e-12))
