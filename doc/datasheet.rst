@@ -222,6 +222,8 @@ The pump bench measures the following on the schematic (commit c5bd9b4, ``signof
 
 The DC gain misses its 30 dB at ss_1v71_85c with vctrl at 1.30 V and trim 11 (25.1 dB, and 30.1 dB at trim 10), where the up source of the replica reaches the end of its compliance at 1.71 V and the replica node loses its output resistance. The mismatch there is still 0.35%. With 16 mismatch samples the static phase error, taken as the worse side of the mean plus or minus three sigma, is at most 24.0 ps at tt_1v80_27c, 33.3 ps at ss_1v71_85c (0.45 V) and 26.8 ps at ff_1v89_m40c over vctrl 0.45, 0.85 and 1.25 V (ss on the circuit of commit bf9ba97, tt and ff at 3345e2b, which leaves it unchanged). Those sampled runs predate the ladder of 240 + 80i uA, whose code 10 has the same ten units as code 01 had then, and the static error at 0.85 V without mismatch is unchanged on it (-4.3, -0.1 and -10.6 ps).
 
+The pump bench drives fb through an inverter pair, and ref carries only the pfd. The static_phase bench drives fb from the extracted DTC as gincolt_analog wires it, with its in from a copy of the counters' output stage and the sign flop and 5 fF of wire on fb, and loads ref with the pfd, the sign flop, the DTC's ref input and the logic's clock pin. There fb rises in 243 to 303 ps (20% to 80%) against ref's 39 to 57 ps, and at the codes that the trim rule picks, without mismatch, the pump balances with fb 29 to 85 ps ahead of ref. With 16 samples at code 10, mean minus three sigma reaches -86.6 ps at tt_1v80_27c, -112.1 ps at ss_1v71_85c and -69.3 ps at ff_1v89_m40c (1.25 V), against -40 ps (``signoff run`` of the bench's four rows alone at commit 063e874, extracted DTC and schematic of the rest). The rows stand on signoff/pending until the DTC's output stage is mended (doc/notes/static-phase-dtc-edge.md).
+
 Loop filter
 ^^^^^^^^^^^
 

@@ -283,3 +283,8 @@ Review of the locked loop
      - minor
      - The pump drives vctrl, and the lock bench's probe deck adds its own sense.
      - tests/test_analog_elements.py
+   * - Y3
+     - fb leaves the DTC's NAND in about 260 ps against ref's 47 ps, so the pump locks fb 29 to 87 ps early.
+     - serious
+     - Open: an output driver sized for fb's load.
+     - static_phase bench rows, on signoff/pending.

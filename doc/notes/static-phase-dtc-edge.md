@@ -1,0 +1,33 @@
+# Static phase error with fb from the DTC
+
+The pump bench drives fb through an inverter pair (1/2 um, then 2/4 um) with only the pfd on it, and ref carries only the pfd. Driven that way the pump's static phase error meets its ±40 ps at every corner. In gincolt_analog, fb is the DTC's out, which its output NAND lifts through one 2/0.15 um pfet into the DTC's own extracted wiring and latch gates, the pfd, the sign flop and 5 fF of wire, while ref is loaded by the pfd, the sign flop, the DTC's ref input and the logic's clock pin.
+
+## Bench
+
+The static_phase bench (benches/static_phase.py) rebuilds that wiring. The bias block, ref_buffer, pfd, charge_pump and sign_flop are instanced as in gincolt_analog, and the DTC is the extraction of its layout. ref_in comes from a source with 60 ps edges through 50 Ohm, with 3 fF of the logic's clock pin on ref. The DTC's in is driven through copies of the counters' buffer and output stage (0.5/1 um, then 1.5/3 um) from a source with 60 ps edges, and its code lines sit at code 0 through 1 kOhm with 10 fF each. The sign flop is at trim 128, and fb carries 5 fF of wire. vctrl is held by a source whose current is the pump's, so that the charge of each cycle is read directly. Each run holds one edge offset for two cycles and a second offset 30 ps later for two more, and reads the second cycle of each. The static phase error is the fb minus ref offset at the pfd's pins (half-supply crossings) where the net charge of a cycle is zero, on the line through the two readings. A zero more than 15 ps beyond the pair is run again with the pair centred on it. Negative means fb ahead of ref.
+
+The first cycle starts the pump from rest. In scratch runs of the same deck at tt_1v80_27c and 0.85 V, one offset held for twelve cycles read every cycle after the first within 0.3 fC of the settled charge (about 0.6 ps of offset), and a 30 ps step of the offset read its settled charge from the first cycle after the step.
+
+## Fault
+
+fb rises in 243 ps at ff_1v89_m40c, 263 ps at tt_1v80_27c and 303 ps at ss_1v71_85c (20% to 80%), while ref rises in 39 to 57 ps. The pump balances only with fb's half-supply crossing well ahead of ref's, and the slow edge turns the threshold mismatch of the pfd's inputs into time.
+
+The rows below come from `signoff run` of the four static_phase rows alone at commit 063e874 (a configuration holding only them and the corners), on the extracted DTC of layout/dtc.tcl and the schematic of the other blocks, at code 10 with 16 fixed-seed samples, and at the codes that the pump trim rule picks at each corner without mismatch (doc/notes/model-bandwidth-range.md).
+
+| Corner | vctrl | Mean, code 10 | Sigma | Mean - 3 sigma | Picked codes, no mismatch |
+|---|---|---|---|---|---|
+| tt_1v80_27c | 0.45 V | -44.1 ps | 6.5 ps | -63.5 ps | -44.0 ps (00), -42.8 ps (01) |
+| tt_1v80_27c | 0.85 V | -60.0 ps | 6.5 ps | -79.5 ps | -57.8 ps (00), -58.2 ps (01) |
+| tt_1v80_27c | 1.25 V | -66.0 ps | 6.9 ps | -86.6 ps | -65.5 ps (00), -64.9 ps (01) |
+| ss_1v71_85c | 0.45 V | -61.3 ps | 8.4 ps | -86.5 ps | -59.5 ps (01) |
+| ss_1v71_85c | 0.85 V | -78.7 ps | 7.9 ps | -102.5 ps | -76.1 ps (01) |
+| ss_1v71_85c | 1.25 V | -86.5 ps | 8.6 ps | -112.1 ps | -85.3 ps (01) |
+| ff_1v89_m40c | 0.45 V | -31.5 ps | 5.1 ps | -46.9 ps | -28.8 ps (00) |
+| ff_1v89_m40c | 0.85 V | -47.6 ps | 4.9 ps | -62.3 ps | -45.5 ps (00) |
+| ff_1v89_m40c | 1.25 V | -53.6 ps | 5.2 ps | -69.3 ps | -51.4 ps (00) |
+
+Every point misses the -40 ps limit on its lower side except the fast corner's mean at 0.45 V, and the pump code moves the error by about 1 ps.
+
+## Fix
+
+The mend belongs in the DTC: its latch NAND must stop driving fb itself, and an output buffer sized for fb's real load must drive it, so that the pfd sees fb and ref through edges of about the same slope. What remains after that is centred within the limit, and the DTC's own rows, the sign flop's trim reach and the loop benches' lock points are run again on the new edge. Until then the four rows stand on signoff/pending.
