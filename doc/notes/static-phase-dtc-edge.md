@@ -31,3 +31,19 @@ Every point misses the -40 ps limit on its lower side except the fast corner's m
 ## Fix
 
 The mend belongs in the DTC: its latch NAND must stop driving fb itself, and an output buffer sized for fb's real load must drive it, so that the pfd sees fb and ref through edges of about the same slope. What remains after that is centred within the limit, and the DTC's own rows, the sign flop's trim reach and the loop benches' lock points are run again on the new edge. Until then the four rows stand on signoff/pending.
+
+## Attempt 1
+
+The NAND drove an internal net (latch) that still fed the hold NAND and the keep gate, and two inverters drove out from it, 2/4 um and then 4/8 um. A first stage of 1/2 um switched 176 ps after latch in the layout at typical. The change was drawn in layout/dtc.tcl and passed DRC and LVS (`signoff run signoff/dtc.toml`), but it is not in the repository, because it breaks three of the DTC's rows. Every figure below comes from the extracted block of that change, without mismatch, in runs of this bench (`signoff sim ... static_phase --samples 0`, pump codes 00 and 01) and of the DTC's configuration.
+
+fb rose in 54, 65 and 45 ps at tt_1v80_27c, ss_1v71_85c and ff_1v89_m40c, against ref's 48, 58 and 40 ps. The static phase error moved to 4.1 to -17.4 ps at typical, 9.5 to -18.2 ps at ss and 2.5 to -20.7 ps at ff over 0.45 to 1.25 V. The error still falls by 22 to 26 ps from 0.45 to 1.25 V at each corner, and no sampled run was made.
+
+| DTC row | Limit | Before | After |
+|---|---|---|---|
+| Largest step, ss_1v71_85c | at most 2.5 ps | 2.30 ps | 2.51 ps |
+| Code-sequence difference, tt_1v80_27c | at most 0.5 ps | 0.40 ps | 0.51 ps |
+| in margin, ss_1v71_85c | at least 0.5 ns | 0.59 ns | 0.34 ns |
+| Span, ff_1v89_m40c | at least 600 ps | 623.4 ps | 625.7 ps |
+| Power, ff_1v89_m40c | at most 1.5 mW | 1.437 mW | 1.474 mW |
+
+The buffer adds 196 ps at typical and 257 ps at ss to the delay from in to out, because latch carries about 35 fF of wire and is still lifted by one 2 um pfet, and that delay comes straight off the in margin. A trial at ss alone with the NAND's pfet on mid widened from 2 to 6 um read an in margin of 0.506 ns, a largest step of 2.22 ps, a sequence difference of 0.48 ps and 1.42 mW. The next attempt must win back the in margin with room at every corner, for example by a faster latch or a smaller first stage placed beside it, before the remaining error is centred.
