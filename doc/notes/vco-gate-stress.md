@@ -30,16 +30,4 @@ Gate to body counts only while the device has no channel. The bench takes a chan
 
 Attempt 1 was the tail trim with the plate bias above. It brought the largest swing at typical from 0.93 to 0.52 V, and left the figure at 2.28 V at typical, 2.14 V at ss and 2.42 V at ff, with M1 and M2 setting it at typical and ff.
 
-Attempt 2 was a scratch run, not a design change, with the centre tap held by an ideal source below vdd and the bias currents from ideal sources. It shows what lowering the tank's DC level buys for M1.
-
-| Point | Centre tap | Swing | Tail | M1 gate to body without a channel |
-|---|---|---|---|---|
-| ff_1v89_m40c, band 3, 0.40 V, amp 1 | 1.89 V | 0.503 V | 1.022 V | 2.402 V |
-| ff_1v89_m40c, band 3, 0.40 V, amp 1 | 1.50 V | 0.485 V | 0.652 V | 1.993 V |
-| ff_1v89_m40c, band 3, 0.40 V, amp 1 | 1.45 V | 0.482 V | 0.605 V | 1.940 V |
-| tt_1v80_27c, band 1, 1.30 V, amp 2 | 1.45 V | 0.496 V | 0.534 V | 1.913 V |
-| ss_1v71_85c, band 0, 0.40 V, amp 3 | 1.45 V | 0.439 V | 0.457 V | 1.799 V |
-
-A centre tap near 1.45 V brings M1 and M2 within 1.98 V at every corner, and the slow corner still oscillates at amp = 3 with the tail at 0.46 V. It needs a pfet regulator that sources the 8 mA tail into the centre tap from vdd, and the slow corner's start-up gain must then be measured again, since M0 leaves saturation near 0.46 V. It does nothing for the vdd-biased varactor slices at vctrl 1.30 V (2.14 to 2.20 V), which need a bias of about 1.5 V or less.
-
-Attempt 3 was a scratch tuning run at typical, again not a design change, with those three slices biased at a 1.50 V tap of the varactor string. Their transition moves down the window, and the local gain of bands 0 and 7 went from 47 to 70 and 57 to 78 MHz/V to 41 to 80 and 53 to 86 MHz/V, past both gain rows (45 and 85 MHz/V). The varactor plan would have to change as well. Neither change fits the present core, and the row stays open with the figures of attempt 1.
+Attempt 2, a centre tap held below vdd, is recorded in doc/notes/vco-gate-stress-centre-tap.md, and attempt 3, the vdd-biased varactor slices on a lower tap, in doc/notes/vco-gate-stress-varactor-bias.md. Neither change fits the present core, and the row stays open with the figures of attempt 1. The three records are the row's out_of_reach entry.
