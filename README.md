@@ -46,13 +46,13 @@ Every figure below comes from the clean-clone CI run at commit b3a8547 (`bash .c
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 149 cases; 0 | RTL in Icarus around the model, logic bench |
 | Routing and slack of the logic, slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, 5% derate | 0 violations, no negative slack | 0; setup +0.026 ns (slow), hold +0.106 ns (fast) | routed netlist, flow bench |
 
-The static_phase bench drives fb from the extracted DTC as gincolt_analog wires it, its in from a copy of the counters' output stage, and loads ref with the pfd, the sign flop, the DTC and the logic's clock pin. Its figure above and those at the pump codes that the trim rule picks at each corner (-85.3 ps at ss_1v71_85c, code 01, 1.25 V, without mismatch) come from `signoff run` of its four rows alone at commit 063e874, not from the CI run named above. fb rises in 243 to 303 ps against ref's 39 to 57 ps, so the pump balances with fb ahead of ref, and the four rows stand on signoff/pending (doc/notes/static-phase-dtc-edge.md).
+The static_phase bench drives fb from the extracted DTC as gincolt_analog wires it, its in from a copy of the counters' output stage, and loads ref with the pfd, the sign flop, the DTC and the logic's clock pin. Its figure above and those at the pump codes that the trim rule picks at each corner (-85.3 ps at ss_1v71_85c, code 01, 1.25 V, without mismatch) come from `signoff run` of its four rows alone at commit 063e874, and the clean-clone CI run at 0e57226 read the same figures, not from the CI run named above. fb rises in 243 to 303 ps against ref's 39 to 57 ps, so the pump balances with fb ahead of ref, and the four rows stand on signoff/pending (doc/notes/static-phase-dtc-edge.md).
 
 The stretch rows are met as well (jitter 0.69 ps against 1.2 ps, fractional spur -53.2 dBc against -45 dBc). Rows that are missed or not built stand in signoff/pending with their reason and attempt, and CI prints that list. The DTC's own rows (its INL, gain, power, code-sequence difference and the margins of its cycle budget) are in doc/results_table_dtc.rst from the same run.
 
 The logic's stock OpenROAD flow (flow/run.sh, which the flow bench runs and `make flow` runs into build/flow) places and routes gincolt_ctrl in 5,169 cells on a core of 129,980 um² with no routing or antenna violation, in 13.0 minutes of wall time on three cores in that run (9.8 minutes and 23.2 minutes of processor time when run alone at commit 008b2e9). Setup was first missed by 4.59 ns at the slow corner in the gain loop's half-cycle path, and is met since the gain and offset loops register the early decision before using it (doc/notes/flow.md).
 
-The clean-clone CI run at commit 3c245e2 took 110.9 minutes on 8 cores and used 623.0 minutes of processor time (user and system, pytest, builds and the flow's three threads included), on a machine that runs the whole-loop decks 2.3 to 2.8 times as long as that of the run at b3a8547 (38.5 minutes and 254.8 minutes there). That is past the 180 core-minutes allowed and the 30 minutes aimed at, so ci_time stands on signoff/pending (doc/notes/ci-time.md); on a machine of two cores the same work could not end within CI's 120 minutes. The longest bench is the lock bench, which runs the whole transistor loop at N = 18.37 with the modulator acting, from band 4 at its preset control voltage, with fb placed 50 ps late of the lock point that the pump's own charge gives, for 120 reference cycles, and took 80.2 minutes; the loop bench took 62 to 72 minutes a corner. `make signoff` runs the two configurations side by side at the same priority, the DTC's on one core (two from eight cores up) and the top one on all cores but one, and every bench's time-out is three times its minutes (patience = 3), since the time-outs were set on the faster machine.
+The clean-clone CI run at commit 0e57226 took 79.4 minutes on 8 cores and used 484.7 minutes of processor time (user and system, pytest, builds and the flow's three threads included), on an AMD EPYC machine of 8 cores; the run at 9f9b0fd, with the same benches, took 64.2 and 362.1 minutes on the same machine. That is past the 180 core-minutes allowed and the 30 minutes aimed at, so ci_time stands on signoff/pending (doc/notes/ci-time.md); on a machine of two cores the same work could not end within CI's 120 minutes. The longest bench is the lock bench, which runs the whole transistor loop at N = 18.37 with the modulator acting, from band 4 at its preset control voltage, with fb placed 50 ps late of the lock point that the pump's own charge gives, for 120 reference cycles, and took 61.2 minutes; the loop bench took 44 to 51 minutes a corner, and the static_phase bench's 156 runs 83.4 core-minutes in all. `make signoff` runs the two configurations side by side at the same priority, the DTC's on one core (two from eight cores up) and the top one on all cores but one, and every bench's time-out is three times its minutes (patience = 3), since the time-outs were set on the faster machine.
 
 ![Lock transient at typical](doc/img/lock_typical.png)
 

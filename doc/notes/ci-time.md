@@ -478,3 +478,26 @@ Since then the top configuration runs on all cores but one, so that its lock ben
 On this machine the CI run is still longer than 120 minutes can hold with certainty: the lock bench alone needs about 80 minutes of one core (its probes about 19, its main run about 62), and the other benches add around it something like twice the 255 processor-minutes of b3a8547 (an estimate from the slowdowns above; no whole run has ended on this machine).
 
 The clean-clone CI run at commit 3c245e2 on this machine (8 cores, 7 slots for the top configuration and 2 for the DTC's, patience = 3) was green: signoff/gincolt.toml SIGNOFF OPEN with 76 of 77 items (vco_gate_body_depleted, on signoff/pending) and 3 of 3 faults caught, signoff/dtc.toml SIGNOFF PASS. It took 110.9 minutes and 623.0 minutes of processor time; pytest took 3.0 minutes and the set-up, builds and extraction about 6. The lock bench started 13 minutes into signoff's run and took 80.2 minutes (its main run about 30 s a cycle beside other runs and 20 s alone), the loop bench 64.9, 61.7 and 72.0 minutes at tt, ss and ff, the model bench 28.6, 27.8 and 32.5, the flow 29.2, the pump's 144 sampled runs 38.7 in all, and the DTC's configuration ended about 67 minutes into the run. Three of these passed their old time-outs (lock 45, loop 40, model 16 minutes). The lock bench read a settled error of 3.592 ps and 18.865 mW, as at b3a8547 (3.59 ps, 18.9 mW).
+
+## The run with the static phase bench
+
+The static_phase bench adds 144 sampled runs of the pump with fb from the extracted DTC and 12 runs at the pump codes that the trim rule picks, each of four reference cycles and a second run where a sample's zero falls beyond its pair. Its runs queue behind the locked rows' benches and fill the slots that the lock bench leaves.
+
+Two clean-clone CI runs on an AMD EPYC machine of 8 cores (7 slots for the top configuration and 2 for the DTC's, patience = 3) were green, with signoff/gincolt.toml SIGNOFF OPEN (76 of 81 items, the five misses on signoff/pending) and 3 of 3 faults caught, and signoff/dtc.toml SIGNOFF PASS. The run at 9f9b0fd took 64.2 minutes and 362.1 minutes of processor time. The run at 0e57226, which changed only the out_of_reach entry of one row, took 79.4 minutes and 484.7 minutes of processor time on the same machine with the same benches, which shows how far the sharing of the host moves these figures. In the run at 0e57226 the benches' own times add up to 499.5 core-minutes:
+
+| Bench | tt_1v80_27c (min) | ss_1v71_85c (min) | ff_1v89_m40c (min) | Sum (min) |
+|---|---|---|---|---|
+| loop | 45.3 | 44.2 | 51.3 | 140.7 |
+| static_phase, 48 sampled runs and the picked codes a corner | 28.0 | 31.6 | 23.8 | 83.4 |
+| dtc (signoff/dtc.toml) | 20.7 | 19.3 | 26.1 | 66.1 |
+| lock | 61.2 | | | 61.2 |
+| model | 14.7 | 14.4 | 17.0 | 46.0 |
+| pump, nominal and 48 sampled runs a corner | 11.6 | 13.9 | 14.0 | 39.5 |
+| flow (no corner) | 19.4 | | | 19.4 |
+| vco | 6.0 | 5.3 | 6.5 | 17.8 |
+| divider | 2.6 | 2.3 | 2.8 | 7.7 |
+| freq_counter | 1.4 | 1.2 | 3.6 | 6.2 |
+| logic (no corner) | 5.7 | | | 5.7 |
+| sign_flop | 1.8 | 1.8 | 1.9 | 5.6 |
+
+The lock bench read a settled error of 3.592 ps and 18.865 mW, as at 3c245e2. Both runs stay past 180 core-minutes and 30 minutes, and ci_time stays on signoff/pending.
