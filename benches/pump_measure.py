@@ -28,14 +28,8 @@ def static_cycles(t, ref, fb, vctrl, vint, level, c2, c1, period, lead, cycles):
     the filter's stored charge C2*vctrl + C1*vint over that time."""
     if c1 <= 0 or c2 <= 0 or period <= 0 or not 0 < lead < period or cycles < 1:
         raise MeasurementError("capacitances, period, lead and cycles must be positive, lead inside the period")
-    ref_edges = crossings(t, ref, level, "rise")
-    fb_edges = crossings(t, fb, level, "rise")
-    if ref_edges.size < cycles or fb_edges.size < cycles:
-        raise MeasurementError(f"{ref_edges.size} ref and {fb_edges.size} fb edges, {cycles} needed")
-    offsets = fb_edges[:cycles] - ref_edges[:cycles]
-    if np.any(np.abs(offsets) >= 0.5 * period):
-        raise MeasurementError("a fb edge lies half a period or more from its ref edge")
-    times = np.append(ref_edges[:cycles], ref_edges[cycles - 1] + period) - lead
+    offsets, ref_edges = cycle_offsets(t, ref, fb, level, cycles, period)
+    times = np.append(ref_edges, ref_edges[-1] + period) - lead
     charge = c2 * sample(t, vctrl, times) + c1 * sample(t, vint, times)
     return offsets, np.diff(charge)
 
@@ -268,8 +262,11 @@ def open_loop_pump(netlist):
     return "\n".join(lines) + "\n"
 
 
-def edge_offsets(t, ref, fb, level, cycles, period):
-    """fb minus ref at each of the first cycles' rising crossings of level, and the ref crossings."""
+def cycle_offsets(t, ref, fb, level, cycles, period):
+    """fb minus ref at each of the first cycles' rising crossings of level, and the ref crossings.
+
+    Unlike gincolt.measure.edge_offsets, an fb edge that pairs with no ref edge is an error, since the
+    cycles are read by their index."""
     ref_edges = crossings(t, ref, level, "rise")
     fb_edges = crossings(t, fb, level, "rise")
     if ref_edges.size < cycles or fb_edges.size < cycles:

@@ -10,7 +10,7 @@ import numpy as np
 from gincolt.measure import MeasurementError
 from gincolt.spice import (BENCH_INVERTER, SimulationError, corner_from_environment, print_figures,
                            read_wrdata, run)
-from pump_measure import control_voltage, edge_offsets, pump_charges, zero_charge_offset
+from pump_measure import control_voltage, cycle_offsets, pump_charges, zero_charge_offset
 
 F_REF = 100e6
 PERIOD = 1.0 / F_REF
@@ -160,7 +160,7 @@ def static_error(corner, vctrl, code, folder):
         name = f"static{index}"
         run(deck(corner, vctrl, code, edges, f"{name}.dat", stop), f"static_phase_{name}", folder)
         wave = read_wrdata(folder / f"{name}.dat")
-        measured, ref_edges = edge_offsets(wave["time"], wave["v(ref)"], wave["v(fb)"], level, cycles, PERIOD)
+        measured, ref_edges = cycle_offsets(wave["time"], wave["v(ref)"], wave["v(fb)"], level, cycles, PERIOD)
         charges = pump_charges(wave["time"], wave["i(vhold)"], ref_edges - LEAD, ref_edges + PERIOD - LEAD)
         offsets = np.array([measured[group].mean() for group in groups])
         means = np.array([charges[group].mean() for group in groups])

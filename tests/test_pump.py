@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from gincolt.measure import MeasurementError
-from pump_measure import (charge_per_cycle, control_voltage, edge_offsets, largest_gain, loop_margins, open_loop_pump,
+from pump_measure import (charge_per_cycle, control_voltage, cycle_offsets, largest_gain, loop_margins, open_loop_pump,
                           pulse_widths, pump_charges, recovery_time, sample, spur_dbc, static_cycles, tone_amplitude,
                           window_edge, window_mismatch_pct, worst_mismatch_pct, zero_charge_offset)
 from static_phase import pump_code
@@ -387,25 +387,25 @@ def test_open_loop_pump_rejects_a_missing_or_changed_pump(tmp_path):
         open_loop_pump(tmp_path / "missing.spice")
 
 
-def test_edge_offsets_reads_each_cycle_with_its_sign():
+def test_cycle_offsets_reads_each_cycle_with_its_sign():
     delays = [-30e-12, 12e-12, 0.0]
     t, ref, fb, _, _ = static_run(delays, [0.0] * 3, stop=30.5e-9)
-    offsets, ref_edges = edge_offsets(t, ref, fb, 0.9, 3, PERIOD)
+    offsets, ref_edges = cycle_offsets(t, ref, fb, 0.9, 3, PERIOD)
     assert offsets == pytest.approx(delays, abs=0.01e-12)
     assert ref_edges == pytest.approx(1e-9 + PERIOD * np.arange(3), abs=0.01e-12)
-    swapped, _ = edge_offsets(t, fb, ref, 0.9, 3, PERIOD)
+    swapped, _ = cycle_offsets(t, fb, ref, 0.9, 3, PERIOD)
     assert swapped == pytest.approx([-d for d in delays], abs=0.01e-12)
 
 
-def test_edge_offsets_rejects_missing_and_unpaired_edges():
+def test_cycle_offsets_rejects_missing_and_unpaired_edges():
     t, ref, fb, _, _ = static_run([0.0] * 3, [0.0] * 3, stop=30.5e-9)
     with pytest.raises(MeasurementError):
-        edge_offsets(t, ref, np.zeros_like(fb), 0.9, 3, PERIOD)
+        cycle_offsets(t, ref, np.zeros_like(fb), 0.9, 3, PERIOD)
     with pytest.raises(MeasurementError):
-        edge_offsets(t, ref, fb, 0.9, 4, PERIOD)
+        cycle_offsets(t, ref, fb, 0.9, 4, PERIOD)
     late = np.interp(t - 6e-9, t, fb, left=0.0)
     with pytest.raises(MeasurementError):
-        edge_offsets(t, ref, late, 0.9, 2, PERIOD)
+        cycle_offsets(t, ref, late, 0.9, 2, PERIOD)
 
 
 def test_pump_charges_of_known_pulses():
