@@ -33,7 +33,7 @@ OUT_WIRE = "5f"
 REF_HIGH = 5.2e-9
 REF_EDGE = 50e-12
 IN_EDGE = 50e-12
-# in lock out rises 40 ps before the next ref edge (the pump's static error at N = 18.2)
+# out rises 40 ps before the next ref edge, the earliest lock point that the static phase error rows allow
 FB_TIME = CYCLE - 40e-12
 # codes the coder never issues at the corner fire as in lock while that leaves 0.5 ns after
 # the clear's release, and 0.5 ns after it beyond. A jump to the release's timing at the top
