@@ -15,6 +15,7 @@ from gincolt.spice import SimulationError, corner_from_environment, print_figure
 import pll_blocks
 import pll_measure
 import pll_noise
+import static_phase
 
 from model import figures
 from model.figures import channel_band
@@ -87,12 +88,17 @@ def measure_params(corner, note, noise=True, pump_trims=tuple(range(pll_blocks.P
     note(f"hold path {hold:.1f} Ohm from the top of C1 to the preset, the largest of the three")
 
     reference, fb_driver = pll_blocks.edge_delays(corner)
-    gains, static, reset = pll_blocks.pump_charge(corner, reference, fb_driver, c1, c2, pump_trims)
+    gains, charge_zero, reset = pll_blocks.pump_charge(corner, reference, fb_driver, c1, c2, pump_trims)
+    # the lock point: fb from the drawn DTC and ref loaded as at the top level, where the charge
+    # runs' ideal fb edge balances the pump some picoseconds later
+    static = static_phase.static_error(corner, pll_blocks.PUMP_VCTRL, pll_blocks.PUMP_NOMINAL, corner.directory,
+                                       prefix="dtc_static")
     note("pump charge gain per trim over " + ", ".join(f"{v:.3f}" for v in pll_blocks.CHARGE_VCTRL) + " V: "
          + "; ".join(f"trim {trim} " + ", ".join(f"{value * 1e6:.1f}" for value in row) + " uA"
                      for trim, row in enumerate(gains) if row is not None))
     window = pll_blocks.pfd_window(corner) if comparisons else None
-    note(f"static error {static * 1e12:.2f} ps, reset delay {reset * 1e12:.1f} ps"
+    note(f"static error {static * 1e12:.2f} ps with fb from the DTC ({charge_zero * 1e12:.2f} ps on the charge runs), "
+         f"reset delay {reset * 1e12:.1f} ps"
          + (f", window {window * 1e12:.0f} ps" if comparisons else ""))
 
     dtc_delay, dtc_zero, residual, dtc_top = pll_blocks.dtc_delays(corner)

@@ -9,6 +9,7 @@ import numpy as np
 
 from gincolt.measure import MeasurementError, crossings, frequency
 from gincolt.spice import SimulationError, corner_from_environment, print_figures, read_wrdata, run
+import static_phase
 from pump_measure import (control_voltage, largest_gain, loop_margins, open_loop_pump, pulse_widths, recovery_time,
                           sample, spur_dbc, static_cycles, tone_amplitude, window_edge, window_mismatch_pct,
                           zero_charge_offset)
@@ -31,7 +32,9 @@ VCTRL_TOLERANCE = 0.01
 # the fb source is delayed by this much so that its edge reaches the detector near ref's at typical
 FB_DELAY = 158e-12
 
-# static error runs, each a warm-up and a measured cycle at either end of a pair of fb delays
+# the static phase error is judged with fb from the drawn DTC (static_phase.py); the runs below
+# only place this deck's own lock point, for its pulse, ripple and recovery decks, with fb from an
+# inverter pair. Each is a warm-up and a measured cycle at either end of a pair of fb delays
 STATIC_SPAN = 16e-12
 STATIC_REACH = 4e-12
 STATIC_RUNS = 3
@@ -345,7 +348,7 @@ def first_placement(process, vctrl):
 
 
 def static_error(corner, vctrl, folder):
-    """Edge offset (fb minus ref) at zero net charge a cycle, and the fb source delay that gives it.
+    """Edge offset (fb minus ref) at zero net charge a cycle on this deck, and the fb source delay that gives it.
 
     Each run holds the fb delay for two cycles at each end of a pair, and the second cycle of each is
     measured. The pump keeps some memory of its last cycle's charge (the replica amplifier follows the
@@ -445,11 +448,11 @@ def nominal(corner, folder):
     figures["replica_margin_deg"] = min(margin for _, _, margin in margins.values())
 
     # sign: positive when the fb edge comes after the ref edge
+    figures["static_phase_error_ps"] = 1e12 * dtc_static_error(corner, VCTRL_NOMINAL, folder)
     ripples = []
     for vctrl in SPUR_VCTRL:
         zero, delay = static_error(corner, vctrl, folder)
         if vctrl == VCTRL_NOMINAL:
-            figures["static_phase_error_ps"] = 1e12 * zero
             lock_delay = delay
 
         # the pulse widths bend where ref and fb swap order, so they are read from a run at the lock point
@@ -493,14 +496,18 @@ def nominal(corner, folder):
         print(f"# mismatch at trim {trim[0]}{trim[1]}: {mismatch:.2f}%")
 
 
+def dtc_static_error(corner, vctrl, folder):
+    """Static phase error at pump code 10 with fb from the drawn DTC and ref loaded as at the top level."""
+    return static_phase.static_error(corner, vctrl, static_phase.PUMP_CODE, folder, prefix="dtc_static")
+
+
 def main():
     corner = corner_from_environment()
     vctrl = control_voltage(WINDOW)
     if vctrl is None:
         nominal(corner, corner.directory)
     else:
-        zero, _ = static_error(corner, vctrl, corner.directory)
-        print_figures({"static_phase_error_ps": 1e12 * zero})
+        print_figures({"static_phase_error_ps": 1e12 * dtc_static_error(corner, vctrl, corner.directory)})
 
 
 if __name__ == "__main__":

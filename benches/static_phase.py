@@ -37,11 +37,11 @@ REACH = 15e-12
 RUNS = 3
 
 # divider source to fb at the pfd minus ref source to ref at the pfd, at code 0, by process
-PATH_DELAY = {"tt": 2.486e-9, "ss": 3.318e-9, "ff": 1.820e-9}
+PATH_DELAY = {"tt": 2.342e-9, "ss": 3.144e-9, "ff": 1.692e-9}
 # first centre of the pair, near the zero-charge offset of the mean sample, by process and vctrl
 PLACEMENT_VCTRL = (0.45, 0.85, 1.25)
-PLACEMENT = {"tt": (-42e-12, -59e-12, -65e-12), "ss": (-58e-12, -76e-12, -84e-12),
-             "ff": (-30e-12, -47e-12, -53e-12)}
+PLACEMENT = {"tt": (3e-12, -12e-12, -19e-12), "ss": (6e-12, -10e-12, -20e-12),
+             "ff": (0.0, -16e-12, -21e-12)}
 
 # code lines from the logic, 100 um a bit, out's 50 um to the pfd and the sign flop, and the
 # logic's clock pin on ref
@@ -149,7 +149,7 @@ def schedule(process, pair):
     return edges, groups
 
 
-def static_error(corner, vctrl, code, folder):
+def static_error(corner, vctrl, code, folder, prefix="static"):
     """fb minus ref at the pfd's pins where the pump's net charge a cycle is zero."""
     centre = float(np.interp(vctrl, PLACEMENT_VCTRL, PLACEMENT[corner.process]))
     level = 0.5 * corner.vdd
@@ -157,7 +157,7 @@ def static_error(corner, vctrl, code, folder):
         edges, groups = schedule(corner.process, (centre - SPAN / 2, centre + SPAN / 2))
         cycles = len(edges)
         stop = FIRST_EDGE + cycles * PERIOD - LEAD + 0.2e-9
-        name = f"static{index}"
+        name = f"{prefix}{index}"
         run(deck(corner, vctrl, code, edges, f"{name}.dat", stop), f"static_phase_{name}", folder)
         wave = read_wrdata(folder / f"{name}.dat")
         measured, ref_edges = cycle_offsets(wave["time"], wave["v(ref)"], wave["v(fb)"], level, cycles, PERIOD)
