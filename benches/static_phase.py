@@ -37,11 +37,11 @@ REACH = 15e-12
 RUNS = 3
 
 # divider source to fb at the pfd minus ref source to ref at the pfd, at code 0, by process
-PATH_DELAY = {"tt": 2.342e-9, "ss": 3.144e-9, "ff": 1.692e-9}
+PATH_DELAY = {"tt": 2.330e-9, "ss": 3.127e-9, "ff": 1.684e-9}
 # first centre of the pair, near the zero-charge offset of the mean sample, by process and vctrl
 PLACEMENT_VCTRL = (0.45, 0.85, 1.25)
-PLACEMENT = {"tt": (3e-12, -12e-12, -19e-12), "ss": (6e-12, -10e-12, -20e-12),
-             "ff": (0.0, -16e-12, -21e-12)}
+PLACEMENT = {"tt": (6e-12, -9e-12, -15e-12), "ss": (11e-12, -6e-12, -14e-12),
+             "ff": (2e-12, -14e-12, -20e-12)}
 
 # code lines from the logic, 100 um a bit, out's 50 um to the pfd and the sign flop, and the
 # logic's clock pin on ref

@@ -425,11 +425,11 @@ set logic {
     midp   p 8    det1 ramp vdd
     det2n  n 0.42 det2 det1 vss
     det2p  p 0.84 det2 det1 vdd
-    det3n  n 2    mid det2 vss
+    det3n  n 3    mid det2 vss
     det3p  p 2    mid det2 vdd
     on1    n 2    out mid ox
     on2    n 2    ox hold vss
-    op1    p 12   out mid vdd
+    op1    p 16   out mid vdd
     op2    p 2    out hold vdd
     hn1    n 1    hold in hx
     hn2    n 1    hx out vss

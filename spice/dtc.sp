@@ -24,8 +24,8 @@ xmidn det1 ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 xmidp det1 ramp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdet2n det2 det1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdet2p det2 det1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* 2 um nfet to pull mid into the 12 um pfet of the output NAND; mid rises only at the reset
-xdet3n mid det2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 3 um nfet to pull mid into the 16 um pfet of the output NAND; mid rises only at the reset
+xdet3n mid det2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdet3p mid det2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * fixed load of 2 pF keeps the ramp's time constant within 1.8 to one over the
@@ -33,12 +33,12 @@ xdet3p mid det2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xbase ramp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * output latch, set by the ramp and cleared by the falling edge of in
-* out is fb. The 12 um pfet on mid lifts its 35 fF of track, the latch's gates, the pfd,
-* the sign flop and 5 fF of wire with an edge as steep as ref's, so that the pfd's input
-* mismatch costs as little time on fb as on ref. Its fall is not timed.
+* out is fb. The 16 um pfet on mid lifts its 35 fF of track, the latch's gates, the pfd,
+* the sign flop and 5 fF of wire in about 53 ps at ss, a little steeper than ref's 57 ps,
+* which centres the pump's static phase error over vctrl. Its fall is not timed.
 xon1 out mid ox vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xon2 ox hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xop1 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xop1 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xop2 out hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhn1 hold in hx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhn2 hx out vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
