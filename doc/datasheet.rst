@@ -220,9 +220,9 @@ The pump bench measures the following on the schematic (commit c5bd9b4, ``signof
      - 0 ns, 50 ns
      - 0 ns, 30 ns
 
-The DC gain misses its 30 dB at ss_1v71_85c with vctrl at 1.30 V and trim 11 (25.1 dB, and 30.1 dB at trim 10), where the up source of the replica reaches the end of its compliance at 1.71 V and the replica node loses its output resistance. The mismatch there is still 0.35%. With 16 mismatch samples the static phase error, taken as the worse side of the mean plus or minus three sigma, is at most 24.0 ps at tt_1v80_27c, 33.3 ps at ss_1v71_85c (0.45 V) and 26.8 ps at ff_1v89_m40c over vctrl 0.45, 0.85 and 1.25 V (ss on the circuit of commit bf9ba97, tt and ff at 3345e2b, which leaves it unchanged). Those sampled runs predate the ladder of 240 + 80i uA, whose code 10 has the same ten units as code 01 had then, and the static error at 0.85 V without mismatch is unchanged on it (-4.3, -0.1 and -10.6 ps).
+The DC gain misses its 30 dB at ss_1v71_85c with vctrl at 1.30 V and trim 11 (25.1 dB, and 30.1 dB at trim 10), where the up source of the replica reaches the end of its compliance at 1.71 V and the replica node loses its output resistance. The mismatch there is still 0.35%.
 
-The pump bench drives fb through an inverter pair, and ref carries only the pfd. The static_phase bench drives fb from the extracted DTC as gincolt_analog wires it, with its in from a copy of the counters' output stage and the sign flop and 5 fF of wire on fb, and loads ref with the pfd, the sign flop, the DTC's ref input and the logic's clock pin. There fb rises in 243 to 303 ps (20% to 80%) against ref's 39 to 57 ps, and at the codes that the trim rule picks, without mismatch, the pump balances with fb 29 to 85 ps ahead of ref. With 16 samples at code 10, mean minus three sigma reaches -86.6 ps at tt_1v80_27c, -112.1 ps at ss_1v71_85c and -69.3 ps at ff_1v89_m40c (1.25 V), against -40 ps (``signoff run`` of the bench's four rows alone at commit 063e874, extracted DTC and schematic of the rest). The rows stand on signoff/pending until the DTC's output stage is mended (doc/notes/static-phase-dtc-edge.md).
+The static phase error is read with fb from the drawn DTC as gincolt_analog wires it: the DTC's extracted netlist with its in from copies of the counters' buffer and output stage and its code lines at code 0, the sign flop and 5 fF of wire on fb, and ref from ref_buffer loaded by the pfd, the sign flop, the DTC's ref input and the logic's clock pin (benches/static_phase.py, which the pump bench runs for its row). With 16 mismatch samples at pump code 10, taken as the worse side of the mean plus or minus three sigma, it is at most 29.9 ps at tt_1v80_27c, 30.8 ps at ss_1v71_85c and 31.1 ps at ff_1v89_m40c, each on the early side at 1.25 V, and at most 27.6 ps on the late side (ss_1v71_85c, 0.45 V) (``signoff sim signoff/gincolt.toml pump --samples 16`` at commit f20fd94, extracted DTC and schematic of the rest). The mean falls by 22 to 25 ps from 0.45 to 1.25 V at every corner, the pump's own drift over vctrl. At the pump codes that the trim rule picks, without mismatch, the static_phase bench reads 12.5 to -18.8 ps over the three corners and voltages. The pump bench's pulse, ripple and recovery decks drive fb through an inverter pair, placed at that deck's own zero-charge point.
 
 Loop filter
 ^^^^^^^^^^^
@@ -311,13 +311,13 @@ divider_input couples both tank nodes through 128 fF MIM capacitors into self-bi
 DTC
 ^^^
 
-The DTC charges a ramp node from vdd through a res_high_po and a wide pfet. The node carries 1023 unit capacitors of 1 um² MIM, each grounded by an nfet switch, in seven binary bits and seven thermometer segments of 128 units, and a fixed 2 pF base load. The base load keeps the ramp's time constant within 1.8 to one over the codes in use, where the edge detector's delay is nearly linear in it, which holds the bow of the code-to-delay curve. The edge detector is a wide inverter that drives only a minimum inverter. A NAND latch holds the output until in falls, and the ramp is reset as soon as the output has latched. Each unit carries its own minimum clear device beside its switch, on the plate's one drain. The gain word of the logic is trained to the LSB of the corner, so the LSB's spread over the corners costs only resolution.
+The DTC charges a ramp node from vdd through a res_high_po and a wide pfet. The node carries 1023 unit capacitors of 1 um² MIM, each grounded by an nfet switch, in seven binary bits and seven thermometer segments of 128 units, and a fixed 2 pF base load. The base load keeps the ramp's time constant within 1.8 to one over the codes in use, where the edge detector's delay is nearly linear in it, which holds the bow of the code-to-delay curve. The edge detector is a wide inverter that drives only a minimum inverter. A NAND latch holds the output until in falls, and the ramp is reset as soon as the output has latched. The NAND drives fb itself through a 16 um pfet, so that fb rises in 38 to 53 ps (20% to 80%) into the DTC's out track, the pfd, the sign flop and the wire, against ref's 39 to 57 ps. Each unit carries its own minimum clear device beside its switch, on the plate's one drain. The gain word of the logic is trained to the LSB of the corner, so the LSB's spread over the corners costs only resolution.
 
-Every plate is grounded from the output's edge, once the ramp is being reset, until ref falls. The clear is the latch's state AND ref, so ref's fall reaches the clear's 48 um pull-down through one NAND, and the plates are released 5.39 to 5.49 ns after ref rises at a 52% ref duty, at least 0.59 ns before the earliest in edge that the loop gives. The code changes inside that window, so every switched-off plate starts the next ramp from the same release. An nfet pair lifts the clear to about a threshold below vdd, which grounds every plate within 1 mV and spares the supply. Every switch gate hangs on a buffer sized for its group and track (bit0 to bit6, seg1 to seg7), and every line settles within 35 mV of its rail by 3.07 ns at ss. ref's high time must therefore cover the code lines' settling and end by 52% of the period, because a later fall releases the plates after in has risen for the higher codes and bends the curve, which the LMS loop, training only the gain, does not correct. The DTC's ref input is 17 um of gate, which the ref_buffer's output stage (20/10 um) carries.
+Every plate is grounded from the output's edge, once the ramp is being reset, until ref falls. The clear is the latch's state AND ref, so ref's fall reaches the clear's 48 um pull-down through one NAND, and the plates are released 5.39 to 5.49 ns after ref rises at a 52% ref duty, at least 0.80 ns before the earliest in edge that the loop gives. The code changes inside that window, so every switched-off plate starts the next ramp from the same release. An nfet pair lifts the clear to about a threshold below vdd, which grounds every plate within 1 mV and spares the supply. Every switch gate hangs on a buffer sized for its group and track (bit0 to bit6, seg1 to seg7), and every line settles within 35 mV of its rail by 3.07 ns at ss. ref's high time must therefore cover the code lines' settling and end by 52% of the period, because a later fall releases the plates after in has risen for the higher codes and bends the curve, which the LMS loop, training only the gain, does not correct. The DTC's ref input is 17 um of gate, which the ref_buffer's output stage (20/10 um) carries.
 
-In lock, in rises one delay of its own code ahead of the fb edge. Every DTC figure below, and the DTC curve that the model uses, is taken that way: each code that the coder can issue at the corner fires one delay of its own code ahead of a fixed fb time (the next ref edge less 40 ps), and the higher codes fire as in lock while that leaves 0.5 ns after the release, and 0.5 ns after it beyond.
+In lock, in rises one delay of its own code ahead of the fb edge. Every DTC figure below, and the DTC curve that the model uses, is taken that way: each code that the coder can issue at the corner fires one delay of its own code ahead of a fixed fb time (the next ref edge less 40 ps, the earliest lock point that the static phase error rows allow), and the higher codes fire as in lock while that leaves 0.5 ns after the release, and 0.5 ns after it beyond.
 
-The block is drawn (layout/dtc.tcl, Magic with the kit's generators) and every bench that lists it simulates signoff's extraction of the layout. The short columns of the 1, 2 and 4 unit groups are filled with dummy units whose plates sit on the ramp, so that each of their units sees a segment unit's surroundings, and the clear rail is fed from a 1.6 um track at both ends and near its quarter points (about 12 ps from driver to far plate by hand). The table gives ``signoff sim signoff/dtc.toml dtc --corner C`` at commit a3fe0f4 on the extracted netlist. The area (dtc.area_um2) is 70,042 um², from ``signoff run signoff/dtc.toml --only drc,lvs,pex`` at the same commit, with no DRC error and an LVS match.
+The block is drawn (layout/dtc.tcl, Magic with the kit's generators) and every bench that lists it simulates signoff's extraction of the layout. The short columns of the 1, 2 and 4 unit groups are filled with dummy units whose plates sit on the ramp, so that each of their units sees a segment unit's surroundings, and the clear rail is fed from a 1.6 um track at both ends and near its quarter points (about 12 ps from driver to far plate by hand). The table gives ``signoff sim signoff/dtc.toml dtc --corner C`` at commit f20fd94 on the extracted netlist. The area (dtc.area_um2) is 70,042 um², from ``signoff run signoff/dtc.toml --only drc,lvs`` on the same layout, with no DRC error and an LVS match.
 
 .. list-table::
    :header-rows: 1
@@ -327,41 +327,41 @@ The block is drawn (layout/dtc.tcl, Magic with the kit's generators) and every b
      - tt_1v80_27c extracted
      - ff_1v89_m40c extracted
    * - Span, code 0 to 1023
-     - 1776.2 ps
-     - 1079.7 ps
-     - 623.4 ps
+     - 1778.5 ps
+     - 1081.6 ps
+     - 625.8 ps
    * - Largest step
-     - 2.30 ps
-     - 1.46 ps
-     - 0.88 ps
+     - 2.15 ps
+     - 1.39 ps
+     - 0.89 ps
    * - Gain over the codes of N = 18.99
-     - 1.757 ps
-     - 1.059 ps
-     - 0.610 ps
+     - 1.754 ps
+     - 1.061 ps
+     - 0.612 ps
    * - INL and its fundamental over those codes
-     - 0.53, 0.07 ps
-     - 0.55, 0.23 ps
-     - 0.78, 0.35 ps
+     - 0.40, 0.04 ps
+     - 0.46, 0.22 ps
+     - 0.71, 0.33 ps
    * - Sequence difference
-     - 0.47 ps
-     - 0.40 ps
-     - 0.23 ps
+     - 0.33 ps
+     - 0.30 ps
+     - 0.28 ps
    * - Code lines settled, after ref
      - 3.07 ns
      - 2.95 ns
      - 2.88 ns
    * - Plates released, after ref
-     - 5.487 ns
-     - 5.436 ns
+     - 5.488 ns
+     - 5.437 ns
      - 5.392 ns
    * - Release before the earliest in
-     - 0.59 ns
-     - 1.48 ns
-     - 2.19 ns
+     - 0.80 ns
+     - 1.65 ns
+     - 2.34 ns
    * - Power
-     - 1.407 mW
-     - 1.417 mW
-     - 1.437 mW
+     - 1.376 mW
+     - 1.382 mW
+     - 1.394 mW
 
 .. image:: img/dtc_layout.png
    :alt: DTC layout, drawn by KLayout from the built GDS
@@ -384,7 +384,7 @@ gincolt_ctrl holds the start-up sequencer, the band search, the VCO gain measure
 Loop model
 ^^^^^^^^^^
 
-The model (model/) is an edge-by-edge plant on numpy, scipy and control. Its parameters (model/params.py) are one corner's measured figures, which the model bench takes from short runs of every block on the schematic at that corner: tuning curves, amplitude per tail code, amp_detect thresholds, the pump's DC currents and its charge per ps of edge offset per trim, static phase error, filter values, the hold path, presets, the DTC's delay per code, the divider and reference delays, the sign flop's threshold per trim code, the pfd's reset delay and window, the VCO's load and lag on vctrl, and the noise densities. model/figures.py turns one set into the model's rows. It runs gincolt_ctrl in Icarus around the plant for the band and pump trim of each band, the lock time and the fractional spur, so those figures come from the logic that ships. The logic bench runs the same RTL around the plant through cocotb (doc/gincolt_ctrl.rst), and the loop bench compares the plant with ten reference cycles of the transistor loop after a 50 ps reference step at each corner (doc/notes/loop-bench.md).
+The model (model/) is an edge-by-edge plant on numpy, scipy and control. Its parameters (model/params.py) are one corner's measured figures, which the model bench takes from short runs of every block on the schematic at that corner: tuning curves, amplitude per tail code, amp_detect thresholds, the pump's DC currents and its charge per ps of edge offset per trim, the static phase error with fb from the drawn DTC, filter values, the hold path, presets, the DTC's delay per code, the divider and reference delays, the sign flop's threshold per trim code, the pfd's reset delay and window, the VCO's load and lag on vctrl, and the noise densities. model/figures.py turns one set into the model's rows. It runs gincolt_ctrl in Icarus around the plant for the band and pump trim of each band, the lock time and the fractional spur, so those figures come from the logic that ships. The logic bench runs the same RTL around the plant through cocotb (doc/gincolt_ctrl.rst), and the loop bench compares the plant with ten reference cycles of the transistor loop after a 50 ps reference step at each corner (doc/notes/loop-bench.md).
 
 The loop's gain comes from the pump's charge per ps of offset, not its DC current. A pulse of about 200 ps delivers 7% to 18% more charge per ps than the DC current would, and the figure depends on vctrl, so it is measured at five control voltages from 0.40 to 1.30 V for each trim, three offsets a voltage, and taken at the lock voltage (doc/notes/loop-model-agreement.md). The plant puts the pump's charge on C2 and the VCO's measured load on vctrl, and tunes the VCO by the share of a vctrl step that reaches the varactors at once plus the rest through the varactor bias's time constant. Load, share and lag come from a 40 mV step of vctrl with the tank running (doc/notes/model-vco-load.md). The hold path is the resistance from the top of C1 to the preset at the corner. The linear analysis behind the bandwidth and phase margin rows carries the same load and lag, the pump's charge gain at the lock voltage and the delay from the tank to the fb edge as exp(-sτ). Bandwidth and phase margin are swept over every band that band search gives in 10 mV steps of the lock voltage, with the pump trim that the logic chose for that band (doc/notes/model-bandwidth-range.md). The loop bench's settle run uses phase-domain stand-ins for the VCO and the divider, which integrate the VCO's phase from vctrl on the fitted tuning line and place each divider edge from the modulator's residue (doc/notes/loop-bench.md).
 

@@ -284,7 +284,7 @@ Review of the locked loop
      - The pump drives vctrl, and the lock bench's probe deck adds its own sense.
      - tests/test_analog_elements.py
    * - Y3
-     - fb leaves the DTC's NAND in about 260 ps against ref's 47 ps, so the pump locks fb 29 to 87 ps early.
+     - fb left the DTC's NAND in 260 ps against ref's 47 ps, so the pump locked fb 29 to 87 ps early.
      - serious
-     - Open: an output driver sized for fb's load.
-     - static_phase bench rows, on signoff/pending.
+     - NAND pfet 16 um: fb rises in 38 to 53 ps.
+     - static_phase_error with fb from the DTC; picked-code rows.

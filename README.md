@@ -28,11 +28,10 @@ Every figure below comes from the clean-clone CI run at commit b3a8547 (`bash .c
 | Adjacent band overlap | at least 20% | 31.7% (ss) | schematic, vco bench |
 | Amplitude law n(1+2/π)(2IB)Rp | within 25% | 17.0% (ff) | schematic, vco bench |
 | Start-up factor 0.5[1+(gm3/gm1)(1+C1/C2)] | within 25% | 14.8% (ff) | schematic, vco bench |
-| Static phase error, mean ± 3 sigma of 16 samples, vctrl 0.45, 0.85 and 1.25 V, fb through an inverter pair | ±40 ps | -29.7 ps (ss, 1.25 V) | schematic, pump bench |
-| The same with fb from the drawn DTC and ref loaded by every block that it drives, pump code 10 | ±40 ps | -112.1 ps (ss, 1.25 V), missed | extracted DTC and schematic, static_phase bench (run named below) |
+| Static phase error, mean ± 3 sigma of 16 samples, vctrl 0.45, 0.85 and 1.25 V, fb from the drawn DTC and ref loaded by every block that it drives | ±40 ps | -31.1 ps (ff, 1.25 V) | extracted DTC and schematic, pump bench |
 | Reference spur, largest VCO gain of the corner | at most -45 dBc | -86.0 dBc (ss) | schematic, pump bench |
-| DTC span | at least 600 ps | 623.4 ps (ff) | extracted, dtc bench |
-| DTC largest step | at most 2.5 ps | 2.30 ps (ss) | extracted, dtc bench |
+| DTC span | at least 600 ps | 625.8 ps (ff) | extracted, dtc bench (commit f20fd94) |
+| DTC largest step | at most 2.5 ps | 2.15 ps (ss) | extracted, dtc bench (commit f20fd94) |
 | Loop bandwidth (the open loop's unity-gain crossover) over the output range, every band in 10 mV steps | 0.7 to 1.3 MHz | 0.723 (ss) to 1.243 MHz (ff) | model, model bench |
 | Phase margin over the output range | at least 55 deg | 55.8 deg (ff) | model, model bench |
 | Random jitter, 10 kHz to 50 MHz, N = 18.37 (estimate) | at most 1.5 ps | 0.69 ps (ss) | model, model bench |
@@ -46,7 +45,7 @@ Every figure below comes from the clean-clone CI run at commit b3a8547 (`bash .c
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 149 cases; 0 | RTL in Icarus around the model, logic bench |
 | Routing and slack of the logic, slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, 5% derate | 0 violations, no negative slack | 0; setup +0.026 ns (slow), hold +0.106 ns (fast) | routed netlist, flow bench |
 
-The static_phase bench drives fb from the extracted DTC as gincolt_analog wires it, its in from a copy of the counters' output stage, and loads ref with the pfd, the sign flop, the DTC and the logic's clock pin. Its figure above and those at the pump codes that the trim rule picks at each corner (-85.3 ps at ss_1v71_85c, code 01, 1.25 V, without mismatch) come from `signoff run` of its four rows alone at commit 063e874, and the clean-clone CI run at 0e57226 read the same figures, not from the CI run named above. fb rises in 243 to 303 ps against ref's 39 to 57 ps, so the pump balances with fb ahead of ref, and the four rows stand on signoff/pending (doc/notes/static-phase-dtc-edge.md).
+The pump bench reads the static phase error on the static_phase bench's deck: fb from the extracted DTC as gincolt_analog wires it, its in from copies of the counters' buffer and output stage, and ref loaded by the pfd, the sign flop, the DTC and the logic's clock pin. fb rises in 38 to 53 ps against ref's 39 to 57 ps. The static_phase bench runs the same deck without mismatch at the pump codes that the trim rule picks at each corner (at worst -18.8 ps, ff_1v89_m40c, code 00, 1.25 V). The static phase row above and these figures come from `signoff sim` of the pump bench with 16 samples and of the static_phase bench at commit f20fd94, not from the CI run named above, and the DTC's span and largest step from `signoff sim signoff/dtc.toml dtc` at each corner at the same commit, where the DTC's output NAND drives fb through a 16 um pfet (doc/notes/static-phase-dtc-edge.md).
 
 The stretch rows are met as well (jitter 0.69 ps against 1.2 ps, fractional spur -53.2 dBc against -45 dBc). Rows that are missed or not built stand in signoff/pending with their reason and attempt, and CI prints that list. The DTC's own rows (its INL, gain, power, code-sequence difference and the margins of its cycle budget) are in doc/results_table_dtc.rst from the same run.
 

@@ -41,7 +41,7 @@ The staircase bench (`signoff sim signoff/dtc.toml dtc --corner C`) on b1e6c06 h
 - The dtc bench read a step of 3.70 ps at ss (320 to 321) and 3.55 ps at tt (529 to 530), at the top issued code, where the firing jumped from the lock timing to 0.5 ns after the release (up to 1 ns earlier at tt). A ramp started 0.5 ns after the release still carries part of the release's kick, about 2 ps. Fix: codes above the top issued code fire as in lock while that leaves 0.5 ns after the release, and 0.5 ns after it only beyond, so the staircase has no seam.
 - The release at ss is 5.487 ns, inside 5.55 ns. With an 8 um NAND pfet on ref it was 5.44 ns, at 2 um more of ref's load, which was not taken.
 
-## The dtc bench on the final block
+## The dtc bench on the block of the cycle budget
 
 `signoff sim signoff/dtc.toml dtc --corner C` at commit a3fe0f4 (extracted, merged netlist, lock timing), every row met:
 
@@ -60,3 +60,5 @@ The staircase bench (`signoff sim signoff/dtc.toml dtc --corner C`) on b1e6c06 h
 | Run time (machine shared with two other benches) | 831 s | 732 s | 926 s |
 
 The sequence difference at ss has 6% margin and the largest step 8%, so either can move with a later change of the block's wiring.
+
+The output NAND's pfet was widened from 2 to 16 um at commit f20fd94, which shortens the delay from in to out; doc/notes/static-phase-dtc-edge.md gives the same bench's figures after it (in margin 0.80 ns, largest step 2.15 ps and sequence difference 0.33 ps at ss).

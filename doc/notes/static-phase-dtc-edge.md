@@ -1,6 +1,6 @@
 # Static phase error with fb from the DTC
 
-The pump bench drives fb through an inverter pair (1/2 um, then 2/4 um) with only the pfd on it, and ref carries only the pfd. Driven that way the pump's static phase error meets its ±40 ps at every corner. In gincolt_analog, fb is the DTC's out, which its output NAND lifts through one 2/0.15 um pfet into the DTC's own extracted wiring and latch gates, the pfd, the sign flop and 5 fF of wire, while ref is loaded by the pfd, the sign flop, the DTC's ref input and the logic's clock pin.
+The pump bench once drove fb through an inverter pair (1/2 um, then 2/4 um) with only the pfd on it, and ref carried only the pfd. Driven that way the pump's static phase error met its ±40 ps at every corner. In gincolt_analog, fb is the DTC's out, which its output NAND lifted through one 2/0.15 um pfet into the DTC's own extracted wiring and latch gates, the pfd, the sign flop and 5 fF of wire, while ref is loaded by the pfd, the sign flop, the DTC's ref input and the logic's clock pin.
 
 ## Bench
 
@@ -28,10 +28,6 @@ The rows below come from `signoff run` of the four static_phase rows alone at co
 
 Every point misses the -40 ps limit on its lower side except the fast corner's mean at 0.45 V, and the pump code moves the error by about 1 ps.
 
-## Fix
-
-The mend belongs in the DTC: its latch NAND must stop driving fb itself, and an output buffer sized for fb's real load must drive it, so that the pfd sees fb and ref through edges of about the same slope. What remains after that is centred within the limit, and the DTC's own rows, the sign flop's trim reach and the loop benches' lock points are run again on the new edge. Until then the four rows stand on signoff/pending.
-
 ## Attempt 1
 
 The NAND drove an internal net (latch) that still fed the hold NAND and the keep gate, and two inverters drove out from it, 2/4 um and then 4/8 um. A first stage of 1/2 um switched 176 ps after latch in the layout at typical. The change was drawn in layout/dtc.tcl and passed DRC and LVS (`signoff run signoff/dtc.toml`), but it is not in the repository, because it breaks three of the DTC's rows. Every figure below comes from the extracted block of that change, without mismatch, in runs of this bench (`signoff sim ... static_phase --samples 0`, pump codes 00 and 01) and of the DTC's configuration.
@@ -47,3 +43,58 @@ fb rose in 54, 65 and 45 ps at tt_1v80_27c, ss_1v71_85c and ff_1v89_m40c, agains
 | Power, ff_1v89_m40c | at most 1.5 mW | 1.437 mW | 1.474 mW |
 
 The buffer adds 196 ps at typical and 257 ps at ss to the delay from in to out, because latch carries about 35 fF of wire and is still lifted by one 2 um pfet, and that delay comes straight off the in margin. A trial at ss alone with the NAND's pfet on mid widened from 2 to 6 um read an in margin of 0.506 ns, a largest step of 2.22 ps, a sequence difference of 0.48 ps and 1.42 mW. The next attempt must win back the in margin with room at every corner, for example by a faster latch or a smaller first stage placed beside it, before the remaining error is centred.
+
+## Fix (attempts 2 and 3): the NAND drives fb
+
+The NAND itself drives fb, with its pfet on mid widened, and det3's nfet, which pulls mid into that gate, widened with it. No stage is added, so the delay from in to out falls instead of growing. The static_phase bench's deck is now also the pump bench's static error deck, so the locked row static_phase_error judges fb from the drawn DTC with 16 samples at every corner and control voltage, and the static_phase bench keeps the rows at the pump codes that the trim picks.
+
+### Attempt 2: 12 um pfet, 2 um det3 nfet (commit 093f8f7)
+
+On the extracted block (`signoff sim signoff/gincolt.toml static_phase --samples 0` at each corner), fb rose in 56 ps at tt_1v80_27c, 68 ps at ss_1v71_85c and 47 ps at ff_1v89_m40c (20% to 80%), against ref's 47, 57 and 38 ps. The path from the divider source to fb at the pfd, less ref's, was 144, 174 and 128 ps shorter than with the 2 um pfet. Every DTC row was met (`signoff sim signoff/dtc.toml dtc`): largest step 2.38 ps, sequence difference 0.485 ps and in margin 0.785 ns at ss.
+
+`signoff sim signoff/gincolt.toml pump --samples 16` at commit cfed1b4, pump code 10, met the row, but off centre:
+
+| Corner | vctrl | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
+|---|---|---|---|---|---|
+| tt_1v80_27c | 0.45 V | 2.2 ps | 4.4 ps | -11.1 ps | 15.5 ps |
+| tt_1v80_27c | 1.25 V | -19.5 ps | 4.7 ps | -33.6 ps | -5.5 ps |
+| ss_1v71_85c | 0.45 V | 5.2 ps | 5.8 ps | -12.1 ps | 22.6 ps |
+| ss_1v71_85c | 1.25 V | -19.6 ps | 5.7 ps | -36.7 ps | -2.4 ps |
+| ff_1v89_m40c | 0.45 V | -1.1 ps | 3.4 ps | -11.3 ps | 9.1 ps |
+| ff_1v89_m40c | 1.25 V | -23.0 ps | 3.6 ps | -34.0 ps | -12.1 ps |
+
+The worst point held the -40 ps limit by 3.3 ps, with the middle of the spread about 8 ps early. The error falls by 22 to 25 ps from 0.45 to 1.25 V at every corner, the pump's own drift, so only the middle could move. In trials at ss and 1.25 V without mismatch, a 24 um pfet (fb in 45 ps) moved the error from -17.7 to -3.9 ps, and a 16 um pfet (53 ps) to -8.6 ps, with 13.0 ps at 0.45 V. Near equal slopes the error moves by about 0.65 ps for each picosecond of fb's rise, far more than the 0.23 ps a picosecond between the 263 ps and the 56 ps edge.
+
+### Attempt 3: 16 um pfet, 3 um det3 nfet (commit f20fd94, kept)
+
+fb rises in 44 ps at tt_1v80_27c, 53 ps at ss_1v71_85c and 38 ps at ff_1v89_m40c, against ref's 47, 57 and 39 ps (static_phase bench without mismatch, 0.85 V).
+
+`signoff sim signoff/gincolt.toml pump --samples 16` on the same block (extracted DTC, schematic of the rest), pump code 10:
+
+| Corner | vctrl | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
+|---|---|---|---|---|---|
+| tt_1v80_27c | 0.45 V | 6.5 ps | 4.4 ps | -6.7 ps | 19.7 ps |
+| tt_1v80_27c | 0.85 V | -9.0 ps | 4.6 ps | -22.8 ps | 4.7 ps |
+| tt_1v80_27c | 1.25 V | -15.1 ps | 4.9 ps | -29.9 ps | -0.3 ps |
+| ss_1v71_85c | 0.45 V | 11.2 ps | 5.5 ps | -5.2 ps | 27.6 ps |
+| ss_1v71_85c | 0.85 V | -5.8 ps | 5.3 ps | -21.6 ps | 10.0 ps |
+| ss_1v71_85c | 1.25 V | -13.6 ps | 5.7 ps | -30.8 ps | 3.6 ps |
+| ff_1v89_m40c | 0.45 V | 1.9 ps | 3.4 ps | -8.3 ps | 12.1 ps |
+| ff_1v89_m40c | 0.85 V | -14.1 ps | 3.5 ps | -24.6 ps | -3.7 ps |
+| ff_1v89_m40c | 1.25 V | -20.2 ps | 3.7 ps | -31.1 ps | -9.2 ps |
+
+The worst points are -31.1 ps (ff, 1.25 V) and 27.6 ps (ss, 0.45 V), within the ±40 ps by 8.9 and 12.4 ps. From 12 to 16 um the means moved by about 6 ps at ss and 3 ps at ff, so a wider pfet would bring ss's upper side towards its limit about twice as fast as it would lift ff's lower side. At the codes that the trim picks, without mismatch (`signoff sim signoff/gincolt.toml static_phase --samples 0`), the error is 7.3 to -15.5 ps at tt (codes 00 and 01), 12.5 to -13.5 ps at ss (01) and 4.0 to -18.8 ps at ff (00).
+
+The DTC's own rows on the extracted block (`signoff sim signoff/dtc.toml dtc --corner C`, commit f20fd94) are all met:
+
+| DTC row | Limit | 2 um pfet | 12 um | 16 um |
+|---|---|---|---|---|
+| Span, ff_1v89_m40c | at least 600 ps | 623.4 ps | 625.0 ps | 625.8 ps |
+| Largest step, ss_1v71_85c | at most 2.5 ps | 2.30 ps | 2.38 ps | 2.15 ps |
+| Code-sequence difference, ss_1v71_85c | at most 0.5 ps | 0.47 ps | 0.485 ps | 0.33 ps |
+| in margin, ss_1v71_85c | at least 0.5 ns | 0.59 ns | 0.785 ns | 0.80 ns |
+| Power, ff_1v89_m40c | at most 1.5 mW | 1.437 mW | 1.394 mW | 1.394 mW |
+
+`signoff run signoff/dtc.toml --only drc,lvs` passes on the drawn change.
+
+With the 12 um pfet, the loop bench's settle run at ss_1v71_85c (`signoff sim signoff/gincolt.toml loop --corner ss_1v71_85c`, commit cfed1b4) stopped 905 ns into the transient with ngspice's 'Timestep too small'. The same run on the 16 um block went through and read a settled error of 1.19 ps. The cause of the stop was not found, and no other run has shown it.
