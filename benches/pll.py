@@ -89,8 +89,8 @@ def measure_params(corner, note, noise=True, pump_trims=tuple(range(pll_blocks.P
 
     reference, fb_driver = pll_blocks.edge_delays(corner)
     gains, charge_zero, reset = pll_blocks.pump_charge(corner, reference, fb_driver, c1, c2, pump_trims)
-    # the lock point: fb from the drawn DTC and ref loaded as at the top level, where the charge
-    # runs' ideal fb edge balances the pump some picoseconds later
+    # the lock point, with fb from the drawn DTC and ref loaded as at the top level; the charge
+    # runs' ideal edges serve for the charge gain and the reset delay
     static = static_phase.static_error(corner, pll_blocks.PUMP_VCTRL, pll_blocks.PUMP_NOMINAL, corner.directory,
                                        prefix="dtc_static")
     note("pump charge gain per trim over " + ", ".join(f"{v:.3f}" for v in pll_blocks.CHARGE_VCTRL) + " V: "
