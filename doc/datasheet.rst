@@ -222,7 +222,7 @@ The pump bench measures the following on the schematic (commit c5bd9b4, ``signof
 
 The DC gain misses its 30 dB at ss_1v71_85c with vctrl at 1.30 V and trim 11 (25.1 dB, and 30.1 dB at trim 10), where the up source of the replica reaches the end of its compliance at 1.71 V and the replica node loses its output resistance. The mismatch there is still 0.35%.
 
-The static phase error is read with fb from the drawn DTC as gincolt_analog wires it: the DTC's extracted netlist with its in from copies of the counters' buffer and output stage and its code lines at code 0, the sign flop and 5 fF of wire on fb, and ref from ref_buffer loaded by the pfd, the sign flop, the DTC's ref input and the logic's clock pin (benches/static_phase.py, which the pump bench runs for its row). With 16 mismatch samples at pump code 10, taken as the worse side of the mean plus or minus three sigma, it is at most 29.9 ps at tt_1v80_27c, 30.8 ps at ss_1v71_85c and 31.1 ps at ff_1v89_m40c, each on the early side at 1.25 V, and at most 27.6 ps on the late side (ss_1v71_85c, 0.45 V) (``signoff sim signoff/gincolt.toml pump --samples 16`` at commit f20fd94, extracted DTC and schematic of the rest). The mean falls by 22 to 25 ps from 0.45 to 1.25 V at every corner, the pump's own drift over vctrl. At the pump codes that the trim rule picks, without mismatch, the static_phase bench reads 12.5 to -18.8 ps over the three corners and voltages. The pump bench's pulse, ripple and recovery decks drive fb through an inverter pair, placed at that deck's own zero-charge point.
+The static phase error is read with fb from the drawn DTC as gincolt_analog wires it: the DTC's extracted netlist with its in from copies of the counters' buffer and output stage and its code lines at code 0, the sign flop and 5 fF of wire on fb, and ref from ref_buffer loaded by the pfd, the sign flop, the DTC's ref input and the logic's clock pin (benches/static_phase.py, which the pump bench runs for its row). With 16 mismatch samples at pump code 10, taken as the worse side of the mean plus or minus three sigma, it is at most 28.6 ps at tt_1v80_27c, 29.8 ps at ss_1v71_85c and 31.4 ps at ff_1v89_m40c, each on the early side at 1.25 V, and at most 28.7 ps on the late side (ss_1v71_85c, 0.45 V) (clean-clone CI run at commit 8e03822, extracted DTC and schematic of the rest). The mean falls by 22 to 25 ps from 0.45 to 1.25 V at every corner, the pump's own drift over vctrl. At the pump codes that the trim rule picks, without mismatch, the static_phase bench reads 12.5 to -18.8 ps over the three corners and voltages. The pump bench's pulse, ripple and recovery decks drive fb through an inverter pair, placed at that deck's own zero-charge point.
 
 Loop filter
 ^^^^^^^^^^^

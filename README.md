@@ -28,10 +28,10 @@ Every figure below comes from the clean-clone CI run at commit b3a8547 (`bash .c
 | Adjacent band overlap | at least 20% | 31.7% (ss) | schematic, vco bench |
 | Amplitude law n(1+2/π)(2IB)Rp | within 25% | 17.0% (ff) | schematic, vco bench |
 | Start-up factor 0.5[1+(gm3/gm1)(1+C1/C2)] | within 25% | 14.8% (ff) | schematic, vco bench |
-| Static phase error, mean ± 3 sigma of 16 samples, vctrl 0.45, 0.85 and 1.25 V, fb from the drawn DTC and ref loaded by every block that it drives | ±40 ps | -31.1 ps (ff, 1.25 V) | extracted DTC and schematic, pump bench |
+| Static phase error, mean ± 3 sigma of 16 samples, vctrl 0.45, 0.85 and 1.25 V, fb from the drawn DTC and ref loaded by every block that it drives | ±40 ps | -31.4 ps (ff, 1.25 V) | extracted DTC and schematic, pump bench (CI run at 8e03822) |
 | Reference spur, largest VCO gain of the corner | at most -45 dBc | -86.0 dBc (ss) | schematic, pump bench |
-| DTC span | at least 600 ps | 625.8 ps (ff) | extracted, dtc bench (commit f20fd94) |
-| DTC largest step | at most 2.5 ps | 2.15 ps (ss) | extracted, dtc bench (commit f20fd94) |
+| DTC span | at least 600 ps | 625.8 ps (ff) | extracted, dtc bench (CI run at 8e03822) |
+| DTC largest step | at most 2.5 ps | 2.15 ps (ss) | extracted, dtc bench (CI run at 8e03822) |
 | Loop bandwidth (the open loop's unity-gain crossover) over the output range, every band in 10 mV steps | 0.7 to 1.3 MHz | 0.723 (ss) to 1.243 MHz (ff) | model, model bench |
 | Phase margin over the output range | at least 55 deg | 55.8 deg (ff) | model, model bench |
 | Random jitter, 10 kHz to 50 MHz, N = 18.37 (estimate) | at most 1.5 ps | 0.69 ps (ss) | model, model bench |
@@ -45,13 +45,13 @@ Every figure below comes from the clean-clone CI run at commit b3a8547 (`bash .c
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 149 cases; 0 | RTL in Icarus around the model, logic bench |
 | Routing and slack of the logic, slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, 5% derate | 0 violations, no negative slack | 0; setup +0.026 ns (slow), hold +0.106 ns (fast) | routed netlist, flow bench |
 
-The pump bench reads the static phase error on the static_phase bench's deck: fb from the extracted DTC as gincolt_analog wires it, its in from copies of the counters' buffer and output stage, and ref loaded by the pfd, the sign flop, the DTC and the logic's clock pin. fb rises in 38 to 53 ps against ref's 39 to 57 ps. The static_phase bench runs the same deck without mismatch at the pump codes that the trim rule picks at each corner (at worst -18.8 ps, ff_1v89_m40c, code 00, 1.25 V). The static phase row above and these figures come from `signoff sim` of the pump bench with 16 samples and of the static_phase bench at commit f20fd94, not from the CI run named above, and the DTC's span and largest step from `signoff sim signoff/dtc.toml dtc` at each corner at the same commit, where the DTC's output NAND drives fb through a 16 um pfet (doc/notes/static-phase-dtc-edge.md).
+The pump bench reads the static phase error on the static_phase bench's deck: fb from the extracted DTC as gincolt_analog wires it, its in from copies of the counters' buffer and output stage, and ref loaded by the pfd, the sign flop, the DTC and the logic's clock pin. fb rises in 38 to 53 ps against ref's 39 to 57 ps. The static_phase bench runs the same deck without mismatch at the pump codes that the trim rule picks at each corner (at worst -18.8 ps, ff_1v89_m40c, code 00, 1.25 V). The static phase row above, these figures and the DTC's span and largest step come from the clean-clone CI run at commit 8e03822, where the DTC's output NAND drives fb through a 16 um pfet, not from the CI run named above (doc/notes/static-phase-dtc-edge.md).
 
 The stretch rows are met as well (jitter 0.69 ps against 1.2 ps, fractional spur -53.2 dBc against -45 dBc). Rows that are missed or not built stand in signoff/pending with their reason and attempt, and CI prints that list. The DTC's own rows (its INL, gain, power, code-sequence difference and the margins of its cycle budget) are in doc/results_table_dtc.rst from the same run.
 
 The logic's stock OpenROAD flow (flow/run.sh, which the flow bench runs and `make flow` runs into build/flow) places and routes gincolt_ctrl in 5,169 cells on a core of 129,980 um² with no routing or antenna violation, in 13.0 minutes of wall time on three cores in that run (9.8 minutes and 23.2 minutes of processor time when run alone at commit 008b2e9). Setup was first missed by 4.59 ns at the slow corner in the gain loop's half-cycle path, and is met since the gain and offset loops register the early decision before using it (doc/notes/flow.md).
 
-The clean-clone CI run at commit 0e57226 took 79.4 minutes on 8 cores and used 484.7 minutes of processor time (user and system, pytest, builds and the flow's three threads included), on an AMD EPYC machine of 8 cores; the run at 9f9b0fd, with the same benches, took 64.2 and 362.1 minutes on the same machine. That is past the 180 core-minutes allowed and the 30 minutes aimed at, so ci_time stands on signoff/pending (doc/notes/ci-time.md); on a machine of two cores the same work could not end within CI's 120 minutes. The longest bench is the lock bench, which runs the whole transistor loop at N = 18.37 with the modulator acting, from band 4 at its preset control voltage, with fb placed 50 ps late of the lock point that the pump's own charge gives, for 120 reference cycles, and took 61.2 minutes; the loop bench took 44 to 51 minutes a corner, and the static_phase bench's 156 runs 83.4 core-minutes in all. `make signoff` runs the two configurations side by side at the same priority, the DTC's on one core (two from eight cores up) and the top one on all cores but one, and every bench's time-out is three times its minutes (patience = 3), since the time-outs were set on the faster machine.
+The clean-clone CI run at commit 8e03822 took 70.2 minutes on 8 cores and used 347.8 minutes of processor time (user and system, pytest, builds and the flow's three threads included), on an AMD EPYC machine of 8 cores, which for its first 32 minutes also ran one or two transistor benches outside CI; it was green, with signoff/gincolt.toml SIGNOFF OPEN (79 of 80 items, the miss on signoff/pending, 3 of 3 faults caught) and signoff/dtc.toml SIGNOFF PASS. The run at 0e57226 took 79.4 and 484.7 minutes on the same machine. That is past the 180 core-minutes allowed and the 30 minutes aimed at, so ci_time stands on signoff/pending (doc/notes/ci-time.md); on a machine of two cores the same work could not end within CI's 120 minutes. The longest bench is the lock bench, which runs the whole transistor loop at N = 18.37 with the modulator acting, from band 4 at its preset control voltage, with fb placed 50 ps late of the lock point that the pump's own charge gives, for 120 reference cycles, and took 44.7 minutes at 8e03822; the loop bench took 31 to 36 minutes a corner, and the pump bench, whose 144 sampled runs take fb from the DTC, 95.3 core-minutes in all. `make signoff` runs the two configurations side by side at the same priority, the DTC's on one core (two from eight cores up) and the top one on all cores but one, and every bench's time-out is three times its minutes (patience = 3), since the time-outs were set on the faster machine.
 
 ![Lock transient at typical](doc/img/lock_typical.png)
 

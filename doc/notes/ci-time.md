@@ -501,3 +501,25 @@ Two clean-clone CI runs on an AMD EPYC machine of 8 cores (7 slots for the top c
 | sign_flop | 1.8 | 1.8 | 1.9 | 5.6 |
 
 The lock bench read a settled error of 3.592 ps and 18.865 mW, as at 3c245e2. Both runs stay past 180 core-minutes and 30 minutes, and ci_time stays on signoff/pending.
+
+## The run with the static phase error on the DTC deck
+
+At 8e03822 the pump bench's 144 sampled runs take fb from the extracted DTC (the static_phase bench's deck), and the static_phase bench keeps only its 12 runs at the picked pump codes. One clean-clone CI run on the same AMD EPYC machine of 8 cores was green, with signoff/gincolt.toml SIGNOFF OPEN (79 of 80 items, the miss on signoff/pending) and 3 of 3 faults caught, and signoff/dtc.toml SIGNOFF PASS. It took 70.2 minutes and 347.8 minutes of processor time (/usr/bin/time -v). For its first 32 minutes the machine also ran a loop bench at ff_1v89_m40c and the lock bench outside CI. The table gives each bench's runs, from the times of its run folders' first and last files.
+
+| Bench | tt_1v80_27c (min) | ss_1v71_85c (min) | ff_1v89_m40c (min) | Sum (min) |
+|---|---|---|---|---|
+| loop | 32.2 | 30.9 | 36.2 | 99.3 |
+| pump, nominal and 48 sampled runs a corner on the DTC deck | 27.9 | 34.4 | 33.1 | 95.3 |
+| dtc (signoff/dtc.toml) | 22.4 | 21.3 | 18.7 | 62.4 |
+| lock | 44.7 | | | 44.7 |
+| model | 13.6 | 14.0 | 16.2 | 43.8 |
+| vco | 6.5 | 5.2 | 7.2 | 18.9 |
+| flow (no corner) | 14.6 | | | 14.6 |
+| divider | 2.8 | 2.6 | 3.2 | 8.6 |
+| sign_flop | 2.1 | 1.8 | 2.1 | 6.0 |
+| freq_counter | 1.5 | 1.4 | 2.8 | 5.7 |
+| logic (no corner) | 4.3 | | | 4.3 |
+| static_phase, the picked codes | 1.7 | 0.8 | 1.4 | 3.9 |
+
+The lock bench read a settled error of 4.548 ps and 18.837 mW. The run stays past 180 core-minutes and 30 minutes, and ci_time stays on signoff/pending.
+

@@ -69,21 +69,21 @@ The worst point held the -40 ps limit by 3.3 ps, with the middle of the spread a
 
 fb rises in 44 ps at tt_1v80_27c, 53 ps at ss_1v71_85c and 38 ps at ff_1v89_m40c, against ref's 47, 57 and 39 ps (static_phase bench without mismatch, 0.85 V).
 
-`signoff sim signoff/gincolt.toml pump --samples 16` on the same block (extracted DTC, schematic of the rest), pump code 10:
+The clean-clone CI run at commit 8e03822 (`bash .ci/run`, extracted DTC and schematic of the rest), pump code 10:
 
 | Corner | vctrl | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
 |---|---|---|---|---|---|
-| tt_1v80_27c | 0.45 V | 6.5 ps | 4.4 ps | -6.7 ps | 19.7 ps |
-| tt_1v80_27c | 0.85 V | -9.0 ps | 4.6 ps | -22.8 ps | 4.7 ps |
-| tt_1v80_27c | 1.25 V | -15.1 ps | 4.9 ps | -29.9 ps | -0.3 ps |
-| ss_1v71_85c | 0.45 V | 11.2 ps | 5.5 ps | -5.2 ps | 27.6 ps |
-| ss_1v71_85c | 0.85 V | -5.8 ps | 5.3 ps | -21.6 ps | 10.0 ps |
-| ss_1v71_85c | 1.25 V | -13.6 ps | 5.7 ps | -30.8 ps | 3.6 ps |
-| ff_1v89_m40c | 0.45 V | 1.9 ps | 3.4 ps | -8.3 ps | 12.1 ps |
-| ff_1v89_m40c | 0.85 V | -14.1 ps | 3.5 ps | -24.6 ps | -3.7 ps |
-| ff_1v89_m40c | 1.25 V | -20.2 ps | 3.7 ps | -31.1 ps | -9.2 ps |
+| tt_1v80_27c | 0.45 V | 6.5 ps | 4.5 ps | -7.0 ps | 20.0 ps |
+| tt_1v80_27c | 0.85 V | -9.2 ps | 4.4 ps | -22.4 ps | 4.0 ps |
+| tt_1v80_27c | 1.25 V | -15.3 ps | 4.4 ps | -28.6 ps | -2.0 ps |
+| ss_1v71_85c | 0.45 V | 11.2 ps | 5.8 ps | -6.3 ps | 28.7 ps |
+| ss_1v71_85c | 0.85 V | -5.9 ps | 5.4 ps | -22.3 ps | 10.4 ps |
+| ss_1v71_85c | 1.25 V | -13.5 ps | 5.4 ps | -29.8 ps | 2.8 ps |
+| ff_1v89_m40c | 0.45 V | 1.9 ps | 3.4 ps | -8.4 ps | 12.2 ps |
+| ff_1v89_m40c | 0.85 V | -14.3 ps | 3.5 ps | -24.8 ps | -3.9 ps |
+| ff_1v89_m40c | 1.25 V | -20.3 ps | 3.7 ps | -31.4 ps | -9.1 ps |
 
-The worst points are -31.1 ps (ff, 1.25 V) and 27.6 ps (ss, 0.45 V), within the ±40 ps by 8.9 and 12.4 ps. From 12 to 16 um the means moved by about 6 ps at ss and 3 ps at ff, so a wider pfet would bring ss's upper side towards its limit about twice as fast as it would lift ff's lower side. At the codes that the trim picks, without mismatch (`signoff sim signoff/gincolt.toml static_phase --samples 0`), the error is 7.3 to -15.5 ps at tt (codes 00 and 01), 12.5 to -13.5 ps at ss (01) and 4.0 to -18.8 ps at ff (00).
+The worst points are -31.4 ps (ff, 1.25 V) and 28.7 ps (ss, 0.45 V), within the ±40 ps by 8.6 and 11.3 ps. A scratch run of the same samples on the 16 um block, with the bench's first pair placed for the 12 um block, read within 0.2 ps of these means and 0.5 ps of these sigmas: the zero is read on a line through two offsets, and where the pair falls moves it that much. From 12 to 16 um the means moved by about 6 ps at ss and 3 ps at ff, so a wider pfet would bring ss's upper side towards its limit about twice as fast as it would lift ff's lower side. At the codes that the trim picks, without mismatch (static_phase bench, same run), the error is 7.3 to -15.5 ps at tt (codes 00 and 01), 12.5 to -13.5 ps at ss (01) and 4.0 to -18.8 ps at ff (00).
 
 The DTC's own rows on the extracted block (`signoff sim signoff/dtc.toml dtc --corner C`, commit f20fd94) are all met:
 
