@@ -27,8 +27,8 @@ START = {1.82e9: 0, 1.90e9: 1, 2.20e9: 2}
 CHANGES = (0, 1, 2, 0, 2, 1)
 
 # s changes this long before the divider edge that starts its period, in the first
-# pass at the leads of a late div_out and in the second down to the shortest lead
-# that the DTC's delay leaves the logic at ss
+# pass as early as a late div_out leaves it and in the second down to the shortest
+# time ahead that the DTC's delay leaves the logic at ss
 LEADS = ((8.0e-9, 7.0e-9, 6.1e-9), (4.7e-9, 4.2e-9, 3.7e-9))
 S_EDGE = 100e-12
 S_OHMS = 1000

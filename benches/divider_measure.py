@@ -88,7 +88,7 @@ def change_leads(changes, edges):
 
 
 def placement_error(measured, planned):
-    """Largest distance of a measured lead from the lead it was planned with."""
+    """Largest distance of a change's measured time ahead of its edge from the time it was planned with."""
     measured = np.asarray(measured, dtype=float)
     planned = np.asarray(planned, dtype=float)
     if measured.ndim != 1 or measured.size == 0:

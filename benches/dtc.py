@@ -260,7 +260,7 @@ def lock_timing(corner, name="dtc_pre_run"):
     pre = simulate(corner, codes, fires, falls, name, cycle=PRE_RUN_CYCLE, nets=[CLEAR_NET])
     t, level, vdd = pre.waveform["time"], corner.vdd / 2, corner.vdd
 
-    # every source edge is centred on its planned time, so the leads are the stages' delays
+    # every source edge is centred on its planned time, so each edge's distance from that time is its stage's delay
     cycles = PRE_RUN_CYCLE * np.arange(1, codes.size + 1)
     ref_rise_lead = float(np.mean(pre.starts - cycles))
     ref_falls = crossings(t, pre.waveform["v(ref)"], level, "fall")

@@ -67,6 +67,8 @@ The worst point held the -40 ps limit by 3.3 ps, with the middle of the spread a
 
 ### Attempt 3: 16 um pfet, 3 um det3 nfet (commit f20fd94, kept)
 
+An 18 um pfet was tried first. layout/dtc.tcl splits a device wider than 4 um into fingers of equal width, here five of 3.6 um, and `make extract` stopped: signoff's extraction read xop1 as 15 um in the layout against 18 um in the schematic, so the generated device did not carry the asked finger width. 16 um, four fingers of 4 um, extracts as drawn.
+
 fb rises in 44 ps at tt_1v80_27c, 53 ps at ss_1v71_85c and 38 ps at ff_1v89_m40c, against ref's 47, 57 and 39 ps (static_phase bench without mismatch, 0.85 V).
 
 The clean-clone CI run at commit 8e03822 (`bash .ci/run`, extracted DTC and schematic of the rest), pump code 10:
